@@ -1,0 +1,339 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py : closed-loop lock bench of the whole PLL
+# ==============================================================================
+"""Usage: loop.py [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot DIR]
+
+Under signoff the corner's models come from $SIGNOFF_HEADER, the leaf blocks
+from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Run by hand, the
+same are built from signoff/pitquad.limits.toml and spice/.
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import corner, measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "pfd", "cp", "lpf", "clksw", "outbuf"]
+PARENTS = ["vco", "div2", "pitquad"]
+CHILDREN = {"vco": ["coil", "capbank"], "div2": ["scl_latch"]}
+BEHAVIOURAL = sorted(path.stem for path in (ROOT / "spice" / "behavioural").glob("*.sp"))
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                   r"^Too (few|many) parameters|Unable to open", re.M)
+
+F_REF = 100e6
+DIVIDE = 32
+PHASE_STEP = 500e-12
+SETTLE_BAND = 10e-12
+WINDOW = (0.45, 1.35)
+STEPS_PER_CYCLE = 50
+F_VCO_MAX = 3.6e9
+
+
+class BenchError(RuntimeError):
+    """A simulation that failed or gave no usable result."""
+
+
+# ------------------------------------------------------------------------------
+# Band choice and preset
+# ------------------------------------------------------------------------------
+
+def pick_band(bands, target):
+    """The code whose frequency at VPIN lies nearest the target; the lower code on a tie."""
+    if not bands:
+        raise BenchError("no band was measured")
+    return min(sorted(bands), key=lambda code: abs(bands[code] - target))
+
+
+def preset_voltage(f_at_vpin, kvco, vpin, target):
+    """Control voltage that puts the chosen band on the target, held inside the window."""
+    if kvco == 0:
+        raise BenchError("the VCO gain is zero")
+    volts = vpin + (target - f_at_vpin) / kvco
+    return min(max(volts, WINDOW[0]), WINDOW[1])
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def without_subcircuits(text, names):
+    """The netlist with the named subcircuits taken out."""
+    keep, skipping = [], False
+    for line in text.split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
+            skipping = True
+        if not skipping:
+            keep.append(line)
+        if skipping and words and words[0].lower() == ".ends":
+            skipping = False
+    return "\n".join(keep)
+
+
+class Deck:
+    """The corner's header and the circuit's subcircuits, with chosen blocks behavioural."""
+
+    def __init__(self, folder, behavioural, corner_name):
+        self.folder = folder
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or corner.corners()[corner_name]["vdd"])
+        unknown = set(behavioural) - set(BEHAVIOURAL)
+        if unknown:
+            raise BenchError(f"no behavioural model of {', '.join(sorted(unknown))}")
+        replaced = set(behavioural) | {child for name in behavioural for child in CHILDREN.get(name, [])}
+        if "SIGNOFF_HEADER" in os.environ:
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        else:
+            self.header = corner.header(corner_name)
+            leaves = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEAVES if name not in replaced)
+        parents = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PARENTS if name not in replaced)
+        models = "\n".join((ROOT / "spice" / "behavioural" / f"{name}.sp").read_text() for name in behavioural)
+        self.circuit = "\n".join([without_subcircuits(leaves, replaced), parents, models])
+        self.environment = dict(os.environ)
+        if "SIGNOFF_HEADER" not in os.environ:
+            (folder / ".spiceinit").write_text(corner.SPICEINIT)
+            self.environment["SPICE_USERINIT_DIR"] = str(folder)
+
+    def run(self, name, body, minutes):
+        """Run one deck; returns its log text."""
+        deck = self.folder / f"{name}.sp"
+        deck.write_text(f"* pitquad {name}\n{self.header}\n.include {CELLS}\n{self.circuit}\n{body}\n.end\n")
+        try:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                  capture_output=True, text=True, timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name} ran out of its {minutes} minutes") from None
+        log = done.stdout + done.stderr
+        (self.folder / f"{name}.log").write_text(log)
+        if done.returncode or ERROR.search(log):
+            found = ERROR.search(log)
+            raise BenchError(f"{name}: ngspice failed ({found[0] if found else done.returncode}); see {self.folder / name}.log")
+        return log
+
+
+def values(log, names):
+    """The named 'name = number' lines of a log; a missing or failed one is an error."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
+        if not match:
+            raise BenchError(f"no value {name} in the log")
+        found[name] = float(match[1])
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Oscillator with its loads
+# ------------------------------------------------------------------------------
+
+def oscillator_body(vdd, code, vctrl, ramp=0.0):
+    """The VCO with the divider, converters, amplitude detector and bias that load and feed it."""
+    bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
+    control = f"Vctl vctrl 0 {vctrl}" if not ramp else f"Vctl vctrl 0 pwl(0 {vctrl} 6n {vctrl} 16n {vctrl + ramp})"
+    return f"""
+Vdd     vdd 0 {vdd}
+Ven     en  0 {vdd}
+{control}
+Vb3 b3 0 {bits[0]}
+Vb2 b2 0 {bits[1]}
+Vb1 b1 0 {bits[2]}
+Vb0 b0 0 {bits[3]}
+Va2 a2 0 {vdd}
+Va1 a1 0 0
+Va0 a0 0 0
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ckp ckn vco
+Xamp    vdd 0 ckp ckn ib_amp ok ampdet
+Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
+Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos
+Xc2c_q  vdd 0 qp qn ib_c2c clk_qp clk_qn cml2cmos
+Bprobe  tank 0 V = v(ckp) - v(ckn)
+Cw_ckp  ckp 0 15f
+Cw_ckn  ckn 0 15f
+Cl_ip   clk_ip 0 20f
+Cl_in   clk_in 0 20f
+Cl_qp   clk_qp 0 20f
+Cl_qn   clk_qn 0 20f
+.ic v(ckp)={vdd / 2 + 0.2} v(ckn)={vdd / 2 - 0.2}
+.options method=trap
+.tran 2p 16n 0 2p
+.meas tran cycles_time trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30
+.meas tran i_ctl avg i(Vctl) from=7n to=16n
+"""
+
+
+def characterise(deck, stop_minutes):
+    """Bands at VPIN, gain of the chosen band and varactor capacitance at both window ends."""
+    vpin = deck.vdd / 2
+    target = DIVIDE * F_REF
+    bands = {}
+    for code in range(16):
+        log = deck.run(f"band{code:02d}", oscillator_body(deck.vdd, code, vpin), stop_minutes)
+        bands[code] = 20 / values(log, ["cycles_time"])["cycles_time"]
+    code = pick_band(bands, target)
+
+    above = 20 / values(deck.run("gain_up", oscillator_body(deck.vdd, code, vpin + 0.1), stop_minutes), ["cycles_time"])["cycles_time"]
+    below = 20 / values(deck.run("gain_down", oscillator_body(deck.vdd, code, vpin - 0.1), stop_minutes), ["cycles_time"])["cycles_time"]
+    kvco = (above - below) / 0.2
+
+    # the varactors' charge over a 20 mV ramp, up and down, so leakage cancels
+    capacitance = {}
+    for end, volts in (("low", WINDOW[0]), ("high", WINDOW[1])):
+        rising = values(deck.run(f"cvar_{end}_up", oscillator_body(deck.vdd, code, volts, 0.02), stop_minutes), ["i_ctl"])["i_ctl"]
+        falling = values(deck.run(f"cvar_{end}_down", oscillator_body(deck.vdd, code, volts + 0.02, -0.02), stop_minutes), ["i_ctl"])["i_ctl"]
+        capacitance[end] = (falling - rising) / 2 / (0.02 / 10e-9)
+    return bands, code, kvco, capacitance
+
+
+# ------------------------------------------------------------------------------
+# Whole loop
+# ------------------------------------------------------------------------------
+
+def loop_body(vdd, code, vctrl, ref_delay, stop, save):
+    bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
+    step = 1 / (STEPS_PER_CYCLE * F_VCO_MAX)
+    return f"""
+Vdd     vdd   0 {vdd}
+Vdrv    vdrv  0 {vdd}
+* ties where the logic will drive
+Ven     en    0 {vdd}
+Vpump   pump_en 0 {vdd}
+Vpin    pin   0 0
+Vsel    sel   0 0
+Vb3 b3 0 {bits[0]}
+Vb2 b2 0 {bits[1]}
+Vb1 b1 0 {bits[2]}
+Vb0 b0 0 {bits[3]}
+Va2 a2 0 {vdd}
+Va1 a1 0 0
+Va0 a0 0 0
+
+* reference and bypass clocks through 100 ohm, 100 ps edges
+Vref    ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})
+Rref    ref_src ref 100
+Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})
+Rbyp    byp_src byp 100
+
+Xtop    vdd 0 ref byp en pump_en pin sel b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
+
+* phase lines, 200 fF each
+Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.zero)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
+.options method=trap
+.save {save}
+.tran 1p {stop} 0 {step:.4g}
+.control
+run
+wrdata loop.txt {save}
+.endc
+"""
+
+
+SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)"]
+
+
+def run_loop(deck, code, vctrl, stop, minutes):
+    """First the feedback divider's first edge with no reference, then the loop with the reference 500 ps ahead."""
+    first = deck.run("start", loop_body(deck.vdd, code, vctrl, 1.0, 25e-9, " ".join(SAVED)), minutes)
+    del first
+    waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
+    fb_edges = measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise")
+    if not fb_edges.size:
+        raise BenchError("the feedback divider gave no rising edge in 25 ns")
+    ref_delay = fb_edges[0] - PHASE_STEP - 50e-12
+    if ref_delay <= 0:
+        raise BenchError(f"the first feedback edge at {fb_edges[0] * 1e9:.3f} ns leaves no room for the reference")
+
+    started = time.monotonic()
+    deck.run("loop", loop_body(deck.vdd, code, vctrl, ref_delay, stop, " ".join(SAVED)), minutes)
+    elapsed = time.monotonic() - started
+    return measure.read_wrdata(deck.folder / "loop.txt", SAVED), elapsed
+
+
+def figures(waves, vdd):
+    ref = measure.crossings(*waves["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
+    times, errors = measure.phase_errors(ref, fb)
+    last = times[-21], times[-1]
+    return {
+        "phase_err_start_ps": errors[0] * 1e12,
+        "phase_err_ps": errors[-20:].mean() * 1e12,
+        "freq_err_ppm": measure.freq_err_ppm(times, errors),
+        "settle_ns": measure.settle_time(times, errors, SETTLE_BAND) * 1e9,
+        "power_mw": measure.average_power(*waves["i(vdd)"], vdd, *last) * 1e3,
+        "vctrl_final_v": float(waves["v(xtop.vctrl)"][1][-1]),
+    }, (times, errors)
+
+
+def plot(folder, waves, times, errors):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
+    upper.plot(times * 1e6, errors * 1e12, ".-", markersize=3)
+    upper.set_ylabel("phase error (ps)")
+    upper.grid(True)
+    t, v = waves["v(xtop.vctrl)"]
+    lower.plot(t * 1e6, v)
+    lower.set_ylabel("VCTRL (V)")
+    lower.set_xlabel("time (us)")
+    lower.grid(True)
+    figure.tight_layout()
+    figure.savefig(folder / "lock.png")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="")
+    parser.add_argument("--stop", type=float, default=2e-6)
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--minutes", type=float, default=60)
+    args = parser.parse_args()
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    deck = Deck(folder, behavioural, args.corner)
+
+    bands, code, kvco, capacitance = characterise(deck, args.minutes)
+    vctrl = preset_voltage(bands[code], kvco, deck.vdd / 2, DIVIDE * F_REF)
+    for number, frequency in sorted(bands.items()):
+        print(f"band{number:02d}_ghz = {frequency / 1e9:.4f}")
+    print(f"band_code = {code}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+    print(f"cvar_low_pf = {capacitance['low'] * 1e12:.4f}")
+    print(f"cvar_high_pf = {capacitance['high'] * 1e12:.4f}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+
+    waves, elapsed = run_loop(deck, code, vctrl, args.stop, args.minutes)
+    found, (times, errors) = figures(waves, deck.vdd)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run_minutes = {elapsed / 60:.2f}")
+    if args.plot:
+        plot(folder, waves, times, errors)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,126 @@
+# ==============================================================================
+# measure.py : edges, phase error, frequency error, settling and power
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A waveform that can't give the figure asked of it."""
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """ngspice wrdata columns (time, value) for each name in order, as {name: (t, v)}."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {table.shape[1]} columns and {table.shape[0]} rows, expected {2 * len(names)} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return {name: (table[:, 2 * k], table[:, 2 * k + 1]) for k, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def _checked(t, v):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal 1-D arrays of two points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds values that are not finite")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time runs backwards")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level, linearly interpolated; edge is rise or fall."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    t, v = _checked(t, v)
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    step = np.where(v1 != v0, v1 - v0, 1.0)
+    return t0 + (level - v0) / step * (t1 - t0)
+
+
+# ------------------------------------------------------------------------------
+# Loop figures
+# ------------------------------------------------------------------------------
+
+def phase_errors(ref_edges, fb_edges):
+    """(t_ref, t_fb - t_ref) for each reference edge, paired with the nearest feedback edge.
+
+    Positive error means the feedback edge is late. A reference edge with no
+    feedback edge within half a reference period is left out at the ends of
+    the record and is an error in its middle.
+    """
+    ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if ref.size < 3 or fb.size < 3:
+        raise MeasureError(f"{ref.size} reference and {fb.size} feedback edges: too few to pair")
+    period = float(np.median(np.diff(ref)))
+    nearest = np.clip(np.searchsorted(fb, ref), 1, fb.size - 1)
+    before, after = fb[nearest - 1], fb[nearest]
+    match = np.where(np.abs(before - ref) <= np.abs(after - ref), before, after)
+    error = match - ref
+    good = np.abs(error) < period / 2
+    first, last = np.argmax(good), good.size - np.argmax(good[::-1])
+    if not good.any() or not good[first:last].all():
+        raise MeasureError("a reference edge in the record has no feedback edge within half a period")
+    return ref[first:last], error[first:last]
+
+
+def freq_err_ppm(ref_times, errors, periods=20):
+    """Phase drift over the last periods reference periods, as ppm of frequency."""
+    ref_times, errors = np.asarray(ref_times, float), np.asarray(errors, float)
+    if errors.size < periods + 1 or ref_times.size != errors.size:
+        raise MeasureError(f"{errors.size} phase errors: the last {periods} periods need {periods + 1}")
+    drift = errors[-1] - errors[-1 - periods]
+    span = ref_times[-1] - ref_times[-1 - periods]
+    return abs(drift) / span * 1e6
+
+
+def settle_time(ref_times, errors, band, periods=20):
+    """Time from the first reference edge until the phase error stays within band of its final value.
+
+    The final value is the mean over the last periods reference periods.
+    """
+    ref_times, errors = np.asarray(ref_times, float), np.asarray(errors, float)
+    if errors.size < periods + 1 or ref_times.size != errors.size:
+        raise MeasureError(f"{errors.size} phase errors: too few to judge settling")
+    if band <= 0:
+        raise MeasureError("the settling band must be positive")
+    final = errors[-periods:].mean()
+    outside = np.nonzero(np.abs(errors - final) > band)[0]
+    if outside.size and outside[-1] >= errors.size - periods:
+        raise MeasureError("the phase error is still outside the band in the final periods")
+    settled = 0 if not outside.size else outside[-1] + 1
+    return ref_times[settled] - ref_times[0]
+
+
+def average_power(t, current, vdd, start, stop):
+    """Mean power drawn from a supply between start and stop.
+
+    current is ngspice's branch current of the supply source, which is negative
+    while the source delivers power.
+    """
+    t, current = _checked(t, current)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, current)
+    charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
+    return -vdd * charge / (stop - start)
