@@ -17,6 +17,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner, measure  # noqa: E402
 
@@ -30,6 +32,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
                    r"^Too (few|many) parameters|Unable to open", re.M)
 
 F_REF = 100e6
+F_BYP = 100.3e6
 DIVIDE = 32
 PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
@@ -93,11 +96,12 @@ class Deck:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
             leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
         else:
-            self.header = corner.header(corner_name)
+            self.header = corner.header(corner_name) + f".include {CELLS}\n"
             leaves = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEAVES if name not in replaced)
         parents = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PARENTS if name not in replaced)
         models = "\n".join((ROOT / "spice" / "behavioural" / f"{name}.sp").read_text() for name in behavioural)
         self.circuit = "\n".join([without_subcircuits(leaves, replaced), parents, models])
+        self.behavioural = replaced
         self.environment = dict(os.environ)
         if "SIGNOFF_HEADER" not in os.environ:
             (folder / ".spiceinit").write_text(corner.SPICEINIT)
@@ -106,7 +110,7 @@ class Deck:
     def run(self, name, body, minutes):
         """Run one deck; returns its log text."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* pitquad {name}\n{self.header}\n.include {CELLS}\n{self.circuit}\n{body}\n.end\n")
+        deck.write_text(f"* pitquad {name}\n{self.header}\n{self.circuit}\n{body}\n.end\n")
         try:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
                                   capture_output=True, text=True, timeout=minutes * 60)
@@ -135,18 +139,29 @@ def values(log, names):
 # Oscillator with its loads
 # ------------------------------------------------------------------------------
 
-def oscillator_body(vdd, code, vctrl, ramp=0.0):
-    """The VCO with the divider, converters, amplitude detector and bias that load and feed it."""
-    bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
-    control = f"Vctl vctrl 0 {vctrl}" if not ramp else f"Vctl vctrl 0 pwl(0 {vctrl} 6n {vctrl} 16n {vctrl + ramp})"
+def oscillator_body(vdd, points):
+    """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
+
+    Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns); point k
+    prints cycles_time_k (20 periods) and i_ctl_k (mean current of the VCTRL source).
+    """
+    runs = []
+    for number, (code, vctrl, ramp) in enumerate(points):
+        bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
+        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), bits)]
+        runs += [f"alter @vctl[pwl] = [ 0 {vctrl} 6n {vctrl} 16n {vctrl + ramp} ]",
+                 "tran 2p 16n 0 2p",
+                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30",
+                 f"meas tran i_ctl_{number} avg i(vctl) from=7n to=16n"]
+    control = "\n".join(runs)
     return f"""
 Vdd     vdd 0 {vdd}
 Ven     en  0 {vdd}
-{control}
-Vb3 b3 0 {bits[0]}
-Vb2 b2 0 {bits[1]}
-Vb1 b1 0 {bits[2]}
-Vb0 b0 0 {bits[3]}
+Vctl    vctrl 0 pwl(0 {vdd / 2} 16n {vdd / 2})
+Vb3 b3 0 0
+Vb2 b2 0 0
+Vb1 b1 0 0
+Vb0 b0 0 0
 Va2 a2 0 {vdd}
 Va1 a1 0 0
 Va0 a0 0 0
@@ -165,32 +180,34 @@ Cl_qp   clk_qp 0 20f
 Cl_qn   clk_qn 0 20f
 .ic v(ckp)={vdd / 2 + 0.2} v(ckn)={vdd / 2 - 0.2}
 .options method=trap
-.tran 2p 16n 0 2p
-.meas tran cycles_time trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30
-.meas tran i_ctl avg i(Vctl) from=7n to=16n
+.control
+{control}
+.endc
 """
 
 
-def characterise(deck, stop_minutes):
+def sweep(deck, name, points, minutes):
+    """Frequency and mean VCTRL current at each point, from one ngspice run."""
+    log = deck.run(name, oscillator_body(deck.vdd, points), minutes)
+    found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
+    return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
+
+
+def characterise(deck, minutes):
     """Bands at VPIN, gain of the chosen band and varactor capacitance at both window ends."""
     vpin = deck.vdd / 2
     target = DIVIDE * F_REF
-    bands = {}
-    for code in range(16):
-        log = deck.run(f"band{code:02d}", oscillator_body(deck.vdd, code, vpin), stop_minutes)
-        bands[code] = 20 / values(log, ["cycles_time"])["cycles_time"]
+    bands = {code: frequency for code, (frequency, _) in enumerate(sweep(deck, "bands", [(code, vpin, 0) for code in range(16)], minutes))}
     code = pick_band(bands, target)
 
-    above = 20 / values(deck.run("gain_up", oscillator_body(deck.vdd, code, vpin + 0.1), stop_minutes), ["cycles_time"])["cycles_time"]
-    below = 20 / values(deck.run("gain_down", oscillator_body(deck.vdd, code, vpin - 0.1), stop_minutes), ["cycles_time"])["cycles_time"]
+    # gain, and the varactors' charge over a 20 mV ramp up and down, so leakage cancels
+    ramp = 0.02
+    points = [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)]
+    points += [(code, volts + offset, sign * ramp) for volts in WINDOW for offset, sign in ((0, 1), (ramp, -1))]
+    (above, _), (below, _), (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "gain", points, minutes)
     kvco = (above - below) / 0.2
-
-    # the varactors' charge over a 20 mV ramp, up and down, so leakage cancels
-    capacitance = {}
-    for end, volts in (("low", WINDOW[0]), ("high", WINDOW[1])):
-        rising = values(deck.run(f"cvar_{end}_up", oscillator_body(deck.vdd, code, volts, 0.02), stop_minutes), ["i_ctl"])["i_ctl"]
-        falling = values(deck.run(f"cvar_{end}_down", oscillator_body(deck.vdd, code, volts + 0.02, -0.02), stop_minutes), ["i_ctl"])["i_ctl"]
-        capacitance[end] = (falling - rising) / 2 / (0.02 / 10e-9)
+    slope = ramp / 10e-9
+    capacitance = {"low": (low_down - low_up) / 2 / slope, "high": (high_down - high_up) / 2 / slope}
     return bands, code, kvco, capacitance
 
 
@@ -198,15 +215,53 @@ def characterise(deck, stop_minutes):
 # Whole loop
 # ------------------------------------------------------------------------------
 
-def loop_body(vdd, code, vctrl, ref_delay, stop, save):
+def pfd_cleared(vdd):
+    """Both PFD flip-flops start cleared, as after a reset; a DC operating point may leave one set."""
+    nodes = []
+    for flop in ("xffup", "xffdn"):
+        nodes += [f"v(xtop.xpfd.{flop}.a_1283_21#)={vdd}", f"v(xtop.xpfd.{flop}.a_1108_47#)=0"]
+    return ".ic " + " ".join(nodes)
+
+
+def start_plan(fb_edges, period=1 / F_REF, settle=5e-9, margin=4e-9):
+    """Reference edges and pump enable for a clean start with the feedback edge PHASE_STEP late.
+
+    fb_edges are the feedback divider's rising edges with the pump off and no
+    reference. The first edge after settle that opens two periods within 5 % of
+    the reference period is the one the reference leads. Each earlier feedback
+    edge leaves the PFD's DN set, so one reference edge clears it, with the pump
+    still off, before the pump is enabled.
+    """
+    edges = np.asarray(fb_edges, float)
+    for index in range(edges.size - 2):
+        gaps = np.diff(edges[index:index + 3])
+        before = edges[index] - edges[index - 1] if index else np.inf
+        if edges[index] >= settle and np.all(np.abs(gaps / period - 1) < 0.05) and before >= margin:
+            first = edges[index] - PHASE_STEP
+            clear = [edges[index - 1] + 1e-9] if index else []
+            return clear, first, first - 1e-9
+    raise BenchError(f"no clean run of feedback periods among the edges {np.round(edges * 1e9, 3).tolist()} ns")
+
+
+def clock_pwl(vdd, edges, stop, period=1 / F_REF, rise=100e-12):
+    """PWL of rising edges at the given times (their midpoints), each high for half a period."""
+    points = ["0 0"]
+    for edge in [edge for edge in edges if edge + period / 2 + rise < stop]:
+        start = edge - rise / 2
+        points += [f"{start:.6e} 0", f"{start + rise:.6e} {vdd}", f"{start + period / 2:.6e} {vdd}", f"{start + period / 2 + rise:.6e} 0"]
+    points.append(f"{stop:.6e} 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def loop_body(vdd, code, vctrl, ref_edges, enable, stop, save, cleared=True):
     bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
     step = 1 / (STEPS_PER_CYCLE * F_VCO_MAX)
+    pump = f"pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})" if enable is not None else "0"
     return f"""
 Vdd     vdd   0 {vdd}
-Vdrv    vdrv  0 {vdd}
-* ties where the logic will drive
+* ties where the logic will drive; the pump is enabled as the sequencer's CLOSE state does
 Ven     en    0 {vdd}
-Vpump   pump_en 0 {vdd}
+Vpump   pump_en 0 {pump}
 Vpin    pin   0 0
 Vsel    sel   0 0
 Vb3 b3 0 {bits[0]}
@@ -218,9 +273,9 @@ Va1 a1 0 0
 Va0 a0 0 0
 
 * reference and bypass clocks through 100 ohm, 100 ps edges
-Vref    ref_src 0 pulse(0 {vdd} {ref_delay} 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})
+Vref    ref_src 0 {clock_pwl(vdd, ref_edges, stop)}
 Rref    ref_src ref 100
-Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_REF - 100e-12} {1 / F_REF})
+Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
 Xtop    vdd 0 ref byp en pump_en pin sel b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
@@ -231,7 +286,8 @@ Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.zero)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
+{pfd_cleared(vdd) if cleared else ""}
 .options method=trap
 .save {save}
 .tran 1p {stop} 0 {step:.4g}
@@ -243,36 +299,38 @@ wrdata loop.txt {save}
 
 
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)"]
+PRE_RUN = 45e-9
 
 
 def run_loop(deck, code, vctrl, stop, minutes):
-    """First the feedback divider's first edge with no reference, then the loop with the reference 500 ps ahead."""
-    first = deck.run("start", loop_body(deck.vdd, code, vctrl, 1.0, 25e-9, " ".join(SAVED)), minutes)
-    del first
+    """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead."""
+    deck.run("start", loop_body(deck.vdd, code, vctrl, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
     waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
-    fb_edges = measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise")
-    if not fb_edges.size:
-        raise BenchError("the feedback divider gave no rising edge in 25 ns")
-    ref_delay = fb_edges[0] - PHASE_STEP - 50e-12
-    if ref_delay <= 0:
-        raise BenchError(f"the first feedback edge at {fb_edges[0] * 1e9:.3f} ns leaves no room for the reference")
+    clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
+    edges = clear + list(first + np.arange(int((stop - first) * F_REF) + 1) / F_REF)
 
     started = time.monotonic()
-    deck.run("loop", loop_body(deck.vdd, code, vctrl, ref_delay, stop, " ".join(SAVED)), minutes)
+    deck.run("loop", loop_body(deck.vdd, code, vctrl, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
     elapsed = time.monotonic() - started
-    return measure.read_wrdata(deck.folder / "loop.txt", SAVED), elapsed
+    return measure.read_wrdata(deck.folder / "loop.txt", SAVED), first, elapsed
 
 
-def figures(waves, vdd):
+def figures(waves, vdd, first):
     ref = measure.crossings(*waves["v(ref)"], vdd / 2, "rise")
+    ref = ref[ref > first - 100e-12]
     fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
     times, errors = measure.phase_errors(ref, fb)
     last = times[-21], times[-1]
+    try:
+        settle = measure.settle_time(times, errors, SETTLE_BAND) * 1e9
+    except measure.MeasureError as error:
+        print(f"loop: no settling time, {error}", file=sys.stderr)
+        settle = float("nan")
     return {
         "phase_err_start_ps": errors[0] * 1e12,
         "phase_err_ps": errors[-20:].mean() * 1e12,
         "freq_err_ppm": measure.freq_err_ppm(times, errors),
-        "settle_ns": measure.settle_time(times, errors, SETTLE_BAND) * 1e9,
+        "settle_ns": settle,
         "power_mw": measure.average_power(*waves["i(vdd)"], vdd, *last) * 1e3,
         "vctrl_final_v": float(waves["v(xtop.vctrl)"][1][-1]),
     }, (times, errors)
@@ -321,8 +379,8 @@ def main():
     print(f"cvar_high_pf = {capacitance['high'] * 1e12:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
 
-    waves, elapsed = run_loop(deck, code, vctrl, args.stop, args.minutes)
-    found, (times, errors) = figures(waves, deck.vdd)
+    waves, first, elapsed = run_loop(deck, code, vctrl, args.stop, args.minutes)
+    found, (times, errors) = figures(waves, deck.vdd, first)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
     print(f"run_minutes = {elapsed / 60:.2f}")

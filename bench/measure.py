@@ -2,6 +2,8 @@
 # measure.py : edges, phase error, frequency error, settling and power
 # ==============================================================================
 
+import warnings
+
 import numpy as np
 
 
@@ -16,7 +18,9 @@ class MeasureError(ValueError):
 def read_wrdata(path, names):
     """ngspice wrdata columns (time, value) for each name in order, as {name: (t, v)}."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"{path}: {error}") from None
     if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
@@ -124,3 +128,22 @@ def average_power(t, current, vdd, start, stop):
     values = np.interp(times, t, current)
     charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
     return -vdd * charge / (stop - start)
+
+
+# ------------------------------------------------------------------------------
+# Clock phases
+# ------------------------------------------------------------------------------
+
+def shortest_phases(t, v, level, start=0.0):
+    """Shortest whole high phase and shortest whole low phase after start.
+
+    Only phases with both edges inside the record count.
+    """
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    rise, fall = rise[rise > start], fall[fall > start]
+    high = [after - edge for edge in rise for after in fall[fall > edge][:1]]
+    low = [after - edge for edge in fall for after in rise[rise > edge][:1]]
+    if not high or not low:
+        raise MeasureError(f"{len(rise)} rising and {len(fall)} falling edges after {start:g} s: no whole high and low phase")
+    return min(high), min(low)

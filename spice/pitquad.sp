@@ -13,8 +13,7 @@ Xbias   VDD VSS EN ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
 * Phase detector, pump and filter
 * ------------------------------------------------------------------------------
 Xpfd    VDD VSS REF FB up upb dn dnb                                pfd
-* The VCO slows as VCTRL rises, so a late feedback edge (DN) must pump VCTRL up.
-Xcp     VDD VSS dn dnb up upb PUMP_EN PIN vpin ib_cp ib_ugb vctrl   cp
+Xcp     VDD VSS up upb dn dnb PUMP_EN PIN vpin ib_cp ib_ugb vctrl   cp
 Xlpf    vctrl VSS                                                   lpf
 
 * ------------------------------------------------------------------------------

@@ -175,3 +175,40 @@ def test_garbled_wrdata_fails(tmp_path, text):
 def test_missing_wrdata_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(tmp_path / "absent.txt", ["ref"])
+
+
+# ------------------------------------------------------------------------------
+# Clock phases
+# ------------------------------------------------------------------------------
+
+def pulses(pattern, step=1e-12):
+    """A waveform of (level, duration) pieces."""
+    v = np.concatenate([np.full(int(round(duration / step)), level) for level, duration in pattern])
+    return np.arange(v.size) * step, v
+
+
+@pytest.mark.parametrize("first, second", [(300e-12, 250e-12), (250e-12, 300e-12)])
+def test_shortest_high_phase_in_both_orders(first, second):
+    t, v = pulses([(0, 1e-9), (1.8, first), (0, 400e-12), (1.8, second), (0, 400e-12), (1.8, 350e-12), (0, 1e-9)])
+    high, low = measure.shortest_phases(t, v, 0.9)
+    assert high == pytest.approx(250e-12, abs=2e-12)
+    assert low == pytest.approx(400e-12, abs=2e-12)
+
+
+def test_shortest_low_phase_is_not_the_high_one():
+    t, v = pulses([(0, 1e-9), (1.8, 500e-12), (0, 200e-12), (1.8, 500e-12), (0, 1e-9), (1.8, 500e-12)])
+    high, low = measure.shortest_phases(t, v, 0.9)
+    assert low == pytest.approx(200e-12, abs=2e-12)
+    assert high == pytest.approx(500e-12, abs=2e-12)
+
+
+def test_phases_before_start_are_left_out():
+    t, v = pulses([(0, 1e-9), (1.8, 100e-12), (0, 1e-9), (1.8, 300e-12), (0, 300e-12), (1.8, 300e-12), (0, 1e-9)])
+    high, _ = measure.shortest_phases(t, v, 0.9, start=1.5e-9)
+    assert high == pytest.approx(300e-12, abs=2e-12)
+
+
+def test_a_line_that_stops_fails():
+    t, v = pulses([(0, 1e-9), (1.8, 300e-12), (0, 2e-9)])
+    with pytest.raises(measure.MeasureError):
+        measure.shortest_phases(t, v, 0.9)

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt lpf VCTRL VSS
-R1     VCTRL zero 12k
-C1     zero  VSS  30p
+R1     VCTRL nz   12k
+C1     nz    VSS  30p
 C2     VCTRL VSS  0.6p
 .ends lpf

@@ -3,7 +3,7 @@
 * ==============================================================================
 
 .subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN OUTP OUTN
-.param f_top=3.45 f_step=0.0333 kvco=-0.175 v_mid=0.9 swing=0.4 v_cm=0.9
+.param f_top=3.45 f_step=0.0333 kvco=0.2 v_mid=0.9 swing=0.5 v_cm=1.0
 
 * band code and frequency in GHz
 Bfreq  fghz VSS V = {f_top} - {f_step}*(8*u(v(B3)-{vdd/2}) + 4*u(v(B2)-{vdd/2}) + 2*u(v(B1)-{vdd/2}) + u(v(B0)-{vdd/2})) + {kvco}*(v(VCTRL)-{v_mid})
@@ -24,5 +24,5 @@ Rp     outp_square OUTP 50
 Rn     outn_square OUTN 50
 
 * varactor share of C2
-Cvar   VCTRL VSS 0.9p
+Cvar   VCTRL VSS 0.7p
 .ends vco

@@ -1,0 +1,41 @@
+# ==============================================================================
+# Makefile : pitquad main job, tests and sign-off
+# ==============================================================================
+
+PYTHON ?= python3
+CORNER ?= tt
+BUILD  := build
+export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
+
+.PHONY: all loop tuning check test signoff pending clean
+
+# ------------------------------------------------------------------------------
+# Main job: typical-corner loop, lock plot and tuning curves
+# ------------------------------------------------------------------------------
+all: loop tuning
+
+loop:
+	$(PYTHON) bench/loop.py --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
+	mkdir -p doc/plots && cp $(BUILD)/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+
+tuning:
+	$(PYTHON) bench/tuning.py --corner $(CORNER) --out $(BUILD)/tuning/$(CORNER)
+	mkdir -p doc/plots && cp $(BUILD)/tuning/$(CORNER)/tuning.png doc/plots/tuning_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+check: test signoff pending
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/pitquad.toml
+
+pending:
+	@echo "== signoff/pending: rows and parts not yet met or built =="
+	@cat signoff/pending
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,145 @@
+==========================
+pitquad design failures
+==========================
+
+Each failure met while designing is kept here with its cause and its fix, so that it is not
+met again. Block failures come first, then the failures of the closed loop as blocks were
+swapped from behavioural models to transistors.
+
+1. Blocks
+=========
+
+1.1 TSPC divide-by-16 and PFD
+-----------------------------
+
+- The first input-capacitance figure of the divider came from the clock source's mean power
+  and read 0.3 fF. The source's RC is far shorter than the edge, so almost no energy is lost
+  in it. The figure is now the charge integrated over one rising half-period (7.0 fF).
+- A reset delay of clkdlybuf4s15_1 and buf_1 gave 434 ps of UP and DN overlap at lock,
+  above the 400 ps aimed at. An inverter pair in its place gives 328 ps at tt.
+
+1.2 LC VCO and bank
+-------------------
+
+- The bank cell's internal node ``b`` was the same net as its port ``B``, since SPICE ignores
+  case. The switch was shorted to its gate and the bank did nothing. The nodes are now
+  ``sp`` and ``sn``.
+- The first cross-coupled pair (pfet 24 µm, nfet 12 µm of regular threshold) did not start.
+  pfet_01v8 gives only about 9 µA/µm at 0.9 V of Vsg and the tail fell into triode. The pair
+  is now pfet 140 µm and nfet_01v8_lvt 48 µm.
+- The first varactor was AC-coupled in inversion. With about 0.35 V on its gate its C-V
+  centre sat near 1.1 V of VCTRL with a turning point inside the window, and moving it down
+  needed a gate bias below VSS. Its 77 ns gate bias also did not settle in a short bench. The
+  varactor is now DC-coupled, gate on the tank and S/D/B on VCTRL, where the window runs from
+  accumulation towards depletion and follows the flat-band voltage.
+
+1.3 SCL divide-by-2 and converters
+----------------------------------
+
+- With 6 µm PMOS loads and VBP at 0.76 V the loads were too weak. The outputs fell to 0.02 V
+  and the tail sat in triode. The loads are now 12 µm with VBP 0.2 V lower.
+- A converter of self-biased inverters alone gave a duty cycle of 42.4 %, because the
+  divider's output falls fast and rises slowly, so its mean is not its crossing point. A
+  comparator ahead of each inverter fixed it (50.1 % at tt).
+- A 0.37° quadrature error and a ratio of 2.00006 came from slow settling of 40 kΩ clock-gate
+  bias and 60 kΩ converter feedback. They are now 10 kΩ and 30 kΩ.
+- The pairs of the latch use nfet_01v8_lvt, since the regular threshold left too little
+  headroom in the four-high stack at 1.8 V.
+
+1.4 Bias, pump and filter
+-------------------------
+
+- The pump reference first forced VPIN across the filter-type resistor, which left the
+  follower transistor no drain headroom. It now forces the VDD/4 tap of the same divider
+  across one 12 kΩ unit, so Icp·R still moves only with VDD.
+- Mirror devices of different finger widths fell into different model bins and their ratios
+  were off by more than 10 %. Every mirror now uses equal fingers with ``nf``.
+- The UP current fell 7 % at VCTRL 1.35 V, because the regular pfet switches dropped 0.4 V.
+  The switches are now pfet_01v8_lvt with a wider source and a higher cascode bias.
+- The pump's cascode bias loop could rest at zero current. A weak always-on device starts it.
+- A resistance read as 1/I instead of V/I made the 12 kΩ unit 10.8 kΩ. It is now l = 51 µm.
+
+1.5 Benches
+-----------
+
+- Kit MOSFETs written with an ``M`` prefix were refused, because the kit's devices are
+  subcircuits. Every device is an ``X`` instance.
+- ngspice keeps the old value of a failed ``meas``, which once showed division at 0.05 V of
+  clock. The divider deck now clears its times first and reports no output when nothing
+  toggles.
+
+2. Closed loop
+==============
+
+2.1 Swap order
+--------------
+
+The loop was first closed with every block behavioural (``spice/behavioural/``), and then
+the blocks were swapped for their transistor netlists a group at a time. The following table
+gives the loop bench's figures after each step, at tt on the schematic, each from one run of
+``bench/loop.py --behavioural LIST``. No swap broke the loop. The failures of the whole
+transistor loop follow the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Blocks on transistors
+     - Frequency error (ppm)
+     - Phase error (ps)
+     - Settling (ns)
+     - Run time (min)
+   * - 1
+     - none
+     - 0.57
+     - -0.2
+     - 990
+     - 0.6
+   * - 2
+     - tspc_div16, pfd
+     - 30.5
+     - -8.2
+     - 980
+     - 2.9
+   * - 3
+     - and div2, scl_latch, cml2cmos
+     - 0.80
+     - -9.2
+     - 930
+     - 3.7
+   * - 4
+     - and vco, capbank, coil
+     - 0.10
+     - 0.3
+     - 710
+     - 3.4
+   * - 5
+     - and cp, lpf, bias
+     - 0.72
+     - 8.2
+     - 700
+     - 4.5
+   * - 6
+     - every block
+     - 1.09
+     - 7.4
+     - 720
+     - 11.2
+
+2.2 Failures
+------------
+
+- The behavioural loop was first closed with a falling VCO gain and the pump's UP and DN
+  crossed at the top level. The transistor VCO rises with VCTRL, because its varactors run
+  from accumulation towards depletion across the window. The crossing was taken out, and the
+  behavioural VCO given a rising gain, before step 4.
+- In the first run with every block on transistors, the DC operating point left one PFD
+  flip-flop set. The pump sank current from t = 0 until the first reference edge, VCTRL fell
+  from 0.91 to 0.19 V on C2 in 6 ns, and the phase error grew to 950 ps before the loop
+  turned it. The bench now starts both flip-flops cleared, as after a reset, and the phase
+  error falls from 500 ps at once.
+- At the fast corner the TSPC outputs float at DC, and the operating point left a stage
+  half-way. The first feedback period was 3.5 ns, the PFD saw two feedback edges for one
+  reference edge, VCTRL fell to 0.04 V, and the loop took 1.2 µs to recover from the cycle
+  slip. The bench now starts every TSPC stage high and refuses a start whose first feedback
+  period is more than 5 % from 10 ns.

@@ -1,0 +1,36 @@
+* ==============================================================================
+* lpf.sp : passive second-order loop filter
+* ==============================================================================
+
+* Sized for a 2 MHz crossover at Icp = 200 uA and KVCO = 175 MHz/V, with C1 about 20 times
+* the total C2. The varactors add about 0.6 to 1.2 pF to C2 here, for about 1.5 pF in all.
+
+.subckt lpf VCTRL VSS
+
+* zero resistor, 12 kohm
+Xr       VCTRL NZ VSS sky130_fd_pr__res_high_po w=1.41 l=51
+Cw_nz    NZ    VSS 10f
+
+* C1, 30 pF in 17 devices
+Xc1_1    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_2    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_3    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_4    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_5    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_6    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_7    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_8    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_9    NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_10   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_11   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_12   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_13   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_14   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_15   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_16   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+Xc1_17   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
+
+* C2, 0.5 pF
+Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+
+.ends lpf
