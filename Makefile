@@ -5,20 +5,28 @@
 PYTHON ?= python3
 CORNER ?= tt
 BUILD  := build
+.DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
 .PHONY: all loop tuning check test signoff pending clean
+
+DEPS := $(BUILD)/requirements.done
+
+$(DEPS): requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Main job: typical-corner loop, lock plot and tuning curves
 # ------------------------------------------------------------------------------
 all: loop tuning
 
-loop:
+loop: $(DEPS)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
 	mkdir -p doc/plots && cp $(BUILD)/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
-tuning:
+tuning: $(DEPS)
 	$(PYTHON) bench/tuning.py --corner $(CORNER) --out $(BUILD)/tuning/$(CORNER)
 	mkdir -p doc/plots && cp $(BUILD)/tuning/$(CORNER)/tuning.png doc/plots/tuning_$(CORNER).png
 
@@ -27,7 +35,7 @@ tuning:
 # ------------------------------------------------------------------------------
 check: test signoff pending
 
-test:
+test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -144,6 +144,8 @@ def oscillator_body(vdd, points):
 
     Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns); point k
     prints cycles_time_k (20 periods) and i_ctl_k (mean current of the VCTRL source).
+    VCTRL is a source: with the loop filter on it instead, the varactors' charge
+    at start-up moved VCTRL through the measurement and read 0.6 % high.
     """
     runs = []
     for number, (code, vctrl, ramp) in enumerate(points):
@@ -200,12 +202,12 @@ def characterise(deck, minutes):
     bands = {code: frequency for code, (frequency, _) in enumerate(sweep(deck, "bands", [(code, vpin, 0) for code in range(16)], minutes))}
     code = pick_band(bands, target)
 
-    # gain, and the varactors' charge over a 20 mV ramp up and down, so leakage cancels
-    ramp = 0.02
-    points = [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)]
-    points += [(code, volts + offset, sign * ramp) for volts in WINDOW for offset, sign in ((0, 1), (ramp, -1))]
-    (above, _), (below, _), (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "gain", points, minutes)
+    # gain, then the varactors' charge over a 20 mV ramp up and down, so leakage cancels
+    (above, _), (below, _) = sweep(deck, "gain", [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)], minutes)
     kvco = (above - below) / 0.2
+    ramp = 0.02
+    points = [(code, volts + offset, sign * ramp) for volts in WINDOW for offset, sign in ((0, 1), (ramp, -1))]
+    (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "varactors", points, minutes)
     slope = ramp / 10e-9
     capacitance = {"low": (low_down - low_up) / 2 / slope, "high": (high_down - high_up) / 2 / slope}
     return bands, code, kvco, capacitance
@@ -243,12 +245,17 @@ def start_plan(fb_edges, period=1 / F_REF, settle=5e-9, margin=4e-9):
     raise BenchError(f"no clean run of feedback periods among the edges {np.round(edges * 1e9, 3).tolist()} ns")
 
 
-def clock_pwl(vdd, edges, stop, period=1 / F_REF, rise=100e-12):
-    """PWL of rising edges at the given times (their midpoints), each high for half a period."""
-    points = ["0 0"]
-    for edge in [edge for edge in edges if edge + period / 2 + rise < stop]:
+def clock_pwl(vdd, pulses, stop, rise=100e-12):
+    """PWL of (rising edge, width) pulses; the edge times are the midpoints of the rising ramps."""
+    points, last = ["0 0"], 0.0
+    for edge, width in pulses:
         start = edge - rise / 2
-        points += [f"{start:.6e} 0", f"{start + rise:.6e} {vdd}", f"{start + period / 2:.6e} {vdd}", f"{start + period / 2 + rise:.6e} 0"]
+        if start <= last:
+            raise BenchError(f"the pulse at {edge * 1e9:.3f} ns overlaps the one before")
+        if start + width + rise >= stop:
+            break
+        points += [f"{start:.6e} 0", f"{start + rise:.6e} {vdd}", f"{start + width:.6e} {vdd}", f"{start + width + rise:.6e} 0"]
+        last = start + width + rise
     points.append(f"{stop:.6e} 0")
     return "pwl(" + " ".join(points) + ")"
 
@@ -273,7 +280,7 @@ Va1 a1 0 0
 Va0 a0 0 0
 
 * reference and bypass clocks through 100 ohm, 100 ps edges
-Vref    ref_src 0 {clock_pwl(vdd, ref_edges, stop)}
+Vref    ref_src 0 {clock_pwl(vdd, ref_edges, stop + 2 / F_REF)}
 Rref    ref_src ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
@@ -300,6 +307,7 @@ wrdata loop.txt {save}
 
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)"]
 PRE_RUN = 45e-9
+CLEAR_WIDTH = 1e-9
 
 
 def run_loop(deck, code, vctrl, stop, minutes):
@@ -307,7 +315,8 @@ def run_loop(deck, code, vctrl, stop, minutes):
     deck.run("start", loop_body(deck.vdd, code, vctrl, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
     waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
     clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
-    edges = clear + list(first + np.arange(int((stop - first) * F_REF) + 1) / F_REF)
+    regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
+    edges = [(edge, CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
 
     started = time.monotonic()
     deck.run("loop", loop_body(deck.vdd, code, vctrl, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
@@ -332,11 +341,11 @@ def figures(waves, vdd, first):
         "freq_err_ppm": measure.freq_err_ppm(times, errors),
         "settle_ns": settle,
         "power_mw": measure.average_power(*waves["i(vdd)"], vdd, *last) * 1e3,
-        "vctrl_final_v": float(waves["v(xtop.vctrl)"][1][-1]),
+        "vctrl_final_v": measure.window_mean(*waves["v(xtop.vctrl)"], *last),
     }, (times, errors)
 
 
-def plot(folder, waves, times, errors):
+def plot(folder, waves, times, errors, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -344,10 +353,12 @@ def plot(folder, waves, times, errors):
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5), dpi=100)
     upper.plot(times * 1e6, errors * 1e12, ".-", markersize=3)
     upper.set_ylabel("phase error (ps)")
+    upper.set_title(title)
     upper.grid(True)
     t, v = waves["v(xtop.vctrl)"]
-    lower.plot(t * 1e6, v)
-    lower.set_ylabel("VCTRL (V)")
+    bins = np.arange(t[0], t[-1], 1e-9)
+    lower.plot(bins[:-1] * 1e6, [measure.window_mean(t, v, start, stop) for start, stop in zip(bins, bins[1:])])
+    lower.set_ylabel("VCTRL, 1 ns mean (V)")
     lower.set_xlabel("time (us)")
     lower.grid(True)
     figure.tight_layout()
@@ -385,7 +396,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"run_minutes = {elapsed / 60:.2f}")
     if args.plot:
-        plot(folder, waves, times, errors)
+        plot(folder, waves, times, errors, f"closed loop, schematic, {args.corner}")
     return 0
 
 

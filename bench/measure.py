@@ -114,20 +114,24 @@ def settle_time(ref_times, errors, band, periods=20):
     return ref_times[settled] - ref_times[0]
 
 
+def window_mean(t, v, start, stop):
+    """Time average of v between start and stop."""
+    t, v = _checked(t, v)
+    if not (t[0] <= start < stop <= t[-1]):
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
+    inside = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inside], [stop]))
+    values = np.interp(times, t, v)
+    return np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start)
+
+
 def average_power(t, current, vdd, start, stop):
     """Mean power drawn from a supply between start and stop.
 
     current is ngspice's branch current of the supply source, which is negative
     while the source delivers power.
     """
-    t, current = _checked(t, current)
-    if not (t[0] <= start < stop <= t[-1]):
-        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record {t[0]:g} to {t[-1]:g} s")
-    inside = (t > start) & (t < stop)
-    times = np.concatenate(([start], t[inside], [stop]))
-    values = np.interp(times, t, current)
-    charge = np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2
-    return -vdd * charge / (stop - start)
+    return -vdd * window_mean(t, current, start, stop)
 
 
 # ------------------------------------------------------------------------------

@@ -69,7 +69,75 @@ The top level ``pitquad`` has the following pins.
 3. Closed loop
 ==============
 
-LOOP_SECTION
+The loop bench ``loop`` (``bench/loop.py``, a command bench of ``signoff/pitquad.toml``)
+first measures the VCO with its real loads at VCTRL = VPIN in every band, the gain of the band
+nearest 3.2 GHz, and the capacitance that the varactors put on VCTRL at both ends of the
+control window. It presets the band code and the filter's voltages for 3.2 GHz, starts the
+feedback edge 500 ps behind the reference, and runs the whole transistor deck for 2 µs with
+the trapezoidal rule and a step of at most 1/50 of a 3.6 GHz period. REF and BYP (100.3 MHz,
+independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
+200 fF of MIM.
+
+The following table gives its figures at each corner, from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Band chosen at VPIN (code)
+     - 7
+     - 4
+     - 10
+     -
+   * - KVCO of the chosen band (MHz/V)
+     - 220
+     - 254
+     - 174
+     -
+   * - Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF)
+     - 0.91 / 0.58
+     - 0.79 / 0.39
+     - 1.01 / 0.78
+     -
+   * - Settling from 500 ps to within 10 ps (ns)
+     - 730
+     - 950
+     - 720
+     -
+   * - Static phase error (ps)
+     - 7.3
+     - -1.7
+     - 15.9
+     -
+   * - Frequency error, last 20 reference periods (ppm)
+     - 1.2
+     - 2.1
+     - 0.6
+     - at most 100
+   * - Power (mW)
+     - 18.4
+     - 16.3
+     - 21.0
+     - at most 36 at tt
+   * - Run time of the transistor deck (min)
+     - 12.7
+     - 11.3
+     - 12.6
+     - 
+
+The power is that of the analog blocks with their four 200 fF loads. The logic is not
+built yet, and its budget is 0.5 mW.
+
+Note that VCTRL carries about 90 mV peak to peak at twice the VCO frequency, because the
+varactors' source, drain and body sit on it and the tank's common mode moves at 6.4 GHz.
+The loop does not see it, but it is coupled into the pump's output and it widens the
+VCO's tuning characteristic. The ripple at the reference rate, from the pump's pulses at
+lock, is about 10 mV on the 1 ns mean of VCTRL at tt. The spur bench that turns it into a
+figure is not built yet.
 
 4. Blocks
 =========

@@ -138,8 +138,21 @@ transistor loop follow the table.
   from 0.91 to 0.19 V on C2 in 6 ns, and the phase error grew to 950 ps before the loop
   turned it. The bench now starts both flip-flops cleared, as after a reset, and the phase
   error falls from 500 ps at once.
-- At the fast corner the TSPC outputs float at DC, and the operating point left a stage
-  half-way. The first feedback period was 3.5 ns, the PFD saw two feedback edges for one
+- At the fast corner the divide-by-16 gave a feedback period of 3.5 ns at the start. The
+  converters' outputs sit at mid-rail for about 3 ns until the VCO's swing builds, and the
+  TSPC stages toggle on their own in that time. The PFD saw two feedback edges for one
   reference edge, VCTRL fell to 0.04 V, and the loop took 1.2 µs to recover from the cycle
-  slip. The bench now starts every TSPC stage high and refuses a start whose first feedback
-  period is more than 5 % from 10 ns.
+  slip. Presetting the TSPC outputs did not help, since their dynamic nodes were left as the
+  operating point found them. The bench now runs the start with the pump off and no
+  reference, finds the first feedback edge that opens two regular periods, clears the PFD
+  with one short reference pulse while the pump is still off, enables the pump 1 ns before
+  the first regular reference edge, and refuses a start with no regular run of periods. This
+  is what the sequencer's CLOSE state will do.
+- The clearing pulse was first as wide as half a reference period, so it overlapped the
+  first regular edge and the reference's PWL ran backwards in time. The pulse is now 1 ns
+  wide, and the PWL refuses overlapping pulses.
+- With the loop filter on VCTRL during the band measurement, and the source holding it
+  through 1 MΩ, the varactors' charge at start-up moved VCTRL through the measurement
+  window (R times C2 is 6 ns), and every band read 0.6 % high. The preset then missed by
+  0.1 V at tt and fast. The bands are measured with VCTRL on a source again, which put the
+  preset within 35 mV of the locked VCTRL at tt.

@@ -88,15 +88,24 @@ def test_irregular_feedback_fails():
         loop.start_plan([6 * NS, 9 * NS, 20 * NS, 25 * NS, 38 * NS])
 
 
-def test_reference_pwl_rises_through_the_edge_times():
-    text = loop.clock_pwl(1.8, [5 * NS, 15 * NS], 30 * NS)
+def pwl_points(text):
     numbers = [float(word) for word in text[4:-1].split()]
-    times, volts = numbers[0::2], numbers[1::2]
-    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    return numbers[0::2], numbers[1::2]
+
+
+def test_reference_pwl_rises_through_the_edge_times():
     from bench import measure
-    assert measure.crossings(times, volts, 0.9, "rise") == pytest.approx([5 * NS, 15 * NS])
+    times, volts = pwl_points(loop.clock_pwl(1.8, [(3 * NS, 1 * NS), (5.5 * NS, 5 * NS), (15.5 * NS, 5 * NS)], 30 * NS))
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert measure.crossings(times, volts, 0.9, "rise") == pytest.approx([3 * NS, 5.5 * NS, 15.5 * NS])
+    assert measure.crossings(times, volts, 0.9, "fall") == pytest.approx([4 * NS, 10.5 * NS, 20.5 * NS])
 
 
 def test_reference_pwl_drops_a_pulse_that_the_run_would_cut():
-    text = loop.clock_pwl(1.8, [5 * NS, 25 * NS], 28 * NS)
+    text = loop.clock_pwl(1.8, [(5 * NS, 5 * NS), (25 * NS, 5 * NS)], 28 * NS)
     assert text.count(" 1.8") == 2
+
+
+def test_overlapping_pulses_fail():
+    with pytest.raises(loop.BenchError):
+        loop.clock_pwl(1.8, [(3 * NS, 5 * NS), (6 * NS, 5 * NS)], 30 * NS)

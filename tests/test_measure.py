@@ -147,6 +147,11 @@ def test_power_averages_over_the_window_only():
     assert measure.average_power(t, current, 1.8, 0, 50e-9) == pytest.approx(72e-3, rel=1e-3)
 
 
+def test_mean_of_a_ramp():
+    t = np.linspace(0, 10e-9, 101)
+    assert measure.window_mean(t, t * 1e8, 2e-9, 6e-9) == pytest.approx(0.4)
+
+
 def test_power_window_outside_record_fails():
     t = np.linspace(0, 100e-9, 11)
     with pytest.raises(measure.MeasureError):

@@ -27,7 +27,24 @@ The following table gives the figures of the closed loop and of its characterisa
 figure is from the schematic (transistors with junction areas and estimated wire loads, no
 layout), from the loop bench `loop` of `signoff/pitquad.toml`, run at the corner named.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|
+| Corner | tt, 1.8 V, 25 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | |
+| Band chosen at VPIN (code) | 7 | 4 | 10 | |
+| Bands at VPIN, code 15 to 0 (GHz) | 2.958 to 3.465 | 2.839 to 3.372 | 3.070 to 3.548 | |
+| KVCO of the chosen band (MHz/V) | 220 | 254 | 174 | |
+| Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF) | 0.91 / 0.58 | 0.79 / 0.39 | 1.01 / 0.78 | |
+| Phase error at the start (ps) | 500 | 500 | 500 | |
+| Settling to within 10 ps (ns) | 730 | 950 | 720 | |
+| Static phase error (ps) | 7.3 | -1.7 | 15.9 | |
+| Frequency error over the last 20 reference periods (ppm) | 1.2 | 2.1 | 0.6 | at most 100 |
+| Power, four 200 fF loads, logic not included (mW) | 18.4 | 16.3 | 21.0 | at most 36 at tt |
+| Run time of the transistor deck, one thread (min) | 12.7 | 11.3 | 12.6 | |
+
+The rows lock_tt, lock_corners and power are met on the schematic. The run times were taken
+with three corners running side by side on one machine, so each is under the 30 minutes a
+corner that would call for the specification's two-run form. The lock transient at tt is
+`doc/plots/lock_tt.png` and the tuning curves at tt are `doc/plots/tuning_tt.png`.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This release ends on
 `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not yet met or built.
