@@ -31,7 +31,7 @@ layout), from the loop bench `loop` of `signoff/pitquad.toml`, run at the corner
 |---|---|---|---|---|
 | Corner | tt, 1.8 V, 25 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | |
 | Band chosen at VPIN (code) | 7 | 4 | 10 | |
-| Bands at VPIN, code 15 to 0 (GHz) | 2.958 to 3.465 | 2.839 to 3.372 | 3.070 to 3.548 | |
+| Bands at VPIN, code 15 to 0 (GHz) | 2.958 to 3.465 | 2.839 to 3.378 | 3.070 to 3.552 | |
 | KVCO of the chosen band (MHz/V) | 220 | 254 | 174 | |
 | Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF) | 0.91 / 0.58 | 0.79 / 0.39 | 1.01 / 0.78 | |
 | Phase error at the start (ps) | 500 | 500 | 500 | |
