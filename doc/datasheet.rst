@@ -78,7 +78,8 @@ the trapezoidal rule and a step of at most 1/50 of a 3.6 GHz period. REF and BYP
 independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
 200 fF of MIM.
 
-The following table gives its figures at each corner, from the schematic.
+The following table gives its figures at each corner, from the schematic, as printed in one
+run of ``signoff run signoff/pitquad.toml``. The three corners ran side by side.
 
 .. list-table::
    :header-rows: 1
@@ -114,9 +115,9 @@ The following table gives its figures at each corner, from the schematic.
      - 15.9
      -
    * - Frequency error, last 20 reference periods (ppm)
-     - 1.2
+     - 1.1
      - 2.1
-     - 0.6
+     - 0.06
      - at most 100
    * - Power (mW)
      - 18.4
@@ -124,9 +125,9 @@ The following table gives its figures at each corner, from the schematic.
      - 21.0
      - at most 36 at tt
    * - Run time of the transistor deck (min)
-     - 12.7
-     - 11.3
      - 12.6
+     - 12.1
+     - 12.7
      - 
 
 The power is that of the analog blocks with their four 200 fF loads. The logic is not

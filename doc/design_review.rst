@@ -37,9 +37,9 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - C2 is the total capacitance on VCTRL. Icp is 200 µA and C1 over the total C2 is
        about 20.
      - The loop bench measures the varactors' capacitance on VCTRL at both window ends
-       (``cvar_low_pf``, ``cvar_high_pf``) before every closed-loop run, and the filter's
-       own C2 is sized from that figure. The phase_margin and model_agreement rows are
-       not built yet.
+       (``cvar_low_pf``, ``cvar_high_pf``) before every closed-loop run: 0.39 to 1.01 pF
+       over the three corners. With the filter's own 0.49 pF the total C2 is 0.9 to
+       1.5 pF. The phase_margin and model_agreement rows are not built yet.
    * - R3
      - A beta multiplier fixes gm·R, not Icp·R, so the loop gain spread 6 to 8 times from
        slow to fast and the margin fell to about 50 to 53° at both extreme corners.
