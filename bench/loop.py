@@ -2,7 +2,7 @@
 # ==============================================================================
 # loop.py : closed-loop lock bench of the whole PLL
 # ==============================================================================
-"""Usage: loop.py [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot DIR]
+"""Usage: loop.py [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot]
 
 Under signoff the corner's models come from $SIGNOFF_HEADER, the leaf blocks
 from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Run by hand, the
