@@ -135,8 +135,8 @@ built yet, and its budget is 0.5 mW.
 
 Note that VCTRL carries about 90 mV peak to peak at twice the VCO frequency, because the
 varactors' source, drain and body sit on it and the tank's common mode moves at 6.4 GHz.
-The loop does not see it, but it is coupled into the pump's output and it widens the
-VCO's tuning characteristic. The ripple at the reference rate, from the pump's pulses at
+The PFD does not see it, but it reaches the pump's output. Its effect on the VCO's
+frequency and noise has not been simulated apart. The ripple at the reference rate, from the pump's pulses at
 lock, is about 10 mV on the 1 ns mean of VCTRL at tt. The spur bench that turns it into a
 figure is not built yet.
 

@@ -61,8 +61,10 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - high
      - A shared control window of 0.45 to 1.35 V, varactor bias that tracks temperature,
        KVCO of at least 120 MHz/V, and the bank_hold row.
-     - The VCO's varactor gate bias tracks the pfet threshold. The VCO bench and its
-       bank_hold row are not built yet.
+     - The varactors are DC-coupled, gate on the tank, so the window's edge follows the
+       flat-band voltage rather than the pfet threshold. One design run at tt models moved
+       band 0111 by 22 MHz (about 0.1 V of VCTRL) from -40 to 125 °C. The VCO bench and
+       its bank_hold row, which must confirm this at the corners, are not built yet.
    * - R6
      - The reference stops mid-lock. DN holds the pump on for up to six feedback periods,
        and on return a stale lock flag handed back SEL at once.
