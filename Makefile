@@ -38,8 +38,11 @@ check: test signoff pending
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# On a failed run the benches' own output is printed, since a CI log keeps only its tail.
 signoff:
-	signoff run signoff/pitquad.toml
+	signoff run signoff/pitquad.toml || { \
+	    for log in $(BUILD)/signoff/pitquad/spec/*/*/command.log; do \
+	        echo "== $$log"; tail -n 8 "$$log"; done; exit 1; }
 
 pending:
 	@echo "== signoff/pending: rows and parts not yet met or built =="

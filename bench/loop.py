@@ -38,7 +38,6 @@ PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
 WINDOW = (0.45, 1.35)
 STEPS_PER_CYCLE = 50
-F_VCO_MAX = 3.6e9
 
 
 class BenchError(RuntimeError):
@@ -62,6 +61,11 @@ def preset_voltage(f_at_vpin, kvco, vpin, target):
         raise BenchError("the VCO gain is zero")
     volts = vpin + (target - f_at_vpin) / kvco
     return min(max(volts, WINDOW[0]), WINDOW[1])
+
+
+def fastest_frequency(f_at_vpin, kvco, vpin):
+    """Highest frequency of the chosen band inside the control window, for either sign of KVCO."""
+    return max(f_at_vpin + kvco * (edge - vpin) for edge in WINDOW)
 
 
 # ------------------------------------------------------------------------------
@@ -107,15 +111,12 @@ class Deck:
             (folder / ".spiceinit").write_text(corner.SPICEINIT)
             self.environment["SPICE_USERINIT_DIR"] = str(folder)
 
-    def run(self, name, body, minutes):
+    def run(self, name, body):
         """Run one deck; returns its log text."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(f"* pitquad {name}\n{self.header}\n{self.circuit}\n{body}\n.end\n")
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                                  capture_output=True, text=True, timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise BenchError(f"{name} ran out of its {minutes} minutes") from None
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                              capture_output=True, text=True)
         log = done.stdout + done.stderr
         (self.folder / f"{name}.log").write_text(log)
         if done.returncode or ERROR.search(log):
@@ -188,26 +189,26 @@ Cl_qn   clk_qn 0 20f
 """
 
 
-def sweep(deck, name, points, minutes):
+def sweep(deck, name, points):
     """Frequency and mean VCTRL current at each point, from one ngspice run."""
-    log = deck.run(name, oscillator_body(deck.vdd, points), minutes)
+    log = deck.run(name, oscillator_body(deck.vdd, points))
     found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
     return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
 
 
-def characterise(deck, minutes):
+def characterise(deck):
     """Bands at VPIN, gain of the chosen band and varactor capacitance at both window ends."""
     vpin = deck.vdd / 2
     target = DIVIDE * F_REF
-    bands = {code: frequency for code, (frequency, _) in enumerate(sweep(deck, "bands", [(code, vpin, 0) for code in range(16)], minutes))}
+    bands = {code: frequency for code, (frequency, _) in enumerate(sweep(deck, "bands", [(code, vpin, 0) for code in range(16)]))}
     code = pick_band(bands, target)
 
     # gain, then the varactors' charge over a 20 mV ramp up and down, so leakage cancels
-    (above, _), (below, _) = sweep(deck, "gain", [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)], minutes)
+    (above, _), (below, _) = sweep(deck, "gain", [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)])
     kvco = (above - below) / 0.2
     ramp = 0.02
     points = [(code, volts + offset, sign * ramp) for volts in WINDOW for offset, sign in ((0, 1), (ramp, -1))]
-    (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "varactors", points, minutes)
+    (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "varactors", points)
     slope = ramp / 10e-9
     capacitance = {"low": (low_down - low_up) / 2 / slope, "high": (high_down - high_up) / 2 / slope}
     return bands, code, kvco, capacitance
@@ -260,9 +261,9 @@ def clock_pwl(vdd, pulses, stop, rise=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_body(vdd, code, vctrl, ref_edges, enable, stop, save, cleared=True):
+def loop_body(vdd, code, vctrl, fastest, ref_edges, enable, stop, save, cleared=True):
     bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
-    step = 1 / (STEPS_PER_CYCLE * F_VCO_MAX)
+    step = 1 / (STEPS_PER_CYCLE * fastest)
     pump = f"pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})" if enable is not None else "0"
     return f"""
 Vdd     vdd   0 {vdd}
@@ -271,6 +272,7 @@ Ven     en    0 {vdd}
 Vpump   pump_en 0 {pump}
 Vpin    pin   0 0
 Vsel    sel   0 0
+Vstop   stop  0 0
 Vb3 b3 0 {bits[0]}
 Vb2 b2 0 {bits[1]}
 Vb1 b1 0 {bits[2]}
@@ -285,7 +287,7 @@ Rref    ref_src ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
-Xtop    vdd 0 ref byp en pump_en pin sel b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
+Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
 
 * phase lines, 200 fF each
 Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -310,16 +312,16 @@ PRE_RUN = 45e-9
 CLEAR_WIDTH = 1e-9
 
 
-def run_loop(deck, code, vctrl, stop, minutes):
+def run_loop(deck, code, vctrl, fastest, stop):
     """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead."""
-    deck.run("start", loop_body(deck.vdd, code, vctrl, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
+    deck.run("start", loop_body(deck.vdd, code, vctrl, fastest, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
     waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
     clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
     regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
     edges = [(edge, CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
 
     started = time.monotonic()
-    deck.run("loop", loop_body(deck.vdd, code, vctrl, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural), minutes)
+    deck.run("loop", loop_body(deck.vdd, code, vctrl, fastest, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural))
     elapsed = time.monotonic() - started
     return measure.read_wrdata(deck.folder / "loop.txt", SAVED), first, elapsed
 
@@ -372,7 +374,6 @@ def main():
     parser.add_argument("--stop", type=float, default=2e-6)
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
-    parser.add_argument("--minutes", type=float, default=60)
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / args.corner).resolve()
@@ -380,7 +381,7 @@ def main():
     behavioural = [name for name in args.behavioural.split(",") if name]
     deck = Deck(folder, behavioural, args.corner)
 
-    bands, code, kvco, capacitance = characterise(deck, args.minutes)
+    bands, code, kvco, capacitance = characterise(deck)
     vctrl = preset_voltage(bands[code], kvco, deck.vdd / 2, DIVIDE * F_REF)
     for number, frequency in sorted(bands.items()):
         print(f"band{number:02d}_ghz = {frequency / 1e9:.4f}")
@@ -390,7 +391,9 @@ def main():
     print(f"cvar_high_pf = {capacitance['high'] * 1e12:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
 
-    waves, first, elapsed = run_loop(deck, code, vctrl, args.stop, args.minutes)
+    fastest = fastest_frequency(bands[code], kvco, deck.vdd / 2)
+    print(f"step_ps = {1e12 / (STEPS_PER_CYCLE * fastest):.3f}")
+    waves, first, elapsed = run_loop(deck, code, vctrl, fastest, args.stop)
     found, (times, errors) = figures(waves, deck.vdd, first)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")

@@ -26,7 +26,7 @@ def main():
     deck = loop.Deck(folder, [], args.corner)
 
     points = [(code, volts, 0) for code in range(16) for volts in VOLTS]
-    found = loop.sweep(deck, "tuning", points, 60)
+    found = loop.sweep(deck, "tuning", points)
     table = np.array([frequency for frequency, _ in found]).reshape(16, VOLTS.size)
     with open(folder / "tuning.csv", "w") as stream:
         stream.write("code," + ",".join(f"f_at_{volts:.3f}V_ghz" for volts in VOLTS) + "\n")

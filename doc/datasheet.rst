@@ -50,6 +50,9 @@ The top level ``pitquad`` has the following pins.
    * - SEL
      - input
      - low selects the PLL, high the bypass clock
+   * - STOP
+     - input
+     - high clears the I and Q side of the switch at once, for a VCO that is off or stopped
    * - B3 to B0
      - input
      - bank code, B3 the MSB, 1111 the lowest band
@@ -74,7 +77,8 @@ first measures the VCO with its real loads at VCTRL = VPIN in every band, the ga
 nearest 3.2 GHz, and the capacitance that the varactors put on VCTRL at both ends of the
 control window. It presets the band code and the filter's voltages for 3.2 GHz, starts the
 feedback edge 500 ps behind the reference, and runs the whole transistor deck for 2 µs with
-the trapezoidal rule and a step of at most 1/50 of a 3.6 GHz period. REF and BYP (100.3 MHz,
+the trapezoidal rule and a step of at most 1/50 of the shortest period that the chosen band
+reaches inside the control window (``step_ps``). REF and BYP (100.3 MHz,
 independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
 200 fF of MIM.
 
@@ -156,8 +160,8 @@ closed loop's figure within the loads that differ between the benches and the lo
      - Main figures at tt
    * - vco (A = 100)
      - vco.sp
-     - 4.1
-     - 2.95 to 3.45 GHz at VCTRL 0.9 V, KVCO 209 MHz/V at code 7, 1.04 V differential peak
+     - 4.0
+     - 2.95 to 3.45 GHz at VCTRL 0.9 V, KVCO 212 MHz/V at code 7, 1.02 V differential peak
    * - ampdet
      - ampdet.sp
      - 0.08
@@ -188,8 +192,39 @@ closed loop's figure within the loads that differ between the benches and the lo
      - starts in 314 ns from a 100 ns supply ramp
    * - clksw and four outbuf
      - clksw.sp
-     - 6.7
-     - shortest phase 312 ps through both handovers
+     - 6.6
+     - shortest phase 312 ps through both handovers (300 ps at slow)
+
+The switch is also judged with its PLL clocks at rest, the case of a VCO that is off or
+stopped. The ``switch`` bench (``bench/switch_stopped.sp``) stops the clocks with I high and
+with I low, then raises STOP and SEL. The following table gives its rows from one run of
+``signoff run signoff/pitquad.toml`` (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - From STOP to the first BYP edge on OIP (ns)
+     - STOP_TT
+     - STOP_SLOW
+     - STOP_FAST
+     - at most 25
+   * - First high phase of BYP on OIP (ns)
+     - HIGH_TT
+     - HIGH_SLOW
+     - HIGH_FAST
+     - at least 4.5
+   * - Highest level of a Q line once cleared (V)
+     - Q_TT
+     - Q_SLOW
+     - Q_FAST
+     - at most 0.1
+
+The delay depends on the phase of BYP at STOP, from one to two BYP periods.
 
 5. Not yet built
 ================

@@ -93,3 +93,65 @@ built, the part is named and the finding stays on ``signoff/pending``.
        corner, the specification's two-run form applies there.
      - The loop bench prints its own run time (``run_minutes``). The measured times are
        in the datasheet.
+
+2. Second review
+================
+
+A second reading of the plan, with no simulation, gave six more cases. Each was checked with
+the shortest run that could show it, or, for the logic that is not built yet, written into
+the logic's own rules (``doc/logic.rst``). The following table keeps each case that held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Two counts within ±1 of W pass before the loop has acquired, with a dead pump, or
+       while the PFD slips cycles at under 1 MHz, so lock was asserted on a loop that was
+       not phase-locked.
+     - Lock needs a phase test as well as the count: UP and DN short for 64 consecutive
+       reference cycles, and lock is cleared on repeated violations (logic, section 1).
+     - Not built yet: the logic bench (``case-phase-lock`` on the pending list).
+   * - C2
+     - One missing reference edge dropped EN through the early detector, but live loss was
+       never raised, so nothing re-entered CLOSE and lock stayed asserted on a free-running
+       VCO.
+     - The early trip is latched, clears lock and re-enters CLOSE on the next REF toggle
+       (logic, section 2).
+     - Not built yet: ``case-missing-edge``.
+   * - C3
+     - The tail code is set once at one temperature. At ss, calibrated at 125 °C, the
+       swing at -40 °C was 0.37 V at bank 1000 and 0.42 V in band 4, and calibrated at
+       -40 °C, AMP found no code at all (0.50 V at 111). At ff, calibrated at -40 °C, it
+       fell to 0.68 V at 125 °C (``bench/blocks/vco_temp.sp``, schematic).
+     - The VCO's reference enable is a pfet at the supply, the reference resistor is
+       res_xhigh_po, and AMP holds the tail code one step above the first code with OK
+       asserted. The worst swing after a temperature move is then 0.81 V (ff, calibrated
+       at -40 °C, read at 125 °C in band 10).
+     - ``bench/blocks/vco_temp.sp`` at slow and fast with the temperature moved. The AMP
+       rule is in the logic (section 6), and the VCO bench's rows are not built yet
+       (``case-amp-temperature``).
+   * - C4
+     - Reference lost during BAND resumed in CLOSE with an unfinished code, and the PLL
+       hung with neither lock nor band_fail. Lost in CLOSE, the pump drained the filter.
+     - Live loss drops EN in every state. On return the sequencer re-enters CLOSE only if
+       CHECK had passed, and otherwise restarts BAND with PIN asserted (logic, section 3).
+     - Not built yet: ``case-lost-in-band``.
+   * - C5
+     - A stopped feedback clock stops the counter and the loss-of-reference detector, so
+       lock stayed asserted with no output clock, and an amplitude fault waited for ever
+       in BAND.
+     - The reference domain times every window and takes a late one as a zero count, which
+       clears lock and raises fmon_err or band_fail (logic, section 4).
+     - Not built yet: ``case-stopped-fb``.
+   * - C6
+     - With the VCO off, I and Q may rest high, so the switch's enable latches never opened
+       and BYP never reached the output.
+     - The switch has a STOP input that clears the I and Q side at either resting level,
+       driven by the logic whenever the VCO is off or stopped (logic, section 5).
+     - The ``switch`` bench and its rows stop_bypass, stop_bypass_phase and stop_q_rest,
+       at every corner.

@@ -33,6 +33,17 @@ swapped from behavioural models to transistors.
   varactor is now DC-coupled, gate on the tank and S/D/B on VCTRL, where the window runs from
   accumulation towards depletion and follows the flat-band voltage.
 
+- The tail reference's enable was an nfet above the diode, whose source sat at Vgs. At ss and
+  -40 °C it cut the reference to less than half, and the amplitude step found no code (0.50 V
+  at 111). The enable is now a pfet at the supply end.
+- With the reference on res_high_po, whose resistance rises with temperature as fast as
+  VDD - Vgs does, the tail current was flat while the coil's Q fell when hot. A code chosen at
+  -40 °C at ff gave 0.68 V at 125 °C. The resistor is now res_xhigh_po, and the amplitude step
+  holds one code above the first OK.
+- A first swing-over-temperature deck started the tank with 0.4 V differential. The spike
+  latched OK through the detector's hysteresis while the swing was only 0.66 V. The deck now
+  starts with a 0.1 V kick.
+
 1.3 SCL divide-by-2 and converters
 ----------------------------------
 
@@ -59,7 +70,24 @@ swapped from behavioural models to transistors.
 - The pump's cascode bias loop could rest at zero current. A weak always-on device starts it.
 - A resistance read as 1/I instead of V/I made the 12 kΩ unit 10.8 kΩ. It is now l = 51 µm.
 
-1.5 Benches
+1.5 Bypass switch
+-----------------
+
+- The switch's twelve kit flip-flops made 288 of the closed loop's 764 transistors, and the
+  deck's time follows its transistor count. Hand-made falling-edge TSPC flops with a shared
+  first stage for each pair of lines brought the switch from 410 to 171 transistors.
+- With the PLL clocks at rest and I high, the enable latch, which was open only while its
+  line was low, never cleared, so BYP never reached the output. A STOP input now clears the
+  I and Q side at either resting level.
+- In the first TSPC design the clock device sat next to the middle node of the output
+  stage, and charge sharing cut the first PLL pulse after enable to 236 ps at fast. The
+  clock device is now at the supply.
+- The flops' outputs glitched by 0.45 to 0.72 V on the enable and request lines. An inverter
+  after each second stage, and weaker first-stage pull-ups, keep them under 0.01 V.
+- A first-stage pull-up of 0.42 µm did not settle in half a period at ss (first pulse
+  294 ps). It is now 0.64 µm.
+
+1.6 Benches
 -----------
 
 - Kit MOSFETs written with an ``M`` prefix were refused, because the kit's devices are
@@ -156,3 +184,11 @@ transistor loop follow the table.
   window (R times C2 is 6 ns), and every band read 0.6 % high. The preset then missed by
   0.1 V at tt and fast. The bands are measured with VCTRL on a source again, which put the
   preset within 35 mV of the locked VCTRL at tt.
+- The first sign-off run in CI ended in SIGNOFF FAIL after 66 minutes, where the same run
+  here had taken 14 minutes with the three corners side by side. The log kept only its tail,
+  which did not name the failing row. The bench then stopped each ngspice run after 60
+  minutes of its own, and a slower machine running the corners on two cores can pass that,
+  so the likely cause was that limit. The bench now sets no time limit of its own (sign-off's
+  bench limit is 240 minutes), its step is 1/50 of the fastest period that the chosen band
+  reaches in the window rather than of 3.6 GHz, the switch lost 239 transistors, and a failed
+  run prints the tail of every bench's own output.

@@ -2,7 +2,7 @@
 * pitquad.sp : quadrature clock PLL, top level
 * ==============================================================================
 
-.subckt pitquad VDD VSS REF BYP EN PUMP_EN PIN SEL B3 B2 B1 B0 A2 A1 A0 FB OK OIP OIN OQP OQN
+.subckt pitquad VDD VSS REF BYP EN PUMP_EN PIN SEL STOP B3 B2 B1 B0 A2 A1 A0 FB OK OIP OIN OQP OQN
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -33,7 +33,7 @@ Xdiv16  VDD VSS clk_ip FB                                           tspc_div16
 * ------------------------------------------------------------------------------
 * Bypass switch and output buffers
 * ------------------------------------------------------------------------------
-Xsw     VDD VSS clk_ip clk_in clk_qp clk_qn BYP SEL sw_ip sw_in sw_qp sw_qn  clksw
+Xsw     VDD VSS clk_ip clk_in clk_qp clk_qn BYP SEL STOP sw_ip sw_in sw_qp sw_qn  clksw
 Xbuf_ip VDD VSS sw_ip OIP                                           outbuf
 Xbuf_in VDD VSS sw_in OIN                                           outbuf
 Xbuf_qp VDD VSS sw_qp OQP                                           outbuf

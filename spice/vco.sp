@@ -31,9 +31,14 @@ Cw_tail  tail   VSS    5f
 * ------------------------------------------------------------------------------
 * tail current DAC
 * ------------------------------------------------------------------------------
-* reference, 100 uA
-XRref    VDD    ref    VSS    sky130_fd_pr__res_high_po    w=1     l=20
-XMen     ref    EN     nbias  VSS    sky130_fd_pr__nfet_01v8      w=4    l=0.15  ad=1.16   as=1.16   pd=9.16   ps=9.16
+* reference, 117 uA at tt
+* The enable switch is a pfet at the supply end. As an nfet above the diode its
+* source sat at Vgs, and at ss, -40 C it cut the reference to less than half.
+* The xhigh_po resistor has almost no temperature slope, so the reference rises
+* about 9 % from -40 to 125 C with VDD - Vgs and offsets part of the coil's
+* lower Q when hot (high_po rises 9 % itself and cancelled that).
+XMen     top    enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=10   l=0.15  ad=2.9    as=2.9    pd=21.16  ps=21.16
+XRref    top    nbias  VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
 XMref    nbias  nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
 
 Cw_nbias nbias  VSS    5f

@@ -109,3 +109,15 @@ def test_reference_pwl_drops_a_pulse_that_the_run_would_cut():
 def test_overlapping_pulses_fail():
     with pytest.raises(loop.BenchError):
         loop.clock_pwl(1.8, [(3 * NS, 5 * NS), (6 * NS, 5 * NS)], 30 * NS)
+
+
+def test_fastest_frequency_is_at_the_window_top_for_a_rising_gain():
+    assert loop.fastest_frequency(3.2e9, 200e6, 0.9) == pytest.approx(3.29e9)
+
+
+def test_fastest_frequency_is_at_the_window_bottom_for_a_falling_gain():
+    assert loop.fastest_frequency(3.2e9, -200e6, 0.9) == pytest.approx(3.29e9)
+
+
+def test_fastest_frequency_moves_with_the_whole_gain():
+    assert loop.fastest_frequency(3.2e9, 400e6, 0.9) == pytest.approx(3.38e9)
