@@ -83,7 +83,8 @@ independent of REF) enter through 100 Ω with 100 ps edges, and each phase line 
 200 fF of MIM.
 
 The following table gives its figures at each corner, from the schematic, as printed in one
-run of ``signoff run signoff/pitquad.toml``. The three corners ran side by side.
+run of ``signoff run signoff/pitquad.toml`` through ``.ci/run`` held to two cores, so two
+corners ran side by side and the third after them.
 
 .. list-table::
    :header-rows: 1
@@ -96,42 +97,42 @@ run of ``signoff run signoff/pitquad.toml``. The three corners ran side by side.
    * - Band chosen at VPIN (code)
      - 7
      - 4
-     - 10
+     - 11
      -
    * - KVCO of the chosen band (MHz/V)
-     - 220
-     - 254
-     - 174
+     - 223
+     - 236
+     - 184
      -
    * - Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF)
-     - 0.91 / 0.58
-     - 0.79 / 0.39
-     - 1.01 / 0.78
+     - 0.92 / 0.59
+     - 0.72 / 0.40
+     - 0.99 / 0.10
      -
    * - Settling from 500 ps to within 10 ps (ns)
-     - 730
-     - 950
-     - 720
+     - 690
+     - 980
+     - 700
      -
    * - Static phase error (ps)
-     - 7.3
-     - -1.7
-     - 15.9
+     - 7.8
+     - -1.8
+     - 12.3
      -
    * - Frequency error, last 20 reference periods (ppm)
-     - 1.1
-     - 2.1
-     - 0.06
+     - 0.23
+     - 3.4
+     - 0.24
      - at most 100
    * - Power (mW)
-     - 18.4
-     - 16.3
-     - 21.0
+     - 18.2
+     - 16.5
+     - 20.1
      - at most 36 at tt
    * - Run time of the transistor deck (min)
-     - 12.6
-     - 12.1
-     - 12.7
+     - 5.8
+     - 5.6
+     - 5.7
      - 
 
 The power is that of the analog blocks with their four 200 fF loads. The logic is not
@@ -209,19 +210,19 @@ with I low, then raises STOP and SEL. The following table gives its rows from on
      - fast
      - Limit
    * - From STOP to the first BYP edge on OIP (ns)
-     - STOP_TT
-     - STOP_SLOW
-     - STOP_FAST
+     - 13.5
+     - 13.6
+     - 13.4
      - at most 25
    * - First high phase of BYP on OIP (ns)
-     - HIGH_TT
-     - HIGH_SLOW
-     - HIGH_FAST
+     - 4.99
+     - 4.99
+     - 5.00
      - at least 4.5
    * - Highest level of a Q line once cleared (V)
-     - Q_TT
-     - Q_SLOW
-     - Q_FAST
+     - 0.000
+     - 0.003
+     - 0.000
      - at most 0.1
 
 The delay depends on the phase of BYP at STOP, from one to two BYP periods.

@@ -37,9 +37,9 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - C2 is the total capacitance on VCTRL. Icp is 200 µA and C1 over the total C2 is
        about 20.
      - The loop bench measures the varactors' capacitance on VCTRL at both window ends
-       (``cvar_low_pf``, ``cvar_high_pf``) before every closed-loop run: 0.39 to 1.01 pF
-       over the three corners. With the filter's own 0.49 pF the total C2 is 0.9 to
-       1.5 pF. The phase_margin and model_agreement rows are not built yet.
+       (``cvar_low_pf``, ``cvar_high_pf``) before every closed-loop run: 0.10 to 0.99 pF
+       over the three corners, the least at fast with VCTRL at 1.35 V. With the filter's
+       own 0.49 pF the total C2 is 0.6 to 1.5 pF. The phase_margin and model_agreement rows are not built yet.
    * - R3
      - A beta multiplier fixes gm·R, not Icp·R, so the loop gain spread 6 to 8 times from
        slow to fast and the margin fell to about 50 to 53° at both extreme corners.
@@ -150,7 +150,9 @@ the logic's own rules (``doc/logic.rst``). The following table keeps each case t
      - Not built yet: ``case-stopped-fb``.
    * - C6
      - With the VCO off, I and Q may rest high, so the switch's enable latches never opened
-       and BYP never reached the output.
+       and BYP never reached the output. The earlier switch in the ``switch`` bench at tt,
+       with SEL raised and I at rest high, gave no BYP edge on OIP within 40 ns, and its QP
+       line stayed at 1.8 V.
      - The switch has a STOP input that clears the I and Q side at either resting level,
        driven by the logic whenever the VCO is off or stopped (logic, section 5).
      - The ``switch`` bench and its rows stop_bypass, stop_bypass_phase and stop_q_rest,
