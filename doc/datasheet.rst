@@ -198,7 +198,8 @@ closed loop's figure within the loads that differ between the benches and the lo
 
 The switch is also judged with its PLL clocks at rest, the case of a VCO that is off or
 stopped. The ``switch`` bench (``bench/switch_stopped.sp``) stops the clocks with I high and
-with I low, then raises STOP and SEL. The following table gives its rows from one run of
+with I low, then raises STOP and SEL, and also powers up with STOP and SEL already high and
+no PLL clock. The following table gives its rows from one run of
 ``signoff run signoff/pitquad.toml`` (schematic).
 
 .. list-table::
@@ -225,7 +226,9 @@ with I low, then raises STOP and SEL. The following table gives its rows from on
      - 0.000
      - at most 0.1
 
-The delay depends on the phase of BYP at STOP, from one to two BYP periods.
+The delay depends on the phase of BYP at STOP, from one to two BYP periods. At power-up
+with STOP and SEL already high, BYP reaches OIP at its first edge, 3.5 to 3.7 ns from the
+start.
 
 5. Not yet built
 ================

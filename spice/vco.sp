@@ -48,18 +48,18 @@ XMip     enb    EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMin     enb    EN     VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=2.16   ps=2.16
 XMoff    nbias  enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
 
-* base leg, 0.75 mA
+* base leg, 0.77 mA at tt
 XMt      tail   nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=75   l=0.3   ad=21.75  as=21.75  pd=151.2  ps=151.2
 
-* A0 leg, 0.3 mA
+* A0 leg, 0.28 mA at tt
 XMs0     tail   A0     d0     VSS    sky130_fd_pr__nfet_01v8      w=7    l=0.15  ad=2.03   as=2.03   pd=15.16  ps=15.16
 XMt0     d0     nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=30   l=0.3   ad=8.7    as=8.7    pd=61.16  ps=61.16
 
-* A1 leg, 0.6 mA
+* A1 leg, 0.56 mA at tt
 XMs1     tail   A1     d1     VSS    sky130_fd_pr__nfet_01v8      w=14   l=0.15  ad=4.06   as=4.06   pd=29.16  ps=29.16
 XMt1     d1     nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=60   l=0.3   ad=17.4   as=17.4   pd=121.2  ps=121.2
 
-* A2 leg, 1.2 mA
+* A2 leg, 1.07 mA at tt
 XMs2     tail   A2     d2     VSS    sky130_fd_pr__nfet_01v8      w=28   l=0.15  ad=8.12   as=8.12   pd=57.16  ps=57.16
 XMt2     d2     nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=120  l=0.3   ad=34.8   as=34.8   pd=241.2  ps=241.2
 
