@@ -11,8 +11,6 @@ same are built from signoff/pitquad.limits.toml and spice/.
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -20,16 +18,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import corner, measure  # noqa: E402
-
-ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "pfd", "cp", "lpf", "clksw", "outbuf"]
-PARENTS = ["vco", "div2", "pitquad"]
-CHILDREN = {"vco": ["coil", "capbank"], "div2": ["scl_latch"]}
-BEHAVIOURAL = sorted(path.stem for path in (ROOT / "spice" / "behavioural").glob("*.sp"))
-CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector|"
-                   r"^Too (few|many) parameters|Unable to open", re.M)
+from bench import measure  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from bench.oscillator import sweep  # noqa: E402
 
 F_REF = 100e6
 F_BYP = 100.3e6
@@ -38,10 +29,6 @@ PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
 WINDOW = (0.45, 1.35)
 STEPS_PER_CYCLE = 50
-
-
-class BenchError(RuntimeError):
-    """A simulation that failed or gave no usable result."""
 
 
 # ------------------------------------------------------------------------------
@@ -66,134 +53,6 @@ def preset_voltage(f_at_vpin, kvco, vpin, target):
 def fastest_frequency(f_at_vpin, kvco, vpin):
     """Highest frequency of the chosen band inside the control window, for either sign of KVCO."""
     return max(f_at_vpin + kvco * (edge - vpin) for edge in WINDOW)
-
-
-# ------------------------------------------------------------------------------
-# Decks
-# ------------------------------------------------------------------------------
-
-def without_subcircuits(text, names):
-    """The netlist with the named subcircuits taken out."""
-    keep, skipping = [], False
-    for line in text.split("\n"):
-        words = line.split()
-        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() in names:
-            skipping = True
-        if not skipping:
-            keep.append(line)
-        if skipping and words and words[0].lower() == ".ends":
-            skipping = False
-    return "\n".join(keep)
-
-
-class Deck:
-    """The corner's header and the circuit's subcircuits, with chosen blocks behavioural."""
-
-    def __init__(self, folder, behavioural, corner_name):
-        self.folder = folder
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or corner.corners()[corner_name]["vdd"])
-        unknown = set(behavioural) - set(BEHAVIOURAL)
-        if unknown:
-            raise BenchError(f"no behavioural model of {', '.join(sorted(unknown))}")
-        replaced = set(behavioural) | {child for name in behavioural for child in CHILDREN.get(name, [])}
-        if "SIGNOFF_HEADER" in os.environ:
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-            leaves = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        else:
-            self.header = corner.header(corner_name) + f".include {CELLS}\n"
-            leaves = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in LEAVES if name not in replaced)
-        parents = "\n".join((ROOT / "spice" / f"{name}.sp").read_text() for name in PARENTS if name not in replaced)
-        models = "\n".join((ROOT / "spice" / "behavioural" / f"{name}.sp").read_text() for name in behavioural)
-        self.circuit = "\n".join([without_subcircuits(leaves, replaced), parents, models])
-        self.behavioural = replaced
-        self.environment = dict(os.environ)
-        if "SIGNOFF_HEADER" not in os.environ:
-            (folder / ".spiceinit").write_text(corner.SPICEINIT)
-            self.environment["SPICE_USERINIT_DIR"] = str(folder)
-
-    def run(self, name, body):
-        """Run one deck; returns its log text."""
-        deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* pitquad {name}\n{self.header}\n{self.circuit}\n{body}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                              capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or ERROR.search(log):
-            found = ERROR.search(log)
-            raise BenchError(f"{name}: ngspice failed ({found[0] if found else done.returncode}); see {self.folder / name}.log")
-        return log
-
-
-def values(log, names):
-    """The named 'name = number' lines of a log; a missing or failed one is an error."""
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)", log)
-        if not match:
-            raise BenchError(f"no value {name} in the log")
-        found[name] = float(match[1])
-    return found
-
-
-# ------------------------------------------------------------------------------
-# Oscillator with its loads
-# ------------------------------------------------------------------------------
-
-def oscillator_body(vdd, points):
-    """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
-
-    Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns); point k
-    prints cycles_time_k (20 periods) and i_ctl_k (mean current of the VCTRL source).
-    VCTRL is a source: with the loop filter on it instead, the varactors' charge
-    at start-up moved VCTRL through the measurement and read 0.6 % high.
-    """
-    runs = []
-    for number, (code, vctrl, ramp) in enumerate(points):
-        bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), bits)]
-        runs += [f"alter @vctl[pwl] = [ 0 {vctrl} 6n {vctrl} 16n {vctrl + ramp} ]",
-                 "tran 2p 16n 0 2p",
-                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30",
-                 f"meas tran i_ctl_{number} avg i(vctl) from=7n to=16n"]
-    control = "\n".join(runs)
-    return f"""
-Vdd     vdd 0 {vdd}
-Ven     en  0 {vdd}
-Vctl    vctrl 0 pwl(0 {vdd / 2} 16n {vdd / 2})
-Vb3 b3 0 0
-Vb2 b2 0 0
-Vb1 b1 0 0
-Vb0 b0 0 0
-Va2 a2 0 {vdd}
-Va1 a1 0 0
-Va0 a0 0 0
-Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
-Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ckp ckn vco
-Xamp    vdd 0 ckp ckn ib_amp ok ampdet
-Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
-Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos
-Xc2c_q  vdd 0 qp qn ib_c2c clk_qp clk_qn cml2cmos
-Bprobe  tank 0 V = v(ckp) - v(ckn)
-Cw_ckp  ckp 0 15f
-Cw_ckn  ckn 0 15f
-Cl_ip   clk_ip 0 20f
-Cl_in   clk_in 0 20f
-Cl_qp   clk_qp 0 20f
-Cl_qn   clk_qn 0 20f
-.ic v(ckp)={vdd / 2 + 0.2} v(ckn)={vdd / 2 - 0.2}
-.options method=trap
-.control
-{control}
-.endc
-"""
-
-
-def sweep(deck, name, points):
-    """Frequency and mean VCTRL current at each point, from one ngspice run."""
-    log = deck.run(name, oscillator_body(deck.vdd, points))
-    found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
-    return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
 
 
 def characterise(deck):

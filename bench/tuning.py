@@ -12,6 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import loop  # noqa: E402
+from bench.deck import ROOT, Deck  # noqa: E402
+from bench.oscillator import sweep  # noqa: E402
 
 VOLTS = np.linspace(loop.WINDOW[0], loop.WINDOW[1], 5)
 
@@ -21,12 +23,12 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
-    folder = Path(args.out or loop.ROOT / "build" / "tuning" / args.corner).resolve()
+    folder = Path(args.out or ROOT / "build" / "tuning" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = loop.Deck(folder, [], args.corner)
+    deck = Deck(folder, [], args.corner)
 
     points = [(code, volts, 0) for code in range(16) for volts in VOLTS]
-    found = loop.sweep(deck, "tuning", points)
+    found = sweep(deck, "tuning", points)
     table = np.array([frequency for frequency, _ in found]).reshape(16, VOLTS.size)
     with open(folder / "tuning.csv", "w") as stream:
         stream.write("code," + ",".join(f"f_at_{volts:.3f}V_ghz" for volts in VOLTS) + "\n")

@@ -4,7 +4,7 @@
 
 import pytest
 
-from bench import loop
+from bench import deck, loop
 
 
 def test_band_nearest_target():
@@ -41,18 +41,18 @@ def test_preset_with_no_gain_fails():
 
 def test_swapped_subcircuits_are_taken_out():
     text = ".subckt vco a b\nr1 a b 1\n.ends vco\n.subckt cp c d\nr2 c d 1\n.ends\nx1 a b vco\n"
-    kept = loop.without_subcircuits(text, {"vco"})
+    kept = deck.without_subcircuits(text, {"vco"})
     assert ".subckt vco" not in kept and "r1" not in kept
     assert ".subckt cp c d" in kept and "x1 a b vco" in kept
 
 
 def test_log_values_must_all_be_there():
     log = "cycles_time_0 = 6.25e-09 targ= 1e-8\ni_ctl_0 = -2.0e-06\n"
-    assert loop.values(log, ["cycles_time_0", "i_ctl_0"]) == {"cycles_time_0": 6.25e-09, "i_ctl_0": -2.0e-06}
-    with pytest.raises(loop.BenchError):
-        loop.values(log, ["cycles_time_1"])
-    with pytest.raises(loop.BenchError):
-        loop.values("cycles_time_0 = failed\n", ["cycles_time_0"])
+    assert deck.values(log, ["cycles_time_0", "i_ctl_0"]) == {"cycles_time_0": 6.25e-09, "i_ctl_0": -2.0e-06}
+    with pytest.raises(deck.BenchError):
+        deck.values(log, ["cycles_time_1"])
+    with pytest.raises(deck.BenchError):
+        deck.values("cycles_time_0 = failed\n", ["cycles_time_0"])
 
 
 # ------------------------------------------------------------------------------
