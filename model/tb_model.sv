@@ -315,6 +315,49 @@ module tb_model;
     $display("band_code = %0d", band);
     $display("amp_code = %0d", amp);
     $display("vctrl_final_v = %.4f", vctrl);
+
+    if (self_test) run_self_test();
+  endtask
+
+  // ---------------------------------------------------------------------------
+  // Frequency monitor self-test through the register port
+  // ---------------------------------------------------------------------------
+
+  localparam logic [3:0] CONTROL   = 4'h0;
+  localparam logic [3:0] EVENTS    = 4'h5;
+  localparam int         TEST_BIT  = 4;
+  localparam int         DONE_BIT  = 3;
+
+  task automatic write_register(logic [3:0] address, logic [7:0] value);
+    @(negedge byp_clk);
+    reg_addr  = address;
+    reg_wdata = value;
+    reg_write = 1;
+    @(negedge byp_clk);
+    reg_write = 0;
+  endtask
+
+  task automatic read_register(logic [3:0] address, output logic [7:0] value);
+    @(negedge byp_clk);
+    reg_addr = address;
+    #1;
+    value = reg_rdata;
+  endtask
+
+  // The test bit is a strobe beside the other control bits, so they are written back as read
+  task automatic run_self_test();
+    logic [7:0] value;
+
+    read_register(CONTROL, value);
+    write_register(CONTROL, value | 8'(1 << TEST_BIT));
+
+    // test_done drops when the test starts, so wait for the sequencer to leave lock first
+    wait (!locked);
+    do
+      read_register(EVENTS, value);
+    while (!value[DONE_BIT]);
+
+    $display("fmon_errors = %0d", value[5:4]);
   endtask
 
 endmodule
