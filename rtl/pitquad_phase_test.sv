@@ -12,15 +12,16 @@ module pitquad_phase_test (
     output logic slipping
 );
 
-    // A falling-edge sample passes pulses of up to half a period, so the clean
-    // run is 160 cycles rather than 64 to reject the same slow slips.
-    localparam logic [7:0] CLEAN_CYCLES = 8'd160;
+    // A falling-edge sample passes pulses of up to half a period, so a slip
+    // shows only in the second half of each slip period. 512 clean cycles
+    // reject slips of a frequency error above 0.1 %.
+    localparam logic [9:0] CLEAN_CYCLES = 10'd512;
     localparam logic [4:0] SLIP_LIMIT   = 5'd4;
 
     logic        up_late;
     logic        dn_late_sync;
     logic        violation;
-    logic [7:0]  clean_run;
+    logic [9:0]  clean_run;
     logic [15:0] history;
     logic [4:0]  recent;
 

@@ -60,14 +60,17 @@ module pitquad_registers (
     localparam logic [3:0] COUNT_LOW     = 4'h8;
     localparam logic [3:0] COUNT_HIGH    = 4'h9;
 
-    logic force_bypass;
-    logic loss_sticky;
-    logic vco_enabled_sync;
-    logic fb_stopped_sync;
-    logic bypass_hold_sync;
-    logic band_fail_sync;
-    logic loss_live_sync;
-    logic loss_hold_sync;
+    logic       force_bypass;
+    logic [7:0] count_low;
+    logic [7:0] count_high;
+    logic       loss_sticky;
+    logic       vco_enabled_sync;
+    logic       fb_stopped_sync;
+    logic       bypass_hold_sync;
+    logic       band_fail_sync;
+    logic       loss_live_sync;
+    logic       loss_hold_sync;
+    logic       vco_running;
 
     // -------------------------------------------------------------------------
     // Writes
@@ -122,6 +125,9 @@ module pitquad_registers (
     // -------------------------------------------------------------------------
     // Reads
     // -------------------------------------------------------------------------
+    assign count_low  = last_count[7:0];
+    assign count_high = {4'b0000, last_count[11:8]};
+
     always_comb
         case (reg_addr)
             CONTROL:       reg_rdata = {4'b0000, relock, force_bypass, 1'b0, enable};
@@ -132,8 +138,8 @@ module pitquad_registers (
             EVENTS:        reg_rdata = {2'b00, test_errors, test_done, amp_fault, loss_sticky, loss_live_sync};
             BAND_CODE:     reg_rdata = {4'b0000, band};
             AMP_CODE:      reg_rdata = {5'b00000, amp};
-            COUNT_LOW:     reg_rdata = last_count[7:0];
-            COUNT_HIGH:    reg_rdata = {4'b0000, last_count[11:8]};
+            COUNT_LOW:     reg_rdata = count_low;
+            COUNT_HIGH:    reg_rdata = count_high;
             default:       reg_rdata = 8'h00;
         endcase
 
@@ -148,14 +154,17 @@ module pitquad_registers (
                  loss_hold_sync})
     );
 
-    // SEL follows STOP by one cycle, so a stopped VCO is never waited on
+    // With the VCO off or stopped, SEL follows STOP by one cycle, so the
+    // switch never waits on a clock that does not run
+    assign vco_running = vco_enabled_sync && !fb_stopped_sync;
+
     always_ff @(posedge byp_clk or negedge rst_n)
         if (!rst_n) begin
             stop <= 1'b1;
             sel  <= 1'b1;
         end else begin
-            stop <= !vco_enabled_sync || fb_stopped_sync;
-            sel  <= stop || force_bypass || bypass_hold_sync || band_fail_sync || loss_hold_sync;
+            stop <= !vco_running;
+            sel  <= stop || (vco_running && (force_bypass || bypass_hold_sync || band_fail_sync || loss_hold_sync));
         end
 
 endmodule

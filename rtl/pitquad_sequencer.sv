@@ -221,12 +221,11 @@ module pitquad_sequencer (
                 test_pending <= 1'b1;
 
             if (!enable || restart_toggle != restart_last) begin
-                // Disabled or restarted
+                // Disabled or restarted; SEL waits for EN to drop, in RESET
                 state        <= RESET;
                 counting     <= 1'b0;
                 window_abort <= 1'b1;
                 locked       <= 1'b0;
-                bypass_hold  <= 1'b1;
                 test_pending <= 1'b0;
             end else if (loss_held && !loss_acknowledge) begin
                 // Reference back after a live loss
@@ -271,6 +270,7 @@ module pitquad_sequencer (
                 case (state)
                     RESET: begin
                         cycles       <= '0;
+                        bypass_hold  <= 1'b1;
                         band         <= 4'b1000;
                         amp          <= '0;
                         check_passed <= 1'b0;
@@ -432,7 +432,7 @@ module pitquad_sequencer (
                             counting     <= 1'b0;
                             cycles       <= '0;
                             window_abort <= 1'b1;
-                            if (relock) begin
+                            if (relock && !band_override_on) begin
                                 state        <= BAND;
                                 band         <= 4'b1000;
                                 bit_index    <= 2'd3;
@@ -462,7 +462,7 @@ module pitquad_sequencer (
                                     fmon_err <= 1'b1;
                                 if (!in_lock_window) begin
                                     locked <= 1'b0;
-                                    if (relock) begin
+                                    if (relock && !band_override_on) begin
                                         state        <= BAND;
                                         band         <= 4'b1000;
                                         bit_index    <= 2'd3;
