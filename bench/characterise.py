@@ -1,0 +1,329 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# characterise.py : block simulations that the loop model is fitted to
+# ==============================================================================
+"""Usage: characterise.py [--corner tt] [--out DIR]"""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import measure  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+
+GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
+F_TANK = 3.2e9
+DIVIDER_RUN = 12e-9
+RESET_RUN = 15e-9
+
+
+# ------------------------------------------------------------------------------
+# Pump, buffer and filter
+# ------------------------------------------------------------------------------
+
+def pump_body(vdd, grid):
+    """The pump with its bias, VCTRL a source; the filter alone on a second source."""
+    low, high, step = grid[0], grid[-1], round(grid[1] - grid[0], 6)
+    return f"""
+Vdd     vdd   0 {vdd}
+Ven     en    0 {vdd}
+Vpe     pump_en 0 {vdd}
+Vpin    pin   0 0
+Vup     up    0 {vdd}
+Vupb    upb   0 0
+Vdn     dn    0 0
+Vdnb    dnb   0 {vdd}
+Vctl    vctrl 0 dc {vdd / 2} ac 1
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xcp     vdd 0 up upb dn dnb pump_en pin vpin ib_cp ib_ugb vctrl   cp
+
+Vfil    vfil  0 dc {vdd / 2} ac 1
+Xlpf    vfil  0 lpf
+
+.options method=trap
+.control
+op
+print v(vpin)
+dc vctl {low} {high} {step}
+wrdata pump_up.txt i(vctl)
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+dc vctl {low} {high} {step}
+wrdata pump_dn.txt i(vctl)
+alter vdn dc = 0
+alter vdnb dc = {vdd}
+ac dec 10 1e3 1e10
+wrdata pump_ac.txt i(vctl) i(vfil)
+alter vpe dc = 0
+alter vpin dc = {vdd}
+dc vctl {low} {high} {step}
+wrdata pump_pin.txt i(vctl)
+.endc
+"""
+
+
+def dc_currents(path, grid):
+    """Current that the circuit drives into the source at each grid voltage of a .dc sweep (A)."""
+    waves = measure.read_wrdata(path, ["i"])
+    volts, current = waves["i"]
+    if volts.size != len(grid) or not np.allclose(volts, grid, atol=1e-6):
+        raise BenchError(f"{path.name}: the sweep does not hold the grid")
+    return current
+
+
+def filter_elements(frequency, admittance):
+    """R, C1 and C2 of a series R-C1 with C2 across it, from its admittance.
+
+    C2 comes from the highest frequency and then R and C1 from the frequency
+    nearest the zero, refined twice, so neither reading needs the other's
+    asymptote to hold exactly.
+    """
+    frequency, admittance = np.asarray(frequency, float), np.asarray(admittance, complex)
+    if frequency.size < 3 or frequency.shape != admittance.shape or np.any(admittance.imag <= 0):
+        raise BenchError("the filter's admittance is not that of a capacitive network")
+    omega = 2 * np.pi * frequency
+    total = admittance[0].imag / omega[0]
+    c2, r, c1 = admittance[-1].imag / omega[-1], 0.0, total
+    for _ in range(3):
+        zero = np.argmin(np.abs(omega * r * c1 - 1)) if r else np.argmin(np.abs(omega - 1 / np.sqrt(total * 1e4 * total)))
+        branch = 1 / (admittance[zero] - 1j * omega[zero] * c2)
+        r, c1 = branch.real, -1 / (omega[zero] * branch.imag)
+        high = 1j * omega[-1] * c1 / (1 + 1j * omega[-1] * r * c1)
+        c2 = (admittance[-1] - high).imag / omega[-1]
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise BenchError(f"no filter fits: R {r:g} ohm, C1 {c1:g} F, C2 {c2:g} F")
+    return r, c1, c2
+
+
+def pump_and_filter(deck, grid):
+    log = deck.run("pump", pump_body(deck.vdd, grid))
+    vpin = measure_print(log, "v(vpin)")
+    up = dc_currents(deck.folder / "pump_up.txt", grid)
+    down = dc_currents(deck.folder / "pump_dn.txt", grid)
+    pin = dc_currents(deck.folder / "pump_pin.txt", grid)
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise BenchError("the pump's UP current does not charge VCTRL or its DN current does not discharge it")
+    inside = (grid >= 0.45 - 1e-9) & (grid <= 1.35 + 1e-9)
+    pin_i = min(abs(pin[inside][0]), abs(pin[inside][-1]))
+
+    table = np.loadtxt(deck.folder / "pump_ac.txt", ndmin=2)
+    if table.shape[1] != 6:
+        raise BenchError(f"pump_ac.txt: {table.shape[1]} columns, expected 6")
+    frequency = table[:, 0]
+    pump_admittance = -(table[:, 1] + 1j * table[:, 2])
+    filter_admittance = -(table[:, 4] + 1j * table[:, 5])
+    r, c1, c2 = filter_elements(frequency, filter_admittance)
+    near = np.argmin(np.abs(frequency - 1e8))
+    c_pump = pump_admittance[near].imag / (2 * np.pi * frequency[near])
+    return {"vpin": vpin, "iup": up, "idn": -down, "pin_i": pin_i, "r_ohm": r, "c1_f": c1,
+            "c2_filter_f": c2, "c_pump_f": c_pump}
+
+
+def measure_print(log, name):
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise BenchError(f"no value {name} in the log")
+
+
+# ------------------------------------------------------------------------------
+# PFD reset into the pump
+# ------------------------------------------------------------------------------
+
+def reset_body(vdd, stop):
+    period = 10e-9
+    clock = f"pulse(0 {vdd} 2n 100p 100p {period / 2 - 100e-12} {period})"
+    return f"""
+Vdd     vdd   0 {vdd}
+Ven     en    0 {vdd}
+Vpe     pump_en 0 {vdd}
+Vpin    pin   0 0
+Vref    ref_src 0 {clock}
+Rref    ref_src ref 100
+Vfb     fb_src 0 {clock}
+Rfb     fb_src fb 100
+Vctl    vctrl 0 {vdd / 2}
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xpfd    vdd 0 ref fb up upb dn dnb pfd
+Xcp     vdd 0 up upb dn dnb pump_en pin vpin ib_cp ib_ugb vctrl cp
+Cw_up   up    0 5f
+Cw_upb  upb   0 5f
+Cw_dn   dn    0 5f
+Cw_dnb  dnb   0 5f
+.options method=trap
+.control
+tran 5p {stop} 0 5p
+wrdata reset.txt v(up) v(dn)
+.endc
+"""
+
+
+def pulse_widths(t, v, level, start):
+    """Widths of the whole high pulses that rise after start."""
+    rise = measure.crossings(t, v, level, "rise")
+    fall = measure.crossings(t, v, level, "fall")
+    widths = [fall[fall > edge][0] - edge for edge in rise[rise > start] if np.any(fall > edge)]
+    if not widths:
+        raise measure.MeasureError(f"no whole pulse after {start * 1e9:.1f} ns")
+    return np.array(widths)
+
+
+def reset_width(deck):
+    """UP and DN width with REF and FB together, mean of both after the first cycle."""
+    deck.run("reset", reset_body(deck.vdd, RESET_RUN))
+    waves = measure.read_wrdata(deck.folder / "reset.txt", ["up", "dn"])
+    widths = [pulse_widths(*waves[name], deck.vdd / 2, 10e-9) for name in ("up", "dn")]
+    return float(np.mean(np.concatenate(widths)))
+
+
+# ------------------------------------------------------------------------------
+# Divider delay
+# ------------------------------------------------------------------------------
+
+DIVIDER_NODES = ["tank", "ipn", "clk_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"]
+# each stage's output edge follows the latest edge of this kind on the stage before it
+DIVIDER_EDGES = ["any", "any", "rise", "rise", "rise", "rise", "any", "rise"]
+
+
+def divider_body(vdd, swing, stop):
+    amplitude = swing / 2
+    return f"""
+Vdd     vdd   0 {vdd}
+Ven     en    0 {vdd}
+Vckp    ckp_src 0 sin({vdd / 2} {amplitude} {F_TANK} 0 0 0)
+Vckn    ckn_src 0 sin({vdd / 2} {-amplitude} {F_TANK} 0 0 0)
+Rckp    ckp_src ckp 20
+Rckn    ckn_src ckn 20
+Cw_ckp  ckp 0 15f
+Cw_ckn  ckn 0 15f
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
+Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos
+Xc2c_q  vdd 0 qp qn ib_c2c clk_qp clk_qn cml2cmos
+Xdiv16  vdd 0 clk_ip fb tspc_div16
+Cw_fb   fb  0 10f
+Cl_in   clk_in 0 8f
+Cl_qp   clk_qp 0 8f
+Cl_qn   clk_qn 0 8f
+Btank   tank 0 V = v(ckp) - v(ckn)
+Bipn    ipn  0 V = v(ip) - v(in)
+.options method=trap
+.control
+tran 2p {stop} 0 2p
+wrdata divider.txt {" ".join(f"v({node})" for node in DIVIDER_NODES)}
+.endc
+"""
+
+
+def chain_delay(stages, kinds, start=0.0):
+    """Delay from an input edge to the last output edge through a chain of stages.
+
+    stages lists each node's (rising, falling) edge times from the input to the
+    output; kinds says which edge of each node the next one follows (rise or
+    any), the last naming the output edge. Walking back from the output, each
+    stage's edge is the latest edge of the kind named before the one it caused.
+    """
+    if len(stages) != len(kinds) or len(stages) < 2:
+        raise measure.MeasureError("each stage needs its edges and its edge kind")
+    edges = [np.sort(np.concatenate(pair)) if kind == "any" else np.asarray(pair[0], float)
+             for pair, kind in zip(stages, kinds)]
+    later = edges[-1][edges[-1] > start]
+    if not later.size:
+        raise measure.MeasureError("no output edge")
+    moment = end = later[-1]
+    for times in reversed(edges[:-1]):
+        before = times[(times < moment) & (times > start)]
+        if not before.size:
+            raise measure.MeasureError(f"no stage edge before {moment * 1e9:.3f} ns")
+        moment = before[-1]
+    return end - moment
+
+
+def divider_delay(deck, swing):
+    deck.run("divider", divider_body(deck.vdd, swing, DIVIDER_RUN))
+    waves = measure.read_wrdata(deck.folder / "divider.txt", DIVIDER_NODES)
+    stages = []
+    for node in DIVIDER_NODES:
+        level = 0.0 if node in ("tank", "ipn") else deck.vdd / 2
+        stages.append((measure.crossings(*waves[node], level, "rise"), measure.crossings(*waves[node], level, "fall")))
+    return chain_delay(stages, DIVIDER_EDGES, start=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Whole characterisation
+# ------------------------------------------------------------------------------
+
+AT_REFERENCE_TIME = 3e-9
+RAMP_TIME = 30e-9
+RAMP_MARGIN = 0.05
+
+
+def run_all(deck):
+    """Every simulation the model needs, two at a time; returns the measured data."""
+    from bench import oscillator
+    from model import fit
+
+    started = time.monotonic()
+    reference = round(deck.vdd / 2, 6)
+    low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        amplitude = pool.submit(oscillator.amplitude_sweep, deck.beside("amplitude"), "amplitude")
+        pumped = pool.submit(lambda: (pump_and_filter(deck, GRID), reset_width(deck)))
+        levels = amplitude.result()
+        code = fit.held_code(levels, deck.vdd)
+        swing = levels[code][0]
+
+        bands = pool.submit(oscillator.band_sweep, deck.beside("bands"), "bands", list(range(fit.BANDS)), code,
+                            reference, reference, AT_REFERENCE_TIME)
+        delay = pool.submit(divider_delay, deck.beside("divider"), swing)
+        at_reference = {band: fit.settled_mean(periods.frequency) for band, periods in bands.result().items()}
+        swing_band = {band: fit.settled_mean(periods.swing) for band, periods in bands.result().items()}
+        chosen = fit.nearest_band(at_reference, F_TANK)
+        ramped = fit.ramped_bands(chosen)
+
+        up = pool.submit(oscillator.band_sweep, deck.beside("ramp_up"), "ramp_up", ramped, code, low, high, RAMP_TIME)
+        down = pool.submit(oscillator.band_sweep, deck.beside("ramp_down"), "ramp_down", [ramped[1]], code, high, low, RAMP_TIME)
+        ramps = up.result()
+        tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference)
+        cvar = fit.capacitance_table(ramps[ramped[1]], down.result()[ramped[1]], GRID, oscillator.capacitance)
+        (pump, width), div_delay = pumped.result(), delay.result()
+
+    data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code, "swing_band": swing_band,
+            "tuning": tuning, "fit_error": error, "cvar": cvar, "pfd_reset_s": width, "div_delay_s": div_delay,
+            "seconds": time.monotonic() - started}
+    data.update(pump)
+    return data
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=None)
+    args = parser.parse_args()
+
+    from model import fit
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "characterise" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = Deck(folder, [], args.corner)
+    data = run_all(deck)
+    parameters = fit.parameters(data)
+    fit.write(folder / "model.params", parameters, fit.heading(args.corner, folder))
+    fit.report(data, parameters)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# fit.py : block model parameters from the corner's simulations
+# ==============================================================================
+"""Usage: fit.py [--corner tt] [--out FILE]"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import measure  # noqa: E402
+from bench.deck import ROOT, BenchError  # noqa: E402
+
+AMP_BANK = 8
+BANDS = 16
+CODES = 8
+FIT_LIMIT = 0.003
+SPAN = 0.03
+SETTLED = 0.5
+
+
+# ------------------------------------------------------------------------------
+# Amplitude code and detector
+# ------------------------------------------------------------------------------
+
+def held_code(levels, vdd):
+    """The code that AMP holds: one step above the first code with OK high, at most 7."""
+    high = [ok > vdd / 2 for _, ok in levels]
+    if len(levels) != CODES:
+        raise BenchError(f"{len(levels)} amplitude codes, expected {CODES}")
+    if not any(high):
+        raise BenchError("OK never rises at bank 1000")
+    return min(high.index(True) + 1, CODES - 1)
+
+
+def ok_threshold(levels, vdd):
+    """Swing at which OK rises: midway between the last code with OK low and the first with it high.
+
+    The midpoint keeps the model's AMP state on the same first code as the
+    transistors, which is what the threshold decides in the loop.
+    """
+    swings = [swing for swing, _ in levels]
+    high = [ok > vdd / 2 for _, ok in levels]
+    if not any(high):
+        raise BenchError("OK never rises at bank 1000")
+    first = high.index(True)
+    if not all(high[first:]):
+        raise BenchError("OK falls again at a larger code")
+    if first == 0:
+        raise BenchError("OK is high at code 0, so its threshold is below every swing")
+    if np.any(np.diff(swings) <= 0):
+        raise BenchError("the swing does not grow with the amplitude code")
+    return (swings[first - 1] + swings[first]) / 2
+
+
+# ------------------------------------------------------------------------------
+# Oscillator tuning
+# ------------------------------------------------------------------------------
+
+def settled_mean(values, share=SETTLED):
+    """Mean over the last share of a record of period values."""
+    values = np.asarray(values, float)
+    if values.size < 4:
+        raise measure.MeasureError(f"{values.size} periods: too few to average")
+    return float(values[int(values.size * (1 - share)):].mean())
+
+
+def frequency_at(periods, volts, span=SPAN):
+    """Frequency of a ramp at volts, from a straight line through the periods within span of it."""
+    near = np.abs(periods.volts - volts) <= span
+    if near.sum() < 2:
+        raise measure.MeasureError(f"fewer than 2 periods within {span * 1e3:.0f} mV of {volts:.3f} V")
+    slope, offset = np.polyfit(periods.volts[near], periods.frequency[near], 1)
+    return slope * volts + offset
+
+
+def tuning_table(at_reference, ramps, grid, reference):
+    """f(band, VCTRL) from every band at one voltage and three bands ramped over the grid.
+
+    The tank's 1 / f^2 is L times the sum of a fixed, a bank and a varactor
+    capacitance. The varactors' share of 1 / f^2 is not the same in every band
+    (about 24 % more in band 15 than in band 0 at tt), so at each grid point it
+    is a straight line in the band's own 1 / f^2 through the lowest and highest
+    ramped bands, and the middle one checks it. Returns the table (bands by grid
+    points) and the worst relative error at the ramped bands.
+    """
+    grid = np.asarray(grid, float)
+    if sorted(at_reference) != list(range(BANDS)):
+        raise BenchError(f"bands measured at the reference voltage: {sorted(at_reference)}, expected 0 to {BANDS - 1}")
+    if len(ramps) != 3:
+        raise BenchError(f"{len(ramps)} ramped bands, expected the lowest, the highest and one between")
+    measured, shift = {}, {}
+    for code, ramp in ramps.items():
+        measured[code] = np.array([frequency_at(ramp, volts) for volts in grid])
+        shift[code] = measured[code] ** -2.0 - frequency_at(ramp, reference) ** -2.0
+    low, _, high = sorted(ramps)
+    ends = np.array([at_reference[low], at_reference[high]]) ** -2.0
+    table = []
+    for code in range(BANDS):
+        share = (at_reference[code] ** -2.0 - ends[0]) / (ends[1] - ends[0])
+        table.append((at_reference[code] ** -2.0 + shift[low] + share * (shift[high] - shift[low])) ** -0.5)
+    table = np.array(table)
+    error = max(float(np.max(np.abs(table[code] / measured[code] - 1))) for code in ramps)
+    return table, error
+
+
+def ramped_bands(chosen):
+    """The lowest and highest bands and the chosen one, or the middle band when the chosen is an end."""
+    return [0, chosen if 0 < chosen < BANDS - 1 else BANDS // 2, BANDS - 1]
+
+
+def capacitance_table(up, down, grid, capacitance):
+    """Capacitance on VCTRL at each grid point from an up and a down ramp."""
+    values = np.array([capacitance(up, down, volts) for volts in grid])
+    if np.any(values <= 0):
+        raise BenchError("the varactors' capacitance is not positive across the grid")
+    return values
+
+
+# ------------------------------------------------------------------------------
+# Oscillator runs
+# ------------------------------------------------------------------------------
+
+def nearest_band(frequencies, target):
+    """Band whose frequency lies nearest the target; the lower code on a tie."""
+    if not frequencies:
+        raise BenchError("no band was measured")
+    return min(sorted(frequencies), key=lambda code: abs(frequencies[code] - target))
+
+
+def wire_on_vctrl():
+    """Estimated wire load of VCTRL in the top level (F)."""
+    for line in (ROOT / "spice" / "pitquad.sp").read_text().splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0].lower() == "cw_vctrl":
+            return float(words[3].lower().rstrip("f")) * 1e-15
+    raise BenchError("no wire load on VCTRL in the top level")
+
+
+# ------------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------------
+
+def parameters(data):
+    """Parameter names and values in the order of the parameter file."""
+    grid = np.asarray(data["grid"], float)
+    found = {"vdd": data["vdd"], "vpin": data["vpin"], "nv": len(grid)}
+    found.update({f"vctrl_{k}": volts for k, volts in enumerate(grid)})
+    for code in range(BANDS):
+        found.update({f"f_{code}_{k}": value for k, value in enumerate(data["tuning"][code])})
+    found.update({f"cvar_{k}": value for k, value in enumerate(data["cvar"])})
+    found.update({f"swing_{code}": swing for code, (swing, _) in enumerate(data["levels"])})
+    found.update({f"swing_band_{code}": data["swing_band"][code] / data["swing_band"][AMP_BANK] for code in range(BANDS)})
+    found["ok_v"] = ok_threshold(data["levels"], data["vdd"])
+    found.update({f"iup_{k}": value for k, value in enumerate(data["iup"])})
+    found.update({f"idn_{k}": value for k, value in enumerate(data["idn"])})
+    found.update({"pin_i": data["pin_i"], "r_ohm": data["r_ohm"], "c1_f": data["c1_f"],
+                  "c2_f": data["c2_filter_f"] + data["c_pump_f"] + wire_on_vctrl(),
+                  "pfd_reset_s": data["pfd_reset_s"], "div_delay_s": data["div_delay_s"]})
+    for name, value in found.items():
+        if not np.isfinite(value):
+            raise BenchError(f"parameter {name} is not finite")
+    return found
+
+
+def heading(corner, run):
+    return [f"block model parameters at corner {corner}",
+            f"run {run}",
+            "written by model/fit.py from the block simulations of that run (bench/characterise.py)"]
+
+
+def write(path, found, comments):
+    lines = [f"# {line}" for line in comments]
+    width = max(len(name) for name in found)
+    for name, value in found.items():
+        text = str(value) if name == "nv" else f"{value:.9g}"
+        lines.append(f"{name:<{width}}  {text}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read(path):
+    """The parameter file as {name: value}; a line that is not 'name value' is an error."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        try:
+            found[words[0]] = float(words[1])
+        except (IndexError, ValueError):
+            raise BenchError(f"{path}:{number}: not a 'name value' line") from None
+        if len(words) != 2:
+            raise BenchError(f"{path}:{number}: not a 'name value' line")
+    return found
+
+
+def report(data, found):
+    print(f"characterise_s = {data['seconds']:.1f}")
+    print(f"tuning_fit_err_pct = {data['fit_error'] * 100:.3f}")
+    print(f"amp_code = {data['amp_code']}")
+    print(f"swing_v = {data['levels'][data['amp_code']][0]:.4f}")
+    print(f"ok_v = {found['ok_v']:.4f}")
+    print(f"icp_up_ua = {found['iup_6'] * 1e6:.2f}")
+    print(f"icp_dn_ua = {found['idn_6'] * 1e6:.2f}")
+    print(f"pin_ua = {found['pin_i'] * 1e6:.2f}")
+    print(f"r_kohm = {found['r_ohm'] / 1e3:.3f}")
+    print(f"c1_pf = {found['c1_f'] * 1e12:.3f}")
+    print(f"c2_pf = {found['c2_f'] * 1e12:.4f}")
+    print(f"pfd_reset_ps = {found['pfd_reset_s'] * 1e12:.1f}")
+    print(f"div_delay_ps = {found['div_delay_s'] * 1e12:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default=str(ROOT / "tests" / "cases" / "model_tt.params"))
+    args = parser.parse_args()
+
+    from bench import characterise
+    from bench.deck import Deck
+    folder = (ROOT / "build" / "fit" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    data = characterise.run_all(Deck(folder, [], args.corner))
+    found = parameters(data)
+    comments = [f"generated by model/fit.py --corner {args.corner}, do not edit"] + heading(args.corner, folder.relative_to(ROOT))
+    write(args.out, found, comments)
+    report(data, found)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"fit: {error}", file=sys.stderr)
+        sys.exit(1)
