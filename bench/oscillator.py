@@ -3,40 +3,53 @@
 # ==============================================================================
 
 import sys
+from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench.deck import values  # noqa: E402
+from bench import measure  # noqa: E402
+from bench.deck import BenchError, values  # noqa: E402
+
+WINDOW = (0.45, 1.35)
+START_UP = 3e-9
+RAMP_TIME = 20e-9
+FREQUENCY_STEP = 6e-12
+DWELL = 4e-9
+AMP_BANK = 8
+AMP_START_UP = 6e-9
 
 
-def oscillator_body(vdd, points):
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+
+def levels(vdd, code, bits):
+    """Levels of a code's bits, most significant first."""
+    return [vdd * (code >> bit & 1) for bit in reversed(range(bits))]
+
+
+def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2):
     """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
 
-    Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns); point k
-    prints cycles_time_k (20 periods) and i_ctl_k (mean current of the VCTRL source).
-    VCTRL is a source: with the loop filter on it instead, the varactors' charge
-    at start-up moved VCTRL through the measurement and read 0.6 % high.
+    vctrl is the VCTRL source's value; tail is the A code or a list of three
+    source values (A2, A1, A0) when a run steps it. kick (V) is the tank's
+    starting offset on each side.
     """
-    runs = []
-    for number, (code, vctrl, ramp) in enumerate(points):
-        bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), bits)]
-        runs += [f"alter @vctl[pwl] = [ 0 {vctrl} 6n {vctrl} 16n {vctrl + ramp} ]",
-                 "tran 2p 16n 0 2p",
-                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30",
-                 f"meas tran i_ctl_{number} avg i(vctl) from=7n to=16n"]
-    control = "\n".join(runs)
+    sources = tail if isinstance(tail, list) else levels(vdd, tail, 3)
+    bank_levels = levels(vdd, bank, 4)
     return f"""
 Vdd     vdd 0 {vdd}
 Ven     en  0 {vdd}
-Vctl    vctrl 0 pwl(0 {vdd / 2} 16n {vdd / 2})
-Vb3 b3 0 0
-Vb2 b2 0 0
-Vb1 b1 0 0
-Vb0 b0 0 0
-Va2 a2 0 {vdd}
-Va1 a1 0 0
-Va0 a0 0 0
+Vctl    vctrl 0 {vctrl}
+Vb3 b3 0 {bank_levels[0]}
+Vb2 b2 0 {bank_levels[1]}
+Vb1 b1 0 {bank_levels[2]}
+Vb0 b0 0 {bank_levels[3]}
+Va2 a2 0 {sources[0]}
+Va1 a1 0 {sources[1]}
+Va0 a0 0 {sources[2]}
 Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
 Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ckp ckn vco
 Xamp    vdd 0 ckp ckn ib_amp ok ampdet
@@ -50,8 +63,36 @@ Cl_ip   clk_ip 0 20f
 Cl_in   clk_in 0 20f
 Cl_qp   clk_qp 0 20f
 Cl_qn   clk_qn 0 20f
-.ic v(ckp)={vdd / 2 + 0.2} v(ckn)={vdd / 2 - 0.2}
+.ic v(ckp)={vdd / 2 + kick} v(ckn)={vdd / 2 - kick}
 .options method=trap
+"""
+
+
+def temperature_line(temp):
+    return "" if temp is None else f"option temp={temp}"
+
+
+# ------------------------------------------------------------------------------
+# Points at a fixed VCTRL or a short ramp
+# ------------------------------------------------------------------------------
+
+def oscillator_body(vdd, points):
+    """Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns).
+
+    Point k prints cycles_time_k (20 periods) and i_ctl_k (mean current of the
+    VCTRL source). VCTRL is a source: with the loop filter on it instead, the
+    varactors' charge at start-up moved VCTRL through the measurement and read
+    0.6 % high.
+    """
+    runs = []
+    for number, (code, vctrl, ramp) in enumerate(points):
+        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels(vdd, code, 4))]
+        runs += [f"alter @vctl[pwl] = [ 0 {vctrl} 6n {vctrl} 16n {vctrl + ramp} ]",
+                 "tran 2p 16n 0 2p",
+                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30",
+                 f"meas tran i_ctl_{number} avg i(vctl) from=7n to=16n"]
+    control = "\n".join(runs)
+    return oscillator_circuit(vdd, f"pwl(0 {vdd / 2} 16n {vdd / 2})", [vdd, 0, 0]) + f"""
 .control
 {control}
 .endc
@@ -63,3 +104,147 @@ def sweep(deck, name, points):
     log = deck.run(name, oscillator_body(deck.vdd, points))
     found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
     return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
+
+
+# ------------------------------------------------------------------------------
+# Period-by-period reading
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Periods:
+    """One value a tank period: start, VCTRL, frequency, current into VCTRL and differential peak."""
+    times: np.ndarray
+    volts: np.ndarray
+    frequency: np.ndarray
+    current: np.ndarray
+    swing: np.ndarray
+    lowest: dict = field(default_factory=dict)
+
+
+def periods(t, tank, vctrl, current, start):
+    """The tank's periods from its rising zero crossings after start.
+
+    volts and current are means over each period, swing is half the peak to
+    peak of the tank's differential voltage in it.
+    """
+    t, tank = measure._checked(t, tank)
+    _, vctrl = measure._checked(t, vctrl)
+    _, current = measure._checked(t, current)
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise measure.MeasureError(f"{edges.size} tank periods after {start * 1e9:.2f} ns: no oscillation")
+    volts, amps, swing = [], [], []
+    for begin, end in zip(edges[:-1], edges[1:]):
+        inside = (t > begin) & (t < end)
+        if inside.sum() < 3:
+            raise measure.MeasureError(f"fewer than 3 time points in the period at {begin * 1e9:.3f} ns")
+        volts.append(measure.window_mean(t, vctrl, begin, end))
+        amps.append(measure.window_mean(t, current, begin, end))
+        swing.append((tank[inside].max() - tank[inside].min()) / 2)
+    return Periods(edges[:-1], np.array(volts), 1 / np.diff(edges), np.array(amps), np.array(swing))
+
+
+# ------------------------------------------------------------------------------
+# Tuning curve of each band from one VCTRL ramp
+# ------------------------------------------------------------------------------
+
+def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest):
+    stop_time = START_UP + ramp_time
+    probes = " ".join(f"v({node})" for node in lowest)
+    runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}"]
+    for number, code in enumerate(codes):
+        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels(vdd, code, 4))]
+        runs += [f"tran {step} {stop_time} 0 {step}",
+                 f"wrdata {name}_{number}.txt v(tank) v(vctrl) i(vctl)"]
+        runs += [f"meas tran lowest_{number}_{index} min v({node}) from={START_UP}" for index, node in enumerate(lowest)]
+    ramp = f"pwl(0 {start} {START_UP} {start} {stop_time} {stop})"
+    return oscillator_circuit(vdd, ramp, tail) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_time=RAMP_TIME,
+               temp=None, step=FREQUENCY_STEP, lowest=()):
+    """Periods of each band while VCTRL ramps from start to stop, from one ngspice run.
+
+    VCTRL holds at start for 3 ns of start-up and then ramps linearly, so a run
+    with start above stop gives the down ramp. temp (C) overrides the header's
+    temperature. lowest names nodes whose minimum over the ramp is kept.
+    """
+    log = deck.run(name, band_body(name, deck.vdd, codes, tail, start, stop, ramp_time, temp, step, lowest))
+    found = values(log, [f"lowest_{number}_{index}" for number in range(len(codes)) for index in range(len(lowest))])
+    result = {}
+    for number, code in enumerate(codes):
+        waves = measure.read_wrdata(deck.folder / f"{name}_{number}.txt", ["tank", "vctrl", "current"])
+        t = waves["tank"][0]
+        band = periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], START_UP + 0.1e-9)
+        band.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}
+        result[code] = band
+    return result
+
+
+def capacitance(up, down, volts, span=0.03):
+    """Capacitance on VCTRL near volts from an up and a down ramp of equal rate.
+
+    The varactors' charging current changes sign with the ramp while leakage
+    does not, so half the difference over the ramp rate is the capacitance.
+    """
+    rates = []
+    for ramp in (up, down):
+        near = np.abs(ramp.volts - volts) <= span
+        if near.sum() < 2:
+            raise measure.MeasureError(f"fewer than 2 periods within {span * 1e3:.0f} mV of {volts:.3f} V")
+        rates.append((ramp.current[near].mean(), np.polyfit(ramp.times, ramp.volts, 1)[0]))
+    (current_up, rate_up), (current_down, rate_down) = rates
+    if rate_up <= 0 or rate_down >= 0:
+        raise measure.MeasureError("the ramps must run up and then down")
+    return (current_up - current_down) / (rate_up - rate_down)
+
+
+# ------------------------------------------------------------------------------
+# Swing and detector level at each tail code
+# ------------------------------------------------------------------------------
+
+def tail_steps(vdd, dwell, start_up, edge=20e-12):
+    """PWL sources of A2, A1 and A0 that hold code 0 through start-up and each later code for dwell."""
+    sources = []
+    for bit in (2, 1, 0):
+        points = ["0 0"]
+        for code in range(1, 8):
+            change = start_up + (code - 1) * dwell
+            points += [f"{change:.6e} {vdd * ((code - 1) >> bit & 1)}", f"{change + edge:.6e} {vdd * (code >> bit & 1)}"]
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step):
+    control = "\n".join([temperature_line(temp), "save v(tank) v(ok)",
+                         f"tran {step} {AMP_START_UP + 7 * dwell:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(ok)"])
+    # A large start-up kick overshoots and latches OK through the detector's hysteresis
+    return oscillator_circuit(vdd, vctrl, tail_steps(vdd, dwell, AMP_START_UP), bank, kick=0.02) + f".control\n{control}\n.endc\n"
+
+
+def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=None, step=FREQUENCY_STEP):
+    """(differential peak swing, OK level) at each tail code 0 to 7, stepped up in one run.
+
+    Code 0 runs through start-up and each later code for dwell. The swing is
+    read over the last third of the code's time and OK at its end.
+    """
+    vctrl = deck.vdd / 2 if vctrl is None else vctrl
+    deck.run(name, amplitude_body(name, deck.vdd, bank, vctrl, dwell, temp, step))
+    waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "ok"])
+    return amplitude_levels(*waves["tank"], waves["ok"][1], dwell, AMP_START_UP)
+
+
+def amplitude_levels(t, tank, ok, dwell, start_up, codes=8):
+    t, tank = measure._checked(t, tank)
+    _, ok = measure._checked(t, ok)
+    if t[-1] < start_up + (codes - 1) * dwell * 0.999:
+        raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.2f} ns, before its last code")
+    result = []
+    for code in range(codes):
+        end = start_up + code * dwell
+        inside = (t >= end - dwell / 3) & (t <= end)
+        if inside.sum() < 10:
+            raise measure.MeasureError(f"too few points for code {code}")
+        result.append(((tank[inside].max() - tank[inside].min()) / 2, ok[inside][-1]))
+    return result
