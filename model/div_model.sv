@@ -7,6 +7,7 @@
 module div_model (
   input  logic running,
   input  real  f_vco,
+  input  int   retunes,
   input  logic fb_stuck,
   output logic fb_clk,
   output real  cycles
@@ -24,6 +25,7 @@ module div_model (
   real f_last;
   real t_last;
   real next_edge;
+  int  retunes_seen;
   bit  level;
   bit  ready = 0;
 
@@ -34,8 +36,8 @@ module div_model (
   // The divider is fitted over the oscillator's own range, its table taken to the rails
   initial begin
     delay_ps = get("div_delay_s") * 1e12;
-    if (delay_ps <= STEP_PS)
-      $fatal(1, "div_model: div_delay_s = %g s, must exceed the %g ps update step", delay_ps / 1e12, STEP_PS);
+    if (delay_ps <= 3.0 * STEP_PS)
+      $fatal(1, "div_model: div_delay_s = %g s, must exceed three %g ps update steps", delay_ps / 1e12, STEP_PS);
     load_grid();
     f_low  = 1.0e12;
     f_high = 0.0;
@@ -54,30 +56,37 @@ module div_model (
     next_edge = HALF_FB;
     f_last    = 0.0;
     t_last    = $realtime;
+    retunes_seen = retunes;
     ready     = 1;
     advance();
 
+    // The filter updates VCTRL every step while it moves, which advances the phase here.
+    // This step, half a step off the filter's, only runs when VCTRL stands still, so that
+    // it never splits a filter step and the FB edges are still placed in time.
+    #(STEP_PS / 2.0);
     forever begin
       #(STEP_PS);
-      advance();
+      if ($realtime - t_last > 1.5 * STEP_PS) advance();
     end
   end
 
-  always @(f_vco, running)
+  always @(f_vco, running, retunes)
     if (ready) advance();
 
   // ---------------------------------------------------------------------------
   // Phase accumulator
   // ---------------------------------------------------------------------------
 
-  // The frequency is taken as linear between updates, so the phase is the trapezoid
-  // and each crossing of a 16-cycle boundary is placed by the root of the quadratic.
+  // The frequency is taken as linear between updates, or held up to a retune, so the
+  // phase is the trapezoid and each crossing of a 16-cycle boundary is placed by the root
+  // of the quadratic.
   // The toggle is scheduled div_delay_s after the crossing, which is never in the past
-  // because every update is at most one step after the one before.
+  // because updates are at most two and a half steps apart.
   task automatic advance();
     real now;
     real span;
     real f_now;
+    real f_end;
     real gain;
     real increment;
     real remaining;
@@ -92,9 +101,16 @@ module div_model (
       $fatal(1, "div_model: %0.4f GHz outside the fitted %0.4f to %0.4f GHz at %0.3f ns",
              f_now / 1e9, f_low / 1e9, f_high / 1e9, now / 1e3);
 
+    if (retunes != retunes_seen) begin
+      retunes_seen = retunes;
+      f_end        = f_last;
+    end
+    else
+      f_end = f_now;
+
     if (span > 0.0) begin
-      increment = 0.5 * (f_last + f_now) * span;
-      bend      = (f_now - f_last) / (2.0 * span);
+      increment = 0.5 * (f_last + f_end) * span;
+      bend      = (f_end - f_last) / (2.0 * span);
       while (cycles + increment >= next_edge) begin
         remaining = next_edge - cycles;
         gain      = f_last * f_last + 4.0 * bend * remaining;
@@ -111,6 +127,11 @@ module div_model (
     t_last = now;
     f_last = f_now;
   endtask
+
+  // Phase at a later time without an update, for observation only
+  function automatic real cycles_at(real time_ps);
+    return cycles + f_last * (time_ps - t_last) * 1e-12;
+  endfunction
 
   task automatic toggle_after(real wait_ps, bit value);
     fork

@@ -29,6 +29,7 @@ module pitquad_model (
   real  i_pump;
   real  v_c1;
   real  cycles;
+  int   retunes;
 
   vco_model oscillator (
     .en       (en),
@@ -42,7 +43,8 @@ module pitquad_model (
     .f_vco    (f_vco),
     .kvco     (kvco),
     .swing    (swing),
-    .cvar     (cvar)
+    .cvar     (cvar),
+    .retunes  (retunes)
   );
 
   ampdet_model amplitude_detector (
@@ -53,6 +55,7 @@ module pitquad_model (
   div_model divider (
     .running  (running),
     .f_vco    (f_vco),
+    .retunes  (retunes),
     .fb_stuck (fb_stuck),
     .fb_clk   (fb_clk),
     .cycles   (cycles)

@@ -269,8 +269,9 @@ module tb_model;
   // ---------------------------------------------------------------------------
 
   // The frequency error of each reference cycle is the VCO's phase advance over that cycle,
-  // taken from the divider's accumulator, against 32 cycles. A cycle within 100 ppm has
-  // moved the phase error by under 1 ps.
+  // read from the divider's accumulator, against 32 cycles. It is the VCO frequency averaged
+  // over the cycle, not the FB period, so a cycle within 100 ppm has moved the phase error
+  // by under 1 ps.
   real lock_ps;
 
   task automatic run_lock(bit self_test);
@@ -291,13 +292,11 @@ module tb_model;
     locked_run    = 0;
     cycles_before = 0.0;
     @(posedge ref_clk);
-    plant.divider.advance();
-    cycles_before = plant.divider.cycles;
+    cycles_before = plant.divider.cycles_at($realtime);
 
     while (good_run < HOLD_CYCLES || locked_run < HOLD_CYCLES) begin
       @(posedge ref_clk);
-      plant.divider.advance();
-      cycles_now    = plant.divider.cycles;
+      cycles_now    = plant.divider.cycles_at($realtime);
       error_ppm     = ((cycles_now - cycles_before) / DIVIDE - 1.0) * 1e6;
       cycles_before = cycles_now;
       if (error_ppm >= LOCK_PPM || error_ppm <= -LOCK_PPM) begin

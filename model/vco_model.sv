@@ -16,7 +16,8 @@ module vco_model (
   output real        f_vco,
   output real        kvco,
   output real        swing,
-  output real        cvar
+  output real        cvar,
+  output int         retunes
 );
   import model_params::*;
 
@@ -30,6 +31,7 @@ module vco_model (
   real row [16];
   real tank_swing;
   real tuning;
+  logic [9:0] controls = '0;
   bit  ready = 0;
 
   // ---------------------------------------------------------------------------
@@ -47,7 +49,8 @@ module vco_model (
       swing_code[a] = indexed("swing", a);
     for (int b = 0; b < 16; b++)
       swing_band[b] = indexed("swing_band", b);
-    ready = 1;
+    retunes = 0;
+    ready   = 1;
   end
 
   // ---------------------------------------------------------------------------
@@ -71,6 +74,13 @@ module vco_model (
       if (running && !pin && !on_grid(v_c1))
         $fatal(1, "vco_model: VCTRL settles at %0.4f V, outside the fitted grid %0.3f to %0.3f V, at %0.3f ns",
                v_c1, vctrl_grid[0], vctrl_grid[grid_size-1], $realtime / 1e3);
+
+      // A change of code or enable steps the frequency, and the divider must not
+      // take it as a ramp from the last update
+      if ({en, osc_dead, pin, band, amp} != controls) begin
+        controls = {en, osc_dead, pin, band, amp};
+        retunes++;
+      end
 
       for (int k = 0; k < 16; k++) row[k] = frequency[band][k];
       tuning = pin ? clamped_to_grid(vctrl) : vctrl;
