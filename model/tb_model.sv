@@ -73,12 +73,12 @@ module tb_model;
   logic [3:0] band;
   logic [2:0] amp;
 
-  // The step run has no logic: the testbench holds the codes and enables
+  // The step run has no logic, and the codes are tied as in the transistor loop
   assign en      = logic_on ? ctrl_en      : step_en;
   assign pump_en = logic_on ? ctrl_pump_en : step_pump;
   assign pin     = logic_on ? ctrl_pin     : 1'b0;
   assign band    = logic_on ? ctrl_band    : step_code;
-  assign amp     = logic_on ? ctrl_amp     : 3'd7;
+  assign amp     = logic_on ? ctrl_amp     : 3'b100;
 
   pitquad_model plant (
     .ref_clk   (ref_clk),
@@ -174,7 +174,7 @@ module tb_model;
     if (!$value$plusargs("out=%s", out_name))  $fatal(1, "tb_model: no +out=FILE");
     if (ref_hz < 97.5e6 || ref_hz > 102.5e6)   $fatal(1, "tb_model: +ref_hz=%g is outside 97.5 to 102.5 MHz", ref_hz);
     ref_half_ps = 0.5e12 / ref_hz;
-    if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 5000;
+    if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 8000;
     if ($value$plusargs("pump_dead=%d", condition)) pump_dead = condition != 0;
     if ($value$plusargs("osc_dead=%d", condition))  osc_dead  = condition != 0;
     if ($value$plusargs("fb_stuck=%d", condition))  fb_stuck  = condition != 0;
@@ -283,6 +283,7 @@ module tb_model;
     int  locked_run;
 
     logic_on = 1;
+    $fwrite(out_file, "# time_s error_ppm vctrl_v band amp locked\n");
     start_reference(ref_half_ps);
     #(RELEASE_PS);
     rst_n = 1;
