@@ -302,8 +302,9 @@ module logic_tb;
     endtask
 
     task automatic dead_pump();
-        bit  ever_locked;
-        real begin_us;
+        bit    ever_locked;
+        real   begin_us;
+        string verdict;
         pump_dead   = 1;
         ever_locked = 0;
         start(100.0e6);
@@ -313,8 +314,9 @@ module logic_tb;
             if (locked)
                 ever_locked = 1;
         end
+        verdict = ever_locked ? "asserted" : "never asserted";
         note($sformatf("60 us with a dead pump: state %0d, band %0d, VCO %.0f ppm from target, lock %s", dut.state,
-                       band, error_ppm(), ever_locked ? "asserted" : "never asserted"));
+                       band, error_ppm(), verdict));
         expect_that(!ever_locked, "lock never asserted");
     endtask
 
