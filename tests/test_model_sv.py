@@ -100,7 +100,7 @@ def test_feedback_is_table_frequency_over_32(model_run, tmp_path, band, point):
 
 
 def test_swing_below_start_stops_oscillator(model_run, tmp_path):
-    text = parameters(swing_7=0.0)
+    text = parameters(swing_4=0.0)
     result, _ = run(model_run, tmp_path, "step", text, band=7, vctrl=VPIN)
     assert result.returncode != 0
     assert "does not run" in result.stdout + result.stderr
