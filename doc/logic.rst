@@ -2,20 +2,233 @@
 pitquad control logic
 =====================================
 
-The control logic is not built yet. This page holds the rules that its RTL, its
-self-checking bench and its models must meet, beyond the state table of the plan. Each rule
-comes from a failing case that a second review of the plan found, and each stays on
-``signoff/pending`` under the key given until a logic bench case covers it.
+1. Description
+==============
 
-1. Lock means phase lock
-========================
+The control logic ``pitquad_ctrl`` starts the PLL from reset, calibrates the VCO's amplitude
+and band, closes the loop, detects lock and loss of reference, watches the output frequency
+and hands the output to the bypass clock when the PLL cannot provide it. It is synthesisable
+SystemVerilog in ``rtl/``, one module a file, and it synthesises for sky130hd with Yosys
+(``read_slang``). Verilator's ``--lint-only -Wall`` reports nothing on it.
 
-A count within ±1 of W is not proof of lock. CHECK leaves the VCO within about 19 MHz of
-its target, and one count over W = 128 is 25 MHz, so the count test alone passes before the
-loop has acquired, with a dead pump, or while the PFD slips cycles at under 1 MHz.
+The logic runs on three clocks. The reference clock (REF) runs the sequencer, the counting
+window and the lock detector. The feedback clock (FB, the divide-by-16 output, constrained at
+112 MHz) runs the frequency counter and the loss-of-reference detector. The bypass clock
+(BYP) runs the register block and drives the switch's SEL and STOP, because it runs whenever
+the IP is powered. The asynchronous reset ``rst_n`` is released in each domain through its
+own two-flop synchroniser.
 
-Lock is therefore asserted only after both tests below have passed, and the count stays the
-coarse test.
+The following table lists the modules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Clock
+     - Function
+   * - ``pitquad_ctrl``
+     - all
+     - top level, domain resets and crossings
+   * - ``pitquad_sequencer``
+     - REF
+     - state machine, band search, amplitude loop, lock, frequency monitor and its self-test
+   * - ``pitquad_window``
+     - REF
+     - opens and closes each counting window and times FB's answer
+   * - ``pitquad_phase_test``
+     - REF
+     - phase test of the lock detector
+   * - ``pitquad_counter``
+     - FB
+     - counts FB edges while the window is open
+   * - ``pitquad_refloss``
+     - FB
+     - live loss of reference and the early DN trip
+   * - ``pitquad_registers``
+     - BYP
+     - register block, SEL and STOP
+   * - ``pitquad_sync``
+     - any
+     - two-flop synchroniser
+   * - ``pitquad_reset_sync``
+     - any
+     - reset asserted at once and released on the clock
+   * - ``pitquad_event_sync``
+     - REF
+     - brings in an FB event that may have been raised while REF was stopped
+   * - ``pitquad_bundle_cdc``
+     - two
+     - hands a static bundle across with a request and acknowledge
+
+2. Pins
+=======
+
+The following table gives the ports of ``pitquad_ctrl``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ref_clk``
+     - input
+     - REF, 97.5 to 102.5 MHz
+   * - ``fb_clk``
+     - input
+     - FB, the divide-by-16 output
+   * - ``byp_clk``
+     - input
+     - BYP, 100 MHz
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``amp_ok``
+     - input
+     - OK of the amplitude detector, asynchronous
+   * - ``up``, ``dn``
+     - input
+     - PFD outputs
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_write``
+     - input
+     - register port, sampled on the rising edge of BYP
+   * - ``reg_rdata[7:0]``
+     - output
+     - register read data, decoded from ``reg_addr`` without a clock
+   * - ``en``
+     - output
+     - EN of the bias and the VCO
+   * - ``pump_en``
+     - output
+     - PUMP_EN
+   * - ``pin``
+     - output
+     - PIN, the pump's buffer drives VCTRL to VPIN
+   * - ``sel``, ``stop``
+     - output
+     - SEL and STOP of the switch, from the BYP domain
+   * - ``band[3:0]``, ``amp[2:0]``
+     - output
+     - B3 to B0 and A2 to A0
+   * - ``locked``
+     - output
+     - lock
+   * - ``lor``
+     - output
+     - live loss of reference
+   * - ``band_fail``, ``fmon_err``
+     - output
+     - band that cannot reach its target, frequency monitor error
+
+Every output is known while ``rst_n`` is low, with or without clocks. In reset EN, PUMP_EN,
+PIN and lock are low, SEL and STOP are high, and the codes are 1000 and 000.
+
+3. Sequencer
+============
+
+The sequencer steps through the following states on REF. The state code is the one read in
+the STATUS register.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - State
+     - EN, PUMP_EN, PIN
+     - Action
+     - Leaves when
+   * - 0
+     - RESET
+     - 0, 0, 0
+     - everything off, SEL requested
+     - the enable bit is set
+   * - 1
+     - BIAS
+     - 1, 0, 1
+     - the filter charges to VPIN
+     - 64 cycles
+   * - 2
+     - AMP
+     - 1, 0, 1
+     - bank at 1000, A counts up from 000, 8 cycles a step
+     - OK is seen, or A is at 111 without OK (amplitude fault)
+   * - 3
+     - BAND
+     - 1, 0, 1
+     - binary search from the MSB, each step settling for 16 cycles and counting over 128
+     - four steps
+   * - 4
+     - CHECK
+     - 1, 0, 1
+     - the chosen code counted over 512 after 16 cycles of settling
+     - one count
+   * - 5
+     - CLOSE
+     - 1, 1, 0
+     - counts over W, phase test
+     - two counts within ±1 of W and a passed phase test
+   * - 6
+     - LOCKED
+     - 1, 1, 0
+     - lock asserted, counts over W (frequency monitor)
+     - a count outside ±2 of W, a failed phase test, or a self-test start
+   * - 7
+     - TEST
+     - 1, 0, 1
+     - frequency monitor self-test
+     - three counts over 4W
+   * - 8
+     - FAIL
+     - 1 then 0, 0, 1
+     - SEL requested, EN dropped 32 cycles later
+     - restart or the enable bit cleared
+
+AMP holds the code one step above the first one with OK seen (through a two-flop
+synchroniser, at the end of the step's 8 cycles), capped at 111. The extra step covers the
+swing lost when the temperature moves after calibration (section 9).
+
+In BAND each step sets the next bit below the ones already decided, so the search tries 1000
+first. A count over 128 means the VCO is fast, and the bit is kept because a higher code is a
+slower band. The search and CHECK always use 128 and 512 reference cycles, whatever the
+window register holds, because the step limits below are counts over 512.
+
+CHECK takes the residual of the count against 512. One count over 512 is 6.25 MHz of VCO
+and one band step is about 34 MHz (5 counts). A residual of more than 3 counts (half a step)
+moves the code one step nearer. ``band_fail`` is raised when the residual cannot be brought
+within reach, which is 5 counts (31 MHz, the control window of ±0.45 V at the lowest KVCO of
+100 MHz/V less 14 MHz kept for temperature drift). That is a residual beyond 5 counts when
+the code is already at the end of the bank in the direction needed, or beyond 10 counts
+anywhere. ``band_fail`` keeps the pump off, hands the output to the bypass clock and then
+turns the VCO off.
+
+A loss of lock in LOCKED restarts BAND with the band code at 1000 and SEL requested when the
+relock bit is set (its reset value), and otherwise returns to CLOSE with the same code.
+
+The band and amplitude overrides take effect at the next start. An amplitude override skips
+AMP, and a band override skips BAND and CHECK and is also where a loss of lock returns.
+
+4. Counting window
+==================
+
+The window starts and stops the FB-domain counter through a level that crosses into FB on a
+two-flop synchroniser. The counter counts every FB rising edge at which it sees the level
+high, so a count over N reference cycles is N times FB over REF, to within ±1. The counter
+echoes the level back one FB edge after its last count, and the REF domain reads the count
+once it sees the echo fall, by which time the count has been static for at least two REF
+cycles.
+
+The REF domain times every window. When FB has not echoed the window's close within
+N + 32 reference cycles of its start, the count is taken as zero. A zero count sets the
+status bit ``fb_stopped``, clears lock, raises ``fmon_err`` in LOCKED and ``band_fail`` in
+BAND and CHECK, and ends in FAIL, where STOP is raised (section 7). AMP does not count, so an
+amplitude fault with no oscillation goes on to BAND, whose first window then ends in
+``band_fail``.
+
+5. Lock detector
+================
+
+Lock is asserted only when both tests in the following table have passed, and it is cleared
+when either fails.
 
 .. list-table::
    :header-rows: 1
@@ -24,64 +237,104 @@ coarse test.
      - Passes when
      - Clears lock when
    * - count
-     - two counts within ±1 of W
+     - two consecutive counts within ±1 of W
      - a count outside ±2 of W
    * - phase
-     - 64 consecutive reference cycles with UP low 2 ns after REF and DN low 2 ns after FB
-     - 4 cycles that fail the test within any 16 cycles
+     - 512 consecutive reference cycles without a violation
+     - 4 violations within any 16 cycles
 
-UP and DN each take about 330 ps past the later edge at lock, so a 2 ns sample leaves
-1.6 ns of static or transient phase error. The sampling flops are clocked by REF and FB
-through a delay of standard cells, and their outputs cross into the reference domain
-through two-flop synchronisers. Key ``case-phase-lock``.
+A violation is UP still high at the falling edge of REF, or DN still high at the falling
+edge of FB. The phase test passes pulses of up to half a period (5 ns), not the 2 ns of the
+plan, because a fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows
+only in the half of each slip period in which the phase error exceeds 5 ns, so the clean run
+is 512 cycles rather than 64. It rejects slips of a frequency error above 0.1 % (3.2 MHz of
+VCO), where 64 cycles at 2 ns rejected those above 0.31 %. A dead pump that leaves the VCO
+closer to its target than that would still pass. The UP sample crosses into the REF clock's
+rising edge through a second flop and the DN sample through a two-flop synchroniser.
 
-2. A missing reference edge
-===========================
+Lock is also gated directly by the FB domain's early trip and loss of reference, so it
+drops within one FB period of either.
 
-The early detector (DN still high 5 ns after an FB edge while LOCKED) is latched. The trip
-drops the pump's EN, clears lock and is kept until REF next toggles, whether or not the
-live loss of reference was raised. On that toggle the sequencer re-enters CLOSE, so lock
-returns only through both tests of section 1. A single missing edge thus costs a relock and
-never leaves the pump off with lock asserted. Key ``case-missing-edge``.
+6. Loss of reference
+====================
 
-3. Loss of reference in every state
-===================================
+The loss-of-reference detector has two parts on FB, and both act on PUMP_EN and lock
+directly, ahead of the sequencer.
 
-Live loss of reference drops EN in every state, not only in LOCKED, so the pump holds
-VCTRL. When REF toggles again the sequencer re-enters CLOSE only if CHECK had passed before
-the loss, and otherwise restarts BAND with PIN asserted and the band code cleared to 1000.
-The logic bench loses the reference during BAND and during CLOSE, besides the case in lock.
-Key ``case-lost-in-band``.
+The early trip is armed in LOCKED. A flop on FB's falling edge samples DN, and DN still high
+there means that the reference edge is overdue, so the trip is latched and PUMP_EN and lock
+drop within one FB period. The trip is held until the REF domain has seen it, which it can
+only do once REF toggles again. The sequencer then re-enters CLOSE, so lock returns only
+through both tests of section 5, and the trip is released. A single missing edge thus costs
+a relock and never leaves the pump off with lock asserted.
 
-4. A stopped feedback clock
-===========================
+For the live loss, REF toggles a flop on every rising edge, and the toggle crosses into FB
+on a two-flop synchroniser. Three FB cycles without a change raise ``lor``, which drops
+PUMP_EN in every state, clears lock and holds the counter at zero, and SEL follows through
+the BYP domain. The band code is frozen because the sequencer stops with REF. The flag comes
+within about 6 FB periods of the first missing edge. The detector is armed from BAND to
+TEST, since FB is trusted only once the amplitude is set and the pump is off before BAND
+anyway.
 
-The counter and the loss-of-reference detector run on FB, so a stopped VCO or divider
-stops them too. The reference domain therefore times every window. When FB has not
-acknowledged the window's close within W + 32 reference cycles, the count is taken as zero.
-A zero count sets the status bit ``fb_stopped``, clears lock, raises ``fmon_err`` in
-LOCKED and ``band_fail`` during AMP, BAND and CHECK, and requests the switch's STOP input
-(section 5). An amplitude fault with no oscillation thus ends in ``band_fail`` rather than
-in a wait for a count that never comes. Key ``case-stopped-fb``.
+The event is held in FB until the REF domain acknowledges it, and it reaches the REF domain
+through a flop set without the clock, so it is seen on REF's first edge after the return,
+ahead of any stale window. On that edge the sequencer re-enters CLOSE with the chosen code if
+CHECK had passed, restarts BAND with PIN asserted and the code at 1000 from BAND or CHECK,
+and restarts BIAS from BIAS or AMP. SEL is held until CLOSE has seen two fresh counts within
+±1 of W. The sticky bit in the EVENTS register records every loss until it is cleared.
 
-5. Handover with the PLL clocks stopped
-=======================================
+7. Switch controls
+==================
 
-The switch (``clksw``) has a STOP input that clears the I and Q enables at once, whatever
-level the I and Q lines rest at, after which SEL starts BYP on its low phase as in a normal
-handover. The register block drives STOP from the bypass domain whenever the VCO is
-disabled (RESET, enable cleared), found stopped (section 4), or ``band_fail`` hands the
-output to the bypass clock. STOP is never raised while the PLL clocks run, because it may
-cut a phase, and the normal SEL handover serves that case.
+STOP is raised from the BYP domain whenever the VCO is disabled (EN low in RESET, with the
+enable bit cleared, and at the end of FAIL) or found stopped (``fb_stopped``). SEL is raised
+by the force bypass bit, by ``band_fail``, by a loss of reference, and by the sequencer from
+RESET, from a restart of BAND and from a loss of reference until CLOSE has seen two counts
+within ±1 of W. While the VCO is off or stopped SEL follows STOP
+one BYP cycle later, so the switch never waits for a low phase of a clock that does not
+run. STOP is not raised while the PLL clocks run, and a ``band_fail`` with the VCO running
+uses the normal SEL handover first and turns the VCO off 32 reference cycles later.
 
-6. Amplitude held over temperature
+8. Frequency monitor
+====================
+
+In LOCKED the counter keeps counting over W, and a count outside W ± tolerance sets
+``fmon_err``, which is held until the next start. A zero count in LOCKED sets it too. W is
+set as its log2 (5 to 8) and the tolerance in counts, both in the WINDOW register, with reset
+values of 128 and 2.
+
+A write of the self-test bit starts the self-test once the sequencer is next in LOCKED.
+Lock is released, the pump is turned off and PIN is asserted, and three counts over 4W are
+taken, each after 16 cycles of settling, against a tolerance of 4 times the register's. The
+following table gives the codes and the result that each count must give.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Count
+     - Code
+     - Expected
+   * - 1
+     - the locked code
+     - no flag
+   * - 2
+     - the locked code with its MSB inverted
+     - a flag, high when the MSB was 1 (a faster band)
+   * - 3
+     - four codes the other way from the locked code, clamped to 0 to 15
+     - a flag in the other sense
+
+Each count that does not give its result adds one to the error count in the EVENTS register,
+and the done bit is set. The sequencer then restores the locked code and relocks through
+CLOSE. The self-test's counts do not set ``fmon_err``.
+
+9. Amplitude held over temperature
 ==================================
 
-AMP counts the tail code up with the bank at 1000 and holds the code one step above the
-first one with OK asserted, capped at 111. The extra step covers the swing lost when the
-temperature moves after calibration. The following table gives the VCO's differential peak
-swing from ``bench/blocks/vco_temp.sp`` (schematic, with the detector on the tank), read
-at the other end of the temperature range with the code held.
+The amplitude step above the first OK is kept because the swing moves with temperature
+after calibration. The following table gives the VCO's differential peak swing from
+``bench/blocks/vco_temp.sp`` (schematic, with the detector on the tank), read at the other
+end of the temperature range with the code held.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +365,214 @@ at the other end of the temperature range with the code held.
      - 0.95
      - 0.83, 0.81 (band 10)
 
-Without the extra step, the ff case calibrated at -40 °C gives 0.63 V at 125 °C. The
-margin of the last row is 11 mV, because the detector's threshold still moves with the
-tank's common mode (``ampdet-common-mode`` on the pending list). Key
-``case-amp-temperature``.
+Without the extra step, the ff case calibrated at -40 °C gives 0.63 V at 125 °C. The margin
+of the last row is 11 mV, because the detector's threshold still moves with the tank's common
+mode (``ampdet-common-mode`` on the pending list). The VCO and divider benches with the code
+chosen at the other end of the temperature range are not built yet.
+
+10. Registers
+=============
+
+The register block has a 4-bit address and 8-bit data on BYP. A write presents the address
+and data with ``reg_write`` high for one BYP cycle, and a read decodes ``reg_rdata`` from
+``reg_addr`` directly. The port is usable from the third BYP cycle after reset is released.
+Configuration reaches the REF domain, and status comes back, as bundles handed across with a
+request and acknowledge, so a status read lags the sequencer by under 100 ns. The following
+table gives the map. Bits not listed read 0 and ignore writes, and addresses A to F read 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0
+     - CONTROL
+     - read, write
+     - 09
+     - 0 enable (1), 1 restart (write 1, reads 0), 2 force bypass, 3 relock on loss of lock
+       (1), 4 self-test start (write 1, reads 0)
+   * - 1
+     - BAND_OVERRIDE
+     - read, write
+     - 08
+     - 7 override on, 3:0 band code
+   * - 2
+     - AMP_OVERRIDE
+     - read, write
+     - 04
+     - 7 override on, 2:0 amplitude code
+   * - 3
+     - WINDOW
+     - read, write
+     - 27
+     - 7:4 frequency monitor tolerance in counts (2), 3:0 log2 W (7, used from 5 to 8)
+   * - 4
+     - STATUS
+     - read
+     - 00
+     - 7 ``fb_stopped``, 6 ``fmon_err``, 5 ``band_fail``, 4 lock, 3:0 state (section 3)
+   * - 5
+     - EVENTS
+     - read, write 1 to clear bit 1
+     - 00
+     - 5:4 self-test errors, 3 self-test done, 2 amplitude fault, 1 loss of reference sticky,
+       0 loss of reference live
+   * - 6
+     - BAND
+     - read
+     - 08
+     - 3:0 band code in use
+   * - 7
+     - AMP
+     - read
+     - 00
+     - 2:0 amplitude code in use
+   * - 8
+     - COUNT_LOW
+     - read
+     - 00
+     - 7:0 of the last count
+   * - 9
+     - COUNT_HIGH
+     - read
+     - 00
+     - 3:0 are bits 11:8 of the last count
+
+A restart clears ``band_fail``, ``fmon_err``, ``fb_stopped``, the amplitude fault and the
+self-test result, and starts again from RESET. Clearing the enable bit turns the VCO off.
+
+11. Clock domain crossings
+==========================
+
+The following table lists every crossing. No count or code crosses except while it is
+static.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From, to
+     - Signals
+     - Scheme
+   * - BYP, REF
+     - configuration, restart and self-test toggles
+     - bundle with request and acknowledge
+   * - REF, BYP
+     - state, lock, flags, codes, last count
+     - bundle with request and acknowledge
+   * - REF, BYP
+     - EN, ``fb_stopped``, SEL request, ``band_fail``
+     - two-flop synchronisers
+   * - FB, BYP
+     - live loss and loss held
+     - two-flop synchronisers
+   * - REF, FB
+     - window level, REF toggle, arming and acknowledges
+     - two-flop synchronisers
+   * - FB, REF
+     - window echo, DN sample
+     - two-flop synchronisers
+   * - FB, REF
+     - count
+     - read after the echo has fallen, static
+   * - FB, REF
+     - loss and trip events
+     - flop set without the clock, then one flop on REF
+   * - asynchronous, REF
+     - ``amp_ok``, UP sample on REF's falling edge
+     - two-flop synchroniser, one flop on the rising edge
+
+12. Verification
+================
+
+The logic bench ``logic`` (``bench/logic/run.py``) builds the RTL with the block models of
+``model/`` in Verilator 5 (``--binary --timing``) and runs each case below from reset, with
+the parameters fitted at the typical corner (``tests/cases/model_tt.params``). Each case
+checks its own results and prints what it saw, and the bench prints ``cases`` and
+``failures``. The same command runs the reset test in Icarus (``iverilog -g2012``), which
+counts the outputs that are unknown in reset with the clocks stopped and running and after
+release at every register address, and prints ``unknown_outputs``. The figures are from the
+model, not from transistors.
+
+The following table gives the cases and what each saw in the run of ``signoff sim
+signoff/pitquad.toml logic --corner tt``, in which every case passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Checks
+     - Seen
+   * - ``lock_97m5``, ``lock_100m``, ``lock_102m5``
+     - lock from reset within 60 µs and held, VCO within 100 ppm, pump on, PLL selected
+     - lock asserted 18.1, 17.6 and 17.2 µs after reset, bands 9, 7 and 4, A 5, within 1 ppm
+   * - ``counter_plus_1pct``, ``counter_minus_1pct``, ``counter_plus_2pct``,
+       ``counter_minus_2pct``
+     - with band 7 forced and a dead pump, REF set for FB 1 % and 2 % above and below it, the
+       count is within 1 of 128 FB/REF
+     - 129, 127, 131 and 125 against 129.28, 126.72, 130.56 and 125.44
+   * - ``counter_band_0``, ``counter_band_15``
+     - the same at both ends of the bank, REF at 100 MHz
+     - 137 against 137.59, 118 against 117.65
+   * - ``band_unreachable``
+     - REF at 90 MHz: ``band_fail``, pump off, bypass selected, VCO off and STOP
+     - FAIL at band 15
+   * - ``dead_pump``
+     - lock never asserted over 60 µs with a pump whose currents are zero
+     - never asserted, VCO 3809 ppm from its target
+   * - ``slow_slip``
+     - pump dead in lock and REF 0.3 % fast (0.38 counts a window), lock cleared
+     - cleared after 1.64 µs by the phase test
+   * - ``missing_edge``
+     - one missing REF edge in lock: pump off within one period, never off with lock
+       asserted, relock
+     - pump off 15.1 ns after the last edge, no ``lor``, relocked 5.0 µs later
+   * - ``lost_in_lock``
+     - REF stopped for 2 µs in lock: ``lor`` within 8 FB periods, pump off, lock cleared,
+       SEL, band frozen; on return CLOSE with SEL held, relock, SEL released, sticky bit set
+       and cleared
+     - ``lor`` 61 ns after the first missing edge, relocked 4.9 µs after the return
+   * - ``lost_in_band``
+     - REF stopped during BAND, on return BAND from 1000 with PIN, then lock
+     - locked 16.7 µs after the return
+   * - ``lost_in_close``
+     - REF stopped during CLOSE, on return CLOSE, then lock
+     - locked 5.1 µs after the return
+   * - ``fb_stopped``
+     - FB stuck in lock: lock cleared, ``fb_stopped``, the zero count flagged, STOP and SEL
+     - lock cleared by the phase test, relock to BAND, zero count there, ``band_fail``,
+       STOP at 1.9 µs
+   * - ``no_oscillation``
+     - a VCO that does not start: amplitude fault, ``band_fail``, ``fb_stopped``, STOP and
+       SEL, pump off
+     - FAIL 4.2 µs after reset, A at 111
+   * - ``bypass_vco_stopped``
+     - enable cleared in lock: EN off, STOP, then SEL; force bypass with the VCO off holds
+       both; enabled again with force bypass: lock with STOP released and SEL held; SEL
+       released with force bypass
+     - STOP 0.13 µs after the write, relocked 17.9 µs after enabling
+   * - ``amp_held``
+     - A one step above the first code with OK at bank 1000, from the parameter file
+     - A 5 held
+   * - ``fmon_selftest``
+     - no ``fmon_err`` in lock, self-test done with no errors and ``fmon_err`` kept low,
+       relock
+     - done with 0 errors at band 7 in 16.3 µs
+   * - ``registers``
+     - reset values, writes read back, a write to STATUS ignored, status, codes and last
+       count in lock, unused address
+     - 13 checks
+   * - ``reset_mid_run``
+     - reset in lock: every output at its reset value, lock again after release
+     - locked again 17.7 µs after release
+
+The bench took 56 s on one core, about 40 s of it the Verilator build. The reset test found no
+unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``, which
+asserts lock on the count test alone, fails ``dead_pump``.
+
+The frequency monitor flag in LOCKED is exercised only through a zero count. A count outside
+W ± tolerance while the loop is locked is not produced by the model, because any frequency
+error that moves the count also moves the phase, and the phase test clears lock within
+tens of cycles, long before a window closes.

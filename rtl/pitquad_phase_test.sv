@@ -19,17 +19,25 @@ module pitquad_phase_test (
     localparam logic [4:0] SLIP_LIMIT   = 5'd4;
 
     logic        up_late;
+    logic        up_late_sync;
     logic        dn_late_sync;
     logic        violation;
     logic [9:0]  clean_run;
     logic [15:0] history;
     logic [4:0]  recent;
 
+    // UP sampled half a reference period after its edge, then resampled
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n)
             up_late <= 1'b0;
         else
             up_late <= up;
+
+    always_ff @(posedge ref_clk or negedge rst_n)
+        if (!rst_n)
+            up_late_sync <= 1'b0;
+        else
+            up_late_sync <= up_late;
 
     pitquad_sync dn_synchroniser (
         .clk   (ref_clk),
@@ -38,7 +46,7 @@ module pitquad_phase_test (
         .q     (dn_late_sync)
     );
 
-    assign violation = up_late | dn_late_sync;
+    assign violation = up_late_sync | dn_late_sync;
     assign clean     = clean_run == CLEAN_CYCLES;
     assign slipping  = recent >= SLIP_LIMIT;
 
