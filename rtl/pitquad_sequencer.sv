@@ -159,6 +159,7 @@ module pitquad_sequencer (
     logic       test_high;
     logic       test_expected;
     logic       fail_off;
+    logic       unlocking;
 
     pitquad_sync amp_ok_synchroniser (
         .clk   (ref_clk),
@@ -195,6 +196,7 @@ module pitquad_sequencer (
             test_step        <= '0;
             last_count       <= '0;
             bypass_hold      <= 1'b1;
+            unlocking        <= 1'b0;
             phase_clear      <= 1'b1;
             window_start     <= 1'b0;
             window_abort     <= 1'b0;
@@ -219,6 +221,8 @@ module pitquad_sequencer (
                 trip_acknowledge <= 1'b0;
             if (test_toggle != test_last)
                 test_pending <= 1'b1;
+            if (state != LOCKED)
+                unlocking <= 1'b0;
 
             if (!enable || restart_toggle != restart_last) begin
                 // Disabled or restarted; SEL waits for EN to drop, in RESET
@@ -414,9 +418,11 @@ module pitquad_sequencer (
                                 good_counts <= '0;
                         end
 
-                    // Lock held; the counter doubles as the frequency monitor
+                    // Lock held; the counter doubles as the frequency monitor. A failed
+                    // phase test clears lock and stops the pump at once, but the window
+                    // runs on, so a stopped FB is still told from a slipping loop.
                     LOCKED:
-                        if (test_pending) begin
+                        if (test_pending && !unlocking) begin
                             state        <= TEST;
                             test_pending <= 1'b0;
                             locked       <= 1'b0;
@@ -427,51 +433,41 @@ module pitquad_sequencer (
                             test_errors  <= '0;
                             test_done    <= 1'b0;
                             band         <= locked_code;
-                        end else if (phase_slipping) begin
-                            locked       <= 1'b0;
-                            counting     <= 1'b0;
-                            cycles       <= '0;
-                            window_abort <= 1'b1;
-                            if (relock && !band_override_on) begin
-                                state        <= BAND;
-                                band         <= 4'b1000;
-                                bit_index    <= 2'd3;
-                                check_passed <= 1'b0;
-                                bypass_hold  <= 1'b1;
-                            end else begin
-                                state       <= CLOSE;
-                                good_counts <= '0;
-                                phase_clear <= 1'b1;
+                        end else begin
+                            if (phase_slipping && !unlocking) begin
+                                locked    <= 1'b0;
+                                unlocking <= 1'b1;
                             end
-                        end else if (!counting) begin
-                            window_start  <= 1'b1;
-                            window_length <= length_w;
-                            counting      <= 1'b1;
-                        end else if (window_done) begin
-                            counting   <= 1'b0;
-                            cycles     <= '0;
-                            last_count <= window_count;
-                            if (window_stopped) begin
-                                state       <= FAIL;
-                                locked      <= 1'b0;
-                                fb_stopped  <= 1'b1;
-                                fmon_err    <= 1'b1;
-                                bypass_hold <= 1'b1;
-                            end else begin
-                                if (!in_monitor_window)
-                                    fmon_err <= 1'b1;
-                                if (!in_lock_window) begin
-                                    locked <= 1'b0;
-                                    if (relock && !band_override_on) begin
-                                        state        <= BAND;
-                                        band         <= 4'b1000;
-                                        bit_index    <= 2'd3;
-                                        check_passed <= 1'b0;
-                                        bypass_hold  <= 1'b1;
-                                    end else begin
-                                        state       <= CLOSE;
-                                        good_counts <= '0;
-                                        phase_clear <= 1'b1;
+                            if (!counting) begin
+                                window_start  <= 1'b1;
+                                window_length <= length_w;
+                                counting      <= 1'b1;
+                            end else if (window_done) begin
+                                counting   <= 1'b0;
+                                cycles     <= '0;
+                                last_count <= window_count;
+                                if (window_stopped) begin
+                                    state       <= FAIL;
+                                    locked      <= 1'b0;
+                                    fb_stopped  <= 1'b1;
+                                    fmon_err    <= 1'b1;
+                                    bypass_hold <= 1'b1;
+                                end else begin
+                                    if (!in_monitor_window)
+                                        fmon_err <= 1'b1;
+                                    if (unlocking || !in_lock_window) begin
+                                        locked <= 1'b0;
+                                        if (relock && !band_override_on) begin
+                                            state        <= BAND;
+                                            band         <= 4'b1000;
+                                            bit_index    <= 2'd3;
+                                            check_passed <= 1'b0;
+                                            bypass_hold  <= 1'b1;
+                                        end else begin
+                                            state       <= CLOSE;
+                                            good_counts <= '0;
+                                            phase_clear <= 1'b1;
+                                        end
                                     end
                                 end
                             end
@@ -528,7 +524,7 @@ module pitquad_sequencer (
             trip_armed <= 1'b0;
         end else begin
             en         <= state != RESET && !fail_off;
-            pump_en    <= state == CLOSE || state == LOCKED;
+            pump_en    <= state == CLOSE || (state == LOCKED && !unlocking);
             pin        <= state == BIAS || state == AMP || state == BAND || state == CHECK
                        || state == TEST || state == FAIL;
             loss_armed <= state == BAND || state == CHECK || state == CLOSE || state == LOCKED

@@ -442,27 +442,68 @@ module logic_tb;
     task automatic fb_stopped_in_lock();
         bit  ok;
         real cut_us;
+        real unlock_us;
         real stop_us;
         real sel_us;
         lock_first(100.0e6, ok);
         if (ok) begin
             #(0.5e6);
-            fb_stuck = 1;
-            cut_us   = now_us();
-            stop_us  = -1.0;
-            sel_us   = -1.0;
+            fb_stuck  = 1;
+            cut_us    = now_us();
+            stop_us   = -1.0;
+            sel_us    = -1.0;
+            unlock_us = -1.0;
             while (now_us() - cut_us < 5.0) begin
                 #(1.0e3);
+                if (!locked && !pump_en && unlock_us < 0.0)
+                    unlock_us = now_us() - cut_us;
                 if (stop && stop_us < 0.0)
                     stop_us = now_us() - cut_us;
                 if (sel && sel_us < 0.0)
                     sel_us = now_us() - cut_us;
             end
-            note($sformatf("FB stuck: SEL at %.2f us, STOP at %.2f us, state %0d, locked %0b, fb_stopped %0b, fmon_err %0b, band_fail %0b",
-                           sel_us, stop_us, dut.state, locked, dut.fb_stopped, fmon_err, band_fail));
-            expect_that(!locked && dut.fb_stopped, "lock cleared and fb_stopped");
-            expect_that(fmon_err || band_fail, "the zero count flagged (fmon_err in LOCKED, band_fail in BAND)");
-            expect_that(stop_us > 0.0 && sel_us > 0.0, "STOP and SEL");
+            note($sformatf("FB stuck: lock cleared and pump off at %.3f us", unlock_us));
+            expect_that(unlock_us >= 0.0 && unlock_us < 0.3, "lock cleared and pump off within 0.3 us");
+            note($sformatf("STOP at %.2f us, SEL at %.2f us, state %0d, locked %0b, fb_stopped %0b, fmon_err %0b",
+                           stop_us, sel_us, dut.state, locked, dut.fb_stopped, fmon_err));
+            expect_that(!locked && dut.fb_stopped && fmon_err, "lock cleared, fb_stopped and fmon_err");
+            expect_that(stop_us > 0.0 && sel_us > stop_us, "STOP, then SEL");
+        end
+    endtask
+
+    // REF stepped at the start of a window with the pump dead, so the whole window sees it
+    task automatic step_in_window(real ratio, output bit flagged, output int count);
+        real begin_us;
+        @(posedge dut.window_open);
+        pump_dead   = 1;
+        ref_half_ps = ref_half_ps / ratio;
+        begin_us    = now_us();
+        while (now_us() - begin_us < 5.0 && dut.state == LOCKED_STATE)
+            #(10.0e3);
+        flagged = fmon_err;
+        #(0.2e6);
+        read_count(count);
+        pump_dead   = 0;
+        ref_half_ps = 5000.0;
+    endtask
+
+    task automatic fmon_flag();
+        bit  ok;
+        bit  flagged;
+        int  count;
+        real at_us;
+        lock_first(100.0e6, ok);
+        if (ok) begin
+            #(2.0e6);
+            step_in_window(1.01, flagged, count);
+            note($sformatf("REF 1 %% fast: count %0d, fmon_err %0b", count, flagged));
+            expect_that(!flagged && count >= 126 && count <= 127, "count within 128 +- 2, no flag");
+            wait_locked(LOCK_LIMIT_US, at_us);
+            expect_that(at_us >= 0.0, "relock");
+            #(2.0e6);
+            step_in_window(1.03, flagged, count);
+            note($sformatf("REF 3 %% fast: count %0d, fmon_err %0b", count, flagged));
+            expect_that(flagged && count >= 124 && count <= 125, "count outside 128 +- 2, flagged");
         end
     endtask
 
@@ -649,6 +690,7 @@ module logic_tb;
             "no_oscillation":     no_oscillation();
             "bypass_vco_stopped": bypass_vco_stopped();
             "amp_held":           amp_held();
+            "fmon_flag":          fmon_flag();
             "fmon_selftest":      fmon_selftest();
             "registers":          registers();
             "reset_mid_run":      reset_mid_run();
