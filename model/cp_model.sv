@@ -15,8 +15,8 @@ module cp_model (
 );
   import model_params::*;
 
-  // Output resistance of the PIN buffer out of its current limit. It is not characterised,
-  // and only sets how the last few tens of millivolts of the precharge settle.
+  // Output resistance of the PIN buffer once out of its current limit. It is not
+  // characterised and only shapes the end of the precharge.
   localparam real PIN_OHMS = 1.0e3;
 
   real up_current [16];

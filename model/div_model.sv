@@ -14,8 +14,8 @@ module div_model (
 );
   import model_params::*;
 
-  localparam real STEP_PS   = 20.0;
-  localparam real HALF_FB   = 16.0;
+  localparam real STEP_PS = 20.0;
+  localparam real HALF_FB = 16.0;
 
   real delay_ps;
   real f_low;
@@ -43,21 +43,21 @@ module div_model (
     f_high = 0.0;
     for (int b = 0; b < 16; b++) begin
       for (int k = 0; k < grid_size; k++) row[k] = get($sformatf("f_%0d_%0d", b, k));
-      for (int side = 0; side < 2; side++) begin
-        edge_f = along_grid(side * get("vdd"), row);
+      for (int k = -1; k <= grid_size; k++) begin
+        edge_f = k < 0 ? along_grid(0.0, row) : k == grid_size ? along_grid(get("vdd"), row) : row[k];
         f_low  = edge_f < f_low  ? edge_f : f_low;
         f_high = edge_f > f_high ? edge_f : f_high;
       end
     end
 
-    fb_clk    = 0;
-    level     = 0;
-    cycles    = 0.0;
-    next_edge = HALF_FB;
-    f_last    = 0.0;
-    t_last    = $realtime;
+    fb_clk       = 0;
+    level        = 0;
+    cycles       = 0.0;
+    next_edge    = HALF_FB;
+    f_last       = 0.0;
+    t_last       = $realtime;
     retunes_seen = retunes;
-    ready     = 1;
+    ready        = 1;
     advance();
 
     // The filter updates VCTRL every step while it moves, which advances the phase here.

@@ -73,6 +73,8 @@ module lpf_model (
     span = (now - t_last) * 1e-12;
     if (span > 0.0 && (i_hold != 0.0 || v2 - v1 > 1e-9 || v1 - v2 > 1e-9)) begin
       c2      = c2_fixed + cvar;
+      if (c2 <= 0.0)
+        $fatal(1, "lpf_model: C2 %g F at VCTRL %0.3f V", c2, v2);
       tau     = r_ohm * c1 * c2 / (c1 + c2);
       charge  = c1 * v1 + c2 * v2 + i_hold * span;
       settled = i_hold * tau / c2;

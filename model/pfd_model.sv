@@ -25,12 +25,14 @@ module pfd_model (
   always @(posedge ref_clk) up = 1;
   always @(posedge fb_clk)  dn = 1;
 
-  // An edge that arrives during the reset pulse is lost, as in the flip-flop PFD
+  // An edge that arrives during the reset pulse is lost, as in the flip-flop PFD.
+  // The clear is nonblocking because a blocking write from this process, which waits
+  // on the same signals, reached no other process in the simulator until its next event.
   always @(posedge up, posedge dn)
     if (up && dn) begin
       #(reset_ps);
-      up = 0;
-      dn = 0;
+      up <= 0;
+      dn <= 0;
     end
 
 endmodule

@@ -176,6 +176,17 @@ def test_step_settles_towards_zero(model_run, tmp_path):
     assert figures(result.stdout)["settle_ns"] < 2000
 
 
+@pytest.mark.parametrize("up, down", [(220e-6, 200e-6), (200e-6, 220e-6)])
+def test_static_error_from_pump_mismatch_and_reset_width(model_run, tmp_path, up, down):
+    """Charge balance over the PFD's reset pulse: the stronger side's pulse is shortened."""
+    changes = {f"iup_{k}": up for k in range(len(GRID))} | {f"idn_{k}": down for k in range(len(GRID))}
+    result, out = run(model_run, tmp_path, "step", parameters(**changes), band=7, vctrl=VPIN, cycles=400)
+    assert result.returncode == 0, result.stdout + result.stderr
+    _, errors = np.loadtxt(out, unpack=True)
+    expected = PFD_RESET * (down - up) / min(up, down)
+    assert errors[-20:].mean() == pytest.approx(expected, abs=0.3e-12)
+
+
 # ------------------------------------------------------------------------------
 # Fitted range and run failures
 # ------------------------------------------------------------------------------
