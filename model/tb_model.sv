@@ -340,7 +340,7 @@ module tb_model;
   task automatic read_register(logic [3:0] address, output logic [7:0] value);
     @(negedge byp_clk);
     reg_addr = address;
-    #1;
+    @(posedge byp_clk);
     value = reg_rdata;
   endtask
 

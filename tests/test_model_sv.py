@@ -184,7 +184,7 @@ def test_static_error_from_pump_mismatch_and_reset_width(model_run, tmp_path, up
     assert result.returncode == 0, result.stdout + result.stderr
     _, errors = np.loadtxt(out, unpack=True)
     expected = PFD_RESET * (down - up) / min(up, down)
-    assert errors[-20:].mean() == pytest.approx(expected, abs=0.3e-12)
+    assert errors[-20:].mean() == pytest.approx(expected, abs=0.05e-12)
 
 
 # ------------------------------------------------------------------------------
