@@ -11,12 +11,13 @@ module tb_model;
   // Run settings
   // ---------------------------------------------------------------------------
 
-  localparam real   BYPASS_HZ    = 100.3e6;
-  localparam real   RELEASE_PS   = 100.0e3;
-  localparam real   STEP_LEAD_PS = 500.0;
-  localparam real   LOCK_PPM     = 100.0;
-  localparam int    DIVIDE       = 32;
-  localparam int    HOLD_CYCLES  = 200;
+  localparam real BYPASS_HZ      = 100.3e6;
+  localparam real RELEASE_PS     = 100.0e3;
+  localparam real STEP_LEAD_PS   = 500.0;
+  localparam real SETTLE_BAND_PS = 10.0;
+  localparam real LOCK_PPM       = 100.0;
+  localparam int  DIVIDE         = 32;
+  localparam int  HOLD_CYCLES    = 200;
 
   string mode;
   string out_name;
@@ -201,7 +202,7 @@ module tb_model;
   task automatic run_step();
     real first_fb_ps;
     real final_error;
-    real error;
+    real errors [$];
     int  settled;
     int  count;
 
@@ -229,25 +230,24 @@ module tb_model;
     #(ref_half_ps);
 
     // pair each reference edge with the nearest FB edge
-    count = 0;
-    for (int k = 0; k < ref_edges.size(); k++) begin
-      error = nearest_fb(ref_edges[k]) - ref_edges[k];
-      if (error > ref_half_ps || -error > ref_half_ps)
+    foreach (ref_edges[k]) begin
+      errors.push_back(nearest_fb(ref_edges[k]) - ref_edges[k]);
+      if (errors[k] > ref_half_ps || -errors[k] > ref_half_ps)
         $fatal(1, "tb_model: no FB edge within half a period of the reference edge at %0.3f ns", ref_edges[k] / 1e3);
-      $fwrite(out_file, "%.9e %.9e\n", ref_edges[k] * 1e-12, error * 1e-12);
-      count++;
+      $fwrite(out_file, "%.9e %.9e\n", ref_edges[k] * 1e-12, errors[k] * 1e-12);
     end
 
+    // settling as the transistor loop bench judges it
+    count       = errors.size();
     final_error = 0.0;
     for (int k = count - 20; k < count; k++)
-      final_error += (nearest_fb(ref_edges[k]) - ref_edges[k]) / 20.0;
+      final_error += errors[k] / 20.0;
     settled = 0;
-    for (int k = 0; k < count; k++) begin
-      error = nearest_fb(ref_edges[k]) - ref_edges[k] - final_error;
-      if (error > 10.0 || error < -10.0) settled = k + 1;
-    end
+    foreach (errors[k])
+      if (errors[k] - final_error > SETTLE_BAND_PS || final_error - errors[k] > SETTLE_BAND_PS)
+        settled = k + 1;
 
-    $display("phase_err_start_ps = %.2f", nearest_fb(ref_edges[0]) - ref_edges[0]);
+    $display("phase_err_start_ps = %.2f", errors[0]);
     if (settled >= count - 20)
       $display("settle_ns = nan");
     else
