@@ -169,7 +169,7 @@ the STATUS register.
      - two counts within ±1 of W and a passed phase test
    * - 6
      - LOCKED
-     - 1, 1, 0
+     - 1, 1, 0 (PUMP_EN 0 once the phase test fails)
      - lock asserted, counts over W (frequency monitor)
      - a count outside ±2 of W, a failed phase test, or a self-test start
    * - 7
@@ -201,8 +201,12 @@ the code is already at the end of the bank in the direction needed, or beyond 10
 anywhere. ``band_fail`` keeps the pump off, hands the output to the bypass clock and then
 turns the VCO off.
 
-A loss of lock in LOCKED restarts BAND with the band code at 1000 and SEL requested when the
-relock bit is set (its reset value), and otherwise returns to CLOSE with the same code.
+A failed phase test in LOCKED clears lock and turns the pump off at once, so VCTRL is held,
+and the window in progress is allowed to finish. Its count then tells a stopped FB (a zero
+count, section 4) from a loop that slips, and the frequency monitor judges it as any other
+count. A loss of lock, whether from that count or from a count outside ±2 of W, then restarts
+BAND with the band code at 1000 and SEL requested when the relock bit is set (its reset
+value), and otherwise returns to CLOSE with the same code.
 
 The band and amplitude overrides take effect at the next start. An amplitude override skips
 AMP, and a band override skips BAND and CHECK and is also where a loss of lock returns.
@@ -299,7 +303,9 @@ uses the normal SEL handover first and turns the VCO off 32 reference cycles lat
 ====================
 
 In LOCKED the counter keeps counting over W, and a count outside W ± tolerance sets
-``fmon_err``, which is held until the next start. A zero count in LOCKED sets it too. W is
+``fmon_err``, which is held until the next start. A zero count in LOCKED sets it too. Any
+frequency error also moves the phase, so the phase test usually clears lock before the
+window closes, and the monitor then flags the window in which it happened (section 3). W is
 set as its log2 (5 to 8) and the tolerance in counts, both in the WINDOW register, with reset
 values of 128 and 2.
 
@@ -541,9 +547,10 @@ signoff/pitquad.toml logic --corner tt``, in which every case passed.
      - REF stopped during CLOSE, on return CLOSE, then lock
      - locked 5.1 µs after the return
    * - ``fb_stopped``
-     - FB stuck in lock: lock cleared, ``fb_stopped``, the zero count flagged, STOP and SEL
-     - lock cleared by the phase test, relock to BAND, zero count there, ``band_fail``,
-       STOP at 1.9 µs
+     - FB stuck in lock: lock cleared and pump off within 0.3 µs, ``fb_stopped`` and
+       ``fmon_err``, STOP, then SEL
+     - lock cleared and pump off by the phase test after 76 ns, zero count, STOP at 1.17 µs
+       and SEL 10 ns later
    * - ``no_oscillation``
      - a VCO that does not start: amplitude fault, ``band_fail``, ``fb_stopped``, STOP and
        SEL, pump off
@@ -556,6 +563,10 @@ signoff/pitquad.toml logic --corner tt``, in which every case passed.
    * - ``amp_held``
      - A one step above the first code with OK at bank 1000, from the parameter file
      - A 5 held
+   * - ``fmon_flag``
+     - REF stepped at the start of a window in lock with the pump dead: 1 % fast gives a
+       count within 128 ± 2 and no flag, 3 % fast a count outside it and ``fmon_err``
+     - 126 and no flag, 124 and ``fmon_err``
    * - ``fmon_selftest``
      - no ``fmon_err`` in lock, self-test done with no errors and ``fmon_err`` kept low,
        relock
@@ -568,11 +579,7 @@ signoff/pitquad.toml logic --corner tt``, in which every case passed.
      - reset in lock: every output at its reset value, lock again after release
      - locked again 17.7 µs after release
 
-The bench took 56 s on one core, about 40 s of it the Verilator build. The reset test found no
+The bench took 68 s on one core, about 43 s of it the Verilator build. The reset test found no
 unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``, which
 asserts lock on the count test alone, fails ``dead_pump``.
 
-The frequency monitor flag in LOCKED is exercised only through a zero count. A count outside
-W ± tolerance while the loop is locked is not produced by the model, because any frequency
-error that moves the count also moves the phase, and the phase test clears lock within
-tens of cycles, long before a window closes.
