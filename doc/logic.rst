@@ -248,8 +248,8 @@ when either fails.
      - 4 violations within any 16 cycles
 
 A violation is UP still high at the falling edge of REF, or DN still high at the falling
-edge of FB. The phase test passes pulses of up to half a period (5 ns), not the 2 ns of the
-plan, because a fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows
+edge of FB. The phase test passes pulses of up to half a period (5 ns) rather than 2 ns, because a
+fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows
 only in the half of each slip period in which the phase error exceeds 5 ns, so the clean run
 is 512 cycles rather than 64. It rejects slips of a frequency error above 0.1 % (3.2 MHz of
 VCO), where 64 cycles at 2 ns rejected those above 0.31 %. A dead pump that leaves the VCO
@@ -297,7 +297,9 @@ RESET, from a restart of BAND and from a loss of reference until CLOSE has seen 
 within ±1 of W. While the VCO is off or stopped SEL follows STOP
 one BYP cycle later, so the switch never waits for a low phase of a clock that does not
 run. STOP is not raised while the PLL clocks run, and a ``band_fail`` with the VCO running
-uses the normal SEL handover first and turns the VCO off 32 reference cycles later.
+uses the normal SEL handover first and turns the VCO off 32 reference cycles later. Note that
+a stuck divider with a running VCO looks to the logic like a stopped VCO, so STOP is raised
+then too.
 
 8. Frequency monitor
 ====================

@@ -41,7 +41,8 @@ module pitquad_ctrl (
     // -------------------------------------------------------------------------
     // Configuration, bypass domain to reference domain
     // -------------------------------------------------------------------------
-    localparam int                   CONFIG_WIDTH = 21;
+    // enable, relock, band override, amplitude override, log2 W, tolerance, toggles
+    localparam int                      CONFIG_WIDTH = 21;
     localparam logic [CONFIG_WIDTH-1:0] CONFIG_RESET = {1'b1, 1'b1, 1'b0, 4'b1000, 1'b0, 3'b100,
                                                         4'd7, 4'd2, 1'b0, 1'b0};
 
