@@ -13,6 +13,7 @@ module logic_tb;
     localparam real BYPASS_HALF_PS = 5000.0;
     localparam real RELEASE_PS     = 100.0e3;
     localparam real LOCK_LIMIT_US  = 60.0;
+    localparam real WATCHDOG_US    = 400.0;
     localparam int  DIVIDE         = 32;
 
     // Register map
@@ -473,8 +474,14 @@ module logic_tb;
 
     // REF stepped at the start of a window with the pump dead, so the whole window sees it
     task automatic step_in_window(real ratio, output bit flagged, output int count);
-        real begin_us;
-        @(posedge dut.window_open);
+        real  begin_us;
+        logic was_open;
+        begin_us = now_us();
+        was_open = dut.window_open;
+        while (now_us() - begin_us < 5.0 && !(dut.window_open && !was_open)) begin
+            was_open = dut.window_open;
+            #(500.0);
+        end
         pump_dead   = 1;
         ref_half_ps = ref_half_ps / ratio;
         begin_us    = now_us();
@@ -665,6 +672,12 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // Run one case
     // -------------------------------------------------------------------------
+    initial begin
+        #(WATCHDOG_US * 1.0e6);
+        $display("case %s: fail  stopped by the watchdog at %.0f us; %s", case_name, WATCHDOG_US, seen);
+        $finish;
+    end
+
     initial begin
         if (!$value$plusargs("case=%s", case_name))
             $fatal(1, "logic_tb: no +case=NAME given");

@@ -84,10 +84,11 @@ def build_cases(folder):
 def run_case(binary, name, params, folder):
     command = [str(binary), f"+case={name}", f"+params={params}"]
     try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=900)
+        result = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=300)
         log = result.stdout + result.stderr
     except subprocess.TimeoutExpired as expired:
-        log = (expired.stdout or b"").decode() + "\ntime-out after 900 s"
+        output = expired.stdout or b""
+        log = (output.decode() if isinstance(output, bytes) else output) + "\ntime-out after 300 s"
     (folder / f"{name}.log").write_text(log)
     if f"started {name}" not in log:
         raise BenchError(f"case {name} did not start: {log.strip().splitlines()[-1:] or 'no output'}")
