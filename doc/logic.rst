@@ -248,10 +248,10 @@ when either fails.
      - 4 violations within any 16 cycles
 
 A violation is UP still high at the falling edge of REF, or DN still high at the falling
-edge of FB. The phase test passes pulses of up to half a period (5 ns) rather than 2 ns, because a
-fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows
-only in the half of each slip period in which the phase error exceeds 5 ns, so the clean run
-is 512 cycles rather than 64. It rejects slips of a frequency error above 0.1 % (3.2 MHz of
+edge of FB. The phase test passes pulses of up to half a period (5 ns) rather than 2 ns,
+because a fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows only
+in the half of each slip period in which the phase error exceeds 5 ns, so the clean run is
+512 cycles rather than 64. It rejects slips of a frequency error above 0.1 % (3.2 MHz of
 VCO), where 64 cycles at 2 ns rejected those above 0.31 %. A dead pump that leaves the VCO
 closer to its target than that would still pass. The UP sample crosses into the REF clock's
 rising edge through a second flop and the DN sample through a two-flop synchroniser.
@@ -294,12 +294,11 @@ STOP is raised from the BYP domain whenever the VCO is disabled (EN low in RESET
 enable bit cleared, and at the end of FAIL) or found stopped (``fb_stopped``). SEL is raised
 by the force bypass bit, by ``band_fail``, by a loss of reference, and by the sequencer from
 RESET, from a restart of BAND and from a loss of reference until CLOSE has seen two counts
-within ±1 of W. While the VCO is off or stopped SEL follows STOP
-one BYP cycle later, so the switch never waits for a low phase of a clock that does not
-run. STOP is not raised while the PLL clocks run, and a ``band_fail`` with the VCO running
-uses the normal SEL handover first and turns the VCO off 32 reference cycles later. Note that
-a stuck divider with a running VCO looks to the logic like a stopped VCO, so STOP is raised
-then too.
+within ±1 of W. While the VCO is off or stopped SEL follows STOP one BYP cycle later, so the
+switch never waits for a low phase of a clock that does not run. STOP is not raised while
+the PLL clocks run, and a ``band_fail`` with the VCO running uses the normal SEL handover
+first and turns the VCO off 32 reference cycles later. Note that a stuck divider with a
+running VCO looks to the logic like a stopped VCO, so STOP is raised then too.
 
 8. Frequency monitor
 ====================
