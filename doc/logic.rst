@@ -580,7 +580,7 @@ signoff/pitquad.toml logic --corner tt``, in which every case passed.
      - reset in lock: every output at its reset value, lock again after release
      - locked again 17.7 µs after release
 
-The bench takes about 70 s on one core, about 45 s of it the Verilator build. The reset test found no
-unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``, which
-asserts lock on the count test alone, fails ``dead_pump``.
+The bench takes about 70 s on one core, about 45 s of it the Verilator build. The reset test
+found no unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``,
+which asserts lock on the count test alone, fails ``dead_pump``.
 
