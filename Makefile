@@ -4,6 +4,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt
+TUNING_CORNERS := tt slow fast
 BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
@@ -18,7 +19,7 @@ $(DEPS): requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Main job: typical-corner loop, lock plot and tuning curves
+# Main job: typical-corner loop, lock plot and tuning curves of every corner
 # ------------------------------------------------------------------------------
 all: loop tuning
 
@@ -27,8 +28,10 @@ loop: $(DEPS)
 	mkdir -p doc/plots && cp $(BUILD)/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
 tuning: $(DEPS)
-	$(PYTHON) bench/tuning.py --corner $(CORNER) --out $(BUILD)/tuning/$(CORNER)
-	mkdir -p doc/plots && cp $(BUILD)/tuning/$(CORNER)/tuning.png doc/plots/tuning_$(CORNER).png
+	mkdir -p doc/plots
+	for corner in $(TUNING_CORNERS); do \
+	    $(PYTHON) bench/vco.py --corner $$corner --out $(BUILD)/vco/$$corner --plot || exit 1; \
+	    cp $(BUILD)/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png; done
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -29,6 +29,10 @@ Xdiv2   VDD VSS ckp ckn ib_div ip in qp qn                          div2
 Xc2c_i  VDD VSS ip in ib_c2c clk_ip clk_in                          cml2cmos
 Xc2c_q  VDD VSS qp qn ib_c2c clk_qp clk_qn                          cml2cmos
 Xdiv16  VDD VSS clk_ip FB                                           tspc_div16
+* dummies, so every converter output carries the divider's clock input
+Xdum_in VDD VSS clk_in                                              tspc_dummy
+Xdum_qp VDD VSS clk_qp                                              tspc_dummy
+Xdum_qn VDD VSS clk_qn                                              tspc_dummy
 
 * ------------------------------------------------------------------------------
 * Bypass switch and output buffers

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bench import oscillator
+from bench import oscillator, vco
 from bench.measure import MeasureError
 
 STEP = 2e-12
@@ -116,3 +116,144 @@ def test_amplitude_levels_of_a_short_run_fail():
     t, tank, ok = stepped_tank([0.5] * 5, [0] * 5)
     with pytest.raises(MeasureError):
         oscillator.amplitude_levels(t, tank, ok, 4e-9, 6e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tuning curve figures
+# ------------------------------------------------------------------------------
+
+def line_band(f0, kvco, points=400):
+    volts = np.linspace(0.40, 1.40, points)
+    return volts, f0 + kvco * (volts - 0.45)
+
+
+def test_frequency_at_a_known_line():
+    volts, frequency = line_band(3.0e9, 200e6)
+    assert vco.frequency_at(volts, frequency, 0.9) == pytest.approx(3.09e9, rel=1e-9)
+    assert vco.frequency_at(volts, frequency, 0.45) == pytest.approx(3.0e9, rel=1e-9)
+
+
+def test_frequency_at_outside_the_periods_fails():
+    volts, frequency = line_band(3.0e9, 200e6)
+    with pytest.raises(MeasureError):
+        vco.frequency_at(volts, frequency, 1.6)
+    with pytest.raises(MeasureError):
+        vco.frequency_at(volts, frequency[:-1], 0.9)
+    with pytest.raises(MeasureError):
+        vco.frequency_at(volts, np.where(volts > 0.8, np.nan, frequency), 0.9)
+
+
+def test_local_kvco_known_and_sign():
+    points = vco.grid()
+    assert points[0] == pytest.approx(0.45) and points[-1] == pytest.approx(1.35) and points.size == 19
+    slopes = vco.local_kvco(points, 3e9 + 150e6 * points + 100e6 * points ** 2)
+    assert slopes.min() == pytest.approx(150e6 + 100e6 * 0.95, rel=1e-6)
+    assert slopes.max() == pytest.approx(150e6 + 100e6 * 2.65, rel=1e-6)
+    assert vco.local_kvco(points, 3e9 - 200e6 * points) == pytest.approx(-200e6)
+    with pytest.raises(MeasureError):
+        vco.local_kvco(points[::-1], points)
+
+
+def test_overlap_known_in_both_orders():
+    ranges = {0: (3.30e9, 3.50e9), 1: (3.20e9, 3.40e9), 2: (3.15e9, 3.25e9)}
+    # 0-1 overlap 100 MHz of 200 (50 %), 1-2 overlap 50 MHz of 100 (50 %)
+    assert vco.overlap_pct(ranges) == pytest.approx(50)
+    ranges[2] = (3.10e9, 3.22e9)
+    assert vco.overlap_pct(ranges) == pytest.approx(20 / 120 * 100)
+    ranges = {0: (3.10e9, 3.22e9), 1: (3.20e9, 3.40e9), 2: (3.30e9, 3.50e9)}
+    assert vco.overlap_pct(ranges) == pytest.approx(20 / 120 * 100)
+
+
+def test_overlap_gap_is_negative():
+    ranges = {4: (3.30e9, 3.40e9), 5: (3.10e9, 3.25e9)}
+    assert vco.overlap_pct(ranges) == pytest.approx(-50)
+
+
+def test_overlap_needs_adjacent_codes_with_span():
+    with pytest.raises(MeasureError):
+        vco.overlap_pct({0: (3.1e9, 3.2e9), 2: (3.0e9, 3.1e9)})
+    with pytest.raises(MeasureError):
+        vco.overlap_pct({0: (3.1e9, 3.2e9)})
+    with pytest.raises(MeasureError):
+        vco.overlap_pct({0: (3.1e9, 3.1e9), 1: (3.0e9, 3.2e9)})
+
+
+# ------------------------------------------------------------------------------
+# Hold margin
+# ------------------------------------------------------------------------------
+
+def test_control_for_inside_and_beyond():
+    points = vco.grid()
+    row = 3.1e9 + 200e6 * (points - 0.45)
+    assert vco.control_for(points, row, 3.2e9) == pytest.approx(0.95)
+    # 40 MHz above the top at 200 MHz/V
+    assert vco.control_for(points, row, 3.32e9) == pytest.approx(1.55)
+    assert vco.control_for(points, row, 3.08e9) == pytest.approx(0.35)
+    with pytest.raises(MeasureError):
+        vco.control_for(points, row[::-1], 3.2e9)
+
+
+def test_window_margin_both_edges_and_outside():
+    assert vco.window_margin(0.95) == pytest.approx(0.40)
+    assert vco.window_margin(0.55) == pytest.approx(0.10)
+    assert vco.window_margin(1.30) == pytest.approx(0.05)
+    assert vco.window_margin(1.45) == pytest.approx(-0.10)
+    assert vco.window_margin(0.35) == pytest.approx(-0.10)
+
+
+def test_band_choice_nearest_at_vpin():
+    assert vco.pick_band({7: 3.10e9, 8: 3.19e9, 9: 3.25e9}, 3.2e9) == 8
+    assert vco.pick_band({9: 3.25e9, 8: 3.14e9, 7: 3.10e9}, 3.2e9) == 9
+
+
+def test_other_end():
+    assert vco.other_end(-40) == 125
+    assert vco.other_end(125) == -40
+    assert vco.other_end(25) == 125
+
+
+# ------------------------------------------------------------------------------
+# Amplitude code and swing
+# ------------------------------------------------------------------------------
+
+def test_held_code_one_above_first_ok():
+    assert vco.held_code([0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8], 1.8) == 4
+    assert vco.held_code([0, 0, 0, 0, 0, 0, 1.8, 1.8], 1.8) == 7
+    assert vco.held_code([0] * 8, 1.8) == 7
+    assert vco.held_code([1.8] + [0] * 7, 1.8) == 1
+    with pytest.raises(MeasureError):
+        vco.held_code([0] * 7, 1.8)
+    with pytest.raises(MeasureError):
+        vco.held_code([0] * 7 + [np.nan], 1.8)
+
+
+def test_swing_at_reads_near_periods():
+    volts = np.linspace(0.4, 1.4, 101)
+    band = oscillator.Periods(volts * 0, volts, volts * 0 + 3e9, volts * 0, 0.5 + 0.5 * volts)
+    assert vco.swing_at(band, 0.9) == pytest.approx(0.95, rel=1e-3)
+    with pytest.raises(MeasureError):
+        vco.swing_at(band, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Quadrature
+# ------------------------------------------------------------------------------
+
+def test_iq_phase_known_and_swapped():
+    period = 625e-12
+    i_edges = 1e-9 + period * np.arange(30)
+    q_edges = i_edges + period / 4 + 3e-12
+    assert vco.iq_phase(i_edges, q_edges) == pytest.approx(90 + 360 * 3e-12 / period, abs=1e-6)
+    assert vco.iq_phase(q_edges, i_edges) == pytest.approx(270 - 360 * 3e-12 / period, abs=1e-6)
+
+
+def test_iq_phase_missing_edges_fail():
+    period = 625e-12
+    i_edges = 1e-9 + period * np.arange(30)
+    q_edges = i_edges + period / 4
+    with pytest.raises(MeasureError):
+        vco.iq_phase(i_edges[:10], q_edges)
+    with pytest.raises(MeasureError):
+        vco.iq_phase(i_edges, q_edges[:-3])
+    with pytest.raises(MeasureError):
+        vco.iq_phase(i_edges, np.delete(q_edges, 20))
