@@ -230,7 +230,7 @@ def test_held_code_one_above_first_ok():
 def test_swing_at_reads_near_periods():
     volts = np.linspace(0.4, 1.4, 101)
     band = oscillator.Periods(volts * 0, volts, volts * 0 + 3e9, volts * 0, 0.5 + 0.5 * volts)
-    assert vco.swing_at(band, 0.9) == pytest.approx(0.95, rel=1e-3)
+    assert vco.swing_at(band, 0.9, span=0.035) == pytest.approx(0.95, rel=1e-6)
     with pytest.raises(MeasureError):
         vco.swing_at(band, 1.8)
 

@@ -6,6 +6,11 @@ div2 design deck
 .include $ROOT/spice/scl_latch.sp
 .include $ROOT/spice/div2.sp
 .include $ROOT/spice/cml2cmos.sp
+.include $ROOT/spice/tspc_div16.sp
+.include $ROOT/spice/tspc_dummy.sp
+.include $ROOT/spice/clksw.sp
+.include $ROOT/spice/outbuf.sp
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .options method=trap
 
@@ -17,6 +22,7 @@ Vdiv     VDDDIV  0  {vdd}
 Vconvi   VDDCI   0  {vdd}
 Vconvq   VDDCQ   0  {vdd}
 Vbias    VDDB    0  {vdd}
+Vload    VDDL    0  {vdd}
 
 Ibdiv    VDDB    IBDIV  100u
 Ibconvi  VDDB    IBCI   20u
@@ -43,10 +49,35 @@ Xdiv     VDDDIV 0 CKP CKN IBDIV IP IN QP QN     div2
 Xconvi   VDDCI  0 IP IN IBCI OIP OIN            cml2cmos
 Xconvq   VDDCQ  0 QP QN IBCQ OQP OQN            cml2cmos
 
-XCloip   OIP  0  sky130_fd_pr__cap_mim_m3_1  w=3.2 l=3.2
-XCloin   OIN  0  sky130_fd_pr__cap_mim_m3_1  w=3.2 l=3.2
-XCloqp   OQP  0  sky130_fd_pr__cap_mim_m3_1  w=3.2 l=3.2
-XCloqn   OQN  0  sky130_fd_pr__cap_mim_m3_1  w=3.2 l=3.2
+* loads of the top level: divide-by-16 on I, its dummies on the other three
+* converter outputs, the switch with the PLL selected, buffers and phase lines
+Xdiv16   VDDL 0 OIP FB                          tspc_div16
+Xdum_in  VDDL 0 OIN                             tspc_dummy
+Xdum_qp  VDDL 0 OQP                             tspc_dummy
+Xdum_qn  VDDL 0 OQN                             tspc_dummy
+Xsw      VDDL 0 OIP OIN OQP OQN 0 0 0 SIP SIN SQP SQN  clksw
+Xbuf_ip  VDDL 0 SIP LIP                         outbuf
+Xbuf_in  VDDL 0 SIN LIN                         outbuf
+Xbuf_qp  VDDL 0 SQP LQP                         outbuf
+Xbuf_qn  VDDL 0 SQN LQN                         outbuf
+Xl_ip    LIP 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_in    LIN 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qp    LQP 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qn    LQN 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+Cw_ip    IP   0  5f
+Cw_in    IN   0  5f
+Cw_qp    QP   0  5f
+Cw_qn    QN   0  5f
+Cw_oip   OIP  0  8f
+Cw_oin   OIN  0  8f
+Cw_oqp   OQP  0  8f
+Cw_oqn   OQN  0  8f
+Cw_sip   SIP  0  5f
+Cw_sin   SIN  0  5f
+Cw_sqp   SQP  0  5f
+Cw_sqn   SQN  0  5f
+Cw_fb    FB   0  10f
 
 * ------------------------------------------------------------------------------
 * runs

@@ -1,10 +1,13 @@
 pfd design deck
 * ==============================================================================
-* pfd.sp : UP/DN widths, reset pulse and current of the PFD
+* pfd.sp : PFD into the charge pump, reset width and gain
 * ==============================================================================
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/pfd.sp
+.include $ROOT/spice/bias.sp
+.include $ROOT/spice/cp.sp
+.include $ROOT/spice/lpf.sp
 
 .param fref  = 100e6
 .param tref  = {1/fref}
@@ -25,20 +28,28 @@ Rfb    FBS  FB  100
 Vdd    VDD  0  {vdd}
 
 * ------------------------------------------------------------------------------
-* detector and pump switch loads
+* detector, pump, bias and filter as at the top level
 * ------------------------------------------------------------------------------
 
-X1  VDD 0 REF FB UP UPB DN DNB pfd
+X1     VDD 0 REF FB UP UPB DN DNB                               pfd
+Xbias  VDD 0 VDD IB_CP IB_UGB IB_DIV IB_C2C IB_AMP IB_VCO VPIN  bias
+Xcp    VDD 0 UP UPB DN DNB VDD 0 VPIN IB_CP IB_UGB VCP           cp
+Vm     VCP VCTRL 0
+Xlpf   VCTRL 0                                                  lpf
 
-Cup   UP   0 10f
-Cupb  UPB  0 10f
-Cdn   DN   0 10f
-Cdnb  DNB  0 10f
+Cw_up    UP    0  5f
+Cw_upb   UPB   0  5f
+Cw_dn    DN    0  5f
+Cw_dnb   DNB   0  5f
+Cw_vctrl VCTRL 0  20f
+
+* filter starts near VPIN, as in lock
+.ic v(VCTRL)=0.9 v(Xlpf.NZ)=0.9
 
 .options method=trap
 
 .control
-foreach offset 0 50e-12 500e-12 -500e-12
+foreach offset 0 50e-12 -50e-12 500e-12 -500e-12
   alterparam lag = $offset
   reset
   tran 2p 32n
@@ -46,7 +57,7 @@ foreach offset 0 50e-12 500e-12 -500e-12
   let ta  = 21n-1.5n
   let tb  = ta+10n
 
-  * widths on the third cycle
+  * widths at the pump's inputs on the third cycle
   meas tran tur when v(up)=$&vh  rise=1 td=$&ta
   meas tran tuf when v(up)=$&vh  fall=1 td=$&tur
   meas tran tdr when v(dn)=$&vh  rise=1 td=$&ta
@@ -56,27 +67,29 @@ foreach offset 0 50e-12 500e-12 -500e-12
   let diff_ps = wup_ps-wdn_ps
   let lag_ps  = $offset*1e12
 
-  * reset pulse, later output to reset, input to output, complement crossing
-  meas tran trf when v(x1.rstb)=$&vh fall=1 td=$&ta
-  meas tran trr when v(x1.rstb)=$&vh rise=1 td=$&trf
-  meas tran tin when v(ref)=$&vh rise=1 td=$&ta
-  meas tran tbf when v(upb)=$&vh fall=1 td=$&ta
-  meas tran tbr when v(upb)=$&vh rise=1 td=$&tbf
-  meas tran tnf when v(dnb)=$&vh fall=1 td=$&ta
-  meas tran tnr when v(dnb)=$&vh rise=1 td=$&tnf
-  let rst_ps    = (trr-trf)*1e12
-  let tlate     = tur
+  * overlap of UP and DN, the reset width the pump sees
+  let tfirst = tuf
+  if tdf < tuf
+    let tfirst = tdf
+  end
+  let tlate = tur
   if tdr > tur
     let tlate = tdr
   end
-  let late_rst_ps = (trf-tlate)*1e12
-  let ref_up_ps = (tur-tin)*1e12
-  let skew_upr  = (tbf-tur)*1e12
-  let skew_upf  = (tbr-tuf)*1e12
-  let skew_dnr  = (tnf-tdr)*1e12
-  let skew_dnf  = (tnr-tdf)*1e12
+  let overlap_ps = (tfirst-tlate)*1e12
 
-  * supply current over one reference period
+  * complement edges at the pump
+  meas tran tbf when v(upb)=$&vh fall=1 td=$&ta
+  meas tran tnf when v(dnb)=$&vh fall=1 td=$&ta
+  meas tran tbr when v(upb)=$&vh rise=1 td=$&tbf
+  meas tran tnr when v(dnb)=$&vh rise=1 td=$&tnf
+  let upb_fall_ps = (tbf-tur)*1e12
+  let dnb_fall_ps = (tnf-tdr)*1e12
+
+  * charge into the filter over one reference period
+  meas tran qnet integ i(vm) from=$&ta to=$&tb
+  let charge_fc = qnet*1e15
+
   meas tran iavg avg i(vdd) from=$&ta to=$&tb
   let idd_ua = -iavg*1e6
 
@@ -84,14 +97,21 @@ foreach offset 0 50e-12 500e-12 -500e-12
   echo "up_width_ps = $&wup_ps"
   echo "dn_width_ps = $&wdn_ps"
   echo "up_minus_dn_ps = $&diff_ps"
-  echo "reset_pulse_ps = $&rst_ps"
-  echo "late_to_reset_ps = $&late_rst_ps"
-  echo "ref_to_up_ps = $&ref_up_ps"
-  echo "upb_skew_rise_ps = $&skew_upr"
-  echo "upb_skew_fall_ps = $&skew_upf"
-  echo "dnb_skew_rise_ps = $&skew_dnr"
-  echo "dnb_skew_fall_ps = $&skew_dnf"
+  echo "overlap_ps = $&overlap_ps"
+  echo "upb_fall_skew_ps = $&upb_fall_ps"
+  echo "dnb_fall_skew_ps = $&dnb_fall_ps"
+  echo "charge_fc = $&charge_fc"
   echo "idd_ua = $&idd_ua"
+  if $offset eq 50e-12
+    let charge_late = charge_fc
+    let diff_late = diff_ps
+  end
+  if $offset eq -50e-12
+    let gain_width = (diff_late - diff_ps)/100
+    let gain_fc_per_ps = (charge_late - charge_fc)/100
+    echo "gain_near_lock = $&gain_width"
+    echo "charge_gain_fc_per_ps = $&gain_fc_per_ps"
+  end
 end
 .endc
 
