@@ -102,13 +102,15 @@ foreach offset 0 50e-12 -50e-12 500e-12 -500e-12
   echo "dnb_fall_skew_ps = $&dnb_fall_ps"
   echo "charge_fc = $&charge_fc"
   echo "idd_ua = $&idd_ua"
+
+  * gain from the +-50 ps pair; each run is a new plot, so the first half is kept in variables
   if $offset eq 50e-12
-    let charge_late = charge_fc
-    let diff_late = diff_ps
+    set charge_late = "$&charge_fc"
+    set diff_late = "$&diff_ps"
   end
   if $offset eq -50e-12
-    let gain_width = (diff_late - diff_ps)/100
-    let gain_fc_per_ps = (charge_late - charge_fc)/100
+    let gain_width = ($diff_late - diff_ps)/100
+    let gain_fc_per_ps = ($charge_late - charge_fc)/100
     echo "gain_near_lock = $&gain_width"
     echo "charge_gain_fc_per_ps = $&gain_fc_per_ps"
   end
