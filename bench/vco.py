@@ -84,20 +84,28 @@ def overlap_pct(ranges):
 
 
 def control_for(points, frequencies, target):
-    """VCTRL that gives the target on a band's curve.
+    """Lowest VCTRL at which a band's curve reaches the target.
 
-    A target beyond the band's reach is extrapolated from the mean slope over
-    the window, so it lands outside the window rather than going missing.
+    A target beyond the band's reach is extrapolated past the window edge at
+    the mean slope of the curve's rising part, so it lands outside the window
+    rather than going missing. A curve that falls past its peak is read only
+    up to the peak.
     """
     points, frequencies = np.asarray(points, float), np.asarray(frequencies, float)
-    slopes = local_kvco(points, frequencies)
-    if np.any(slopes <= 0):
+    local_kvco(points, frequencies)
+    top = int(np.argmax(frequencies))
+    if top == 0:
         raise measure.MeasureError("the curve does not rise with VCTRL")
-    if frequencies[0] <= target <= frequencies[-1]:
-        return float(np.interp(target, frequencies, points))
-    mean = (frequencies[-1] - frequencies[0]) / (points[-1] - points[0])
-    edge = 0 if target < frequencies[0] else -1
-    return float(points[edge] + (target - frequencies[edge]) / mean)
+    slope = (frequencies[top] - frequencies[0]) / (points[top] - points[0])
+    if target < frequencies[0]:
+        return float(points[0] + (target - frequencies[0]) / slope)
+    if target > frequencies[top]:
+        return float(points[-1] + (target - frequencies[top]) / slope)
+    above = int(np.argmax(frequencies >= target))
+    if above == 0:
+        return float(points[0])
+    low, high = frequencies[above - 1], frequencies[above]
+    return float(points[above - 1] + (target - low) / (high - low) * (points[above] - points[above - 1]))
 
 
 def window_margin(volts):

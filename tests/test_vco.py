@@ -191,6 +191,17 @@ def test_control_for_inside_and_beyond():
     assert vco.control_for(points, row, 3.08e9) == pytest.approx(0.35)
     with pytest.raises(MeasureError):
         vco.control_for(points, row[::-1], 3.2e9)
+    with pytest.raises(MeasureError):
+        vco.control_for(points, row[:-1], 3.2e9)
+
+
+def test_control_for_a_curve_that_turns_down():
+    points = vco.grid()
+    row = 3.1e9 + 200e6 * np.minimum(points - 0.45, 0.6) - 100e6 * np.maximum(points - 1.05, 0)
+    # peak 3.22 GHz at 1.05 V; 3.2 GHz is first reached at 0.95 V
+    assert vco.control_for(points, row, 3.2e9) == pytest.approx(0.95)
+    assert vco.control_for(points, row, 3.24e9) == pytest.approx(1.45)
+    assert vco.window_margin(vco.control_for(points, row, 3.24e9)) < 0
 
 
 def test_window_margin_both_edges_and_outside():
