@@ -16,9 +16,9 @@ WINDOW = (0.45, 1.35)
 START_UP = 3e-9
 RAMP_TIME = 20e-9
 FREQUENCY_STEP = 6e-12
-DWELL = 4e-9
+DWELL = 8e-9
 AMP_BANK = 8
-AMP_START_UP = 6e-9
+AMP_START_UP = 12e-9
 
 
 # ------------------------------------------------------------------------------
@@ -217,27 +217,38 @@ def tail_steps(vdd, dwell, start_up, edge=20e-12):
 
 
 def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step):
-    control = "\n".join([temperature_line(temp), "save v(tank) v(ok)",
-                         f"tran {step} {AMP_START_UP + 7 * dwell:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(ok)"])
+    probes = "v(tank) v(ok) v(xamp.pk) v(xamp.ref)"
+    control = "\n".join([temperature_line(temp), f"save {probes}",
+                         f"tran {step} {AMP_START_UP + 7 * dwell:.6e} 0 {step}", f"wrdata {name}.txt {probes}"])
     # A large start-up kick overshoots and latches OK through the detector's hysteresis
     return oscillator_circuit(vdd, vctrl, tail_steps(vdd, dwell, AMP_START_UP), bank, kick=0.02) + f".control\n{control}\n.endc\n"
 
 
-def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=None, step=FREQUENCY_STEP):
+def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=None, step=FREQUENCY_STEP, margin=False):
     """(differential peak swing, OK level) at each tail code 0 to 7, stepped up in one run.
 
     Code 0 runs through start-up and each later code for dwell. The swing is
-    read over the last third of the code's time and OK at its end.
+    read over the last third of the code's time and OK at its end. Near its
+    threshold the detector's comparator takes tens of ns, far longer than a few
+    ns a code, so with margin each code also gets the comparator's input
+    difference (peak node less reference, V) at its end: positive is the OK
+    that AMP's 80 ns step would see.
     """
     vctrl = deck.vdd / 2 if vctrl is None else vctrl
     deck.run(name, amplitude_body(name, deck.vdd, bank, vctrl, dwell, temp, step))
-    waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "ok"])
-    return amplitude_levels(*waves["tank"], waves["ok"][1], dwell, AMP_START_UP)
+    waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "ok", "peak", "reference"])
+    difference = waves["peak"][1] - waves["reference"][1]
+    levels = amplitude_levels(*waves["tank"], waves["ok"][1], dwell, AMP_START_UP)
+    if not margin:
+        return levels
+    ends = amplitude_levels(*waves["tank"], difference, dwell, AMP_START_UP)
+    return [(swing, ok, end) for (swing, ok), (_, end) in zip(levels, ends)]
 
 
-def amplitude_levels(t, tank, ok, dwell, start_up, codes=8):
+def amplitude_levels(t, tank, level, dwell, start_up, codes=8):
+    """Swing over the last third of each code's time and the level at its end."""
     t, tank = measure._checked(t, tank)
-    _, ok = measure._checked(t, ok)
+    _, level = measure._checked(t, level)
     if t[-1] < start_up + (codes - 1) * dwell * 0.999:
         raise measure.MeasureError(f"the run ends at {t[-1] * 1e9:.2f} ns, before its last code")
     result = []
@@ -246,5 +257,5 @@ def amplitude_levels(t, tank, ok, dwell, start_up, codes=8):
         inside = (t >= end - dwell / 3) & (t <= end)
         if inside.sum() < 10:
             raise measure.MeasureError(f"too few points for code {code}")
-        result.append(((tank[inside].max() - tank[inside].min()) / 2, ok[inside][-1]))
+        result.append(((tank[inside].max() - tank[inside].min()) / 2, level[inside][-1]))
     return result

@@ -113,11 +113,14 @@ def window_margin(volts):
     return min(volts - WINDOW[0], WINDOW[1] - volts)
 
 
-def held_code(ok_levels, vdd):
-    """Tail code that AMP holds: one above the first with OK, capped at 7; 7 when none has OK."""
-    if len(ok_levels) != 8 or not np.all(np.isfinite(ok_levels)):
-        raise measure.MeasureError("an OK level for each of the 8 tail codes is needed")
-    asserted = [code for code, level in enumerate(ok_levels) if level > vdd / 2]
+def held_code(margins):
+    """Tail code that AMP holds: one above the first whose detector margin is positive, capped at 7.
+
+    A code with no positive margin at all leaves AMP at its top, 7.
+    """
+    if len(margins) != 8 or not np.all(np.isfinite(margins)):
+        raise measure.MeasureError("a detector margin for each of the 8 tail codes is needed")
+    asserted = [code for code, level in enumerate(margins) if level > 0]
     return min(asserted[0] + 1, 7) if asserted else 7
 
 
@@ -290,8 +293,8 @@ def main():
     started = time.monotonic()
 
     # tail code that AMP holds at this temperature
-    levels = timed(seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude", temp=temp)
-    tail = held_code([ok for _, ok in levels], vdd)
+    levels = timed(seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude", temp=temp, margin=True)
+    tail = held_code([margin for _, _, margin in levels])
 
     # every band at this temperature, in two runs side by side
     with ThreadPoolExecutor(2) as pool:

@@ -227,15 +227,15 @@ def test_other_end():
 # Amplitude code and swing
 # ------------------------------------------------------------------------------
 
-def test_held_code_one_above_first_ok():
-    assert vco.held_code([0, 0, 0, 1.8, 1.8, 1.8, 1.8, 1.8], 1.8) == 4
-    assert vco.held_code([0, 0, 0, 0, 0, 0, 1.8, 1.8], 1.8) == 7
-    assert vco.held_code([0] * 8, 1.8) == 7
-    assert vco.held_code([1.8] + [0] * 7, 1.8) == 1
+def test_held_code_one_above_first_positive_margin():
+    assert vco.held_code([-0.1, -0.05, -0.01, 0.01, 0.04, 0.06, 0.08, 0.1]) == 4
+    assert vco.held_code([-0.1, -0.08, -0.06, -0.04, -0.03, -0.02, 0.001, 0.02]) == 7
+    assert vco.held_code([-0.01] * 8) == 7
+    assert vco.held_code([0.02] + [-0.01] * 7) == 1
     with pytest.raises(MeasureError):
-        vco.held_code([0] * 7, 1.8)
+        vco.held_code([0.1] * 7)
     with pytest.raises(MeasureError):
-        vco.held_code([0] * 7 + [np.nan], 1.8)
+        vco.held_code([0.1] * 7 + [np.nan])
 
 
 def test_swing_at_reads_near_periods():
