@@ -27,6 +27,7 @@ PUSH = 0.05
 IQ_STEP = 6e-12
 IQ_SETTLE = 20e-9
 IQ_CYCLES = 20
+IQ_TAIL = 4
 OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
 
 
@@ -292,33 +293,36 @@ def main():
     seconds = {}
     started = time.monotonic()
 
-    # tail code that AMP holds at this temperature
-    levels = timed(seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude", temp=temp, margin=True)
-    tail = held_code([margin for _, _, margin in levels])
-
-    # every band at this temperature, in two runs side by side
+    # Two ngspice runs at a time. The quadrature deck needs no result of the
+    # others, so it runs at AMP's bank and A = 100 beside the amplitude sweep.
     with ThreadPoolExecutor(2) as pool:
+        iq = pool.submit(timed, seconds, "iq", quadrature, deck, oscillator.AMP_BANK, IQ_TAIL, vpin, temp)
+
+        # tail code that AMP holds at this temperature
+        levels = pool.submit(timed, seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude",
+                             temp=temp, margin=True).result()
+        tail = held_code([margin for _, _, margin in levels])
+
+        # every band at this temperature
         halves = [pool.submit(timed, seconds, f"bands_{half}", oscillator.band_sweep, deck, f"bands_{half}", codes,
                               tail=tail, start=RAMP[0], stop=RAMP[1], temp=temp, lowest=OFF_NODES)
                   for half, codes in (("upper", range(0, 8)), ("lower", range(8, 16)))]
         bands = {**halves[0].result(), **halves[1].result()}
-    tables = {code: curve(band) for code, band in bands.items()}
-    at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
-    chosen = {reference: pick_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
-    code = chosen[100e6]
-    points = grid()
-    lock = control_for(points, tables[code], DIVIDE * 100e6)
+        tables = {code: curve(band) for code, band in bands.items()}
+        at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
+        chosen = {reference: pick_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
+        code = chosen[100e6]
+        points = grid()
+        lock = control_for(points, tables[code], DIVIDE * 100e6)
+        held_lock = min(max(lock, WINDOW[0]), WINDOW[1])
 
-    # held bands at the other end, down ramp, pushing and quadrature
-    held = sorted(set(chosen.values()))
-    with ThreadPoolExecutor(2) as pool:
-        far = pool.submit(timed, seconds, "other_end", oscillator.band_sweep, deck, "other_end", held,
+        # held bands at the other end, down ramp and pushing
+        far = pool.submit(timed, seconds, "other_end", oscillator.band_sweep, deck, "other_end", sorted(set(chosen.values())),
                           tail=tail, start=RAMP[0], stop=RAMP[1], temp=other)
-        iq = pool.submit(timed, seconds, "iq", quadrature, deck, code, tail, min(max(lock, WINDOW[0]), WINDOW[1]), temp)
-        down = timed(seconds, "down", oscillator.band_sweep, deck, "down", [code], tail=tail,
-                     start=RAMP[1], stop=RAMP[0], temp=temp)[code]
-        push = timed(seconds, "pushing", pushing, deck, code, tail, min(max(lock, WINDOW[0]), WINDOW[1]), temp)
-        far_bands, phase = far.result(), iq.result()
+        down = pool.submit(timed, seconds, "down", oscillator.band_sweep, deck, "down", [code], tail=tail,
+                           start=RAMP[1], stop=RAMP[0], temp=temp)
+        push = pool.submit(timed, seconds, "pushing", pushing, deck, code, tail, held_lock, temp)
+        far_bands, down, push, phase = far.result(), down.result()[code], push.result(), iq.result()
 
     far_tables = {band: curve(periods) for band, periods in far_bands.items()}
     margins = {reference: window_margin(control_for(points, far_tables[band], DIVIDE * reference))
