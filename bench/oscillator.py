@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import measure  # noqa: E402
-from bench.deck import BenchError, values  # noqa: E402
+from bench.deck import values  # noqa: E402
 
 WINDOW = (0.45, 1.35)
 START_UP = 3e-9
