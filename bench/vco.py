@@ -303,11 +303,12 @@ def main():
                              temp=temp, margin=True).result()
         tail = held_code([margin for _, _, margin in levels])
 
-        # every band at this temperature
-        halves = [pool.submit(timed, seconds, f"bands_{half}", oscillator.band_sweep, deck, f"bands_{half}", codes,
-                              tail=tail, start=RAMP[0], stop=RAMP[1], temp=temp, lowest=OFF_NODES)
-                  for half, codes in (("upper", range(0, 8)), ("lower", range(8, 16)))]
-        bands = {**halves[0].result(), **halves[1].result()}
+        # every band at this temperature, in four runs so that both workers stay busy
+        groups = [pool.submit(timed, seconds, f"bands_{first}", oscillator.band_sweep, deck, f"bands_{first}",
+                              range(first, first + 4), tail=tail, start=RAMP[0], stop=RAMP[1], temp=temp,
+                              lowest=OFF_NODES)
+                  for first in (0, 4, 8, 12)]
+        bands = {code: band for group in groups for code, band in group.result().items()}
         tables = {code: curve(band) for code, band in bands.items()}
         at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
         chosen = {reference: pick_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
