@@ -267,8 +267,12 @@ RAMP_TIME = 30e-9
 RAMP_MARGIN = 0.05
 
 
-def run_all(deck):
-    """Every simulation the model needs, two at a time; returns the measured data."""
+def run_all(deck, side=None):
+    """Every simulation the model needs, two at a time; returns the measured data.
+
+    side, a function of no argument, runs on the same two workers (the model
+    harness's build), and its result is returned with the data.
+    """
     from bench import oscillator
     from model import fit
 
@@ -276,30 +280,32 @@ def run_all(deck):
     reference = round(deck.vdd / 2, 6)
     low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
     with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck.beside("amplitude"), "amplitude")
+        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude")
         pumped = pool.submit(lambda: (pump_and_filter(deck, GRID), reset_width(deck)))
         levels = amplitude.result()
         code = fit.held_code(levels, deck.vdd)
         swing = levels[code][0]
 
-        bands = pool.submit(oscillator.band_sweep, deck.beside("bands"), "bands", list(range(fit.BANDS)), code,
+        bands = pool.submit(oscillator.band_sweep, deck, "bands", list(range(fit.BANDS)), code,
                             reference, reference, AT_REFERENCE_TIME)
-        delay = pool.submit(divider_delay, deck.beside("divider"), swing)
+        extra = pool.submit(side) if side else None
+        delay = pool.submit(divider_delay, deck, swing)
         at_reference = {band: fit.settled_mean(periods.frequency) for band, periods in bands.result().items()}
         swing_band = {band: fit.settled_mean(periods.swing) for band, periods in bands.result().items()}
-        chosen = fit.nearest_band(at_reference, F_TANK)
-        ramped = fit.ramped_bands(chosen)
+        ramped = fit.ramped_bands(fit.nearest_band(at_reference, F_TANK))
 
-        up = pool.submit(oscillator.band_sweep, deck.beside("ramp_up"), "ramp_up", ramped, code, low, high, RAMP_TIME)
-        down = pool.submit(oscillator.band_sweep, deck.beside("ramp_down"), "ramp_down", [ramped[1]], code, high, low, RAMP_TIME)
-        ramps = up.result()
+        ups = {band: pool.submit(oscillator.band_sweep, deck, f"up_{band}", [band], code, low, high, RAMP_TIME)
+               for band in ramped}
+        down = pool.submit(oscillator.band_sweep, deck, "down", [ramped[1]], code, high, low, RAMP_TIME)
+        ramps = {band: future.result()[band] for band, future in ups.items()}
         tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference)
         cvar = fit.capacitance_table(ramps[ramped[1]], down.result()[ramped[1]], GRID, oscillator.capacitance)
         (pump, width), div_delay = pumped.result(), delay.result()
+        built = extra.result() if extra else None
 
     data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code, "swing_band": swing_band,
             "tuning": tuning, "fit_error": error, "cvar": cvar, "pfd_reset_s": width, "div_delay_s": div_delay,
-            "seconds": time.monotonic() - started}
+            "seconds": time.monotonic() - started, "side": built}
     data.update(pump)
     return data
 

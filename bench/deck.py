@@ -2,7 +2,6 @@
 # deck.py : corner header, netlists and ngspice runs shared by the benches
 # ==============================================================================
 
-import copy
 import os
 import re
 import subprocess
@@ -64,13 +63,6 @@ class Deck:
         if "SIGNOFF_HEADER" not in os.environ:
             (folder / ".spiceinit").write_text(corner.SPICEINIT)
             self.environment["SPICE_USERINIT_DIR"] = str(folder)
-
-    def beside(self, name):
-        """The same deck in a folder of its own under this one, so that runs side by side keep their files apart."""
-        other = copy.copy(self)
-        other.folder = self.folder / name
-        other.folder.mkdir(exist_ok=True)
-        return other
 
     def run(self, name, body):
         """Run one deck; returns its log text."""

@@ -2,15 +2,19 @@
 # ==============================================================================
 # loop.py : closed-loop lock bench of the whole PLL
 # ==============================================================================
-"""Usage: loop.py [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot]
+"""Usage: loop.py [model|loop] [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot]
 
-Under signoff the corner's models come from $SIGNOFF_HEADER, the leaf blocks
-from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Run by hand, the
-same are built from signoff/pitquad.limits.toml and spice/.
+model characterises the blocks, fits the model's parameters and runs the
+linear loop and the model loop with the logic; loop goes on to the whole
+transistor deck and its comparison with the model. Under signoff the
+corner's models come from $SIGNOFF_HEADER, the leaf blocks from
+$SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Run by hand, the same
+are built from signoff/pitquad.limits.toml and spice/.
 """
 
 import argparse
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -18,9 +22,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import measure  # noqa: E402
-from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from bench.oscillator import sweep  # noqa: E402
+from bench import characterise, measure  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck, values  # noqa: E402
+from model import fit  # noqa: E402
+from model import loop as linear  # noqa: E402
 
 F_REF = 100e6
 F_BYP = 100.3e6
@@ -29,48 +34,6 @@ PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
 WINDOW = (0.45, 1.35)
 STEPS_PER_CYCLE = 50
-
-
-# ------------------------------------------------------------------------------
-# Band choice and preset
-# ------------------------------------------------------------------------------
-
-def pick_band(bands, target):
-    """The code whose frequency at VPIN lies nearest the target; the lower code on a tie."""
-    if not bands:
-        raise BenchError("no band was measured")
-    return min(sorted(bands), key=lambda code: abs(bands[code] - target))
-
-
-def preset_voltage(f_at_vpin, kvco, vpin, target):
-    """Control voltage that puts the chosen band on the target, held inside the window."""
-    if kvco == 0:
-        raise BenchError("the VCO gain is zero")
-    volts = vpin + (target - f_at_vpin) / kvco
-    return min(max(volts, WINDOW[0]), WINDOW[1])
-
-
-def fastest_frequency(f_at_vpin, kvco, vpin):
-    """Highest frequency of the chosen band inside the control window, for either sign of KVCO."""
-    return max(f_at_vpin + kvco * (edge - vpin) for edge in WINDOW)
-
-
-def characterise(deck):
-    """Bands at VPIN, gain of the chosen band and varactor capacitance at both window ends."""
-    vpin = deck.vdd / 2
-    target = DIVIDE * F_REF
-    bands = {code: frequency for code, (frequency, _) in enumerate(sweep(deck, "bands", [(code, vpin, 0) for code in range(16)]))}
-    code = pick_band(bands, target)
-
-    # gain, then the varactors' charge over a 20 mV ramp up and down, so leakage cancels
-    (above, _), (below, _) = sweep(deck, "gain", [(code, vpin + 0.1, 0), (code, vpin - 0.1, 0)])
-    kvco = (above - below) / 0.2
-    ramp = 0.02
-    points = [(code, volts + offset, sign * ramp) for volts in WINDOW for offset, sign in ((0, 1), (ramp, -1))]
-    (_, low_up), (_, low_down), (_, high_up), (_, high_down) = sweep(deck, "varactors", points)
-    slope = ramp / 10e-9
-    capacitance = {"low": (low_down - low_up) / 2 / slope, "high": (high_down - high_up) / 2 / slope}
-    return bands, code, kvco, capacitance
 
 
 # ------------------------------------------------------------------------------
@@ -120,8 +83,9 @@ def clock_pwl(vdd, pulses, stop, rise=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_body(vdd, code, vctrl, fastest, ref_edges, enable, stop, save, cleared=True):
+def loop_body(vdd, code, amp, vctrl, fastest, ref_edges, enable, stop, save, cleared=True):
     bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
+    tail = [vdd * (amp >> bit & 1) for bit in (2, 1, 0)]
     step = 1 / (STEPS_PER_CYCLE * fastest)
     pump = f"pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})" if enable is not None else "0"
     return f"""
@@ -136,9 +100,9 @@ Vb3 b3 0 {bits[0]}
 Vb2 b2 0 {bits[1]}
 Vb1 b1 0 {bits[2]}
 Vb0 b0 0 {bits[3]}
-Va2 a2 0 {vdd}
-Va1 a1 0 0
-Va0 a0 0 0
+Va2 a2 0 {tail[0]}
+Va1 a1 0 {tail[1]}
+Va0 a0 0 {tail[2]}
 
 * reference and bypass clocks through 100 ohm, 100 ps edges
 Vref    ref_src 0 {clock_pwl(vdd, ref_edges, stop + 2 / F_REF)}
@@ -157,6 +121,7 @@ Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
 {pfd_cleared(vdd) if cleared else ""}
 .options method=trap
+.options klu
 .save {save}
 .tran 1p {stop} 0 {step:.4g}
 .control
@@ -171,16 +136,16 @@ PRE_RUN = 45e-9
 CLEAR_WIDTH = 1e-9
 
 
-def run_loop(deck, code, vctrl, fastest, stop):
+def run_loop(deck, code, amp, vctrl, fastest, stop):
     """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead."""
-    deck.run("start", loop_body(deck.vdd, code, vctrl, fastest, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
+    deck.run("start", loop_body(deck.vdd, code, amp, vctrl, fastest, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
     waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
     clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
     regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
     edges = [(edge, CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
 
     started = time.monotonic()
-    deck.run("loop", loop_body(deck.vdd, code, vctrl, fastest, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural))
+    deck.run("loop", loop_body(deck.vdd, code, amp, vctrl, fastest, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural))
     elapsed = time.monotonic() - started
     return measure.read_wrdata(deck.folder / "loop.txt", SAVED), first, elapsed
 
@@ -226,37 +191,147 @@ def plot(folder, waves, times, errors, title):
     figure.savefig(folder / "lock.png")
 
 
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+HARNESS = ROOT / "model" / "build.sh"
+MODEL_ERROR = ("%Error", "fatal", "Assertion failed")
+
+
+def build_harness(folder):
+    """The model harness with the real logic, built into folder/harness; returns its program."""
+    with open(folder / "harness.log", "w") as log:
+        done = subprocess.run(["sh", str(HARNESS), str(folder / "harness")], stdout=log, stderr=subprocess.STDOUT)
+    program = folder / "harness" / "model_run"
+    if done.returncode or not program.exists():
+        raise BenchError(f"the model harness did not build; see {folder / 'harness.log'}")
+    return program
+
+
+def model_run(program, params, mode, reference, name, extra=()):
+    """One run of the model harness; returns its log and the file it wrote."""
+    out = program.parent.parent / f"{name}.txt"
+    done = subprocess.run([str(program), f"+params={params}", f"+mode={mode}", f"+ref_hz={reference:.9g}",
+                           f"+out={out}", *extra], capture_output=True, text=True, cwd=program.parent.parent)
+    log = done.stdout + done.stderr
+    (program.parent.parent / f"{name}.log").write_text(log)
+    if done.returncode or any(word in log for word in MODEL_ERROR):
+        raise BenchError(f"model run {name} failed; see {program.parent.parent / name}.log")
+    return log, out
+
+
+def step_errors(path):
+    """(time, phase error) of each reference cycle of the model's step run."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    if table.shape[0] < 21 or table.shape[1] != 2 or not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: {table.shape[0]} rows of {table.shape[1]} columns, expected 21 or more of 2")
+    return table[:, 0], table[:, 1]
+
+
+def model_settling(log):
+    """Settling time (ns) that the model's step run prints; a run that did not settle fails."""
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[:2] == ["settle_ns", "="]:
+            if words[2] == "nan":
+                raise BenchError("the model does not settle within 10 ps after the step")
+            return float(words[2])
+    raise BenchError("no settle_ns in the model's step run")
+
+
+def model_gap(model_errors, transistor_errors, step=PHASE_STEP):
+    """Largest gap between two records of phase error per reference cycle, as a share of the step (%).
+
+    Both start at the first reference edge of the step; the shorter record
+    sets how many cycles are compared.
+    """
+    model_errors, transistor_errors = np.asarray(model_errors, float), np.asarray(transistor_errors, float)
+    count = min(model_errors.size, transistor_errors.size)
+    if count < 21:
+        raise BenchError(f"{count} common reference cycles: too few to compare")
+    if not (np.all(np.isfinite(model_errors[:count])) and np.all(np.isfinite(transistor_errors[:count]))):
+        raise BenchError("phase errors that are not finite")
+    return float(np.max(np.abs(model_errors[:count] - transistor_errors[:count]))) / step * 100
+
+
+def model_bench(deck, corner):
+    """Characterisation, parameters, the linear loop and the model loop with the logic."""
+    data = characterise.run_all(deck, side=lambda: build_harness(deck.folder))
+    params = fit.parameters(data)
+    path = deck.folder / "model.params"
+    fit.write(path, params, fit.heading(corner, deck.folder))
+    fit.report(data, params)
+
+    found = linear.summary(params)
+    for bandwidth, phase, reference, band, volts in found["points"]:
+        print(f"lock point at {reference / 1e6:.1f} MHz: band {band}, VCTRL {volts:.3f} V, "
+              f"bandwidth {bandwidth / 1e6:.3f} MHz, phase margin {phase:.2f} deg")
+    print(f"pm_deg = {found['worst'][1]:.3f}")
+    print(f"bw_mhz = {found['central'][0] / 1e6:.4f}")
+    print(f"pm_window_deg = {found['window'][1]:.3f}")
+
+    program = data["side"]
+    lock, errors = [], 0
+    for reference in linear.REFERENCES:
+        log, _ = model_run(program, path, "lock", reference, f"lock_{reference / 1e6:g}")
+        lock.append(values(log, ["lock_us"])["lock_us"])
+        log, _ = model_run(program, path, "fmon", reference, f"fmon_{reference / 1e6:g}")
+        errors += int(values(log, ["fmon_errors"])["fmon_errors"])
+    print(f"lock_us = {max(lock):.4f}")
+    print(f"fmon_errors = {errors}")
+    return data, params, found, program, path
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("bench", nargs="?", choices=["model", "loop"], default="loop")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--behavioural", default="")
-    parser.add_argument("--stop", type=float, default=2e-6)
+    parser.add_argument("--stop", type=float, default=None)
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
     args = parser.parse_args()
 
-    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "loop" / args.corner).resolve()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / args.bench / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     behavioural = [name for name in args.behavioural.split(",") if name]
     deck = Deck(folder, behavioural, args.corner)
+    data, params, found, program, path = model_bench(deck, args.corner)
+    if args.bench == "model":
+        return 0
 
-    bands, code, kvco, capacitance = characterise(deck)
-    vctrl = preset_voltage(bands[code], kvco, deck.vdd / 2, DIVIDE * F_REF)
-    for number, frequency in sorted(bands.items()):
-        print(f"band{number:02d}_ghz = {frequency / 1e9:.4f}")
+    # preset from the model's lock point at 100 MHz
+    _, _, _, code, vctrl = found["central"]
+    amp = data["amp_code"]
+    plant = linear.plant(params)
     print(f"band_code = {code}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
-    print(f"cvar_low_pf = {capacitance['low'] * 1e12:.4f}")
-    print(f"cvar_high_pf = {capacitance['high'] * 1e12:.4f}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"amp_code = {amp}")
+    print(f"swing_v = {data['levels'][amp][0] * data['swing_band'][code] / data['swing_band'][fit.AMP_BANK]:.4f}")
+    print(f"kvco_mhz_per_v = {plant.kvco(code, vctrl) / 1e6:.2f}")
+    print(f"cvar_pf = {plant.at(plant.cvar, vctrl) * 1e12:.4f}")
 
-    fastest = fastest_frequency(bands[code], kvco, deck.vdd / 2)
+    log, out = model_run(program, path, "step", F_REF, "step", (f"+band={code}", f"+vctrl={vctrl:.6f}"))
+    _, model_errors = step_errors(out)
+    print(f"model_settle_ns = {model_settling(log):.1f}")
+
+    # The deck runs until the model's settling, a quarter more for the gap between model and
+    # transistors, and the 20 reference periods of the frequency error, but never under 1 us.
+    stop = args.stop or max(1e-6, PRE_RUN + 1.25 * model_settling(log) * 1e-9 + 25 / F_REF)
+    window = np.arange(linear.WINDOW[0], linear.WINDOW[1] + 0.005, 0.01)
+    fastest = float(np.interp(window, plant.grid, plant.frequency[code]).max())
     print(f"step_ps = {1e12 / (STEPS_PER_CYCLE * fastest):.3f}")
-    waves, first, elapsed = run_loop(deck, code, vctrl, fastest, args.stop)
-    found, (times, errors) = figures(waves, deck.vdd, first)
-    for name, value in found.items():
+    print(f"stop_us = {stop * 1e6:.3f}")
+    waves, first, elapsed = run_loop(deck, code, amp, vctrl, fastest, stop)
+    figures_found, (times, errors) = figures(waves, deck.vdd, first)
+    for name, value in figures_found.items():
         print(f"{name} = {value:.6g}")
     print(f"run_minutes = {elapsed / 60:.2f}")
+    print(f"model_err_pct = {model_gap(model_errors, errors):.3f}")
     if args.plot:
         plot(folder, waves, times, errors, f"closed loop, schematic, {args.corner}")
     return 0
