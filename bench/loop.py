@@ -17,6 +17,7 @@ import os
 import subprocess
 import sys
 import time
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -224,7 +225,9 @@ def model_run(program, params, mode, reference, name, extra=()):
 def step_errors(path):
     """(time, phase error) of each reference cycle of the model's step run."""
     try:
-        table = np.loadtxt(path, ndmin=2)
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            table = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}") from None
     if table.shape[0] < 21 or table.shape[1] != 2 or not np.all(np.isfinite(table)):

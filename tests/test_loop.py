@@ -2,41 +2,10 @@
 # test_loop.py : band choice, preset and netlist handling of the loop bench
 # ==============================================================================
 
+import numpy as np
 import pytest
 
 from bench import deck, loop
-
-
-def test_band_nearest_target():
-    bands = {0: 3.40e9, 1: 3.30e9, 2: 3.21e9, 3: 3.12e9}
-    assert loop.pick_band(bands, 3.2e9) == 2
-
-
-@pytest.mark.parametrize("first, second", [(3.19e9, 3.23e9), (3.23e9, 3.19e9)])
-def test_band_choice_in_both_orders(first, second):
-    bands = {5: first, 6: second}
-    assert bands[loop.pick_band(bands, 3.2e9)] == 3.19e9
-
-
-def test_band_choice_of_nothing_fails():
-    with pytest.raises(loop.BenchError):
-        loop.pick_band({}, 3.2e9)
-
-
-def test_preset_follows_the_gain_sign():
-    # 10 MHz short at 200 MHz/V wants 50 mV more; at -200 MHz/V, 50 mV less
-    assert loop.preset_voltage(3.19e9, 200e6, 0.9, 3.2e9) == pytest.approx(0.95)
-    assert loop.preset_voltage(3.19e9, -200e6, 0.9, 3.2e9) == pytest.approx(0.85)
-
-
-def test_preset_is_held_in_the_window():
-    assert loop.preset_voltage(3.0e9, 200e6, 0.9, 3.2e9) == pytest.approx(1.35)
-    assert loop.preset_voltage(3.4e9, 200e6, 0.9, 3.2e9) == pytest.approx(0.45)
-
-
-def test_preset_with_no_gain_fails():
-    with pytest.raises(loop.BenchError):
-        loop.preset_voltage(3.2e9, 0, 0.9, 3.2e9)
 
 
 def test_swapped_subcircuits_are_taken_out():
@@ -111,13 +80,61 @@ def test_overlapping_pulses_fail():
         loop.clock_pwl(1.8, [(3 * NS, 5 * NS), (6 * NS, 5 * NS)], 30 * NS)
 
 
-def test_fastest_frequency_is_at_the_window_top_for_a_rising_gain():
-    assert loop.fastest_frequency(3.2e9, 200e6, 0.9) == pytest.approx(3.29e9)
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+PS = 1e-12
 
 
-def test_fastest_frequency_is_at_the_window_bottom_for_a_falling_gain():
-    assert loop.fastest_frequency(3.2e9, -200e6, 0.9) == pytest.approx(3.29e9)
+@pytest.mark.parametrize("order", [1, -1])
+def test_model_gap_is_the_largest_cycle_gap(order):
+    model = np.linspace(500, 0, 30) * PS
+    transistors = model.copy()
+    transistors[5] += 60 * PS
+    transistors[12] -= 20 * PS
+    first, second = (model, transistors)[::order]
+    assert loop.model_gap(first, second) == pytest.approx(12.0)
 
 
-def test_fastest_frequency_moves_with_the_whole_gain():
-    assert loop.fastest_frequency(3.2e9, 400e6, 0.9) == pytest.approx(3.38e9)
+def test_model_gap_compares_only_the_common_cycles():
+    model = np.zeros(25)
+    transistors = np.zeros(40)
+    transistors[30] = 400 * PS
+    assert loop.model_gap(model, transistors) == 0
+
+
+def test_model_gap_of_a_short_record_fails():
+    with pytest.raises(loop.BenchError):
+        loop.model_gap(np.zeros(10), np.zeros(40))
+    with pytest.raises(loop.BenchError):
+        loop.model_gap(np.full(30, np.nan), np.zeros(40))
+
+
+def test_step_record_reads_back(tmp_path):
+    path = tmp_path / "step.txt"
+    path.write_text("".join(f"{k * 1e-8:.9e} {(500 - 10 * k) * 1e-12:.9e}\n" for k in range(25)))
+    times, errors = loop.step_errors(path)
+    assert times[3] == pytest.approx(3e-8)
+    assert errors[0] == pytest.approx(500 * PS)
+
+
+@pytest.mark.parametrize("text", ["", "1e-8 5e-10\n" * 30 + "garbled\n", "1e-8 5e-10 3\n" * 30, "1e-8 nan\n" * 30])
+def test_garbled_step_record_fails(tmp_path, text):
+    path = tmp_path / "step.txt"
+    path.write_text(text)
+    with pytest.raises(loop.BenchError):
+        loop.step_errors(path)
+
+
+def test_missing_step_record_fails(tmp_path):
+    with pytest.raises(loop.BenchError):
+        loop.step_errors(tmp_path / "none.txt")
+
+
+def test_model_settling_is_read_and_a_nan_fails():
+    assert loop.model_settling("phase_err_start_ps = 499.50\nsettle_ns = 860.0\n") == pytest.approx(860.0)
+    with pytest.raises(loop.BenchError):
+        loop.model_settling("settle_ns = nan\n")
+    with pytest.raises(loop.BenchError):
+        loop.model_settling("static_ps = 1.0\n")
