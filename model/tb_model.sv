@@ -11,12 +11,13 @@ module tb_model;
   // Run settings
   // ---------------------------------------------------------------------------
 
-  localparam real   BYPASS_HZ    = 100.3e6;
-  localparam real   RELEASE_PS   = 100.0e3;
-  localparam real   STEP_LEAD_PS = 500.0;
-  localparam real   LOCK_PPM     = 100.0;
-  localparam int    DIVIDE       = 32;
-  localparam int    HOLD_CYCLES  = 200;
+  localparam real BYPASS_HZ      = 100.3e6;
+  localparam real RELEASE_PS     = 100.0e3;
+  localparam real STEP_LEAD_PS   = 500.0;
+  localparam real SETTLE_BAND_PS = 10.0;
+  localparam real LOCK_PPM       = 100.0;
+  localparam int  DIVIDE         = 32;
+  localparam int  HOLD_CYCLES    = 200;
 
   string mode;
   string out_name;
@@ -73,12 +74,12 @@ module tb_model;
   logic [3:0] band;
   logic [2:0] amp;
 
-  // The step run has no logic: the testbench holds the codes and enables
+  // The step run has no logic, and the codes are tied as in the transistor loop
   assign en      = logic_on ? ctrl_en      : step_en;
   assign pump_en = logic_on ? ctrl_pump_en : step_pump;
   assign pin     = logic_on ? ctrl_pin     : 1'b0;
   assign band    = logic_on ? ctrl_band    : step_code;
-  assign amp     = logic_on ? ctrl_amp     : 3'd7;
+  assign amp     = logic_on ? ctrl_amp     : 3'b100;
 
   pitquad_model plant (
     .ref_clk   (ref_clk),
@@ -174,7 +175,7 @@ module tb_model;
     if (!$value$plusargs("out=%s", out_name))  $fatal(1, "tb_model: no +out=FILE");
     if (ref_hz < 97.5e6 || ref_hz > 102.5e6)   $fatal(1, "tb_model: +ref_hz=%g is outside 97.5 to 102.5 MHz", ref_hz);
     ref_half_ps = 0.5e12 / ref_hz;
-    if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 5000;
+    if (!$value$plusargs("max_cycles=%d", max_cycles)) max_cycles = 8000;
     if ($value$plusargs("pump_dead=%d", condition)) pump_dead = condition != 0;
     if ($value$plusargs("osc_dead=%d", condition))  osc_dead  = condition != 0;
     if ($value$plusargs("fb_stuck=%d", condition))  fb_stuck  = condition != 0;
@@ -201,7 +202,7 @@ module tb_model;
   task automatic run_step();
     real first_fb_ps;
     real final_error;
-    real error;
+    real errors [$];
     int  settled;
     int  count;
 
@@ -229,25 +230,24 @@ module tb_model;
     #(ref_half_ps);
 
     // pair each reference edge with the nearest FB edge
-    count = 0;
-    for (int k = 0; k < ref_edges.size(); k++) begin
-      error = nearest_fb(ref_edges[k]) - ref_edges[k];
-      if (error > ref_half_ps || -error > ref_half_ps)
+    foreach (ref_edges[k]) begin
+      errors.push_back(nearest_fb(ref_edges[k]) - ref_edges[k]);
+      if (errors[k] > ref_half_ps || -errors[k] > ref_half_ps)
         $fatal(1, "tb_model: no FB edge within half a period of the reference edge at %0.3f ns", ref_edges[k] / 1e3);
-      $fwrite(out_file, "%.9e %.9e\n", ref_edges[k] * 1e-12, error * 1e-12);
-      count++;
+      $fwrite(out_file, "%.9e %.9e\n", ref_edges[k] * 1e-12, errors[k] * 1e-12);
     end
 
+    // settling as the transistor loop bench judges it
+    count       = errors.size();
     final_error = 0.0;
     for (int k = count - 20; k < count; k++)
-      final_error += (nearest_fb(ref_edges[k]) - ref_edges[k]) / 20.0;
+      final_error += errors[k] / 20.0;
     settled = 0;
-    for (int k = 0; k < count; k++) begin
-      error = nearest_fb(ref_edges[k]) - ref_edges[k] - final_error;
-      if (error > 10.0 || error < -10.0) settled = k + 1;
-    end
+    foreach (errors[k])
+      if (errors[k] - final_error > SETTLE_BAND_PS || final_error - errors[k] > SETTLE_BAND_PS)
+        settled = k + 1;
 
-    $display("phase_err_start_ps = %.2f", nearest_fb(ref_edges[0]) - ref_edges[0]);
+    $display("phase_err_start_ps = %.2f", errors[0]);
     if (settled >= count - 20)
       $display("settle_ns = nan");
     else
@@ -269,8 +269,9 @@ module tb_model;
   // ---------------------------------------------------------------------------
 
   // The frequency error of each reference cycle is the VCO's phase advance over that cycle,
-  // taken from the divider's accumulator, against 32 cycles. A cycle within 100 ppm has
-  // moved the phase error by under 1 ps.
+  // read from the divider's accumulator, against 32 cycles. It is the VCO frequency averaged
+  // over the cycle, not the FB period, so a cycle within 100 ppm has moved the phase error
+  // by under 1 ps.
   real lock_ps;
 
   task automatic run_lock(bit self_test);
@@ -282,6 +283,7 @@ module tb_model;
     int  locked_run;
 
     logic_on = 1;
+    $fwrite(out_file, "# time_s error_ppm vctrl_v band amp locked\n");
     start_reference(ref_half_ps);
     #(RELEASE_PS);
     rst_n = 1;
@@ -291,13 +293,11 @@ module tb_model;
     locked_run    = 0;
     cycles_before = 0.0;
     @(posedge ref_clk);
-    plant.divider.advance();
-    cycles_before = plant.divider.cycles;
+    cycles_before = plant.divider.cycles_at($realtime);
 
     while (good_run < HOLD_CYCLES || locked_run < HOLD_CYCLES) begin
       @(posedge ref_clk);
-      plant.divider.advance();
-      cycles_now    = plant.divider.cycles;
+      cycles_now    = plant.divider.cycles_at($realtime);
       error_ppm     = ((cycles_now - cycles_before) / DIVIDE - 1.0) * 1e6;
       cycles_before = cycles_now;
       if (error_ppm >= LOCK_PPM || error_ppm <= -LOCK_PPM) begin
@@ -340,7 +340,7 @@ module tb_model;
   task automatic read_register(logic [3:0] address, output logic [7:0] value);
     @(negedge byp_clk);
     reg_addr = address;
-    #1;
+    @(posedge byp_clk);
     value = reg_rdata;
   endtask
 
