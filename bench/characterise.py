@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import measure  # noqa: E402
+from bench import measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from model import fit  # noqa: E402
 
 GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
 F_TANK = 3.2e9
@@ -104,6 +105,7 @@ def filter_elements(frequency, admittance):
 
 
 def pump_and_filter(deck, grid):
+    """Pump currents and the buffer's current over the grid, VPIN, and the elements on VCTRL."""
     log = deck.run("pump", pump_body(deck.vdd, grid))
     vpin = measure_print(log, "v(vpin)")
     up = dc_currents(deck.folder / "pump_up.txt", grid)
@@ -189,8 +191,10 @@ def reset_width(deck):
 # Divider delay
 # ------------------------------------------------------------------------------
 
+# The divide-by-2 toggles on either tank crossing, so its delay is known only modulo half a
+# tank period (156 ps) and the shortest is taken. That spread is loop latency alone, under
+# 0.2 degrees at the crossover.
 DIVIDER_NODES = ["tank", "ipn", "clk_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"]
-# each stage's output edge follows the latest edge of this kind on the stage before it
 DIVIDER_EDGES = ["any", "any", "rise", "rise", "rise", "rise", "any", "rise"]
 
 
@@ -210,10 +214,10 @@ Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
 Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos
 Xc2c_q  vdd 0 qp qn ib_c2c clk_qp clk_qn cml2cmos
 Xdiv16  vdd 0 clk_ip fb tspc_div16
+Xdum_in vdd 0 clk_in tspc_dummy
+Xdum_qp vdd 0 clk_qp tspc_dummy
+Xdum_qn vdd 0 clk_qn tspc_dummy
 Cw_fb   fb  0 10f
-Cl_in   clk_in 0 8f
-Cl_qp   clk_qp 0 8f
-Cl_qn   clk_qn 0 8f
 Btank   tank 0 V = v(ckp) - v(ckn)
 Bipn    ipn  0 V = v(ip) - v(in)
 .options method=trap
@@ -273,9 +277,6 @@ def run_all(deck, side=None):
     side, a function of no argument, runs on the same two workers (the model
     harness's build), and its result is returned with the data.
     """
-    from bench import oscillator
-    from model import fit
-
     started = time.monotonic()
     reference = round(deck.vdd / 2, 6)
     low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
@@ -316,7 +317,6 @@ def main():
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
-    from model import fit
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "characterise" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)

@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "pfd", "cp", "lpf", "clksw", "outbuf"]
+LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "tspc_dummy", "pfd", "cp", "lpf",
+          "clksw", "outbuf"]
 PARENTS = ["vco", "div2", "pitquad"]
 CHILDREN = {"vco": ["coil", "capbank"], "div2": ["scl_latch"]}
 BEHAVIOURAL = sorted(path.stem for path in (ROOT / "spice" / "behavioural").glob("*.sp"))

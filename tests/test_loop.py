@@ -138,3 +138,10 @@ def test_model_settling_is_read_and_a_nan_fails():
         loop.model_settling("settle_ns = nan\n")
     with pytest.raises(loop.BenchError):
         loop.model_settling("static_ps = 1.0\n")
+
+
+def test_loop_bench_band_choice_is_the_model_one():
+    bands = {5: 3.23e9, 6: 3.19e9}
+    assert loop.pick_band(bands, 3.2e9) == 6
+    with pytest.raises(loop.BenchError):
+        loop.pick_band({}, 3.2e9)
