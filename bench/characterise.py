@@ -220,6 +220,8 @@ Xdum_qn vdd 0 clk_qn tspc_dummy
 Cw_fb   fb  0 10f
 Btank   tank 0 V = v(ckp) - v(ckn)
 Bipn    ipn  0 V = v(ip) - v(in)
+* The ring starts balanced and a symmetric drive can leave it there, so one pulse tips it.
+Ikick   0 ip pulse(0 50u 50p 10p 10p 200p)
 .options method=trap
 .control
 tran 2p {stop} 0 2p

@@ -185,7 +185,11 @@ def write(path, found, comments):
 def read(path):
     """The parameter file as {name: value}; a line that is not 'name value' is an error."""
     found = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.startswith("#"):
             continue
         words = line.split()

@@ -127,18 +127,25 @@ def lock_point(loop, reference, divide=DIVIDE):
     band = fit.nearest_band({code: loop.at(loop.frequency[code], loop.vpin) for code in range(fit.BANDS)}, target)
     volts = np.arange(WINDOW[0], WINDOW[1] + WINDOW_STEP / 2, WINDOW_STEP)
     curve = np.interp(volts, loop.grid, loop.frequency[band])
-    if np.any(np.diff(curve) <= 0):
-        raise BenchError(f"band {band} does not tune monotonically in the window")
-    if not curve[0] <= target <= curve[-1]:
-        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz in the window")
-    return band, float(np.interp(target, curve, volts))
+
+    # the first rising crossing from the bottom of the window, where the gain is positive
+    rising = np.nonzero((curve[:-1] <= target) & (curve[1:] > target))[0]
+    if not rising.size:
+        raise BenchError(f"band {band} does not reach {target / 1e9:.4f} GHz on a rising part of the window")
+    k = rising[0]
+    return band, float(volts[k] + (target - curve[k]) / (curve[k + 1] - curve[k]) * WINDOW_STEP)
 
 
 def loop_at(loop, band, volts, reference):
-    """(bandwidth in Hz, phase margin in degrees) with the band at VCTRL volts."""
+    """(bandwidth in Hz, phase margin in degrees) with the band at VCTRL volts.
+
+    Where the band's frequency falls with VCTRL the feedback turns positive,
+    so the margin there is that of the gain's magnitude less 180 degrees.
+    """
     delay = 0.5 / reference + loop.delay
-    return margin(loop.pump(volts), loop.kvco(band, volts), loop.r, loop.c1,
-                  loop.c2 + loop.at(loop.cvar, volts), delay)
+    kvco = loop.kvco(band, volts)
+    bandwidth, phase = margin(loop.pump(volts), abs(kvco), loop.r, loop.c1, loop.c2 + loop.at(loop.cvar, volts), delay)
+    return bandwidth, phase if kvco > 0 else phase - 180
 
 
 def worst(results):

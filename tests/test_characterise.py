@@ -251,3 +251,8 @@ def test_committed_parameters_are_complete():
     for name in ["ok_v", "pin_i", "pfd_reset_s", "div_delay_s"] + [f"swing_{code}" for code in range(8)] + \
             [f"swing_band_{band}" for band in range(16)]:
         assert found[name] > 0
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(BenchError):
+        fit.read(tmp_path / "none.params")

@@ -153,3 +153,18 @@ def test_committed_parameters_read_back():
     found = loop.summary(params)
     assert 40 < found["worst"][1] < 80
     assert 0.5e6 < found["central"][0] < 5e6
+
+
+def test_a_band_that_turns_down_locks_on_its_rising_part_and_fails_the_window():
+    params = synthetic()
+    for k in range(13):
+        volts = params[f"vctrl_{k}"]
+        for band in range(16):
+            params[f"f_{band}_{k}"] = 3.575e9 - 50e6 * band + KVCO * (volts - 0.9) - 2 * KVCO * max(volts - 1.2, 0)
+    found = loop.plant(params)
+    band, volts = loop.lock_point(found, 100e6)
+    assert band == 7 and volts == pytest.approx(0.9 - 25e6 / KVCO, abs=1e-6)
+    summary = loop.summary(params, references=(100e6,))
+    assert summary["window"][1] < 0
+    assert summary["window"][4] > 1.2
+    assert summary["worst"][1] > 55
