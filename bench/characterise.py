@@ -279,14 +279,16 @@ def run_all(deck, side=None):
     side, a function of no argument, runs on the same two workers (the model
     harness's build), and its result is returned with the data.
     """
+    from bench.vco import held_code
+
     started = time.monotonic()
     reference = round(deck.vdd / 2, 6)
     low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
     with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude")
+        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
         pumped = pool.submit(lambda: (pump_and_filter(deck, GRID), reset_width(deck)))
         levels = amplitude.result()
-        code = fit.held_code(levels, deck.vdd)
+        code = held_code([entry[2] for entry in levels])
         swing = levels[code][0]
 
         bands = pool.submit(oscillator.band_sweep, deck, "bands", list(range(fit.BANDS)), code,

@@ -27,34 +27,33 @@ SETTLED = 0.5
 # Amplitude code and detector
 # ------------------------------------------------------------------------------
 
-def held_code(levels, vdd):
-    """The code that AMP holds: one step above the first code with OK high, at most 7."""
-    high = [ok > vdd / 2 for _, ok in levels]
+def ok_threshold(levels):
+    """Swing at which OK rises, from (swing, OK level, detector margin) at each tail code.
+
+    The margin is the comparator's input difference at the end of each code,
+    positive where AMP's step would see OK, and it grows in step with the
+    swing, so the threshold is where the line between the two codes around its
+    change of sign crosses zero. With no positive margin at all, the line
+    through the top two codes is carried on past code 7.
+    """
     if len(levels) != CODES:
         raise BenchError(f"{len(levels)} amplitude codes, expected {CODES}")
-    if not any(high):
-        raise BenchError("OK never rises at bank 1000")
-    return min(high.index(True) + 1, CODES - 1)
-
-
-def ok_threshold(levels, vdd):
-    """Swing at which OK rises: midway between the last code with OK low and the first with it high.
-
-    The midpoint keeps the model's AMP state on the same first code as the
-    transistors, which is what the threshold decides in the loop.
-    """
-    swings = [swing for swing, _ in levels]
-    high = [ok > vdd / 2 for _, ok in levels]
-    if not any(high):
-        raise BenchError("OK never rises at bank 1000")
-    first = high.index(True)
-    if not all(high[first:]):
-        raise BenchError("OK falls again at a larger code")
-    if first == 0:
-        raise BenchError("OK is high at code 0, so its threshold is below every swing")
+    swings = np.array([entry[0] for entry in levels], float)
+    margins = np.array([entry[2] for entry in levels], float)
+    if not (np.all(np.isfinite(swings)) and np.all(np.isfinite(margins))):
+        raise BenchError("a swing or detector margin that is not finite")
     if np.any(np.diff(swings) <= 0):
         raise BenchError("the swing does not grow with the amplitude code")
-    return (swings[first - 1] + swings[first]) / 2
+    positive = margins > 0
+    first = int(np.argmax(positive)) if positive.any() else CODES - 1
+    if positive.any() and first == 0:
+        raise BenchError("the detector margin is positive at code 0, so its threshold is below every swing")
+    if positive.any() and not positive[first:].all():
+        raise BenchError("the detector margin falls below zero again at a larger code")
+    (low, high), (below, above) = swings[first - 1:first + 1], margins[first - 1:first + 1]
+    if above <= below:
+        raise BenchError("the detector margin does not grow with the swing")
+    return float(low - below * (high - low) / (above - below))
 
 
 # ------------------------------------------------------------------------------
@@ -153,9 +152,9 @@ def parameters(data):
     for code in range(BANDS):
         found.update({f"f_{code}_{k}": value for k, value in enumerate(data["tuning"][code])})
     found.update({f"cvar_{k}": value for k, value in enumerate(data["cvar"])})
-    found.update({f"swing_{code}": swing for code, (swing, _) in enumerate(data["levels"])})
+    found.update({f"swing_{code}": entry[0] for code, entry in enumerate(data["levels"])})
     found.update({f"swing_band_{code}": data["swing_band"][code] / data["swing_band"][AMP_BANK] for code in range(BANDS)})
-    found["ok_v"] = ok_threshold(data["levels"], data["vdd"])
+    found["ok_v"] = ok_threshold(data["levels"])
     found.update({f"iup_{k}": value for k, value in enumerate(data["iup"])})
     found.update({f"idn_{k}": value for k, value in enumerate(data["idn"])})
     found.update({"pin_i": data["pin_i"], "r_ohm": data["r_ohm"], "c1_f": data["c1_f"],
@@ -206,7 +205,7 @@ def report(data, found):
     print(f"characterise_s = {data['seconds']:.1f}")
     print(f"tuning_fit_err_pct = {data['fit_error'] * 100:.3f}")
     print(f"amp_code = {data['amp_code']}")
-    print(f"swing_v = {data['levels'][data['amp_code']][0]:.4f}")
+    print(f"swing_bank_v = {data['levels'][data['amp_code']][0]:.4f}")
     print(f"ok_v = {found['ok_v']:.4f}")
     print(f"icp_up_ua = {np.interp(data['vpin'], data['grid'], data['iup']) * 1e6:.2f}")
     print(f"icp_dn_ua = {np.interp(data['vpin'], data['grid'], data['idn']) * 1e6:.2f}")

@@ -103,34 +103,31 @@ def test_chain_without_edges_fails():
 SWINGS = [0.34, 0.52, 0.69, 0.84, 0.97, 1.08, 1.18, 1.26]
 
 
-def levels(first_high):
-    return [(swing, 1.8 if code >= first_high else 0.0) for code, swing in enumerate(SWINGS)]
+def levels(slope=1.0, threshold=0.9):
+    """(swing, OK level, detector margin) with a margin proportional to the swing's excess."""
+    return [(swing, 1.8 if swing > threshold else 0.0, slope * (swing - threshold)) for swing in SWINGS]
 
 
-def test_held_code_is_one_above_the_first_ok():
-    assert fit.held_code(levels(4), 1.8) == 5
-    assert fit.held_code(levels(7), 1.8) == 7
+@pytest.mark.parametrize("slope", [0.3, 1.0])
+def test_threshold_is_where_the_margin_crosses_zero(slope):
+    assert fit.ok_threshold(levels(slope, 0.9)) == pytest.approx(0.9)
+    assert fit.ok_threshold(levels(slope, 0.6)) == pytest.approx(0.6)
 
 
-def test_threshold_lies_between_the_codes_around_the_first_ok():
-    assert fit.ok_threshold(levels(4), 1.8) == pytest.approx(0.905)
-    assert fit.ok_threshold(levels(2), 1.8) == pytest.approx(0.605)
+def test_threshold_above_every_code_is_carried_on():
+    assert fit.ok_threshold(levels(1.0, 1.4)) == pytest.approx(1.4)
 
 
 @pytest.mark.parametrize("found", [
-    levels(8), levels(0),
-    [(swing, 1.8 if code in (3, 5, 6, 7) else 0.0) for code, swing in enumerate(SWINGS)],
-    [(swing, 1.8 if code >= 4 else 0.0) for code, swing in enumerate(SWINGS[::-1])],
+    levels(1.0, 0.2),
+    [(swing, 0, margin if code != 6 else -0.01) for code, (swing, _, margin) in enumerate(levels())],
+    [(swing, 0, margin) for swing, (_, _, margin) in zip(SWINGS[::-1], levels())],
+    levels()[:6],
+    [(swing, 0, float("nan")) for swing in SWINGS],
 ])
 def test_unusable_amplitude_sweeps_fail(found):
     with pytest.raises(BenchError):
-        fit.ok_threshold(found, 1.8)
-        fit.held_code(found, 1.8)
-
-
-def test_held_code_needs_every_code():
-    with pytest.raises(BenchError):
-        fit.held_code(levels(4)[:6], 1.8)
+        fit.ok_threshold(found)
 
 
 # ------------------------------------------------------------------------------
