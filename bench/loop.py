@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py : closed-loop lock bench of the whole PLL
+# loop.py : loop model bench and whole-PLL lock bench
 # ==============================================================================
 """Usage: loop.py [model|loop] [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot]
 
@@ -206,7 +206,7 @@ def plot(folder, waves, times, errors, title):
 # ------------------------------------------------------------------------------
 
 HARNESS = ROOT / "model" / "build.sh"
-MODEL_ERROR = ("%Error", "fatal", "Assertion failed")
+MODEL_ERROR = ("%error", "%fatal", "assertion failed")
 
 
 def build_harness(folder):
@@ -226,7 +226,7 @@ def model_run(program, params, mode, reference, name, extra=()):
                            f"+out={out}", *extra], capture_output=True, text=True, cwd=program.parent.parent)
     log = done.stdout + done.stderr
     (program.parent.parent / f"{name}.log").write_text(log)
-    if done.returncode or any(word in log for word in MODEL_ERROR):
+    if done.returncode or any(word in log.lower() for word in MODEL_ERROR):
         raise BenchError(f"model run {name} failed; see {program.parent.parent / name}.log")
     return log, out
 

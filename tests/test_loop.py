@@ -145,3 +145,26 @@ def test_loop_bench_band_choice_is_the_model_one():
     assert loop.pick_band(bands, 3.2e9) == 6
     with pytest.raises(loop.BenchError):
         loop.pick_band({}, 3.2e9)
+
+
+def fake_harness(tmp_path, text, code=0):
+    program = tmp_path / "harness" / "model_run"
+    program.parent.mkdir()
+    program.write_text(f"#!/bin/sh\nprintf '{text}'\nexit {code}\n")
+    program.chmod(0o755)
+    return program
+
+
+def test_model_run_returns_its_log(tmp_path):
+    program = fake_harness(tmp_path, "lock_us = 14.2\\n")
+    log, out = loop.model_run(program, tmp_path / "model.params", "lock", 100e6, "lock_100")
+    assert deck.values(log, ["lock_us"]) == {"lock_us": 14.2}
+    assert out == tmp_path / "lock_100.txt"
+
+
+@pytest.mark.parametrize("text, code", [("lock_us = 14.2\\n", 1), ("%%Fatal: vco_model.sv:75: Assertion failed\\n", 0),
+                                        ("%%Error: tb_model.sv:10\\n", 0)])
+def test_failed_model_run_fails(tmp_path, text, code):
+    program = fake_harness(tmp_path, text, code)
+    with pytest.raises(loop.BenchError):
+        loop.model_run(program, tmp_path / "model.params", "lock", 100e6, "lock_100")
