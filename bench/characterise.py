@@ -14,8 +14,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import measure  # noqa: E402
+from bench import measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from model import fit  # noqa: E402
 
 GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
 F_TANK = 3.2e9
@@ -104,6 +105,7 @@ def filter_elements(frequency, admittance):
 
 
 def pump_and_filter(deck, grid):
+    """Pump currents and the buffer's current over the grid, VPIN, and the elements on VCTRL."""
     log = deck.run("pump", pump_body(deck.vdd, grid))
     vpin = measure_print(log, "v(vpin)")
     up = dc_currents(deck.folder / "pump_up.txt", grid)
@@ -189,8 +191,10 @@ def reset_width(deck):
 # Divider delay
 # ------------------------------------------------------------------------------
 
+# The divide-by-2 toggles on either tank crossing, so its delay is known only modulo half a
+# tank period (156 ps) and the shortest is taken. That spread is loop latency alone, under
+# 0.2 degrees at the crossover.
 DIVIDER_NODES = ["tank", "ipn", "clk_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3", "xdiv16.q4", "fb"]
-# each stage's output edge follows the latest edge of this kind on the stage before it
 DIVIDER_EDGES = ["any", "any", "rise", "rise", "rise", "rise", "any", "rise"]
 
 
@@ -210,12 +214,14 @@ Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
 Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos
 Xc2c_q  vdd 0 qp qn ib_c2c clk_qp clk_qn cml2cmos
 Xdiv16  vdd 0 clk_ip fb tspc_div16
+Xdum_in vdd 0 clk_in tspc_dummy
+Xdum_qp vdd 0 clk_qp tspc_dummy
+Xdum_qn vdd 0 clk_qn tspc_dummy
 Cw_fb   fb  0 10f
-Cl_in   clk_in 0 8f
-Cl_qp   clk_qp 0 8f
-Cl_qn   clk_qn 0 8f
 Btank   tank 0 V = v(ckp) - v(ckn)
 Bipn    ipn  0 V = v(ip) - v(in)
+* The ring starts balanced and a symmetric drive can leave it there, so one pulse tips it.
+Ikick   0 ip pulse(0 50u 50p 10p 10p 200p)
 .options method=trap
 .control
 tran 2p {stop} 0 2p
@@ -267,39 +273,44 @@ RAMP_TIME = 30e-9
 RAMP_MARGIN = 0.05
 
 
-def run_all(deck):
-    """Every simulation the model needs, two at a time; returns the measured data."""
-    from bench import oscillator
-    from model import fit
+def run_all(deck, side=None):
+    """Every simulation the model needs, two at a time; returns the measured data.
+
+    side, a function of no argument, runs on the same two workers (the model
+    harness's build), and its result is returned with the data.
+    """
+    from bench.vco import held_code
 
     started = time.monotonic()
     reference = round(deck.vdd / 2, 6)
     low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
     with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck.beside("amplitude"), "amplitude")
+        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
         pumped = pool.submit(lambda: (pump_and_filter(deck, GRID), reset_width(deck)))
         levels = amplitude.result()
-        code = fit.held_code(levels, deck.vdd)
+        code = held_code([entry[2] for entry in levels])
         swing = levels[code][0]
 
-        bands = pool.submit(oscillator.band_sweep, deck.beside("bands"), "bands", list(range(fit.BANDS)), code,
+        bands = pool.submit(oscillator.band_sweep, deck, "bands", list(range(fit.BANDS)), code,
                             reference, reference, AT_REFERENCE_TIME)
-        delay = pool.submit(divider_delay, deck.beside("divider"), swing)
+        extra = pool.submit(side) if side else None
+        delay = pool.submit(divider_delay, deck, swing)
         at_reference = {band: fit.settled_mean(periods.frequency) for band, periods in bands.result().items()}
         swing_band = {band: fit.settled_mean(periods.swing) for band, periods in bands.result().items()}
-        chosen = fit.nearest_band(at_reference, F_TANK)
-        ramped = fit.ramped_bands(chosen)
+        ramped = fit.ramped_bands(fit.nearest_band(at_reference, F_TANK))
 
-        up = pool.submit(oscillator.band_sweep, deck.beside("ramp_up"), "ramp_up", ramped, code, low, high, RAMP_TIME)
-        down = pool.submit(oscillator.band_sweep, deck.beside("ramp_down"), "ramp_down", [ramped[1]], code, high, low, RAMP_TIME)
-        ramps = up.result()
+        ups = {band: pool.submit(oscillator.band_sweep, deck, f"up_{band}", [band], code, low, high, RAMP_TIME)
+               for band in ramped}
+        down = pool.submit(oscillator.band_sweep, deck, "down", [ramped[1]], code, high, low, RAMP_TIME)
+        ramps = {band: future.result()[band] for band, future in ups.items()}
         tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference)
         cvar = fit.capacitance_table(ramps[ramped[1]], down.result()[ramped[1]], GRID, oscillator.capacitance)
         (pump, width), div_delay = pumped.result(), delay.result()
+        built = extra.result() if extra else None
 
     data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code, "swing_band": swing_band,
             "tuning": tuning, "fit_error": error, "cvar": cvar, "pfd_reset_s": width, "div_delay_s": div_delay,
-            "seconds": time.monotonic() - started}
+            "seconds": time.monotonic() - started, "side": built}
     data.update(pump)
     return data
 
@@ -310,7 +321,6 @@ def main():
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
-    from model import fit
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "characterise" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)

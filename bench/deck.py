@@ -2,7 +2,6 @@
 # deck.py : corner header, netlists and ngspice runs shared by the benches
 # ==============================================================================
 
-import copy
 import os
 import re
 import subprocess
@@ -13,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "pfd", "cp", "lpf", "clksw", "outbuf"]
+LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "tspc_dummy", "pfd", "cp", "lpf",
+          "clksw", "outbuf"]
 PARENTS = ["vco", "div2", "pitquad"]
 CHILDREN = {"vco": ["coil", "capbank"], "div2": ["scl_latch"]}
 BEHAVIOURAL = sorted(path.stem for path in (ROOT / "spice" / "behavioural").glob("*.sp"))
@@ -64,13 +64,6 @@ class Deck:
         if "SIGNOFF_HEADER" not in os.environ:
             (folder / ".spiceinit").write_text(corner.SPICEINIT)
             self.environment["SPICE_USERINIT_DIR"] = str(folder)
-
-    def beside(self, name):
-        """The same deck in a folder of its own under this one, so that runs side by side keep their files apart."""
-        other = copy.copy(self)
-        other.folder = self.folder / name
-        other.folder.mkdir(exist_ok=True)
-        return other
 
     def run(self, name, body):
         """Run one deck; returns its log text."""
