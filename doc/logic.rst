@@ -244,16 +244,17 @@ when either fails.
      - two consecutive counts within ±1 of W
      - a count outside ±2 of W
    * - phase
-     - 512 consecutive reference cycles without a violation
+     - 1024 consecutive reference cycles without a violation
      - 4 violations within any 16 cycles
 
 A violation is UP still high at the falling edge of REF, or DN still high at the falling
 edge of FB. The phase test passes pulses of up to half a period (5 ns) rather than 2 ns,
-because a fixed delay of 2 ns cannot be built in synthesisable RTL. A slip then shows only
-in the half of each slip period in which the phase error exceeds 5 ns, so the clean run is
-512 cycles rather than 64. It rejects slips of a frequency error above 0.1 % (3.2 MHz of
-VCO), where 64 cycles at 2 ns rejected those above 0.31 %. A dead pump that leaves the VCO
-closer to its target than that would still pass. The UP sample crosses into the REF clock's
+because a fixed delay of 2 ns cannot be built in synthesisable RTL. A drifting phase is then
+clean over 10 ns of its travel, so the clean run is 1024 cycles rather than 64. It rejects a
+drift of more than 1 ps a cycle, a frequency error above 0.1 % (3.2 MHz of VCO). A clean run
+of 512 was tried first and let a dead pump through: with the typical corner's parameters
+the VCO sat 0.12 % off its target, drifted 6 ns in 512 cycles, and lock was asserted. A dead
+pump that leaves the VCO within 0.1 % of its target would still pass. The UP sample crosses into the REF clock's
 rising edge through a second flop and the DN sample through a two-flop synchroniser.
 
 Lock is also gated directly by the FB domain's early trip and loss of reference, so it
@@ -268,9 +269,14 @@ directly, ahead of the sequencer.
 The early trip is armed in LOCKED. A flop on FB's falling edge samples DN, and DN still high
 there means that the reference edge is overdue, so the trip is latched and PUMP_EN and lock
 drop within one FB period. The trip is held until the REF domain has seen it, which it can
-only do once REF toggles again. The sequencer then re-enters CLOSE, so lock returns only
-through both tests of section 5, and the trip is released. A single missing edge thus costs
-a relock and never leaves the pump off with lock asserted.
+only do once REF toggles again. The sequencer keeps the pump off, lets the current window
+finish so that the frequency monitor still judges its count, and then re-enters CLOSE, so
+lock returns only through both tests of section 5, and the trip is released. A single
+missing edge thus costs a relock and never leaves the pump off with lock asserted. The window
+is kept because a VCO running fast trips the same detector (REF seems late on every cycle),
+and with the window aborted the monitor never flagged a count that was too high: the logic
+bench's ``fmon_flag_slow`` case read 128 and no flag before the change, 131 and a flag after
+it.
 
 For the live loss, REF toggles a flop on every rising edge, and the toggle crosses into FB
 on a two-flop synchroniser. Three FB cycles without a change raise ``lor``, which drops
@@ -328,8 +334,14 @@ following table gives the codes and the result that each count must give.
      - the locked code with its MSB inverted
      - a flag, high when the MSB was 1 (a faster band)
    * - 3
-     - four codes the other way from the locked code, clamped to 0 to 15
-     - a flag in the other sense
+     - the locked code again
+     - no flag
+
+The third count shows that the flag follows the count back into the window. A code four
+steps the other way was tried first, to flag the other sense as well, but near a bank end it
+lies only two bands away: at fast with a 97.5 MHz reference the logic locks band 13, and
+band 15 is 1.2 % slower against a tolerance of 1.56 %, so that count could never be
+flagged. Both senses of the comparison are covered by the logic bench's ``fmon_flag`` case.
 
 Each count that does not give its result adds one to the error count in the EVENTS register,
 and the done bit is set. The sequencer then restores the locked code and relocks through

@@ -12,17 +12,18 @@ module pitquad_phase_test (
     output logic slipping
 );
 
-    // A falling-edge sample passes pulses of up to half a period, so a slip
-    // shows only in the second half of each slip period. 512 clean cycles
-    // reject slips of a frequency error above 0.1 %.
-    localparam logic [9:0] CLEAN_CYCLES = 10'd512;
+    // A falling-edge sample passes errors of up to half a period either way,
+    // so a drifting phase is clean over 10 ns of its travel. 1024 clean cycles
+    // reject a drift above 1 ps a cycle (a frequency error of 0.1 %); 512 let a
+    // dead pump 0.12 % off through.
+    localparam logic [10:0] CLEAN_CYCLES = 11'd1024;
     localparam logic [4:0] SLIP_LIMIT   = 5'd4;
 
     logic        up_late;
     logic        up_late_sync;
     logic        dn_late_sync;
     logic        violation;
-    logic [9:0]  clean_run;
+    logic [10:0] clean_run;
     logic [15:0] history;
     logic [4:0]  recent;
 

@@ -134,13 +134,10 @@ module pitquad_sequencer (
     // -------------------------------------------------------------------------
     logic [3:0] locked_code;
     logic [3:0] inverted_code;
-    logic [3:0] opposite_code;
     logic       inverted_faster;
 
     assign inverted_code   = {~locked_code[3], locked_code[2:0]};
     assign inverted_faster = locked_code[3];
-    assign opposite_code   = locked_code[3] ? (locked_code > 4'd11 ? 4'd15 : locked_code + 4'd4)
-                                            : (locked_code < 4'd4 ? 4'd0 : locked_code - 4'd4);
 
     // -------------------------------------------------------------------------
     // Sequencer
@@ -160,6 +157,7 @@ module pitquad_sequencer (
     logic       test_expected;
     logic       fail_off;
     logic       unlocking;
+    logic       tripped;
 
     pitquad_sync amp_ok_synchroniser (
         .clk   (ref_clk),
@@ -170,9 +168,7 @@ module pitquad_sequencer (
 
     assign test_flag     = window_stopped || !in_test_window;
     assign test_high     = !window_stopped && !error_4w[13];
-    assign test_expected = test_step == 2'd0 ? !test_flag
-                         : test_step == 2'd1 ? test_flag && test_high == inverted_faster
-                         :                     test_flag && test_high != inverted_faster;
+    assign test_expected = test_step == 2'd1 ? test_flag && test_high == inverted_faster : !test_flag;
 
     always_ff @(posedge ref_clk or negedge rst_n)
         if (!rst_n) begin
@@ -197,6 +193,7 @@ module pitquad_sequencer (
             last_count       <= '0;
             bypass_hold      <= 1'b1;
             unlocking        <= 1'b0;
+            tripped          <= 1'b0;
             phase_clear      <= 1'b1;
             window_start     <= 1'b0;
             window_abort     <= 1'b0;
@@ -221,8 +218,10 @@ module pitquad_sequencer (
                 trip_acknowledge <= 1'b0;
             if (test_toggle != test_last)
                 test_pending <= 1'b1;
-            if (state != LOCKED)
+            if (state != LOCKED) begin
                 unlocking <= 1'b0;
+                tripped   <= 1'b0;
+            end
 
             if (!enable || restart_toggle != restart_last) begin
                 // Disabled or restarted; SEL waits for EN to drop, in RESET
@@ -260,15 +259,13 @@ module pitquad_sequencer (
                     default: ;
                 endcase
             end else if (trip_held && !trip_acknowledge) begin
-                // Early DN trip: relock through CLOSE
+                // Early DN trip: lock and the pump drop at once, and the window
+                // runs on so that the monitor still judges a fast VCO; then CLOSE
                 trip_acknowledge <= 1'b1;
                 if (state == LOCKED) begin
-                    state        <= CLOSE;
-                    counting     <= 1'b0;
-                    window_abort <= 1'b1;
-                    locked       <= 1'b0;
-                    good_counts  <= '0;
-                    phase_clear  <= 1'b1;
+                    locked    <= 1'b0;
+                    unlocking <= 1'b1;
+                    tripped   <= 1'b1;
                 end
             end else begin
                 case (state)
@@ -457,7 +454,7 @@ module pitquad_sequencer (
                                         fmon_err <= 1'b1;
                                     if (unlocking || !in_lock_window) begin
                                         locked <= 1'b0;
-                                        if (relock && !band_override_on) begin
+                                        if (relock && !band_override_on && !tripped) begin
                                             state        <= BAND;
                                             band         <= 4'b1000;
                                             bit_index    <= 2'd3;
@@ -473,7 +470,7 @@ module pitquad_sequencer (
                             end
                         end
 
-                    // Self-test: locked code, MSB inverted, four codes the other way
+                    // Self-test: locked code, MSB inverted, locked code again
                     TEST:
                         if (!counting) begin
                             if (cycles == SETTLE_CYCLES - 1'b1) begin
@@ -490,7 +487,7 @@ module pitquad_sequencer (
                             test_step <= test_step + 1'b1;
                             case (test_step)
                                 2'd0:    band <= inverted_code;
-                                2'd1:    band <= opposite_code;
+                                2'd1:    band <= locked_code;
                                 default: begin
                                     state       <= CLOSE;
                                     band        <= locked_code;

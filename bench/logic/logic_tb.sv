@@ -514,6 +514,19 @@ module logic_tb;
         end
     endtask
 
+    task automatic fmon_flag_slow();
+        bit  ok;
+        bit  flagged;
+        int  count;
+        lock_first(100.0e6, ok);
+        if (ok) begin
+            #(2.0e6);
+            step_in_window(0.97, flagged, count);
+            note($sformatf("REF 3 %% slow: count %0d, fmon_err %0b", count, flagged));
+            expect_that(flagged && count >= 131 && count <= 132, "count outside 128 +- 2, flagged");
+        end
+    endtask
+
     task automatic no_oscillation();
         bit         reached;
         logic [7:0] events;
@@ -704,6 +717,7 @@ module logic_tb;
             "bypass_vco_stopped": bypass_vco_stopped();
             "amp_held":           amp_held();
             "fmon_flag":          fmon_flag();
+            "fmon_flag_slow":     fmon_flag_slow();
             "fmon_selftest":      fmon_selftest();
             "registers":          registers();
             "reset_mid_run":      reset_mid_run();
