@@ -38,15 +38,23 @@ Cw_tail  tail   VSS    5f
 * about 9 % from -40 to 125 C with VDD - Vgs and offsets part of the coil's
 * lower Q when hot (high_po rises 9 % itself and cancelled that).
 XMen     top    enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=10   l=0.15  ad=2.9    as=2.9    pd=21.16  ps=21.16
-XRref    top    nbias  VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
-XMref    nbias  nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
+XRref    top    nref   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
+XMref    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
 
+* mirror gate filter, 160 ns
+* The diode's flicker noise is the VCO's largest source, so the tail gates see
+* it through 40 kohm and 4 pF (corner near 1 MHz).
+XRnf     nref   nbias  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=7
+XCnf     nbias  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+Cw_nref  nref   VSS    5f
 Cw_nbias nbias  VSS    5f
 
 * disable
 XMip     enb    EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
 XMin     enb    EN     VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145  as=0.145  pd=2.16   ps=2.16
-XMoff    nbias  enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
+XMoff    nref   enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
+XMoffb   nbias  enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
 
 * base leg, 0.77 mA at tt
 XMt      tail   nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=75   l=0.3   ad=21.75  as=21.75  pd=151.2  ps=151.2
@@ -66,35 +74,100 @@ XMt2     d2     nbias  VSS    VSS    sky130_fd_pr__nfet_01v8      w=120  l=0.3  
 * ------------------------------------------------------------------------------
 * varactors
 * ------------------------------------------------------------------------------
-* The gates sit on the tank, so over the window of 0.45 to 1.35 V the varactors
-* move from accumulation towards depletion and f rises with VCTRL. That edge is
-* set by the flatband voltage, which drifts far less with temperature than the
-* pfet threshold does, and no gate bias network or coupling MIM is needed.
-XMvp     VCTRL  OUTP   VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=140  l=0.5   nf=14  ad=40.6  as=40.6  pd=281.2  ps=281.2
-XMvn     VCTRL  OUTN   VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=140  l=0.5   nf=14  ad=40.6  as=40.6  pd=281.2  ps=281.2
+* S/D/B on VCTRL, gates AC-coupled to the tank and biased from the reference
+* below, so f rises with VCTRL from accumulation towards depletion. The upper
+* group is biased higher and tunes the top of the window. The lower group tunes
+* the bottom and sits near its C minimum at the top, where the swing would
+* otherwise carry a DC-coupled gate into inversion.
+XMvhp    VCTRL  ghp    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=160  l=0.5   nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMvhn    VCTRL  ghn    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=160  l=0.5   nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMvlp    VCTRL  glp    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=70   l=0.5   nf=7   ad=20.3  as=20.3  pd=144.1  ps=144.1
+XMvln    VCTRL  gln    VCTRL  VCTRL  sky130_fd_pr__pfet_01v8      w=70   l=0.5   nf=7   ad=20.3  as=20.3  pd=144.1  ps=144.1
+
+* coupling, 2.6 pF each
+XCvhp    OUTP   ghp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
+XCvhn    OUTN   ghn    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
+XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
+XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
+
+* gate bias, 20 kohm
+* Bias settles in about 60 ns, short against the BIAS state. Less resistance
+* costs tank Q.
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
 
 Cw_vctrl VCTRL  VSS    5f
+Cw_ghp   ghp    VSS    3f
+Cw_ghn   ghn    VSS    3f
+Cw_glp   glp    VSS    3f
+Cw_gln   gln    VSS    3f
+
+* ------------------------------------------------------------------------------
+* varactor gate reference
+* ------------------------------------------------------------------------------
+* A beta multiplier's current rises about 1.5 times from -40 to 125 C and more
+* at ff than at ss, as the varactors' C(V) moves. vlow is that current in
+* xhigh_po (flat over temperature). vhigh rides on an lvt diode, whose falling
+* Vgs trims its slope to about 1.25 times. Neither follows VDD as the tank
+* common mode does.
+XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
+XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
+XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
+XMbn2    bp     bn     bs     VSS    sky130_fd_pr__nfet_01v8      w=64   l=8     nf=4   ad=18.56 as=18.56 pd=130.3  ps=130.3
+XRbs     bs     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=36
+
+Cw_bp    bp     VSS    3f
+Cw_bn    bn     VSS    3f
+
+* start-up
+XMsup    sx     enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=0.42 l=8     ad=0.12  as=0.12  pd=2     ps=2
+XMsen    sx     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=0.5   ad=0.58  as=0.58  pd=5.16  ps=5.16
+XMsof    sx     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.42 l=0.15  ad=0.12  as=0.12  pd=2     ps=2
+XMkick   bp     sx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.5   ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* power-down clamps
+XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* vhigh, 40 uA
+XMbh     vhigh  bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
+XRbh     vhigh  vdiode VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=12.5
+XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
+
+* vlow, 40 uA
+XMbl     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
+XRbl     vlow   VSS    VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=11.75
+
+* filters, 4 pF
+XCfh     vhigh  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCfl     vlow   VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+Cw_vhigh vhigh  VSS    3f
+Cw_vlow  vlow   VSS    3f
+Cw_diode vdiode VSS    2f
 
 * ------------------------------------------------------------------------------
 * capacitor bank, binary
 * ------------------------------------------------------------------------------
-Xb0      OUTP   OUTN   B0     VSS    capbank
+Xb0      OUTP   OUTN   B0     VDD    VSS    capbank
 
-Xb1a     OUTP   OUTN   B1     VSS    capbank
-Xb1b     OUTP   OUTN   B1     VSS    capbank
+Xb1a     OUTP   OUTN   B1     VDD    VSS    capbank
+Xb1b     OUTP   OUTN   B1     VDD    VSS    capbank
 
-Xb2a     OUTP   OUTN   B2     VSS    capbank
-Xb2b     OUTP   OUTN   B2     VSS    capbank
-Xb2c     OUTP   OUTN   B2     VSS    capbank
-Xb2d     OUTP   OUTN   B2     VSS    capbank
+Xb2a     OUTP   OUTN   B2     VDD    VSS    capbank
+Xb2b     OUTP   OUTN   B2     VDD    VSS    capbank
+Xb2c     OUTP   OUTN   B2     VDD    VSS    capbank
+Xb2d     OUTP   OUTN   B2     VDD    VSS    capbank
 
-Xb3a     OUTP   OUTN   B3     VSS    capbank
-Xb3b     OUTP   OUTN   B3     VSS    capbank
-Xb3c     OUTP   OUTN   B3     VSS    capbank
-Xb3d     OUTP   OUTN   B3     VSS    capbank
-Xb3e     OUTP   OUTN   B3     VSS    capbank
-Xb3f     OUTP   OUTN   B3     VSS    capbank
-Xb3g     OUTP   OUTN   B3     VSS    capbank
-Xb3h     OUTP   OUTN   B3     VSS    capbank
+Xb3a     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3b     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3c     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3d     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3e     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3f     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3g     OUTP   OUTN   B3     VDD    VSS    capbank
+Xb3h     OUTP   OUTN   B3     VDD    VSS    capbank
 
 .ends vco
