@@ -43,6 +43,33 @@ swapped from behavioural models to transistors.
 - A first swing-over-temperature deck started the tank with 0.4 V differential. The spike
   latched OK through the detector's hysteresis while the swing was only 0.66 V. The deck now
   starts with a 0.1 V kick.
+- The DC-coupled varactor of the previous entry let the negative swing reach inversion near
+  the top of the window. At slow, band 4, A = 100, the local KVCO fell to 36 MHz/V at 1.2 V
+  and turned negative at 1.3 V. Its gate bias was the tank common mode, which follows VDD,
+  so the pushing at tt was -249 MHz/V. The gates are now AC-coupled through MIM and biased
+  through 20 kΩ from a reference of the VCO's own that does not follow VDD.
+- With one varactor group on one gate bias, no bias kept the local KVCO within 100 to
+  300 MHz/V over the whole window. A VCTRL ramp at tt, band 7, with ideal biases gave 47 to
+  210 MHz/V at the best one, falling at both ends. Two groups biased 0.6 V apart fixed it,
+  the upper one larger (160 µm against 70 µm a side), because it alone tunes the top of the
+  window while the lower group's swing reaches inversion there.
+- The best gate bias moves by about 0.3 V from -40 to 125 °C and sits about 0.1 V higher at
+  ff than at ss. A beta multiplier's current in res_xhigh_po follows the process, but it rose
+  1.5 times over temperature against the 1.25 times needed (0.88 to 1.31 V at ss in an
+  operating-point run). The upper bias now rides on an lvt diode whose falling Vgs trims the
+  slope, and the lower bias is the current in res_xhigh_po alone.
+- The first reference ladder of 0.35 µm res_xhigh_po found an operating point at ss, -40 °C
+  with vlow at -112 V. The kit's voltage coefficient turns a short, narrow resistor negative
+  far from its bias, and the solver stopped there. The ladder resistors are now 1.41 µm wide.
+- With the beta multiplier's devices at l = 2 µm the reference followed VDD at 0.15 to
+  0.35 V/V, and at 10 µA each branch (4 pF filter, 0.64 µs with the coupling MIM on the node)
+  the charge that the gates pump in while the swing grows held vlow 70 mV high 100 ns after
+  start and 37 mV high at 600 ns. The pushing at tt, band 8, 0.9 V read -114 MHz/V. With
+  l = 8 µm and 40 µA branches (0.16 µs) it reads -42 MHz/V after 600 ns.
+- An off bank cell's switch nodes were held at VSS, so they swung to -0.33 V at A = 100 and
+  -0.41 V at A = 110 at tt, forward-biasing the drain junctions on each negative peak. Each
+  cell now drives its resistors from an inverter on B, so an off cell's nodes sit at VDD
+  and an on cell's at VSS. The cell gained a VDD port for the inverter.
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------

@@ -9,9 +9,9 @@
 * ------------------------------------------------------------------------------
 Xcoil    OUTP   OUTN   VSS    coil
 
-* fixed MIM, 0.55 pF differential, split so both plates see each side
-XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=11.1  l=11.1
-XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=11.1  l=11.1
+* fixed MIM, 0.5 pF differential, split so both plates see each side
+XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
 
 Cw_outp  OUTP   VSS    10f
 Cw_outn  OUTN   VSS    10f
@@ -41,10 +41,10 @@ XMen     top    enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=10   l=0.15 
 XRref    top    nref   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
 XMref    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
 
-* mirror gate filter, 160 ns
+* mirror gate filter, about 180 ns
 * The diode's flicker noise is the VCO's largest source, so the tail gates see
 * it through 40 kohm and 4 pF (corner near 1 MHz).
-XRnf     nref   nbias  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=7
+XRnf     nref   nbias  VSS    sky130_fd_pr__res_high_po    w=0.35  l=35
 XCnf     nbias  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
 Cw_nref  nref   VSS    5f
@@ -92,11 +92,13 @@ XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
 * gate bias, 20 kohm
 * Bias settles in about 60 ns, short against the BIAS state. Less resistance
-* costs tank Q.
-XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
-XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
-XRvlp    glp    vlow   VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
-XRvln    gln    vlow   VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=3.5
+* costs tank Q. The gate and filter resistors are res_high_po, which has no
+* voltage coefficient: short res_xhigh_po pieces gave the solver a second
+* operating point with these nodes near -100 V.
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
 
 Cw_vctrl VCTRL  VSS    5f
 Cw_ghp   ghp    VSS    3f
@@ -107,11 +109,12 @@ Cw_gln   gln    VSS    3f
 * ------------------------------------------------------------------------------
 * varactor gate reference
 * ------------------------------------------------------------------------------
-* A beta multiplier's current rises about 1.5 times from -40 to 125 C and more
-* at ff than at ss, as the varactors' C(V) moves. vlow is that current in
-* xhigh_po (flat over temperature). vhigh rides on an lvt diode, whose falling
-* Vgs trims its slope to about 1.25 times. Neither follows VDD as the tank
-* common mode does.
+* A beta multiplier's current rises about 1.6 times from -40 to 125 C and is
+* higher at ff than at ss, as the varactors' C(V) moves. vhigh is that current
+* in xhigh_po (flat over temperature) on an lvt diode, whose falling Vgs trims
+* the slope to about 1.25 times. vlow takes about 1.3 times from a divider of
+* vhigh and a current of its own. Neither follows VDD as the tank common mode
+* does. The ladder is wide, long xhigh_po for the reason given above.
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -131,14 +134,15 @@ XMkick   bp     sx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.5  
 XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* vhigh, 40 uA
-XMbh     vhigh  bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
-XRbh     vhigh  vdiode VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=12.5
+* vhigh, 60 uA
+XMbh     vhigh  bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=480  l=8     nf=48  ad=139.2 as=139.2 pd=987.8  ps=987.8
+XRbh     vhigh  vdiode VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=22.4
 XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
-* vlow, 40 uA
-XMbl     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
-XRbl     vlow   VSS    VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=11.75
+* vlow, 15 uA, with a divider from vhigh
+XMbl     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
+XRbt     vhigh  vlow   VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=44.6
+XRbl     vlow   VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=35
 
 * filters, 4 pF
 XCfh     vhigh  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
