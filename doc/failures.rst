@@ -57,15 +57,31 @@ swapped from behavioural models to transistors.
   ff than at ss. A beta multiplier's current in res_xhigh_po follows the process, but it rose
   1.5 times over temperature against the 1.25 times needed (0.88 to 1.31 V at ss in an
   operating-point run). The upper bias now rides on an lvt diode whose falling Vgs trims the
-  slope, and the lower bias is the current in res_xhigh_po alone.
+  slope.
+- With the lower bias as that current in res_xhigh_po alone (1.6 times over temperature),
+  the swing at -40 °C (coil Q of 12, tail code 111 at ss) carried the lower group into
+  inversion at the top of the window. The tuning deck gave 82 MHz/V at 1.35 V at ss, -40 °C,
+  bands 0 and 8. VCTRL ramps with ideal biases at ss, -40 °C, band 8 gave 85 MHz/V with the
+  lower bias at 0.54 V and 106 MHz/V at 0.64 V. The lower bias now comes from a divider of
+  the upper one plus a current of its own, about 1.3 times over temperature.
 - The first reference ladder of 0.35 µm res_xhigh_po found an operating point at ss, -40 °C
-  with vlow at -112 V. The kit's voltage coefficient turns a short, narrow resistor negative
-  far from its bias, and the solver stopped there. The ladder resistors are now 1.41 µm wide.
+  with vlow at -112 V, and a 1.41 µm ladder with the divider found one at tt, -40 °C with
+  vlow at -167 V. The kit's voltage coefficient turns a short, narrow res_xhigh_po negative
+  far from its bias, and the solver stopped there. The ladder is now 2.85 µm wide and 22 to
+  45 µm long, and the gate and filter resistors, which carry no DC current, are res_high_po,
+  which has no voltage coefficient.
 - With the beta multiplier's devices at l = 2 µm the reference followed VDD at 0.15 to
   0.35 V/V, and at 10 µA each branch (4 pF filter, 0.64 µs with the coupling MIM on the node)
   the charge that the gates pump in while the swing grows held vlow 70 mV high 100 ns after
   start and 37 mV high at 600 ns. The pushing at tt, band 8, 0.9 V read -114 MHz/V. With
   l = 8 µm and 40 µA branches (0.16 µs) it reads -42 MHz/V after 600 ns.
+- At slow (125 °C), band 2, 0.92 V the pushing deck gives -129 MHz/V. With the gate biases
+  held by ideal sources it gives -47 MHz/V, the rest of which comes from the tail current
+  following VDD (12 % for 0.1 V) and the swing moving the varactors' large-signal
+  capacitance. The upper bias sits 0.28 V under VDD there, so its source leaves saturation and
+  the bias follows VDD at 0.23 V/V. A shorter ladder resistor (vhigh 0.05 to 0.1 V lower)
+  gave -108 and -102 MHz/V but dropped the least local KVCO at ss, -40 °C to 89 MHz/V, so the
+  higher bias was kept and this pushing is still open.
 - An off bank cell's switch nodes were held at VSS, so they swung to -0.33 V at A = 100 and
   -0.41 V at A = 110 at tt, forward-biasing the drain junctions on each negative peak. Each
   cell now drives its resistors from an inverter on B, so an off cell's nodes sit at VDD

@@ -43,17 +43,17 @@ save v(outp) v(outn) i(VDD) v(xvco.vhigh) v(xvco.vlow)
 * band, VCTRL and tail code of lock at 3.2 GHz
 * ------------------------------------------------------------------------------
 * From vco_bands.sp and vco_temp.sp at the corner's own temperature.
-let code = BANDTT
-let vlock = VLOCKTT
-let acode = 5
+let code = 6
+let vlock = 0.98
+let acode = 4
 if $vsup lt 1.75
-  let code = BANDSLOW
-  let vlock = VLOCKSLOW
+  let code = 2
+  let vlock = 0.92
   let acode = 6
 end
 if $vsup gt 1.85
-  let code = BANDFAST
-  let vlock = VLOCKFAST
+  let code = 10
+  let vlock = 0.94
   let acode = 3
 end
 let vb3 = floor(code/8)*$vsup
