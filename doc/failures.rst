@@ -47,7 +47,9 @@ swapped from behavioural models to transistors.
   the top of the window. At slow, band 4, A = 100, the local KVCO fell to 36 MHz/V at 1.2 V
   and turned negative at 1.3 V. Its gate bias was the tank common mode, which follows VDD,
   so the pushing at tt was -249 MHz/V. The gates are now AC-coupled through MIM and biased
-  through 20 kΩ from a reference of the VCO's own that does not follow VDD.
+  through 20 kΩ from a reference of the VCO's own that does not follow VDD. The tuning deck
+  (bands 0, 8 and 15) now gives 101 to 273 MHz/V at ss, -40 °C and 108 to 271 MHz/V at
+  ss, 125 °C, and the pushing deck -75 MHz/V at tt.
 - With one varactor group on one gate bias, no bias kept the local KVCO within 100 to
   300 MHz/V over the whole window. A VCTRL ramp at tt, band 7, with ideal biases gave 47 to
   210 MHz/V at the best one, falling at both ends. Two groups biased 0.6 V apart fixed it,
@@ -79,13 +81,14 @@ swapped from behavioural models to transistors.
   held by ideal sources it gives -47 MHz/V, the rest of which comes from the tail current
   following VDD (12 % for 0.1 V) and the swing moving the varactors' large-signal
   capacitance. The upper bias sits 0.28 V under VDD there, so its source leaves saturation and
-  the bias follows VDD at 0.23 V/V. A shorter ladder resistor (vhigh 0.05 to 0.1 V lower)
-  gave -108 and -102 MHz/V but dropped the least local KVCO at ss, -40 °C to 89 MHz/V, so the
-  higher bias was kept and this pushing is still open.
+  the bias follows VDD at 0.23 V/V. Shorter upper ladder resistors gave -108 MHz/V (vhigh
+  0.05 V lower) and -102 MHz/V (0.1 V lower), but the first already dropped the least local
+  KVCO at ss, -40 °C to 89 MHz/V, so the higher bias was kept and this pushing is still open.
 - An off bank cell's switch nodes were held at VSS, so they swung to -0.33 V at A = 100 and
   -0.41 V at A = 110 at tt, forward-biasing the drain junctions on each negative peak. Each
   cell now drives its resistors from an inverter on B, so an off cell's nodes sit at VDD
-  and an on cell's at VSS. The cell gained a VDD port for the inverter.
+  and an on cell's at VSS. The cell gained a VDD port for the inverter. The lowest settled
+  off node in the bands deck is now 1.18 V (ss, -40 °C, A = 111).
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------
