@@ -239,12 +239,6 @@ def timed(log, name, work, *args, **keywords):
     return result
 
 
-def with_dummy(deck):
-    # The shared leaf list may not hold the divider's dummy yet; the top level needs it
-    if ".subckt tspc_dummy" not in deck.circuit.lower():
-        deck.circuit += "\n" + (ROOT / "spice" / "tspc_dummy.sp").read_text()
-
-
 def write_curves(path, tables):
     points = grid()
     with open(path, "w") as stream:
@@ -288,7 +282,6 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
-    with_dummy(deck)
     vdd, vpin = deck.vdd, deck.vdd / 2
     seconds = {}
     started = time.monotonic()
