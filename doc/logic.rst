@@ -536,7 +536,7 @@ signoff/pitquad.toml logic --corner tt``, in which every case passed.
      - the same at both ends of the bank, REF at 100 MHz
      - 137 against 137.59, 118 against 117.65
    * - ``band_unreachable``
-     - REF at 90 MHz: ``band_fail``, pump off, bypass selected, VCO off and STOP
+     - REF at 80 MHz (VCO 2.56 GHz, below band 15 at every corner): ``band_fail``, pump off, bypass selected, VCO off and STOP
      - FAIL at band 15
    * - ``dead_pump``
      - lock never asserted over 60 µs with a pump whose currents are zero

@@ -292,9 +292,9 @@ module logic_tb;
 
     task automatic band_unreachable();
         bit reached;
-        start(90.0e6);
+        start(80.0e6);
         wait_state(FAIL_STATE, LOCK_LIMIT_US, reached);
-        note($sformatf("reference 90 MHz, state %0d, band %0d, band_fail %0b", dut.state, band, band_fail));
+        note($sformatf("reference 80 MHz, state %0d, band %0d, band_fail %0b", dut.state, band, band_fail));
         expect_that(reached && band_fail, "band_fail raised");
         #(1.0e6);
         note($sformatf("pump_en %0b, sel %0b, stop %0b, en %0b", pump_en, sel, stop, en));
