@@ -28,8 +28,9 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - The counter runs on the feedback clock. The reference domain opens and closes its
        window through a synchroniser and reads the count once it is static. The feedback
        domain is constrained at 112 MHz.
-     - Not built yet: the logic bench cases at ±1 %, ±2 % and both bank ends
-       (``logic`` on the pending list).
+     - Logic bench cases ``counter_plus_1pct``, ``counter_minus_1pct``,
+       ``counter_plus_2pct``, ``counter_minus_2pct``, ``counter_band_0`` and
+       ``counter_band_15`` (model, tt): each count within one of its expected value.
    * - R2
      - The varactors put 0.6 to 1.2 pF on VCTRL. With a filter that left them out, the
        margin fell from 60° to about 49 to 53°, and a model without them would read 60°.
@@ -39,7 +40,8 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - The loop bench measures the varactors' capacitance on VCTRL at both window ends
        (``cvar_low_pf``, ``cvar_high_pf``) before every closed-loop run: 0.10 to 0.99 pF
        over the three corners, the least at fast with VCTRL at 1.35 V. With the filter's
-       own 0.49 pF the total C2 is 0.6 to 1.5 pF. The phase_margin and model_agreement rows are not built yet.
+       own 0.49 pF the total C2 is 0.6 to 1.5 pF. The model carries it as cvar(VCTRL) in every lock point's C2, and the rows phase_margin
+       and model_agreement judge the result at every corner.
    * - R3
      - A beta multiplier fixes gm·R, not Icp·R, so the loop gain spread 6 to 8 times from
        slow to fast and the margin fell to about 50 to 53° at both extreme corners.
@@ -47,44 +49,47 @@ built, the part is named and the finding stays on ``signoff/pending``.
      - The pump's reference current is VPIN across a res_high_po of the filter's type, so
        Icp·R moves only with VDD. C1 over the total C2 is about 20.
      - Built in ``bias`` (IB_CP) and ``cp``. The loop bench runs at all three corners
-       (lock_corners). The phase_margin row of the model is not built yet.
+       (lock_corners), and the phase_margin row of the model at every corner.
    * - R4
      - One count over W = 128 is 25 MHz, about one bank step, so a correct search that
        read 127 or 129 raised band_fail in 64 % of good searches.
      - high
      - A CHECK state counts the chosen code over 4W and moves one code nearer where the
        residual is over half a step.
-     - Not built yet: logic bench case of an unreachable target, lock_time row.
+     - Logic bench case ``band_unreachable`` (80 MHz reference), the lock_time row of
+       the model at every corner.
    * - R5
      - A band chosen at one end of the temperature range was held at the other. The
        varactor's curve moves about 0.25 V over temperature, more than the half-window.
      - high
      - A shared control window of 0.45 to 1.35 V, varactor bias that tracks temperature,
        KVCO of at least 120 MHz/V, and the bank_hold row.
-     - The varactors are DC-coupled, gate on the tank, so the window's edge follows the
-       flat-band voltage rather than the pfet threshold. One design run at tt models moved
-       band 0111 by 22 MHz (about 0.1 V of VCTRL) from -40 to 125 °C. The VCO bench and
-       its bank_hold row, which must confirm this at the corners, are not built yet.
+     - The varactors' gates are AC-coupled and biased from a reference of the VCO's own
+       whose level rises with temperature as their C(V) moves (D1 below). The VCO bench
+       prints the bank_hold row at both temperature ends of every corner.
    * - R6
      - The reference stops mid-lock. DN holds the pump on for up to six feedback periods,
        and on return a stale lock flag handed back SEL at once.
      - medium
      - While LOCKED, DN sampled on FB's falling edge drops EN within one period. The live
        loss signal drives SEL. On return SEL comes back after two fresh counts.
-     - Not built yet: logic bench case of a reference lost and restored, and the lor rows.
+     - Logic bench case ``lost_in_lock`` (model, tt). The lor rows on transistors are not
+       built yet.
    * - R7
      - The frequency monitor's self-test forced the band two codes off with the loop
        closed, and the varactor pulled the count back into the window.
      - high
      - The self-test runs with the pump off and PIN asserted, inverts the MSB both ways and
        counts over 4W.
-     - Not built yet: fmon_selftest row.
+     - The fmon_selftest row of the model at every corner, and the logic bench case
+       ``fmon_selftest``.
    * - R8
      - Amplitude calibrated at code 0000 fell about 11 % at the chosen 3.2 GHz band, under
        the divider's 0.8 V at slow.
      - medium
      - AMP holds the bank at 1000 and its target includes the swing lost between bands.
-     - Not built yet: div rows at the corner's swing and the model's amplitude(A, band).
+     - The model's amplitude is swing(A) times a band ratio, both characterised at each
+       corner. The div rows at the corner's swing are not built yet.
    * - R9
      - The transistor loop alone was estimated at 18 to 29 minutes a corner, so
        characterisation plus the deck could pass 30 minutes.
@@ -98,8 +103,9 @@ built, the part is named and the finding stays on ``signoff/pending``.
 ================
 
 A second reading of the plan, with no simulation, gave six more cases. Each was checked with
-the shortest run that could show it, or, for the logic that is not built yet, written into
-the logic's own rules (``doc/logic.rst``). The following table keeps each case that held.
+the shortest run that could show it, or written into the logic's own rules
+(``doc/logic.rst``) before the logic was built. The following table keeps each case that
+held, with the logic bench case that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -115,14 +121,17 @@ the logic's own rules (``doc/logic.rst``). The following table keeps each case t
        not phase-locked.
      - Lock needs a phase test as well as the count: UP and DN short for 64 consecutive
        reference cycles, and lock is cleared on repeated violations (logic, section 1).
-     - Not built yet: the logic bench (``case-phase-lock`` on the pending list).
+     - Logic bench cases ``dead_pump`` (lock never asserted) and ``slow_slip`` (lock
+       cleared), and the planted fault ``lock_without_phase_test``, which the logic bench
+       catches.
    * - C2
      - One missing reference edge dropped EN through the early detector, but live loss was
        never raised, so nothing re-entered CLOSE and lock stayed asserted on a free-running
        VCO.
      - The early trip is latched, clears lock and re-enters CLOSE on the next REF toggle
        (logic, section 2).
-     - Not built yet: ``case-missing-edge``.
+     - Logic bench case ``missing_edge``: pump off 15 ns after the last edge, no lock
+       with the pump off, relock through CLOSE.
    * - C3
      - The tail code is set once at one temperature. At ss, calibrated at 125 °C, the
        swing at -40 °C was 0.37 V at bank 1000 and 0.42 V in band 4, and calibrated at
@@ -132,22 +141,23 @@ the logic's own rules (``doc/logic.rst``). The following table keeps each case t
        res_xhigh_po, and AMP holds the tail code one step above the first code with OK
        asserted. The worst swing after a temperature move is then 0.81 V (ff, calibrated
        at -40 °C, read at 125 °C in band 10).
-     - ``bench/blocks/vco_temp.sp`` at slow and fast with the temperature moved. The AMP
-       rule is in the logic (section 6), and the VCO bench's rows are not built yet
+     - ``bench/blocks/vco_temp.sp`` at slow and fast with the temperature moved, the logic
+       bench case ``amp_held``, and the VCO bench's ``swing_hold_v`` (the held code read at
+       the other temperature end). The divider bench at that swing is not built yet
        (``case-amp-temperature``).
    * - C4
      - Reference lost during BAND resumed in CLOSE with an unfinished code, and the PLL
        hung with neither lock nor band_fail. Lost in CLOSE, the pump drained the filter.
      - Live loss drops EN in every state. On return the sequencer re-enters CLOSE only if
        CHECK had passed, and otherwise restarts BAND with PIN asserted (logic, section 3).
-     - Not built yet: ``case-lost-in-band``.
+     - Logic bench cases ``lost_in_band`` and ``lost_in_close``.
    * - C5
      - A stopped feedback clock stops the counter and the loss-of-reference detector, so
        lock stayed asserted with no output clock, and an amplitude fault waited for ever
        in BAND.
      - The reference domain times every window and takes a late one as a zero count, which
        clears lock and raises fmon_err or band_fail (logic, section 4).
-     - Not built yet: ``case-stopped-fb``.
+     - Logic bench cases ``fb_stopped`` and ``no_oscillation``.
    * - C6
      - With the VCO off, I and Q may rest high, so the switch's enable latches never opened
        and BYP never reached the output. The earlier switch in the ``switch`` bench at tt,

@@ -238,3 +238,28 @@ transistor loop follow the table.
   bench limit is 240 minutes), its step is 1/50 of the fastest period that the chosen band
   reaches in the window rather than of 3.6 GHz, the switch lost 239 transistors, and a failed
   run prints the tail of every bench's own output.
+
+3. Logic and model
+==================
+
+3.1 Logic
+---------
+
+- The phase test first passed lock after 512 clean cycles. With the typical corner's
+  parameters refreshed from the repaired VCO, the logic bench's ``dead_pump`` case left the
+  VCO 0.12 % off its target with the pump dead. Its phase drifted 6 ns in 512 cycles, inside
+  the 10 ns that a falling-edge sample lets through, and lock was asserted. The clean run is
+  now 1024 cycles, which rejects a drift above 1 ps a cycle.
+- The frequency monitor's self-test first counted a third code four steps the other way from
+  the locked code, clamped to the bank. At fast with a 97.5 MHz reference the logic locks
+  band 13, band 15 is only 1.2 % slower against a tolerance of 1.56 %, and the model bench
+  read one self-test error. The third count is now the locked code again, which must leave
+  no flag, and both senses of the monitor are covered by the logic bench.
+- The early DN trip in LOCKED aborted the monitor's window and re-entered CLOSE at once. A
+  VCO running fast trips the same detector on every cycle, so a count that was too high was
+  never flagged. In the logic bench's ``fmon_flag_slow`` case (reference 3 % slow with the
+  pump dead) the monitor read 128 and raised no flag. The trip now drops lock and the pump
+  at once and lets the window finish before CLOSE, and the case reads 131 with a flag.
+- The unreachable-band case first used a 90 MHz reference. The repaired VCO's band 15
+  reaches 2.88 GHz at tt, so the search locked there. The case now uses 80 MHz (2.56 GHz),
+  below band 15 at every corner.
