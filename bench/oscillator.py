@@ -13,8 +13,13 @@ from bench import measure  # noqa: E402
 from bench.deck import values  # noqa: E402
 
 WINDOW = (0.45, 1.35)
-START_UP = 3e-9
+SETTLE = 200e-9
+HOLD = 8e-9
+EDGE = 50e-12
+RETURN = 2e-9
 RAMP_TIME = 20e-9
+POINT_HOLD = 6e-9
+POINT_RAMP = 10e-9
 FREQUENCY_STEP = 6e-12
 DWELL = 8e-9
 AMP_BANK = 8
@@ -30,18 +35,20 @@ def levels(vdd, code, bits):
     return [vdd * (code >> bit & 1) for bit in reversed(range(bits))]
 
 
-def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2):
+def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2, supply=None):
     """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
 
-    vctrl is the VCTRL source's value; tail is the A code or a list of three
-    source values (A2, A1, A0) when a run steps it. kick (V) is the tank's
+    vctrl is the VCTRL source's value; tail and bank are codes or lists of
+    source values (A2 to A0, B3 to B0) when a run steps them. supply, if
+    given, is the value of the VDD and EN sources. kick (V) is the tank's
     starting offset on each side.
     """
     sources = tail if isinstance(tail, list) else levels(vdd, tail, 3)
-    bank_levels = levels(vdd, bank, 4)
+    bank_levels = bank if isinstance(bank, list) else levels(vdd, bank, 4)
+    supply = vdd if supply is None else supply
     return f"""
-Vdd     vdd 0 {vdd}
-Ven     en  0 {vdd}
+Vdd     vdd 0 {supply}
+Ven     en  0 {supply}
 Vctl    vctrl 0 {vctrl}
 Vb3 b3 0 {bank_levels[0]}
 Vb2 b2 0 {bank_levels[1]}
@@ -79,20 +86,22 @@ def temperature_line(temp):
 def oscillator_body(vdd, points):
     """Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns).
 
-    Point k prints cycles_time_k (20 periods) and i_ctl_k (mean current of the
-    VCTRL source). VCTRL is a source: with the loop filter on it instead, the
-    varactors' charge at start-up moved VCTRL through the measurement and read
-    0.6 % high.
+    Point k prints cycles_time_k (20 periods, from 3 ns before its ramp) and
+    i_ctl_k (mean current of the VCTRL source over the ramp). VCTRL is a
+    source: with the loop filter on it instead, the varactors' charge at
+    start-up moved VCTRL through the measurement and read 0.6 % high.
     """
-    runs = []
-    for number, (code, vctrl, ramp) in enumerate(points):
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels(vdd, code, 4))]
-        runs += [f"alter @vctl[pwl] = [ 0 {vctrl} 6n {vctrl} 16n {vctrl + ramp} ]",
-                 "tran 2p 16n 0 2p",
-                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30",
-                 f"meas tran i_ctl_{number} avg i(vctl) from=7n to=16n"]
+    times = schedule(len(points), SETTLE, POINT_HOLD, POINT_RAMP)
+    runs = [f"tran 2p {times[-1][2]:.6e} 0 2p"]
+    for number, (_, begin, end) in enumerate(times):
+        read = begin - 3e-9
+        runs += [f"meas tran cycles_time_{number} trig v(tank) val=0 td={read:.6e} rise=1 "
+                 f"targ v(tank) val=0 td={read:.6e} rise=21",
+                 f"meas tran i_ctl_{number} avg i(vctl) from={begin + 1e-9:.6e} to={end:.6e}"]
+    ramp = sawtooth([(vctrl, vctrl + rise) for _, vctrl, rise in points], times)
+    bank = code_steps(vdd, [code for code, _, _ in points], times)
     control = "\n".join(runs)
-    return oscillator_circuit(vdd, f"pwl(0 {vdd / 2} 16n {vdd / 2})", [vdd, 0, 0]) + f"""
+    return oscillator_circuit(vdd, ramp, [vdd, 0, 0], bank) + f"""
 .control
 {control}
 .endc
@@ -100,7 +109,7 @@ def oscillator_body(vdd, points):
 
 
 def sweep(deck, name, points):
-    """Frequency and mean VCTRL current at each point, from one ngspice run."""
+    """Frequency and mean VCTRL current at each point, from one ngspice run that settles once."""
     log = deck.run(name, oscillator_body(deck.vdd, points))
     found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
     return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
@@ -121,8 +130,8 @@ class Periods:
     lowest: dict = field(default_factory=dict)
 
 
-def periods(t, tank, vctrl, current, start):
-    """The tank's periods from its rising zero crossings after start.
+def periods(t, tank, vctrl, current, start, stop=np.inf):
+    """The tank's periods from its rising zero crossings between start and stop.
 
     volts and current are means over each period, swing is half the peak to
     peak of the tank's differential voltage in it.
@@ -131,7 +140,7 @@ def periods(t, tank, vctrl, current, start):
     _, vctrl = measure._checked(t, vctrl)
     _, current = measure._checked(t, current)
     edges = measure.crossings(t, tank, 0.0, "rise")
-    edges = edges[edges >= start]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if edges.size < 3:
         raise measure.MeasureError(f"{edges.size} tank periods after {start * 1e9:.2f} ns: no oscillation")
     volts, amps, swing = [], [], []
@@ -146,37 +155,115 @@ def periods(t, tank, vctrl, current, start):
 
 
 # ------------------------------------------------------------------------------
+# Continuous runs: code steps and VCTRL sawtooth
+# ------------------------------------------------------------------------------
+
+def schedule(count, settle, hold, ramp_time, edge=EDGE):
+    """(change, begin, end) of each segment of a run that starts once and settles.
+
+    Segment 0 holds from 0 until settle; each later one changes its code and
+    VCTRL at the previous ramp's end and holds for hold. VCTRL ramps from
+    begin to end.
+    """
+    if count < 1 or hold <= 2 * edge or settle <= 2 * edge or ramp_time <= 0:
+        raise measure.MeasureError("a schedule needs a segment, holds longer than the edges and a ramp")
+    times, begin = [], settle
+    for number in range(count):
+        change = 0.0 if number == 0 else begin - hold
+        times.append((change, begin, begin + ramp_time))
+        begin += ramp_time + hold
+    return times
+
+
+def checked_times(times, edge):
+    ends = [0.0] + [end for _, _, end in times[:-1]]
+    if not times or times[0][0] != 0 or any(change < previous - 1e-15 or begin - change <= edge or end <= begin
+                                            for previous, (change, begin, end) in zip(ends, times)):
+        raise measure.MeasureError("segments must start at 0, follow each other and hold longer than an edge")
+
+
+def code_steps(vdd, codes, times, bits=4, edge=EDGE):
+    """PWL sources of a code's bits, most significant first, holding codes[k] from segment k's change."""
+    checked_times(times, edge)
+    if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 2 ** bits for code in codes):
+        raise measure.MeasureError(f"one code of 0 to {2 ** bits - 1} a segment is needed, not {list(codes)}")
+    sources = []
+    for bit in reversed(range(bits)):
+        level = [vdd * (int(code) >> bit & 1) for code in codes]
+        points = [f"0 {level[0]}"]
+        for number, (change, _, _) in enumerate(times[1:], 1):
+            points += [f"{change:.6e} {level[number - 1]}", f"{change + edge:.6e} {level[number]}"]
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def sawtooth(ramps, times, edge=RETURN):
+    """PWL of VCTRL that returns to each ramp's start over edge from its segment's change and ramps to its stop by the end.
+
+    A return in tens of ps, with the bank's step, halved the swing for a few ns.
+    """
+    checked_times(times, edge)
+    if len(ramps) != len(times):
+        raise measure.MeasureError(f"{len(ramps)} ramps for {len(times)} segments")
+    points = []
+    for number, ((start, stop), (change, begin, end)) in enumerate(zip(ramps, times)):
+        points += [(change + (edge if number else 0), start), (begin, start), (end, stop)]
+    return "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
+
+
+def mean_frequency(t, tank, begin, end, least=10):
+    """Mean frequency over the whole periods between begin and end, from rising zero crossings."""
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < least + 1:
+        raise measure.MeasureError(f"{max(edges.size - 1, 0)} tank periods from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, {least} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ------------------------------------------------------------------------------
 # Tuning curve of each band from one VCTRL ramp
 # ------------------------------------------------------------------------------
 
+def band_times(count, ramp_time):
+    """Segments of a band run: lead-in ramps of the first band through SETTLE, then one a band."""
+    lead = int(np.ceil((SETTLE - HOLD) / (HOLD + ramp_time)))
+    return schedule(lead + count, HOLD, HOLD, ramp_time), lead
+
+
 def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest):
-    stop_time = START_UP + ramp_time
+    times, lead = band_times(len(codes), ramp_time)
     probes = " ".join(f"v({node})" for node in lowest)
-    runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}"]
-    for number, code in enumerate(codes):
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), levels(vdd, code, 4))]
-        runs += [f"tran {step} {stop_time} 0 {step}",
-                 f"wrdata {name}_{number}.txt v(tank) v(vctrl) i(vctl)"]
-        runs += [f"meas tran lowest_{number}_{index} min v({node}) from={START_UP}" for index, node in enumerate(lowest)]
-    ramp = f"pwl(0 {start} {START_UP} {start} {stop_time} {stop})"
-    return oscillator_circuit(vdd, ramp, tail) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}",
+            f"tran {step} {times[-1][2]:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(vctrl) i(vctl)"]
+    runs += [f"meas tran lowest_{number}_{index} min v({node}) from={begin:.6e} to={end:.6e}"
+             for number, (_, begin, end) in enumerate(times[lead:]) for index, node in enumerate(lowest)]
+    ramp = sawtooth([(start, stop)] * len(times), times)
+    bank = code_steps(vdd, [codes[0]] * lead + codes, times)
+    return oscillator_circuit(vdd, ramp, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_time=RAMP_TIME,
                temp=None, step=FREQUENCY_STEP, lowest=()):
     """Periods of each band while VCTRL ramps from start to stop, from one ngspice run.
 
-    VCTRL holds at start for 3 ns of start-up and then ramps linearly, so a run
-    with start above stop gives the down ramp. temp (C) overrides the header's
-    temperature. lowest names nodes whose minimum over the ramp is kept.
+    The VCO starts once and the bank then steps band by band, each holding
+    HOLD at start before its ramp. The gates' reference takes well over 100 ns
+    to recover from the charge that the growing swing pumps into it, so the
+    first band ramps over and over for SETTLE before it is read. A fast ramp
+    also drags the AC-coupled gates along with VCTRL, and the lead-in gives the
+    first band the same history as every later one. A run with start above
+    stop gives the down ramp. temp (C) overrides the header's temperature.
+    lowest names nodes whose minimum over each ramp is kept.
     """
+    codes = list(codes)
     log = deck.run(name, band_body(name, deck.vdd, codes, tail, start, stop, ramp_time, temp, step, lowest))
     found = values(log, [f"lowest_{number}_{index}" for number in range(len(codes)) for index in range(len(lowest))])
+    waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "vctrl", "current"])
+    t = waves["tank"][0]
     result = {}
-    for number, code in enumerate(codes):
-        waves = measure.read_wrdata(deck.folder / f"{name}_{number}.txt", ["tank", "vctrl", "current"])
-        t = waves["tank"][0]
-        band = periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], START_UP + 0.1e-9)
+    times, lead = band_times(len(codes), ramp_time)
+    for number, (code, (_, begin, end)) in enumerate(zip(codes, times[lead:])):
+        band = periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
         band.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}
         result[code] = band
     return result
@@ -220,7 +307,9 @@ def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step):
     probes = "v(tank) v(ok) v(xamp.pk) v(xamp.ref)"
     control = "\n".join([temperature_line(temp), f"save {probes}",
                          f"tran {step} {AMP_START_UP + 7 * dwell:.6e} 0 {step}", f"wrdata {name}.txt {probes}"])
-    # A large start-up kick overshoots and latches OK through the detector's hysteresis
+    # A large start-up kick overshoots and latches OK through the detector's hysteresis.
+    # No settling time: after 200 ns of start-up at tt and -40 C every code's swing
+    # and detector margin moved by less than 2 mV and AMP's held code not at all.
     return oscillator_circuit(vdd, vctrl, tail_steps(vdd, dwell, AMP_START_UP), bank, kick=0.02) + f".control\n{control}\n.endc\n"
 
 

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner, measure, oscillator  # noqa: E402
-from bench.deck import ROOT, BenchError, Deck, values  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck  # noqa: E402
 from bench.loop import DIVIDE, WINDOW, pick_band  # noqa: E402
 
 REFERENCES = (97.5e6, 100e6, 102.5e6)
@@ -24,10 +24,14 @@ RAMP = (WINDOW[0] - 0.06, WINDOW[1] + 0.06)
 GRID_STEP = 0.05
 FIT_SPAN = 0.04
 PUSH = 0.05
+PUSH_EDGE = 1e-9
+PUSH_SETTLE = 300e-9
+PUSH_READ = 8e-9
 IQ_STEP = 6e-12
-IQ_SETTLE = 30e-9
+IQ_SETTLE = 200e-9
 IQ_CYCLES = 20
 IQ_TAIL = 4
+IQ_LOWEST = 2.5e9
 OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
 
 
@@ -161,7 +165,7 @@ def iq_phase(i_edges, q_edges, cycles=20):
 def iq_body(vdd, code, tail, vctrl, temp):
     bank = oscillator.levels(vdd, code, 4)
     amp = oscillator.levels(vdd, tail, 3)
-    stop = IQ_SETTLE + (IQ_CYCLES + 2) / (DIVIDE * 100e6 / 2)
+    stop = IQ_SETTLE + (IQ_CYCLES + 2) / (IQ_LOWEST / 2)
     return f"""
 Vdd     vdd   0 {vdd}
 Ven     en    0 {vdd}
@@ -199,6 +203,12 @@ wrdata iq.txt v(xtop.clk_ip) v(xtop.clk_qp)
 
 
 def quadrature(deck, code, tail, vctrl, temp):
+    """I-to-Q phase (degrees) over the last IQ_CYCLES I periods of the run.
+
+    The phase settles after start-up with a time constant near 55 ns (6 deg
+    high at 40 ns, 0.3 deg at 200 ns, at tt and -40 C), so it is read only
+    after IQ_SETTLE. The run is long enough for the cycles at IQ_LOWEST.
+    """
     deck.run("iq", iq_body(deck.vdd, code, tail, vctrl, temp))
     waves = measure.read_wrdata(deck.folder / "iq.txt", ["i", "q"])
     edges = {name: measure.crossings(*waves[name], deck.vdd / 2, "rise") for name in waves}
@@ -210,21 +220,40 @@ def quadrature(deck, code, tail, vctrl, temp):
 # Supply pushing
 # ------------------------------------------------------------------------------
 
+def supply_step(low, high, change, levels):
+    """PWL of a source at levels(low) that steps to levels(high) at change."""
+    return f"pwl(0 {levels(low)} {change:.6e} {levels(low)} {change + PUSH_EDGE:.6e} {levels(high)})"
+
+
+def pushing_times():
+    """(change, (begin, end) at the lower supply, (begin, end) at the upper)."""
+    change = oscillator.SETTLE + PUSH_READ
+    return change, (oscillator.SETTLE, change), (change + PUSH_SETTLE, change + PUSH_SETTLE + PUSH_READ)
+
+
 def pushing_body(vdd, code, tail, vctrl, temp):
-    runs = [oscillator.temperature_line(temp), "save v(tank)"]
-    for number, supply in enumerate((vdd * (1 - PUSH), vdd * (1 + PUSH))):
-        runs += [f"alter vdd dc = {supply}", f"alter ven dc = {supply}"]
-        runs += [f"alter vb{bit} dc = {level}" for bit, level in zip((3, 2, 1, 0), oscillator.levels(supply, code, 4))]
-        runs += [f"alter va{bit} dc = {level}" for bit, level in zip((2, 1, 0), oscillator.levels(supply, tail, 3))]
-        runs += [f"tran {oscillator.FREQUENCY_STEP} 10n 0 {oscillator.FREQUENCY_STEP}",
-                 f"meas tran cycles_time_{number} trig v(tank) val=0 rise=10 targ v(tank) val=0 rise=30"]
-    return oscillator.oscillator_circuit(vdd, vctrl, tail, code) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    low, high = vdd * (1 - PUSH), vdd * (1 + PUSH)
+    change, _, (_, stop) = pushing_times()
+    bank = [supply_step(low, high, change, lambda supply, bit=bit: supply * (code >> bit & 1)) for bit in (3, 2, 1, 0)]
+    amp = [supply_step(low, high, change, lambda supply, bit=bit: supply * (tail >> bit & 1)) for bit in (2, 1, 0)]
+    runs = [oscillator.temperature_line(temp), "save v(tank)",
+            f"tran {oscillator.FREQUENCY_STEP} {stop:.6e} 0 {oscillator.FREQUENCY_STEP}", "wrdata pushing.txt v(tank)"]
+    circuit = oscillator.oscillator_circuit(vdd, vctrl, amp, bank, supply=supply_step(low, high, change, lambda supply: supply))
+    return circuit + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def pushing(deck, code, tail, vctrl, temp):
-    """dF/dVDD (Hz/V) over VDD +-5 % with the codes' levels following VDD."""
-    found = values(deck.run("pushing", pushing_body(deck.vdd, code, tail, vctrl, temp)), ["cycles_time_0", "cycles_time_1"])
-    low, high = (20 / found[f"cycles_time_{number}"] for number in (0, 1))
+    """dF/dVDD (Hz/V) over VDD +-5 % with the codes' levels following VDD.
+
+    One run settles at the lower supply, steps to the upper and settles again,
+    so both readings see the gates' reference recovered from start-up. After
+    the step the frequency creeps with a time constant near 75 ns (tt, -40 C)
+    and is still 3 MHz short after 150 ns, hence PUSH_SETTLE.
+    """
+    deck.run("pushing", pushing_body(deck.vdd, code, tail, vctrl, temp))
+    t, tank = measure.read_wrdata(deck.folder / "pushing.txt", ["tank"])["tank"]
+    _, lower, upper = pushing_times()
+    low, high = (oscillator.mean_frequency(t, tank, *window) for window in (lower, upper))
     return (high - low) / (2 * PUSH * deck.vdd)
 
 
@@ -296,12 +325,9 @@ def main():
                              temp=temp, margin=True).result()
         tail = held_code([margin for _, _, margin in levels])
 
-        # every band at this temperature, in four runs so that both workers stay busy
-        groups = [pool.submit(timed, seconds, f"bands_{first}", oscillator.band_sweep, deck, f"bands_{first}",
-                              range(first, first + 4), tail=tail, start=RAMP[0], stop=RAMP[1], temp=temp,
-                              lowest=OFF_NODES)
-                  for first in (0, 4, 8, 12)]
-        bands = {code: band for group in groups for code, band in group.result().items()}
+        # every band at this temperature, in one run beside the quadrature deck
+        bands = timed(seconds, "bands", oscillator.band_sweep, deck, "bands", range(16), tail=tail, start=RAMP[0],
+                      stop=RAMP[1], temp=temp, lowest=OFF_NODES)
         tables = {code: curve(band) for code, band in bands.items()}
         at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
         chosen = {reference: pick_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
@@ -310,12 +336,12 @@ def main():
         lock = control_for(points, tables[code], DIVIDE * 100e6)
         held_lock = min(max(lock, WINDOW[0]), WINDOW[1])
 
-        # held bands at the other end, down ramp and pushing
+        # pushing, the longest, then held bands at the other end and down ramp
+        push = pool.submit(timed, seconds, "pushing", pushing, deck, code, tail, held_lock, temp)
         far = pool.submit(timed, seconds, "other_end", oscillator.band_sweep, deck, "other_end", sorted(set(chosen.values())),
                           tail=tail, start=RAMP[0], stop=RAMP[1], temp=other)
         down = pool.submit(timed, seconds, "down", oscillator.band_sweep, deck, "down", [code], tail=tail,
                            start=RAMP[1], stop=RAMP[0], temp=temp)
-        push = pool.submit(timed, seconds, "pushing", pushing, deck, code, tail, held_lock, temp)
         far_bands, down, push, phase = far.result(), down.result()[code], push.result(), iq.result()
 
     far_tables = {band: curve(periods) for band, periods in far_bands.items()}

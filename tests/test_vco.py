@@ -84,6 +84,104 @@ def test_capacitance_needs_ramps_in_order_and_in_range():
 
 
 # ------------------------------------------------------------------------------
+# Continuous runs
+# ------------------------------------------------------------------------------
+
+def test_schedule_known():
+    times = oscillator.schedule(3, 100e-9, 2e-9, 10e-9)
+    assert np.array(times) == pytest.approx(np.array([[0, 100, 110], [110, 112, 122], [122, 124, 134]]) * 1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.schedule(0, 100e-9, 2e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        oscillator.schedule(2, 100e-9, 50e-12, 10e-9)
+
+
+def test_band_times_settle_before_the_first_band():
+    times, lead = oscillator.band_times(2, 20e-9)
+    assert len(times) == lead + 2
+    assert times[lead][1] >= oscillator.SETTLE and times[lead - 1][1] < oscillator.SETTLE
+    assert times[-1][2] - times[-1][1] == pytest.approx(20e-9)
+
+
+def bank_code(sources, time, vdd=1.8):
+    bits = [pwl_level(source, time) / vdd for source in sources]
+    return sum(bit * 2 ** power for bit, power in zip(bits, reversed(range(len(bits)))))
+
+
+def test_code_steps_hold_each_code():
+    times = oscillator.schedule(4, 100e-9, 2e-9, 10e-9)
+    codes = [3, 12, 0, 10]
+    sources = oscillator.code_steps(1.8, codes, times)
+    assert len(sources) == 4
+    for code, (change, begin, end) in zip(codes, times):
+        assert bank_code(sources, change + 0.1e-9) == pytest.approx(code)
+        assert bank_code(sources, (begin + end) / 2) == pytest.approx(code)
+        assert bank_code(sources, end - 1e-12) == pytest.approx(code)
+    # previous code up to the change
+    assert bank_code(sources, times[1][0] - 1e-12) == pytest.approx(3)
+    assert bank_code(oscillator.code_steps(1.8, codes[::-1], times), times[0][1]) == pytest.approx(10)
+
+
+def test_sawtooth_segments():
+    times = oscillator.schedule(3, 100e-9, 2e-9, 10e-9)
+    ramps = [(0.4, 1.4), (0.4, 1.4), (1.2, 0.6)]
+    source = oscillator.sawtooth(ramps, times, edge=1e-9)
+    for (start, stop), (change, begin, end) in zip(ramps, times):
+        assert pwl_level(source, change + 1.2e-9) == pytest.approx(start)
+        assert pwl_level(source, begin) == pytest.approx(start)
+        assert pwl_level(source, begin + 2.5e-9) == pytest.approx(start + (stop - start) / 4)
+        assert pwl_level(source, end) == pytest.approx(stop)
+    assert pwl_level(source, 50e-9) == pytest.approx(0.4)
+    # halfway through the return to the third ramp's start
+    assert pwl_level(source, times[2][0] + 0.5e-9) == pytest.approx((1.4 + 1.2) / 2)
+
+
+def test_garbled_segments_fail():
+    times = oscillator.schedule(3, 100e-9, 2e-9, 10e-9)
+    for codes in ([1, 2], [1, 16, 2], [1, -1, 2], [1, 2.5, 3]):
+        with pytest.raises(MeasureError):
+            oscillator.code_steps(1.8, codes, times)
+    with pytest.raises(MeasureError):
+        oscillator.sawtooth([(0.4, 1.4)] * 2, times, edge=1e-9)
+    with pytest.raises(MeasureError):
+        oscillator.sawtooth([(0.4, 1.4)] * 3, times, edge=2e-9)
+    for garbled in ([(1e-9, 100e-9, 110e-9)] + times[1:], [times[0], times[2], times[1]],
+                    [times[0], (105e-9, 112e-9, 122e-9), times[2]], [times[0], (110e-9, 110.01e-9, 122e-9), times[2]]):
+        with pytest.raises(MeasureError):
+            oscillator.code_steps(1.8, [1, 2, 3], garbled)
+        with pytest.raises(MeasureError):
+            oscillator.sawtooth([(0.4, 1.4)] * 3, garbled, edge=1e-9)
+
+
+def test_periods_between_start_and_stop():
+    t, tank = chirp(3.2e9, 0, 10e-9)
+    found = oscillator.periods(t, tank, t, t, 2e-9, 5e-9)
+    assert found.times[0] >= 2e-9 and found.times[-1] + 1 / found.frequency[-1] <= 5e-9 + 1e-15
+    assert found.frequency.size == pytest.approx(3 * 3.2, abs=1)
+
+
+def test_mean_frequency_of_two_windows():
+    t, low = chirp(3.1e9, 0, 10e-9)
+    _, high = chirp(3.3e9, 0, 20e-9, start=10e-9)
+    tank = np.concatenate([low, high[t.size:] if high.size > t.size else high])
+    t = np.arange(tank.size) * STEP
+    assert oscillator.mean_frequency(t, tank, 1e-9, 9e-9) == pytest.approx(3.1e9, rel=1e-4)
+    assert oscillator.mean_frequency(t, tank, 11e-9, 19e-9) == pytest.approx(3.3e9, rel=1e-4)
+    with pytest.raises(MeasureError):
+        oscillator.mean_frequency(t, tank, 1e-9, 3e-9)
+    with pytest.raises(MeasureError):
+        oscillator.mean_frequency(t, tank, 25e-9, 40e-9)
+
+
+def test_pushing_reads_each_supply_after_it_settles():
+    change, lower, upper = vco.pushing_times()
+    assert lower[1] <= change and upper[0] - change >= 300e-9 and upper[1] > upper[0]
+    source = vco.supply_step(1.71, 1.89, change, lambda supply: supply)
+    assert pwl_level(source, lower[0]) == pytest.approx(1.71)
+    assert pwl_level(source, upper[0]) == pytest.approx(1.89)
+
+
+# ------------------------------------------------------------------------------
 # Tail code steps and amplitude levels
 # ------------------------------------------------------------------------------
 
