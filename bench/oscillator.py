@@ -198,10 +198,7 @@ def code_steps(vdd, codes, times, bits=4, edge=EDGE):
 
 
 def sawtooth(ramps, times, edge=RETURN):
-    """PWL of VCTRL that returns to each ramp's start over edge from its segment's change and ramps to its stop by the end.
-
-    A return in tens of ps, with the bank's step, halved the swing for a few ns.
-    """
+    """PWL of VCTRL that returns to each ramp's start over edge from its segment's change and ramps to its stop by the end."""
     checked_times(times, edge)
     if len(ramps) != len(times):
         raise measure.MeasureError(f"{len(ramps)} ramps for {len(times)} segments")
@@ -247,13 +244,15 @@ def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_
     """Periods of each band while VCTRL ramps from start to stop, from one ngspice run.
 
     The VCO starts once and the bank then steps band by band, each holding
-    HOLD at start before its ramp. The gates' reference takes well over 100 ns
-    to recover from the charge that the growing swing pumps into it, so the
-    first band ramps over and over for SETTLE before it is read. A fast ramp
-    also drags the AC-coupled gates along with VCTRL, and the lead-in gives the
-    first band the same history as every later one. A run with start above
-    stop gives the down ramp. temp (C) overrides the header's temperature.
-    lowest names nodes whose minimum over each ramp is kept.
+    HOLD at start before its ramp: a new code shows in the frequency only
+    after about 5 ns, and the swing dips by a third meanwhile (tt, -40 C).
+    The gates' reference takes well over 100 ns to recover from the charge
+    that the growing swing pumps into it, so the first band ramps over and
+    over for SETTLE before it is read. A fast ramp also drags the AC-coupled
+    gates along with VCTRL, and the lead-in gives the first band the same
+    history as every later one. A run with start above stop gives the down
+    ramp. temp (C) overrides the header's temperature. lowest names nodes
+    whose minimum over each ramp is kept.
     """
     codes = list(codes)
     log = deck.run(name, band_body(name, deck.vdd, codes, tail, start, stop, ramp_time, temp, step, lowest))
