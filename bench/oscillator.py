@@ -14,11 +14,11 @@ from bench.deck import values  # noqa: E402
 
 WINDOW = (0.45, 1.35)
 SETTLE = 200e-9
-HOLD = 8e-9
+HOLD = 15e-9
 EDGE = 50e-12
 RETURN = 2e-9
 RAMP_TIME = 20e-9
-POINT_HOLD = 6e-9
+POINT_HOLD = 15e-9
 POINT_RAMP = 10e-9
 FREQUENCY_STEP = 6e-12
 DWELL = 8e-9
@@ -245,7 +245,8 @@ def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_
 
     The VCO starts once and the bank then steps band by band, each holding
     HOLD at start before its ramp: a new code shows in the frequency only
-    after about 5 ns, and the swing dips by a third meanwhile (tt, -40 C).
+    after about 5 ns at tt and -40 C and 10 ns at slow and 125 C, and the
+    swing dips by up to two thirds meanwhile.
     The gates' reference takes well over 100 ns to recover from the charge
     that the growing swing pumps into it, so the first band ramps over and
     over for SETTLE before it is read. A fast ramp also drags the AC-coupled
