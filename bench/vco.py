@@ -247,8 +247,10 @@ def pushing(deck, code, tail, vctrl, temp):
 
     One run settles at the lower supply, steps to the upper and settles again,
     so both readings see the gates' reference recovered from start-up. After
-    the step the frequency creeps with a time constant near 75 ns (tt, -40 C)
-    and is still 3 MHz short after 150 ns, hence PUSH_SETTLE.
+    the step the frequency still creeps up at the end of PUSH_SETTLE, by 1.4
+    MHz in the last 50 ns at tt and -40 C with a time constant near 270 ns,
+    so the figure reads high in magnitude (about -104 MHz/V there, against
+    about -66 MHz/V extrapolated to the end of the creep).
     """
     deck.run("pushing", pushing_body(deck.vdd, code, tail, vctrl, temp))
     t, tank = measure.read_wrdata(deck.folder / "pushing.txt", ["tank"])["tank"]
