@@ -250,7 +250,7 @@ def pushing(deck, code, tail, vctrl, temp):
     the step the frequency still creeps up at the end of PUSH_SETTLE, by 1.4
     MHz in the last 50 ns at tt and -40 C with a time constant near 270 ns,
     so the figure reads high in magnitude (about -104 MHz/V there, against
-    about -66 MHz/V extrapolated to the end of the creep).
+    about -63 MHz/V extrapolated to the end of the creep).
     """
     deck.run("pushing", pushing_body(deck.vdd, code, tail, vctrl, temp))
     t, tank = measure.read_wrdata(deck.folder / "pushing.txt", ["tank"])["tank"]
