@@ -18,8 +18,6 @@ HOLD = 15e-9
 EDGE = 50e-12
 RETURN = 2e-9
 RAMP_TIME = 20e-9
-POINT_HOLD = 15e-9
-POINT_RAMP = 10e-9
 FREQUENCY_STEP = 6e-12
 DWELL = 8e-9
 AMP_BANK = 8
@@ -77,42 +75,6 @@ Cl_qn   clk_qn 0 20f
 
 def temperature_line(temp):
     return "" if temp is None else f"option temp={temp}"
-
-
-# ------------------------------------------------------------------------------
-# Points at a fixed VCTRL or a short ramp
-# ------------------------------------------------------------------------------
-
-def oscillator_body(vdd, points):
-    """Each point is (band code, VCTRL at the start, VCTRL ramp over 10 ns).
-
-    Point k prints cycles_time_k (20 periods, from 3 ns before its ramp) and
-    i_ctl_k (mean current of the VCTRL source over the ramp). VCTRL is a
-    source: with the loop filter on it instead, the varactors' charge at
-    start-up moved VCTRL through the measurement and read 0.6 % high.
-    """
-    times = schedule(len(points), SETTLE, POINT_HOLD, POINT_RAMP)
-    runs = [f"tran 2p {times[-1][2]:.6e} 0 2p"]
-    for number, (_, begin, end) in enumerate(times):
-        read = begin - 3e-9
-        runs += [f"meas tran cycles_time_{number} trig v(tank) val=0 td={read:.6e} rise=1 "
-                 f"targ v(tank) val=0 td={read:.6e} rise=21",
-                 f"meas tran i_ctl_{number} avg i(vctl) from={begin + 1e-9:.6e} to={end:.6e}"]
-    ramp = sawtooth([(vctrl, vctrl + rise) for _, vctrl, rise in points], times)
-    bank = code_steps(vdd, [code for code, _, _ in points], times)
-    control = "\n".join(runs)
-    return oscillator_circuit(vdd, ramp, [vdd, 0, 0], bank) + f"""
-.control
-{control}
-.endc
-"""
-
-
-def sweep(deck, name, points):
-    """Frequency and mean VCTRL current at each point, from one ngspice run that settles once."""
-    log = deck.run(name, oscillator_body(deck.vdd, points))
-    found = values(log, [f"{kind}_{number}" for number in range(len(points)) for kind in ("cycles_time", "i_ctl")])
-    return [(20 / found[f"cycles_time_{number}"], found[f"i_ctl_{number}"]) for number in range(len(points))]
 
 
 # ------------------------------------------------------------------------------
