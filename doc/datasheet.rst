@@ -7,16 +7,24 @@ pitquad datasheet
 
 pitquad is a 1.6 GHz quadrature clock PLL for an LPDDR4-3200 PHY on SKY130 at 1.8 V ±5 %
 from -40 to 125 °C. An LC VCO at 3.2 GHz with a 4-bit switched-capacitor bank and pfet_01v8
-varactors feeds a source-coupled-logic quadrature divide-by-2, whose latches have PMOS loads
-switched by the clock and separate AC coupling and DC bias for their PMOS and NMOS clock gates
-(after "Design of quadrature frequency divider based on SCL", section 2.1). CML-to-CMOS
-converters feed a TSPC divide-by-16, a tri-state PFD of kit flip-flops and a current-steering
-charge pump with a passive second-order filter. A glitch-free switch hands the I output to a
+varactors, whose gates are AC-coupled and biased from a temperature-tracking reference,
+feeds a source-coupled-logic quadrature divide-by-2, whose latches have PMOS loads switched
+by the clock and separate AC coupling and DC bias for their PMOS and NMOS clock gates (after
+"Design of quadrature frequency divider based on SCL", section 2.1). CML-to-CMOS converters
+feed a TSPC divide-by-16, a tri-state PFD of kit flip-flops and a current-steering charge
+pump with a passive second-order filter. A glitch-free switch hands the I output to a
 bypass clock, and four buffers drive 200 fF each.
 
-Every figure in this datasheet is from the schematic: hand-written transistor netlists with
-junction areas and estimated wire loads, simulated in ngspice. No block is drawn yet, and the
-control logic is not built yet, so its inputs are tied to the rails in every run.
+The control logic ``pitquad_ctrl`` (``rtl/``) starts the PLL from reset, calibrates the
+VCO's amplitude and band, closes the loop, detects lock, loss of lock and loss of
+reference, watches the output frequency and hands the output to the bypass clock. It is
+described in the control logic's own document.
+
+The analog figures in this datasheet are from the schematic: hand-written transistor
+netlists with junction areas and estimated wire loads, simulated in ngspice. No block is
+drawn yet. The figures of lock time, phase margin and the frequency monitor are from the
+real-number models, fitted at each corner to block simulations of the same bench run. In
+every transistor run the logic's outputs are tied to the values that it would hold.
 
 2. Pins
 =======
@@ -68,6 +76,75 @@ The top level ``pitquad`` has the following pins.
    * - OIP, OIN, OQP, OQN
      - output
      - I and Q phases, each into 200 fF
+
+3. Registers
+============
+
+The register block of the control logic has a 4-bit address and 8-bit data, clocked by BYP,
+because BYP runs whenever the IP is powered. The following table gives the map. Bits not
+listed read 0 and ignore writes, and addresses A to F read 0. A restart clears
+``band_fail``, ``fmon_err``, ``fb_stopped``, the amplitude fault and the self-test result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0
+     - CONTROL
+     - read, write
+     - 09
+     - 0 enable (1), 1 restart (write 1, reads 0), 2 force bypass, 3 relock on loss of lock
+       (1), 4 self-test start (write 1, reads 0)
+   * - 1
+     - BAND_OVERRIDE
+     - read, write
+     - 08
+     - 7 override on, 3:0 band code
+   * - 2
+     - AMP_OVERRIDE
+     - read, write
+     - 04
+     - 7 override on, 2:0 amplitude code
+   * - 3
+     - WINDOW
+     - read, write
+     - 27
+     - 7:4 frequency monitor tolerance in counts (2), 3:0 log2 W (7, used from 5 to 8)
+   * - 4
+     - STATUS
+     - read
+     - 00
+     - 7 ``fb_stopped``, 6 ``fmon_err``, 5 ``band_fail``, 4 lock, 3:0 state (section 3)
+   * - 5
+     - EVENTS
+     - read, write 1 to clear bit 1
+     - 00
+     - 5:4 self-test errors, 3 self-test done, 2 amplitude fault, 1 loss of reference sticky,
+       0 loss of reference live
+   * - 6
+     - BAND
+     - read
+     - 08
+     - 3:0 band code in use
+   * - 7
+     - AMP
+     - read
+     - 00
+     - 2:0 amplitude code in use
+   * - 8
+     - COUNT_LOW
+     - read
+     - 00
+     - 7:0 of the last count
+   * - 9
+     - COUNT_HIGH
+     - read
+     - 00
+     - 3:0 are bits 11:8 of the last count
 
 3. Closed loop
 ==============

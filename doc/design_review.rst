@@ -167,3 +167,52 @@ held, with the logic bench case that now covers it.
        driven by the logic whenever the VCO is off or stopped (logic, section 5).
      - The ``switch`` bench and its rows stop_bypass, stop_bypass_phase and stop_q_rest,
        at every corner.
+
+3. Review of the first loop
+===========================
+
+The first closed loop was reviewed by reading its netlists and benches and by short
+simulations of one block at one corner. The following table keeps each finding with the
+repair made at its cause, and the row or run that now shows it. The figures are from the
+sign-off run named in the README's results (schematic), unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The varactors' gates sat on the tank and their source, drain and body on VCTRL, so
+       near the top of the window the swing reached inversion. At slow, band 4, the local
+       KVCO fell to 36 MHz/V at 1.2 V and turned negative at 1.3 V.
+     - The gates are AC-coupled through 2.6 pF MIM and biased through 20 kΩ in two groups
+       from a reference of the VCO's own that rises with temperature as the varactors'
+       C(V) moves and does not follow VDD.
+     - VCO bench rows vco_kvco_min and vco_kvco_max at both temperature ends (D1_FIGURES),
+       and the model's phase_margin and phase_margin_window.
+   * - D2
+     - The tank common mode followed VDD and the varactors read it as VCTRL: pushing of
+       -249 MHz/V at tt. The tail mirror's gate was unfiltered.
+     - The varactor bias above, and a 40 kΩ and 4 pF filter on the tail mirror's gate.
+     - VCO bench row vco_pushing (D2_FIGURES).
+   * - D3
+     - The Q converter carried no divide-by-16 load, so I-to-Q was 85.7° at slow.
+     - A dummy of the divide-by-16's clock input (``tspc_dummy``) on clk_in, clk_qp and
+       clk_qn, so the four converter outputs carry equal loads.
+     - VCO bench row vco_iq with the whole top level's loads (D3_FIGURES). The divider's
+       design deck, loaded as the top level, gives 90.06° at tt and 90.02° at slow.
+   * - D4
+     - The PFD's bench loaded its outputs with 10 fF and the pump's bench drove it from
+       ideal sources.
+     - The PFD's design deck drives the real pump, bias and filter.
+     - ``bench/blocks/pfd.sp``: overlap at lock 258 ps at tt and 360 ps at slow, gain near
+       lock 1.10 and 1.08, UP minus DN -52 and -68 ps at zero lag. The spur bench is not
+       built yet.
+   * - D5
+     - An off bank cell's switch nodes were held at VSS and swung to -0.41 V.
+     - Each cell drives its bias resistors from an inverter on B, so an off cell's nodes sit
+       at VDD.
+     - VCO bench row vco_switch_node (D5_FIGURES).

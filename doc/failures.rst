@@ -263,3 +263,25 @@ transistor loop follow the table.
 - The unreachable-band case first used a 90 MHz reference. The repaired VCO's band 15
   reaches 2.88 GHz at tt, so the search locked there. The case now uses 80 MHz (2.56 GHz),
   below band 15 at every corner.
+
+3.2 Benches of the VCO and the model
+------------------------------------
+
+- The VCO bench first read the oscillator within 30 ns of its start. The growing swing
+  pumps charge into the varactor gates' reference, which recovers over a few hundred ns, so
+  on the repaired VCO the bench read pushing of -253 to -263 MHz/V, least local gains of 67
+  to 100 MHz/V, hold margins down to -45 mV at fast, and I-to-Q 6.6° from 90° at tt, -40 °C,
+  and the quadrature deck was too short for 20 I cycles at slow. The bands are now read in
+  one continuous run with the bank code stepped and VCTRL a sawtooth, after 200 ns of
+  lead-in, pushing from one run that settles at each supply, and the quadrature after
+  200 ns in a run long enough for a 2.5 GHz VCO. The bench's run time rose from about 1.5 to
+  about 8 minutes a corner and temperature end.
+- The model's tuning table is fitted from the same sweeps, so the first loop run on the
+  repaired VCO preset VCTRL at 0.934 V at tt where the transistor loop settled at 0.805 V,
+  and the model's phase error differed from the transistors' by 47 to 66 % of the step.
+- The tuning fit first took the varactors' capacitance as the same in every band, which
+  missed the measured bands by 0.44 % at tt. The varactors' share of 1/f² is now a straight
+  line between bands 0 and 15, checked at the chosen band.
+- Near its threshold the amplitude detector's OK output takes tens of ns to switch, so
+  sweeps of 4 ns a code missed it (slow, 125 °C held code 7 at 4 ns and 5 at 25 ns). The held
+  code is chosen from the comparator's input margin at the end of each code.

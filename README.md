@@ -5,51 +5,37 @@ SoC, on SKY130 at 1.8 V ±5 % from -40 to 125 °C. Its I phase clocks DQS and it
 later, centres DQ at 3.2 Gb/s. It is an integer-N charge-pump PLL (N = 32, 100 MHz reference)
 with an LC oscillator at 3.2 GHz and a source-coupled-logic (SCL) quadrature divide-by-2 whose
 PMOS loads are switched by the clock. Every analog block is a hand-written SPICE subcircuit
-on the kit's devices.
+on the kit's devices, and the control logic is synthesisable SystemVerilog with a
+real-number model of every block around it.
 
 ## 1. Block diagram
 
-The diagram shows the signal path at lock. The logic that will drive the control inputs
-is not built yet, so in this release the codes and enables are tied to the rails.
+The diagram shows the signal path at lock and the control logic that starts, calibrates and
+watches it.
 
 ```
-REF ─► PFD ─UP,DN─► CP ─► LPF ─VCTRL─► VCO ─3.2 GHz─► SCL ÷2 ─I─► CML→CMOS ─┬─► TSPC ÷16 ─► FB ─► PFD
-        ▲ FB         ▲ EN, PIN         ▲ B[3:0], A[2:0]  └─Q─► CML→CMOS ─┐    │
-                                                                         ▼    ▼
-BYP ───────────────────────────────────────────────────────────► glitch-free switch ─► 4 buffers ─► IP IN QP QN
-                                                                         ▲ SEL, STOP                (200 fF each)
-bias: beta multiplier, VPIN and the pump's reference (VPIN-derived, across the filter's resistor type) ─► every block
+REF ─► PFD ─UP,DN─► CP ─► LPF ─VCTRL─► VCO ─3.2 GHz─► SCL ÷2 ─I─► CML→CMOS ─┬─► TSPC ÷16 ─► FB ─► PFD, logic
+        ▲ FB         ▲ PUMP_EN, PIN    ▲ B[3:0], A[2:0] └─Q─► CML→CMOS ─┐    │   (dummies of its clock input
+        │            │                 │                                 ▼    ▼    on the other three lines)
+BYP ────┼────────────┼─────────────────┼─────────────────────────► glitch-free switch ─► 4 buffers ─► IP IN QP QN
+        │            │                 │                                 ▲ SEL, STOP               (200 fF each)
+      pitquad_ctrl (rtl/) on REF, FB and BYP: sequencer, amplitude and band search, counter, lock,
+      loss of reference, frequency monitor, registers
+bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO has its own tail and varactor references
 ```
 
 ## 2. Results
 
-The following table gives the figures of the closed loop and of its characterisation. Every
-figure is from the schematic (transistors with junction areas and estimated wire loads, no
-layout), printed by the loop bench `loop` in one run of `signoff run signoff/pitquad.toml`
-on a clean clone, at the corner named.
+The following table gives the figures of the locked rows and of the project's own rows at
+each corner, with the source of each figure. Every figure was printed by one run of
+`signoff run signoff/pitquad.toml` through `.ci/run` on a clean clone, SOURCE_RUN. Schematic
+means transistors with junction areas and estimated wire loads, and no layout. Model means
+the real-number models fitted to block simulations that the same bench made at that corner.
+The VCO bench's figures are the worse of the two temperature ends of each corner.
 
-| Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|
-| Corner | tt, 1.8 V, 25 °C | ss, 1.71 V, 125 °C | ff, 1.89 V, -40 °C | |
-| Band chosen at VPIN (code) | 7 | 4 | 11 | |
-| Bands at VPIN, code 15 to 0 (GHz) | 2.959 to 3.466 | 2.838 to 3.371 | 3.078 to 3.565 | |
-| KVCO of the chosen band (MHz/V) | 223 | 236 | 184 | |
-| Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF) | 0.92 / 0.59 | 0.72 / 0.40 | 0.99 / 0.10 | |
-| Phase error at the start (ps) | 500 | 500 | 501 | |
-| Settling to within 10 ps (ns) | 690 | 980 | 700 | |
-| Static phase error (ps) | 7.8 | -1.8 | 12.3 | |
-| Frequency error over the last 20 reference periods (ppm) | 0.23 | 3.4 | 0.24 | at most 100 |
-| Power, four 200 fF loads, logic not included (mW) | 18.2 | 16.5 | 20.1 | at most 36 at tt |
-| Run time of the transistor deck, one thread (min) | 5.8 | 5.6 | 5.7 | |
-| Switch, clocks at rest: STOP to the first BYP edge on OIP (ns) | 13.5 | 13.6 | 13.4 | at most 25 |
+RESULTS_TABLE
 
-The rows lock_tt, lock_corners and power are met on the schematic, and so are the project's
-own rows of the switch with its clocks at rest (stop_bypass, stop_bypass_phase, stop_q_rest).
-The run was made with `.ci/run` held to two cores, so two corners ran side by side and the
-third after them. Each deck is under the 30 minutes a corner that would call for the
-specification's two-run form, and the whole CI run took 14 minutes. The lock transient at tt
-(`doc/plots/lock_tt.png`) and the tuning curves at tt (`doc/plots/tuning_tt.png`) are made by
-`make`, from the same bench run by hand.
+ROWS_TEXT
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This release ends on
 `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not yet met or built.
@@ -58,15 +44,15 @@ Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This releas
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs
 every bench at every corner and judges each figure against the specification's limits),
-ngspice 45 with XSPICE, the SKY130 kit under `$PDK_ROOT`, GNU make and Python 3.11. The
-Python packages are pinned in `requirements.txt`.
+ngspice 45 with XSPICE, the SKY130 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog,
+GNU make and Python 3.11. The Python packages are pinned in `requirements.txt`.
 
 Two commands do the whole set-up and run on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), and the VCO tuning curves (`doc/plots/tuning_tt.png`) |
-| `make check` | The tests: pytest on the measurement code, `signoff run signoff/pitquad.toml`, and the pending list |
+| `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), and the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`) |
+| `make check` | The tests: pytest on the measurement code and the models, `signoff run signoff/pitquad.toml`, and the pending list |
 
 `bash .ci/run` installs the Python packages and runs `make check`.
 
@@ -76,12 +62,17 @@ The following table lists where each part of the design is kept.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit a file: `bias`, `coil`, `capbank`, `vco`, `ampdet`, `scl_latch`, `div2`, `cml2cmos`, `tspc_div16`, `pfd`, `cp`, `lpf`, `clksw`, `outbuf`, and the top level `pitquad` |
+| `spice/` | One subcircuit a file: `bias`, `coil`, `capbank`, `vco`, `ampdet`, `scl_latch`, `div2`, `cml2cmos`, `tspc_div16`, `tspc_dummy`, `pfd`, `cp`, `lpf`, `clksw`, `outbuf`, and the top level `pitquad` |
 | `spice/behavioural/` | Behavioural models of the same ports, used to close the loop before each block was swapped for transistors |
-| `bench/loop.py` | The loop bench: VCO bands, gain and varactor capacitance, then the whole transistor deck from a 500 ps phase error |
+| `rtl/` | The control logic `pitquad_ctrl`, one module a file |
+| `model/` | Real-number models of every block, the plant top, the model testbench and its Verilator build (`model/build.sh`), the parameter fit (`fit.py`) and the linear loop (`loop.py`) |
+| `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the whole transistor deck from a 500 ps phase error and its comparison with the model |
+| `bench/vco.py` | The VCO bench: every band over the control window at both temperature ends, hold margin, local gain, pushing, switch nodes, swing and quadrature with the top level's loads |
+| `bench/logic/` | The logic bench (Verilator, closed around the models) and the reset test (Icarus) |
 | `bench/switch_stopped.sp` | The switch bench: handover to the bypass clock with the PLL clocks at rest |
-| `bench/measure.py` | Edge times, phase error, frequency error, settling and power |
+| `bench/deck.py`, `bench/oscillator.py`, `bench/measure.py` | Deck building shared by every command bench, the oscillator's sweeps, and the waveform measurements |
 | `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py` |
+| `tests/` | pytest on every measurement and the models, `tests/cases/model_tt.params` (the typical corner's parameters, written by `model/fit.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The datasheet, the control logic's rules, the design review findings and the design failures |
-| `doc/plots/` | Lock transient and tuning curves at tt, generated by `make` (`bench/loop.py`, `bench/tuning.py`) from the schematic |
+| `doc/` | The datasheet, the control logic, the design review findings and the design failures |
+| `doc/plots/` | Lock transient at tt and tuning curves at three corners, made by `make` from the schematic |
