@@ -146,22 +146,13 @@ listed read 0 and ignore writes, and addresses A to F read 0. A restart clears
      - 00
      - 3:0 are bits 11:8 of the last count
 
-3. Closed loop
-==============
+4. Results
+==========
 
-The loop bench ``loop`` (``bench/loop.py``, a command bench of ``signoff/pitquad.toml``)
-first measures the VCO with its real loads at VCTRL = VPIN in every band, the gain of the band
-nearest 3.2 GHz, and the capacitance that the varactors put on VCTRL at both ends of the
-control window. It presets the band code and the filter's voltages for 3.2 GHz, starts the
-feedback edge 500 ps behind the reference, and runs the whole transistor deck for 2 µs with
-the trapezoidal rule and a step of at most 1/50 of the shortest period that the chosen band
-reaches inside the control window (``step_ps``). REF and BYP (100.3 MHz,
-independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
-200 fF of MIM.
-
-The following table gives its figures at each corner, from the schematic, as printed in one
-run of ``signoff run signoff/pitquad.toml`` through ``.ci/run`` held to two cores, so two
-corners ran side by side and the third after them.
+The following table gives every row of the specification and the project's own rows, with
+the figure at each corner, its source and its margin against the limit. All figures are
+from the sign-off run named in the README. The VCO bench's figures are the worse of the two
+temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -171,58 +162,320 @@ corners ran side by side and the third after them.
      - slow
      - fast
      - Limit
-   * - Band chosen at VPIN (code)
-     - 7
-     - 4
-     - 11
-     -
-   * - KVCO of the chosen band (MHz/V)
-     - 223
-     - 236
-     - 184
-     -
-   * - Varactor capacitance on VCTRL at 0.45 / 1.35 V (pF)
-     - 0.92 / 0.59
-     - 0.72 / 0.40
-     - 0.99 / 0.10
-     -
-   * - Settling from 500 ps to within 10 ps (ns)
-     - 690
-     - 980
-     - 700
-     -
-   * - Static phase error (ps)
-     - 7.8
-     - -1.8
-     - 12.3
-     -
-   * - Frequency error, last 20 reference periods (ppm)
-     - 0.23
-     - 3.4
-     - 0.24
+     - Margin
+     - Source
+     - Row
+   * - Lowest frequency in the window (GHz)
+     - 2.839
+     - 2.691
+     - 2.971
+     - at most 3.12
+     - 0.149
+     - schematic
+     - bank_low
+   * - Highest frequency in the window (GHz)
+     - 3.484
+     - 3.371
+     - 3.571
+     - at least 3.28
+     - 0.091
+     - schematic
+     - bank_high
+   * - Least adjacent-band overlap (%)
+     - 78.5
+     - 76.4
+     - 79.2
+     - at least 30
+     - 46.4
+     - schematic
+     - bank_overlap
+   * - Hold margin, band held across temperature (mV)
+     - 112
+     - 217
+     - 43
+     - at least 0
+     - 43
+     - schematic
+     - bank_hold
+   * - Least local KVCO in the window (MHz/V)
+     - 119
+     - 93
+     - 110
+     - at least 100
+     - -7 (missed)
+     - schematic
+     - vco_kvco_min
+   * - Most local KVCO in the window (MHz/V)
+     - 278
+     - 463
+     - 290
+     - at most 300
+     - -163 (missed)
+     - schematic
+     - vco_kvco_max
+   * - Supply pushing at lock, magnitude (MHz/V)
+     - 104
+     - 107
+     - 110
      - at most 100
-   * - Power (mW)
-     - 18.2
-     - 16.5
-     - 20.1
+     - -10 (missed)
+     - schematic
+     - vco_pushing
+   * - I-to-Q error at the converters (°)
+     - 0.28
+     - 0.07
+     - 0.01
+     - at most 1
+     - 0.72
+     - schematic
+     - vco_iq
+   * - Lowest off bank switch node (V)
+     - 1.33
+     - 1.25
+     - 1.41
+     - at least -0.1
+     - 1.35
+     - schematic
+     - vco_switch_node
+   * - Swing with the held code, other temperature end (V)
+     - 0.79
+     - 0.81
+     - 0.90
+     - –
+     - –
+     - schematic
+     - –
+   * - Phase margin, worst lock point (°)
+     - 57.1
+     - 55.6
+     - 56.4
+     - at least 55
+     - 0.6
+     - model
+     - phase_margin
+   * - Least phase margin over the window (°)
+     - 56.8
+     - 55.5
+     - 53.8
+     - at least 55
+     - -1.2 (missed)
+     - model
+     - phase_margin_window
+   * - Bandwidth at 100 MHz (MHz)
+     - 2.16
+     - 2.26
+     - 2.47
+     - –
+     - –
+     - model
+     - –
+   * - Lock from reset, band search included, worst reference (µs)
+     - 14.5
+     - 14.2
+     - 14.0
+     - at most 20
+     - 5.5
+     - model
+     - lock_time
+   * - Frequency monitor self-test errors
+     - 0
+     - 0
+     - 0
+     - 0
+     - –
+     - model
+     - fmon_selftest
+   * - Frequency error, last 20 reference periods (ppm)
+     - 47.1
+     - 68.7
+     - 44.2
+     - at most 100
+     - 31.3
+     - schematic
+     - lock_tt, lock_corners
+   * - Settling from 500 ps to within 10 ps (ns)
+     - 1060
+     - 1260
+     - 850
+     - –
+     - –
+     - schematic
+     - –
+   * - Static phase error (ps)
+     - -0.9
+     - -27.8
+     - 6.2
+     - –
+     - –
+     - schematic
+     - –
+   * - Model against transistors after the step (% of the step)
+     - 24.8
+     - 25.6
+     - 32.3
+     - at most 20
+     - -12.3 (missed)
+     - model and schematic
+     - model_agreement
+   * - Power, four 200 fF loads, logic not included (mW)
+     - 19.3
+     - 18.3
+     - 20.2
      - at most 36 at tt
+     - 16.7
+     - schematic
+     - power
+   * - Run time of the transistor deck, one thread (min)
+     - 26.7
+     - 25.7
+     - 19.3
+     - –
+     - –
+     - –
+     - –
+   * - Switch, clocks at rest: STOP to the first BYP edge on OIP (ns)
+     - 13.5
+     - 13.6
+     - 13.4
+     - at most 25
+     - 11.4
+     - schematic
+     - stop_bypass
+   * - Logic bench failures / cases / unknown outputs after reset
+     - 0 / 25 / 0
+     - –
+     - –
+     - 0 / at least 5 / 0
+     - 0 / 20 / 0
+     - model
+     - logic_bench, logic_cases, logic_reset
+
+5. Closed loop
+==============
+
+The loop bench ``loop`` (``bench/loop.py loop``) characterises the blocks at its corner
+(``bench/characterise.py``), fits the model's parameters and runs the model, then presets
+the band that the model's tuning table puts nearest 3.2 GHz at VPIN, the tail code that the
+amplitude step holds at that corner (one above the first code whose detector margin is
+positive at bank 1000) and the filter's voltages, starts the feedback edge 500 ps behind the
+reference, and runs the whole transistor deck with the trapezoidal rule, KLU, and a step of
+at most 1/50 of the shortest period that the chosen band reaches inside the control window.
+The run stops at 1.25 times the model's settling time plus 20 ns and 25 reference periods,
+and never before 1 µs. REF and BYP (100.3 MHz, independent of REF) enter through 100 Ω with
+100 ps edges, and each phase line carries 200 fF of MIM. The same 500 ps step is run on the
+model, and ``model_err_pct`` is the largest gap between the two phase errors, cycle by
+cycle, as a share of the step.
+
+The following table gives its figures at each corner (schematic, except where the model is
+named).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Band chosen (code), tail code held
+     - 5, 101
+     - 2, 111
+     - 10, 011
+   * - VCTRL preset and settled (V)
+     - 0.836, 0.805
+     - 0.898, 0.846
+     - 0.933, 0.899
+   * - Swing at the chosen band (V, differential peak, model's fit)
+     - 1.04
+     - 1.02
+     - 1.03
+   * - KVCO at the preset (MHz/V, model's table)
+     - 197
+     - 222
+     - 212
+   * - Capacitance of the VCO on VCTRL at the preset (pF)
+     - 1.15
+     - 1.10
+     - 1.05
+   * - Pump UP current (µA), R (kΩ), C1 (pF), C2 off the VCO (pF)
+     - 200, 12.0, 30.0, 0.78
+     - 160, 14.4, 33.7, 0.84
+     - 251, 10.0, 26.5, 0.77
+   * - PFD reset width into the pump (ps), divider delay (ps)
+     - 305, 704
+     - 431, 955
+     - 223, 694
+   * - Bandwidth at 100 MHz (MHz, model)
+     - 2.16
+     - 2.26
+     - 2.47
+   * - Stop time of the deck (µs), step (ps)
+     - 1.345, 6.05
+     - 1.495, 6.08
+     - 1.120, 6.09
+   * - Settling from 500 ps to within 10 ps (ns)
+     - 1060
+     - 1260
+     - 850
+   * - Static phase error (ps)
+     - -0.9
+     - -27.8
+     - 6.2
+   * - Frequency error, last 20 reference periods (ppm)
+     - 47.1
+     - 68.7
+     - 44.2
+   * - Model against transistors (% of the step)
+     - 24.8
+     - 25.6
+     - 32.3
+   * - Power (mW)
+     - 19.3
+     - 18.3
+     - 20.2
    * - Run time of the transistor deck (min)
-     - 5.8
-     - 5.6
-     - 5.7
-     - 
+     - 26.7
+     - 25.7
+     - 19.3
 
-The power is that of the analog blocks with their four 200 fF loads. The logic is not
-built yet, and its budget is 0.5 mW.
+The power is that of the analog blocks with their four 200 fF loads. The logic's power from
+its flow is not built yet, and its budget is 0.5 mW.
 
-Note that VCTRL carries about 90 mV peak to peak at twice the VCO frequency, because the
-varactors' source, drain and body sit on it and the tank's common mode moves at 6.4 GHz.
-The PFD does not see it, but it reaches the pump's output. Its effect on the VCO's
-frequency and noise has not been simulated apart. The ripple at the reference rate, from the pump's pulses at
-lock, is about 10 mV on the 1 ns mean of VCTRL at tt. The spur bench that turns it into a
-figure is not built yet.
+The transistor loop starts with the VCO's varactor reference unsettled. While the swing
+builds, the varactor gates pump charge into it, and it recovers over about 0.2 µs, so the
+first few hundred ns of the transistor loop's response carry a frequency error that the
+model, whose VCO is settled from the start, does not have. This is the main part of the gap
+that ``model_agreement`` reports.
 
-4. Blocks
+6. Frequency monitor self-test
+==============================
+
+The model bench runs the frequency monitor's self-test in the model loop with the real logic
+at each corner, after lock at 100 MHz, with the pump off and PIN asserted. It counts over 4W
+at the locked code (no flag expected), with the MSB inverted (a flag expected, in the sense
+that the MSB sets), and at the locked code again (no flag expected). The following table
+gives the errors at each corner (model).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Self-test errors
+     - Lock from reset, worst of 97.5, 100, 102.5 MHz (µs)
+   * - tt
+     - 0
+     - 14.5
+   * - slow
+     - 0
+     - 14.2
+   * - fast
+     - 0
+     - 14.0
+
+The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in both senses
+(model, tt): a count of 124 with REF 3 % fast and of 131 with REF 3 % slow, and none at
+126 with REF 1 % fast.
+
+7. Blocks
 =========
 
 The following table gives each block's supply power at the typical corner from its own
@@ -237,9 +490,10 @@ closed loop's figure within the loads that differ between the benches and the lo
      - Power (mW)
      - Main figures at tt
    * - vco (A = 100)
-     - vco.sp
-     - 4.0
-     - 2.95 to 3.45 GHz at VCTRL 0.9 V, KVCO 212 MHz/V at code 7, 1.02 V differential peak
+     - vco_bands.sp
+     - 4.2
+     - band 0 3.33 to 3.55 GHz and band 15 2.83 to 3.00 GHz over the window at -40 °C,
+       0.97 V differential peak at bank 1000, with its 95 µA varactor reference
    * - ampdet
      - ampdet.sp
      - 0.08
@@ -259,7 +513,7 @@ closed loop's figure within the loads that differ between the benches and the lo
    * - pfd
      - pfd.sp
      - 0.05
-     - UP and DN overlap 328 ps at lock
+     - UP and DN overlap 258 ps at lock, driving the real pump
    * - cp
      - cp.sp
      - 0.68
@@ -307,9 +561,59 @@ The delay depends on the phase of BYP at STOP, from one to two BYP periods. At p
 with STOP and SEL already high, BYP reaches OIP at its first edge, 3.5 to 3.7 ns from the
 start.
 
-5. Not yet built
-================
+8. Run times
+============
 
-The logic, the block models, the noise budget, the drawn divider, the logic's flow and the
-planted faults are not built yet. Their rows, and every row whose bench is not built yet, are
-listed in ``signoff/pending`` and printed by every sign-off run.
+The following table gives the run time of each bench at each corner in the sign-off run of
+the README, on the machine that ran it (8 cores, with eight benches side by side), as the
+benches print it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - slow
+     - fast
+     - Note
+   * - vco, each temperature end (min)
+     - 18.8, 18.3
+     - 18.4, 17.6
+     - 18.7, 18.5
+     - two ngspice runs at once, 14 processes on 8 cores
+   * - model, characterisation (min)
+     - 14.5
+     - 13.3
+     - 8.2
+     - in the model bench; the loop bench's own took 7.6, 5.7 and 6.3
+   * - loop, transistor deck (min)
+     - 26.7
+     - 25.7
+     - 19.3
+     - one thread, three decks side by side
+   * - logic (min)
+     - 1.3
+     - –
+     - –
+     - no corner
+
+The whole ``.ci/run`` took RUN_MINUTES minutes. About 350 CPU-minutes in all, most of them
+the VCO bench's lead-ins and the characterisation, so it would take longer than CI's 120 minutes on a
+machine of 2 cores. This is on the pending list as ``ci-time``.
+
+9. Plots
+========
+
+The following plots are made by ``make`` from simulations of the schematic:
+``doc/plots/lock_tt.png`` (lock transient at tt, ``bench/loop.py --plot``) and
+``doc/plots/tuning_tt.png``, ``tuning_slow.png`` and ``tuning_fast.png`` (every band over the
+control window at the corner's own temperature, ``bench/vco.py --plot``). The tuning curves were drawn by ``make tuning`` and the lock transient by ``make loop``, both run on the release's sources.
+
+10. Not yet built
+=================
+
+The drawn divider with its extraction, the spur bench, the noise budget, the loss-of-reference
+bench on transistors with the logic in d_cosim, the transistor loop with the logic acting,
+the logic's OpenROAD flow, the crossings and the layout fault are not built yet. Their rows,
+and every row not yet met, are listed in ``signoff/pending`` and printed by every sign-off
+run.

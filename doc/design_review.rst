@@ -191,18 +191,20 @@ sign-off run named in the README's results (schematic), unless another run is na
      - The gates are AC-coupled through 2.6 pF MIM and biased through 20 kΩ in two groups
        from a reference of the VCO's own that rises with temperature as the varactors'
        C(V) moves and does not follow VDD.
-     - VCO bench rows vco_kvco_min and vco_kvco_max at both temperature ends (D1_FIGURES),
+     - VCO bench rows vco_kvco_min and vco_kvco_max at both temperature ends (110 to 121 MHz/V least and 241 to 290 MHz/V most at five of the six corner and
+       temperature ends; at slow, -40 °C 93 and 462 MHz/V, both rows pending),
        and the model's phase_margin and phase_margin_window.
    * - D2
      - The tank common mode followed VDD and the varactors read it as VCTRL: pushing of
        -249 MHz/V at tt. The tail mirror's gate was unfiltered.
      - The varactor bias above, and a 40 kΩ and 4 pF filter on the tail mirror's gate.
-     - VCO bench row vco_pushing (D2_FIGURES).
+     - VCO bench row vco_pushing (-5 to -110 MHz/V, pending: 300 ns after the supply step the
+       reference is still settling).
    * - D3
      - The Q converter carried no divide-by-16 load, so I-to-Q was 85.7° at slow.
      - A dummy of the divide-by-16's clock input (``tspc_dummy``) on clk_in, clk_qp and
        clk_qn, so the four converter outputs carry equal loads.
-     - VCO bench row vco_iq with the whole top level's loads (D3_FIGURES). The divider's
+     - VCO bench row vco_iq with the whole top level's loads (within 0.28° of 90° at every corner and temperature end). The divider's
        design deck, loaded as the top level, gives 90.06° at tt and 90.02° at slow.
    * - D4
      - The PFD's bench loaded its outputs with 10 fF and the pump's bench drove it from
@@ -215,4 +217,4 @@ sign-off run named in the README's results (schematic), unless another run is na
      - An off bank cell's switch nodes were held at VSS and swung to -0.41 V.
      - Each cell drives its bias resistors from an inverter on B, so an off cell's nodes sit
        at VDD.
-     - VCO bench row vco_switch_node (D5_FIGURES).
+     - VCO bench row vco_switch_node (1.25 V or higher at every corner and temperature end).

@@ -28,14 +28,56 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the source of each figure. Every figure was printed by one run of
-`signoff run signoff/pitquad.toml` through `.ci/run` on a clean clone, SOURCE_RUN. Schematic
+`signoff run signoff/pitquad.toml` through `.ci/run` on a clean clone, on commit 7aeaba6 (the release differs from it only in documents and in the pending list's wording). Schematic
 means transistors with junction areas and estimated wire loads, and no layout. Model means
 the real-number models fitted to block simulations that the same bench made at that corner.
 The VCO bench's figures are the worse of the two temperature ends of each corner.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit | Source | Row |
+|---|---|---|---|---|---|---|
+| Lowest frequency in the window (GHz) | 2.839 | 2.691 | 2.971 | at most 3.12 | schematic | bank_low |
+| Highest frequency in the window (GHz) | 3.484 | 3.371 | 3.571 | at least 3.28 | schematic | bank_high |
+| Least adjacent-band overlap (%) | 78.5 | 76.4 | 79.2 | at least 30 | schematic | bank_overlap |
+| Hold margin, band held across temperature (mV) | 112 | 217 | 43 | at least 0 | schematic | bank_hold |
+| Least local KVCO in the window (MHz/V) | 119 | 93 | 110 | at least 100 | schematic | vco_kvco_min |
+| Most local KVCO in the window (MHz/V) | 278 | 463 | 290 | at most 300 | schematic | vco_kvco_max |
+| Supply pushing at lock, magnitude (MHz/V) | 104 | 107 | 110 | at most 100 | schematic | vco_pushing |
+| I-to-Q error at the converters (°) | 0.28 | 0.07 | 0.01 | at most 1 | schematic | vco_iq |
+| Lowest off bank switch node (V) | 1.33 | 1.25 | 1.41 | at least -0.1 | schematic | vco_switch_node |
+| Swing with the held code, other temperature end (V) | 0.79 | 0.81 | 0.90 |  | schematic |  |
+| Phase margin, worst lock point (°) | 57.1 | 55.6 | 56.4 | at least 55 | model | phase_margin |
+| Least phase margin over the window (°) | 56.8 | 55.5 | 53.8 | at least 55 | model | phase_margin_window |
+| Bandwidth at 100 MHz (MHz) | 2.16 | 2.26 | 2.47 |  | model |  |
+| Lock from reset, band search included, worst reference (µs) | 14.5 | 14.2 | 14.0 | at most 20 | model | lock_time |
+| Frequency monitor self-test errors | 0 | 0 | 0 | 0 | model | fmon_selftest |
+| Frequency error, last 20 reference periods (ppm) | 47.1 | 68.7 | 44.2 | at most 100 | schematic | lock_tt, lock_corners |
+| Settling from 500 ps to within 10 ps (ns) | 1060 | 1260 | 850 |  | schematic |  |
+| Static phase error (ps) | -0.9 | -27.8 | 6.2 |  | schematic |  |
+| Model against transistors after the step (% of the step) | 24.8 | 25.6 | 32.3 | at most 20 | model and schematic | model_agreement |
+| Power, four 200 fF loads, logic not included (mW) | 19.3 | 18.3 | 20.2 | at most 36 at tt | schematic | power |
+| Run time of the transistor deck, one thread (min) | 26.7 | 25.7 | 19.3 |  |  |  |
+| Switch, clocks at rest: STOP to the first BYP edge on OIP (ns) | 13.5 | 13.6 | 13.4 | at most 25 | schematic | stop_bypass |
+| Logic bench failures / cases / unknown outputs after reset | 0 / 25 / 0 | – | – | 0 / at least 5 / 0 | model | logic_bench, logic_cases, logic_reset |
 
-ROWS_TEXT
+The rows bank_low, bank_high, bank_overlap, bank_hold, phase_margin, lock_time,
+fmon_selftest, lock_tt, lock_corners, power, logic_bench, logic_cases and logic_reset are
+met, and so are the project's own rows vco_iq, vco_switch_node and the three rows of the
+switch with its clocks at rest. The rows model_agreement, vco_kvco_min, vco_kvco_max,
+vco_pushing and phase_margin_window are missed after one attempt each, and stand in
+`signoff/pending` with their figures and causes. The drawn divider, the spur and noise
+benches, the loss-of-reference bench on transistors and the logic's flow are not built yet,
+so div_low, div_high, ref_spur, jitter, lor_flag, lor_pulse and the flow rows are pending
+too. The three planted faults (a bank cell group wired to the wrong bit, the filter's zero
+resistor drawn at a third of its length, and lock asserted on the count alone) are each
+caught by the row they aim at.
+
+The run took RUN_MINUTES minutes on this machine's 8 cores, with up to eight benches side by
+side, and the whole `.ci/run` about the same. The VCO bench now reads the oscillator after a
+200 ns lead-in, because the varactor gates' reference recovers over about 0.2 µs after the
+swing builds, and it takes 8 to 18 minutes a corner and temperature end, so the run with its
+faults needs about 350 CPU-minutes and would take longer than CI's 120 minutes on 2 cores (`ci-time` on
+the pending list). Each transistor deck (19 to 27 minutes) is under the 30 minutes a corner
+that would call for the specification's two-run form.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This release ends on
 `SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not yet met or built.
