@@ -279,6 +279,11 @@ transistor loop follow the table.
 - The model's tuning table is fitted from the same sweeps, so the first loop run on the
   repaired VCO preset VCTRL at 0.934 V at tt where the transistor loop settled at 0.805 V,
   and the model's phase error differed from the transistors' by 47 to 66 % of the step.
+  With the settled sweeps the preset is within 31 to 53 mV of the settled VCTRL and the gap
+  is 24.8, 25.6 and 32.3 % at tt, slow and fast, still over the 20 % limit. The rest comes
+  from the transistor deck itself, which starts with the varactor reference unsettled, so
+  VCTRL drifts down for about 1 µs while the reference recovers (``doc/plots/lock_tt.png``).
+  The fix belongs in the VCO, a reference that settles in tens of ns, and is not made yet.
 - The tuning fit first took the varactors' capacitance as the same in every band, which
   missed the measured bands by 0.44 % at tt. The varactors' share of 1/f² is now a straight
   line between bands 0 and 15, checked at the chosen band.
