@@ -597,7 +597,7 @@ benches print it.
      - –
      - no corner
 
-The whole ``.ci/run`` took RUN_MINUTES minutes. About 350 CPU-minutes in all, most of them
+The whole ``.ci/run`` took 75 minutes. About 350 CPU-minutes in all, most of them
 the VCO bench's lead-ins and the characterisation, so it would take longer than CI's 120 minutes on a
 machine of 2 cores. This is on the pending list as ``ci-time``.
 

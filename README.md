@@ -67,20 +67,25 @@ vco_pushing and phase_margin_window are missed after one attempt each, and stand
 `signoff/pending` with their figures and causes. The drawn divider, the spur and noise
 benches, the loss-of-reference bench on transistors and the logic's flow are not built yet,
 so div_low, div_high, ref_spur, jitter, lor_flag, lor_pulse and the flow rows are pending
-too. The three planted faults (a bank cell group wired to the wrong bit, the filter's zero
-resistor drawn at a third of its length, and lock asserted on the count alone) are each
-caught by the row they aim at.
+too. Of the three planted faults, a bank cell group wired to the wrong bit and lock asserted on
+the count alone were caught in that run by bank_overlap and logic_bench. The third, the
+filter's zero resistor drawn at a third of its length, pushed the model's lock run out of its
+fitted range, which stopped the model bench instead of failing phase_margin, so the run ended
+on `SIGNOFF FAIL` in its fault check. That resistor is now drawn at 28 µm for 51 µm in the
+fault, and the model bench run by hand on a patched copy gives a phase margin of 51.7° at tt,
+56.5° at slow and 47.7° at fast, with every run complete, so phase_margin fails as it must.
 
-The run took RUN_MINUTES minutes on this machine's 8 cores, with up to eight benches side by
-side, and the whole `.ci/run` about the same. The VCO bench now reads the oscillator after a
+The whole `.ci/run` took 75 minutes on this machine's 8 cores, with up to eight benches side by
+side. The VCO bench now reads the oscillator after a
 200 ns lead-in, because the varactor gates' reference recovers over about 0.2 µs after the
 swing builds, and it takes 8 to 18 minutes a corner and temperature end, so the run with its
 faults needs about 350 CPU-minutes and would take longer than CI's 120 minutes on 2 cores (`ci-time` on
 the pending list). Each transistor deck (19 to 27 minutes) is under the 30 minutes a corner
 that would call for the specification's two-run form.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. This release ends on
-`SIGNOFF OPEN`, because the rows and parts in `signoff/pending` are not yet met or built.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. With the filter fault
+redrawn, this release should end on `SIGNOFF OPEN`, because the rows and parts in
+`signoff/pending` are not yet met or built; the full run has not been repeated on it.
 
 ## 3. Tools and set-up
 
