@@ -184,20 +184,20 @@ def mean_frequency(t, tank, begin, end, least=10):
 # ------------------------------------------------------------------------------
 
 def band_times(count, ramp_time):
-    """Segments of a band run: lead-in ramps of the first band through SETTLE, then one a band."""
-    lead = int(np.ceil((SETTLE - HOLD) / (HOLD + ramp_time)))
-    return schedule(lead + count, HOLD, HOLD, ramp_time), lead
+    """Segments of a band run: settling ramps of the first band through SETTLE, then one a band."""
+    settling = int(np.ceil((SETTLE - HOLD) / (HOLD + ramp_time)))
+    return schedule(settling + count, HOLD, HOLD, ramp_time), settling
 
 
 def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest):
-    times, lead = band_times(len(codes), ramp_time)
+    times, settling = band_times(len(codes), ramp_time)
     probes = " ".join(f"v({node})" for node in lowest)
     runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}",
             f"tran {step} {times[-1][2]:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(vctrl) i(vctl)"]
     runs += [f"meas tran lowest_{number}_{index} min v({node}) from={begin:.6e} to={end:.6e}"
-             for number, (_, begin, end) in enumerate(times[lead:]) for index, node in enumerate(lowest)]
+             for number, (_, begin, end) in enumerate(times[settling:]) for index, node in enumerate(lowest)]
     ramp = sawtooth([(start, stop)] * len(times), times)
-    bank = code_steps(vdd, [codes[0]] * lead + codes, times)
+    bank = code_steps(vdd, [codes[0]] * settling + codes, times)
     return oscillator_circuit(vdd, ramp, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
@@ -212,7 +212,7 @@ def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_
     The gates' reference takes well over 100 ns to recover from the charge
     that the growing swing pumps into it, so the first band ramps over and
     over for SETTLE before it is read. A fast ramp also drags the AC-coupled
-    gates along with VCTRL, and the lead-in gives the first band the same
+    gates along with VCTRL, and the settling run gives the first band the same
     history as every later one. A run with start above stop gives the down
     ramp. temp (C) overrides the header's temperature. lowest names nodes
     whose minimum over each ramp is kept.
@@ -223,8 +223,8 @@ def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_
     waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "vctrl", "current"])
     t = waves["tank"][0]
     result = {}
-    times, lead = band_times(len(codes), ramp_time)
-    for number, (code, (_, begin, end)) in enumerate(zip(codes, times[lead:])):
+    times, settling = band_times(len(codes), ramp_time)
+    for number, (code, (_, begin, end)) in enumerate(zip(codes, times[settling:])):
         band = periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
         band.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}
         result[code] = band

@@ -598,7 +598,7 @@ benches print it.
      - no corner
 
 The whole ``.ci/run`` took 75 minutes. About 350 CPU-minutes in all, most of them
-the VCO bench's lead-ins and the characterisation, so it would take longer than CI's 120 minutes on a
+the VCO bench's settling runs and the characterisation, so it would take longer than CI's 120 minutes on a
 machine of 2 cores. This is on the pending list as ``ci-time``.
 
 9. Plots

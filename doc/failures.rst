@@ -273,7 +273,7 @@ transistor loop follow the table.
   to 100 MHz/V, hold margins down to -45 mV at fast, and I-to-Q 6.6° from 90° at tt, -40 °C,
   and the quadrature deck was too short for 20 I cycles at slow. The bands are now read in
   one continuous run with the bank code stepped and VCTRL a sawtooth, after 200 ns of
-  lead-in, pushing from one run that settles at each supply, and the quadrature after
+  settling run, pushing from one run that settles at each supply, and the quadrature after
   200 ns in a run long enough for a 2.5 GHz VCO. The bench's run time rose from about 1.5 to
   about 8 minutes a corner and temperature end.
 - The model's tuning table is fitted from the same sweeps, so the first loop run on the

@@ -97,9 +97,9 @@ def test_schedule_known():
 
 
 def test_band_times_settle_before_the_first_band():
-    times, lead = oscillator.band_times(2, 20e-9)
-    assert len(times) == lead + 2
-    assert times[lead][1] >= oscillator.SETTLE and times[lead - 1][1] < oscillator.SETTLE
+    times, settling = oscillator.band_times(2, 20e-9)
+    assert len(times) == settling + 2
+    assert times[settling][1] >= oscillator.SETTLE and times[settling - 1][1] < oscillator.SETTLE
     assert times[-1][2] - times[-1][1] == pytest.approx(20e-9)
 
 

@@ -77,7 +77,7 @@ fault, and the model bench run by hand on a patched copy gives a phase margin of
 
 The whole `.ci/run` took 75 minutes on this machine's 8 cores, with up to eight benches side by
 side. The VCO bench now reads the oscillator after a
-200 ns lead-in, because the varactor gates' reference recovers over about 0.2 µs after the
+200 ns settling run, because the varactor gates' reference recovers over about 0.2 µs after the
 swing builds, and it takes 8 to 18 minutes a corner and temperature end, so the run with its
 faults needs about 350 CPU-minutes and would take longer than CI's 120 minutes on 2 cores (`ci-time` on
 the pending list). Each transistor deck (19 to 27 minutes) is under the 30 minutes a corner
