@@ -26,11 +26,6 @@ XCit     IB     VSS     sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 XCbp     VBP    VDD     sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 XCbn     VBN    VSS     sky130_fd_pr__cap_mim_m3_1  w=20 l=20
 
-Cw_IB    IB     VSS  5f
-Cw_VBP   VBP    VSS  5f
-Cw_VBPD  VBPD   VSS  2f
-Cw_VBN   VBN    VSS  5f
-
 * ------------------------------------------------------------------------------
 * latch ring
 * ------------------------------------------------------------------------------
@@ -39,10 +34,5 @@ Cw_VBN   VBN    VSS  5f
 
 Xmaster  VDD VSS QN QP CKP CKN VBP VBN IB IP IN  scl_latch
 Xslave   VDD VSS IP IN CKN CKP VBP VBN IB QP QN  scl_latch
-
-Cw_IP    IP     VSS  5f
-Cw_IN    IN     VSS  5f
-Cw_QP    QP     VSS  5f
-Cw_QN    QN     VSS  5f
 
 .ends div2

@@ -23,10 +23,6 @@ XRhold   VBN    GHOLD   VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 XCload   CKB    GLOAD   sky130_fd_pr__cap_mim_m3_1  w=10 l=10       $ 200 fF against 40 fF of gate
 XRload   VBP    GLOAD   VSS  sky130_fd_pr__res_high_po  w=0.35 l=10
 
-Cw_GTRACK  GTRACK  VSS  2f
-Cw_GHOLD   GHOLD   VSS  2f
-Cw_GLOAD   GLOAD   VSS  3f
-
 * ------------------------------------------------------------------------------
 * latch core
 * ------------------------------------------------------------------------------
@@ -49,9 +45,5 @@ XMhon    Q      QB      SHOLD VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=0.15 ad=2.
 * clock-switched loads
 XMlp     Q      GLOAD   VDD   VDD  sky130_fd_pr__pfet_01v8      w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XMln     QB     GLOAD   VDD   VDD  sky130_fd_pr__pfet_01v8      w=12 l=0.15 ad=3.48 as=3.48 pd=25.16 ps=25.16
-
-Cw_TAIL    TAIL    VSS  3f
-Cw_STRACK  STRACK  VSS  2f
-Cw_SHOLD   SHOLD   VSS  2f
 
 .ends scl_latch
