@@ -39,10 +39,12 @@ Cqn      qn      0  20f
 * first rising crossing after the one of I that starts the count.
 .control
 run
-meas tran i_first when v(ip,in)=0 rise=1 td=6n
-meas tran i_last when v(ip,in)=0 rise=9 td=6n
-meas tran q_next when v(qp,qn)=0 rise=1 td=$&i_first
-meas tran i_swing max v(ip,in) from=6n to=12n
+let vi = v(ip) - v(in)
+let vq = v(qp) - v(qn)
+meas tran i_first when vi=0 rise=1 td=6n
+meas tran i_last when vi=0 rise=9 td=6n
+meas tran q_next when vq=0 rise=1 td=$&i_first
+meas tran i_swing max vi from=6n to=12n
 let period = (i_last - i_first) / 8
 let div_ratio = period * 3.2e9
 let iq_phase_deg = (q_next - i_first) / period * 360

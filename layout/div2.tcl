@@ -71,14 +71,17 @@ proc via3 {x y} {
 # Channels and tracks
 # ------------------------------------------------------------------------------
 # Each channel holds lanes of met3; nets of the two latches share a lane
-# where their tracks do not overlap.
+# where their tracks do not overlap. A lane named "shield" is a VSS track
+# over the whole channel. Shields keep every output line and both clock
+# lines between quiet neighbours, so I and Q and both clock phases see the
+# same coupling.
 
 set lane_pitch 0.9
 set lane_margin 0.7
 set lanes(ch1) {VSS IB VBNS {m.STRACK s.STRACK} {m.SHOLD s.SHOLD} {m.GTRACK s.GTRACK} {m.GHOLD s.GHOLD}}
-set lanes(ch2) {IB VBP VBN VBPD {m.TAIL s.TAIL} IP IN QP QN}
+set lanes(ch2) {IB VBP VBN VBPD {m.TAIL s.TAIL} shield IP shield IN shield QP shield QN shield}
 set lanes(ch3) {VDD {m.GLOAD s.GLOAD} VBN VBP VBPD VBNS}
-set lanes(ch4) {VSS VBP m.GTRACK m.GHOLD m.GLOAD s.GTRACK s.GHOLD s.GLOAD CKP CKN}
+set lanes(ch4) {VSS VBP CKP shield {m.GTRACK s.GTRACK} {m.GHOLD s.GHOLD} {m.GLOAD s.GLOAD} shield CKN}
 set lanes(ch5) {IB VSS VBP VDD VBN}
 
 proc channel_height {channel {top_margin 0.7}} {
@@ -307,8 +310,10 @@ proc latch {p tail d db ck ckb q qb} {
     set spine($p.GLOAD)  [expr {$tail - 6.7}]
 }
 
+# The latch pitch is the MIM row's pitch for one latch, so the slave with
+# its coupling MIMs is the master shifted, wire for wire.
 set master [expr {$bias_end + 8.735}]
-set slave  [expr {$master + 30.13}]
+set slave  [expr {$master + 37.08}]
 latch m $master QN QP CKP CKN IP IN
 latch s $slave  IP IN CKN CKP QP QN
 
@@ -331,6 +336,16 @@ set left [mim $left $mim_b 20 20 VBN VSS ch5]
 # Spines and tracks
 # ------------------------------------------------------------------------------
 
+# The four outputs, and the two clocks, run over one common span, so each
+# line of a group carries the same track.
+foreach {channel group} {ch2 {IP IN QP QN} ch4 {CKP CKN}} {
+    set xs {}
+    foreach net $group { lappend xs {*}$taps($channel,$net) }
+    foreach net $group {
+        lappend taps($channel,$net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    }
+}
+
 set index 0
 foreach net {VSS IB VBNS VBN VBP VBPD VDD} {
     set spine($net) [expr {0.6 + $index * 0.8}]
@@ -349,6 +364,23 @@ foreach net [array names spine] {
     }
     if {[llength $ys] < 2} { error "spine $net reaches fewer than two channels" }
     rect metal4 [expr {$spine($net) - 0.21}] [tcl::mathfunc::min {*}$ys] [expr {$spine($net) + 0.21}] [tcl::mathfunc::max {*}$ys]
+}
+
+# shields, tied to the VSS spine
+foreach channel {ch1 ch2 ch3 ch4 ch5} {
+    set right $spine(VSS)
+    foreach key [array names taps $channel,*] {
+        set right [expr {max($right, [tcl::mathfunc::max {*}$taps($key)])}]
+    }
+    set index 0
+    foreach lane $lanes($channel) {
+        if {$lane eq "shield"} {
+            set y [expr {$channel_base($channel) + $lane_margin + $index * $lane_pitch}]
+            rect metal3 [expr {$spine(VSS) - 0.6}] [expr {$y - 0.21}] [expr {$right + 0.3}] [expr {$y + 0.21}]
+            via3 $spine(VSS) $y
+        }
+        incr index
+    }
 }
 
 # A lane shared by two nets must keep their tracks apart.
