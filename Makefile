@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning check test signoff pending clean
+.PHONY: all loop tuning layout layout-plot check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -32,6 +32,25 @@ tuning: $(DEPS)
 	for corner in $(TUNING_CORNERS); do \
 	    $(PYTHON) bench/vco.py --corner $$corner --out $(BUILD)/vco/$$corner --plot || exit 1; \
 	    cp $(BUILD)/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png; done
+
+# ------------------------------------------------------------------------------
+# Drawn divider: GDS from Magic and its plot
+# ------------------------------------------------------------------------------
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic exits 0 after a script error, so the GDS is removed first and must be
+# written again.
+layout:
+	mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/div2.gds
+	$(MAGIC) layout/div2.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/div2.gds || { tail -n 20 $(BUILD)/layout/magic.log; exit 1; }
+
+layout-plot: layout
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/div2.gds doc/plots/layout_div2.png 900
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
