@@ -12,9 +12,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "cml2cmos", "tspc_div16", "tspc_dummy", "pfd", "cp", "lpf",
-          "clksw", "outbuf"]
-PARENTS = ["vco", "div2", "pitquad"]
+LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "div2", "cml2cmos", "tspc_div16", "tspc_dummy", "pfd", "cp",
+          "lpf", "clksw", "outbuf"]
+PARENTS = ["vco", "pitquad"]
 CHILDREN = {"vco": ["coil", "capbank"], "div2": ["scl_latch"]}
 BEHAVIOURAL = sorted(path.stem for path in (ROOT / "spice" / "behavioural").glob("*.sp"))
 CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
