@@ -27,6 +27,9 @@ if {[info exists ::env(LAYOUT_OUT)]} { set out_dir $::env(LAYOUT_OUT) }
 file mkdir $out_dir
 cd $out_dir
 
+# Magic would load cells left from an earlier run and paint over them.
+foreach stale [glob -nocomplain *.mag] { file delete $stale }
+
 snap internal
 drc off
 
@@ -79,7 +82,7 @@ proc via3 {x y} {
 set lane_pitch 0.9
 set lane_margin 0.7
 set lanes(ch1) {VSS IB VBNS {m.STRACK s.STRACK} {m.SHOLD s.SHOLD} {m.GTRACK s.GTRACK} {m.GHOLD s.GHOLD}}
-set lanes(ch2) {IB VBP VBN VBPD {m.TAIL s.TAIL} shield IP shield IN shield QP shield QN shield}
+set lanes(ch2) {IB VBP VBN VBPD {m.TAIL s.TAIL} shield IP shield QP shield QN shield IN shield}
 set lanes(ch3) {VDD {m.GLOAD s.GLOAD} VBN VBP VBPD VBNS}
 set lanes(ch4) {VSS VBP CKP shield {m.GTRACK s.GTRACK} {m.GHOLD s.GHOLD} {m.GLOAD s.GLOAD} shield CKN}
 set lanes(ch5) {IB VSS VBP VDD VBN}
