@@ -76,8 +76,10 @@ proc via3 {x y} {
 # Each channel holds lanes of met3; nets of the two latches share a lane
 # where their tracks do not overlap. A lane named "shield" is a VSS track
 # over the whole channel. Shields keep every output line and both clock
-# lines between quiet neighbours, so I and Q and both clock phases see the
-# same coupling.
+# lines between quiet neighbours, and the outputs are stacked as IP QP QN IN
+# so that each pair sits at the same mean height over the devices. With
+# IP IN QP QN instead, the extracted I-to-Q phase was 90.9 deg at tt and
+# 92.1 deg at fast (bench div2_alone).
 
 set lane_pitch 0.9
 set lane_margin 0.7
@@ -280,7 +282,7 @@ resistor 3.51 $res_y 5 VBNS VSS
 # One latch: tail, clocked pair, tracking pair, cross-coupled pair in the
 # NMOS row, its loads above its outputs, its three gate bias resistors,
 # and spines for the three coupled gate nodes at its left.
-proc latch {p tail d db ck ckb q qb} {
+proc latch {p tail d db q qb} {
     global nmos_y pmos_y res_y well_n spine
     mos n $tail $nmos_y 4 0.5 20 ch1 ch2 VSS $p.TAIL IB below
     set x [expr {$tail + 8.735 + $well_n}]
@@ -317,8 +319,8 @@ proc latch {p tail d db ck ckb q qb} {
 # its coupling MIMs is the master shifted, wire for wire.
 set master [expr {$bias_end + 8.735}]
 set slave  [expr {$master + 37.08}]
-latch m $master QN QP CKP CKN IP IN
-latch s $slave  IP IN CKN CKP QP QN
+latch m $master QN QP IP IN
+latch s $slave  IP IN QP QN
 
 # clock coupling MIMs: tracking gate from CK, hold and load gates from CKB
 set left 7.0
