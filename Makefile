@@ -61,7 +61,9 @@ test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
 # On a failed run the benches' own output is printed, since a CI log keeps only its tail.
-signoff:
+# The PLL's benches simulate the drawn divider's extraction, so its GDS comes first.
+signoff: layout
+	signoff run signoff/div2.toml
 	signoff run signoff/pitquad.toml || { \
 	    for log in $(BUILD)/signoff/pitquad/spec/*/*/command.log; do \
 	        echo "== $$log"; tail -n 8 "$$log"; done; exit 1; }
