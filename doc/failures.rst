@@ -103,7 +103,24 @@ swapped from behavioural models to transistors.
 - The pairs of the latch use nfet_01v8_lvt, since the regular threshold left too little
   headroom in the four-high stack at 1.8 V.
 
-1.4 Bias, pump and filter
+1.4 Drawn divider
+-----------------
+
+- Magic read the ``.mag`` cells that an earlier run had left in ``build/layout`` and drew over
+  them, so old wires survived. After a change of output order IN was shorted to QP and QN.
+  The script now deletes the folder's ``.mag`` files before it draws.
+- On the 0.15 µm gates the generators' unused gate-contact row is a lone 0.29 × 0.23 µm met1
+  pad, under the 0.083 µm² minimum area (m1.6, 19 errors in the KLayout deck and 57 in
+  Magic). Turning the row off moved the device and shrank its guard ring, which left the
+  PMOS wells open in LVS. Both rows are kept and each unused pad is stretched to 0.29 × 0.34 µm.
+- The first extraction put Q 92.7° behind I at tt and 94.1° at fast, against 90.3° and 90.5°
+  on the schematic. The outputs had unequal neighbours, the clock tracks were of unequal
+  length (CKP 62 µm, CKN 25 µm), and the latch pitch (30.13 µm) differed from the pitch of
+  each latch's MIMs (37.08 µm). The latch pitch now equals the MIM pitch, VSS shields run
+  between the lines over one span, and the outputs are ordered IP QP QN IN. The block alone
+  then gives 90.5° at tt and 90.9° at fast.
+
+1.5 Bias, pump and filter
 -------------------------
 
 - The pump reference first forced VPIN across the filter-type resistor, which left the
@@ -116,7 +133,7 @@ swapped from behavioural models to transistors.
 - The pump's cascode bias loop could rest at zero current. A weak always-on device starts it.
 - A resistance read as 1/I instead of V/I made the 12 kΩ unit 10.8 kΩ. It is now l = 51 µm.
 
-1.5 Bypass switch
+1.6 Bypass switch
 -----------------
 
 - The switch's twelve kit flip-flops made 288 of the closed loop's 764 transistors, and the
@@ -133,7 +150,7 @@ swapped from behavioural models to transistors.
 - A first-stage pull-up of 0.42 µm did not settle in half a period at ss (first pulse
   294 ps). It is now 0.64 µm.
 
-1.6 Benches
+1.7 Benches
 -----------
 
 - Kit MOSFETs written with an ``M`` prefix were refused, because the kit's devices are
