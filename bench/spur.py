@@ -22,18 +22,28 @@ from bench.loop import DIVIDE, WINDOW, pick_band  # noqa: E402
 from bench.vco import RAMP, REFERENCES, control_for, curve, frequency_at, grid, held_code, local_kvco  # noqa: E402
 from model.fit import wire_on_vctrl  # noqa: E402
 
-STEP = 5e-12
-EDGE = 100e-12
-START = 2e-9
-LOCK_PERIODS = 6
-CHARGE_PERIODS = 2
-SEARCH_RUNS = 6
+# lock decks
+# At tt the ripple's fundamental is settled from the second period and the charge
+# a period is within 0.02 fC of its final value after five.
+STEP             = 5e-12
+EDGE             = 100e-12
+START            = 2e-9
+LOCK_PERIODS     = 6
+CHARGE_PERIODS   = 2
+READ_PERIODS     = 4
+PROBES           = ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)", "v(upb)"]
+NAMES            = ["current", "vctrl", "up", "dn", "upb"]
+
+# lag search
+# The first step assumes the charge's slope against the lag, 277 uA measured at tt
+# (the 200 uA pump with the PFD's gain near lock). A residual of 0.1 fC is a lag
+# error near 0.4 ps and moves VCTRL by about 3 uV a period.
+SEARCH_RUNS      = 6
 CHARGE_TOLERANCE = 0.1e-15
-PUMP_CURRENT = 275e-6
-READ_PERIODS = 4
-PROBES = ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)", "v(upb)"]
-NAMES = ["current", "vctrl", "up", "dn", "upb"]
-I_OUTPUT_DB = 20 * math.log10(2)
+PUMP_CURRENT     = 275e-6
+
+# divide-by-2 from the VCO to the I output
+I_OUTPUT_DB      = 20 * math.log10(2)
 
 
 # ------------------------------------------------------------------------------
@@ -174,17 +184,15 @@ def fall_time(t, v, high, low, start):
 
 
 def reading(waves, reference, vdd, count=READ_PERIODS):
-    """Ripple, drift and PFD figures of a lock run over its last count periods.
+    """Ripple and PFD figures of a lock run over its last count periods.
 
-    ripple is VCTRL's component at the reference (V) and drift the change of
-    its period mean a period (V). The PFD's figures are the widest UP and DN
-    pulses and the slowest UPB fall from 80 to 20 % of VDD.
+    ripple is VCTRL's component at the reference (V). The PFD's figures are
+    the widest UP and DN pulses and the slowest UPB fall from 80 to 20 % of VDD.
     """
     t, v = waves["vctrl"]
     period = 1 / reference
     start = t[-1] - count * period
-    means = [measure.window_mean(t, v, start + k * period, min(start + (k + 1) * period, t[-1])) for k in range(count)]
-    found = {"ripple": fundamental(t, v, period, start, count), "drift": (means[-1] - means[0]) / (count - 1)}
+    found = {"ripple": fundamental(t, v, period, start, count)}
     found.update({name: pulse_widths(*waves[name], vdd / 2, start).max() for name in ("up", "dn")})
     found["upb_fall"] = fall_time(*waves["upb"], 0.8 * vdd, 0.2 * vdd, start)
     return found
@@ -193,7 +201,10 @@ def reading(waves, reference, vdd, count=READ_PERIODS):
 def lock_point(deck, label, reference, vctrl, cvar):
     """The lag at which the loop holds vctrl, with the reading of the run at that lag.
 
-    Returns (lag, charge a period, runs, reading).
+    The search runs with the filter on VCTRL, because the pump's charge
+    depends on the ripple it makes. With VCTRL on a source the lag came out
+    4 ps later at tt (23.3 against 18.8 ps at 100 MHz), and the filter then
+    drifted by 40 uV a period. Returns (lag, charge a period, runs, reading).
     """
     runs = []
 
@@ -266,7 +277,7 @@ def main():
         for name, value in (("band", point["band"]), ("vctrl_v", point["vctrl"]), ("kvco_mhz_v", point["kvco"] / 1e6),
                             ("cvar_pf", point["cvar"] * 1e12), ("lag_ps", point["lag"] * 1e12),
                             ("charge_fc", point["charge"] * 1e15), ("lock_runs", point["runs"]),
-                            ("ripple_uv", read["ripple"] * 1e6), ("drift_uv", read["drift"] * 1e6),
+                            ("ripple_uv", read["ripple"] * 1e6),
                             ("up_width_ps", read["up"] * 1e12), ("dn_width_ps", read["dn"] * 1e12),
                             ("upb_fall_ps", read["upb_fall"] * 1e12), ("ref_dbc", dbc[reference])):
             print(f"{name}_{label} = {value:.6g}")
