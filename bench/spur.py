@@ -82,6 +82,14 @@ def sideband_dbc(kvco, amplitude, reference):
     return 20 * math.log10(beta / 2)
 
 
+def gain_at(points, frequencies, volts):
+    """Local gain (Hz/V) of the grid step that holds volts; the end steps hold the window's edges."""
+    slopes = local_kvco(points, frequencies)
+    if not points[0] <= volts <= points[-1]:
+        raise measure.MeasureError(f"{volts:.3f} V is outside the grid {points[0]:.3f} to {points[-1]:.3f} V")
+    return float(slopes[min(int(np.searchsorted(points, volts, side="right")) - 1, slopes.size - 1)])
+
+
 def worst(points):
     """Key of the highest sideband among {key: dBc}."""
     if not points:
@@ -251,8 +259,7 @@ def main():
         table = curve(bands[code])
         volts = control_for(points, table, DIVIDE * reference)
         held = min(max(volts, WINDOW[0]), WINDOW[1])
-        segment = min(int(np.searchsorted(points, held, side="right")) - 1, points.size - 2)
-        lock[reference] = {"band": code, "vctrl": volts, "held": held, "kvco": local_kvco(points, table)[segment]}
+        lock[reference] = {"band": code, "vctrl": volts, "held": held, "kvco": gain_at(points, table, held)}
 
     codes = sorted({point["band"] for point in lock.values()})
     down = oscillator.band_sweep(deck, "down", codes, tail=tail, start=RAMP[1], stop=RAMP[0])

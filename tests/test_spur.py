@@ -43,6 +43,19 @@ def test_sideband_of_a_bad_input_fails(kvco, amplitude, reference):
         spur.sideband_dbc(kvco, amplitude, reference)
 
 
+def test_gain_of_the_step_that_holds_the_point():
+    points = np.array([0.45, 0.50, 0.55, 0.60])
+    frequencies = np.array([3.10e9, 3.11e9, 3.13e9, 3.16e9])
+    assert spur.gain_at(points, frequencies, 0.52) == pytest.approx(400e6)
+    assert spur.gain_at(points, frequencies, 0.45) == pytest.approx(200e6)
+    assert spur.gain_at(points, frequencies, 0.60) == pytest.approx(600e6)
+    assert spur.gain_at(points, frequencies[::-1].copy(), 0.58) == pytest.approx(-200e6)
+    with pytest.raises(MeasureError):
+        spur.gain_at(points, frequencies, 0.61)
+    with pytest.raises(MeasureError):
+        spur.gain_at(points, frequencies[:3], 0.5)
+
+
 def test_worst_in_either_order():
     assert spur.worst({97.5e6: -50.0, 100e6: -45.0}) == 100e6
     assert spur.worst({100e6: -45.0, 97.5e6: -50.0}) == 100e6
