@@ -35,9 +35,9 @@ PROBES           = ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)", "v(upb)"]
 NAMES            = ["current", "vctrl", "up", "dn", "upb"]
 
 # lag search
-# The first step assumes the charge's slope against the lag, 277 uA measured at tt
-# (the 200 uA pump with the PFD's gain near lock). A residual of 0.1 fC is a lag
-# error near 0.4 ps and moves VCTRL by about 3 uV a period.
+# The first step assumes the charge's slope against the lag, 270 uA at tt and
+# 100 MHz (the 200 uA pump with the PFD's gain near lock). A residual of 0.1 fC
+# is a lag error near 0.4 ps and moves VCTRL by about 3 uV a period.
 SEARCH_RUNS      = 6
 CHARGE_TOLERANCE = 0.1e-15
 PUMP_CURRENT     = 275e-6
