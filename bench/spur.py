@@ -40,7 +40,7 @@ NAMES            = ["current", "vctrl", "up", "dn", "upb"]
 # is a lag error near 0.4 ps and moves VCTRL by about 3 uV a period.
 SEARCH_RUNS      = 6
 CHARGE_TOLERANCE = 0.1e-15
-PUMP_CURRENT     = 275e-6
+PUMP_CURRENT     = 270e-6
 
 # divide-by-2 from the VCO to the I output
 I_OUTPUT_DB      = 20 * math.log10(2)
