@@ -131,8 +131,9 @@ def test_lag_of_a_straight_line():
 
 
 def test_lag_of_a_curve_and_a_negative_lag():
-    lag, _, _ = spur.zero_charge_lag(lambda lag: 250e-6 * (lag + 35 * PS) + 5e5 * (lag + 35 * PS) ** 2)
-    assert lag == pytest.approx(-35 * PS, abs=0.1 * PS)
+    lag, charge, _ = spur.zero_charge_lag(lambda lag: 250e-6 * (lag + 35 * PS) + 5e5 * (lag + 35 * PS) ** 2)
+    assert lag == pytest.approx(-35 * PS, abs=spur.CHARGE_TOLERANCE / 250e-6)
+    assert abs(charge) <= spur.CHARGE_TOLERANCE
 
 
 def test_lag_search_that_cannot_end_fails():
