@@ -211,7 +211,7 @@ def lock_point(deck, label, reference, vctrl, cvar):
 
     The search runs with the filter on VCTRL, because the pump's charge
     depends on the ripple it makes. With VCTRL on a source the lag came out
-    4.5 ps later at tt (23.3 against 18.8 ps at 100 MHz), and the filter then
+    4 ps later at tt (23.3 against 19.1 ps at 100 MHz), and the filter then
     drifted by 40 uV a period. Returns (lag, charge a period, runs, reading).
     """
     runs = []
