@@ -158,6 +158,11 @@ swapped from behavioural models to transistors.
 - ngspice keeps the old value of a failed ``meas``, which once showed division at 0.05 V of
   clock. The divider deck now clears its times first and reports no output when nothing
   toggles.
+- The spur bench's first search for the lag at lock held VCTRL on a voltage source. At tt and
+  100 MHz it found 23.3 ps, and the deck with the filter in place then drifted 40 µV a
+  period, because the pump's charge depends on the ripple that it makes. The search now runs
+  with the filter in place and reads the charge through a series source, which gives 19.1 ps
+  and a drift within its 0.1 fC tolerance.
 
 2. Closed loop
 ==============
