@@ -265,8 +265,8 @@ def tail_steps(vdd, dwell, start_up, edge=20e-12):
     return sources
 
 
-def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step):
-    probes = "v(tank) v(ok) v(xamp.pk) v(xamp.ref)"
+def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step, common=False):
+    probes = "v(tank) v(ok) v(xamp.pk) v(xamp.ref)" + (" v(ckp) v(ckn)" if common else "")
     control = "\n".join([temperature_line(temp), f"save {probes}",
                          f"tran {step} {AMP_START_UP + 7 * dwell:.6e} 0 {step}", f"wrdata {name}.txt {probes}"])
     # A large start-up kick overshoots and latches OK through the detector's hysteresis.
@@ -275,7 +275,8 @@ def amplitude_body(name, vdd, bank, vctrl, dwell, temp, step):
     return oscillator_circuit(vdd, vctrl, tail_steps(vdd, dwell, AMP_START_UP), bank, kick=0.02) + f".control\n{control}\n.endc\n"
 
 
-def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=None, step=FREQUENCY_STEP, margin=False):
+def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=None, step=FREQUENCY_STEP, margin=False,
+                    common=False):
     """(differential peak swing, OK level) at each tail code 0 to 7, stepped up in one run.
 
     Code 0 runs through start-up and each later code for dwell. The swing is
@@ -283,17 +284,28 @@ def amplitude_sweep(deck, name, bank=AMP_BANK, vctrl=None, dwell=DWELL, temp=Non
     threshold the detector's comparator takes tens of ns, far longer than a few
     ns a code, so with margin each code also gets the comparator's input
     difference (peak node less reference, V) at its end: positive is the OK
-    that AMP's 80 ns step would see.
+    that AMP's 80 ns step would see. With common each code also gets the
+    tank's common mode (V), the mean of both sides over the swing's window.
     """
     vctrl = deck.vdd / 2 if vctrl is None else vctrl
-    deck.run(name, amplitude_body(name, deck.vdd, bank, vctrl, dwell, temp, step))
-    waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "ok", "peak", "reference"])
+    deck.run(name, amplitude_body(name, deck.vdd, bank, vctrl, dwell, temp, step, common))
+    names = ["tank", "ok", "peak", "reference"] + (["ckp", "ckn"] if common else [])
+    waves = measure.read_wrdata(deck.folder / f"{name}.txt", names)
     difference = waves["peak"][1] - waves["reference"][1]
     levels = amplitude_levels(*waves["tank"], waves["ok"][1], dwell, AMP_START_UP)
-    if not margin:
-        return levels
-    ends = amplitude_levels(*waves["tank"], difference, dwell, AMP_START_UP)
-    return [(swing, ok, end) for (swing, ok), (_, end) in zip(levels, ends)]
+    if margin:
+        ends = amplitude_levels(*waves["tank"], difference, dwell, AMP_START_UP)
+        levels = [(swing, ok, end) for (swing, ok), (_, end) in zip(levels, ends)]
+    if common:
+        t, middle = waves["ckp"][0], (waves["ckp"][1] + waves["ckn"][1]) / 2
+        levels = [level + (common_mode(t, middle, code, dwell, AMP_START_UP),) for code, level in enumerate(levels)]
+    return levels
+
+
+def common_mode(t, middle, code, dwell, start_up):
+    """Mean of the tank's two sides over the last third of a code's time."""
+    end = start_up + code * dwell
+    return measure.window_mean(t, middle, end - dwell / 3, end)
 
 
 def amplitude_levels(t, tank, level, dwell, start_up, codes=8):

@@ -1,0 +1,227 @@
+# ==============================================================================
+# test_div.py : known answers for the divider bench's readers
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from bench import div, oscillator
+from bench.deck import ROOT, BenchError
+from bench.measure import MeasureError
+
+STEP = 1e-12
+F_IN = 3.2e9
+T_IN = 1 / F_IN
+
+
+def square(frequency, stop, delay=0.0, high=1.8):
+    """Rail-to-rail square wave with 20 ps edges, rising at delay."""
+    t = np.arange(0, stop, STEP)
+    phase = ((t - delay) * frequency) % 1
+    edge = 20e-12 * frequency
+    shape = np.clip(phase / edge, 0, 1) - np.clip((phase - 0.5) / edge, 0, 1)
+    return t, high * shape
+
+
+# ------------------------------------------------------------------------------
+# Divide ratio
+# ------------------------------------------------------------------------------
+
+def test_half_rate_edges_divide():
+    edges = 0.1e-9 + 2 * T_IN * np.arange(40)
+    assert div.divides(edges, T_IN, 1e-9)
+
+
+def test_other_ratios_do_not_divide():
+    start = 1e-9
+    assert not div.divides(0.1e-9 + 4 * T_IN * np.arange(20), T_IN, start)
+    assert not div.divides(0.1e-9 + T_IN * np.arange(80), T_IN, start)
+    # a ring running free 1 % slow passes each period's spread but not the mean
+    assert not div.divides(0.1e-9 + 2.02 * T_IN * np.arange(40), T_IN, start)
+    # one skipped edge
+    edges = 0.1e-9 + 2 * T_IN * np.arange(40)
+    assert not div.divides(np.delete(edges, 10), T_IN, start)
+    assert not div.divides(np.array([]), T_IN, start)
+
+
+def test_divide_ratio_rejects_garbled_input():
+    edges = 2 * T_IN * np.arange(40)
+    with pytest.raises(MeasureError):
+        div.divides(np.where(edges > 5e-9, np.nan, edges), T_IN, 0)
+    with pytest.raises(MeasureError):
+        div.divides(edges[::-1], T_IN, 0)
+    with pytest.raises(MeasureError):
+        div.divides(edges, 0, 0)
+    with pytest.raises(MeasureError):
+        div.divides(edges, T_IN, 0, cycles=31)
+
+
+def test_converter_outputs_divide_or_not():
+    start, stop = div.count_window(F_IN)
+    t, i = square(F_IN / 2, stop + 1e-9, delay=30e-12)
+    _, q = square(F_IN / 2, stop + 1e-9, delay=30e-12 + T_IN / 2)
+    _, slow = square(F_IN / 4, stop + 1e-9)
+    assert div.both_divide({"i": (t, i), "q": (t, q)}, F_IN, 0.9, start)
+    assert not div.both_divide({"i": (t, i), "q": (t, slow)}, F_IN, 0.9, start)
+    assert not div.both_divide({"i": (t, slow), "q": (t, q)}, F_IN, 0.9, start)
+    assert not div.both_divide({"i": (t, i), "q": (t, np.zeros_like(t))}, F_IN, 0.9, start)
+
+
+def test_count_window_is_whole_cycles():
+    start, stop = div.count_window(F_IN)
+    assert start >= div.SETTLE
+    assert start * F_IN == pytest.approx(round(start * F_IN), abs=1e-9)
+    assert (stop - start) * F_IN == pytest.approx(div.COUNT_CYCLES)
+
+
+# ------------------------------------------------------------------------------
+# Contiguous range and bisection
+# ------------------------------------------------------------------------------
+
+def test_range_around_the_centre():
+    passed = {2.6e9: False, 2.8e9: True, 3.0e9: True, 3.2e9: True, 3.4e9: True, 3.6e9: False, 3.8e9: True}
+    expected = (2.8e9, 2.6e9, 3.4e9, 3.6e9)
+    assert div.contiguous_range(passed) == expected
+    assert div.contiguous_range(dict(reversed(list(passed.items())))) == expected
+
+
+def test_range_stops_at_a_gap_and_at_the_sweep_ends():
+    passed = {2.0e9: True, 2.2e9: False, 2.4e9: True, 3.2e9: True, 4.6e9: True}
+    assert div.contiguous_range(passed) == (2.4e9, 2.2e9, 4.6e9, None)
+    assert div.contiguous_range({2.0e9: True, 3.2e9: True}) == (2.0e9, None, 3.2e9, None)
+
+
+def test_range_needs_a_dividing_centre():
+    with pytest.raises(MeasureError):
+        div.contiguous_range({3.0e9: True, 3.2e9: False, 3.4e9: True})
+    with pytest.raises(MeasureError):
+        div.contiguous_range({3.0e9: True, 3.4e9: True})
+
+
+def test_bisection_closes_each_end():
+    # low end: the divider works above 2.63 GHz
+    bracket = (2.8e9, 2.6e9)
+    while div.halves(bracket) is not None:
+        point = div.halves(bracket)
+        bracket = div.narrowed(bracket, point, point >= 2.63e9)
+    assert bracket == (2.65e9, 2.625e9)
+    # high end: the divider works below 3.71 GHz
+    bracket = (3.6e9, 3.8e9)
+    while div.halves(bracket) is not None:
+        point = div.halves(bracket)
+        bracket = div.narrowed(bracket, point, point <= 3.71e9)
+    assert bracket == (3.7e9, 3.725e9)
+    assert div.halves((4.6e9, None)) is None
+
+
+def test_bisection_rejects_a_point_outside():
+    with pytest.raises(MeasureError):
+        div.narrowed((2.8e9, 2.6e9), 2.9e9, True)
+
+
+def test_grid_spans_the_sweep_without_the_centre():
+    points = div.grid()
+    assert points[0] == div.SWEEP[0] and points[-1] == div.SWEEP[1]
+    assert div.CENTRE not in points
+    assert len(points) == int(round((div.SWEEP[1] - div.SWEEP[0]) / div.GRID_STEP))
+
+
+# ------------------------------------------------------------------------------
+# I-to-Q phase
+# ------------------------------------------------------------------------------
+
+def test_q_lagging_by_a_quarter_is_90_degrees():
+    t, i = square(F_IN / 2, 20e-9, delay=50e-12)
+    _, q = square(F_IN / 2, 20e-9, delay=50e-12 + 0.5 * T_IN)
+    assert div.iq_degrees(t, i, q, 0.9, 2e-9) == pytest.approx(90, abs=0.05)
+
+
+def test_swapped_and_late_phases():
+    t, i = square(F_IN / 2, 20e-9, delay=50e-12)
+    _, q = square(F_IN / 2, 20e-9, delay=50e-12 + 0.5 * T_IN)
+    assert div.iq_degrees(t, q, i, 0.9, 2e-9) == pytest.approx(270, abs=0.05)
+    _, late = square(F_IN / 2, 20e-9, delay=50e-12 + 0.5 * T_IN + 10e-12)
+    assert div.iq_degrees(t, i, late, 0.9, 2e-9) == pytest.approx(90 + 10e-12 * F_IN / 2 * 360, abs=0.05)
+
+
+def test_iq_phase_rejects_short_or_garbled_records():
+    t, i = square(F_IN / 2, 20e-9)
+    with pytest.raises(MeasureError):
+        div.iq_degrees(t, i, i, 0.9, 15e-9)
+    with pytest.raises(MeasureError):
+        div.iq_degrees(t, i, np.full_like(t, np.nan), 0.9, 2e-9)
+    with pytest.raises(MeasureError):
+        div.iq_degrees(t, i, np.zeros_like(t), 0.9, 2e-9)
+
+
+# ------------------------------------------------------------------------------
+# Load source-gate voltage in each clock phase
+# ------------------------------------------------------------------------------
+
+def test_levels_follow_the_clock_halves():
+    t = np.arange(0, 10e-9, STEP)
+    clock = 0.5 * np.sin(2 * np.pi * F_IN * t)
+    value = np.where(clock > 0, 1.5, 1.0) + 0.1 * np.sin(2 * np.pi * F_IN * t) ** 2
+    high, low, high_peak, low_trough = div.phase_levels(t, clock, value, 1e-9)
+    assert high == pytest.approx(1.55, abs=2e-3)
+    assert low == pytest.approx(1.05, abs=2e-3)
+    assert high_peak == pytest.approx(1.6, abs=2e-3)
+    assert low_trough == pytest.approx(1.0, abs=2e-3)
+    high, low, high_peak, low_trough = div.phase_levels(t, -clock, value, 1e-9)
+    assert (high, low) == (pytest.approx(1.05, abs=2e-3), pytest.approx(1.55, abs=2e-3))
+    assert (high_peak, low_trough) == (pytest.approx(1.1, abs=2e-3), pytest.approx(1.5, abs=2e-3))
+
+
+def test_levels_take_the_worst_half_in_either_order():
+    t = np.arange(0, 10e-9, STEP)
+    clock = 0.5 * np.sin(2 * np.pi * F_IN * t)
+    shape = np.where(clock > 0, 1.5, 1.0) + 0.1 * np.sin(2 * np.pi * F_IN * t) ** 2
+    ramp = 0.02 * t / 10e-9
+    _, _, peak_up, trough_up = div.phase_levels(t, clock, shape + ramp, 1e-9)
+    _, _, peak_down, trough_down = div.phase_levels(t, clock, shape - ramp, 1e-9)
+    # the first whole halves start near 1 ns and the last end near 10 ns
+    assert peak_up == pytest.approx(1.6 + 0.002, abs=1.5e-3)
+    assert trough_up == pytest.approx(1.0 + 0.02, abs=1.5e-3)
+    assert peak_down == pytest.approx(1.6 - 0.02, abs=1.5e-3)
+    assert trough_down == pytest.approx(1.0 - 0.002, abs=1.5e-3)
+
+
+def test_levels_reject_short_or_garbled_records():
+    t = np.arange(0, 1e-9, STEP)
+    clock = np.sin(2 * np.pi * F_IN * t)
+    with pytest.raises(MeasureError):
+        div.phase_levels(t, clock, np.ones_like(t), 0.5e-9)
+    with pytest.raises(MeasureError):
+        div.phase_levels(t, clock, np.ones(t.size - 1), 0)
+    with pytest.raises(MeasureError):
+        div.phase_levels(t, np.where(t > 0.5e-9, np.nan, clock), np.ones_like(t), 0)
+
+
+# ------------------------------------------------------------------------------
+# Load gate probe and common mode
+# ------------------------------------------------------------------------------
+
+def test_probe_of_the_schematic():
+    text = "\n".join((ROOT / "spice" / name).read_text() for name in ("scl_latch.sp", "div2.sp"))
+    assert div.load_gate_probe(text) == "xdiv2.xmaster.gload"
+
+
+def test_probe_of_an_extracted_divider():
+    text = ".subckt div2 VDD VSS CKP CKN IB IP IN QP QN\nXM1 xmaster_gload VBP VSS VSS sky130_fd_pr__res_high_po\n.ends\n"
+    assert div.load_gate_probe(text) == "xdiv2.xmaster_gload"
+
+
+def test_probe_missing_fails():
+    with pytest.raises(BenchError):
+        div.load_gate_probe(".subckt div2 A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(BenchError):
+        div.load_gate_probe(".subckt div2 A B\nXmaster A B scl_latch\n.ends\n.subckt scl_latch A B\nR1 A B 1k\n.ends\n")
+    with pytest.raises(BenchError):
+        div.load_gate_probe(".subckt other A B\n.ends\n")
+
+
+def test_common_mode_of_a_code_window():
+    t = np.arange(0, 40e-9, 10e-12)
+    middle = np.where(t < 20e-9, 0.8, 0.95)
+    assert oscillator.common_mode(t, middle, 2, 8e-9, 12e-9) == pytest.approx(0.95)
+    assert oscillator.common_mode(t, middle, 0, 8e-9, 12e-9) == pytest.approx(0.8)
