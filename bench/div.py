@@ -259,17 +259,28 @@ def phase_levels(t, clock, value, start):
 # ------------------------------------------------------------------------------
 
 def swing(deck, temp):
-    """AMP's held code at the corner and at the other temperature end, and the swing of the lower one here.
+    """AMP's held code at the corner and at the other temperature end, and the lesser of their swings here.
 
     Returns (code here, code at the other end, differential peak (V), tank common mode (V)).
     """
     with ThreadPoolExecutor(2) as pool:
         here = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", temp=temp, margin=True, common=True)
         there = pool.submit(oscillator.amplitude_sweep, deck, "amplitude_other", temp=other_end(temp), margin=True)
-        here, there = here.result(), there.result()
+        return held_swing(here.result(), there.result())
+
+
+def held_swing(here, there):
+    """(code here, code at the other end, swing, common mode) of the held code with less swing here.
+
+    here holds (swing, OK, margin, common mode) and there (swing, OK, margin)
+    for each tail code. AMP keeps the code that it chose at start-up, perhaps
+    at the other temperature end, so the divider must work with either code here.
+    """
+    if len(here) != 8 or len(there) != 8 or any(len(entry) != 4 for entry in here):
+        raise measure.MeasureError("swing, OK, margin and common mode for each of the 8 tail codes are needed here")
     code = held_code([entry[2] for entry in here])
     code_other = held_code([entry[2] for entry in there])
-    level = here[min(code, code_other)]
+    level = min(here[code], here[code_other], key=lambda entry: entry[0])
     return code, code_other, level[0], level[3]
 
 

@@ -225,3 +225,31 @@ def test_common_mode_of_a_code_window():
     middle = np.where(t < 20e-9, 0.8, 0.95)
     assert oscillator.common_mode(t, middle, 2, 8e-9, 12e-9) == pytest.approx(0.95)
     assert oscillator.common_mode(t, middle, 0, 8e-9, 12e-9) == pytest.approx(0.8)
+
+
+# ------------------------------------------------------------------------------
+# Swing of the held code
+# ------------------------------------------------------------------------------
+
+def levels(first, common=None):
+    """Tail codes with swing 0.1 V a code and a margin that turns positive at code first."""
+    entries = [(0.1 * (code + 1), 0.0, 0.01 * (code - first) + 0.005) for code in range(8)]
+    return [entry + (common + 0.01 * code,) for code, entry in enumerate(entries)] if common else entries
+
+
+def test_lower_held_code_sets_the_swing():
+    # here asserts first at 4 (holds 5), the other end at 2 (holds 3): the swing of code 3 here
+    assert div.held_swing(levels(4, 0.9), levels(2)) == (5, 3, pytest.approx(0.4), pytest.approx(0.93))
+    # the other way round: here holds 3, the other end 5
+    assert div.held_swing(levels(2, 0.9), levels(4)) == (3, 5, pytest.approx(0.4), pytest.approx(0.93))
+    # no positive margin leaves AMP at 7
+    assert div.held_swing(levels(8, 0.9), levels(8)) == (7, 7, pytest.approx(0.8), pytest.approx(0.97))
+
+
+def test_held_swing_needs_every_code():
+    with pytest.raises(MeasureError):
+        div.held_swing(levels(4, 0.9)[:7], levels(2))
+    with pytest.raises(MeasureError):
+        div.held_swing(levels(4), levels(2))
+    with pytest.raises(MeasureError):
+        div.held_swing(levels(4, 0.9), levels(2)[:7])
