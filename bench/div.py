@@ -7,6 +7,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -40,7 +41,11 @@ PROBES = ("xdiv2.xmaster.gload", "xdiv2.xmaster_gload")
 # ------------------------------------------------------------------------------
 
 def divider_circuit(vdd, common, amplitude, frequency=CENTRE):
-    """The divider between ideal tank sides and the top level's loads on its outputs."""
+    """The divider between ideal tank sides and the top level's loads on its outputs.
+
+    Every divider run carries this same text and sets its tones with alter,
+    so the header's seed gives one mismatch sample the same devices in each run.
+    """
     return f"""
 Vdd     vdd   0 {vdd}
 Ven     en    0 {vdd}
@@ -127,7 +132,7 @@ def centre_window():
 def centre_body(vdd, common, amplitude, probe):
     step = 1 / CENTRE / IQ_STEPS_PER_CYCLE
     start, stop = centre_window()
-    probes = f"v(clk_ip) v(clk_qp) v(ckp) v(ckn) v(vdd) v({probe})"
+    probes = f"v(clk_ip) v(clk_qp) v(ckp) v(ckn) v(vdd) v({probe}) v(ip) v(in) v(qp) v(qn)"
     lines = [f"save {probes}", f"tran {step:.6e} {stop:.6e} {start - 2 * step:.6e} {step:.6e}", f"wrdata centre.txt {probes}"]
     return divider_circuit(vdd, common, amplitude) + ".control\n" + "\n".join(lines) + "\n.endc\n"
 
@@ -295,14 +300,21 @@ def sweep(deck, name, common, amplitude, frequencies):
 
 
 def centre(deck, common, amplitude, probe):
-    """Division, I-to-Q phase and the master's load source-gate voltage per clock phase at CENTRE."""
+    """Division, I-to-Q phase and the master's load source-gate voltage per clock phase at CENTRE.
+
+    The phase is (converter outputs, divider outputs), the second from the
+    differential zero crossings.
+    """
     deck.run("centre", centre_body(deck.vdd, common, amplitude, probe))
-    waves = measure.read_wrdata(deck.folder / "centre.txt", ["i", "q", "ckp", "ckn", "vdd", "gload"])
+    waves = measure.read_wrdata(deck.folder / "centre.txt", ["i", "q", "ckp", "ckn", "vdd", "gload", "ip", "in", "qp", "qn"])
     start, _ = centre_window()
     level = deck.vdd / 2
     t = waves["i"][0]
     passed = both_divide(waves, CENTRE, level, start)
-    phase = iq_degrees(t, waves["i"][1], waves["q"][1], level, start) if passed else float("nan")
+    phase = (float("nan"), float("nan"))
+    if passed:
+        phase = (iq_degrees(t, waves["i"][1], waves["q"][1], level, start),
+                 iq_degrees(t, waves["ip"][1] - waves["in"][1], waves["qp"][1] - waves["qn"][1], 0.0, start))
     clock = waves["ckp"][1] - waves["ckn"][1]
     loads = phase_levels(t, clock, waves["vdd"][1] - waves["gload"][1], start)
     return passed, phase, loads
@@ -312,6 +324,34 @@ def grid():
     count = int(round((SWEEP[1] - SWEEP[0]) / GRID_STEP))
     points = [round(SWEEP[0] + GRID_STEP * number, 3) for number in range(count + 1)]
     return [point for point in points if abs(point - CENTRE) > 1]
+
+
+def divide_range(deck, common, amplitude, probe):
+    """Each end's (pass, fail) bracket of the range around CENTRE, and CENTRE's phase and load levels.
+
+    A fail of None marks the sweep's end.
+    """
+    points = grid()
+    with ThreadPoolExecutor(2) as pool:
+        at_centre = pool.submit(centre, deck, common, amplitude, probe)
+        below = pool.submit(sweep, deck, "below", common, amplitude, [f for f in points if f < CENTRE])
+        above = pool.submit(sweep, deck, "above", common, amplitude, [f for f in points if f > CENTRE])
+        centre_passed, phase, loads = at_centre.result()
+        passed = {CENTRE: centre_passed, **below.result(), **above.result()}
+    low, low_fail, high, high_fail = contiguous_range(passed)
+
+    # bisect both ends, side by side
+    ends = {"low": (low, low_fail), "high": (high, high_fail)}
+    rounds = 0
+    with ThreadPoolExecutor(2) as pool:
+        while any(halves(bracket) is not None for bracket in ends.values()):
+            runs = {side: pool.submit(sweep, deck, f"{side}_{rounds}", common, amplitude, [halves(bracket)])
+                    for side, bracket in ends.items() if halves(bracket) is not None}
+            for side, run in runs.items():
+                point = halves(ends[side])
+                ends[side] = narrowed(ends[side], point, run.result()[point])
+            rounds += 1
+    return ends, (phase, loads)
 
 
 def main():
@@ -332,34 +372,13 @@ def main():
     amplitude = peak / 2
     seconds["swing"] = time.monotonic() - started
 
-    # centre and the coarse grid, two runs at a time
     begun = time.monotonic()
-    points = grid()
-    with ThreadPoolExecutor(2) as pool:
-        at_centre = pool.submit(centre, deck, common, amplitude, probe)
-        below = pool.submit(sweep, deck, "below", common, amplitude, [f for f in points if f < CENTRE])
-        above = pool.submit(sweep, deck, "above", common, amplitude, [f for f in points if f > CENTRE])
-        centre_passed, phase, loads = at_centre.result()
-        passed = {CENTRE: centre_passed, **below.result(), **above.result()}
-    seconds["grid"] = time.monotonic() - begun
-    low, low_fail, high, high_fail = contiguous_range(passed)
-
-    # bisect both ends, side by side
-    begun = time.monotonic()
-    ends = {"low": (low, low_fail), "high": (high, high_fail)}
-    rounds = 0
-    with ThreadPoolExecutor(2) as pool:
-        while any(halves(bracket) is not None for bracket in ends.values()):
-            runs = {side: pool.submit(sweep, deck, f"{side}_{rounds}", common, amplitude, [halves(bracket)])
-                    for side, bracket in ends.items() if halves(bracket) is not None}
-            for side, run in runs.items():
-                point = halves(ends[side])
-                ends[side] = narrowed(ends[side], point, run.result()[point])
-            rounds += 1
-    seconds["ends"] = time.monotonic() - begun
+    ends, (phase, loads) = divide_range(deck, common, amplitude, probe)
+    seconds["range"] = time.monotonic() - begun
 
     (low, low_fail), (high, high_fail) = ends["low"], ends["high"]
     track, hold, track_peak, hold_trough = loads
+    phase, phase_cml = phase
     figures = {
         "temp_c": temp,
         "amp_code": code,
@@ -372,6 +391,7 @@ def main():
         "high_at_sweep_end": int(high_fail is None),
         "iq_deg": phase,
         "quad_err_deg": abs(phase - 90),
+        "iq_cml_deg": phase_cml,
         "load_vsg_track_v": track,
         "load_vsg_hold_v": hold,
         "load_vsg_track_peak_v": track_peak,
@@ -384,6 +404,7 @@ def main():
     for name, value in seconds.items():
         print(f"run_{name}_s = {value:.1f}")
     print(f"run_total_s = {time.monotonic() - started:.1f}")
+    print(f"run_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
     return 0
 
 
