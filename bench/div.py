@@ -23,6 +23,7 @@ from bench.vco import held_code, iq_phase, other_end  # noqa: E402
 CENTRE = 3.2e9
 SWEEP = (1.2e9, 7.2e9)
 GRID_STEP = 0.25e9
+OUTER = (0.3e9, 0.6e9, 0.9e9, 8.2e9, 9.2e9, 10.2e9, 11.2e9, 12.2e9)
 RESOLUTION = 25e6
 SOURCE_OHMS = 15
 STEPS_PER_CYCLE = 50
@@ -323,7 +324,7 @@ def centre(deck, common, amplitude, probe):
 def grid():
     count = int(round((SWEEP[1] - SWEEP[0]) / GRID_STEP))
     points = [round(SWEEP[0] + GRID_STEP * number, 3) for number in range(count + 1)]
-    return [point for point in points if abs(point - CENTRE) > 1]
+    return sorted(list(OUTER) + [point for point in points if abs(point - CENTRE) > 1])
 
 
 def divide_range(deck, common, amplitude, probe):

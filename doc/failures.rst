@@ -102,6 +102,12 @@ swapped from behavioural models to transistors.
   bias and 60 kΩ converter feedback. They are now 10 kΩ and 30 kΩ.
 - The pairs of the latch use nfet_01v8_lvt, since the regular threshold left too little
   headroom in the four-high stack at 1.8 V.
+- Ten mismatch samples of the divider bench at tt put Q 0.2 to 14.3° off 90° at the
+  converter outputs, against the 3° of the quadrature error row, while the divider's own
+  outputs stay within 4.7°. Each CML-to-CMOS converter takes 221 ps, about a third of the
+  625 ps output period, and mismatch moves the I and Q converters' delays apart by up to
+  12 ps. The fix, not yet made, is a shorter converter with larger comparator and first-stage
+  devices, so that the two converters match.
 
 1.4 Drawn divider
 -----------------

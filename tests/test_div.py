@@ -121,9 +121,11 @@ def test_bisection_rejects_a_point_outside():
 
 def test_grid_spans_the_sweep_without_the_centre():
     points = div.grid()
-    assert points[0] == div.SWEEP[0] and points[-1] == div.SWEEP[1]
+    inner = [point for point in points if div.SWEEP[0] <= point <= div.SWEEP[1]]
+    assert inner[0] == div.SWEEP[0] and inner[-1] == div.SWEEP[1]
     assert div.CENTRE not in points
-    assert len(points) == int(round((div.SWEEP[1] - div.SWEEP[0]) / div.GRID_STEP))
+    assert len(inner) == int(round((div.SWEEP[1] - div.SWEEP[0]) / div.GRID_STEP))
+    assert sorted(points) == sorted(set(points)) and min(points) < div.SWEEP[0] and max(points) > div.SWEEP[1]
 
 
 # ------------------------------------------------------------------------------
