@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning check test signoff pending clean
+.PHONY: all loop tuning noise check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -19,9 +19,9 @@ $(DEPS): requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Main job: typical-corner loop, lock plot and tuning curves of every corner
+# Main job: typical-corner loop, lock plot, tuning curves of every corner, phase noise
 # ------------------------------------------------------------------------------
-all: loop tuning
+all: loop tuning noise
 
 loop: $(DEPS)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
@@ -32,6 +32,10 @@ tuning: $(DEPS)
 	for corner in $(TUNING_CORNERS); do \
 	    $(PYTHON) bench/vco.py --corner $$corner --out $(BUILD)/vco/$$corner --plot || exit 1; \
 	    cp $(BUILD)/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png; done
+
+noise: $(DEPS)
+	$(PYTHON) bench/noise.py --corner $(CORNER) --plot --out $(BUILD)/noise/$(CORNER)
+	mkdir -p doc/plots && cp $(BUILD)/noise/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,0 +1,505 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# noise.py : jitter budget from .noise and the VCO's ISF
+# ==============================================================================
+"""Usage: noise.py [--corner tt] [--out DIR] [--plot]
+
+The figure is an estimate. ngspice has no periodic noise analysis and its
+devices are silent in a transient, so each source's density comes from .noise
+at bias points and the VCO's sensitivity from charge kicks in a noiseless
+transient. Under signoff the corner's models come from $SIGNOFF_HEADER, the
+leaf blocks from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR.
+"""
+
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench import characterise, measure, oscillator  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from bench.vco import held_code  # noqa: E402
+from model import fit  # noqa: E402
+from model import loop as linear  # noqa: E402
+from model import noise  # noqa: E402
+
+F_REF = 100e6
+TARGET = linear.DIVIDE * F_REF
+
+ENDS_SETTLE = 70e-9
+ENDS_HOLD = 20e-9
+ENDS_READ = 10e-9
+
+KICK_SETTLE = 60e-9
+KICKS = 24
+KICK_CHARGE = 20e-15
+KICK_RISE = 3e-12
+KICK_SPACING = 20 + (3 - np.sqrt(5)) / 2
+KICK_STEP = 2e-12
+ISF_GRID = 96
+
+SETTLE = 80e-9
+SEGMENT = 50e-9
+READ = 25e-9
+VCTRL_STEP = 0.03
+TAIL_STEP = 50e-6
+SENSE_STEP = 6e-12
+BIAS_POINTS = 16
+
+NOISE_GRID = "dec 10 1e4 5e7"
+PAIR = ("xvco.xmn1.", "xvco.xmn2.")
+
+
+# ------------------------------------------------------------------------------
+# ngspice ASCII raw files
+# ------------------------------------------------------------------------------
+
+def read_raw(path):
+    """{name: values} of one plot in an ngspice ASCII raw file."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error}") from None
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        numbers = [float(word) for line in lines[lines.index("Values:") + 1:] for word in line.split()]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path}: not an ASCII raw file ({error})") from None
+    if len(numbers) != points * (count + 1) or points < 1:
+        raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} variables")
+    table = np.array(numbers).reshape(points, count + 1)[:, 1:]
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: values that are not finite")
+    return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def spectrum(raw, leave=()):
+    """(frequency, output density squared) of a noise plot, less the devices whose names hold a leave entry."""
+    if "frequency" not in raw or "onoise_spectrum" not in raw:
+        raise BenchError("a noise plot needs frequency and onoise_spectrum")
+    total = raw["onoise_spectrum"] ** 2
+    for part in leave:
+        devices = [name for name in raw if name.startswith("onoise") and part in name]
+        if not devices:
+            raise BenchError(f"no noise of a device {part.rstrip('.')} in the plot")
+        total = total - raw[min(devices, key=len)] ** 2
+    return raw["frequency"], np.maximum(total, 0.0)
+
+
+def noise_runs(runs, first=0):
+    """Control lines for (output, input source, sweep, file) noise analyses, the first of them number first."""
+    lines = ["set filetype=ascii"]
+    for number, (output, source, sweep, name) in enumerate(runs, first):
+        lines += [f"noise {output} {source} {sweep} 1", f"setplot noise{2 * number + 1}", f"write {name}"]
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter
+# ------------------------------------------------------------------------------
+
+def pump_noise_body(vdd, vctrl):
+    """The pump's current noise into VCTRL with both switches on and with both off, and the filter's."""
+    both_off = ["alter vup dc = 0", f"alter vupb dc = {vdd}", "alter vdn dc = 0", f"alter vdnb dc = {vdd}"]
+    runs = noise_runs([("v(cp_sense)", "vctl", NOISE_GRID, "pump_on.raw")])
+    runs += both_off
+    runs += noise_runs([("v(cp_sense)", "vctl", NOISE_GRID, "pump_off.raw"),
+                        ("v(lpf_sense)", "vfil", NOISE_GRID, "filter.raw")], first=1)[1:]
+    return f"""
+Vdd     vdd   0 {vdd}
+Ven     en    0 {vdd}
+Vpe     pump_en 0 {vdd}
+Vpin    pin   0 0
+Vup     up    0 {vdd}
+Vupb    upb   0 0
+Vdn     dn    0 {vdd}
+Vdnb    dnb   0 0
+Vctl    vctrl 0 dc {vctrl} ac 1
+Hcp     cp_sense 0 Vctl 1
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xcp     vdd 0 up upb dn dnb pump_en pin vpin ib_cp ib_ugb vctrl   cp
+
+Vfil    vfil  0 dc {vctrl} ac 1
+Hlpf    lpf_sense 0 Vfil 1
+Xlpf    vfil  0 lpf
+.control
+""" + "\n".join(runs) + "\n.endc\n"
+
+
+def pump_noise(deck, vctrl):
+    """Current noise (A^2/Hz) on VCTRL: pump on, pump off, filter resistor; with their frequencies."""
+    deck.run("pump_noise", pump_noise_body(deck.vdd, vctrl))
+    found = {name: spectrum(read_raw(deck.folder / f"{name}.raw")) for name in ("pump_on", "pump_off", "filter")}
+    frequency = found["pump_on"][0]
+    for name, (other, _) in found.items():
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise BenchError(f"{name}: the noise runs' frequencies differ")
+    return frequency, {name: density for name, (_, density) in found.items()}
+
+
+# ------------------------------------------------------------------------------
+# VCO: band at VPIN
+# ------------------------------------------------------------------------------
+
+def band_ends_times():
+    return [(0.0, ENDS_SETTLE - ENDS_READ, ENDS_SETTLE),
+            (ENDS_SETTLE, ENDS_SETTLE + ENDS_HOLD - ENDS_READ, ENDS_SETTLE + ENDS_HOLD)]
+
+
+def band_ends_body(vdd, vctrl, code):
+    times = band_ends_times()
+    bank = oscillator.code_steps(vdd, [0, fit.BANDS - 1], times)
+    return oscillator.oscillator_circuit(vdd, vctrl, code, bank) + f"""
+.control
+save v(tank)
+tran {SENSE_STEP} {times[-1][2]:.6e} 0 {SENSE_STEP}
+wrdata ends.txt v(tank)
+.endc
+"""
+
+
+def band_between(lowest, highest, target, bands=fit.BANDS):
+    """(band, its frequency) nearest the target, from the frequencies of the lowest and highest codes.
+
+    The bank's cells are equal and each adds its capacitance when on, so
+    1 / f^2 is linear in the code.
+    """
+    if not (lowest > highest > 0):
+        raise BenchError(f"the bank's ends at {lowest / 1e9:.4f} and {highest / 1e9:.4f} GHz do not fall with the code")
+    codes = np.arange(bands)
+    frequency = 1 / np.sqrt(lowest ** -2 + (highest ** -2 - lowest ** -2) * codes / (bands - 1))
+    band = int(np.argmin(np.abs(frequency - target)))
+    return band, float(frequency[band])
+
+
+def band_ends(deck, vctrl, code):
+    """Band nearest the target at vctrl from a run of the lowest and highest codes."""
+    deck.run("ends", band_ends_body(deck.vdd, vctrl, code))
+    t, tank = measure.read_wrdata(deck.folder / "ends.txt", ["tank"])["tank"]
+    found = [oscillator.mean_frequency(t, tank, begin, end) for _, begin, end in band_ends_times()]
+    return band_between(*found, TARGET)
+
+
+# ------------------------------------------------------------------------------
+# VCO: sensitivities from one transient
+# ------------------------------------------------------------------------------
+
+def segment_times():
+    """(start, end) of the base, VCTRL step, base, tail step and base segments."""
+    return [(SETTLE + k * SEGMENT, SETTLE + (k + 1) * SEGMENT) for k in range(5)]
+
+
+def step_pwl(base, step, start, stop, edge=100e-12):
+    return (f"pwl(0 {base} {start:.6e} {base} {start + edge:.6e} {base + step} "
+            f"{stop:.6e} {base + step} {stop + edge:.6e} {base})")
+
+
+def sensitivity_body(vdd, vctrl, code, band):
+    segments = segment_times()
+    ramp = step_pwl(vctrl, VCTRL_STEP, *segments[1])
+    tail = step_pwl(0, TAIL_STEP, *segments[3])
+    probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl)"
+    # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
+    return oscillator.oscillator_circuit(vdd, ramp, code, band) + f"""
+Istep   xvco.tail 0 {tail}
+.control
+save {probes}
+tran {SENSE_STEP} {segments[-1][1]:.6e} 0 {SENSE_STEP}
+wrdata sensitivity.txt {probes}
+.endc
+"""
+
+
+def frequency_in(t, tank, end, span=READ):
+    return oscillator.mean_frequency(t, tank, end - span, end)
+
+
+def drift_free(before, during, after, size):
+    """Change per unit of a step applied between two equal base segments, with linear drift taken out."""
+    return (during - (before + after) / 2) / size
+
+
+def bias_points(t, tank, plus, minus, tail, end, count=BIAS_POINTS):
+    """Node voltages at count phases of the last whole tank period before end, from its rising edge."""
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    edges = edges[edges < end]
+    if edges.size < 2:
+        raise BenchError("no whole tank period for the bias points")
+    start, period = edges[-2], edges[-1] - edges[-2]
+    phases = np.arange(count) / count
+    at = start + phases * period
+    return phases, np.interp(at, t, plus), np.interp(at, t, minus), measure.window_mean(t, tail, start, edges[-1])
+
+
+def vco_sensitivities(deck, vctrl, code, band):
+    """KVCO (Hz/V), df/dI of the tail (Hz/A), capacitance on VCTRL (F), frequency and bias points."""
+    deck.run("sensitivity", sensitivity_body(deck.vdd, vctrl, code, band))
+    names = ["tank", "plus", "minus", "tail", "current"]
+    waves = measure.read_wrdata(deck.folder / "sensitivity.txt", names)
+    t, tank = waves["tank"]
+    segments = segment_times()
+    frequency = [frequency_in(t, tank, end) for _, end in segments]
+    kvco = drift_free(frequency[0], frequency[1], frequency[2], VCTRL_STEP)
+    tail_gain = drift_free(frequency[2], frequency[3], frequency[4], TAIL_STEP)
+
+    # charge that the step draws into VCTRL over a quarter segment, less the leakage before it
+    current = -waves["current"][1]
+    step = segments[1][0]
+    leak = measure.window_mean(t, current, step - 10e-9, step)
+    charge = measure.window_mean(t, current - leak, step, step + SEGMENT / 4) * SEGMENT / 4
+    points = bias_points(t, tank, waves["plus"][1], waves["minus"][1], waves["tail"][1], segments[0][1])
+    return {"kvco": kvco, "tail_gain": tail_gain, "cvar": charge / VCTRL_STEP, "frequency": frequency[0],
+            "points": points}
+
+
+# ------------------------------------------------------------------------------
+# VCO: impulse sensitivity function
+# ------------------------------------------------------------------------------
+
+def kick_times(period):
+    """Kick centres KICK_SPACING periods apart.
+
+    The fraction of a period is the golden section, so the kicks' phases
+    spread over the cycle even when the tank runs a few per mille off the
+    period given.
+    """
+    return KICK_SETTLE + np.arange(KICKS) * KICK_SPACING * period
+
+
+def kick_pwl(times, charge=KICK_CHARGE, rise=KICK_RISE):
+    """Triangles of charge each, centred on times; the peak is charge / rise."""
+    peak = charge / rise
+    points = ["0 0"]
+    for centre in times:
+        points += [f"{centre - rise:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + rise:.6e} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def isf_body(vdd, vctrl, code, band, kicks, stop):
+    # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
+    return oscillator.oscillator_circuit(vdd, vctrl, code, band) + f"""
+Ikick   ckn ckp {kick_pwl(kicks)}
+.control
+save v(tank)
+tran {KICK_STEP} {stop:.6e} 0 {KICK_STEP}
+wrdata isf.txt v(tank)
+.endc
+"""
+
+
+def isf(deck, vctrl, code, band, period):
+    """(phases, Gamma / q_max in rad/C) of the tank for a differential charge."""
+    kicks = kick_times(period)
+    stop = kicks[-1] + (KICK_SPACING - 2) * period
+    deck.run("isf", isf_body(deck.vdd, vctrl, code, band, kicks, stop))
+    waves = measure.read_wrdata(deck.folder / "isf.txt", ["tank"])
+    edges = measure.crossings(*waves["tank"], 0.0, "rise")
+    return noise.sensitivity(edges, kicks, KICK_CHARGE)
+
+
+# ------------------------------------------------------------------------------
+# VCO: noise at the cycle's bias points and of the tail
+# ------------------------------------------------------------------------------
+
+def held_body(vdd, vctrl, code, band, plus, minus, tail=None):
+    """The VCO with its loads at one bias point: OUTP and OUTN held by sources that sense their current."""
+    hold = f"""
+Vhp     ckp 0 dc {plus:.6f} ac 1
+Vhn     ckn 0 dc {minus:.6f}
+Hp      sense_p 0 Vhp 0.5
+Hn      sense_n 0 Vhn 0.5
+"""
+    if tail is not None:
+        hold += f"Vtail   xvco.tail 0 dc {tail:.6f}\nHtail   sense_t 0 Vtail 1\n"
+    return oscillator.oscillator_circuit(vdd, vctrl, code, band) + hold
+
+
+def tank_noise_body(vdd, vctrl, code, band, points, carrier):
+    """Differential noise current of the tank, half of i(OUTP) less i(OUTN), at each bias point."""
+    _, plus, minus, _ = points
+    lines = ["set filetype=ascii"]
+    for number, (high, low) in enumerate(zip(plus, minus)):
+        lines += [f"alter vhp dc = {high:.6f}", f"alter vhn dc = {low:.6f}",
+                  f"noise v(sense_p, sense_n) vhp lin 2 {carrier:.6e} {carrier * 1.01:.6e} 1",
+                  f"setplot noise{2 * number + 1}", f"write tank_{number}.raw"]
+    return held_body(vdd, vctrl, code, band, plus[0], minus[0]) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def tank_noise(deck, vctrl, code, band, points, carrier):
+    deck.run("tank_noise", tank_noise_body(deck.vdd, vctrl, code, band, points, carrier))
+    return np.array([spectrum(read_raw(deck.folder / f"tank_{number}.raw"))[1][0] for number in range(len(points[0]))])
+
+
+def tail_noise_body(vdd, vctrl, code, band, points):
+    _, plus, minus, tail = points
+    middle = (np.mean(plus) + np.mean(minus)) / 2
+    lines = noise_runs([("v(sense_t)", "vhp", NOISE_GRID, "tail.raw")])
+    return held_body(vdd, vctrl, code, band, middle, middle, tail) + ".control\n" + "\n".join(lines) + "\n.endc\n"
+
+
+def tail_noise(deck, vctrl, code, band, points):
+    """Noise current (A^2/Hz) of the tail DAC and its reference, with the tank at its common mode.
+
+    The pair's own noise also reaches the held tail, but it moves the
+    frequency through the ISF's mean rather than through the tail current,
+    so it is taken out here.
+    """
+    deck.run("tail_noise", tail_noise_body(deck.vdd, vctrl, code, band, points))
+    return spectrum(read_raw(deck.folder / "tail.raw"), leave=PAIR)
+
+
+# ------------------------------------------------------------------------------
+# Whole bench
+# ------------------------------------------------------------------------------
+
+def measure_all(deck):
+    """Every simulation of the budget, two at a time."""
+    vpin = round(deck.vdd / 2, 6)
+
+    def pump_chain():
+        return (characterise.pump_and_filter(deck, characterise.GRID), characterise.reset_width(deck),
+                pump_noise(deck, vpin))
+
+    def noise_chain(code, band, vco, carrier):
+        return (tank_noise(deck, vpin, code, band, vco["points"], carrier),
+                tail_noise(deck, vpin, code, band, vco["points"]))
+
+    # two workers, so never more than two ngspice runs at once
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
+        pumped = pool.submit(pump_chain)
+        levels = amplitude.result()
+        code = held_code([entry[2] for entry in levels])
+        chosen = pool.submit(band_ends, deck, vpin, code)
+        delay = pool.submit(characterise.divider_delay, deck, levels[code][0])
+        band, carrier = chosen.result()
+
+        # the kicks are timed from the period that the sensitivity run measures in the band
+        vco = pool.submit(vco_sensitivities, deck, vpin, code, band).result()
+        kicked = pool.submit(isf, deck, vpin, code, band, 1 / vco["frequency"])
+        chain = pool.submit(noise_chain, code, band, vco, vco["frequency"])
+        (pump, width, (frequency, currents)), div_delay = pumped.result(), delay.result()
+        tank, tail = chain.result()
+        phases, gamma = kicked.result()
+    return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
+            "pump_frequency": frequency, "currents": currents, "vco": vco, "tank": tank, "tail": tail,
+            "phases": phases, "gamma": gamma, "carrier": vco["frequency"]}
+
+
+def lock_loop(found):
+    """The linear loop at the lock point, from the measured blocks."""
+    pump, vco = found["pump"], found["vco"]
+    if not vco["kvco"] > 0:
+        raise BenchError(f"a VCO gain of {vco['kvco'] / 1e6:.1f} MHz/V at VPIN")
+    volts = found["vpin"] + (TARGET - vco["frequency"]) / vco["kvco"]
+    icp = float(np.interp(volts, characterise.GRID, (pump["iup"] + pump["idn"]) / 2))
+    c2 = pump["c2_filter_f"] + pump["c_pump_f"] + fit.wire_on_vctrl() + vco["cvar"]
+    loop = noise.Loop(icp, vco["kvco"], pump["r_ohm"], pump["c1_f"], c2, 0.5 / F_REF + found["div_delay"], F_REF)
+    return noise.checked_loop(loop), volts
+
+
+def sources(found, loop, frequency):
+    """Each source's S_phi (rad^2/Hz) at the VCO on the offset grid."""
+    def on_grid(measured, density):
+        return np.exp(np.interp(np.log(frequency), np.log(measured), np.log(np.maximum(density, 1e-60))))
+
+    currents = found["currents"]
+    pump = noise.pump_average(currents["pump_on"], currents["pump_off"], found["width"], 1 / F_REF)
+    tail_frequency, tail = found["tail"]
+    cycle = np.arange(ISF_GRID) / ISF_GRID
+    tank = noise.periodic(np.arange(BIAS_POINTS) / BIAS_POINTS, found["tank"], cycle)
+    white = noise.vco_white(frequency, noise.periodic(found["phases"], found["gamma"], cycle), tank)
+    flicker = noise.vco_modulation(frequency, found["vco"]["tail_gain"], on_grid(tail_frequency, tail))
+    return {
+        "pump": noise.pump_current(frequency, on_grid(found["pump_frequency"], pump), loop),
+        "filter": noise.pump_current(frequency, on_grid(found["pump_frequency"], currents["filter"]), loop),
+        "reference": noise.reference(frequency, loop),
+        "vco_white": noise.shaped_vco(frequency, white, loop),
+        "vco_flicker": noise.shaped_vco(frequency, flicker, loop),
+    }
+
+
+def write_spectra(path, frequency, spectra, heading):
+    names = list(spectra)
+    table = np.column_stack([frequency] + [noise.dbc(noise.divided(spectra[name])) for name in names])
+    np.savetxt(path, table, fmt="%.6e", header=heading + "\nfrequency_hz " + " ".join(f"{name}_dbc" for name in names))
+
+
+def plot(path, frequency, spectra, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for name, density in spectra.items():
+        axes.semilogx(frequency, noise.dbc(noise.divided(density)), label=name.replace("_", " "),
+                      linewidth=2 if name == "total" else 1)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) at the I output (dBc/Hz)")
+    axes.set_title(title, fontsize=10)
+    axes.set_ylim(-170, -80)
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--plot", action="store_true")
+    args = parser.parse_args()
+
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "noise" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    started = time.monotonic()
+    deck = Deck(folder, [], args.corner)
+    found = measure_all(deck)
+    loop, volts = lock_loop(found)
+    frequency = noise.offsets()
+    spectra = sources(found, loop, frequency)
+    total, shares = noise.budget(frequency, spectra, found["carrier"])
+    bandwidth, phase = linear.margin(loop.icp, loop.kvco, loop.r, loop.c1, loop.c2, loop.delay)
+
+    print("# estimate from .noise at bias points and the ISF of a noiseless transient, schematic")
+    print(f"band_code = {found['band']}")
+    print(f"amp_code = {found['code']}")
+    print(f"vctrl_lock_v = {volts:.4f}")
+    print(f"kvco_mhz_per_v = {loop.kvco / 1e6:.2f}")
+    print(f"tail_gain_mhz_per_ma = {found['vco']['tail_gain'] / 1e9:.3f}")
+    print(f"cvar_pf = {found['vco']['cvar'] * 1e12:.4f}")
+    print(f"icp_ua = {loop.icp * 1e6:.2f}")
+    print(f"pfd_reset_ps = {found['width'] * 1e12:.1f}")
+    print(f"bw_mhz = {bandwidth / 1e6:.4f}")
+    print(f"pm_deg = {phase:.3f}")
+    print(f"isf_rms_per_pc = {np.sqrt(np.mean(found['gamma'] ** 2)) * 1e-12:.5f}")
+    print(f"isf_mean_per_pc = {np.mean(found['gamma']) * 1e-12:.5f}")
+    for name, value in shares.items():
+        print(f"{name}_ps = {value * 1e12:.4f}")
+    print(f"jitter_ps = {total * 1e12:.4f}")
+
+    spectra["total"] = sum(spectra.values())
+    write_spectra(folder / "phase_noise.txt", frequency, spectra,
+                  f"L(f) by source at the I output, corner {args.corner}, schematic; an estimate from .noise and the ISF")
+    if args.plot:
+        plot(folder / "phase_noise.png", frequency, spectra,
+             f"phase noise by source, {args.corner}, schematic (estimate), {total * 1e12:.2f} ps rms")
+    print(f"# {time.monotonic() - started:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, measure.MeasureError) as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

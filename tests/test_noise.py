@@ -1,0 +1,263 @@
+# ==============================================================================
+# test_noise.py : jitter integration, loop shaping, ISF and raw-file reading
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from bench import noise as bench
+from bench.deck import BenchError
+from model import noise
+
+LOOP = noise.Loop(icp=200e-6, kvco=200e6, r=12e3, c1=30e-12, c2=1.9e-12, delay=5.7e-9)
+CARRIER = 3.2e9
+
+
+# ------------------------------------------------------------------------------
+# Integration and jitter
+# ------------------------------------------------------------------------------
+
+def test_flat_spectrum_gives_textbook_jitter():
+    frequency = noise.offsets(points=7)
+    flat = np.full_like(frequency, 1e-14)
+    expected = np.sqrt(1e-14 * (noise.F_HIGH - noise.F_LOW)) / (2 * np.pi * 1.6e9)
+    assert noise.jitter(frequency, flat, 1.6e9) == pytest.approx(expected, rel=1e-9)
+
+
+def test_falling_spectrum_integrates_exactly_on_a_coarse_grid():
+    frequency = noise.offsets(points=5)
+    for power, exact in ((2, 1e-2 * (1 / noise.F_LOW - 1 / noise.F_HIGH)),
+                         (1, 1e-2 * np.log(noise.F_HIGH / noise.F_LOW))):
+        assert noise.integrate(frequency, 1e-2 / frequency ** power) == pytest.approx(exact, rel=1e-9)
+
+
+def test_divide_by_two_is_six_db_and_keeps_the_jitter_in_seconds():
+    frequency = noise.offsets()
+    spectrum = 1e-6 / frequency ** 2
+    assert noise.dbc(spectrum)[0] - noise.dbc(noise.divided(spectrum))[0] == pytest.approx(20 * np.log10(2))
+    at_vco = noise.jitter(frequency, spectrum, CARRIER)
+    total, shares = noise.budget(frequency, {"a": spectrum}, CARRIER)
+    assert total == pytest.approx(at_vco) and shares["a"] == pytest.approx(at_vco)
+
+
+def test_sources_add_in_power():
+    frequency = noise.offsets()
+    one, two = np.full_like(frequency, 1e-14), np.full_like(frequency, 4e-14)
+    total, shares = noise.budget(frequency, {"one": one, "two": two}, CARRIER)
+    assert total == pytest.approx(np.hypot(shares["one"], shares["two"]))
+    assert shares["two"] == pytest.approx(2 * shares["one"])
+
+
+@pytest.mark.parametrize("frequency, spectrum", [
+    ([1e4, 1e5], [1e-12]),
+    ([1e5, 1e4], [1e-12, 1e-12]),
+    ([1e4, 1e5], [1e-12, -1e-12]),
+    ([1e4, 1e5], [1e-12, np.nan]),
+])
+def test_garbled_spectrum_fails(frequency, spectrum):
+    with pytest.raises(BenchError):
+        noise.integrate(frequency, spectrum)
+
+
+def test_no_source_fails():
+    with pytest.raises(BenchError):
+        noise.budget(noise.offsets(), {}, CARRIER)
+
+
+# ------------------------------------------------------------------------------
+# Loop shaping
+# ------------------------------------------------------------------------------
+
+def test_low_pass_passes_dc_and_cuts_far_out():
+    near, far = LOOP.low_pass(np.array([1e3, 1e9]))
+    assert near == pytest.approx(1, abs=1e-4)
+    assert far < 1e-6
+
+
+def test_high_pass_cuts_dc_and_passes_far_out():
+    near, far = LOOP.high_pass(np.array([1e3, 1e9]))
+    assert near < 1e-8
+    assert far == pytest.approx(1, abs=1e-3)
+
+
+def test_pump_current_reaches_the_vco_as_two_pi_n_over_icp():
+    current = 1e-22
+    phase = noise.pump_current(np.array([1e3]), np.array([current]), LOOP)[0]
+    assert phase == pytest.approx(current * (2 * np.pi * 32 / 200e-6) ** 2, rel=1e-3)
+
+
+def test_reference_floor_times_n_squared_in_band():
+    phase = noise.reference(np.array([1e3]), LOOP)[0]
+    assert noise.dbc(phase) == pytest.approx(-150 + 20 * np.log10(32), abs=1e-3)
+
+
+def test_pump_share_follows_the_on_time():
+    assert noise.pump_average(1.0, 0.0, 1e-9, 10e-9) == pytest.approx(0.1)
+    assert noise.pump_average(0.0, 1.0, 1e-9, 10e-9) == pytest.approx(0.9)
+    for width in (0.0, 10e-9, -1e-9):
+        with pytest.raises(BenchError):
+            noise.pump_average(1.0, 0.0, width, 10e-9)
+
+
+def test_loop_with_no_gain_fails():
+    with pytest.raises(BenchError):
+        noise.pump_current(np.array([1e3]), np.array([1e-22]),
+                           noise.Loop(0.0, 200e6, 12e3, 30e-12, 1.9e-12, 5.7e-9))
+
+
+# ------------------------------------------------------------------------------
+# VCO sources
+# ------------------------------------------------------------------------------
+
+def test_white_vco_noise_is_hajimiri_for_a_flat_isf():
+    gamma, q_max, current = 0.5, 1e-12, 1e-22
+    frequency = np.array([1e6])
+    phase = noise.vco_white(frequency, np.full(16, gamma / q_max), np.full(16, current))[0]
+    assert phase / 2 == pytest.approx(gamma ** 2 * current / (8 * np.pi ** 2 * 1e12 * q_max ** 2))
+
+
+def test_white_vco_noise_weights_the_isf_where_the_noise_is():
+    phases = np.arange(16) / 16
+    gamma = np.where(phases < 0.5, 1.0, 0.0)
+    loud_where_sensitive = noise.vco_white(1e6, gamma, np.where(phases < 0.5, 1.0, 0.0))
+    loud_elsewhere = noise.vco_white(1e6, gamma, np.where(phases < 0.5, 0.0, 1.0))
+    assert loud_where_sensitive > 0 and loud_elsewhere == 0
+
+
+def test_modulation_noise_falls_as_one_over_f_squared():
+    phase = noise.vco_modulation(np.array([1e5, 1e6]), 1e9, np.array([1e-20, 1e-20]))
+    assert phase[0] == pytest.approx(1e18 * 1e-20 / 1e10)
+    assert phase[0] / phase[1] == pytest.approx(100)
+
+
+# ------------------------------------------------------------------------------
+# ISF from kicks
+# ------------------------------------------------------------------------------
+
+PERIOD = 312.5e-12
+
+
+def kicked_edges(kicks, shifts, count=400):
+    """Edges of an oscillator whose phase jumps by shifts[k] (rad) at kicks[k]."""
+    edges = np.arange(count) * PERIOD + 5e-12
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick] -= shift / (2 * np.pi) * PERIOD
+    return edges
+
+
+def test_kick_response_reads_a_known_advance():
+    kick = 20.25 * PERIOD + 5e-12
+    edges = kicked_edges([kick], [0.02])
+    phase, shift = noise.kick_response(edges, kick)
+    assert phase == pytest.approx(0.25, abs=1e-6)
+    assert shift == pytest.approx(0.02, rel=1e-6)
+
+
+def test_kick_response_sign_of_a_delay():
+    kick = 20.75 * PERIOD + 5e-12
+    _, shift = noise.kick_response(kicked_edges([kick], [-0.01]), kick)
+    assert shift == pytest.approx(-0.01, rel=1e-6)
+
+
+def test_isf_from_a_known_sine_response():
+    charge = 20e-15
+    phases = (np.arange(24) + 0.5) / 24
+    shifts = 0.01 * np.sin(2 * np.pi * phases) + 0.002
+    # each kick lands at its phase of the edges as earlier kicks left them
+    moved = np.concatenate([[0.0], np.cumsum(shifts)[:-1]]) / (2 * np.pi) * PERIOD
+    kicks = (np.arange(24) * 32 + 10 + phases) * PERIOD + 5e-12 - moved
+    found_phases, gamma = noise.sensitivity(kicked_edges(kicks, shifts, 820), kicks, charge)
+    assert found_phases == pytest.approx(phases, abs=1e-6)
+    assert gamma == pytest.approx(shifts / charge, rel=1e-5)
+
+
+def test_isf_needs_edges_round_each_kick():
+    kick = 3 * PERIOD
+    with pytest.raises(BenchError):
+        noise.kick_response(kicked_edges([kick], [0.01], 40), kick)
+    with pytest.raises(BenchError):
+        noise.sensitivity(kicked_edges([], [], 400), [100 * PERIOD] * 4, 20e-15)
+
+
+def test_periodic_interpolation_wraps():
+    assert noise.periodic([0.0, 0.5], [0.0, 2.0], 0.75) == pytest.approx(1.0)
+    assert noise.periodic([0.0, 0.5], [0.0, 2.0], 1.25) == pytest.approx(1.0)
+
+
+# ------------------------------------------------------------------------------
+# Bench helpers
+# ------------------------------------------------------------------------------
+
+RAW = """Title: * pump noise
+Date: today
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tinoise_spectrum\tvoltage-density
+\t2\tonoise_m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt\tvoltage-density
+\t3\tonoise_m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt_id\tvoltage-density
+\t4\tonoise_spectrum\tvoltage-density
+Values:
+ 0\t1.0e+04
+\t1.0e-06
+\t3.0e-12
+\t1.0e-12
+\t5.0e-12
+ 1\t1.0e+05
+\t1.0e-06
+\t0.0e+00
+\t0.0e+00
+\t2.0e-12
+"""
+
+
+def test_raw_file_and_device_removal(tmp_path):
+    path = tmp_path / "tail.raw"
+    path.write_text(RAW)
+    frequency, density = bench.spectrum(bench.read_raw(path))
+    assert frequency == pytest.approx([1e4, 1e5])
+    assert density == pytest.approx([25e-24, 4e-24])
+    _, without = bench.spectrum(bench.read_raw(path), leave=("xvco.xmn1.",))
+    assert without == pytest.approx([16e-24, 4e-24])
+    with pytest.raises(BenchError):
+        bench.spectrum(bench.read_raw(path), leave=("xvco.xmn9.",))
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "cut.raw"
+    path.write_text(RAW[:RAW.index(" 1\t1.0e+05")])
+    with pytest.raises(BenchError):
+        bench.read_raw(path)
+    with pytest.raises(BenchError):
+        bench.read_raw(tmp_path / "missing.raw")
+
+
+def test_step_change_takes_out_linear_drift():
+    assert bench.drift_free(100.0, 160.0, 120.0, 2.0) == pytest.approx(25.0)
+    assert bench.drift_free(120.0, 160.0, 100.0, 2.0) == pytest.approx(25.0)
+
+
+def largest_gap(phases):
+    ordered = np.sort(np.asarray(phases) % 1)
+    return np.max(np.diff(np.concatenate([ordered, [ordered[0] + 1]])))
+
+
+@pytest.mark.parametrize("error", [0.0, 0.002, -0.002])
+def test_kicks_spread_over_the_cycle_with_the_period_off(error):
+    times = bench.kick_times(PERIOD)
+    assert largest_gap((times - times[0]) / (PERIOD * (1 + error))) < 0.2
+
+
+def test_band_between_the_ends():
+    # 1 / f^2 linear in the code: code 5 of 0 to 15 sits at 1 / f^2 one third of the way
+    lowest, highest = 3.5e9, 2.9e9
+    wanted = 1 / np.sqrt(lowest ** -2 + (highest ** -2 - lowest ** -2) * 5 / 15)
+    band, frequency = bench.band_between(lowest, highest, wanted)
+    assert band == 5 and frequency == pytest.approx(wanted)
+    assert bench.band_between(lowest, highest, 4e9)[0] == 0
+    assert bench.band_between(lowest, highest, 2e9)[0] == 15
+    with pytest.raises(BenchError):
+        bench.band_between(highest, lowest, wanted)
