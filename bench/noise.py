@@ -44,10 +44,12 @@ KICK_STEP = 2e-12
 ISF_GRID = 96
 
 SETTLE = 80e-9
-SEGMENT = 50e-9
+SENSE_TIME = 50e-9
 READ = 25e-9
+EDGE = 100e-12
+CHARGE_TIME = 12.5e-9
 VCTRL_STEP = 0.03
-TAIL_STEP = 50e-6
+TAIL_STEP = 100e-6
 SENSE_STEP = 6e-12
 BIAS_POINTS = 16
 
@@ -192,39 +194,30 @@ def band_ends(deck, vctrl, code):
 # VCO: sensitivities from one transient
 # ------------------------------------------------------------------------------
 
-def segment_times():
-    """(start, end) of the base, VCTRL step, base, tail step and base segments."""
-    return [(SETTLE + k * SEGMENT, SETTLE + (k + 1) * SEGMENT) for k in range(5)]
-
-
-def step_pwl(base, step, start, stop, edge=100e-12):
-    return (f"pwl(0 {base} {start:.6e} {base} {start + edge:.6e} {base + step} "
-            f"{stop:.6e} {base + step} {stop + edge:.6e} {base})")
-
-
-def sensitivity_body(vdd, vctrl, code, band):
-    segments = segment_times()
-    ramp = step_pwl(vctrl, VCTRL_STEP, *segments[1])
-    tail = step_pwl(0, TAIL_STEP, *segments[3])
+def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0):
+    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end."""
+    stop = SETTLE + SENSE_TIME
+    ramp = f"pwl(0 {vctrl} {SETTLE:.6e} {vctrl} {SETTLE + EDGE:.6e} {vctrl + vctrl_step} {stop:.6e} {vctrl + vctrl_step})"
+    tail = f"pwl(0 0 {SETTLE:.6e} 0 {SETTLE + EDGE:.6e} {tail_step} {stop:.6e} {tail_step})"
     probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl)"
     # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
     return oscillator.oscillator_circuit(vdd, ramp, code, band) + f"""
 Istep   xvco.tail 0 {tail}
 .control
 save {probes}
-tran {SENSE_STEP} {segments[-1][1]:.6e} 0 {SENSE_STEP}
-wrdata sensitivity.txt {probes}
+tran {SENSE_STEP} {stop:.6e} 0 {SENSE_STEP}
+wrdata {name}.txt {probes}
 .endc
 """
 
 
-def frequency_in(t, tank, end, span=READ):
-    return oscillator.mean_frequency(t, tank, end - span, end)
+def sensitivity_run(deck, name, vctrl, code, band, **steps):
+    deck.run(name, sensitivity_body(name, deck.vdd, vctrl, code, band, **steps))
+    return measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "plus", "minus", "tail", "current"])
 
 
-def drift_free(before, during, after, size):
-    """Change per unit of a step applied between two equal base segments, with linear drift taken out."""
-    return (during - (before + after) / 2) / size
+def frequency_in(waves, begin=SETTLE + SENSE_TIME - READ, end=SETTLE + SENSE_TIME):
+    return oscillator.mean_frequency(*waves["tank"], begin, end)
 
 
 def bias_points(t, tank, plus, minus, tail, end, count=BIAS_POINTS):
@@ -239,25 +232,29 @@ def bias_points(t, tank, plus, minus, tail, end, count=BIAS_POINTS):
     return phases, np.interp(at, t, plus), np.interp(at, t, minus), measure.window_mean(t, tail, start, edges[-1])
 
 
-def vco_sensitivities(deck, vctrl, code, band):
-    """KVCO (Hz/V), df/dI of the tail (Hz/A), capacitance on VCTRL (F), frequency and bias points."""
-    deck.run("sensitivity", sensitivity_body(deck.vdd, vctrl, code, band))
-    names = ["tank", "plus", "minus", "tail", "current"]
-    waves = measure.read_wrdata(deck.folder / "sensitivity.txt", names)
-    t, tank = waves["tank"]
-    segments = segment_times()
-    frequency = [frequency_in(t, tank, end) for _, end in segments]
-    kvco = drift_free(frequency[0], frequency[1], frequency[2], VCTRL_STEP)
-    tail_gain = drift_free(frequency[2], frequency[3], frequency[4], TAIL_STEP)
+def step_charge(base, stepped, start, span):
+    """Charge (C) that a stepped run draws into VCTRL over span after start, beyond the base run's."""
+    (t, current), (other, reference) = base["current"], stepped["current"]
+    extra = np.interp(t, other, reference) - current
+    return -measure.window_mean(t, extra, start, start + span) * span
 
-    # charge that the step draws into VCTRL over a quarter segment, less the leakage before it
-    current = -waves["current"][1]
-    step = segments[1][0]
-    leak = measure.window_mean(t, current, step - 10e-9, step)
-    charge = measure.window_mean(t, current - leak, step, step + SEGMENT / 4) * SEGMENT / 4
-    points = bias_points(t, tank, waves["plus"][1], waves["minus"][1], waves["tail"][1], segments[0][1])
-    return {"kvco": kvco, "tail_gain": tail_gain, "cvar": charge / VCTRL_STEP, "frequency": frequency[0],
-            "points": points}
+
+def vco_sensitivities(base, vctrl_run, tail_run):
+    """KVCO (Hz/V), df/dI of the tail (Hz/A), capacitance on VCTRL (F), frequency and bias points.
+
+    Each gain is the stepped run's frequency less the base run's over the
+    same window, 25 to 50 ns after the step, so the slow settling of the
+    varactor reference, the same in every run, drops out. The varactor gates
+    have only partly followed VCTRL by then, as they have at the loop's
+    crossover.
+    """
+    frequency = frequency_in(base)
+    kvco = (frequency_in(vctrl_run) - frequency) / VCTRL_STEP
+    tail_gain = (frequency_in(tail_run) - frequency) / TAIL_STEP
+    cvar = step_charge(base, vctrl_run, SETTLE, CHARGE_TIME) / VCTRL_STEP
+    t, tank = base["tank"]
+    points = bias_points(t, tank, base["plus"][1], base["minus"][1], base["tail"][1], SETTLE)
+    return {"kvco": kvco, "tail_gain": tail_gain, "cvar": cvar, "frequency": frequency, "points": points}
 
 
 # ------------------------------------------------------------------------------
@@ -268,8 +265,8 @@ def kick_times(period):
     """Kick centres KICK_SPACING periods apart.
 
     The fraction of a period is the golden section, so the kicks' phases
-    spread over the cycle even when the tank runs a few per mille off the
-    period given.
+    spread over the cycle even when the tank runs a couple of per mille off
+    the period given.
     """
     return KICK_SETTLE + np.arange(KICKS) * KICK_SPACING * period
 
@@ -382,8 +379,11 @@ def measure_all(deck):
         delay = pool.submit(characterise.divider_delay, deck, levels[code][0])
         band, carrier = chosen.result()
 
-        # the kicks are timed from the period that the sensitivity run measures in the band
-        vco = pool.submit(vco_sensitivities, deck, vpin, code, band).result()
+        # the kicks are timed from the period that the base run measures in the band
+        runs = [pool.submit(sensitivity_run, deck, name, vpin, code, band, **steps)
+                for name, steps in (("base", {}), ("vctrl_step", {"vctrl_step": VCTRL_STEP}),
+                                    ("tail_step", {"tail_step": TAIL_STEP}))]
+        vco = vco_sensitivities(*(run.result() for run in runs))
         kicked = pool.submit(isf, deck, vpin, code, band, 1 / vco["frequency"])
         chain = pool.submit(noise_chain, code, band, vco, vco["frequency"])
         (pump, width, (frequency, currents)), div_delay = pumped.result(), delay.result()

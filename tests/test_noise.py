@@ -235,9 +235,14 @@ def test_garbled_raw_file_fails(tmp_path):
         bench.read_raw(tmp_path / "missing.raw")
 
 
-def test_step_change_takes_out_linear_drift():
-    assert bench.drift_free(100.0, 160.0, 120.0, 2.0) == pytest.approx(25.0)
-    assert bench.drift_free(120.0, 160.0, 100.0, 2.0) == pytest.approx(25.0)
+def test_step_charge_against_the_base_run():
+    t = np.linspace(0, 20e-9, 2001)
+    drift = 1e-6 * np.sin(t / 3e-9)
+    base = {"current": (t, drift)}
+    # the circuit draws 2 uA more into VCTRL for 5 ns; i(vctl) reads it as negative
+    stepped = {"current": (t, drift - np.where((t > 10e-9) & (t < 15e-9), 2e-6, 0.0))}
+    assert bench.step_charge(base, stepped, 10e-9, 10e-9) == pytest.approx(10e-15, rel=1e-2)
+    assert bench.step_charge(stepped, base, 10e-9, 10e-9) == pytest.approx(-10e-15, rel=1e-2)
 
 
 def largest_gap(phases):
