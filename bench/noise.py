@@ -56,13 +56,21 @@ BIAS_POINTS = 16
 NOISE_GRID = "dec 10 1e4 5e7"
 PAIR = ("xvco.xmn1.", "xvco.xmn2.")
 
+# At fast the kit gives a fully-on bank switch a negative thermal noise, which ngspice
+# prints as nan for that device while its total holds the small negative term. At tt
+# and slow those switches carry 0.3 % of the tank's noise, so the total is used.
+SWITCHES = (".xmsw.",)
+
 
 # ------------------------------------------------------------------------------
 # ngspice ASCII raw files
 # ------------------------------------------------------------------------------
 
-def read_raw(path):
-    """{name: values} of one plot in an ngspice ASCII raw file."""
+def read_raw(path, allowed=()):
+    """{name: values} of one plot in an ngspice ASCII raw file.
+
+    A value that is not finite fails unless its name holds an allowed entry.
+    """
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -78,15 +86,23 @@ def read_raw(path):
     if len(numbers) != points * (count + 1) or points < 1:
         raise BenchError(f"{path}: {len(numbers)} numbers for {points} points of {count} variables")
     table = np.array(numbers).reshape(points, count + 1)[:, 1:]
-    if not np.all(np.isfinite(table)):
-        raise BenchError(f"{path}: values that are not finite")
+    for k, name in enumerate(names):
+        if not np.all(np.isfinite(table[:, k])) and not any(part in name for part in allowed):
+            raise BenchError(f"{path}: {name} is not finite")
     return {name: table[:, k] for k, name in enumerate(names)}
+
+
+def unread(raw):
+    """Names in a plot whose values are not finite."""
+    return sorted(name for name, values in raw.items() if not np.all(np.isfinite(values)))
 
 
 def spectrum(raw, leave=()):
     """(frequency, output density squared) of a noise plot, less the devices whose names hold a leave entry."""
     if "frequency" not in raw or "onoise_spectrum" not in raw:
         raise BenchError("a noise plot needs frequency and onoise_spectrum")
+    if not (np.all(np.isfinite(raw["frequency"])) and np.all(np.isfinite(raw["onoise_spectrum"]))):
+        raise BenchError("a noise plot whose total is not finite")
     total = raw["onoise_spectrum"] ** 2
     for part in leave:
         devices = [name for name in raw if name.startswith("onoise") and part in name]
@@ -331,8 +347,10 @@ def tank_noise_body(vdd, vctrl, code, band, points, carrier):
 
 
 def tank_noise(deck, vctrl, code, band, points, carrier):
+    """Differential noise current (A^2/Hz) at each bias point and the device entries that read nan."""
     deck.run("tank_noise", tank_noise_body(deck.vdd, vctrl, code, band, points, carrier))
-    return np.array([spectrum(read_raw(deck.folder / f"tank_{number}.raw"))[1][0] for number in range(len(points[0]))])
+    raws = [read_raw(deck.folder / f"tank_{number}.raw", SWITCHES) for number in range(len(points[0]))]
+    return np.array([spectrum(raw)[1][0] for raw in raws]), sorted({name for raw in raws for name in unread(raw)})
 
 
 def tail_noise_body(vdd, vctrl, code, band, points):
@@ -350,7 +368,7 @@ def tail_noise(deck, vctrl, code, band, points):
     so it is taken out here.
     """
     deck.run("tail_noise", tail_noise_body(deck.vdd, vctrl, code, band, points))
-    return spectrum(read_raw(deck.folder / "tail.raw"), leave=PAIR)
+    return spectrum(read_raw(deck.folder / "tail.raw", SWITCHES), leave=PAIR)
 
 
 # ------------------------------------------------------------------------------
@@ -387,11 +405,11 @@ def measure_all(deck):
         kicked = pool.submit(isf, deck, vpin, code, band, 1 / vco["frequency"])
         chain = pool.submit(noise_chain, code, band, vco, vco["frequency"])
         (pump, width, (frequency, currents)), div_delay = pumped.result(), delay.result()
-        tank, tail = chain.result()
+        (tank, unread_names), tail = chain.result()
         phases, gamma = kicked.result()
     return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
             "pump_frequency": frequency, "currents": currents, "vco": vco, "tank": tank, "tail": tail,
-            "phases": phases, "gamma": gamma, "carrier": vco["frequency"]}
+            "phases": phases, "gamma": gamma, "carrier": vco["frequency"], "unread": unread_names}
 
 
 def lock_loop(found):
@@ -471,6 +489,8 @@ def main():
     bandwidth, phase = linear.margin(loop.icp, loop.kvco, loop.r, loop.c1, loop.c2, loop.delay)
 
     print("# estimate from .noise at bias points and the ISF of a noiseless transient, schematic")
+    if found["unread"]:
+        print(f"# {len(found['unread'])} device noise entries of the tank read nan (fully-on bank switches)")
     print(f"band_code = {found['band']}")
     print(f"amp_code = {found['code']}")
     print(f"vctrl_lock_v = {volts:.4f}")

@@ -226,6 +226,20 @@ def test_raw_file_and_device_removal(tmp_path):
         bench.spectrum(bench.read_raw(path), leave=("xvco.xmn9.",))
 
 
+def test_nan_entry_fails_unless_allowed(tmp_path):
+    path = tmp_path / "fast.raw"
+    path.write_text(RAW.replace("\t1.0e-12\n", "\tnan\n", 1))
+    with pytest.raises(BenchError):
+        bench.read_raw(path)
+    raw = bench.read_raw(path, ("xvco.xmn1.",))
+    assert bench.unread(raw) == ["onoise_m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt_id"]
+    assert bench.spectrum(raw)[1] == pytest.approx([25e-24, 4e-24])
+    total = tmp_path / "total.raw"
+    total.write_text(RAW.replace("\t5.0e-12\n", "\tnan\n"))
+    with pytest.raises(BenchError):
+        bench.spectrum(bench.read_raw(total, ("onoise",)))
+
+
 def test_garbled_raw_file_fails(tmp_path):
     path = tmp_path / "cut.raw"
     path.write_text(RAW[:RAW.index(" 1\t1.0e+05")])
