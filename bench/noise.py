@@ -248,11 +248,28 @@ def bias_points(t, tank, plus, minus, tail, end, count=BIAS_POINTS):
     return phases, np.interp(at, t, plus), np.interp(at, t, minus), measure.window_mean(t, tail, start, edges[-1])
 
 
+def whole_periods_charge(waves, start, stop):
+    """Charge (C) that i(vctl) carries from the last tank edge before start to the last before stop.
+
+    The tank's swing drives a large ripple through the varactors into VCTRL,
+    which cancels only over whole tank periods.
+    """
+    t, tank = waves["tank"]
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    first, last = edges[edges <= start], edges[edges <= stop]
+    if not first.size or last[-1] <= first[-1]:
+        raise BenchError(f"no whole tank period from {start * 1e9:.2f} to {stop * 1e9:.2f} ns")
+    time, current = waves["current"]
+    return -measure.window_mean(time, current, first[-1], last[-1]) * (last[-1] - first[-1])
+
+
 def step_charge(base, stepped, start, span):
-    """Charge (C) that a stepped run draws into VCTRL over span after start, beyond the base run's."""
-    (t, current), (other, reference) = base["current"], stepped["current"]
-    extra = np.interp(t, other, reference) - current
-    return -measure.window_mean(t, extra, start, start + span) * span
+    """Charge (C) that a stepped run draws into VCTRL over span after start, beyond the base run's.
+
+    Both windows open at the same tank edge, since the runs are alike until
+    the step.
+    """
+    return whole_periods_charge(stepped, start, start + span) - whole_periods_charge(base, start, start + span)
 
 
 def vco_sensitivities(base, vctrl_run, tail_run):

@@ -249,14 +249,22 @@ def test_garbled_raw_file_fails(tmp_path):
         bench.read_raw(tmp_path / "missing.raw")
 
 
-def test_step_charge_against_the_base_run():
-    t = np.linspace(0, 20e-9, 2001)
-    drift = 1e-6 * np.sin(t / 3e-9)
-    base = {"current": (t, drift)}
-    # the circuit draws 2 uA more into VCTRL for 5 ns; i(vctl) reads it as negative
-    stepped = {"current": (t, drift - np.where((t > 10e-9) & (t < 15e-9), 2e-6, 0.0))}
-    assert bench.step_charge(base, stepped, 10e-9, 10e-9) == pytest.approx(10e-15, rel=1e-2)
-    assert bench.step_charge(stepped, base, 10e-9, 10e-9) == pytest.approx(-10e-15, rel=1e-2)
+def ripple_run(extra, frequency):
+    """A run with a 1 mA ripple at the tank frequency on i(vctl) and extra(t) drawn into VCTRL."""
+    t = np.linspace(0, 20e-9, 40001)
+    tank = np.sin(2 * np.pi * frequency * (t - 1e-12))
+    current = 1e-3 * np.cos(2 * np.pi * frequency * t) - extra(t)
+    return {"tank": (t, tank), "current": (t, current)}
+
+
+def test_step_charge_cancels_the_ripple_over_whole_periods():
+    # the stepped run draws 2 uA more for 5 ns (i(vctl) reads it as negative) and runs 0.3 % faster
+    base = ripple_run(lambda t: 0.0 * t, 3.2e9)
+    stepped = ripple_run(lambda t: np.where((t > 10e-9) & (t < 15e-9), 2e-6, 0.0), 3.2e9 * 1.003)
+    assert bench.step_charge(base, stepped, 10e-9, 8e-9) == pytest.approx(10e-15, rel=0.03)
+    assert bench.step_charge(stepped, base, 10e-9, 8e-9) == pytest.approx(-10e-15, rel=0.03)
+    with pytest.raises(BenchError):
+        bench.step_charge(base, stepped, 30e-9, 8e-9)
 
 
 def largest_gap(phases):
