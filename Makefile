@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning layout layout-plot check test signoff pending clean
+.PHONY: all loop tuning noise layout layout-plot check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -19,9 +19,9 @@ $(DEPS): requirements.txt
 	touch $@
 
 # ------------------------------------------------------------------------------
-# Main job: typical-corner loop, lock plot and tuning curves of every corner
+# Main job: loop, tuning curves, phase noise and the divider's layout plot
 # ------------------------------------------------------------------------------
-all: loop tuning
+all: loop tuning noise layout-plot
 
 loop: $(DEPS)
 	$(PYTHON) bench/loop.py --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
@@ -32,6 +32,10 @@ tuning: $(DEPS)
 	for corner in $(TUNING_CORNERS); do \
 	    $(PYTHON) bench/vco.py --corner $$corner --out $(BUILD)/vco/$$corner --plot || exit 1; \
 	    cp $(BUILD)/vco/$$corner/tuning.png doc/plots/tuning_$$corner.png; done
+
+noise: $(DEPS)
+	$(PYTHON) bench/noise.py --corner $(CORNER) --plot --out $(BUILD)/noise/$(CORNER)
+	mkdir -p doc/plots && cp $(BUILD)/noise/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
 # ------------------------------------------------------------------------------
 # Drawn divider: GDS from Magic and its plot
@@ -60,8 +64,8 @@ check: test signoff pending
 test: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
-# On a failed run the benches' own output is printed, since a CI log keeps only its tail.
 # The PLL's benches simulate the drawn divider's extraction, so its GDS comes first.
+# On a failed run the benches' own output is printed, since a CI log keeps only its tail.
 signoff: layout
 	signoff run signoff/div2.toml
 	signoff run signoff/pitquad.toml || { \
