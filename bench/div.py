@@ -373,11 +373,24 @@ def main():
     amplitude = peak / 2
     seconds["swing"] = time.monotonic() - started
 
+    # A mismatch sample serves the quadrature row alone, so it runs the centre
+    # tone only; the range rows are judged on the nominal run.
     begun = time.monotonic()
-    ends, (phase, loads) = divide_range(deck, common, amplitude, probe)
+    ranges = {}
+    if os.environ.get("SIGNOFF_SEED"):
+        passed, phase, loads = centre(deck, common, amplitude, probe)
+        if not passed:
+            raise BenchError(f"no division by 2 at {CENTRE / 1e9:g} GHz")
+        print("mismatch sample: centre tone only, no range sweep")
+    else:
+        ends, (phase, loads) = divide_range(deck, common, amplitude, probe)
+        (low, low_fail), (high, high_fail) = ends["low"], ends["high"]
+        ranges = {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9,
+                  "low_at_sweep_end": int(low_fail is None), "high_at_sweep_end": int(high_fail is None)}
+        # first failing frequency beyond each end, where the sweep found one
+        ranges.update({f"f_{side}_fail_ghz": bracket[1] / 1e9 for side, bracket in ends.items() if bracket[1] is not None})
     seconds["range"] = time.monotonic() - begun
 
-    (low, low_fail), (high, high_fail) = ends["low"], ends["high"]
     track, hold, track_peak, hold_trough = loads
     phase, phase_cml = phase
     figures = {
@@ -386,10 +399,7 @@ def main():
         "amp_code_other_end": code_other,
         "swing_v": peak,
         "common_v": common,
-        "f_low_ghz": low / 1e9,
-        "f_high_ghz": high / 1e9,
-        "low_at_sweep_end": int(low_fail is None),
-        "high_at_sweep_end": int(high_fail is None),
+        **ranges,
         "iq_deg": phase,
         "quad_err_deg": abs(phase - 90),
         "iq_cml_deg": phase_cml,
@@ -398,8 +408,6 @@ def main():
         "load_vsg_track_peak_v": track_peak,
         "load_vsg_hold_trough_v": hold_trough,
     }
-    # first failing frequency beyond each end, where the sweep found one
-    figures.update({f"f_{side}_fail_ghz": bracket[1] / 1e9 for side, bracket in ends.items() if bracket[1] is not None})
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in seconds.items():
