@@ -26,6 +26,7 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # At tt the ripple's fundamental is settled from the second period and the charge
 # a period is within 0.02 fC of its final value after five.
 STEP             = 5e-12
+RETRY_STEPS      = (4.5e-12, 5.5e-12)
 EDGE             = 100e-12
 START            = 2e-9
 LOCK_PERIODS     = 6
@@ -133,7 +134,7 @@ def zero_charge_lag(charge, first=0.0, slope=PUMP_CURRENT, tolerance=CHARGE_TOLE
 # PFD, pump and filter at lock
 # ------------------------------------------------------------------------------
 
-def lock_body(name, vdd, reference, lag, vctrl, cvar, periods):
+def lock_body(name, vdd, reference, lag, vctrl, cvar, periods, step=STEP):
     """REF and FB at the reference with FB lag late, the PFD into the pump, the filter and the varactors (cvar).
 
     VCTRL and the filter's C1 start at vctrl. VSENSE carries the pump's output.
@@ -175,7 +176,7 @@ Cvar    vctrl 0 {cvar:.6e}
 .options method=trap
 .control
 save {" ".join(PROBES)}
-tran {STEP:g} {START + periods * period:.6e} 0 {STEP:g}
+tran {step:g} {START + periods * period:.6e} 0 {step:g}
 wrdata {name}.txt {" ".join(PROBES)}
 .endc
 """
@@ -218,7 +219,15 @@ def lock_point(deck, label, reference, vctrl, cvar):
 
     def charge(lag):
         name = f"lock_{label}_{len(runs)}"
-        deck.run(name, lock_body(name, deck.vdd, reference, lag, vctrl, cvar, LOCK_PERIODS))
+        # A mismatch sample once stopped on 'Timestep too small' at an REF edge,
+        # so that error alone is retried at a step 10 % shorter, then longer.
+        for step in (STEP, *RETRY_STEPS):
+            try:
+                deck.run(name, lock_body(name, deck.vdd, reference, lag, vctrl, cvar, LOCK_PERIODS, step))
+                break
+            except BenchError as error:
+                if "Timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
+                    raise
         runs.append(measure.read_wrdata(deck.folder / f"{name}.txt", NAMES))
         return charge_per_period(*runs[-1]["current"], 1 / reference, CHARGE_PERIODS)
 

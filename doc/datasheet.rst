@@ -20,9 +20,11 @@ VCO's amplitude and band, closes the loop, detects lock, loss of lock and loss o
 reference, watches the output frequency and hands the output to the bypass clock. It is
 described in the control logic's own document.
 
-The analog figures in this datasheet are from the schematic: hand-written transistor
-netlists with junction areas and estimated wire loads, simulated in ngspice. No block is
-drawn yet. The figures of lock time, phase margin and the frequency monitor are from the
+The analog figures in this datasheet are from the schematic, hand-written transistor
+netlists with junction areas and estimated wire loads simulated in ngspice, with the divider
+as its extracted layout. The divide-by-2 and its bias are the one drawn block. Every bench
+that holds the divider simulates the netlist that Magic extracts from its layout, with
+its wiring capacitance, and no other block is drawn. The figures of lock time, phase margin and the frequency monitor are from the
 real-number models, fitted at each corner to block simulations of the same bench run. In
 every transistor run the logic's outputs are tied to the values that it would hold.
 
@@ -612,8 +614,7 @@ control window at the corner's own temperature, ``bench/vco.py --plot``). The tu
 10. Not yet built
 =================
 
-The drawn divider with its extraction, the spur bench, the noise budget, the loss-of-reference
-bench on transistors with the logic in d_cosim, the transistor loop with the logic acting,
-the logic's OpenROAD flow, the crossings and the layout fault are not built yet. Their rows,
-and every row not yet met, are listed in ``signoff/pending`` and printed by every sign-off
-run.
+The loss-of-reference bench on transistors with the logic in d_cosim, the transistor loop
+with the logic acting, the logic's OpenROAD flow and the crossings are not built yet. Their
+rows, and every row not yet met, are listed in ``signoff/pending`` and printed by every
+sign-off run.

@@ -9,9 +9,10 @@
 * ------------------------------------------------------------------------------
 Xcoil    OUTP   OUTN   VSS    coil
 
-* fixed MIM, 0.5 pF differential, split so both plates see each side
-XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
-XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=10.6  l=10.6
+* fixed MIM, 0.47 pF differential, split so both plates see each side; trimmed
+* for the extracted divider's clock load, which pulled the tank 1.2 % low
+XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
+XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
 
 Cw_outp  OUTP   VSS    10f
 Cw_outn  OUTN   VSS    10f

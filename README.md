@@ -6,7 +6,8 @@ later, centres DQ at 3.2 Gb/s. It is an integer-N charge-pump PLL (N = 32, 100 M
 with an LC oscillator at 3.2 GHz and a source-coupled-logic (SCL) quadrature divide-by-2 whose
 PMOS loads are switched by the clock. Every analog block is a hand-written SPICE subcircuit
 on the kit's devices, and the control logic is synthesisable SystemVerilog with a
-real-number model of every block around it.
+real-number model of every block around it. The divider and its bias are drawn in Magic from
+the kit's device generators, and every bench simulates their extraction.
 
 ## 1. Block diagram
 
@@ -90,16 +91,18 @@ redrawn, this release should end on `SIGNOFF OPEN`, because the rows and parts i
 ## 3. Tools and set-up
 
 The project needs these tools on the machine: `signoff` (the sign-off command, which runs
-every bench at every corner and judges each figure against the specification's limits),
-ngspice 45 with XSPICE, the SKY130 kit under `$PDK_ROOT`, Verilator 5, Icarus Verilog,
-GNU make and Python 3.11. The Python packages are pinned in `requirements.txt`.
+every bench at every corner, checks the drawn divider's DRC, LVS and extraction, and judges
+each figure against the specification's limits), ngspice 45 with XSPICE, the SKY130 kit
+under `$PDK_ROOT`, Magic, Netgen and KLayout with its Python module (`$PYTHON_EXE`),
+Verilator 5, Icarus Verilog, GNU make and Python 3.11. The Python packages are pinned in
+`requirements.txt`.
 
 Two commands do the whole set-up and run on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), and the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`) |
-| `make check` | The tests: pytest on the measurement code and the models, `signoff run signoff/pitquad.toml`, and the pending list |
+| `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`), the phase noise by source at tt (`doc/plots/phase_noise_tt.png`) and the divider's layout (`doc/plots/layout_div2.png`) |
+| `make check` | The tests: pytest on the measurement code and the models, `make layout`, `signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`, and the pending list |
 
 `bash .ci/run` installs the Python packages and runs `make check`.
 
@@ -115,11 +118,16 @@ The following table lists where each part of the design is kept.
 | `model/` | Real-number models of every block, the plant top, the model testbench and its Verilator build (`model/build.sh`), the parameter fit (`fit.py`) and the linear loop (`loop.py`) |
 | `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the whole transistor deck from a 500 ps phase error and its comparison with the model |
 | `bench/vco.py` | The VCO bench: every band over the control window at both temperature ends, hold margin, local gain, pushing, switch nodes, swing and quadrature with the top level's loads |
+| `layout/div2.tcl` | The Magic script that draws the divider and its bias from the kit's device generators (`make layout`), and `layout/plot.py`, which draws its plot |
+| `bench/div.py` | The divider bench: range, I-to-Q phase and the loads' source-gate voltage of the extracted divider at the corner's VCO swing, with the top level's loads |
+| `bench/spur.py` | The spur bench: the VCO's gain at the corner, then the PFD into the real pump and filter at each lock point |
+| `bench/noise.py`, `model/noise.py` | The jitter budget: .noise of the pump, filter and VCO, the VCO's impulse sensitivity from charge kicks, and the loop's shaping |
+| `bench/div2_alone.sp` | The drawn divider's own bench in `signoff/div2.toml` |
 | `bench/logic/` | The logic bench (Verilator, closed around the models) and the reset test (Icarus) |
 | `bench/switch_stopped.sp` | The switch bench: handover to the bypass clock with the PLL clocks at rest |
 | `bench/deck.py`, `bench/oscillator.py`, `bench/measure.py` | Deck building shared by every command bench, the oscillator's sweeps, and the waveform measurements |
 | `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py` |
 | `tests/` | pytest on every measurement and the models, `tests/cases/model_tt.params` (the typical corner's parameters, written by `model/fit.py`), and the planted faults in `tests/faults/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `signoff/` | The sign-off configurations of the PLL and of the drawn divider, the locked limits and the pending list |
 | `doc/` | The datasheet, the control logic, the design review findings and the design failures |
-| `doc/plots/` | Lock transient at tt and tuning curves at three corners, made by `make` from the schematic |
+| `doc/plots/` | Lock transient at tt, tuning curves at three corners, phase noise by source at tt and the divider's layout, made by `make` |
