@@ -125,6 +125,14 @@ swapped from behavioural models to transistors.
   each latch's MIMs (37.08 µm). The latch pitch now equals the MIM pitch, VSS shields run
   between the lines over one span, and the outputs are ordered IP QP QN IN. The block alone
   then gives 90.5° at tt and 90.9° at fast.
+- With the extraction in the loop, every band of the VCO ran about 1.2 % lower than with the
+  schematic's wire loads (band 0 at tt 3.265 against 3.308 GHz at 0.3 V). The gate nodes
+  behind the clock coupling MIMs carry their resistors' and the MIMs' bottom-plate
+  capacitance, so each MIM passes more of the tank's swing as load. At slow the band search
+  then found band 0 49 MHz short of 3.28 GHz at VPIN, past the logic's reach, and the model's
+  lock run at 102.5 MHz ended in FAIL after 8000 reference cycles. The tank's fixed MIM is
+  trimmed from 10.6 to 10.25 µm a side (about 30 fF less, differential) to restore the
+  frequency.
 
 1.5 Bias, pump and filter
 -------------------------
@@ -169,6 +177,10 @@ swapped from behavioural models to transistors.
   period, because the pump's charge depends on the ripple that it makes. The search now runs
   with the filter in place and reads the charge through a series source, which gives 19.1 ps
   and a drift within its 0.1 fC tolerance.
+- In the first sign-off run one mismatch sample of the spur bench stopped on 'Timestep too
+  small' at a REF edge, on the branch of the source that reads the pump's current. A lock
+  deck that stops on that error alone is now run again at a step 10 % shorter, then 10 %
+  longer.
 
 2. Closed loop
 ==============
