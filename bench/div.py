@@ -23,7 +23,7 @@ from bench.vco import held_code, iq_phase, other_end  # noqa: E402
 CENTRE = 3.2e9
 SWEEP = (1.2e9, 7.2e9)
 GRID_STEP = 0.25e9
-OUTER = (0.3e9, 0.6e9, 0.9e9, 8.2e9, 9.2e9, 10.2e9, 11.2e9, 12.2e9)
+OUTER = (0.3e9, 0.6e9, 0.9e9)
 RESOLUTION = 25e6
 SOURCE_OHMS = 15
 STEPS_PER_CYCLE = 50

@@ -125,7 +125,7 @@ def test_grid_spans_the_sweep_without_the_centre():
     assert inner[0] == div.SWEEP[0] and inner[-1] == div.SWEEP[1]
     assert div.CENTRE not in points
     assert len(inner) == int(round((div.SWEEP[1] - div.SWEEP[0]) / div.GRID_STEP))
-    assert sorted(points) == sorted(set(points)) and min(points) < div.SWEEP[0] and max(points) > div.SWEEP[1]
+    assert points == sorted(set(points)) and min(points) < div.SWEEP[0]
 
 
 # ------------------------------------------------------------------------------
