@@ -27,6 +27,7 @@ OUTER = (0.3e9, 0.6e9, 0.9e9)
 RESOLUTION = 25e6
 SOURCE_OHMS = 15
 STEPS_PER_CYCLE = 50
+RETRY_STEPS_PER_CYCLE = (50, 55, 45)
 SETTLE = 4e-9
 COUNT_CYCLES = 32
 PERIOD_SPREAD = 0.25
@@ -113,11 +114,11 @@ def count_window(frequency):
     return start, start + COUNT_CYCLES * period
 
 
-def sweep_body(name, vdd, common, amplitude, frequencies):
+def sweep_body(name, vdd, common, amplitude, frequencies, steps_per_cycle=STEPS_PER_CYCLE):
     """One tone after another, each written from its settle to its own file."""
     lines = ["save v(clk_ip) v(clk_qp)"]
     for number, frequency in enumerate(frequencies):
-        step = 1 / frequency / STEPS_PER_CYCLE
+        step = 1 / frequency / steps_per_cycle
         start, stop = count_window(frequency)
         lines += tone(common, amplitude, frequency)
         lines += [f"tran {step:.6e} {stop:.6e} {start - 2 * step:.6e} {step:.6e}",
@@ -291,11 +292,32 @@ def held_swing(here, there):
 
 
 def sweep(deck, name, common, amplitude, frequencies):
-    """Whether the divider divides at each frequency, from one ngspice run."""
-    deck.run(name, sweep_body(name, deck.vdd, common, amplitude, frequencies))
+    """Whether the divider divides at each frequency, from one ngspice run.
+
+    A run that stops on 'Timestep too small' (seen at fast on a tone at the
+    start of its transient) is run again a tone at a time, and a tone that
+    stops again is retried at 10 % more, then 10 % fewer steps a cycle.
+    """
+    try:
+        deck.run(name, sweep_body(name, deck.vdd, common, amplitude, frequencies))
+        files = {frequency: deck.folder / f"{name}_{number}.txt" for number, frequency in enumerate(frequencies)}
+    except BenchError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        files = {}
+        for number, frequency in enumerate(frequencies):
+            single = f"{name}_tone{number}"
+            for attempt, steps in enumerate(RETRY_STEPS_PER_CYCLE):
+                try:
+                    deck.run(single, sweep_body(single, deck.vdd, common, amplitude, [frequency], steps))
+                    break
+                except BenchError as again:
+                    if "Timestep too small" not in str(again) or attempt == len(RETRY_STEPS_PER_CYCLE) - 1:
+                        raise
+            files[frequency] = deck.folder / f"{single}_0.txt"
     result = {}
-    for number, frequency in enumerate(frequencies):
-        waves = measure.read_wrdata(deck.folder / f"{name}_{number}.txt", ["i", "q"])
+    for frequency, path in files.items():
+        waves = measure.read_wrdata(path, ["i", "q"])
         result[frequency] = both_divide(waves, frequency, deck.vdd / 2, count_window(frequency)[0])
     return result
 
