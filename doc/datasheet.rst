@@ -153,7 +153,8 @@ listed read 0 and ignore writes, and addresses A to F read 0. A restart clears
 
 The following table gives every row of the specification and the project's own rows, with
 the figure at each corner, its source and its margin against the limit. All figures are
-from the sign-off run named in the README. The VCO bench's figures are the worse of the two
+from the sign-off run named in the README, except the divider bench's nominal figures, which
+come from ``signoff sim`` of that bench at each corner as the README says. The VCO bench's figures are the worse of the two
 temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 
 .. list-table::
@@ -168,20 +169,20 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - Source
      - Row
    * - Lowest frequency in the window (GHz)
-     - 2.839
-     - 2.691
-     - 2.971
+     - 2.838
+     - 2.692
+     - 2.966
      - at most 3.12
-     - 0.149
-     - schematic
+     - 0.154
+     - schematic, divider extracted
      - bank_low
    * - Highest frequency in the window (GHz)
-     - 3.484
+     - 3.479
      - 3.371
-     - 3.571
+     - 3.562
      - at least 3.28
      - 0.091
-     - schematic
+     - schematic, divider extracted
      - bank_high
    * - Least adjacent-band overlap (%)
      - 78.5
@@ -189,66 +190,138 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - 79.2
      - at least 30
      - 46.4
-     - schematic
+     - schematic, divider extracted
      - bank_overlap
    * - Hold margin, band held across temperature (mV)
-     - 112
-     - 217
-     - 43
+     - 91
+     - 218
+     - 2
      - at least 0
-     - 43
-     - schematic
+     - 2
+     - schematic, divider extracted
      - bank_hold
    * - Least local KVCO in the window (MHz/V)
-     - 119
-     - 93
-     - 110
+     - 118
+     - 98
+     - 109
      - at least 100
-     - -7 (missed)
-     - schematic
+     - -2
+     - schematic, divider extracted
      - vco_kvco_min
    * - Most local KVCO in the window (MHz/V)
-     - 278
-     - 463
-     - 290
+     - 276
+     - 435
+     - 287
      - at most 300
-     - -163 (missed)
-     - schematic
+     - -135
+     - schematic, divider extracted
      - vco_kvco_max
    * - Supply pushing at lock, magnitude (MHz/V)
-     - 104
-     - 107
-     - 110
+     - 106
+     - 106
+     - 116
      - at most 100
-     - -10 (missed)
-     - schematic
+     - -16
+     - schematic, divider extracted
      - vco_pushing
-   * - I-to-Q error at the converters (°)
-     - 0.28
-     - 0.07
-     - 0.01
+   * - I-to-Q error at the converters, VCO bench (°)
+     - 0.26
+     - 0.09
+     - 0.21
      - at most 1
-     - 0.72
-     - schematic
+     - 0.74
+     - schematic, divider extracted
      - vco_iq
    * - Lowest off bank switch node (V)
-     - 1.33
+     - 1.32
      - 1.25
      - 1.41
      - at least -0.1
      - 1.35
-     - schematic
+     - schematic, divider extracted
      - vco_switch_node
    * - Swing with the held code, other temperature end (V)
-     - 0.79
-     - 0.81
-     - 0.90
+     - 0.80
+     - 0.83
+     - 0.92
+     - 
+     - 
+     - schematic, divider extracted
+     - 
+   * - Divider area, bounding box (µm²)
+     - 9272
      - –
      - –
-     - schematic
+     - at most 15000
+     - 5728
+     - layout
+     - div2_area
+   * - Divider alone at 3.2 GHz, ratio
+     - 2.0000
+     - 2.0000
+     - 2.0001
+     - 1.99 to 2.01
+     - 
+     - extraction
+     - div2_ratio (own)
+   * - Divider alone at 3.2 GHz, I-to-Q phase (°)
+     - 90.47
+     - 90.12
+     - 90.93
+     - 87 to 93
+     - 
+     - extraction
+     - div2_iq_phase (own)
+   * - Divider range, lowest input frequency (GHz)
+     - 0.731
+     - 0.544
+     - 1.231
+     - at most 2.8
+     - 1.569
+     - divider extracted
+     - div_low
+   * - Divider range, highest input frequency (GHz)
+     - 7.200
+     - 6.184
+     - 4.184
+     - at least 3.6
+     - 0.584
+     - divider extracted
+     - div_high
+   * - I-to-Q phase at the converters, divider bench (°)
+     - 90.25
+     - 90.10
+     - 90.01
+     - 
+     - 
+     - divider extracted
+     - 
+   * - Quadrature error, worst of 10 mismatch samples (°)
+     - 5.34
      - –
+     - –
+     - at most 3
+     - -2.34
+     - divider extracted
+     - quad_error (stretch)
+   * - Reference spur at I, worst of 10 mismatch samples (dBc)
+     - -66.7
+     - –
+     - –
+     - at most -42
+     - 24.7
+     - schematic, divider extracted
+     - ref_spur
+   * - Jitter of I, 10 kHz to 50 MHz (ps rms)
+     - 0.837
+     - 1.014
+     - 0.777
+     - at most 1.5
+     - 0.486
+     - estimate: schematic .noise and ISF, model loop
+     - jitter, jitter_stretch (1.2)
    * - Phase margin, worst lock point (°)
-     - 57.1
+     - 57.0
      - 55.6
      - 56.4
      - at least 55
@@ -256,85 +329,85 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - model
      - phase_margin
    * - Least phase margin over the window (°)
-     - 56.8
-     - 55.5
+     - 56.5
+     - 55.4
      - 53.8
      - at least 55
-     - -1.2 (missed)
+     - -1.2
      - model
      - phase_margin_window
    * - Bandwidth at 100 MHz (MHz)
      - 2.16
-     - 2.26
-     - 2.47
-     - –
-     - –
+     - 2.25
+     - 2.50
+     - 
+     - 
      - model
-     - –
+     - 
    * - Lock from reset, band search included, worst reference (µs)
-     - 14.5
-     - 14.2
      - 14.0
+     - 14.8
+     - 13.9
      - at most 20
-     - 5.5
+     - 5.2
      - model
      - lock_time
    * - Frequency monitor self-test errors
      - 0
      - 0
      - 0
+     - at most 0
      - 0
-     - –
      - model
      - fmon_selftest
    * - Frequency error, last 20 reference periods (ppm)
-     - 47.1
-     - 68.7
-     - 44.2
+     - 41.8
+     - 67.3
+     - 49.1
      - at most 100
-     - 31.3
-     - schematic
+     - 32.7
+     - schematic, divider extracted
      - lock_tt, lock_corners
    * - Settling from 500 ps to within 10 ps (ns)
-     - 1060
+     - 1050
      - 1260
-     - 850
-     - –
-     - –
-     - schematic
-     - –
+     - 860
+     - 
+     - 
+     - schematic, divider extracted
+     - 
    * - Static phase error (ps)
-     - -0.9
-     - -27.8
-     - 6.2
-     - –
-     - –
-     - schematic
-     - –
+     - 2.9
+     - -25.9
+     - 3.0
+     - 
+     - 
+     - schematic, divider extracted
+     - 
    * - Model against transistors after the step (% of the step)
-     - 24.8
-     - 25.6
-     - 32.3
+     - 35.7
+     - 24.0
+     - 33.6
      - at most 20
-     - -12.3 (missed)
-     - model and schematic
+     - -15.7
+     - model and schematic, divider extracted
      - model_agreement
    * - Power, four 200 fF loads, logic not included (mW)
-     - 19.3
+     - 18.7
      - 18.3
-     - 20.2
-     - at most 36 at tt
-     - 16.7
-     - schematic
-     - power
+     - 20.3
+     - at most 36
+     - 15.7
+     - schematic, divider extracted
+     - power (tt)
    * - Run time of the transistor deck, one thread (min)
-     - 26.7
-     - 25.7
-     - 19.3
-     - –
-     - –
-     - –
-     - –
+     - 21.8
+     - 24.0
+     - 19.0
+     - 
+     - 
+     - 
+     - 
    * - Switch, clocks at rest: STOP to the first BYP edge on OIP (ns)
      - 13.5
      - 13.6
@@ -343,12 +416,20 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - 11.4
      - schematic
      - stop_bypass
+   * - Switch, first high phase of BYP on OIP (ns)
+     - 4.99
+     - 4.99
+     - 5.00
+     - at least 4.5
+     - 0.49
+     - schematic
+     - stop_bypass_phase
    * - Logic bench failures / cases / unknown outputs after reset
      - 0 / 25 / 0
      - –
      - –
      - 0 / at least 5 / 0
-     - 0 / 20 / 0
+     - met
      - model
      - logic_bench, logic_cases, logic_reset
 
@@ -368,8 +449,8 @@ and never before 1 µs. REF and BYP (100.3 MHz, independent of REF) enter throug
 model, and ``model_err_pct`` is the largest gap between the two phase errors, cycle by
 cycle, as a share of the step.
 
-The following table gives its figures at each corner (schematic, except where the model is
-named).
+The following table gives its figures at each corner from the sign-off run named in the
+README (schematic with the divider extracted, except where the model is named).
 
 .. list-table::
    :header-rows: 1
@@ -379,65 +460,65 @@ named).
      - slow
      - fast
    * - Band chosen (code), tail code held
-     - 5, 101
+     - 5, 100
      - 2, 111
      - 10, 011
    * - VCTRL preset and settled (V)
-     - 0.836, 0.805
-     - 0.898, 0.846
-     - 0.933, 0.899
+     - 0.816, 0.799
+     - 0.896, 0.846
+     - 0.961, 0.922
    * - Swing at the chosen band (V, differential peak, model's fit)
-     - 1.04
+     - 0.92
      - 1.02
-     - 1.03
+     - 1.04
    * - KVCO at the preset (MHz/V, model's table)
      - 197
-     - 222
-     - 212
+     - 221
+     - 216
    * - Capacitance of the VCO on VCTRL at the preset (pF)
      - 1.15
      - 1.10
-     - 1.05
+     - 1.03
    * - Pump UP current (µA), R (kΩ), C1 (pF), C2 off the VCO (pF)
      - 200, 12.0, 30.0, 0.78
      - 160, 14.4, 33.7, 0.84
      - 251, 10.0, 26.5, 0.77
    * - PFD reset width into the pump (ps), divider delay (ps)
-     - 305, 704
-     - 431, 955
-     - 223, 694
+     - 305, 764
+     - 431, 978
+     - 223, 566
    * - Bandwidth at 100 MHz (MHz, model)
      - 2.16
-     - 2.26
-     - 2.47
+     - 2.25
+     - 2.50
    * - Stop time of the deck (µs), step (ps)
-     - 1.345, 6.05
+     - 1.345, 6.03
      - 1.495, 6.08
-     - 1.120, 6.09
+     - 1.120, 6.10
    * - Settling from 500 ps to within 10 ps (ns)
-     - 1060
+     - 1050
      - 1260
-     - 850
+     - 860
    * - Static phase error (ps)
-     - -0.9
-     - -27.8
-     - 6.2
+     - 2.9
+     - -25.9
+     - 3.0
    * - Frequency error, last 20 reference periods (ppm)
-     - 47.1
-     - 68.7
-     - 44.2
+     - 41.8
+     - 67.3
+     - 49.1
    * - Model against transistors (% of the step)
-     - 24.8
-     - 25.6
-     - 32.3
+     - 35.7
+     - 24.0
+     - 33.6
    * - Power (mW)
-     - 19.3
+     - 18.7
      - 18.3
-     - 20.2
+     - 20.3
    * - Run time of the transistor deck (min)
-     - 26.7
-     - 25.7
-     - 19.3
+     - 21.8
+     - 24.0
+     - 19.0
 
 The power is that of the analog blocks with their four 200 fF loads. The logic's power from
 its flow is not built yet, and its budget is 0.5 mW.
@@ -455,7 +536,7 @@ The model bench runs the frequency monitor's self-test in the model loop with th
 at each corner, after lock at 100 MHz, with the pump off and PIN asserted. It counts over 4W
 at the locked code (no flag expected), with the MSB inverted (a flag expected, in the sense
 that the MSB sets), and at the locked code again (no flag expected). The following table
-gives the errors at each corner (model).
+gives the errors at each corner (model, from the sign-off run named in the README).
 
 .. list-table::
    :header-rows: 1
@@ -465,20 +546,342 @@ gives the errors at each corner (model).
      - Lock from reset, worst of 97.5, 100, 102.5 MHz (µs)
    * - tt
      - 0
-     - 14.5
+     - 14.0
    * - slow
      - 0
-     - 14.2
+     - 14.8
    * - fast
      - 0
-     - 14.0
+     - 13.9
 
 The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in both senses
 (model, tt): a count of 124 with REF 3 % fast and of 131 with REF 3 % slow, and none at
 126 with REF 1 % fast.
 
-7. Blocks
-=========
+7. Drawn divider
+================
+
+The divide-by-2 and its bias are drawn in Magic from the kit's device generators by one
+script, ``layout/div2.tcl``, which ``make layout`` runs to write ``build/layout/div2.gds``.
+One NMOS row holds both latches' tails and pairs and the bias devices. Above it sit the PMOS
+loads, then the clock-gate resistors, the six clock coupling MIMs and the three 20 × 20 µm
+bias decoupling MIMs. The master and the slave are one drawing shifted by 37.08 µm, coupling
+MIMs included, so that both latches see the same clock path. The four outputs and the two
+clock lines run on met3 between VSS shields over one span, in the order IP QP QN IN, so that
+every output has the same neighbours. The wire loads of the schematic were removed once the
+block was drawn, and every bench of the PLL simulates the extraction.
+
+The block has its own sign-off configuration, ``signoff/div2.toml``, with the locked area row
+and two rows of its own on the block alone (``bench/div2_alone.sp``: 3.2 GHz clocks of 0.8 V
+differential peak around 0.9 V through 15 Ω a side, 100 µA into IB, 20 fF on each output).
+Its bounding box is 79.7 × 116.3 µm (9272 µm², against the specification's 15000 µm²),
+and Magic extracts 599 fF of wiring capacitance. The following table gives the block's
+own rows from the sign-off run named in the README (extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Division ratio, 3.2 GHz
+     - 2.0000
+     - 2.0000
+     - 2.0001
+     - 1.99 to 2.01
+   * - I-to-Q phase, 3.2 GHz (°)
+     - 90.47
+     - 90.12
+     - 90.93
+     - 87 to 93
+
+A planted layout fault, the master's load coupling MIM wired to the other clock phase
+(``tests/faults/div2_load_clock_phase.patch``), is caught by LVS.
+
+.. image:: plots/layout_div2.png
+
+8. Divider range and quadrature
+===============================
+
+The ``div`` bench (``bench/div.py``) runs the extracted divider at the corner's VCO swing,
+loaded as in the top level by the CML-to-CMOS converters, the divide-by-16 on I and its dummy
+on Q, the switch and the four buffers with 200 fF each. The swing is the least of the
+differential peaks that AMP's held code gives at the corner and with the code held from the
+other end of the temperature range, read from an amplitude sweep of the VCO with its loads.
+The clocks are sines of that swing around the tank's common mode from the same run, through
+15 Ω a side. The range is found by a sweep from 0.3 to 7.2 GHz, 0.25 GHz apart from 1.2 GHz up,
+and its two ends are bisected to 25 MHz. A tone passes when both converter
+outputs keep every period within a quarter input period of two input periods over 32 input
+cycles. The I-to-Q phase and the PMOS loads' source-gate voltage in each clock phase are read
+at 3.2 GHz. The following table gives the nominal figures from ``signoff sim`` of the bench at
+each corner, and the mismatch samples from the sign-off run named in the README (divider
+extracted, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Lowest input frequency of the range (GHz)
+     - 0.731
+     - 0.544
+     - 1.231
+     - at most 2.8
+   * - Highest input frequency of the range (GHz)
+     - 7.200 (sweep's end)
+     - 6.184
+     - 4.184
+     - at least 3.6
+   * - VCO swing used, differential peak (V)
+     - 0.878
+     - 0.885
+     - 1.048
+     - 
+   * - Tank common mode (V)
+     - 1.051
+     - 1.009
+     - 1.130
+     - 
+   * - AMP code at the corner, at the other end
+     - 4, 4
+     - 7, 7
+     - 3, 3
+     - 
+   * - I-to-Q phase at the converters (°)
+     - 90.25
+     - 90.10
+     - 90.01
+     - 
+   * - I-to-Q phase at the divider outputs (°)
+     - 90.44
+     - 90.32
+     - 90.16
+     - 
+   * - Load source-gate voltage while tracking, mean (V)
+     - 1.506
+     - 1.491
+     - 1.543
+     - 
+   * - Load source-gate voltage while holding, mean (V)
+     - 1.048
+     - 1.019
+     - 1.009
+     - 
+   * - Quadrature error at the converters, 10 mismatch samples (°)
+     - 1.02 to 5.34, 6 over 3
+     - –
+     - –
+     - at most 3 (stretch)
+   * - I-to-Q phase at the divider outputs, 10 mismatch samples (°)
+     - 88.83 to 93.53
+     - –
+     - –
+     - 
+
+The quadrature error row is a stretch row, run on 10 fixed-seed mismatch samples at tt. A
+mismatch sample runs the 3.2 GHz tone alone, since the range rows are judged on the nominal
+run. The miss comes mostly from the converters, whose 221 ps delay differs between I and Q
+under mismatch.
+
+9. Reference spur
+=================
+
+The ``spur`` bench (``bench/spur.py``) measures the VCO's gain and varactor capacitance at
+the corner from a band sweep, then drives the real pump into the real filter from the PFD at
+each lock point (97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net
+charge per reference period is under 0.1 fC, with the filter in place. The ripple's component
+at the reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
+20·log10(β/2) at the VCO and 6 dB lower at the I output. The row holds every mismatch
+sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples at tt.
+The following table gives the worst lock point of each sample from that run (divider
+extracted, the other blocks schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Spur at I (dBc)
+     - Worst reference (MHz)
+     - Band
+     - VCTRL (V)
+     - KVCO (MHz/V)
+     - Ripple A1 (µV)
+     - FB lag (ps)
+     - UP, DN width (ps)
+   * - tt, sample 1
+     - -68.7
+     - 97.5
+     - 8
+     - 0.978
+     - 218
+     - 657
+     - 11.8
+     - 282, 337
+   * - tt, sample 2
+     - -67.8
+     - 102.5
+     - 3
+     - 0.894
+     - 224
+     - 742
+     - 24.1
+     - 289, 331
+   * - tt, sample 3
+     - -66.7
+     - 102.5
+     - 3
+     - 0.900
+     - 228
+     - 833
+     - 1.1
+     - 308, 339
+   * - tt, sample 4
+     - -68.6
+     - 102.5
+     - 3
+     - 0.864
+     - 232
+     - 657
+     - 14.9
+     - 290, 319
+   * - tt, sample 5
+     - -68.5
+     - 97.5
+     - 8
+     - 0.968
+     - 222
+     - 661
+     - 7.9
+     - 278, 327
+   * - tt, sample 6
+     - -67.5
+     - 102.5
+     - 3
+     - 0.908
+     - 233
+     - 744
+     - 21.0
+     - 298, 337
+   * - tt, sample 7
+     - -69.4
+     - 102.5
+     - 3
+     - 0.897
+     - 227
+     - 616
+     - -11.3
+     - 271, 319
+   * - tt, sample 8
+     - -68.3
+     - 102.5
+     - 3
+     - 0.902
+     - 235
+     - 671
+     - 19.8
+     - 293, 314
+   * - tt, sample 9
+     - -67.0
+     - 102.5
+     - 3
+     - 0.919
+     - 232
+     - 786
+     - 15.2
+     - 297, 327
+   * - tt, sample 10
+     - -68.7
+     - 97.5
+     - 8
+     - 0.981
+     - 217
+     - 660
+     - 35.4
+     - 293, 327
+
+Run alone at each corner with ``signoff sim`` before the divider was drawn (schematic
+divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 dBc at slow
+and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulses (401 and
+454 ps) give it the largest ripple (1014 µV).
+
+10. Jitter budget
+=================
+
+The integrated jitter of the I output from 10 kHz to 50 MHz is an estimate. ngspice has no
+periodic noise analysis and its devices are silent in a transient, so each source's density
+is taken from .noise at its bias point, and the VCO's sensitivity from 24 charge kicks of
+20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The loop's transfer
+functions from the linear model shape each source, and the divide-by-2 takes 6 dB off the
+VCO's phase noise. The pump's noise with both switches on is weighted by the reset overlap per
+reference period, which overstates its flicker part. The reference is taken as a
+-150 dBc/Hz floor at 100 MHz. The dividers, converters, switch and buffers are not in the
+budget. The following table gives the budget at each corner from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
+     - 0.837
+     - 1.014
+     - 0.777
+   * - Pump (ps rms)
+     - 0.764
+     - 0.954
+     - 0.625
+   * - VCO tail flicker (ps rms)
+     - 0.246
+     - 0.231
+     - 0.404
+   * - Reference floor (ps rms)
+     - 0.174
+     - 0.164
+     - 0.182
+   * - Filter resistor (ps rms)
+     - 0.135
+     - 0.170
+     - 0.106
+   * - VCO white, through the ISF (ps rms)
+     - 0.087
+     - 0.095
+     - 0.072
+   * - Band, tail code
+     - 5, 4
+     - 2, 7
+     - 9, 3
+   * - KVCO at lock, from 30 mV steps (MHz/V)
+     - 248
+     - 235
+     - 247
+   * - Pump current (µA)
+     - 199
+     - 159
+     - 250
+   * - UP and DN overlap at lock (ps)
+     - 305
+     - 431
+     - 223
+   * - Bandwidth (MHz)
+     - 2.65
+     - 2.36
+     - 2.83
+   * - Phase margin (°)
+     - 55.6
+     - 55.1
+     - 55.6
+
+.. image:: plots/phase_noise_tt.png
+
+11. Blocks
+==========
 
 The following table gives each block's supply power at the typical corner from its own
 design testbench in ``bench/blocks/`` (schematic, tt, 1.8 V, 25 °C). They add up to the
@@ -563,12 +966,13 @@ The delay depends on the phase of BYP at STOP, from one to two BYP periods. At p
 with STOP and SEL already high, BYP reaches OIP at its first edge, 3.5 to 3.7 ns from the
 start.
 
-8. Run times
-============
+12. Run times
+=============
 
 The following table gives the run time of each bench at each corner in the sign-off run of
-the README, on the machine that ran it (8 cores, with eight benches side by side), as the
-benches print it.
+the README, on the machine that ran it (8 cores, with up to eight benches side by side), as
+the benches print it. The divider bench's fast run is from ``signoff sim``. The logic bench
+prints no run time.
 
 .. list-table::
    :header-rows: 1
@@ -579,39 +983,58 @@ benches print it.
      - fast
      - Note
    * - vco, each temperature end (min)
-     - 18.8, 18.3
-     - 18.4, 17.6
-     - 18.7, 18.5
-     - two ngspice runs at once, 14 processes on 8 cores
+     - 20.0, 19.6
+     - 20.5, 19.2
+     - 20.3, 20.3
+     - two ngspice runs at once
    * - model, characterisation (min)
-     - 14.5
-     - 13.3
-     - 8.2
-     - in the model bench; the loop bench's own took 7.6, 5.7 and 6.3
+     - 11.2
+     - 8.7
+     - 9.5
+     - in the model bench; the loop bench's own took 9.0, 7.8 and 8.6
    * - loop, transistor deck (min)
-     - 26.7
-     - 25.7
-     - 19.3
+     - 21.8
+     - 24.0
+     - 19.0
      - one thread, three decks side by side
-   * - logic (min)
-     - 1.3
+   * - div (min)
+     - 15.1
+     - 12.5
+     - 8.6
+     - the range sweep; a mismatch sample takes 1.1 to 1.5
+   * - spur, each of 10 samples at tt (min)
+     - 8.5 to 10.4
      - –
      - –
-     - no corner
+     - four fifths of it in the VCO's sweeps
+   * - noise (min)
+     - 8.2
+     - 7.9
+     - 8.8
+     - two ngspice runs at once
 
-The whole ``.ci/run`` took 75 minutes. About 350 CPU-minutes in all, most of them
-the VCO bench's settling runs and the characterisation, so it would take longer than CI's 120 minutes on a
-machine of 2 cores. This is on the pending list as ``ci-time``.
+The whole ``.ci/run`` took 101 minutes: 70 for the spec check and 31 for the three faults
+of ``signoff/pitquad.toml``, whose runs repeat the VCO, model and logic benches. About
+450 CPU-minutes in all, so it would take far longer than CI's 120 minutes on a machine of
+2 cores. This is on the pending list as ``ci-time``.
 
-9. Plots
-========
+13. Plots
+=========
 
-The following plots are made by ``make`` from simulations of the schematic:
-``doc/plots/lock_tt.png`` (lock transient at tt, ``bench/loop.py --plot``) and
-``doc/plots/tuning_tt.png``, ``tuning_slow.png`` and ``tuning_fast.png`` (every band over the
-control window at the corner's own temperature, ``bench/vco.py --plot``). The tuning curves were drawn by ``make tuning`` and the lock transient by ``make loop``, both run on the release's sources.
+The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transient at tt,
+``bench/loop.py --plot``), ``doc/plots/tuning_tt.png``, ``tuning_slow.png`` and
+``tuning_fast.png`` (every band over the control window at the corner's own temperature,
+``bench/vco.py --plot``), ``doc/plots/phase_noise_tt.png`` (phase noise by source at tt,
+``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
+``layout/plot.py``). The layout plot, the phase noise plot and the lock transient were drawn
+from the release's sources by ``make layout-plot``, ``make noise`` and ``make loop``. Those
+make targets run outside the sign-off, so they simulate the divider's schematic without wire
+loads, not its extraction, and the lock transient's model agreement there is 18.3 % against
+the sign-off run's 35.7 %. The tuning curves were drawn before the divider was drawn and the
+fixed MIM trimmed, and were not drawn again for this release. The tables above hold the
+release's figures.
 
-10. Not yet built
+14. Not yet built
 =================
 
 The loss-of-reference bench on transistors with the logic in d_cosim, the transistor loop

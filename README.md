@@ -28,65 +28,84 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 ## 2. Results
 
 The following table gives the figures of the locked rows and of the project's own rows at
-each corner, with the source of each figure. Every figure was printed by one run of
-`signoff run signoff/pitquad.toml` through `.ci/run` on a clean clone, on commit 7aeaba6 (the release differs from it only in documents and in the pending list's wording). Schematic
-means transistors with junction areas and estimated wire loads, and no layout. Model means
-the real-number models fitted to block simulations that the same bench made at that corner.
-The VCO bench's figures are the worse of the two temperature ends of each corner.
+each corner, with the source of each figure. Every figure but the divider bench's was
+printed by one run of `.ci/run` on a clean clone of commit 451056a, which ran
+`signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`. In that run the
+divider bench stopped at fast on a time-step failure at a tone of 8.2 GHz. The release's
+divider bench sweeps no higher than 7.2 GHz and runs a tone again alone after such a
+failure. Its figures come from `signoff sim signoff/pitquad.toml div`, on commit 8dafc4f
+at tt and slow and at fast on dabf304, whose only change is the rerun that fast needed.
+At tt the range reaches the sweep's end, so 7.2 GHz is a bound there. Schematic means transistors with junction areas and
+estimated wire loads. Divider extracted means that the divider and its bias are the netlist
+that Magic extracts from the GDS of `layout/div2.tcl`, and every other block is schematic.
+Model means the real-number models fitted to block simulations that the same bench made at
+that corner. The VCO bench's figures are the worse of the two temperature ends of each
+corner.
 
 | Figure | tt | slow | fast | Limit | Source | Row |
 |---|---|---|---|---|---|---|
-| Lowest frequency in the window (GHz) | 2.839 | 2.691 | 2.971 | at most 3.12 | schematic | bank_low |
-| Highest frequency in the window (GHz) | 3.484 | 3.371 | 3.571 | at least 3.28 | schematic | bank_high |
-| Least adjacent-band overlap (%) | 78.5 | 76.4 | 79.2 | at least 30 | schematic | bank_overlap |
-| Hold margin, band held across temperature (mV) | 112 | 217 | 43 | at least 0 | schematic | bank_hold |
-| Least local KVCO in the window (MHz/V) | 119 | 93 | 110 | at least 100 | schematic | vco_kvco_min |
-| Most local KVCO in the window (MHz/V) | 278 | 463 | 290 | at most 300 | schematic | vco_kvco_max |
-| Supply pushing at lock, magnitude (MHz/V) | 104 | 107 | 110 | at most 100 | schematic | vco_pushing |
-| I-to-Q error at the converters (°) | 0.28 | 0.07 | 0.01 | at most 1 | schematic | vco_iq |
-| Lowest off bank switch node (V) | 1.33 | 1.25 | 1.41 | at least -0.1 | schematic | vco_switch_node |
-| Swing with the held code, other temperature end (V) | 0.79 | 0.81 | 0.90 |  | schematic |  |
-| Phase margin, worst lock point (°) | 57.1 | 55.6 | 56.4 | at least 55 | model | phase_margin |
-| Least phase margin over the window (°) | 56.8 | 55.5 | 53.8 | at least 55 | model | phase_margin_window |
-| Bandwidth at 100 MHz (MHz) | 2.16 | 2.26 | 2.47 |  | model |  |
-| Lock from reset, band search included, worst reference (µs) | 14.5 | 14.2 | 14.0 | at most 20 | model | lock_time |
-| Frequency monitor self-test errors | 0 | 0 | 0 | 0 | model | fmon_selftest |
-| Frequency error, last 20 reference periods (ppm) | 47.1 | 68.7 | 44.2 | at most 100 | schematic | lock_tt, lock_corners |
-| Settling from 500 ps to within 10 ps (ns) | 1060 | 1260 | 850 |  | schematic |  |
-| Static phase error (ps) | -0.9 | -27.8 | 6.2 |  | schematic |  |
-| Model against transistors after the step (% of the step) | 24.8 | 25.6 | 32.3 | at most 20 | model and schematic | model_agreement |
-| Power, four 200 fF loads, logic not included (mW) | 19.3 | 18.3 | 20.2 | at most 36 at tt | schematic | power |
-| Run time of the transistor deck, one thread (min) | 26.7 | 25.7 | 19.3 |  |  |  |
+| Lowest frequency in the window (GHz) | 2.838 | 2.692 | 2.966 | at most 3.12 | schematic, divider extracted | bank_low |
+| Highest frequency in the window (GHz) | 3.479 | 3.371 | 3.562 | at least 3.28 | schematic, divider extracted | bank_high |
+| Least adjacent-band overlap (%) | 78.5 | 76.4 | 79.2 | at least 30 | schematic, divider extracted | bank_overlap |
+| Hold margin, band held across temperature (mV) | 91 | 218 | 2 | at least 0 | schematic, divider extracted | bank_hold |
+| Least local KVCO in the window (MHz/V) | 118 | 98 | 109 | at least 100 | schematic, divider extracted | vco_kvco_min |
+| Most local KVCO in the window (MHz/V) | 276 | 435 | 287 | at most 300 | schematic, divider extracted | vco_kvco_max |
+| Supply pushing at lock, magnitude (MHz/V) | 106 | 106 | 116 | at most 100 | schematic, divider extracted | vco_pushing |
+| I-to-Q error at the converters, VCO bench (°) | 0.26 | 0.09 | 0.21 | at most 1 | schematic, divider extracted | vco_iq |
+| Lowest off bank switch node (V) | 1.32 | 1.25 | 1.41 | at least -0.1 | schematic, divider extracted | vco_switch_node |
+| Swing with the held code, other temperature end (V) | 0.80 | 0.83 | 0.92 |  | schematic, divider extracted |  |
+| Divider area, bounding box (µm²) | 9272 | – | – | at most 15000 | layout | div2_area |
+| Divider alone at 3.2 GHz, ratio | 2.0000 | 2.0000 | 2.0001 | 1.99 to 2.01 | extraction | div2_ratio (own) |
+| Divider alone at 3.2 GHz, I-to-Q phase (°) | 90.47 | 90.12 | 90.93 | 87 to 93 | extraction | div2_iq_phase (own) |
+| Divider range, lowest input frequency (GHz) | 0.731 | 0.544 | 1.231 | at most 2.8 | divider extracted | div_low |
+| Divider range, highest input frequency (GHz) | 7.200 | 6.184 | 4.184 | at least 3.6 | divider extracted | div_high |
+| I-to-Q phase at the converters, divider bench (°) | 90.25 | 90.10 | 90.01 |  | divider extracted |  |
+| Quadrature error, worst of 10 mismatch samples (°) | 5.34 | – | – | at most 3 | divider extracted | quad_error (stretch) |
+| Reference spur at I, worst of 10 mismatch samples (dBc) | -66.7 | – | – | at most -42 | schematic, divider extracted | ref_spur |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.837 | 1.014 | 0.777 | at most 1.5 | estimate: schematic .noise and ISF, model loop | jitter, jitter_stretch (1.2) |
+| Phase margin, worst lock point (°) | 57.0 | 55.6 | 56.4 | at least 55 | model | phase_margin |
+| Least phase margin over the window (°) | 56.5 | 55.4 | 53.8 | at least 55 | model | phase_margin_window |
+| Bandwidth at 100 MHz (MHz) | 2.16 | 2.25 | 2.50 |  | model |  |
+| Lock from reset, band search included, worst reference (µs) | 14.0 | 14.8 | 13.9 | at most 20 | model | lock_time |
+| Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | model | fmon_selftest |
+| Frequency error, last 20 reference periods (ppm) | 41.8 | 67.3 | 49.1 | at most 100 | schematic, divider extracted | lock_tt, lock_corners |
+| Settling from 500 ps to within 10 ps (ns) | 1050 | 1260 | 860 |  | schematic, divider extracted |  |
+| Static phase error (ps) | 2.9 | -25.9 | 3.0 |  | schematic, divider extracted |  |
+| Model against transistors after the step (% of the step) | 35.7 | 24.0 | 33.6 | at most 20 | model and schematic, divider extracted | model_agreement |
+| Power, four 200 fF loads, logic not included (mW) | 18.7 | 18.3 | 20.3 | at most 36 | schematic, divider extracted | power (tt) |
+| Run time of the transistor deck, one thread (min) | 21.8 | 24.0 | 19.0 |  |  |  |
 | Switch, clocks at rest: STOP to the first BYP edge on OIP (ns) | 13.5 | 13.6 | 13.4 | at most 25 | schematic | stop_bypass |
+| Switch, first high phase of BYP on OIP (ns) | 4.99 | 4.99 | 5.00 | at least 4.5 | schematic | stop_bypass_phase |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 25 / 0 | – | – | 0 / at least 5 / 0 | model | logic_bench, logic_cases, logic_reset |
 
-The rows bank_low, bank_high, bank_overlap, bank_hold, phase_margin, lock_time,
-fmon_selftest, lock_tt, lock_corners, power, logic_bench, logic_cases and logic_reset are
-met, and so are the project's own rows vco_iq, vco_switch_node and the three rows of the
-switch with its clocks at rest. The rows model_agreement, vco_kvco_min, vco_kvco_max,
-vco_pushing and phase_margin_window are missed after one attempt each, and stand in
-`signoff/pending` with their figures and causes. The drawn divider, the spur and noise
-benches, the loss-of-reference bench on transistors and the logic's flow are not built yet,
-so div_low, div_high, ref_spur, jitter, lor_flag, lor_pulse and the flow rows are pending
-too. Of the three planted faults, a bank cell group wired to the wrong bit and lock asserted on
-the count alone were caught in that run by bank_overlap and logic_bench. The third, the
-filter's zero resistor drawn at a third of its length, pushed the model's lock run out of its
-fitted range, which stopped the model bench instead of failing phase_margin, so the run ended
-on `SIGNOFF FAIL` in its fault check. That resistor is now drawn at 28 µm for 51 µm in the
-fault, and the model bench run by hand on a patched copy gives a phase margin of 51.7° at tt,
-56.5° at slow and 47.7° at fast, with every run complete, so phase_margin fails as it must.
+The rows bank_low, bank_high, bank_overlap, bank_hold, div2_area, div_low, div_high,
+ref_spur, jitter, phase_margin, lock_time, fmon_selftest, lock_tt, lock_corners, power,
+logic_bench, logic_cases and logic_reset are met, and so are the project's own rows. Of the
+stretch rows, jitter_stretch is met and quad_error is missed: 6 of the 10 mismatch samples
+put Q more than 3° off, mostly through the CML-to-CMOS converters' delay. The rows
+model_agreement, vco_kvco_min, vco_kvco_max, vco_pushing and phase_margin_window are missed
+after one attempt each, and stand in `signoff/pending` with their figures and causes. The
+loss-of-reference bench on transistors and the logic's flow are not built yet, so lor_flag,
+lor_pulse and the flow rows are pending too. Every planted fault was caught in that run: a
+bank cell group wired to the wrong bit by bank_overlap, lock asserted on the count alone by
+logic_bench, the filter's zero resistor drawn at 28 µm by phase_margin, and the divider's
+load coupling MIM wired to the other clock phase by the divider's LVS.
 
-The whole `.ci/run` took 75 minutes on this machine's 8 cores, with up to eight benches side by
-side. The VCO bench now reads the oscillator after a
-200 ns settling run, because the varactor gates' reference recovers over about 0.2 µs after the
-swing builds, and it takes 8 to 18 minutes a corner and temperature end, so the run with its
-faults needs about 350 CPU-minutes and would take longer than CI's 120 minutes on 2 cores (`ci-time` on
-the pending list). Each transistor deck (19 to 27 minutes) is under the 30 minutes a corner
-that would call for the specification's two-run form.
+The whole `.ci/run` took 101 minutes on this machine's 8 cores: 70 minutes for the spec
+check, with up to eight benches side by side, and 31 minutes for the three faults. The
+transistor loop at slow (24 minutes of deck after 8 of characterisation) and the VCO bench
+(about 20 minutes a corner and temperature end) are the longest runs, and the run needs
+about 450 CPU-minutes, so it would take far longer than CI's 120 minutes on 2 cores
+(`ci-time` on the pending list). Each transistor deck (19 to 24 minutes) is under the
+30 minutes a corner that would call for the specification's two-run form.
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. With the filter fault
-redrawn, this release should end on `SIGNOFF OPEN`, because the rows and parts in
-`signoff/pending` are not yet met or built; the full run has not been repeated on it.
+Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The drawn divider's own
+run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC clean in the KLayout deck
+and in Magic's full rules, LVS matched, 9272 µm² against the specification's 15000 µm², and
+its planted fault caught by LVS. The run of `signoff/pitquad.toml` on 451056a ended on
+`SIGNOFF FAIL`, because div_low and div_high gave no value at fast. With the divider bench
+mended, the release is expected to end on `SIGNOFF OPEN`, since every other failure of that
+run is on `signoff/pending`, but the full run has not been repeated on it.
 
 ## 3. Tools and set-up
 
