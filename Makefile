@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning noise layout layout-plot check test signoff pending clean
+.PHONY: all loop tuning noise layout layout-plot flow check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -55,6 +55,12 @@ layout:
 layout-plot: layout
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/div2.gds doc/plots/layout_div2.png 900
+
+# ------------------------------------------------------------------------------
+# Control logic through ORFS on sky130hd; FLOW_CORES sets the flow's cores
+# ------------------------------------------------------------------------------
+flow:
+	flow/run.sh $(BUILD)/flow
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
