@@ -30,8 +30,8 @@ export FAST_LIB_FILES     = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # ------------------------------------------------------------------------------
 # Floorplan and placement
 # ------------------------------------------------------------------------------
-export CORE_UTILIZATION   = 40
-export PLACE_DENSITY      = 0.60
+export CORE_UTILIZATION   = 55
+export PLACE_DENSITY      = 0.70
 
 # ------------------------------------------------------------------------------
 # Timing repair
