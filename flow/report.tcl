@@ -28,7 +28,7 @@ report_checks -path_delay min -group_path_count 1 -format full_clock_expanded
 # ------------------------------------------------------------------------------
 # Power at 100 MHz
 # ------------------------------------------------------------------------------
-# Every clock runs at 100 MHz in lock (FB is VCO/16), and every data input
+# Every clock runs at 100 MHz in lock (FB is the VCO over 32), and every data input
 # toggles on 0.1 of the cycles, OpenSTA's vectorless default, made explicit.
 if {[info exists ::env(PITQUAD_POWER)]} {
     foreach clock {ref_clk fb_clk byp_clk} {
