@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning noise layout layout-plot check test signoff pending clean
+.PHONY: all loop tuning noise layout layout-plot crossings check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -36,6 +36,12 @@ tuning: $(DEPS)
 noise: $(DEPS)
 	$(PYTHON) bench/noise.py --corner $(CORNER) --plot --out $(BUILD)/noise/$(CORNER)
 	mkdir -p doc/plots && cp $(BUILD)/noise/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
+
+# ------------------------------------------------------------------------------
+# Block testbenches at the crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+crossings: $(DEPS)
+	$(PYTHON) bench/crossings.py --out $(BUILD)/crossings --doc doc/crossings.rst
 
 # ------------------------------------------------------------------------------
 # Drawn divider: GDS from Magic and its plot

@@ -24,6 +24,28 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
+# ------------------------------------------------------------------------------
+# Crossings of the ranges
+# ------------------------------------------------------------------------------
+# Run by make crossings only, never by sign-off. Each takes its transistors'
+# coil_q from the locked corner of the same process.
+
+def crossings():
+    locked = corners()
+    slow, fast = locked["slow"], locked["fast"]
+    return {
+        "slow_cold": dict(slow, name="slow_cold", temp=fast["temp"]),
+        "fast_hot":  dict(fast, name="fast_hot", vdd=slow["vdd"], temp=slow["temp"]),
+        "slow_rc_low":  dict(slow, name="slow_rc_low", res=fast["res"], cap=fast["cap"]),
+        "fast_rc_high": dict(fast, name="fast_rc_high", res=slow["res"], cap=slow["cap"]),
+    }
+
+
+def known():
+    """Locked corners and crossings by name."""
+    return {**corners(), **crossings()}
+
+
 def _section(path, name):
     text = path.read_text()
     match = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)
@@ -41,7 +63,7 @@ def _section(path, name):
 
 def header(name):
     """Model cards, temperature and parameters of one corner."""
-    corner = corners()[name]
+    corner = known()[name]
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     if not library.exists():
         raise SystemExit(f"no model library at {library}: set PDK_ROOT")

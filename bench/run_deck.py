@@ -23,7 +23,7 @@ ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
-    parser.add_argument("--corner", default="tt", choices=sorted(corner.corners()))
+    parser.add_argument("--corner", default="tt", choices=sorted(corner.known()))
     parser.add_argument("--out", default=None)
     args = parser.parse_args()
 
