@@ -91,12 +91,20 @@ def test_worst_in_both_orders():
 def test_cp_mismatch_worst_sign_both_orders():
     def log(values):
         return "".join(f"vctrl_v = {v}\nmismatch_pct = {m}\n" for v, m in zip((0.45, 0.9, 1.35), values)) + \
-            "pin_settle_95pct_ns = 300\n"
+            "pin_settle_95pct_ns = 300\npin_final_error_mv = -12\n"
     for values in ([1.0, -6.0, 2.0], [2.0, 1.0, -6.0]):
         rows = crossings.judge_cp(crossings.records(log(values)), None)
         assert rows[0][2] == 6.0 and not rows[0][4]
     rows = crossings.judge_cp(crossings.records(log([1.0, -2.5, 2.0])), None)
     assert rows[0][2] == 2.5 and rows[0][4]
+    assert [entry[2] for entry in rows[1:]] == [-12, 300]
+
+
+@pytest.mark.parametrize("error, passed", [(-62, False), (62, False), (-49, True)])
+def test_cp_precharge_error_both_signs(error, passed):
+    text = "".join(f"vctrl_v = {v}\nmismatch_pct = 1\n" for v in (0.45, 0.9, 1.35)) + f"pin_final_error_mv = {error}\n"
+    rows = crossings.judge_cp(crossings.records(text), None)
+    assert len(rows) == 2 and rows[1][4] is passed
 
 
 def test_vco_band_ends_known():
