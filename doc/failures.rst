@@ -146,6 +146,16 @@ swapped from behavioural models to transistors.
   The switches are now pfet_01v8_lvt with a wider source and a higher cascode bias.
 - The pump's cascode bias loop could rest at zero current. A weak always-on device starts it.
 - A resistance read as 1/I instead of V/I made the 12 kΩ unit 10.8 kΩ. It is now l = 51 µm.
+- At the crossings of ``make crossings`` the pump's UP/DN mismatch reached 5.38 % at
+  fast_hot (VCTRL 0.45 V) and 6.46 % at slow_rc_low (VCTRL 1.35 V) against 5 %. Icp is VPIN
+  over a resistor, so it rises with the resistor corner (212 µA at slow_rc_low), and at
+  1.71 V the UP source runs out of headroom at the top of the window. Not mended: the output
+  source and sink need a lower overdrive at 1.71 V.
+- At slow_cold the pre-charge left VCTRL 62 mV below VPIN after 1 µs. DUM lags VPIN by 13 mV
+  and VCTRL lags DUM by a further 33 mV through the pre-charge switch. A low-threshold input
+  pair in the buffer moved VCTRL by 1 mV only. A pre-charge switch four times wider halved
+  the error (-29 mV) but still reached 95 % only after about 750 ns, in a run of the pump
+  alone. Neither change was kept, because both move the loop's rows.
 
 1.6 Bypass switch
 -----------------
@@ -330,3 +340,13 @@ transistor loop follow the table.
 - Near its threshold the amplitude detector's OK output takes tens of ns to switch, so
   sweeps of 4 ns a code missed it (slow, 125 °C held code 7 at 4 ns and 5 at 25 ns). The held
   code is chosen from the comparator's input margin at the end of each code.
+
+3.3 Flow
+--------
+
+- At 40 % core utilisation the logic's die was 43,291 µm². At 55 % and a placement density
+  of 0.70 it is 31,588 µm², with every flow row still met.
+- With clkbuf_16 free to the clock tree builder the logic took 3.96 mW at tt. The tree is
+  now built from clkbuf_4 and clkbuf_8, and takes 3.58 mW. This is still far above the
+  0.5 mW budget, because 350 flip-flops are clocked every cycle and their clock pins alone
+  take about 1.6 mW. Clock gates on the registers that hold still in lock are not built.
