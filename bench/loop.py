@@ -145,12 +145,25 @@ SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)"]
 PRE_RUN = 45e-9
 CLEAR_WIDTH = 1e-9
 
+# The VCO runs with the pump off and no reference for this long before the start plan's
+# window. The swing's growth pumps charge into the varactor gates' reference, which
+# recovers with a time constant near 0.16 us at tt; started at once, the VCO ran about
+# 0.5 % slow for the first 0.2 us while the model's VCO is settled from the start. A
+# DC preset of the reference does not help, because the reference settles back to its
+# DC value and the charge is pumped in again as the swing grows.
+SETTLE_RUN = 400e-9
 
-def run_loop(deck, code, amp, vctrl, fastest, stop):
-    """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead."""
-    deck.run("start", loop_body(deck.vdd, code, amp, vctrl, fastest, [], None, PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
+
+def run_loop(deck, code, amp, vctrl, fastest, stop, settle=SETTLE_RUN):
+    """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead.
+
+    Both decks run alike until the pump is enabled, so the start run's edges
+    are the loop run's; stop counts from the end of settle.
+    """
+    stop += settle
+    deck.run("start", loop_body(deck.vdd, code, amp, vctrl, fastest, [], None, settle + PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
     waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
-    clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
+    clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"), settle=settle + 5e-9)
     regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
     edges = [(edge, CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
 
@@ -331,8 +344,9 @@ def main():
     _, model_errors = step_errors(out)
     print(f"model_settle_ns = {model_settling(log):.1f}")
 
-    # The deck runs until the model's settling, a quarter more for the gap between model and
-    # transistors, and the 20 reference periods of the frequency error, but never under 1 us.
+    # After the settling run the deck runs until the model's settling, a quarter more for the
+    # gap between model and transistors, and the 20 reference periods of the frequency error,
+    # but never under 1 us.
     stop = args.stop or max(1e-6, PRE_RUN + 1.25 * model_settling(log) * 1e-9 + 25 / F_REF)
     window = np.arange(linear.WINDOW[0], linear.WINDOW[1] + 0.005, 0.01)
     fastest = float(np.interp(window, plant.grid, plant.frequency[code]).max())

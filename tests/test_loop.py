@@ -52,6 +52,15 @@ def test_start_skips_an_edge_too_near_the_one_before():
     assert clear == [pytest.approx(7 * NS)]
 
 
+def test_start_waits_out_the_settling_run():
+    edges = [6 * NS + k * 10 * NS for k in range(45)]
+    clear, first, enable = loop.start_plan(edges, settle=405 * NS)
+    assert first == pytest.approx(405.5 * NS)
+    assert clear == [pytest.approx(397 * NS)]
+    with pytest.raises(loop.BenchError):
+        loop.start_plan(edges[:40], settle=405 * NS)
+
+
 def test_irregular_feedback_fails():
     with pytest.raises(loop.BenchError):
         loop.start_plan([6 * NS, 9 * NS, 20 * NS, 25 * NS, 38 * NS])
