@@ -269,6 +269,12 @@ def divider_delay(deck, swing):
 # ------------------------------------------------------------------------------
 
 AT_REFERENCE_TIME = 3e-9
+
+# Each band's frequency at the reference sets the model's lock points, so it is read as the
+# loop sees it. With VCTRL on a bare source the VCO ran 0.2 % slower than behind the filter,
+# whose C2 lets the varactors' ripple ride on VCTRL (fast, band 10, 0.96 V, after 400 ns),
+# and after 200 ns the gates' reference was still moving the frequency by about 0.1 %.
+AT_REFERENCE_SETTLE = 400e-9
 RAMP_TIME = 30e-9
 RAMP_MARGIN = 0.05
 
@@ -292,7 +298,7 @@ def run_all(deck, side=None):
         swing = levels[code][0]
 
         bands = pool.submit(oscillator.band_sweep, deck, "bands", list(range(fit.BANDS)), code,
-                            reference, reference, AT_REFERENCE_TIME)
+                            reference, reference, AT_REFERENCE_TIME, settle=AT_REFERENCE_SETTLE, filtered=True)
         extra = pool.submit(side) if side else None
         delay = pool.submit(divider_delay, deck, swing)
         at_reference = {band: fit.settled_mean(periods.frequency) for band, periods in bands.result().items()}

@@ -33,22 +33,30 @@ def levels(vdd, code, bits):
     return [vdd * (code >> bit & 1) for bit in reversed(range(bits))]
 
 
-def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2, supply=None):
+# The loop filter's zero resistor and C2, as drawn in the lpf cell
+FILTER_HOLD = """Vctl    nz 0 {vctrl}
+Xrz     vctrl nz 0 sky130_fd_pr__res_high_po w=1.41 l=51
+Xc2     vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+"""
+
+
+def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2, supply=None, filtered=False):
     """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
 
     vctrl is the VCTRL source's value; tail and bank are codes or lists of
     source values (A2 to A0, B3 to B0) when a run steps them. supply, if
     given, is the value of the VDD and EN sources. kick (V) is the tank's
-    starting offset on each side.
+    starting offset on each side. filtered holds VCTRL as the loop does, the
+    source in the place of C1 behind the zero resistor, with C2 on VCTRL.
     """
     sources = tail if isinstance(tail, list) else levels(vdd, tail, 3)
     bank_levels = bank if isinstance(bank, list) else levels(vdd, bank, 4)
     supply = vdd if supply is None else supply
+    hold = FILTER_HOLD.format(vctrl=vctrl) if filtered else f"Vctl    vctrl 0 {vctrl}\n"
     return f"""
 Vdd     vdd 0 {supply}
 Ven     en  0 {supply}
-Vctl    vctrl 0 {vctrl}
-Vb3 b3 0 {bank_levels[0]}
+{hold}Vb3 b3 0 {bank_levels[0]}
 Vb2 b2 0 {bank_levels[1]}
 Vb1 b1 0 {bank_levels[2]}
 Vb0 b0 0 {bank_levels[3]}
@@ -183,14 +191,14 @@ def mean_frequency(t, tank, begin, end, least=10):
 # Tuning curve of each band from one VCTRL ramp
 # ------------------------------------------------------------------------------
 
-def band_times(count, ramp_time):
-    """Segments of a band run: settling ramps of the first band through SETTLE, then one a band."""
-    settling = int(np.ceil((SETTLE - HOLD) / (HOLD + ramp_time)))
+def band_times(count, ramp_time, settle=SETTLE):
+    """Segments of a band run: settling ramps of the first band through settle, then one a band."""
+    settling = int(np.ceil((settle - HOLD) / (HOLD + ramp_time)))
     return schedule(settling + count, HOLD, HOLD, ramp_time), settling
 
 
-def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest):
-    times, settling = band_times(len(codes), ramp_time)
+def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest, settle=SETTLE, filtered=False):
+    times, settling = band_times(len(codes), ramp_time, settle)
     probes = " ".join(f"v({node})" for node in lowest)
     runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}",
             f"tran {step} {times[-1][2]:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(vctrl) i(vctl)"]
@@ -198,11 +206,11 @@ def band_body(name, vdd, codes, tail, start, stop, ramp_time, temp, step, lowest
              for number, (_, begin, end) in enumerate(times[settling:]) for index, node in enumerate(lowest)]
     ramp = sawtooth([(start, stop)] * len(times), times)
     bank = code_steps(vdd, [codes[0]] * settling + codes, times)
-    return oscillator_circuit(vdd, ramp, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    return oscillator_circuit(vdd, ramp, tail, bank, filtered=filtered) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_time=RAMP_TIME,
-               temp=None, step=FREQUENCY_STEP, lowest=()):
+               temp=None, step=FREQUENCY_STEP, lowest=(), settle=SETTLE, filtered=False):
     """Periods of each band while VCTRL ramps from start to stop, from one ngspice run.
 
     The VCO starts once and the bank then steps band by band, each holding
@@ -215,15 +223,17 @@ def band_sweep(deck, name, codes, tail=4, start=WINDOW[0], stop=WINDOW[1], ramp_
     gates along with VCTRL, and the settling run gives the first band the same
     history as every later one. A run with start above stop gives the down
     ramp. temp (C) overrides the header's temperature. lowest names nodes
-    whose minimum over each ramp is kept.
+    whose minimum over each ramp is kept. settle overrides SETTLE, and
+    filtered holds VCTRL through the loop filter's zero resistor and C2.
     """
     codes = list(codes)
-    log = deck.run(name, band_body(name, deck.vdd, codes, tail, start, stop, ramp_time, temp, step, lowest))
+    log = deck.run(name, band_body(name, deck.vdd, codes, tail, start, stop, ramp_time, temp, step, lowest,
+                                   settle, filtered))
     found = values(log, [f"lowest_{number}_{index}" for number in range(len(codes)) for index in range(len(lowest))])
     waves = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "vctrl", "current"])
     t = waves["tank"][0]
     result = {}
-    times, settling = band_times(len(codes), ramp_time)
+    times, settling = band_times(len(codes), ramp_time, settle)
     for number, (code, (_, begin, end)) in enumerate(zip(codes, times[settling:])):
         band = periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
         band.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}

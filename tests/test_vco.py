@@ -103,6 +103,28 @@ def test_band_times_settle_before_the_first_band():
     assert times[-1][2] - times[-1][1] == pytest.approx(20e-9)
 
 
+def test_band_times_take_a_longer_settling_run():
+    times, settling = oscillator.band_times(2, 3e-9, settle=400e-9)
+    assert times[settling][1] >= 400e-9 and times[settling - 1][1] < 400e-9
+    short, _ = oscillator.band_times(2, 3e-9)
+    assert times[-1][2] > short[-1][2] + 190e-9
+
+
+def test_filtered_vctrl_is_held_behind_the_zero_resistor():
+    held = oscillator.oscillator_circuit(1.8, 0.9, 4, 5, filtered=True)
+    assert "Vctl    nz 0 0.9" in held and "Xrz     vctrl nz 0" in held and "Xc2     vctrl 0" in held
+    assert "Vctl    vctrl 0" not in held
+    bare = oscillator.oscillator_circuit(1.8, 0.9, 4, 5)
+    assert "Vctl    vctrl 0 0.9" in bare and "Xrz" not in bare
+
+
+def test_filter_hold_matches_the_drawn_filter():
+    from bench.deck import ROOT
+    drawn = (ROOT / "spice" / "lpf.sp").read_text()
+    assert "Xr       VCTRL NZ VSS sky130_fd_pr__res_high_po w=1.41 l=51" in drawn
+    assert "Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5" in drawn
+
+
 def bank_code(sources, time, vdd=1.8):
     bits = [pwl_level(source, time) / vdd for source in sources]
     return sum(bit * 2 ** power for bit, power in zip(bits, reversed(range(len(bits)))))
