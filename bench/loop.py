@@ -146,11 +146,10 @@ PRE_RUN = 45e-9
 CLEAR_WIDTH = 1e-9
 
 # The VCO runs with the pump off and no reference for this long before the start plan's
-# window. The swing's growth pumps charge into the varactor gates' reference, which
-# recovers with a time constant near 0.16 us at tt; started at once, the VCO ran about
-# 0.5 % slow for the first 0.2 us while the model's VCO is settled from the start. A
-# DC preset of the reference does not help, because the reference settles back to its
-# DC value and the charge is pumped in again as the swing grows.
+# window, because the model's VCO is settled from the start. The growing swing pumps
+# charge into the varactor gates' reference, and with the pump off at fast the VCO ran
+# 0.6 % under its 400 ns frequency over its first 40 ns. The reference settles back to
+# its DC value, so presetting it would not remove that charge.
 SETTLE_RUN = 400e-9
 
 
