@@ -272,8 +272,8 @@ AT_REFERENCE_TIME = 3e-9
 
 # Each band's frequency at the reference sets the model's lock points, so it is read as the
 # loop sees it. With VCTRL on a bare source the VCO ran 0.2 % slower than behind the filter,
-# whose C2 lets the varactors' ripple ride on VCTRL (fast, band 10, 0.96 V, after 400 ns),
-# and after 200 ns the gates' reference was still moving the frequency by about 0.1 %.
+# whose C2 lets the varactors' ripple ride on VCTRL, and the gates' reference still raised
+# the frequency by 0.2 % from 200 to 400 ns (fast, band 10, 0.96 V).
 AT_REFERENCE_SETTLE = 400e-9
 RAMP_TIME = 30e-9
 RAMP_MARGIN = 0.05
