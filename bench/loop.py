@@ -120,7 +120,7 @@ Rref    ref_src ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
-Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
+Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
 
 * phase lines, 200 fF each
 Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -182,7 +182,7 @@ Vb0 b0 0 {bank[3]}
 Va2 a2 0 {amp[0]}
 Va1 a1 0 {amp[1]}
 Va0 a0 0 {amp[2]}
-Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn pitquad
+Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
 
 * phase lines, 200 fF each
 Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -2,7 +2,7 @@
 * pitquad.sp : quadrature clock PLL, top level
 * ==============================================================================
 
-.subckt pitquad VDD VSS REF BYP EN PUMP_EN PIN SEL STOP B3 B2 B1 B0 A2 A1 A0 FB OK OIP OIN OQP OQN
+.subckt pitquad VDD VSS REF BYP EN PUMP_EN PIN SEL STOP B3 B2 B1 B0 A2 A1 A0 FB OK OIP OIN OQP OQN UP DN
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -12,8 +12,8 @@ Xbias   VDD VSS EN ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
 * ------------------------------------------------------------------------------
 * Phase detector, pump and filter
 * ------------------------------------------------------------------------------
-Xpfd    VDD VSS REF FB up upb dn dnb                                pfd
-Xcp     VDD VSS up upb dn dnb PUMP_EN PIN vpin ib_cp ib_ugb vctrl   cp
+Xpfd    VDD VSS REF FB UP upb DN dnb                                pfd
+Xcp     VDD VSS UP upb DN dnb PUMP_EN PIN vpin ib_cp ib_ugb vctrl   cp
 Xlpf    vctrl VSS                                                   lpf
 
 * ------------------------------------------------------------------------------
@@ -58,9 +58,9 @@ Cw_clk_in  clk_in VSS  8f
 Cw_clk_qp  clk_qp VSS  8f
 Cw_clk_qn  clk_qn VSS  8f
 Cw_fb      FB     VSS  10f
-Cw_up      up     VSS  5f
+Cw_up      UP     VSS  5f
 Cw_upb     upb    VSS  5f
-Cw_dn      dn     VSS  5f
+Cw_dn      DN     VSS  5f
 Cw_dnb     dnb    VSS  5f
 Cw_sw_ip   sw_ip  VSS  5f
 Cw_sw_in   sw_in  VSS  5f
