@@ -151,3 +151,73 @@ def shortest_phases(t, v, level, start=0.0):
     if not high or not low:
         raise MeasureError(f"{len(rise)} rising and {len(fall)} falling edges after {start:g} s: no whole high and low phase")
     return min(high), min(low)
+
+
+# ------------------------------------------------------------------------------
+# Loss of reference
+# ------------------------------------------------------------------------------
+
+def missing_edge(ref_rises):
+    """Time of the first missing reference edge: the last rising edge plus the median period before it."""
+    rises = np.asarray(ref_rises, float)
+    if rises.ndim != 1 or rises.size < 3 or not np.all(np.isfinite(rises)):
+        raise MeasureError(f"{rises.size} reference edges: three or more are needed to find the missing one")
+    gaps = np.diff(rises)
+    if np.any(gaps <= 0):
+        raise MeasureError("the reference edges do not rise in time")
+    return float(rises[-1] + np.median(gaps))
+
+
+def flag_periods(ref_rises, flag_rises, fb_rises):
+    """Feedback periods from the first missing reference edge to the flag's first rising edge.
+
+    The feedback period is the median over the feedback edges before the
+    missing reference edge. A flag raised while the reference still ran, or
+    never raised, is an error.
+    """
+    missing = missing_edge(ref_rises)
+    flags, fb = np.asarray(flag_rises, float), np.asarray(fb_rises, float)
+    early = flags[flags <= ref_rises[-1]]
+    if early.size:
+        raise MeasureError(f"the flag rose at {early[0] * 1e9:.3f} ns, while the reference still ran")
+    if not flags.size:
+        raise MeasureError("the flag never rose")
+    before = fb[fb < missing]
+    if before.size < 3:
+        raise MeasureError(f"{before.size} feedback edges before the missing reference edge: too few for a period")
+    period = float(np.median(np.diff(before)))
+    if period <= 0:
+        raise MeasureError("the feedback edges do not rise in time")
+    return (float(flags[0]) - missing) / period
+
+
+def phase_widths(t, v, level, start, stop):
+    """Widths of the whole high phases and whole low phases between start and stop."""
+    if not start < stop:
+        raise MeasureError(f"the window {start:g} to {stop:g} s is empty")
+    rise = crossings(t, v, level, "rise")
+    fall = crossings(t, v, level, "fall")
+    rise, fall = rise[(rise >= start) & (rise <= stop)], fall[(fall >= start) & (fall <= stop)]
+    high = np.array([after - edge for edge in rise for after in fall[fall > edge][:1]])
+    low = np.array([after - edge for edge in fall for after in rise[rise > edge][:1]])
+    if not high.size or not low.size:
+        raise MeasureError(f"{rise.size} rising and {fall.size} falling edges from {start:g} to {stop:g} s: "
+                           "no whole high and low phase")
+    return high, low
+
+
+def shortest_pulse(waves, level, start, stop):
+    """Shortest whole high or low phase of any of waves, each (t, v), between start and stop."""
+    if not waves:
+        raise MeasureError("no waveform to measure")
+    return float(min(min(high.min(), low.min()) for high, low in
+                     (phase_widths(t, v, level, start, stop) for t, v in waves)))
+
+
+def clock_running(rises, after, period, count=3, tolerance=0.05):
+    """Whether count whole periods of a clock of the given period follow after, each within tolerance."""
+    rises = np.asarray(rises, float)
+    rises = rises[rises > after]
+    if rises.size < count + 1:
+        return False
+    return bool(np.all(np.abs(np.diff(rises[:count + 1]) / period - 1) <= tolerance))

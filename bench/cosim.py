@@ -1,0 +1,72 @@
+# ==============================================================================
+# cosim.py : control logic in a deck through d_cosim and Icarus
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from bench.deck import ROOT, BenchError  # noqa: E402
+
+SHELL = ROOT / "bench" / "logic" / "cosim_shell.sv"
+TOP = "pitquad_cosim"
+
+# Ports of the shell in order; the nets are the deck's own names
+INPUTS = ["ref", "fb", "byp", "ok", "up", "dn"]
+OUTPUTS = ["en", "pump_en", "pin", "sel", "stop", "b3", "b2", "b1", "b0", "a2", "a1", "a0", "lor", "locked"]
+
+# Clock to output of a sky130hd flop with its load, and the edge of the
+# cell driving each control line
+OUTPUT_DELAY = 300e-12
+OUTPUT_EDGE = 100e-12
+INPUT_DELAY = 1e-12
+
+# ngspice only warns on these, and the run goes on with the logic dead
+FAILED = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file|time reversal|"
+                    r"Top module has no ports|^\s*(ERROR|FATAL|%Error)", re.M | re.I)
+
+
+def build(folder, band, amp, preset=True):
+    """The shell and the RTL compiled by Icarus into folder/logic.vvp; returns its path."""
+    if not (0 <= band <= 15 and 0 <= amp <= 7):
+        raise BenchError(f"band {band} or amplitude {amp} out of range")
+    image = Path(folder) / "logic.vvp"
+    sources = [SHELL] + sorted((ROOT / "rtl").glob("*.sv"))
+    command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.BAND={band}", f"-P{TOP}.AMP={amp}",
+               f"-P{TOP}.PRESET={int(preset)}", "-o", str(image)] + [str(path) for path in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    (Path(folder) / "logic_build.log").write_text(done.stdout + done.stderr)
+    if done.returncode or not image.exists():
+        raise BenchError(f"iverilog failed; see {Path(folder) / 'logic_build.log'}")
+    return image
+
+
+def lines(vdd, image, inputs=INPUTS, outputs=OUTPUTS):
+    """adc_bridge, d_cosim and dac_bridge lines joining the logic to the deck's nets.
+
+    Digital nets are the analog names with a d_ prefix. Every bridge delay is
+    set, because XSPICE's default is 1 ns.
+    """
+    if len(inputs) != len(INPUTS) or len(outputs) != len(OUTPUTS):
+        raise BenchError("the logic has 6 inputs and 14 outputs")
+    digital_in = " ".join(f"d_{net}" for net in inputs)
+    digital_out = " ".join(f"d_{net}" for net in outputs)
+    return f"""
+* control logic, Icarus through d_cosim
+Alogic_in  [{" ".join(inputs)}] [{digital_in}] logic_sense
+Alogic     [{digital_in}] [{digital_out}] logic_rtl
+Alogic_out [{digital_out}] [{" ".join(outputs)}] logic_drive
+.model logic_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}
+.model logic_rtl d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"] delay={OUTPUT_DELAY:g}
+.model logic_drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g}
+"""
+
+
+def check(log):
+    """The log of a deck with the logic; a logic that did not load or run is an error."""
+    found = FAILED.search(log)
+    if found:
+        raise BenchError(f"the logic did not run in the deck: {found[0].strip()}")
+    return log

@@ -1,0 +1,98 @@
+// =============================================================================
+// cosim_shell.sv : control logic wrapped for d_cosim
+// =============================================================================
+
+`timescale 1ps/1fs
+
+module pitquad_cosim #(
+    parameter logic [3:0] BAND   = 4'b1000,
+    parameter logic [2:0] AMP    = 3'b100,
+    parameter bit         PRESET = 1'b1
+) (
+    input  logic       ref_clk,
+    input  logic       fb_clk,
+    input  logic       byp_clk,
+    input  logic       amp_ok,
+    input  logic       up,
+    input  logic       dn,
+    output logic       en,
+    output logic       pump_en,
+    output logic       pin,
+    output logic       sel,
+    output logic       stop,
+    output logic [3:0] band,
+    output logic [2:0] amp,
+    output logic       lor,
+    output logic       locked
+);
+
+    logic       rst_n = 1'b1;
+    logic [7:0] reg_rdata;
+    logic       band_fail;
+    logic       fmon_err;
+
+    pitquad_ctrl ctrl (
+        .ref_clk   (ref_clk),
+        .fb_clk    (fb_clk),
+        .byp_clk   (byp_clk),
+        .rst_n     (rst_n),
+        .amp_ok    (amp_ok),
+        .up        (up),
+        .dn        (dn),
+        .reg_addr  (4'h0),
+        .reg_wdata (8'h00),
+        .reg_write (1'b0),
+        .reg_rdata (reg_rdata),
+        .en        (en),
+        .pump_en   (pump_en),
+        .pin       (pin),
+        .sel       (sel),
+        .stop      (stop),
+        .band      (band),
+        .amp       (amp),
+        .locked    (locked),
+        .lor       (lor),
+        .band_fail (band_fail),
+        .fmon_err  (fmon_err)
+    );
+
+    // -------------------------------------------------------------------------
+    // Reset, then the bench's preset
+    // -------------------------------------------------------------------------
+    // The transistor deck starts in lock from preset codes and VCTRL, so the
+    // logic is reset and then put straight into LOCKED with those codes: reset
+    // synchronisers released, the sequencer locked with CHECK passed, and the
+    // switch on the PLL clock. This is the bench's preset, not a path of the
+    // logic. PUMP_EN and both loss-of-reference arms start low and are set by
+    // the sequencer on the first reference edge, so feedback edges that come
+    // before the reference neither pump nor trip. Each flop holds its preset
+    // value until its own clock next writes it. The values are assigned, not
+    // forced, because a force and release here stalled ngspice's Icarus shim.
+    initial begin
+        #1 rst_n = 1'b0;
+        #1 rst_n = 1'b1;
+        if (PRESET) begin
+            ctrl.ref_reset.stage              = 1'b1;
+            ctrl.ref_reset.rst_sync_n         = 1'b1;
+            ctrl.fb_reset.stage               = 1'b1;
+            ctrl.fb_reset.rst_sync_n          = 1'b1;
+            ctrl.byp_reset.stage              = 1'b1;
+            ctrl.byp_reset.rst_sync_n         = 1'b1;
+            ctrl.sequencer.state              = 4'd6;
+            ctrl.sequencer.locked             = 1'b1;
+            ctrl.sequencer.band               = BAND;
+            ctrl.sequencer.amp                = AMP;
+            ctrl.sequencer.locked_code        = BAND;
+            ctrl.sequencer.check_passed       = 1'b1;
+            ctrl.sequencer.good_counts        = 2'd2;
+            ctrl.sequencer.bypass_hold        = 1'b0;
+            ctrl.sequencer.en                 = 1'b1;
+            ctrl.phase_test.clean_run         = 11'd1024;
+            ctrl.registers.synchroniser.meta  = 6'b100000;
+            ctrl.registers.synchroniser.q     = 6'b100000;
+            ctrl.registers.sel                = 1'b0;
+            ctrl.registers.stop               = 1'b0;
+        end
+    end
+
+endmodule
