@@ -28,36 +28,49 @@ FAILED = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file|t
                     r"Top module has no ports|^\s*(ERROR|FATAL|%Error)", re.M | re.I)
 
 
-def build(folder, band, amp, preset=True):
-    """The shell and the RTL compiled by Icarus into folder/logic.vvp; returns its path."""
+def preset_levels(band, amp):
+    """Level of each output, in OUTPUTS order, as the bench's preset leaves it: locked with the codes."""
     if not (0 <= band <= 15 and 0 <= amp <= 7):
         raise BenchError(f"band {band} or amplitude {amp} out of range")
+    levels = {"en": 1, "pump_en": 0, "pin": 0, "sel": 0, "stop": 0, "lor": 0, "locked": 1}
+    levels.update({f"b{bit}": band >> bit & 1 for bit in range(4)})
+    levels.update({f"a{bit}": amp >> bit & 1 for bit in range(3)})
+    return [levels[name] for name in OUTPUTS]
+
+
+def build(folder, band, amp, preset=True):
+    """The shell and the RTL compiled by Icarus into folder/logic.vvp; returns (path, output levels at start)."""
+    levels = preset_levels(band, amp) if preset else [0] * len(OUTPUTS)
+    polarity = "".join(str(level) for level in levels)
     image = Path(folder) / "logic.vvp"
     sources = [SHELL] + sorted((ROOT / "rtl").glob("*.sv"))
     command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.BAND={band}", f"-P{TOP}.AMP={amp}",
-               f"-P{TOP}.PRESET={int(preset)}", "-o", str(image)] + [str(path) for path in sources]
-    done = subprocess.run(command, capture_output=True, text=True)
+               f"-P{TOP}.PRESET={int(preset)}", f"-P{TOP}.POLARITY=14'b{polarity}", "-o", str(image)]
+    done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     (Path(folder) / "logic_build.log").write_text(done.stdout + done.stderr)
     if done.returncode or not image.exists():
         raise BenchError(f"iverilog failed; see {Path(folder) / 'logic_build.log'}")
-    return image
+    return image, levels
 
 
-def lines(vdd, image, inputs=INPUTS, outputs=OUTPUTS):
+def lines(vdd, image, levels, inputs=INPUTS, outputs=OUTPUTS):
     """adc_bridge, d_cosim and dac_bridge lines joining the logic to the deck's nets.
 
-    Digital nets are the analog names with a d_ prefix. Every bridge delay is
-    set, because XSPICE's default is 1 ns.
+    Digital nets are the analog names with a d_ prefix. An output whose
+    level at start is high is inverted on its way out, as the shell sends it
+    inverted. Every bridge delay is set, because XSPICE's default is 1 ns.
     """
-    if len(inputs) != len(INPUTS) or len(outputs) != len(OUTPUTS):
+    if len(inputs) != len(INPUTS) or len(outputs) != len(OUTPUTS) or len(levels) != len(OUTPUTS):
         raise BenchError("the logic has 6 inputs and 14 outputs")
+    if any(level not in (0, 1) for level in levels):
+        raise BenchError(f"output levels {levels} are not all 0 or 1")
     digital_in = " ".join(f"d_{net}" for net in inputs)
-    digital_out = " ".join(f"d_{net}" for net in outputs)
+    digital_out = " ".join(("~" if level else "") + f"d_{net}" for net, level in zip(outputs, levels))
     return f"""
 * control logic, Icarus through d_cosim
 Alogic_in  [{" ".join(inputs)}] [{digital_in}] logic_sense
 Alogic     [{digital_in}] [{digital_out}] logic_rtl
-Alogic_out [{digital_out}] [{" ".join(outputs)}] logic_drive
+Alogic_out [{" ".join(f"d_{net}" for net in outputs)}] [{" ".join(outputs)}] logic_drive
 .model logic_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"] delay={OUTPUT_DELAY:g}
 .model logic_drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g}

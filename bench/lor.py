@@ -41,7 +41,7 @@ SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v
 # Deck
 # ------------------------------------------------------------------------------
 
-def body(vdd, image, vctrl, fastest, ref_edges, stop, save):
+def body(vdd, logic, vctrl, fastest, ref_edges, stop, save):
     step = 1 / (loop.STEPS_PER_CYCLE * fastest)
     return f"""
 Vdd     vdd   0 {vdd}
@@ -53,7 +53,7 @@ Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BY
 Rbyp    byp_src byp 100
 
 Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
-{cosim.lines(vdd, image)}
+{cosim.lines(vdd, *logic)}
 * phase lines, 200 fF each
 Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -73,10 +73,10 @@ wrdata lor.txt {save}
 """
 
 
-def run(deck, image, vctrl, fastest, hold):
+def run(deck, logic, vctrl, fastest, hold):
     """Feedback edges with no reference, then lock from the preset and the reference stopped."""
     names = " ".join(SAVED)
-    cosim.check(deck.run("start", body(deck.vdd, image, vctrl, fastest, [], loop.PRE_RUN, names)))
+    cosim.check(deck.run("start", body(deck.vdd, logic, vctrl, fastest, [], loop.PRE_RUN, names)))
     waves = measure.read_wrdata(deck.folder / "lor.txt", SAVED)
     clear, first, _ = loop.start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
 
@@ -87,7 +87,7 @@ def run(deck, image, vctrl, fastest, hold):
     stop = regular[-1] + 1 / F_REF + AFTER_STOP
 
     started = time.monotonic()
-    log = deck.run("lor", body(deck.vdd, image, vctrl, fastest, edges, stop, names))
+    log = deck.run("lor", body(deck.vdd, logic, vctrl, fastest, edges, stop, names))
     cosim.check(log)
     return measure.read_wrdata(deck.folder / "lor.txt", SAVED), regular[-1], time.monotonic() - started
 
@@ -157,8 +157,8 @@ def main():
     print(f"step_ps = {1e12 / (loop.STEPS_PER_CYCLE * fastest):.3f}")
     print(f"characterise_minutes = {seconds / 60:.2f}")
 
-    image = cosim.build(folder, code, amp)
-    waves, last_edge, elapsed = run(deck, image, vctrl, fastest, args.hold)
+    logic = cosim.build(folder, code, amp)
+    waves, last_edge, elapsed = run(deck, logic, vctrl, fastest, args.hold)
     for name, value in figures(waves, deck.vdd, last_edge).items():
         print(f"{name} = {value:.6g}")
     print(f"run_minutes = {elapsed / 60:.2f}")

@@ -131,10 +131,21 @@ def test_logic_log_checked():
 
 
 def test_bridges_set_their_delays():
-    text = cosim.lines(1.8, "build/logic.vvp")
+    text = cosim.lines(1.8, "build/logic.vvp", [0] * 14)
     assert "rise_delay=1e-12" in text and "delay=3e-10" in text and "t_rise=1e-10" in text
     with pytest.raises(BenchError):
-        cosim.lines(1.8, "build/logic.vvp", inputs=["ref"])
+        cosim.lines(1.8, "build/logic.vvp", [0] * 14, inputs=["ref"])
+
+
+def test_preset_levels_invert_the_high_lines():
+    levels = cosim.preset_levels(5, 4)
+    assert dict(zip(cosim.OUTPUTS, levels)) == {"en": 1, "pump_en": 0, "pin": 0, "sel": 0, "stop": 0, "b3": 0,
+                                                 "b2": 1, "b1": 0, "b0": 1, "a2": 1, "a1": 0, "a0": 0,
+                                                 "lor": 0, "locked": 1}
+    text = cosim.lines(1.8, "logic.vvp", levels)
+    assert "~d_en " in text and "~d_b2 " in text and " d_b3 " in text and "~d_pump_en" not in text
+    with pytest.raises(BenchError):
+        cosim.preset_levels(16, 0)
 
 
 def test_figures_need_the_handover():

@@ -5,9 +5,10 @@
 `timescale 1ps/1fs
 
 module pitquad_cosim #(
-    parameter logic [3:0] BAND   = 4'b1000,
-    parameter logic [2:0] AMP    = 3'b100,
-    parameter bit         PRESET = 1'b1
+    parameter logic [3:0]  BAND     = 4'b1000,
+    parameter logic [2:0]  AMP      = 3'b100,
+    parameter bit          PRESET   = 1'b1,
+    parameter logic [13:0] POLARITY = '0
 ) (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -26,10 +27,20 @@ module pitquad_cosim #(
     output logic       locked
 );
 
-    logic       rst_n = 1'b1;
+    logic       rst_n  = 1'b1;
+    logic       settle = 1'b0;
     logic [7:0] reg_rdata;
     logic       band_fail;
     logic       fmon_err;
+    logic       en_logic;
+    logic       pump_en_logic;
+    logic       pin_logic;
+    logic       sel_logic;
+    logic       stop_logic;
+    logic [3:0] band_logic;
+    logic [2:0] amp_logic;
+    logic       lor_logic;
+    logic       locked_logic;
 
     pitquad_ctrl ctrl (
         .ref_clk   (ref_clk),
@@ -43,18 +54,29 @@ module pitquad_cosim #(
         .reg_wdata (8'h00),
         .reg_write (1'b0),
         .reg_rdata (reg_rdata),
-        .en        (en),
-        .pump_en   (pump_en),
-        .pin       (pin),
-        .sel       (sel),
-        .stop      (stop),
-        .band      (band),
-        .amp       (amp),
-        .locked    (locked),
-        .lor       (lor),
+        .en        (en_logic),
+        .pump_en   (pump_en_logic),
+        .pin       (pin_logic),
+        .sel       (sel_logic),
+        .stop      (stop_logic),
+        .band      (band_logic),
+        .amp       (amp_logic),
+        .locked    (locked_logic),
+        .lor       (lor_logic),
         .band_fail (band_fail),
         .fmon_err  (fmon_err)
     );
+
+    // -------------------------------------------------------------------------
+    // Outputs
+    // -------------------------------------------------------------------------
+    // The co-simulator's outputs read low until their first change, and its
+    // changes reach the deck only after the DC operating point. Each output is
+    // therefore sent relative to its preset level (POLARITY) and inverted back
+    // in the deck, so the operating point already sees the preset levels.
+    assign {en, pump_en, pin, sel, stop, band, amp, lor, locked} =
+        {en_logic, pump_en_logic, pin_logic, sel_logic, stop_logic, band_logic, amp_logic,
+         lor_logic, locked_logic} ^ POLARITY;
 
     // -------------------------------------------------------------------------
     // Reset, then the bench's preset
@@ -68,9 +90,16 @@ module pitquad_cosim #(
     // before the reference neither pump nor trip. Each flop holds its preset
     // value until its own clock next writes it. The values are assigned, not
     // forced, because a force and release here stalled ngspice's Icarus shim.
+    // Reset and preset both happen at time zero: the reset waits until every
+    // always block is waiting, and the preset waits four update rounds so
+    // that the domain resets' own updates have landed before it.
     initial begin
-        #1 rst_n = 1'b0;
-        #1 rst_n = 1'b1;
+        #0 rst_n = 1'b0;
+        repeat (4) begin
+            settle <= ~settle;
+            @(settle);
+        end
+        rst_n = 1'b1;
         if (PRESET) begin
             ctrl.ref_reset.stage              = 1'b1;
             ctrl.ref_reset.rst_sync_n         = 1'b1;
