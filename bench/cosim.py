@@ -23,6 +23,12 @@ OUTPUT_DELAY = 300e-12
 OUTPUT_EDGE = 100e-12
 INPUT_DELAY = 1e-12
 
+# The RTL's flops switch on their clock edge. REF's toggle would then change
+# exactly at the feedback edges that sample it in lock, and the bridges'
+# time-step jitter would pick the order. REF enters 300 ps late, as the
+# toggle's clock to output would make it.
+REF_DELAY = OUTPUT_DELAY
+
 # ngspice only warns on these, and the run goes on with the logic dead
 FAILED = re.compile(r"mismatched XSPICE/co-simulator|Unable to open input file|time reversal|"
                     r"Top module has no ports|^\s*(ERROR|FATAL|%Error)", re.M | re.I)
@@ -68,10 +74,12 @@ def lines(vdd, image, levels, inputs=INPUTS, outputs=OUTPUTS):
     digital_out = " ".join(("~" if level else "") + f"d_{net}" for net, level in zip(outputs, levels))
     return f"""
 * control logic, Icarus through d_cosim
-Alogic_in  [{" ".join(inputs)}] [{digital_in}] logic_sense
+Alogic_ref [{inputs[0]}] [d_{inputs[0]}] logic_sense_ref
+Alogic_in  [{" ".join(inputs[1:])}] [{" ".join(f"d_{net}" for net in inputs[1:])}] logic_sense
 Alogic     [{digital_in}] [{digital_out}] logic_rtl
 Alogic_out [{" ".join(f"d_{net}" for net in outputs)}] [{" ".join(outputs)}] logic_drive
 .model logic_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}
+.model logic_sense_ref adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={REF_DELAY:g} fall_delay={REF_DELAY:g}
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"] delay={OUTPUT_DELAY:g}
 .model logic_drive dac_bridge out_low=0 out_high={vdd:.4f} out_undef={vdd / 2:.4f} t_rise={OUTPUT_EDGE:g} t_fall={OUTPUT_EDGE:g}
 """

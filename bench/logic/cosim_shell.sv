@@ -124,4 +124,18 @@ module pitquad_cosim #(
         end
     end
 
+    // The deck's reference starts with the preset, so the feedback domain has
+    // counted quiet cycles that a reference running since BAND never leaves,
+    // and arming at once raised a false loss three feedback cycles in. Loss
+    // of reference is therefore held disarmed for the first four reference
+    // cycles of the preset.
+    int unsigned reference_cycles = 0;
+
+    always @(posedge ref_clk)
+        reference_cycles <= reference_cycles + 1;
+
+    always @(ctrl.sequencer.loss_armed or reference_cycles)
+        if (PRESET && reference_cycles < 4 && ctrl.sequencer.loss_armed)
+            ctrl.sequencer.loss_armed = 1'b0;
+
 endmodule
