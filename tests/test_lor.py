@@ -166,3 +166,42 @@ def test_figures_need_the_handover():
     stuck = dict(waves, **{"v(oip)": (t, np.where(pll, 1.8, 0.0))})
     with pytest.raises(BenchError):
         lor.figures(stuck, 1.8, 290e-9)
+
+
+# ------------------------------------------------------------------------------
+# The logic in an ideal deck
+# ------------------------------------------------------------------------------
+
+def test_logic_flags_a_stopped_reference(tmp_path):
+    """Ideal clocks, REF stopped after its edge at 290 ns: the preset holds and lor rises 5 to 7 periods on."""
+    import subprocess
+
+    logic = cosim.build(tmp_path, 5, 4)
+    ref = " ".join(f"{edge}n 0 {edge + 0.1}n 1.8 {edge + 5}n 1.8 {edge + 5.1}n 0" for edge in range(10, 300, 10))
+    names = ["v(en)", "v(b2)", "v(pump_en)", "v(ref)", "v(fb)", "v(lor)", "v(sel)"]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "ideal.sp").write_text(f"""* logic with ideal clocks
+Vref ref 0 pwl(0 0 {ref})
+Vfb  fb  0 pulse(0 1.8 10.2n 100p 100p 4.9n 10n)
+Vbyp byp 0 pulse(0 1.8 3.3n 100p 100p 4.885n 9.97n)
+Vok  ok  0 1.8
+Vup  up  0 0
+Vdn  dn  0 0
+{cosim.lines(1.8, *logic)}
+.tran 10p 420n 0 50p
+.control
+run
+wrdata ideal.txt {" ".join(names)}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "ideal.sp"], cwd=tmp_path, capture_output=True, text=True)
+    cosim.check(done.stdout + done.stderr)
+    assert done.returncode == 0
+    waves = measure.read_wrdata(tmp_path / "ideal.txt", names)
+    assert waves["v(en)"][1][0] == pytest.approx(1.8) and waves["v(b2)"][1][0] == pytest.approx(1.8)
+    assert waves["v(pump_en)"][1][0] == pytest.approx(0)
+    rises = {name: measure.crossings(*waves[name], 0.9, "rise") for name in names}
+    flag = measure.flag_periods(rises["v(ref)"], rises["v(lor)"], rises["v(fb)"])
+    assert 5 <= flag <= 7
+    assert measure.flag_periods(rises["v(ref)"], rises["v(sel)"], rises["v(fb)"]) > flag
