@@ -601,3 +601,47 @@ The bench takes about 80 s on one core, about 45 s of it the Verilator build. Th
 found no unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``,
 which asserts lock on the count test alone, fails ``dead_pump``.
 
+
+The loss-of-reference bench ``lor`` (``bench/lor.py``) runs the same RTL against the
+transistors. The whole top level is simulated by ngspice, with the drawn divider extracted
+under sign-off, and the logic runs in Icarus through a ``d_cosim`` instance
+(``bench/logic/cosim_shell.sv``, compiled by ``bench/cosim.py`` into the run folder). The
+logic drives EN, PUMP_EN, PIN, SEL, STOP and the band and amplitude codes, and it reads REF,
+FB, BYP, OK, UP and DN. The deck starts in lock from the band code, tail code and VCTRL of
+the model's lock point at 100 MHz, which the bench takes from the characterisation at the
+corner as the loop bench does. It holds lock for 300 ns and then holds REF low after its
+last edge.
+
+The shell resets the logic and then presets it into LOCKED with those codes at time zero.
+This preset is the bench's own and not a path of the logic. The co-simulator's outputs read
+low until their first change and reach the deck only after the operating point, so the shell
+sends every output relative to its preset level and the deck inverts it back. Loss of
+reference is held disarmed for the preset's first four reference cycles, because the
+feedback domain counts quiet cycles before the deck's first reference edge, and arming at
+once raised a false ``lor`` three feedback cycles in. The RTL's flops switch on their clock
+edge, so REF enters the logic 300 ps late, as the clock to output of its toggle would make
+it. Otherwise the toggle changes exactly at the feedback edges that sample it in lock. Every
+output leaves the logic 300 ps after its change, with 100 ps edges.
+
+The bench prints ``lor.flag_periods``, the time from the first missing reference edge to
+``lor`` in feedback periods, and ``lor.min_pulse_ps``, the shortest high or low phase of OIP
+and OIN from 50 ns before that edge until the bypass clock has run four periods on OIP after
+SEL. It also prints ``lor.sel_periods``, the same count to SEL. It fails when the flag never
+rises, when it rises while REF still runs, or when the bypass clock is not seen on OIP.
+
+The following table gives the results of ``signoff sim signoff/pitquad.toml lor`` (schematic,
+divider extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Flag (FB periods)
+     - SEL (FB periods)
+     - Shortest phase (ps)
+     - Characterisation, deck (min)
+   * - tt
+     - 6.10
+     - 8.54
+     - 299
+     - 6.7, 10.1
