@@ -645,3 +645,8 @@ divider extracted).
      - 8.54
      - 299
      - 6.7, 10.1
+   * - slow
+     - 6.09
+     - 8.51
+     - 298
+     - 6.4, 7.6
