@@ -341,6 +341,43 @@ transistor loop follow the table.
   sweeps of 4 ns a code missed it (slow, 125 °C held code 7 at 4 ns and 5 at 25 ns). The held
   code is chosen from the comparator's input margin at the end of each code.
 
+- The first sign-off run read a least local gain of 98 MHz/V and a most of 435 MHz/V at
+  slow, -40 °C, and pushing of 116 MHz/V at fast, 125 °C. Three attempts followed, each run
+  on the VCO bench with the sign-off run's header and netlist (schematic, divider
+  extracted), at the failing ends only.
+
+  1. The 435 MHz/V kink in band 8 follows the sweep's 0111 to 1000 step. A bank step upsets
+     the swing and the gate reference, which take about 100 ns to recover. Band 8 read 483,
+     298 and 246 MHz/V with holds of 15, 60 and 120 ns after the step.
+  2. The 20 ns ramp (51 mV/ns) drags the AC-coupled varactor gates (20 kΩ on about 3.3 pF).
+     With 120 ns holds and 200 ns ramps the least gain is 142 MHz/V at slow, -40 °C and
+     108 at fast, 125 °C, and the most is 334 at slow, -40 °C (band 15 at 0.90 V) and 253
+     at fast, 125 °C. The remaining peak is the circuit's: AMP holds the tail code chosen at
+     bank 1000, so at slow, -40 °C bands 10 to 15 swing only 0.26 to 0.09 V differential at
+     VCTRL 0.45 V, and the swing builds between 0.75 and 0.9 V. That bench takes 39 minutes
+     a temperature end, twice the sign-off bench, and its pushing deck stopped on a time-step
+     failure at slow, -40 °C, so it is not the sign-off bench yet.
+  3. Read 600 ns after each supply step, pushing is -150 MHz/V at fast, 125 °C and +173 at
+     slow, -40 °C, worse than the 300 ns reading. The top source of the varactor reference
+     sits only 0.13 to 0.25 V under VDD, in triode, so the reference follows VDD at about
+     0.45 V/V. Ideal reference sources give about -65 MHz/V. Reference mirrors twice as wide
+     gave -137 and were not kept. A regulated reference, and a tail code chosen at the
+     searched band, are not built.
+
+- The model's phase margin fell to 53.8° at fast at the bottom of the control window in
+  the band chosen there, where the local gain is near 100 MHz/V and the crossover sits near
+  the filter's zero. C1 is now 35.3 pF (20 MIM devices) instead of 30, which lowers the zero
+  by 15 %, and the least margin in the window is 58.0°, 56.3° and 56.9° at tt, slow and
+  fast (model bench).
+- The model's agreement with the transistor loop was 35.7 %, 24.0 % and 33.6 % at tt, slow
+  and fast. A preset of the varactor reference cannot help, because it returns to its own
+  DC level while the swing builds. The transistor loop now first runs 400 ns with the pump
+  off and no reference, which gave 28.5 % at fast. The model also read each band at VPIN on
+  a bare VCTRL source after 200 ns, while in the loop C2 lets the varactors' ripple ride on
+  VCTRL (3.2015 against 3.2058 GHz at fast, band 10). The bands at VPIN are now read behind
+  the filter's zero resistor and C2 after 400 ns, the preset lands within 0.5 mV of the
+  settled VCTRL, and the gap is 8.6 % at fast (loop bench at fast).
+
 3.3 Flow
 --------
 
