@@ -24,9 +24,11 @@ The analog figures in this datasheet are from the schematic, hand-written transi
 netlists with junction areas and estimated wire loads simulated in ngspice, with the divider
 as its extracted layout. The divide-by-2 and its bias are the one drawn block. Every bench
 that holds the divider simulates the netlist that Magic extracts from its layout, with
-its wiring capacitance, and no other block is drawn. The figures of lock time, phase margin and the frequency monitor are from the
-real-number models, fitted at each corner to block simulations of the same bench run. In
-every transistor run the logic's outputs are tied to the values that it would hold.
+its wiring capacitance, and no other block is drawn. The figures of lock time, phase margin
+and the frequency monitor are from the real-number models, fitted at each corner to block
+simulations of the same bench run. In the loss-of-reference bench the logic's RTL runs in
+Icarus through ngspice's ``d_cosim`` against the transistors. In every other transistor run
+the logic's outputs are tied to the values that it would hold.
 
 2. Pins
 =======
@@ -72,6 +74,9 @@ The top level ``pitquad`` has the following pins.
    * - FB
      - output
      - feedback clock, VCO / 32
+   * - UP, DN
+     - output
+     - the PFD's pump commands, read by the logic's phase test and early DN trip
    * - OK
      - output
      - amplitude detector, high above 0.8 V differential peak
@@ -153,8 +158,7 @@ listed read 0 and ignore writes, and addresses A to F read 0. A restart clears
 
 The following table gives every row of the specification and the project's own rows, with
 the figure at each corner, its source and its margin against the limit. All figures are
-from the sign-off run named in the README, except the divider bench's nominal figures, which
-come from ``signoff sim`` of that bench at each corner as the README says. The VCO bench's figures are the worse of the two
+from the sign-off run named in the README. The VCO bench's figures are the worse of the two
 temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 
 .. list-table::
@@ -207,7 +211,7 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - at least 100
      - -2
      - schematic, divider extracted
-     - vco_kvco_min
+     - vco_kvco_min (pending)
    * - Most local KVCO in the window (MHz/V)
      - 276
      - 435
@@ -215,7 +219,7 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - at most 300
      - -135
      - schematic, divider extracted
-     - vco_kvco_max
+     - vco_kvco_max (pending)
    * - Supply pushing at lock, magnitude (MHz/V)
      - 106
      - 106
@@ -223,7 +227,328 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
      - at most 100
      - -16
      - schematic, divider extracted
-     - vco_pushing
+     - vco_pushing (pending)
+   * - I-to-Q error at the converters, VCO bench (°)
+     - 0.26
+     - 0.09
+     - 0.21
+     - at most 1
+     - 0.74
+     - schematic, divider extracted
+     - vco_iq
+   * - Lowest off bank switch node (V)
+     - 1.32
+     - 1.25
+     - 1.41
+     - at least -0.1
+     - 1.35
+     - schematic, divider extracted
+     - vco_switch_node
+   * - Swing with the held code, other temperature end (V)
+     - 0.80
+     - 0.83
+     - 0.92
+     - 
+     - 
+     - schematic, divider extracted
+     - 
+   * - Divider area, bounding box (µm²)
+     - 9272
+     - –
+     - –
+     - at most 15000
+     - 5728
+     - layout
+     - div2_area
+   * - Divider alone at 3.2 GHz, ratio
+     - 2.0000
+     - 2.0000
+     - 2.0001
+     - 1.99 to 2.01
+     - 
+     - extraction
+     - div2_ratio (own)
+   * - Divider alone at 3.2 GHz, I-to-Q phase (°)
+     - 90.47
+     - 90.12
+     - 90.93
+     - 87 to 93
+     - 
+     - extraction
+     - div2_iq_phase (own)
+   * - Divider range, lowest input frequency (GHz)
+     - 0.731
+     - 0.544
+     - 1.231
+     - at most 2.8
+     - 1.569
+     - divider extracted
+     - div_low
+   * - Divider range, highest input frequency (GHz)
+     - 7.200
+     - 6.184
+     - 4.184
+     - at least 3.6
+     - 0.584
+     - divider extracted
+     - div_high
+   * - I-to-Q phase at the converters, divider bench (°)
+     - 90.25
+     - 90.10
+     - 90.01
+     - 
+     - 
+     - divider extracted
+     - 
+   * - Quadrature error, worst of 10 mismatch samples (°)
+     - 5.34
+     - –
+     - –
+     - at most 3
+     - -2.34
+     - divider extracted
+     - quad_error (stretch)
+   * - Reference spur at I, worst of 10 mismatch samples (dBc)
+     - -66.7
+     - –
+     - –
+     - at most -42
+     - 24.7
+     - schematic, divider extracted
+     - ref_spur
+   * - Jitter of I, 10 kHz to 50 MHz (ps rms)
+     - 0.831
+     - 1.008
+     - 0.774
+     - at most 1.5
+     - 0.492
+     - estimate: schematic .noise and ISF, model loop
+     - jitter, jitter_stretch (1.2)
+   * - Phase margin, worst lock point (°)
+     - 58.1
+     - 56.6
+     - 58.1
+     - at least 55
+     - 1.6
+     - model
+     - phase_margin
+   * - Least phase margin over the window (°)
+     - 58.0
+     - 56.3
+     - 56.9
+     - at least 55
+     - 1.3
+     - model
+     - phase_margin_window
+   * - Bandwidth at 100 MHz (MHz)
+     - 2.40
+     - 2.22
+     - 2.45
+     - 
+     - 
+     - model
+     - 
+   * - Lock from reset, band search included, worst reference (µs)
+     - 14.0
+     - 14.3
+     - 14.1
+     - at most 20
+     - 5.7
+     - model
+     - lock_time
+   * - Frequency monitor self-test errors
+     - 0
+     - 0
+     - 0
+     - at most 0
+     - 0
+     - model
+     - fmon_selftest
+   * - Frequency error, last 20 reference periods (ppm)
+     - 18.0
+     - 18.1
+     - 9.8
+     - at most 100
+     - 81.9
+     - schematic, divider extracted
+     - lock_tt, lock_corners
+   * - Settling from 500 ps to within 10 ps (ns)
+     - 940
+     - 1140
+     - 620
+     - 
+     - 
+     - schematic, divider extracted
+     - 
+   * - Static phase error (ps)
+     - 2.8
+     - -6.3
+     - 12.7
+     - 
+     - 
+     - schematic, divider extracted
+     - 
+   * - Model against transistors after the step (% of the step)
+     - 17.3
+     - 11.0
+     - 8.6
+     - at most 20
+     - 2.7
+     - model and schematic, divider extracted
+     - model_agreement
+   * - Power of the analog blocks, four 200 fF loads (mW)
+     - 18.8
+     - 18.3
+     - 20.3
+     - at most 36
+     - 15.7
+     - schematic, divider extracted
+     - power (tt)
+   * - Run time of the transistor deck, one thread (min)
+     - 32.7
+     - 34.9
+     - 32.3
+     - 
+     - 
+     - 
+     - 
+   * - Loss of reference: first missing REF edge to the flag (FB periods)
+     - 6.11
+     - 6.10
+     - –
+     - at most 8
+     - 1.89
+     - schematic, divider extracted, logic in Icarus
+     - lor_flag (pending)
+   * - Loss of reference: first missing REF edge to SEL (FB periods)
+     - 8.54
+     - 8.51
+     - –
+     - 
+     - 
+     - schematic, divider extracted, logic in Icarus
+     - 
+   * - Loss of reference: shortest I phase through the handover (ps)
+     - 299
+     - 298
+     - –
+     - at least 270
+     - 28
+     - schematic, divider extracted, logic in Icarus
+     - lor_pulse (pending)
+   * - Switch, clocks at rest: STOP to the first BYP edge on OIP (ns)
+     - 13.5
+     - 13.6
+     - 13.4
+     - at most 25
+     - 11.4
+     - schematic
+     - stop_bypass
+   * - Switch, first high phase of BYP on OIP (ns)
+     - 4.99
+     - 4.99
+     - 5.00
+     - at least 4.5
+     - 0.49
+     - schematic
+     - stop_bypass_phase
+   * - Logic flow: router and antenna violations
+     - 0
+     - –
+     - –
+     - at most 0
+     - 0
+     - routed logic
+     - flow_routed
+   * - Logic flow: worst setup slack, slow and fast Liberty, 5 % derate (ns)
+     - 0.508
+     - –
+     - –
+     - at least 0
+     - 0.508
+     - routed logic
+     - flow_setup
+   * - Logic flow: worst hold slack, slow and fast Liberty, 5 % derate (ns)
+     - 0.116
+     - –
+     - –
+     - at least 0
+     - 0.116
+     - routed logic
+     - flow_hold
+   * - Logic bench failures / cases / unknown outputs after reset
+     - 0 / 25 / 0
+     - –
+     - –
+     - 0 / at least 5 / 0
+     - met
+     - model
+     - logic_bench, logic_cases, logic_reset
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+     - Margin
+     - Source
+     - Row
+   * - Lowest frequency in the window (GHz)
+     - 2.838
+     - 2.692
+     - 2.966
+     - at most 3.12
+     - 0.154
+     - schematic, divider extracted
+     - bank_low
+   * - Highest frequency in the window (GHz)
+     - 3.479
+     - 3.371
+     - 3.562
+     - at least 3.28
+     - 0.091
+     - schematic, divider extracted
+     - bank_high
+   * - Least adjacent-band overlap (%)
+     - 78.5
+     - 76.4
+     - 79.2
+     - at least 30
+     - 46.4
+     - schematic, divider extracted
+     - bank_overlap
+   * - Hold margin, band held across temperature (mV)
+     - 91
+     - 218
+     - 2
+     - at least 0
+     - 2
+     - schematic, divider extracted
+     - bank_hold
+   * - Least local KVCO in the window (MHz/V)
+     - 118
+     - 98
+     - 109
+     - at least 100
+     - -2
+     - schematic, divider extracted
+     - vco_kvco_min (pending)
+   * - Most local KVCO in the window (MHz/V)
+     - 276
+     - 435
+     - 287
+     - at most 300
+     - -135
+     - schematic, divider extracted
+     - vco_kvco_max (pending)
+   * - Supply pushing at lock, magnitude (MHz/V)
+     - 106
+     - 106
+     - 116
+     - at most 100
+     - -16
+     - schematic, divider extracted
+     - vco_pushing (pending)
    * - I-to-Q error at the converters, VCO bench (°)
      - 0.26
      - 0.09
@@ -441,13 +766,13 @@ The loop bench ``loop`` (``bench/loop.py loop``) characterises the blocks at its
 the band that the model's tuning table puts nearest 3.2 GHz at VPIN, the tail code that the
 amplitude step holds at that corner (one above the first code whose detector margin is
 positive at bank 1000) and the filter's voltages, starts the feedback edge 500 ps behind the
-reference, and runs the whole transistor deck with the trapezoidal rule, KLU, and a step of
-at most 1/50 of the shortest period that the chosen band reaches inside the control window.
-The run stops at 1.25 times the model's settling time plus 20 ns and 25 reference periods,
-and never before 1 µs. REF and BYP (100.3 MHz, independent of REF) enter through 100 Ω with
-100 ps edges, and each phase line carries 200 fF of MIM. The same 500 ps step is run on the
-model, and ``model_err_pct`` is the largest gap between the two phase errors, cycle by
-cycle, as a share of the step.
+reference, and, after a 400 ns settling run with the pump off, runs the whole transistor
+deck with the trapezoidal rule, KLU, and a step of at most 1/50 of the shortest period that
+the chosen band reaches inside the control window. The run stops at 1.25 times the model's
+settling time plus 20 ns and 25 reference periods, and never before 1 µs. REF and BYP (100.3
+MHz, independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
+200 fF of MIM. The same 500 ps step is run on the model, and ``model_err_pct`` is the
+largest gap between the two phase errors, cycle by cycle, as a share of the step.
 
 The following table gives its figures at each corner from the sign-off run named in the
 README (schematic with the divider extracted, except where the model is named).
@@ -460,74 +785,74 @@ README (schematic with the divider extracted, except where the model is named).
      - slow
      - fast
    * - Band chosen (code), tail code held
-     - 5, 100
+     - 6, 100
      - 2, 111
      - 10, 011
    * - VCTRL preset and settled (V)
-     - 0.816, 0.799
-     - 0.896, 0.846
-     - 0.961, 0.922
+     - 0.953, 0.930
+     - 0.864, 0.846
+     - 0.921, 0.922
    * - Swing at the chosen band (V, differential peak, model's fit)
-     - 0.92
-     - 1.02
-     - 1.04
-   * - KVCO at the preset (MHz/V, model's table)
-     - 197
-     - 221
-     - 216
-   * - Capacitance of the VCO on VCTRL at the preset (pF)
-     - 1.15
-     - 1.10
+     - 0.91
      - 1.03
+     - 1.03
+   * - KVCO at the preset (MHz/V, model's table)
+     - 220
+     - 217
+     - 210
+   * - Capacitance of the VCO on VCTRL at the preset (pF)
+     - 1.04
+     - 1.13
+     - 1.06
    * - Pump UP current (µA), R (kΩ), C1 (pF), C2 off the VCO (pF)
-     - 200, 12.0, 30.0, 0.78
-     - 160, 14.4, 33.7, 0.84
-     - 251, 10.0, 26.5, 0.77
+     - 200, 12.0, 35.3, 0.78
+     - 160, 14.4, 39.6, 0.84
+     - 251, 10.0, 31.2, 0.77
    * - PFD reset width into the pump (ps), divider delay (ps)
      - 305, 764
      - 431, 978
      - 223, 566
    * - Bandwidth at 100 MHz (MHz, model)
-     - 2.16
-     - 2.25
-     - 2.50
+     - 2.40
+     - 2.22
+     - 2.45
    * - Stop time of the deck (µs), step (ps)
-     - 1.345, 6.03
-     - 1.495, 6.08
-     - 1.120, 6.10
+     - 1.407, 6.09
+     - 1.608, 6.07
+     - 1.220, 6.08
    * - Settling from 500 ps to within 10 ps (ns)
-     - 1050
-     - 1260
-     - 860
+     - 940
+     - 1140
+     - 620
    * - Static phase error (ps)
-     - 2.9
-     - -25.9
-     - 3.0
+     - 2.8
+     - -6.3
+     - 12.7
    * - Frequency error, last 20 reference periods (ppm)
-     - 41.8
-     - 67.3
-     - 49.1
+     - 18.0
+     - 18.1
+     - 9.8
    * - Model against transistors (% of the step)
-     - 35.7
-     - 24.0
-     - 33.6
-   * - Power (mW)
-     - 18.7
+     - 17.3
+     - 11.0
+     - 8.6
+   * - Power of the analog blocks (mW)
+     - 18.8
      - 18.3
      - 20.3
-   * - Run time of the transistor deck (min)
-     - 21.8
-     - 24.0
-     - 19.0
+   * - Run time of the settling run and transistor deck (min)
+     - 32.7
+     - 34.9
+     - 32.3
 
-The power is that of the analog blocks with their four 200 fF loads. The logic's power from
-its flow is not built yet, and its budget is 0.5 mW.
+The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
+3.58 mW at tt (section 13), so the PLL takes about 22.4 mW at tt against 36 mW.
 
-The transistor loop starts with the VCO's varactor reference unsettled. While the swing
-builds, the varactor gates pump charge into it, and it recovers over about 0.2 µs, so the
-first few hundred ns of the transistor loop's response carry a frequency error that the
-model, whose VCO is settled from the start, does not have. This is the main part of the gap
-that ``model_agreement`` reports.
+The VCO's varactor reference recovers over about 0.2 µs while the swing builds, and the
+model's VCO is settled from the start. The transistor deck therefore first runs 400 ns with
+the pump off and no reference, and the model reads each band at VPIN behind the filter's
+zero resistor and C2 after 400 ns, as the loop sees it. The preset then lands within a few
+mV of the settled VCTRL, and the model follows the transistors within 17.3 % of the step.
 
 6. Frequency monitor self-test
 ==============================
@@ -549,16 +874,67 @@ gives the errors at each corner (model, from the sign-off run named in the READM
      - 14.0
    * - slow
      - 0
-     - 14.8
+     - 14.3
    * - fast
      - 0
-     - 13.9
+     - 14.1
 
 The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in both senses
 (model, tt): a count of 124 with REF 3 % fast and of 131 with REF 3 % slow, and none at
 126 with REF 1 % fast.
 
-7. Drawn divider
+7. Loss of reference
+====================
+
+The loss-of-reference bench ``lor`` runs the whole top level on transistors, with the
+divider extracted, and the control logic's RTL in Icarus through ngspice's ``d_cosim``. The
+logic drives EN, PUMP_EN, PIN, SEL, STOP and the codes, and it reads REF, FB, BYP, OK, UP and
+DN. The deck starts in lock at the model's lock point for 100 MHz, with the logic preset
+into LOCKED, holds lock for 300 ns and then holds REF low after its last edge. The control
+logic's own document describes the bench and its preset in full. The following table gives
+its figures from the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Band, tail code, VCTRL preset (V)
+     - 6, 100, 0.953
+     - 2, 111, 0.864
+     - 10, 011, 0.921
+     - 
+   * - First missing REF edge to the flag (FB periods)
+     - 6.11
+     - 6.10
+     - –
+     - at most 8
+   * - First missing REF edge to SEL (FB periods)
+     - 8.54
+     - 8.51
+     - –
+     - 
+   * - Shortest high or low phase of OIP or OIN (ps)
+     - 299
+     - 298
+     - –
+     - at least 270
+   * - Characterisation, transistor deck (min)
+     - 10.7, 10.8
+     - 10.2, 10.3
+     - –
+     - 
+
+The flag comes from the loss-of-reference detector three feedback cycles after the last
+toggle of REF reaches the feedback domain, and SEL follows through the bypass domain. The
+early DN trip drops the pump's EN within one feedback period of the first missing edge, so
+VCTRL holds while the flag comes. The shortest phase is that of the PLL's own clock on OIP
+before the handover, and the handover to BYP adds no shorter phase.
+
+8. Drawn divider
 ================
 
 The divide-by-2 and its bias are drawn in Magic from the kit's device generators by one
@@ -602,7 +978,7 @@ A planted layout fault, the master's load coupling MIM wired to the other clock 
 
 .. image:: plots/layout_div2.png
 
-8. Divider range and quadrature
+9. Divider range and quadrature
 ===============================
 
 The ``div`` bench (``bench/div.py``) runs the extracted divider at the corner's VCO swing,
@@ -688,8 +1064,8 @@ mismatch sample runs the 3.2 GHz tone alone, since the range rows are judged on 
 run. The miss comes mostly from the converters, whose 221 ps delay differs between I and Q
 under mismatch.
 
-9. Reference spur
-=================
+10. Reference spur
+==================
 
 The ``spur`` bench (``bench/spur.py``) measures the VCO's gain and varactor capacitance at
 the corner from a band sweep, then drives the real pump into the real filter from the PFD at
@@ -809,7 +1185,7 @@ divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 d
 and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulses (401 and
 454 ps) give it the largest ripple (1014 µV).
 
-10. Jitter budget
+11. Jitter budget
 =================
 
 The integrated jitter of the I output from 10 kHz to 50 MHz is an estimate. ngspice has no
@@ -824,6 +1200,59 @@ budget. The following table gives the budget at each corner from the sign-off ru
 
 .. list-table::
    :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
+     - 0.831
+     - 1.008
+     - 0.774
+   * - Pump (ps rms)
+     - 0.757
+     - 0.947
+     - 0.619
+   * - VCO tail flicker (ps rms)
+     - 0.250
+     - 0.234
+     - 0.410
+   * - Reference floor (ps rms)
+     - 0.172
+     - 0.163
+     - 0.179
+   * - Filter resistor (ps rms)
+     - 0.134
+     - 0.170
+     - 0.106
+   * - VCO white, through the ISF (ps rms)
+     - 0.086
+     - 0.095
+     - 0.072
+   * - Band, tail code
+     - 5, 4
+     - 2, 7
+     - 9, 3
+   * - KVCO at lock, from 30 mV steps (MHz/V)
+     - 248
+     - 235
+     - 247
+   * - Pump current (µA)
+     - 199
+     - 159
+     - 250
+   * - UP and DN overlap at lock (ps)
+     - 305
+     - 431
+     - 223
+   * - Bandwidth (MHz)
+     - 2.66
+     - 2.37
+     - 2.83
+   * - Phase margin (°)
+     - 56.8
+     - 56.0
+     - 57.2
 
    * - Figure
      - tt
@@ -880,7 +1309,7 @@ budget. The following table gives the budget at each corner from the sign-off ru
 
 .. image:: plots/phase_noise_tt.png
 
-11. Blocks
+12. Blocks
 ==========
 
 The following table gives each block's supply power at the typical corner from its own
@@ -931,6 +1360,10 @@ closed loop's figure within the loads that differ between the benches and the lo
      - clksw.sp
      - 6.6
      - shortest phase 312 ps through both handovers (300 ps at slow)
+   * - control logic
+     - ``make flow`` (OpenSTA)
+     - 3.58
+     - 1702 cells, 18,543 µm² of cells on a 31,588 µm² die, every clock at 100 MHz
 
 The switch is also judged with its PLL clocks at rest, the case of a VCO that is off or
 stopped. The ``switch`` bench (``bench/switch_stopped.sp``) stops the clocks with I high and
@@ -966,13 +1399,156 @@ The delay depends on the phase of BYP at STOP, from one to two BYP periods. At p
 with STOP and SEL already high, BYP reaches OIP at its first edge, 3.5 to 3.7 ns from the
 start.
 
-12. Run times
+13. Control logic implementation
+================================
+
+The control logic is built by the stock OpenROAD flow of the sky130hd platform
+(``flow/run.sh``, ``make flow``), and the ``flow`` bench reads the flow's own reports. The
+flow repairs and times the slow (ss, 100 °C, 1.60 V) and fast (ff, -40 °C, 1.95 V) Liberty
+corners of sky130_fd_sc_hd with a 5 % derate on every delay. REF and BYP are constrained at
+100 MHz and FB at 112 MHz, because the VCO reaches 3.6 GHz during the band search. The three
+clocks are declared asynchronous to each other, since every crossing is a two-flop
+synchroniser or a toggle. After the flow each Liberty corner is timed alone on the routed
+netlist and its extracted parasitics, and the power is computed by OpenSTA on the typical
+Liberty with every clock at 100 MHz and a vectorless input activity of 0.1. The following
+table gives the figures of the sign-off run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Limit
+   * - Router and antenna violations
+     - 0
+     - 0
+   * - Worst setup slack (ns)
+     - 0.508
+     - at least 0
+   * - Worst hold slack (ns)
+     - 0.116
+     - at least 0
+   * - Cells, without tap cells
+     - 1702
+     - 
+   * - Cell area, without tap and fill cells (µm²)
+     - 18543
+     - 
+   * - Die area (µm²)
+     - 31588
+     - 
+   * - Power at tt, 100 MHz, input activity 0.1 (mW)
+     - 3.58
+     - 
+
+The logic's power is far above the 0.5 mW that the plan budgeted, because its 350
+flip-flops are clocked in every cycle and their clock pins and the clock tree take most of
+it. Clock gates on the registers that hold still in lock are not built. The figure is
+vectorless, not from the logic bench's activity.
+
+14. Crossings
+=============
+
+Each block's shortest design testbench was run once on the schematic, outside sign-off, at
+the crossings of the ranges beyond the three corners: slow and cold (ss, 1.71 V, -40 °C,
+resistors and capacitors high), fast and hot at low supply (ff, 1.71 V, 125 °C, low), and
+passives against transistors (ss at 1.71 V and 125 °C with low resistors and capacitors, ff
+at 1.89 V and -40 °C with high). ``make crossings`` runs them and writes the crossings
+document, which holds every figure. The following table gives the main figures from its run
+on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.3 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block, figure
+     - slow_cold
+     - fast_hot
+     - slow_rc_low
+     - fast_rc_high
+     - Limit
+   * - bias, start-up from the supply ramp and from EN (ns)
+     - 374, 175
+     - 260, 124
+     - 277, 164
+     - 372, 131
+     - at most 500
+   * - vco, band 15 lowest (GHz)
+     - 2.691
+     - 2.948
+     - 2.959
+     - 2.723
+     - at most 3.12
+   * - vco, band 0 highest (GHz)
+     - 3.466
+     - 3.598
+     - 3.612
+     - 3.514
+     - at least 3.28
+   * - vco, swing at A = 111 (V, differential peak)
+     - 0.868
+     - 1.227
+     - 1.132
+     - 1.309
+     - at least 0.8
+   * - ampdet, OK rises at (V, differential peak)
+     - 0.784
+     - 0.747
+     - 0.803
+     - 0.796
+     - 0.72 to 0.88
+   * - cml2cmos, worst duty cycle (%)
+     - 49.26
+     - 50.99
+     - 50.09
+     - 49.60
+     - 47 to 53
+   * - pfd, UP and DN overlap at lock (ps)
+     - 370
+     - 200
+     - 358
+     - 189
+     - above 0
+   * - cp, worst UP/DN mismatch (%)
+     - 4.23
+     - 5.38 (fail)
+     - 6.46 (fail)
+     - 2.24
+     - at most 5
+   * - cp, VCTRL less VPIN 1 µs after PIN (mV)
+     - -61.9 (fail)
+     - 1.6
+     - -11.4
+     - -18.2
+     - within ±50
+   * - cp, pre-charge to 95 % of VPIN (ns)
+     - not reached (fail)
+     - 392
+     - 583
+     - 586
+     - at most 720
+   * - clksw and outbuf, shortest phase through the handover (ps)
+     - 298
+     - 307
+     - 306
+     - 310
+     - at least 270
+
+At every crossing the divider divides by exactly 2 at 2.8 and 3.6 GHz with 0.3 and 0.4 V of
+clock, its I-to-Q error stays under 0.06°, the divide-by-16 divides at 1.6 and 1.8 GHz, and
+the bypassed Q lines stay under 0.2 mV. The pump is the one block that misses. Its current is
+VPIN over a resistor, so it rises with the low resistor corner, and at 1.71 V its UP source
+runs out of headroom at the top of the window. At slow_cold the pre-charge switch and the
+buffer's offset leave VCTRL 62 mV short of VPIN. Both stand on the pending list. The limits
+of the detector's threshold (±10 % of 0.8 V) and of the pre-charge (BIAS and the first AMP
+step, 72 reference cycles, and the 50 mV that the control window keeps in reserve) were
+derived for these runs from the sequencer's timing and the calibration target.
+
+15. Run times
 =============
 
 The following table gives the run time of each bench at each corner in the sign-off run of
 the README, on the machine that ran it (8 cores, with up to eight benches side by side), as
-the benches print it. The divider bench's fast run is from ``signoff sim``. The logic bench
-prints no run time.
+the benches print it. The logic bench prints no run time.
 
 .. list-table::
    :header-rows: 1
@@ -983,42 +1559,49 @@ prints no run time.
      - fast
      - Note
    * - vco, each temperature end (min)
-     - 20.0, 19.6
-     - 20.5, 19.2
-     - 20.3, 20.3
+     - 19.3, 18.8
+     - 20.8, 19.0
+     - 20.2, 20.2
      - two ngspice runs at once
    * - model, characterisation (min)
-     - 11.2
-     - 8.7
-     - 9.5
-     - in the model bench; the loop bench's own took 9.0, 7.8 and 8.6
-   * - loop, transistor deck (min)
-     - 21.8
-     - 24.0
-     - 19.0
+     - 13.4
+     - 9.9
+     - 10.9
+     - in the model bench; the loop bench's own took 11.4, 10.8 and 11.8
+   * - loop, settling run and transistor deck (min)
+     - 32.7
+     - 34.9
+     - 32.3
      - one thread, three decks side by side
+   * - lor, characterisation and deck (min)
+     - 10.7, 10.8
+     - 10.2, 10.3
+     - 12.1, not finished
+     - the fast deck ran past the 60-minute time-out
    * - div (min)
-     - 15.1
-     - 12.5
-     - 8.6
-     - the range sweep; a mismatch sample takes 1.1 to 1.5
+     - 10.6
+     - 10.2
+     - 16.1
+     - the range sweep; a mismatch sample takes about 1
    * - spur, each of 10 samples at tt (min)
-     - 8.5 to 10.4
+     - 9.1 to 10.6
      - –
      - –
-     - four fifths of it in the VCO's sweeps
+     - most of it in the VCO's sweeps
    * - noise (min)
-     - 8.2
-     - 7.9
-     - 8.8
-     - two ngspice runs at once
+     - 8.1
+     - –
+     - –
+     - from its run folder's file times at tt; the bench prints no run time
+   * - flow, no corner (min)
+     - 11.3
+     - –
+     - –
+     - from its run folder's file times, NUM_CORES of 8
 
-The whole ``.ci/run`` took 101 minutes: 70 for the spec check and 31 for the three faults
-of ``signoff/pitquad.toml``, whose runs repeat the VCO, model and logic benches. About
-450 CPU-minutes in all, so it would take far longer than CI's 120 minutes on a machine of
-2 cores. This is on the pending list as ``ci-time``.
+@@CITIME@@
 
-13. Plots
+16. Plots
 =========
 
 The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transient at tt,
@@ -1026,18 +1609,19 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``tuning_fast.png`` (every band over the control window at the corner's own temperature,
 ``bench/vco.py --plot``), ``doc/plots/phase_noise_tt.png`` (phase noise by source at tt,
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
-``layout/plot.py``). The layout plot, the phase noise plot and the lock transient were drawn
-from the release's sources by ``make layout-plot``, ``make noise`` and ``make loop``. Those
-make targets run outside the sign-off, so they simulate the divider's schematic without wire
-loads, not its extraction, and the lock transient's model agreement there is 18.3 % against
-the sign-off run's 35.7 %. The tuning curves were drawn before the divider was drawn and the
-fixed MIM trimmed, and were not drawn again for this release. The tables above hold the
-release's figures.
+``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
+divider's schematic without wire loads, not its extraction. The tuning curves were drawn by
+``make tuning`` and the phase noise by ``make noise`` on the release's circuits (commit d96c96b, whose circuits and benches are those of the sign-off run). @@PLOTNOTE@@
 
-14. Not yet built
+.. image:: plots/tuning_tt.png
+
+.. image:: plots/lock_tt.png
+
+17. Not yet built
 =================
 
-The loss-of-reference bench on transistors with the logic in d_cosim, the transistor loop
-with the logic acting, the logic's OpenROAD flow and the crossings are not built yet. Their
-rows, and every row not yet met, are listed in ``signoff/pending`` and printed by every
-sign-off run.
+The transistor loop still runs with the logic's outputs tied, and the logic in ``d_cosim``
+acting during the loop is not built. The loss-of-reference bench gives no figure at fast,
+where its first deck did not finish within its time-out. The two-run form of the closed loop
+and clock gating of the logic are not built. These parts, and every row not yet met, are
+listed in ``signoff/pending`` and printed by every sign-off run.

@@ -387,3 +387,22 @@ transistor loop follow the table.
   now built from clkbuf_4 and clkbuf_8, and takes 3.58 mW. This is still far above the
   0.5 mW budget, because 350 flip-flops are clocked every cycle and their clock pins alone
   take about 1.6 mW. Clock gates on the registers that hold still in lock are not built.
+
+3.4 Loss-of-reference bench
+---------------------------
+
+- ``d_cosim``'s outputs read low at the operating point and reach the deck only after it,
+  so EN was off at the start and the VCO began only after 44 ns. The logic's shell now sends
+  each output relative to its preset level, and the deck inverts it back.
+- ``force`` and ``release`` in the shell stalled ngspice's Icarus interface with no CPU use.
+  The preset is made with plain assignments.
+- The feedback domain counted quiet cycles before the deck's first reference edge, and a
+  false loss of reference rose three feedback cycles in. The bench holds the detector
+  disarmed for the preset's first four reference cycles.
+- In zero-delay RTL the REF toggle changes exactly on the feedback edge that samples it in
+  lock. REF enters the logic 300 ps late, for the toggle's clock-to-output delay. On silicon
+  a skew of that size would hold the synchroniser metastable every cycle, so a toggle on
+  every second REF edge is on the pending list.
+- In the sign-off run the first deck at fast (45 ns of feedback edges, no reference) ran past
+  the bench's 60-minute time-out, while tt and slow took about 22 minutes in all. The cause
+  is not found. The time-out is now 35 minutes, so that the stalled run frees its core.

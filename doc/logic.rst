@@ -629,8 +629,9 @@ and OIN from 50 ns before that edge until the bypass clock has run four periods 
 SEL. It also prints ``lor.sel_periods``, the same count to SEL. It fails when the flag never
 rises, when it rises while REF still runs, or when the bypass clock is not seen on OIP.
 
-The following table gives the results of ``signoff sim signoff/pitquad.toml lor`` (schematic,
-divider extracted).
+The following table gives the results of the sign-off run named in the README (schematic,
+divider extracted). At fast the bench's first deck, 45 ns of feedback edges with no
+reference, did not finish within the bench's time-out, and its cause is not found.
 
 .. list-table::
    :header-rows: 1
@@ -641,12 +642,17 @@ divider extracted).
      - Shortest phase (ps)
      - Characterisation, deck (min)
    * - tt
-     - 6.10
+     - 6.11
      - 8.54
      - 299
-     - 6.7, 10.1
+     - 10.7, 10.8
    * - slow
-     - 6.09
+     - 6.10
      - 8.51
      - 298
-     - 6.4, 7.6
+     - 10.2, 10.3
+   * - fast
+     - –
+     - –
+     - –
+     - 12.1, not finished

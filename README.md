@@ -28,18 +28,15 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 ## 2. Results
 
 The following table gives the figures of the locked rows and of the project's own rows at
-each corner, with the source of each figure. Every figure but the divider bench's was
-printed by one run of `.ci/run` on a clean clone of commit 451056a, which ran
-`signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`. In that run the
-divider bench stopped at fast on a time-step failure at a tone of 8.2 GHz. The release's
-divider bench sweeps no higher than 7.2 GHz and runs a tone again alone after such a
-failure. Its figures come from `signoff sim signoff/pitquad.toml div`, on commit 8dafc4f
-at tt and slow and at fast on dabf304, whose only change is the rerun that fast needed.
-At tt the range reaches the sweep's end, so 7.2 GHz is a bound there. Schematic means transistors with junction areas and
+each corner, with the source of each figure. Every figure was printed by one run of
+`.ci/run` on a clean clone of commit 60720c3, which ran `signoff run signoff/div2.toml` and
+`signoff run signoff/pitquad.toml`. Schematic means transistors with junction areas and
 estimated wire loads. Divider extracted means that the divider and its bias are the netlist
 that Magic extracts from the GDS of `layout/div2.tcl`, and every other block is schematic.
 Model means the real-number models fitted to block simulations that the same bench made at
-that corner. The VCO bench's figures are the worse of the two temperature ends of each
+that corner. Logic in Icarus means the control logic's RTL running in ngspice's `d_cosim`.
+Routed logic means the logic after the stock OpenROAD flow, timed at the kit's slow and fast
+Liberty corners. The VCO bench's figures are the worse of the two temperature ends of each
 corner.
 
 | Figure | tt | slow | fast | Limit | Source | Row |
@@ -62,50 +59,53 @@ corner.
 | I-to-Q phase at the converters, divider bench (°) | 90.25 | 90.10 | 90.01 |  | divider extracted |  |
 | Quadrature error, worst of 10 mismatch samples (°) | 5.34 | – | – | at most 3 | divider extracted | quad_error (stretch) |
 | Reference spur at I, worst of 10 mismatch samples (dBc) | -66.7 | – | – | at most -42 | schematic, divider extracted | ref_spur |
-| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.837 | 1.014 | 0.777 | at most 1.5 | estimate: schematic .noise and ISF, model loop | jitter, jitter_stretch (1.2) |
-| Phase margin, worst lock point (°) | 57.0 | 55.6 | 56.4 | at least 55 | model | phase_margin |
-| Least phase margin over the window (°) | 56.5 | 55.4 | 53.8 | at least 55 | model | phase_margin_window |
-| Bandwidth at 100 MHz (MHz) | 2.16 | 2.25 | 2.50 |  | model |  |
-| Lock from reset, band search included, worst reference (µs) | 14.0 | 14.8 | 13.9 | at most 20 | model | lock_time |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.831 | 1.008 | 0.774 | at most 1.5 | estimate: schematic .noise and ISF, model loop | jitter, jitter_stretch (1.2) |
+| Phase margin, worst lock point (°) | 58.1 | 56.6 | 58.1 | at least 55 | model | phase_margin |
+| Least phase margin over the window (°) | 58.0 | 56.3 | 56.9 | at least 55 | model | phase_margin_window |
+| Bandwidth at 100 MHz (MHz) | 2.40 | 2.22 | 2.45 |  | model |  |
+| Lock from reset, band search included, worst reference (µs) | 14.0 | 14.3 | 14.1 | at most 20 | model | lock_time |
 | Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | model | fmon_selftest |
-| Frequency error, last 20 reference periods (ppm) | 41.8 | 67.3 | 49.1 | at most 100 | schematic, divider extracted | lock_tt, lock_corners |
-| Settling from 500 ps to within 10 ps (ns) | 1050 | 1260 | 860 |  | schematic, divider extracted |  |
-| Static phase error (ps) | 2.9 | -25.9 | 3.0 |  | schematic, divider extracted |  |
-| Model against transistors after the step (% of the step) | 35.7 | 24.0 | 33.6 | at most 20 | model and schematic, divider extracted | model_agreement |
-| Power, four 200 fF loads, logic not included (mW) | 18.7 | 18.3 | 20.3 | at most 36 | schematic, divider extracted | power (tt) |
-| Run time of the transistor deck, one thread (min) | 21.8 | 24.0 | 19.0 |  |  |  |
+| Frequency error, last 20 reference periods (ppm) | 18.0 | 18.1 | 9.8 | at most 100 | schematic, divider extracted | lock_tt, lock_corners |
+| Settling from 500 ps to within 10 ps (ns) | 940 | 1140 | 620 |  | schematic, divider extracted |  |
+| Static phase error (ps) | 2.8 | -6.3 | 12.7 |  | schematic, divider extracted |  |
+| Model against transistors after the step (% of the step) | 17.3 | 11.0 | 8.6 | at most 20 | model and schematic, divider extracted | model_agreement |
+| Power of the analog blocks, four 200 fF loads (mW) | 18.8 | 18.3 | 20.3 | at most 36 | schematic, divider extracted | power (tt) |
+| Run time of the transistor deck, one thread (min) | 32.7 | 34.9 | 32.3 |  |  |  |
+| Loss of reference: first missing REF edge to the flag (FB periods) | 6.11 | 6.10 | – | at most 8 | schematic, divider extracted, logic in Icarus | lor_flag |
+| Loss of reference: first missing REF edge to SEL (FB periods) | 8.54 | 8.51 | – |  | schematic, divider extracted, logic in Icarus |  |
+| Loss of reference: shortest I phase through the handover (ps) | 299 | 298 | – | at least 270 | schematic, divider extracted, logic in Icarus | lor_pulse |
 | Switch, clocks at rest: STOP to the first BYP edge on OIP (ns) | 13.5 | 13.6 | 13.4 | at most 25 | schematic | stop_bypass |
 | Switch, first high phase of BYP on OIP (ns) | 4.99 | 4.99 | 5.00 | at least 4.5 | schematic | stop_bypass_phase |
+| Logic flow: router and antenna violations | 0 | – | – | at most 0 | routed logic | flow_routed |
+| Logic flow: worst setup slack, slow and fast Liberty, 5 % derate (ns) | 0.508 | – | – | at least 0 | routed logic | flow_setup |
+| Logic flow: worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.116 | – | – | at least 0 | routed logic | flow_hold |
 | Logic bench failures / cases / unknown outputs after reset | 0 / 25 / 0 | – | – | 0 / at least 5 / 0 | model | logic_bench, logic_cases, logic_reset |
 
 The rows bank_low, bank_high, bank_overlap, bank_hold, div2_area, div_low, div_high,
-ref_spur, jitter, phase_margin, lock_time, fmon_selftest, lock_tt, lock_corners, power,
-logic_bench, logic_cases and logic_reset are met, and so are the project's own rows. Of the
-stretch rows, jitter_stretch is met and quad_error is missed: 6 of the 10 mismatch samples
-put Q more than 3° off, mostly through the CML-to-CMOS converters' delay. The rows
-model_agreement, vco_kvco_min, vco_kvco_max, vco_pushing and phase_margin_window are missed
-after one attempt each, and stand in `signoff/pending` with their figures and causes. The
-loss-of-reference bench on transistors and the logic's flow are not built yet, so lor_flag,
-lor_pulse and the flow rows are pending too. Every planted fault was caught in that run: a
-bank cell group wired to the wrong bit by bank_overlap, lock asserted on the count alone by
-logic_bench, the filter's zero resistor drawn at 28 µm by phase_margin, and the divider's
-load coupling MIM wired to the other clock phase by the divider's LVS.
+ref_spur, jitter, phase_margin, phase_margin_window, lock_time, fmon_selftest, lock_tt,
+lock_corners, model_agreement, power, flow_routed, flow_setup, flow_hold, logic_bench,
+logic_cases and logic_reset are met, and so are the project's own rows. The logic adds
+3.58 mW at tt (OpenSTA on the routed netlist, every clock at 100 MHz, input activity 0.1),
+so the PLL takes about 22.4 mW against 36 mW. Of the stretch rows, jitter_stretch is met and
+quad_error is missed, mostly through the CML-to-CMOS converters' delay under mismatch.
+lor_flag and lor_pulse are met at tt and slow, but at fast the loss-of-reference bench's
+first deck with the logic in `d_cosim` did not finish within its time-out and gave no figure.
+vco_kvco_min, vco_kvco_max and vco_pushing are missed after three recorded attempts each.
+These five rows stand in `signoff/pending` with their figures and causes. Every planted
+fault was caught in that run: a bank cell group wired to the wrong bit by bank_overlap, lock
+asserted on the count alone by logic_bench, the filter's zero resistor drawn at 28 µm by
+phase_margin, and the divider's load coupling MIM wired to the other clock phase by the
+divider's LVS.
 
-The whole `.ci/run` took 101 minutes on this machine's 8 cores: 70 minutes for the spec
-check, with up to eight benches side by side, and 31 minutes for the three faults. The
-transistor loop at slow (24 minutes of deck after 8 of characterisation) and the VCO bench
-(about 20 minutes a corner and temperature end) are the longest runs, and the run needs
-about 450 CPU-minutes, so it would take far longer than CI's 120 minutes on 2 cores
-(`ci-time` on the pending list). Each transistor deck (19 to 24 minutes) is under the
-30 minutes a corner that would call for the specification's two-run form.
+@@CITIME@@
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The drawn divider's own
 run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC clean in the KLayout deck
 and in Magic's full rules, LVS matched, 9272 µm² against the specification's 15000 µm², and
-its planted fault caught by LVS. The run of `signoff/pitquad.toml` on 451056a ended on
-`SIGNOFF FAIL`, because div_low and div_high gave no value at fast. With the divider bench
-mended, the release is expected to end on `SIGNOFF OPEN`, since every other failure of that
-run is on `signoff/pending`, but the full run has not been repeated on it.
+its planted fault caught by LVS. The run of `signoff/pitquad.toml` on 60720c3 ended on
+`SIGNOFF FAIL`, because the loss-of-reference rows gave no value at fast and were not yet on
+the pending list. They are on it now, with the bench's time-out cut from 60 to 35 minutes,
+so the release is expected to end on `SIGNOFF OPEN`. That has not been shown by a full run.
 
 ## 3. Tools and set-up
 
@@ -113,7 +113,8 @@ The project needs these tools on the machine: `signoff` (the sign-off command, w
 every bench at every corner, checks the drawn divider's DRC, LVS and extraction, and judges
 each figure against the specification's limits), ngspice 45 with XSPICE, the SKY130 kit
 under `$PDK_ROOT`, Magic, Netgen and KLayout with its Python module (`$PYTHON_EXE`),
-Verilator 5, Icarus Verilog, GNU make and Python 3.11. The Python packages are pinned in
+Verilator 5, Icarus Verilog with ngspice's `d_cosim` library for it, Yosys, OpenROAD and the
+OpenROAD flow scripts under `$FLOW_HOME`, GNU make and Python 3.11. The Python packages are pinned in
 `requirements.txt`.
 
 Two commands do the whole set-up and run on a fresh machine:
@@ -123,7 +124,10 @@ Two commands do the whole set-up and run on a fresh machine:
 | `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`), the phase noise by source at tt (`doc/plots/phase_noise_tt.png`) and the divider's layout (`doc/plots/layout_div2.png`) |
 | `make check` | The tests: pytest on the measurement code and the models, `make layout`, `signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`, and the pending list |
 
-`bash .ci/run` installs the Python packages and runs `make check`.
+`bash .ci/run` installs the Python packages and runs `make check`. Three more targets run
+outside CI: `make layout` draws the divider (which `make check` also does), `make flow`
+takes the logic through the OpenROAD flow into `build/flow`, and `make crossings` runs each
+block's design testbench at the crossings of the ranges and writes the crossings document.
 
 ## 4. Sources
 
@@ -141,6 +145,9 @@ The following table lists where each part of the design is kept.
 | `bench/div.py` | The divider bench: range, I-to-Q phase and the loads' source-gate voltage of the extracted divider at the corner's VCO swing, with the top level's loads |
 | `bench/spur.py` | The spur bench: the VCO's gain at the corner, then the PFD into the real pump and filter at each lock point |
 | `bench/noise.py`, `model/noise.py` | The jitter budget: .noise of the pump, filter and VCO, the VCO's impulse sensitivity from charge kicks, and the loop's shaping |
+| `bench/lor.py`, `bench/cosim.py` | The loss-of-reference bench: the whole top level on transistors with the logic's RTL in Icarus through `d_cosim` (shell in `bench/logic/cosim_shell.sv`), started in lock, then the reference stopped |
+| `flow/` | The logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`), and `bench/flow.py`, which reads its violations, slack at the slow and fast Liberty corners, area and power |
+| `bench/crossings.py` | `make crossings`: each block's design testbench at the crossings of the ranges, outside CI, which writes the crossings document |
 | `bench/div2_alone.sp` | The drawn divider's own bench in `signoff/div2.toml` |
 | `bench/logic/` | The logic bench (Verilator, closed around the models) and the reset test (Icarus) |
 | `bench/switch_stopped.sp` | The switch bench: handover to the bypass clock with the PLL clocks at rest |
@@ -148,5 +155,5 @@ The following table lists where each part of the design is kept.
 | `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py` |
 | `tests/` | pytest on every measurement and the models, `tests/cases/model_tt.params` (the typical corner's parameters, written by `model/fit.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the PLL and of the drawn divider, the locked limits and the pending list |
-| `doc/` | The datasheet, the control logic, the design review findings and the design failures |
+| `doc/` | The datasheet, the control logic, the crossings of the ranges (generated), the design review findings and the design failures |
 | `doc/plots/` | Lock transient at tt, tuning curves at three corners, phase noise by source at tt and the divider's layout, made by `make` |
