@@ -1599,7 +1599,10 @@ the benches print it. The logic bench prints no run time.
      - –
      - from its run folder's file times, NUM_CORES of 8
 
-@@CITIME@@
+The whole ``.ci/run`` took 123 minutes: 97 for the spec check and 26 for the three faults of
+``signoff/pitquad.toml``, whose runs repeat the VCO, model and logic benches. That is over
+CI's 120 minutes on this machine, and far over on a machine of 2 cores. This is on the
+pending list as ``ci-time``.
 
 16. Plots
 =========
@@ -1609,9 +1612,10 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``tuning_fast.png`` (every band over the control window at the corner's own temperature,
 ``bench/vco.py --plot``), ``doc/plots/phase_noise_tt.png`` (phase noise by source at tt,
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
-``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
-divider's schematic without wire loads, not its extraction. The tuning curves were drawn by
-``make tuning`` and the phase noise by ``make noise`` on the release's circuits (commit d96c96b, whose circuits and benches are those of the sign-off run). @@PLOTNOTE@@
+``layout/plot.py``). The make targets run outside the sign-off, so they simulate the divider's schematic without
+wire loads, not its extraction. The tuning curves were drawn by ``make tuning`` and the
+phase noise by ``make noise`` on the release's circuits (commit d96c96b, whose circuits and
+benches are those of the sign-off run).
 
 .. image:: plots/tuning_tt.png
 

@@ -97,7 +97,16 @@ asserted on the count alone by logic_bench, the filter's zero resistor drawn at 
 phase_margin, and the divider's load coupling MIM wired to the other clock phase by the
 divider's LVS.
 
-@@CITIME@@
+The whole `.ci/run` on 60720c3 took 123 minutes on this machine's 8 cores: 97 for the spec
+check, with up to eight benches side by side, and 26 for the three faults. The VCO bench
+(about 20 minutes a corner and temperature end), the transistor loop (33 to 35 minutes of
+settling run and deck after 11 of characterisation) and the loss-of-reference bench at fast,
+which ran to its 60-minute time-out, were the longest runs. That is over CI's 120 minutes,
+and a machine of 2 cores would take far longer (`ci-time` on the pending list). With the
+bench's time-out at 35 minutes the spec check should end with the transistor loops, about
+ten minutes sooner, which still leaves the run close to 120 minutes here. Each transistor
+deck is over 30 minutes a corner when three run side by side with other benches, the case
+for the specification's two-run form, which is not built.
 
 Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The drawn divider's own
 run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC clean in the KLayout deck
