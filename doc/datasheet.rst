@@ -1612,12 +1612,12 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``tuning_fast.png`` (every band over the control window at the corner's own temperature,
 ``bench/vco.py --plot``), ``doc/plots/phase_noise_tt.png`` (phase noise by source at tt,
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
-``layout/plot.py``). The make targets run outside the sign-off, so they simulate the divider's schematic without
-wire loads, not its extraction. The tuning curves, the phase noise and the lock transient
-were drawn by ``make tuning``, ``make noise`` and ``make loop`` on commit d96c96b, whose
-circuits and benches are those of the sign-off run. In that lock transient the model follows
-the transistors within 10.9 % of the step, against 17.3 % in the sign-off run with the
-divider extracted.
+``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
+divider's schematic without wire loads, not its extraction. The tuning curves, the phase
+noise and the lock transient were drawn by ``make tuning``, ``make noise`` and ``make loop``
+on commit d96c96b, whose circuits and benches are those of the sign-off run. In that lock
+transient the model follows the transistors within 10.9 % of the step, against 17.3 % in the
+sign-off run with the divider extracted.
 
 .. image:: plots/tuning_tt.png
 
