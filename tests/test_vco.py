@@ -2,6 +2,9 @@
 # test_vco.py : known answers for the oscillator readers and VCO figures
 # ==============================================================================
 
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -388,3 +391,19 @@ def test_iq_phase_missing_edges_fail():
         vco.iq_phase(i_edges, q_edges[:-3])
     with pytest.raises(MeasureError):
         vco.iq_phase(i_edges, np.delete(q_edges, 20))
+
+
+def test_filter_hold_matches_the_filter_cell():
+    cell = (Path(__file__).resolve().parent.parent / "spice" / "lpf.sp").read_text()
+
+    def sizes(text, device):
+        found = re.findall(rf"(?m)^X\S+\s+\S+\s+\S+\s+\S+\s+{device}\s+(w=\S+\s+l=\S+)", text)
+        assert found, device
+        return found
+
+    hold = oscillator.FILTER_HOLD.format(vctrl=0.9)
+    assert sizes(hold, "sky130_fd_pr__res_high_po") == sizes(cell, "sky130_fd_pr__res_high_po")
+    c2 = [line for line in cell.splitlines() if line.startswith("X") and line.split()[1].upper() == "VCTRL"
+          and "cap_mim" in line]
+    assert [line.split()[-2:] for line in c2] == [line.split()[-2:] for line in hold.splitlines()
+                                                   if line.startswith("Xc2")]
