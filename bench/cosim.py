@@ -23,6 +23,12 @@ OUTPUT_DELAY = 300e-12
 OUTPUT_EDGE = 100e-12
 INPUT_DELAY = 1e-12
 
+# A dac_bridge driving an analog net directly stopped the operating point at fast:
+# gmin and source stepping failed and the transient's own operating point ran for
+# over 10 minutes. Each output drives its net through about a sky130hd cell's
+# output resistance instead.
+OUTPUT_OHMS = 1e3
+
 # The RTL's flops switch on their clock edge. REF's toggle would then change
 # exactly at the feedback edges that sample it in lock, and the bridges'
 # time-step jitter would pick the order. REF enters 300 ps late, as the
@@ -72,12 +78,14 @@ def lines(vdd, image, levels, inputs=INPUTS, outputs=OUTPUTS):
         raise BenchError(f"output levels {levels} are not all 0 or 1")
     digital_in = " ".join(f"d_{net}" for net in inputs)
     digital_out = " ".join(("~" if level else "") + f"d_{net}" for net, level in zip(outputs, levels))
+    drives = "\n".join(f"Rlogic_{net} {net}_drive {net} {OUTPUT_OHMS:g}" for net in outputs)
     return f"""
 * control logic, Icarus through d_cosim
 Alogic_ref [{inputs[0]}] [d_{inputs[0]}] logic_sense_ref
 Alogic_in  [{" ".join(inputs[1:])}] [{" ".join(f"d_{net}" for net in inputs[1:])}] logic_sense
 Alogic     [{digital_in}] [{digital_out}] logic_rtl
-Alogic_out [{" ".join(f"d_{net}" for net in outputs)}] [{" ".join(outputs)}] logic_drive
+Alogic_out [{" ".join(f"d_{net}" for net in outputs)}] [{" ".join(f"{net}_drive" for net in outputs)}] logic_drive
+{drives}
 .model logic_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}
 .model logic_sense_ref adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={REF_DELAY:g} fall_delay={REF_DELAY:g}
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"] delay={OUTPUT_DELAY:g}

@@ -18,7 +18,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from bench.vco import held_code, iq_phase, other_end  # noqa: E402
+from bench.vco import iq_phase, other_end  # noqa: E402
+from model.design import held_code  # noqa: E402
 
 CENTRE = 3.2e9
 SWEEP = (1.2e9, 7.2e9)

@@ -27,23 +27,12 @@ from bench import characterise, measure  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck, values  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
+from model.design import DIVIDE, F_REF, WINDOW  # noqa: E402,F401
 
-F_REF = 100e6
 F_BYP = 100.3e6
-DIVIDE = 32
 PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
-WINDOW = (0.45, 1.35)
 STEPS_PER_CYCLE = 50
-
-
-# ------------------------------------------------------------------------------
-# Band choice
-# ------------------------------------------------------------------------------
-
-def pick_band(bands, target):
-    """The code whose frequency at VPIN lies nearest the target; the lower code on a tie."""
-    return fit.nearest_band(bands, target)
 
 
 # ------------------------------------------------------------------------------

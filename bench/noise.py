@@ -23,12 +23,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import characterise, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from bench.vco import held_code  # noqa: E402
+from model.design import F_REF, held_code  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model import noise  # noqa: E402
 
-F_REF = 100e6
 TARGET = linear.DIVIDE * F_REF
 
 ENDS_SETTLE = 70e-9

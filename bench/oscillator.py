@@ -11,8 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import measure  # noqa: E402
 from bench.deck import values  # noqa: E402
+from model.design import WINDOW  # noqa: E402,F401
 
-WINDOW = (0.45, 1.35)
 SETTLE = 200e-9
 HOLD = 15e-9
 EDGE = 50e-12

@@ -18,8 +18,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import measure, oscillator  # noqa: E402
 from bench.characterise import pulse_widths  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from bench.loop import DIVIDE, WINDOW, pick_band  # noqa: E402
-from bench.vco import RAMP, REFERENCES, control_for, curve, frequency_at, grid, held_code, local_kvco  # noqa: E402
+from model.design import DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402
+from bench.vco import RAMP, control_for, curve, frequency_at, grid, local_kvco  # noqa: E402
 from model.fit import wire_on_vctrl  # noqa: E402
 
 # lock decks
@@ -264,7 +264,7 @@ def main():
     at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
     lock = {}
     for reference in REFERENCES:
-        code = pick_band(at_vpin, DIVIDE * reference)
+        code = nearest_band(at_vpin, DIVIDE * reference)
         table = curve(bands[code])
         volts = control_for(points, table, DIVIDE * reference)
         held = min(max(volts, WINDOW[0]), WINDOW[1])

@@ -16,9 +16,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from bench.loop import DIVIDE, WINDOW, pick_band  # noqa: E402
+from model.design import DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
 
-REFERENCES = (97.5e6, 100e6, 102.5e6)
 TEMPERATURE_ENDS = (-40, 125)
 RAMP = (WINDOW[0] - 0.06, WINDOW[1] + 0.06)
 GRID_STEP = 0.05
@@ -116,17 +115,6 @@ def control_for(points, frequencies, target):
 def window_margin(volts):
     """Distance to the nearer window edge (V), negative outside."""
     return min(volts - WINDOW[0], WINDOW[1] - volts)
-
-
-def held_code(margins):
-    """Tail code that AMP holds: one above the first whose detector margin is positive, capped at 7.
-
-    A code with no positive margin at all leaves AMP at its top, 7.
-    """
-    if len(margins) != 8 or not np.all(np.isfinite(margins)):
-        raise measure.MeasureError("a detector margin for each of the 8 tail codes is needed")
-    asserted = [code for code, level in enumerate(margins) if level > 0]
-    return min(asserted[0] + 1, 7) if asserted else 7
 
 
 def swing_at(band, where, span=FIT_SPAN):
@@ -332,7 +320,7 @@ def main():
                       stop=RAMP[1], temp=temp, lowest=OFF_NODES)
         tables = {code: curve(band) for code, band in bands.items()}
         at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
-        chosen = {reference: pick_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
+        chosen = {reference: nearest_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
         code = chosen[100e6]
         points = grid()
         lock = control_for(points, tables[code], DIVIDE * 100e6)

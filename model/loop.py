@@ -14,10 +14,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench.deck import BenchError  # noqa: E402
 from model import fit  # noqa: E402
+from model.design import DIVIDE, REFERENCES, WINDOW  # noqa: E402,F401
 
-DIVIDE = 32
-REFERENCES = (97.5e6, 100e6, 102.5e6)
-WINDOW = (0.45, 1.35)
 WINDOW_STEP = 0.01
 
 

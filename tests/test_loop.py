@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 from bench import deck, loop
+from model import design
 
 
 def test_swapped_subcircuits_are_taken_out():
@@ -149,11 +150,11 @@ def test_model_settling_is_read_and_a_nan_fails():
         loop.model_settling("static_ps = 1.0\n")
 
 
-def test_loop_bench_band_choice_is_the_model_one():
+def test_band_choice_is_the_nearest_at_vpin():
     bands = {5: 3.23e9, 6: 3.19e9}
-    assert loop.pick_band(bands, 3.2e9) == 6
+    assert design.nearest_band(bands, 3.2e9) == 6
     with pytest.raises(loop.BenchError):
-        loop.pick_band({}, 3.2e9)
+        design.nearest_band({}, 3.2e9)
 
 
 def fake_harness(tmp_path, text, code=0):

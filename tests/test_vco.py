@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from bench import oscillator, vco
+from model import design
 from bench.measure import MeasureError
 
 STEP = 2e-12
@@ -336,8 +337,8 @@ def test_window_margin_both_edges_and_outside():
 
 
 def test_band_choice_nearest_at_vpin():
-    assert vco.pick_band({7: 3.10e9, 8: 3.19e9, 9: 3.25e9}, 3.2e9) == 8
-    assert vco.pick_band({9: 3.25e9, 8: 3.14e9, 7: 3.10e9}, 3.2e9) == 9
+    assert design.nearest_band({7: 3.10e9, 8: 3.19e9, 9: 3.25e9}, 3.2e9) == 8
+    assert design.nearest_band({9: 3.25e9, 8: 3.14e9, 7: 3.10e9}, 3.2e9) == 9
 
 
 def test_other_end():
@@ -351,14 +352,14 @@ def test_other_end():
 # ------------------------------------------------------------------------------
 
 def test_held_code_one_above_first_positive_margin():
-    assert vco.held_code([-0.1, -0.05, -0.01, 0.01, 0.04, 0.06, 0.08, 0.1]) == 4
-    assert vco.held_code([-0.1, -0.08, -0.06, -0.04, -0.03, -0.02, 0.001, 0.02]) == 7
-    assert vco.held_code([-0.01] * 8) == 7
-    assert vco.held_code([0.02] + [-0.01] * 7) == 1
+    assert design.held_code([-0.1, -0.05, -0.01, 0.01, 0.04, 0.06, 0.08, 0.1]) == 4
+    assert design.held_code([-0.1, -0.08, -0.06, -0.04, -0.03, -0.02, 0.001, 0.02]) == 7
+    assert design.held_code([-0.01] * 8) == 7
+    assert design.held_code([0.02] + [-0.01] * 7) == 1
     with pytest.raises(MeasureError):
-        vco.held_code([0.1] * 7)
+        design.held_code([0.1] * 7)
     with pytest.raises(MeasureError):
-        vco.held_code([0.1] * 7 + [np.nan])
+        design.held_code([0.1] * 7 + [np.nan])
 
 
 def test_swing_at_reads_near_periods():
