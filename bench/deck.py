@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -88,3 +89,10 @@ def values(log, names):
             raise BenchError(f"no value {name} in the log")
         found[name] = float(match[1])
     return found
+
+
+def cpu_minutes():
+    """CPU time of this process and the simulations it waited for (user plus system, minutes)."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60

@@ -178,3 +178,12 @@ def test_failed_model_run_fails(tmp_path, text, code):
     program = fake_harness(tmp_path, text, code)
     with pytest.raises(loop.BenchError):
         loop.model_run(program, tmp_path / "model.params", "lock", 100e6, "lock_100")
+
+
+def test_cpu_minutes_counts_a_finished_child():
+    import subprocess
+    import sys
+    before = deck.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(i * i for i in range(3_000_000))"], check=True)
+    spent = deck.cpu_minutes() - before
+    assert 0.1 / 60 < spent < 20 / 60
