@@ -64,7 +64,7 @@ Va2 a2 0 {sources[0]}
 Va1 a1 0 {sources[1]}
 Va0 a0 0 {sources[2]}
 Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
-Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ckp ckn vco
+Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ib_vco ckp ckn vco
 Xamp    vdd 0 ckp ckn ib_amp ok ampdet
 Xdiv2   vdd 0 ckp ckn ib_div ip in qp qn div2
 Xc2c_i  vdd 0 ip in ib_c2c clk_ip clk_in cml2cmos

@@ -19,7 +19,7 @@ Xlpf    vctrl VSS                                                   lpf
 * ------------------------------------------------------------------------------
 * Oscillator
 * ------------------------------------------------------------------------------
-Xvco    VDD VSS vctrl B3 B2 B1 B0 A2 A1 A0 EN ckp ckn               vco
+Xvco    VDD VSS vctrl B3 B2 B1 B0 A2 A1 A0 EN ib_vco ckp ckn        vco
 Xamp    VDD VSS ckp ckn ib_amp OK                                   ampdet
 
 * ------------------------------------------------------------------------------

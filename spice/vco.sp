@@ -2,7 +2,7 @@
 * vco.sp : LC VCO with switched-capacitor bank
 * ==============================================================================
 
-.subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN OUTP OUTN
+.subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN IB OUTP OUTN
 
 * ------------------------------------------------------------------------------
 * tank
@@ -32,15 +32,23 @@ Cw_tail  tail   VSS    5f
 * ------------------------------------------------------------------------------
 * tail current DAC
 * ------------------------------------------------------------------------------
-* reference, 117 uA at tt
-* The enable switch is a pfet at the supply end. As an nfet above the diode its
-* source sat at Vgs, and at ss, -40 C it cut the reference to less than half.
-* The xhigh_po resistor has almost no temperature slope, so the reference rises
-* about 9 % from -40 to 125 C with VDD - Vgs and offsets part of the coil's
-* lower Q when hot (high_po rises 9 % itself and cancelled that).
-XMen     top    enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=10   l=0.15  ad=2.9    as=2.9    pd=21.16  ps=21.16
-XRref    top    nref   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
+* reference
+* IB_VCO alone rises about 1.5 times from -40 to 125 C. A Vgs/R current, Vgs of
+* a device carrying IB in res_xhigh_po (flat over temperature), falls over the
+* same range, and the sum rises about 9 %, which offsets part of the coil's
+* lower Q when hot. Neither part follows VDD.
+XMi1     IB     ia     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32
+XMi2     ie     IB     ia     VSS    sky130_fd_pr__nfet_01v8_lvt  w=80   l=1     nf=8   ad=23.2   as=23.2   pd=164.6  ps=164.6
+XRc      ia     VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=11
+XMi3     ie     ia     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=20   l=1     nf=2   ad=5.8    as=5.8    pd=41.16  ps=41.16
+XMi4     ie     ie     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=32   l=1     nf=4   ad=9.28   as=9.28   pd=66.32  ps=66.32
+XMi5     nref   ie     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     nf=5   ad=11.6   as=11.6   pd=82.9   ps=82.9
+XMen     ie     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
 XMref    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
+
+Cw_ib    IB     VSS    5f
+Cw_ia    ia     VSS    3f
+Cw_ie    ie     VSS    3f
 
 * mirror gate filter, about 180 ns
 * The diode's flicker noise is the VCO's largest source, so the tail gates see
@@ -96,10 +104,10 @@ XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 * costs tank Q. The gate and filter resistors are res_high_po, which has no
 * voltage coefficient: short res_xhigh_po pieces gave the solver a second
 * operating point with these nodes near -100 V.
-XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 
 Cw_vctrl VCTRL  VSS    5f
 Cw_ghp   ghp    VSS    3f
@@ -135,22 +143,61 @@ XMkick   bp     sx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.5  
 XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* vhigh, 60 uA
-XMbh     vhigh  bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=480  l=8     nf=48  ad=139.2 as=139.2 pd=987.8  ps=987.8
-XRbh     vhigh  vdiode VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=22.4
+* ---- vhigh ----
+* The buffer drives 60 uA into a string of res_xhigh_po and an lvt diode, so
+* vhigh is that current in xhigh_po plus the diode's falling Vgs, about 1.25
+* times over temperature. The loop holds the string's tap at a quarter-current
+* replica of its lower part, so vhigh follows neither VDD nor the gates.
+XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=28.8
+XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=38.7
 XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
-* vlow, 15 uA, with a divider from vhigh
-XMbl     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
-XRbt     vhigh  vlow   VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=44.6
-XRbl     vlow   VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=35
+* replica, a quarter of the string's current
+XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
+XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=158.5
+XMbdr    vdr    vdr    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=10   l=1            ad=2.9   as=2.9   pd=20.58  ps=20.58
+XCfh     thr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
-* filters, 4 pF
-XCfh     vhigh  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
-XCfl     vlow   VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+* amplifier, 20 uA tail
+XMht     hs     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=32   l=8     nf=2   ad=9.28  as=9.28  pd=66.32  ps=66.32
+XMh1     hd     th     hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMh2     hx     thr    hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMh3     hd     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMh4     hx     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XCch     hx     VDD    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
+XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* output, sized to carry 80 uA with 0.15 V across it at 1.62 V
+XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5   nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
+
+* ---- vlow ----
+* The target is a divider of vhigh plus a current of its own, about 1.3 times
+* over temperature; an amplifier and an nfet sink hold vlow at it.
+XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
+XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=137.4
+XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=107.6
+XCfl     tl     VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+* amplifier, 20 uA tail
+XMlt     ls     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=160  l=8     nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMl1     ld     vlow   ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMl2     lx     tl     ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMl3     ld     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMl4     lx     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
+XCcl     lx     VSS    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
+XMloff   lx     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* output, 40 uA pull-up and an nfet sink
+XMlu     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
+XMlo     vlow   lx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.5   nf=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 Cw_vhigh vhigh  VSS    3f
 Cw_vlow  vlow   VSS    3f
+Cw_th    th     VSS    2f
+Cw_thr   thr    VSS    2f
+Cw_tl    tl     VSS    2f
+Cw_hx    hx     VSS    2f
+Cw_lx    lx     VSS    2f
 Cw_diode vdiode VSS    2f
 
 * ------------------------------------------------------------------------------

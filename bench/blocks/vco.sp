@@ -6,6 +6,7 @@ VCO design deck
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/capbank.sp
 .include $ROOT/spice/vco.sp
+.include $ROOT/spice/bias.sp
 
 .options method=trap noinit
 
@@ -26,7 +27,8 @@ VA0     a0      0       0
 * ------------------------------------------------------------------------------
 * VCO and loads
 * ------------------------------------------------------------------------------
-Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en outp outn  vco
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ib_vco outp outn  vco
 
 * divider clock inputs and amplitude detector
 XCLp    outp    0       sky130_fd_pr__cap_mim_m3_1   w=6.3  l=6.3

@@ -6,6 +6,7 @@ VCO amplitude calibration and swing over temperature
 .include $ROOT/spice/coil.sp
 .include $ROOT/spice/capbank.sp
 .include $ROOT/spice/vco.sp
+.include $ROOT/spice/bias.sp
 .include $ROOT/spice/ampdet.sp
 
 .options method=trap noinit
@@ -35,7 +36,8 @@ VA2     a2      0       pwl(0 0  320n 0  320.1n {vdd})
 * ------------------------------------------------------------------------------
 * VCO and loads
 * ------------------------------------------------------------------------------
-Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en outp outn  vco
+Xbias   vdd 0 en ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xvco    vdd 0 vctrl b3 b2 b1 b0 a2 a1 a0 en ib_vco outp outn  vco
 
 * divider clock inputs
 XCLp    outp    0       sky130_fd_pr__cap_mim_m3_1   w=6.3  l=6.3

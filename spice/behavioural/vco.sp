@@ -2,7 +2,7 @@
 * vco.sp : behavioural LC VCO, band and control voltage to frequency
 * ==============================================================================
 
-.subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN OUTP OUTN
+.subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN IB OUTP OUTN
 .param f_top=3.45 f_step=0.0333 kvco=0.2 v_mid=0.9 swing=0.5 v_cm=1.0
 
 * band code and frequency in GHz
@@ -22,6 +22,9 @@ Aout   [run ~run] [outp_square outn_square] tank_levels
 .model tank_levels dac_bridge(out_low={v_cm-swing} out_high={v_cm+swing} t_rise=40p t_fall=40p)
 Rp     outp_square OUTP 50
 Rn     outn_square OUTN 50
+
+* load on the tail reference input, near the transistor input's level
+Rib    IB VSS 12k
 
 * varactor share of C2
 Cvar   VCTRL VSS 0.7p
