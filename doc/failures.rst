@@ -90,6 +90,26 @@ swapped from behavioural models to transistors.
   and an on cell's at VSS. The cell gained a VDD port for the inverter. The lowest settled
   off node in the bands deck is now 1.18 V (ss, -40 °C, A = 111).
 
+- The tail reference was moved from a res_xhigh_po fed from VDD to the bias block's IB_VCO.
+  IB_VCO alone rises 1.5 times from -40 to 125 °C, so the reference adds a Vgs/R current
+  (the Vgs of a device carrying IB, held across res_xhigh_po by a follower). The first
+  generator put a pfet_01v8 diode (|Vth| near 1.1 V at -40 °C) above the follower, so the
+  follower and the device carrying IB had no room and IB fell to a few µA. The diode is now
+  pfet_01v8_lvt and the follower 80 µm wide. With 0.3 V across IB_VCO's output device in
+  the bias block, IB moved 12 % for VDD ±5 % at slow, -40 °C. With that device 4 µm long and
+  the input 0.2 V lower it moves 7 %, and the reference 4.4 %.
+- The regulated gate reference first used res_xhigh_po in the loop's string and in the
+  divider for vlow. Operating points at tt and slow, 125 °C, stopped on the model's voltage
+  coefficient with vhigh at -13 kV or 4 V, because the loop can drive the string far out.
+  The string, its replica and the divider are now res_high_po, which leaves vhigh 10 to
+  70 mV higher when hot than before.
+- The first replica copied a quarter of the old vhigh source's current, but the old diode
+  carried only 70 to 79 % of it, the rest going into the divider for vlow. vhigh came out
+  0.25 V high at tt, -40 °C. The replica now carries 0.74 of a quarter.
+- The gate resistors were cut from 20 to 5 kΩ (time constant near 15 ns instead of 60 ns).
+  The swing at slow, 125 °C, A = 110, bank 1000 fell 2.7 % (0.818 V), and in the VCO bench's
+  pushing run at slow, -40 °C (band 3, A = 111) the VCO did not start at 1.62 V after the
+  kick, so the run read 6638 MHz/V. The resistors are back at 20 kΩ.
 1.3 SCL divide-by-2 and converters
 ----------------------------------
 

@@ -33,10 +33,12 @@ Cw_tail  tail   VSS    5f
 * tail current DAC
 * ------------------------------------------------------------------------------
 * reference
-* IB_VCO alone rises about 1.5 times from -40 to 125 C. A Vgs/R current, Vgs of
-* a device carrying IB in res_xhigh_po (flat over temperature), falls over the
-* same range, and the sum rises about 9 %, which offsets part of the coil's
-* lower Q when hot. Neither part follows VDD.
+* IB_VCO alone rises 1.5 times from -40 to 125 C. XMi1 carries IB and XMi2
+* holds its falling Vgs across XRc (res_xhigh_po, nearly flat), so the
+* reference is that Vgs/R plus half of IB and rises 7 to 10 % over the range,
+* which offsets part of the coil's lower Q when hot. It is 98 to 104 uA at
+* slow, 114 to 123 uA at tt and 137 to 151 uA at fast from -40 to 125 C, and
+* moves 3.4 to 4.4 % for VDD +-5 % (operating points, schematic).
 XMi1     IB     ia     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32
 XMi2     ie     IB     ia     VSS    sky130_fd_pr__nfet_01v8_lvt  w=80   l=1     nf=8   ad=23.2   as=23.2   pd=164.6  ps=164.6
 XRc      ia     VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=11
@@ -100,14 +102,18 @@ XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
 * gate bias, 20 kohm
-* Bias settles in about 60 ns, short against the BIAS state. Less resistance
-* costs tank Q. The gate and filter resistors are res_high_po, which has no
-* voltage coefficient: short res_xhigh_po pieces gave the solver a second
-* operating point with these nodes near -100 V.
-XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
-XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
-XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
-XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+* The gates settle through their own RC, 20 kohm on 2.6 pF and the varactor,
+* a time constant near 55 ns, so a reading waits four to five of them after
+* the swing has built (within 1 mV 114 ns after the swing at a band step at
+* slow, 125 C). 5 kohm (near 15 ns) cost 2.7 % of swing at slow, 125 C,
+* A = 110, bank 1000 (0.818 against 0.841 V), would move the gate noise corner
+* from about 2.6 to 10 MHz, and left the VCO without start-up at 1.62 V at
+* slow, -40 C, A = 111, band 3. The gate resistors are res_high_po for the
+* reason given below.
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
 
 Cw_vctrl VCTRL  VSS    5f
 Cw_ghp   ghp    VSS    3f
@@ -118,12 +124,16 @@ Cw_gln   gln    VSS    3f
 * ------------------------------------------------------------------------------
 * varactor gate reference
 * ------------------------------------------------------------------------------
-* A beta multiplier's current rises about 1.6 times from -40 to 125 C and is
-* higher at ff than at ss, as the varactors' C(V) moves. vhigh is that current
-* in xhigh_po (flat over temperature) on an lvt diode, whose falling Vgs trims
-* the slope to about 1.25 times. vlow takes about 1.3 times from a divider of
-* vhigh and a current of its own. Neither follows VDD as the tank common mode
-* does. The ladder is wide, long xhigh_po for the reason given above.
+* The local beta multiplier's current rises about 1.5 times from -40 to 125 C
+* and is higher at ff than at ss, as the varactors' C(V) moves with the pfet
+* threshold. Two regulated buffers turn it into the gate levels and drive the
+* gate resistors, so the levels follow neither VDD nor the swing. Every
+* resistor inside their loops is res_high_po: res_xhigh_po's voltage
+* coefficient let the operating point run off to -13 kV there, and short
+* res_xhigh_po gate resistors gave a second operating point near -100 V.
+* With this reference and the tail's, pushing is -31.8 MHz/V at fast, 125 C,
+* band 10, A = 011, VCTRL 0.92 V (vco_refs push deck, 300 ns at each supply),
+* against -134 MHz/V before.
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -143,16 +153,20 @@ XMkick   bp     sx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.5  
 XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* ---- vhigh ----
-* The buffer drives 60 uA into a string of res_xhigh_po and an lvt diode, so
-* vhigh is that current in xhigh_po plus the diode's falling Vgs, about 1.25
-* times over temperature. The loop holds the string's tap at a quarter-current
-* replica of its lower part, so vhigh follows neither VDD nor the gates.
+* vhigh
+* The buffer drives 38 to 79 uA into a string and an lvt diode, so vhigh is
+* that current in high_po plus the diode's falling Vgs, 1.28 to 1.37 times over
+* temperature: 1.14 and 1.46 V at slow, 1.17 and 1.54 V at tt, 1.22 and 1.68 V
+* at fast (-40 and 125 C). The loop holds the string's tap at a replica of
+* its lower part at a quarter of the current, and vhigh moves 0.03 to 0.06 V/V
+* with VDD, from the beta multiplier's own current. It is within 1 mV before
+* the swing has settled to 1 % at start-up and at a 1000 to 0111 step (slow,
+* 125 C and fast, -40 C, vco_refs settle deck).
 XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=28.8
 XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=38.7
 XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
-* replica, a quarter of the string's current
+* replica
 XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
 XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=158.5
 XMbdr    vdr    vdr    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=10   l=1            ad=2.9   as=2.9   pd=20.58  ps=20.58
@@ -167,12 +181,15 @@ XMh4     hx     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1   
 XCch     hx     VDD    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
 XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* output, sized to carry 80 uA with 0.15 V across it at 1.62 V
+* output, wide enough for 80 uA with 0.15 V across it at 1.62 V
 XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5   nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
-* ---- vlow ----
-* The target is a divider of vhigh plus a current of its own, about 1.3 times
-* over temperature; an amplifier and an nfet sink hold vlow at it.
+* vlow
+* The target is a divider of vhigh plus a current of its own, 1.37 to 1.47
+* times over temperature (0.67 to 1.07 V), held by an amplifier and an nfet
+* sink. The growing swing pumps vhigh up by 44 mV and vlow by 73 mV at slow,
+* 125 C, and vlow is back within 1 mV 1 ns after the swing at start-up and
+* 14 ns after it at the step (vco_refs settle deck).
 XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
 XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=137.4
 XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=107.6

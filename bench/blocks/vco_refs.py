@@ -2,7 +2,7 @@
 # ==============================================================================
 # vco_refs.py : VCO gate references, settling, pushing and local gain
 # ==============================================================================
-"""Usage: vco_refs.py settle|push|bands [--corner tt] [--temp T] [--tail A] [--bank B] [--vctrl V] [--out DIR]"""
+"""Usage: vco_refs.py settle|push [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--out DIR]"""
 
 import argparse
 import sys
@@ -38,39 +38,56 @@ def period_means(t, wave, edges):
     return np.array([measure.window_mean(t, wave, begin, end) for begin, end in zip(edges[:-1], edges[1:])])
 
 
-def settled_at(times, values, begin, end, tolerance):
-    """Last time in [begin, end) at which values is farther than tolerance from its mean over the last 20 ns."""
-    inside = (times >= begin) & (times < end)
-    final = values[inside & (times >= end - 20e-9)].mean()
+def settled_at(starts, stops, values, begin, end, tolerance):
+    """End of the last whole period in the segment whose value is farther than tolerance from the mean over its last 20 ns."""
+    inside = (starts >= begin) & (stops <= end)
+    last = inside & (starts >= end - 20e-9)
+    if last.sum() < 2:
+        raise measure.MeasureError(f"fewer than 2 periods in the last 20 ns before {end * 1e9:.1f} ns")
+    final = values[last].mean()
     far = inside & (np.abs(values - final) > tolerance)
-    return (times[far][-1] if far.any() else begin), final
+    return (stops[far][-1] if far.any() else begin), final
 
 
-def settle(deck, tail, first, second, vctrl, temp):
-    deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp))
+def settle(deck, tail, first, second, vctrl, temp, reread=False):
+    if not reread:
+        deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp))
     waves = measure.read_wrdata(deck.folder / "settle.txt", ["tank"] + NODES)
     t, tank = waves["tank"]
     edges = measure.crossings(t, tank, 0.0, "rise")
-    middle = (edges[:-1] + edges[1:]) / 2
+    starts, stops = edges[:-1], edges[1:]
     swing = np.array([np.ptp(tank[(t >= a) & (t < b)]) / 2 for a, b in zip(edges[:-1], edges[1:])])
     for label, begin, end in (("start", 0.0, START), ("step", START, START + AFTER)):
-        final_swing = swing[(middle >= end - 20e-9) & (middle < end)].mean()
-        grown, _ = settled_at(middle, swing, begin, end, 0.01 * final_swing)
+        final_swing = swing[(starts >= end - 20e-9) & (stops <= end)].mean()
+        grown, _ = settled_at(starts, stops, swing, begin, end, 0.01 * final_swing)
         print(f"{label}_swing_v = {final_swing:.4f}")
         print(f"{label}_swing_settled_ns = {(grown - begin) * 1e9:.1f}")
         for node in NODES:
             means = period_means(t, waves[node][1], edges)
-            when, final = settled_at(middle, means, begin, end, TOLERANCE)
-            peak = means[(middle >= begin) & (middle < end)]
+            when, final = settled_at(starts, stops, means, begin, end, TOLERANCE)
+            peak = means[(starts >= begin) & (stops <= end)]
             print(f"{label}_{node}_v = {final:.4f}")
             print(f"{label}_{node}_excursion_mv = {(peak.max() - final) * 1e3:+.1f} {(peak.min() - final) * 1e3:+.1f}")
             print(f"{label}_{node}_settled_ns = {(when - begin) * 1e9:.1f}")
             print(f"{label}_{node}_after_swing_ns = {(when - grown) * 1e9:.1f}")
 
 
+# ------------------------------------------------------------------------------
+# Supply pushing at a given band and VCTRL
+# ------------------------------------------------------------------------------
+
+def push(deck, band, tail, vctrl, temp, settle):
+    """dF/dVDD as the VCO bench reads it, each supply held settle before its reading."""
+    from bench import vco
+    vco.PUSH_SETTLE = settle
+    oscillator.SETTLE = settle
+    slope = vco.pushing(deck, band, tail, vctrl, temp)
+    print(f"pushing_mhz_v = {slope / 1e6:.2f}")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["settle"])
+    parser.add_argument("what", choices=["settle", "push"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--tail", type=int, default=4)
@@ -78,13 +95,18 @@ def main():
     parser.add_argument("--step-to", type=int, default=7)
     parser.add_argument("--vctrl", type=float, default=None)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--hold", type=float, default=300e-9, help="push: time at each supply (s)")
+    parser.add_argument("--reread", action="store_true", help="read the last run's waves again")
     args = parser.parse_args()
     temp = args.temp if args.temp is not None else float(corner.corners()[args.corner]["temp"])
     folder = Path(args.out or ROOT / "build" / "vco_refs" / f"{args.corner}_{temp:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
     vctrl = deck.vdd / 2 if args.vctrl is None else args.vctrl
-    settle(deck, args.tail, args.bank, args.step_to, vctrl, temp)
+    if args.what == "settle":
+        settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread)
+    else:
+        push(deck, args.bank, args.tail, vctrl, temp, args.hold)
     return 0
 
 

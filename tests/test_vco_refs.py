@@ -1,0 +1,50 @@
+# ==============================================================================
+# test_vco_refs.py : known answers for the gate reference settling reader
+# ==============================================================================
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("vco_refs", Path(__file__).resolve().parent.parent / "bench" / "blocks" / "vco_refs.py")
+vco_refs = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(vco_refs)
+
+
+def decay(tau, step=0.1e-9, stop=800e-9, size=0.1):
+    starts = np.arange(0, stop, step)
+    return starts, starts + step, 1.2 + size * np.exp(-starts / tau)
+
+
+@pytest.mark.parametrize("tau", [15e-9, 60e-9])
+def test_settling_of_an_exponential(tau):
+    starts, stops, values = decay(tau)
+    when, final = vco_refs.settled_at(starts, stops, values, 0.0, 800e-9, 1e-3)
+    assert final == pytest.approx(1.2, abs=1e-4)
+    assert when == pytest.approx(tau * np.log(100), abs=1e-9)
+
+
+def test_a_longer_decay_settles_later():
+    early = vco_refs.settled_at(*decay(15e-9), 0.0, 800e-9, 1e-3)[0]
+    late = vco_refs.settled_at(*decay(30e-9), 0.0, 800e-9, 1e-3)[0]
+    assert late == pytest.approx(2 * early, rel=0.02)
+
+
+def test_a_falling_start_counts_as_unsettled():
+    starts, stops, values = decay(20e-9, size=-0.1)
+    assert vco_refs.settled_at(starts, stops, values, 0.0, 800e-9, 1e-3)[0] == pytest.approx(20e-9 * np.log(100), abs=1e-9)
+
+
+def test_periods_past_the_segment_are_left_out():
+    starts, stops, values = decay(20e-9)
+    values[starts > 300e-9] = 5.0
+    when, final = vco_refs.settled_at(starts, stops, values, 0.0, 300e-9, 1e-3)
+    assert final == pytest.approx(1.2, abs=1e-3) and when < 100e-9
+
+
+def test_a_segment_without_periods_fails():
+    starts, stops, values = decay(20e-9)
+    with pytest.raises(vco_refs.measure.MeasureError):
+        vco_refs.settled_at(starts, stops, values, 900e-9, 950e-9, 1e-3)
