@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 Xcoil    OUTP   OUTN   VSS    coil
 
-* fixed MIM, 0.47 pF differential, split so both plates see each side; trimmed
-* for the extracted divider's clock load, which pulled the tank 1.2 % low
-XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
-XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
+* fixed MIM, split so both plates see each side; trimmed for the extracted
+* divider's clock load and the lvt pfets (band 8 at 3.110 GHz, tt)
+XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.1   l=9.1
+XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.1   l=9.1
 
 Cw_outp  OUTP   VSS    10f
 Cw_outn  OUTN   VSS    10f
@@ -22,8 +22,13 @@ Cw_outn  OUTN   VSS    10f
 * ------------------------------------------------------------------------------
 * The pfets are wide so that the tank common mode stays near 0.95 V and leaves
 * 0.2 V for the tail. The nfets are lvt for the same headroom.
+* The lvt pfets start the tank at ss, -40 C, 1.62 V. There the nfet and
+* pfet_01v8 thresholds (0.66 and 0.92 V) left the pair 0.25 mA before the
+* swing builds and a net loss of 3 mS. The fixed MIM is cut for their load.
 XMp1     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
 XMp2     OUTN   OUTP   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
+XMp3     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.35  ad=17.4   as=17.4   pd=120.58 ps=120.58
+XMp4     OUTN   OUTP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.35  ad=17.4   as=17.4   pd=120.58 ps=120.58
 XMn1     OUTP   OUTN   tail   VSS    sky130_fd_pr__nfet_01v8_lvt  w=48   l=0.15  ad=13.92  as=13.92  pd=97.16  ps=97.16
 XMn2     OUTN   OUTP   tail   VSS    sky130_fd_pr__nfet_01v8_lvt  w=48   l=0.15  ad=13.92  as=13.92  pd=97.16  ps=97.16
 
@@ -110,10 +115,10 @@ XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 * from about 2.6 to 10 MHz, and left the VCO without start-up at 1.62 V at
 * slow, -40 C, A = 111, band 3. The gate resistors are res_high_po for the
 * reason given below.
-XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 
 Cw_vctrl VCTRL  VSS    5f
 Cw_ghp   ghp    VSS    3f
