@@ -11,8 +11,8 @@ Xcoil    OUTP   OUTN   VSS    coil
 
 * fixed MIM, split so both plates see each side; trimmed for the extracted
 * divider's clock load and the lvt pfets (band 8 at 3.110 GHz, tt)
-XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.1   l=9.1
-XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.1   l=9.1
+XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
+XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 
 Cw_outp  OUTP   VSS    10f
 Cw_outn  OUTN   VSS    10f
