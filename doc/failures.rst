@@ -110,6 +110,23 @@ swapped from behavioural models to transistors.
   The swing at slow, 125 °C, A = 110, bank 1000 fell 2.7 % (0.818 V), and in the VCO bench's
   pushing run at slow, -40 °C (band 3, A = 111) the VCO did not start at 1.62 V after the
   kick, so the run read 6638 MHz/V. The resistors are back at 20 kΩ.
+- That start-up failure was not the gate resistors' doing, and 20 kΩ failed there too. At
+  ss, -40 °C and 1.62 V the pair's operating point before the swing builds is set by the
+  two thresholds in series (nfet_01v8_lvt 0.66 V, pfet_01v8 0.92 V): 0.13 mA a side with the
+  tail in triode at 10 mV, and a net small-signal conductance of +3.0 mS across the tank at
+  band 3, A = 111 (operating point and AC run). After the bench's kick the swing held
+  0.75 V for about 40 ns and died as the gates settled. The design before the new
+  references has the same pair and the same operating point (+1.4 mS). In its run the
+  res_xhigh_po gate ladder converged to vhigh near -3.6 kV with 17 mA drawn from VDD, and
+  only that state oscillated. A pfet_01v8_lvt pair (60/0.35 µm) now sits beside the
+  pfet_01v8 pair and gives -5.2 mS there. An lvt pair alone (74/0.35 µm) started as well but
+  cut the swing at slow, 125 °C, A = 111 from 0.96 to 0.73 V, because its smaller W/L needs
+  more Vsg at full current and the tail lost its headroom. The fixed MIM was cut from 10.25
+  to 9.1 µm square for the added load (band 8 at tt, 3.110 GHz small signal, as before).
+  The VCO bench at slow, -40 °C then chose band 4 for 100 MHz at 0.93 V, and at 125 °C
+  VCTRL sat 0.6 mV above the window (bank_hold). At 9.06 µm the tank is about 4 MHz higher
+  and the least hold margin there is 34.6 mV.
+
 1.3 SCL divide-by-2 and converters
 ----------------------------------
 

@@ -48,3 +48,19 @@ def test_a_segment_without_periods_fails():
     starts, stops, values = decay(20e-9)
     with pytest.raises(vco_refs.measure.MeasureError):
         vco_refs.settled_at(starts, stops, values, 900e-9, 950e-9, 1e-3)
+
+
+def test_the_vco_gets_a_supply_of_its_own():
+    circuit = vco_refs.own_supply("Vdd     vdd 0 1.8\nXvco    vdd 0 vctrl b3 vco\nXamp    vdd 0 ckp ampdet\n", 1.71)
+    assert "Xvco    vdd_vco 0 vctrl" in circuit and "Vddvco  vdd_vco 0 1.71" in circuit
+    assert "Xamp    vdd 0 ckp" in circuit
+
+
+def test_a_circuit_without_the_vco_line_fails():
+    with pytest.raises(vco_refs.measure.MeasureError):
+        vco_refs.own_supply("Vdd     vdd 0 1.8\nXamp    vdd 0 ckp ampdet\n", 1.8)
+
+
+def test_the_settling_deck_reads_the_vco_supply():
+    body = vco_refs.settle_body(1.8, 6, 8, 7, 0.9, 25)
+    assert body.count("Xvco    vdd_vco 0 ") == 1 and "i(vddvco)" in body

@@ -16,8 +16,8 @@ from bench.deck import ROOT, Deck  # noqa: E402
 
 NODES = ["vhigh", "vlow", "ghp", "ghn", "glp", "gln"]
 STEP = 6e-12
-START = 400e-9
-AFTER = 400e-9
+START = 250e-9
+AFTER = 250e-9
 TOLERANCE = 1e-3
 
 
@@ -28,10 +28,17 @@ TOLERANCE = 1e-3
 def settle_body(vdd, tail, first, second, vctrl, temp):
     stop = START + AFTER
     bank = oscillator.code_steps(vdd, [first, second], [(0.0, 1e-9, 2e-9), (START, START + 1e-9, stop)])
-    probes = "v(tank) " + " ".join(f"v(xvco.{node})" for node in NODES)
+    probes = "v(tank) i(vddvco) " + " ".join(f"v(xvco.{node})" for node in NODES)
     runs = [oscillator.temperature_line(temp), f"save {probes}", f"tran {STEP} {stop:.6e} 0 {STEP}",
             f"wrdata settle.txt {probes}"]
-    return oscillator.oscillator_circuit(vdd, vctrl, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    return own_supply(oscillator.oscillator_circuit(vdd, vctrl, tail, bank), vdd) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def own_supply(circuit, vdd):
+    """The circuit with the VCO on a supply source of its own, for its power."""
+    if circuit.count("Xvco    vdd 0 ") != 1:
+        raise measure.MeasureError("no single Xvco line on vdd to give its own supply")
+    return circuit.replace("Xvco    vdd 0 ", "Xvco    vdd_vco 0 ") + f"Vddvco  vdd_vco 0 {vdd}\n"
 
 
 def period_means(t, wave, edges):
@@ -52,8 +59,10 @@ def settled_at(starts, stops, values, begin, end, tolerance):
 def settle(deck, tail, first, second, vctrl, temp, reread=False):
     if not reread:
         deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp))
-    waves = measure.read_wrdata(deck.folder / "settle.txt", ["tank"] + NODES)
+    waves = measure.read_wrdata(deck.folder / "settle.txt", ["tank", "supply"] + NODES)
     t, tank = waves["tank"]
+    power = measure.average_power(t, waves["supply"][1], deck.vdd, START - 20e-9, START)
+    print(f"vco_power_mw = {power * 1e3:.3f}")
     edges = measure.crossings(t, tank, 0.0, "rise")
     starts, stops = edges[:-1], edges[1:]
     swing = np.array([np.ptp(tank[(t >= a) & (t < b)]) / 2 for a, b in zip(edges[:-1], edges[1:])])
