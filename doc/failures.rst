@@ -90,6 +90,43 @@ swapped from behavioural models to transistors.
   and an on cell's at VSS. The cell gained a VDD port for the inverter. The lowest settled
   off node in the bands deck is now 1.18 V (ss, -40 °C, A = 111).
 
+- The tail reference was moved from a res_xhigh_po fed from VDD to the bias block's IB_VCO.
+  IB_VCO alone rises 1.5 times from -40 to 125 °C, so the reference adds a Vgs/R current
+  (the Vgs of a device carrying IB, held across res_xhigh_po by a follower). The first
+  generator put a pfet_01v8 diode (|Vth| near 1.1 V at -40 °C) above the follower, so the
+  follower and the device carrying IB had no room and IB fell to a few µA. The diode is now
+  pfet_01v8_lvt and the follower 80 µm wide. With 0.3 V across IB_VCO's output device in
+  the bias block, IB moved 12 % for VDD ±5 % at slow, -40 °C. With that device 4 µm long and
+  the input 0.2 V lower it moves 7 %, and the reference 4.4 %.
+- The regulated gate reference first used res_xhigh_po in the loop's string and in the
+  divider for vlow. Operating points at tt and slow, 125 °C, stopped on the model's voltage
+  coefficient with vhigh at -13 kV or 4 V, because the loop can drive the string far out.
+  The string, its replica and the divider are now res_high_po, which leaves vhigh 10 to
+  70 mV higher when hot than before.
+- The first replica copied a quarter of the old vhigh source's current, but the old diode
+  carried only 70 to 79 % of it, the rest going into the divider for vlow. vhigh came out
+  0.25 V high at tt, -40 °C. The replica now carries 0.74 of a quarter.
+- The gate resistors were cut from 20 to 5 kΩ (time constant near 15 ns instead of 60 ns).
+  The swing at slow, 125 °C, A = 110, bank 1000 fell 2.7 % (0.818 V), and in the VCO bench's
+  pushing run at slow, -40 °C (band 3, A = 111) the VCO did not start at 1.62 V after the
+  kick, so the run read 6638 MHz/V. The resistors are back at 20 kΩ.
+- That start-up failure was not the gate resistors' doing, and 20 kΩ failed there too. At
+  ss, -40 °C and 1.62 V the pair's operating point before the swing builds is set by the
+  two thresholds in series (nfet_01v8_lvt 0.66 V, pfet_01v8 0.92 V): 0.13 mA a side with the
+  tail in triode at 10 mV, and a net small-signal conductance of +3.0 mS across the tank at
+  band 3, A = 111 (operating point and AC run). After the bench's kick the swing held
+  0.75 V for about 40 ns and died as the gates settled. The design before the new
+  references has the same pair and the same operating point (+1.4 mS). In its run the
+  res_xhigh_po gate ladder converged to vhigh near -3.6 kV with 17 mA drawn from VDD, and
+  only that state oscillated. A pfet_01v8_lvt pair (60/0.35 µm) now sits beside the
+  pfet_01v8 pair and gives -5.2 mS there. An lvt pair alone (74/0.35 µm) started as well but
+  cut the swing at slow, 125 °C, A = 111 from 0.96 to 0.73 V, because its smaller W/L needs
+  more Vsg at full current and the tail lost its headroom. The fixed MIM was cut from 10.25
+  to 9.1 µm square for the added load (band 8 at tt, 3.110 GHz small signal, as before).
+  The VCO bench at slow, -40 °C then chose band 4 for 100 MHz at 0.93 V, and at 125 °C
+  VCTRL sat 0.6 mV above the window (bank_hold). At 9.06 µm the tank is about 4 MHz higher
+  and the least hold margin there is 34.6 mV.
+
 1.3 SCL divide-by-2 and converters
 ----------------------------------
 
