@@ -5,6 +5,7 @@
 import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -17,11 +18,18 @@ TOP = "pitquad_cosim"
 INPUTS = ["ref", "fb", "byp", "ok", "up", "dn"]
 OUTPUTS = ["en", "pump_en", "pin", "sel", "stop", "b3", "b2", "b1", "b0", "a2", "a1", "a0", "lor", "locked"]
 
+# The shell's own bench outputs after the logic's: the reference clock and the end of the run
+BENCH = ["ref_bench", "finished"]
+
 # Clock to output of a sky130hd flop with its load, and the edge of the
 # cell driving each control line
 OUTPUT_DELAY = 300e-12
 OUTPUT_EDGE = 100e-12
 INPUT_DELAY = 1e-12
+
+# The bench reference's pulse that clears the PFD after the feedback edge it follows
+CLEAR_DELAY = 1e-9
+CLEAR_WIDTH = 1e-9
 
 # A dac_bridge driving an analog net directly stopped the operating point at fast:
 # gmin and source stepping failed and the transient's own operating point ran for
@@ -50,14 +58,41 @@ def preset_levels(band, amp):
     return [levels[name] for name in OUTPUTS]
 
 
-def build(folder, band, amp, preset=True):
+@dataclass
+class Reference:
+    """The shell's reference: edges regular edges after the clear pulse, following the first feedback edge after settle.
+
+    finish (s after SEL) raises FINISHED, and zero never does.
+    """
+    edges: int
+    settle: float
+    finish: float = 0.0
+    period: float = 1e-8
+
+
+def reference_parameters(reference):
+    """iverilog -P values of the shell's reference, times in ps."""
+    if reference is None:
+        return {"REF_EDGES": 0}
+    if reference.edges < 1 or reference.settle < 0 or reference.finish < 0 or reference.period <= 2 * CLEAR_WIDTH:
+        raise BenchError(f"a reference of {reference.edges} edges, {reference.settle:g} s settling, "
+                         f"{reference.period:g} s period and {reference.finish:g} s to the end can't be run")
+    lead = OUTPUT_DELAY + OUTPUT_EDGE / 2 + INPUT_DELAY
+    return {"REF_EDGES": reference.edges, "REF_SETTLE": reference.settle * 1e12, "REF_PERIOD": reference.period * 1e12,
+            "REF_LEAD": lead * 1e12, "CLEAR_DELAY": CLEAR_DELAY * 1e12, "CLEAR_WIDTH": CLEAR_WIDTH * 1e12,
+            "FINISH_AFTER_SEL": reference.finish * 1e12}
+
+
+def build(folder, band, amp, preset=True, reference=None):
     """The shell and the RTL compiled by Icarus into folder/logic.vvp; returns (path, output levels at start)."""
     levels = preset_levels(band, amp) if preset else [0] * len(OUTPUTS)
     polarity = "".join(str(level) for level in levels)
     image = Path(folder) / "logic.vvp"
     sources = [SHELL] + sorted((ROOT / "rtl").glob("*.sv"))
-    command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.BAND={band}", f"-P{TOP}.AMP={amp}",
-               f"-P{TOP}.PRESET={int(preset)}", f"-P{TOP}.POLARITY=14'b{polarity}", "-o", str(image)]
+    values = {"BAND": band, "AMP": amp, "PRESET": int(preset), "POLARITY": f"14'b{polarity}"}
+    values.update(reference_parameters(reference))
+    command = ["iverilog", "-g2012", "-s", TOP] + [f"-P{TOP}.{name}={value}" for name, value in values.items()]
+    command += ["-o", str(image)]
     done = subprocess.run(command + [str(path) for path in sources], capture_output=True, text=True)
     (Path(folder) / "logic_build.log").write_text(done.stdout + done.stderr)
     if done.returncode or not image.exists():
@@ -78,6 +113,7 @@ def lines(vdd, image, levels, inputs=INPUTS, outputs=OUTPUTS):
         raise BenchError(f"output levels {levels} are not all 0 or 1")
     digital_in = " ".join(f"d_{net}" for net in inputs)
     digital_out = " ".join(("~" if level else "") + f"d_{net}" for net, level in zip(outputs, levels))
+    digital_out += " " + " ".join(f"d_{net}" for net in BENCH)
     drives = "\n".join(f"Rlogic_{net} {net}_drive {net} {OUTPUT_OHMS:g}" for net in outputs)
     return f"""
 * control logic, Icarus through d_cosim
@@ -86,6 +122,8 @@ Alogic_in  [{" ".join(inputs[1:])}] [{" ".join(f"d_{net}" for net in inputs[1:])
 Alogic     [{digital_in}] [{digital_out}] logic_rtl
 Alogic_out [{" ".join(f"d_{net}" for net in outputs)}] [{" ".join(f"{net}_drive" for net in outputs)}] logic_drive
 {drives}
+* the shell's reference clock and end of run, for the deck's own source resistor and stop
+Alogic_bench [{" ".join(f"d_{net}" for net in BENCH)}] [{" ".join(BENCH)}] logic_drive
 .model logic_sense adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={INPUT_DELAY:g} fall_delay={INPUT_DELAY:g}
 .model logic_sense_ref adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay={REF_DELAY:g} fall_delay={REF_DELAY:g}
 .model logic_rtl d_cosim simulation="ivlng" sim_args=["{Path(image).resolve()}"] delay={OUTPUT_DELAY:g}

@@ -2,11 +2,12 @@
 # ==============================================================================
 # lor.py : loss of reference on transistors with the logic
 # ==============================================================================
-"""Usage: lor.py [--corner tt] [--hold 3e-7] [--out DIR]
+"""Usage: lor.py [--corner tt] [--out DIR] [--preset BAND,AMP,VCTRL]
 
 The whole top level on transistors, with the control logic's RTL in Icarus
-through d_cosim, starts in lock from the model's lock point at 100 MHz and
-then loses its reference. Under signoff the corner's models come from
+through d_cosim, starts in lock at the lock point of 100 MHz and then loses
+its reference. The lock point comes from three short decks of the VCO with
+its loads. --preset skips them. Under signoff the corner's models come from
 $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, and the run folder
 is $SIGNOFF_DIR.
 """
@@ -20,18 +21,48 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, cosim, loop, measure  # noqa: E402
-from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from model import fit  # noqa: E402
-from model import loop as linear  # noqa: E402
+from bench import cosim, loop, measure, oscillator  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck, cpu_minutes, values  # noqa: E402
+from model import design  # noqa: E402
 
-F_REF = loop.F_REF
+F_REF = design.F_REF
 F_BYP = loop.F_BYP
-HOLD = 300e-9
-BYPASS_PERIODS = 4
-# the limit is 8 feedback periods to the flag; SEL follows within three bypass periods
-AFTER_STOP = 8 / F_REF + (3 + BYPASS_PERIODS + 2) / F_BYP
-PULSE_LEAD = 50e-9
+TARGET = design.DIVIDE * F_REF
+
+# ------------------------------------------------------------------------------
+# Timeline
+# ------------------------------------------------------------------------------
+# With the varactor gates started as the lock point's decks find them, the VCO
+# runs 0.2 % above its settled frequency 15 to 25 ns in and within 0.07 % from
+# 25 ns (figures under Lock point), so the reference follows the first feedback
+# edge after 15 ns and the loop takes up the rest.
+LEAD_IN = 15e-9
+
+# The logic is preset in LOCKED and its loss of reference is held disarmed for
+# the first four reference cycles (the clear pulse and three edges). The fourth
+# edge leaves it armed for a reference period before the stop.
+REF_EDGES = 4
+
+# The switch hands over within two bypass periods of SEL, and the bypass clock
+# is then seen running on OIP for BYPASS_PERIODS whole periods. The first of its
+# edges after that can be a period late and reaches OIP through the buffer.
+SWITCH_PERIODS = 2
+BYPASS_PERIODS = 2
+FINISH = (SWITCH_PERIODS + BYPASS_PERIODS + 1) / F_BYP + 2e-9
+PULSE_LEAD = 40e-9
+
+# Longest run: the reference, the flag at its limit of 8 feedback periods, SEL
+# three bypass periods later and the finish, with one reference period spare
+BOUND = LEAD_IN + (REF_EDGES + 3) / F_REF + 8 / F_REF + 3 / F_BYP + FINISH + 1 / F_REF
+
+# The VCO stays within 3 % of the lock frequency, and the time step is set for
+# that; a feedback period shorter than this allows fails the run. 40 steps a
+# cycle against the loop bench's 50 moved no figure: at fast, from the same
+# preset, they gave 305.81 against 305.84 ps and 6.134 against 6.130 periods in
+# 3.4 against 4.3 CPU-minutes. The VCO runs about 0.07 % slower, a static phase
+# error of 25 ps.
+STEPS_PER_CYCLE = 40
+STEP_FREQUENCY = 1.03 * TARGET
 
 SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v(pump_en)", "v(dn)",
          "v(xtop.vctrl)"]
@@ -41,14 +72,12 @@ SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v
 # Deck
 # ------------------------------------------------------------------------------
 
-def body(vdd, logic, vctrl, fastest, ref_edges, stop, save):
-    step = 1 / (loop.STEPS_PER_CYCLE * fastest)
+def body(vdd, logic, vctrl, gates, step, bound, save):
     return f"""
 Vdd     vdd   0 {vdd}
 
-* reference and bypass clocks through 100 ohm, 100 ps edges
-Vref    ref_src 0 {loop.clock_pwl(vdd, ref_edges, stop + 2 / F_REF)}
-Rref    ref_src ref 100
+* the shell's reference through 100 ohm; bypass clock through 100 ohm, 100 ps edges
+Rref    ref_bench ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
@@ -61,54 +90,64 @@ Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
-{loop.pfd_cleared(vdd)}
+{gate_ic(gates, "xtop.xvco")}{loop.pfd_cleared(vdd)}
+* Gmin stepping never converges here and source stepping always does, at a
+* quarter of the time, to the same operating point.
 .options method=trap
-.options klu
+.options klu gminsteps=0
 .save {save}
-.tran 1p {stop} 0 {step:.4g}
+.tran 1p {bound:.6e} 0 {step:.4g}
 .control
+* The XSPICE devices would cut trtol to 1 for the whole deck; 7 is the transistor
+* loop's own, and the bridges' delays are set, not found by the time step.
+set xtrtol=7
+stop when v(finished) > {vdd / 2}
 run
 wrdata lor.txt {save}
 .endc
 """
 
 
-def run(deck, logic, vctrl, fastest, hold):
-    """Feedback edges with no reference, then lock from the preset and the reference stopped."""
-    names = " ".join(SAVED)
-    cosim.check(deck.run("start", body(deck.vdd, logic, vctrl, fastest, [], loop.PRE_RUN, names)))
-    waves = measure.read_wrdata(deck.folder / "lor.txt", SAVED)
-    clear, first, _ = loop.start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
-
-    # the reference edge on the feedback edge, as in lock, rather than the loop bench's step
-    first += loop.PHASE_STEP
-    regular = first + np.arange(int(round(hold * F_REF)) + 1) / F_REF
-    edges = [(edge, loop.CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
-    stop = regular[-1] + 1 / F_REF + AFTER_STOP
-
-    started = time.monotonic()
-    log = deck.run("lor", body(deck.vdd, logic, vctrl, fastest, edges, stop, names))
-    cosim.check(log)
-    return measure.read_wrdata(deck.folder / "lor.txt", SAVED), regular[-1], time.monotonic() - started
+def run(deck, band, amp, gates, vctrl):
+    """The deck from the preset with the shell's reference; returns its waves."""
+    reference = cosim.Reference(REF_EDGES, LEAD_IN, FINISH, 1 / F_REF)
+    logic = cosim.build(deck.folder, band, amp, reference=reference)
+    step = 1 / (STEPS_PER_CYCLE * STEP_FREQUENCY)
+    cosim.check(deck.run("lor", body(deck.vdd, logic, vctrl, gates, step, BOUND, " ".join(SAVED + ["v(finished)"]))))
+    return measure.read_wrdata(deck.folder / "lor.txt", SAVED + ["v(finished)"])
 
 
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 
-def figures(waves, vdd, last_edge):
+def reference_edges(ref, edges=REF_EDGES, period=1 / F_REF, tolerance=2e-12):
+    """The regular reference edges after the clear pulse; a reference other than the shell's plan is an error."""
+    ref = np.asarray(ref, float)
+    if ref.size != edges + 1:
+        raise BenchError(f"{ref.size} reference edges where the plan has a clear pulse and {edges}")
+    regular = ref[1:]
+    if np.any(np.abs(np.diff(regular) - period) > tolerance):
+        raise BenchError(f"the reference edges {np.round(regular * 1e9, 4).tolist()} ns are not {period * 1e9:g} ns apart")
+    return regular
+
+
+def figures(waves, vdd, edges=REF_EDGES):
     level = vdd / 2
     rises = {name: measure.crossings(*waves[name], level, "rise") for name in SAVED[:3] + ["v(lor)", "v(sel)"]}
-    ref = rises["v(ref)"]
-    if not ref.size or abs(ref[-1] - last_edge) > 0.5e-9:
-        raise BenchError(f"the last reference edge is not the planned one at {last_edge * 1e9:.3f} ns")
-    missing = measure.missing_edge(ref)
-    flag = measure.flag_periods(ref, rises["v(lor)"], rises["v(fb)"])
-    selected = measure.flag_periods(ref, rises["v(sel)"], rises["v(fb)"])
+    regular = reference_edges(rises["v(ref)"], edges)
+    fb = rises["v(fb)"]
+    _, errors = measure.phase_errors(regular, fb)
+    shortest = float(np.diff(fb).min()) if fb.size > 1 else 0.0
+    if shortest < design.DIVIDE / STEP_FREQUENCY:
+        raise BenchError(f"a feedback period of {shortest * 1e9:.3f} ns is shorter than the time step allows")
+    missing = measure.missing_edge(regular)
+    flag = measure.flag_periods(regular, rises["v(lor)"], fb)
+    selected = measure.flag_periods(regular, rises["v(sel)"], fb)
     sel = rises["v(sel)"][0]
 
-    # the handover: the bypass clock on OIP for BYPASS_PERIODS periods after SEL and two for the switch
-    after = sel + 2 / F_BYP
+    # the bypass clock on OIP for BYPASS_PERIODS periods, SWITCH_PERIODS after SEL
+    after = sel + SWITCH_PERIODS / F_BYP
     oip = measure.crossings(*waves["v(oip)"], level, "rise")
     if not measure.clock_running(oip, after, 1 / F_BYP, BYPASS_PERIODS):
         raise BenchError(f"OIP does not run at the bypass clock's period after SEL at {sel * 1e9:.3f} ns")
@@ -117,51 +156,204 @@ def figures(waves, vdd, last_edge):
     return {
         "flag_periods": flag,
         "sel_periods": selected,
+        "lock_error_ps": errors[-1] * 1e12,
         "missing_ns": missing * 1e9,
         "flag_ns": rises["v(lor)"][0] * 1e9,
         "sel_ns": sel * 1e9,
+        "end_ns": waves["v(oip)"][0][-1] * 1e9,
         "min_pulse_ps": pulse * 1e12,
     }
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+# The logic's search picks the band nearest 32 times the reference with VCTRL at
+# VPIN, and the loop then sits where that band reaches it. Short decks of the VCO
+# with its loads give that point: the tail code AMP holds, the varactor gates'
+# start, the bands near the target at VPIN, and the chosen band at a second VCTRL.
+
+GATES = ["ghp", "ghn", "glp", "gln"]
+
+# The growing swing and the tank's kick move the varactor gates' mean by up to
+# 0.3 V, and it decays through the gates' 20 kohm in about 55 ns, so a VCO started
+# at the operating point runs 0.6 % slow for 100 ns (fast, band 11, A = 011).
+# Every deck of the bench therefore starts each gate below its operating point
+# by the shift that the start deck sees 5 ns in. With that the VCO read 0.07 %
+# above its settled frequency 25 to 35 ns in and within 0.02 % from 35 ns.
+START_RUN = 25e-9
+BAND_HOLD = 12e-9
+BAND_READ = 4e-9
+BAND_SPAN = 2
+BANK_STEP = 1.0106
+LOCK_READ = 20e-9
+KVCO_GUESS = 200e6
+GAIN_LEAST = 30e6
+
+
+def gate_start(t, gates, begin=5e-9, width=10e-9):
+    """Each gate's start below its operating point, from its mean over two windows after begin.
+
+    The mean's offset from the operating point decays as one time constant,
+    and the start is the offset at begin. An offset that grows is taken from
+    the first window alone.
+    """
+    starts = []
+    for v in gates:
+        first = measure.window_mean(t, v, begin, begin + width) - v[0]
+        second = measure.window_mean(t, v, begin + width, begin + 2 * width) - v[0]
+        ratio = second / first if first else 0.0
+        shift = first / np.sqrt(ratio) if 0 < ratio < 1 else first
+        starts.append(float(v[0] - shift))
+    return starts
+
+
+def gate_ic(starts, prefix="xvco"):
+    return ".ic " + " ".join(f"v({prefix}.{name})={value:.5f}" for name, value in zip(GATES, starts)) + "\n"
+
+
+def start_deck(deck, amp):
+    """The VCO at the bank's middle code and VCTRL at VDD/2 from its operating point: gate starts and the frequency."""
+    circuit = oscillator.oscillator_circuit(deck.vdd, round(deck.vdd / 2, 6), amp, design.AMP_BANK, filtered=True)
+    probes = " ".join(["v(tank)"] + [f"v(xvco.{name})" for name in GATES])
+    step = oscillator.FREQUENCY_STEP
+    control = [f"save {probes}", f"tran {step} {START_RUN:.6e} 0 {step}", f"wrdata start.txt {probes}"]
+    deck.run("start", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
+    waves = measure.read_wrdata(deck.folder / "start.txt", ["tank"] + GATES)
+    t = waves["tank"][0]
+    frequency = oscillator.mean_frequency(t, waves["tank"][1], START_RUN - BAND_READ, START_RUN)
+    return gate_start(t, [waves[name][1] for name in GATES]), frequency
+
+
+def near_codes(frequency, code=design.AMP_BANK, span=BAND_SPAN, step=BANK_STEP):
+    """Bands within span of the one a frequency at code and the bank's step put nearest the target."""
+    guess = int(round(code + np.log(frequency / TARGET) / np.log(step)))
+    low = min(max(guess - span, 0), design.BANDS - 1 - 2 * span)
+    return list(range(low, low + 2 * span + 1))
+
+
+def band_steps(vdd, codes, start, hold, edge=oscillator.EDGE):
+    """PWL sources of the bank's bits, most significant first, holding codes[k] from start + k * hold."""
+    if not codes or any(int(code) != code or not 0 <= code < design.BANDS for code in codes) or hold <= 2 * edge:
+        raise BenchError(f"bands {list(codes)} can't be stepped every {hold:g} s")
+    sources = []
+    for bit in (3, 2, 1, 0):
+        levels = [vdd * (int(code) >> bit & 1) for code in codes]
+        points = [f"0 {levels[0]}"]
+        for number in range(1, len(codes)):
+            change = start + number * hold
+            points += [f"{change - edge:.6e} {levels[number - 1]}", f"{change:.6e} {levels[number]}"]
+        sources.append("pwl(" + " ".join(points) + ")")
+    return sources
+
+
+def band_frequencies(deck, amp, codes, gates):
+    """Each band's frequency with VCTRL held at VDD/2 through the filter, one deck; and VPIN."""
+    vctrl = round(deck.vdd / 2, 6)
+    stop = LEAD_IN + len(codes) * BAND_HOLD
+    circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band_steps(deck.vdd, codes, LEAD_IN, BAND_HOLD),
+                                            filtered=True) + gate_ic(gates)
+    step = oscillator.FREQUENCY_STEP
+    control = ["save v(tank) v(vpin)", f"tran {step} {stop:.6e} 0 {step}", "wrdata bands.txt v(tank)",
+               f"meas tran vpin_v avg v(vpin) from={LEAD_IN:.6e} to={stop:.6e}"]
+    log = deck.run("bands", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
+    vpin = values(log, ["vpin_v"])["vpin_v"]
+    t, tank = measure.read_wrdata(deck.folder / "bands.txt", ["tank"])["tank"]
+    found = {}
+    for number, code in enumerate(codes):
+        end = LEAD_IN + (number + 1) * BAND_HOLD
+        found[code] = oscillator.mean_frequency(t, tank, end - BAND_READ, end)
+    return vctrl, vpin, found
+
+
+def lock_frequency(deck, band, amp, vctrl, gates):
+    """The band's frequency with VCTRL held at vctrl through the filter, read as the bench's deck holds lock."""
+    stop = LEAD_IN + 3 / F_REF
+    circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band, filtered=True) + gate_ic(gates)
+    step = oscillator.FREQUENCY_STEP
+    control = ["save v(tank)", f"tran {step} {stop:.6e} 0 {step}", "wrdata lock.txt v(tank)"]
+    deck.run("lock", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
+    t, tank = measure.read_wrdata(deck.folder / "lock.txt", ["tank"])["tank"]
+    return oscillator.mean_frequency(t, tank, stop - LOCK_READ, stop)
+
+
+def secant(first, second, target):
+    """VCTRL where the line through two (VCTRL, frequency) points reaches target, and its gain.
+
+    A gain under GAIN_LEAST or points that are not two distinct finite ones
+    are an error.
+    """
+    (v0, f0), (v1, f1) = first, second
+    if v1 == v0 or not np.all(np.isfinite([v0, f0, v1, f1])):
+        raise measure.MeasureError("two distinct finite points are needed for a secant")
+    slope = (f1 - f0) / (v1 - v0)
+    if slope < GAIN_LEAST:
+        raise measure.MeasureError(f"a gain of {slope / 1e6:.1f} MHz/V does not tune up with VCTRL")
+    return v0 + (target - f0) / slope, slope
+
+
+def nearest_inside(frequencies, target):
+    """The band nearest target, which must not be the last measured on the side beyond the target."""
+    codes = sorted(frequencies)
+    band = design.nearest_band(frequencies, target)
+    if (band == codes[0] and frequencies[band] < target and band > 0) or \
+            (band == codes[-1] and frequencies[band] > target and band < design.BANDS - 1):
+        raise BenchError(f"band {band} is nearest {target / 1e9:.3f} GHz at the end of the bands read, {codes}")
+    return band
+
+
+def preset(deck):
+    """(band, tail code, gate starts, VCTRL of lock, details) at the corner."""
+    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True)
+    amp = design.held_code([entry[2] for entry in levels])
+    gates, middle = start_deck(deck, amp)
+    vhold, vpin, bands = band_frequencies(deck, amp, near_codes(middle), gates)
+    at_vpin = {code: frequency + KVCO_GUESS * (vpin - vhold) for code, frequency in bands.items()}
+    band = nearest_inside(at_vpin, TARGET)
+    guess = float(np.clip(vhold + (TARGET - bands[band]) / KVCO_GUESS, *design.WINDOW))
+    vctrl, gain = secant((vhold, bands[band]), (guess, lock_frequency(deck, band, amp, guess, gates)), TARGET)
+    if not design.WINDOW[0] <= vctrl <= design.WINDOW[1]:
+        raise BenchError(f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vctrl:.3f} V, outside the control window")
+    details = {"vpin_v": vpin, "band_ghz": at_vpin[band] / 1e9, "kvco_mhz_v": gain / 1e6}
+    details.update({f"gate_{name}_v": value for name, value in zip(GATES, gates)})
+    return band, amp, gates, vctrl, details
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
-def preset(deck):
-    """Band code, tail code and VCTRL of the model's lock point at 100 MHz, as the loop bench takes them."""
-    data = characterise.run_all(deck)
-    params = fit.parameters(data)
-    fit.write(deck.folder / "model.params", params, fit.heading(os.environ.get("SIGNOFF_CORNER", "bench"), deck.folder))
-    _, _, _, code, vctrl = linear.summary(params)["central"]
-    plant = linear.plant(params)
-    window = np.arange(linear.WINDOW[0], linear.WINDOW[1] + 0.005, 0.01)
-    fastest = float(np.interp(window, plant.grid, plant.frequency[code]).max())
-    return code, data["amp_code"], vctrl, fastest, data["seconds"]
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--hold", type=float, default=HOLD)
     parser.add_argument("--out", default=None)
+    parser.add_argument("--preset", default=None, help="BAND,AMP,VCTRL,GHP,GHN,GLP,GLN in place of the lock point's decks")
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lor" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
-    code, amp, vctrl, fastest, seconds = preset(deck)
-    print(f"band_code = {code}")
+    started = cpu_minutes()
+    if args.preset:
+        words = [float(word) for word in args.preset.split(",")]
+        band, amp, vctrl, gates, details = int(words[0]), int(words[1]), words[2], words[3:], {}
+        if len(gates) != len(GATES):
+            raise BenchError("--preset takes BAND,AMP,VCTRL and the four gate starts")
+    else:
+        band, amp, gates, vctrl, details = preset(deck)
+    print(f"band_code = {band}")
     print(f"amp_code = {amp}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"step_ps = {1e12 / (loop.STEPS_PER_CYCLE * fastest):.3f}")
-    print(f"characterise_minutes = {seconds / 60:.2f}")
-
-    logic = cosim.build(folder, code, amp)
-    waves, last_edge, elapsed = run(deck, logic, vctrl, fastest, args.hold)
-    for name, value in figures(waves, deck.vdd, last_edge).items():
+    for name, value in details.items():
         print(f"{name} = {value:.6g}")
-    print(f"run_minutes = {elapsed / 60:.2f}")
+    print(f"preset_cpu_minutes = {cpu_minutes() - started:.2f}")
+
+    begun = time.monotonic()
+    waves = run(deck, band, amp, gates, vctrl)
+    for name, value in figures(waves, deck.vdd).items():
+        print(f"{name} = {value:.6g}")
+    print(f"run_minutes = {(time.monotonic() - begun) / 60:.2f}")
+    print(f"cpu_minutes = {cpu_minutes() - started:.2f}")
     return 0
 
 

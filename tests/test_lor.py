@@ -148,24 +148,170 @@ def test_preset_levels_invert_the_high_lines():
         cosim.preset_levels(16, 0)
 
 
+def wave(pulses, stop, ramp=20e-12, swing=1.8):
+    """A piecewise-linear wave high for each (start, width), with its crossings at exactly those times."""
+    points = [(0.0, 0.0)]
+    for start, width in pulses:
+        points += [(start - ramp / 2, 0.0), (start + ramp / 2, swing), (start + width - ramp / 2, swing),
+                   (start + width + ramp / 2, 0.0)]
+    points.append((stop, 0.0))
+    t, v = np.array(points).T
+    return t, v
+
+
+def handover(switch=150e-9, stop=260e-9):
+    """Waves of a deck in lock whose reference stops after its edge at 60 ns: flag at 122 ns, SEL at 142 ns."""
+    ref = [(11e-9, 1e-9)] + [(edge * PERIOD, PERIOD / 2) for edge in range(2, 7)]
+    fb = [(edge * PERIOD, PERIOD / 2) for edge in range(1, 26)]
+    pll = [(edge * 1.25e-9, 0.625e-9) for edge in range(8, int(switch / 1.25e-9) - 1)]
+    byp = [(155e-9 + edge * 9.97e-9, 4.985e-9) for edge in range(10)]
+    waves = {name: wave([], stop) for name in lor.SAVED}
+    waves.update({"v(ref)": wave(ref, stop), "v(fb)": wave(fb, stop), "v(lor)": wave([(122e-9, 130e-9)], stop),
+                  "v(sel)": wave([(142e-9, 110e-9)], stop), "v(oip)": wave(pll + byp, stop)})
+    t, v = waves["v(oip)"]
+    waves["v(oin)"] = (t, 1.8 - v)
+    return waves
+
+
+def test_figures_known():
+    found = lor.figures(handover(), 1.8, 5)
+    assert found["missing_ns"] == pytest.approx(70, abs=1e-6)
+    assert found["flag_periods"] == pytest.approx(5.2, abs=1e-6)
+    assert found["sel_periods"] == pytest.approx(7.2, abs=1e-6)
+    assert found["lock_error_ps"] == pytest.approx(0, abs=0.1)
+    assert found["min_pulse_ps"] == pytest.approx(625, abs=0.1)
+
+
+def test_figures_see_a_runt_at_the_handover():
+    waves = handover()
+    t, v = wave([(edge * 1.25e-9, 0.625e-9) for edge in range(8, 119)] + [(149.5e-9, 0.2e-9)]
+                + [(155e-9 + edge * 9.97e-9, 4.985e-9) for edge in range(10)], 260e-9)
+    waves.update({"v(oip)": (t, v), "v(oin)": (t, 1.8 - v)})
+    assert lor.figures(waves, 1.8, 5)["min_pulse_ps"] == pytest.approx(200, abs=0.1)
+
+
 def test_figures_need_the_handover():
-    t = np.arange(0, 600e-9, 20e-12)
-    ref = np.where((t < 295e-9) & ((t % PERIOD) < PERIOD / 2), 1.8, 0.0)
-    fb = np.where((t % PERIOD) < PERIOD / 2, 1.8, 0.0)
-    flag = np.where(t > 352e-9, 1.8, 0.0)
-    sel = np.where(t > 372e-9, 1.8, 0.0)
-    pll = (t % 1.25e-9) < 0.625e-9
-    byp = (t % 9.97e-9) < 4.985e-9
-    oip = np.where(np.where(t < 380e-9, pll, byp), 1.8, 0.0)
-    waves = {name: (t, np.zeros_like(t)) for name in lor.SAVED}
-    waves.update({"v(ref)": (t, ref), "v(fb)": (t, fb), "v(lor)": (t, flag), "v(sel)": (t, sel),
-                  "v(oip)": (t, oip), "v(oin)": (t, 1.8 - oip)})
-    found = lor.figures(waves, 1.8, 290e-9)
-    assert found["flag_periods"] == pytest.approx(5.2, abs=0.01)
-    assert found["min_pulse_ps"] == pytest.approx(625, abs=25)
-    stuck = dict(waves, **{"v(oip)": (t, np.where(pll, 1.8, 0.0))})
+    waves = handover()
+    pll = wave([(edge * 1.25e-9, 0.625e-9) for edge in range(8, 200)], 260e-9)
     with pytest.raises(BenchError):
-        lor.figures(stuck, 1.8, 290e-9)
+        lor.figures(dict(waves, **{"v(oip)": pll}), 1.8, 5)
+
+
+def test_figures_need_the_planned_reference():
+    waves = handover()
+    extra = wave([(11e-9, 1e-9)] + [(edge * PERIOD, PERIOD / 2) for edge in range(2, 8)], 260e-9)
+    with pytest.raises(BenchError):
+        lor.figures(dict(waves, **{"v(ref)": extra}), 1.8, 5)
+    with pytest.raises(BenchError):
+        lor.figures(dict(waves, **{"v(ref)": wave([], 260e-9)}), 1.8, 5)
+
+
+def test_figures_fail_a_fast_feedback_clock():
+    waves = handover()
+    fast = wave([(edge * PERIOD, PERIOD / 2) for edge in range(1, 8)] + [(76e-9, 2e-9)]
+                + [(edge * PERIOD, PERIOD / 2) for edge in range(8, 26)], 260e-9)
+    with pytest.raises(BenchError):
+        lor.figures(dict(waves, **{"v(fb)": fast}), 1.8, 5)
+
+
+def test_reference_edges_known():
+    plan = np.array([11e-9] + [edge * PERIOD for edge in range(2, 7)])
+    assert lor.reference_edges(plan, 5) == pytest.approx(plan[1:])
+    with pytest.raises(BenchError):
+        lor.reference_edges(plan, 4)
+    skewed = plan.copy()
+    skewed[3] += 10e-12
+    with pytest.raises(BenchError):
+        lor.reference_edges(skewed, 5)
+
+
+# ------------------------------------------------------------------------------
+# Lock point
+# ------------------------------------------------------------------------------
+
+def test_secant_known_either_order():
+    low, high = (0.9, 3.18e9), (1.0, 3.2e9)
+    for first, second in ((low, high), (high, low)):
+        volts, gain = lor.secant(first, second, 3.19e9)
+        assert volts == pytest.approx(0.95) and gain == pytest.approx(200e6)
+    assert lor.secant(low, high, 3.22e9)[0] == pytest.approx(1.1)
+
+
+def test_secant_fails_flat_falling_or_garbled():
+    with pytest.raises(measure.MeasureError):
+        lor.secant((0.9, 3.2e9), (1.0, 3.18e9), 3.19e9)
+    with pytest.raises(measure.MeasureError):
+        lor.secant((0.9, 3.2e9), (1.0, 3.2001e9), 3.19e9)
+    with pytest.raises(measure.MeasureError):
+        lor.secant((0.9, 3.2e9), (0.9, 3.21e9), 3.19e9)
+    with pytest.raises(measure.MeasureError):
+        lor.secant((0.9, np.nan), (1.0, 3.21e9), 3.19e9)
+
+
+def test_gate_start_known_either_sign():
+    t = np.arange(0, 40e-9, 5e-12)
+    for offset in (0.1, -0.1):
+        rising = 1.2 + offset * np.exp(-t / 50e-9)
+        rising[0] = 1.2
+        expected = 1.2 - offset * 5 * (1 - np.exp(-0.2))
+        assert lor.gate_start(t, [rising])[0] == pytest.approx(expected, abs=1e-6)
+
+
+def test_gate_start_takes_a_growing_offset_as_it_is():
+    t = np.arange(0, 40e-9, 5e-12)
+    growing = 0.7 + 0.02 * t / 25e-9
+    assert lor.gate_start(t, [growing])[0] == pytest.approx(0.7 - 0.008, abs=1e-6)
+
+
+def test_gate_start_fails_garbled_or_short():
+    t = np.arange(0, 40e-9, 5e-12)
+    bad = np.full_like(t, 1.2)
+    bad[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        lor.gate_start(t, [bad])
+    with pytest.raises(measure.MeasureError):
+        lor.gate_start(t[:2000], [np.full(2000, 1.2)])
+
+
+def test_near_codes_around_the_guess():
+    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 3) == [9, 10, 11, 12, 13]
+    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 2) == [4, 5, 6, 7, 8]
+    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 12) == [11, 12, 13, 14, 15]
+    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 12) == [0, 1, 2, 3, 4]
+
+
+def test_nearest_inside_known_and_at_the_edge():
+    bands = {9: 3.26e9, 10: 3.23e9, 11: 3.205e9, 12: 3.17e9}
+    assert lor.nearest_inside(bands, 3.2e9) == 11
+    with pytest.raises(BenchError):
+        lor.nearest_inside({10: 3.23e9, 11: 3.21e9}, 3.2e9)
+    with pytest.raises(BenchError):
+        lor.nearest_inside({10: 3.19e9, 11: 3.17e9}, 3.2e9)
+    assert lor.nearest_inside({14: 3.23e9, 15: 3.21e9}, 3.2e9) == 15
+
+
+def test_band_steps_hold_each_code():
+    sources = lor.band_steps(1.8, [5, 10, 15], 5e-9, 12e-9)
+    assert len(sources) == 4
+    msb, lsb = sources[0], sources[3]
+    assert msb.startswith("pwl(0 0.0 ") and "1.700000e-08 1.8" in msb and "2.900000e-08 1.8" in msb
+    assert lsb.startswith("pwl(0 1.8 ") and "1.700000e-08 0.0" in lsb and "2.900000e-08 1.8" in lsb
+    with pytest.raises(BenchError):
+        lor.band_steps(1.8, [5, 16], 5e-9, 12e-9)
+    with pytest.raises(BenchError):
+        lor.band_steps(1.8, [], 5e-9, 12e-9)
+
+
+def test_reference_parameters_in_picoseconds():
+    assert cosim.reference_parameters(None) == {"REF_EDGES": 0}
+    found = cosim.reference_parameters(cosim.Reference(5, 5e-9, 50e-9))
+    assert found["REF_EDGES"] == 5 and found["REF_PERIOD"] == pytest.approx(10000)
+    assert found["REF_SETTLE"] == pytest.approx(5000) and found["FINISH_AFTER_SEL"] == pytest.approx(50000)
+    assert found["REF_LEAD"] == pytest.approx(351)
+    with pytest.raises(BenchError):
+        cosim.reference_parameters(cosim.Reference(0, 5e-9))
+    with pytest.raises(BenchError):
+        cosim.reference_parameters(cosim.Reference(5, 5e-9, period=1e-9))
 
 
 # ------------------------------------------------------------------------------
@@ -205,3 +351,39 @@ wrdata ideal.txt {" ".join(names)}
     flag = measure.flag_periods(rises["v(ref)"], rises["v(lor)"], rises["v(fb)"])
     assert 5 <= flag <= 7
     assert measure.flag_periods(rises["v(ref)"], rises["v(sel)"], rises["v(fb)"]) > flag
+
+
+def test_shell_reference_follows_the_feedback_clock(tmp_path):
+    """The shell's reference: a clear pulse 1 ns after the first FB edge past 5 ns, then 5 edges on FB's, then FINISHED."""
+    import subprocess
+
+    logic = cosim.build(tmp_path, 5, 4, reference=cosim.Reference(5, 5e-9, 50e-9))
+    names = ["v(ref)", "v(fb)", "v(lor)", "v(sel)", "v(finished)"]
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    (tmp_path / "shell.sp").write_text(f"""* the shell's reference with ideal clocks
+Rref ref_bench ref 100
+Vfb  fb  0 pulse(0 1.8 3.2n 100p 100p 4.9n 10n)
+Vbyp byp 0 pulse(0 1.8 3.3n 100p 100p 4.885n 9.97n)
+Vok  ok  0 1.8
+Vup  up  0 0
+Vdn  dn  0 0
+{cosim.lines(1.8, *logic)}
+.tran 10p 400n 0 10p
+.control
+stop when v(finished) > 0.9
+run
+wrdata shell.txt {" ".join(names)}
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "shell.sp"], cwd=tmp_path, capture_output=True, text=True)
+    cosim.check(done.stdout + done.stderr)
+    assert done.returncode == 0
+    waves = measure.read_wrdata(tmp_path / "shell.txt", names)
+    rises = {name: measure.crossings(*waves[name], 0.9, "rise") for name in names}
+    ref, fb = rises["v(ref)"], rises["v(fb)"]
+    assert ref[0] == pytest.approx(fb[1] + 1e-9, abs=20e-12)
+    regular = lor.reference_edges(ref, 5)
+    assert regular == pytest.approx(fb[2:7], abs=20e-12)
+    assert 5 <= measure.flag_periods(regular, rises["v(lor)"], fb) <= 7
+    assert waves["v(ref)"][0][-1] == pytest.approx(rises["v(sel)"][0] + 50e-9, abs=1e-9)

@@ -8,7 +8,14 @@ module pitquad_cosim #(
     parameter logic [3:0]  BAND     = 4'b1000,
     parameter logic [2:0]  AMP      = 3'b100,
     parameter bit          PRESET   = 1'b1,
-    parameter logic [13:0] POLARITY = '0
+    parameter logic [13:0] POLARITY = '0,
+    parameter int          REF_EDGES     = 0,
+    parameter real         REF_SETTLE    = 5000.0,
+    parameter real         REF_PERIOD    = 10000.0,
+    parameter real         REF_LEAD      = 351.0,
+    parameter real         CLEAR_DELAY   = 1000.0,
+    parameter real         CLEAR_WIDTH   = 1000.0,
+    parameter real         FINISH_AFTER_SEL = 0.0
 ) (
     input  logic       ref_clk,
     input  logic       fb_clk,
@@ -24,7 +31,9 @@ module pitquad_cosim #(
     output logic [3:0] band,
     output logic [2:0] amp,
     output logic       lor,
-    output logic       locked
+    output logic       locked,
+    output logic       ref_out,
+    output logic       finished
 );
 
     logic       rst_n  = 1'b1;
@@ -137,5 +146,40 @@ module pitquad_cosim #(
     always @(ctrl.sequencer.loss_armed or reference_cycles)
         if (PRESET && reference_cycles < 4 && ctrl.sequencer.loss_armed)
             ctrl.sequencer.loss_armed = 1'b0;
+
+    // -------------------------------------------------------------------------
+    // Bench reference and end of run
+    // -------------------------------------------------------------------------
+    // The bench's reference follows the first feedback edge after REF_SETTLE,
+    // so one deck starts in lock. That edge leaves DN set in the PFD, and a
+    // 1 ns pulse clears it before the pump is on. The regular edges then land
+    // on the feedback edges that follow, REF_EDGES of them, and REF stays low.
+    // Each change leaves REF_LEAD early, for the bridges' delays and half the
+    // output ramp, so the edge's midpoint is on time.
+    realtime follow;
+
+    initial begin
+        ref_out = 1'b0;
+        if (REF_EDGES > 0) begin
+            do @(posedge fb_clk); while ($realtime < REF_SETTLE);
+            follow = $realtime;
+            #(CLEAR_DELAY - REF_LEAD) ref_out = 1'b1;
+            #(CLEAR_WIDTH) ref_out = 1'b0;
+            for (int count = 1; count <= REF_EDGES; count++) begin
+                #(follow + count * REF_PERIOD - REF_LEAD - $realtime) ref_out = 1'b1;
+                #(REF_PERIOD / 2) ref_out = 1'b0;
+            end
+        end
+    end
+
+    // FINISHED rises a set time after SEL, and the deck stops on it
+    initial begin
+        finished = 1'b0;
+        if (FINISH_AFTER_SEL > 0) begin
+            #1;
+            @(posedge sel_logic);
+            #(FINISH_AFTER_SEL) finished = 1'b1;
+        end
+    end
 
 endmodule
