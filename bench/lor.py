@@ -63,6 +63,7 @@ BOUND = LEAD_IN + (REF_EDGES + 3) / F_REF + 8 / F_REF + 3 / F_BYP + FINISH + 1 /
 # error of 25 ps.
 STEPS_PER_CYCLE = 40
 STEP_FREQUENCY = 1.03 * TARGET
+STEP = 1 / (STEPS_PER_CYCLE * STEP_FREQUENCY)
 
 SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v(pump_en)", "v(dn)",
          "v(xtop.vctrl)"]
@@ -112,8 +113,7 @@ def run(deck, band, amp, gates, vctrl):
     """The deck from the preset with the shell's reference; returns its waves."""
     reference = cosim.Reference(REF_EDGES, LEAD_IN, FINISH, 1 / F_REF)
     logic = cosim.build(deck.folder, band, amp, reference=reference)
-    step = 1 / (STEPS_PER_CYCLE * STEP_FREQUENCY)
-    cosim.check(deck.run("lor", body(deck.vdd, logic, vctrl, gates, step, BOUND, " ".join(SAVED + ["v(finished)"]))))
+    cosim.check(deck.run("lor", body(deck.vdd, logic, vctrl, gates, STEP, BOUND, " ".join(SAVED + ["v(finished)"]))))
     return measure.read_wrdata(deck.folder / "lor.txt", SAVED + ["v(finished)"])
 
 
@@ -172,6 +172,8 @@ def figures(waves, vdd, edges=REF_EDGES):
 # VPIN, and the loop then sits where that band reaches it. Short decks of the VCO
 # with its loads give that point: the tail code AMP holds, the varactor gates'
 # start, the bands near the target at VPIN, and the chosen band at a second VCTRL.
+# They take the deck's own time step, so the lock point carries its numerical
+# frequency.
 
 GATES = ["ghp", "ghn", "glp", "gln"]
 
@@ -216,7 +218,7 @@ def start_deck(deck, amp):
     """The VCO at the bank's middle code and VCTRL at VDD/2 from its operating point: gate starts and the frequency."""
     circuit = oscillator.oscillator_circuit(deck.vdd, round(deck.vdd / 2, 6), amp, design.AMP_BANK, filtered=True)
     probes = " ".join(["v(tank)"] + [f"v(xvco.{name})" for name in GATES])
-    step = oscillator.FREQUENCY_STEP
+    step = f"{STEP:.4g}"
     control = [f"save {probes}", f"tran {step} {START_RUN:.6e} 0 {step}", f"wrdata start.txt {probes}"]
     deck.run("start", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
     waves = measure.read_wrdata(deck.folder / "start.txt", ["tank"] + GATES)
@@ -253,7 +255,7 @@ def band_frequencies(deck, amp, codes, gates):
     stop = LEAD_IN + len(codes) * BAND_HOLD
     circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band_steps(deck.vdd, codes, LEAD_IN, BAND_HOLD),
                                             filtered=True) + gate_ic(gates)
-    step = oscillator.FREQUENCY_STEP
+    step = f"{STEP:.4g}"
     control = ["save v(tank) v(vpin)", f"tran {step} {stop:.6e} 0 {step}", "wrdata bands.txt v(tank)",
                f"meas tran vpin_v avg v(vpin) from={LEAD_IN:.6e} to={stop:.6e}"]
     log = deck.run("bands", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
@@ -270,7 +272,7 @@ def lock_frequency(deck, band, amp, vctrl, gates):
     """The band's frequency with VCTRL held at vctrl through the filter, read as the bench's deck holds lock."""
     stop = LEAD_IN + 3 / F_REF
     circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band, filtered=True) + gate_ic(gates)
-    step = oscillator.FREQUENCY_STEP
+    step = f"{STEP:.4g}"
     control = ["save v(tank)", f"tran {step} {stop:.6e} 0 {step}", "wrdata lock.txt v(tank)"]
     deck.run("lock", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
     t, tank = measure.read_wrdata(deck.folder / "lock.txt", ["tank"])["tank"]
@@ -304,17 +306,18 @@ def nearest_inside(frequencies, target):
 
 def preset(deck):
     """(band, tail code, gate starts, VCTRL of lock, details) at the corner."""
-    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True)
+    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True, step=STEP)
     amp = design.held_code([entry[2] for entry in levels])
     gates, middle = start_deck(deck, amp)
     vhold, vpin, bands = band_frequencies(deck, amp, near_codes(middle), gates)
     at_vpin = {code: frequency + KVCO_GUESS * (vpin - vhold) for code, frequency in bands.items()}
     band = nearest_inside(at_vpin, TARGET)
     guess = float(np.clip(vhold + (TARGET - bands[band]) / KVCO_GUESS, *design.WINDOW))
+    details = {"vpin_v": vpin, "band_first": min(bands), "band_ghz": at_vpin[band] / 1e9}
     vctrl, gain = secant((vhold, bands[band]), (guess, lock_frequency(deck, band, amp, guess, gates)), TARGET)
     if not design.WINDOW[0] <= vctrl <= design.WINDOW[1]:
         raise BenchError(f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vctrl:.3f} V, outside the control window")
-    details = {"vpin_v": vpin, "band_ghz": at_vpin[band] / 1e9, "kvco_mhz_v": gain / 1e6}
+    details["kvco_mhz_v"] = gain / 1e6
     details.update({f"gate_{name}_v": value for name, value in zip(GATES, gates)})
     return band, amp, gates, vctrl, details
 
