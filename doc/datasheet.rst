@@ -889,9 +889,10 @@ The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in bo
 The loss-of-reference bench ``lor`` runs the whole top level on transistors, with the
 divider extracted, and the control logic's RTL in Icarus through ngspice's ``d_cosim``. The
 logic drives EN, PUMP_EN, PIN, SEL, STOP and the codes, and it reads REF, FB, BYP, OK, UP and
-DN. The deck starts in lock at the model's lock point for 100 MHz, with the logic preset
-into LOCKED, holds lock for 300 ns and then holds REF low after its last edge. The control
-logic's own document describes the bench and its preset in full. The following table gives
+DN. The deck starts in lock at the lock point for 100 MHz, which four short decks of the VCO
+with its loads find at the corner, with the logic preset into LOCKED. The logic's shell
+drives REF from the first feedback edge after 15 ns for four edges and then holds it low.
+The control logic's own document describes the bench and its preset in full. The following table gives
 its figures from the sign-off run named in the README.
 
 .. list-table::

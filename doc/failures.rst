@@ -424,5 +424,24 @@ transistor loop follow the table.
   a skew of that size would hold the synchroniser metastable every cycle, so a toggle on
   every second REF edge is on the pending list.
 - In the sign-off run the first deck at fast (45 ns of feedback edges, no reference) ran past
-  the bench's 60-minute time-out, while tt and slow took about 22 minutes in all. The cause
-  is not found. The time-out is now 35 minutes, so that the stalled run frees its core.
+  the bench's 60-minute time-out, while tt and slow took about 22 minutes in all. Each of the
+  logic's ``dac_bridge`` outputs drove its control net directly, and with those ideal
+  drivers on the nets the operating point failed gmin and source stepping and stayed in
+  ngspice's transient operating point. Each output now drives its net through 1 kΩ, about a
+  sky130hd cell's output resistance, and source stepping converges at every corner. Gmin
+  stepping still fails first on this deck, so it is left out (``gminsteps=0``): source
+  stepping alone reached the same operating point at fast in 4.6 against 17.7 s.
+- The bench then took about 22 minutes a corner, 10 of them in the model's
+  characterisation for the preset, and its second deck repeated the first's 45 ns. It now
+  finds the lock point from four short VCO decks and runs one deck, whose reference the
+  logic's shell drives from the first feedback edge it follows.
+- A VCO started at its operating point ran 0.6 % slow for its first 100 ns (fast, band 11,
+  A = 011), because the growing swing and the tank's kick move the varactor gates' mean by
+  up to 0.3 V and the shift decays through 20 kΩ in about 55 ns. A first run at fast from a
+  VCTRL preset of 0.98 V let the feedback edge fall 330 ps behind the reference within five
+  edges. REF's toggle, 300 ps late into the logic, then changed twice between two feedback
+  edges, and the flag came 4.1 feedback periods after the missing edge, where lock gives
+  6.1. Every deck now starts the gates at the shift that a 25 ns start deck sees, and the
+  lock error at the stop is under 30 ps.
+- ``stop when v(finished)`` found no vector when ``.save`` did not list it, and the run went
+  on to its bound. The saved list now holds it.

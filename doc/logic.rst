@@ -606,11 +606,26 @@ The loss-of-reference bench ``lor`` (``bench/lor.py``) runs the same RTL against
 transistors. The whole top level is simulated by ngspice, with the drawn divider extracted
 under sign-off, and the logic runs in Icarus through a ``d_cosim`` instance
 (``bench/logic/cosim_shell.sv``, compiled by ``bench/cosim.py`` into the run folder). The
-logic drives EN, PUMP_EN, PIN, SEL, STOP and the band and amplitude codes, and it reads REF,
-FB, BYP, OK, UP and DN. The deck starts in lock from the band code, tail code and VCTRL of
-the model's lock point at 100 MHz, which the bench takes from the characterisation at the
-corner as the loop bench does. It holds lock for 300 ns and then holds REF low after its
-last edge.
+logic drives EN, PUMP_EN, PIN, SEL, STOP and the band and amplitude codes, each through
+1 kΩ, and it reads REF, FB, BYP, OK, UP and DN.
+
+The deck starts in lock at the lock point of 100 MHz, which the bench finds at the corner
+from four short decks of the VCO with its loads (divider, converters, amplitude detector
+and bias), at the deck's own time step. The first steps the tail code as AMP does and gives
+the code that AMP holds. The second runs the bank's middle code for 25 ns and gives the
+varactor gates' start, described below. The third holds VCTRL at VDD/2 behind the filter's
+zero resistor and C2 and steps the five bands around the one that the second deck's
+frequency predicts, 12 ns each, and the band nearest 3.2 GHz at VPIN is taken, as the
+logic's search takes it. The fourth runs that band at a second VCTRL near lock, and VCTRL of
+lock comes from the line through the two readings. A band nearest the target at the end of
+the five read on the far side fails the bench.
+
+The growing swing and the tank's start-up kick move the varactor gates' mean by up to
+0.3 V, and the shift decays through the gates' 20 kΩ in about 55 ns, so a VCO started at its
+operating point runs about 0.6 % slow for 100 ns (fast, band 11, A = 011). Every deck of the
+bench starts each gate below its operating point by the shift that the second deck sees
+5 ns in. The VCO then runs 0.2 % above its settled frequency from 15 to 25 ns and within
+0.07 % from 25 ns.
 
 The shell resets the logic and then presets it into LOCKED with those codes at time zero.
 This preset is the bench's own and not a path of the logic. The co-simulator's outputs read
@@ -623,36 +638,33 @@ edge, so REF enters the logic 300 ps late, as the clock to output of its toggle 
 it. Otherwise the toggle changes exactly at the feedback edges that sample it in lock. Every
 output leaves the logic 300 ps after its change, with 100 ps edges.
 
+The shell also drives the bench's reference, through 100 Ω into REF. It follows the first
+feedback edge after 15 ns. A 1 ns pulse 1 ns after that edge clears the DN that the edge
+leaves in the PFD before the pump is on, four regular edges then land on the feedback edges
+that follow, and REF stays low after them. The fourth edge leaves loss of reference armed
+for one reference period before the stop. A line from the shell rises 52 ns after SEL and
+ends the run. The time step is a 40th of the VCO's period at 3 % above lock, and a
+feedback period shorter than that allows fails the bench.
+
 The bench prints ``lor.flag_periods``, the time from the first missing reference edge to
 ``lor`` in feedback periods, and ``lor.min_pulse_ps``, the shortest high or low phase of OIP
-and OIN from 50 ns before that edge until the bypass clock has run four periods on OIP after
-SEL. It also prints ``lor.sel_periods``, the same count to SEL. It fails when the flag never
-rises, when it rises while REF still runs, or when the bypass clock is not seen on OIP.
+and OIN from 40 ns before that edge until the bypass clock has run two whole periods on OIP,
+counted from two bypass periods after SEL. It also prints ``lor.sel_periods``, the same count
+to SEL, and ``lor.lock_error_ps``, the lag of the feedback edge at the last reference edge. It
+fails when the reference is not the shell's plan, when the flag never rises or rises while
+REF still runs, or when the bypass clock is not seen on OIP.
 
-The following table gives the results of the sign-off run named in the README (schematic,
-divider extracted). At fast the bench's first deck, 45 ns of feedback edges with no
-reference, did not finish within the bench's time-out, and its cause is not found.
+The following table gives the results of ``signoff sim signoff/pitquad.toml lor`` at each
+corner on this machine (schematic, divider extracted), with the CPU time of the whole bench
+(user and system, the bench and its simulations).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Band, tail code, VCTRL (V)
      - Flag (FB periods)
      - SEL (FB periods)
      - Shortest phase (ps)
-     - Characterisation, deck (min)
-   * - tt
-     - 6.11
-     - 8.54
-     - 299
-     - 10.7, 10.8
-   * - slow
-     - 6.10
-     - 8.51
-     - 298
-     - 10.2, 10.3
-   * - fast
-     - –
-     - –
-     - –
-     - 12.1, not finished
+     - Lock error (ps)
+     - CPU (min)
