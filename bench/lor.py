@@ -2,12 +2,12 @@
 # ==============================================================================
 # lor.py : loss of reference on transistors with the logic
 # ==============================================================================
-"""Usage: lor.py [--corner tt] [--out DIR] [--preset BAND,AMP,VCTRL]
+"""Usage: lor.py [--corner tt] [--out DIR] [--preset BAND,AMP,VCTRL,GHP,GHN,GLP,GLN]
 
 The whole top level on transistors, with the control logic's RTL in Icarus
 through d_cosim, starts in lock at the lock point of 100 MHz and then loses
-its reference. The lock point comes from three short decks of the VCO with
-its loads. --preset skips them. Under signoff the corner's models come from
+its reference. The lock point and the varactor gates' start come from four
+short decks of the VCO with its loads, and --preset skips them. Under signoff the corner's models come from
 $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, and the run folder
 is $SIGNOFF_DIR.
 """
@@ -59,8 +59,9 @@ BOUND = LEAD_IN + (REF_EDGES + 3) / F_REF + 8 / F_REF + 3 / F_BYP + FINISH + 1 /
 # that; a feedback period shorter than this allows fails the run. 40 steps a
 # cycle against the loop bench's 50 moved no figure: at fast, from the same
 # preset, they gave 305.81 against 305.84 ps and 6.134 against 6.130 periods in
-# 3.4 against 4.3 CPU-minutes. The VCO runs about 0.07 % slower, a static phase
-# error of 25 ps.
+# 3.4 against 4.3 CPU-minutes. The VCO then ran about 0.07 % slower than at the
+# 6 ps of the preset's decks, a static phase error of 25 ps, so those decks now
+# take this step too.
 STEPS_PER_CYCLE = 40
 STEP_FREQUENCY = 1.03 * TARGET
 STEP = 1 / (STEPS_PER_CYCLE * STEP_FREQUENCY)
@@ -92,8 +93,8 @@ Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
 {gate_ic(gates, "xtop.xvco")}{loop.pfd_cleared(vdd)}
-* Gmin stepping never converges here and source stepping always does, at a
-* quarter of the time, to the same operating point.
+* Gmin stepping fails on this deck. Source stepping alone reached the same
+* operating point at fast in a quarter of the time.
 .options method=trap
 .options klu gminsteps=0
 .save {save}
@@ -179,7 +180,8 @@ GATES = ["ghp", "ghn", "glp", "gln"]
 
 # The growing swing and the tank's kick move the varactor gates' mean by up to
 # 0.3 V, and it decays through the gates' 20 kohm in about 55 ns, so a VCO started
-# at the operating point runs 0.6 % slow for 100 ns (fast, band 11, A = 011).
+# at the operating point runs 0.6 % slow for 100 ns (VCO with its loads,
+# schematic, fast, band 11, A = 011).
 # Every deck of the bench therefore starts each gate below its operating point
 # by the shift that the start deck sees 5 ns in. With that the VCO read 0.07 %
 # above its settled frequency 25 to 35 ns in and within 0.02 % from 35 ns.

@@ -442,6 +442,6 @@ transistor loop follow the table.
   edges. REF's toggle, 300 ps late into the logic, then changed twice between two feedback
   edges, and the flag came 4.1 feedback periods after the missing edge, where lock gives
   6.1. Every deck now starts the gates at the shift that a 25 ns start deck sees, and the
-  lock error at the stop is under 30 ps.
+  lock error at the stop is at most 70 ps (slow).
 - ``stop when v(finished)`` found no vector when ``.save`` did not list it, and the run went
   on to its bound. The saved list now holds it.
