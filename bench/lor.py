@@ -185,12 +185,17 @@ GATES = ["ghp", "ghn", "glp", "gln"]
 # Every deck of the bench therefore starts each gate below its operating point
 # by the shift that the start deck sees 5 ns in. With that the VCO read 0.07 %
 # above its settled frequency 25 to 35 ns in and within 0.02 % from 35 ns.
-START_RUN = 25e-9
-BAND_HOLD = 12e-9
-BAND_READ = 4e-9
-BAND_SPAN = 2
-BANK_STEP = 1.0106
-LOCK_READ = 20e-9
+START_RUN  = 25e-9
+BAND_HOLD  = 12e-9
+BAND_READ  = 4e-9
+BAND_SPAN  = 2
+
+# One bank code's frequency ratio (fast, settled, codes 0 to 15), and how slow
+# the start deck's VCO runs before its gates settle
+BANK_STEP  = 1.0106
+START_SLOW = 0.006
+
+LOCK_READ  = 20e-9
 KVCO_GUESS = 200e6
 GAIN_LEAST = 30e6
 
@@ -229,9 +234,15 @@ def start_deck(deck, amp):
     return gate_start(t, [waves[name][1] for name in GATES]), frequency
 
 
-def near_codes(frequency, code=design.AMP_BANK, span=BAND_SPAN, step=BANK_STEP):
-    """Bands within span of the one a frequency at code and the bank's step put nearest the target."""
-    guess = int(round(code + np.log(frequency / TARGET) / np.log(step)))
+def near_codes(frequency, code=design.AMP_BANK, span=BAND_SPAN, step=BANK_STEP, slow=START_SLOW):
+    """Bands within span of the one a frequency at code and the bank's step put nearest the target.
+
+    The start deck's gates are not yet settled, so its frequency is taken
+    slow by the fraction slow.
+    """
+    if not np.isfinite(frequency) or frequency <= 0:
+        raise measure.MeasureError(f"a frequency of {frequency} Hz can't place the bands")
+    guess = int(round(code + np.log(frequency * (1 + slow) / TARGET) / np.log(step)))
     low = min(max(guess - span, 0), design.BANDS - 1 - 2 * span)
     return list(range(low, low + 2 * span + 1))
 

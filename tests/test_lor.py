@@ -274,10 +274,23 @@ def test_gate_start_fails_garbled_or_short():
 
 
 def test_near_codes_around_the_guess():
-    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 3) == [9, 10, 11, 12, 13]
-    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 2) == [4, 5, 6, 7, 8]
-    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 12) == [11, 12, 13, 14, 15]
-    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 12) == [0, 1, 2, 3, 4]
+    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 3, slow=0) == [9, 10, 11, 12, 13]
+    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 2, slow=0) == [4, 5, 6, 7, 8]
+    assert lor.near_codes(lor.TARGET * lor.BANK_STEP ** 12, slow=0) == [11, 12, 13, 14, 15]
+    assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 12, slow=0) == [0, 1, 2, 3, 4]
+
+
+def test_near_codes_take_the_start_deck_slow():
+    reading = lor.TARGET * lor.BANK_STEP ** 2.6
+    assert lor.near_codes(reading, slow=0) == [9, 10, 11, 12, 13]
+    assert lor.near_codes(reading / 1.006, slow=0.006) == [9, 10, 11, 12, 13]
+    assert lor.near_codes(reading / 1.006, slow=0) == [8, 9, 10, 11, 12]
+
+
+def test_near_codes_fail_a_garbled_frequency():
+    for frequency in (np.nan, 0.0, -3.2e9):
+        with pytest.raises(measure.MeasureError):
+            lor.near_codes(frequency)
 
 
 def test_nearest_inside_known_and_at_the_edge():
@@ -288,6 +301,8 @@ def test_nearest_inside_known_and_at_the_edge():
     with pytest.raises(BenchError):
         lor.nearest_inside({10: 3.19e9, 11: 3.17e9}, 3.2e9)
     assert lor.nearest_inside({14: 3.23e9, 15: 3.21e9}, 3.2e9) == 15
+    with pytest.raises(BenchError):
+        lor.nearest_inside({}, 3.2e9)
 
 
 def test_band_steps_hold_each_code():
