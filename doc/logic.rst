@@ -610,22 +610,22 @@ logic drives EN, PUMP_EN, PIN, SEL, STOP and the band and amplitude codes, each 
 1 kΩ, and it reads REF, FB, BYP, OK, UP and DN.
 
 The deck starts in lock at the lock point of 100 MHz, which the bench finds at the corner
-from four short decks of the VCO with its loads (divider, converters, amplitude detector
-and bias), at the deck's own time step. The first steps the tail code as AMP does and gives
-the code that AMP holds. The second runs the bank's middle code for 25 ns and gives the
-varactor gates' start, described below. The third holds VCTRL at VDD/2 behind the filter's
-zero resistor and C2 and steps the five bands around the one that the second deck's
-frequency predicts, 12 ns each, and the band nearest 3.2 GHz at VPIN is taken, as the
-logic's search takes it. The fourth runs that band at a second VCTRL near lock, and VCTRL of
-lock comes from the line through the two readings. A band nearest the target at the end of
-the five read on the far side fails the bench.
+from four short decks of the VCO with its loads (divider, converters, amplitude detector and
+bias), at the deck's own time step. The first steps the tail code as AMP does and gives the
+code that AMP holds. The second runs the bank's middle code for 25 ns and gives the varactor
+gates' start, described below. The third holds VCTRL at VDD/2 behind the filter's zero
+resistor and C2 and steps the five bands around the one that the second deck's frequency
+predicts (taken 0.6 % slow, for that deck's unsettled gates), 12 ns each, and the band
+nearest 3.2 GHz at VPIN is taken, as the logic's search takes it. The fourth runs that band
+at a second VCTRL near lock, and VCTRL of lock comes from the line through the two readings.
+A band nearest the target at the end of the five read on the far side fails the bench.
 
-The growing swing and the tank's start-up kick move the varactor gates' mean by up to
-0.3 V, and the shift decays through the gates' 20 kΩ in about 55 ns, so a VCO started at its
-operating point runs about 0.6 % slow for 100 ns (fast, band 11, A = 011). Every deck of the
-bench starts each gate below its operating point by the shift that the second deck sees
-5 ns in. The VCO then runs 0.2 % above its settled frequency from 15 to 25 ns and within
-0.07 % from 25 ns.
+The growing swing and the tank's start-up kick move the varactor gates' mean by up to 0.3 V,
+and the shift decays through the gates' 20 kΩ in about 55 ns, so a VCO started at its
+operating point runs about 0.6 % slow for 100 ns (VCO with its loads, schematic, fast, band
+11, A = 011). Every deck of the bench starts each gate below its operating point by the
+shift that the second deck sees 5 ns in. The VCO then runs 0.2 % above its settled frequency
+from 15 to 25 ns and within 0.07 % from 25 ns.
 
 The shell resets the logic and then presets it into LOCKED with those codes at time zero.
 This preset is the bench's own and not a path of the logic. The co-simulator's outputs read
