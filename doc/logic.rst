@@ -669,28 +669,29 @@ corner on this machine (schematic, divider extracted), with the CPU time of the 
      - Lock error (ps)
      - CPU (min)
    * - tt
-     - 6, 100, 0.930
-     - 6.12
+     - 6, 100, 0.928
+     - 6.13
      - 8.61
      - 299
-     - -5
-     - 4.4
+     - 0
+     - 4.6
    * - slow
      - 2, 110, 0.824
      - 6.12
      - 8.57
      - 298
      - 70
-     - 4.2
+     - 5.4
    * - fast
      - 10, 011, 0.916
      - 6.13
      - 8.47
      - 304
      - 0
-     - 4.5
+     - 5.4
 
-About a quarter of each run is the lock point's four decks (1.1 to 1.2 CPU-minutes). At
-slow the VCO slowed by 0.26 % over the four edges, and the loop's lag grew to 70 ps, still
-well inside the 300 ps after which REF's toggle would reach the feedback domain one cycle
-earlier.
+The lock point's four decks take 1.0 to 1.4 CPU-minutes of each run. The CPU time follows
+the machine's load: the same slow run took 4.2 CPU-minutes with the load average near 7 and
+5.4 near 10 on this machine's 8 cores, and the fast run 4.5 and 5.4. At slow the VCO slowed
+by 0.26 % over the four edges, and the loop's lag grew to 70 ps, well inside the 300 ps
+after which REF's toggle would reach the feedback domain one cycle earlier.
