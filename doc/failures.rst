@@ -434,11 +434,13 @@ transistor loop follow the table.
 - The bench then took about 22 minutes a corner, 10 of them in the model's
   characterisation for the preset, and its second deck repeated the first's 45 ns. It now
   finds the lock point from four short VCO decks and runs one deck, whose reference the
-  logic's shell drives from the first feedback edge it follows.
+  logic's shell drives from the first feedback edge it follows, in 4.2 to 5.4 CPU-minutes a
+  corner.
 - A VCO started at its operating point ran 0.6 % slow for its first 100 ns (fast, band 11,
   A = 011), because the growing swing and the tank's kick move the varactor gates' mean by
-  up to 0.3 V and the shift decays through 20 kΩ in about 55 ns. A first run at fast from a
-  VCTRL preset of 0.98 V let the feedback edge fall 330 ps behind the reference within five
+  up to 0.3 V and the shift decays through 20 kΩ in about 55 ns. A first run at fast (band
+  12, schematic divider, before the regulated gate references) from a VCTRL preset of
+  0.98 V let the feedback edge fall 330 ps behind the reference within five
   edges. REF's toggle, 300 ps late into the logic, then changed twice between two feedback
   edges, and the flag came 4.1 feedback periods after the missing edge, where lock gives
   6.1. Every deck now starts the gates at the shift that a 25 ns start deck sees, and the
