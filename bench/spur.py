@@ -7,9 +7,10 @@
 import argparse
 import math
 import os
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -18,20 +19,43 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import measure, oscillator  # noqa: E402
 from bench.characterise import pulse_widths  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from model.design import DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402
-from bench.vco import RAMP, control_for, curve, frequency_at, grid, local_kvco  # noqa: E402
+from bench.session import Session  # noqa: E402
+from model.design import AMP_BANK, BANDS, CODES, DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402
 from model.fit import wire_on_vctrl  # noqa: E402
 
+# VCO run
+# A cell of the bank that turns off leaves its switch nodes to rise through
+# 110 kohm. At tt the frequency then creeps by 12 MHz with a time constant
+# near 8 ns, so each reading waits BANK_SETTLE after a band change, which
+# leaves about 0.3 MHz that the line through the lower level's readings takes out.
+AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
+TAIL_EDGE        = 20e-12
+VCTRL_EDGE       = 0.5e-9
+BANK_SETTLE      = 30e-9
+READ_TIME        = 4e-9
+LOW_READS        = 3
+HIGH_READS       = 2
+CHARGE_TIME      = 2e-9
+SPAN             = 0.05
+GAIN_GUESS       = 250e6
+VCO_STOP         = 1e-6
+VCO_PROBES       = ["v(tank)", "v(vctrl)", "i(vctl)"]
+VCO_NAMES        = ["tank", "vctrl", "current"]
+AMP_PROBES       = ["v(tank)", "v(ok)", "v(xamp.pk)", "v(xamp.ref)"]
+AMP_NAMES        = ["tank", "ok", "peak", "reference"]
+LEAST_PERIODS    = 8
+
 # lock decks
-# At tt the ripple's fundamental is settled from the second period and the charge
-# a period is within 0.02 fC of its final value after five.
+# At tt the charge a period is within 0.015 fC of its value after six periods
+# from the second period on, and the ripple's fundamental over periods two and
+# three is within 0.1 % of that over periods two to six.
 STEP             = 5e-12
 RETRY_STEPS      = (4.5e-12, 5.5e-12)
 EDGE             = 100e-12
 START            = 2e-9
-LOCK_PERIODS     = 6
+LOCK_PERIODS     = 3
 CHARGE_PERIODS   = 2
-READ_PERIODS     = 4
+READ_PERIODS     = 2
 PROBES           = ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)", "v(upb)"]
 NAMES            = ["current", "vctrl", "up", "dn", "upb"]
 
@@ -83,14 +107,6 @@ def sideband_dbc(kvco, amplitude, reference):
     return 20 * math.log10(beta / 2)
 
 
-def gain_at(points, frequencies, volts):
-    """Local gain (Hz/V) of the grid step that holds volts; the end steps hold the window's edges."""
-    slopes = local_kvco(points, frequencies)
-    if not points[0] <= volts <= points[-1]:
-        raise measure.MeasureError(f"{volts:.3f} V is outside the grid {points[0]:.3f} to {points[-1]:.3f} V")
-    return float(slopes[min(int(np.searchsorted(points, volts, side="right")) - 1, slopes.size - 1)])
-
-
 def worst(points):
     """Key of the highest sideband among {key: dBc}."""
     if not points:
@@ -98,6 +114,228 @@ def worst(points):
     if not all(np.isfinite(value) for value in points.values()):
         raise measure.MeasureError(f"sidebands that are not finite: {points}")
     return max(points, key=lambda key: points[key])
+
+
+# ------------------------------------------------------------------------------
+# VCO at the lock points
+# ------------------------------------------------------------------------------
+
+def pwl_points(source):
+    """(time, value) points of a pwl(...) source text."""
+    words = source.strip()
+    if not (words.lower().startswith("pwl(") and words.endswith(")")):
+        raise BenchError(f"not a PWL source: {source!r}")
+    numbers = [float(word) for word in words[4:-1].split()]
+    if len(numbers) < 2 or len(numbers) % 2:
+        raise BenchError(f"a PWL needs time and value pairs: {source!r}")
+    return list(zip(numbers[0::2], numbers[1::2]))
+
+
+def pwl_text(points):
+    return "pwl(" + " ".join(f"{time:.9e} {value:.9g}" for time, value in points) + ")"
+
+
+def code_levels(vdd, code, bits):
+    return [vdd * (code >> bit & 1) for bit in reversed(range(bits))]
+
+
+class Sources:
+    """PWL points of the sources that a VCO run changes as it goes."""
+
+    def __init__(self, vdd, vctrl):
+        self.vdd = vdd
+        tail = [pwl_points(text) for text in oscillator.tail_steps(vdd, oscillator.DWELL, oscillator.AMP_START_UP)]
+        bank = [[(0.0, level)] for level in code_levels(vdd, AMP_BANK, 4)]
+        self.points = {"va2": tail[0], "va1": tail[1], "va0": tail[2], "vb3": bank[0], "vb2": bank[1], "vb1": bank[2],
+                       "vb0": bank[3], "vctl": [(0.0, vctrl)]}
+
+    def text(self, name):
+        return pwl_text(self.points[name])
+
+    def move(self, name, when, value, edge):
+        """Step the source to value over edge from when; returns whether it moved."""
+        points = self.points[name]
+        if when < points[-1][0]:
+            raise BenchError(f"{name} changes at {when * 1e9:.3f} ns, before its last point")
+        if points[-1][1] == value:
+            return False
+        points += [(when, points[-1][1]), (when + edge, value)]
+        return True
+
+    def code(self, names, when, code, edge):
+        """Step a code's sources, most significant first; returns the names that moved."""
+        levels = code_levels(self.vdd, code, len(names))
+        return [name for name, level in zip(names, levels) if self.move(name, when, level, edge)]
+
+
+TAIL = ("va2", "va1", "va0")
+BANK = ("vb3", "vb2", "vb1", "vb0")
+
+
+def bank_table(lowest, highest, bands=BANDS):
+    """Frequency of every band from those of the lowest and highest codes.
+
+    The bank's cells are equal and each adds its capacitance when on, so
+    1 / f^2 is linear in the code.
+    """
+    if not (np.isfinite(lowest) and np.isfinite(highest) and lowest > highest > 0):
+        raise measure.MeasureError(f"the bank's ends at {lowest / 1e9:.4f} and {highest / 1e9:.4f} GHz do not fall with the code")
+    codes = np.arange(bands)
+    squares = lowest ** -2 + (highest ** -2 - lowest ** -2) * codes / (bands - 1)
+    return {int(code): float(value) for code, value in zip(codes, squares ** -0.5)}
+
+
+def levels_near(vpin, frequency, target, gain=GAIN_GUESS, span=SPAN):
+    """The two VCTRL levels, span apart, around the estimated lock point, within the window."""
+    middle = vpin + (target - frequency) / gain
+    low = min(max(middle - span / 2, WINDOW[0]), WINDOW[1] - span)
+    return low, low + span
+
+
+def window_reading(waves, begin, end, least=LEAST_PERIODS):
+    """Frequency, mean VCTRL and middle time of the whole tank periods between begin and end."""
+    t, tank = waves["tank"]
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    edges = edges[(edges >= begin) & (edges <= end)]
+    if edges.size < least + 1:
+        raise measure.MeasureError(f"{max(edges.size - 1, 0)} tank periods from {begin * 1e9:.2f} to {end * 1e9:.2f} ns, "
+                                   f"{least} needed")
+    first, last = edges[0], edges[-1]
+    return {"time": (first + last) / 2, "frequency": (edges.size - 1) / (last - first),
+            "volts": measure.window_mean(*waves["vctrl"], first, last)}
+
+
+def step_gain(lows, highs):
+    """Gain (Hz/V) of a VCTRL step, and the frequency at the lower level at the step.
+
+    lows are readings before the step and highs after it. A line through the
+    lows carries the slow drift of the frequency (the bank's switch nodes,
+    the references) past the step, and each high is read against it.
+    Returns (gain, lower level, frequency there at the first high).
+    """
+    rows = np.array([[reading[key] for key in ("time", "frequency", "volts")] for reading in lows + highs], float)
+    if len(lows) < 2 or len(highs) < 1 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError("two readings before the step and one after, all finite, are needed")
+    times, frequency, volts = rows.T
+    before = slice(0, len(lows))
+    if np.ptp(times[before]) <= 0 or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("the readings must follow each other in time")
+    slope, offset = np.polyfit(times[before], frequency[before], 1)
+    low = volts[before].mean()
+    moved = volts[len(lows):] - low
+    if not np.all(np.abs(moved) > 0.005):
+        raise measure.MeasureError(f"VCTRL moved by {np.min(np.abs(moved)) * 1e3:.1f} mV at the step: no step")
+    gains = (frequency[len(lows):] - (slope * times[len(lows):] + offset)) / moved
+    gain = float(gains.mean())
+    if not gain > 0:
+        raise measure.MeasureError(f"the frequency does not rise with VCTRL ({gain / 1e6:.1f} MHz/V)")
+    return gain, float(low), float(slope * times[len(lows)] + offset)
+
+
+def step_capacitance(waves, before, step, span, volts):
+    """Capacitance (F) on VCTRL from the charge of a step of volts at step.
+
+    The tank's swing drives a large ripple through the varactors into VCTRL,
+    which cancels only over whole tank periods, so both the charge from the
+    step to span after it and the current before it, from before, are taken
+    over whole periods. That current, carried on over the charge's time, is
+    taken out.
+    """
+    t, tank = waves["tank"]
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    quiet = edges[(edges >= before) & (edges <= step)]
+    closing = edges[edges <= step + span]
+    if quiet.size < 2 or not closing[-1] > quiet[-1] or not volts:
+        raise measure.MeasureError(f"no whole tank periods before and over the step at {step * 1e9:.2f} ns, or no step")
+    time, current = waves["current"]
+    background = measure.window_mean(time, current, quiet[0], quiet[-1])
+    charge = -(measure.window_mean(time, current, quiet[-1], closing[-1]) - background) * (closing[-1] - quiet[-1])
+    return charge / volts
+
+
+def vco_at_lock(deck, name="vco"):
+    """AMP's tail code, and the band, VCTRL, gain and capacitance on VCTRL at each lock point.
+
+    One run. The tail codes step up as in the amplitude sweep, and AMP's
+    code then holds. The ends of the bank give every band's frequency at
+    VPIN, and each band of lock is read at two VCTRL levels around its
+    estimated lock point. The gain is that of the step 2 to 10 ns after it.
+    The varactor gates follow the step through their coupling capacitors and
+    return to their references through 20 kohm with a time constant near
+    60 ns, so they hold still at the reference frequency, and the ripple sees
+    this gain.
+    """
+    vdd, vpin = deck.vdd, deck.vdd / 2
+    sources = Sources(vdd, vpin)
+    circuit = oscillator.oscillator_circuit(vdd, sources.text("vctl"), [sources.text(key) for key in TAIL],
+                                            [sources.text(key) for key in BANK], kick=0.02)
+    probes = sorted(set(VCO_PROBES + AMP_PROBES))
+    body = circuit + f".options klu\n.save {' '.join(probes)}\n"
+    step = oscillator.FREQUENCY_STEP
+    with Session(deck, name, body, step, VCO_STOP) as run:
+
+        def change(names, when, code, edge):
+            for key in sources.code(names, when, code, edge):
+                run.alter_pwl(key, sources.points[key])
+
+        def level(when, volts):
+            if sources.move("vctl", when, volts, VCTRL_EDGE):
+                run.alter_pwl("vctl", sources.points["vctl"])
+
+        # tail code that AMP holds
+        run.run_to(AMP_END)
+        waves = run.waves("amplitude", AMP_NAMES, AMP_PROBES)
+        margins = oscillator.amplitude_levels(*waves["tank"], waves["peak"][1] - waves["reference"][1],
+                                              oscillator.DWELL, oscillator.AMP_START_UP)
+        tail = held_code([margin for _, margin in margins])
+        change(TAIL, AMP_END, tail, TAIL_EDGE)
+
+        # bank ends at VPIN
+        now, windows = AMP_END, []
+        for code in (0, BANDS - 1):
+            change(BANK, now, code, oscillator.EDGE)
+            windows.append((now + BANK_SETTLE, now + BANK_SETTLE + READ_TIME))
+            now = windows[-1][1]
+        run.run_to(now)
+        waves = run.waves("ends", ["tank"], ["v(tank)"])
+        ends = [oscillator.mean_frequency(*waves["tank"], begin, end, LEAST_PERIODS) for begin, end in windows]
+        table = bank_table(*ends)
+
+        # each band of lock at two levels
+        bands = {}
+        for reference in REFERENCES:
+            bands.setdefault(nearest_band(table, DIVIDE * reference), []).append(DIVIDE * reference)
+        plan = {}
+        for code, targets in bands.items():
+            low, high = levels_near(vpin, table[code], float(np.mean(targets)))
+            change(BANK, now, code, oscillator.EDGE)
+            level(now, low)
+            begin = now + BANK_SETTLE
+            lows = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(LOW_READS)]
+            moved = lows[-1][1]
+            level(moved, high)
+            begin = moved + CHARGE_TIME
+            highs = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(HIGH_READS)]
+            plan[code] = {"lows": lows, "highs": highs, "step": moved}
+            now = highs[-1][1]
+        run.run_to(now)
+        waves = run.waves("bands", VCO_NAMES, VCO_PROBES)
+
+    found = {"tail": tail, "ends": ends, "bands": {}, "points": {}}
+    for code, windows in plan.items():
+        lows = [window_reading(waves, *window) for window in windows["lows"]]
+        highs = [window_reading(waves, *window) for window in windows["highs"]]
+        gain, low, frequency = step_gain(lows, highs)
+        moved = np.mean([reading["volts"] for reading in highs]) - low
+        cvar = step_capacitance(waves, windows["lows"][-1][0], windows["step"], CHARGE_TIME, moved)
+        found["bands"][code] = {"gain": gain, "low": low, "frequency": frequency, "cvar": cvar}
+    for reference in REFERENCES:
+        code = nearest_band(table, DIVIDE * reference)
+        band = found["bands"][code]
+        volts = band["low"] + (DIVIDE * reference - band["frequency"]) / band["gain"]
+        found["points"][reference] = {"band": code, "vctrl": volts, "held": min(max(volts, WINDOW[0]), WINDOW[1]),
+                                      "kvco": band["gain"], "cvar": band["cvar"]}
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -173,7 +411,7 @@ Cw_vc   vctrl 0 {wire_on_vctrl():.6e}
 Cvar    vctrl 0 {cvar:.6e}
 
 .ic v(vctrl)={vctrl} v(pump)={vctrl} v(xlpf.nz)={vctrl} {cleared}
-.options method=trap
+.options method=trap klu
 .control
 save {" ".join(PROBES)}
 tran {step:g} {START + periods * period:.6e} 0 {step:g}
@@ -207,11 +445,11 @@ def reading(waves, reference, vdd, count=READ_PERIODS):
     return found
 
 
-def lock_point(deck, label, reference, vctrl, cvar):
+def lock_point(deck, label, reference, vctrl, cvar, first=0.0):
     """The lag at which the loop holds vctrl, with the reading of the run at that lag.
 
-    The search runs with the filter on VCTRL, because the pump's charge
-    depends on the ripple it makes. With VCTRL on a source the lag came out
+    The search starts at the lag first and runs with the filter on VCTRL,
+    because the pump's charge depends on the ripple it makes. With VCTRL on a source the lag came out
     4 ps later at tt (23.3 against 19.1 ps at 100 MHz), and the filter then
     drifted by 40 uV a period. Returns (lag, charge a period, runs, reading).
     """
@@ -231,7 +469,7 @@ def lock_point(deck, label, reference, vctrl, cvar):
         runs.append(measure.read_wrdata(deck.folder / f"{name}.txt", NAMES))
         return charge_per_period(*runs[-1]["current"], 1 / reference, CHARGE_PERIODS)
 
-    lag, remainder, count = zero_charge_lag(charge)
+    lag, remainder, count = zero_charge_lag(charge, first)
     return lag, remainder, count, reading(runs[-1], reference, deck.vdd)
 
 
@@ -243,6 +481,11 @@ def label_of(reference):
     return f"{reference / 1e6:g}".replace(".", "_")
 
 
+def cpu_seconds():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -252,38 +495,22 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "spur" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
-    vpin = deck.vdd / 2
-    started = time.monotonic()
+    started, cpu = time.monotonic(), cpu_seconds()
     seconds = {}
 
     # VCO gain and varactors at each lock point
-    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True)
-    tail = held_code([margin for _, _, margin in levels])
-    bands = oscillator.band_sweep(deck, "bands", range(16), tail=tail, start=RAMP[0], stop=RAMP[1])
-    points = grid()
-    at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
-    lock = {}
-    for reference in REFERENCES:
-        code = nearest_band(at_vpin, DIVIDE * reference)
-        table = curve(bands[code])
-        volts = control_for(points, table, DIVIDE * reference)
-        held = min(max(volts, WINDOW[0]), WINDOW[1])
-        lock[reference] = {"band": code, "vctrl": volts, "held": held, "kvco": gain_at(points, table, held)}
+    vco = vco_at_lock(deck)
+    lock = vco["points"]
+    seconds["vco"] = (time.monotonic() - started, cpu_seconds() - cpu)
 
-    codes = sorted({point["band"] for point in lock.values()})
-    down = oscillator.band_sweep(deck, "down", codes, tail=tail, start=RAMP[1], stop=RAMP[0])
-    for point in lock.values():
-        point["cvar"] = oscillator.capacitance(bands[point["band"]], down[point["band"]], point["held"])
-    seconds["vco"] = time.monotonic() - started
-
-    # PFD, pump and filter held at each lock point by the lag
-    with ThreadPoolExecutor(2) as pool:
-        found = {reference: pool.submit(lock_point, deck, label_of(reference), reference, point["held"], point["cvar"])
-                 for reference, point in lock.items()}
-        for reference, future in found.items():
-            point = lock[reference]
-            point["lag"], point["charge"], point["runs"], point["reading"] = future.result()
-    seconds["lock"] = time.monotonic() - started - seconds["vco"]
+    # PFD, pump and filter held at each lock point by the lag, each search
+    # starting from the last point's lag
+    lag = 0.0
+    for reference, point in lock.items():
+        point["lag"], point["charge"], point["runs"], point["reading"] = lock_point(
+            deck, label_of(reference), reference, point["held"], point["cvar"], lag)
+        lag = point["lag"]
+    seconds["lock"] = (time.monotonic() - started - seconds["vco"][0], cpu_seconds() - cpu - seconds["vco"][1])
 
     dbc = {}
     for reference, point in lock.items():
@@ -298,15 +525,19 @@ def main():
                             ("upb_fall_ps", read["upb_fall"] * 1e12), ("ref_dbc", dbc[reference])):
             print(f"{name}_{label} = {value:.6g}")
     key = worst(dbc)
-    print(f"amp_code = {tail}")
+    print(f"amp_code = {vco['tail']}")
+    print(f"band_0_ghz = {vco['ends'][0] / 1e9:.6g}")
+    print(f"band_15_ghz = {vco['ends'][1] / 1e9:.6g}")
     print(f"kvco_mhz_v = {lock[key]['kvco'] / 1e6:.6g}")
     print(f"ripple_uv = {lock[key]['reading']['ripple'] * 1e6:.6g}")
     print(f"lag_ps = {lock[key]['lag'] * 1e12:.6g}")
     print(f"ref_vco_dbc = {dbc[key] + I_OUTPUT_DB:.6g}")
     print(f"ref_dbc = {dbc[key]:.6g}")
-    for name, value in seconds.items():
-        print(f"run_{name}_s = {value:.1f}")
+    for name, (wall, used) in seconds.items():
+        print(f"run_{name}_s = {wall:.1f}")
+        print(f"cpu_{name}_s = {used:.1f}")
     print(f"run_total_s = {time.monotonic() - started:.1f}")
+    print(f"cpu_total_s = {cpu_seconds() - cpu:.1f}")
     return 0
 
 

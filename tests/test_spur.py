@@ -3,14 +3,17 @@
 # ==============================================================================
 
 import math
+import os
 import re
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from bench import spur
+from bench import oscillator, spur
 from bench.deck import BenchError
 from bench.measure import MeasureError
+from bench.session import Session
 
 NS, PS = 1e-9, 1e-12
 PERIOD = 10 * NS
@@ -41,19 +44,6 @@ def test_textbook_sideband():
 def test_sideband_of_a_bad_input_fails(kvco, amplitude, reference):
     with pytest.raises(MeasureError):
         spur.sideband_dbc(kvco, amplitude, reference)
-
-
-def test_gain_of_the_step_that_holds_the_point():
-    points = np.array([0.45, 0.50, 0.55, 0.60])
-    frequencies = np.array([3.10e9, 3.11e9, 3.13e9, 3.16e9])
-    assert spur.gain_at(points, frequencies, 0.52) == pytest.approx(400e6)
-    assert spur.gain_at(points, frequencies, 0.45) == pytest.approx(200e6)
-    assert spur.gain_at(points, frequencies, 0.60) == pytest.approx(600e6)
-    assert spur.gain_at(points, frequencies[::-1].copy(), 0.58) == pytest.approx(-200e6)
-    with pytest.raises(MeasureError):
-        spur.gain_at(points, frequencies, 0.61)
-    with pytest.raises(MeasureError):
-        spur.gain_at(points, frequencies[:3], 0.5)
 
 
 def test_worst_in_either_order():
@@ -233,3 +223,147 @@ def test_garbled_or_missing_record_fails(tmp_path):
     short = "\n".join(lock_record().splitlines()[:2000])
     with pytest.raises(MeasureError):
         spur.lock_point(Recorded(tmp_path, short), "e", 1 / PERIOD, 0.9, 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# VCO run: sources, bank, levels
+# ------------------------------------------------------------------------------
+
+def test_pwl_text_and_points_agree():
+    points = [(0.0, 0.9), (68e-9, 0.9), (68.5e-9, 0.925)]
+    assert np.ravel(spur.pwl_points(spur.pwl_text(points))) == pytest.approx(np.ravel(points))
+    for text in ("pwl(0 1 2e-9)", "sin(0 1 1e9)", "pwl()"):
+        with pytest.raises(BenchError):
+            spur.pwl_points(text)
+
+
+def test_sources_start_as_the_amplitude_sweep_and_step_only_changed_bits():
+    sources = spur.Sources(1.8, 0.9)
+    for name, text in zip(spur.TAIL, oscillator.tail_steps(1.8, oscillator.DWELL, oscillator.AMP_START_UP)):
+        assert np.ravel(sources.points[name]) == pytest.approx(np.ravel(spur.pwl_points(text)))
+    assert [sources.points[name][-1][1] for name in spur.BANK] == [1.8, 0, 0, 0]
+
+    moved = sources.code(spur.BANK, 70e-9, 5, 50e-12)
+    assert moved == ["vb3", "vb2", "vb0"]
+    levels = [np.interp([69e-9, 71e-9], *np.transpose(sources.points[name])) for name in spur.BANK]
+    assert np.array(levels).tolist() == [[1.8, 0], [0, 1.8], [0, 0], [0, 1.8]]
+    assert sources.code(spur.BANK, 80e-9, 5, 50e-12) == []
+
+    assert sources.move("vctl", 90e-9, 0.95, 0.5e-9)
+    assert np.interp([89e-9, 91e-9], *np.transpose(sources.points["vctl"])).tolist() == [0.9, 0.95]
+    with pytest.raises(BenchError):
+        sources.move("vctl", 85e-9, 1.0, 0.5e-9)
+
+
+def test_bank_table_is_linear_in_one_over_f_squared():
+    table = spur.bank_table(3.4e9, 2.9e9)
+    assert sorted(table) == list(range(16))
+    assert table[0] == pytest.approx(3.4e9) and table[15] == pytest.approx(2.9e9)
+    steps = np.diff([table[code] ** -2 for code in range(16)])
+    assert steps == pytest.approx(np.full(15, (2.9e9 ** -2 - 3.4e9 ** -2) / 15))
+    assert table[8] == pytest.approx((3.4e9 ** -2 + (2.9e9 ** -2 - 3.4e9 ** -2) * 8 / 15) ** -0.5)
+    for ends in ((2.9e9, 3.4e9), (3.4e9, float("nan")), (3.4e9, 0.0)):
+        with pytest.raises(MeasureError):
+            spur.bank_table(*ends)
+
+
+def test_levels_around_the_estimated_lock_point_stay_in_the_window():
+    low, high = spur.levels_near(0.9, 3.2e9, 3.2125e9, gain=250e6)
+    assert (low, high) == pytest.approx((0.925, 0.975))
+    assert spur.levels_near(0.9, 3.2e9, 3.2e9 - 12.5e6, gain=250e6) == pytest.approx((0.825, 0.875))
+    assert spur.levels_near(0.9, 3.2e9, 3.6e9) == pytest.approx((1.30, 1.35))
+    assert spur.levels_near(0.9, 3.2e9, 2.8e9) == pytest.approx((0.45, 0.50))
+
+
+# ------------------------------------------------------------------------------
+# VCO run: readings, gain and capacitance
+# ------------------------------------------------------------------------------
+
+def vco_waves(frequency=3.2e9, stop=20 * NS, volts=lambda t: np.full_like(t, 0.9), current=lambda t: np.zeros_like(t)):
+    t = np.arange(0, stop, 2 * PS)
+    return {"tank": (t, 0.8 * np.sin(2 * np.pi * frequency * t)), "vctrl": (t, volts(t)), "current": (t, current(t))}
+
+
+def test_window_reading_of_a_known_tank():
+    waves = vco_waves(volts=lambda t: 0.9 + 1e6 * t)
+    found = spur.window_reading(waves, 4 * NS, 8 * NS)
+    assert found["frequency"] == pytest.approx(3.2e9, rel=1e-5)
+    assert found["time"] == pytest.approx(6 * NS, abs=0.2 * NS)
+    assert found["volts"] == pytest.approx(0.9 + 1e6 * found["time"], abs=1e-6)
+    with pytest.raises(MeasureError):
+        spur.window_reading(waves, 4 * NS, 5 * NS)
+    with pytest.raises(MeasureError):
+        spur.window_reading(vco_waves(volts=lambda t: np.where(t > 5 * NS, np.nan, 0.9)), 4 * NS, 8 * NS)
+
+
+def readings(times, volts, gain=250e6, drift=1e6 / NS, base=3.2e9):
+    return [{"time": time, "volts": level, "frequency": base + drift * time + gain * (level - 0.9)}
+            for time, level in zip(times, volts)]
+
+
+def test_step_gain_takes_out_the_drift_either_way():
+    lows = readings([30 * NS, 34 * NS, 38 * NS], [0.9] * 3)
+    for level in (0.95, 0.85):
+        highs = readings([42 * NS, 46 * NS], [level] * 2)
+        gain, low, frequency = spur.step_gain(lows, highs)
+        assert gain == pytest.approx(250e6, rel=1e-9)
+        assert low == pytest.approx(0.9)
+        assert frequency == pytest.approx(3.2e9 + 42e6)
+
+
+def test_step_gain_of_bad_readings_fails():
+    lows = readings([30 * NS, 34 * NS, 38 * NS], [0.9] * 3)
+    highs = readings([42 * NS, 46 * NS], [0.95] * 2)
+    for bad_lows, bad_highs in ((lows[:1], highs), (lows, []), (lows, readings([42 * NS], [0.902])),
+                                (lows, readings([42 * NS], [0.95], gain=-250e6)),
+                                (lows, [dict(highs[0], frequency=float("nan"))]),
+                                (lows, readings([36 * NS], [0.95]))):
+        with pytest.raises(MeasureError):
+            spur.step_gain(bad_lows, bad_highs)
+
+
+def test_step_capacitance_of_a_known_charge():
+    frequency, step, edge = 3.2e9, 10 * NS, 0.5 * NS
+
+    # i(vctl) is the current out of VCTRL: a ripple at the tank frequency, a
+    # steady leak and the step's 55 fC, which is 1.1 pF over 50 mV
+    def current(t):
+        ripple = 150e-6 * np.sin(2 * np.pi * frequency * t + 0.4)
+        charging = np.where((t >= step) & (t < step + edge), 55e-15 / edge, 0.0)
+        return ripple - 0.3e-6 - charging
+
+    waves = vco_waves(frequency, current=current)
+    assert spur.step_capacitance(waves, 6 * NS, step, 2 * NS, 0.05) == pytest.approx(1.1e-12, rel=5e-3)
+    assert spur.step_capacitance(waves, 6 * NS, step, 2 * NS, -0.05) == pytest.approx(-1.1e-12, rel=5e-3)
+    for arguments in ((6 * NS, step, 2 * NS, 0.0), (step, step, 2 * NS, 0.05), (6 * NS, 25 * NS, 2 * NS, 0.05)):
+        with pytest.raises(MeasureError):
+            spur.step_capacitance(waves, *arguments)
+
+
+# ------------------------------------------------------------------------------
+# Stepped ngspice run
+# ------------------------------------------------------------------------------
+
+def rc_deck(folder):
+    circuit = "V1 a 0 pwl(0 1)\nR1 a b 1k\nC1 b 0 1p\n"
+    return SimpleNamespace(folder=folder, header="", circuit=circuit, environment=dict(os.environ))
+
+
+def test_session_pauses_alters_and_reads(tmp_path):
+    with Session(rc_deck(tmp_path), "rc", "", 10 * PS, 100 * NS) as run:
+        run.run_to(5 * NS)
+        run.alter_pwl("v1", [(0, 1), (5 * NS, 1), (5.1 * NS, 2)])
+        run.run_to(20 * NS)
+        t, v = run.waves("end", ["b"], ["v(b)"])["b"]
+        with pytest.raises(BenchError):
+            run.run_to(10 * NS)
+    assert t[-1] == pytest.approx(20 * NS)
+    assert np.interp([4.9 * NS, 19.9 * NS], t, v) == pytest.approx([1.0, 2.0], abs=1e-4)
+    assert np.interp(6.1 * NS, t, v) == pytest.approx(2 - np.exp(-1.05), abs=0.01)
+
+
+def test_session_with_a_missing_vector_fails(tmp_path):
+    with Session(rc_deck(tmp_path), "rc", "", 10 * PS, 100 * NS) as run:
+        run.run_to(5 * NS)
+        with pytest.raises(BenchError):
+            run.waves("bad", ["x"], ["v(nothere)"])
