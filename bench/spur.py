@@ -26,12 +26,14 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # VCO run
 # A cell of the bank that turns off leaves its switch nodes to rise through
 # 110 kohm. At tt the frequency then creeps by 12 MHz with a time constant
-# near 8 ns, so each reading waits BANK_SETTLE after a band change, which
-# leaves about 0.3 MHz that the line through the lower level's readings takes out.
+# near 8 ns, so a reading waits OFF_SETTLE after such a band change, which
+# leaves about 0.3 MHz that the line through the lower level's readings takes
+# out. With cells turning on alone the frequency was within 0.1 MHz after 14 ns.
 AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
-BANK_SETTLE      = 30e-9
+OFF_SETTLE       = 30e-9
+ON_SETTLE        = 15e-9
 READ_TIME        = 4e-9
 LOW_READS        = 3
 HIGH_READS       = 2
@@ -66,6 +68,11 @@ NAMES            = ["current", "vctrl", "up", "dn", "upb"]
 SEARCH_RUNS      = 6
 CHARGE_TOLERANCE = 0.1e-15
 PUMP_CURRENT     = 270e-6
+
+# The lag at lock lay between -11 and 35 ps over the ten mismatch samples at
+# tt, so the first point's search starts in the middle and each later one from
+# the point before.
+FIRST_LAG        = 15e-12
 
 # divide-by-2 from the VCO to the I output
 I_OUTPUT_DB      = 20 * math.log10(2)
@@ -166,6 +173,11 @@ class Sources:
         """Step a code's sources, most significant first; returns the names that moved."""
         levels = code_levels(self.vdd, code, len(names))
         return [name for name, level in zip(names, levels) if self.move(name, when, level, edge)]
+
+    def settle(self, names, moved):
+        """OFF_SETTLE if a bit of names fell in its last move, else ON_SETTLE."""
+        falling = [name for name in names if name in moved and self.points[name][-1][1] < self.points[name][-2][1]]
+        return OFF_SETTLE if falling else ON_SETTLE
 
 
 TAIL = ("va2", "va1", "va0")
@@ -275,8 +287,10 @@ def vco_at_lock(deck, name="vco"):
     with Session(deck, name, body, step, VCO_STOP) as run:
 
         def change(names, when, code, edge):
-            for key in sources.code(names, when, code, edge):
+            moved = sources.code(names, when, code, edge)
+            for key in moved:
                 run.alter_pwl(key, sources.points[key])
+            return sources.settle(names, moved)
 
         def level(when, volts):
             if sources.move("vctl", when, volts, VCTRL_EDGE):
@@ -290,16 +304,17 @@ def vco_at_lock(deck, name="vco"):
         tail = held_code([margin for _, margin in margins])
         change(TAIL, AMP_END, tail, TAIL_EDGE)
 
-        # bank ends at VPIN
+        # bank ends at VPIN, the top first so that the first band of lock only turns cells on
         now, windows = AMP_END, []
-        for code in (0, BANDS - 1):
-            change(BANK, now, code, oscillator.EDGE)
-            windows.append((now + BANK_SETTLE, now + BANK_SETTLE + READ_TIME))
+        for code in (BANDS - 1, 0):
+            settle = change(BANK, now, code, oscillator.EDGE)
+            windows.append((now + settle, now + settle + READ_TIME))
             now = windows[-1][1]
         run.run_to(now)
         waves = run.waves("ends", ["tank"], ["v(tank)"])
-        ends = [oscillator.mean_frequency(*waves["tank"], begin, end, LEAST_PERIODS) for begin, end in windows]
-        table = bank_table(*ends)
+        highest, lowest = [oscillator.mean_frequency(*waves["tank"], begin, end, LEAST_PERIODS) for begin, end in windows]
+        ends = [lowest, highest]
+        table = bank_table(lowest, highest)
 
         # each band of lock at two levels
         bands = {}
@@ -308,9 +323,9 @@ def vco_at_lock(deck, name="vco"):
         plan = {}
         for code, targets in bands.items():
             low, high = levels_near(vpin, table[code], float(np.mean(targets)))
-            change(BANK, now, code, oscillator.EDGE)
+            settle = change(BANK, now, code, oscillator.EDGE)
             level(now, low)
-            begin = now + BANK_SETTLE
+            begin = now + settle
             lows = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(LOW_READS)]
             moved = lows[-1][1]
             level(moved, high)
@@ -503,9 +518,8 @@ def main():
     lock = vco["points"]
     seconds["vco"] = (time.monotonic() - started, cpu_seconds() - cpu)
 
-    # PFD, pump and filter held at each lock point by the lag, each search
-    # starting from the last point's lag
-    lag = 0.0
+    # PFD, pump and filter held at each lock point by the lag
+    lag = FIRST_LAG
     for reference, point in lock.items():
         point["lag"], point["charge"], point["runs"], point["reading"] = lock_point(
             deck, label_of(reference), reference, point["held"], point["cvar"], lag)
