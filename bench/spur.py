@@ -26,14 +26,16 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # VCO run
 # A cell of the bank that turns off leaves its switch nodes to rise through
 # 110 kohm. At tt the frequency then creeps by 12 MHz with a time constant
-# near 8 ns, so a reading waits OFF_SETTLE after such a band change, which
-# leaves about 0.3 MHz that the line through the lower level's readings takes
-# out. With cells turning on alone the frequency was within 0.1 MHz after 14 ns.
+# near 8 ns, and a band whose cells turn on shortly after such a change
+# creeps both ways for 20 ns. A reading therefore waits BANK_SETTLE after a
+# band change, and the line through the lower level's readings takes out the
+# slow rest. The top band, reached from the amplitude sweep's band by turning
+# cells on, was within 0.1 MHz after 14 ns.
 AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
-OFF_SETTLE       = 30e-9
-ON_SETTLE        = 15e-9
+BANK_SETTLE      = 30e-9
+TOP_SETTLE       = 15e-9
 READ_TIME        = 4e-9
 LOW_READS        = 3
 HIGH_READS       = 2
@@ -174,11 +176,6 @@ class Sources:
         levels = code_levels(self.vdd, code, len(names))
         return [name for name, level in zip(names, levels) if self.move(name, when, level, edge)]
 
-    def settle(self, names, moved):
-        """OFF_SETTLE if a bit of names fell in its last move, else ON_SETTLE."""
-        falling = [name for name in names if name in moved and self.points[name][-1][1] < self.points[name][-2][1]]
-        return OFF_SETTLE if falling else ON_SETTLE
-
 
 TAIL = ("va2", "va1", "va0")
 BANK = ("vb3", "vb2", "vb1", "vb0")
@@ -287,10 +284,8 @@ def vco_at_lock(deck, name="vco"):
     with Session(deck, name, body, step, VCO_STOP) as run:
 
         def change(names, when, code, edge):
-            moved = sources.code(names, when, code, edge)
-            for key in moved:
+            for key in sources.code(names, when, code, edge):
                 run.alter_pwl(key, sources.points[key])
-            return sources.settle(names, moved)
 
         def level(when, volts):
             if sources.move("vctl", when, volts, VCTRL_EDGE):
@@ -304,10 +299,10 @@ def vco_at_lock(deck, name="vco"):
         tail = held_code([margin for _, margin in margins])
         change(TAIL, AMP_END, tail, TAIL_EDGE)
 
-        # bank ends at VPIN, the top first so that the first band of lock only turns cells on
+        # bank ends at VPIN
         now, windows = AMP_END, []
-        for code in (BANDS - 1, 0):
-            settle = change(BANK, now, code, oscillator.EDGE)
+        for code, settle in ((BANDS - 1, TOP_SETTLE), (0, BANK_SETTLE)):
+            change(BANK, now, code, oscillator.EDGE)
             windows.append((now + settle, now + settle + READ_TIME))
             now = windows[-1][1]
         run.run_to(now)
@@ -323,9 +318,9 @@ def vco_at_lock(deck, name="vco"):
         plan = {}
         for code, targets in bands.items():
             low, high = levels_near(vpin, table[code], float(np.mean(targets)))
-            settle = change(BANK, now, code, oscillator.EDGE)
+            change(BANK, now, code, oscillator.EDGE)
             level(now, low)
-            begin = now + settle
+            begin = now + BANK_SETTLE
             lows = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(LOW_READS)]
             moved = lows[-1][1]
             level(moved, high)

@@ -191,6 +191,15 @@ swapped from behavioural models to transistors.
   small' at a REF edge, on the branch of the source that reads the pump's current. A lock
   deck that stops on that error alone is now run again at a step 10 % shorter, then 10 %
   longer.
+- The spur bench's first short VCO run fitted the frequency to both varactor groups'
+  gate-to-VCTRL voltages, to reach the settled gain without waiting for the gates. At tt it
+  gave 110 to 390 MHz/V where the band sweep gave 217 to 229, because the bank's
+  switch nodes still crept after each band change and the fit gave that creep to the gates.
+  The gain is now the step's, read against a line through the readings before the step,
+  30 ns after the band change.
+- The same run's first varactor capacitance took the current before the VCTRL step over a
+  window of 4 ns rather than whole tank periods. The tank's ripple through the varactors
+  then read as 9 µA of leakage, and the capacitance as 1.44 pF against 1.09 pF.
 
 2. Closed loop
 ==============

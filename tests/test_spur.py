@@ -247,10 +247,7 @@ def test_sources_start_as_the_amplitude_sweep_and_step_only_changed_bits():
     assert moved == ["vb3", "vb2", "vb0"]
     levels = [np.interp([69e-9, 71e-9], *np.transpose(sources.points[name])) for name in spur.BANK]
     assert np.array(levels).tolist() == [[1.8, 0], [0, 1.8], [0, 0], [0, 1.8]]
-    assert sources.settle(spur.BANK, moved) == spur.OFF_SETTLE
     assert sources.code(spur.BANK, 80e-9, 5, 50e-12) == []
-    moved = sources.code(spur.BANK, 90e-9, 7, 50e-12)
-    assert moved == ["vb1"] and sources.settle(spur.BANK, moved) == spur.ON_SETTLE
 
     assert sources.move("vctl", 90e-9, 0.95, 0.5e-9)
     assert np.interp([89e-9, 91e-9], *np.transpose(sources.points["vctl"])).tolist() == [0.9, 0.95]
