@@ -1068,14 +1068,29 @@ under mismatch.
 ==================
 
 The ``spur`` bench (``bench/spur.py``) measures the VCO's gain and varactor capacitance at
-the corner from a band sweep, then drives the real pump into the real filter from the PFD at
-each lock point (97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net
-charge per reference period is under 0.1 fC, with the filter in place. The ripple's component
-at the reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
+the corner, then drives the real pump into the real filter from the PFD at each lock point
+(97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net charge per
+reference period is under 0.1 fC, with the filter in place. The ripple's component at the
+reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
 20·log10(β/2) at the VCO and 6 dB lower at the I output. The row holds every mismatch
 sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples at tt.
-The following table gives the worst lock point of each sample from that run (divider
-extracted, the other blocks schematic).
+
+The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
+as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
+VPIN give every band's frequency, since 1/f² is linear in the code, and so the band nearest
+each lock frequency. Each of those bands is held with VCTRL 25 mV below its estimated lock
+point for 30 ns, read for 12 ns and stepped 50 mV up. K is the frequency step 2 to 10 ns
+after the VCTRL step, read against a line through the readings before it, and the step's
+charge over 2 ns gives the capacitance on VCTRL. The varactor gates follow such a step through their
+coupling capacitors and return to their references with a time constant near 60 ns, so at
+the reference frequency they hold still and the ripple sees this gain. With the gates
+settled the gain is about 5 % higher (band 7 at tt, 0.80 to 0.85 V: 200 MHz/V 2 to 10 ns
+after the step, 209 to 211 MHz/V 50 to 90 ns after it, from a run held 200 ns before the
+step).
+
+The following table gives the worst lock point of each sample from the sign-off run (divider
+extracted, the other blocks schematic). That run read K and the capacitance from band sweeps
+with VCTRL ramped over the window in 20 ns, which the bench no longer uses.
 
 .. list-table::
    :header-rows: 1
@@ -1184,6 +1199,58 @@ Run alone at each corner with ``signoff sim`` before the divider was drawn (sche
 divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 dBc at slow
 and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulses (401 and
 454 ps) give it the largest ripple (1014 µV).
+
+The following table compares the band sweeps with the stepped run at tt without mismatch,
+each run alone with ``signoff sim`` (divider extracted). At 97.5 MHz the lock frequency lies
+near the middle between bands 7 and 8, and the two forms chose different bands. In the bands
+both chose, the stepped run's K is 6 and 8 % higher and its capacitance within 0.3 %. The
+band sweeps took 8.9 CPU-minutes and the stepped run 2.0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference (MHz)
+     - Band
+     - VCTRL (V)
+     - KVCO (MHz/V)
+     - Capacitance on VCTRL (pF)
+     - Spur at I (dBc)
+   * - 97.5, band sweeps
+     - 8
+     - 0.981
+     - 217.3
+     - 0.989
+     - -68.2
+   * - 97.5, stepped run
+     - 7
+     - 0.825
+     - 210.7
+     - 1.133
+     - -69.3
+   * - 100, band sweeps
+     - 5
+     - 0.859
+     - 217.5
+     - 1.087
+     - -68.9
+   * - 100, stepped run
+     - 5
+     - 0.852
+     - 230.6
+     - 1.090
+     - -68.4
+   * - 102.5, band sweeps
+     - 3
+     - 0.880
+     - 229.1
+     - 1.074
+     - -68.4
+   * - 102.5, stepped run
+     - 3
+     - 0.855
+     - 247.3
+     - 1.077
+     - -67.7
 
 11. Jitter budget
 =================
