@@ -10,7 +10,6 @@ import os
 import resource
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -45,8 +44,8 @@ GAIN_GUESS       = 250e6
 VCO_STOP         = 1e-6
 VCO_PROBES       = ["v(tank)", "v(vctrl)", "i(vctl)"]
 VCO_NAMES        = ["tank", "vctrl", "current"]
-AMP_PROBES       = ["v(tank)", "v(ok)", "v(xamp.pk)", "v(xamp.ref)"]
-AMP_NAMES        = ["tank", "ok", "peak", "reference"]
+AMP_PROBES       = ["v(tank)", "v(xamp.pk)", "v(xamp.ref)"]
+AMP_NAMES        = ["tank", "peak", "reference"]
 LEAST_PERIODS    = 8
 
 # lock decks
