@@ -24,12 +24,13 @@ from model.fit import wire_on_vctrl  # noqa: E402
 
 # VCO run
 # A cell of the bank that turns off leaves its switch nodes to rise through
-# 110 kohm. At tt the frequency then creeps by 12 MHz with a time constant
-# near 8 ns, and a band whose cells turn on shortly after such a change
-# creeps both ways for 20 ns. A reading therefore waits BANK_SETTLE after a
-# band change, and the line through the lower level's readings takes out the
-# slow rest. The top band, reached from the amplitude sweep's band by turning
-# cells on, was within 0.1 MHz after 14 ns.
+# 110 kohm. At tt the frequency then creeps by 10 to 12 MHz with a time
+# constant near 8 ns, and a band whose cells turn on shortly after such a
+# change creeps both ways for 20 ns. A reading therefore waits BANK_SETTLE
+# after a band change, and the line through the lower level's readings takes
+# out the slow rest. The top band, reached from the amplitude sweep's band by
+# turning cells on, was within 0.1 MHz after 14 ns. No reading waits for the
+# varactor references or gates (see vco_at_lock).
 AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
