@@ -26,16 +26,23 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # A cell of the bank that turns off leaves its switch nodes to rise through
 # 110 kohm. At tt the frequency then creeps by 10 to 12 MHz with a time
 # constant near 8 ns, and a band whose cells turn on shortly after such a
-# change creeps both ways for 20 ns. A reading therefore waits BANK_SETTLE
-# after a band change, and the line through the lower level's readings takes
-# out the slow rest. The top band, reached from the amplitude sweep's band by
-# turning cells on, was within 0.1 MHz after 14 ns. No reading waits for the
-# varactor references or gates (see vco_at_lock).
+# change creeps both ways for 20 ns, then on at 0.03 MHz/ns as the gates
+# settle after the swing's change. A band of lock is therefore read
+# BANK_SETTLE after its change (see step_gain for the rest). The bank's ends
+# only choose the bands:
+# the top band, reached from the amplitude sweep's band by turning cells on,
+# was within 0.1 MHz after 14 ns, and the bottom band is read after 30 ns.
+# With the regulated references the gain after a 50 mV step at tt (band 8,
+# 0.80 to 0.85 V, held 200 ns before) was 218 MHz/V at once, 243 after 20 ns,
+# 253 after 50 ns and 254.5 after 90 ns, so the higher level is read
+# STEP_SETTLE after the step.
 AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
-BANK_SETTLE      = 30e-9
+BANK_SETTLE      = 60e-9
+STEP_SETTLE      = 50e-9
 TOP_SETTLE       = 15e-9
+BOTTOM_SETTLE    = 30e-9
 READ_TIME        = 4e-9
 LOW_READS        = 3
 HIGH_READS       = 2
@@ -215,30 +222,28 @@ def window_reading(waves, begin, end, least=LEAST_PERIODS):
 
 
 def step_gain(lows, highs):
-    """Gain (Hz/V) of a VCTRL step, and the frequency at the lower level at the step.
+    """Gain (Hz/V) of a VCTRL step, and the lower level and its frequency.
 
-    lows are readings before the step and highs after it. A line through the
-    lows carries the slow drift of the frequency (the bank's switch nodes,
-    the references) past the step, and each high is read against it.
-    Returns (gain, lower level, frequency there at the first high).
+    lows are readings before the step and highs after it, each against the
+    mean of the lows. At tt the frequency still creeps up at the lows, by
+    0.01 MHz/ns with a time constant near 35 ns, so about 0.3 MHz more
+    reaches the highs and the gain reads about 2 % high. A line through the
+    lows carried the creep on at its rate there and read it about 2 % low.
     """
     rows = np.array([[reading[key] for key in ("time", "frequency", "volts")] for reading in lows + highs], float)
     if len(lows) < 2 or len(highs) < 1 or not np.all(np.isfinite(rows)):
         raise measure.MeasureError("two readings before the step and one after, all finite, are needed")
     times, frequency, volts = rows.T
-    before = slice(0, len(lows))
-    if np.ptp(times[before]) <= 0 or np.any(np.diff(times) <= 0):
+    if np.any(np.diff(times) <= 0):
         raise measure.MeasureError("the readings must follow each other in time")
-    slope, offset = np.polyfit(times[before], frequency[before], 1)
-    low = volts[before].mean()
+    low, base = volts[:len(lows)].mean(), frequency[:len(lows)].mean()
     moved = volts[len(lows):] - low
     if not np.all(np.abs(moved) > 0.005):
         raise measure.MeasureError(f"VCTRL moved by {np.min(np.abs(moved)) * 1e3:.1f} mV at the step: no step")
-    gains = (frequency[len(lows):] - (slope * times[len(lows):] + offset)) / moved
-    gain = float(gains.mean())
+    gain = float(np.mean((frequency[len(lows):] - base) / moved))
     if not gain > 0:
         raise measure.MeasureError(f"the frequency does not rise with VCTRL ({gain / 1e6:.1f} MHz/V)")
-    return gain, float(low), float(slope * times[len(lows)] + offset)
+    return gain, float(low), float(base)
 
 
 def step_capacitance(waves, before, step, span, volts):
@@ -268,11 +273,12 @@ def vco_at_lock(deck, name="vco"):
     One run. The tail codes step up as in the amplitude sweep, and AMP's
     code then holds. The ends of the bank give every band's frequency at
     VPIN, and each band of lock is read at two VCTRL levels around its
-    estimated lock point. The gain is that of the step 2 to 10 ns after it.
-    The varactor gates follow the step through their coupling capacitors and
-    return to their references through 20 kohm with a time constant near
-    60 ns, so they hold still at the reference frequency, and the ripple sees
-    this gain.
+    estimated lock point, the higher one with the gates settled. The gates
+    follow a step through their coupling capacitors and return to their
+    references with a time constant near 20 ns, so at the reference frequency
+    they hold still and the ripple sees about 13 % less gain than this one
+    (218 against 254.5 MHz/V in the run of the comment above), which reads
+    the spur about 1.2 dB high.
     """
     vdd, vpin = deck.vdd, deck.vdd / 2
     sources = Sources(vdd, vpin)
@@ -301,7 +307,7 @@ def vco_at_lock(deck, name="vco"):
 
         # bank ends at VPIN
         now, windows = AMP_END, []
-        for code, settle in ((BANDS - 1, TOP_SETTLE), (0, BANK_SETTLE)):
+        for code, settle in ((BANDS - 1, TOP_SETTLE), (0, BOTTOM_SETTLE)):
             change(BANK, now, code, oscillator.EDGE)
             windows.append((now + settle, now + settle + READ_TIME))
             now = windows[-1][1]
@@ -324,7 +330,7 @@ def vco_at_lock(deck, name="vco"):
             lows = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(LOW_READS)]
             moved = lows[-1][1]
             level(moved, high)
-            begin = moved + CHARGE_TIME
+            begin = moved + STEP_SETTLE
             highs = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(HIGH_READS)]
             plan[code] = {"lows": lows, "highs": highs, "step": moved}
             now = highs[-1][1]

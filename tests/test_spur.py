@@ -296,28 +296,29 @@ def test_window_reading_of_a_known_tank():
         spur.window_reading(vco_waves(volts=lambda t: np.where(t > 5 * NS, np.nan, 0.9)), 4 * NS, 8 * NS)
 
 
-def readings(times, volts, gain=250e6, drift=1e6 / NS, base=3.2e9):
-    return [{"time": time, "volts": level, "frequency": base + drift * time + gain * (level - 0.9)}
-            for time, level in zip(times, volts)]
+def readings(times, volts, gain=250e6, base=3.2e9):
+    return [{"time": time, "volts": level, "frequency": base + gain * (level - 0.9)} for time, level in zip(times, volts)]
 
 
-def test_step_gain_takes_out_the_drift_either_way():
-    lows = readings([30 * NS, 34 * NS, 38 * NS], [0.9] * 3)
+def test_step_gain_either_way():
+    lows = readings([60 * NS, 64 * NS, 68 * NS], [0.899, 0.9, 0.901])
     for level in (0.95, 0.85):
-        highs = readings([42 * NS, 46 * NS], [level] * 2)
+        highs = readings([120 * NS, 124 * NS], [level] * 2)
         gain, low, frequency = spur.step_gain(lows, highs)
         assert gain == pytest.approx(250e6, rel=1e-9)
         assert low == pytest.approx(0.9)
-        assert frequency == pytest.approx(3.2e9 + 42e6)
+        assert frequency == pytest.approx(3.2e9)
+    creeping = [dict(reading, frequency=reading["frequency"] + 1e6) for reading in readings([120 * NS], [0.95])]
+    assert spur.step_gain(lows, creeping)[0] == pytest.approx(270e6, rel=1e-9)
 
 
 def test_step_gain_of_bad_readings_fails():
-    lows = readings([30 * NS, 34 * NS, 38 * NS], [0.9] * 3)
-    highs = readings([42 * NS, 46 * NS], [0.95] * 2)
-    for bad_lows, bad_highs in ((lows[:1], highs), (lows, []), (lows, readings([42 * NS], [0.902])),
-                                (lows, readings([42 * NS], [0.95], gain=-250e6)),
+    lows = readings([60 * NS, 64 * NS, 68 * NS], [0.9] * 3)
+    highs = readings([120 * NS, 124 * NS], [0.95] * 2)
+    for bad_lows, bad_highs in ((lows[:1], highs), (lows, []), (lows, readings([120 * NS], [0.902])),
+                                (lows, readings([120 * NS], [0.95], gain=-250e6)),
                                 (lows, [dict(highs[0], frequency=float("nan"))]),
-                                (lows, readings([36 * NS], [0.95]))):
+                                (lows, readings([66 * NS], [0.95]))):
         with pytest.raises(MeasureError):
             spur.step_gain(bad_lows, bad_highs)
 
