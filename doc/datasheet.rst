@@ -1079,14 +1079,15 @@ The VCO with its loads runs once, paused and resumed from the bench. The tail co
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
 VPIN give every band's frequency, since 1/f² is linear in the code, and so the band nearest
 each lock frequency. Each of those bands is held with VCTRL 25 mV below its estimated lock
-point for 30 ns, read for 12 ns and stepped 50 mV up. K is the frequency step 2 to 10 ns
-after the VCTRL step, read against a line through the readings before it, and the step's
-charge over 2 ns gives the capacitance on VCTRL. The varactor gates follow such a step through their
-coupling capacitors and return to their references with a time constant near 60 ns, so at
-the reference frequency they hold still and the ripple sees this gain. With the gates
-settled the gain is about 5 % higher (band 7 at tt, 0.80 to 0.85 V: 200 MHz/V 2 to 10 ns
-after the step, 209 to 211 MHz/V 50 to 90 ns after it, from a run held 200 ns before the
-step).
+point for 60 ns, read for 12 ns and stepped 50 mV up. K is the frequency step read 50 to
+58 ns after the VCTRL step with the varactor gates settled, and the step's charge over 2 ns
+gives the capacitance on VCTRL. The gates follow a step through their coupling capacitors
+and return to their references with a time constant near 20 ns, so at the reference
+frequency they hold still, and the ripple sees less gain than K. At tt (band 8, 0.80 to
+0.85 V, held 200 ns before the step) the step read 218 MHz/V at once, 243 MHz/V after 20 ns
+and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. The VCO run takes 2.7
+CPU-minutes at tt, most of it in the waits after the band changes and the steps, and the
+bench 3.3.
 
 The following table gives the worst lock point of each sample from the sign-off run (divider
 extracted, the other blocks schematic). That run read K and the capacitance from band sweeps
@@ -1201,10 +1202,11 @@ and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulse
 454 ps) give it the largest ripple (1014 µV).
 
 The following table compares the band sweeps with the stepped run at tt without mismatch,
-each run alone with ``signoff sim`` (divider extracted). At 97.5 MHz the lock frequency lies
-near the middle between bands 7 and 8, and the two forms chose different bands. In the bands
-both chose, the stepped run's K is 6 and 8 % higher and its capacitance within 0.3 %. The
-band sweeps took 8.9 CPU-minutes and the stepped run 2.0.
+each run alone with ``signoff sim`` (divider extracted) on the VCO before its varactor
+references were regulated. At 97.5 MHz the lock frequency lies near the middle between bands
+7 and 8, and the two forms chose different bands. In the bands both chose, the stepped run's
+K is 6 and 8 % higher and its capacitance within 0.3 %. The band sweeps took 8.9
+CPU-minutes and the stepped run 2.0.
 
 .. list-table::
    :header-rows: 1
