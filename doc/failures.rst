@@ -232,8 +232,13 @@ swapped from behavioural models to transistors.
   gate-to-VCTRL voltages, to reach the settled gain without waiting for the gates. At tt it
   gave 110 to 390 MHz/V where the band sweep gave 217 to 229, because the bank's
   switch nodes still crept after each band change and the fit gave that creep to the gates.
-  The gain is now the step's, read against a line through the readings before the step,
-  30 ns after the band change.
+  The gain is now read from a VCTRL step alone, 60 ns after the band change.
+- That run then read the gain 2 to 10 ns after the step, with the gates partly back at their
+  references. On the regulated references at tt (band 8, 0.80 to 0.85 V) that gave 222
+  MHz/V against 254.5 MHz/V with the gates settled, which is now read 50 ns after the step.
+  A line through the readings before the step, meant to carry the bank's creep past it, read
+  the settled gain about 2 % low because the creep decays, so the readings before the step
+  are now averaged.
 - The same run's first varactor capacitance took the current before the VCTRL step over a
   window of 4 ns rather than whole tank periods. The tank's ripple through the varactors
   then read as 9 µA of leakage, and the capacitance as 1.44 pF against 1.09 pF.
