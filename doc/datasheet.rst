@@ -1201,12 +1201,11 @@ divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 d
 and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulses (401 and
 454 ps) give it the largest ripple (1014 µV).
 
-The following table compares the band sweeps with the stepped run at tt without mismatch,
-each run alone with ``signoff sim`` (divider extracted) on the VCO before its varactor
-references were regulated. At 97.5 MHz the lock frequency lies near the middle between bands
-7 and 8, and the two forms chose different bands. In the bands both chose, the stepped run's
-K is 6 and 8 % higher and its capacitance within 0.3 %. The band sweeps took 8.9
-CPU-minutes and the stepped run 2.0.
+The following table compares the band sweeps with the stepped run at tt without mismatch on
+the VCO with regulated varactor references, each with the corner header and extracted divider
+of ``signoff sim``. The band sweeps read K with VCTRL ramped 51 mV/ns, which drags the gates
+along, so their K is 17 to 21 % lower and their lock points 50 mV higher. The capacitance
+agrees within 1 %. The band sweeps took 7.5 CPU-minutes and the stepped run 3.3.
 
 .. list-table::
    :header-rows: 1
@@ -1219,40 +1218,43 @@ CPU-minutes and the stepped run 2.0.
      - Spur at I (dBc)
    * - 97.5, band sweeps
      - 8
-     - 0.981
-     - 217.3
-     - 0.989
-     - -68.2
+     - 0.895
+     - 216.6
+     - 1.108
+     - -69.0
    * - 97.5, stepped run
-     - 7
-     - 0.825
-     - 210.7
-     - 1.133
-     - -69.3
+     - 8
+     - 0.847
+     - 274.6
+     - 1.106
+     - -66.9
    * - 100, band sweeps
-     - 5
-     - 0.859
-     - 217.5
-     - 1.087
-     - -68.9
+     - 6
+     - 0.922
+     - 239.6
+     - 1.081
+     - -67.9
    * - 100, stepped run
-     - 5
-     - 0.852
-     - 230.6
-     - 1.090
-     - -68.4
+     - 6
+     - 0.873
+     - 292.9
+     - 1.071
+     - -66.2
    * - 102.5, band sweeps
-     - 3
-     - 0.880
-     - 229.1
-     - 1.074
-     - -68.4
+     - 4
+     - 0.934
+     - 253.2
+     - 1.073
+     - -67.3
    * - 102.5, stepped run
-     - 3
-     - 0.855
-     - 247.3
-     - 1.077
-     - -67.7
+     - 4
+     - 0.881
+     - 304.3
+     - 1.063
+     - -65.8
+
+With ``signoff sim --samples 2`` the stepped run gave -66.4 and -65.1 dBc for the first two
+mismatch samples, both at 102.5 MHz, in 3.4 and 3.6 CPU-minutes.
 
 11. Jitter budget
 =================
