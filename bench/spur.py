@@ -29,13 +29,13 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # change creeps both ways for 20 ns, then on at 0.03 MHz/ns as the gates
 # settle after the swing's change. A band of lock is therefore read
 # BANK_SETTLE after its change (see step_gain for the rest). The bank's ends
-# only choose the bands:
-# the top band, reached from the amplitude sweep's band by turning cells on,
-# was within 0.1 MHz after 14 ns, and the bottom band is read after 30 ns.
-# With the regulated references the gain after a 50 mV step at tt (band 8,
-# 0.80 to 0.85 V, held 200 ns before) was 218 MHz/V at once, 243 after 20 ns,
-# 253 after 50 ns and 254.5 after 90 ns, so the higher level is read
-# STEP_SETTLE after the step.
+# only choose the bands. The top band, reached from the amplitude sweep's
+# band by turning cells on, was within 0.1 MHz after 14 ns, and the bottom
+# band is read after 30 ns.
+# With the regulated references the gain of a 50 mV step at tt (band 8, 0.80
+# to 0.85 V, held 200 ns before) was 218 MHz/V at once, 243 after 20 ns, 253
+# after 50 ns and 254.5 after 90 ns, so the higher level is read STEP_SETTLE
+# after the step.
 AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
