@@ -1069,14 +1069,30 @@ under mismatch.
 ==================
 
 The ``spur`` bench (``bench/spur.py``) measures the VCO's gain and varactor capacitance at
-the corner from a band sweep, then drives the real pump into the real filter from the PFD at
-each lock point (97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net
-charge per reference period is under 0.1 fC, with the filter in place. The ripple's component
-at the reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
+the corner, then drives the real pump into the real filter from the PFD at each lock point
+(97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net charge per
+reference period is under 0.1 fC, with the filter in place. The ripple's component at the
+reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
 20·log10(β/2) at the VCO and 6 dB lower at the I output. The row holds every mismatch
 sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples at tt.
-The following table gives the worst lock point of each sample from that run (divider
-extracted, the other blocks schematic).
+
+The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
+as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
+VPIN give every band's frequency, since 1/f² is linear in the code, and so the band nearest
+each lock frequency. Each of those bands is held with VCTRL 25 mV below its estimated lock
+point for 60 ns, read for 12 ns and stepped 50 mV up. K is the frequency step read 50 to
+58 ns after the VCTRL step with the varactor gates settled, and the step's charge over 2 ns
+gives the capacitance on VCTRL. The gates follow a step through their coupling capacitors
+and return to their references with a time constant near 20 ns, so at the reference
+frequency they hold still, and the ripple sees less gain than K. At tt (band 8, 0.80 to
+0.85 V, held 200 ns before the step) the step read 218 MHz/V at once, 243 MHz/V after 20 ns
+and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. The VCO run takes 2.7
+CPU-minutes at tt, most of it in the waits after the band changes and the steps, and the
+bench 3.3.
+
+The following table gives the worst lock point of each sample from the sign-off run (divider
+extracted, the other blocks schematic). That run read K and the capacitance from band sweeps
+with VCTRL ramped over the window in 20 ns, which the bench no longer uses.
 
 .. list-table::
    :header-rows: 1
@@ -1185,6 +1201,61 @@ Run alone at each corner with ``signoff sim`` before the divider was drawn (sche
 divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 dBc at slow
 and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulses (401 and
 454 ps) give it the largest ripple (1014 µV).
+
+The following table compares the band sweeps with the stepped run at tt without mismatch on
+the VCO with regulated varactor references, each with the corner header and extracted divider
+of ``signoff sim``. The band sweeps read K with VCTRL ramped 51 mV/ns, which drags the gates
+along, so their K is 17 to 21 % lower and their lock points 50 mV higher. The capacitance
+agrees within 1 %. The band sweeps took 7.5 CPU-minutes and the stepped run 3.3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reference (MHz)
+     - Band
+     - VCTRL (V)
+     - KVCO (MHz/V)
+     - Capacitance on VCTRL (pF)
+     - Spur at I (dBc)
+   * - 97.5, band sweeps
+     - 8
+     - 0.895
+     - 216.6
+     - 1.108
+     - -69.0
+   * - 97.5, stepped run
+     - 8
+     - 0.847
+     - 274.6
+     - 1.106
+     - -66.9
+   * - 100, band sweeps
+     - 6
+     - 0.922
+     - 239.6
+     - 1.081
+     - -67.9
+   * - 100, stepped run
+     - 6
+     - 0.873
+     - 292.9
+     - 1.071
+     - -66.2
+   * - 102.5, band sweeps
+     - 4
+     - 0.934
+     - 253.2
+     - 1.073
+     - -67.3
+   * - 102.5, stepped run
+     - 4
+     - 0.881
+     - 304.3
+     - 1.063
+     - -65.8
+
+With ``signoff sim --samples 2`` the stepped run gave -66.4 and -65.1 dBc for the first two
+mismatch samples, both at 102.5 MHz, in 3.4 and 3.6 CPU-minutes.
 
 11. Jitter budget
 =================
