@@ -10,32 +10,37 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import corner, measure, oscillator  # noqa: E402
+from bench import corner, measure, staircase  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
 from bench.vco import iq_phase, other_end  # noqa: E402
 from model.design import held_code  # noqa: E402
 
 CENTRE = 3.2e9
-SWEEP = (1.2e9, 7.2e9)
-GRID_STEP = 0.25e9
-OUTER = (0.3e9, 0.6e9, 0.9e9)
+BELOW = (2.8e9, 2.0e9, 1.4e9, 1.0e9, 0.7e9, 0.5e9, 0.3e9)
+ABOVE = (3.6e9, 4.8e9, 6.0e9, 7.2e9)
 RESOLUTION = 25e6
 SOURCE_OHMS = 15
 STEPS_PER_CYCLE = 50
 RETRY_STEPS_PER_CYCLE = (50, 55, 45)
-SETTLE = 4e-9
 COUNT_CYCLES = 32
 PERIOD_SPREAD = 0.25
 PERIOD_DRIFT = 2e-3
-IQ_STEPS_PER_CYCLE = 100
-IQ_SETTLE = 10e-9
 IQ_CYCLES = 20
+
+# From the kick, both outputs kept every period within the spread after 0.6 ns
+# at 3.2 GHz, 0.9 ns at 0.75 GHz, 1.0 ns at 4.2 GHz and 0.8 ns at 7.2 GHz (tt).
+SETTLE = 2e-9
+
+# The I-to-Q phase still drifts after the kick: 90.43, 90.36 and 90.25 deg read
+# from 2, 5 and 10 ns (tt), so the reading keeps its 10 ns. Against 100 steps a
+# cycle, 50 moved it by under 0.005 deg.
+IQ_STEPS_PER_CYCLE = 50
+IQ_SETTLE = 10e-9
 PROBES = ("xdiv2.xmaster.gload", "xdiv2.xmaster_gload")
 
 
@@ -188,27 +193,6 @@ def both_divide(waves, frequency, level, start):
     return all(divides(measure.crossings(*waves[name], level, "rise"), 1 / frequency, start) for name in ("i", "q"))
 
 
-def contiguous_range(passed, centre=CENTRE):
-    """(lowest pass, next fail below or None, highest pass, next fail above or None) around centre.
-
-    passed maps each frequency run to whether it divided; None marks a sweep end.
-    """
-    if centre not in passed:
-        raise measure.MeasureError(f"no run at {centre / 1e9:g} GHz")
-    if not passed[centre]:
-        raise measure.MeasureError(f"the divider does not divide at {centre / 1e9:g} GHz")
-    ordered = sorted(passed)
-    middle = ordered.index(centre)
-    low = high = middle
-    while low > 0 and passed[ordered[low - 1]]:
-        low -= 1
-    while high < len(ordered) - 1 and passed[ordered[high + 1]]:
-        high += 1
-    below = ordered[low - 1] if low > 0 else None
-    above = ordered[high + 1] if high < len(ordered) - 1 else None
-    return ordered[low], below, ordered[high], above
-
-
 def halves(bracket):
     """Midpoint of an end's (pass, fail) bracket, or None once it is closed or at the sweep's end."""
     passing, failing = bracket
@@ -271,25 +255,25 @@ def swing(deck, temp):
 
     Returns (code here, code at the other end, differential peak (V), tank common mode (V)).
     """
-    with ThreadPoolExecutor(2) as pool:
-        here = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", temp=temp, margin=True, common=True)
-        there = pool.submit(oscillator.amplitude_sweep, deck, "amplitude_other", temp=other_end(temp), margin=True)
-        return held_swing(here.result(), there.result())
+    here = staircase.staircase(deck, "amplitude", temp=temp, common=True)
+    there = staircase.staircase(deck, "amplitude_other", temp=other_end(temp))
+    return held_swing(here, there)
 
 
 def held_swing(here, there):
     """(code here, code at the other end, swing, common mode) of the held code with less swing here.
 
-    here holds (swing, OK, margin, common mode) and there (swing, OK, margin)
-    for each tail code. AMP keeps the code that it chose at start-up, perhaps
-    at the other temperature end, so the divider must work with either code here.
+    here holds (swing, margin, common mode) and there (swing, margin) for
+    each tail code. AMP keeps the code that it chose at start-up, perhaps at
+    the other temperature end, so the divider must work with either code here.
     """
-    if len(here) != 8 or len(there) != 8 or any(len(entry) != 4 for entry in here):
-        raise measure.MeasureError("swing, OK, margin and common mode for each of the 8 tail codes are needed here")
-    code = held_code([entry[2] for entry in here])
-    code_other = held_code([entry[2] for entry in there])
+    if len(here) != 8 or len(there) != 8 or any(len(entry) != 3 for entry in here) or \
+            any(len(entry) < 2 for entry in there):
+        raise measure.MeasureError("swing, margin and common mode for each of the 8 tail codes are needed here")
+    code = held_code([entry[1] for entry in here])
+    code_other = held_code([entry[1] for entry in there])
     level = min(here[code], here[code_other], key=lambda entry: entry[0])
-    return code, code_other, level[0], level[3]
+    return code, code_other, level[0], level[2]
 
 
 def sweep(deck, name, common, amplitude, frequencies):
@@ -344,38 +328,44 @@ def centre(deck, common, amplitude, probe):
     return passed, phase, loads
 
 
-def grid():
-    count = int(round((SWEEP[1] - SWEEP[0]) / GRID_STEP))
-    points = [round(SWEEP[0] + GRID_STEP * number, 3) for number in range(count + 1)]
-    return sorted(list(OUTER) + [point for point in points if abs(point - CENTRE) > 1])
+def next_tone(walk, bracket):
+    """The side's next tone: the next of its walk while every tone so far passed, else the bracket's midpoint."""
+    passing, failing = bracket
+    if failing is None:
+        beyond = [tone for tone in walk if abs(tone - CENTRE) > abs(passing - CENTRE)]
+        return beyond[0] if beyond else None
+    return halves(bracket)
 
 
-def divide_range(deck, common, amplitude, probe):
-    """Each end's (pass, fail) bracket of the range around CENTRE, and CENTRE's phase and load levels.
+def search(run):
+    """Each end's (pass, fail) bracket of the range around CENTRE; a fail of None marks the sweep's end.
 
-    A fail of None marks the sweep's end.
+    Each side walks out from CENTRE through its tones until one fails, then
+    bisects that step. run(name, tones) gives whether each tone divides, and
+    gets the next tone of both sides at once.
     """
-    points = grid()
-    with ThreadPoolExecutor(2) as pool:
-        at_centre = pool.submit(centre, deck, common, amplitude, probe)
-        below = pool.submit(sweep, deck, "below", common, amplitude, [f for f in points if f < CENTRE])
-        above = pool.submit(sweep, deck, "above", common, amplitude, [f for f in points if f > CENTRE])
-        centre_passed, phase, loads = at_centre.result()
-        passed = {CENTRE: centre_passed, **below.result(), **above.result()}
-    low, low_fail, high, high_fail = contiguous_range(passed)
-
-    # bisect both ends, side by side
-    ends = {"low": (low, low_fail), "high": (high, high_fail)}
+    walks = {"low": BELOW, "high": ABOVE}
+    ends = {"low": (CENTRE, None), "high": (CENTRE, None)}
     rounds = 0
-    with ThreadPoolExecutor(2) as pool:
-        while any(halves(bracket) is not None for bracket in ends.values()):
-            runs = {side: pool.submit(sweep, deck, f"{side}_{rounds}", common, amplitude, [halves(bracket)])
-                    for side, bracket in ends.items() if halves(bracket) is not None}
-            for side, run in runs.items():
-                point = halves(ends[side])
-                ends[side] = narrowed(ends[side], point, run.result()[point])
-            rounds += 1
-    return ends, (phase, loads)
+    while True:
+        tones = {side: next_tone(walks[side], bracket) for side, bracket in ends.items()}
+        tones = {side: tone for side, tone in tones.items() if tone is not None}
+        if not tones:
+            return ends
+        passed = run(f"tones_{rounds}", list(tones.values()))
+        if set(passed) != set(tones.values()):
+            raise measure.MeasureError(f"the run gave {sorted(passed)} for the tones {sorted(tones.values())}")
+        for side, tone in tones.items():
+            passing, failing = ends[side]
+            if failing is None:
+                ends[side] = (tone, None) if passed[tone] else (passing, tone)
+            else:
+                ends[side] = narrowed(ends[side], tone, passed[tone])
+        rounds += 1
+
+
+def divide_range(deck, common, amplitude):
+    return search(lambda name, tones: sweep(deck, name, common, amplitude, tones))
 
 
 def main():
@@ -400,13 +390,13 @@ def main():
     # tone only; the range rows are judged on the nominal run.
     begun = time.monotonic()
     ranges = {}
+    passed, phase, loads = centre(deck, common, amplitude, probe)
+    if not passed:
+        raise BenchError(f"no division by 2 at {CENTRE / 1e9:g} GHz")
     if os.environ.get("SIGNOFF_SEED"):
-        passed, phase, loads = centre(deck, common, amplitude, probe)
-        if not passed:
-            raise BenchError(f"no division by 2 at {CENTRE / 1e9:g} GHz")
         print("mismatch sample: centre tone only, no range sweep")
     else:
-        ends, (phase, loads) = divide_range(deck, common, amplitude, probe)
+        ends = divide_range(deck, common, amplitude)
         (low, low_fail), (high, high_fail) = ends["low"], ends["high"]
         ranges = {"f_low_ghz": low / 1e9, "f_high_ghz": high / 1e9,
                   "low_at_sweep_end": int(low_fail is None), "high_at_sweep_end": int(high_fail is None)}
@@ -436,7 +426,8 @@ def main():
     for name, value in seconds.items():
         print(f"run_{name}_s = {value:.1f}")
     print(f"run_total_s = {time.monotonic() - started:.1f}")
-    print(f"run_cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"run_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from bench import div, oscillator
+from bench import div, oscillator, staircase
 from bench.deck import ROOT, BenchError
 from bench.measure import MeasureError
 
@@ -78,24 +78,49 @@ def test_count_window_is_whole_cycles():
 # Contiguous range and bisection
 # ------------------------------------------------------------------------------
 
-def test_range_around_the_centre():
-    passed = {2.6e9: False, 2.8e9: True, 3.0e9: True, 3.2e9: True, 3.4e9: True, 3.6e9: False, 3.8e9: True}
-    expected = (2.8e9, 2.6e9, 3.4e9, 3.6e9)
-    assert div.contiguous_range(passed) == expected
-    assert div.contiguous_range(dict(reversed(list(passed.items())))) == expected
+def oracle(low, high, calls=None):
+    """A run of tones that divides from low to high, noting each run's tones."""
+    def run(name, tones):
+        if calls is not None:
+            calls.append(list(tones))
+        return {tone: low <= tone <= high for tone in tones}
+    return run
 
 
-def test_range_stops_at_a_gap_and_at_the_sweep_ends():
-    passed = {2.0e9: True, 2.2e9: False, 2.4e9: True, 3.2e9: True, 4.6e9: True}
-    assert div.contiguous_range(passed) == (2.4e9, 2.2e9, 4.6e9, None)
-    assert div.contiguous_range({2.0e9: True, 3.2e9: True}) == (2.0e9, None, 3.2e9, None)
+def test_search_walks_out_and_bisects_each_end():
+    calls = []
+    ends = div.search(oracle(0.731e9, 6.184e9, calls))
+    assert ends["low"] == (pytest.approx(0.7375e9), pytest.approx(0.71875e9))
+    assert ends["high"] == (pytest.approx(6.16875e9), pytest.approx(6.1875e9))
+    # both sides' next tones share a run, the low side's walk first
+    assert calls[0] == [div.BELOW[0], div.ABOVE[0]]
+    assert all(len(tones) <= 2 for tones in calls)
 
 
-def test_range_needs_a_dividing_centre():
+def test_search_stops_at_the_sweep_ends():
+    ends = div.search(oracle(0.1e9, 9e9))
+    assert ends == {"low": (div.BELOW[-1], None), "high": (div.ABOVE[-1], None)}
+
+
+def test_search_stops_at_the_first_gap():
+    # fails at 2.0 GHz but divides again from 1.4 GHz down: the range ends above 2.0
+    run = oracle(0.5e9, 4.0e9)
+    ends = div.search(lambda name, tones: {tone: passed and tone != 2.0e9 for tone, passed in run(name, tones).items()})
+    assert ends["low"][1] is not None and 2.0e9 <= ends["low"][1] < 2.0e9 + div.RESOLUTION + 1
+    assert ends["low"][0] - ends["low"][1] <= div.RESOLUTION
+
+
+def test_search_needs_every_tone():
     with pytest.raises(MeasureError):
-        div.contiguous_range({3.0e9: True, 3.2e9: False, 3.4e9: True})
-    with pytest.raises(MeasureError):
-        div.contiguous_range({3.0e9: True, 3.4e9: True})
+        div.search(lambda name, tones: {tones[0]: True})
+
+
+def test_next_tone_walks_then_halves():
+    assert div.next_tone(div.BELOW, (div.CENTRE, None)) == div.BELOW[0]
+    assert div.next_tone(div.BELOW, (div.BELOW[2], None)) == div.BELOW[3]
+    assert div.next_tone(div.ABOVE, (div.ABOVE[-1], None)) is None
+    assert div.next_tone(div.ABOVE, (3.6e9, 4.8e9)) == pytest.approx(4.2e9)
+    assert div.next_tone(div.BELOW, (1.0e9, 0.98e9)) is None
 
 
 def test_bisection_closes_each_end():
@@ -119,13 +144,10 @@ def test_bisection_rejects_a_point_outside():
         div.narrowed((2.8e9, 2.6e9), 2.9e9, True)
 
 
-def test_grid_spans_the_sweep_without_the_centre():
-    points = div.grid()
-    inner = [point for point in points if div.SWEEP[0] <= point <= div.SWEEP[1]]
-    assert inner[0] == div.SWEEP[0] and inner[-1] == div.SWEEP[1]
-    assert div.CENTRE not in points
-    assert len(inner) == int(round((div.SWEEP[1] - div.SWEEP[0]) / div.GRID_STEP))
-    assert points == sorted(set(points)) and min(points) < div.SWEEP[0]
+def test_walks_run_out_from_the_centre_past_the_limits():
+    assert div.BELOW[0] == 2.8e9 and div.ABOVE[0] == 3.6e9
+    assert list(div.BELOW) == sorted(div.BELOW, reverse=True) and list(div.ABOVE) == sorted(div.ABOVE)
+    assert div.BELOW[-1] == 0.3e9 and div.ABOVE[-1] == 7.2e9
 
 
 # ------------------------------------------------------------------------------
@@ -235,7 +257,7 @@ def test_common_mode_of_a_code_window():
 
 def levels(first, common=None):
     """Tail codes with swing 0.1 V a code and a margin that turns positive at code first."""
-    entries = [(0.1 * (code + 1), 0.0, 0.01 * (code - first) + 0.005) for code in range(8)]
+    entries = [(0.1 * (code + 1), 0.01 * (code - first) + 0.005) for code in range(8)]
     return [entry + (common + 0.01 * code,) for code, entry in enumerate(entries)] if common else entries
 
 
@@ -255,3 +277,18 @@ def test_held_swing_needs_every_code():
         div.held_swing(levels(4), levels(2))
     with pytest.raises(MeasureError):
         div.held_swing(levels(4, 0.9), levels(2)[:7])
+    with pytest.raises(MeasureError):
+        div.held_swing(levels(4, 0.9), [(0.1,)] * 8)
+
+
+# ------------------------------------------------------------------------------
+# Staircase run
+# ------------------------------------------------------------------------------
+
+def test_staircase_run_covers_the_last_code():
+    last_end = staircase.START_UP + 7 * staircase.DWELL
+    assert last_end < staircase.stop_time() <= last_end + 3 * staircase.STEP
+    body = staircase.staircase_body("amplitude", 1.8, 0.9, 125, True)
+    assert "option temp=125" in body and "v(ckp) v(ckn)" in body
+    assert f"tran {staircase.STEP}" in body
+    assert "save v(tank) v(xamp.pk) v(xamp.ref)\n" in staircase.staircase_body("amplitude", 1.8, 0.9, None, False)
