@@ -23,7 +23,9 @@ from model.design import held_code  # noqa: E402
 CENTRE = 3.2e9
 BELOW = (2.8e9, 2.0e9, 1.4e9, 1.0e9, 0.7e9, 0.5e9, 0.3e9)
 ABOVE = (3.6e9, 4.8e9, 6.0e9, 7.2e9)
-RESOLUTION = 25e6
+# Near both ends of the range, passes and fails alternate from one tone to the
+# next 25 to 50 MHz away (tt and slow), so the ends are closed to 50 MHz.
+RESOLUTION = 50e6
 SOURCE_OHMS = 15
 STEPS_PER_CYCLE = 50
 RETRY_STEPS_PER_CYCLE = (50, 55, 45)

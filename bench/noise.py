@@ -13,15 +13,15 @@ leaf blocks from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR.
 
 import argparse
 import os
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, measure, oscillator  # noqa: E402
+from bench import characterise, measure, oscillator, staircase  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
 from model.design import F_REF, held_code  # noqa: E402
 from model import fit  # noqa: E402
@@ -38,7 +38,10 @@ KICK_SETTLE = 60e-9
 KICKS = 24
 KICK_CHARGE = 20e-15
 KICK_RISE = 3e-12
-KICK_SPACING = 20 + (3 - np.sqrt(5)) / 2
+# Each kick's fit takes 8 edges before it and 8 after 8 of recovery, so the next
+# kick's edges before it may be the fit's edges after the last one.
+KICK_SPACING = 16 + (3 - np.sqrt(5)) / 2
+KICK_TAIL = 17
 KICK_STEP = 2e-12
 ISF_GRID = 96
 
@@ -327,7 +330,7 @@ wrdata isf.txt v(tank)
 def isf(deck, vctrl, code, band, period):
     """(phases, Gamma / q_max in rad/C) of the tank for a differential charge."""
     kicks = kick_times(period)
-    stop = kicks[-1] + (KICK_SPACING - 2) * period
+    stop = kicks[-1] + KICK_TAIL * period
     deck.run("isf", isf_body(deck.vdd, vctrl, code, band, kicks, stop))
     waves = measure.read_wrdata(deck.folder / "isf.txt", ["tank"])
     edges = measure.crossings(*waves["tank"], 0.0, "rise")
@@ -392,37 +395,24 @@ def tail_noise(deck, vctrl, code, band, points):
 # ------------------------------------------------------------------------------
 
 def measure_all(deck):
-    """Every simulation of the budget, two at a time."""
+    """Every simulation of the budget, one after another."""
     vpin = round(deck.vdd / 2, 6)
+    levels = staircase.staircase(deck, "amplitude")
+    code = held_code([margin for _, margin in levels])
+    pump = characterise.pump_and_filter(deck, characterise.GRID)
+    width = characterise.reset_width(deck)
+    frequency, currents = pump_noise(deck, vpin)
+    band, _ = band_ends(deck, vpin, code)
+    div_delay = characterise.divider_delay(deck, levels[code][0])
 
-    def pump_chain():
-        return (characterise.pump_and_filter(deck, characterise.GRID), characterise.reset_width(deck),
-                pump_noise(deck, vpin))
-
-    def noise_chain(code, band, vco, carrier):
-        return (tank_noise(deck, vpin, code, band, vco["points"], carrier),
-                tail_noise(deck, vpin, code, band, vco["points"]))
-
-    # two workers, so never more than two ngspice runs at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
-        pumped = pool.submit(pump_chain)
-        levels = amplitude.result()
-        code = held_code([entry[2] for entry in levels])
-        chosen = pool.submit(band_ends, deck, vpin, code)
-        delay = pool.submit(characterise.divider_delay, deck, levels[code][0])
-        band, carrier = chosen.result()
-
-        # the kicks are timed from the period that the base run measures in the band
-        runs = [pool.submit(sensitivity_run, deck, name, vpin, code, band, **steps)
-                for name, steps in (("base", {}), ("vctrl_step", {"vctrl_step": VCTRL_STEP}),
-                                    ("tail_step", {"tail_step": TAIL_STEP}))]
-        vco = vco_sensitivities(*(run.result() for run in runs))
-        kicked = pool.submit(isf, deck, vpin, code, band, 1 / vco["frequency"])
-        chain = pool.submit(noise_chain, code, band, vco, vco["frequency"])
-        (pump, width, (frequency, currents)), div_delay = pumped.result(), delay.result()
-        (tank, unread_names), tail = chain.result()
-        phases, gamma = kicked.result()
+    # the kicks are timed from the period that the base run measures in the band
+    runs = [sensitivity_run(deck, name, vpin, code, band, **steps)
+            for name, steps in (("base", {}), ("vctrl_step", {"vctrl_step": VCTRL_STEP}),
+                                ("tail_step", {"tail_step": TAIL_STEP}))]
+    vco = vco_sensitivities(*runs)
+    phases, gamma = isf(deck, vpin, code, band, 1 / vco["frequency"])
+    tank, unread_names = tank_noise(deck, vpin, code, band, vco["points"], vco["frequency"])
+    tail = tail_noise(deck, vpin, code, band, vco["points"])
     return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
             "pump_frequency": frequency, "currents": currents, "vco": vco, "tank": tank, "tail": tail,
             "phases": phases, "gamma": gamma, "carrier": vco["frequency"], "unread": unread_names}
@@ -529,7 +519,9 @@ def main():
     if args.plot:
         plot(folder / "phase_noise.png", frequency, spectra,
              f"phase noise by source, {args.corner}, schematic (estimate), {total * 1e12:.2f} ps rms")
-    print(f"# {time.monotonic() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"run_total_s = {time.monotonic() - started:.1f}")
+    print(f"run_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

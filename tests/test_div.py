@@ -90,8 +90,8 @@ def oracle(low, high, calls=None):
 def test_search_walks_out_and_bisects_each_end():
     calls = []
     ends = div.search(oracle(0.731e9, 6.184e9, calls))
-    assert ends["low"] == (pytest.approx(0.7375e9), pytest.approx(0.71875e9))
-    assert ends["high"] == (pytest.approx(6.16875e9), pytest.approx(6.1875e9))
+    assert ends["low"] == (pytest.approx(0.7375e9), pytest.approx(0.7e9))
+    assert ends["high"] == (pytest.approx(6.15e9), pytest.approx(6.1875e9))
     # both sides' next tones share a run, the low side's walk first
     assert calls[0] == [div.BELOW[0], div.ABOVE[0]]
     assert all(len(tones) <= 2 for tones in calls)
@@ -120,7 +120,7 @@ def test_next_tone_walks_then_halves():
     assert div.next_tone(div.BELOW, (div.BELOW[2], None)) == div.BELOW[3]
     assert div.next_tone(div.ABOVE, (div.ABOVE[-1], None)) is None
     assert div.next_tone(div.ABOVE, (3.6e9, 4.8e9)) == pytest.approx(4.2e9)
-    assert div.next_tone(div.BELOW, (1.0e9, 0.98e9)) is None
+    assert div.next_tone(div.BELOW, (1.0e9, 0.95e9)) is None
 
 
 def test_bisection_closes_each_end():
@@ -129,13 +129,13 @@ def test_bisection_closes_each_end():
     while div.halves(bracket) is not None:
         point = div.halves(bracket)
         bracket = div.narrowed(bracket, point, point >= 2.63e9)
-    assert bracket == (2.65e9, 2.625e9)
+    assert bracket == (2.65e9, 2.6e9)
     # high end: the divider works below 3.71 GHz
     bracket = (3.6e9, 3.8e9)
     while div.halves(bracket) is not None:
         point = div.halves(bracket)
         bracket = div.narrowed(bracket, point, point <= 3.71e9)
-    assert bracket == (3.7e9, 3.725e9)
+    assert bracket == (3.7e9, 3.75e9)
     assert div.halves((4.6e9, None)) is None
 
 
