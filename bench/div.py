@@ -21,8 +21,10 @@ from bench.vco import iq_phase, other_end  # noqa: E402
 from model.design import held_code  # noqa: E402
 
 CENTRE = 3.2e9
-BELOW = (2.8e9, 2.0e9, 1.4e9, 1.0e9, 0.7e9, 0.5e9, 0.3e9)
-ABOVE = (3.6e9, 4.8e9, 6.0e9, 7.2e9)
+# A failing band can lie inside the range (4.2 GHz at fast, 1.0 to 1.13 GHz at tt,
+# 1.0 to 1.05 GHz at slow), so the walks step by about 0.4 GHz near the centre.
+BELOW = (2.8e9, 2.4e9, 2.0e9, 1.7e9, 1.4e9, 1.2e9, 1.0e9, 0.8e9, 0.6e9, 0.45e9, 0.3e9)
+ABOVE = (3.6e9, 4.0e9, 4.4e9, 4.8e9, 5.4e9, 6.0e9, 6.6e9, 7.2e9)
 # Near both ends of the range, passes and fails alternate from one tone to the
 # next 25 to 50 MHz away (tt and slow), so the ends are closed to 50 MHz.
 RESOLUTION = 50e6

@@ -90,7 +90,7 @@ def oracle(low, high, calls=None):
 def test_search_walks_out_and_bisects_each_end():
     calls = []
     ends = div.search(oracle(0.731e9, 6.184e9, calls))
-    assert ends["low"] == (pytest.approx(0.7375e9), pytest.approx(0.7e9))
+    assert ends["low"] == (pytest.approx(0.75e9), pytest.approx(0.7e9))
     assert ends["high"] == (pytest.approx(6.15e9), pytest.approx(6.1875e9))
     # both sides' next tones share a run, the low side's walk first
     assert calls[0] == [div.BELOW[0], div.ABOVE[0]]

@@ -288,3 +288,16 @@ def test_band_between_the_ends():
     assert bench.band_between(lowest, highest, 2e9)[0] == 15
     with pytest.raises(BenchError):
         bench.band_between(highest, lowest, wanted)
+
+
+def test_kicks_at_the_bench_spacing_each_read_their_own_shift():
+    # each kick's edges before it are the last kick's edges after its recovery
+    charge = 20e-15
+    kicks = bench.kick_times(PERIOD)
+    shifts = 0.01 * np.sin(2 * np.pi * np.arange(bench.KICKS) / 7) + 0.002
+    count = int((kicks[-1] + bench.KICK_TAIL * PERIOD) / PERIOD)
+    phases, gamma = noise.sensitivity(kicked_edges(kicks, shifts, count), kicks, charge)
+    order = np.argsort(((kicks - 5e-12) / PERIOD) % 1)
+    assert gamma == pytest.approx(shifts[order] / charge, rel=1e-6)
+    with pytest.raises(BenchError):
+        noise.sensitivity(kicked_edges(kicks, shifts, count - 2), kicks, charge)
