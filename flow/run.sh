@@ -6,7 +6,10 @@ set -euo pipefail
 
 here="$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)"
 work="$(realpath -m "${1:-$here/../build/flow}")"
-cores="${FLOW_CORES:-$(nproc)}"
+# One core unless FLOW_CORES says otherwise. With 8 threads on a busy machine the
+# flow took 1183 CPU-s (605 of them in global placement) against 530 on one core,
+# and every stage's database had the same checksum.
+cores="${FLOW_CORES:-1}"
 
 : "${FLOW_HOME:?FLOW_HOME must point at ORFS flow/}"
 : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
