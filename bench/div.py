@@ -22,9 +22,11 @@ from model.design import held_code  # noqa: E402
 
 CENTRE = 3.2e9
 # A failing band can lie inside the range (4.2 GHz at fast, 1.0 to 1.13 GHz at tt,
-# 1.0 to 1.05 GHz at slow), so the walks step by about 0.4 GHz near the centre.
-BELOW = (2.8e9, 2.4e9, 2.0e9, 1.7e9, 1.4e9, 1.2e9, 1.0e9, 0.8e9, 0.6e9, 0.45e9, 0.3e9)
-ABOVE = (3.6e9, 4.0e9, 4.4e9, 4.8e9, 5.4e9, 6.0e9, 6.6e9, 7.2e9)
+# 1.0 to 1.05 GHz at slow) and 4.0 and 4.4 GHz both passed at fast, so the walks
+# step by 0.3 GHz from the limits to the ends seen so far.
+BELOW = (2.8e9, 2.5e9, 2.2e9, 1.9e9, 1.6e9, 1.3e9, 1.0e9, 0.8e9, 0.6e9, 0.45e9, 0.3e9)
+ABOVE = (3.6e9, 3.9e9, 4.2e9, 4.5e9, 4.8e9, 5.4e9, 6.0e9, 6.6e9, 7.2e9)
+
 # Near both ends of the range, passes and fails alternate from one tone to the
 # next 25 to 50 MHz away (tt and slow), so the ends are closed to 50 MHz.
 RESOLUTION = 50e6

@@ -103,11 +103,13 @@ def test_search_stops_at_the_sweep_ends():
 
 
 def test_search_stops_at_the_first_gap():
-    # fails at 2.0 GHz but divides again from 1.4 GHz down: the range ends above 2.0
+    # the third tone below fails and the walk's later tones pass: the range ends above it
+    gap = div.BELOW[2]
     run = oracle(0.5e9, 4.0e9)
-    ends = div.search(lambda name, tones: {tone: passed and tone != 2.0e9 for tone, passed in run(name, tones).items()})
-    assert ends["low"][1] is not None and 2.0e9 <= ends["low"][1] < 2.0e9 + div.RESOLUTION + 1
-    assert ends["low"][0] - ends["low"][1] <= div.RESOLUTION
+    ends = div.search(lambda name, tones: {tone: passed and tone != gap for tone, passed in run(name, tones).items()})
+    assert ends["low"][1] == pytest.approx(gap)
+    assert 0 < ends["low"][0] - gap <= div.RESOLUTION
+    assert ends["high"] == (pytest.approx(3.975e9), pytest.approx(4.0125e9))
 
 
 def test_search_needs_every_tone():
