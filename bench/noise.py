@@ -34,7 +34,6 @@ ENDS_SETTLE = 70e-9
 ENDS_HOLD = 20e-9
 ENDS_READ = 10e-9
 
-KICK_SETTLE = 60e-9
 KICKS = 24
 KICK_CHARGE = 20e-15
 KICK_RISE = 3e-12
@@ -42,7 +41,7 @@ KICK_RISE = 3e-12
 # kick's edges before it may be the fit's edges after the last one.
 KICK_SPACING = 16 + (3 - np.sqrt(5)) / 2
 KICK_TAIL = 17
-KICK_STEP = 2e-12
+KICK_DELAY = 1e-9
 ISF_GRID = 96
 
 SETTLE = 80e-9
@@ -212,16 +211,21 @@ def band_ends(deck, vctrl, code):
 # VCO: sensitivities from one transient
 # ------------------------------------------------------------------------------
 
-def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0):
-    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end."""
-    stop = SETTLE + SENSE_TIME
+def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0, kicks=None, stop=None):
+    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end.
+
+    kicks, if given, are the charge kicks' centres and stop the run's end.
+    """
+    stop = SETTLE + SENSE_TIME if stop is None else stop
     ramp = f"pwl(0 {vctrl} {SETTLE:.6e} {vctrl} {SETTLE + EDGE:.6e} {vctrl + vctrl_step} {stop:.6e} {vctrl + vctrl_step})"
     tail = f"pwl(0 0 {SETTLE:.6e} 0 {SETTLE + EDGE:.6e} {tail_step} {stop:.6e} {tail_step})"
     probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl)"
+    # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
+    kick = "" if kicks is None else f"Ikick   ckn ckp {kick_pwl(kicks)}\n"
     # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
     return oscillator.oscillator_circuit(vdd, ramp, code, band) + f"""
 Istep   xvco.tail 0 {tail}
-.control
+{kick}.control
 save {probes}
 tran {SENSE_STEP} {stop:.6e} 0 {SENSE_STEP}
 wrdata {name}.txt {probes}
@@ -297,13 +301,13 @@ def vco_sensitivities(base, vctrl_run, tail_run):
 # ------------------------------------------------------------------------------
 
 def kick_times(period):
-    """Kick centres KICK_SPACING periods apart.
+    """Kick centres KICK_SPACING periods apart, from KICK_DELAY after the sense window.
 
     The fraction of a period is the golden section, so the kicks' phases
     spread over the cycle even when the tank runs a couple of per mille off
     the period given.
     """
-    return KICK_SETTLE + np.arange(KICKS) * KICK_SPACING * period
+    return SETTLE + SENSE_TIME + KICK_DELAY + np.arange(KICKS) * KICK_SPACING * period
 
 
 def kick_pwl(times, charge=KICK_CHARGE, rise=KICK_RISE):
@@ -315,24 +319,13 @@ def kick_pwl(times, charge=KICK_CHARGE, rise=KICK_RISE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def isf_body(vdd, vctrl, code, band, kicks, stop):
-    # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
-    return oscillator.oscillator_circuit(vdd, vctrl, code, band) + f"""
-Ikick   ckn ckp {kick_pwl(kicks)}
-.control
-save v(tank)
-tran {KICK_STEP} {stop:.6e} 0 {KICK_STEP}
-wrdata isf.txt v(tank)
-.endc
-"""
+def kick_stop(kicks, period):
+    """End of the kicked run: the last kick's fit edges and one to spare."""
+    return kicks[-1] + KICK_TAIL * period
 
 
-def isf(deck, vctrl, code, band, period):
-    """(phases, Gamma / q_max in rad/C) of the tank for a differential charge."""
-    kicks = kick_times(period)
-    stop = kicks[-1] + KICK_TAIL * period
-    deck.run("isf", isf_body(deck.vdd, vctrl, code, band, kicks, stop))
-    waves = measure.read_wrdata(deck.folder / "isf.txt", ["tank"])
+def isf(waves, kicks):
+    """(phases, Gamma / q_max in rad/C) of the tank for a differential charge, from the kicked run."""
     edges = measure.crossings(*waves["tank"], 0.0, "rise")
     return noise.sensitivity(edges, kicks, KICK_CHARGE)
 
@@ -402,15 +395,17 @@ def measure_all(deck):
     pump = characterise.pump_and_filter(deck, characterise.GRID)
     width = characterise.reset_width(deck)
     frequency, currents = pump_noise(deck, vpin)
-    band, _ = band_ends(deck, vpin, code)
+    band, carrier = band_ends(deck, vpin, code)
     div_delay = characterise.divider_delay(deck, levels[code][0])
 
-    # the kicks are timed from the period that the base run measures in the band
+    # The kicks follow the base run's sense window, timed from the band's
+    # frequency that the bank's ends give (0.08 % from the base run's at tt).
+    kicks = kick_times(1 / carrier)
+    base = sensitivity_run(deck, "base", vpin, code, band, kicks=kicks, stop=kick_stop(kicks, 1 / carrier))
     runs = [sensitivity_run(deck, name, vpin, code, band, **steps)
-            for name, steps in (("base", {}), ("vctrl_step", {"vctrl_step": VCTRL_STEP}),
-                                ("tail_step", {"tail_step": TAIL_STEP}))]
-    vco = vco_sensitivities(*runs)
-    phases, gamma = isf(deck, vpin, code, band, 1 / vco["frequency"])
+            for name, steps in (("vctrl_step", {"vctrl_step": VCTRL_STEP}), ("tail_step", {"tail_step": TAIL_STEP}))]
+    vco = vco_sensitivities(base, *runs)
+    phases, gamma = isf(base, kicks)
     tank, unread_names = tank_noise(deck, vpin, code, band, vco["points"], vco["frequency"])
     tail = tail_noise(deck, vpin, code, band, vco["points"])
     return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
