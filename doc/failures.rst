@@ -191,6 +191,12 @@ swapped from behavioural models to transistors.
   small' at a REF edge, on the branch of the source that reads the pump's current. A lock
   deck that stops on that error alone is now run again at a step 10 % shorter, then 10 %
   longer.
+- The divider bench's range sweep ran tones 0.25 GHz apart from 1.2 GHz up and at 0.3, 0.6
+  and 0.9 GHz, and took the contiguous range from them. It stepped over failing bands inside
+  the range: at tt 1.0, 1.1 and 1.125 GHz fail while 0.9 and 1.2 GHz divide, so the range's
+  low end read 0.73 GHz where it lies at 1.15 GHz (1.08 against 0.54 GHz at slow). The bench
+  now walks out from 3.2 GHz in steps of 0.3 GHz up to the first failing tone and bisects that
+  step. The ends stay ragged: passes and fails alternate 25 to 50 MHz apart near them.
 
 2. Closed loop
 ==============
@@ -387,6 +393,10 @@ transistor loop follow the table.
   now built from clkbuf_4 and clkbuf_8, and takes 3.58 mW. This is still far above the
   0.5 mW budget, because 350 flip-flops are clocked every cycle and their clock pins alone
   take about 1.6 mW. Clock gates on the registers that hold still in lock are not built.
+- With NUM_CORES of 8 on a machine that other jobs kept busy (load 8 to 16), global
+  placement took 605 CPU-s for 1552 cells and the whole flow 1183. On one core the flow took
+  530 CPU-s and every stage wrote a database of the same checksum, so the flow now runs on
+  one core unless FLOW_CORES is set.
 
 3.4 Loss-of-reference bench
 ---------------------------
