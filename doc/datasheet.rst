@@ -982,18 +982,22 @@ A planted layout fault, the master's load coupling MIM wired to the other clock 
 ===============================
 
 The ``div`` bench (``bench/div.py``) runs the extracted divider at the corner's VCO swing,
-loaded as in the top level by the CML-to-CMOS converters, the divide-by-16 on I and its dummy
-on Q, the switch and the four buffers with 200 fF each. The swing is the least of the
-differential peaks that AMP's held code gives at the corner and with the code held from the
-other end of the temperature range, read from an amplitude sweep of the VCO with its loads.
-The clocks are sines of that swing around the tank's common mode from the same run, through
-15 Ω a side. The range is found by a sweep from 0.3 to 7.2 GHz, 0.25 GHz apart from 1.2 GHz up,
-and its two ends are bisected to 25 MHz. A tone passes when both converter
-outputs keep every period within a quarter input period of two input periods over 32 input
-cycles. The I-to-Q phase and the PMOS loads' source-gate voltage in each clock phase are read
-at 3.2 GHz. The following table gives the nominal figures from ``signoff sim`` of the bench at
-each corner, and the mismatch samples from the sign-off run named in the README (divider
-extracted, the other blocks schematic).
+loaded as in the top level by the CML-to-CMOS converters, the divide-by-16 on I and its dummy on
+Q, the switch and the four buffers with 200 fF each. The swing is the least of the differential
+peaks that AMP's held code gives at the corner and with the code held from the other end of the
+temperature range, read from an amplitude sweep of the VCO with its loads. The amplitude sweep
+steps the tail code every 6 ns. The clocks are sines of that swing around the tank's common mode
+from the same run, through 15 Ω a side. Each tone starts from the operating point, settles for 2
+ns and is then counted. A tone passes when both converter outputs keep every period within a
+quarter input period of two input periods over 32 input cycles. The range is found by a walk out
+from 3.2 GHz on each side. The lower walk steps by 0.3 GHz from 2.8 to 1.0 GHz and then runs
+0.8, 0.6, 0.45 and 0.3 GHz. The upper walk steps by 0.3 GHz from 3.6 to 4.8 GHz and then by 0.6
+GHz to 7.2 GHz. Each walk stops at its first failing tone, and that step is bisected to 50 MHz.
+Near both ends passes and fails alternate from one tone to the next 25 to 50 MHz apart, so an
+end depends on the tones that were run. The I-to-Q phase and the PMOS loads' source-gate voltage
+in each clock phase are read at 3.2 GHz from 10 ns on. The following table gives the nominal
+figures from ``signoff sim`` of the bench at each corner, and the mismatch samples from the
+sign-off run named in the README (divider extracted, the other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1004,23 +1008,23 @@ extracted, the other blocks schematic).
      - fast
      - Limit
    * - Lowest input frequency of the range (GHz)
-     - 0.731
-     - 0.544
-     - 1.231
+     - 1.150
+     - 1.075
+     - 1.263
      - at most 2.8
    * - Highest input frequency of the range (GHz)
      - 7.200 (sweep's end)
-     - 6.184
-     - 4.184
+     - 5.775
+     - 4.163
      - at least 3.6
    * - VCO swing used, differential peak (V)
      - 0.878
      - 0.885
-     - 1.048
+     - 1.049
      - 
    * - Tank common mode (V)
      - 1.051
-     - 1.009
+     - 1.008
      - 1.130
      - 
    * - AMP code at the corner, at the other end
@@ -1036,7 +1040,7 @@ extracted, the other blocks schematic).
    * - I-to-Q phase at the divider outputs (°)
      - 90.44
      - 90.32
-     - 90.16
+     - 90.17
      - 
    * - Load source-gate voltage while tracking, mean (V)
      - 1.506
