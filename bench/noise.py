@@ -30,7 +30,10 @@ from model import noise  # noqa: E402
 
 TARGET = linear.DIVIDE * F_REF
 
-ENDS_SETTLE = 70e-9
+# With the regulated gate references the band's frequency at VPIN came within
+# 0.14 % of its value at 300 ns by 50 ns and 0.04 % by 80 ns (tt, band 7, A = 100),
+# under a band's spacing of about 2 %.
+ENDS_SETTLE = 50e-9
 ENDS_HOLD = 20e-9
 ENDS_READ = 10e-9
 
@@ -44,7 +47,11 @@ KICK_TAIL = 17
 KICK_DELAY = 1e-9
 ISF_GRID = 96
 
-SETTLE = 80e-9
+# The gains are read against a base run of the same history, so the steps wait
+# only for the swing and the frequency's fast part (see ENDS_SETTLE). Against
+# 80 ns here and 70 ns for the bank's ends, jitter moved from 0.9295 to 0.9320 ps
+# and KVCO from 284.9 to 284.3 MHz/V (tt).
+SETTLE = 50e-9
 SENSE_TIME = 50e-9
 READ = 25e-9
 EDGE = 100e-12

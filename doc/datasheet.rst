@@ -1195,12 +1195,13 @@ and -70.1 dBc at fast, all at 102.5 MHz. The slow corner's wider UP and DN pulse
 The integrated jitter of the I output from 10 kHz to 50 MHz is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in a transient, so each source's density
 is taken from .noise at its bias point, and the VCO's sensitivity from 24 charge kicks of
-20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The loop's transfer
+20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The kicks, 16.4 tank
+periods apart, follow the sense window of the run that the VCO's gains are read against. The loop's transfer
 functions from the linear model shape each source, and the divide-by-2 takes 6 dB off the
 VCO's phase noise. The pump's noise with both switches on is weighted by the reset overlap per
 reference period, which overstates its flicker part. The reference is taken as a
 -150 dBc/Hz floor at 100 MHz. The dividers, converters, switch and buffers are not in the
-budget. The following table gives the budget at each corner from the sign-off run.
+budget. The following table gives the budget at each corner from ``signoff sim`` of the bench.
 
 .. list-table::
    :header-rows: 1
