@@ -1211,90 +1211,37 @@ budget. The following table gives the budget at each corner from ``signoff sim``
      - slow
      - fast
    * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
-     - 0.831
-     - 1.008
-     - 0.774
+     - 0.932
+     - 1.161
+     - 0.905
    * - Pump (ps rms)
-     - 0.757
-     - 0.947
-     - 0.619
+     - 0.789
+     - 0.956
+     - 0.641
    * - VCO tail flicker (ps rms)
-     - 0.250
-     - 0.234
-     - 0.410
+     - 0.429
+     - 0.605
+     - 0.595
    * - Reference floor (ps rms)
-     - 0.172
-     - 0.163
-     - 0.179
+     - 0.185
+     - 0.166
+     - 0.192
    * - Filter resistor (ps rms)
-     - 0.134
-     - 0.170
-     - 0.106
-   * - VCO white, through the ISF (ps rms)
-     - 0.086
-     - 0.095
-     - 0.072
-   * - Band, tail code
-     - 5, 4
-     - 2, 7
-     - 9, 3
-   * - KVCO at lock, from 30 mV steps (MHz/V)
-     - 248
-     - 235
-     - 247
-   * - Pump current (µA)
-     - 199
-     - 159
-     - 250
-   * - UP and DN overlap at lock (ps)
-     - 305
-     - 431
-     - 223
-   * - Bandwidth (MHz)
-     - 2.66
-     - 2.37
-     - 2.83
-   * - Phase margin (°)
-     - 56.8
-     - 56.0
-     - 57.2
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
-     - 0.837
-     - 1.014
-     - 0.777
-   * - Pump (ps rms)
-     - 0.764
-     - 0.954
-     - 0.625
-   * - VCO tail flicker (ps rms)
-     - 0.246
-     - 0.231
-     - 0.404
-   * - Reference floor (ps rms)
+     - 0.145
      - 0.174
-     - 0.164
-     - 0.182
-   * - Filter resistor (ps rms)
-     - 0.135
-     - 0.170
-     - 0.106
+     - 0.115
    * - VCO white, through the ISF (ps rms)
-     - 0.087
-     - 0.095
-     - 0.072
+     - 0.083
+     - 0.102
+     - 0.070
    * - Band, tail code
-     - 5, 4
-     - 2, 7
-     - 9, 3
+     - 6, 4
+     - 2, 6
+     - 10, 3
    * - KVCO at lock, from 30 mV steps (MHz/V)
-     - 248
-     - 235
-     - 247
+     - 284
+     - 250
+     - 283
    * - Pump current (µA)
      - 199
      - 159
@@ -1304,13 +1251,16 @@ budget. The following table gives the budget at each corner from ``signoff sim``
      - 431
      - 223
    * - Bandwidth (MHz)
-     - 2.65
-     - 2.36
-     - 2.83
+     - 2.99
+     - 2.50
+     - 3.18
    * - Phase margin (°)
-     - 55.6
-     - 55.1
-     - 55.6
+     - 54.3
+     - 54.7
+     - 54.9
+
+The VCO's tail now mirrors the bias block's IB_VCO, and its flicker gives the VCO's larger share
+against the earlier budget (0.831, 1.008 and 0.774 ps at tt, slow and fast).
 
 .. image:: plots/phase_noise_tt.png
 
