@@ -1010,47 +1010,47 @@ sign-off run named in the README (divider extracted, the other blocks schematic)
    * - Lowest input frequency of the range (GHz)
      - 1.150
      - 1.075
-     - 1.263
+     - 1.150
      - at most 2.8
    * - Highest input frequency of the range (GHz)
      - 7.200 (sweep's end)
      - 5.775
-     - 4.163
+     - 4.162
      - at least 3.6
    * - VCO swing used, differential peak (V)
-     - 0.878
-     - 0.885
-     - 1.049
+     - 0.875
+     - 0.848
+     - 0.970
      - 
    * - Tank common mode (V)
-     - 1.051
-     - 1.008
-     - 1.130
+     - 1.153
+     - 1.090
+     - 1.240
      - 
    * - AMP code at the corner, at the other end
      - 4, 4
-     - 7, 7
+     - 6, 7
      - 3, 3
      - 
    * - I-to-Q phase at the converters (°)
      - 90.25
      - 90.10
-     - 90.01
+     - 90.07
      - 
    * - I-to-Q phase at the divider outputs (°)
      - 90.44
-     - 90.32
-     - 90.17
+     - 90.31
+     - 90.24
      - 
    * - Load source-gate voltage while tracking, mean (V)
      - 1.506
-     - 1.491
-     - 1.543
+     - 1.481
+     - 1.523
      - 
    * - Load source-gate voltage while holding, mean (V)
-     - 1.048
-     - 1.019
-     - 1.009
+     - 1.049
+     - 1.029
+     - 1.029
      - 
    * - Quadrature error at the converters, 10 mismatch samples (°)
      - 1.02 to 5.34, 6 over 3
