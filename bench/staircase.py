@@ -10,6 +10,9 @@ from bench import measure, oscillator  # noqa: E402
 
 # Against 8 ns a code and 6 ps steps (tt, 25 and 125 C), every code's detector
 # margin moved by under 6 mV and its swing by under 2 mV, and the held code stayed.
+# With the regulated gate references at slow, 125 C the low codes start slower
+# (code 2 reaches 0.25 against 0.30 V), but the first positive margin moved by
+# 1 mV, the held code stayed at 6 and its swing moved by 1 mV.
 DWELL = 6e-9
 STEP = 12e-12
 START_UP = oscillator.AMP_START_UP
