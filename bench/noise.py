@@ -13,15 +13,15 @@ leaf blocks from $SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR.
 
 import argparse
 import os
+import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, measure, oscillator  # noqa: E402
+from bench import characterise, measure, oscillator, staircase  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
 from model.design import F_REF, held_code  # noqa: E402
 from model import fit  # noqa: E402
@@ -30,19 +30,28 @@ from model import noise  # noqa: E402
 
 TARGET = linear.DIVIDE * F_REF
 
-ENDS_SETTLE = 70e-9
+# With the regulated gate references the band's frequency at VPIN came within
+# 0.14 % of its value at 300 ns by 50 ns and 0.04 % by 80 ns (tt, band 7, A = 100),
+# under a band's spacing of about 2 %.
+ENDS_SETTLE = 50e-9
 ENDS_HOLD = 20e-9
 ENDS_READ = 10e-9
 
-KICK_SETTLE = 60e-9
 KICKS = 24
 KICK_CHARGE = 20e-15
 KICK_RISE = 3e-12
-KICK_SPACING = 20 + (3 - np.sqrt(5)) / 2
-KICK_STEP = 2e-12
+# Each kick's fit takes 8 edges before it and 8 after 8 of recovery, so the next
+# kick's edges before it may be the fit's edges after the last one.
+KICK_SPACING = 16 + (3 - np.sqrt(5)) / 2
+KICK_TAIL = 17
+KICK_DELAY = 1e-9
 ISF_GRID = 96
 
-SETTLE = 80e-9
+# The gains are read against a base run of the same history, so the steps wait
+# only for the swing and the frequency's fast part (see ENDS_SETTLE). Against
+# 80 ns here and 70 ns for the bank's ends, jitter moved from 0.9295 to 0.9320 ps
+# and KVCO from 284.9 to 284.3 MHz/V (tt).
+SETTLE = 50e-9
 SENSE_TIME = 50e-9
 READ = 25e-9
 EDGE = 100e-12
@@ -209,16 +218,21 @@ def band_ends(deck, vctrl, code):
 # VCO: sensitivities from one transient
 # ------------------------------------------------------------------------------
 
-def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0):
-    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end."""
-    stop = SETTLE + SENSE_TIME
+def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0, kicks=None, stop=None):
+    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end.
+
+    kicks, if given, are the charge kicks' centres and stop the run's end.
+    """
+    stop = SETTLE + SENSE_TIME if stop is None else stop
     ramp = f"pwl(0 {vctrl} {SETTLE:.6e} {vctrl} {SETTLE + EDGE:.6e} {vctrl + vctrl_step} {stop:.6e} {vctrl + vctrl_step})"
     tail = f"pwl(0 0 {SETTLE:.6e} 0 {SETTLE + EDGE:.6e} {tail_step} {stop:.6e} {tail_step})"
     probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl)"
+    # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
+    kick = "" if kicks is None else f"Ikick   ckn ckp {kick_pwl(kicks)}\n"
     # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
     return oscillator.oscillator_circuit(vdd, ramp, code, band) + f"""
 Istep   xvco.tail 0 {tail}
-.control
+{kick}.control
 save {probes}
 tran {SENSE_STEP} {stop:.6e} 0 {SENSE_STEP}
 wrdata {name}.txt {probes}
@@ -294,13 +308,13 @@ def vco_sensitivities(base, vctrl_run, tail_run):
 # ------------------------------------------------------------------------------
 
 def kick_times(period):
-    """Kick centres KICK_SPACING periods apart.
+    """Kick centres KICK_SPACING periods apart, from KICK_DELAY after the sense window.
 
     The fraction of a period is the golden section, so the kicks' phases
     spread over the cycle even when the tank runs a couple of per mille off
     the period given.
     """
-    return KICK_SETTLE + np.arange(KICKS) * KICK_SPACING * period
+    return SETTLE + SENSE_TIME + KICK_DELAY + np.arange(KICKS) * KICK_SPACING * period
 
 
 def kick_pwl(times, charge=KICK_CHARGE, rise=KICK_RISE):
@@ -312,24 +326,13 @@ def kick_pwl(times, charge=KICK_CHARGE, rise=KICK_RISE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def isf_body(vdd, vctrl, code, band, kicks, stop):
-    # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
-    return oscillator.oscillator_circuit(vdd, vctrl, code, band) + f"""
-Ikick   ckn ckp {kick_pwl(kicks)}
-.control
-save v(tank)
-tran {KICK_STEP} {stop:.6e} 0 {KICK_STEP}
-wrdata isf.txt v(tank)
-.endc
-"""
+def kick_stop(kicks, period):
+    """End of the kicked run: the last kick's fit edges and one to spare."""
+    return kicks[-1] + KICK_TAIL * period
 
 
-def isf(deck, vctrl, code, band, period):
-    """(phases, Gamma / q_max in rad/C) of the tank for a differential charge."""
-    kicks = kick_times(period)
-    stop = kicks[-1] + (KICK_SPACING - 2) * period
-    deck.run("isf", isf_body(deck.vdd, vctrl, code, band, kicks, stop))
-    waves = measure.read_wrdata(deck.folder / "isf.txt", ["tank"])
+def isf(waves, kicks):
+    """(phases, Gamma / q_max in rad/C) of the tank for a differential charge, from the kicked run."""
     edges = measure.crossings(*waves["tank"], 0.0, "rise")
     return noise.sensitivity(edges, kicks, KICK_CHARGE)
 
@@ -392,37 +395,26 @@ def tail_noise(deck, vctrl, code, band, points):
 # ------------------------------------------------------------------------------
 
 def measure_all(deck):
-    """Every simulation of the budget, two at a time."""
+    """Every simulation of the budget, one after another."""
     vpin = round(deck.vdd / 2, 6)
+    levels = staircase.staircase(deck, "amplitude")
+    code = held_code([margin for _, margin in levels])
+    pump = characterise.pump_and_filter(deck, characterise.GRID)
+    width = characterise.reset_width(deck)
+    frequency, currents = pump_noise(deck, vpin)
+    band, carrier = band_ends(deck, vpin, code)
+    div_delay = characterise.divider_delay(deck, levels[code][0])
 
-    def pump_chain():
-        return (characterise.pump_and_filter(deck, characterise.GRID), characterise.reset_width(deck),
-                pump_noise(deck, vpin))
-
-    def noise_chain(code, band, vco, carrier):
-        return (tank_noise(deck, vpin, code, band, vco["points"], carrier),
-                tail_noise(deck, vpin, code, band, vco["points"]))
-
-    # two workers, so never more than two ngspice runs at once
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
-        pumped = pool.submit(pump_chain)
-        levels = amplitude.result()
-        code = held_code([entry[2] for entry in levels])
-        chosen = pool.submit(band_ends, deck, vpin, code)
-        delay = pool.submit(characterise.divider_delay, deck, levels[code][0])
-        band, carrier = chosen.result()
-
-        # the kicks are timed from the period that the base run measures in the band
-        runs = [pool.submit(sensitivity_run, deck, name, vpin, code, band, **steps)
-                for name, steps in (("base", {}), ("vctrl_step", {"vctrl_step": VCTRL_STEP}),
-                                    ("tail_step", {"tail_step": TAIL_STEP}))]
-        vco = vco_sensitivities(*(run.result() for run in runs))
-        kicked = pool.submit(isf, deck, vpin, code, band, 1 / vco["frequency"])
-        chain = pool.submit(noise_chain, code, band, vco, vco["frequency"])
-        (pump, width, (frequency, currents)), div_delay = pumped.result(), delay.result()
-        (tank, unread_names), tail = chain.result()
-        phases, gamma = kicked.result()
+    # The kicks follow the base run's sense window, timed from the band's
+    # frequency that the bank's ends give (0.08 % from the base run's at tt).
+    kicks = kick_times(1 / carrier)
+    base = sensitivity_run(deck, "base", vpin, code, band, kicks=kicks, stop=kick_stop(kicks, 1 / carrier))
+    runs = [sensitivity_run(deck, name, vpin, code, band, **steps)
+            for name, steps in (("vctrl_step", {"vctrl_step": VCTRL_STEP}), ("tail_step", {"tail_step": TAIL_STEP}))]
+    vco = vco_sensitivities(base, *runs)
+    phases, gamma = isf(base, kicks)
+    tank, unread_names = tank_noise(deck, vpin, code, band, vco["points"], vco["frequency"])
+    tail = tail_noise(deck, vpin, code, band, vco["points"])
     return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
             "pump_frequency": frequency, "currents": currents, "vco": vco, "tank": tank, "tail": tail,
             "phases": phases, "gamma": gamma, "carrier": vco["frequency"], "unread": unread_names}
@@ -529,7 +521,9 @@ def main():
     if args.plot:
         plot(folder / "phase_noise.png", frequency, spectra,
              f"phase noise by source, {args.corner}, schematic (estimate), {total * 1e12:.2f} ps rms")
-    print(f"# {time.monotonic() - started:.0f} s")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"run_total_s = {time.monotonic() - started:.1f}")
+    print(f"run_cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -983,18 +983,22 @@ A planted layout fault, the master's load coupling MIM wired to the other clock 
 ===============================
 
 The ``div`` bench (``bench/div.py``) runs the extracted divider at the corner's VCO swing,
-loaded as in the top level by the CML-to-CMOS converters, the divide-by-16 on I and its dummy
-on Q, the switch and the four buffers with 200 fF each. The swing is the least of the
-differential peaks that AMP's held code gives at the corner and with the code held from the
-other end of the temperature range, read from an amplitude sweep of the VCO with its loads.
-The clocks are sines of that swing around the tank's common mode from the same run, through
-15 Ω a side. The range is found by a sweep from 0.3 to 7.2 GHz, 0.25 GHz apart from 1.2 GHz up,
-and its two ends are bisected to 25 MHz. A tone passes when both converter
-outputs keep every period within a quarter input period of two input periods over 32 input
-cycles. The I-to-Q phase and the PMOS loads' source-gate voltage in each clock phase are read
-at 3.2 GHz. The following table gives the nominal figures from ``signoff sim`` of the bench at
-each corner, and the mismatch samples from the sign-off run named in the README (divider
-extracted, the other blocks schematic).
+loaded as in the top level by the CML-to-CMOS converters, the divide-by-16 on I and its dummy on
+Q, the switch and the four buffers with 200 fF each. The swing is the least of the differential
+peaks that AMP's held code gives at the corner and with the code held from the other end of the
+temperature range, read from an amplitude sweep of the VCO with its loads. The amplitude sweep
+steps the tail code every 6 ns. The clocks are sines of that swing around the tank's common mode
+from the same run, through 15 Ω a side. Each tone starts from the operating point, settles for 2
+ns and is then counted. A tone passes when both converter outputs keep every period within a
+quarter input period of two input periods over 32 input cycles. The range is found by a walk out
+from 3.2 GHz on each side. The lower walk steps by 0.3 GHz from 2.8 to 1.0 GHz and then runs
+0.8, 0.6, 0.45 and 0.3 GHz. The upper walk steps by 0.3 GHz from 3.6 to 4.8 GHz and then by 0.6
+GHz to 7.2 GHz. Each walk stops at its first failing tone, and that step is bisected to 50 MHz.
+Near both ends passes and fails alternate from one tone to the next 25 to 50 MHz apart, so an
+end depends on the tones that were run. The I-to-Q phase and the PMOS loads' source-gate voltage
+in each clock phase are read at 3.2 GHz from 10 ns on. The following table gives the nominal
+figures from ``signoff sim`` of the bench at each corner, and the mismatch samples from the
+sign-off run named in the README (divider extracted, the other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -1005,49 +1009,49 @@ extracted, the other blocks schematic).
      - fast
      - Limit
    * - Lowest input frequency of the range (GHz)
-     - 0.731
-     - 0.544
-     - 1.231
+     - 1.150
+     - 1.075
+     - 1.150
      - at most 2.8
    * - Highest input frequency of the range (GHz)
      - 7.200 (sweep's end)
-     - 6.184
-     - 4.184
+     - 5.775
+     - 4.162
      - at least 3.6
    * - VCO swing used, differential peak (V)
-     - 0.878
-     - 0.885
-     - 1.048
+     - 0.875
+     - 0.848
+     - 0.970
      - 
    * - Tank common mode (V)
-     - 1.051
-     - 1.009
-     - 1.130
+     - 1.153
+     - 1.090
+     - 1.240
      - 
    * - AMP code at the corner, at the other end
      - 4, 4
-     - 7, 7
+     - 6, 7
      - 3, 3
      - 
    * - I-to-Q phase at the converters (°)
      - 90.25
      - 90.10
-     - 90.01
+     - 90.07
      - 
    * - I-to-Q phase at the divider outputs (°)
      - 90.44
-     - 90.32
-     - 90.16
+     - 90.31
+     - 90.24
      - 
    * - Load source-gate voltage while tracking, mean (V)
      - 1.506
-     - 1.491
-     - 1.543
+     - 1.481
+     - 1.523
      - 
    * - Load source-gate voltage while holding, mean (V)
-     - 1.048
-     - 1.019
-     - 1.009
+     - 1.049
+     - 1.029
+     - 1.029
      - 
    * - Quadrature error at the converters, 10 mismatch samples (°)
      - 1.02 to 5.34, 6 over 3
@@ -1263,12 +1267,13 @@ mismatch samples, both at 102.5 MHz, in 3.4 and 3.6 CPU-minutes.
 The integrated jitter of the I output from 10 kHz to 50 MHz is an estimate. ngspice has no
 periodic noise analysis and its devices are silent in a transient, so each source's density
 is taken from .noise at its bias point, and the VCO's sensitivity from 24 charge kicks of
-20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The loop's transfer
+20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The kicks, 16.4 tank
+periods apart, follow the sense window of the run that the VCO's gains are read against. The loop's transfer
 functions from the linear model shape each source, and the divide-by-2 takes 6 dB off the
 VCO's phase noise. The pump's noise with both switches on is weighted by the reset overlap per
 reference period, which overstates its flicker part. The reference is taken as a
 -150 dBc/Hz floor at 100 MHz. The dividers, converters, switch and buffers are not in the
-budget. The following table gives the budget at each corner from the sign-off run.
+budget. The following table gives the budget at each corner from ``signoff sim`` of the bench.
 
 .. list-table::
    :header-rows: 1
@@ -1278,90 +1283,37 @@ budget. The following table gives the budget at each corner from the sign-off ru
      - slow
      - fast
    * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
-     - 0.831
-     - 1.008
-     - 0.774
+     - 0.932
+     - 1.161
+     - 0.905
    * - Pump (ps rms)
-     - 0.757
-     - 0.947
-     - 0.619
+     - 0.789
+     - 0.956
+     - 0.641
    * - VCO tail flicker (ps rms)
-     - 0.250
-     - 0.234
-     - 0.410
+     - 0.429
+     - 0.605
+     - 0.595
    * - Reference floor (ps rms)
-     - 0.172
-     - 0.163
-     - 0.179
+     - 0.185
+     - 0.166
+     - 0.192
    * - Filter resistor (ps rms)
-     - 0.134
-     - 0.170
-     - 0.106
-   * - VCO white, through the ISF (ps rms)
-     - 0.086
-     - 0.095
-     - 0.072
-   * - Band, tail code
-     - 5, 4
-     - 2, 7
-     - 9, 3
-   * - KVCO at lock, from 30 mV steps (MHz/V)
-     - 248
-     - 235
-     - 247
-   * - Pump current (µA)
-     - 199
-     - 159
-     - 250
-   * - UP and DN overlap at lock (ps)
-     - 305
-     - 431
-     - 223
-   * - Bandwidth (MHz)
-     - 2.66
-     - 2.37
-     - 2.83
-   * - Phase margin (°)
-     - 56.8
-     - 56.0
-     - 57.2
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
-     - 0.837
-     - 1.014
-     - 0.777
-   * - Pump (ps rms)
-     - 0.764
-     - 0.954
-     - 0.625
-   * - VCO tail flicker (ps rms)
-     - 0.246
-     - 0.231
-     - 0.404
-   * - Reference floor (ps rms)
+     - 0.145
      - 0.174
-     - 0.164
-     - 0.182
-   * - Filter resistor (ps rms)
-     - 0.135
-     - 0.170
-     - 0.106
+     - 0.115
    * - VCO white, through the ISF (ps rms)
-     - 0.087
-     - 0.095
-     - 0.072
+     - 0.083
+     - 0.102
+     - 0.070
    * - Band, tail code
-     - 5, 4
-     - 2, 7
-     - 9, 3
+     - 6, 4
+     - 2, 6
+     - 10, 3
    * - KVCO at lock, from 30 mV steps (MHz/V)
-     - 248
-     - 235
-     - 247
+     - 284
+     - 250
+     - 283
    * - Pump current (µA)
      - 199
      - 159
@@ -1371,13 +1323,16 @@ budget. The following table gives the budget at each corner from the sign-off ru
      - 431
      - 223
    * - Bandwidth (MHz)
-     - 2.65
-     - 2.36
-     - 2.83
+     - 2.99
+     - 2.50
+     - 3.18
    * - Phase margin (°)
-     - 55.6
-     - 55.1
-     - 55.6
+     - 54.3
+     - 54.7
+     - 54.9
+
+The VCO's tail now mirrors the bias block's IB_VCO, and its flicker gives the VCO's larger share
+against the earlier budget (0.831, 1.008 and 0.774 ps at tt, slow and fast).
 
 .. image:: plots/phase_noise_tt.png
 
