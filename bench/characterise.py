@@ -20,8 +20,13 @@ from model import design, fit  # noqa: E402
 
 GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
 F_TANK = 3.2e9
-DIVIDER_RUN = 12e-9
-RESET_RUN = 15e-9
+
+# Steps of 4 and 10 ps move the divider delay by 0.2 ps and the reset width by 0.3 ps from
+# 2 and 5 ps. The reset run ends 1 ns after the second reference edge, past the widest pulse.
+DIVIDER_RUN  = 12e-9
+DIVIDER_STEP = 4e-12
+RESET_RUN    = 13e-9
+RESET_STEP   = 10e-12
 
 
 # ------------------------------------------------------------------------------
@@ -141,7 +146,7 @@ def measure_print(log, name):
 # PFD reset into the pump
 # ------------------------------------------------------------------------------
 
-def reset_body(vdd, stop):
+def reset_body(vdd, stop, step):
     period = 10e-9
     clock = f"pulse(0 {vdd} 2n 100p 100p {period / 2 - 100e-12} {period})"
     return f"""
@@ -163,7 +168,7 @@ Cw_dn   dn    0 5f
 Cw_dnb  dnb   0 5f
 .options method=trap
 .control
-tran 5p {stop} 0 5p
+tran {step} {stop} 0 {step}
 wrdata reset.txt v(up) v(dn)
 .endc
 """
@@ -181,7 +186,7 @@ def pulse_widths(t, v, level, start):
 
 def reset_width(deck):
     """UP and DN width with REF and FB together, mean of both after the first cycle."""
-    deck.run("reset", reset_body(deck.vdd, RESET_RUN))
+    deck.run("reset", reset_body(deck.vdd, RESET_RUN, RESET_STEP))
     waves = measure.read_wrdata(deck.folder / "reset.txt", ["up", "dn"])
     widths = [pulse_widths(*waves[name], deck.vdd / 2, 10e-9) for name in ("up", "dn")]
     return float(np.mean(np.concatenate(widths)))
@@ -198,7 +203,7 @@ DIVIDER_NODES = ["tank", "ipn", "clk_ip", "xdiv16.q1", "xdiv16.q2", "xdiv16.q3",
 DIVIDER_EDGES = ["any", "any", "rise", "rise", "rise", "rise", "any", "rise"]
 
 
-def divider_body(vdd, swing, stop):
+def divider_body(vdd, swing, stop, step):
     amplitude = swing / 2
     return f"""
 Vdd     vdd   0 {vdd}
@@ -224,7 +229,7 @@ Bipn    ipn  0 V = v(ip) - v(in)
 Ikick   0 ip pulse(0 50u 50p 10p 10p 200p)
 .options method=trap
 .control
-tran 2p {stop} 0 2p
+tran {step} {stop} 0 {step}
 wrdata divider.txt {" ".join(f"v({node})" for node in DIVIDER_NODES)}
 .endc
 """
@@ -255,7 +260,7 @@ def chain_delay(stages, kinds, start=0.0):
 
 
 def divider_delay(deck, swing):
-    deck.run("divider", divider_body(deck.vdd, swing, DIVIDER_RUN))
+    deck.run("divider", divider_body(deck.vdd, swing, DIVIDER_RUN, DIVIDER_STEP))
     waves = measure.read_wrdata(deck.folder / "divider.txt", DIVIDER_NODES)
     stages = []
     for node in DIVIDER_NODES:
@@ -265,19 +270,119 @@ def divider_delay(deck, swing):
 
 
 # ------------------------------------------------------------------------------
-# Whole characterisation
+# Oscillator runs
 # ------------------------------------------------------------------------------
 
-AT_REFERENCE_TIME = 3e-9
+# Gray order, so that each change sets or clears one bank bit
+BAND_ORDER = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 
-# Each band's frequency at the reference sets the model's lock points, so it is read as the
-# loop sees it. With VCTRL on a bare source the VCO ran 0.2 % slower than behind the filter,
-# whose C2 lets the varactors' ripple ride on VCTRL, and the gates' reference still raised
-# the frequency by 0.2 % from 200 to 400 ns (fast, band 10, 0.96 V).
-AT_REFERENCE_SETTLE = 400e-9
-RAMP_TIME = 30e-9
+# The gates' references creep for several hundred ns after start-up: the frequency still
+# rose by 0.2 % from 200 to 400 ns (fast, band 10, 0.96 V).
+BAND_LEAD  = 400e-9
+
+# A bit that is set shows once its cells' switch nodes have fallen through 110 kohm, and
+# reads within 0.04 % from 13 ns at slow (tt 0.02 %). A bit that is cleared steps at once
+# and creeps by under 0.05 % after 10 ns.
+BAND_SET   = 13e-9
+BAND_CLEAR = 10e-9
+BAND_READ  = 2e-9
+
+# Ramps of 30 ns over the grid, each after a 2 ns return and a 15 ns hold. The first follows
+# 200 ns of start-up and a settling ramp of its own band.
+RAMP_SETTLE = 155e-9
+RAMP_HOLD   = 15e-9
+RAMP_TIME   = 30e-9
 RAMP_MARGIN = 0.05
 
+
+def band_schedule(codes, lead, set_hold, clear_hold, read):
+    """(change, begin, end) of each band of a run that steps the bank at one VCTRL.
+
+    The first band holds from 0 to lead, each later one from the previous
+    band's end for set_hold where its code sets a bit that the previous code
+    had clear, otherwise for clear_hold. Each is read from begin to end.
+    """
+    codes = [int(code) for code in codes]
+    if not codes or min(lead, set_hold, clear_hold, read) <= 0:
+        raise measure.MeasureError("a band run needs a band, a lead, holds and a reading time")
+    if len(set(codes)) != len(codes):
+        raise measure.MeasureError(f"a band is read twice in {codes}")
+    times = [(0.0, lead, lead + read)]
+    for previous, code in zip(codes, codes[1:]):
+        change = times[-1][2]
+        hold = set_hold if code & ~previous else clear_hold
+        times.append((change, change + hold, change + hold + read))
+    return times
+
+
+def band_body(vdd, codes, tail, volts, times, step=oscillator.FREQUENCY_STEP):
+    """Every band at one VCTRL behind the loop filter's zero resistor and C2, in one run."""
+    bank = oscillator.code_steps(vdd, codes, times)
+    return oscillator.oscillator_circuit(vdd, volts, tail, bank, filtered=True) + f"""
+.options klu
+.control
+save v(tank) v(vctrl) i(vctl)
+tran {step} {times[-1][2]:.6e} 0 {step}
+wrdata bands.txt v(tank) v(vctrl) i(vctl)
+.endc
+"""
+
+
+def band_readings(deck, tail, volts, order=BAND_ORDER):
+    """{band: (VCTRL, frequency, swing)}, each the mean over its reading."""
+    times = band_schedule(order, BAND_LEAD, BAND_SET, BAND_CLEAR, BAND_READ)
+    deck.run("bands", band_body(deck.vdd, order, tail, volts, times))
+    return readings(deck.folder / "bands.txt", order, times)
+
+
+def readings(path, codes, times):
+    waves = measure.read_wrdata(path, ["tank", "vctrl", "current"])
+    t = waves["tank"][0]
+    found = {}
+    for code, (_, begin, end) in zip(codes, times):
+        periods = oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin, end)
+        if periods.frequency.size < 4:
+            raise measure.MeasureError(f"{periods.frequency.size} periods in the reading of band {code}")
+        found[code] = (float(periods.volts.mean()), float(periods.frequency.mean()), float(periods.swing.mean()))
+    return found
+
+
+def ramp_segments(bands, low, high):
+    """(code, start, stop) of each segment of the ramp run; the first settles and is not read."""
+    first, middle, last = bands
+    return [(first, low, high), (first, low, high), (middle, low, high), (middle, high, low), (last, low, high)]
+
+
+def ramp_body(vdd, segments, tail, times, step=oscillator.FREQUENCY_STEP):
+    ramp = oscillator.sawtooth([(start, stop) for _, start, stop in segments], times)
+    bank = oscillator.code_steps(vdd, [code for code, _, _ in segments], times)
+    return oscillator.oscillator_circuit(vdd, ramp, tail, bank) + f"""
+.options klu
+.control
+save v(tank) v(vctrl) i(vctl)
+tran {step} {times[-1][2]:.6e} 0 {step}
+wrdata ramps.txt v(tank) v(vctrl) i(vctl)
+.endc
+"""
+
+
+def ramp_run(deck, bands, tail, low, high):
+    """Periods of the up ramps of the three bands and the down ramp of the middle one, from one run."""
+    segments = ramp_segments(bands, low, high)
+    times = oscillator.schedule(len(segments), RAMP_SETTLE, RAMP_HOLD, RAMP_TIME)
+    deck.run("ramps", ramp_body(deck.vdd, segments, tail, times))
+    waves = measure.read_wrdata(deck.folder / "ramps.txt", ["tank", "vctrl", "current"])
+    t = waves["tank"][0]
+    found = []
+    for (code, _, _), (_, begin, end) in list(zip(segments, times))[1:]:
+        found.append(oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end))
+    ups = {bands[0]: found[0], bands[1]: found[1], bands[2]: found[3]}
+    return ups, found[2]
+
+
+# ------------------------------------------------------------------------------
+# Whole characterisation
+# ------------------------------------------------------------------------------
 
 def run_all(deck, side=None):
     """Every simulation the model needs, two at a time; returns the measured data.
@@ -295,24 +400,22 @@ def run_all(deck, side=None):
         code = design.held_code([entry[2] for entry in levels])
         swing = levels[code][0]
 
-        bands = pool.submit(oscillator.band_sweep, deck, "bands", list(range(fit.BANDS)), code,
-                            reference, reference, AT_REFERENCE_TIME, settle=AT_REFERENCE_SETTLE, filtered=True)
+        bands = pool.submit(band_readings, deck, code, reference)
         extra = pool.submit(side) if side else None
         delay = pool.submit(divider_delay, deck, swing)
-        at_reference = {band: fit.settled_mean(periods.frequency) for band, periods in bands.result().items()}
-        swing_band = {band: fit.settled_mean(periods.swing) for band, periods in bands.result().items()}
+        read = bands.result()
+        at_reference = {band: frequency for band, (_, frequency, _) in read.items()}
         ramped = fit.ramped_bands(fit.nearest_band(at_reference, F_TANK))
 
-        ups = {band: pool.submit(oscillator.band_sweep, deck, f"up_{band}", [band], code, low, high, RAMP_TIME)
-               for band in ramped}
-        down = pool.submit(oscillator.band_sweep, deck, "down", [ramped[1]], code, high, low, RAMP_TIME)
-        ramps = {band: future.result()[band] for band, future in ups.items()}
-        tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference)
-        cvar = fit.capacitance_table(ramps[ramped[1]], down.result()[ramped[1]], GRID, oscillator.capacitance)
+        ramps, down = pool.submit(ramp_run, deck, ramped, code, low, high).result()
+        tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference,
+                                         {band: volts for band, (volts, _, _) in read.items()})
+        cvar = fit.capacitance_table(ramps[ramped[1]], down, GRID, oscillator.capacitance)
         (pump, width), div_delay = pumped.result(), delay.result()
         built = extra.result() if extra else None
 
-    data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code, "swing_band": swing_band,
+    data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code,
+            "swing_band": {band: swing for band, (_, _, swing) in read.items()}, "at_reference": read,
             "tuning": tuning, "fit_error": error, "cvar": cvar, "pfd_reset_s": width, "div_delay_s": div_delay,
             "seconds": time.monotonic() - started, "side": built}
     data.update(pump)

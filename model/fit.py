@@ -70,31 +70,38 @@ def frequency_at(periods, volts, span=SPAN):
     return slope * volts + offset
 
 
-def tuning_table(at_reference, ramps, grid, reference):
+def tuning_table(at_reference, ramps, grid, reference, volts=None):
     """f(band, VCTRL) from every band at one voltage and three bands ramped over the grid.
 
     The tank's 1 / f^2 is L times the sum of a fixed, a bank and a varactor
     capacitance. The varactors' share of 1 / f^2 is not the same in every band
     (about 24 % more in band 15 than in band 0 at tt), so at each grid point it
     is a straight line in the band's own 1 / f^2 through the lowest and highest
-    ramped bands, and the middle one checks it. Returns the table (bands by grid
-    points) and the worst relative error at the ramped bands.
+    ramped bands, and the middle one checks it. volts gives the VCTRL at which
+    each band was read where that is not the reference, and the ramps carry
+    the reading from there. Returns the table (bands by grid points) and the
+    worst relative error at the ramped bands.
     """
     grid = np.asarray(grid, float)
     if sorted(at_reference) != list(range(BANDS)):
         raise BenchError(f"bands measured at the reference voltage: {sorted(at_reference)}, expected 0 to {BANDS - 1}")
     if len(ramps) != 3:
         raise BenchError(f"{len(ramps)} ramped bands, expected the lowest, the highest and one between")
-    measured, shift = {}, {}
+    volts = {code: reference for code in range(BANDS)} if volts is None else volts
+    if sorted(volts) != list(range(BANDS)):
+        raise BenchError(f"VCTRL of the bands' readings: {sorted(volts)}, expected 0 to {BANDS - 1}")
+    measured, inverse = {}, {}
     for code, ramp in ramps.items():
-        measured[code] = np.array([frequency_at(ramp, volts) for volts in grid])
-        shift[code] = measured[code] ** -2.0 - frequency_at(ramp, reference) ** -2.0
+        measured[code] = np.array([frequency_at(ramp, point) for point in grid])
+        inverse[code] = lambda point, ramp=ramp: frequency_at(ramp, point) ** -2.0
     low, _, high = sorted(ramps)
     ends = np.array([at_reference[low], at_reference[high]]) ** -2.0
     table = []
     for code in range(BANDS):
         share = (at_reference[code] ** -2.0 - ends[0]) / (ends[1] - ends[0])
-        table.append((at_reference[code] ** -2.0 + shift[low] + share * (shift[high] - shift[low])) ** -0.5)
+        lower = measured[low] ** -2.0 - inverse[low](volts[code])
+        upper = measured[high] ** -2.0 - inverse[high](volts[code])
+        table.append((at_reference[code] ** -2.0 + lower + share * (upper - lower)) ** -0.5)
     table = np.array(table)
     error = max(float(np.max(np.abs(table[code] / measured[code] - 1))) for code in ramps)
     return table, error

@@ -97,6 +97,78 @@ def test_chain_without_edges_fails():
 
 
 # ------------------------------------------------------------------------------
+# Oscillator runs
+# ------------------------------------------------------------------------------
+
+def test_band_schedule_holds_longer_where_a_bit_is_set():
+    times = characterise.band_schedule([0, 1, 3, 2], 100 * NS, 12 * NS, 8 * NS, 2 * NS)
+    assert np.ravel(times) / NS == pytest.approx([0, 100, 102, 102, 114, 116, 116, 128, 130, 130, 138, 140])
+
+
+@pytest.mark.parametrize("first, second, hold", [(4, 12, 12), (12, 4, 8), (7, 8, 12), (8, 7, 12)])
+def test_band_schedule_in_both_orders(first, second, hold):
+    times = characterise.band_schedule([first, second], 50 * NS, 12 * NS, 8 * NS, 2 * NS)
+    assert (times[1][1] - times[1][0]) / NS == pytest.approx(hold)
+
+
+def test_gray_order_reads_every_band_once_and_changes_one_bit():
+    order = characterise.BAND_ORDER
+    assert sorted(order) == list(range(16))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+
+
+@pytest.mark.parametrize("codes, lead", [([], 100 * NS), ([0, 1, 0], 100 * NS), ([0, 1], 0.0)])
+def test_unusable_band_schedules_fail(codes, lead):
+    with pytest.raises(measure.MeasureError):
+        characterise.band_schedule(codes, lead, 12 * NS, 8 * NS, 2 * NS)
+
+
+def band_record(path, bands, times, volts):
+    """A wrdata file of a tank at each band's frequency, VCTRL at volts[band] and no current."""
+    t = np.arange(0, times[-1][2], 2 * PS)
+    phase, tank, vctrl = 0.0, [], []
+    for code, (change, _, end) in zip(bands, times):
+        inside = (t >= change) & (t < end)
+        frequency = bands[code]
+        phase_here = phase + 2 * np.pi * frequency * (t[inside] - change)
+        tank.append(0.4 * np.sin(phase_here))
+        vctrl.append(np.full(inside.sum(), volts[code]))
+        phase = phase_here[-1] + 2 * np.pi * frequency * 2 * PS
+    tank, vctrl = np.concatenate(tank), np.concatenate(vctrl)
+    t = t[:tank.size]
+    np.savetxt(path, np.column_stack([t, tank, t, vctrl, t, np.zeros_like(t)]))
+
+
+def test_readings_give_each_band_its_frequency_and_vctrl(tmp_path):
+    bands = {0: 3.41e9, 1: 3.37e9, 3: 3.29e9}
+    volts = {0: 0.89, 1: 0.895, 3: 0.9}
+    times = characterise.band_schedule(list(bands), 20 * NS, 6 * NS, 4 * NS, 3 * NS)
+    band_record(tmp_path / "bands.txt", bands, times, volts)
+    found = characterise.readings(tmp_path / "bands.txt", list(bands), times)
+    for code in bands:
+        assert found[code][0] == pytest.approx(volts[code], abs=1e-6)
+        assert found[code][1] == pytest.approx(bands[code], rel=1e-4)
+        assert found[code][2] == pytest.approx(0.4, rel=1e-2)
+
+
+def test_readings_of_a_short_or_garbled_record_fail(tmp_path):
+    bands = {0: 3.41e9, 1: 3.37e9}
+    times = characterise.band_schedule(list(bands), 20 * NS, 6 * NS, 4 * NS, 3 * NS)
+    band_record(tmp_path / "bands.txt", bands, times, {0: 0.9, 1: 0.9})
+    late = times[:1] + [(times[1][0], times[1][1], times[1][1] + 0.5 * NS)]
+    with pytest.raises(measure.MeasureError):
+        characterise.readings(tmp_path / "bands.txt", list(bands), late)
+    (tmp_path / "bands.txt").write_text("0 0.1 0 0.9\n1e-12 garbled 1e-12 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        characterise.readings(tmp_path / "bands.txt", list(bands), times)
+
+
+def test_ramp_run_reads_three_up_ramps_and_one_down():
+    segments = characterise.ramp_segments([0, 6, 15], 0.25, 1.55)
+    assert segments == [(0, 0.25, 1.55), (0, 0.25, 1.55), (6, 0.25, 1.55), (6, 1.55, 0.25), (15, 0.25, 1.55)]
+
+
+# ------------------------------------------------------------------------------
 # Amplitude code and detector level
 # ------------------------------------------------------------------------------
 
@@ -181,6 +253,26 @@ def test_tuning_table_rebuilds_every_band(growth):
     exact = np.array([tank(band, GRID, growth) for band in range(16)])
     assert error < 2e-4
     assert np.max(np.abs(table / exact - 1)) < 1e-3
+
+
+def test_tuning_table_carries_each_band_from_where_it_was_read():
+    volts = {band: 0.9 + 0.004 * (band % 5 - 2) for band in range(16)}
+    at_reference = {band: tank(band, volts[band]) for band in range(16)}
+    ramps = {band: ramp(band) for band in (0, 7, 15)}
+    table, _ = fit.tuning_table(at_reference, ramps, GRID, 0.9, volts)
+    exact = np.array([tank(band, GRID) for band in range(16)])
+    assert np.max(np.abs(table / exact - 1)) < 5e-4
+
+    # read as if every band sat at 0.9 V, the 8 mV spread shows
+    table, _ = fit.tuning_table(at_reference, ramps, GRID, 0.9)
+    assert np.max(np.abs(table / exact - 1)) > 3e-3
+
+
+def test_tuning_table_needs_the_vctrl_of_every_band():
+    at_reference = {band: tank(band, 0.9) for band in range(16)}
+    ramps = {0: ramp(0), 7: ramp(7), 15: ramp(15)}
+    with pytest.raises(BenchError):
+        fit.tuning_table(at_reference, ramps, GRID, 0.9, {band: 0.9 for band in range(15)})
 
 
 def test_tuning_fit_error_shows_a_band_that_does_not_follow():
