@@ -33,6 +33,8 @@ RESET_STEP   = 10e-12
 # Pump, buffer and filter
 # ------------------------------------------------------------------------------
 
+# One pump swept three times: a single sweep of three pumps, each with its own bias, took five
+# times as long (16 s against 3 s at tt).
 def pump_body(vdd, grid):
     """The pump with its bias, VCTRL a source; the filter alone on a second source."""
     low, high, step = grid[0], grid[-1], round(grid[1] - grid[0], 6)
@@ -348,9 +350,13 @@ def readings(path, codes, times):
 
 
 def ramp_segments(bands, low, high):
-    """(code, start, stop) of each segment of the ramp run; the first settles and is not read."""
+    """(code, start, stop) of each segment of the ramp run; the first settles and is not read.
+
+    Every ramp but the lowest band's follows a ramp in its own direction, a 2 ns
+    return and a hold, as in a sawtooth of its own.
+    """
     first, middle, last = bands
-    return [(first, low, high), (first, low, high), (middle, low, high), (middle, high, low), (last, low, high)]
+    return [(middle, high, low), (middle, high, low), (first, low, high), (middle, low, high), (last, low, high)]
 
 
 def ramp_body(vdd, segments, tail, times, step=oscillator.FREQUENCY_STEP):
@@ -373,11 +379,10 @@ def ramp_run(deck, bands, tail, low, high):
     deck.run("ramps", ramp_body(deck.vdd, segments, tail, times))
     waves = measure.read_wrdata(deck.folder / "ramps.txt", ["tank", "vctrl", "current"])
     t = waves["tank"][0]
-    found = []
-    for (code, _, _), (_, begin, end) in list(zip(segments, times))[1:]:
-        found.append(oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end))
-    ups = {bands[0]: found[0], bands[1]: found[1], bands[2]: found[3]}
-    return ups, found[2]
+    found = [oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
+             for _, begin, end in times[1:]]
+    down, *ups = found
+    return dict(zip(bands, ups)), down
 
 
 # ------------------------------------------------------------------------------

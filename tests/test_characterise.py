@@ -7,7 +7,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from bench import characterise, measure
+from bench import characterise, measure, oscillator
 from bench.deck import BenchError
 from model import fit
 
@@ -163,9 +163,52 @@ def test_readings_of_a_short_or_garbled_record_fail(tmp_path):
         characterise.readings(tmp_path / "bands.txt", list(bands), times)
 
 
+class RecordedDeck:
+    """A deck whose run leaves a prepared record in place of ngspice's."""
+
+    def __init__(self, folder):
+        self.folder, self.vdd, self.names = folder, 1.8, []
+
+    def run(self, name, body):
+        self.names.append(name)
+        return ""
+
+
+def ramp_record(path, segments, times):
+    """Tank at 3.0 GHz plus 0.1 GHz a segment, VCTRL along each segment's ramp."""
+    t = np.arange(0, times[-1][2], 2 * PS)
+    frequency = np.full(t.size, 3.0e9)
+    vctrl = np.full(t.size, segments[0][1])
+    for number, ((_, start, stop), (change, begin, end)) in enumerate(zip(segments, times)):
+        inside = t >= change
+        frequency[inside] = 3.0e9 + 0.1e9 * number
+        vctrl[inside] = np.clip(start + (stop - start) * (t[inside] - begin) / (end - begin), min(start, stop),
+                                max(start, stop))
+    phase = 2 * np.pi * np.cumsum(frequency) * 2 * PS
+    np.savetxt(path, np.column_stack([t, 0.4 * np.sin(phase), t, vctrl, t, np.zeros_like(t)]))
+
+
+def test_ramp_run_gives_each_band_its_own_ramp(tmp_path):
+    segments = characterise.ramp_segments([0, 6, 15], 0.25, 1.55)
+    times = oscillator.schedule(len(segments), characterise.RAMP_SETTLE, characterise.RAMP_HOLD, characterise.RAMP_TIME)
+    ramp_record(tmp_path / "ramps.txt", segments, times)
+    ups, down = characterise.ramp_run(RecordedDeck(tmp_path), [0, 6, 15], 4, 0.25, 1.55)
+    assert sorted(ups) == [0, 6, 15]
+    for band, number in ((0, 2), (6, 3), (15, 4)):
+        assert np.median(ups[band].frequency) == pytest.approx(3.0e9 + 0.1e9 * number, rel=1e-3)
+        assert np.all(np.diff(ups[band].volts) > 0)
+    assert np.median(down.frequency) == pytest.approx(3.1e9, rel=1e-3)
+    assert np.all(np.diff(down.volts) < 0)
+
+
+def test_ramp_run_without_its_record_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        characterise.ramp_run(RecordedDeck(tmp_path), [0, 6, 15], 4, 0.25, 1.55)
+
+
 def test_ramp_run_reads_three_up_ramps_and_one_down():
     segments = characterise.ramp_segments([0, 6, 15], 0.25, 1.55)
-    assert segments == [(0, 0.25, 1.55), (0, 0.25, 1.55), (6, 0.25, 1.55), (6, 1.55, 0.25), (15, 0.25, 1.55)]
+    assert segments == [(6, 1.55, 0.25), (6, 1.55, 0.25), (0, 0.25, 1.55), (6, 0.25, 1.55), (15, 0.25, 1.55)]
 
 
 # ------------------------------------------------------------------------------
