@@ -278,21 +278,25 @@ def divider_delay(deck, swing):
 # Gray order, so that each change sets or clears one bank bit
 BAND_ORDER = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 
-# The gates' references creep for several hundred ns after start-up: the frequency still
-# rose by 0.2 % from 200 to 400 ns (fast, band 10, 0.96 V).
-BAND_LEAD  = 400e-9
+# The gate references settle within 50 ns of the swing, but the tail and VCTRL still creep.
+# After 80 ns the first band is 0.12 % below its frequency at 240 ns (slow, 0.09 % at tt),
+# and half of that is VCTRL, at which each band is read.
+BAND_LEAD  = 80e-9
 
 # A bit that is set shows once its cells' switch nodes have fallen through 110 kohm, and
-# reads within 0.04 % from 13 ns at slow (tt 0.02 %). A bit that is cleared steps at once
-# and creeps by under 0.05 % after 10 ns.
+# reads within 0.05 % from 13 ns at slow (0.01 % at tt). A bit that is cleared steps at
+# once and then creeps, by under 0.06 % after 8 ns.
 BAND_SET   = 13e-9
-BAND_CLEAR = 10e-9
+BAND_CLEAR = 8e-9
 BAND_READ  = 2e-9
 
-# Ramps of 30 ns over the grid, each after a 2 ns return and a 15 ns hold. The first follows
-# 200 ns of start-up and a settling ramp of its own band.
-RAMP_SETTLE = 155e-9
-RAMP_HOLD   = 15e-9
+# Ramps of 30 ns over the grid, each after a 2 ns return and a 13 ns hold, which covers a new
+# code at slow and about one time constant of the varactor gates (15 ns). The first follows
+# 10 ns of start-up and a settling ramp of its own band. The tuning table takes only the
+# shape of each up ramp, which the creep then tilts by under 0.03 % from end to end, against
+# about 1 % between the up and the down ramp.
+RAMP_SETTLE = 10e-9
+RAMP_HOLD   = 13e-9
 RAMP_TIME   = 30e-9
 RAMP_MARGIN = 0.05
 

@@ -774,6 +774,38 @@ MHz, independent of REF) enter through 100 Ω with 100 ps edges, and each phase 
 200 fF of MIM. The same 500 ps step is run on the model, and ``model_err_pct`` is the
 largest gap between the two phase errors, cycle by cycle, as a share of the step.
 
+The model's parameters are fitted to block runs at the corner, at most two at a time, which
+take about 3 CPU-minutes a corner. The following table lists the runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Parameters
+     - Timing
+   * - Tail codes 0 to 7 stepped up at bank 1000, VCTRL at VDD/2
+     - swing at each code, the detector's threshold, the held code
+     - 12 ns start-up, 8 ns a code
+   * - Every band at VPIN behind the filter's zero resistor and C2, in Gray order
+     - each band's frequency and swing at the VCTRL it sits at
+     - 80 ns lead-in, 13 ns after a bit is set, 8 ns after one is cleared, 2 ns read
+   * - VCTRL ramps of 30 ns from 0.25 to 1.55 V, bands 0, 15 and the band nearest
+       3.2 GHz up and that band down
+     - shape of the tuning curves, capacitance on VCTRL
+     - 10 ns and a settling ramp, then a 2 ns return and a 13 ns hold before each ramp
+   * - Three DC sweeps of the pump and the filter's AC
+     - UP and DN currents, the PIN buffer's limit, VPIN, R, C1 and C2
+     - –
+   * - PFD into the pump, REF and FB together through 100 Ω
+     - reset width
+     - 13 ns
+   * - Divide-by-2, converters and divide-by-16 from a 3.2 GHz source
+     - divider delay
+     - 12 ns
+
+Each band's reading is carried over the grid along the ramps of bands 0 and 15, with the
+varactors' share of 1/f² interpolated between them, and the third ramp checks it.
+
 The following table gives its figures at each corner from the sign-off run named in the
 README (schematic with the divider extracted, except where the model is named).
 
@@ -851,7 +883,7 @@ The power is that of the analog blocks with their four 200 fF loads. The routed 
 The VCO's varactor reference recovers over about 0.2 µs while the swing builds, and the
 model's VCO is settled from the start. The transistor deck therefore first runs 400 ns with
 the pump off and no reference, and the model reads each band at VPIN behind the filter's
-zero resistor and C2 after 400 ns, as the loop sees it. The preset then lands within a few
+zero resistor and C2, as the loop sees it. The preset then lands within a few
 mV of the settled VCTRL, and the model follows the transistors within 17.3 % of the step.
 
 6. Frequency monitor self-test
