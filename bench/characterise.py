@@ -22,10 +22,11 @@ GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
 F_TANK = 3.2e9
 
 # Steps of 4 and 10 ps move the divider delay by 0.2 ps and the reset width by 0.3 ps from
-# 2 and 5 ps. The reset run ends 1 ns after the second reference edge, past the widest pulse.
+# 2 and 5 ps. The reset run ends 2 ns after the second reference edge, and at slow the
+# pulses end 1.1 ns after it.
 DIVIDER_RUN  = 12e-9
 DIVIDER_STEP = 4e-12
-RESET_RUN    = 13e-9
+RESET_RUN    = 14e-9
 RESET_STEP   = 10e-12
 
 

@@ -798,7 +798,7 @@ take about 3 CPU-minutes a corner. The following table lists the runs.
      - –
    * - PFD into the pump, REF and FB together through 100 Ω
      - reset width
-     - 13 ns
+     - 14 ns
    * - Divide-by-2, converters and divide-by-16 from a 3.2 GHz source
      - divider delay
      - 12 ns
