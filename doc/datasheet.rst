@@ -775,7 +775,8 @@ MHz, independent of REF) enter through 100 Ω with 100 ps edges, and each phase 
 largest gap between the two phase errors, cycle by cycle, as a share of the step.
 
 The model's parameters are fitted to block runs at the corner, at most two at a time, which
-take about 3 CPU-minutes a corner. The following table lists the runs.
+take 3 to 3.5 CPU-minutes a corner with the divider extracted. The following table lists
+the runs.
 
 .. list-table::
    :header-rows: 1
