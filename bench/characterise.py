@@ -276,6 +276,10 @@ def divider_delay(deck, swing):
 # Oscillator runs
 # ------------------------------------------------------------------------------
 
+# Each band's frequency at VPIN sets the model's lock points, so it is read behind the
+# filter's zero resistor and C2 as the loop sees it: on a bare source the VCO ran 0.1 to
+# 0.2 % slower, as the varactors' ripple no longer rode on VCTRL.
+
 # Gray order, so that each change sets or clears one bank bit
 BAND_ORDER = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 
@@ -343,6 +347,7 @@ def band_readings(deck, tail, volts, order=BAND_ORDER):
 
 
 def readings(path, codes, times):
+    """{code: (VCTRL, frequency, swing)}, means over each band's reading in a wrdata record."""
     waves = measure.read_wrdata(path, ["tank", "vctrl", "current"])
     t = waves["tank"][0]
     found = {}

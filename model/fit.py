@@ -90,17 +90,14 @@ def tuning_table(at_reference, ramps, grid, reference, volts=None):
     volts = {code: reference for code in range(BANDS)} if volts is None else volts
     if sorted(volts) != list(range(BANDS)):
         raise BenchError(f"VCTRL of the bands' readings: {sorted(volts)}, expected 0 to {BANDS - 1}")
-    measured, inverse = {}, {}
-    for code, ramp in ramps.items():
-        measured[code] = np.array([frequency_at(ramp, point) for point in grid])
-        inverse[code] = lambda point, ramp=ramp: frequency_at(ramp, point) ** -2.0
+    measured = {code: np.array([frequency_at(ramp, point) for point in grid]) for code, ramp in ramps.items()}
     low, _, high = sorted(ramps)
     ends = np.array([at_reference[low], at_reference[high]]) ** -2.0
     table = []
     for code in range(BANDS):
         share = (at_reference[code] ** -2.0 - ends[0]) / (ends[1] - ends[0])
-        lower = measured[low] ** -2.0 - inverse[low](volts[code])
-        upper = measured[high] ** -2.0 - inverse[high](volts[code])
+        lower = measured[low] ** -2.0 - frequency_at(ramps[low], volts[code]) ** -2.0
+        upper = measured[high] ** -2.0 - frequency_at(ramps[high], volts[code]) ** -2.0
         table.append((at_reference[code] ** -2.0 + lower + share * (upper - lower)) ** -0.5)
     table = np.array(table)
     error = max(float(np.max(np.abs(table[code] / measured[code] - 1))) for code in ramps)
