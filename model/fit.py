@@ -13,7 +13,6 @@ from model.design import AMP_BANK, BANDS, CODES, nearest_band  # noqa: E402,F401
 
 FIT_LIMIT = 0.003
 SPAN = 0.03
-SETTLED = 0.5
 
 
 # ------------------------------------------------------------------------------
@@ -52,14 +51,6 @@ def ok_threshold(levels):
 # ------------------------------------------------------------------------------
 # Oscillator tuning
 # ------------------------------------------------------------------------------
-
-def settled_mean(values, share=SETTLED):
-    """Mean over the last share of a record of period values."""
-    values = np.asarray(values, float)
-    if values.size < 4:
-        raise measure.MeasureError(f"{values.size} periods: too few to average")
-    return float(values[int(values.size * (1 - share)):].mean())
-
 
 def frequency_at(periods, volts, span=SPAN):
     """Frequency of a ramp at volts, from a straight line through the periods within span of it."""
