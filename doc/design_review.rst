@@ -218,3 +218,72 @@ sign-off run named in the README's results (schematic), unless another run is na
      - Each cell drives its bias resistors from an inverter on B, so an off cell's nodes sit
        at VDD.
      - VCO bench row vco_switch_node (1.25 V or higher at every corner and temperature end).
+
+4. Review of the corners, the drawn divider and the flow
+========================================================
+
+The landed design, with every block on transistors, the divider drawn and the logic routed,
+was reviewed by reading its netlists, benches and pending list, by short simulations of one
+block at one corner (schematic, one thread), and by cases of the logic closed around the
+block models at tt. The following table keeps each finding with its fix, or the reason it
+is still open, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Supply pushing came from the VCO's two references, not its core. At fast, 125 °C,
+       band 10, each path moved alone by +5 % gave -60 MHz/V through the varactor gate
+       reference (vhigh followed VDD at 0.37 V/V) and -58 MHz/V through the tail reference,
+       whose resistor was fed from VDD; -134 MHz/V in all.
+     - high
+     - F1_FIX
+     - F1_COVER
+   * - F2
+     - The varactor gate references settled with a time constant of 130 to 155 ns, as the
+       building swing pumped charge into their 4 pF filters, so every bench waited 200 to
+       400 ns and the VCO bench's 15 ns steps read the transient (kvco_max 435 MHz/V at
+       slow, -40 °C).
+     - medium
+     - F2_FIX
+     - F2_COVER
+   * - F3
+     - The PFD drove very unequal loads: UP and UPB the pump's PMOS switches (85 to
+       125 fF), DN and DNB about 8 fF, from the same inverters. At tt into the real pump
+       UPB fell in 136 ps against 63 ps on DNB, the net charge at zero lag was -5.9 fC, and
+       the gain near lock was about 1.33 times that at ±100 ps.
+     - medium
+     - Open: equal loads and delays on the four switch lines, then a shorter reset
+       overlap.
+     - Open on ``signoff/pending`` (``pfd-gain``, ``pump-noise``). The spur bench's
+       ref_spur row covers the spur meanwhile.
+   * - F4
+     - The pump's UP/DN match failed at two crossings of the ranges: 6.46 % at
+       slow_rc_low, 1.35 V, because the PMOS cascode bias sat 0.72 V under VDD, and 5.38 %
+       at fast_hot, 0.45 V, where Iup is 3 % high even mid-window.
+     - medium
+     - Open: EN gated in the switch drivers, a replica-biased cascode, and the ff, 125 °C
+       mirror error found.
+     - Open on ``signoff/pending`` (``cp-mismatch-crossings``, ``cp-precharge-crossings``);
+       ``make crossings`` records the match at every crossing.
+   * - F5
+     - The jitter budget left out the varactor gate references, whose .noise through 100
+       to 150 MHz/V per varactor group gives 0.27 to 0.55 ps at tt (hand estimate).
+     - low
+     - Open: the gate reference becomes a second tuning input of ``model/noise.py``.
+     - Open on ``signoff/pending`` (``noise-sources``); the noise bench's jitter rows
+       cover the sources that are in the budget.
+   * - F6
+     - A 3 µs loss of reference, returning at an arbitrary phase with a stale DN in the
+       PFD, sent VCTRL from 0.84 V to 0.14 V in the model loop at tt before relock 10.3 µs
+       after the return.
+     - medium
+     - Open: phase realignment, the divide-by-16 held in reset across two reference edges
+       and released preset on a clear PFD.
+     - Open on ``signoff/pending`` (``realignment``).
