@@ -6,6 +6,7 @@ import argparse
 import json
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -140,6 +141,12 @@ def figures(work):
     }
 
 
+def cpu_minutes():
+    """CPU time of this bench and the tools it waited for (user plus system, minutes)."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description="flow bench: the logic through ORFS on sky130hd")
     parser.add_argument("--work", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "flow")))
@@ -160,6 +167,7 @@ def main():
     # Power: typical Liberty, every clock at 100 MHz, data inputs toggling on 0.1 of the cycles
     for name, value in values.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -5,6 +5,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -116,6 +117,14 @@ def reset_test(folder):
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+
+
+def cpu_minutes():
+    """CPU time of this bench and the tools it waited for (user plus system, minutes)."""
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(item.ru_utime + item.ru_stime for item in usage) / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description="logic bench: cases closed around the model and the reset test")
     parser.add_argument("--params", default=str(ROOT / "tests" / "cases" / "model_tt.params"))
@@ -153,6 +162,7 @@ def main():
     print(f"cases = {figures['cases']}")
     print(f"failures = {figures['failures']}")
     print(f"unknown_outputs = {unknown}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 
