@@ -24,7 +24,7 @@ $(DEPS): requirements.txt
 all: loop tuning noise layout-plot
 
 loop: $(DEPS)
-	$(PYTHON) bench/loop.py --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
+	$(PYTHON) bench/loop.py whole --corner $(CORNER) --plot --out $(BUILD)/loop/$(CORNER)
 	mkdir -p doc/plots && cp $(BUILD)/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
 
 tuning: $(DEPS)

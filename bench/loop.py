@@ -1,19 +1,25 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# loop.py : loop model bench and whole-PLL lock bench
+# loop.py : loop model bench and closed-loop lock benches
 # ==============================================================================
-"""Usage: loop.py [model|loop] [--corner tt] [--behavioural vco,div2,...] [--stop 2e-6] [--out DIR] [--plot]
+"""Usage: loop.py [model|loop|whole] [--corner tt] [--out DIR] [--plot] [--params FILE --amp CODE]
 
 model characterises the blocks, fits the model's parameters and runs the
-linear loop and the model loop with the logic; loop goes on to the whole
-transistor deck and its comparison with the model. Under signoff the
-corner's models come from $SIGNOFF_HEADER, the leaf blocks from
-$SIGNOFF_NETLIST, and the run folder is $SIGNOFF_DIR. Run by hand, the same
-are built from signoff/pitquad.limits.toml and spice/.
+linear loop and the model loop with the logic. loop goes on to two runs with
+the logic's RTL in d_cosim: a settling run with the PFD, pump, filter and
+bias on transistors and the oscillator and dividers behavioural, fitted at
+the corner, and ten reference cycles of the whole transistor top level
+started in lock. whole runs the whole transistor top level with the logic
+from the preset until it has settled (make loop). Under signoff the corner's
+models come from $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, and
+the run folder is $SIGNOFF_DIR. --params and --amp take the model's
+parameters and tail code from an earlier run instead of characterising,
+while designing only.
 """
 
 import argparse
 import os
+import resource
 import subprocess
 import sys
 import time
@@ -23,20 +29,23 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, measure  # noqa: E402
-from bench.deck import ROOT, BenchError, Deck, values  # noqa: E402
+from bench import characterise, cosim, measure  # noqa: E402
+from bench.deck import ERROR, ROOT, BenchError, Deck, values  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
-from model.design import DIVIDE, F_REF, WINDOW  # noqa: E402,F401
+from model.design import BANDS, DIVIDE, F_REF, WINDOW  # noqa: E402,F401
 
 F_BYP = 100.3e6
 PHASE_STEP = 500e-12
 SETTLE_BAND = 10e-12
 STEPS_PER_CYCLE = 50
+PRE_RUN = 45e-9
+CLEAR_WIDTH = 1e-9
+EDGE = 100e-12
 
 
 # ------------------------------------------------------------------------------
-# Whole loop
+# Start of a closed loop
 # ------------------------------------------------------------------------------
 
 def pfd_cleared(vdd):
@@ -67,7 +76,7 @@ def start_plan(fb_edges, period=1 / F_REF, settle=5e-9, margin=4e-9):
     raise BenchError(f"no clean run of feedback periods among the edges {np.round(edges * 1e9, 3).tolist()} ns")
 
 
-def clock_pwl(vdd, pulses, stop, rise=100e-12):
+def clock_pwl(vdd, pulses, stop, rise=EDGE):
     """PWL of (rising edge, width) pulses; the edge times are the midpoints of the rising ramps."""
     points, last = ["0 0"], 0.0
     for edge, width in pulses:
@@ -82,26 +91,224 @@ def clock_pwl(vdd, pulses, stop, rise=100e-12):
     return "pwl(" + " ".join(points) + ")"
 
 
-def loop_body(vdd, code, amp, vctrl, fastest, ref_edges, enable, stop, save, cleared=True):
-    bits = [vdd * (code >> bit & 1) for bit in (3, 2, 1, 0)]
-    tail = [vdd * (amp >> bit & 1) for bit in (2, 1, 0)]
-    step = 1 / (STEPS_PER_CYCLE * fastest)
-    pump = f"pwl(0 0 {enable:.6e} 0 {enable + 100e-12:.6e} {vdd})" if enable is not None else "0"
+def pause_plan(fb_edges, pause, periods=4, margin=4e-9):
+    """Clearing edge, step edge and feedback period for a reference that starts after a pause.
+
+    fb_edges are the feedback edges up to the pause, with the pump off and no
+    reference. The period is the mean of the last periods, and the next edge
+    is the last one plus that period. The clearing edge comes after the pause
+    and after the last edge's DN is set; where the next edge is less than
+    margin after it, the plan waits for the edge after, and clears the DN that
+    the next one sets.
+    """
+    edges = np.asarray(fb_edges, float)
+    if edges.ndim != 1 or edges.size < periods + 1 or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{edges.size} feedback edges before the pause: {periods + 1} or more are needed")
+    gaps = np.diff(edges[-periods - 1:])
+    if np.any(gaps <= 0) or np.any(np.abs(gaps / np.median(gaps) - 1) > 0.01):
+        raise BenchError(f"the last feedback periods {np.round(gaps * 1e9, 4).tolist()} ns are not regular")
+    period, last = float(gaps.mean()), float(edges[-1])
+    if not (pause - 1.5 * period < last <= pause):
+        raise BenchError(f"the last feedback edge at {last * 1e9:.3f} ns is not the one before the pause at {pause * 1e9:.3f} ns")
+    clear = max(pause + 0.2e-9, last + 1e-9)
+    target = last + period
+    if target - clear < margin:
+        clear, target = target + 1e-9, target + period
+    return clear, target - PHASE_STEP, period
+
+
+def reference_alters(vdd, clear, first, period, rise=EDGE):
+    """alter commands that start the clearing pulse and the reference clock, with edges centred on their times."""
+    if not (0 < clear + CLEAR_WIDTH + rise < first - rise / 2) or period <= 2 * rise:
+        raise BenchError(f"clearing edge at {clear * 1e9:.3f} ns, first edge at {first * 1e9:.3f} ns and period "
+                         f"{period * 1e9:.4f} ns do not make a reference")
+    return [f"alter @vclear[pulse] = [ 0 {vdd} {clear - rise / 2:.6e} {rise:g} {rise:g} {CLEAR_WIDTH - rise:.6e} 1 ]",
+            f"alter @vref[pulse] = [ 0 {vdd} {first - rise / 2:.6e} {rise:g} {rise:g} {period / 2 - rise:.6e} {period:.6e} ]"]
+
+
+def run_paused(deck, name, body, pause, plan, saved):
+    """Run a deck in ngspice's pipe mode up to pause, then the commands that plan returns, then on to its end.
+
+    plan gets the feedback edges up to the pause and returns the commands and
+    the time to stop at. The whole record is written to name.txt.
+    """
+    path = deck.folder / f"{name}.sp"
+    path.write_text(f"* pitquad {name}\n{deck.header}\n{deck.circuit}\n{body}\n.end\n")
+    marker = "pause_written"
+    process = subprocess.Popen(["ngspice", "-p", path.name], cwd=deck.folder, env=deck.environment,
+                               stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    process.stdin.write(f"stop when time = {pause:.6e}\nrun\nwrdata {name}_pause.txt v(fb)\necho {marker}\n")
+    process.stdin.flush()
+    lines = []
+    for line in process.stdout:
+        lines.append(line)
+        if line.strip() == marker:
+            break
+    else:
+        process.wait()
+        log = "".join(lines)
+        (deck.folder / f"{name}.log").write_text(log)
+        raise BenchError(f"{name}: ngspice ended before the pause; see {deck.folder / name}.log")
+    try:
+        waves = measure.read_wrdata(deck.folder / f"{name}_pause.txt", ["v(fb)"])
+        commands, stop = plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
+    except (BenchError, measure.MeasureError):
+        process.kill()
+        process.wait()
+        (deck.folder / f"{name}.log").write_text("".join(lines))
+        raise
+    script = commands + [f"stop when time = {stop:.6e}", "resume", f"wrdata {name}.txt {' '.join(saved)}", "quit"]
+    rest, _ = process.communicate("\n".join(script) + "\n")
+    log = "".join(lines) + rest
+    (deck.folder / f"{name}.log").write_text(log)
+    found = ERROR.search(log)
+    if process.returncode or found:
+        raise BenchError(f"{name}: ngspice failed ({found[0] if found else process.returncode}); see {deck.folder / name}.log")
+    return cosim.check(log)
+
+
+def cpu_minutes():
+    """CPU time of the finished child processes so far, user and system (min)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
+
+
+# ------------------------------------------------------------------------------
+# Behavioural oscillator and dividers
+# ------------------------------------------------------------------------------
+
+# The tanh of the phase's sine rises in 10 to 90 % of about this, near a TSPC stage's edge
+FB_EDGE = 100e-12
+FIRST_FB = 5e-9
+
+
+def table(params, prefix, count):
+    """Values prefix_0 to prefix_{count-1} of a parameter set; a missing or unusable one fails."""
+    found = []
+    for k in range(count):
+        name = f"{prefix}_{k}"
+        if name not in params or not np.isfinite(params[name]):
+            raise BenchError(f"parameter {name} is missing or not finite")
+        found.append(float(params[name]))
+    return np.array(found)
+
+
+def pwl_text(control, grid, values, low, high, extend):
+    """ngspice pwl() of values along grid, taken on to low and high along the end segments or held."""
+    if extend:
+        before = values[0] + (values[1] - values[0]) * (low - grid[0]) / (grid[1] - grid[0])
+        after = values[-1] + (values[-1] - values[-2]) * (high - grid[-1]) / (grid[-1] - grid[-2])
+    else:
+        before, after = values[0], values[-1]
+    points = [(low, before)] + list(zip(grid, values)) + [(high, after)]
+    return f"pwl({control}, " + ", ".join(f"{x:.6g}, {y:.9g}" for x, y in points) + ")"
+
+
+def oscillator_model(params, band, vdd):
+    """Subcircuit pitquad_oscdiv: the oscillator and dividers of one band as fitted, with no 3.2 GHz waveform.
+
+    The VCO's frequency over 32, from the fitted f(VCTRL) of the band, charges
+    1 F, so the node phase counts feedback cycles. A matched line delays it by
+    the dividers' fitted delay, and FB rises each time the delayed phase passes
+    a whole cycle. The varactors' fitted capacitance sits on VCTRL, and the
+    codes only load their nets.
+    """
+    if not 0 <= band < BANDS:
+        raise BenchError(f"band {band} is not a bank code")
+    count = int(params.get("nv", 0))
+    if count < 2:
+        raise BenchError("the parameters hold no VCTRL grid")
+    grid = table(params, "vctrl", count)
+    frequency = table(params, f"f_{band}", count)
+    capacitance = table(params, "cvar", count)
+    delay = params.get("div_delay_s", float("nan"))
+    if np.any(np.diff(grid) <= 0) or grid[0] <= 0 or grid[-1] >= vdd:
+        raise BenchError(f"the VCTRL grid {grid.tolist()} does not rise inside 0 to {vdd} V")
+    if np.any(frequency <= 0) or np.any(capacitance <= 0) or not delay > 0:
+        raise BenchError("a frequency, capacitance or divider delay that is not positive")
+
+    rate = pwl_text("v(VCTRL)", grid, frequency / DIVIDE, 0.0, vdd, True)
+    load = pwl_text("v(VCTRL)", grid, capacitance, 0.0, vdd, False)
+    sharpness = 2 * 1.0986 / (2 * np.pi * float(frequency.mean()) / DIVIDE * FB_EDGE)
     return f"""
+.subckt pitquad_oscdiv VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN FB
+* phase in feedback cycles
+Bfreq   VSS phase I = v(EN) > {vdd / 2:.4f} ? {rate} : 0
+Cphase  phase VSS 1
+* dividers' delay
+Ecopy   phase_in VSS phase VSS 1
+Tdiv    phase_in VSS phase_out VSS z0=1 td={delay:.6e}
+Rterm   phase_out VSS 1
+* FB low until the delayed phase nears its first whole cycle
+Bfb     fb_level VSS V = v(phase_out) < -0.25 ? 0 : {vdd / 2:.4f}*(1 + tanh({sharpness:.4f}*sin(6.283185307*v(phase_out))))
+Rfb     fb_level FB 100
+* varactors
+Cvar    VCTRL VSS C='{load}'
+.ends pitquad_oscdiv
+"""
+
+
+# ------------------------------------------------------------------------------
+# Settling run: transistor PFD, pump, filter and bias, behavioural oscillator
+# ------------------------------------------------------------------------------
+
+SETTLE_BLOCKS = ("bias", "pfd", "cp", "lpf")
+
+
+def settle_top(netlist):
+    """Subcircuit pitquad_settle from the top level's: its PFD, pump, filter and bias, their wire loads,
+    the behavioural oscillator and dividers, and the amplitude detector's output held high."""
+    lines = netlist.split("\n")
+    heads = [k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "pitquad"]]
+    if len(heads) != 1:
+        raise BenchError("the netlist holds no single subcircuit pitquad")
+    end = next((k for k in range(heads[0], len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise BenchError("the subcircuit pitquad has no end")
+    ports = lines[heads[0]].split()[2:]
+    kept, nets = [], set()
+    for line in lines[heads[0] + 1:end]:
+        words = line.split()
+        if words and words[0].lower().startswith("x") and words[-1].lower() in SETTLE_BLOCKS:
+            kept.append(line)
+            nets.update(word.lower() for word in words[1:-1])
+    found = sorted(line.split()[-1].lower() for line in kept)
+    if found != sorted(SETTLE_BLOCKS):
+        raise BenchError(f"the top level's blocks {found} are not one each of {', '.join(SETTLE_BLOCKS)}")
+    if "vctrl" not in nets:
+        raise BenchError("no net vctrl among the pump's and filter's")
+    nets.add("fb")
+    wires = [line for line in lines[heads[0] + 1:end]
+             if line.split()[:1] and line.split()[0].lower().startswith("cw_") and line.split()[1].lower() in nets]
+    return "\n".join([f".subckt pitquad_settle {' '.join(ports)}", *kept,
+                      "Xosc    VDD VSS vctrl B3 B2 B1 B0 A2 A1 A0 EN FB  pitquad_oscdiv",
+                      "Rok     VDD OK 1k", *wires, ".ends pitquad_settle"])
+
+
+def settle_plan(frequency, delay, first=FIRST_FB):
+    """Start phase, clearing edge and step edge of the settling run.
+
+    The delayed phase reaches its first whole cycle at first, which FB marks
+    with the pump off and no reference; the clearing edge follows it by 1 ns,
+    and the step edge leads the next FB edge by PHASE_STEP.
+    """
+    if not (frequency > 0 and delay > 0):
+        raise BenchError(f"frequency {frequency:g} Hz and delay {delay:g} s must be positive")
+    rate = frequency / DIVIDE
+    phase = -(first - delay) * rate
+    if not -1 < phase < -0.25:
+        raise BenchError(f"a first FB edge at {first * 1e9:.1f} ns needs a start phase of {phase:.3f} cycles")
+    return phase, first + 1e-9, first + 1 / rate - PHASE_STEP
+
+
+SETTLE_SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+SETTLE_STEP = 50e-12
+
+
+def settle_body(vdd, models, logic, vctrl, phase, ref_edges, stop, save):
+    return f"""
+{models}
 Vdd     vdd   0 {vdd}
-* ties where the logic will drive; the pump is enabled as the sequencer's CLOSE state does
-Ven     en    0 {vdd}
-Vpump   pump_en 0 {pump}
-Vpin    pin   0 0
-Vsel    sel   0 0
-Vstop   stop  0 0
-Vb3 b3 0 {bits[0]}
-Vb2 b2 0 {bits[1]}
-Vb1 b1 0 {bits[2]}
-Vb0 b0 0 {bits[3]}
-Va2 a2 0 {tail[0]}
-Va1 a1 0 {tail[1]}
-Va0 a0 0 {tail[2]}
 
 * reference and bypass clocks through 100 ohm, 100 ps edges
 Vref    ref_src 0 {clock_pwl(vdd, ref_edges, stop + 2 / F_REF)}
@@ -109,8 +316,60 @@ Rref    ref_src ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
-Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
+Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad_settle
+{cosim.lines(vdd, *logic)}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.xosc.phase)={phase:.6f}
+{pfd_cleared(vdd)}
+.options method=trap
+.save {save}
+.tran 1p {stop} 0 {SETTLE_STEP:g}
+.control
+run
+wrdata settle.txt {save}
+.endc
+"""
 
+
+def run_settle(deck, params, band, vctrl, logic, stop):
+    """The settling run from the preset; returns its record and its first step edge."""
+    frequency = float(np.interp(vctrl, table(params, "vctrl", int(params["nv"])),
+                                table(params, f"f_{band}", int(params["nv"]))))
+    phase, clear, first = settle_plan(frequency, params["div_delay_s"])
+    regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
+    edges = [(clear, CLEAR_WIDTH)] + [(edge, 0.5 / F_REF) for edge in regular]
+    models = oscillator_model(params, band, deck.vdd) + settle_top((ROOT / "spice" / "pitquad.sp").read_text())
+    cosim.check(deck.run("settle", settle_body(deck.vdd, models, logic, vctrl, phase, edges, stop, " ".join(SETTLE_SAVED))))
+    return measure.read_wrdata(deck.folder / "settle.txt", SETTLE_SAVED), first
+
+
+# ------------------------------------------------------------------------------
+# Whole transistor top level with the logic
+# ------------------------------------------------------------------------------
+
+SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
+
+# The VCO runs with the pump off and no reference for this long before the reference
+# starts, because the model's VCO is settled from the start. The growing swing pumps
+# charge into the varactor gates' reference, and with the pump off at fast the VCO ran
+# 0.6 % under its 400 ns frequency over its first 40 ns. The reference settles back to
+# its DC value, so presetting it would not remove that charge.
+LEAD_IN = 400e-9
+
+
+def loop_body(vdd, logic, vctrl, fastest, stop, save):
+    step = 1 / (STEPS_PER_CYCLE * fastest)
+    return f"""
+Vdd     vdd   0 {vdd}
+
+* reference through 100 ohm: a clearing pulse and the clock in series, both set at the pause
+Vclear  ref_src ref_clock pulse(0 0 1 {EDGE:g} {EDGE:g} 1n 2)
+Vref    ref_clock 0 pulse(0 0 1 {EDGE:g} {EDGE:g} 1n 2)
+Rref    ref_src ref 100
+Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
+Rbyp    byp_src byp 100
+
+Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
+{cosim.lines(vdd, *logic)}
 * phase lines, 200 fF each
 Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -118,54 +377,76 @@ Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
-{pfd_cleared(vdd) if cleared else ""}
+{pfd_cleared(vdd)}
 .options method=trap
 .options klu
 .save {save}
 .tran 1p {stop} 0 {step:.4g}
-.control
-run
-wrdata loop.txt {save}
-.endc
 """
 
 
-SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)"]
-PRE_RUN = 45e-9
-CLEAR_WIDTH = 1e-9
+def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=LEAD_IN):
+    """Lead-in with the pump off and no reference, then the reference with the feedback edge PHASE_STEP late.
 
-# The VCO runs with the pump off and no reference for this long before the start plan's
-# window, because the model's VCO is settled from the start. The growing swing pumps
-# charge into the varactor gates' reference, and with the pump off at fast the VCO ran
-# 0.6 % under its 400 ns frequency over its first 40 ns. The reference settles back to
-# its DC value, so presetting it would not remove that charge.
-SETTLE_RUN = 400e-9
-
-
-def run_loop(deck, code, amp, vctrl, fastest, stop, settle=SETTLE_RUN):
-    """The feedback edges with the pump off and no reference, then the loop with the reference 500 ps ahead.
-
-    Both decks run alike until the pump is enabled, so the start run's edges
-    are the loop run's; stop counts from the end of settle.
+    In lock, the reference's period is the feedback period at the end of the
+    lead-in; otherwise it is 1 / F_REF. The run ends length after the step
+    edge. Returns the record and the plan (first, period, fb_period).
     """
-    stop += settle
-    deck.run("start", loop_body(deck.vdd, code, amp, vctrl, fastest, [], None, settle + PRE_RUN, " ".join(SAVED), "pfd" not in deck.behavioural))
-    waves = measure.read_wrdata(deck.folder / "loop.txt", SAVED)
-    clear, first, enable = start_plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"), settle=settle + 5e-9)
-    regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
-    edges = [(edge, CLEAR_WIDTH) for edge in clear] + [(edge, 0.5 / F_REF) for edge in regular]
+    found = {}
 
-    started = time.monotonic()
-    deck.run("loop", loop_body(deck.vdd, code, amp, vctrl, fastest, edges, enable, stop, " ".join(SAVED), "pfd" not in deck.behavioural))
-    elapsed = time.monotonic() - started
-    return measure.read_wrdata(deck.folder / "loop.txt", SAVED), first, elapsed
+    def plan(fb_edges):
+        clear, first, fb_period = pause_plan(fb_edges, lead_in)
+        period = fb_period if in_lock else 1 / F_REF
+        if not 1 / 102.5e6 <= period <= 1 / 97.5e6:
+            raise BenchError(f"a reference of {1e-6 / period:.3f} MHz is outside 97.5 to 102.5 MHz")
+        found.update(first=first, period=period, fb_period=fb_period)
+        return reference_alters(deck.vdd, clear, first, period), first + length
+
+    bound = lead_in + 2 / 97.5e6 + length + 1e-9
+    run_paused(deck, name, loop_body(deck.vdd, logic, vctrl, fastest, bound, " ".join(SAVED)), lead_in, plan, SAVED)
+    return measure.read_wrdata(deck.folder / f"{name}.txt", SAVED), found
 
 
-def figures(waves, vdd, first):
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+CYCLES = 10
+
+
+def step_record(waves, vdd, first):
+    """(reference edge, phase error) from the step edge on."""
     ref = measure.crossings(*waves["v(ref)"], vdd / 2, "rise")
     ref = ref[ref > first - 100e-12]
+    if not ref.size or abs(ref[0] - first) > 50e-12:
+        raise BenchError(f"the first reference edge is not the planned one at {first * 1e9:.3f} ns")
     fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
-    times, errors = measure.phase_errors(ref, fb)
+    return measure.phase_errors(ref, fb)
+
+
+def held(waves, name, vdd, start):
+    """1 where a logic output stays high from start to the end of the record, else 0."""
+    t, v = waves[name]
+    after = v[t >= start]
+    if not after.size:
+        raise BenchError(f"{name} has no samples after {start * 1e9:.3f} ns")
+    return int(bool(np.all(after > vdd / 2)))
+
+
+def band_code(waves, vdd, start):
+    """Bank code that the logic drives from start on; a code that changes is an error."""
+    code = 0
+    for bit in range(4):
+        t, v = waves[f"v(b{bit})"]
+        levels = v[t >= start] > vdd / 2
+        if not levels.size or levels.min() != levels.max():
+            raise BenchError(f"bank bit {bit} changes during the run")
+        code |= int(levels[0]) << bit
+    return code
+
+
+def settle_figures(waves, vdd, first):
+    times, errors = step_record(waves, vdd, first)
     last = times[-21], times[-1]
     try:
         settle = measure.settle_time(times, errors, SETTLE_BAND) * 1e9
@@ -177,9 +458,81 @@ def figures(waves, vdd, first):
         "phase_err_ps": errors[-20:].mean() * 1e12,
         "freq_err_ppm": measure.freq_err_ppm(times, errors),
         "settle_ns": settle,
-        "power_mw": measure.average_power(*waves["i(vdd)"], vdd, *last) * 1e3,
         "vctrl_final_v": measure.window_mean(*waves["v(xtop.vctrl)"], *last),
+        "locked_held": held(waves, "v(locked)", vdd, first),
     }, (times, errors)
+
+
+def cycle_count(ref_edges, fb_edges, first, period, cycles=CYCLES):
+    """Feedback edges in the cycles reference periods from the step edge, each period centred on its reference edge."""
+    ref, fb = np.asarray(ref_edges, float), np.asarray(fb_edges, float)
+    if not period > 0 or cycles < 1:
+        raise BenchError(f"period {period:g} s and {cycles} cycles")
+    start, end = first - period / 2, first + (cycles - 0.5) * period
+    inside = np.count_nonzero((ref >= start) & (ref < end))
+    if inside != cycles:
+        raise BenchError(f"{inside} reference edges in the {cycles} periods from {first * 1e9:.3f} ns")
+    return int(np.count_nonzero((fb >= start) & (fb < end)))
+
+
+def correction_sign(errors, least=0.05):
+    """+1 where the phase error has moved towards zero since the step, -1 where it has moved away, 0 where
+    it has moved by under least of the step."""
+    errors = np.asarray(errors, float)
+    if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)) or errors[0] == 0:
+        raise BenchError("a record of two or more finite phase errors starting from a step is needed")
+    change = (errors[0] - errors[-1]) / errors[0]
+    if abs(change) < least:
+        return 0
+    return 1 if change > 0 else -1
+
+
+def step_gap(model_errors, transistor_errors, cycles=CYCLES, step=PHASE_STEP):
+    """Largest gap between two records of phase error over the first cycles after the step, as a share of it (%).
+
+    Both records start at the step edge and must cover cycles + 1 reference
+    edges; later edges are left out.
+    """
+    model_errors, transistor_errors = np.asarray(model_errors, float), np.asarray(transistor_errors, float)
+    if min(model_errors.size, transistor_errors.size) < cycles + 1:
+        raise BenchError(f"{model_errors.size} and {transistor_errors.size} phase errors: "
+                         f"{cycles} cycles need {cycles + 1} of each")
+    model_errors, transistor_errors = model_errors[:cycles + 1], transistor_errors[:cycles + 1]
+    if not (np.all(np.isfinite(model_errors)) and np.all(np.isfinite(transistor_errors))):
+        raise BenchError("phase errors that are not finite")
+    return float(np.max(np.abs(model_errors - transistor_errors))) / step * 100
+
+
+def ten_figures(waves, vdd, plan, model_errors):
+    first, period = plan["first"], plan["period"]
+    times, errors = step_record(waves, vdd, first)
+    if abs(errors[0] - PHASE_STEP) > 0.1 * PHASE_STEP:
+        raise BenchError(f"the step is {errors[0] * 1e12:.1f} ps, not {PHASE_STEP * 1e12:.0f} ps")
+    if errors.size < CYCLES + 1:
+        raise BenchError(f"{errors.size} phase errors after the step: {CYCLES} cycles need {CYCLES + 1}")
+    ref = measure.crossings(*waves["v(ref)"], vdd / 2, "rise")
+    fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
+    count = cycle_count(ref, fb, first, period)
+    return {
+        "ref_offset_ppm": (F_REF * period - 1) * 1e6,
+        "ten_phase_start_ps": errors[0] * 1e12,
+        "ten_phase_end_ps": errors[CYCLES] * 1e12,
+        "count_error": abs(count - CYCLES),
+        "correction_sign": correction_sign(errors[:CYCLES + 1]),
+        "ten_vctrl_step_mv": (np.interp(first + CYCLES * period, *waves["v(xtop.vctrl)"])
+                              - np.interp(first, *waves["v(xtop.vctrl)"])) * 1e3,
+        "model_err_pct": step_gap(model_errors, errors),
+        "power_mw": measure.average_power(*waves["i(vdd)"], vdd, first, first + CYCLES * period) * 1e3,
+        "ten_locked_held": held(waves, "v(locked)", vdd, first),
+    }
+
+
+def whole_figures(waves, vdd, first):
+    times, errors = step_record(waves, vdd, first)
+    last = times[-21], times[-1]
+    found, record = settle_figures(waves, vdd, first)
+    found["power_mw"] = measure.average_power(*waves["i(vdd)"], vdd, *last) * 1e3
+    return found, record
 
 
 def plot(folder, waves, times, errors, title):
@@ -301,53 +654,84 @@ def model_bench(deck, corner):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", nargs="?", choices=["model", "loop"], default="loop")
+    parser.add_argument("bench", nargs="?", choices=["model", "loop", "whole"], default="loop")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--behavioural", default="")
-    parser.add_argument("--stop", type=float, default=None)
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--params", default=None)
+    parser.add_argument("--amp", type=int, default=None)
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / args.bench / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    behavioural = [name for name in args.behavioural.split(",") if name]
-    deck = Deck(folder, behavioural, args.corner)
-    data, params, found, program, path = model_bench(deck, args.corner)
+    deck = Deck(folder, [], args.corner)
+    if args.params:
+        if args.bench == "model" or args.amp is None:
+            raise BenchError("--params needs --amp, and the model bench always characterises")
+        path = Path(args.params).resolve()
+        params, amp = fit.read(path), args.amp
+        found, program = linear.summary(params), build_harness(folder)
+    else:
+        data, params, found, program, path = model_bench(deck, args.corner)
+        amp = data["amp_code"]
+    characterised = cpu_minutes()
     if args.bench == "model":
         return 0
 
     # preset from the model's lock point at 100 MHz
     _, _, _, code, vctrl = found["central"]
-    amp = data["amp_code"]
     plant = linear.plant(params)
     print(f"band_code = {code}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
     print(f"amp_code = {amp}")
-    print(f"swing_v = {data['levels'][amp][0] * data['swing_band'][code] / data['swing_band'][fit.AMP_BANK]:.4f}")
     print(f"kvco_mhz_per_v = {plant.kvco(code, vctrl) / 1e6:.2f}")
     print(f"cvar_pf = {plant.at(plant.cvar, vctrl) * 1e12:.4f}")
 
     log, out = model_run(program, path, "step", F_REF, "step", (f"+band={code}", f"+vctrl={vctrl:.6f}"))
     _, model_errors = step_errors(out)
-    print(f"model_settle_ns = {model_settling(log):.1f}")
-
-    # After the settling run the deck runs until the model's settling, a quarter more for the
-    # gap between model and transistors, and the 20 reference periods of the frequency error,
-    # but never under 1 us.
-    stop = args.stop or max(1e-6, PRE_RUN + 1.25 * model_settling(log) * 1e-9 + 25 / F_REF)
+    model_settle = model_settling(log) * 1e-9
+    print(f"model_settle_ns = {model_settle * 1e9:.1f}")
     window = np.arange(linear.WINDOW[0], linear.WINDOW[1] + 0.005, 0.01)
     fastest = float(np.interp(window, plant.grid, plant.frequency[code]).max())
-    print(f"step_ps = {1e12 / (STEPS_PER_CYCLE * fastest):.3f}")
-    print(f"stop_us = {stop * 1e6:.3f}")
-    waves, first, elapsed = run_loop(deck, code, amp, vctrl, fastest, stop)
-    figures_found, (times, errors) = figures(waves, deck.vdd, first)
-    for name, value in figures_found.items():
+    logic = cosim.build(folder, code, amp)
+
+    # The runs go on to the model's settling, a quarter more for the gap between model
+    # and circuit, and the 20 reference periods of the frequency error, but never under 1 us.
+    length = max(1e-6, 1.25 * model_settle + 25 / F_REF)
+    if args.bench == "whole":
+        started = time.monotonic()
+        waves, plan = run_transistor(deck, "whole", logic, vctrl, fastest, length, in_lock=False)
+        found_figures, (times, errors) = whole_figures(waves, deck.vdd, plan["first"])
+        for name, value in found_figures.items():
+            print(f"{name} = {value:.6g}")
+        if band_code(waves, deck.vdd, plan["first"]) != code:
+            raise BenchError("the logic's bank code is not the preset one")
+        print(f"model_err_pct = {model_gap(model_errors, errors):.3f}")
+        print(f"run_minutes = {(time.monotonic() - started) / 60:.2f}")
+        print(f"run_cpu_minutes = {cpu_minutes() - characterised:.2f}")
+        if args.plot:
+            plot(folder, waves, times, errors, f"closed loop with the logic, schematic, {args.corner}")
+        return 0
+
+    # settling run, behavioural oscillator and dividers
+    before = cpu_minutes()
+    waves, first = run_settle(deck, params, code, vctrl, logic, FIRST_FB + length)
+    if band_code(waves, deck.vdd, first) != code:
+        raise BenchError("the logic's bank code in the settling run is not the preset one")
+    settled, _ = settle_figures(waves, deck.vdd, first)
+    for name, value in settled.items():
         print(f"{name} = {value:.6g}")
-    print(f"run_minutes = {elapsed / 60:.2f}")
-    print(f"model_err_pct = {model_gap(model_errors, errors):.3f}")
-    if args.plot:
-        plot(folder, waves, times, errors, f"closed loop, schematic, {args.corner}")
+    print(f"settle_cpu_minutes = {cpu_minutes() - before:.2f}")
+
+    # ten reference cycles of the whole transistor top level, started in lock
+    before = cpu_minutes()
+    waves, plan = run_transistor(deck, "ten", logic, vctrl, fastest, (CYCLES + 0.5) / F_REF, in_lock=True)
+    if band_code(waves, deck.vdd, plan["first"]) != code:
+        raise BenchError("the logic's bank code in the ten cycles is not the preset one")
+    for name, value in ten_figures(waves, deck.vdd, plan, model_errors).items():
+        print(f"{name} = {value:.6g}")
+    print(f"ten_cpu_minutes = {cpu_minutes() - before:.2f}")
+    print(f"characterise_cpu_minutes = {characterised:.2f}")
     return 0
 
 

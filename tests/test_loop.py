@@ -1,6 +1,8 @@
 # ==============================================================================
-# test_loop.py : band choice, preset and netlist handling of the loop bench
+# test_loop.py : start plans, runs and figures of the loop benches
 # ==============================================================================
+
+import subprocess
 
 import numpy as np
 import pytest
@@ -178,3 +180,227 @@ def test_failed_model_run_fails(tmp_path, text, code):
     program = fake_harness(tmp_path, text, code)
     with pytest.raises(loop.BenchError):
         loop.model_run(program, tmp_path / "model.params", "lock", 100e6, "lock_100")
+
+
+# ------------------------------------------------------------------------------
+# Reference after the lead-in
+# ------------------------------------------------------------------------------
+
+def test_pause_plan_leads_the_next_feedback_edge():
+    edges = [(8 + 10 * k) * NS for k in range(40)]
+    clear, first, period = loop.pause_plan(edges, 400 * NS)
+    assert period == pytest.approx(10 * NS)
+    assert clear == pytest.approx(400.2 * NS)
+    assert first == pytest.approx(407.5 * NS)
+
+
+def test_pause_plan_waits_a_period_when_the_next_edge_is_near():
+    edges = [(3 + 10 * k) * NS for k in range(40)]
+    clear, first, period = loop.pause_plan(edges, 400 * NS)
+    assert clear == pytest.approx(404 * NS)
+    assert first == pytest.approx(412.5 * NS)
+
+
+def test_pause_plan_takes_the_feedback_period():
+    edges = [(8 + 10.02 * k) * NS for k in range(39)]
+    clear, first, period = loop.pause_plan(edges, 390 * NS)
+    assert period == pytest.approx(10.02 * NS)
+    assert first == pytest.approx(edges[-1] + 10.02 * NS - 0.5 * NS)
+
+
+@pytest.mark.parametrize("edges, pause", [
+    ([(8 + 10 * k) * NS for k in range(4)], 40 * NS),
+    ([(8 + 10 * k) * NS for k in range(30)] + [305 * NS, 311 * NS], 320 * NS),
+    ([(8 + 10 * k) * NS for k in range(40)], 380 * NS),
+    ([(8 + 10 * k) * NS for k in range(30)], 400 * NS),
+])
+def test_pause_plan_of_bad_edges_fails(edges, pause):
+    with pytest.raises(loop.BenchError):
+        loop.pause_plan(edges, pause)
+
+
+def test_reference_alters_centre_the_edges():
+    clear, ref = loop.reference_alters(1.8, 400.2 * NS, 407.5 * NS, 10 * NS)
+    words = clear.split("= [")[1].split()
+    assert clear.startswith("alter @vclear[pulse] = [")
+    assert float(words[2]) == pytest.approx(400.15 * NS)
+    assert float(words[5]) == pytest.approx(0.9 * NS)
+    words = ref.split("= [")[1].split()
+    assert float(words[1]) == 1.8
+    assert float(words[2]) == pytest.approx(407.45 * NS)
+    assert float(words[6]) == pytest.approx(10 * NS)
+    assert float(words[5]) == pytest.approx(4.9 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.reference_alters(1.8, 407 * NS, 407.5 * NS, 10 * NS)
+
+
+# ------------------------------------------------------------------------------
+# Behavioural oscillator and dividers
+# ------------------------------------------------------------------------------
+
+def oscillator_params(band=3, megahertz=3200.0, delay=700e-12):
+    params = {"nv": 3, "vctrl_0": 0.5, "vctrl_1": 0.9, "vctrl_2": 1.3, "div_delay_s": delay,
+              "cvar_0": 1.2e-12, "cvar_1": 1.0e-12, "cvar_2": 0.8e-12}
+    for k, volts in enumerate((0.5, 0.9, 1.3)):
+        params[f"f_{band}_{k}"] = (megahertz + 200 * (volts - 0.9)) * 1e6
+    return params
+
+
+def test_pwl_goes_on_along_the_end_segments_or_holds():
+    grid, values = np.array([0.5, 0.9]), np.array([1.0, 3.0])
+    assert loop.pwl_text("v(x)", grid, values, 0.0, 1.8, True) == "pwl(v(x), 0, -1.5, 0.5, 1, 0.9, 3, 1.8, 7.5)"
+    assert loop.pwl_text("v(x)", grid, values, 0.0, 1.8, False) == "pwl(v(x), 0, 1, 0.5, 1, 0.9, 3, 1.8, 3)"
+
+
+@pytest.mark.parametrize("change", [{"nv": 0}, {"f_3_1": float("nan")}, {"vctrl_1": 0.4}, {"div_delay_s": 0.0},
+                                    {"cvar_2": -1e-13}])
+def test_oscillator_model_of_bad_parameters_fails(change):
+    params = oscillator_params()
+    params.update(change)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_model(params, 3, 1.8)
+    params = oscillator_params()
+    del params["f_3_2"]
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_model(params, 3, 1.8)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_model(oscillator_params(), 16, 1.8)
+
+
+def test_oscillator_model_runs_at_its_table_and_delay(tmp_path):
+    """FB of the behavioural model at 0.9 V and 1.3 V: 32 tank periods apart, first edge at the phase's delay."""
+    rates = {}
+    for volts, megahertz in ((0.9, 3200.0), (1.3, 3280.0)):
+        phase, _, _ = loop.settle_plan(megahertz * 1e6, 700e-12)
+        deck = f"""* oscillator model
+{loop.oscillator_model(oscillator_params(), 3, 1.8)}
+Vctrl ctrl 0 {volts}
+Ven   en 0 1.8
+Xosc  0 0 ctrl 0 0 0 0 0 0 0 en fb pitquad_oscdiv
+Cfb   fb 0 10f
+.ic v(xosc.phase)={phase}
+.options method=trap
+.tran 1p 60n 0 20p
+.control
+run
+wrdata fb.txt v(fb)
+.endc
+.end
+"""
+        (tmp_path / "deck.sp").write_text(deck)
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+        assert done.returncode == 0, done.stdout + done.stderr
+        from bench import measure
+        waves = measure.read_wrdata(tmp_path / "fb.txt", ["v(fb)"])
+        edges = measure.crossings(*waves["v(fb)"], 0.9, "rise")
+        assert edges[0] == pytest.approx(loop.FIRST_FB, abs=15e-12)
+        rates[volts] = 1 / np.diff(edges).mean()
+    assert rates[0.9] == pytest.approx(100e6, rel=2e-4)
+    assert rates[1.3] == pytest.approx(102.5e6, rel=2e-4)
+
+
+def test_settle_plan_places_the_first_edges():
+    phase, clear, first = loop.settle_plan(3.2e9, 700e-12)
+    assert phase == pytest.approx(-0.43)
+    assert clear == pytest.approx(6 * NS)
+    assert first == pytest.approx(14.5 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.settle_plan(3.2e9, 3 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.settle_plan(0.0, 700e-12)
+
+
+TOP = """* top
+.subckt pitquad VDD VSS REF FB UP DN OK EN
+Xbias   VDD VSS EN ib_cp ib_ugb ib_div ib_c2c ib_amp ib_vco vpin  bias
+Xpfd    VDD VSS REF FB UP upb DN dnb pfd
+Xcp     VDD VSS UP upb DN dnb PUMP_EN PIN vpin ib_cp ib_ugb vctrl   cp
+Xlpf    vctrl VSS lpf
+Xvco    VDD VSS vctrl B3 B2 B1 B0 A2 A1 A0 EN ckp ckn vco
+Xdiv16  VDD VSS clk_ip FB tspc_div16
+Cw_ckp  ckp VSS 15f
+Cw_vctrl vctrl VSS 20f
+Cw_fb   FB VSS 10f
+.ends pitquad
+"""
+
+
+def test_settle_top_keeps_the_loop_blocks_and_their_wires():
+    text = loop.settle_top(TOP)
+    assert text.startswith(".subckt pitquad_settle VDD VSS REF FB UP DN OK EN")
+    assert "Xpfd" in text and "Xcp" in text and "Xlpf" in text and "Xbias" in text
+    assert "Xvco" not in text and "Xdiv16" not in text and "Cw_ckp" not in text
+    assert "Cw_vctrl" in text and "Cw_fb" in text and "pitquad_oscdiv" in text
+
+
+def test_settle_top_without_a_block_fails():
+    with pytest.raises(loop.BenchError):
+        loop.settle_top(TOP.replace("Xlpf    vctrl VSS lpf\n", ""))
+    with pytest.raises(loop.BenchError):
+        loop.settle_top(TOP.replace(".ends pitquad\n", ""))
+
+
+# ------------------------------------------------------------------------------
+# Ten cycles on transistors
+# ------------------------------------------------------------------------------
+
+def test_cycle_count_counts_feedback_edges_in_the_cycles():
+    ref = np.arange(12) * 10 * NS + 100 * NS
+    fb = ref + 0.5 * NS
+    assert loop.cycle_count(ref, fb, 100 * NS, 10 * NS) == 10
+    assert loop.cycle_count(ref, np.delete(fb, 4), 100 * NS, 10 * NS) == 9
+    assert loop.cycle_count(ref, np.sort(np.append(fb, 131 * NS)), 100 * NS, 10 * NS) == 11
+    with pytest.raises(loop.BenchError):
+        loop.cycle_count(np.delete(ref, 3), fb, 100 * NS, 10 * NS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_correction_sign(sign):
+    towards = sign * np.linspace(500, 300, 11) * PS
+    away = sign * np.linspace(500, 700, 11) * PS
+    assert loop.correction_sign(towards) == 1
+    assert loop.correction_sign(away) == -1
+    assert loop.correction_sign(sign * np.linspace(500, 490, 11) * PS) == 0
+    assert loop.correction_sign(sign * np.array([500, 100, -200]) * PS) == 1
+
+
+@pytest.mark.parametrize("errors", [[], [500e-12], [500e-12, np.nan], [0.0, 1e-12]])
+def test_correction_sign_of_a_bad_record_fails(errors):
+    with pytest.raises(loop.BenchError):
+        loop.correction_sign(errors)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_step_gap_is_the_largest_gap_in_the_first_cycles(order):
+    model = np.linspace(500, 0, 30) * PS
+    transistors = model.copy()
+    transistors[3] += 40 * PS
+    transistors[7] -= 15 * PS
+    transistors[11] += 200 * PS
+    first, second = (model, transistors)[::order]
+    assert loop.step_gap(first, second) == pytest.approx(8.0)
+    assert loop.step_gap(first, second, cycles=11) == pytest.approx(40.0)
+
+
+def test_step_gap_of_a_short_or_garbled_record_fails():
+    with pytest.raises(loop.BenchError):
+        loop.step_gap(np.zeros(10), np.zeros(40))
+    with pytest.raises(loop.BenchError):
+        loop.step_gap(np.zeros(40), np.zeros(10))
+    with pytest.raises(loop.BenchError):
+        loop.step_gap(np.full(11, np.nan), np.zeros(11))
+
+
+def test_held_and_band_code_read_the_logic():
+    t = np.linspace(0, 100 * NS, 101)
+    high, low = np.full(101, 1.8), np.zeros(101)
+    dip = high.copy()
+    dip[60] = 0.2
+    waves = {"v(locked)": (t, dip), "v(b0)": (t, high), "v(b1)": (t, low), "v(b2)": (t, high), "v(b3)": (t, low)}
+    assert loop.held(waves, "v(locked)", 1.8, 70 * NS) == 1
+    assert loop.held(waves, "v(locked)", 1.8, 50 * NS) == 0
+    assert loop.band_code(waves, 1.8, 10 * NS) == 5
+    waves["v(b3)"] = (t, np.where(t > 50 * NS, 1.8, 0.0))
+    with pytest.raises(loop.BenchError):
+        loop.band_code(waves, 1.8, 10 * NS)
+    assert loop.band_code(waves, 1.8, 60 * NS) == 13
