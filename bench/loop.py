@@ -2,7 +2,7 @@
 # ==============================================================================
 # loop.py : loop model bench and closed-loop lock benches
 # ==============================================================================
-"""Usage: loop.py [model|loop|whole] [--corner tt] [--out DIR] [--plot] [--params FILE --amp CODE]
+"""Usage: loop.py [model|loop|whole] [--corner tt] [--behavioural vco,div2,...] [--out DIR] [--plot] [--params FILE --amp CODE]
 
 model characterises the blocks, fits the model's parameters and runs the
 linear loop and the model loop with the logic. loop goes on to two runs with
@@ -356,7 +356,7 @@ SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)"
 LEAD_IN = 400e-9
 
 
-def loop_body(vdd, logic, vctrl, fastest, stop, save):
+def loop_body(vdd, logic, vctrl, fastest, stop, save, cleared=True):
     step = 1 / (STEPS_PER_CYCLE * fastest)
     return f"""
 Vdd     vdd   0 {vdd}
@@ -377,7 +377,7 @@ Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
-{pfd_cleared(vdd)}
+{pfd_cleared(vdd) if cleared else ""}
 .options method=trap
 .options klu
 .save {save}
@@ -403,7 +403,8 @@ def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=L
         return reference_alters(deck.vdd, clear, first, period), first + length
 
     bound = lead_in + 2 / 97.5e6 + length + 1e-9
-    run_paused(deck, name, loop_body(deck.vdd, logic, vctrl, fastest, bound, " ".join(SAVED)), lead_in, plan, SAVED)
+    body = loop_body(deck.vdd, logic, vctrl, fastest, bound, " ".join(SAVED), "pfd" not in deck.behavioural)
+    run_paused(deck, name, body, lead_in, plan, SAVED)
     return measure.read_wrdata(deck.folder / f"{name}.txt", SAVED), found
 
 
@@ -656,6 +657,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", nargs="?", choices=["model", "loop", "whole"], default="loop")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--behavioural", default="")
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--params", default=None)
@@ -664,7 +666,10 @@ def main():
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / args.bench / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = Deck(folder, [], args.corner)
+    behavioural = [name for name in args.behavioural.split(",") if name]
+    if behavioural and args.bench != "whole":
+        raise BenchError("behavioural blocks are for the whole loop alone")
+    deck = Deck(folder, behavioural, args.corner)
     if args.params:
         if args.bench == "model" or args.amp is None:
             raise BenchError("--params needs --amp, and the model bench always characterises")

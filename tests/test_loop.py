@@ -295,8 +295,8 @@ wrdata fb.txt v(fb)
         edges = measure.crossings(*waves["v(fb)"], 0.9, "rise")
         assert edges[0] == pytest.approx(loop.FIRST_FB, abs=15e-12)
         rates[volts] = 1 / np.diff(edges).mean()
-    assert rates[0.9] == pytest.approx(100e6, rel=2e-4)
-    assert rates[1.3] == pytest.approx(102.5e6, rel=2e-4)
+    assert rates[0.9] == pytest.approx(100e6, rel=1e-5)
+    assert rates[1.3] == pytest.approx(102.5e6, rel=1e-5)
 
 
 def test_settle_plan_places_the_first_edges():
