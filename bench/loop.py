@@ -126,37 +126,46 @@ def reference_alters(vdd, clear, first, period, rise=EDGE):
             f"alter @vref[pulse] = [ 0 {vdd} {first - rise / 2:.6e} {rise:g} {rise:g} {period / 2 - rise:.6e} {period:.6e} ]"]
 
 
-def run_paused(deck, name, body, pause, plan, saved):
-    """Run a deck in ngspice's pipe mode up to pause, then the commands that plan returns, then on to its end.
+# ngspice cuts trtol from 7 to 1 for the whole circuit once it holds an XSPICE device, which
+# made the transistor deck with the logic about a fifth slower than without it. The logic's
+# outputs hold still in lock, so the deck keeps ngspice's default.
+XTRTOL = 7
 
-    plan gets the feedback edges up to the pause and returns the commands and
-    the time to stop at. The whole record is written to name.txt.
+
+def run_paused(deck, name, body, pause, plan, saved):
+    """Run a deck in ngspice's pipe mode, pausing until plan is satisfied, then on to its end.
+
+    At each pause plan gets the feedback edges so far and the time, and returns
+    either a later time to pause again, or the commands to give and the time to
+    stop at. The whole record is written to name.txt.
     """
     path = deck.folder / f"{name}.sp"
     path.write_text(f"* pitquad {name}\n{deck.header}\n{deck.circuit}\n{body}\n.end\n")
     marker = "pause_written"
     process = subprocess.Popen(["ngspice", "-p", path.name], cwd=deck.folder, env=deck.environment,
                                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    process.stdin.write(f"stop when time = {pause:.6e}\nrun\nwrdata {name}_pause.txt v(fb)\necho {marker}\n")
-    process.stdin.flush()
-    lines = []
-    for line in process.stdout:
-        lines.append(line)
-        if line.strip() == marker:
-            break
-    else:
-        process.wait()
-        log = "".join(lines)
-        (deck.folder / f"{name}.log").write_text(log)
-        raise BenchError(f"{name}: ngspice ended before the pause; see {deck.folder / name}.log")
+    lines, start = [], f"set xtrtol={XTRTOL}\nrun"
     try:
-        waves = measure.read_wrdata(deck.folder / f"{name}_pause.txt", ["v(fb)"])
-        commands, stop = plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"))
-    except (BenchError, measure.MeasureError):
+        while True:
+            process.stdin.write(f"stop when time = {pause:.6e}\n{start}\nwrdata {name}_pause.txt v(fb)\necho {marker}\n")
+            process.stdin.flush()
+            for line in process.stdout:
+                lines.append(line)
+                if line.strip() == marker:
+                    break
+            else:
+                raise BenchError(f"{name}: ngspice ended before the pause at {pause * 1e9:.1f} ns")
+            waves = measure.read_wrdata(deck.folder / f"{name}_pause.txt", ["v(fb)"])
+            decision = plan(measure.crossings(*waves["v(fb)"], deck.vdd / 2, "rise"), pause)
+            if isinstance(decision, tuple):
+                break
+            pause, start = decision, "resume"
+    except (BenchError, measure.MeasureError, OSError):
         process.kill()
         process.wait()
         (deck.folder / f"{name}.log").write_text("".join(lines))
         raise
+    commands, stop = decision
     script = commands + [f"stop when time = {stop:.6e}", "resume", f"wrdata {name}.txt {' '.join(saved)}", "quit"]
     rest, _ = process.communicate("\n".join(script) + "\n")
     log = "".join(lines) + rest
@@ -348,12 +357,28 @@ def run_settle(deck, params, band, vctrl, logic, stop):
 
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
-# The VCO runs with the pump off and no reference for this long before the reference
-# starts, because the model's VCO is settled from the start. The growing swing pumps
-# charge into the varactor gates' reference, and with the pump off at fast the VCO ran
-# 0.6 % under its 400 ns frequency over its first 40 ns. The reference settles back to
-# its DC value, so presetting it would not remove that charge.
-LEAD_IN = 400e-9
+# The VCO runs with the pump off and no reference until its frequency has settled, because
+# the model's VCO is settled from the start. The growing swing pumps charge into the
+# varactor gates' reference, and the frequency then drifts as the gates settle. A drift
+# of DRIFT ppm/ns left at the step adds at most about 5 * DRIFT ps to the tenth cycle's
+# phase error, so 3 ppm/ns is 3 % of the step. The lead-in is read every LEAD_IN_STEP
+# from LEAD_IN and gives up at LEAD_IN_MOST.
+LEAD_IN = 160e-9
+LEAD_IN_STEP = 20e-9
+LEAD_IN_MOST = 800e-9
+DRIFT = 3.0
+
+
+def frequency_drift(fb_edges, periods=4):
+    """Rate of change of the feedback frequency (ppm/ns), from the last two groups of periods feedback periods."""
+    edges = np.asarray(fb_edges, float)
+    if edges.ndim != 1 or edges.size < 2 * periods + 1 or not np.all(np.isfinite(edges)):
+        raise BenchError(f"{edges.size} feedback edges: the drift needs {2 * periods + 1}")
+    late, early = edges[-periods - 1:], edges[-2 * periods - 1:-periods]
+    if np.any(np.diff(edges[-2 * periods - 1:]) <= 0):
+        raise BenchError("the feedback edges do not rise in time")
+    change = (early[-1] - early[0]) / (late[-1] - late[0]) - 1
+    return float(change * 1e6 / ((late.mean() - early.mean()) * 1e9))
 
 
 def loop_body(vdd, logic, vctrl, fastest, stop, save, cleared=True):
@@ -388,21 +413,28 @@ Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=LEAD_IN):
     """Lead-in with the pump off and no reference, then the reference with the feedback edge PHASE_STEP late.
 
-    In lock, the reference's period is the feedback period at the end of the
+    The lead-in goes on until the feedback frequency drifts by under DRIFT. In
+    lock, the reference's period is the feedback period at the end of the
     lead-in; otherwise it is 1 / F_REF. The run ends length after the step
-    edge. Returns the record and the plan (first, period, fb_period).
+    edge. Returns the record and the plan (first, period, fb_period, lead_in,
+    drift).
     """
     found = {}
 
-    def plan(fb_edges):
-        clear, first, fb_period = pause_plan(fb_edges, lead_in)
+    def plan(fb_edges, pause):
+        drift = frequency_drift(fb_edges)
+        if abs(drift) > DRIFT:
+            if pause + LEAD_IN_STEP > LEAD_IN_MOST:
+                raise BenchError(f"the feedback frequency still drifts {drift:.2f} ppm/ns after {pause * 1e9:.0f} ns")
+            return pause + LEAD_IN_STEP
+        clear, first, fb_period = pause_plan(fb_edges, pause)
         period = fb_period if in_lock else 1 / F_REF
         if not 1 / 102.5e6 <= period <= 1 / 97.5e6:
             raise BenchError(f"a reference of {1e-6 / period:.3f} MHz is outside 97.5 to 102.5 MHz")
-        found.update(first=first, period=period, fb_period=fb_period)
+        found.update(first=first, period=period, fb_period=fb_period, lead_in=pause, drift=drift)
         return reference_alters(deck.vdd, clear, first, period), first + length
 
-    bound = lead_in + 2 / 97.5e6 + length + 1e-9
+    bound = LEAD_IN_MOST + 2 / 97.5e6 + length + 1e-9
     body = loop_body(deck.vdd, logic, vctrl, fastest, bound, " ".join(SAVED), "pfd" not in deck.behavioural)
     run_paused(deck, name, body, lead_in, plan, SAVED)
     return measure.read_wrdata(deck.folder / f"{name}.txt", SAVED), found
@@ -515,6 +547,8 @@ def ten_figures(waves, vdd, plan, model_errors):
     fb = measure.crossings(*waves["v(fb)"], vdd / 2, "rise")
     count = cycle_count(ref, fb, first, period)
     return {
+        "ten_lead_in_ns": plan["lead_in"] * 1e9,
+        "ten_drift_ppm_ns": plan["drift"],
         "ref_offset_ppm": (F_REF * period - 1) * 1e6,
         "ten_phase_start_ps": errors[0] * 1e12,
         "ten_phase_end_ps": errors[CYCLES] * 1e12,

@@ -404,3 +404,20 @@ def test_held_and_band_code_read_the_logic():
     with pytest.raises(loop.BenchError):
         loop.band_code(waves, 1.8, 10 * NS)
     assert loop.band_code(waves, 1.8, 60 * NS) == 13
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_frequency_drift_reads_a_frequency_ramp(sign):
+    # frequency 100 MHz rising (or falling) by 5 ppm/ns: phase in cycles is f0 t + r t^2 / 2
+    rate = sign * 5e-6 * 100e6 / 1e-9
+    cycles = np.arange(1, 30)
+    edges = (-100e6 + np.sqrt(100e6 ** 2 + 2 * rate * cycles)) / rate
+    assert loop.frequency_drift(edges) == pytest.approx(sign * 5.0, rel=0.02)
+    assert loop.frequency_drift(np.arange(30) * 10 * NS) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_frequency_drift_of_bad_edges_fails():
+    with pytest.raises(loop.BenchError):
+        loop.frequency_drift(np.arange(8) * 10 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.frequency_drift(np.array([0, 10, 20, 30, 25, 50, 60, 70, 80, 90]) * NS)

@@ -130,7 +130,7 @@ Two commands do the whole set-up and run on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: the typical-corner closed loop with its lock plot (`doc/plots/lock_tt.png`), the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`), the phase noise by source at tt (`doc/plots/phase_noise_tt.png`) and the divider's layout (`doc/plots/layout_div2.png`) |
+| `make` | The main job: the whole transistor loop at tt with the logic acting, and its lock plot (`doc/plots/lock_tt.png`), the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`), the phase noise by source at tt (`doc/plots/phase_noise_tt.png`) and the divider's layout (`doc/plots/layout_div2.png`) |
 | `make check` | The tests: pytest on the measurement code and the models, `make layout`, `signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`, and the pending list |
 
 `bash .ci/run` installs the Python packages and runs `make check`. Three more targets run
@@ -148,7 +148,7 @@ The following table lists where each part of the design is kept.
 | `spice/behavioural/` | Behavioural models of the same ports, used to close the loop before each block was swapped for transistors |
 | `rtl/` | The control logic `pitquad_ctrl`, one module a file |
 | `model/` | Real-number models of every block, the plant top, the model testbench and its Verilator build (`model/build.sh`), the parameter fit (`fit.py`) and the linear loop (`loop.py`) |
-| `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the whole transistor deck from a 500 ps phase error and its comparison with the model |
+| `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the two runs with the logic in `d_cosim` (the settling run with the fitted oscillator and dividers, and ten cycles of the whole transistor top level from a 500 ps phase error, compared with the model); `whole` runs the whole transistor loop with the logic until it settles (`make loop`) |
 | `bench/vco.py` | The VCO bench: every band over the control window at both temperature ends, hold margin, local gain, pushing, switch nodes, swing and quadrature with the top level's loads |
 | `layout/div2.tcl` | The Magic script that draws the divider and its bias from the kit's device generators (`make layout`), and `layout/plot.py`, which draws its plot |
 | `bench/div.py` | The divider bench: range, I-to-Q phase and the loads' source-gate voltage of the extracted divider at the corner's VCO swing, with the top level's loads |
