@@ -358,11 +358,12 @@ def run_settle(deck, params, band, vctrl, logic, stop):
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
 # The VCO runs with the pump off and no reference until its frequency has settled, because
-# the model's VCO is settled from the start. The growing swing pumps charge into the
-# varactor gates' reference, and the frequency then drifts as the gates settle. A drift
-# of DRIFT ppm/ns left at the step adds at most about 5 * DRIFT ps to the tenth cycle's
-# phase error, so 3 ppm/ns is 3 % of the step. The lead-in is read every LEAD_IN_STEP
-# from LEAD_IN and gives up at LEAD_IN_MOST.
+# the model's VCO is settled from the start. The growing swing moves the varactor gates,
+# and the frequency drifts while they settle through their own RC. A drift of DRIFT ppm/ns
+# left at the step adds about 5 * DRIFT ps to the tenth cycle's phase error, so 3 ppm/ns
+# is 3 % of the step. The lead-in is read every LEAD_IN_STEP from LEAD_IN. With the
+# regulated gate references it ends at 200 ns at tt (2.3 ppm/ns, loop bench); with the
+# earlier references the drift was still 8 ppm/ns at 400 ns.
 LEAD_IN = 160e-9
 LEAD_IN_STEP = 20e-9
 LEAD_IN_MOST = 800e-9
@@ -549,7 +550,7 @@ def ten_figures(waves, vdd, plan, model_errors):
     return {
         "ten_lead_in_ns": plan["lead_in"] * 1e9,
         "ten_drift_ppm_ns": plan["drift"],
-        "ref_offset_ppm": (F_REF * period - 1) * 1e6,
+        "ref_offset_ppm": (1 / (F_REF * period) - 1) * 1e6,
         "ten_phase_start_ps": errors[0] * 1e12,
         "ten_phase_end_ps": errors[CYCLES] * 1e12,
         "count_error": abs(count - CYCLES),

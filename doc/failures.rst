@@ -326,6 +326,25 @@ transistor loop follow the table.
   reaches in the window rather than of 3.6 GHz, the switch lost 239 transistors, and a failed
   run prints the tail of every bench's own output.
 
+2.3 Two-run form
+----------------
+
+- The first ten-cycle run on transistors waited a fixed 400 ns before its reference and
+  took 11.3 CPU-minutes at tt. ngspice cuts trtol to 1 for the whole circuit once the
+  logic's XSPICE devices are in it. Setting it back to 7 with ``xtrtol`` moved the ten
+  phase errors by under 0.3 ps and cut the run to 9.1 CPU-minutes.
+- At the end of that 400 ns the feedback frequency at the preset was 593 ppm under
+  100 MHz and still rising by 8 ppm/ns, as the varactor gates settled (tt, earlier gate
+  references). A reference at 100 MHz would have added a frequency step to the phase step.
+  The drift alone, estimated from its rate, made about 40 ps of the 77 ps gap to the model
+  at the tenth cycle. The reference now takes the feedback period at the end of the
+  lead-in, and the lead-in runs until the drift is under 3 ppm/ns. With the regulated gate
+  references this is 200 ns at tt, and the run takes 6.0 CPU-minutes.
+- ngspice's ``source`` of a file of ``alter`` commands inside ``.control`` did not change
+  the sources of the running circuit, so the lead-in and the run with the reference could
+  not share one batch run. The run is driven in ngspice's pipe mode instead, paused at the
+  end of the lead-in and resumed after ``alter``.
+
 3. Logic and model
 ==================
 
