@@ -555,8 +555,8 @@ def ten_figures(waves, vdd, plan, model_errors):
         "ten_phase_end_ps": errors[CYCLES] * 1e12,
         "count_error": abs(count - CYCLES),
         "correction_sign": correction_sign(errors[:CYCLES + 1]),
-        "ten_vctrl_step_mv": (np.interp(first + CYCLES * period, *waves["v(xtop.vctrl)"])
-                              - np.interp(first, *waves["v(xtop.vctrl)"])) * 1e3,
+        "ten_vctrl_step_mv": (measure.window_mean(*waves["v(xtop.vctrl)"], first + (CYCLES - 1) * period, first + CYCLES * period)
+                              - measure.window_mean(*waves["v(xtop.vctrl)"], first - period, first)) * 1e3,
         "model_err_pct": step_gap(model_errors, errors),
         "power_mw": measure.average_power(*waves["i(vdd)"], vdd, first, first + CYCLES * period) * 1e3,
         "ten_locked_held": held(waves, "v(locked)", vdd, first),
