@@ -761,98 +761,210 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 5. Closed loop
 ==============
 
-The loop bench ``loop`` (``bench/loop.py loop``) characterises the blocks at its corner
-(``bench/characterise.py``), fits the model's parameters and runs the model, then presets
-the band that the model's tuning table puts nearest 3.2 GHz at VPIN, the tail code that the
-amplitude step holds at that corner (one above the first code whose detector margin is
-positive at bank 1000) and the filter's voltages, starts the feedback edge 500 ps behind the
-reference, and, after a 400 ns settling run with the pump off, runs the whole transistor
-deck with the trapezoidal rule, KLU, and a step of at most 1/50 of the shortest period that
-the chosen band reaches inside the control window. The run stops at 1.25 times the model's
-settling time plus 20 ns and 25 reference periods, and never before 1 µs. REF and BYP (100.3
-MHz, independent of REF) enter through 100 Ω with 100 ps edges, and each phase line carries
-200 fF of MIM. The same 500 ps step is run on the model, and ``model_err_pct`` is the
-largest gap between the two phase errors, cycle by cycle, as a share of the step.
+The whole transistor loop with the logic acting took 36 CPU-minutes at tt, so
+the loop bench ``loop`` (``bench/loop.py loop``) makes the specification's two-run form at
+every corner. It first characterises the blocks at its corner (``bench/characterise.py``),
+fits the model's parameters and runs the model. Both runs then carry the control logic's
+RTL in Icarus through ngspice's ``d_cosim``, preset into LOCKED with the band and tail codes
+of the model's lock point at 100 MHz, as the loss-of-reference bench presets it. The logic
+drives EN, PUMP_EN, PIN, SEL, STOP and the codes through 1 kΩ each, and it enables the pump,
+holds lock, samples DN for the early trip and runs the phase test during both runs. The
+bench fails if the logic moves the bank code. Each run starts with the feedback edge 500 ps
+behind the reference.
 
-The following table gives its figures at each corner from the sign-off run named in the
-README (schematic with the divider extracted, except where the model is named).
+5.1 Settling run
+----------------
+
+The PFD, pump, filter and bias are transistors, with the top level's wire loads on their
+nets. The oscillator and dividers are one behavioural subcircuit written at the corner from
+the model's parameters, with no 3.2 GHz waveform. The VCO's frequency over 32, from the
+fitted f(VCTRL) of the preset band, charges 1 F, so the voltage on it counts feedback
+cycles. A matched line delays it by the dividers' fitted delay, and FB rises with a 100 ps
+edge each time the delayed count passes a whole cycle. The fitted varactor capacitance,
+C(VCTRL), loads VCTRL. The count is preset so that the first FB edge falls at 5 ns. A 1 ns
+reference pulse 1 ns later clears the PFD's DN with the pump still off and lets the logic
+enable the pump, and the next reference edge leads the second FB edge by 500 ps. The run
+lasts 1.25 times the model's settling time plus 25 reference periods, and at least 1 µs,
+with a step of at most 50 ps. lock_tt and lock_corners come from this run.
+
+5.2 Ten cycles on transistors
+-----------------------------
+
+The whole transistor top level, with 200 fF of MIM on each phase line, runs with the pump
+off and no reference until the feedback frequency drifts by less than 3 ppm/ns, read every
+20 ns from 160 ns over the last eight feedback periods. The run is paused and resumed in
+ngspice's pipe mode, so the lead-in is simulated once. The reference then starts at the
+feedback period measured over the last four periods, so the loop starts in lock. A 1 ns
+clearing pulse comes first, and the next reference edge leads the next feedback edge by
+500 ps. The run ends half a period after the tenth reference cycle, with the trapezoidal
+rule, KLU and a step of at most 1/50 of the shortest period that the chosen band reaches in
+the control window. ngspice lowers trtol to 1 for a circuit with XSPICE devices, and the
+run sets it back to its default of 7, which moved the phase errors by under 0.3 ps and
+saved a fifth of the time at tt.
+
+The count is the number of FB edges in the ten reference periods from the step, each
+period centred on its reference edge, less ten. The correction's sign is 1 where the phase
+error at the tenth reference edge has moved towards zero from the step by 5 % of the step
+or more, and -1 where it has moved away. ``model_err_pct`` is the largest gap between the
+phase errors of this run and of the model's step run (100 MHz, from its lock point) at the
+eleven reference edges of the ten cycles, as a share of the step. This is the proportional
+part of the response, where a wrong Icp·R·KVCO or varactor capacitance shows; the settling
+run shares the model's fit and cannot check it. The power is the mean over the ten cycles.
+
+5.3 Results
+-----------
+
+The following table gives the loop bench's figures at each corner, each from one run of
+``signoff sim signoff/pitquad.toml loop`` (schematic with the divider extracted, logic in
+Icarus), at tt and slow on commit c2ed2e5 and at fast on commit f8deb73. The two commits
+differ only in how the bench prints the reference's offset, which the table gives as a
+frequency. The run of each figure is named, and the CPU time is user and system time of the
+bench's own processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+     - tt
+     - slow
+     - fast
+     - Limit
+   * - Band chosen, tail code, VCTRL preset (V)
+     - model bench
+     - 6, 100, 0.851
+     - 2, 110, 0.756
+     - 11, 011, 1.007
+     -
+   * - Phase error at the step (ps)
+     - settling
+     - 501.8
+     - 498.4
+     - 507.0
+     -
+   * - Settling to within 10 ps (ns)
+     - settling
+     - 680
+     - 800
+     - 530
+     -
+   * - Static phase error (ps)
+     - settling
+     - 16.3
+     - 17.2
+     - 16.1
+     -
+   * - Frequency error, last 20 reference periods (ppm)
+     - settling
+     - 7.5
+     - 7.9
+     - 7.4
+     - at most 100 (lock_tt, lock_corners)
+   * - Lock held by the logic to the end
+     - settling, ten cycles
+     - yes, yes
+     - yes, yes
+     - yes, yes
+     -
+   * - Lead-in, and the drift at its end (ns, ppm/ns)
+     - ten cycles
+     - 200, 2.3
+     - 240, 2.3
+     - 200, 2.3
+     -
+   * - Reference against 100 MHz, from the lead-in's feedback (ppm)
+     - ten cycles
+     - -1394
+     - -2028
+     - +416
+     -
+   * - Phase error at the step and at the tenth reference edge (ps)
+     - ten cycles
+     - 500.5, -43.9
+     - 497.2, 11.0
+     - 506.3, -18.7
+     -
+   * - Count error (edges)
+     - ten cycles
+     - 0
+     - 0
+     - 0
+     - 0 (loop_count)
+   * - Sign of the correction
+     - ten cycles
+     - 1
+     - 1
+     - 1
+     - 1 (loop_correction)
+   * - Model against transistors over the ten cycles (% of the step)
+     - ten cycles and model
+     - 14.6
+     - 15.0
+     - 5.2
+     - at most 20 (model_agreement)
+   * - Power of the analog blocks, four 200 fF loads (mW)
+     - ten cycles
+     - 19.4
+     - 18.8
+     - 20.8
+     - at most 36 at tt (power)
+   * - CPU time: characterisation, settling run, ten cycles (min)
+     - all
+     - 12.2, 0.7, 6.0
+     - 11.9, 0.8, 5.8
+     - 11.9, 0.6, 6.0
+     -
+
+The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
+3.58 mW at tt (section 13), so the PLL takes about 23.0 mW at tt against 36 mW.
+
+5.4 Whole loop on transistors
+-----------------------------
+
+``make loop`` runs ``bench/loop.py whole`` at one corner (tt unless CORNER is set): the
+whole transistor top level with the logic acting, from the preset with the feedback edge
+500 ps behind a 100 MHz reference after the same lead-in, until the model's settling time
+and a quarter more plus 25 reference periods have passed, and draws
+``doc/plots/lock_tt.png``. The following table gives its figures at tt. It was run on
+commit d829c91, before the VCO's regulated gate references were merged, with a fixed
+400 ns lead-in and ngspice's trtol of 1, and with the model's parameters from the model
+bench's run at tt on the same circuits instead of its own characterisation. It was not run
+at slow or fast, nor on the merged references.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - tt
-     - slow
-     - fast
-   * - Band chosen (code), tail code held
-     - 6, 100
-     - 2, 111
-     - 10, 011
-   * - VCTRL preset and settled (V)
-     - 0.953, 0.930
-     - 0.864, 0.846
-     - 0.921, 0.922
-   * - Swing at the chosen band (V, differential peak, model's fit)
-     - 0.91
-     - 1.03
-     - 1.03
-   * - KVCO at the preset (MHz/V, model's table)
-     - 220
-     - 217
-     - 210
-   * - Capacitance of the VCO on VCTRL at the preset (pF)
-     - 1.04
-     - 1.13
-     - 1.06
-   * - Pump UP current (µA), R (kΩ), C1 (pF), C2 off the VCO (pF)
-     - 200, 12.0, 35.3, 0.78
-     - 160, 14.4, 39.6, 0.84
-     - 251, 10.0, 31.2, 0.77
-   * - PFD reset width into the pump (ps), divider delay (ps)
-     - 305, 764
-     - 431, 978
-     - 223, 566
-   * - Bandwidth at 100 MHz (MHz, model)
-     - 2.40
-     - 2.22
-     - 2.45
-   * - Stop time of the deck (µs), step (ps)
-     - 1.407, 6.09
-     - 1.608, 6.07
-     - 1.220, 6.08
-   * - Settling from 500 ps to within 10 ps (ns)
-     - 940
-     - 1140
-     - 620
+     - Limit
+   * - Band, tail code, VCTRL preset and settled (V)
+     - 7, 100, 0.920, 0.906
+     -
+   * - Phase error at the step (ps)
+     - 501.7
+     -
+   * - Settling to within 10 ps (ns)
+     - 880
+     -
    * - Static phase error (ps)
-     - 2.8
-     - -6.3
-     - 12.7
+     - 2.5
+     -
    * - Frequency error, last 20 reference periods (ppm)
-     - 18.0
-     - 18.1
-     - 9.8
-   * - Model against transistors (% of the step)
-     - 17.3
-     - 11.0
-     - 8.6
-   * - Power of the analog blocks (mW)
-     - 18.8
-     - 18.3
-     - 20.3
-   * - Run time of the settling run and transistor deck (min)
-     - 32.7
-     - 34.9
-     - 32.3
+     - 16.2
+     - at most 100
+   * - Lock held by the logic to the end
+     - yes
+     -
+   * - Model against transistors, 21 cycles or more (% of the step)
+     - 9.7
+     - at most 20
+   * - Power of the analog blocks over the last 20 periods (mW)
+     - 18.7
+     -
+   * - CPU time of the transistor run (min)
+     - 36.0
+     -
 
-The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
-3.58 mW at tt (section 13), so the PLL takes about 22.4 mW at tt against 36 mW.
-
-The VCO's varactor reference recovers over about 0.2 µs while the swing builds, and the
-model's VCO is settled from the start. The transistor deck therefore first runs 400 ns with
-the pump off and no reference, and the model reads each band at VPIN behind the filter's
-zero resistor and C2 after 400 ns, as the loop sees it. The preset then lands within a few
-mV of the settled VCTRL, and the model follows the transistors within 17.3 % of the step.
 
 6. Frequency monitor self-test
 ==============================
