@@ -761,9 +761,9 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 5. Closed loop
 ==============
 
-The whole transistor loop with the logic acting took 36 CPU-minutes at tt, so
-the loop bench ``loop`` (``bench/loop.py loop``) makes the specification's two-run form at
-every corner. It first characterises the blocks at its corner (``bench/characterise.py``),
+The whole transistor loop with the logic acting took 36 CPU-minutes at tt, so the loop
+bench ``loop`` (``bench/loop.py loop``) makes the specification's two-run form at every
+corner. It first characterises the blocks at its corner (``bench/characterise.py``),
 fits the model's parameters and runs the model. Both runs then carry the control logic's
 RTL in Icarus through ngspice's ``d_cosim``, preset into LOCKED with the band and tail codes
 of the model's lock point at 100 MHz, as the loss-of-reference bench presets it. The logic
@@ -803,9 +803,9 @@ run sets it back to its default of 7, which moved the phase errors by under 0.3 
 saved a fifth of the time at tt.
 
 The count is the number of FB edges in the ten reference periods from the step, each
-period centred on its reference edge, less ten. The correction's sign is 1 where the phase
-error at the tenth reference edge has moved towards zero from the step by 5 % of the step
-or more, and -1 where it has moved away. ``model_err_pct`` is the largest gap between the
+period centred on its reference edge, less ten, as a magnitude. The correction's sign is 1
+where the phase error at the tenth reference edge has moved towards zero from the step by
+5 % of the step or more, -1 where it has moved away by as much, and 0 otherwise. ``model_err_pct`` is the largest gap between the
 phase errors of this run and of the model's step run (100 MHz, from its lock point) at the
 eleven reference edges of the ten cycles, as a share of the step. This is the proportional
 part of the response, where a wrong Icp·R·KVCO or varactor capacitance shows; the settling
