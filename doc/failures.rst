@@ -116,16 +116,17 @@ swapped from behavioural models to transistors.
   tail in triode at 10 mV, and a net small-signal conductance of +3.0 mS across the tank at
   band 3, A = 111 (operating point and AC run). After the bench's kick the swing held
   0.75 V for about 40 ns and died as the gates settled. The design before the new
-  references has the same pair and the same operating point (+1.4 mS). In its run the
-  res_xhigh_po gate ladder converged to vhigh near -3.6 kV with 17 mA drawn from VDD, and
-  only that state oscillated. A pfet_01v8_lvt pair (60/0.35 µm) now sits beside the
+  references has the same pair and the same pair current there, with a net +1.4 mS. Run
+  in the same deck, its res_xhigh_po gate ladder converged to vhigh near -3.6 kV with
+  17 mA drawn from VDD, and only that state oscillated. A pfet_01v8_lvt pair (60/0.35 µm) now sits beside the
   pfet_01v8 pair and gives -5.2 mS there. An lvt pair alone (74/0.35 µm) started as well but
   cut the swing at slow, 125 °C, A = 111 from 0.96 to 0.73 V, because its smaller W/L needs
   more Vsg at full current and the tail lost its headroom. The fixed MIM was cut from 10.25
   to 9.1 µm square for the added load (band 8 at tt, 3.110 GHz small signal, as before).
   The VCO bench at slow, -40 °C then chose band 4 for 100 MHz at 0.93 V, and at 125 °C
   VCTRL sat 0.6 mV above the window (bank_hold). At 9.06 µm the tank is about 4 MHz higher
-  and the least hold margin there is 34.6 mV.
+  and the least hold margin there is 34.6 mV. With the start-up fixed, the gate resistors are
+  5 kΩ again.
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------

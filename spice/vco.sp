@@ -9,8 +9,10 @@
 * ------------------------------------------------------------------------------
 Xcoil    OUTP   OUTN   VSS    coil
 
-* fixed MIM, split so both plates see each side; trimmed for the extracted
-* divider's clock load and the lvt pfets (band 8 at 3.110 GHz, tt)
+* fixed MIM, split so both plates see each side
+* Trimmed for the extracted divider's clock load and the lvt pfets. 9.06 um
+* centres the bands so that bank_hold at slow, -40 C is 34.6 mV (9.1 um gave
+* -0.6 mV, with band 4 instead of 3 for 100 MHz).
 XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 
@@ -20,11 +22,13 @@ Cw_outn  OUTN   VSS    10f
 * ------------------------------------------------------------------------------
 * cross-coupled pairs
 * ------------------------------------------------------------------------------
-* The pfets are wide so that the tank common mode stays near 0.95 V and leaves
-* 0.2 V for the tail. The nfets are lvt for the same headroom.
-* The lvt pfets start the tank at ss, -40 C, 1.62 V. There the nfet and
-* pfet_01v8 thresholds (0.66 and 0.92 V) left the pair 0.25 mA before the
-* swing builds and a net loss of 3 mS. The fixed MIM is cut for their load.
+* The pfet_01v8 pair is wide so that the tail keeps about 0.2 V, and the
+* nfets are lvt for the same headroom. The lvt pfets start the tank at ss,
+* -40 C, 1.62 V, where the nfet and pfet_01v8 thresholds (0.66 and 0.92 V)
+* left the pair 0.13 mA a side before the swing builds, a net 3.0 mS of loss
+* at band 3, A = 111. With them it is 5.2 mS of gain (AC at the operating
+* point). An lvt pair alone needs more Vsg at full current and cost 0.2 V of
+* swing at slow, 125 C.
 XMp1     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
 XMp2     OUTN   OUTP   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
 XMp3     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.35  ad=17.4   as=17.4   pd=120.58 ps=120.58
@@ -106,15 +110,14 @@ XCvhn    OUTN   ghn    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
-* gate bias, 20 kohm
-* The gates settle through their own RC, 20 kohm on 2.6 pF and the varactor,
-* a time constant near 55 ns, so a reading waits four to five of them after
-* the swing has built (within 1 mV 114 ns after the swing at a band step at
-* slow, 125 C). 5 kohm (near 15 ns) cost 2.7 % of swing at slow, 125 C,
-* A = 110, bank 1000 (0.818 against 0.841 V), would move the gate noise corner
-* from about 2.6 to 10 MHz, and left the VCO without start-up at 1.62 V at
-* slow, -40 C, A = 111, band 3. The gate resistors are res_high_po for the
-* reason given below.
+* gate bias, 5 kohm
+* 5 kohm on 2.6 pF and the varactor is a time constant near 14 ns. The gates
+* are within 1 mV at most 39 ns after the swing at start-up and 47 ns after
+* it at a 1000 to 0111 step, 118 and 74 ns from the kick and the step (slow
+* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck). Against
+* 20 kohm the gate noise corner moves up about four times, to near 10 MHz,
+* and the swing at slow, 125 C, A = 110, bank 1000 is 0.807 against 0.841 V.
+* The gate resistors are res_high_po for the reason given below.
 XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
@@ -136,9 +139,10 @@ Cw_gln   gln    VSS    3f
 * resistor inside their loops is res_high_po: res_xhigh_po's voltage
 * coefficient let the operating point run off to -13 kV there, and short
 * res_xhigh_po gate resistors gave a second operating point near -100 V.
-* With this reference and the tail's, pushing is -31.8 MHz/V at fast, 125 C,
-* band 10, A = 011, VCTRL 0.92 V (vco_refs push deck, 300 ns at each supply),
-* against -134 MHz/V before.
+* With this reference and the tail's, pushing at the lock point for 3.2 GHz
+* is -15.3 and -25.4 MHz/V at slow, -26.8 and -42.2 at fast (-40 and 125 C)
+* and -14.7 at tt, 25 C, against -134 before (vco_refs lock deck with the
+* extracted divider, read 150 ns after start and 400 ns after the step).
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -165,8 +169,8 @@ XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15 
 * at fast (-40 and 125 C). The loop holds the string's tap at a replica of
 * its lower part at a quarter of the current, and vhigh moves 0.03 to 0.06 V/V
 * with VDD, from the beta multiplier's own current. It is within 1 mV before
-* the swing has settled to 1 % at start-up and at a 1000 to 0111 step (slow,
-* 125 C and fast, -40 C, vco_refs settle deck).
+* the swing has settled to 1 % at start-up and at a 1000 to 0111 step (slow
+* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck).
 XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=28.8
 XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=38.7
 XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
@@ -192,9 +196,9 @@ XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5 
 * vlow
 * The target is a divider of vhigh plus a current of its own, 1.37 to 1.47
 * times over temperature (0.67 to 1.07 V), held by an amplifier and an nfet
-* sink. The growing swing pumps vhigh up by 44 mV and vlow by 73 mV at slow,
-* 125 C, and vlow is back within 1 mV 1 ns after the swing at start-up and
-* 14 ns after it at the step (vco_refs settle deck).
+* sink. The growing swing pumps vhigh up by 69 mV and vlow by 86 mV at slow,
+* 125 C, and vlow is back within 1 mV at most 1 ns after the swing at
+* start-up and before it at the step (same five runs).
 XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
 XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=137.4
 XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=107.6

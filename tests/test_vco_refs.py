@@ -64,3 +64,22 @@ def test_a_circuit_without_the_vco_line_fails():
 def test_the_settling_deck_reads_the_vco_supply():
     body = vco_refs.settle_body(1.8, 6, 8, 7, 0.9, 25)
     assert body.count("Xvco    vdd_vco 0 ") == 1 and "i(vddvco)" in body
+
+
+def test_a_netlist_of_cells_runs_under_the_corner_header(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
+        monkeypatch.setenv(name, "")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt div2 VDD VSS\n.ends div2\n")
+    vco_refs.use_netlist(cells, "fast", tmp_path)
+    header = (tmp_path / "header.spice").read_text()
+    assert "parameters_fet_ff" in header and ".param vdd=1.89" in header
+    assert vco_refs.os.environ["SIGNOFF_NETLIST"] == str(cells.resolve())
+    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_an_unknown_corner_for_the_netlist_fails(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
+        monkeypatch.setenv(name, "")
+    with pytest.raises((KeyError, SystemExit)):
+        vco_refs.use_netlist(tmp_path / "cells.spice", "nokit", tmp_path)

@@ -2,9 +2,10 @@
 # ==============================================================================
 # vco_refs.py : VCO gate references, settling, pushing and local gain
 # ==============================================================================
-"""Usage: vco_refs.py settle|push [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--out DIR]"""
+"""Usage: vco_refs.py settle|push|lock [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--netlist CELLS] [--out DIR]"""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -94,9 +95,41 @@ def push(deck, band, tail, vctrl, temp, settle):
     print(f"pushing_mhz_v = {slope / 1e6:.2f}")
 
 
+# ------------------------------------------------------------------------------
+# Pushing at the VCO bench's lock point for 3.2 GHz
+# ------------------------------------------------------------------------------
+
+def lock(deck, temp, lead, hold):
+    """Held tail code, band and VCTRL of lock as the VCO bench finds them, then pushing there."""
+    from bench import vco
+    levels = oscillator.amplitude_sweep(deck, "amplitude", temp=temp, margin=True)
+    tail = vco.held_code([margin for _, _, margin in levels])
+    bands = oscillator.band_sweep(deck, "bands", range(16), tail=tail, start=vco.RAMP[0], stop=vco.RAMP[1], temp=temp)
+    at_vpin = {code: vco.frequency_at(band.volts, band.frequency, deck.vdd / 2) for code, band in bands.items()}
+    code = vco.pick_band(at_vpin, vco.DIVIDE * 100e6)
+    volts = vco.control_for(vco.grid(), vco.curve(bands[code]), vco.DIVIDE * 100e6)
+    print(f"tail_code = {tail}")
+    print(f"band_code = {code}")
+    print(f"vctrl_lock_v = {volts:.4f}")
+    oscillator.SETTLE = lead
+    vco.PUSH_SETTLE = hold
+    slope = vco.pushing(deck, code, tail, min(max(volts, vco.WINDOW[0]), vco.WINDOW[1]), temp)
+    print(f"pushing_mhz_v = {slope / 1e6:.2f}")
+
+
+def use_netlist(cells, corner_name, folder):
+    """Run on a netlist of leaf cells (the sign-off's, with the extracted divider) under the corner's header."""
+    header = folder / "header.spice"
+    header.write_text(corner.header(corner_name))
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(Path(cells).resolve())
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    (folder / ".spiceinit").write_text(corner.SPICEINIT)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["settle", "push"])
+    parser.add_argument("what", choices=["settle", "push", "lock"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--tail", type=int, default=4)
@@ -106,16 +139,22 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--hold", type=float, default=300e-9, help="push: time at each supply (s)")
     parser.add_argument("--reread", action="store_true", help="read the last run's waves again")
+    parser.add_argument("--lead", type=float, default=150e-9, help="lock: time at the lower supply before its reading (s)")
+    parser.add_argument("--netlist", default=None, help="leaf cells to use, such as the sign-off's cells.spice")
     args = parser.parse_args()
     temp = args.temp if args.temp is not None else float(corner.corners()[args.corner]["temp"])
     folder = Path(args.out or ROOT / "build" / "vco_refs" / f"{args.corner}_{temp:g}").resolve()
     folder.mkdir(parents=True, exist_ok=True)
+    if args.netlist:
+        use_netlist(args.netlist, args.corner, folder)
     deck = Deck(folder, [], args.corner)
     vctrl = deck.vdd / 2 if args.vctrl is None else args.vctrl
     if args.what == "settle":
         settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread)
-    else:
+    elif args.what == "push":
         push(deck, args.bank, args.tail, vctrl, temp, args.hold)
+    else:
+        lock(deck, temp, args.lead, args.hold)
     return 0
 
 
