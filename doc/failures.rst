@@ -127,6 +127,15 @@ swapped from behavioural models to transistors.
   VCTRL sat 0.6 mV above the window (bank_hold). At 9.06 µm the tank is about 4 MHz higher
   and the least hold margin there is 34.6 mV. With the start-up fixed, the gate resistors are
   5 kΩ again.
+- That VCO was not taken into the design. Read with every band held at each 50 mV level of
+  VCTRL (20 to 24 CPU-minutes a corner and temperature end), it missed bank_hold by 42 mV at
+  tt, -40 °C, by 214 mV at fast, -40 °C and by 22 mV at fast, 125 °C, and the sign-off bench
+  read -25 mV at slow, 125 °C. Its bands sit higher than before (3.761 GHz at the top at
+  fast, -40 °C, against 3.562 GHz), and its regulated references run 10 to 70 mV higher
+  when hot. Its pushing was -15 to -51 MHz/V everywhere, its least local gain 94 MHz/V
+  (slow, 125 °C) and its most 390 MHz/V (fast, -40 °C, band 0 near 0.9 V). The design keeps
+  the VCO of the last sign-off run, whose start at ss, -40 °C and 1.62 V rests on the
+  operating point above, until the hold margin is recovered with the new references.
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------
