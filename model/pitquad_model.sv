@@ -30,6 +30,7 @@ module pitquad_model (
   real  v_c1;
   real  cycles;
   int   retunes;
+  real  off_grid_ps;
 
   vco_model oscillator (
     .en       (en),
@@ -44,7 +45,8 @@ module pitquad_model (
     .kvco     (kvco),
     .swing    (swing),
     .cvar     (cvar),
-    .retunes  (retunes)
+    .retunes  (retunes),
+    .off_grid_ps (off_grid_ps)
   );
 
   ampdet_model amplitude_detector (

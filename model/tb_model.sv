@@ -18,6 +18,7 @@ module tb_model;
   localparam real LOCK_PPM       = 100.0;
   localparam int  DIVIDE         = 32;
   localparam int  HOLD_CYCLES    = 200;
+  localparam int  LOCK_BOUND     = 4000;
 
   string mode;
   string out_name;
@@ -229,6 +230,10 @@ module tb_model;
     wait (ref_count == step_cycles);
     #(ref_half_ps);
 
+    // The step run is compared with the transistors, so it must stay on the fitted grid
+    if (plant.off_grid_ps >= 0.0)
+      $fatal(1, "tb_model: the step run left the fitted grid at %0.3f ns", plant.off_grid_ps / 1e3);
+
     // pair each reference edge with the nearest FB edge
     foreach (ref_edges[k]) begin
       errors.push_back(nearest_fb(ref_edges[k]) - ref_edges[k]);
@@ -295,7 +300,9 @@ module tb_model;
     @(posedge ref_clk);
     cycles_before = plant.divider.cycles_at($realtime);
 
-    while (good_run < HOLD_CYCLES || locked_run < HOLD_CYCLES) begin
+    // A loop that has not locked within twice the lock time allowed is reported at the
+    // bound, which fails the row, rather than run into the watchdog with no figure
+    while ((good_run < HOLD_CYCLES || locked_run < HOLD_CYCLES) && ref_count < LOCK_BOUND) begin
       @(posedge ref_clk);
       cycles_now    = plant.divider.cycles_at($realtime);
       error_ppm     = ((cycles_now - cycles_before) / DIVIDE - 1.0) * 1e6;
@@ -310,13 +317,21 @@ module tb_model;
       $fwrite(out_file, "%.9e %.3f %.5f %0d %0d %0d\n", $realtime * 1e-12, error_ppm, vctrl, band, amp, locked);
     end
 
-    lock_ps = last_bad_ps - RELEASE_PS;
+    lock_ps = good_run < HOLD_CYCLES || locked_run < HOLD_CYCLES ? $realtime - RELEASE_PS : last_bad_ps - RELEASE_PS;
     $display("lock_us = %.3f", lock_ps / 1e6);
+    $display("locked_in_bound = %0d", ref_count < LOCK_BOUND);
+    $display("off_grid_us = %.3f", plant.off_grid_ps < 0.0 ? -1.0 : (plant.off_grid_ps - RELEASE_PS) / 1e6);
     $display("band_code = %0d", band);
     $display("amp_code = %0d", amp);
     $display("vctrl_final_v = %.4f", vctrl);
 
-    if (self_test) run_self_test();
+    // The self-test needs a locked loop, so one that never ran counts as a failure
+    if (self_test && ref_count >= LOCK_BOUND) begin
+      $display("fmon: the self-test did not run, because the loop did not lock");
+      $display("fmon_errors = 1");
+    end
+    else if (self_test)
+      run_self_test();
   endtask
 
   // ---------------------------------------------------------------------------

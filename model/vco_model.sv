@@ -17,7 +17,8 @@ module vco_model (
   output real        kvco,
   output real        swing,
   output real        cvar,
-  output int         retunes
+  output int         retunes,
+  output real        off_grid_ps
 );
   import model_params::*;
 
@@ -31,6 +32,7 @@ module vco_model (
   real row [16];
   real tank_swing;
   real tuning;
+  bit  beyond;
   logic [9:0] controls = '0;
   bit  ready = 0;
 
@@ -49,8 +51,9 @@ module vco_model (
       swing_code[a] = indexed("swing", a);
     for (int b = 0; b < 16; b++)
       swing_band[b] = indexed("swing_band", b);
-    retunes = 0;
-    ready   = 1;
+    retunes     = 0;
+    off_grid_ps = -1.0;
+    ready       = 1;
   end
 
   // ---------------------------------------------------------------------------
@@ -71,9 +74,15 @@ module vco_model (
       swing      = running ? tank_swing : 0.0;
       cvar       = along_grid(clamped_to_grid(vctrl), capacitance);
 
-      if (running && !pin && !on_grid(v_c1))
-        $fatal(1, "vco_model: VCTRL settles at %0.4f V, outside the fitted grid %0.3f to %0.3f V, at %0.3f ns",
-               v_c1, vctrl_grid[0], vctrl_grid[grid_size-1], $realtime / 1e3);
+      // A loop that cannot reach its target (a bank with a gap, for example) runs VCTRL
+      // past the grid. The frequency is then held at the grid's end, where the varactors
+      // have flattened, and the first time is reported so the run is not read as valid.
+      beyond = running && !pin && !on_grid(v_c1);
+      if (beyond && off_grid_ps < 0.0) begin
+        off_grid_ps = $realtime;
+        $display("vco_model: VCTRL settles at %0.4f V, outside the fitted grid %0.3f to %0.3f V, at %0.3f ns; frequency held at the grid end",
+                 v_c1, vctrl_grid[0], vctrl_grid[grid_size-1], $realtime / 1e3);
+      end
 
       // A change of code or enable steps the frequency, and the divider must not
       // take it as a ramp from the last update
@@ -83,7 +92,7 @@ module vco_model (
       end
 
       for (int k = 0; k < 16; k++) row[k] = frequency[band][k];
-      tuning = pin ? clamped_to_grid(vctrl) : vctrl;
+      tuning = pin || beyond ? clamped_to_grid(vctrl) : vctrl;
       f_vco  = running ? along_grid(tuning, row) : 0.0;
       kvco   = slope_along_grid(tuning, row);
     end

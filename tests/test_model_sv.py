@@ -197,6 +197,34 @@ def test_vctrl_outside_grid_stops_run(model_run, tmp_path):
     assert "outside the fitted grid" in result.stdout + result.stderr
 
 
+def far_bank(offset):
+    """Every band moved by offset, so the search finds no code for 100 MHz."""
+    return parameters(**{f"f_{band}_{k}": band_frequency(band, volts) + offset
+                         for band in range(16) for k, volts in enumerate(GRID)})
+
+
+@pytest.mark.parametrize("offset", [1.5e9, -1.5e9])
+def test_unreachable_bank_reports_lock_at_bound(model_run, tmp_path, offset):
+    result, _ = run(model_run, tmp_path, "lock", far_bank(offset))
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = figures(result.stdout)
+    assert values["locked_in_bound"] == 0
+    assert 39.9 < values["lock_us"] < 41
+
+
+def test_unreachable_bank_fails_self_test(model_run, tmp_path):
+    result, _ = run(model_run, tmp_path, "fmon", far_bank(1.5e9))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert figures(result.stdout)["fmon_errors"] == 1
+
+
+def test_lock_within_bound_is_marked(model_run, tmp_path):
+    result, _ = run(model_run, tmp_path, "lock")
+    values = figures(result.stdout)
+    assert values["locked_in_bound"] == 1
+    assert values["off_grid_us"] == -1
+
+
 def test_missing_parameter_fails(model_run, tmp_path):
     result, _ = run(model_run, tmp_path, "step", parameters(idn_3=None), band=7, vctrl=VPIN)
     assert result.returncode != 0
