@@ -1,0 +1,73 @@
+# ==============================================================================
+# test_results.py : datasheet results table from a values table
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "doc"))
+import results  # noqa: E402
+
+ROWS = {"bank_hold": {"name": "bank_hold", "min": 0},
+        "lock_time": {"name": "lock_time", "max": 20},
+        "jitter_stretch": {"name": "jitter_stretch", "max": 1.2, "stretch": True}}
+
+
+def values_file(tmp_path, records, header="row,where,value,unit,netlist"):
+    path = tmp_path / "values.csv"
+    path.write_text(header + "\n" + "\n".join(records) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_temperature_ends_either_order(tmp_path, order):
+    records = ["bank_hold,slow temp=-40,40.0,mV,schematic", "bank_hold,slow temp=125,-12.5,mV,schematic"][::order]
+    lines = results.table_rows(results.read_values(values_file(tmp_path, records)), ROWS, set())
+    label, cells, limit, slack, source, name = lines[0]
+    assert cells == ["–", "-12.5", "–"]
+    assert slack == "-12.5"
+    assert limit == "at least 0"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_maximum_row_takes_greatest_either_order(tmp_path, order):
+    records = ["lock_time,tt,13.8,us,schematic", "lock_time,fast,16.2,us,schematic"][::order]
+    lines = results.table_rows(results.read_values(values_file(tmp_path, records)), ROWS, {"lock_time"})
+    label, cells, limit, slack, source, name = lines[0]
+    assert cells == ["13.8", "–", "16.2"]
+    assert slack == "3.800"
+    assert name == "lock_time (pending)"
+    assert source == "model"
+
+
+def test_stretch_row_is_tagged(tmp_path):
+    lines = results.table_rows(results.read_values(values_file(tmp_path, ["jitter_stretch,slow,1.0,ps,schematic"])),
+                               ROWS, set())
+    assert lines[0][-1] == "jitter_stretch (stretch)"
+
+
+def test_garbled_value_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(values_file(tmp_path, ["lock_time,tt,fast,us,schematic"]))
+
+
+def test_wrong_columns_fail(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(values_file(tmp_path, ["lock_time,tt,1"], header="row,place,figure"))
+
+
+def test_empty_table_fails(tmp_path):
+    with pytest.raises(results.ResultsError):
+        results.read_values(values_file(tmp_path, []))
+
+
+def test_unlabelled_row_fails(tmp_path):
+    table = results.read_values(values_file(tmp_path, ["nokit_row,tt,1.0,x,schematic"]))
+    with pytest.raises(results.ResultsError):
+        results.table_rows(table, {"nokit_row": {"name": "nokit_row", "max": 2}}, set())
+
+
+def test_missing_file_fails(tmp_path):
+    assert results.main([str(tmp_path / "absent.csv"), "run", "--out", str(tmp_path / "out.rst")]) == 1
