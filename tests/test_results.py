@@ -71,3 +71,13 @@ def test_unlabelled_row_fails(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert results.main([str(tmp_path / "absent.csv"), "run", "--out", str(tmp_path / "out.rst")]) == 1
+
+
+def test_readme_block_replaced_and_markers_required(tmp_path):
+    lines = [("Lock (us)", ["13.8", "–", "16.2"], "at most 20", "3.800", "model", "lock_time")]
+    text = "intro\n" + results.README_START + "\nold\n" + results.README_END + "\nafter\n"
+    done = results.replace_block(text, results.render_markdown(lines))
+    assert "| Lock (us) | 13.8 | – | 16.2 | at most 20 | 3.800 | model | lock_time |" in done
+    assert "old" not in done and done.startswith("intro") and done.endswith("after\n")
+    with pytest.raises(results.ResultsError):
+        results.replace_block("no markers", "x")
