@@ -161,602 +161,7 @@ the figure at each corner, its source and its margin against the limit. All figu
 from the sign-off run named in the README. The VCO bench's figures are the worse of the two
 temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-     - Margin
-     - Source
-     - Row
-   * - Lowest frequency in the window (GHz)
-     - 2.838
-     - 2.692
-     - 2.966
-     - at most 3.12
-     - 0.154
-     - schematic, divider extracted
-     - bank_low
-   * - Highest frequency in the window (GHz)
-     - 3.479
-     - 3.371
-     - 3.562
-     - at least 3.28
-     - 0.091
-     - schematic, divider extracted
-     - bank_high
-   * - Least adjacent-band overlap (%)
-     - 78.5
-     - 76.4
-     - 79.2
-     - at least 30
-     - 46.4
-     - schematic, divider extracted
-     - bank_overlap
-   * - Hold margin, band held across temperature (mV)
-     - 91
-     - 218
-     - 2
-     - at least 0
-     - 2
-     - schematic, divider extracted
-     - bank_hold
-   * - Least local KVCO in the window (MHz/V)
-     - 118
-     - 98
-     - 109
-     - at least 100
-     - -2
-     - schematic, divider extracted
-     - vco_kvco_min (pending)
-   * - Most local KVCO in the window (MHz/V)
-     - 276
-     - 435
-     - 287
-     - at most 300
-     - -135
-     - schematic, divider extracted
-     - vco_kvco_max (pending)
-   * - Supply pushing at lock, magnitude (MHz/V)
-     - 106
-     - 106
-     - 116
-     - at most 100
-     - -16
-     - schematic, divider extracted
-     - vco_pushing (pending)
-   * - I-to-Q error at the converters, VCO bench (°)
-     - 0.26
-     - 0.09
-     - 0.21
-     - at most 1
-     - 0.74
-     - schematic, divider extracted
-     - vco_iq
-   * - Lowest off bank switch node (V)
-     - 1.32
-     - 1.25
-     - 1.41
-     - at least -0.1
-     - 1.35
-     - schematic, divider extracted
-     - vco_switch_node
-   * - Swing with the held code, other temperature end (V)
-     - 0.80
-     - 0.83
-     - 0.92
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Divider area, bounding box (µm²)
-     - 9272
-     - –
-     - –
-     - at most 15000
-     - 5728
-     - layout
-     - div2_area
-   * - Divider alone at 3.2 GHz, ratio
-     - 2.0000
-     - 2.0000
-     - 2.0001
-     - 1.99 to 2.01
-     - 
-     - extraction
-     - div2_ratio (own)
-   * - Divider alone at 3.2 GHz, I-to-Q phase (°)
-     - 90.47
-     - 90.12
-     - 90.93
-     - 87 to 93
-     - 
-     - extraction
-     - div2_iq_phase (own)
-   * - Divider range, lowest input frequency (GHz)
-     - 0.731
-     - 0.544
-     - 1.231
-     - at most 2.8
-     - 1.569
-     - divider extracted
-     - div_low
-   * - Divider range, highest input frequency (GHz)
-     - 7.200
-     - 6.184
-     - 4.184
-     - at least 3.6
-     - 0.584
-     - divider extracted
-     - div_high
-   * - I-to-Q phase at the converters, divider bench (°)
-     - 90.25
-     - 90.10
-     - 90.01
-     - 
-     - 
-     - divider extracted
-     - 
-   * - Quadrature error, worst of 10 mismatch samples (°)
-     - 5.34
-     - –
-     - –
-     - at most 3
-     - -2.34
-     - divider extracted
-     - quad_error (stretch)
-   * - Reference spur at I, worst of 10 mismatch samples (dBc)
-     - -66.7
-     - –
-     - –
-     - at most -42
-     - 24.7
-     - schematic, divider extracted
-     - ref_spur
-   * - Jitter of I, 10 kHz to 50 MHz (ps rms)
-     - 0.831
-     - 1.008
-     - 0.774
-     - at most 1.5
-     - 0.492
-     - estimate: schematic .noise and ISF, model loop
-     - jitter, jitter_stretch (1.2)
-   * - Phase margin, worst lock point (°)
-     - 58.1
-     - 56.6
-     - 58.1
-     - at least 55
-     - 1.6
-     - model
-     - phase_margin
-   * - Least phase margin over the window (°)
-     - 58.0
-     - 56.3
-     - 56.9
-     - at least 55
-     - 1.3
-     - model
-     - phase_margin_window
-   * - Bandwidth at 100 MHz (MHz)
-     - 2.40
-     - 2.22
-     - 2.45
-     - 
-     - 
-     - model
-     - 
-   * - Lock from reset, band search included, worst reference (µs)
-     - 14.0
-     - 14.3
-     - 14.1
-     - at most 20
-     - 5.7
-     - model
-     - lock_time
-   * - Frequency monitor self-test errors
-     - 0
-     - 0
-     - 0
-     - at most 0
-     - 0
-     - model
-     - fmon_selftest
-   * - Frequency error, last 20 reference periods (ppm)
-     - 18.0
-     - 18.1
-     - 9.8
-     - at most 100
-     - 81.9
-     - schematic, divider extracted
-     - lock_tt, lock_corners
-   * - Settling from 500 ps to within 10 ps (ns)
-     - 940
-     - 1140
-     - 620
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Static phase error (ps)
-     - 2.8
-     - -6.3
-     - 12.7
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Model against transistors after the step (% of the step)
-     - 17.3
-     - 11.0
-     - 8.6
-     - at most 20
-     - 2.7
-     - model and schematic, divider extracted
-     - model_agreement
-   * - Power of the analog blocks, four 200 fF loads (mW)
-     - 18.8
-     - 18.3
-     - 20.3
-     - at most 36
-     - 15.7
-     - schematic, divider extracted
-     - power (tt)
-   * - Run time of the transistor deck, one thread (min)
-     - 32.7
-     - 34.9
-     - 32.3
-     - 
-     - 
-     - 
-     - 
-   * - Loss of reference: first missing REF edge to the flag (FB periods)
-     - 6.11
-     - 6.10
-     - –
-     - at most 8
-     - 1.89
-     - schematic, divider extracted, logic in Icarus
-     - lor_flag (pending)
-   * - Loss of reference: first missing REF edge to SEL (FB periods)
-     - 8.54
-     - 8.51
-     - –
-     - 
-     - 
-     - schematic, divider extracted, logic in Icarus
-     - 
-   * - Loss of reference: shortest I phase through the handover (ps)
-     - 299
-     - 298
-     - –
-     - at least 270
-     - 28
-     - schematic, divider extracted, logic in Icarus
-     - lor_pulse (pending)
-   * - Switch, clocks at rest: STOP to the first BYP edge on OIP (ns)
-     - 13.5
-     - 13.6
-     - 13.4
-     - at most 25
-     - 11.4
-     - schematic
-     - stop_bypass
-   * - Switch, first high phase of BYP on OIP (ns)
-     - 4.99
-     - 4.99
-     - 5.00
-     - at least 4.5
-     - 0.49
-     - schematic
-     - stop_bypass_phase
-   * - Logic flow: router and antenna violations
-     - 0
-     - –
-     - –
-     - at most 0
-     - 0
-     - routed logic
-     - flow_routed
-   * - Logic flow: worst setup slack, slow and fast Liberty, 5 % derate (ns)
-     - 0.508
-     - –
-     - –
-     - at least 0
-     - 0.508
-     - routed logic
-     - flow_setup
-   * - Logic flow: worst hold slack, slow and fast Liberty, 5 % derate (ns)
-     - 0.116
-     - –
-     - –
-     - at least 0
-     - 0.116
-     - routed logic
-     - flow_hold
-   * - Logic bench failures / cases / unknown outputs after reset
-     - 0 / 25 / 0
-     - –
-     - –
-     - 0 / at least 5 / 0
-     - met
-     - model
-     - logic_bench, logic_cases, logic_reset
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-     - Limit
-     - Margin
-     - Source
-     - Row
-   * - Lowest frequency in the window (GHz)
-     - 2.838
-     - 2.692
-     - 2.966
-     - at most 3.12
-     - 0.154
-     - schematic, divider extracted
-     - bank_low
-   * - Highest frequency in the window (GHz)
-     - 3.479
-     - 3.371
-     - 3.562
-     - at least 3.28
-     - 0.091
-     - schematic, divider extracted
-     - bank_high
-   * - Least adjacent-band overlap (%)
-     - 78.5
-     - 76.4
-     - 79.2
-     - at least 30
-     - 46.4
-     - schematic, divider extracted
-     - bank_overlap
-   * - Hold margin, band held across temperature (mV)
-     - 91
-     - 218
-     - 2
-     - at least 0
-     - 2
-     - schematic, divider extracted
-     - bank_hold
-   * - Least local KVCO in the window (MHz/V)
-     - 118
-     - 98
-     - 109
-     - at least 100
-     - -2
-     - schematic, divider extracted
-     - vco_kvco_min (pending)
-   * - Most local KVCO in the window (MHz/V)
-     - 276
-     - 435
-     - 287
-     - at most 300
-     - -135
-     - schematic, divider extracted
-     - vco_kvco_max (pending)
-   * - Supply pushing at lock, magnitude (MHz/V)
-     - 106
-     - 106
-     - 116
-     - at most 100
-     - -16
-     - schematic, divider extracted
-     - vco_pushing (pending)
-   * - I-to-Q error at the converters, VCO bench (°)
-     - 0.26
-     - 0.09
-     - 0.21
-     - at most 1
-     - 0.74
-     - schematic, divider extracted
-     - vco_iq
-   * - Lowest off bank switch node (V)
-     - 1.32
-     - 1.25
-     - 1.41
-     - at least -0.1
-     - 1.35
-     - schematic, divider extracted
-     - vco_switch_node
-   * - Swing with the held code, other temperature end (V)
-     - 0.80
-     - 0.83
-     - 0.92
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Divider area, bounding box (µm²)
-     - 9272
-     - –
-     - –
-     - at most 15000
-     - 5728
-     - layout
-     - div2_area
-   * - Divider alone at 3.2 GHz, ratio
-     - 2.0000
-     - 2.0000
-     - 2.0001
-     - 1.99 to 2.01
-     - 
-     - extraction
-     - div2_ratio (own)
-   * - Divider alone at 3.2 GHz, I-to-Q phase (°)
-     - 90.47
-     - 90.12
-     - 90.93
-     - 87 to 93
-     - 
-     - extraction
-     - div2_iq_phase (own)
-   * - Divider range, lowest input frequency (GHz)
-     - 0.731
-     - 0.544
-     - 1.231
-     - at most 2.8
-     - 1.569
-     - divider extracted
-     - div_low
-   * - Divider range, highest input frequency (GHz)
-     - 7.200
-     - 6.184
-     - 4.184
-     - at least 3.6
-     - 0.584
-     - divider extracted
-     - div_high
-   * - I-to-Q phase at the converters, divider bench (°)
-     - 90.25
-     - 90.10
-     - 90.01
-     - 
-     - 
-     - divider extracted
-     - 
-   * - Quadrature error, worst of 10 mismatch samples (°)
-     - 5.34
-     - –
-     - –
-     - at most 3
-     - -2.34
-     - divider extracted
-     - quad_error (stretch)
-   * - Reference spur at I, worst of 10 mismatch samples (dBc)
-     - -66.7
-     - –
-     - –
-     - at most -42
-     - 24.7
-     - schematic, divider extracted
-     - ref_spur
-   * - Jitter of I, 10 kHz to 50 MHz (ps rms)
-     - 0.837
-     - 1.014
-     - 0.777
-     - at most 1.5
-     - 0.486
-     - estimate: schematic .noise and ISF, model loop
-     - jitter, jitter_stretch (1.2)
-   * - Phase margin, worst lock point (°)
-     - 57.0
-     - 55.6
-     - 56.4
-     - at least 55
-     - 0.6
-     - model
-     - phase_margin
-   * - Least phase margin over the window (°)
-     - 56.5
-     - 55.4
-     - 53.8
-     - at least 55
-     - -1.2
-     - model
-     - phase_margin_window
-   * - Bandwidth at 100 MHz (MHz)
-     - 2.16
-     - 2.25
-     - 2.50
-     - 
-     - 
-     - model
-     - 
-   * - Lock from reset, band search included, worst reference (µs)
-     - 14.0
-     - 14.8
-     - 13.9
-     - at most 20
-     - 5.2
-     - model
-     - lock_time
-   * - Frequency monitor self-test errors
-     - 0
-     - 0
-     - 0
-     - at most 0
-     - 0
-     - model
-     - fmon_selftest
-   * - Frequency error, last 20 reference periods (ppm)
-     - 41.8
-     - 67.3
-     - 49.1
-     - at most 100
-     - 32.7
-     - schematic, divider extracted
-     - lock_tt, lock_corners
-   * - Settling from 500 ps to within 10 ps (ns)
-     - 1050
-     - 1260
-     - 860
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Static phase error (ps)
-     - 2.9
-     - -25.9
-     - 3.0
-     - 
-     - 
-     - schematic, divider extracted
-     - 
-   * - Model against transistors after the step (% of the step)
-     - 35.7
-     - 24.0
-     - 33.6
-     - at most 20
-     - -15.7
-     - model and schematic, divider extracted
-     - model_agreement
-   * - Power, four 200 fF loads, logic not included (mW)
-     - 18.7
-     - 18.3
-     - 20.3
-     - at most 36
-     - 15.7
-     - schematic, divider extracted
-     - power (tt)
-   * - Run time of the transistor deck, one thread (min)
-     - 21.8
-     - 24.0
-     - 19.0
-     - 
-     - 
-     - 
-     - 
-   * - Switch, clocks at rest: STOP to the first BYP edge on OIP (ns)
-     - 13.5
-     - 13.6
-     - 13.4
-     - at most 25
-     - 11.4
-     - schematic
-     - stop_bypass
-   * - Switch, first high phase of BYP on OIP (ns)
-     - 4.99
-     - 4.99
-     - 5.00
-     - at least 4.5
-     - 0.49
-     - schematic
-     - stop_bypass_phase
-   * - Logic bench failures / cases / unknown outputs after reset
-     - 0 / 25 / 0
-     - –
-     - –
-     - 0 / at least 5 / 0
-     - met
-     - model
-     - logic_bench, logic_cases, logic_reset
+.. include:: results.rst
 
 5. Closed loop
 ==============
