@@ -464,6 +464,15 @@ transistor loop follow the table.
   the filter's zero resistor and C2 after 400 ns, the preset lands within 0.5 mV of the
   settled VCTRL, and the gap is 8.6 % at fast (loop bench at fast).
 
+- The bank fault (half of the MSB group on B2) was first aimed at lock_time on the model
+  bench, to spare six reruns of the VCO bench. The model loop drove VCTRL to 1.5 V at tt,
+  97.5 MHz, where the VCO model stopped on its grid assertion, and all three corners gave no
+  value, which a fault check does not count as caught. Off the grid after PIN the model now
+  holds the frequency at the grid's end and reports the first time, a step run that leaves
+  the grid still stops, and a lock run that has not locked after 4000 reference cycles
+  prints that bound as its lock time. With the fault on the regulated-reference VCO the model
+  bench at tt reads 40.9 µs and one self-test error (3.2 CPU-minutes).
+
 3.3 Flow
 --------
 
