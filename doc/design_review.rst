@@ -243,16 +243,23 @@ is still open, and the row or run that covers it.
        reference (vhigh followed VDD at 0.37 V/V) and -58 MHz/V through the tail reference,
        whose resistor was fed from VDD; -134 MHz/V in all.
      - high
-     - F1_FIX
-     - F1_COVER
+     - Fixed: the tail DAC mirrors the bias block's IB_VCO, with a Vgs/R share that sets
+       its temperature slope, and the varactor gate references are held by two regulating
+       amplifiers from a beta multiplier of the VCO's own, so neither follows VDD.
+     - vco_pushing at both temperature ends of every corner (VCO bench, one run at each
+       supply), and the operating points in the comments of ``spice/vco.sp``.
    * - F2
      - The varactor gate references settled with a time constant of 130 to 155 ns, as the
        building swing pumped charge into their 4 pF filters, so every bench waited 200 to
        400 ns and the VCO bench's 15 ns steps read the transient (kvco_max 435 MHz/V at
        slow, -40 °C).
      - medium
-     - F2_FIX
-     - F2_COVER
+     - Fixed: the regulated references are within 1 mV before the swing settles to 1 %,
+       the gate resistors are 5 kΩ (about 14 ns), the VCO bench reads f(VCTRL) as the mean
+       of a ramp up and a ramp down, and every bench's lead-in is cut to match.
+     - The VCO bench's run with every hold and ramp four times longer at slow and fast,
+       both temperature ends (``doc/failures.rst``, section 1.7), the settling deck in
+       ``bench/blocks/vco_refs.py``, and vco_kvco_min and vco_kvco_max.
    * - F3
      - The PFD drove very unequal loads: UP and UPB the pump's PMOS switches (85 to
        125 fF), DN and DNB about 8 fF, from the same inverters. At tt into the real pump
