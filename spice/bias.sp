@@ -41,7 +41,7 @@ Xo_ugb   IB_UGB VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=2 nf=2  ad=1.16 a
 Xo_div   IB_DIV VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=10 ad=5.8  as=5.8  pd=41.2 ps=41.2  $ 100 uA
 Xo_c2c   IB_C2C VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8  l=2 nf=4  ad=2.32 as=2.32 pd=17.2 ps=17.2  $ 40 uA
 Xo_amp   IB_AMP VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2  l=2 nf=1  ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 10 uA
-Xo_vco   IB_VCO VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=5  ad=2.9  as=2.9  pd=21.2 ps=21.2  $ 50 uA
+Xo_vco   IB_VCO VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=10 ad=5.8  as=5.8  pd=42.4 ps=42.4  $ 50 uA, long for 0.3 V of headroom
 
 * ------------------------------------------------------------------------------
 * VPIN divider, with a VDD/4 tap for the pump reference

@@ -4,18 +4,17 @@
 
 .subckt vco VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN IB OUTP OUTN
 
-* IB carries the bias block's IB_VCO for a tail mirror that is not built yet; the
-* tail DAC and the varactor reference below are the VCO's own.
-
 * ------------------------------------------------------------------------------
 * tank
 * ------------------------------------------------------------------------------
 Xcoil    OUTP   OUTN   VSS    coil
 
-* fixed MIM, 0.47 pF differential, split so both plates see each side; trimmed
-* for the extracted divider's clock load, which pulled the tank 1.2 % low
-XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
-XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=10.25 l=10.25
+* fixed MIM, split so both plates see each side
+* Trimmed for the extracted divider's clock load and the lvt pfets. 9.06 um
+* centres the bands so that bank_hold at slow, -40 C is 34.6 mV (9.1 um gave
+* -0.6 mV, with band 4 instead of 3 for 100 MHz).
+XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
+XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 
 Cw_outp  OUTP   VSS    10f
 Cw_outn  OUTN   VSS    10f
@@ -23,10 +22,17 @@ Cw_outn  OUTN   VSS    10f
 * ------------------------------------------------------------------------------
 * cross-coupled pairs
 * ------------------------------------------------------------------------------
-* The pfets are wide so that the tank common mode stays near 0.95 V and leaves
-* 0.2 V for the tail. The nfets are lvt for the same headroom.
+* The pfet_01v8 pair is wide so that the tail keeps about 0.2 V, and the
+* nfets are lvt for the same headroom. The lvt pfets start the tank at ss,
+* -40 C, 1.62 V, where the nfet and pfet_01v8 thresholds (0.66 and 0.92 V)
+* left the pair 0.13 mA a side before the swing builds, a net 3.0 mS of loss
+* at band 3, A = 111. With them it is 5.2 mS of gain (AC at the operating
+* point). An lvt pair alone needs more Vsg at full current and cost 0.2 V of
+* swing at slow, 125 C.
 XMp1     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
 XMp2     OUTN   OUTP   VDD    VDD    sky130_fd_pr__pfet_01v8      w=140  l=0.15  ad=40.6   as=40.6   pd=281.2  ps=281.2
+XMp3     OUTP   OUTN   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.35  ad=17.4   as=17.4   pd=120.58 ps=120.58
+XMp4     OUTN   OUTP   VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=60   l=0.35  ad=17.4   as=17.4   pd=120.58 ps=120.58
 XMn1     OUTP   OUTN   tail   VSS    sky130_fd_pr__nfet_01v8_lvt  w=48   l=0.15  ad=13.92  as=13.92  pd=97.16  ps=97.16
 XMn2     OUTN   OUTP   tail   VSS    sky130_fd_pr__nfet_01v8_lvt  w=48   l=0.15  ad=13.92  as=13.92  pd=97.16  ps=97.16
 
@@ -35,15 +41,25 @@ Cw_tail  tail   VSS    5f
 * ------------------------------------------------------------------------------
 * tail current DAC
 * ------------------------------------------------------------------------------
-* reference, 117 uA at tt
-* The enable switch is a pfet at the supply end. As an nfet above the diode its
-* source sat at Vgs, and at ss, -40 C it cut the reference to less than half.
-* The xhigh_po resistor has almost no temperature slope, so the reference rises
-* about 9 % from -40 to 125 C with VDD - Vgs and offsets part of the coil's
-* lower Q when hot (high_po rises 9 % itself and cancelled that).
-XMen     top    enb    VDD    VDD    sky130_fd_pr__pfet_01v8      w=10   l=0.15  ad=2.9    as=2.9    pd=21.16  ps=21.16
-XRref    top    nref   VSS    sky130_fd_pr__res_xhigh_po   w=1.41  l=5.7
+* reference
+* IB_VCO alone rises 1.5 times from -40 to 125 C. XMi1 carries IB and XMi2
+* holds its falling Vgs across XRc (res_xhigh_po, nearly flat), so the
+* reference is that Vgs/R plus half of IB and rises 7 to 10 % over the range,
+* which offsets part of the coil's lower Q when hot. It is 98 to 104 uA at
+* slow, 114 to 123 uA at tt and 137 to 151 uA at fast from -40 to 125 C, and
+* moves 3.4 to 4.4 % for VDD +-5 % (operating points, schematic).
+XMi1     IB     ia     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6   as=11.6   pd=82.32  ps=82.32
+XMi2     ie     IB     ia     VSS    sky130_fd_pr__nfet_01v8_lvt  w=80   l=1     nf=8   ad=23.2   as=23.2   pd=164.6  ps=164.6
+XRc      ia     VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=11
+XMi3     ie     ia     VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=20   l=1     nf=2   ad=5.8    as=5.8    pd=41.16  ps=41.16
+XMi4     ie     ie     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=32   l=1     nf=4   ad=9.28   as=9.28   pd=66.32  ps=66.32
+XMi5     nref   ie     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=40   l=1     nf=5   ad=11.6   as=11.6   pd=82.9   ps=82.9
+XMen     ie     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=3.16   ps=3.16
 XMref    nref   nref   VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.3   ad=2.9    as=2.9    pd=21.16  ps=21.16
+
+Cw_ib    IB     VSS    5f
+Cw_ia    ia     VSS    3f
+Cw_ie    ie     VSS    3f
 
 * mirror gate filter, about 180 ns
 * The diode's flicker noise is the VCO's largest source, so the tail gates see
@@ -94,15 +110,18 @@ XCvhn    OUTN   ghn    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
-* gate bias, 20 kohm
-* Bias settles in about 60 ns, short against the BIAS state. Less resistance
-* costs tank Q. The gate and filter resistors are res_high_po, which has no
-* voltage coefficient: short res_xhigh_po pieces gave the solver a second
-* operating point with these nodes near -100 V.
-XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
-XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=17.5
+* gate bias, 5 kohm
+* 5 kohm on 2.6 pF and the varactor is a time constant near 14 ns. The gates
+* are within 1 mV at most 39 ns after the swing at start-up and 47 ns after
+* it at a 1000 to 0111 step, 118 and 74 ns from the kick and the step (slow
+* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck). Against
+* 20 kohm the gate noise corner moves up about four times, to near 10 MHz,
+* and the swing at slow, 125 C, A = 110, bank 1000 is 0.807 against 0.841 V.
+* The gate resistors are res_high_po for the reason given below.
+XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
+XRvln    gln    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 
 Cw_vctrl VCTRL  VSS    5f
 Cw_ghp   ghp    VSS    3f
@@ -113,12 +132,17 @@ Cw_gln   gln    VSS    3f
 * ------------------------------------------------------------------------------
 * varactor gate reference
 * ------------------------------------------------------------------------------
-* A beta multiplier's current rises about 1.6 times from -40 to 125 C and is
-* higher at ff than at ss, as the varactors' C(V) moves. vhigh is that current
-* in xhigh_po (flat over temperature) on an lvt diode, whose falling Vgs trims
-* the slope to about 1.25 times. vlow takes about 1.3 times from a divider of
-* vhigh and a current of its own. Neither follows VDD as the tank common mode
-* does. The ladder is wide, long xhigh_po for the reason given above.
+* The local beta multiplier's current rises about 1.5 times from -40 to 125 C
+* and is higher at ff than at ss, as the varactors' C(V) moves with the pfet
+* threshold. Two regulated buffers turn it into the gate levels and drive the
+* gate resistors, so the levels follow neither VDD nor the swing. Every
+* resistor inside their loops is res_high_po: res_xhigh_po's voltage
+* coefficient let the operating point run off to -13 kV there, and short
+* res_xhigh_po gate resistors gave a second operating point near -100 V.
+* With this reference and the tail's, pushing at the lock point for 3.2 GHz
+* is -15.3 and -25.4 MHz/V at slow, -26.8 and -42.2 at fast (-40 and 125 C)
+* and -14.7 at tt, 25 C, against -134 before (vco_refs lock deck with the
+* extracted divider, read 150 ns after start and 400 ns after the step).
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -138,22 +162,68 @@ XMkick   bp     sx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.5  
 XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
-* vhigh, 60 uA
-XMbh     vhigh  bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=480  l=8     nf=48  ad=139.2 as=139.2 pd=987.8  ps=987.8
-XRbh     vhigh  vdiode VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=22.4
+* vhigh
+* The buffer drives 38 to 79 uA into a string and an lvt diode, so vhigh is
+* that current in high_po plus the diode's falling Vgs, 1.28 to 1.37 times over
+* temperature: 1.14 and 1.46 V at slow, 1.17 and 1.54 V at tt, 1.22 and 1.68 V
+* at fast (-40 and 125 C). The loop holds the string's tap at a replica of
+* its lower part at a quarter of the current, and vhigh moves 0.03 to 0.06 V/V
+* with VDD, from the beta multiplier's own current. It is within 1 mV before
+* the swing has settled to 1 % at start-up and at a 1000 to 0111 step (slow
+* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck).
+XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=28.8
+XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=38.7
 XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
-* vlow, 15 uA, with a divider from vhigh
-XMbl     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
-XRbt     vhigh  vlow   VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=44.6
-XRbl     vlow   VSS    VSS    sky130_fd_pr__res_xhigh_po   w=2.85  l=35
+* replica
+XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
+XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=158.5
+XMbdr    vdr    vdr    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=10   l=1            ad=2.9   as=2.9   pd=20.58  ps=20.58
+XCfh     thr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
-* filters, 4 pF
-XCfh     vhigh  VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
-XCfl     vlow   VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+* amplifier, 20 uA tail
+XMht     hs     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=32   l=8     nf=2   ad=9.28  as=9.28  pd=66.32  ps=66.32
+XMh1     hd     th     hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMh2     hx     thr    hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMh3     hd     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMh4     hx     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XCch     hx     VDD    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
+XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* output, wide enough for 80 uA with 0.15 V across it at 1.62 V
+XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5   nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
+
+* vlow
+* The target is a divider of vhigh plus a current of its own, 1.37 to 1.47
+* times over temperature (0.67 to 1.07 V), held by an amplifier and an nfet
+* sink. The growing swing pumps vhigh up by 69 mV and vlow by 86 mV at slow,
+* 125 C, and vlow is back within 1 mV at most 1 ns after the swing at
+* start-up and before it at the step (same five runs).
+XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
+XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=137.4
+XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=107.6
+XCfl     tl     VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+* amplifier, 20 uA tail
+XMlt     ls     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=160  l=8     nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMl1     ld     vlow   ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMl2     lx     tl     ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMl3     ld     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
+XMl4     lx     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
+XCcl     lx     VSS    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
+XMloff   lx     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
+
+* output, 40 uA pull-up and an nfet sink
+XMlu     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
+XMlo     vlow   lx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.5   nf=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
 Cw_vhigh vhigh  VSS    3f
 Cw_vlow  vlow   VSS    3f
+Cw_th    th     VSS    2f
+Cw_thr   thr    VSS    2f
+Cw_tl    tl     VSS    2f
+Cw_hx    hx     VSS    2f
+Cw_lx    lx     VSS    2f
 Cw_diode vdiode VSS    2f
 
 * ------------------------------------------------------------------------------

@@ -1,0 +1,162 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# vco_refs.py : VCO gate references, settling, pushing and local gain
+# ==============================================================================
+"""Usage: vco_refs.py settle|push|lock [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--netlist CELLS] [--out DIR]"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
+from bench import corner, measure, oscillator  # noqa: E402
+from bench.deck import ROOT, Deck  # noqa: E402
+
+NODES = ["vhigh", "vlow", "ghp", "ghn", "glp", "gln"]
+STEP = 6e-12
+START = 250e-9
+AFTER = 250e-9
+TOLERANCE = 1e-3
+
+
+# ------------------------------------------------------------------------------
+# Settling after start-up and after a band step
+# ------------------------------------------------------------------------------
+
+def settle_body(vdd, tail, first, second, vctrl, temp):
+    stop = START + AFTER
+    bank = oscillator.code_steps(vdd, [first, second], [(0.0, 1e-9, 2e-9), (START, START + 1e-9, stop)])
+    probes = "v(tank) i(vddvco) " + " ".join(f"v(xvco.{node})" for node in NODES)
+    runs = [oscillator.temperature_line(temp), f"save {probes}", f"tran {STEP} {stop:.6e} 0 {STEP}",
+            f"wrdata settle.txt {probes}"]
+    return own_supply(oscillator.oscillator_circuit(vdd, vctrl, tail, bank), vdd) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def own_supply(circuit, vdd):
+    """The circuit with the VCO on a supply source of its own, for its power."""
+    if circuit.count("Xvco    vdd 0 ") != 1:
+        raise measure.MeasureError("no single Xvco line on vdd to give its own supply")
+    return circuit.replace("Xvco    vdd 0 ", "Xvco    vdd_vco 0 ") + f"Vddvco  vdd_vco 0 {vdd}\n"
+
+
+def period_means(t, wave, edges):
+    return np.array([measure.window_mean(t, wave, begin, end) for begin, end in zip(edges[:-1], edges[1:])])
+
+
+def settled_at(starts, stops, values, begin, end, tolerance):
+    """End of the last whole period in the segment whose value is farther than tolerance from the mean over its last 20 ns."""
+    inside = (starts >= begin) & (stops <= end)
+    last = inside & (starts >= end - 20e-9)
+    if last.sum() < 2:
+        raise measure.MeasureError(f"fewer than 2 periods in the last 20 ns before {end * 1e9:.1f} ns")
+    final = values[last].mean()
+    far = inside & (np.abs(values - final) > tolerance)
+    return (stops[far][-1] if far.any() else begin), final
+
+
+def settle(deck, tail, first, second, vctrl, temp, reread=False):
+    if not reread:
+        deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp))
+    waves = measure.read_wrdata(deck.folder / "settle.txt", ["tank", "supply"] + NODES)
+    t, tank = waves["tank"]
+    power = measure.average_power(t, waves["supply"][1], deck.vdd, START - 20e-9, START)
+    print(f"vco_power_mw = {power * 1e3:.3f}")
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    starts, stops = edges[:-1], edges[1:]
+    swing = np.array([np.ptp(tank[(t >= a) & (t < b)]) / 2 for a, b in zip(edges[:-1], edges[1:])])
+    for label, begin, end in (("start", 0.0, START), ("step", START, START + AFTER)):
+        final_swing = swing[(starts >= end - 20e-9) & (stops <= end)].mean()
+        grown, _ = settled_at(starts, stops, swing, begin, end, 0.01 * final_swing)
+        print(f"{label}_swing_v = {final_swing:.4f}")
+        print(f"{label}_swing_settled_ns = {(grown - begin) * 1e9:.1f}")
+        for node in NODES:
+            means = period_means(t, waves[node][1], edges)
+            when, final = settled_at(starts, stops, means, begin, end, TOLERANCE)
+            peak = means[(starts >= begin) & (stops <= end)]
+            print(f"{label}_{node}_v = {final:.4f}")
+            print(f"{label}_{node}_excursion_mv = {(peak.max() - final) * 1e3:+.1f} {(peak.min() - final) * 1e3:+.1f}")
+            print(f"{label}_{node}_settled_ns = {(when - begin) * 1e9:.1f}")
+            print(f"{label}_{node}_after_swing_ns = {(when - grown) * 1e9:.1f}")
+
+
+# ------------------------------------------------------------------------------
+# Supply pushing at a given band and VCTRL
+# ------------------------------------------------------------------------------
+
+def push(deck, band, tail, vctrl, temp, settle):
+    """dF/dVDD as the VCO bench reads it, each supply held settle before its reading."""
+    from bench import vco
+    vco.PUSH_SETTLE = settle
+    oscillator.SETTLE = settle
+    slope = vco.pushing(deck, band, tail, vctrl, temp)
+    print(f"pushing_mhz_v = {slope / 1e6:.2f}")
+
+
+# ------------------------------------------------------------------------------
+# Pushing at the VCO bench's lock point for 3.2 GHz
+# ------------------------------------------------------------------------------
+
+def lock(deck, temp, lead, hold):
+    """Held tail code, band and VCTRL of lock as the VCO bench finds them, then pushing there."""
+    from bench import vco
+    levels = oscillator.amplitude_sweep(deck, "amplitude", temp=temp, margin=True)
+    tail = vco.held_code([margin for _, _, margin in levels])
+    bands = oscillator.band_sweep(deck, "bands", range(16), tail=tail, start=vco.RAMP[0], stop=vco.RAMP[1], temp=temp)
+    at_vpin = {code: vco.frequency_at(band.volts, band.frequency, deck.vdd / 2) for code, band in bands.items()}
+    code = vco.pick_band(at_vpin, vco.DIVIDE * 100e6)
+    volts = vco.control_for(vco.grid(), vco.curve(bands[code]), vco.DIVIDE * 100e6)
+    print(f"tail_code = {tail}")
+    print(f"band_code = {code}")
+    print(f"vctrl_lock_v = {volts:.4f}")
+    oscillator.SETTLE = lead
+    vco.PUSH_SETTLE = hold
+    slope = vco.pushing(deck, code, tail, min(max(volts, vco.WINDOW[0]), vco.WINDOW[1]), temp)
+    print(f"pushing_mhz_v = {slope / 1e6:.2f}")
+
+
+def use_netlist(cells, corner_name, folder):
+    """Run on a netlist of leaf cells (the sign-off's, with the extracted divider) under the corner's header."""
+    header = folder / "header.spice"
+    header.write_text(corner.header(corner_name))
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(Path(cells).resolve())
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    (folder / ".spiceinit").write_text(corner.SPICEINIT)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("what", choices=["settle", "push", "lock"])
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--tail", type=int, default=4)
+    parser.add_argument("--bank", type=int, default=oscillator.AMP_BANK)
+    parser.add_argument("--step-to", type=int, default=7)
+    parser.add_argument("--vctrl", type=float, default=None)
+    parser.add_argument("--out", default=None)
+    parser.add_argument("--hold", type=float, default=300e-9, help="push: time at each supply (s)")
+    parser.add_argument("--reread", action="store_true", help="read the last run's waves again")
+    parser.add_argument("--lead", type=float, default=150e-9, help="lock: time at the lower supply before its reading (s)")
+    parser.add_argument("--netlist", default=None, help="leaf cells to use, such as the sign-off's cells.spice")
+    args = parser.parse_args()
+    temp = args.temp if args.temp is not None else float(corner.corners()[args.corner]["temp"])
+    folder = Path(args.out or ROOT / "build" / "vco_refs" / f"{args.corner}_{temp:g}").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if args.netlist:
+        use_netlist(args.netlist, args.corner, folder)
+    deck = Deck(folder, [], args.corner)
+    vctrl = deck.vdd / 2 if args.vctrl is None else args.vctrl
+    if args.what == "settle":
+        settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread)
+    elif args.what == "push":
+        push(deck, args.bank, args.tail, vctrl, temp, args.hold)
+    else:
+        lock(deck, temp, args.lead, args.hold)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
