@@ -2,7 +2,7 @@
 # ==============================================================================
 # vco_refs.py : VCO gate references, settling, pushing and local gain
 # ==============================================================================
-"""Usage: vco_refs.py settle|push|lock [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--netlist CELLS] [--out DIR]"""
+"""Usage: vco_refs.py settle|push|lock|drift [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--force NODE=V] [--netlist CELLS] [--out DIR]"""
 
 import argparse
 import os
@@ -117,6 +117,68 @@ def lock(deck, temp, lead, hold):
     print(f"pushing_mhz_v = {slope / 1e6:.2f}")
 
 
+# ------------------------------------------------------------------------------
+# Frequency at one band, tail code and VCTRL, nodes optionally forced
+# ------------------------------------------------------------------------------
+
+DRIFT_SETTLE = 350e-9
+DRIFT_READ = 30e-9
+DRIFT_NODES = ["vhigh", "vlow", "tail", "nbias"]
+
+
+def forced(circuit, levels):
+    """The circuit with the named nodes of the vco cell held by sources, to split a drift into its shares."""
+    if not levels:
+        return circuit
+    if circuit.count(".ends vco") != 1:
+        raise measure.MeasureError("no single vco cell to force nodes in")
+    sources = "".join(f"Vforce_{node} {node} VSS {value}\n" for node, value in levels.items())
+    return circuit.replace(".ends vco", sources + ".ends vco")
+
+
+def drift_body(vdd, tail, band, vctrl, temp):
+    stop = DRIFT_SETTLE + DRIFT_READ
+    probes = "v(tank) " + " ".join(f"v(xvco.{node})" for node in DRIFT_NODES)
+    runs = [oscillator.temperature_line(temp), f"save {probes}",
+            f"tran {oscillator.FREQUENCY_STEP} {stop:.6e} 0 {oscillator.FREQUENCY_STEP}", f"wrdata drift.txt {probes}"]
+    return oscillator.oscillator_circuit(vdd, vctrl, tail, band) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def drift(deck, tail, band, vctrl, temp, levels):
+    deck.circuit = forced(deck.circuit, levels)
+    deck.run("drift", drift_body(deck.vdd, tail, band, vctrl, temp))
+    waves = measure.read_wrdata(deck.folder / "drift.txt", ["tank"] + DRIFT_NODES)
+    t, tank = waves["tank"]
+    begin, end = DRIFT_SETTLE, DRIFT_SETTLE + DRIFT_READ
+    inside = (t >= begin) & (t <= end)
+    print(f"frequency_ghz = {oscillator.mean_frequency(t, tank, begin, end) / 1e9:.5f}")
+    print(f"swing_v = {np.ptp(tank[inside]) / 2:.4f}")
+    for node in DRIFT_NODES:
+        print(f"{node}_v = {measure.window_mean(t, waves[node][1], begin, end):.4f}")
+
+
+# ------------------------------------------------------------------------------
+# Gate references over temperature at the operating point
+# ------------------------------------------------------------------------------
+
+REFERENCE_NODES = ["vhigh", "vlow", "vdiode", "tl", "nref"]
+
+
+def references(deck, tail, band, vctrl):
+    """vhigh and vlow at -40, 25 and 125 C before the swing builds (DC sweep of temperature)."""
+    probes = " ".join(f"v(xvco.{node})" for node in REFERENCE_NODES)
+    body = oscillator.oscillator_circuit(deck.vdd, vctrl, tail, band) + f"""
+.control
+dc temp -40 125 82.5
+wrdata references.txt {probes}
+.endc
+"""
+    deck.run("references", body)
+    rows = np.loadtxt(deck.folder / "references.txt")
+    for temp, row in zip((-40, 42.5, 125), np.atleast_2d(rows)):
+        print(f"temp {temp:6.1f} " + " ".join(f"{node} {row[2 * index + 1]:.4f}" for index, node in enumerate(REFERENCE_NODES)))
+
+
 def use_netlist(cells, corner_name, folder):
     """Run on a netlist of leaf cells (the sign-off's, with the extracted divider) under the corner's header."""
     header = folder / "header.spice"
@@ -129,7 +191,7 @@ def use_netlist(cells, corner_name, folder):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("what", choices=["settle", "push", "lock"])
+    parser.add_argument("what", choices=["settle", "push", "lock", "drift", "references"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--tail", type=int, default=4)
@@ -140,6 +202,7 @@ def main():
     parser.add_argument("--hold", type=float, default=300e-9, help="push: time at each supply (s)")
     parser.add_argument("--reread", action="store_true", help="read the last run's waves again")
     parser.add_argument("--lead", type=float, default=150e-9, help="lock: time at the lower supply before its reading (s)")
+    parser.add_argument("--force", action="append", default=[], help="drift: NODE=V held in the vco cell")
     parser.add_argument("--netlist", default=None, help="leaf cells to use, such as the sign-off's cells.spice")
     args = parser.parse_args()
     temp = args.temp if args.temp is not None else float(corner.corners()[args.corner]["temp"])
@@ -153,8 +216,13 @@ def main():
         settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread)
     elif args.what == "push":
         push(deck, args.bank, args.tail, vctrl, temp, args.hold)
-    else:
+    elif args.what == "lock":
         lock(deck, temp, args.lead, args.hold)
+    elif args.what == "references":
+        references(deck, args.tail, args.bank, vctrl)
+    else:
+        levels = dict(item.split("=") for item in args.force)
+        drift(deck, args.tail, args.bank, vctrl, temp, {node: float(value) for node, value in levels.items()})
     return 0
 
 
