@@ -83,3 +83,30 @@ def test_an_unknown_corner_for_the_netlist_fails(tmp_path, monkeypatch):
         monkeypatch.setenv(name, "")
     with pytest.raises((KeyError, SystemExit)):
         vco_refs.use_netlist(tmp_path / "cells.spice", "nokit", tmp_path)
+
+
+def test_forced_nodes_sit_inside_the_vco_cell():
+    circuit = ".subckt vco VDD VSS\nXm a b c\n.ends vco\n.subckt bias VDD\n.ends bias\n"
+    held = vco_refs.forced(circuit, {"vhigh": 1.2, "vlow": 0.7})
+    cell = held[:held.index(".ends vco")]
+    assert "Vforce_vhigh vhigh VSS 1.2" in cell and "Vforce_vlow vlow VSS 0.7" in cell
+    assert vco_refs.forced(circuit, {}) == circuit
+
+
+def test_forcing_without_a_vco_cell_fails():
+    with pytest.raises(vco_refs.measure.MeasureError):
+        vco_refs.forced(".subckt bias VDD\n.ends bias\n", {"vhigh": 1.2})
+
+
+def test_the_reference_table_keeps_each_node_in_its_column():
+    rows = [[-40, 1.2, -40, 0.7], [42.5, 1.1, 42.5, 0.6], [125, 1.0, 125, 0.5]]
+    table = vco_refs.reference_table(rows, ["vhigh", "vlow"], (-40, 42.5, 125))
+    assert list(table["vhigh"]) == [1.2, 1.1, 1.0] and list(table["vlow"]) == [0.7, 0.6, 0.5]
+
+
+@pytest.mark.parametrize("rows", [[[-40, 1.2, -40, 0.7]], [[-40, 1.2], [42.5, 1.1], [125, 1.0]],
+                                  [[25, 1.2, 25, 0.7], [42.5, 1.1, 42.5, 0.6], [125, 1.0, 125, 0.5]],
+                                  [[-40, np.nan, -40, 0.7], [42.5, 1.1, 42.5, 0.6], [125, 1.0, 125, 0.5]]])
+def test_a_short_shifted_or_garbled_sweep_fails(rows):
+    with pytest.raises(vco_refs.measure.MeasureError):
+        vco_refs.reference_table(rows, ["vhigh", "vlow"], (-40, 42.5, 125))

@@ -162,21 +162,35 @@ def drift(deck, tail, band, vctrl, temp, levels):
 # ------------------------------------------------------------------------------
 
 REFERENCE_NODES = ["vhigh", "vlow", "vdiode", "tl", "nref"]
+REFERENCE_TEMPS = (-40.0, 42.5, 125.0)
+
+
+def reference_table(rows, nodes, temps):
+    """{node: values at temps} from wrdata rows of a temperature sweep (sweep, value pairs)."""
+    rows = np.atleast_2d(np.asarray(rows, float))
+    if rows.shape != (len(temps), 2 * len(nodes)) or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{len(temps)} rows of {2 * len(nodes)} columns are needed, not {rows.shape}")
+    if not np.allclose(rows[:, 0], temps):
+        raise measure.MeasureError(f"the sweep ran at {rows[:, 0]}, not {list(temps)}")
+    return {node: rows[:, 2 * index + 1] for index, node in enumerate(nodes)}
 
 
 def references(deck, tail, band, vctrl):
-    """vhigh and vlow at -40, 25 and 125 C before the swing builds (DC sweep of temperature)."""
+    """Gate references at -40, 42.5 and 125 C before the swing builds (DC sweep of temperature)."""
     probes = " ".join(f"v(xvco.{node})" for node in REFERENCE_NODES)
+    first, middle, last = REFERENCE_TEMPS
     body = oscillator.oscillator_circuit(deck.vdd, vctrl, tail, band) + f"""
 .control
-dc temp -40 125 82.5
+dc temp {first} {last} {middle - first}
 wrdata references.txt {probes}
 .endc
 """
     deck.run("references", body)
-    rows = np.loadtxt(deck.folder / "references.txt")
-    for temp, row in zip((-40, 42.5, 125), np.atleast_2d(rows)):
-        print(f"temp {temp:6.1f} " + " ".join(f"{node} {row[2 * index + 1]:.4f}" for index, node in enumerate(REFERENCE_NODES)))
+    table = reference_table(np.loadtxt(deck.folder / "references.txt"), REFERENCE_NODES, REFERENCE_TEMPS)
+    for node, row in table.items():
+        print(f"{node}_v = " + " ".join(f"{value:.4f}" for value in row))
+    print(f"vhigh_change_mv = {(table['vhigh'][-1] - table['vhigh'][0]) * 1e3:+.1f}")
+    print(f"vlow_change_mv = {(table['vlow'][-1] - table['vlow'][0]) * 1e3:+.1f}")
 
 
 def use_netlist(cells, corner_name, folder):
