@@ -132,17 +132,20 @@ Cw_gln   gln    VSS    3f
 * ------------------------------------------------------------------------------
 * varactor gate reference
 * ------------------------------------------------------------------------------
-* The local beta multiplier's current rises about 1.5 times from -40 to 125 C
-* and is higher at ff than at ss, as the varactors' C(V) moves with the pfet
-* threshold. Two regulated buffers turn it into the gate levels and drive the
-* gate resistors, so the levels follow neither VDD nor the swing. Every
-* resistor inside their loops is res_high_po: res_xhigh_po's voltage
-* coefficient let the operating point run off to -13 kV there, and short
-* res_xhigh_po gate resistors gave a second operating point near -100 V.
-* With this reference and the tail's, pushing at the lock point for 3.2 GHz
-* is -15.3 and -25.4 MHz/V at slow, -26.8 and -42.2 at fast (-40 and 125 C)
-* and -14.7 at tt, 25 C, against -134 before (vco_refs lock deck with the
-* extracted divider, read 150 ns after start and 400 ns after the step).
+* The local beta multiplier's current rises about 1.7 times from -40 to
+* 125 C. Two regulated buffers turn it into the gate levels and drive the
+* gate resistors, so the levels follow neither VDD nor the swing. The levels
+* are held nearly flat over temperature, because the tank drifts little on
+* its own: with vhigh and vlow forced to their -40 C values the tank at fast,
+* band 12, A = 011, VCTRL 0.95 V falls only 19 MHz from -40 to 125 C, and
+* with the earlier references, which rose 0.31 to 0.46 V, it fell 104 MHz
+* (vco_refs drift deck). Every resistor inside their loops is res_high_po:
+* res_xhigh_po's voltage coefficient let the operating point run off to
+* -13 kV there, and short res_xhigh_po gate resistors gave a second operating
+* point near -100 V. Pushing at the lock point for 3.2 GHz is -20.3 and
+* -25.3 MHz/V at tt and fast, -40 C (VCO bench, schematic), and +7.7 MHz/V
+* at slow, -40 C in band 5, A = 111, VCTRL 0.9 V, where the run also shows
+* the start at 1.62 V (vco_refs push deck).
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -163,22 +166,26 @@ XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
 * vhigh
-* The buffer drives 38 to 79 uA into a string and an lvt diode, so vhigh is
-* that current in high_po plus the diode's falling Vgs, 1.28 to 1.37 times over
-* temperature: 1.14 and 1.46 V at slow, 1.17 and 1.54 V at tt, 1.22 and 1.68 V
-* at fast (-40 and 125 C). The loop holds the string's tap at a replica of
-* its lower part at a quarter of the current, and vhigh moves 0.03 to 0.06 V/V
-* with VDD, from the beta multiplier's own current. It is within 1 mV before
-* the swing has settled to 1 % at start-up and at a 1000 to 0111 step (slow
-* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck).
-XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=28.8
-XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=38.7
-XMbd     vdiode vdiode VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
+* The buffer drives 38 to 79 uA into a short string and two stacked lvt
+* diodes. The stack's Vgs falls 0.22 to 0.20 V from -40 to 125 C and the
+* string's share rises with the current, so vhigh falls 119, 96 and 55 mV:
+* 1.22 and 1.10 V at slow, 1.20 and 1.11 V at tt, 1.19 and 1.14 V at fast
+* (-40 and 125 C, vco_refs references deck). The tank then moves +7, -8 and
+* -13 MHz at slow, tt and fast from -40 to 125 C at VCTRL 0.95 V in the band
+* that the bench picks for 3.2 GHz (vco_refs drift deck). The diodes are
+* wide so that they sit near weak inversion, where their Vgs falls fastest.
+* The loop holds the string's tap at a replica of its lower part at a
+* quarter of the current.
+XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=7.2
+XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=9.68
+XMbd1    vdiode vdiode vd2    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
+XMbd2    vd2    vd2    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
 
 * replica
 XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
-XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=158.5
-XMbdr    vdr    vdr    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=10   l=1            ad=2.9   as=2.9   pd=20.58  ps=20.58
+XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=39.62
+XMbdr1   vdr    vdr    vdr2   VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1     nf=2   ad=29    as=29    pd=201.2  ps=201.2
+XMbdr2   vdr2   vdr2   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1     nf=2   ad=29    as=29    pd=201.2  ps=201.2
 XCfh     thr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
 * amplifier, 20 uA tail
@@ -194,14 +201,13 @@ XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5   nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
 * vlow
-* The target is a divider of vhigh plus a current of its own, 1.37 to 1.47
-* times over temperature (0.67 to 1.07 V), held by an amplifier and an nfet
-* sink. The growing swing pumps vhigh up by 69 mV and vlow by 86 mV at slow,
-* 125 C, and vlow is back within 1 mV at most 1 ns after the swing at
-* start-up and before it at the step (same five runs).
-XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=120  l=8     nf=12  ad=34.8  as=34.8  pd=247    ps=247
-XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=137.4
-XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=107.6
+* The target is a divider of vhigh plus a small current of its own, which
+* offsets the fall of vhigh, so vlow moves -27, -11 and +17 mV from -40 to
+* 125 C at slow, tt and fast (0.70 V at -40 C). It is held by an amplifier
+* and an nfet sink.
+XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=40   l=8     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
+XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=115
+XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=130
 XCfl     tl     VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
 * amplifier, 20 uA tail
@@ -225,6 +231,7 @@ Cw_tl    tl     VSS    2f
 Cw_hx    hx     VSS    2f
 Cw_lx    lx     VSS    2f
 Cw_diode vdiode VSS    2f
+Cw_vd2   vd2    VSS    2f
 
 * ------------------------------------------------------------------------------
 * capacitor bank, binary
