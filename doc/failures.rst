@@ -136,6 +136,23 @@ swapped from behavioural models to transistors.
   (slow, 125 °C) and its most 390 MHz/V (fast, -40 °C, band 0 near 0.9 V). The design keeps
   the VCO of the last sign-off run, whose start at ss, -40 °C and 1.62 V rests on the
   operating point above, until the hold margin is recovered with the new references.
+- The hold margin was lost to the gate references, not to the tank. At fast, band 12,
+  A = 011 and VCTRL 0.95 V the tank fell 104 MHz from -40 to 125 °C. With vhigh and vlow
+  forced to their -40 °C values in the 125 °C run it fell 19 MHz, with vhigh alone forced
+  20 MHz and with vlow alone forced 91 MHz (drift deck of the reference bench, schematic).
+  vhigh rose 0.46 V there, which carried the upper varactor group into accumulation.
+- vhigh was rebuilt from two stacked wide lvt diodes and a string a quarter as long, and
+  vlow from a smaller current of its own, so both were held nearly flat (vhigh falling 55
+  to 119 mV, vlow within 30 mV). The drift at 0.95 V fell to +7, -8 and -13 MHz at slow,
+  tt and fast, and bank_hold read 255 mV at fast, -40 °C, 338 mV at tt, -40 °C and 305 mV
+  at fast, 125 °C on the VCO bench. It was dropped because the bands at fast, 125 °C then
+  folded above about 1.2 V (least local gain -117 MHz/V). With vlow raised back to the
+  earlier levels they still folded, and with vhigh forced to 1.30 V at fast, 125 °C or
+  1.35 V at slow, 125 °C they did not (least gain 101 and 103 MHz/V, bands 0 and 15), so
+  the upper group's gates had reached inversion on the swing.
+- The string was then made twice as long, so vhigh sits near 1.35 V at -40 °C and 1.33 to
+  1.42 V at 125 °C, and vlow again rises about 0.26 to 0.36 V with temperature from a fifth
+  of vhigh and its own current. The fixed MIM was not changed.
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------

@@ -10,9 +10,7 @@
 Xcoil    OUTP   OUTN   VSS    coil
 
 * fixed MIM, split so both plates see each side
-* Trimmed for the extracted divider's clock load and the lvt pfets. 9.06 um
-* centres the bands so that bank_hold at slow, -40 C is 34.6 mV (9.1 um gave
-* -0.6 mV, with band 4 instead of 3 for 100 MHz).
+* Trimmed for the extracted divider's clock load and the lvt pfets.
 XCf1     OUTP   OUTN   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 XCf2     OUTN   OUTP   sky130_fd_pr__cap_mim_m3_1   w=9.06  l=9.06
 
@@ -134,18 +132,17 @@ Cw_gln   gln    VSS    3f
 * ------------------------------------------------------------------------------
 * The local beta multiplier's current rises about 1.7 times from -40 to
 * 125 C. Two regulated buffers turn it into the gate levels and drive the
-* gate resistors, so the levels follow neither VDD nor the swing. The levels
-* are held nearly flat over temperature, because the tank drifts little on
-* its own: with vhigh and vlow forced to their -40 C values the tank at fast,
+* gate resistors, so the levels follow neither VDD nor the swing. vhigh is
+* held nearly flat over temperature, because the tank drifts little on its
+* own: with vhigh and vlow forced to their -40 C values the tank at fast,
 * band 12, A = 011, VCTRL 0.95 V falls only 19 MHz from -40 to 125 C, and
 * with the earlier references, which rose 0.31 to 0.46 V, it fell 104 MHz
 * (vco_refs drift deck). Every resistor inside their loops is res_high_po:
 * res_xhigh_po's voltage coefficient let the operating point run off to
 * -13 kV there, and short res_xhigh_po gate resistors gave a second operating
-* point near -100 V. Pushing at the lock point for 3.2 GHz is -20.3 and
-* -25.3 MHz/V at tt and fast, -40 C (VCO bench, schematic), and +7.7 MHz/V
-* at slow, -40 C in band 5, A = 111, VCTRL 0.9 V, where the run also shows
-* the start at 1.62 V (vco_refs push deck).
+* point near -100 V. On the VCO bench (schematic) bank_hold reads 153 mV at
+* fast, -40 C and 74 mV at fast, 125 C, and pushing at the lock point for
+* 3.2 GHz -16.8 and -44.1 MHz/V there.
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -166,24 +163,24 @@ XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
 * vhigh
-* The buffer drives 38 to 79 uA into a short string and two stacked lvt
-* diodes. The stack's Vgs falls 0.22 to 0.20 V from -40 to 125 C and the
-* string's share rises with the current, so vhigh falls 119, 96 and 55 mV:
-* 1.22 and 1.10 V at slow, 1.20 and 1.11 V at tt, 1.19 and 1.14 V at fast
-* (-40 and 125 C, vco_refs references deck). The tank then moves +7, -8 and
-* -13 MHz at slow, tt and fast from -40 to 125 C at VCTRL 0.95 V in the band
-* that the bench picks for 3.2 GHz (vco_refs drift deck). The diodes are
-* wide so that they sit near weak inversion, where their Vgs falls fastest.
+* The buffer drives 38 to 79 uA into a string and two stacked lvt diodes.
+* The stack's Vgs falls 0.20 to 0.22 V from -40 to 125 C and offsets the
+* string's rising share, so vhigh is 1.35 and 1.33 V at slow, 1.35 and
+* 1.35 V at tt, 1.35 and 1.42 V at fast (-40 and 125 C, vco_refs references
+* deck). The diodes are wide so that they sit near weak inversion, where
+* their Vgs falls fastest. vhigh must stay near 1.3 V or above when hot: at
+* 1.14 V the upper group's gates reach inversion on the swing and the bands
+* fold above about 1.2 V at fast, 125 C (local gain down to -117 MHz/V).
 * The loop holds the string's tap at a replica of its lower part at a
 * quarter of the current.
-XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=7.2
-XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=9.68
+XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=14.4
+XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=19.35
 XMbd1    vdiode vdiode vd2    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
 XMbd2    vd2    vd2    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
 
 * replica
 XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
-XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=39.62
+XRhr     thr    vdr    VSS    sky130_fd_pr__res_high_po    w=1.41  l=79.25
 XMbdr1   vdr    vdr    vdr2   VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1     nf=2   ad=29    as=29    pd=201.2  ps=201.2
 XMbdr2   vdr2   vdr2   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1     nf=2   ad=29    as=29    pd=201.2  ps=201.2
 XCfh     thr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
@@ -201,13 +198,13 @@ XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5   nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
 
 * vlow
-* The target is a divider of vhigh plus a small current of its own, which
-* offsets the fall of vhigh, so vlow moves -27, -11 and +17 mV from -40 to
-* 125 C at slow, tt and fast (0.70 V at -40 C). It is held by an amplifier
-* and an nfet sink.
-XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=40   l=8     nf=4   ad=11.6  as=11.6  pd=81.2   ps=81.2
-XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=115
-XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=130
+* The target is a fifth of vhigh plus a current of its own, so vlow rises
+* with temperature as the earlier reference did, 0.70 to 0.96 V at slow,
+* 0.73 to 1.02 V at tt and 0.77 to 1.13 V at fast (-40 to 125 C). It is held
+* by an amplifier and an nfet sink.
+XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=300  l=8     nf=30  ad=87    as=87    pd=616.6  ps=616.6
+XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=264
+XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=74.5
 XCfl     tl     VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
 * amplifier, 20 uA tail
