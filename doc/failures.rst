@@ -152,7 +152,12 @@ swapped from behavioural models to transistors.
   the upper group's gates had reached inversion on the swing.
 - The string was then made twice as long, so vhigh sits near 1.35 V at -40 °C and 1.33 to
   1.42 V at 125 °C, and vlow again rises about 0.26 to 0.36 V with temperature from a fifth
-  of vhigh and its own current. The fixed MIM was not changed.
+  of vhigh and its own current. The fixed MIM was not changed. On the VCO bench (schematic)
+  bank_hold reads 153 mV at fast, -40 °C, 74 mV at fast, 125 °C, 280 mV at tt, -40 °C and
+  296 mV at slow, 125 °C, the local gain 95 to 343 MHz/V (least at fast, 125 °C, most
+  there too) and pushing -12 to -44 MHz/V. tt, 125 °C and slow, -40 °C were not run on the
+  bench. The references settle 39 ns after the swing at slow, 125 °C, and the VCO starts at
+  ss, -40 °C and 1.62 V (pushing +11.0 MHz/V in band 5, A = 111).
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------

@@ -109,12 +109,14 @@ XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
 * gate bias, 5 kohm
-* 5 kohm on 2.6 pF and the varactor is a time constant near 14 ns. The gates
-* are within 1 mV at most 39 ns after the swing at start-up and 47 ns after
-* it at a 1000 to 0111 step, 118 and 74 ns from the kick and the step (slow
-* and fast at -40 and 125 C, tt at 25 C, vco_refs settle deck). Against
+* 5 kohm on 2.6 pF and the varactor is a time constant near 14 ns. At slow,
+* 125 C, A = 110 the references are within 1 mV 39 ns after the swing at
+* start-up and before it at a 1000 to 0111 step, and the gates 117 ns after
+* the start (93 ns after the swing) and 24 ns after the swing at the step
+* (vco_refs settle deck). Against
 * 20 kohm the gate noise corner moves up about four times, to near 10 MHz,
-* and the swing at slow, 125 C, A = 110, bank 1000 is 0.807 against 0.841 V.
+* and the swing at slow, 125 C, A = 110, bank 1000 was 0.807 against 0.841 V
+* with the earlier references.
 * The gate resistors are res_high_po for the reason given below.
 XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
@@ -140,9 +142,12 @@ Cw_gln   gln    VSS    3f
 * (vco_refs drift deck). Every resistor inside their loops is res_high_po:
 * res_xhigh_po's voltage coefficient let the operating point run off to
 * -13 kV there, and short res_xhigh_po gate resistors gave a second operating
-* point near -100 V. On the VCO bench (schematic) bank_hold reads 153 mV at
-* fast, -40 C and 74 mV at fast, 125 C, and pushing at the lock point for
-* 3.2 GHz -16.8 and -44.1 MHz/V there.
+* point near -100 V. On the VCO bench (schematic) bank_hold reads 153 and
+* 74 mV at fast, 280 mV at tt, -40 C and 296 mV at slow, 125 C, and pushing
+* at the lock point for 3.2 GHz -16.8 and -44.1 MHz/V at fast (-40 and
+* 125 C), -12.2 at tt, -40 C and -40.0 at slow, 125 C. At slow, -40 C in
+* band 5, A = 111, VCTRL 0.9 V it is +11.0 MHz/V, and that run starts the
+* VCO at 1.62 V (vco_refs push deck).
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
