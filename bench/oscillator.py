@@ -98,6 +98,7 @@ class Periods:
     current: np.ndarray
     swing: np.ndarray
     lowest: dict = field(default_factory=dict)
+    lag: np.ndarray = None
 
 
 def periods(t, tank, vctrl, current, start, stop=np.inf):
@@ -257,6 +258,141 @@ def capacitance(up, down, volts, span=0.03):
     if rate_up <= 0 or rate_down >= 0:
         raise measure.MeasureError("the ramps must run up and then down")
     return (current_up - current_down) / (rate_up - rate_down)
+
+
+# ------------------------------------------------------------------------------
+# Every band ramped both ways in one run
+# ------------------------------------------------------------------------------
+
+# Each step of the sweep flips one bank bit, so at most the MSB's eight cells
+# move at once and the MSB turns on only once, after every band without it.
+GRAY = [code ^ (code >> 1) for code in range(16)]
+BANK_EDGE = 0.3e-9
+GATES = {"high": ("xvco.ghp", "xvco.ghn", "xvco.vhigh"), "low": ("xvco.glp", "xvco.gln", "xvco.vlow")}
+
+
+def two_way_times(count, lead_in, hold, ramp_time, top=0.0):
+    """(change, up begin, up end, down begin, down end) of each band.
+
+    The first band holds from 0 until lead_in, every later one from its bank
+    step at the end of the previous down ramp for hold. VCTRL then ramps up
+    over ramp_time, rests top at the top and ramps down over ramp_time.
+    """
+    if count < 1 or lead_in <= 2 * BANK_EDGE or hold <= 2 * BANK_EDGE or ramp_time <= 0 or top < 0:
+        raise measure.MeasureError("a two-way sweep needs a band, holds longer than the bank's edges and a ramp")
+    times, change = [], 0.0
+    for number in range(count):
+        begin = change + (lead_in if number == 0 else hold)
+        times.append((change, begin, begin + ramp_time, begin + ramp_time + top, begin + 2 * ramp_time + top))
+        change = times[-1][4]
+    return times
+
+
+def two_way_sources(vdd, codes, times, bottom, top):
+    """PWL of VCTRL and of the bank bits, most significant first, for a two-way sweep."""
+    if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 16 for code in codes):
+        raise measure.MeasureError(f"one code of 0 to 15 a band is needed, not {list(codes)}")
+    if not bottom < top:
+        raise measure.MeasureError(f"the ramp must rise from {bottom} to {top} V")
+    points = [(0.0, bottom)]
+    for _, up_begin, up_end, down_begin, down_end in times:
+        points += [(up_begin, bottom), (up_end, top), (down_begin, top), (down_end, bottom)]
+    vctrl = "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
+    bits = []
+    for bit in (3, 2, 1, 0):
+        level = [vdd * (int(code) >> bit & 1) for code in codes]
+        steps = [f"0 {level[0]}"]
+        for number, (change, *_) in enumerate(times[1:], 1):
+            if level[number] != level[number - 1]:
+                steps += [f"{change:.6e} {level[number - 1]}", f"{change + BANK_EDGE:.6e} {level[number]}"]
+        bits.append("pwl(" + " ".join(steps) + ")")
+    return vctrl, bits
+
+
+def two_way_body(name, vdd, codes, tail, times, bottom, top, temp, step, lowest=()):
+    vctrl, bank = two_way_sources(vdd, codes, times, bottom, top)
+    nodes = [node for group in GATES.values() for node in group]
+    probes = " ".join(f"v({node})" for node in nodes + list(lowest))
+    runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes}",
+            f"tran {step} {times[-1][4]:.6e} 0 {step}"]
+    runs += [f"let gate_{group} = (v({plus}) + v({minus})) / 2" for group, (plus, minus, _) in GATES.items()]
+    runs += [f"wrdata {name}.txt v(tank) v(vctrl) i(vctl) gate_high gate_low v({GATES['high'][2]}) v({GATES['low'][2]})"]
+    runs += [f"meas tran lowest_{number}_{index} min v({node}) from={up_begin:.6e} to={down_end:.6e}"
+             for number, (code, (_, up_begin, _, _, down_end)) in enumerate(zip(codes, times)) if not code >> 3 & 1
+             for index, node in enumerate(lowest)]
+    return oscillator_circuit(vdd, vctrl, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def period_reading(t, tank, traces, start, stop):
+    """Rising zero crossings of the tank between start and stop, and the mean of each trace over each period.
+
+    Returns (edges, {name: means}, swing), swing being half the peak to peak
+    of the tank in each period.
+    """
+    t, tank = measure._checked(t, tank)
+    edges = measure.crossings(t, tank, 0.0, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 3:
+        raise measure.MeasureError(f"{edges.size} tank periods after {start * 1e9:.2f} ns: no oscillation")
+    width = np.diff(edges)
+    means = {}
+    for name, trace in traces.items():
+        _, trace = measure._checked(t, trace)
+        area = np.concatenate(([0.0], np.cumsum((trace[1:] + trace[:-1]) * np.diff(t) / 2)))
+        means[name] = np.diff(np.interp(edges, t, area)) / width
+    index = np.searchsorted(t, edges)
+    if np.any(np.diff(index) < 3):
+        raise measure.MeasureError("fewer than 3 time points in a tank period")
+    swing = (np.maximum.reduceat(tank, index)[: width.size] - np.minimum.reduceat(tank, index)[: width.size]) / 2
+    return edges, means, swing
+
+
+def ramp_periods(t, waves, start, stop, levels):
+    """Periods of one ramp with the varactor gates' lag behind their settled references.
+
+    levels gives each gate group's settled reference (V). The lag is the sum
+    over both groups of the gates' mean less that level.
+    """
+    traces = {"volts": waves["vctrl"], "current": -waves["current"], "high": waves["gate_high"], "low": waves["gate_low"]}
+    edges, means, swing = period_reading(t, waves["tank"], traces, start, stop)
+    lag = means["high"] - levels["high"] + means["low"] - levels["low"]
+    return Periods(edges[:-1], means["volts"], 1 / np.diff(edges), means["current"], swing, lag=lag)
+
+
+def settled_levels(t, waves, windows):
+    """Median of each gate reference over the ramps' windows."""
+    inside = np.zeros(t.size, bool)
+    for begin, end in windows:
+        inside |= (t >= begin) & (t <= end)
+    if not inside.any():
+        raise measure.MeasureError("no samples in the ramps")
+    return {group: float(np.median(waves[f"ref_{group}"][inside])) for group in GATES}
+
+
+def two_way_sweep(deck, name, codes, tail, timing, bottom, top, temp=None, step=FREQUENCY_STEP, lowest=()):
+    """Each band's up and down ramp from one ngspice run, as {code: (up, down)} Periods with the gates' lag.
+
+    timing is (lead_in, hold, ramp_time, top_rest). lowest names nodes whose
+    minimum over each band with B3 off is kept in the band's up Periods.
+    """
+    codes = list(codes)
+    times = two_way_times(len(codes), *timing)
+    log = deck.run(name, two_way_body(name, deck.vdd, codes, tail, times, bottom, top, temp, step, lowest))
+    kept = [number for number, code in enumerate(codes) if not code >> 3 & 1]
+    found = values(log, [f"lowest_{number}_{index}" for number in kept for index in range(len(lowest))])
+    names = ["tank", "vctrl", "current", "gate_high", "gate_low", "ref_high", "ref_low"]
+    columns = measure.read_wrdata(deck.folder / f"{name}.txt", names)
+    t = columns["tank"][0]
+    waves = {key: value for key, (_, value) in columns.items()}
+    levels = settled_levels(t, waves, [(up_begin, down_end) for _, up_begin, _, _, down_end in times])
+    result = {}
+    for number, (code, (_, up_begin, up_end, down_begin, down_end)) in enumerate(zip(codes, times)):
+        up = ramp_periods(t, waves, up_begin, up_end, levels)
+        down = ramp_periods(t, waves, down_begin, down_end, levels)
+        if number in kept:
+            up.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}
+        result[code] = (up, down)
+    return result
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 # ==============================================================================
 # vco.py : VCO bands, gain, hold margin, swing and quadrature
 # ==============================================================================
-"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot]"""
+"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot] [--stretch 4]"""
 
 import argparse
 import os
@@ -15,23 +15,33 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import corner, measure, oscillator  # noqa: E402
-from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from bench.deck import ROOT, BenchError, Deck, cpu_minutes  # noqa: E402
 from model.design import DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
 
 TEMPERATURE_ENDS = (-40, 125)
-RAMP = (WINDOW[0] - 0.06, WINDOW[1] + 0.06)
+RAMP = (WINDOW[0] - 0.04, WINDOW[1] + 0.04)
 GRID_STEP = 0.05
 FIT_SPAN = 0.04
 PUSH = 0.05
-PUSH_EDGE = 1e-9
-PUSH_SETTLE = 300e-9
 PUSH_READ = 8e-9
 IQ_STEP = 6e-12
-IQ_SETTLE = 200e-9
 IQ_CYCLES = 20
 IQ_TAIL = 4
 IQ_LOWEST = 2.5e9
 OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
+
+# ------------------------------------------------------------------------------
+# Waits
+# ------------------------------------------------------------------------------
+# --stretch multiplies every wait and ramp; the read windows stay as they are.
+# The varactor gates follow their references through 5 kohm on about 3 pF
+# (14 ns), and the references settle within about 50 ns of the swing.
+LEAD_IN   = 80e-9    # start-up: the swing builds in 10 to 20 ns, the references 50 ns after it
+HOLD      = 20e-9    # bank step: a cell turning on shows about 10 ns late at slow, 125 C
+RAMP_TIME = 30e-9    # each way; the gates lag by about 5 kohm times the varactor's C times the rate
+TOP_REST  = 0.0
+PUSH_LEAD = 100e-9   # as LEAD_IN, both supplies alike
+IQ_SETTLE = 80e-9    # I-to-Q within 0.02 deg of settled from 70 ns at slow, -40 C
 
 
 # ------------------------------------------------------------------------------
@@ -43,22 +53,38 @@ def grid(step=GRID_STEP):
     return WINDOW[0] + step * np.arange(count + 1)
 
 
-def frequency_at(volts, frequency, where, span=FIT_SPAN):
-    """Frequency at VCTRL = where from a straight line through the periods within span of it."""
-    volts, frequency = np.asarray(volts, float), np.asarray(frequency, float)
-    if volts.shape != frequency.shape or not np.all(np.isfinite(frequency)):
-        raise measure.MeasureError("VCTRL and frequency must be equal finite arrays")
-    near = np.abs(volts - where) <= span
-    if near.sum() < 3 or np.ptp(volts[near]) < span / 2:
-        raise measure.MeasureError(f"too few periods near {where:.3f} V (measured {volts.min():.3f} to {volts.max():.3f} V)")
-    slope, offset = np.polyfit(volts[near], frequency[near], 1)
-    return slope * where + offset
+def settled_at(ramps, where, span=FIT_SPAN):
+    """Frequency at VCTRL = where from ramps run both ways.
+
+    The periods of every ramp within span of where are fitted together with
+    f = f0 + slope * x + bend * x ** 2, x being VCTRL - where. The gates lag
+    in opposite senses on the up and the down ramp, so f0 lies between them.
+    A fit that also took the gates' measured lag as a term was tried and was
+    ill-conditioned, because both groups' lags move nearly in step.
+    """
+    columns = []
+    for ramp in ramps:
+        volts, frequency = np.asarray(ramp.volts, float), np.asarray(ramp.frequency, float)
+        if volts.shape != frequency.shape or not np.all(np.isfinite(frequency)):
+            raise measure.MeasureError("VCTRL and frequency must be equal finite arrays")
+        near = np.abs(volts - where) <= span
+        if near.sum() < 3 or np.ptp(volts[near]) < span / 2:
+            raise measure.MeasureError(f"too few periods near {where:.3f} V (measured {volts.min():.3f} to {volts.max():.3f} V)")
+        columns.append((volts[near], frequency[near]))
+    if len(ramps) < 2:
+        raise measure.MeasureError("a settled reading needs ramps both ways")
+    weights = np.concatenate([np.full(part[0].size, 1 / part[0].size) for part in columns])
+    volts, frequency = (np.concatenate(part) for part in zip(*columns))
+    x = volts - where
+    design = np.column_stack([np.ones_like(x), x, x ** 2]) * np.sqrt(weights)[:, None]
+    solution, *_ = np.linalg.lstsq(design, frequency * np.sqrt(weights), rcond=None)
+    return float(solution[0])
 
 
-def curve(band, points=None):
-    """The band's frequency on the window's grid."""
+def curve(ramps, points=None):
+    """A band's settled frequency on the window's grid."""
     points = grid() if points is None else points
-    return np.array([frequency_at(band.volts, band.frequency, where) for where in points])
+    return np.array([settled_at(ramps, where) for where in points])
 
 
 def local_kvco(points, frequencies):
@@ -117,12 +143,12 @@ def window_margin(volts):
     return min(volts - WINDOW[0], WINDOW[1] - volts)
 
 
-def swing_at(band, where, span=FIT_SPAN):
-    """Mean differential peak of the periods within span of VCTRL = where."""
-    near = np.abs(band.volts - where) <= span
-    if near.sum() < 2:
+def swing_at(ramps, where, span=FIT_SPAN):
+    """Mean differential peak of the periods within span of VCTRL = where, over every ramp."""
+    swing = np.concatenate([ramp.swing[np.abs(ramp.volts - where) <= span] for ramp in ramps])
+    if swing.size < 2:
         raise measure.MeasureError(f"too few periods near {where:.3f} V")
-    return float(band.swing[near].mean())
+    return float(swing.mean())
 
 
 def other_end(temp):
@@ -150,10 +176,10 @@ def iq_phase(i_edges, q_edges, cycles=20):
     return float(delays.mean() / period * 360)
 
 
-def iq_body(vdd, code, tail, vctrl, temp):
+def iq_body(vdd, code, tail, vctrl, temp, settle=IQ_SETTLE):
     bank = oscillator.levels(vdd, code, 4)
     amp = oscillator.levels(vdd, tail, 3)
-    stop = IQ_SETTLE + (IQ_CYCLES + 2) / (IQ_LOWEST / 2)
+    stop = settle + (IQ_CYCLES + 2) / (IQ_LOWEST / 2)
     return f"""
 Vdd     vdd   0 {vdd}
 Ven     en    0 {vdd}
@@ -190,17 +216,12 @@ wrdata iq.txt v(xtop.clk_ip) v(xtop.clk_qp)
 """
 
 
-def quadrature(deck, code, tail, vctrl, temp):
-    """I-to-Q phase (degrees) over the last IQ_CYCLES I periods of the run.
-
-    The phase settles after start-up with a time constant near 55 ns (6 deg
-    high at 40 ns, 0.3 deg at 200 ns, at tt and -40 C), so it is read only
-    after IQ_SETTLE. The run is long enough for the cycles at IQ_LOWEST.
-    """
-    deck.run("iq", iq_body(deck.vdd, code, tail, vctrl, temp))
+def quadrature(deck, code, tail, vctrl, temp, settle=IQ_SETTLE):
+    """I-to-Q phase (degrees) over the last IQ_CYCLES I periods, read after settle."""
+    deck.run("iq", iq_body(deck.vdd, code, tail, vctrl, temp, settle))
     waves = measure.read_wrdata(deck.folder / "iq.txt", ["i", "q"])
     edges = {name: measure.crossings(*waves[name], deck.vdd / 2, "rise") for name in waves}
-    edges = {name: found[found > IQ_SETTLE] for name, found in edges.items()}
+    edges = {name: found[found > settle] for name, found in edges.items()}
     return iq_phase(edges["i"], edges["q"], IQ_CYCLES)
 
 
@@ -208,43 +229,32 @@ def quadrature(deck, code, tail, vctrl, temp):
 # Supply pushing
 # ------------------------------------------------------------------------------
 
-def supply_step(low, high, change, levels):
-    """PWL of a source at levels(low) that steps to levels(high) at change."""
-    return f"pwl(0 {levels(low)} {change:.6e} {levels(low)} {change + PUSH_EDGE:.6e} {levels(high)})"
-
-
-def pushing_times():
-    """(change, (begin, end) at the lower supply, (begin, end) at the upper)."""
-    change = oscillator.SETTLE + PUSH_READ
-    return change, (oscillator.SETTLE, change), (change + PUSH_SETTLE, change + PUSH_SETTLE + PUSH_READ)
-
-
-def pushing_body(vdd, code, tail, vctrl, temp):
-    low, high = vdd * (1 - PUSH), vdd * (1 + PUSH)
-    change, _, (_, stop) = pushing_times()
-    bank = [supply_step(low, high, change, lambda supply, bit=bit: supply * (code >> bit & 1)) for bit in (3, 2, 1, 0)]
-    amp = [supply_step(low, high, change, lambda supply, bit=bit: supply * (tail >> bit & 1)) for bit in (2, 1, 0)]
+def pushing_body(name, supply, code, tail, vctrl, temp, lead_in, read=PUSH_READ):
+    """The VCO at one supply, the codes' levels at that supply, held at vctrl and read after lead_in."""
+    bank = oscillator.levels(supply, code, 4)
+    amp = oscillator.levels(supply, tail, 3)
     runs = [oscillator.temperature_line(temp), "save v(tank)",
-            f"tran {oscillator.FREQUENCY_STEP} {stop:.6e} 0 {oscillator.FREQUENCY_STEP}", "wrdata pushing.txt v(tank)"]
-    circuit = oscillator.oscillator_circuit(vdd, vctrl, amp, bank, supply=supply_step(low, high, change, lambda supply: supply))
-    return circuit + ".control\n" + "\n".join(runs) + "\n.endc\n"
+            f"tran {oscillator.FREQUENCY_STEP} {lead_in + read:.6e} 0 {oscillator.FREQUENCY_STEP}",
+            f"wrdata {name}.txt v(tank)"]
+    return oscillator.oscillator_circuit(supply, vctrl, amp, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
-def pushing(deck, code, tail, vctrl, temp):
-    """dF/dVDD (Hz/V) over VDD +-5 % with the codes' levels following VDD.
+def supplies(vdd):
+    return vdd * (1 - PUSH), vdd * (1 + PUSH)
 
-    One run settles at the lower supply, steps to the upper and settles again,
-    so both readings see the gates' reference recovered from start-up. After
-    the step the frequency still creeps up at the end of PUSH_SETTLE, by 1.4
-    MHz in the last 50 ns at tt and -40 C with a time constant near 270 ns,
-    so the figure reads high in magnitude (about -104 MHz/V there, against
-    about -63 MHz/V extrapolated to the end of the creep).
-    """
-    deck.run("pushing", pushing_body(deck.vdd, code, tail, vctrl, temp))
-    t, tank = measure.read_wrdata(deck.folder / "pushing.txt", ["tank"])["tank"]
-    _, lower, upper = pushing_times()
-    low, high = (oscillator.mean_frequency(t, tank, *window) for window in (lower, upper))
-    return (high - low) / (2 * PUSH * deck.vdd)
+
+def supply_slope(low, high, levels):
+    """dF/dVDD (Hz/V) from the frequencies at the lower and the upper supply."""
+    lower, upper = levels
+    if not (np.isfinite(low) and np.isfinite(high) and min(low, high) > 0 and upper > lower):
+        raise measure.MeasureError(f"frequencies {low:g} and {high:g} Hz at {lower:g} and {upper:g} V give no slope")
+    return (high - low) / (upper - lower)
+
+
+def pushing_run(deck, name, supply, code, tail, vctrl, temp, lead_in):
+    deck.run(name, pushing_body(name, supply, code, tail, vctrl, temp, lead_in))
+    t, tank = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank"])["tank"]
+    return oscillator.mean_frequency(t, tank, lead_in, lead_in + PUSH_READ)
 
 
 # ------------------------------------------------------------------------------
@@ -292,7 +302,10 @@ def main():
     parser.add_argument("--temp", type=float, default=None)
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
+    parser.add_argument("--stretch", type=float, default=1.0)
     args = parser.parse_args()
+    if args.stretch < 1:
+        raise BenchError("--stretch must be 1 or more")
 
     temp = args.temp
     if temp is None:
@@ -302,45 +315,49 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
     vdd, vpin = deck.vdd, deck.vdd / 2
+    stretch = args.stretch
+    timing = (LEAD_IN * stretch, HOLD * stretch, RAMP_TIME * stretch, TOP_REST * stretch)
+    points = grid()
     seconds = {}
     started = time.monotonic()
 
-    # Two ngspice runs at a time. The quadrature deck needs no result of the
-    # others, so it runs at AMP's bank and A = 100 beside the amplitude sweep.
+    # Every run goes through the pool, so no more than two ngspice runs at once.
     with ThreadPoolExecutor(2) as pool:
-        iq = pool.submit(timed, seconds, "iq", quadrature, deck, oscillator.AMP_BANK, IQ_TAIL, vpin, temp)
+        iq = pool.submit(timed, seconds, "iq", quadrature, deck, oscillator.AMP_BANK, IQ_TAIL, vpin, temp,
+                         IQ_SETTLE * stretch)
 
         # tail code that AMP holds at this temperature
         levels = pool.submit(timed, seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude",
-                             temp=temp, margin=True).result()
+                             dwell=oscillator.DWELL * stretch, temp=temp, margin=True).result()
         tail = held_code([margin for _, _, margin in levels])
 
-        # every band at this temperature, in one run beside the quadrature deck
-        bands = timed(seconds, "bands", oscillator.band_sweep, deck, "bands", range(16), tail=tail, start=RAMP[0],
-                      stop=RAMP[1], temp=temp, lowest=OFF_NODES)
-        tables = {code: curve(band) for code, band in bands.items()}
-        at_vpin = {code: frequency_at(band.volts, band.frequency, vpin) for code, band in bands.items()}
+        # every band, both ways, in one run
+        bands = pool.submit(timed, seconds, "bands", oscillator.two_way_sweep, deck, "bands", oscillator.GRAY, tail,
+                            timing, *RAMP, temp=temp, lowest=OFF_NODES).result()
+        tables = {code: curve(ramps) for code, ramps in bands.items()}
+        at_vpin = {code: float(np.interp(vpin, points, row)) for code, row in tables.items()}
         chosen = {reference: nearest_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
         code = chosen[100e6]
-        points = grid()
         lock = control_for(points, tables[code], DIVIDE * 100e6)
         held_lock = min(max(lock, WINDOW[0]), WINDOW[1])
 
-        # pushing, the longest, then held bands at the other end and down ramp
-        push = pool.submit(timed, seconds, "pushing", pushing, deck, code, tail, held_lock, temp)
-        far = pool.submit(timed, seconds, "other_end", oscillator.band_sweep, deck, "other_end", sorted(set(chosen.values())),
-                          tail=tail, start=RAMP[0], stop=RAMP[1], temp=other)
-        down = pool.submit(timed, seconds, "down", oscillator.band_sweep, deck, "down", [code], tail=tail,
-                           start=RAMP[1], stop=RAMP[0], temp=temp)
-        far_bands, down, push, phase = far.result(), down.result()[code], push.result(), iq.result()
+        # chosen bands at the other end, and the lock point at each supply
+        far_codes = sorted(set(chosen.values()), key=oscillator.GRAY.index)
+        far = pool.submit(timed, seconds, "other_end", oscillator.two_way_sweep, deck, "other_end", far_codes, tail,
+                          timing, *RAMP, temp=other)
+        pushed = [pool.submit(timed, seconds, name, pushing_run, deck, name, supply, code, tail, held_lock, temp,
+                              PUSH_LEAD * stretch) for name, supply in zip(("push_low", "push_high"), supplies(vdd))]
+        far_bands, phase = far.result(), iq.result()
+        push = supply_slope(*(run.result() for run in pushed), supplies(vdd))
 
-    far_tables = {band: curve(periods) for band, periods in far_bands.items()}
+    far_tables = {band: curve(ramps) for band, ramps in far_bands.items()}
     margins = {reference: window_margin(control_for(points, far_tables[band], DIVIDE * reference))
                for reference, band in chosen.items()}
     far_lock = min(max(control_for(points, far_tables[code], DIVIDE * 100e6), WINDOW[0]), WINDOW[1])
     ranges = {band: (row.min(), row.max()) for band, row in tables.items()}
     slopes = np.concatenate([local_kvco(points, row) for row in tables.values()])
-    switch = min(band.lowest[node] for band_code, band in bands.items() if not band_code >> 3 & 1 for node in OFF_NODES)
+    switch = min(up.lowest[node] for band, (up, _) in bands.items() if not band >> 3 & 1 for node in OFF_NODES)
+    up, down = bands[code]
 
     write_curves(folder / "tuning.csv", tables)
     if args.plot:
@@ -349,6 +366,7 @@ def main():
     figures = {
         "temp_c": temp,
         "other_temp_c": other,
+        "stretch": stretch,
         "amp_code": tail,
         "band_code": code,
         "vctrl_lock_v": lock,
@@ -361,12 +379,13 @@ def main():
         "pushing_mhz_v": push / 1e6,
         "pushing_abs_mhz_v": abs(push) / 1e6,
         "switch_node_min_v": switch,
-        "swing_v": swing_at(bands[code], lock),
+        "swing_v": swing_at(bands[code], held_lock),
         "swing_hold_v": swing_at(far_bands[code], far_lock),
         "iq_phase_deg": phase,
         "iq_err_deg": abs(phase - 90),
-        "cvar_low_pf": oscillator.capacitance(bands[code], down, WINDOW[0]) * 1e12,
-        "cvar_high_pf": oscillator.capacitance(bands[code], down, WINDOW[1]) * 1e12,
+        "cvar_low_pf": oscillator.capacitance(up, down, WINDOW[0]) * 1e12,
+        "cvar_high_pf": oscillator.capacitance(up, down, WINDOW[1]) * 1e12,
+        "gate_lag_max_mv": max(np.abs(ramp.lag[np.abs(ramp.volts - vpin) <= WINDOW[1] - vpin]).max() for ramp in (up, down)) * 1e3,
     }
     for reference, band in chosen.items():
         label = f"{reference / 1e6:g}".replace(".", "_")
@@ -377,6 +396,7 @@ def main():
     for name, value in seconds.items():
         print(f"run_{name}_s = {value:.1f}")
     print(f"run_total_s = {time.monotonic() - started:.1f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

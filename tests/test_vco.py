@@ -199,12 +199,91 @@ def test_mean_frequency_of_two_windows():
         oscillator.mean_frequency(t, tank, 25e-9, 40e-9)
 
 
-def test_pushing_reads_each_supply_after_it_settles():
-    change, lower, upper = vco.pushing_times()
-    assert lower[1] <= change and upper[0] - change >= 300e-9 and upper[1] > upper[0]
-    source = vco.supply_step(1.71, 1.89, change, lambda supply: supply)
-    assert pwl_level(source, lower[0]) == pytest.approx(1.71)
-    assert pwl_level(source, upper[0]) == pytest.approx(1.89)
+def test_supply_slope_known_and_in_both_orders():
+    assert vco.supply_slope(3.200e9, 3.196e9, (1.71, 1.89)) == pytest.approx(-4e6 / 0.18)
+    assert vco.supply_slope(3.196e9, 3.200e9, (1.71, 1.89)) == pytest.approx(4e6 / 0.18)
+    assert vco.supplies(1.8) == pytest.approx((1.71, 1.89))
+    with pytest.raises(MeasureError):
+        vco.supply_slope(3.2e9, np.nan, (1.71, 1.89))
+    with pytest.raises(MeasureError):
+        vco.supply_slope(3.2e9, 0.0, (1.71, 1.89))
+    with pytest.raises(MeasureError):
+        vco.supply_slope(3.2e9, 3.1e9, (1.89, 1.71))
+
+
+# ------------------------------------------------------------------------------
+# Two-way sweep
+# ------------------------------------------------------------------------------
+
+def test_gray_order_flips_one_bit_a_step():
+    assert sorted(oscillator.GRAY) == list(range(16))
+    for before, after in zip(oscillator.GRAY, oscillator.GRAY[1:]):
+        assert bin(before ^ after).count("1") == 1
+    assert [code >> 3 & 1 for code in oscillator.GRAY] == [0] * 8 + [1] * 8
+
+
+def test_two_way_times_known():
+    times = oscillator.two_way_times(3, 80e-9, 20e-9, 30e-9, 5e-9)
+    assert np.array(times) == pytest.approx(np.array([[0, 80, 110, 115, 145], [145, 165, 195, 200, 230],
+                                                      [230, 250, 280, 285, 315]]) * 1e-9)
+    for garbled in ((0, 80e-9, 20e-9, 30e-9), (2, 0.5e-9, 20e-9, 30e-9), (2, 80e-9, 0.5e-9, 30e-9),
+                    (2, 80e-9, 20e-9, 0.0), (2, 80e-9, 20e-9, 30e-9, -1e-9)):
+        with pytest.raises(MeasureError):
+            oscillator.two_way_times(*garbled)
+
+
+def test_two_way_sources_hold_each_band_and_ramp_both_ways():
+    times = oscillator.two_way_times(4, 80e-9, 20e-9, 30e-9)
+    codes = [0, 1, 3, 2]
+    vctrl, bits = oscillator.two_way_sources(1.8, codes, times, 0.41, 1.39)
+    for code, (change, up_begin, up_end, down_begin, down_end) in zip(codes, times):
+        assert pwl_level(vctrl, up_begin) == pytest.approx(0.41)
+        assert pwl_level(vctrl, (up_begin + up_end) / 2) == pytest.approx(0.90)
+        assert pwl_level(vctrl, up_end) == pytest.approx(1.39)
+        assert pwl_level(vctrl, down_begin + (down_end - down_begin) / 4) == pytest.approx(1.39 - 0.98 / 4)
+        assert pwl_level(vctrl, down_end) == pytest.approx(0.41)
+        assert bank_code(bits, change + 1e-9) == pytest.approx(code)
+        assert bank_code(bits, down_end - 1e-12) == pytest.approx(code)
+    # B3 never moves, so its source has no step
+    assert bits[0] == "pwl(0 0.0)"
+    for garbled in ([0, 1, 3], [0, 1, 16, 2], [0, 1, 2.5, 3]):
+        with pytest.raises(MeasureError):
+            oscillator.two_way_sources(1.8, garbled, times, 0.41, 1.39)
+    with pytest.raises(MeasureError):
+        oscillator.two_way_sources(1.8, codes, times, 1.39, 0.41)
+
+
+def test_period_reading_means_and_swing():
+    t, tank = chirp(3.2e9, 0, 10e-9, amplitude=0.7)
+    ramp = 0.4 + 0.1 * t / 1e-9
+    edges, means, swing = oscillator.period_reading(t, tank, {"ramp": ramp, "flat": np.full_like(t, 2.0)}, 1e-9, 9e-9)
+    middle = (edges[:-1] + edges[1:]) / 2
+    assert np.diff(edges) == pytest.approx(1 / 3.2e9, rel=1e-4)
+    assert means["ramp"] == pytest.approx(0.4 + 0.1 * middle / 1e-9, abs=1e-5)
+    assert means["flat"] == pytest.approx(2.0)
+    assert swing == pytest.approx(0.7, rel=1e-3)
+    with pytest.raises(MeasureError):
+        oscillator.period_reading(t, 1e-3 * np.ones_like(t), {}, 0, 9e-9)
+    with pytest.raises(MeasureError):
+        oscillator.period_reading(t, tank, {"short": ramp[:-1]}, 1e-9, 9e-9)
+
+
+def test_ramp_periods_lag_of_both_groups():
+    t, tank = chirp(3.2e9, 0, 10e-9)
+    waves = {"tank": tank, "vctrl": np.full_like(t, 0.9), "current": np.full_like(t, -2e-6),
+             "gate_high": np.full_like(t, 1.23), "gate_low": np.full_like(t, 0.80)}
+    found = oscillator.ramp_periods(t, waves, 0, 10e-9, {"high": 1.20, "low": 0.81})
+    assert found.lag == pytest.approx(0.03 - 0.01)
+    assert found.current == pytest.approx(2e-6)
+    assert found.volts == pytest.approx(0.9)
+
+
+def test_settled_levels_median_of_the_ramps():
+    t = np.arange(0, 100e-9, 1e-9)
+    waves = {"ref_high": np.where(t < 20e-9, 1.5, 1.2), "ref_low": np.full_like(t, 0.8)}
+    assert oscillator.settled_levels(t, waves, [(30e-9, 60e-9), (70e-9, 90e-9)]) == {"high": 1.2, "low": 0.8}
+    with pytest.raises(MeasureError):
+        oscillator.settled_levels(t, waves, [(200e-9, 300e-9)])
 
 
 # ------------------------------------------------------------------------------
@@ -246,25 +325,51 @@ def test_amplitude_levels_of_a_short_run_fail():
 # Tuning curve figures
 # ------------------------------------------------------------------------------
 
-def line_band(f0, kvco, points=400):
-    volts = np.linspace(0.40, 1.40, points)
-    return volts, f0 + kvco * (volts - 0.45)
+def settled(volts):
+    return 3.0e9 + 200e6 * (volts - 0.45) + 100e6 * (volts - 0.45) ** 2
 
 
-def test_frequency_at_a_known_line():
-    volts, frequency = line_band(3.0e9, 200e6)
-    assert vco.frequency_at(volts, frequency, 0.9) == pytest.approx(3.09e9, rel=1e-9)
-    assert vco.frequency_at(volts, frequency, 0.45) == pytest.approx(3.0e9, rel=1e-9)
+def lagged_ramp(start, stop, lag, gain=150e6, points=300):
+    """Periods of a ramp whose frequency reads gain * lag low."""
+    volts = np.linspace(start, stop, points)
+    lag = lag(volts)
+    frequency = settled(volts) - gain * lag
+    return oscillator.Periods(np.arange(points) * 3e-10, volts, frequency, volts * 0, volts * 0 + 0.8, lag=lag)
 
 
-def test_frequency_at_outside_the_periods_fails():
-    volts, frequency = line_band(3.0e9, 200e6)
+def test_settled_at_cancels_an_opposite_lag():
+    up = lagged_ramp(0.41, 1.39, lambda volts: 0.08 + 0 * volts)
+    down = lagged_ramp(1.39, 0.41, lambda volts: -0.08 + 0 * volts)
+    for where in (0.45, 0.9, 1.35):
+        assert vco.settled_at([up, down], where) == pytest.approx(settled(where), abs=2e3)
+        assert vco.settled_at([down, up], where) == pytest.approx(settled(where), abs=2e3)
+
+
+def test_settled_at_weighs_each_ramp_alike():
+    # the down ramp is three times as fast, so it has a third of the periods
+    up = lagged_ramp(0.41, 1.39, lambda volts: 0.02 + 0 * volts)
+    down = lagged_ramp(1.39, 0.41, lambda volts: -0.04 + 0 * volts, points=100)
+    # half of 150 MHz/V times (0.02 - 0.04) low
+    assert vco.settled_at([up, down], 0.9) == pytest.approx(settled(0.9) + 1.5e6, abs=2e3)
+    assert vco.settled_at([down, up], 0.9) == pytest.approx(settled(0.9) + 1.5e6, abs=2e3)
+
+
+def test_settled_at_missing_or_garbled_periods_fail():
+    up = lagged_ramp(0.41, 1.39, lambda volts: 0.08 + 0 * volts)
+    down = lagged_ramp(1.39, 0.41, lambda volts: -0.08 + 0 * volts)
     with pytest.raises(MeasureError):
-        vco.frequency_at(volts, frequency, 1.6)
+        vco.settled_at([up], 0.9)
     with pytest.raises(MeasureError):
-        vco.frequency_at(volts, frequency[:-1], 0.9)
+        vco.settled_at([up, down], 1.6)
+    short = lagged_ramp(0.41, 0.8, lambda volts: -0.08 + 0 * volts)
     with pytest.raises(MeasureError):
-        vco.frequency_at(volts, np.where(volts > 0.8, np.nan, frequency), 0.9)
+        vco.settled_at([up, short], 1.0)
+    down.frequency = np.where(down.volts > 0.8, np.nan, down.frequency)
+    with pytest.raises(MeasureError):
+        vco.settled_at([up, down], 0.9)
+    up.frequency = up.frequency[:-1]
+    with pytest.raises(MeasureError):
+        vco.settled_at([up, lagged_ramp(1.39, 0.41, lambda volts: 0 * volts)], 0.9)
 
 
 def test_local_kvco_known_and_sign():
@@ -362,12 +467,14 @@ def test_held_code_one_above_first_positive_margin():
         design.held_code([0.1] * 7 + [np.nan])
 
 
-def test_swing_at_reads_near_periods():
+def test_swing_at_reads_near_periods_of_every_ramp():
     volts = np.linspace(0.4, 1.4, 101)
-    band = oscillator.Periods(volts * 0, volts, volts * 0 + 3e9, volts * 0, 0.5 + 0.5 * volts)
-    assert vco.swing_at(band, 0.9, span=0.035) == pytest.approx(0.95, rel=1e-6)
+    up = oscillator.Periods(volts * 0, volts, volts * 0 + 3e9, volts * 0, 0.5 + 0.5 * volts)
+    down = oscillator.Periods(volts * 0, volts[::-1], volts * 0 + 3e9, volts * 0, 0.6 + 0.5 * volts[::-1])
+    assert vco.swing_at([up], 0.9, span=0.035) == pytest.approx(0.95, rel=1e-6)
+    assert vco.swing_at([up, down], 0.9, span=0.035) == pytest.approx(1.0, rel=1e-6)
     with pytest.raises(MeasureError):
-        vco.swing_at(band, 1.8)
+        vco.swing_at([up, down], 1.8)
 
 
 # ------------------------------------------------------------------------------
