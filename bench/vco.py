@@ -2,7 +2,7 @@
 # ==============================================================================
 # vco.py : VCO bands, gain, hold margin, swing and quadrature
 # ==============================================================================
-"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot] [--stretch 4]"""
+"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot] [--stretch 4] [--jobs 2]"""
 
 import argparse
 import os
@@ -303,9 +303,12 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--stretch", type=float, default=1.0)
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
     if args.stretch < 1:
         raise BenchError("--stretch must be 1 or more")
+    if args.jobs not in (1, 2):
+        raise BenchError("--jobs is 1 or 2")
 
     temp = args.temp
     if temp is None:
@@ -322,7 +325,7 @@ def main():
     started = time.monotonic()
 
     # Every run goes through the pool, so no more than two ngspice runs at once.
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(args.jobs) as pool:
         iq = pool.submit(timed, seconds, "iq", quadrature, deck, oscillator.AMP_BANK, IQ_TAIL, vpin, temp,
                          IQ_SETTLE * stretch)
 

@@ -258,6 +258,48 @@ swapped from behavioural models to transistors.
   low end read 0.73 GHz where it lies at 1.15 GHz (1.08 against 0.54 GHz at slow). The bench
   now walks out from 3.2 GHz in steps of 0.3 GHz up to the first failing tone and bisects that
   step. The ends stay ragged: passes and fails alternate 25 to 50 MHz apart near them.
+- The VCO bench's sawtooth form took 13.6 CPU-minutes at slow, -40 °C on the VCO with regulated
+  gate references and 5 kΩ gate resistors (plain ngspice runs here, 7.0 minutes of wall time, two runs at once). Its bands were read
+  on one 20 ns ramp each, up only, which the varactor gates' drag biases, and the quadrature
+  run of the whole top level took 259 s of it for 218 ns. The bench now reads every band
+  from a 30 ns ramp up and one down in one run a temperature end, the bands in Gray order so
+  that one bank bit flips a step, and takes each band's frequency as the mean of the two
+  ramps (a quadratic through the periods within 40 mV, each ramp weighted alike). The
+  quadrature is read after 80 ns instead of 200 ns, and pushing from one 108 ns run at each
+  supply. It took 10.6 CPU-minutes at slow, -40 °C on the same circuit (bands 370 s, top
+  level 103 s, other end 79 s, the two supplies 62 s, tail codes 19 s, each with the 12 s
+  library load of a plain run), against the 5 CPU-minutes aimed at.
+- A fit that also took the gates' measured lag (each group's gate mean less its settled
+  reference) as a term was tried on that run and dropped. The two groups' lags move nearly
+  in step. A single term for their sum gave local gains of -31 to 347 MHz/V in band 0,
+  against 111 to 302 MHz/V from the plain mean, and a term for each group was
+  ill-conditioned (-1656 to 1167 MHz/V in band 1). The summed lag reaches 138 mV at 30 ns a ramp, and the down ramp
+  starts from the up ramp's lag, so at 0.9 V it lags -30 mV against +100 mV on the up ramp
+  and the mean does not cancel the drag there. The check with four times longer waits below
+  gives the size of what is left.
+- The following table compares both benches at slow, -40 °C on that circuit (schematic,
+  plain runs). Pushing of the new bench was run at 0.849 V, the lock point of the dropped
+  lag fit, and its other figures were read again from the same waveforms.
+
+  ==============================  ==========  ==========
+  Figure                          sawtooth    two-way
+  ==============================  ==========  ==========
+  f_low_ghz                       2.7615      2.7643
+  f_high_ghz                      3.5500      3.5477
+  overlap_min_pct                 76.1        76.6
+  hold_margin_mv                  69.8        85.3
+  vctrl_lock_v                    0.898       0.862
+  kvco_min_mhz_v                  120.2       110.4
+  kvco_max_mhz_v                  301.3       347.5
+  pushing_mhz_v                   -10.9       -14.0
+  switch_node_min_v               1.229       1.216
+  swing_v                         0.938       0.953
+  swing_hold_v                    1.038       1.055
+  iq_phase_deg                    90.000      90.101
+  cvar_low_pf, cvar_high_pf       1.43, 0.75  1.47, 0.74
+  CPU-minutes                     13.6        10.6
+  ==============================  ==========  ==========
+
 
 2. Closed loop
 ==============
