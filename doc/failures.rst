@@ -300,6 +300,18 @@ swapped from behavioural models to transistors.
   CPU-minutes                     13.6        10.6
   ==============================  ==========  ==========
 
+- The check that four times longer waits and ramps (``--stretch 4``) move the figures by
+  under 5 % was started once, at slow, -40 °C on the same circuit, and gave no figures: its
+  band run stopped on 'Timestep too small' at 3.12 µs, on the down ramp of band 12 (the
+  step that turns the MSB's eight cells on), after 23 CPU-minutes. The cause is not found,
+  and the check at slow and fast, both temperature ends, is not made. Without it the drag
+  left in the two-way mean is not bounded.
+- On the VCO with the stacked-diode gate references the two-way bench at slow, -40 °C
+  (plain runs, one ngspice run at a time) took 10.8 CPU-minutes and read a hold margin of
+  211 mV (band 6 for 97.5 MHz), local gains of 118 to 357 MHz/V, pushing of -4.8 MHz/V, a
+  lowest off switch node of 1.23 V and I-to-Q 0.04° from 90°. The other five corner and
+  temperature ends were not run.
+
 
 2. Closed loop
 ==============
