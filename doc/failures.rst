@@ -258,9 +258,9 @@ swapped from behavioural models to transistors.
   low end read 0.73 GHz where it lies at 1.15 GHz (1.08 against 0.54 GHz at slow). The bench
   now walks out from 3.2 GHz in steps of 0.3 GHz up to the first failing tone and bisects that
   step. The ends stay ragged: passes and fails alternate 25 to 50 MHz apart near them.
-- The VCO bench's sawtooth form took 13.6 CPU-minutes at slow, -40 °C on the VCO with regulated
-  gate references and 5 kΩ gate resistors (plain ngspice runs here, 7.0 minutes of wall time, two runs at once). Its bands were read
-  on one 20 ns ramp each, up only, which the varactor gates' drag biases, and the quadrature
+- The VCO bench's sawtooth form took 13.6 CPU-minutes at slow, -40 °C on the VCO with
+  regulated gate references and 5 kΩ gate resistors (plain ngspice runs here, 7.0 minutes of
+  wall time, two runs at once). Its bands were read on one 20 ns ramp each, up only, which the varactor gates' drag biases, and the quadrature
   run of the whole top level took 259 s of it for 218 ns. The bench now reads every band
   from a 30 ns ramp up and one down in one run a temperature end, the bands in Gray order so
   that one bank bit flips a step, and takes each band's frequency as the mean of the two
@@ -273,10 +273,10 @@ swapped from behavioural models to transistors.
   reference) as a term was tried on that run and dropped. The two groups' lags move nearly
   in step. A single term for their sum gave local gains of -31 to 347 MHz/V in band 0,
   against 111 to 302 MHz/V from the plain mean, and a term for each group was
-  ill-conditioned (-1656 to 1167 MHz/V in band 1). The summed lag reaches 138 mV at 30 ns a ramp, and the down ramp
-  starts from the up ramp's lag, so at 0.9 V it lags -30 mV against +100 mV on the up ramp
-  and the mean does not cancel the drag there. The check with four times longer waits below
-  gives the size of what is left.
+  ill-conditioned (-1656 to 1167 MHz/V in band 1). The summed lag reaches 138 mV at 30 ns a
+  ramp, and the down ramp starts from the up ramp's lag, so at 0.9 V it lags -30 mV against
+  +100 mV on the up ramp and the mean does not cancel the drag there. The check with four
+  times longer waits below was meant to give the size of what is left.
 - The following table compares both benches at slow, -40 °C on that circuit (schematic,
   plain runs). Pushing of the new bench was run at 0.849 V, the lock point of the dropped
   lag fit, and its other figures were read again from the same waveforms.
