@@ -260,8 +260,9 @@ swapped from behavioural models to transistors.
   step. The ends stay ragged: passes and fails alternate 25 to 50 MHz apart near them.
 - The VCO bench's sawtooth form took 13.6 CPU-minutes at slow, -40 °C on the VCO with
   regulated gate references and 5 kΩ gate resistors (plain ngspice runs here, 7.0 minutes of
-  wall time, two runs at once). Its bands were read on one 20 ns ramp each, up only, which the varactor gates' drag biases, and the quadrature
-  run of the whole top level took 259 s of it for 218 ns. The bench now reads every band
+  wall time, two runs at once). Its bands were read on one 20 ns ramp each, up only, which
+  the varactor gates' drag biases, and the quadrature run of the whole top level took 259 s
+  of it for 218 ns. The bench now reads every band
   from a 30 ns ramp up and one down in one run a temperature end, the bands in Gray order so
   that one bank bit flips a step, and takes each band's frequency as the mean of the two
   ramps (a quadratic through the periods within 40 mV, each ramp weighted alike). The
