@@ -310,8 +310,11 @@ swapped from behavioural models to transistors.
 - On the VCO with the stacked-diode gate references the two-way bench at slow, -40 °C
   (plain runs, one ngspice run at a time) took 10.8 CPU-minutes and read a hold margin of
   211 mV (band 6 for 97.5 MHz), local gains of 118 to 357 MHz/V, pushing of -4.8 MHz/V, a
-  lowest off switch node of 1.23 V and I-to-Q 0.04° from 90°. The other five corner and
-  temperature ends were not run.
+  lowest off switch node of 1.23 V and I-to-Q 0.04° from 90°. At fast, -40 °C (two runs at
+  once) it took 11.2 CPU-minutes and read a hold margin of -11.8 mV, because 97.5 MHz chose
+  band 15, the lowest, whose curve at 125 °C reaches 3.12 GHz only below the window. It read
+  local gains of 113 to 362 MHz/V and pushing of -30.6 MHz/V there. The other four corner
+  and temperature ends were not run.
 
 
 2. Closed loop
