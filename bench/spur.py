@@ -23,28 +23,26 @@ from model.design import AMP_BANK, BANDS, CODES, DIVIDE, REFERENCES, WINDOW, hel
 from model.fit import wire_on_vctrl  # noqa: E402
 
 # VCO run
-# A cell of the bank that turns off leaves its switch nodes to rise through
-# 110 kohm. At tt the frequency then creeps by 10 to 12 MHz with a time
-# constant near 8 ns, and a band whose cells turn on shortly after such a
-# change creeps both ways for 20 ns, then on at 0.03 MHz/ns as the gates
-# settle after the swing's change. A band of lock is therefore read
-# BANK_SETTLE after its change (see step_gain for the rest). The bank's ends
-# only choose the bands. The top band, reached from the amplitude sweep's
-# band by turning cells on, was within 0.1 MHz after 14 ns, and the bottom
-# band is read after 30 ns.
-# With the regulated references the gain of a 50 mV step at tt (band 8, 0.80
-# to 0.85 V, held 200 ns before) was 218 MHz/V at once, 243 after 20 ns, 253
-# after 50 ns and 254.5 after 90 ns, so the higher level is read STEP_SETTLE
-# after the step.
-AMP_END          = oscillator.AMP_START_UP + (CODES - 1) * oscillator.DWELL
+# The tail code steps up from start-up as AMP steps it, and the run stops
+# stepping at the code that AMP holds, one above the first with a positive
+# detector margin. Bank cells that turn on settle within about 8 ns, so the
+# top band is read TOP_SETTLE after its change. The bottom band, reached by
+# turning every cell off, creeps up as their switch nodes rise through
+# 110 kohm and is 0.1 % short of its value at 30 ns when read BOTTOM_SETTLE
+# after its change (tt). The ends only choose the bands, about 1.2 % apart.
+# The bands of lock are visited in rising code, so most changes turn cells on.
+# A band is read BANK_SETTLE after its change and the higher VCTRL level
+# STEP_SETTLE after its step. The gates then still follow the step with a
+# time constant near 16 ns, so the gain reads about 5 % under its value after
+# 50 ns and above the one that the ripple sees (see vco_at_lock).
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
-BANK_SETTLE      = 60e-9
-STEP_SETTLE      = 50e-9
-TOP_SETTLE       = 15e-9
-BOTTOM_SETTLE    = 30e-9
+BANK_SETTLE      = 30e-9
+STEP_SETTLE      = 20e-9
+TOP_SETTLE       = 8e-9
+BOTTOM_SETTLE    = 18e-9
 READ_TIME        = 4e-9
-LOW_READS        = 3
+LOW_READS        = 2
 HIGH_READS       = 2
 CHARGE_TIME      = 2e-9
 SPAN             = 0.05
@@ -156,11 +154,11 @@ def code_levels(vdd, code, bits):
 
 
 class Sources:
-    """PWL points of the sources that a VCO run changes as it goes."""
+    """PWL points of the sources that a VCO run changes as it goes, from tail code 0 and AMP's bank."""
 
     def __init__(self, vdd, vctrl):
         self.vdd = vdd
-        tail = [pwl_points(text) for text in oscillator.tail_steps(vdd, oscillator.DWELL, oscillator.AMP_START_UP)]
+        tail = [[(0.0, 0.0)] for _ in range(3)]
         bank = [[(0.0, level)] for level in code_levels(vdd, AMP_BANK, 4)]
         self.points = {"va2": tail[0], "va1": tail[1], "va0": tail[2], "vb3": bank[0], "vb2": bank[1], "vb1": bank[2],
                        "vb0": bank[3], "vctl": [(0.0, vctrl)]}
@@ -186,6 +184,23 @@ class Sources:
 
 TAIL = ("va2", "va1", "va0")
 BANK = ("vb3", "vb2", "vb1", "vb0")
+
+
+def margin_at(t, difference, when):
+    """Detector margin (V) at when, the record's last sample not after it."""
+    t, difference = measure._checked(t, difference)
+    if not t[0] <= when <= t[-1] * (1 + 1e-9):
+        raise measure.MeasureError(f"the record from {t[0] * 1e9:.3f} to {t[-1] * 1e9:.3f} ns does not reach {when * 1e9:.3f} ns")
+    return float(difference[np.searchsorted(t, when * (1 + 1e-9), "right") - 1])
+
+
+def held_so_far(margins, codes=CODES):
+    """Tail code that AMP holds from the margins of codes 0 up, or None while it is still open."""
+    if len(margins) > codes or not np.all(np.isfinite(margins)):
+        raise measure.MeasureError(f"margins {list(margins)} are not those of up to {codes} tail codes")
+    if any(level > 0 for level in margins) or len(margins) >= codes - 1:
+        return held_code(list(margins) + [0.0] * (codes - len(margins)))
+    return None
 
 
 def bank_table(lowest, highest, bands=BANDS):
@@ -270,15 +285,15 @@ def step_capacitance(waves, before, step, span, volts):
 def vco_at_lock(deck, name="vco"):
     """AMP's tail code, and the band, VCTRL, gain and capacitance on VCTRL at each lock point.
 
-    One run. The tail codes step up as in the amplitude sweep, and AMP's
-    code then holds. The ends of the bank give every band's frequency at
-    VPIN, and each band of lock is read at two VCTRL levels around its
-    estimated lock point, the higher one with the gates settled. The gates
-    follow a step through their coupling capacitors and return to their
-    references with a time constant near 20 ns, so at the reference frequency
-    they hold still and the ripple sees about 13 % less gain than this one
-    (218 against 254.5 MHz/V in the run of the comment above), which reads
-    the spur about 1.2 dB high.
+    One run. The tail codes step up as in the amplitude sweep until AMP's
+    code is known, and that code then holds. The ends of the bank give every
+    band's frequency at VPIN, and each band of lock is read at two VCTRL
+    levels around its estimated lock point. The gates follow a step through
+    their coupling capacitors and return to their references with a time
+    constant near 16 ns, so at the reference frequency they hold still and
+    the ripple sees the gain right after a step. At tt, band 8, a 50 mV step
+    gave 218 MHz/V at once, 243 after 20 ns and 254.5 after 90 ns, so the
+    gain read STEP_SETTLE after the step reads the spur about 0.9 dB high.
     """
     vdd, vpin = deck.vdd, deck.vdd / 2
     sources = Sources(vdd, vpin)
@@ -297,16 +312,21 @@ def vco_at_lock(deck, name="vco"):
             if sources.move("vctl", when, volts, VCTRL_EDGE):
                 run.alter_pwl("vctl", sources.points["vctl"])
 
-        # tail code that AMP holds
-        run.run_to(AMP_END)
-        waves = run.waves("amplitude", AMP_NAMES, AMP_PROBES)
-        margins = oscillator.amplitude_levels(*waves["tank"], waves["peak"][1] - waves["reference"][1],
-                                              oscillator.DWELL, oscillator.AMP_START_UP)
-        tail = held_code([margin for _, margin in margins])
-        change(TAIL, AMP_END, tail, TAIL_EDGE)
+        # tail codes up to the one AMP holds
+        margins = []
+        while True:
+            now = oscillator.AMP_START_UP + len(margins) * oscillator.DWELL
+            run.run_to(now)
+            waves = run.waves("amplitude", AMP_NAMES, AMP_PROBES)
+            margins.append(margin_at(waves["peak"][0], waves["peak"][1] - waves["reference"][1], now))
+            tail = held_so_far(margins)
+            if tail is not None:
+                break
+            change(TAIL, now, len(margins), TAIL_EDGE)
+        change(TAIL, now, tail, TAIL_EDGE)
 
         # bank ends at VPIN
-        now, windows = AMP_END, []
+        windows = []
         for code, settle in ((BANDS - 1, TOP_SETTLE), (0, BOTTOM_SETTLE)):
             change(BANK, now, code, oscillator.EDGE)
             windows.append((now + settle, now + settle + READ_TIME))
@@ -322,7 +342,7 @@ def vco_at_lock(deck, name="vco"):
         for reference in REFERENCES:
             bands.setdefault(nearest_band(table, DIVIDE * reference), []).append(DIVIDE * reference)
         plan = {}
-        for code, targets in bands.items():
+        for code, targets in sorted(bands.items()):
             low, high = levels_near(vpin, table[code], float(np.mean(targets)))
             change(BANK, now, code, oscillator.EDGE)
             level(now, low)

@@ -10,9 +10,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from bench import oscillator, spur
+from bench import spur
 from bench.deck import BenchError
 from bench.measure import MeasureError
+from model.design import held_code
 from bench.session import Session
 
 NS, PS = 1e-9, 1e-12
@@ -237,10 +238,11 @@ def test_pwl_text_and_points_agree():
             spur.pwl_points(text)
 
 
-def test_sources_start_as_the_amplitude_sweep_and_step_only_changed_bits():
+def test_sources_start_at_tail_code_0_and_step_only_changed_bits():
     sources = spur.Sources(1.8, 0.9)
-    for name, text in zip(spur.TAIL, oscillator.tail_steps(1.8, oscillator.DWELL, oscillator.AMP_START_UP)):
-        assert np.ravel(sources.points[name]) == pytest.approx(np.ravel(spur.pwl_points(text)))
+    assert [sources.points[name] for name in spur.TAIL] == [[(0.0, 0.0)]] * 3
+    assert sources.code(spur.TAIL, 12e-9, 3, 20e-12) == ["va1", "va0"]
+    assert sources.points["va0"] == [(0.0, 0.0), (12e-9, 0.0), (12.02e-9, 1.8)]
     assert [sources.points[name][-1][1] for name in spur.BANK] == [1.8, 0, 0, 0]
 
     moved = sources.code(spur.BANK, 70e-9, 5, 50e-12)
@@ -368,3 +370,35 @@ def test_session_with_a_missing_vector_fails(tmp_path):
         run.run_to(5 * NS)
         with pytest.raises(BenchError):
             run.waves("bad", ["x"], ["v(nothere)"])
+
+
+def test_margin_at_takes_the_last_sample_not_after_the_time():
+    t = np.linspace(0, 20e-9, 2001)
+    difference = np.where(t < 12e-9, -0.05, 0.03)
+    assert spur.margin_at(t, difference, 11.99e-9) == pytest.approx(-0.05)
+    assert spur.margin_at(t, difference, 20e-9) == pytest.approx(0.03)
+    assert spur.margin_at(t, -difference, 20e-9) == pytest.approx(-0.03)
+
+
+def test_margin_at_fails_past_the_record_or_garbled():
+    t = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        spur.margin_at(t, np.zeros_like(t), 28e-9)
+    with pytest.raises(MeasureError):
+        spur.margin_at(t, np.full_like(t, np.nan), 10e-9)
+
+
+@pytest.mark.parametrize("margins", [[-0.1, -0.05, 0.02, 0.04, 0.1, 0.1, 0.1, 0.1], [-0.1] * 8,
+                                     [-0.1] * 7 + [0.1], [0.1] * 8, [-0.1, 0.2, -0.3, 0.1, 0.1, 0.1, 0.1, 0.1]])
+def test_held_so_far_settles_as_held_code_on_the_whole_sweep(margins):
+    found = [spur.held_so_far(margins[:count]) for count in range(1, 8)]
+    first = next(count for count, code in enumerate(found) if code is not None)
+    assert found[first] == held_code(margins)
+    assert all(code is None for code in found[:first])
+
+
+def test_held_so_far_fails_too_many_or_garbled():
+    with pytest.raises(MeasureError):
+        spur.held_so_far([-0.1] * 9)
+    with pytest.raises(MeasureError):
+        spur.held_so_far([-0.1, float("nan")])
