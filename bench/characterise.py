@@ -6,6 +6,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -275,6 +276,25 @@ def divider_delay(deck, swing):
 # ------------------------------------------------------------------------------
 # Oscillator runs
 # ------------------------------------------------------------------------------
+
+# The tank starts from its operating point with a 0.2 pC differential kick. An .ic of
+# VDD/2 +- 0.2 V on its two sides put them about 0.1 and 0.5 V under their common
+# mode, which the coupling capacitors carried onto the varactor gates and VCTRL.
+TANK_KICK = "Istart  {prefix}ckn {prefix}ckp pulse(0 2m 0 10p 10p 100p 1)"
+TANK_IC = re.compile(r"(?m)^\.ic v\(ckp\)=.*$")
+
+
+def tank_kick(prefix=""):
+    return TANK_KICK.format(prefix=prefix)
+
+
+def kicked(circuit):
+    """The VCO's deck started from its operating point by the kick, in place of its .ic of the tank."""
+    found, count = TANK_IC.subn(tank_kick(), circuit)
+    if count != 1:
+        raise BenchError(f"{count} .ic lines of the tank in the VCO's deck, one expected")
+    return found
+
 
 # Each band's frequency at VPIN sets the model's lock points, so it is read behind the
 # filter's zero resistor and C2 as the loop sees it: on a bare source the VCO ran 0.1 to

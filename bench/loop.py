@@ -358,16 +358,18 @@ def run_settle(deck, params, band, vctrl, logic, stop):
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
 # The VCO runs with the pump off and no reference until its frequency has settled, because
-# the model's VCO is settled from the start. The growing swing moves the varactor gates,
-# and the frequency drifts while they settle through their own RC. A drift of DRIFT ppm/ns
-# left at the step adds about 5 * DRIFT ps to the tenth cycle's phase error, so 3 ppm/ns
-# is 3 % of the step. The lead-in is read every LEAD_IN_STEP from LEAD_IN. With the
-# regulated gate references it ends at 200 ns at tt (2.3 ppm/ns, loop bench); with the
-# earlier references the drift was still 8 ppm/ns at 400 ns.
-LEAD_IN = 160e-9
-LEAD_IN_STEP = 20e-9
+# the model's VCO is settled from the start. After the kick VCTRL and the varactor gates
+# settle through their own RC, and the frequency drifts. A drift of DRIFT ppm/ns left at
+# the step adds about 5 * DRIFT ps to the tenth cycle's phase error, so 3 ppm/ns is 3 % of
+# the step. The drift is read from two pairs of feedback periods every LEAD_IN_STEP from
+# LEAD_IN. At tt it fell from 35 ppm/ns at 60 ns to 2.8 at 140 ns, a time constant near
+# 32 ns, and VCTRL moved 4 mV (loop bench). With an .ic of VDD/2 +- 0.2 V on the tank in
+# place of the kick, VCTRL moved 19 mV and the same reading needed 170 ns.
+LEAD_IN = 60e-9
+LEAD_IN_STEP = 10e-9
 LEAD_IN_MOST = 800e-9
 DRIFT = 3.0
+DRIFT_PERIODS = 2
 
 
 def frequency_drift(fb_edges, periods=4):
@@ -402,7 +404,8 @@ Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
+{characterise.tank_kick("xtop.")}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}
 {pfd_cleared(vdd) if cleared else ""}
 .options method=trap
 .options klu
@@ -423,7 +426,7 @@ def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=L
     found = {}
 
     def plan(fb_edges, pause):
-        drift = frequency_drift(fb_edges)
+        drift = frequency_drift(fb_edges, DRIFT_PERIODS)
         if abs(drift) > DRIFT:
             if pause + LEAD_IN_STEP > LEAD_IN_MOST:
                 raise BenchError(f"the feedback frequency still drifts {drift:.2f} ppm/ns after {pause * 1e9:.0f} ns")

@@ -2,12 +2,12 @@
 # ==============================================================================
 # lor.py : loss of reference on transistors with the logic
 # ==============================================================================
-"""Usage: lor.py [--corner tt] [--out DIR] [--preset BAND,AMP,VCTRL,GHP,GHN,GLP,GLN]
+"""Usage: lor.py [--corner tt] [--out DIR] [--preset BAND,AMP,VCTRL]
 
 The whole top level on transistors, with the control logic's RTL in Icarus
 through d_cosim, starts in lock at the lock point of 100 MHz and then loses
-its reference. The lock point and the varactor gates' start come from four
-short decks of the VCO with its loads, and --preset skips them. Under signoff the corner's models come from
+its reference. The lock point comes from three short decks of the VCO with
+its loads, and --preset skips them. Under signoff the corner's models come from
 $SIGNOFF_HEADER, the leaf blocks from $SIGNOFF_NETLIST, and the run folder
 is $SIGNOFF_DIR.
 """
@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import cosim, loop, measure, oscillator  # noqa: E402
+from bench import characterise, cosim, loop, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck, cpu_minutes, values  # noqa: E402
 from model import design  # noqa: E402
 
@@ -32,11 +32,11 @@ TARGET = design.DIVIDE * F_REF
 # ------------------------------------------------------------------------------
 # Timeline
 # ------------------------------------------------------------------------------
-# With the varactor gates started as the lock point's decks find them, the VCO
-# runs 0.2 % above its settled frequency 15 to 25 ns in and within 0.07 % from
-# 25 ns (figures under Lock point), so the reference follows the first feedback
-# edge after 15 ns and the loop takes up the rest.
-LEAD_IN = 15e-9
+# Started by a current kick, the VCO runs 0.16 % under its settled frequency
+# from 5 to 20 ns and within 0.07 % from 50 ns (VCO with its loads, tt, band
+# 6), so the reference follows the first feedback edge after LEAD_IN and the
+# loop takes up the rest.
+LEAD_IN = 5e-9
 
 # The logic is preset in LOCKED and its loss of reference is held disarmed for
 # the first four reference cycles (the clear pulse and three edges). The fourth
@@ -74,7 +74,7 @@ SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v
 # Deck
 # ------------------------------------------------------------------------------
 
-def body(vdd, logic, vctrl, gates, step, bound, save):
+def body(vdd, logic, vctrl, step, bound, save):
     return f"""
 Vdd     vdd   0 {vdd}
 
@@ -91,8 +91,9 @@ Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
-{gate_ic(gates, "xtop.xvco")}{loop.pfd_cleared(vdd)}
+{characterise.tank_kick("xtop.")}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}
+{loop.pfd_cleared(vdd)}
 * Gmin stepping fails on this deck. Source stepping alone reached the same
 * operating point at fast in a quarter of the time.
 .options method=trap
@@ -110,11 +111,11 @@ wrdata lor.txt {save}
 """
 
 
-def run(deck, band, amp, gates, vctrl):
+def run(deck, band, amp, vctrl):
     """The deck from the preset with the shell's reference; returns its waves."""
     reference = cosim.Reference(REF_EDGES, LEAD_IN, FINISH, 1 / F_REF)
     logic = cosim.build(deck.folder, band, amp, reference=reference)
-    cosim.check(deck.run("lor", body(deck.vdd, logic, vctrl, gates, STEP, BOUND, " ".join(SAVED + ["v(finished)"]))))
+    cosim.check(deck.run("lor", body(deck.vdd, logic, vctrl, STEP, BOUND, " ".join(SAVED + ["v(finished)"]))))
     return measure.read_wrdata(deck.folder / "lor.txt", SAVED + ["v(finished)"])
 
 
@@ -171,74 +172,36 @@ def figures(waves, vdd, edges=REF_EDGES):
 # ------------------------------------------------------------------------------
 # The logic's search picks the band nearest 32 times the reference with VCTRL at
 # VPIN, and the loop then sits where that band reaches it. Short decks of the VCO
-# with its loads give that point: the tail code AMP holds, the varactor gates'
-# start, the bands near the target at VPIN, and the chosen band at a second VCTRL.
-# They take the deck's own time step, so the lock point carries its numerical
-# frequency.
-
-GATES = ["ghp", "ghn", "glp", "gln"]
-
-# The growing swing and the tank's kick move the varactor gates' mean by up to
-# 0.3 V, and it decays through the gates' 20 kohm in about 55 ns, so a VCO started
-# at the operating point runs 0.6 % slow for 100 ns (VCO with its loads,
-# schematic, fast, band 11, A = 011).
-# Every deck of the bench therefore starts each gate below its operating point
-# by the shift that the start deck sees 5 ns in. With that the VCO read 0.07 %
-# above its settled frequency 25 to 35 ns in and within 0.02 % from 35 ns.
-START_RUN  = 25e-9
+# with its loads give that point: the tail code AMP holds from the amplitude
+# sweep, the bands near the target at VPIN, and the chosen band at a second
+# VCTRL. Each starts as the bench's deck does and takes its time step, so the
+# lock point carries its numerical frequency.
 BAND_HOLD  = 12e-9
 BAND_READ  = 4e-9
 BAND_SPAN  = 2
 
 # One bank code's frequency ratio (fast, settled, codes 0 to 15), and how slow
-# the start deck's VCO runs before its gates settle
+# the amplitude sweep's VCO runs at the held code against the band deck (tt,
+# 0.17 %)
 BANK_STEP  = 1.0106
-START_SLOW = 0.006
+SWEEP_SLOW = 0.002
 
 LOCK_READ  = 20e-9
 KVCO_GUESS = 200e6
 GAIN_LEAST = 30e6
 
 
-def gate_start(t, gates, begin=5e-9, width=10e-9):
-    """Each gate's start below its operating point, from its mean over two windows after begin.
-
-    The mean's offset from the operating point decays as one time constant,
-    and the start is the offset at begin. An offset that grows is taken from
-    the first window alone.
-    """
-    starts = []
-    for v in gates:
-        first = measure.window_mean(t, v, begin, begin + width) - v[0]
-        second = measure.window_mean(t, v, begin + width, begin + 2 * width) - v[0]
-        ratio = second / first if first else 0.0
-        shift = first / np.sqrt(ratio) if 0 < ratio < 1 else first
-        starts.append(float(v[0] - shift))
-    return starts
+def sweep_frequency(deck, amp, name="amplitude"):
+    """Frequency at the end of the held code's dwell in the amplitude sweep's record."""
+    t, tank = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "ok", "peak", "reference"])["tank"]
+    end = oscillator.AMP_START_UP + amp * oscillator.DWELL
+    return oscillator.mean_frequency(t, tank, end - BAND_READ, end)
 
 
-def gate_ic(starts, prefix="xvco"):
-    return ".ic " + " ".join(f"v({prefix}.{name})={value:.5f}" for name, value in zip(GATES, starts)) + "\n"
-
-
-def start_deck(deck, amp):
-    """The VCO at the bank's middle code and VCTRL at VDD/2 from its operating point: gate starts and the frequency."""
-    circuit = oscillator.oscillator_circuit(deck.vdd, round(deck.vdd / 2, 6), amp, design.AMP_BANK, filtered=True)
-    probes = " ".join(["v(tank)"] + [f"v(xvco.{name})" for name in GATES])
-    step = f"{STEP:.4g}"
-    control = [f"save {probes}", f"tran {step} {START_RUN:.6e} 0 {step}", f"wrdata start.txt {probes}"]
-    deck.run("start", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
-    waves = measure.read_wrdata(deck.folder / "start.txt", ["tank"] + GATES)
-    t = waves["tank"][0]
-    frequency = oscillator.mean_frequency(t, waves["tank"][1], START_RUN - BAND_READ, START_RUN)
-    return gate_start(t, [waves[name][1] for name in GATES]), frequency
-
-
-def near_codes(frequency, code=design.AMP_BANK, span=BAND_SPAN, step=BANK_STEP, slow=START_SLOW):
+def near_codes(frequency, code=design.AMP_BANK, span=BAND_SPAN, step=BANK_STEP, slow=SWEEP_SLOW):
     """Bands within span of the one a frequency at code and the bank's step put nearest the target.
 
-    The start deck's gates are not yet settled, so its frequency is taken
-    slow by the fraction slow.
+    The amplitude sweep's frequency is taken slow by the fraction slow.
     """
     if not np.isfinite(frequency) or frequency <= 0:
         raise measure.MeasureError(f"a frequency of {frequency} Hz can't place the bands")
@@ -262,12 +225,12 @@ def band_steps(vdd, codes, start, hold, edge=oscillator.EDGE):
     return sources
 
 
-def band_frequencies(deck, amp, codes, gates):
+def band_frequencies(deck, amp, codes):
     """Each band's frequency with VCTRL held at VDD/2 through the filter, one deck; and VPIN."""
     vctrl = round(deck.vdd / 2, 6)
     stop = LEAD_IN + len(codes) * BAND_HOLD
-    circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band_steps(deck.vdd, codes, LEAD_IN, BAND_HOLD),
-                                            filtered=True) + gate_ic(gates)
+    circuit = characterise.kicked(oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band_steps(deck.vdd, codes, LEAD_IN, BAND_HOLD),
+                                                   filtered=True))
     step = f"{STEP:.4g}"
     control = ["save v(tank) v(vpin)", f"tran {step} {stop:.6e} 0 {step}", "wrdata bands.txt v(tank)",
                f"meas tran vpin_v avg v(vpin) from={LEAD_IN:.6e} to={stop:.6e}"]
@@ -281,10 +244,10 @@ def band_frequencies(deck, amp, codes, gates):
     return vctrl, vpin, found
 
 
-def lock_frequency(deck, band, amp, vctrl, gates):
+def lock_frequency(deck, band, amp, vctrl):
     """The band's frequency with VCTRL held at vctrl through the filter, read as the bench's deck holds lock."""
     stop = LEAD_IN + 3 / F_REF
-    circuit = oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band, filtered=True) + gate_ic(gates)
+    circuit = characterise.kicked(oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band, filtered=True))
     step = f"{STEP:.4g}"
     control = ["save v(tank)", f"tran {step} {stop:.6e} 0 {step}", "wrdata lock.txt v(tank)"]
     deck.run("lock", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
@@ -318,21 +281,19 @@ def nearest_inside(frequencies, target):
 
 
 def preset(deck):
-    """(band, tail code, gate starts, VCTRL of lock, details) at the corner."""
+    """(band, tail code, VCTRL of lock, details) at the corner."""
     levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True, step=STEP)
     amp = design.held_code([entry[2] for entry in levels])
-    gates, middle = start_deck(deck, amp)
-    vhold, vpin, bands = band_frequencies(deck, amp, near_codes(middle), gates)
+    vhold, vpin, bands = band_frequencies(deck, amp, near_codes(sweep_frequency(deck, amp)))
     at_vpin = {code: frequency + KVCO_GUESS * (vpin - vhold) for code, frequency in bands.items()}
     band = nearest_inside(at_vpin, TARGET)
     guess = float(np.clip(vhold + (TARGET - bands[band]) / KVCO_GUESS, *design.WINDOW))
     details = {"vpin_v": vpin, "band_first": min(bands), "band_ghz": at_vpin[band] / 1e9}
-    vctrl, gain = secant((vhold, bands[band]), (guess, lock_frequency(deck, band, amp, guess, gates)), TARGET)
+    vctrl, gain = secant((vhold, bands[band]), (guess, lock_frequency(deck, band, amp, guess)), TARGET)
     if not design.WINDOW[0] <= vctrl <= design.WINDOW[1]:
         raise BenchError(f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vctrl:.3f} V, outside the control window")
     details["kvco_mhz_v"] = gain / 1e6
-    details.update({f"gate_{name}_v": value for name, value in zip(GATES, gates)})
-    return band, amp, gates, vctrl, details
+    return band, amp, vctrl, details
 
 
 # ------------------------------------------------------------------------------
@@ -343,7 +304,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--out", default=None)
-    parser.add_argument("--preset", default=None, help="BAND,AMP,VCTRL,GHP,GHN,GLP,GLN in place of the lock point's decks")
+    parser.add_argument("--preset", default=None, help="BAND,AMP,VCTRL in place of the lock point's decks")
     args = parser.parse_args()
 
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lor" / args.corner).resolve()
@@ -352,11 +313,11 @@ def main():
     started = cpu_minutes()
     if args.preset:
         words = [float(word) for word in args.preset.split(",")]
-        band, amp, vctrl, gates, details = int(words[0]), int(words[1]), words[2], words[3:], {}
-        if len(gates) != len(GATES):
-            raise BenchError("--preset takes BAND,AMP,VCTRL and the four gate starts")
+        if len(words) != 3:
+            raise BenchError("--preset takes BAND,AMP,VCTRL")
+        band, amp, vctrl, details = int(words[0]), int(words[1]), words[2], {}
     else:
-        band, amp, gates, vctrl, details = preset(deck)
+        band, amp, vctrl, details = preset(deck)
     print(f"band_code = {band}")
     print(f"amp_code = {amp}")
     print(f"vctrl_preset_v = {vctrl:.4f}")
@@ -365,7 +326,7 @@ def main():
     print(f"preset_cpu_minutes = {cpu_minutes() - started:.2f}")
 
     begun = time.monotonic()
-    waves = run(deck, band, amp, gates, vctrl)
+    waves = run(deck, band, amp, vctrl)
     for name, value in figures(waves, deck.vdd).items():
         print(f"{name} = {value:.6g}")
     print(f"run_minutes = {(time.monotonic() - begun) / 60:.2f}")

@@ -33,7 +33,7 @@ TARGET = linear.DIVIDE * F_REF
 # With the regulated gate references the band's frequency at VPIN came within
 # 0.14 % of its value at 300 ns by 50 ns and 0.04 % by 80 ns (tt, band 7, A = 100),
 # under a band's spacing of about 2 %.
-ENDS_SETTLE = 50e-9
+ENDS_SETTLE = 35e-9
 ENDS_HOLD = 20e-9
 ENDS_READ = 10e-9
 
@@ -51,7 +51,7 @@ ISF_GRID = 96
 # only for the swing and the frequency's fast part (see ENDS_SETTLE). Against
 # 80 ns here and 70 ns for the bank's ends, jitter moved from 0.9295 to 0.9320 ps
 # and KVCO from 284.9 to 284.3 MHz/V (tt).
-SETTLE = 50e-9
+SETTLE = 30e-9
 SENSE_TIME = 50e-9
 READ = 25e-9
 EDGE = 100e-12
@@ -183,7 +183,7 @@ def band_ends_times():
 def band_ends_body(vdd, vctrl, code):
     times = band_ends_times()
     bank = oscillator.code_steps(vdd, [0, fit.BANDS - 1], times)
-    return oscillator.oscillator_circuit(vdd, vctrl, code, bank) + f"""
+    return characterise.kicked(oscillator.oscillator_circuit(vdd, vctrl, code, bank)) + f"""
 .control
 save v(tank)
 tran {SENSE_STEP} {times[-1][2]:.6e} 0 {SENSE_STEP}
@@ -230,7 +230,7 @@ def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0
     # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
     kick = "" if kicks is None else f"Ikick   ckn ckp {kick_pwl(kicks)}\n"
     # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
-    return oscillator.oscillator_circuit(vdd, ramp, code, band) + f"""
+    return characterise.kicked(oscillator.oscillator_circuit(vdd, ramp, code, band)) + f"""
 Istep   xvco.tail 0 {tail}
 {kick}.control
 save {probes}

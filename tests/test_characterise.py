@@ -388,3 +388,17 @@ def test_committed_parameters_are_complete():
 def test_missing_parameter_file_fails(tmp_path):
     with pytest.raises(BenchError):
         fit.read(tmp_path / "none.params")
+
+
+def test_kicked_swaps_the_tank_ic_for_the_kick():
+    circuit = oscillator.oscillator_circuit(1.8, 0.9, 4, 8)
+    found = characterise.kicked(circuit)
+    assert ".ic v(ckp)" not in found and found.count("Istart  ckn ckp pulse(") == 1
+    assert found.replace(characterise.tank_kick(), "") == characterise.TANK_IC.sub("", circuit)
+    assert characterise.tank_kick("xtop.").startswith("Istart  xtop.ckn xtop.ckp ")
+
+
+def test_kicked_fails_without_a_tank_ic():
+    circuit = oscillator.oscillator_circuit(1.8, 0.9, 4, 8)
+    with pytest.raises(BenchError):
+        characterise.kicked(characterise.kicked(circuit))

@@ -416,17 +416,20 @@ def test_held_and_band_code_read_the_logic():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_frequency_drift_reads_a_frequency_ramp(sign):
+@pytest.mark.parametrize("periods", [loop.DRIFT_PERIODS, 4])
+def test_frequency_drift_reads_a_frequency_ramp(sign, periods):
     # frequency 100 MHz rising (or falling) by 5 ppm/ns: phase in cycles is f0 t + r t^2 / 2
     rate = sign * 5e-6 * 100e6 / 1e-9
     cycles = np.arange(1, 30)
     edges = (-100e6 + np.sqrt(100e6 ** 2 + 2 * rate * cycles)) / rate
-    assert loop.frequency_drift(edges) == pytest.approx(sign * 5.0, rel=0.02)
-    assert loop.frequency_drift(np.arange(30) * 10 * NS) == pytest.approx(0.0, abs=1e-9)
+    assert loop.frequency_drift(edges, periods) == pytest.approx(sign * 5.0, rel=0.02)
+    assert loop.frequency_drift(np.arange(30) * 10 * NS, periods) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_frequency_drift_of_bad_edges_fails():
     with pytest.raises(loop.BenchError):
         loop.frequency_drift(np.arange(8) * 10 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.frequency_drift(np.arange(4) * 10 * NS, 2)
     with pytest.raises(loop.BenchError):
         loop.frequency_drift(np.array([0, 10, 20, 30, 25, 50, 60, 70, 80, 90]) * NS)

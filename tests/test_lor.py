@@ -2,10 +2,12 @@
 # test_lor.py : known answers for the loss-of-reference measures
 # ==============================================================================
 
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from bench import cosim, lor, measure
+from bench import cosim, lor, measure, oscillator
 from bench.deck import BenchError
 
 PERIOD = 10e-9
@@ -248,29 +250,18 @@ def test_secant_fails_flat_falling_or_garbled():
         lor.secant((0.9, np.nan), (1.0, 3.21e9), 3.19e9)
 
 
-def test_gate_start_known_either_sign():
-    t = np.arange(0, 40e-9, 5e-12)
-    for offset in (0.1, -0.1):
-        rising = 1.2 + offset * np.exp(-t / 50e-9)
-        rising[0] = 1.2
-        expected = 1.2 - offset * 5 * (1 - np.exp(-0.2))
-        assert lor.gate_start(t, [rising])[0] == pytest.approx(expected, abs=1e-6)
-
-
-def test_gate_start_takes_a_growing_offset_as_it_is():
-    t = np.arange(0, 40e-9, 5e-12)
-    growing = 0.7 + 0.02 * t / 25e-9
-    assert lor.gate_start(t, [growing])[0] == pytest.approx(0.7 - 0.008, abs=1e-6)
-
-
-def test_gate_start_fails_garbled_or_short():
-    t = np.arange(0, 40e-9, 5e-12)
-    bad = np.full_like(t, 1.2)
-    bad[100] = np.nan
+def test_sweep_frequency_reads_the_held_code(tmp_path):
+    t = np.arange(0, 70e-9, 5e-12)
+    end = oscillator.AMP_START_UP + 4 * oscillator.DWELL
+    frequency = np.where(t < end, 3.1e9, 3.3e9)
+    tank = np.sin(2 * np.pi * np.cumsum(frequency) * 5e-12)
+    np.savetxt(tmp_path / "amplitude.txt", np.column_stack([t, tank] + [t, np.zeros_like(t)] * 3))
+    deck = SimpleNamespace(folder=tmp_path)
+    assert lor.sweep_frequency(deck, 4) == pytest.approx(3.1e9, rel=2e-3)
+    assert lor.sweep_frequency(deck, 5) == pytest.approx(3.3e9, rel=2e-3)
+    (tmp_path / "amplitude.txt").write_text("garbled\n")
     with pytest.raises(measure.MeasureError):
-        lor.gate_start(t, [bad])
-    with pytest.raises(measure.MeasureError):
-        lor.gate_start(t[:2000], [np.full(2000, 1.2)])
+        lor.sweep_frequency(deck, 4)
 
 
 def test_near_codes_around_the_guess():
@@ -280,7 +271,7 @@ def test_near_codes_around_the_guess():
     assert lor.near_codes(lor.TARGET / lor.BANK_STEP ** 12, slow=0) == [0, 1, 2, 3, 4]
 
 
-def test_near_codes_take_the_start_deck_slow():
+def test_near_codes_take_the_sweep_slow():
     reading = lor.TARGET * lor.BANK_STEP ** 2.6
     assert lor.near_codes(reading, slow=0) == [9, 10, 11, 12, 13]
     assert lor.near_codes(reading / 1.006, slow=0.006) == [9, 10, 11, 12, 13]
