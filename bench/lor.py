@@ -173,9 +173,11 @@ def figures(waves, vdd, edges=REF_EDGES):
 # The logic's search picks the band nearest 32 times the reference with VCTRL at
 # VPIN, and the loop then sits where that band reaches it. Short decks of the VCO
 # with its loads give that point: the tail code AMP holds from the amplitude
-# sweep, the bands near the target at VPIN, and the chosen band at a second
-# VCTRL. Each starts as the bench's deck does and takes its time step, so the
-# lock point carries its numerical frequency.
+# sweep, the bands near the target at VPIN, and the same bands up to the chosen
+# one at a second VCTRL. Both band decks read the chosen band at the same time
+# from the kick, because the VCO still drifts by 0.1 % over the first 50 ns.
+# Each takes the bench deck's time step, so the lock point carries its
+# numerical frequency.
 BAND_HOLD  = 12e-9
 BAND_READ  = 4e-9
 BAND_SPAN  = 2
@@ -186,7 +188,6 @@ BAND_SPAN  = 2
 BANK_STEP  = 1.0106
 SWEEP_SLOW = 0.002
 
-LOCK_READ  = 20e-9
 KVCO_GUESS = 200e6
 GAIN_LEAST = 30e6
 
@@ -225,34 +226,23 @@ def band_steps(vdd, codes, start, hold, edge=oscillator.EDGE):
     return sources
 
 
-def band_frequencies(deck, amp, codes):
-    """Each band's frequency with VCTRL held at VDD/2 through the filter, one deck; and VPIN."""
-    vctrl = round(deck.vdd / 2, 6)
+def band_frequencies(deck, amp, codes, vctrl=None, name="bands"):
+    """Each band's frequency with VCTRL held at vctrl (VDD/2) through the filter, one deck; and VPIN."""
+    vctrl = round(deck.vdd / 2, 6) if vctrl is None else vctrl
     stop = LEAD_IN + len(codes) * BAND_HOLD
     circuit = characterise.kicked(oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band_steps(deck.vdd, codes, LEAD_IN, BAND_HOLD),
-                                                   filtered=True))
+                                                                filtered=True))
     step = f"{STEP:.4g}"
-    control = ["save v(tank) v(vpin)", f"tran {step} {stop:.6e} 0 {step}", "wrdata bands.txt v(tank)",
+    control = ["save v(tank) v(vpin)", f"tran {step} {stop:.6e} 0 {step}", f"wrdata {name}.txt v(tank)",
                f"meas tran vpin_v avg v(vpin) from={LEAD_IN:.6e} to={stop:.6e}"]
-    log = deck.run("bands", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
+    log = deck.run(name, circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
     vpin = values(log, ["vpin_v"])["vpin_v"]
-    t, tank = measure.read_wrdata(deck.folder / "bands.txt", ["tank"])["tank"]
+    t, tank = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank"])["tank"]
     found = {}
     for number, code in enumerate(codes):
         end = LEAD_IN + (number + 1) * BAND_HOLD
         found[code] = oscillator.mean_frequency(t, tank, end - BAND_READ, end)
     return vctrl, vpin, found
-
-
-def lock_frequency(deck, band, amp, vctrl):
-    """The band's frequency with VCTRL held at vctrl through the filter, read as the bench's deck holds lock."""
-    stop = LEAD_IN + 3 / F_REF
-    circuit = characterise.kicked(oscillator.oscillator_circuit(deck.vdd, vctrl, amp, band, filtered=True))
-    step = f"{STEP:.4g}"
-    control = ["save v(tank)", f"tran {step} {stop:.6e} 0 {step}", "wrdata lock.txt v(tank)"]
-    deck.run("lock", circuit + ".control\n" + "\n".join(control) + "\n.endc\n")
-    t, tank = measure.read_wrdata(deck.folder / "lock.txt", ["tank"])["tank"]
-    return oscillator.mean_frequency(t, tank, stop - LOCK_READ, stop)
 
 
 def secant(first, second, target):
@@ -284,12 +274,14 @@ def preset(deck):
     """(band, tail code, VCTRL of lock, details) at the corner."""
     levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True, step=STEP)
     amp = design.held_code([entry[2] for entry in levels])
-    vhold, vpin, bands = band_frequencies(deck, amp, near_codes(sweep_frequency(deck, amp)))
+    codes = near_codes(sweep_frequency(deck, amp))
+    vhold, vpin, bands = band_frequencies(deck, amp, codes)
     at_vpin = {code: frequency + KVCO_GUESS * (vpin - vhold) for code, frequency in bands.items()}
     band = nearest_inside(at_vpin, TARGET)
     guess = float(np.clip(vhold + (TARGET - bands[band]) / KVCO_GUESS, *design.WINDOW))
     details = {"vpin_v": vpin, "band_first": min(bands), "band_ghz": at_vpin[band] / 1e9}
-    vctrl, gain = secant((vhold, bands[band]), (guess, lock_frequency(deck, band, amp, guess)), TARGET)
+    _, _, held = band_frequencies(deck, amp, codes[:codes.index(band) + 1], guess, "lock")
+    vctrl, gain = secant((vhold, bands[band]), (guess, held[band]), TARGET)
     if not design.WINDOW[0] <= vctrl <= design.WINDOW[1]:
         raise BenchError(f"band {band} reaches {TARGET / 1e9:.2f} GHz at {vctrl:.3f} V, outside the control window")
     details["kvco_mhz_v"] = gain / 1e6

@@ -30,9 +30,9 @@ from model import noise  # noqa: E402
 
 TARGET = linear.DIVIDE * F_REF
 
-# With the regulated gate references the band's frequency at VPIN came within
-# 0.14 % of its value at 300 ns by 50 ns and 0.04 % by 80 ns (tt, band 7, A = 100),
-# under a band's spacing of about 2 %.
+# Started by the kick, the band's frequency at VPIN is within 0.12 % of its value
+# at 110 ns from 25 ns on (VCO with its loads, tt, band 6, A = 100), under a band's
+# spacing of about 1.2 %.
 ENDS_SETTLE = 35e-9
 ENDS_HOLD = 20e-9
 ENDS_READ = 10e-9
@@ -48,9 +48,9 @@ KICK_DELAY = 1e-9
 ISF_GRID = 96
 
 # The gains are read against a base run of the same history, so the steps wait
-# only for the swing and the frequency's fast part (see ENDS_SETTLE). Against
-# 80 ns here and 70 ns for the bank's ends, jitter moved from 0.9295 to 0.9320 ps
-# and KVCO from 284.9 to 284.3 MHz/V (tt).
+# only for the swing and the frequency's fast part. Against an .ic of the tank and
+# 50 ns here and for the bank's ends, the jitter moved from 0.9324 to 0.9317 ps,
+# KVCO from 284.3 to 284.4 MHz/V and the ISF's rms by 6 % (tt).
 SETTLE = 30e-9
 SENSE_TIME = 50e-9
 READ = 25e-9

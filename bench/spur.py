@@ -37,7 +37,7 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # 50 ns and above the one that the ripple sees (see vco_at_lock).
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
-BANK_SETTLE      = 30e-9
+BANK_SETTLE      = 20e-9
 STEP_SETTLE      = 20e-9
 TOP_SETTLE       = 8e-9
 BOTTOM_SETTLE    = 18e-9
