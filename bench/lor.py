@@ -33,9 +33,11 @@ TARGET = design.DIVIDE * F_REF
 # Timeline
 # ------------------------------------------------------------------------------
 # Started by a current kick, the VCO runs 0.16 % under its settled frequency
-# from 5 to 20 ns and within 0.07 % from 50 ns (VCO with its loads, tt, band
-# 6), so the reference follows the first feedback edge after LEAD_IN and the
-# loop takes up the rest.
+# from 5 to 20 ns and gains 0.1 % from 20 to 55 ns (VCO with its loads, tt,
+# band 6). The reference follows the first feedback edge after LEAD_IN, and
+# the loop takes up the drift: at tt the feedback edge was 38 ps late at the
+# stop, against 1 ps with the varactor gates preset from a start deck of
+# their own and 15 ns of lead-in.
 LEAD_IN = 5e-9
 
 # The logic is preset in LOCKED and its loss of reference is held disarmed for
