@@ -33,8 +33,11 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # The bands of lock are visited in rising code, so most changes turn cells on.
 # A band is read BANK_SETTLE after its change and the higher VCTRL level
 # STEP_SETTLE after its step. The gates then still follow the step with a
-# time constant near 16 ns, so the gain reads about 5 % under its value after
-# 50 ns and above the one that the ripple sees (see vco_at_lock).
+# time constant near 16 ns, which the frequency's creep after a bank change
+# partly offsets. At tt the gains of bands 8, 6 and 4 read 279.5, 275.8 and
+# 307.1 MHz/V against 274.6, 292.9 and 304.3 after 60 and 50 ns, all above
+# the gain that the ripple sees (see vco_at_lock), and the spur moved by
+# 0.1 dB. The VCO run took 67 CPU-s against 157.
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
 BANK_SETTLE      = 20e-9
