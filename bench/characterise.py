@@ -278,8 +278,9 @@ def divider_delay(deck, swing):
 # ------------------------------------------------------------------------------
 
 # The tank starts from its operating point with a 0.2 pC differential kick. An .ic of
-# VDD/2 +- 0.2 V on its two sides put them about 0.1 and 0.5 V under their common
-# mode, which the coupling capacitors carried onto the varactor gates and VCTRL.
+# VDD/2 +- 0.2 V on its two sides set them unequally far from their common mode, and
+# the coupling capacitors carried that onto the varactor gates (ghn and gln 0.36 and
+# 0.39 V high 5 ns in, ghp and glp within 0.03 V, tt, band 8) and on to VCTRL.
 TANK_KICK = "Istart  {prefix}ckn {prefix}ckp pulse(0 2m 0 10p 10p 100p 1)"
 TANK_IC = re.compile(r"(?m)^\.ic v\(ckp\)=.*$")
 

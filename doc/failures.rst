@@ -252,6 +252,16 @@ swapped from behavioural models to transistors.
 - The same run's first varactor capacitance took the current before the VCTRL step over a
   window of 4 ns rather than whole tank periods. The tank's ripple through the varactors
   then read as 9 µA of leakage, and the capacitance as 1.44 pF against 1.09 pF.
+- An .ic of VDD/2 ± 0.2 V on the tank started the VCO with its two sides unequally far from
+  their common mode, and the coupling capacitors carried that onto the varactor gates (ghn
+  0.36 V high 5 ns in at tt) and VCTRL, which sat 19 mV low 40 ns in. The loop bench's ten
+  cycles waited 200 ns at tt for the frequency's drift to fall under 3 ppm/ns. A 0.2 pC
+  differential current kick from the operating point now starts the tank in the loop, lor
+  and noise decks, and the lead-in ends at 140 ns.
+- The loss-of-reference bench's first lock point without its start deck read the bands at
+  VPIN 37 to 41 ns after the kick and the chosen band at a second VCTRL 15 to 35 ns after
+  it. The VCO gains 0.1 % over that time, so the secant read 374 MHz/V at tt. Both band
+  decks now read the chosen band at the same time from the kick.
 - The divider bench's range sweep ran tones 0.25 GHz apart from 1.2 GHz up and at 0.3, 0.6
   and 0.9 GHz, and took the contiguous range from them. It stepped over failing bands inside
   the range: at tt 1.0, 1.1 and 1.125 GHz fail while 0.9 and 1.2 GHz divide, so the range's
