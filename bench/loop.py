@@ -213,14 +213,14 @@ def pwl_text(control, grid, values, low, high, extend):
     return f"pwl({control}, " + ", ".join(f"{x:.6g}, {y:.9g}" for x, y in points) + ")"
 
 
-def oscillator_model(params, band, vdd):
+def oscillator_model(params, band, vdd, vctrl):
     """Subcircuit pitquad_oscdiv: the oscillator and dividers of one band as fitted, with no 3.2 GHz waveform.
 
     The VCO's frequency over 32, from the fitted f(VCTRL) of the band, charges
     1 F, so the node phase counts feedback cycles. A matched line delays it by
     the dividers' fitted delay, and FB rises each time the delayed phase passes
-    a whole cycle. The varactors' fitted capacitance sits on VCTRL, and the
-    codes only load their nets.
+    a whole cycle. The varactors' fitted capacitance at vctrl sits on VCTRL,
+    and the codes only load their nets.
     """
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} is not a bank code")
@@ -237,7 +237,9 @@ def oscillator_model(params, band, vdd):
         raise BenchError("a frequency, capacitance or divider delay that is not positive")
 
     rate = pwl_text("v(VCTRL)", grid, frequency / DIVIDE, 0.0, vdd, True)
-    load = pwl_text("v(VCTRL)", grid, capacitance, 0.0, vdd, False)
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise BenchError(f"VCTRL {vctrl:g} V is outside the grid")
+    load = float(np.interp(vctrl, grid, capacitance))
     sharpness = 2 * 1.0986 / (2 * np.pi * float(frequency.mean()) / DIVIDE * FB_EDGE)
     return f"""
 .subckt pitquad_oscdiv VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN FB
@@ -252,7 +254,10 @@ Rterm   phase_out VSS 1
 Bfb     fb_level VSS V = v(phase_out) < -0.25 ? 0 : {vdd / 2:.4f}*(1 + tanh({sharpness:.4f}*sin(6.283185307*v(phase_out))))
 Rfb     fb_level FB 100
 * varactors
-Cvar    VCTRL VSS C='{load}'
+* A capacitance that follows VCTRL stopped the settling run on 'Timestep too small' at
+* tt and fast once the varactors' table fell by 0.85 pF over the window, so the run
+* holds the value at the preset. The run moves VCTRL by tens of mV, a few % of it.
+Cvar    VCTRL VSS {load:.6e}
 .ends pitquad_oscdiv
 """
 
@@ -346,7 +351,7 @@ def run_settle(deck, params, band, vctrl, logic, stop):
     phase, clear, first = settle_plan(frequency, params["div_delay_s"])
     regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
     edges = [(clear, CLEAR_WIDTH)] + [(edge, 0.5 / F_REF) for edge in regular]
-    models = oscillator_model(params, band, deck.vdd) + settle_top((ROOT / "spice" / "pitquad.sp").read_text())
+    models = oscillator_model(params, band, deck.vdd, vctrl) + settle_top((ROOT / "spice" / "pitquad.sp").read_text())
     cosim.check(deck.run("settle", settle_body(deck.vdd, models, logic, vctrl, phase, edges, stop, " ".join(SETTLE_SAVED))))
     return measure.read_wrdata(deck.folder / "settle.txt", SETTLE_SAVED), first
 

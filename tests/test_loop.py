@@ -267,13 +267,20 @@ def test_oscillator_model_of_bad_parameters_fails(change):
     params = oscillator_params()
     params.update(change)
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(params, 3, 1.8)
+        loop.oscillator_model(params, 3, 1.8, 0.9)
     params = oscillator_params()
     del params["f_3_2"]
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(params, 3, 1.8)
+        loop.oscillator_model(params, 3, 1.8, 0.9)
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(oscillator_params(), 16, 1.8)
+        loop.oscillator_model(oscillator_params(), 16, 1.8, 0.9)
+
+
+def test_oscillator_model_holds_the_capacitance_at_the_preset():
+    assert "Cvar    VCTRL VSS 9.000000e-13" in loop.oscillator_model(oscillator_params(), 3, 1.8, 1.1)
+    assert "Cvar    VCTRL VSS 1.200000e-12" in loop.oscillator_model(oscillator_params(), 3, 1.8, 0.5)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_model(oscillator_params(), 3, 1.8, 1.4)
 
 
 def test_oscillator_model_runs_at_its_table_and_delay(tmp_path):
@@ -282,7 +289,7 @@ def test_oscillator_model_runs_at_its_table_and_delay(tmp_path):
     for volts, megahertz in ((0.9, 3200.0), (1.3, 3280.0)):
         phase, _, _ = loop.settle_plan(megahertz * 1e6, 700e-12)
         deck = f"""* oscillator model
-{loop.oscillator_model(oscillator_params(), 3, 1.8)}
+{loop.oscillator_model(oscillator_params(), 3, 1.8, 0.9)}
 Vctrl ctrl 0 {volts}
 Ven   en 0 1.8
 Xosc  0 0 ctrl 0 0 0 0 0 0 0 en fb pitquad_oscdiv
