@@ -384,6 +384,12 @@ transistor loop follow the table.
   the sources of the running circuit, so the lead-in and the run with the reference could
   not share one batch run. The run is driven in ngspice's pipe mode instead, paused at the
   end of the lead-in and resumed after ``alter``.
+- With the VCO whose gate references are held flat over temperature, the settling run
+  stopped on 'Timestep too small' at tt and fast, within 7 ns of its start. Its varactor
+  load was a capacitance that followed VCTRL along the fitted table, which now falls by
+  0.85 pF over the window. A fixed capacitance ran, and so the run now holds the table's
+  value at the preset VCTRL, from which it moves by tens of mV. A current through ``ddt``
+  of the table's capacitance or of its charge stopped at the first REF edge.
 
 3. Logic and model
 ==================
