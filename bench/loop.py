@@ -213,14 +213,14 @@ def pwl_text(control, grid, values, low, high, extend):
     return f"pwl({control}, " + ", ".join(f"{x:.6g}, {y:.9g}" for x, y in points) + ")"
 
 
-def oscillator_model(params, band, vdd):
+def oscillator_model(params, band, vdd, vctrl):
     """Subcircuit pitquad_oscdiv: the oscillator and dividers of one band as fitted, with no 3.2 GHz waveform.
 
     The VCO's frequency over 32, from the fitted f(VCTRL) of the band, charges
     1 F, so the node phase counts feedback cycles. A matched line delays it by
     the dividers' fitted delay, and FB rises each time the delayed phase passes
-    a whole cycle. The varactors' fitted capacitance sits on VCTRL, and the
-    codes only load their nets.
+    a whole cycle. The varactors' fitted capacitance at vctrl sits on VCTRL,
+    and the codes only load their nets.
     """
     if not 0 <= band < BANDS:
         raise BenchError(f"band {band} is not a bank code")
@@ -237,7 +237,9 @@ def oscillator_model(params, band, vdd):
         raise BenchError("a frequency, capacitance or divider delay that is not positive")
 
     rate = pwl_text("v(VCTRL)", grid, frequency / DIVIDE, 0.0, vdd, True)
-    load = pwl_text("v(VCTRL)", grid, capacitance, 0.0, vdd, False)
+    if not grid[0] <= vctrl <= grid[-1]:
+        raise BenchError(f"VCTRL {vctrl:g} V is outside the grid")
+    load = float(np.interp(vctrl, grid, capacitance))
     sharpness = 2 * 1.0986 / (2 * np.pi * float(frequency.mean()) / DIVIDE * FB_EDGE)
     return f"""
 .subckt pitquad_oscdiv VDD VSS VCTRL B3 B2 B1 B0 A2 A1 A0 EN FB
@@ -252,7 +254,10 @@ Rterm   phase_out VSS 1
 Bfb     fb_level VSS V = v(phase_out) < -0.25 ? 0 : {vdd / 2:.4f}*(1 + tanh({sharpness:.4f}*sin(6.283185307*v(phase_out))))
 Rfb     fb_level FB 100
 * varactors
-Cvar    VCTRL VSS C='{load}'
+* A capacitance that follows VCTRL stopped the settling run on 'Timestep too small' at
+* tt and fast once the varactors' table fell by 0.85 pF over the window, so the run
+* holds the value at the preset. The run moves VCTRL by tens of mV, a few % of it.
+Cvar    VCTRL VSS {load:.6e}
 .ends pitquad_oscdiv
 """
 
@@ -346,7 +351,7 @@ def run_settle(deck, params, band, vctrl, logic, stop):
     phase, clear, first = settle_plan(frequency, params["div_delay_s"])
     regular = first + np.arange(int((stop - first) * F_REF) + 2) / F_REF
     edges = [(clear, CLEAR_WIDTH)] + [(edge, 0.5 / F_REF) for edge in regular]
-    models = oscillator_model(params, band, deck.vdd) + settle_top((ROOT / "spice" / "pitquad.sp").read_text())
+    models = oscillator_model(params, band, deck.vdd, vctrl) + settle_top((ROOT / "spice" / "pitquad.sp").read_text())
     cosim.check(deck.run("settle", settle_body(deck.vdd, models, logic, vctrl, phase, edges, stop, " ".join(SETTLE_SAVED))))
     return measure.read_wrdata(deck.folder / "settle.txt", SETTLE_SAVED), first
 
@@ -358,16 +363,18 @@ def run_settle(deck, params, band, vctrl, logic, stop):
 SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "i(vdd)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
 
 # The VCO runs with the pump off and no reference until its frequency has settled, because
-# the model's VCO is settled from the start. The growing swing moves the varactor gates,
-# and the frequency drifts while they settle through their own RC. A drift of DRIFT ppm/ns
-# left at the step adds about 5 * DRIFT ps to the tenth cycle's phase error, so 3 ppm/ns
-# is 3 % of the step. The lead-in is read every LEAD_IN_STEP from LEAD_IN. With the
-# regulated gate references it ends at 200 ns at tt (2.3 ppm/ns, loop bench); with the
-# earlier references the drift was still 8 ppm/ns at 400 ns.
-LEAD_IN = 160e-9
-LEAD_IN_STEP = 20e-9
+# the model's VCO is settled from the start. After the kick VCTRL and the varactor gates
+# settle through their own RC, and the frequency drifts. A drift of DRIFT ppm/ns left at
+# the step adds about 5 * DRIFT ps to the tenth cycle's phase error, so 3 ppm/ns is 3 % of
+# the step. The drift is read from two pairs of feedback periods every LEAD_IN_STEP from
+# LEAD_IN. At tt it fell from 35 ppm/ns at 60 ns to 2.8 at 140 ns, a time constant near
+# 32 ns, and VCTRL moved 4 mV (loop bench). With an .ic of VDD/2 +- 0.2 V on the tank in
+# place of the kick, VCTRL moved 19 mV and the same reading needed 170 ns.
+LEAD_IN = 60e-9
+LEAD_IN_STEP = 10e-9
 LEAD_IN_MOST = 800e-9
 DRIFT = 3.0
+DRIFT_PERIODS = 2
 
 
 def frequency_drift(fb_edges, periods=4):
@@ -402,7 +409,8 @@ Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl} v(xtop.ckp)={vdd / 2 + 0.2} v(xtop.ckn)={vdd / 2 - 0.2}
+{characterise.tank_kick("xtop.")}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}
 {pfd_cleared(vdd) if cleared else ""}
 .options method=trap
 .options klu
@@ -423,7 +431,7 @@ def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=L
     found = {}
 
     def plan(fb_edges, pause):
-        drift = frequency_drift(fb_edges)
+        drift = frequency_drift(fb_edges, DRIFT_PERIODS)
         if abs(drift) > DRIFT:
             if pause + LEAD_IN_STEP > LEAD_IN_MOST:
                 raise BenchError(f"the feedback frequency still drifts {drift:.2f} ppm/ns after {pause * 1e9:.0f} ns")

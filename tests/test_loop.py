@@ -267,13 +267,20 @@ def test_oscillator_model_of_bad_parameters_fails(change):
     params = oscillator_params()
     params.update(change)
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(params, 3, 1.8)
+        loop.oscillator_model(params, 3, 1.8, 0.9)
     params = oscillator_params()
     del params["f_3_2"]
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(params, 3, 1.8)
+        loop.oscillator_model(params, 3, 1.8, 0.9)
     with pytest.raises(loop.BenchError):
-        loop.oscillator_model(oscillator_params(), 16, 1.8)
+        loop.oscillator_model(oscillator_params(), 16, 1.8, 0.9)
+
+
+def test_oscillator_model_holds_the_capacitance_at_the_preset():
+    assert "Cvar    VCTRL VSS 9.000000e-13" in loop.oscillator_model(oscillator_params(), 3, 1.8, 1.1)
+    assert "Cvar    VCTRL VSS 1.200000e-12" in loop.oscillator_model(oscillator_params(), 3, 1.8, 0.5)
+    with pytest.raises(loop.BenchError):
+        loop.oscillator_model(oscillator_params(), 3, 1.8, 1.4)
 
 
 def test_oscillator_model_runs_at_its_table_and_delay(tmp_path):
@@ -282,7 +289,7 @@ def test_oscillator_model_runs_at_its_table_and_delay(tmp_path):
     for volts, megahertz in ((0.9, 3200.0), (1.3, 3280.0)):
         phase, _, _ = loop.settle_plan(megahertz * 1e6, 700e-12)
         deck = f"""* oscillator model
-{loop.oscillator_model(oscillator_params(), 3, 1.8)}
+{loop.oscillator_model(oscillator_params(), 3, 1.8, 0.9)}
 Vctrl ctrl 0 {volts}
 Ven   en 0 1.8
 Xosc  0 0 ctrl 0 0 0 0 0 0 0 en fb pitquad_oscdiv
@@ -416,17 +423,20 @@ def test_held_and_band_code_read_the_logic():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_frequency_drift_reads_a_frequency_ramp(sign):
+@pytest.mark.parametrize("periods", [loop.DRIFT_PERIODS, 4])
+def test_frequency_drift_reads_a_frequency_ramp(sign, periods):
     # frequency 100 MHz rising (or falling) by 5 ppm/ns: phase in cycles is f0 t + r t^2 / 2
     rate = sign * 5e-6 * 100e6 / 1e-9
     cycles = np.arange(1, 30)
     edges = (-100e6 + np.sqrt(100e6 ** 2 + 2 * rate * cycles)) / rate
-    assert loop.frequency_drift(edges) == pytest.approx(sign * 5.0, rel=0.02)
-    assert loop.frequency_drift(np.arange(30) * 10 * NS) == pytest.approx(0.0, abs=1e-9)
+    assert loop.frequency_drift(edges, periods) == pytest.approx(sign * 5.0, rel=0.02)
+    assert loop.frequency_drift(np.arange(30) * 10 * NS, periods) == pytest.approx(0.0, abs=1e-9)
 
 
 def test_frequency_drift_of_bad_edges_fails():
     with pytest.raises(loop.BenchError):
         loop.frequency_drift(np.arange(8) * 10 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.frequency_drift(np.arange(4) * 10 * NS, 2)
     with pytest.raises(loop.BenchError):
         loop.frequency_drift(np.array([0, 10, 20, 30, 25, 50, 60, 70, 80, 90]) * NS)
