@@ -36,7 +36,7 @@ def levels(vdd, code, bits):
 # The loop filter's zero resistor and C2, as drawn in the lpf cell
 FILTER_HOLD = """Vctl    nz 0 {vctrl}
 Xrz     vctrl nz 0 sky130_fd_pr__res_high_po w=1.41 l=51
-Xc2     vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+Xc2     vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 """
 
 

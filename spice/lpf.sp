@@ -35,7 +35,10 @@ Xc1_18   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
 Xc1_19   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
 Xc1_20   NZ VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=29.1
 
-* C2, 0.5 pF
-Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+* C2, about 0.17 pF
+* Cut from 0.5 pF, because the VCO with regulated references has about 260
+* MHz/V at lock at slow, and the pole sat close enough to the 2.7 MHz crossover
+* to leave 53.1 deg (model bench). The pump, buffer and wiring add about 0.3 pF.
+Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 .ends lpf

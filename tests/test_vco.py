@@ -126,7 +126,7 @@ def test_filter_hold_matches_the_drawn_filter():
     from bench.deck import ROOT
     drawn = (ROOT / "spice" / "lpf.sp").read_text()
     assert "Xr       VCTRL NZ VSS sky130_fd_pr__res_high_po w=1.41 l=51" in drawn
-    assert "Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5" in drawn
+    assert "Xc2      VCTRL VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9" in drawn
 
 
 def bank_code(sources, time, vdd=1.8):
