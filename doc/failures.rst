@@ -226,6 +226,13 @@ swapped from behavioural models to transistors.
   the error (-29 mV) but still reached 95 % only after about 750 ns, in a run of the pump
   alone. Neither change was kept, because both move the loop's rows.
 
+- With the regulated VCO references the gain at lock at slow rose to about 260 MHz/V, the
+  model's crossover to 2.7 MHz, and the phase margin at slow fell to 53.1° (window 53.0°),
+  under the 55° row, because the filter's pole sat close to the crossover. The filter's own
+  C2 is cut from 0.5 to about 0.17 pF, which leaves about 0.5 pF with the pump, buffer and
+  wiring. The model bench then gives 56.4°, 59.5° and 59.7° at slow, tt and fast (least in
+  the window 56.3°).
+
 1.6 Bypass switch
 -----------------
 
