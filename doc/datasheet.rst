@@ -7,13 +7,20 @@ pitquad datasheet
 
 pitquad is a 1.6 GHz quadrature clock PLL for an LPDDR4-3200 PHY on SKY130 at 1.8 V ±5 %
 from -40 to 125 °C. An LC VCO at 3.2 GHz with a 4-bit switched-capacitor bank and pfet_01v8
-varactors, whose gates are AC-coupled and biased from a temperature-tracking reference,
-feeds a source-coupled-logic quadrature divide-by-2, whose latches have PMOS loads switched
+varactors feeds a source-coupled-logic quadrature divide-by-2, whose latches have PMOS loads switched
 by the clock and separate AC coupling and DC bias for their PMOS and NMOS clock gates (after
 "Design of quadrature frequency divider based on SCL", section 2.1). CML-to-CMOS converters
 feed a TSPC divide-by-16, a tri-state PFD of kit flip-flops and a current-steering charge
 pump with a passive second-order filter. A glitch-free switch hands the I output to a
 bypass clock, and four buffers drive 200 fF each.
+
+The VCO's tail current DAC mirrors the bias block's IB_VCO, so no resistor fed from VDD sets
+it. The varactor gates are AC-coupled to the tank and biased through 5 kΩ from two
+references that amplifiers regulate, so the gate levels follow neither VDD nor the swing
+that builds in the tank. The upper level stays near 1.35 V over temperature and the lower
+one rises with it, which keeps a band chosen at one end of the temperature range inside the
+control window at the other and keeps the bands from folding at the top of the window when
+hot.
 
 The control logic ``pitquad_ctrl`` (``rtl/``) starts the PLL from reset, calibrates the
 VCO's amplitude and band, closes the loop, detects lock, loss of lock and loss of
@@ -26,9 +33,10 @@ as its extracted layout. The divide-by-2 and its bias are the one drawn block. E
 that holds the divider simulates the netlist that Magic extracts from its layout, with
 its wiring capacitance, and no other block is drawn. The figures of lock time, phase margin
 and the frequency monitor are from the real-number models, fitted at each corner to block
-simulations of the same bench run. In the loss-of-reference bench the logic's RTL runs in
-Icarus through ngspice's ``d_cosim`` against the transistors. In every other transistor run
-the logic's outputs are tied to the values that it would hold.
+simulations of the same bench run. In the loss-of-reference bench and in both runs of the loop
+bench the logic's RTL runs in Icarus through ngspice's ``d_cosim`` against the transistors.
+In every other transistor run the logic's outputs are tied to the values that it would
+hold.
 
 2. Pins
 =======
@@ -166,8 +174,8 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 5. Closed loop
 ==============
 
-The whole transistor loop with the logic acting took 36 CPU-minutes at tt, so the loop
-bench ``loop`` (``bench/loop.py loop``) makes the specification's two-run form at every
+The whole transistor loop with the logic acting takes over 30 CPU-minutes a corner, so the
+loop bench ``loop`` (``bench/loop.py loop``) makes the specification's two-run form at every
 corner. It first characterises the blocks at its corner (``bench/characterise.py``),
 fits the model's parameters and runs the model. Both runs then carry the control logic's
 RTL in Icarus through ngspice's ``d_cosim``, preset into LOCKED with the band and tail codes
@@ -218,8 +226,9 @@ nets. The oscillator and dividers are one behavioural subcircuit written at the 
 the model's parameters, with no 3.2 GHz waveform. The VCO's frequency over 32, from the
 fitted f(VCTRL) of the preset band, charges 1 F, so the voltage on it counts feedback
 cycles. A matched line delays it by the dividers' fitted delay, and FB rises with a 100 ps
-edge each time the delayed count passes a whole cycle. The fitted varactor capacitance,
-C(VCTRL), loads VCTRL. The count is preset so that the first FB edge falls at 5 ns. A 1 ns
+edge each time the delayed count passes a whole cycle. The fitted varactor capacitance at
+the preset VCTRL loads VCTRL as a fixed capacitor, because following the fitted C(VCTRL),
+which falls steeply with the regulated references, stopped the run on its time step. The count is preset so that the first FB edge falls at 5 ns. A 1 ns
 reference pulse 1 ns later clears the PFD's DN with the pump still off and lets the logic
 enable the pump, and the next reference edge leads the second FB edge by 500 ps. The run
 lasts 1.25 times the model's settling time plus 25 reference periods, and at least 1 µs,
@@ -230,7 +239,8 @@ with a step of at most 50 ps. lock_tt and lock_corners come from this run.
 
 The whole transistor top level, with 200 fF of MIM on each phase line, runs with the pump
 off and no reference until the feedback frequency drifts by less than 3 ppm/ns, read every
-20 ns from 160 ns over the last eight feedback periods. The run is paused and resumed in
+10 ns from 60 ns over pairs of feedback periods. The tank is started by a 0.2 pC current
+kick from the operating point, which leaves the varactor gates where they sit. The run is paused and resumed in
 ngspice's pipe mode, so the lead-in is simulated once. The reference then starts at the
 feedback period measured over the last four periods, so the loop starts in lock. A 1 ns
 clearing pulse comes first, and the next reference edge leads the next feedback edge by
@@ -1123,63 +1133,58 @@ derived for these runs from the sequencer's timing and the calibration target.
 15. Run times
 =============
 
-The following table gives the run time of each bench at each corner in the sign-off run of
-the README, on the machine that ran it (8 cores, with up to eight benches side by side), as
-the benches print it. The logic bench prints no run time.
+CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
+system time), which is what a machine of 2 cores completes inside CI's 120 minutes. The
+following table gives the plan by bench, corner and fault against which the benches were
+cut.
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - tt
-     - slow
-     - fast
-     - Note
-   * - vco, each temperature end (min)
-     - 19.3, 18.8
-     - 20.8, 19.0
-     - 20.2, 20.2
-     - two ngspice runs at once
-   * - model, characterisation (min)
-     - 13.4
-     - 9.9
-     - 10.9
-     - in the model bench; the loop bench's own took 11.4, 10.8 and 11.8
-   * - loop, settling run and transistor deck (min)
-     - 32.7
-     - 34.9
-     - 32.3
-     - one thread, three decks side by side
-   * - lor, characterisation and deck (min)
-     - 10.7, 10.8
-     - 10.2, 10.3
-     - 12.1, not finished
-     - the fast deck ran past the 60-minute time-out
-   * - div (min)
-     - 10.6
-     - 10.2
-     - 16.1
-     - the range sweep; a mismatch sample takes about 1
-   * - spur, each of 10 samples at tt (min)
-     - 9.1 to 10.6
-     - –
-     - –
-     - most of it in the VCO's sweeps
-   * - noise (min)
-     - 8.1
-     - –
-     - –
-     - from its run folder's file times at tt; the bench prints no run time
-   * - flow, no corner (min)
-     - 11.3
-     - –
-     - –
-     - from its run folder's file times, NUM_CORES of 8
+   * - Part
+     - Runs
+     - Planned CPU-minutes
+   * - pytest, layout and the divider's own sign-off
+     - 1
+     - 2
+   * - vco
+     - 6 corner and temperature ends
+     - PLAN_VCO
+   * - div
+     - 3 corners and 10 mismatch samples
+     - 17
+   * - spur
+     - 10 mismatch samples
+     - 17
+   * - model
+     - 3
+     - 12
+   * - loop (characterisation, settling run, ten cycles)
+     - 3
+     - 24
+   * - lor
+     - 3
+     - 10
+   * - noise
+     - 3
+     - 9
+   * - logic and flow
+     - 2
+     - 10
+   * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench each), lock_without_phase_test (logic bench)
+     - 7
+     - 25
+   * - total
+     -
+     - PLAN_TOTAL
 
-The whole ``.ci/run`` took 123 minutes: 97 for the spec check and 26 for the three faults of
-``signoff/pitquad.toml``, whose runs repeat the VCO, model and logic benches. That is over
-CI's 120 minutes on this machine, and far over on a machine of 2 cores. This is on the
-pending list as ``ci-time``.
+The following table gives what each bench printed of its own CPU time in the sign-off run
+named in the README. The switch deck prints no time and is counted only in the whole run's
+figure below the table.
+
+.. include:: runtimes.rst
+
+RUN_TOTAL_SENTENCE
 
 16. Plots
 =========
