@@ -149,7 +149,7 @@ The following table lists where each part of the design is kept.
 | `rtl/` | The control logic `pitquad_ctrl`, one module a file |
 | `model/` | Real-number models of every block, the plant top, the model testbench and its Verilator build (`model/build.sh`), the parameter fit (`fit.py`) and the linear loop (`loop.py`) |
 | `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the two runs with the logic in `d_cosim` (the settling run with the fitted oscillator and dividers, and ten cycles of the whole transistor top level from a 500 ps phase error, compared with the model); `whole` runs the whole transistor loop with the logic until it settles (`make loop`) |
-| `bench/vco.py` | The VCO bench: every band over the control window at both temperature ends, hold margin, local gain, pushing, switch nodes, swing and quadrature with the top level's loads |
+| `bench/vco.py` | The VCO bench: every band ramped up and down over the control window in one run a temperature end, the chosen bands at the other end, hold margin, local gain, pushing from one run at each supply, switch nodes, swing and quadrature with the top level's loads |
 | `layout/div2.tcl` | The Magic script that draws the divider and its bias from the kit's device generators (`make layout`), and `layout/plot.py`, which draws its plot |
 | `bench/div.py` | The divider bench: range, I-to-Q phase and the loads' source-gate voltage of the extracted divider at the corner's VCO swing, with the top level's loads |
 | `bench/spur.py` | The spur bench: the VCO's gain at the corner, then the PFD into the real pump and filter at each lock point |
@@ -161,8 +161,8 @@ The following table lists where each part of the design is kept.
 | `bench/logic/` | The logic bench (Verilator, closed around the models) and the reset test (Icarus) |
 | `bench/switch_stopped.sp` | The switch bench: handover to the bypass clock with the PLL clocks at rest |
 | `bench/deck.py`, `bench/oscillator.py`, `bench/measure.py` | Deck building shared by every command bench, the oscillator's sweeps, and the waveform measurements |
-| `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py` |
+| `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py`, and the VCO reference decks (`vco_refs.py`: settling, drift over temperature with nodes held, pushing) |
 | `tests/` | pytest on every measurement and the models, `tests/cases/model_tt.params` (the typical corner's parameters, written by `model/fit.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the PLL and of the drawn divider, the locked limits and the pending list |
-| `doc/` | The datasheet, the control logic, the crossings of the ranges (generated), the design review findings and the design failures |
+| `doc/` | The datasheet, the control logic, the crossings of the ranges (generated), the design review findings and the design failures; `doc/results.py` and `doc/runtimes.py` write the results and run-time tables from a sign-off run |
 | `doc/plots/` | Lock transient at tt, tuning curves at three corners, phase noise by source at tt and the divider's layout, made by `make` |
