@@ -262,12 +262,10 @@ run shares the model's fit and cannot check it. The power is the mean over the t
 5.3 Results
 -----------
 
-The following table gives the loop bench's figures at each corner, each from one run of
-``signoff sim signoff/pitquad.toml loop`` (schematic with the divider extracted, logic in
-Icarus), at tt and slow on commit c2ed2e5 and at fast on commit f8deb73. The two commits
-differ only in how the bench prints the reference's offset, which the table gives as a
-frequency. The run of each figure is named, and the CPU time is user and system time of the
-bench's own processes.
+The following table gives the loop bench's figures at each corner from the sign-off run
+named in the README (schematic with the divider extracted, logic in Icarus). The run of
+each figure is named, and the CPU time is user and system time of the bench's own
+processes.
 
 .. list-table::
    :header-rows: 1
@@ -280,91 +278,91 @@ bench's own processes.
      - Limit
    * - Band chosen, tail code, VCTRL preset (V)
      - model bench
-     - 6, 100, 0.851
-     - 2, 110, 0.756
-     - 11, 011, 1.007
-     -
+     - 6, 100, 0.893
+     - 3, 110, 0.848
+     - –
+     - 
    * - Phase error at the step (ps)
      - settling
-     - 501.8
-     - 498.4
-     - 507.0
-     -
+     - 503.1
+     - 499.2
+     - –
+     - 
    * - Settling to within 10 ps (ns)
      - settling
-     - 680
-     - 800
-     - 530
-     -
+     - 640
+     - 590
+     - –
+     - 
    * - Static phase error (ps)
      - settling
-     - 16.3
-     - 17.2
-     - 16.1
-     -
+     - 12.9
+     - 5.9
+     - –
+     - 
    * - Frequency error, last 20 reference periods (ppm)
      - settling
-     - 7.5
-     - 7.9
-     - 7.4
+     - 4.7
+     - 6.5
+     - –
      - at most 100 (lock_tt, lock_corners)
    * - Lock held by the logic to the end
      - settling, ten cycles
      - yes, yes
      - yes, yes
-     - yes, yes
-     -
+     - –
+     - 
    * - Lead-in, and the drift at its end (ns, ppm/ns)
      - ten cycles
-     - 200, 2.3
-     - 240, 2.3
-     - 200, 2.3
-     -
+     - 140, 2.4
+     - 150, 2.5
+     - –
+     - 
    * - Reference against 100 MHz, from the lead-in's feedback (ppm)
      - ten cycles
-     - -1394
-     - -2028
-     - +416
-     -
+     - -259
+     - -1286
+     - –
+     - 
    * - Phase error at the step and at the tenth reference edge (ps)
      - ten cycles
-     - 500.5, -43.9
-     - 497.2, 11.0
-     - 506.3, -18.7
-     -
+     - 502.1, -46.5
+     - 498.1, -46.5
+     - –
+     - 
    * - Count error (edges)
      - ten cycles
      - 0
      - 0
-     - 0
+     - –
      - 0 (loop_count)
    * - Sign of the correction
      - ten cycles
      - 1
      - 1
-     - 1
+     - –
      - 1 (loop_correction)
    * - Model against transistors over the ten cycles (% of the step)
      - ten cycles and model
-     - 14.6
-     - 15.0
-     - 5.2
+     - 12.9
+     - 8.8
+     - –
      - at most 20 (model_agreement)
    * - Power of the analog blocks, four 200 fF loads (mW)
      - ten cycles
-     - 19.4
-     - 18.8
-     - 20.8
+     - 19.5
+     - 18.9
+     - –
      - at most 36 at tt (power)
    * - CPU time: characterisation, settling run, ten cycles (min)
      - all
-     - 12.2, 0.7, 6.0
-     - 11.9, 0.8, 5.8
-     - 11.9, 0.6, 6.0
-     -
+     - 4.2, 0.7, 5.7
+     - 4.2, 0.7, 5.6
+     - –
+     - 
 
 The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
-3.58 mW at tt (section 13), so the PLL takes about 23.0 mW at tt against 36 mW.
+3.58 mW at tt (section 13), so the PLL takes about 23.1 mW at tt against 36 mW.
 
 5.4 Whole loop on transistors
 -----------------------------
@@ -373,11 +371,11 @@ The power is that of the analog blocks with their four 200 fF loads. The routed 
 whole transistor top level with the logic acting, from the preset with the feedback edge
 500 ps behind a 100 MHz reference after the same lead-in, until the model's settling time
 and a quarter more plus 25 reference periods have passed, and draws
-``doc/plots/lock_tt.png``. The following table gives its figures at tt. It was run on
-commit d829c91, before the VCO's regulated gate references were merged, with a fixed
-400 ns lead-in and ngspice's trtol of 1, and with the model's parameters from the model
-bench's run at tt on the same circuits instead of its own characterisation. It was not run
-at slow or fast, nor on the merged references.
+``doc/plots/lock_tt.png``. The following table gives its figures at tt, from one run on
+commit 2ab35f5 (the circuits and benches of the sign-off run named in the README, with the
+divider's schematic as every make target uses), with the model's parameters from its own
+characterisation. It
+was not run at slow or fast.
 
 .. list-table::
    :header-rows: 1
@@ -386,31 +384,31 @@ at slow or fast, nor on the merged references.
      - tt
      - Limit
    * - Band, tail code, VCTRL preset and settled (V)
-     - 7, 100, 0.920, 0.906
+     - 7, 100, 0.861, 0.870
      -
    * - Phase error at the step (ps)
-     - 501.7
+     - 501.2
      -
    * - Settling to within 10 ps (ns)
-     - 880
+     - 220
      -
    * - Static phase error (ps)
-     - 2.5
+     - 9.8
      -
    * - Frequency error, last 20 reference periods (ppm)
-     - 16.2
+     - 1.8
      - at most 100
    * - Lock held by the logic to the end
      - yes
      -
    * - Model against transistors, 21 cycles or more (% of the step)
-     - 9.7
+     - 13.2
      - at most 20
    * - Power of the analog blocks over the last 20 periods (mW)
-     - 18.7
+     - 19.3
      -
    * - CPU time of the transistor run (min)
-     - 36.0
+     - 26.7
      -
 
 
@@ -431,13 +429,13 @@ gives the errors at each corner (model, from the sign-off run named in the READM
      - Lock from reset, worst of 97.5, 100, 102.5 MHz (µs)
    * - tt
      - 0
-     - 14.0
+     - 13.9
    * - slow
      - 0
-     - 14.3
+     - 13.7
    * - fast
      - 0
-     - 14.1
+     - 13.4
 
 The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in both senses
 (model, tt): a count of 124 with REF 3 % fast and of 131 with REF 3 % slow, and none at
@@ -449,9 +447,9 @@ The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in bo
 The loss-of-reference bench ``lor`` runs the whole top level on transistors, with the
 divider extracted, and the control logic's RTL in Icarus through ngspice's ``d_cosim``. The
 logic drives EN, PUMP_EN, PIN, SEL, STOP and the codes, and it reads REF, FB, BYP, OK, UP and
-DN. The deck starts in lock at the lock point for 100 MHz, which four short decks of the VCO
+DN. The deck starts in lock at the lock point for 100 MHz, which short decks of the VCO
 with its loads find at the corner, with the logic preset into LOCKED. The logic's shell
-drives REF from the first feedback edge after 15 ns for four edges and then holds it low.
+drives REF from the first feedback edge after 5 ns for four edges and then holds it low.
 The control logic's own document describes the bench and its preset in full. The following table gives
 its figures from the sign-off run named in the README.
 
@@ -464,18 +462,18 @@ its figures from the sign-off run named in the README.
      - fast
      - Limit
    * - Band, tail code, VCTRL preset (V)
-     - 6, 100, 0.953
-     - 2, 111, 0.864
-     - 10, 011, 0.921
+     - 6, 100, 0.911
+     - 3, 110, 0.867
+     - –
      - 
    * - First missing REF edge to the flag (FB periods)
-     - 6.11
-     - 6.10
+     - 6.12
+     - 6.13
      - –
      - at most 8
    * - First missing REF edge to SEL (FB periods)
+     - 8.55
      - 8.54
-     - 8.51
      - –
      - 
    * - Shortest high or low phase of OIP or OIN (ps)
@@ -483,9 +481,14 @@ its figures from the sign-off run named in the README.
      - 298
      - –
      - at least 270
-   * - Characterisation, transistor deck (min)
-     - 10.7, 10.8
-     - 10.2, 10.3
+   * - Lock error at the stop (ps)
+     - 33
+     - 13
+     - –
+     - 
+   * - CPU time: lock point decks, whole run (min)
+     - 1.0, 4.7
+     - 1.0, 4.3
      - –
      - 
 
@@ -1195,11 +1198,9 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``bench/vco.py --plot``), ``doc/plots/phase_noise_tt.png`` (phase noise by source at tt,
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
 ``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
-divider's schematic without wire loads, not its extraction. The tuning curves, the phase
-noise and the lock transient were drawn by ``make tuning``, ``make noise`` and ``make loop``
-on commit d96c96b, whose circuits and benches are those of the sign-off run. In that lock
-transient the model follows the transistors within 10.9 % of the step, against 17.3 % in the
-sign-off run with the divider extracted.
+divider's schematic without wire loads, not its extraction. Every plot was drawn on commit
+2ab35f5, the commit of the sign-off run. In that lock transient the model follows the
+transistors within 13.2 % of the step.
 
 .. image:: plots/tuning_tt.png
 
