@@ -280,31 +280,31 @@ processes.
      - model bench
      - 6, 100, 0.893
      - 3, 110, 0.848
-     - –
+     - 10, 011, 1.002
      - 
    * - Phase error at the step (ps)
      - settling
      - 503.1
      - 499.2
-     - –
+     - 505.7
      - 
    * - Settling to within 10 ps (ns)
      - settling
      - 640
      - 590
-     - –
+     - 610
      - 
    * - Static phase error (ps)
      - settling
      - 12.9
      - 5.9
-     - –
+     - 16.0
      - 
    * - Frequency error, last 20 reference periods (ppm)
      - settling
      - 4.7
      - 6.5
-     - –
+     - 10.8
      - at most 100 (lock_tt, lock_corners)
    * - Lock held by the logic to the end
      - settling, ten cycles
@@ -1152,7 +1152,7 @@ cut.
      - 2
    * - vco
      - 6 corner and temperature ends
-     - PLAN_VCO
+     - 30
    * - div
      - 3 corners and 10 mismatch samples
      - 17
@@ -1179,7 +1179,7 @@ cut.
      - 25
    * - total
      -
-     - PLAN_TOTAL
+     - 156
 
 The following table gives what each bench printed of its own CPU time in the sign-off run
 named in the README. The switch deck prints no time and is counted only in the whole run's
@@ -1187,7 +1187,12 @@ figure below the table.
 
 .. include:: runtimes.rst
 
-RUN_TOTAL_SENTENCE
+The run of 2ab35f5 did not finish within this work, so the whole run's CPU-minutes and wall
+time are not measured. Its spec check took 6099 s of wall time on 8 cores. The VCO bench
+took about 12 CPU-minutes a temperature end against the 5 planned, and at fast the loop
+bench's ten-cycle run and the loss-of-reference deck stalled (the first was stopped after
+over 70 CPU-minutes, the second reached its 30-minute time-out), so the run is over the
+budget. This is ``ci-time`` on the pending list.
 
 16. Plots
 =========
@@ -1208,6 +1213,9 @@ transistors within 13.2 % of the step.
 
 17. Not yet built
 =================
+
+At fast the loop bench's ten-cycle run and the loss-of-reference deck do not finish on the
+regulated-reference VCO, and the CI time budget is not met.
 
 The transistor loop still runs with the logic's outputs tied, and the logic in ``d_cosim``
 acting during the loop is not built. The loss-of-reference bench gives no figure at fast,

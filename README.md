@@ -28,93 +28,65 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 ## 2. Results
 
 The following table gives the figures of the locked rows and of the project's own rows at
-each corner, with the source of each figure. Every figure was printed by one run of
-`.ci/run` on a clean clone of commit 60720c3, which ran `signoff run signoff/div2.toml` and
-`signoff run signoff/pitquad.toml`. Schematic means transistors with junction areas and
-estimated wire loads. Divider extracted means that the divider and its bias are the netlist
-that Magic extracts from the GDS of `layout/div2.tcl`, and every other block is schematic.
-Model means the real-number models fitted to block simulations that the same bench made at
-that corner. Logic in Icarus means the control logic's RTL running in ngspice's `d_cosim`.
-Routed logic means the logic after the stock OpenROAD flow, timed at the kit's slow and fast
-Liberty corners. The VCO bench's figures are the worse of the two temperature ends of each
-corner.
+each corner, with the margin of the worst one and its source. It is written by
+`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit 2ab35f5.
+Schematic means transistors with junction areas and estimated wire loads, divider extracted
+means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
+real-number models fitted to block simulations of the same bench at that corner. The VCO
+bench's figures are the worse of the two temperature ends of each corner. A dash is a
+corner that gave no figure.
 
-| Figure | tt | slow | fast | Limit | Source | Row |
-|---|---|---|---|---|---|---|
-| Lowest frequency in the window (GHz) | 2.838 | 2.692 | 2.966 | at most 3.12 | schematic, divider extracted | bank_low |
-| Highest frequency in the window (GHz) | 3.479 | 3.371 | 3.562 | at least 3.28 | schematic, divider extracted | bank_high |
-| Least adjacent-band overlap (%) | 78.5 | 76.4 | 79.2 | at least 30 | schematic, divider extracted | bank_overlap |
-| Hold margin, band held across temperature (mV) | 91 | 218 | 2 | at least 0 | schematic, divider extracted | bank_hold |
-| Least local KVCO in the window (MHz/V) | 118 | 98 | 109 | at least 100 | schematic, divider extracted | vco_kvco_min |
-| Most local KVCO in the window (MHz/V) | 276 | 435 | 287 | at most 300 | schematic, divider extracted | vco_kvco_max |
-| Supply pushing at lock, magnitude (MHz/V) | 106 | 106 | 116 | at most 100 | schematic, divider extracted | vco_pushing |
-| I-to-Q error at the converters, VCO bench (°) | 0.26 | 0.09 | 0.21 | at most 1 | schematic, divider extracted | vco_iq |
-| Lowest off bank switch node (V) | 1.32 | 1.25 | 1.41 | at least -0.1 | schematic, divider extracted | vco_switch_node |
-| Swing with the held code, other temperature end (V) | 0.80 | 0.83 | 0.92 |  | schematic, divider extracted |  |
-| Divider area, bounding box (µm²) | 9272 | – | – | at most 15000 | layout | div2_area |
-| Divider alone at 3.2 GHz, ratio | 2.0000 | 2.0000 | 2.0001 | 1.99 to 2.01 | extraction | div2_ratio (own) |
-| Divider alone at 3.2 GHz, I-to-Q phase (°) | 90.47 | 90.12 | 90.93 | 87 to 93 | extraction | div2_iq_phase (own) |
-| Divider range, lowest input frequency (GHz) | 0.731 | 0.544 | 1.231 | at most 2.8 | divider extracted | div_low |
-| Divider range, highest input frequency (GHz) | 7.200 | 6.184 | 4.184 | at least 3.6 | divider extracted | div_high |
-| I-to-Q phase at the converters, divider bench (°) | 90.25 | 90.10 | 90.01 |  | divider extracted |  |
-| Quadrature error, worst of 10 mismatch samples (°) | 5.34 | – | – | at most 3 | divider extracted | quad_error (stretch) |
-| Reference spur at I, worst of 10 mismatch samples (dBc) | -66.7 | – | – | at most -42 | schematic, divider extracted | ref_spur |
-| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.831 | 1.008 | 0.774 | at most 1.5 | estimate: schematic .noise and ISF, model loop | jitter, jitter_stretch (1.2) |
-| Phase margin, worst lock point (°) | 58.1 | 56.6 | 58.1 | at least 55 | model | phase_margin |
-| Least phase margin over the window (°) | 58.0 | 56.3 | 56.9 | at least 55 | model | phase_margin_window |
-| Bandwidth at 100 MHz (MHz) | 2.40 | 2.22 | 2.45 |  | model |  |
-| Lock from reset, band search included, worst reference (µs) | 14.0 | 14.3 | 14.1 | at most 20 | model | lock_time |
-| Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | model | fmon_selftest |
-| Frequency error, last 20 reference periods (ppm) | 18.0 | 18.1 | 9.8 | at most 100 | schematic, divider extracted | lock_tt, lock_corners |
-| Settling from 500 ps to within 10 ps (ns) | 940 | 1140 | 620 |  | schematic, divider extracted |  |
-| Static phase error (ps) | 2.8 | -6.3 | 12.7 |  | schematic, divider extracted |  |
-| Model against transistors after the step (% of the step) | 17.3 | 11.0 | 8.6 | at most 20 | model and schematic, divider extracted | model_agreement |
-| Power of the analog blocks, four 200 fF loads (mW) | 18.8 | 18.3 | 20.3 | at most 36 | schematic, divider extracted | power (tt) |
-| Run time of the transistor deck, one thread (min) | 32.7 | 34.9 | 32.3 |  |  |  |
-| Loss of reference: first missing REF edge to the flag (FB periods) | 6.11 | 6.10 | – | at most 8 | schematic, divider extracted, logic in Icarus | lor_flag |
-| Loss of reference: first missing REF edge to SEL (FB periods) | 8.54 | 8.51 | – |  | schematic, divider extracted, logic in Icarus |  |
-| Loss of reference: shortest I phase through the handover (ps) | 299 | 298 | – | at least 270 | schematic, divider extracted, logic in Icarus | lor_pulse |
-| Switch, clocks at rest: STOP to the first BYP edge on OIP (ns) | 13.5 | 13.6 | 13.4 | at most 25 | schematic | stop_bypass |
-| Switch, first high phase of BYP on OIP (ns) | 4.99 | 4.99 | 5.00 | at least 4.5 | schematic | stop_bypass_phase |
-| Logic flow: router and antenna violations | 0 | – | – | at most 0 | routed logic | flow_routed |
-| Logic flow: worst setup slack, slow and fast Liberty, 5 % derate (ns) | 0.508 | – | – | at least 0 | routed logic | flow_setup |
-| Logic flow: worst hold slack, slow and fast Liberty, 5 % derate (ns) | 0.116 | – | – | at least 0 | routed logic | flow_hold |
-| Logic bench failures / cases / unknown outputs after reset | 0 / 25 / 0 | – | – | 0 / at least 5 / 0 | model | logic_bench, logic_cases, logic_reset |
+<!-- results table: generated by doc/results.py, do not edit -->
 
-The rows bank_low, bank_high, bank_overlap, bank_hold, div2_area, div_low, div_high,
-ref_spur, jitter, phase_margin, phase_margin_window, lock_time, fmon_selftest, lock_tt,
-lock_corners, model_agreement, power, flow_routed, flow_setup, flow_hold, logic_bench,
-logic_cases and logic_reset are met, and so are the project's own rows. The logic adds
-3.58 mW at tt (OpenSTA on the routed netlist, every clock at 100 MHz, input activity 0.1),
-so the PLL takes about 22.4 mW against 36 mW. Of the stretch rows, jitter_stretch is met and
-quad_error is missed, mostly through the CML-to-CMOS converters' delay under mismatch.
-lor_flag and lor_pulse are met at tt and slow, but at fast the loss-of-reference bench's
-first deck with the logic in `d_cosim` did not finish within its time-out and gave no figure.
-vco_kvco_min, vco_kvco_max and vco_pushing are missed after three recorded attempts each.
-These five rows stand in `signoff/pending` with their figures and causes. Every planted
-fault was caught in that run: a bank cell group wired to the wrong bit by bank_overlap, lock
-asserted on the count alone by logic_bench, the filter's zero resistor drawn at 28 µm by
-phase_margin, and the divider's load coupling MIM wired to the other clock phase by the
-divider's LVS.
+| Figure | tt | slow | fast | Limit | Margin | Source | Row |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency in the window (GHz) | 2.847 | 2.724 | 2.962 | at most 3.12 | 0.158 | schematic, divider extracted | bank_low |
+| Highest frequency in the window (GHz) | 3.510 | 3.421 | 3.571 | at least 3.28 | 0.141 | schematic, divider extracted | bank_high |
+| Least adjacent-band overlap (%) | 76.0 | 72.8 | 80.4 | at least 30 | 42.8 | schematic, divider extracted | bank_overlap |
+| Hold margin, band held across temperature (mV) | 217.3 | 287.8 | 116.1 | at least 0 | 116.1 | schematic, divider extracted | bank_hold |
+| Least local KVCO in the window (MHz/V) | 92.7 | 83.2 | 92.4 | at least 100 | -16.8 | schematic, divider extracted | vco_kvco_min (pending) |
+| Most local KVCO in the window (MHz/V) | 335.5 | 313.0 | 352.5 | at most 300 | -52.5 | schematic, divider extracted | vco_kvco_max (pending) |
+| Supply pushing at lock, magnitude (MHz/V) | 42.5 | 47.4 | 52.5 | at most 100 | 47.5 | schematic, divider extracted | vco_pushing |
+| I-to-Q error at the converters, VCO bench (deg) | 0.206 | 0.089 | 0.179 | at most 1 | 0.794 | schematic, divider extracted | vco_iq |
+| Lowest off bank switch node (V) | 1.335 | 1.240 | 1.428 | at least -0.1 | 1.340 | schematic, divider extracted | vco_switch_node |
+| Divider range, lowest input frequency (GHz) | 1.150 | 1.075 | 1.038 | at most 2.8 | 1.650 | divider extracted | div_low |
+| Divider range, highest input frequency (GHz) | 7.200 | 5.775 | 4.162 | at least 3.6 | 0.562 | divider extracted | div_high |
+| Quadrature error, worst mismatch sample (deg) | 5.367 | – | – | at most 3 | -2.367 | divider extracted | quad_error (stretch) |
+| Reference spur at I, worst mismatch sample (dBc) | -61.9 | – | – | at most -42 | 19.9 | schematic, divider extracted | ref_spur |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.910 | 1.189 | 0.873 | at most 1.5 | 0.311 | estimate: schematic .noise and ISF, model | jitter |
+| Jitter of I, stretch limit (ps rms) | 0.910 | 1.189 | 0.873 | at most 1.2 | 0.011 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
+| Phase margin, worst lock point (deg) | 59.4 | 56.6 | 59.5 | at least 55 | 1.625 | model | phase_margin |
+| Least phase margin over the window (deg) | 59.0 | 56.5 | 57.7 | at least 55 | 1.482 | model | phase_margin_window |
+| Lock from reset, band search included (us) | 13.9 | 13.7 | 13.4 | at most 20 | 6.105 | model | lock_time |
+| Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | 0 | model | fmon_selftest |
+| Settling run, frequency error at tt (ppm) | 4.668 | – | – | at most 100 | 95.3 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
+| Power with four 200 fF loads, logic not included (mW) | 19.5 | – | – | at most 36 | 16.5 | schematic, divider extracted | power |
+| Switch at rest, STOP to first BYP edge (ns) | 13.5 | 13.6 | 13.4 | at most 25 | 11.4 | schematic | stop_bypass |
+| Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
+| Switch at rest, Q lines held low | 0.000 | 0.003 | 0.000 | at most 0.1 | 0.097 | schematic | stop_q_rest |
+| Logic bench failures | 0 | – | – | at most 0 | 0 | logic RTL | logic_bench |
+| Logic bench cases | 25 | – | – | at least 5 | 20 | logic RTL | logic_cases |
+| Unknown outputs after reset | 0 | – | – | at most 0 | 0 | logic RTL | logic_reset |
+| Logic flow, router and antenna violations | 0 | – | – | at most 0 | 0 | routed logic | flow_routed |
+| Logic flow, worst setup slack (ns) | 0.508 | – | – | at least 0 | 0.508 | routed logic | flow_setup |
+| Logic flow, worst hold slack (ns) | 0.116 | – | – | at least 0 | 0.116 | routed logic | flow_hold |
 
-The whole `.ci/run` on 60720c3 took 123 minutes on this machine's 8 cores: 97 for the spec
-check, with up to eight benches side by side, and 26 for the three faults. The VCO bench
-(about 20 minutes a corner and temperature end), the transistor loop (33 to 35 minutes of
-settling run and deck after 11 of characterisation) and the loss-of-reference bench at fast,
-which ran to its 60-minute time-out, were the longest runs. That is over CI's 120 minutes,
-and a machine of 2 cores would take far longer (`ci-time` on the pending list). With the
-bench's time-out at 35 minutes the spec check should end with the transistor loops, about
-ten minutes sooner, which still leaves the run close to 120 minutes here. Each transistor
-deck is over 30 minutes a corner when three run side by side with other benches, the case
-for the specification's two-run form, which is not built.
+<!-- end of results table -->
 
-Only `SIGNOFF PASS` on the last line of `signoff run` is signed off. The drawn divider's own
-run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC clean in the KLayout deck
-and in Magic's full rules, LVS matched, 9272 µm² against the specification's 15000 µm², and
-its planted fault caught by LVS. The run of `signoff/pitquad.toml` on 60720c3 ended on
-`SIGNOFF FAIL`, because the loss-of-reference rows gave no value at fast and were not yet on
-the pending list. They are on it now, with the bench's time-out cut from 60 to 35 minutes,
-so the release is expected to end on `SIGNOFF OPEN`. That has not been shown by a full run.
+In that run the spec check passed 26 of 34 items and ended on an error. Every row of the
+brief that gave a figure is met, as are the project's own rows, except vco_kvco_min
+(83 MHz/V at slow, 125 °C) and vco_kvco_max (352 MHz/V at fast, 125 °C), which stand on the
+pending list. At fast, two transistor decks with the logic in `d_cosim` did not finish: the
+loss-of-reference deck ran into its 30-minute time-out, and the ten-cycle run of the loop
+bench ran for over 70 CPU-minutes and was stopped. lor_flag, lor_pulse, lock_corners,
+model_agreement, loop_count and loop_correction therefore have no figure at fast, and they
+are on the pending list with that cause. The faults were still running when this was
+written, so that run has no final verdict. Only `SIGNOFF PASS` on the last line of
+`signoff run` is signed off, and this design is not signed off.
+
+The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
+clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
+caught by LVS.
 
 ## 3. Tools and set-up
 
