@@ -1217,8 +1217,5 @@ transistors within 13.2 % of the step.
 At fast the loop bench's ten-cycle run and the loss-of-reference deck do not finish on the
 regulated-reference VCO, and the CI time budget is not met.
 
-The transistor loop still runs with the logic's outputs tied, and the logic in ``d_cosim``
-acting during the loop is not built. The loss-of-reference bench gives no figure at fast,
-where its first deck did not finish within its time-out. The two-run form of the closed loop
-and clock gating of the logic are not built. These parts, and every row not yet met, are
-listed in ``signoff/pending`` and printed by every sign-off run.
+Phase realignment and clock gating of the logic are not built. These parts, and every row
+not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.
