@@ -1187,8 +1187,9 @@ figure below the table.
 
 .. include:: runtimes.rst
 
-The run of 2ab35f5 did not finish within this work, so the whole run's CPU-minutes and wall
-time are not measured. Its spec check took 6099 s of wall time on 8 cores. The VCO bench
+The whole run of 2ab35f5 took 312 CPU-minutes (18587 s user, 161 s system) and 1:48:50 of
+wall time on 8 cores, with plot jobs beside it at low priority. Its spec check took 6099 s
+and its three faults 382 s of wall time. The model bench prints no CPU time of its own. The VCO bench
 took about 12 CPU-minutes a temperature end against the 5 planned, and at fast the loop
 bench's ten-cycle run and the loss-of-reference deck stalled (the first was stopped after
 over 70 CPU-minutes, the second reached its 30-minute time-out), so the run is over the

@@ -80,8 +80,10 @@ pending list. At fast, two transistor decks with the logic in `d_cosim` did not 
 loss-of-reference deck ran into its 30-minute time-out, and the ten-cycle run of the loop
 bench ran for over 70 CPU-minutes and was stopped. lor_flag, lor_pulse, lock_corners,
 model_agreement, loop_count and loop_correction therefore have no figure at fast, and they
-are on the pending list with that cause. The faults were still running when this was
-written, so that run has no final verdict. Only `SIGNOFF PASS` on the last line of
+are on the pending list with that cause. All three faults were caught, the bank slip by lock_time on
+the model bench, and the run ended on `SIGNOFF FAIL` because of the figures missing at fast.
+It took 312 CPU-minutes and 1:48:50 of wall time (with plot jobs beside it at low priority),
+including the stalled run and the time-out. Only `SIGNOFF PASS` on the last line of
 `signoff run` is signed off, and this design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
