@@ -71,7 +71,8 @@ def settled_at(ramps, where, span=FIT_SPAN):
         if near.sum() < 3 or np.ptp(volts[near]) < span / 2:
             raise measure.MeasureError(f"too few periods near {where:.3f} V (measured {volts.min():.3f} to {volts.max():.3f} V)")
         columns.append((volts[near], frequency[near]))
-    if len(ramps) < 2:
+    directions = {np.sign(part[0][-1] - part[0][0]) for part in columns}
+    if len(ramps) < 2 or not {-1.0, 1.0} <= directions:
         raise measure.MeasureError("a settled reading needs ramps both ways")
     weights = np.concatenate([np.full(part[0].size, 1 / part[0].size) for part in columns])
     volts, frequency = (np.concatenate(part) for part in zip(*columns))

@@ -345,6 +345,12 @@ def test_settled_at_cancels_an_opposite_lag():
         assert vco.settled_at([down, up], where) == pytest.approx(settled(where), abs=2e3)
 
 
+def test_settled_at_two_ramps_the_same_way_fail():
+    up = lagged_ramp(0.41, 1.39, lambda volts: 0.08 + 0 * volts)
+    with pytest.raises(MeasureError):
+        vco.settled_at([up, up], 0.9)
+
+
 def test_settled_at_weighs_each_ramp_alike():
     # the down ramp is three times as fast, so it has a third of the periods
     up = lagged_ramp(0.41, 1.39, lambda volts: 0.02 + 0 * volts)
