@@ -73,8 +73,8 @@ corner that gave no figure.
 
 <!-- end of results table -->
 
-In that run the spec check passed 26 of 34 items and ended on an error. Every row of the
-brief that gave a figure is met, as are the project's own rows, except vco_kvco_min
+In that run the spec check passed 26 of 34 items and ended on an error. Every binding row of the
+specification that gave a figure is met, as are the project's own rows, except vco_kvco_min
 (83 MHz/V at slow, 125 °C) and vco_kvco_max (352 MHz/V at fast, 125 °C), which stand on the
 pending list. At fast, two transistor decks with the logic in `d_cosim` did not finish: the
 loss-of-reference deck ran into its 30-minute time-out, and the ten-cycle run of the loop
