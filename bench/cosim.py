@@ -37,6 +37,16 @@ CLEAR_WIDTH = 1e-9
 # output resistance instead.
 OUTPUT_OHMS = 1e3
 
+# With the regulated VCO references source stepping fails on the whole top level at
+# fast under the sign-off's ngspice settings, and the default fallback, a 10 us
+# transient at 100 ns steps, ran for over 30 minutes. A 5 ns fallback at 100 ps steps
+# found the point in 12 s, and the loss-of-reference run at fast from it matched a run
+# from source stepping within 15 ps on every edge. Gmin stepping is left out: after
+# the fallback it failed again and sent the loop's deck back to the fallback until
+# ngspice gave up.
+OPERATING_POINT = "optran 1 0 1 100p 5n 0"
+
+
 # The RTL's flops switch on their clock edge. REF's toggle would then change
 # exactly at the feedback edges that sample it in lock, and the bridges'
 # time-step jitter would pick the order. REF enters 300 ps late, as the

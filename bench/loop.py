@@ -19,7 +19,6 @@ while designing only.
 
 import argparse
 import os
-import resource
 import subprocess
 import sys
 import time
@@ -30,7 +29,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import characterise, cosim, measure  # noqa: E402
-from bench.deck import ERROR, ROOT, BenchError, Deck, values  # noqa: E402
+from bench.deck import ERROR, ROOT, BenchError, Deck, cpu_minutes, values  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model.design import BANDS, DIVIDE, F_REF, WINDOW  # noqa: E402,F401
@@ -144,7 +143,7 @@ def run_paused(deck, name, body, pause, plan, saved):
     marker = "pause_written"
     process = subprocess.Popen(["ngspice", "-p", path.name], cwd=deck.folder, env=deck.environment,
                                stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    lines, start = [], f"set xtrtol={XTRTOL}\nrun"
+    lines, start = [], f"set xtrtol={XTRTOL}\n{cosim.OPERATING_POINT}\nrun"
     try:
         while True:
             process.stdin.write(f"stop when time = {pause:.6e}\n{start}\nwrdata {name}_pause.txt v(fb)\necho {marker}\n")
@@ -174,12 +173,6 @@ def run_paused(deck, name, body, pause, plan, saved):
     if process.returncode or found:
         raise BenchError(f"{name}: ngspice failed ({found[0] if found else process.returncode}); see {deck.folder / name}.log")
     return cosim.check(log)
-
-
-def cpu_minutes():
-    """CPU time of the finished child processes so far, user and system (min)."""
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 # ------------------------------------------------------------------------------
@@ -724,6 +717,7 @@ def main():
         amp = data["amp_code"]
     characterised = cpu_minutes()
     if args.bench == "model":
+        print(f"cpu_minutes = {characterised:.2f}")
         return 0
 
     # preset from the model's lock point at 100 MHz
@@ -780,6 +774,7 @@ def main():
         print(f"{name} = {value:.6g}")
     print(f"ten_cpu_minutes = {cpu_minutes() - before:.2f}")
     print(f"characterise_cpu_minutes = {characterised:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

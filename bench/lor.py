@@ -106,6 +106,7 @@ Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * The XSPICE devices would cut trtol to 1 for the whole deck; 7 is the transistor
 * loop's own, and the bridges' delays are set, not found by the time step.
 set xtrtol=7
+{cosim.OPERATING_POINT}
 stop when v(finished) > {vdd / 2}
 run
 wrdata lor.txt {save}

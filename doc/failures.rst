@@ -629,3 +629,15 @@ transistor loop follow the table.
   lock error at the stop is at most 70 ps (slow).
 - ``stop when v(finished)`` found no vector when ``.save`` did not list it, and the run went
   on to its bound. The saved list now holds it.
+- On the regulated VCO references the lor deck at fast ran into its 30-minute time-out and
+  the loop bench's ten-cycle run at fast ran over 70 CPU-minutes (sign-off run of 2ab35f5),
+  where both took 3 to 4 CPU-minutes before. Under the sign-off's ngspice settings source
+  stepping now fails on the whole top level at fast, and ngspice falls back to its default
+  transient operating point, 10 µs at 100 ns steps, in which the tank oscillates. The same
+  deck with ngspice's plain settings converged by source stepping, so the point is marginal
+  rather than missing. Both decks now set a 5 ns fallback at 100 ps steps (``optran``): it
+  found the point in 12 s, and the lor run at fast from it took 3.0 CPU-minutes and matched
+  the run from source stepping within 15 ps on every REF, FB and OIP edge and on the flag.
+  In the loop's deck gmin stepping, tried first, failed again after the fallback and sent
+  ngspice back to it until it stopped on too many iterations, so gmin stepping is left out
+  of both decks.
