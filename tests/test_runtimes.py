@@ -45,6 +45,7 @@ def test_folder_and_faults(tmp_path):
     assert found["fault bank"]["model"] == {"tt": 4.5}
     text = runtimes.render(found, "run")
     assert "tt_temp_-40" in text and "11.5" in text
+    assert "slow 4.0, tt 3.0" in text
 
 
 def test_missing_folder_fails(tmp_path):
