@@ -382,6 +382,20 @@ def frequency_drift(fb_edges, periods=4):
     return float(change * 1e6 / ((late.mean() - early.mean()) * 1e9))
 
 
+def top_level(vdd, logic, vctrl):
+    """The whole top level with the logic, its phase lines loaded and the tank kicked."""
+    return f"""Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
+{cosim.lines(vdd, *logic)}
+* phase lines, 200 fF each
+Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+{characterise.tank_kick("xtop.")}
+.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}"""
+
+
 def loop_body(vdd, logic, vctrl, fastest, stop, save, cleared=True):
     step = 1 / (STEPS_PER_CYCLE * fastest)
     return f"""
@@ -394,16 +408,7 @@ Rref    ref_src ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
-Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
-{cosim.lines(vdd, *logic)}
-* phase lines, 200 fF each
-Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-{characterise.tank_kick("xtop.")}
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}
+{top_level(vdd, logic, vctrl)}
 {pfd_cleared(vdd) if cleared else ""}
 .options method=trap
 .options klu

@@ -85,16 +85,7 @@ Rref    ref_bench ref 100
 Vbyp    byp_src 0 pulse(0 {vdd} 3.3n 100p 100p {0.5 / F_BYP - 100e-12} {1 / F_BYP})
 Rbyp    byp_src byp 100
 
-Xtop    vdd 0 ref byp en pump_en pin sel stop b3 b2 b1 b0 a2 a1 a0 fb ok oip oin oqp oqn up dn pitquad
-{cosim.lines(vdd, *logic)}
-* phase lines, 200 fF each
-Xl_ip   oip 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_in   oin 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_qp   oqp 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-Xl_qn   oqn 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-{characterise.tank_kick("xtop.")}
-.ic v(xtop.vctrl)={vctrl} v(xtop.xlpf.nz)={vctrl}
+{loop.top_level(vdd, logic, vctrl)}
 {loop.pfd_cleared(vdd)}
 * Gmin stepping fails on this deck. Source stepping alone reached the same
 * operating point at fast in a quarter of the time.
