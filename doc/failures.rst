@@ -354,6 +354,86 @@ swapped from behavioural models to transistors.
   band 15, the lowest, whose curve at 125 °C reaches 3.12 GHz only below the window. It read
   local gains of 113 to 362 MHz/V and pushing of -30.6 MHz/V there. The other four corner
   and temperature ends were not run.
+- The regulated-reference VCO was timed at four corner and temperature ends with plain runs
+  of the bench on a machine that other runs shared (schematic, two ngspice runs at once at
+  fast, -40 °C and one at a time at the other three ends). The following table gives each
+  ngspice run's wall time in seconds. These add up to the bench's CPU time within 1 %.
+
+  ==================  ==========  ==========  ==========  ==========
+  Run                 fast, -40   slow, -40   slow, 125   fast, 125
+  ==================  ==========  ==========  ==========  ==========
+  tail codes          27.5        21.7        22.6        23.5
+  quadrature          138.1       154.0       122.4       136.0
+  bands               451.8       414.9       406.6       456.7
+  other end           103.9       94.1        102.5       103.9
+  lower supply        41.8        41.2        38.1        41.1
+  upper supply        45.9        36.3        34.3        36.9
+  CPU-minutes         13.50       12.72       12.12       13.31
+  ==================  ==========  ==========  ==========  ==========
+
+  Every run steps at its 6 ps limit (223,525 points for the 1.34 µs band run), so the time
+  is the simulated time times the cost of a step.
+- Ramps of 15 ns and holds of 12 ns were tried on the band run at fast, -40 °C. It took
+  258 s against 452 s, and the frequency fell by 8 to 15 MHz between 1.05 and 1.35 V in every
+  band, because the gates lag further on the faster ramp and the two-way mean cancels only
+  part of that. The following table compares the band figures. The most local gain fell by
+  10.5 %, so the ramps were kept at 30 ns.
+
+  ==================  ==========  ==========
+  Figure              30 ns       15 ns
+  ==================  ==========  ==========
+  f_low_ghz           2.9965      2.9974
+  f_high_ghz          3.7159      3.7040
+  overlap_min_pct     80.3        78.3
+  kvco_min_mhz_v      115.9       109.3
+  kvco_max_mhz_v      314.5       281.5
+  switch_node_min_v   1.454       1.466
+  ==================  ==========  ==========
+
+- The same runs show a ripple of up to 56 MHz/V (13 to 18 MHz/V rms) that the reading itself
+  puts on the local gains, from errors of up to 1.7 MHz at the grid points. At 0.95 V in band 0 (fast, -40 °C, 30 ns) the up ramp reads 3.606 GHz and
+  the down ramp 3.627 GHz. The quadratic through both ramps' periods tilts with the share of
+  each ramp's periods on either side of the grid point, which changes from one point to the
+  next, so band 0's gains read 177, 190, 258, 207 and 256 MHz/V over its first five steps.
+  A quadratic through each ramp alone, the two values at the point then averaged, reads 193,
+  207, 219, 227 and 233 MHz/V there. The following table gives the least and most local gain
+  both ways from the same waveforms. The bench keeps the joint fit for now, because the
+  change moves these rows by 3 to 12 %.
+
+  ==================  ============  ============
+  Run                 joint fit     each ramp
+  ==================  ============  ============
+  fast, -40, 30 ns    115.9, 314.5  129.4, 287.2
+  slow, -40, 30 ns    113.0, 254.0  120.4, 232.7
+  slow, 125, 30 ns    83.5, 313.3   85.8, 303.9
+  fast, 125, 30 ns    96.2, 371.9   103.1, 341.9
+  fast, -40, 15 ns    109.3, 281.5  125.0, 255.1
+  ==================  ============  ============
+
+- The supply runs' 100 ns lead-in was read again from the two 108 ns waveforms at fast,
+  -40 °C, with each 8 ns window started earlier. The following table gives the pushing that
+  each start reads. The figure still falls by about 0.3 MHz/V every 10 ns at 100 ns, so the
+  lead-in was kept.
+
+  ==================  ======  ======  ======  ======  ======
+  Window start (ns)   60      70      80      90      100
+  ==================  ======  ======  ======  ======  ======
+  pushing (MHz/V)     -26.75  -26.30  -25.95  -25.65  -25.33
+  ==================  ======  ======  ======  ======  ======
+
+- On the first 60 ns of the band deck at fast, -40 °C, ngspice took 22.5 s with its default
+  solver, at 3.5 Newton iterations a step and 71 % of the time in the device loads. KLU took
+  22.6 s. Device bypass took 19.3 s and moved the frequency from 40 to 60 ns by -1.5 MHz, and
+  10 fF on each divider output in place of the converters took 19.7 s and moved it by
+  +1.0 MHz. Neither was kept. Bypass changes the figures, and the divider's own load belongs
+  in the deck.
+- A 12 ns rest at the top of each ramp was then tried with the same 15 ns ramps and 12 ns
+  holds, so that the down ramp starts from settled gates as the up ramp does. The band run
+  took 302 s. Read a ramp at a time, its curves lie within 3 MHz of the 30 ns run's at every
+  grid point of bands 0, 4, 8, 11 and 15, where the 15 ns run without the rest was up to
+  14 MHz low. Its gains read 127.2 to 271.5 MHz/V that way, against 129.4 to 287.2 for the
+  30 ns run, and 48.0 to 355.0 with the joint fit. It was not kept, because it moves the
+  rows' figures by 10 to 14 % with the change of fit and by up to 5.5 % without it.
 
 
 2. Closed loop
