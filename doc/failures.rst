@@ -436,6 +436,41 @@ swapped from behavioural models to transistors.
   rows' figures by 10 to 14 % with the change of fit and by up to 5.5 % without it.
 
 
+1.8 VCO bench with longer waits
+-------------------------------
+
+The check that longer waits and ramps move the VCO bench's figures by under 5 % was run
+again at fast, -40 °C, on the band run alone (schematic, plain runs). With four times
+longer waits and ramps the band run stopped on 'Timestep too small' at 3.12 µs, the same
+time as the earlier run at slow, -40 °C, and with twice longer ones at 2.52 µs, after 17
+and 15 minutes. Both stops fall where a down ramp ends and B0 steps, with the step cut to
+7.5e-24 s on the branch of the A0 source. The stop at 3.12 µs is the step from band 12 to
+band 13, not the MSB's. Taking out VCTRL's repeated top points did not help. Moving every
+bank step 5 ps after VCTRL's corner let the run with twice the waits through, in 15.1
+CPU-minutes. The bench itself still steps the bank on VCTRL's corner.
+
+The following table compares that run with the bench's own waits at fast, -40 °C.
+
+==================  ==========  ==========  ==========
+Figure              1 x         2 x         change
+==================  ==========  ==========  ==========
+f_low_ghz           2.9965      2.9943      -0.07 %
+f_high_ghz          3.7159      3.7268      +0.29 %
+overlap_min_pct     80.3        81.5        +1.5 %
+kvco_min_mhz_v      115.9       134.0       +15.6 %
+kvco_max_mhz_v      314.5       330.2       +5.0 %
+switch_node_min_v   1.454       1.449       -0.4 %
+==================  ==========  ==========  ==========
+
+The local gains miss the 5 % bound at twice the waits already. Read a ramp at a time they
+are 129.4 to 287.2 MHz/V and 132.1 to 317.3 MHz/V. The curves rose by 8 to 11.5 MHz at 1.2
+to 1.35 V and fell by up to 2 MHz at 0.45 V, against a fall of up to 14 MHz with 15 ns
+ramps. The drag that the two-way mean leaves thus falls about in step with the ramp rate,
+and the 30 ns bench reads the top of the window some 15 to 20 MHz low. The other corner
+and temperature ends, four times the waits, and the hold, pushing and quadrature rows were
+not run.
+
+
 2. Closed loop
 ==============
 
