@@ -310,55 +310,55 @@ processes.
      - settling, ten cycles
      - yes, yes
      - yes, yes
-     - –
+     - yes, yes
      - 
    * - Lead-in, and the drift at its end (ns, ppm/ns)
      - ten cycles
      - 140, 2.4
      - 150, 2.5
-     - –
+     - 130, 2.8
      - 
    * - Reference against 100 MHz, from the lead-in's feedback (ppm)
      - ten cycles
      - -259
-     - -1286
-     - –
+     - -1287
+     - 1342
      - 
    * - Phase error at the step and at the tenth reference edge (ps)
      - ten cycles
-     - 502.1, -46.5
-     - 498.1, -46.5
-     - –
+     - 503.2, -45.8
+     - 498.2, -46.5
+     - 505.1, -12.7
      - 
    * - Count error (edges)
      - ten cycles
      - 0
      - 0
-     - –
+     - 0
      - 0 (loop_count)
    * - Sign of the correction
      - ten cycles
      - 1
      - 1
-     - –
+     - 1
      - 1 (loop_correction)
    * - Model against transistors over the ten cycles (% of the step)
      - ten cycles and model
-     - 12.9
+     - 12.6
      - 8.8
-     - –
+     - 8.6
      - at most 20 (model_agreement)
    * - Power of the analog blocks, four 200 fF loads (mW)
      - ten cycles
      - 19.5
      - 18.9
-     - –
+     - 20.8
      - at most 36 at tt (power)
-   * - CPU time: characterisation, settling run, ten cycles (min)
+   * - CPU time: characterisation, settling run, ten cycles, whole bench (min)
      - all
-     - 4.2, 0.7, 5.7
-     - 4.2, 0.7, 5.6
-     - –
+     - 4.2, 0.8, 4.9, 9.9
+     - 4.0, 0.8, 5.1, 9.8
+     - 4.5, 0.7, 5.2, 10.4
      - 
 
 The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
@@ -372,8 +372,8 @@ whole transistor top level with the logic acting, from the preset with the feedb
 500 ps behind a 100 MHz reference after the same lead-in, until the model's settling time
 and a quarter more plus 25 reference periods have passed, and draws
 ``doc/plots/lock_tt.png``. The following table gives its figures at tt, from one run on
-commit 2ab35f5 (the circuits and benches of the sign-off run named in the README, with the
-divider's schematic as every make target uses), with the model's parameters from its own
+commit 2ab35f5 (the circuits of the sign-off run named in the README, with the divider's
+schematic as every make target uses), with the model's parameters from its own
 characterisation. It
 was not run at slow or fast.
 
@@ -464,32 +464,32 @@ its figures from the sign-off run named in the README.
    * - Band, tail code, VCTRL preset (V)
      - 6, 100, 0.911
      - 3, 110, 0.867
-     - –
+     - 10, 011, 0.997
      - 
    * - First missing REF edge to the flag (FB periods)
      - 6.12
      - 6.13
-     - –
+     - 6.12
      - at most 8
    * - First missing REF edge to SEL (FB periods)
      - 8.55
      - 8.54
-     - –
+     - 8.57
      - 
    * - Shortest high or low phase of OIP or OIN (ps)
      - 299
      - 298
-     - –
+     - 304
      - at least 270
    * - Lock error at the stop (ps)
      - 33
      - 13
-     - –
+     - 42
      - 
    * - CPU time: lock point decks, whole run (min)
-     - 1.0, 4.7
-     - 1.0, 4.3
-     - –
+     - 1.1, 4.6
+     - 1.0, 4.5
+     - 1.3, 4.8
      - 
 
 The flag comes from the loss-of-reference detector three feedback cycles after the last
@@ -1137,9 +1137,11 @@ derived for these runs from the sequencer's timing and the calibration target.
 =============
 
 CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
-system time), which is what a machine of 2 cores completes inside CI's 120 minutes. The
-following table gives the plan by bench, corner and fault against which the benches were
-cut.
+system time), which is what a machine of 2 cores completes inside CI's 120 minutes, and
+within 45 minutes on 8 cores. The following table gives the plan by bench, corner and fault
+against which the benches were cut, and what each part took in the whole run of a4e843f on
+a clean clone (8 cores, nothing else running). The first line is the whole run's time less
+the benches' own.
 
 .. list-table::
    :header-rows: 1
@@ -1147,53 +1149,72 @@ cut.
    * - Part
      - Runs
      - Planned CPU-minutes
-   * - pytest, layout and the divider's own sign-off
+     - Measured CPU-minutes
+   * - pytest, layout, the divider's own sign-off and the switch deck
      - 1
      - 2
+     - 6.2
    * - vco
      - 6 corner and temperature ends
      - 30
+     - 118.7
    * - div
      - 3 corners and 10 mismatch samples
      - 17
+     - 24.0
    * - spur
      - 10 mismatch samples
      - 17
+     - 22.5
    * - model
      - 3
      - 12
+     - 14.7
    * - loop (characterisation, settling run, ten cycles)
      - 3
      - 24
+     - 30.1
    * - lor
      - 3
      - 10
+     - 13.9
    * - noise
      - 3
      - 9
+     - 12.0
    * - logic and flow
      - 2
      - 10
-   * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench each), lock_without_phase_test (logic bench)
+     - 10.1
+   * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench at each corner), lock_without_phase_test (logic bench)
      - 7
      - 25
+     - 25.0
    * - total
      -
      - 156
+     - 277.2
 
-The following table gives what each bench printed of its own CPU time in the sign-off run
-named in the README. The switch deck prints no time and is counted only in the whole run's
-figure below the table.
+The following table gives what each bench printed of its own CPU time in that run, by run.
 
 .. include:: runtimes.rst
 
-The whole run of 2ab35f5 took 312 CPU-minutes (18587 s user, 161 s system) and 1:48:50 of
-wall time on 8 cores, with plot jobs beside it at low priority. Its spec check took 6099 s
-and its three faults 382 s of wall time. The model bench prints no CPU time of its own. The VCO bench
-took about 12 CPU-minutes a temperature end against the 5 planned, and at fast the loop
-bench's ten-cycle run and the loss-of-reference deck stalled (the first was stopped after
-over 70 CPU-minutes, the second reached its 30-minute time-out), so the run is over the
-budget. This is ``ci-time`` on the pending list.
+The whole run took 277 CPU-minutes (16463 s user, 168 s system) and 41:32 of wall time. Its
+spec check took 2001 s and its three faults 413 s of wall time. The wall time meets the 45
+minutes, and the CPU time is over the 180 CPU-minutes by 97, so ``ci-time`` stays on the
+pending list. The VCO bench alone is over its plan by 89. Its band run, every band ramped up
+and down over the window at 50 steps a cycle with the extracted divider as its load, takes
+about half of each run. Plain runs of the bench on the divider's schematic took 12.1 to 13.5
+CPU-minutes an end. Every other part is within 7 CPU-minutes of its plan.
+
+Two changes would bring the run near the budget without easing a row. The first is a
+cheaper reading of the local gain: 15 ns ramps with a 12 ns rest at the top cut the band
+run by a third, but the reading must then be taken one ramp at a time, and the check with
+longer ramps shows that the present reading itself moves by up to 15.6 % (doc/failures.rst,
+section 1.8), so the method is reworked before it is made cheaper. At 5 CPU-minutes an end
+the run would take about 188 CPU-minutes. The second is a characterisation shared by the
+model and loop benches at each corner, which repeat the same amplitude, band, ramp, pump and
+filter runs (about 4.3 CPU-minutes a corner), for about 175 in all.
 
 16. Plots
 =========
@@ -1205,7 +1226,7 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
 ``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
 divider's schematic without wire loads, not its extraction. Every plot was drawn on commit
-2ab35f5, the commit of the sign-off run. In that lock transient the model follows the
+2ab35f5, whose circuits are those of the sign-off run. In that lock transient the model follows the
 transistors within 13.2 % of the step.
 
 .. image:: plots/tuning_tt.png
@@ -1215,8 +1236,6 @@ transistors within 13.2 % of the step.
 17. Not yet built
 =================
 
-At fast the loop bench's ten-cycle run and the loss-of-reference deck do not finish on the
-regulated-reference VCO, and the CI time budget is not met.
-
-Phase realignment and clock gating of the logic are not built. These parts, and every row
-not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.
+The CI time budget is not met: the whole run takes 277 CPU-minutes against 180 (section
+15). Phase realignment and clock gating of the logic are not built. These parts, and every
+row not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.

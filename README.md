@@ -29,7 +29,7 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
-`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit 2ab35f5.
+`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit a4e843f.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
 real-number models fitted to block simulations of the same bench at that corner. The VCO
@@ -60,7 +60,13 @@ corner that gave no figure.
 | Lock from reset, band search included (us) | 13.9 | 13.7 | 13.4 | at most 20 | 6.105 | model | lock_time |
 | Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | 0 | model | fmon_selftest |
 | Settling run, frequency error at tt (ppm) | 4.668 | – | – | at most 100 | 95.3 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
+| Settling run, frequency error (ppm) | 4.668 | 6.538 | 10.8 | at most 100 | 89.2 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
+| Ten cycles, feedback edge count error | 0 | 0 | 0 | at most 0 | 0 | schematic, divider extracted, logic in d_cosim | loop_count |
+| Ten cycles, sign of the correction | 1 | 1 | 1 | at least 1 | 0 | schematic, divider extracted, logic in d_cosim | loop_correction |
+| Model against transistors after the step (% of the step) | 12.6 | 8.850 | 8.557 | at most 20 | 7.362 | model and schematic, divider extracted | model_agreement |
 | Power with four 200 fF loads, logic not included (mW) | 19.5 | – | – | at most 36 | 16.5 | schematic, divider extracted | power |
+| Loss of reference, missing edge to flag (FB periods) | 6.117 | 6.126 | 6.117 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
+| Loss of reference, shortest I phase (ps) | 299.1 | 298.0 | 303.5 | at least 270 | 28.0 | schematic, divider extracted, logic in d_cosim | lor_pulse |
 | Switch at rest, STOP to first BYP edge (ns) | 13.5 | 13.6 | 13.4 | at most 25 | 11.4 | schematic | stop_bypass |
 | Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
 | Switch at rest, Q lines held low | 0.000 | 0.003 | 0.000 | at most 0.1 | 0.097 | schematic | stop_q_rest |
@@ -73,18 +79,17 @@ corner that gave no figure.
 
 <!-- end of results table -->
 
-In that run the spec check passed 26 of 34 items and ended on an error. Every binding row of the
-specification that gave a figure is met, as are the project's own rows, except vco_kvco_min
-(83 MHz/V at slow, 125 °C) and vco_kvco_max (352 MHz/V at fast, 125 °C), which stand on the
-pending list. At fast, two transistor decks with the logic in `d_cosim` did not finish: the
-loss-of-reference deck ran into its 30-minute time-out, and the ten-cycle run of the loop
-bench ran for over 70 CPU-minutes and was stopped. lor_flag, lor_pulse, lock_corners,
-model_agreement, loop_count and loop_correction therefore have no figure at fast, and they
-are on the pending list with that cause. All three faults were caught, the bank slip by lock_time on
-the model bench, and the run ended on `SIGNOFF FAIL` because of the figures missing at fast.
-It took 312 CPU-minutes and 1:48:50 of wall time (with plot jobs beside it at low priority),
-including the stalled run and the time-out. Only `SIGNOFF PASS` on the last line of
-`signoff run` is signed off, and this design is not signed off.
+In that run the spec check passed 32 of its 34 items. Every binding row of the
+specification gave all its figures and is met, except vco_kvco_min (83 MHz/V at
+slow, 125 °C) and vco_kvco_max (352 MHz/V at fast, 125 °C), which stand on the pending list
+with three recorded attempts. The project's own rows are met, and the stretch row
+quad_error is missed (5.4° at tt, sample 9). All three faults were caught, the bank slip by
+lock_time on the model bench. The run ended on `SIGNOFF OPEN`, because everything that
+failed is on the pending list. It took 277 CPU-minutes (16463 s user, 168 s system) and
+41:32 of wall time on 8 cores. That is within the 45 minutes but over the 180 CPU-minutes of
+the CI budget, and 119 of them were in the VCO bench, so `ci-time` stays pending. Only
+`SIGNOFF PASS` on the last line of `signoff run` is signed off, and this design is not
+signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
 clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
