@@ -1204,8 +1204,10 @@ spec check took 2001 s and its three faults 413 s of wall time. The wall time me
 minutes, and the CPU time is over the 180 CPU-minutes by 97, so ``ci-time`` stays on the
 pending list. The VCO bench alone is over its plan by 89. Its band run, every band ramped up
 and down over the window at 50 steps a cycle with the extracted divider as its load, takes
-about half of each run. Plain runs of the bench on the divider's schematic took 12.1 to 13.5
-CPU-minutes an end. Every other part is within 7 CPU-minutes of its plan.
+about half of each run. The six ends run at once in the sign-off, and the load inflates
+their CPU time: ``signoff sim`` of the bench alone at fast, -40 °C on an idle machine took
+14.95 CPU-minutes against 20.24 in the whole run (band run 518 against 826 s of wall time).
+Every other part is within 7 CPU-minutes of its plan.
 
 Two changes would bring the run near the budget without easing a row. The first is a
 cheaper reading of the local gain: 15 ns ramps with a 12 ns rest at the top cut the band
