@@ -397,8 +397,8 @@ swapped from behavioural models to transistors.
   next, so band 0's gains read 177, 190, 258, 207 and 256 MHz/V over its first five steps.
   A quadratic through each ramp alone, the two values at the point then averaged, reads 193,
   207, 219, 227 and 233 MHz/V there. The following table gives the least and most local gain
-  both ways from the same waveforms. The bench keeps the joint fit for now, because the
-  change moves these rows by 3 to 12 %.
+  both ways from the same waveforms. The bench still reads the joint fit, because the
+  per-ramp reading moves these rows by 3 to 12 % and was compared only at these four ends.
 
   ==================  ============  ============
   Run                 joint fit     each ramp
