@@ -109,15 +109,8 @@ XCvlp    OUTP   glp    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 XCvln    OUTN   gln    sky130_fd_pr__cap_mim_m3_1   w=36    l=36
 
 * gate bias, 5 kohm
-* 5 kohm on 2.6 pF and the varactor is a time constant near 14 ns. At slow,
-* 125 C, A = 110 the references are within 1 mV 39 ns after the swing at
-* start-up and before it at a 1000 to 0111 step, and the gates 117 ns after
-* the start (93 ns after the swing) and 24 ns after the swing at the step
-* (vco_refs settle deck). Against
-* 20 kohm the gate noise corner moves up about four times, to near 10 MHz,
-* and the swing at slow, 125 C, A = 110, bank 1000 was 0.807 against 0.841 V
-* with the earlier references.
-* The gate resistors are res_high_po for the reason given below.
+* 5 kohm on 2.6 pF and the varactor settles a gate in about 15 ns. res_high_po,
+* because res_xhigh_po's voltage coefficient gave a second operating point.
 XRvhp    ghp    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 XRvhn    ghn    vhigh  VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
 XRvlp    glp    vlow   VSS    sky130_fd_pr__res_high_po    w=0.35  l=4.1
@@ -133,21 +126,11 @@ Cw_gln   gln    VSS    3f
 * varactor gate reference
 * ------------------------------------------------------------------------------
 * The local beta multiplier's current rises about 1.7 times from -40 to
-* 125 C. Two regulated buffers turn it into the gate levels and drive the
-* gate resistors, so the levels follow neither VDD nor the swing. vhigh is
-* held nearly flat over temperature, because the tank drifts little on its
-* own: with vhigh and vlow forced to their -40 C values the tank at fast,
-* band 12, A = 011, VCTRL 0.95 V falls only 19 MHz from -40 to 125 C, and
-* with the earlier references, which rose 0.31 to 0.46 V, it fell 104 MHz
-* (vco_refs drift deck). Every resistor inside their loops is res_high_po:
-* res_xhigh_po's voltage coefficient let the operating point run off to
-* -13 kV there, and short res_xhigh_po gate resistors gave a second operating
-* point near -100 V. On the VCO bench (schematic) bank_hold reads 153 and
-* 74 mV at fast, 280 mV at tt, -40 C and 296 mV at slow, 125 C, and pushing
-* at the lock point for 3.2 GHz -16.8 and -44.1 MHz/V at fast (-40 and
-* 125 C), -12.2 at tt, -40 C and -40.0 at slow, 125 C. At slow, -40 C in
-* band 5, A = 111, VCTRL 0.9 V it is +11.0 MHz/V, and that run starts the
-* VCO at 1.62 V (vco_refs push deck).
+* 125 C. Two regulated buffers turn it into the gate levels, so the levels
+* follow neither VDD nor the swing. vhigh is held nearly flat over
+* temperature, because the tank drifts little on its own. Every resistor
+* inside their loops is res_high_po, because res_xhigh_po's voltage
+* coefficient let the operating point run off to kilovolts.
 XMbp1    bn     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbp2    bp     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=80   l=8     nf=8   ad=23.2  as=23.2  pd=164.6  ps=164.6
 XMbn1    bn     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=16   l=8            ad=4.64  as=4.64  pd=33.16  ps=33.16
@@ -168,20 +151,31 @@ XMpdp    bp     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15 
 XMpdn    bn     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
 * vhigh
-* The buffer drives 38 to 79 uA into a string and two stacked lvt diodes.
-* The stack's Vgs falls 0.20 to 0.22 V from -40 to 125 C and offsets the
-* string's rising share, so vhigh is 1.35 and 1.33 V at slow, 1.35 and
-* 1.35 V at tt, 1.35 and 1.42 V at fast (-40 and 125 C, vco_refs references
-* deck). The diodes are wide so that they sit near weak inversion, where
-* their Vgs falls fastest. vhigh must stay near 1.3 V or above when hot: at
-* 1.14 V the upper group's gates reach inversion on the swing and the bands
-* fold above about 1.2 V at fast, 125 C (local gain down to -117 MHz/V).
-* The loop holds the string's tap at a replica of its lower part at a
-* quarter of the current.
+* The buffer drives 38 to 79 uA into a string and two stacked lvt diodes,
+* whose falling Vgs offsets the string's rising share over temperature. The
+* diodes are wide so that they sit near weak inversion. vhigh must stay near
+* 1.3 V or above when hot, or the upper group's gates reach inversion on the
+* swing and the bands fold at fast, 125 C. The loop holds the string's tap at
+* a replica of its lower part at a quarter of the current.
 XRh1     vhigh  th     VSS    sky130_fd_pr__res_high_po    w=1.41  l=14.4
 XRh2     th     vdiode VSS    sky130_fd_pr__res_high_po    w=1.41  l=19.35
 XMbd1    vdiode vdiode vd2    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
 XMbd2    vd2    vd2    VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=400  l=1     nf=8   ad=116   as=116   pd=801.2  ps=801.2
+
+* Carries th to vhigh above about 1 MHz, so the amplifier's noise reaches
+* vhigh at unity there instead of through the string's ratio.
+XCh1     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh2     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh3     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh4     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh5     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh6     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh7     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh8     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh9     vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh10    vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh11    vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCh12    vhigh  th     sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
 * replica
 XMbr     thr    bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=88   l=8     nf=11  ad=25.5  as=25.5  pd=181.4  ps=181.4
@@ -190,12 +184,26 @@ XMbdr1   vdr    vdr    vdr2   VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1    
 XMbdr2   vdr2   vdr2   VSS    VSS    sky130_fd_pr__nfet_01v8_lvt  w=100  l=1     nf=2   ad=29    as=29    pd=201.2  ps=201.2
 XCfh     thr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
-* amplifier, 20 uA tail
-XMht     hs     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=32   l=8     nf=2   ad=9.28  as=9.28  pd=66.32  ps=66.32
-XMh1     hd     th     hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMh2     hx     thr    hs     VSS    sky130_fd_pr__nfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMh3     hd     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
-XMh4     hx     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=4    l=1            ad=1.16  as=1.16  pd=8.58   ps=8.58
+* target filter, near 10 kHz
+* No gate charge reaches the target, so a slow filter here costs no settling.
+XRth     thr    thf    VSS    sky130_fd_pr__res_high_po    w=0.35  l=450
+XCth1    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth2    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth3    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth4    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth5    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth6    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth7    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCth8    thf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+* amplifier, 160 uA tail
+* The wide pair and large tail are for thermal noise, and the loads are wide
+* so that the pair keeps about 0.2 V at slow, -40 C.
+XMht     hs     bn     VSS    VSS    sky130_fd_pr__nfet_01v8      w=256  l=8     nf=16  ad=74.24 as=74.24 pd=521.3  ps=521.3
+XMh1     hd     th     hs     VSS    sky130_fd_pr__nfet_01v8_lvt  w=160  l=2     nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMh2     hx     thf    hs     VSS    sky130_fd_pr__nfet_01v8_lvt  w=160  l=2     nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
+XMh3     hd     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=128  l=4     nf=16  ad=37.12 as=37.12 pd=260.6  ps=260.6
+XMh4     hx     hd     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=128  l=4     nf=16  ad=37.12 as=37.12 pd=260.6  ps=260.6
 XCch     hx     VDD    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
 XMhoff   hx     EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
@@ -204,32 +212,66 @@ XMho     vhigh  hx     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt   w=40   l=0.5 
 
 * vlow
 * The target is a fifth of vhigh plus a current of its own, so vlow rises
-* with temperature as the earlier reference did, 0.70 to 0.96 V at slow,
-* 0.73 to 1.02 V at tt and 0.77 to 1.13 V at fast (-40 to 125 C). It is held
-* by an amplifier and an nfet sink.
+* about 0.3 V from -40 to 125 C. It is held by an amplifier and an nfet sink.
 XMbl     tl     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=300  l=8     nf=30  ad=87    as=87    pd=616.6  ps=616.6
 XRbt     vhigh  tl     VSS    sky130_fd_pr__res_high_po    w=1.41  l=264
 XRbl     tl     VSS    VSS    sky130_fd_pr__res_high_po    w=1.41  l=74.5
 XCfl     tl     VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
 
-* amplifier, 20 uA tail
-XMlt     ls     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=160  l=8     nf=16  ad=46.4  as=46.4  pd=329.3  ps=329.3
-XMl1     ld     vlow   ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMl2     lx     tl     ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=8    l=1            ad=2.32  as=2.32  pd=16.58  ps=16.58
-XMl3     ld     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
-XMl4     lx     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=2    l=1            ad=0.58  as=0.58  pd=4.58   ps=4.58
-XCcl     lx     VSS    sky130_fd_pr__cap_mim_m3_1   w=10    l=10
+* target filter, near 20 kHz
+XRtl     tl     tlf    VSS    sky130_fd_pr__res_high_po    w=0.35  l=450
+XCtl1    tlf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCtl2    tlf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCtl3    tlf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCtl4    tlf    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+
+* amplifier, 40 uA tail
+* Long loads for flicker noise, with the compensation scaled for the pair.
+XMlt     ls     bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
+XMl1     ld     vlow   ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=32   l=1     nf=4   ad=9.28  as=9.28  pd=66.32  ps=66.32
+XMl2     lx     tlf    ls     VDD    sky130_fd_pr__pfet_01v8_lvt   w=32   l=1     nf=4   ad=9.28  as=9.28  pd=66.32  ps=66.32
+XMl3     ld     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=4    l=4            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMl4     lx     ld     VSS    VSS    sky130_fd_pr__nfet_01v8      w=4    l=4            ad=1.16  as=1.16  pd=8.58   ps=8.58
+XCcl     lx     VSS    sky130_fd_pr__cap_mim_m3_1   w=14    l=14
 XMloff   lx     enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16  ps=3.16
 
 * output, 40 uA pull-up and an nfet sink
 XMlu     vlow   bp     VDD    VDD    sky130_fd_pr__pfet_01v8_lvt  w=320  l=8     nf=32  ad=92.8  as=92.8  pd=658.6  ps=658.6
 XMlo     vlow   lx     VSS    VSS    sky130_fd_pr__nfet_01v8      w=10   l=0.5   nf=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
 
+* target filter bypass after EN
+* The target filters would take tens of microseconds to charge from EN, so
+* switches short their resistors until a timer of about 9 us runs out. The
+* beta multiplier's own start takes several microseconds at slow, -40 C, and
+* the targets must have settled before the filters hold them. The timer runs
+* from EN and is cleared while EN is low.
+XRtm     EN     tmr    VSS    sky130_fd_pr__res_high_po    w=0.35  l=2000
+XCtm1    tmr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XCtm2    tmr    VSS    sky130_fd_pr__cap_mim_m3_1   w=45    l=45
+XMtr     tmr    enb    VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt1p    tdone  tmr    VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=1     ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt1n    tdone  tmr    VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5  l=1     ad=0.145 as=0.145 pd=2.16   ps=2.16
+XMt2p    fastb  tdone  VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt3p    fastb  EN     VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt2n    fastb  tdone  tn     VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt3n    tn     EN     VSS    VSS    sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt4p    fast   fastb  VDD    VDD    sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=3.16   ps=3.16
+XMt4n    fast   fastb  VSS    VSS    sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.145 as=0.145 pd=2.16   ps=2.16
+XMyhp    thf    fastb  thr    VDD    sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMyhn    thf    fast   thr    VSS    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+XMylp    tlf    fastb  tl     VDD    sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58  ps=16.58
+XMyln    tlf    fast   tl     VSS    sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58
+
 Cw_vhigh vhigh  VSS    3f
 Cw_vlow  vlow   VSS    3f
 Cw_th    th     VSS    2f
 Cw_thr   thr    VSS    2f
+Cw_thf   thf    VSS    2f
 Cw_tl    tl     VSS    2f
+Cw_tlf   tlf    VSS    2f
+Cw_tmr   tmr    VSS    2f
+Cw_fastb fastb  VSS    2f
+Cw_fast  fast   VSS    2f
 Cw_hx    hx     VSS    2f
 Cw_lx    lx     VSS    2f
 Cw_diode vdiode VSS    2f

@@ -2,7 +2,7 @@
 # ==============================================================================
 # vco_refs.py : VCO gate references, settling, pushing and local gain
 # ==============================================================================
-"""Usage: vco_refs.py settle|push|lock|drift [--corner tt] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--force NODE=V] [--netlist CELLS] [--out DIR]"""
+"""Usage: vco_refs.py settle|push|lock|drift [--corner tt] [--enable] [--start S] [--temp T] [--tail A] [--bank B] [--step-to B] [--vctrl V] [--hold S] [--force NODE=V] [--netlist CELLS] [--out DIR]"""
 
 import argparse
 import os
@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent.parent))
-from bench import corner, measure, oscillator  # noqa: E402
+from bench import characterise, corner, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, Deck  # noqa: E402
 
 NODES = ["vhigh", "vlow", "ghp", "ghn", "glp", "gln"]
@@ -26,13 +26,31 @@ TOLERANCE = 1e-3
 # Settling after start-up and after a band step
 # ------------------------------------------------------------------------------
 
-def settle_body(vdd, tail, first, second, vctrl, temp):
-    stop = START + AFTER
-    bank = oscillator.code_steps(vdd, [first, second], [(0.0, 1e-9, 2e-9), (START, START + 1e-9, stop)])
+ENABLE_AT = 2e-9
+KICKS = (40e-9, 140e-9, 240e-9)
+
+
+def enabled(circuit, vdd):
+    """The circuit with EN rising at ENABLE_AT from an operating point with the VCO off, and kicks in place of the tank's .ic."""
+    line = f"Ven     en  0 {vdd}\n"
+    if circuit.count(line) != 1:
+        raise measure.MeasureError("no single EN source to step")
+    rise = f"pwl(0 0 {ENABLE_AT:.6e} 0 {ENABLE_AT + 100e-12:.6e} {vdd})"
+    kicks = " ".join(f"{at:.6e} 0 {at + 10e-12:.6e} 2m {at + 110e-12:.6e} 2m {at + 120e-12:.6e} 0" for at in KICKS)
+    found = characterise.TANK_IC.sub(f"Istart  ckn ckp pwl(0 0 {kicks})", circuit)
+    return found.replace(line, f"Ven     en  0 {rise}\n")
+
+
+def settle_body(vdd, tail, first, second, vctrl, temp, enable=False, start=START):
+    stop = start + AFTER
+    bank = oscillator.code_steps(vdd, [first, second], [(0.0, 1e-9, 2e-9), (start, start + 1e-9, stop)])
     probes = "v(tank) i(vddvco) " + " ".join(f"v(xvco.{node})" for node in NODES)
     runs = [oscillator.temperature_line(temp), f"save {probes}", f"tran {STEP} {stop:.6e} 0 {STEP}",
             f"wrdata settle.txt {probes}"]
-    return own_supply(oscillator.oscillator_circuit(vdd, vctrl, tail, bank), vdd) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    circuit = oscillator.oscillator_circuit(vdd, vctrl, tail, bank)
+    if enable:
+        circuit = enabled(circuit, vdd)
+    return own_supply(circuit, vdd) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def own_supply(circuit, vdd):
@@ -57,17 +75,17 @@ def settled_at(starts, stops, values, begin, end, tolerance):
     return (stops[far][-1] if far.any() else begin), final
 
 
-def settle(deck, tail, first, second, vctrl, temp, reread=False):
+def settle(deck, tail, first, second, vctrl, temp, reread=False, enable=False, start=START):
     if not reread:
-        deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp))
+        deck.run("settle", settle_body(deck.vdd, tail, first, second, vctrl, temp, enable, start))
     waves = measure.read_wrdata(deck.folder / "settle.txt", ["tank", "supply"] + NODES)
     t, tank = waves["tank"]
-    power = measure.average_power(t, waves["supply"][1], deck.vdd, START - 20e-9, START)
+    power = measure.average_power(t, waves["supply"][1], deck.vdd, start - 20e-9, start)
     print(f"vco_power_mw = {power * 1e3:.3f}")
     edges = measure.crossings(t, tank, 0.0, "rise")
     starts, stops = edges[:-1], edges[1:]
     swing = np.array([np.ptp(tank[(t >= a) & (t < b)]) / 2 for a, b in zip(edges[:-1], edges[1:])])
-    for label, begin, end in (("start", 0.0, START), ("step", START, START + AFTER)):
+    for label, begin, end in (("start", 0.0, start), ("step", start, start + AFTER)):
         final_swing = swing[(starts >= end - 20e-9) & (stops <= end)].mean()
         grown, _ = settled_at(starts, stops, swing, begin, end, 0.01 * final_swing)
         print(f"{label}_swing_v = {final_swing:.4f}")
@@ -88,11 +106,15 @@ def settle(deck, tail, first, second, vctrl, temp, reread=False):
 
 def push(deck, band, tail, vctrl, temp, settle):
     """dF/dVDD as the VCO bench reads it, each supply held settle before its reading."""
+    print(f"pushing_mhz_v = {supply_pushing(deck, band, tail, vctrl, temp, settle) / 1e6:.2f}")
+
+
+def supply_pushing(deck, band, tail, vctrl, temp, settle):
     from bench import vco
-    vco.PUSH_SETTLE = settle
-    oscillator.SETTLE = settle
-    slope = vco.pushing(deck, band, tail, vctrl, temp)
-    print(f"pushing_mhz_v = {slope / 1e6:.2f}")
+    levels = vco.supplies(deck.vdd)
+    found = [vco.pushing_run(deck, name, supply, band, tail, vctrl, temp, settle)
+             for name, supply in zip(("push_low", "push_high"), levels)]
+    return vco.supply_slope(*found, levels)
 
 
 # ------------------------------------------------------------------------------
@@ -112,8 +134,7 @@ def lock(deck, temp, lead, hold):
     print(f"band_code = {code}")
     print(f"vctrl_lock_v = {volts:.4f}")
     oscillator.SETTLE = lead
-    vco.PUSH_SETTLE = hold
-    slope = vco.pushing(deck, code, tail, min(max(volts, vco.WINDOW[0]), vco.WINDOW[1]), temp)
+    slope = supply_pushing(deck, code, tail, min(max(volts, vco.WINDOW[0]), vco.WINDOW[1]), temp, hold)
     print(f"pushing_mhz_v = {slope / 1e6:.2f}")
 
 
@@ -215,6 +236,8 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--hold", type=float, default=300e-9, help="push: time at each supply (s)")
     parser.add_argument("--reread", action="store_true", help="read the last run's waves again")
+    parser.add_argument("--enable", action="store_true", help="settle: EN rises at 2 ns, the tank kicked at 40, 140 and 240 ns")
+    parser.add_argument("--start", type=float, default=START, help="settle: time of the band step (s)")
     parser.add_argument("--lead", type=float, default=150e-9, help="lock: time at the lower supply before its reading (s)")
     parser.add_argument("--force", action="append", default=[], help="drift: NODE=V held in the vco cell")
     parser.add_argument("--netlist", default=None, help="leaf cells to use, such as the sign-off's cells.spice")
@@ -227,7 +250,7 @@ def main():
     deck = Deck(folder, [], args.corner)
     vctrl = deck.vdd / 2 if args.vctrl is None else args.vctrl
     if args.what == "settle":
-        settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread)
+        settle(deck, args.tail, args.bank, args.step_to, vctrl, temp, args.reread, args.enable, args.start)
     elif args.what == "push":
         push(deck, args.bank, args.tail, vctrl, temp, args.hold)
     elif args.what == "lock":
