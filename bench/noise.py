@@ -58,6 +58,9 @@ EDGE = 100e-12
 CHARGE_TIME = 12.5e-9
 VCTRL_STEP = 0.03
 TAIL_STEP = 100e-6
+# 5 uA into each gate of a group moves its level about 25 mV through the 5 kohm
+# gate resistors, as VCTRL_STEP moves VCTRL.
+GATE_STEP = 5e-6
 SENSE_STEP = 6e-12
 BIAS_POINTS = 16
 
@@ -68,6 +71,11 @@ PAIR = ("xvco.xmn1.", "xvco.xmn2.")
 # prints as nan for that device while its total holds the small negative term. At tt
 # and slow those switches carry 0.3 % of the tank's noise, so the total is used.
 SWITCHES = (".xmsw.",)
+
+# varactor gates by group, and the resistors that bias them
+GROUPS = {"high": ("ghp", "ghn"), "low": ("glp", "gln")}
+GATE_RESISTORS = {"high": ("xrvhp", "xrvhn"), "low": ("xrvlp", "xrvln")}
+GATES = [node for nodes in GROUPS.values() for node in nodes]
 
 
 # ------------------------------------------------------------------------------
@@ -218,21 +226,26 @@ def band_ends(deck, vctrl, code):
 # VCO: sensitivities from one transient
 # ------------------------------------------------------------------------------
 
-def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0, kicks=None, stop=None):
-    """The VCO with a VCTRL step and a tail current step, each from SETTLE to the end.
+def step_pwl(start, step, stop):
+    return f"pwl(0 {start} {SETTLE:.6e} {start} {SETTLE + EDGE:.6e} {start + step} {stop:.6e} {start + step})"
+
+
+def sensitivity_body(name, vdd, vctrl, code, band, vctrl_step=0.0, tail_step=0.0, high_step=0.0, low_step=0.0,
+                     kicks=None, stop=None):
+    """The VCO with steps of VCTRL, the tail current and each gate group's current, each from SETTLE to the end.
 
     kicks, if given, are the charge kicks' centres and stop the run's end.
     """
     stop = SETTLE + SENSE_TIME if stop is None else stop
-    ramp = f"pwl(0 {vctrl} {SETTLE:.6e} {vctrl} {SETTLE + EDGE:.6e} {vctrl + vctrl_step} {stop:.6e} {vctrl + vctrl_step})"
-    tail = f"pwl(0 0 {SETTLE:.6e} 0 {SETTLE + EDGE:.6e} {tail_step} {stop:.6e} {tail_step})"
-    probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl)"
+    probes = "v(tank) v(ckp) v(ckn) v(xvco.tail) i(vctl) " + " ".join(f"v(xvco.{node})" for node in GATES)
     # The kick source runs from OUTN to OUTP, so each kick is a differential charge on the tank.
     kick = "" if kicks is None else f"Ikick   ckn ckp {kick_pwl(kicks)}\n"
+    gates = "".join(f"Ig_{node}   0 xvco.{node} {step_pwl(0, current, stop)}\n"
+                    for group, current in (("high", high_step), ("low", low_step)) for node in GROUPS[group])
     # A current source from the tail to ground draws its step through the pair, as the DAC's own noise does.
-    return characterise.kicked(oscillator.oscillator_circuit(vdd, ramp, code, band)) + f"""
-Istep   xvco.tail 0 {tail}
-{kick}.control
+    return characterise.kicked(oscillator.oscillator_circuit(vdd, step_pwl(vctrl, vctrl_step, stop), code, band)) + f"""
+Istep   xvco.tail 0 {step_pwl(0, tail_step, stop)}
+{gates}{kick}.control
 save {probes}
 tran {SENSE_STEP} {stop:.6e} 0 {SENSE_STEP}
 wrdata {name}.txt {probes}
@@ -242,7 +255,7 @@ wrdata {name}.txt {probes}
 
 def sensitivity_run(deck, name, vctrl, code, band, **steps):
     deck.run(name, sensitivity_body(name, deck.vdd, vctrl, code, band, **steps))
-    return measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "plus", "minus", "tail", "current"])
+    return measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "plus", "minus", "tail", "current"] + GATES)
 
 
 def frequency_in(waves, begin=SETTLE + SENSE_TIME - READ, end=SETTLE + SENSE_TIME):
@@ -285,8 +298,28 @@ def step_charge(base, stepped, start, span):
     return whole_periods_charge(stepped, start, start + span) - whole_periods_charge(base, start, start + span)
 
 
-def vco_sensitivities(base, vctrl_run, tail_run):
-    """KVCO (Hz/V), df/dI of the tail (Hz/A), capacitance on VCTRL (F), frequency and bias points.
+def group_level(waves, group, begin=SETTLE + SENSE_TIME - READ, end=SETTLE + SENSE_TIME):
+    """Mean gate level (V) of a varactor group over the read window."""
+    return np.mean([measure.window_mean(*waves[node], begin, end) for node in GROUPS[group]])
+
+
+def gate_gain(base, stepped, group):
+    """df/dV (Hz/V) of one varactor group's gate level, from a run with both its gates stepped.
+
+    The step is a current into both gates, and the gain is the frequency's
+    change over the gates' own mean change in the read window, so neither
+    the gate resistors nor the reference's output impedance need be known.
+    Both gates of a group move together when its reference moves, and each
+    alone moves the frequency by half of it.
+    """
+    shift = group_level(stepped, group) - group_level(base, group)
+    if not abs(shift) > 1e-3:
+        raise BenchError(f"the {group} gates moved {shift * 1e3:.3f} mV for their step")
+    return (frequency_in(stepped) - frequency_in(base)) / shift
+
+
+def vco_sensitivities(base, vctrl_run, tail_run, high_run, low_run):
+    """KVCO (Hz/V), df/dI of the tail (Hz/A), each gate group's gain (Hz/V), capacitance on VCTRL (F), frequency and bias points.
 
     Each gain is the stepped run's frequency less the base run's over the
     same window, 25 to 50 ns after the step, so the slow settling of the
@@ -300,7 +333,9 @@ def vco_sensitivities(base, vctrl_run, tail_run):
     cvar = step_charge(base, vctrl_run, SETTLE, CHARGE_TIME) / VCTRL_STEP
     t, tank = base["tank"]
     points = bias_points(t, tank, base["plus"][1], base["minus"][1], base["tail"][1], SETTLE)
-    return {"kvco": kvco, "tail_gain": tail_gain, "cvar": cvar, "frequency": frequency, "points": points}
+    gains = {"high": gate_gain(base, high_run, "high"), "low": gate_gain(base, low_run, "low")}
+    return {"kvco": kvco, "tail_gain": tail_gain, "gate_gains": gains, "cvar": cvar, "frequency": frequency,
+            "points": points}
 
 
 # ------------------------------------------------------------------------------
@@ -391,6 +426,69 @@ def tail_noise(deck, vctrl, code, band, points):
 
 
 # ------------------------------------------------------------------------------
+# VCO: varactor gate levels
+# ------------------------------------------------------------------------------
+# The gate references and the gate resistors are read by .noise at the VCO's
+# operating point, where the tank is still. Each group's mean gate level is a
+# behavioural node, and a third node weighs the two by their gains (in MHz) so
+# that what vhigh and vlow share, such as their bias, adds in amplitude.
+
+GATE_SCALE = 1e6
+
+
+def gate_noise_body(vdd, vctrl, code, band, gains):
+    high, low = (gains[group] / GATE_SCALE for group in ("high", "low"))
+    nodes = {group: " + ".join(f"v(xvco.{node})" for node in GROUPS[group]) for group in GROUPS}
+    runs = noise_runs([(f"v(gate_{name})", "vnin", NOISE_GRID, f"gate_{name}.raw") for name in ("high", "low", "both")])
+    return oscillator.oscillator_circuit(vdd, vctrl, code, band) + f"""
+Vnin    nin 0 dc 0 ac 1
+Rnin    nin 0 1k
+Bhigh   gate_high 0 V = ({nodes["high"]}) / 2
+Blow    gate_low  0 V = ({nodes["low"]}) / 2
+Bboth   gate_both 0 V = {high:.6e} * v(gate_high) + {low:.6e} * v(gate_low)
+.control
+""" + "\n".join(runs) + "\n.endc\n"
+
+
+def instance_power(raw, path):
+    """Output noise power of one instance (such as xvco.xrvhp): the sum of its device entries' totals.
+
+    A total is an entry that others extend by a part (.1overf, _thermal), so
+    the parts are not counted twice.
+    """
+    names = [name for name in raw if name.startswith("onoise") and f".{path}." in name]
+    totals = [name for name in names if any(other.startswith((name + ".", name + "_")) for other in names)]
+    if not totals:
+        raise BenchError(f"no noise of {path} in the plot")
+    return sum(raw[name] ** 2 for name in totals)
+
+
+def gate_split(raw, resistors):
+    """(frequency, reference's share, {resistor: share}) of a gate plot, in output units squared per Hz.
+
+    The reference's share is all but the gate resistors, so the little that
+    reaches the gates from the tank through the coupling MIM is counted in it.
+    """
+    frequency, total = spectrum(raw)
+    shares = {name: instance_power(raw, f"xvco.{name}") for name in resistors}
+    return frequency, np.maximum(total - sum(shares.values()), 0.0), shares
+
+
+def gate_noise(deck, vctrl, code, band, gains):
+    """Gate level noise of each group and of both weighed by their gains, split into reference and resistors."""
+    deck.run("gate_noise", gate_noise_body(deck.vdd, vctrl, code, band, gains))
+    every = GATE_RESISTORS["high"] + GATE_RESISTORS["low"]
+    found = {"high": gate_split(read_raw(deck.folder / "gate_high.raw", SWITCHES), GATE_RESISTORS["high"]),
+             "low": gate_split(read_raw(deck.folder / "gate_low.raw", SWITCHES), GATE_RESISTORS["low"]),
+             "both": gate_split(read_raw(deck.folder / "gate_both.raw", SWITCHES), every)}
+    frequency = found["high"][0]
+    for name, (other, _, _) in found.items():
+        if other.shape != frequency.shape or not np.allclose(other, frequency):
+            raise BenchError(f"gate_{name}: the noise runs' frequencies differ")
+    return frequency, {name: (reference, resistors) for name, (_, reference, resistors) in found.items()}
+
+
+# ------------------------------------------------------------------------------
 # Whole bench
 # ------------------------------------------------------------------------------
 
@@ -409,23 +507,29 @@ def measure_all(deck):
     # frequency that the bank's ends give (0.08 % from the base run's at tt).
     kicks = kick_times(1 / carrier)
     base = sensitivity_run(deck, "base", vpin, code, band, kicks=kicks, stop=kick_stop(kicks, 1 / carrier))
-    runs = [sensitivity_run(deck, name, vpin, code, band, **steps)
-            for name, steps in (("vctrl_step", {"vctrl_step": VCTRL_STEP}), ("tail_step", {"tail_step": TAIL_STEP}))]
-    vco = vco_sensitivities(base, *runs)
+    steps = (("vctrl_step", {"vctrl_step": VCTRL_STEP}), ("tail_step", {"tail_step": TAIL_STEP}),
+             ("high_step", {"high_step": GATE_STEP}), ("low_step", {"low_step": GATE_STEP}))
+    vco = vco_sensitivities(base, *[sensitivity_run(deck, name, vpin, code, band, **step) for name, step in steps])
     phases, gamma = isf(base, kicks)
     tank, unread_names = tank_noise(deck, vpin, code, band, vco["points"], vco["frequency"])
     tail = tail_noise(deck, vpin, code, band, vco["points"])
+    gates = gate_noise(deck, lock_point(vpin, vco), code, band, vco["gate_gains"])
     return {"vpin": vpin, "code": code, "band": band, "pump": pump, "width": width, "div_delay": div_delay,
             "pump_frequency": frequency, "currents": currents, "vco": vco, "tank": tank, "tail": tail,
-            "phases": phases, "gamma": gamma, "carrier": vco["frequency"], "unread": unread_names}
+            "gates": gates, "phases": phases, "gamma": gamma, "carrier": vco["frequency"], "unread": unread_names}
+
+
+def lock_point(vpin, vco):
+    """VCTRL (V) of lock, from the band's frequency and KVCO at VPIN."""
+    if not vco["kvco"] > 0:
+        raise BenchError(f"a VCO gain of {vco['kvco'] / 1e6:.1f} MHz/V at VPIN")
+    return vpin + (TARGET - vco["frequency"]) / vco["kvco"]
 
 
 def lock_loop(found):
     """The linear loop at the lock point, from the measured blocks."""
     pump, vco = found["pump"], found["vco"]
-    if not vco["kvco"] > 0:
-        raise BenchError(f"a VCO gain of {vco['kvco'] / 1e6:.1f} MHz/V at VPIN")
-    volts = found["vpin"] + (TARGET - vco["frequency"]) / vco["kvco"]
+    volts = lock_point(found["vpin"], vco)
     icp = float(np.interp(volts, characterise.GRID, (pump["iup"] + pump["idn"]) / 2))
     c2 = pump["c2_filter_f"] + pump["c_pump_f"] + fit.wire_on_vctrl() + vco["cvar"]
     loop = noise.Loop(icp, vco["kvco"], pump["r_ohm"], pump["c1_f"], c2, 0.5 / F_REF + found["div_delay"], F_REF)
@@ -444,13 +548,35 @@ def sources(found, loop, frequency):
     tank = noise.periodic(np.arange(BIAS_POINTS) / BIAS_POINTS, found["tank"], cycle)
     white = noise.vco_white(frequency, noise.periodic(found["phases"], found["gamma"], cycle), tank)
     flicker = noise.vco_modulation(frequency, found["vco"]["tail_gain"], on_grid(tail_frequency, tail))
+    gate_frequency, gates = found["gates"]
+    reference, resistors = gates["both"]
     return {
         "pump": noise.pump_current(frequency, on_grid(found["pump_frequency"], pump), loop),
         "filter": noise.pump_current(frequency, on_grid(found["pump_frequency"], currents["filter"]), loop),
         "reference": noise.reference(frequency, loop),
         "vco_white": noise.shaped_vco(frequency, white, loop),
         "vco_flicker": noise.shaped_vco(frequency, flicker, loop),
+        "gate_reference": noise.gate_level(frequency, GATE_SCALE, on_grid(gate_frequency, reference), loop),
+        "gate_resistors": noise.gate_level(frequency, GATE_SCALE, on_grid(gate_frequency, sum(resistors.values())),
+                                           loop),
     }
+
+
+def gate_sources(found, loop, frequency):
+    """S_phi (rad^2/Hz) of each gate reference and each gate resistor through its own group's gain."""
+    gate_frequency, gates = found["gates"]
+    gains = found["vco"]["gate_gains"]
+
+    def shaped(group, density):
+        on_grid = np.exp(np.interp(np.log(frequency), np.log(gate_frequency), np.log(np.maximum(density, 1e-60))))
+        return noise.gate_level(frequency, gains[group], on_grid, loop)
+
+    found_sources = {}
+    for group, reference in (("high", "vhigh"), ("low", "vlow")):
+        own, resistors = gates[group]
+        found_sources[reference] = shaped(group, own)
+        found_sources.update({name: shaped(group, density) for name, density in resistors.items()})
+    return found_sources
 
 
 def write_spectra(path, frequency, spectra, heading):
@@ -511,8 +637,16 @@ def main():
     print(f"pm_deg = {phase:.3f}")
     print(f"isf_rms_per_pc = {np.sqrt(np.mean(found['gamma'] ** 2)) * 1e-12:.5f}")
     print(f"isf_mean_per_pc = {np.mean(found['gamma']) * 1e-12:.5f}")
+    for group, gain in found["vco"]["gate_gains"].items():
+        print(f"gate_gain_{group}_mhz_per_v = {gain / 1e6:.2f}")
     for name, value in shares.items():
         print(f"{name}_ps = {value * 1e12:.4f}")
+    gate = noise.jitter(frequency, noise.divided(spectra["gate_reference"] + spectra["gate_resistors"]),
+                        found["carrier"] / noise.OUTPUT_DIVIDE)
+    print(f"jitter_gate_ps = {gate * 1e12:.4f}")
+    _, by_source = noise.budget(frequency, gate_sources(found, loop, frequency), found["carrier"])
+    for name, value in by_source.items():
+        print(f"gate_{name}_ps = {value * 1e12:.4f}")
     print(f"jitter_ps = {total * 1e12:.4f}")
 
     spectra["total"] = sum(spectra.values())

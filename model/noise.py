@@ -186,6 +186,20 @@ def shaped_vco(frequency, free, loop):
     return np.asarray(free, float) * loop.high_pass(frequency)
 
 
+def gate_level(frequency, gain, density, loop):
+    """S_phi in closed loop of a varactor gate level with density S_v (V^2/Hz) and its group's gain df/dV (Hz/V).
+
+    The gate levels tune the VCO as VCTRL does, so (gain V_n / f)^2 is left
+    to the loop's high-pass like the VCO's own noise.
+    """
+    if not np.isfinite(gain):
+        raise BenchError(f"a gate gain of {gain!r} Hz/V")
+    density = np.asarray(density, float)
+    if density.shape != np.shape(frequency) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BenchError("a gate level density must be finite, not negative and on the offset grid")
+    return shaped_vco(frequency, vco_modulation(frequency, gain, density), loop)
+
+
 # ------------------------------------------------------------------------------
 # Impulse sensitivity from charge kicks
 # ------------------------------------------------------------------------------

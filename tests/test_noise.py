@@ -130,6 +130,47 @@ def test_modulation_noise_falls_as_one_over_f_squared():
     assert phase[0] / phase[1] == pytest.approx(100)
 
 
+def type_two(icp=100e-6, kvco=100e6, r=20e3, c1=100e-12):
+    """A loop with no C2 and no delay: 1 / (1 + G) = s^2 / (s^2 + 2 zeta wn s + wn^2), with its fn and zeta."""
+    loop = noise.Loop(icp, kvco, r, c1, 1e-20, 0.0)
+    omega = np.sqrt(icp * kvco / (loop.divide * c1))
+    return loop, omega / (2 * np.pi), r / 2 * np.sqrt(icp * kvco * c1 / loop.divide)
+
+
+def test_white_gate_noise_through_a_type_two_loop_has_a_closed_form():
+    # (K / f)^2 S_v times f^4 / ((fn^2 - f^2)^2 + (2 zeta fn f)^2) integrates to K^2 S_v pi / (4 zeta fn)
+    loop, natural, zeta = type_two()
+    gain, density = 150e6, (20e-9) ** 2
+    frequency = noise.offsets(points=2000)
+    phase = noise.gate_level(frequency, gain, np.full_like(frequency, density), loop)
+    expected = np.sqrt(gain ** 2 * density * np.pi / (4 * zeta * natural)) / (2 * np.pi * CARRIER)
+    assert 1e5 < natural < 1e6 and 0.5 < zeta < 2
+    assert noise.jitter(frequency, phase, CARRIER) == pytest.approx(expected, rel=0.02)
+
+
+def test_gate_noise_follows_its_gain_and_is_cut_inside_the_loop():
+    loop, natural, _ = type_two()
+    frequency = noise.offsets()
+    flat = np.full_like(frequency, 1e-16)
+    one, two = (noise.jitter(frequency, noise.gate_level(frequency, gain, flat, loop), CARRIER)
+                for gain in (100e6, 200e6))
+    assert two == pytest.approx(2 * one, rel=1e-9)
+    free = noise.vco_modulation(frequency, 100e6, flat)
+    shaped = noise.gate_level(frequency, 100e6, flat, loop)
+    assert shaped[0] < 1e-3 * free[0] and shaped[-1] == pytest.approx(free[-1], rel=0.01)
+
+
+@pytest.mark.parametrize("gain, density", [
+    (np.nan, np.full(400, 1e-16)),
+    (1e8, np.full(399, 1e-16)),
+    (1e8, np.full(400, -1e-16)),
+    (1e8, np.where(np.arange(400) == 7, np.nan, 1e-16)),
+])
+def test_garbled_gate_noise_fails(gain, density):
+    with pytest.raises(BenchError):
+        noise.gate_level(noise.offsets(), gain, density, LOOP)
+
+
 # ------------------------------------------------------------------------------
 # ISF from kicks
 # ------------------------------------------------------------------------------
@@ -301,3 +342,54 @@ def test_kicks_at_the_bench_spacing_each_read_their_own_shift():
     assert gamma == pytest.approx(shifts[order] / charge, rel=1e-6)
     with pytest.raises(BenchError):
         noise.sensitivity(kicked_edges(kicks, shifts, count - 2), kicks, charge)
+
+
+def gate_run(frequency, levels):
+    """A run whose tank runs at frequency and whose gates sit at levels {node: V}, with a 4 GHz ripple on each."""
+    t = np.linspace(0, bench.SETTLE + bench.SENSE_TIME, 200001)
+    waves = {"tank": (t, np.sin(2 * np.pi * frequency * t))}
+    for node in bench.GATES:
+        waves[node] = (t, levels.get(node, 1.0) + 0.3 * np.sin(2 * np.pi * 4e9 * t))
+    return waves
+
+
+def test_gate_gain_from_a_known_step():
+    base = gate_run(3.2e9, {})
+    # both upper gates 20 mV up and 2 MHz down: -100 MHz/V, the mean of both gates counted
+    stepped = gate_run(3.198e9, {"ghp": 1.02, "ghn": 1.02})
+    assert bench.gate_gain(base, stepped, "high") == pytest.approx(-100e6, rel=1e-3)
+    assert bench.gate_gain(stepped, base, "high") == pytest.approx(-100e6, rel=1e-3)
+    # one gate alone moves the mean by half, so the gain reads twice as high
+    one = gate_run(3.198e9, {"ghp": 1.02})
+    assert bench.gate_gain(base, one, "high") == pytest.approx(-200e6, rel=1e-3)
+    with pytest.raises(BenchError):
+        bench.gate_gain(base, stepped, "low")
+
+
+def gate_raw_text(rows):
+    """An ngspice noise plot with a total and the entries of one gate resistor and one nfet."""
+    names = ["frequency", "onoise_r.xvco.xrvhp.rbody", "onoise_r.xvco.xrvhp.rbody_thermal",
+             "onoise_r.xvco.xrvhp.rbody_1overf", "onoise_r.xvco.xrvhp.rhead", "onoise_r.xvco.xrvhp.rhead_thermal",
+             "onoise.m.xvco.xmh1.msky130_fd_pr__nfet_01v8_lvt", "onoise.m.xvco.xmh1.msky130_fd_pr__nfet_01v8_lvt.id",
+             "onoise_spectrum"]
+    lines = ["Title: * gate", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names)]
+    lines.append("Values:")
+    for k, row in enumerate(rows):
+        lines.append(f" {k}\t{row[0]:.6e}")
+        lines += [f"\t{value:.6e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def test_gate_split_takes_the_resistors_out_once(tmp_path):
+    # resistor body 3 and head 4 (thermal and flicker parts under them), nfet 12: total 13
+    path = tmp_path / "gate.raw"
+    path.write_text(gate_raw_text([[1e4, 3e-9, 2e-9, 2.2e-9, 4e-9, 4e-9, 12e-9, 12e-9, 13e-9],
+                                   [1e5, 0.0, 0.0, 0.0, 0.0, 0.0, 5e-9, 5e-9, 5e-9]]))
+    frequency, reference, resistors = bench.gate_split(bench.read_raw(path), ("xrvhp",))
+    assert frequency == pytest.approx([1e4, 1e5])
+    assert resistors["xrvhp"] == pytest.approx([25e-18, 0.0])
+    assert reference == pytest.approx([144e-18, 25e-18])
+    with pytest.raises(BenchError):
+        bench.gate_split(bench.read_raw(path), ("xrvhp", "xrvhn"))
