@@ -9,7 +9,7 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
-.PHONY: all loop tuning noise layout layout-plot flow crossings check test signoff pending clean
+.PHONY: all loop tuning noise layout layout-plot flow crossings vco-stretch check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
 
@@ -42,6 +42,21 @@ noise: $(DEPS)
 # ------------------------------------------------------------------------------
 crossings: $(DEPS)
 	$(PYTHON) bench/crossings.py --out $(BUILD)/crossings --doc doc/crossings.rst
+
+# ------------------------------------------------------------------------------
+# VCO bench against twice its waits and ramps, outside CI
+# ------------------------------------------------------------------------------
+# make vco-stretch CORNER=slow TEMP=125 runs the bench plainly and with
+# --stretch 2 and prints each figure's move; it fails on a move of 3 % or more.
+TEMP ?=
+STRETCH_DIR = $(BUILD)/vco_stretch/$(CORNER)$(if $(TEMP),_$(TEMP))
+
+vco-stretch: $(DEPS)
+	mkdir -p $(STRETCH_DIR)
+	$(PYTHON) bench/vco.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --out $(STRETCH_DIR)/plain >$(STRETCH_DIR)/plain.log
+	$(PYTHON) bench/vco.py --corner $(CORNER) $(if $(TEMP),--temp $(TEMP)) --stretch 2 --out $(STRETCH_DIR)/stretched >$(STRETCH_DIR)/stretched.log
+	$(PYTHON) bench/stretch.py $(STRETCH_DIR)/plain.log $(STRETCH_DIR)/stretched.log >$(STRETCH_DIR)/moves.txt; \
+	    status=$$?; cat $(STRETCH_DIR)/moves.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Drawn divider: GDS from Magic and its plot

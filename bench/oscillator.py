@@ -99,6 +99,7 @@ class Periods:
     swing: np.ndarray
     lowest: dict = field(default_factory=dict)
     lag: np.ndarray = None
+    lags: dict = None
 
 
 def periods(t, tank, vctrl, current, start, stop=np.inf):
@@ -298,15 +299,20 @@ def two_way_sources(vdd, codes, times, bottom, top):
     for _, up_begin, up_end, down_begin, down_end in times:
         points += [(up_begin, bottom), (up_end, top), (down_begin, top), (down_end, bottom)]
     vctrl = "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
+    return vctrl, bank_steps(vdd, codes, times)
+
+
+def bank_steps(vdd, codes, times, delay=0.0):
+    """PWL of each bank bit, B3 first, stepping delay after each segment's change."""
     bits = []
     for bit in (3, 2, 1, 0):
         level = [vdd * (int(code) >> bit & 1) for code in codes]
         steps = [f"0 {level[0]}"]
         for number, (change, *_) in enumerate(times[1:], 1):
             if level[number] != level[number - 1]:
-                steps += [f"{change:.6e} {level[number - 1]}", f"{change + BANK_EDGE:.6e} {level[number]}"]
+                steps += [f"{change + delay:.6e} {level[number - 1]}", f"{change + delay + BANK_EDGE:.6e} {level[number]}"]
         bits.append("pwl(" + " ".join(steps) + ")")
-    return vctrl, bits
+    return bits
 
 
 def two_way_body(name, vdd, codes, tail, times, bottom, top, temp, step, lowest=()):
@@ -467,4 +473,186 @@ def amplitude_levels(t, tank, level, dwell, start_up, codes=8):
         if inside.sum() < 10:
             raise measure.MeasureError(f"too few points for code {code}")
         result.append(((tank[inside].max() - tank[inside].min()) / 2, level[inside][-1]))
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Varactor gates and their references
+# ------------------------------------------------------------------------------
+
+REFERENCES_OF_GATES = ("vhigh", "vlow")
+
+
+def varactor_gates(circuit, cell="vco", references=REFERENCES_OF_GATES):
+    """{gate node: reference node} of the cell's own MOS varactors biased from the references.
+
+    A varactor is a MOS device whose drain and source are one node. Its
+    gate, or its channel side, is a gate node where that node is coupled to
+    the tank (OUTP or OUTN) through a capacitor and reaches a reference
+    through resistors alone, so a filter in the bias path, a changed
+    resistor or a further varactor unit leaves the reading as it is.
+    """
+    lines, inside = [], False
+    for line in circuit.splitlines():
+        words = line.split()
+        if words[:2] and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            inside = True
+        elif inside and words and words[0].lower() == ".ends":
+            break
+        elif inside and words and words[0][0] in "Xx":
+            lines.append([word.lower() for word in words])
+    if not lines:
+        raise measure.MeasureError(f"no cell {cell} with devices in the circuit")
+    links, coupled = {}, set()
+    for words in lines:
+        if any("res_" in word for word in words):
+            a, b = words[1], words[2]
+            links.setdefault(a, set()).add(b)
+            links.setdefault(b, set()).add(a)
+        if any("cap_" in word for word in words) and {"outp", "outn"} & set(words[1:3]):
+            coupled |= set(words[1:3]) - {"outp", "outn"}
+
+    def reference_of(node):
+        seen, front = {node}, [node]
+        while front:
+            here = front.pop()
+            if here in references:
+                return here
+            for other in links.get(here, ()):
+                if other not in seen:
+                    seen.add(other)
+                    front.append(other)
+        return None
+
+    found = {}
+    for words in lines:
+        model = next((word for word in words if "fet" in word), None)
+        if model is None or len(words) < 6 or words[1] != words[3]:
+            continue
+        for node in (words[2], words[1]):
+            reference = reference_of(node)
+            if reference and node in coupled and node not in references:
+                found[node] = reference
+    for group in GATES.values():
+        for node in group[:2]:
+            if found.get(node.split(".")[-1]) != group[2].split(".")[-1]:
+                raise measure.MeasureError(f"the varactor gate {node} is not biased from {group[2]}")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Every band ramped both ways, with each gate's lag read
+# ------------------------------------------------------------------------------
+# ngspice stopped on 'Timestep too small' where a bank bit stepped on VCTRL's
+# corner at the end of a down ramp (fast, -40 C, twice the waits), so every
+# bank step comes BANK_DELAY after it.
+BANK_DELAY = 5e-12
+
+
+def gated_times(codes, lead_in, set_hold, clear_hold, ramp_time, top=0.0):
+    """(change, up begin, up end, down begin, down end) of each band, as two_way_times.
+
+    A band whose code sets a bit that the previous one had clear holds
+    set_hold after its bank step, since the cell's switch nodes must first
+    fall through their bias resistors; one that clears a bit holds
+    clear_hold.
+    """
+    codes = [int(code) for code in codes]
+    if not codes or min(lead_in, set_hold, clear_hold) <= 2 * BANK_EDGE + BANK_DELAY or ramp_time <= 0 or top < 0:
+        raise measure.MeasureError("a gated sweep needs a band, holds longer than the bank's edges and a ramp")
+    times, change = [], 0.0
+    for number, code in enumerate(codes):
+        hold = lead_in if number == 0 else set_hold if code & ~codes[number - 1] else clear_hold
+        begin = change + hold
+        times.append((change, begin, begin + ramp_time, begin + ramp_time + top, begin + 2 * ramp_time + top))
+        change = times[-1][4]
+    return times
+
+
+def gated_sources(vdd, codes, times, bottom, top, delay=BANK_DELAY):
+    """PWL of VCTRL and of the bank bits, as two_way_sources, each bank step delay after VCTRL's corner."""
+    if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 16 for code in codes):
+        raise measure.MeasureError(f"one code of 0 to 15 a band is needed, not {list(codes)}")
+    if not bottom < top:
+        raise measure.MeasureError(f"the ramp must rise from {bottom} to {top} V")
+    if not 0 < delay < min(begin - change for change, begin, *_ in times) - BANK_EDGE:
+        raise measure.MeasureError("the bank must step after VCTRL's corner and settle before the ramp")
+    vctrl, _ = two_way_sources(vdd, codes, times, bottom, top)
+    return vctrl, bank_steps(vdd, codes, times, delay)
+
+
+def gated_body(name, vdd, codes, tail, times, bottom, top, temp, step, gates, lowest=()):
+    vctrl, bank = gated_sources(vdd, codes, times, bottom, top)
+    nodes = sorted(gates) + sorted(set(gates.values()))
+    probes = " ".join(f"v(xvco.{node})" for node in nodes)
+    runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes} " + " ".join(f"v({node})" for node in lowest),
+            f"tran {step} {times[-1][4]:.6e} 0 {step}", f"wrdata {name}.txt v(tank) v(vctrl) i(vctl) {probes}"]
+    runs += [f"meas tran lowest_{number}_{index} min v({node}) from={up_begin:.6e} to={down_end:.6e}"
+             for number, (code, (_, up_begin, _, _, down_end)) in enumerate(zip(codes, times)) if not code >> 3 & 1
+             for index, node in enumerate(lowest)]
+    return oscillator_circuit(vdd, vctrl, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+
+
+def gate_lags(t, waves, gates, edges, levels):
+    """{reference: each period's mean over that reference's gates of the gate less the reference's level} (V).
+
+    No DC current flows into a gate, so a settled gate sits exactly at its
+    reference. levels gives each reference's settled level; the reference
+    itself is dragged by the gates' current, so the lag is not taken against
+    the reference's own trace.
+    """
+    if not gates:
+        raise measure.MeasureError("no varactor gates to read")
+    width = np.diff(edges)
+    found = {}
+    for gate, reference in sorted(gates.items()):
+        _, trace = measure._checked(t, waves[gate] - levels[reference])
+        area = np.concatenate(([0.0], np.cumsum((trace[1:] + trace[:-1]) * np.diff(t) / 2)))
+        found.setdefault(reference, []).append(np.diff(np.interp(edges, t, area)) / width)
+    return {reference: np.mean(lags, axis=0) for reference, lags in found.items()}
+
+
+def reference_levels(t, waves, references, begin, end):
+    """Each reference's median from begin to end: its settled level, about which the ramps drag it both ways."""
+    inside = (t >= begin) & (t <= end)
+    if inside.sum() < 10:
+        raise measure.MeasureError(f"too few samples from {begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return {reference: float(np.median(waves[reference][inside])) for reference in references}
+
+
+def gated_periods(t, waves, gates, start, stop, levels):
+    """Periods of one ramp, with each reference's gates' lag and their mean over every gate."""
+    traces = {"volts": waves["vctrl"], "current": -waves["current"]}
+    edges, means, swing = period_reading(t, waves["tank"], traces, start, stop)
+    lags = gate_lags(t, waves, gates, edges, levels)
+    counts = {reference: list(gates.values()).count(reference) for reference in lags}
+    lag = sum(lags[reference] * counts[reference] for reference in lags) / len(gates)
+    return Periods(edges[:-1], means["volts"], 1 / np.diff(edges), means["current"], swing, lag=lag, lags=lags)
+
+
+def gated_sweep(deck, name, codes, tail, timing, bottom, top, temp=None, step=FREQUENCY_STEP, lowest=()):
+    """Each band's up and down ramp from one ngspice run, as {code: (up, down)} Periods with the gates' lag.
+
+    timing is (lead_in, set_hold, clear_hold, ramp_time, top_rest), as
+    gated_times; the gates are those of varactor_gates. lowest names nodes
+    whose minimum over each band with B3 off is kept in the band's up Periods.
+    """
+    codes = list(codes)
+    gates = varactor_gates(deck.circuit)
+    times = gated_times(codes, *timing)
+    log = deck.run(name, gated_body(name, deck.vdd, codes, tail, times, bottom, top, temp, step, gates, lowest))
+    kept = [number for number, code in enumerate(codes) if not code >> 3 & 1]
+    found = values(log, [f"lowest_{number}_{index}" for number in kept for index in range(len(lowest))])
+    nodes = sorted(gates) + sorted(set(gates.values()))
+    columns = measure.read_wrdata(deck.folder / f"{name}.txt", ["tank", "vctrl", "current"] + nodes)
+    t = columns["tank"][0]
+    waves = {key: value for key, (_, value) in columns.items()}
+    result = {}
+    for number, (code, (_, up_begin, up_end, down_begin, down_end)) in enumerate(zip(codes, times)):
+        levels = reference_levels(t, waves, set(gates.values()), up_begin, down_end)
+        up = gated_periods(t, waves, gates, up_begin, up_end, levels)
+        down = gated_periods(t, waves, gates, down_begin, down_end, levels)
+        if number in kept:
+            up.lowest = {node: found[f"lowest_{number}_{index}"] for index, node in enumerate(lowest)}
+        result[code] = (up, down)
     return result

@@ -2,10 +2,12 @@
 # ==============================================================================
 # vco.py : VCO bands, gain, hold margin, swing and quadrature
 # ==============================================================================
-"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot] [--stretch 4] [--jobs 2]"""
+"""Usage: vco.py [--corner tt] [--temp -40] [--out DIR] [--plot] [--stretch 2] [--jobs 2]"""
 
 import argparse
+import copy
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,18 +16,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import corner, measure, oscillator  # noqa: E402
+from bench import characterise, corner, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck, cpu_minutes  # noqa: E402
-from model.design import DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
+from model import fit, loop  # noqa: E402
+from model.design import BANDS, DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
 
 TEMPERATURE_ENDS = (-40, 125)
-RAMP = (WINDOW[0] - 0.04, WINDOW[1] + 0.04)
+RAMP = (0.25, 1.60)
 GRID_STEP = 0.05
 FIT_SPAN = 0.04
 PUSH = 0.05
 PUSH_READ = 8e-9
 IQ_STEP = 6e-12
-IQ_CYCLES = 20
+IQ_CYCLES = 10
 IQ_TAIL = 4
 IQ_LOWEST = 2.5e9
 OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
@@ -34,14 +37,18 @@ OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
 # Waits
 # ------------------------------------------------------------------------------
 # --stretch multiplies every wait and ramp; the read windows stay as they are.
-# The varactor gates follow their references through 5 kohm on about 3 pF
-# (14 ns), and the references settle within about 50 ns of the swing.
-LEAD_IN   = 80e-9    # start-up: the swing builds in 10 to 20 ns, the references 50 ns after it
-HOLD      = 20e-9    # bank step: a cell turning on shows about 10 ns late at slow, 125 C
-RAMP_TIME = 30e-9    # each way; the gates lag by about 5 kohm times the varactor's C times the rate
-TOP_REST  = 0.0
-PUSH_LEAD = 100e-9   # as LEAD_IN, both supplies alike
-IQ_SETTLE = 80e-9    # I-to-Q within 0.02 deg of settled from 70 ns at slow, -40 C
+# A bank step that sets a bit shows about 10 ns late at slow, 125 C, because
+# the cell's switch nodes fall through their bias resistors. The ramps run past
+# the window, since each period is moved back by its gates' lag, up to about
+# 150 mV at -40 C.
+LEAD_IN    = 60e-9
+SET_HOLD   = 10e-9
+CLEAR_HOLD = 6e-9
+RAMP_TIME  = 17e-9    # each way, over RAMP
+TOP_REST   = 2e-9
+PUSH_LEAD  = 100e-9   # pushing still moves by 0.35 MHz/V each 10 ns at 100 ns (slow, 125 C)
+IQ_SETTLE  = 40e-9
+TAIL_DWELL = 16e-9    # at 8 ns a code, code 4's detector margin read -0.3 against +2.6 mV at 16 ns (slow, 125 C)
 
 
 # ------------------------------------------------------------------------------
@@ -86,6 +93,70 @@ def curve(ramps, points=None):
     """A band's settled frequency on the window's grid."""
     points = grid() if points is None else points
     return np.array([settled_at(ramps, where) for where in points])
+
+
+# ------------------------------------------------------------------------------
+# Settled reading: each ramp moved back by its gates' lag, read where it is steady
+# ------------------------------------------------------------------------------
+# The tank sees VCTRL only through each varactor's gate-to-VCTRL voltage, so a
+# period whose gates sit L above their settled level reads as the settled curve
+# at VCTRL less L, and each ramp's periods are moved there. What else lags the
+# ramp (the swing, the bank's switch nodes) leaves the two moved ramps a nearly
+# even distance apart, which their mean takes out, and a shape error that is
+# largest just after each ramp's turn. Each grid point is therefore the
+# moved ramps' mean level, taken in a blend that trusts the up ramp more the
+# higher the point and the down ramp more the lower, each ramp being furthest
+# from its own start there.
+RAMP_SPAN = 0.06
+
+
+def ramp_at(volts, values, where, span=RAMP_SPAN):
+    """f0 of f0 + slope x + bend x^2 through the values within span of where, which they must straddle."""
+    volts, values = np.asarray(volts, float), np.asarray(values, float)
+    near = np.abs(volts - where) <= span
+    if near.sum() < 4 or volts[near].min() > where - span / 2 or volts[near].max() < where + span / 2:
+        raise measure.MeasureError(f"a ramp does not straddle {where:.3f} V once its gates' lag is taken out "
+                                   f"({volts.min():.3f} to {volts.max():.3f} V)")
+    return float(np.polyfit(volts[near] - where, values[near], 2)[-1])
+
+
+def checked_ramps(ramps):
+    """The up and the down ramp, in that order, each with VCTRL, frequency and the gates' lag a period."""
+    if len(ramps) != 2:
+        raise measure.MeasureError("a settled reading needs one ramp each way")
+    for ramp in ramps:
+        if ramp.lag is None:
+            raise measure.MeasureError("each ramp needs the gates' lag")
+        arrays = [np.asarray(array, float) for array in (ramp.volts, ramp.frequency, ramp.lag)]
+        if arrays[0].size < 8 or any(array.shape != arrays[0].shape for array in arrays):
+            raise measure.MeasureError("each ramp needs VCTRL, frequency and the gates' lag, one a period")
+        if not all(np.all(np.isfinite(array)) for array in arrays):
+            raise measure.MeasureError("VCTRL, frequency and lag must be finite")
+    rising = [np.polyfit(np.arange(ramp.volts.size), ramp.volts, 1)[0] > 0 for ramp in ramps]
+    if rising[0] == rising[1]:
+        raise measure.MeasureError("a settled reading needs ramps both ways")
+    return ramps if rising[0] else ramps[::-1]
+
+
+def settled_curve(ramps, points=None):
+    """A band's settled frequency on the grid, and the largest gap in shape between its two moved ramps (Hz)."""
+    points = grid() if points is None else np.asarray(points, float)
+    if points.size < 3 or np.any(np.diff(points) <= 0):
+        raise measure.MeasureError("the grid needs three or more rising points")
+    up, down = checked_ramps(ramps)
+    upper = (points - points[0]) / (points[-1] - points[0])
+    moved = {}
+    for name, ramp, weight in (("up", up, upper), ("down", down, 1 - upper)):
+        volts = np.asarray(ramp.volts, float) - np.asarray(ramp.lag, float)
+        moved[name] = np.array([ramp_at(volts, ramp.frequency, where) if share > 0 else np.nan
+                                for where, share in zip(points, weight)])
+    # the ramps' distance is taken where both are furthest from their starts
+    both = (upper * (1 - upper))[1:-1]
+    distance = (moved["down"] - moved["up"])[1:-1]
+    offset = float(np.sum(both * distance) / np.sum(both))
+    found = upper * (moved["up"] + offset / 2) + (1 - upper) * (moved["down"] - offset / 2)
+    found[0], found[-1] = moved["down"][0] - offset / 2, moved["up"][-1] + offset / 2
+    return found, float(np.abs(distance - offset).max())
 
 
 def local_kvco(points, frequencies):
@@ -259,6 +330,61 @@ def pushing_run(deck, name, supply, code, tail, vctrl, temp, lead_in):
 
 
 # ------------------------------------------------------------------------------
+# Loop margin at this end's lock points
+# ------------------------------------------------------------------------------
+
+def at_temperature(deck, temp):
+    """A copy of the deck whose header sets temp, for the decks that carry no temperature of their own."""
+    found = copy.copy(deck)
+    header, count = re.subn(r"(?m)^\.temp\s+\S+.*$", f".temp {temp:g}", deck.header)
+    found.header = header if count else header + f".temp {temp:g}\n"
+    return found
+
+
+def settled_capacitance(up, down, volts, span=RAMP_SPAN):
+    """Capacitance on VCTRL near volts from an up and a down ramp, at the rate of VCTRL less the gates' lag.
+
+    A gate that is still catching up with its ramp moves with VCTRL and
+    shrinks the varactor's voltage step, so the current is taken over the
+    rate at which the varactor's own voltage moves.
+    """
+    currents, rates = [], []
+    for ramp in (up, down):
+        near = np.abs(ramp.volts - volts) <= span
+        if near.sum() < 3:
+            raise measure.MeasureError(f"fewer than 3 periods within {span * 1e3:.0f} mV of {volts:.3f} V")
+        currents.append(ramp.current[near].mean())
+        rates.append(np.polyfit(ramp.times[near], ramp.volts[near] - ramp.lag[near], 1)[0])
+    if rates[0] <= 0 or rates[1] >= 0:
+        raise measure.MeasureError("the ramps must run up and then down")
+    return (currents[0] - currents[1]) / (rates[0] - rates[1])
+
+
+def loop_plant(points, tables, cvar, pump, delay):
+    """The loop model's plant from this end's bands, the varactors' capacitance and the pump and filter."""
+    if sorted(tables) != list(range(BANDS)):
+        raise measure.MeasureError(f"bands {sorted(tables)}, expected 0 to {BANDS - 1}")
+    pump_grid = characterise.GRID
+    found = loop.Plant(np.asarray(points, float), np.array([tables[code] for code in range(BANDS)]),
+                       np.asarray(cvar, float), np.interp(points, pump_grid, pump["iup"]),
+                       np.interp(points, pump_grid, pump["idn"]), pump["vpin"], pump["r_ohm"], pump["c1_f"],
+                       pump["c2_filter_f"] + pump["c_pump_f"] + fit.wire_on_vctrl(), delay)
+    for name in ("frequency", "cvar", "iup", "idn"):
+        if np.any(getattr(found, name) <= 0) or not np.all(np.isfinite(getattr(found, name))):
+            raise measure.MeasureError(f"{name} is not positive everywhere on the grid")
+    return found
+
+
+def lock_margins(plant, references=REFERENCES):
+    """{reference: (band, VCTRL, bandwidth, phase margin)} at each lock point, as model/loop.py reads them."""
+    found = {}
+    for reference in references:
+        band, volts = loop.lock_point(plant, reference)
+        found[reference] = (band, volts, *loop.loop_at(plant, band, volts, reference))
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
 
@@ -318,9 +444,10 @@ def main():
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     deck = Deck(folder, [], args.corner)
+    here = at_temperature(deck, temp)
     vdd, vpin = deck.vdd, deck.vdd / 2
     stretch = args.stretch
-    timing = (LEAD_IN * stretch, HOLD * stretch, RAMP_TIME * stretch, TOP_REST * stretch)
+    timing = tuple(wait * stretch for wait in (LEAD_IN, SET_HOLD, CLEAR_HOLD, RAMP_TIME, TOP_REST))
     points = grid()
     seconds = {}
     started = time.monotonic()
@@ -332,13 +459,17 @@ def main():
 
         # tail code that AMP holds at this temperature
         levels = pool.submit(timed, seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude",
-                             dwell=oscillator.DWELL * stretch, temp=temp, margin=True).result()
+                             dwell=TAIL_DWELL * stretch, temp=temp, margin=True).result()
         tail = held_code([margin for _, _, margin in levels])
 
-        # every band, both ways, in one run
-        bands = pool.submit(timed, seconds, "bands", oscillator.two_way_sweep, deck, "bands", oscillator.GRAY, tail,
-                            timing, *RAMP, temp=temp, lowest=OFF_NODES).result()
-        tables = {code: curve(ramps) for code, ramps in bands.items()}
+        # every band, both ways, in one run; the pump, filter and dividers beside it
+        bands = pool.submit(timed, seconds, "bands", oscillator.gated_sweep, deck, "bands", oscillator.GRAY, tail,
+                            timing, *RAMP, temp=temp, lowest=OFF_NODES)
+        pumped = pool.submit(timed, seconds, "pump", characterise.pump_and_filter, here, characterise.GRID)
+        divided = pool.submit(timed, seconds, "divider", characterise.divider_delay, here, levels[tail][0])
+        bands = bands.result()
+        read = {code: settled_curve(ramps) for code, ramps in bands.items()}
+        tables = {code: row for code, (row, _) in read.items()}
         at_vpin = {code: float(np.interp(vpin, points, row)) for code, row in tables.items()}
         chosen = {reference: nearest_band(at_vpin, DIVIDE * reference) for reference in REFERENCES}
         code = chosen[100e6]
@@ -347,14 +478,15 @@ def main():
 
         # chosen bands at the other end, and the lock point at each supply
         far_codes = sorted(set(chosen.values()), key=oscillator.GRAY.index)
-        far = pool.submit(timed, seconds, "other_end", oscillator.two_way_sweep, deck, "other_end", far_codes, tail,
+        far = pool.submit(timed, seconds, "other_end", oscillator.gated_sweep, deck, "other_end", far_codes, tail,
                           timing, *RAMP, temp=other)
         pushed = [pool.submit(timed, seconds, name, pushing_run, deck, name, supply, code, tail, held_lock, temp,
                               PUSH_LEAD * stretch) for name, supply in zip(("push_low", "push_high"), supplies(vdd))]
         far_bands, phase = far.result(), iq.result()
         push = supply_slope(*(run.result() for run in pushed), supplies(vdd))
+        pump, delay = pumped.result(), divided.result()
 
-    far_tables = {band: curve(ramps) for band, ramps in far_bands.items()}
+    far_tables = {band: settled_curve(ramps)[0] for band, ramps in far_bands.items()}
     margins = {reference: window_margin(control_for(points, far_tables[band], DIVIDE * reference))
                for reference, band in chosen.items()}
     far_lock = min(max(control_for(points, far_tables[code], DIVIDE * 100e6), WINDOW[0]), WINDOW[1])
@@ -362,6 +494,8 @@ def main():
     slopes = np.concatenate([local_kvco(points, row) for row in tables.values()])
     switch = min(up.lowest[node] for band, (up, _) in bands.items() if not band >> 3 & 1 for node in OFF_NODES)
     up, down = bands[code]
+    cvar = np.array([settled_capacitance(up, down, volts) for volts in points])
+    locks = lock_margins(loop_plant(points, tables, cvar, pump, delay))
 
     write_curves(folder / "tuning.csv", tables)
     if args.plot:
@@ -387,14 +521,21 @@ def main():
         "swing_hold_v": swing_at(far_bands[code], far_lock),
         "iq_phase_deg": phase,
         "iq_err_deg": abs(phase - 90),
-        "cvar_low_pf": oscillator.capacitance(up, down, WINDOW[0]) * 1e12,
-        "cvar_high_pf": oscillator.capacitance(up, down, WINDOW[1]) * 1e12,
-        "gate_lag_max_mv": max(np.abs(ramp.lag[np.abs(ramp.volts - vpin) <= WINDOW[1] - vpin]).max() for ramp in (up, down)) * 1e3,
+        "cvar_low_pf": cvar[0] * 1e12,
+        "cvar_high_pf": cvar[-1] * 1e12,
+        "gate_lag_max_mv": max(np.abs(ramp.lag[np.abs(ramp.volts - vpin) <= WINDOW[1] - vpin]).max()
+                               for ramp in (up, down)) * 1e3,
+        "ramp_gap_max_mhz": max(gap for _, gap in read.values()) / 1e6,
+        "pm_deg": min(phase for *_, phase in locks.values()),
+        "bw_mhz": locks[100e6][2] / 1e6,
+        "div_delay_ps": delay * 1e12,
     }
     for reference, band in chosen.items():
         label = f"{reference / 1e6:g}".replace(".", "_")
         print(f"band_{label}_code = {band}")
         print(f"hold_margin_{label}_mv = {margins[reference] * 1e3:.1f}")
+        print(f"pm_{label}_deg = {locks[reference][3]:.2f}")
+        print(f"vctrl_{label}_v = {locks[reference][1]:.4f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for name, value in seconds.items():

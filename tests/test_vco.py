@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import oscillator, vco
+from bench import characterise, oscillator, vco
 from model import design
 from bench.measure import MeasureError
 
@@ -521,3 +521,282 @@ def test_filter_hold_matches_the_filter_cell():
           and "cap_mim" in line]
     assert [line.split()[-2:] for line in c2] == [line.split()[-2:] for line in hold.splitlines()
                                                    if line.startswith("Xc2")]
+
+
+# ------------------------------------------------------------------------------
+# Varactor gates and the gated sweep
+# ------------------------------------------------------------------------------
+
+def test_varactor_gates_of_the_drawn_vco():
+    from bench.deck import ROOT
+    circuit = (ROOT / "spice" / "vco.sp").read_text()
+    assert oscillator.varactor_gates(circuit) == {"ghp": "vhigh", "ghn": "vhigh", "glp": "vlow", "gln": "vlow"}
+
+
+GATED_CELL = """.subckt vco VDD VSS VCTRL OUTP OUTN
+XMvhp  VCTRL ghp  VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=160 l=0.5
+XMvhn  VCTRL ghn  VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=160 l=0.5
+XMvlp  VCTRL glp  VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=70 l=0.5
+XMvln  VCTRL gln  VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=70 l=0.5
+XMvup  VCTRL gup  VCTRL VCTRL sky130_fd_pr__pfet_01v8 w=70 l=0.5
+XCvhp  OUTP ghp  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCvhn  OUTN ghn  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCvlp  OUTP glp  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCvln  OUTN gln  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XCvup  OUTP gup  sky130_fd_pr__cap_mim_m3_1 w=36 l=36
+XRvhp  ghp  vhf  VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRvhn  ghn  vhf  VSS sky130_fd_pr__res_high_po w=0.35 l=8
+XRf    vhf  vhigh VSS sky130_fd_pr__res_high_po w=0.35 l=20
+XCf    vhf  VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRvlp  glp  vlow VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
+XRvln  gln  vlow VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
+XRvup  gup  vhigh VSS sky130_fd_pr__res_high_po w=0.35 l=4.1
+XMcap  VSS  vhf  VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10
+XRh1   vhigh th  VSS sky130_fd_pr__res_high_po w=1.41 l=14.4
+XMho   vhigh th  VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.5
+.ends vco
+"""
+
+
+def test_varactor_gates_through_a_filter_and_a_further_unit():
+    found = oscillator.varactor_gates(GATED_CELL)
+    # the filter node and its MOS capacitor are not coupled to the tank, and th is no varactor
+    assert found == {"ghp": "vhigh", "ghn": "vhigh", "glp": "vlow", "gln": "vlow", "gup": "vhigh"}
+
+
+def test_varactor_gates_missing_or_rewired_fail():
+    with pytest.raises(MeasureError):
+        oscillator.varactor_gates(GATED_CELL.replace(".subckt vco", ".subckt other"))
+    with pytest.raises(MeasureError):
+        oscillator.varactor_gates(GATED_CELL.replace("XRvlp  glp  vlow", "XRvlp  glp  vhigh"))
+    with pytest.raises(MeasureError):
+        oscillator.varactor_gates(GATED_CELL.replace("XCvhn  OUTN ghn", "XCvhn  OUTN nowhere"))
+
+
+def test_gated_times_hold_longer_after_a_bit_is_set():
+    times = oscillator.gated_times([0, 1, 3, 2], 60e-9, 10e-9, 6e-9, 17e-9, 2e-9)
+    # 0 to 1 and 1 to 3 set a bit, 3 to 2 clears one
+    assert np.array(times) == pytest.approx(np.array([[0, 60, 77, 79, 96], [96, 106, 123, 125, 142],
+                                                      [142, 152, 169, 171, 188], [188, 194, 211, 213, 230]]) * 1e-9)
+    for garbled in (([], 60e-9, 10e-9, 6e-9, 17e-9), ([0, 1], 60e-9, 0.2e-9, 6e-9, 17e-9),
+                    ([0, 1], 60e-9, 10e-9, 6e-9, 0.0), ([0, 1], 60e-9, 10e-9, 6e-9, 17e-9, -1e-9)):
+        with pytest.raises(MeasureError):
+            oscillator.gated_times(*garbled)
+
+
+def test_gated_sources_step_the_bank_after_the_corner():
+    codes = [0, 1, 3]
+    times = oscillator.gated_times(codes, 60e-9, 1e-9, 1e-9, 12e-9, 3e-9)
+    vctrl, bits = oscillator.gated_sources(1.8, codes, times, 0.3, 1.5)
+    for code, (change, up_begin, up_end, down_begin, down_end) in zip(codes, times):
+        assert pwl_level(vctrl, up_begin) == pytest.approx(0.3)
+        assert pwl_level(vctrl, up_end) == pytest.approx(1.5)
+        assert pwl_level(vctrl, down_begin) == pytest.approx(1.5)
+        assert bank_code(bits, up_begin) == pytest.approx(code)
+        assert bank_code(bits, down_end - 1e-12) == pytest.approx(code)
+    # the old code holds through VCTRL's corner and a little after it
+    change = times[1][0]
+    assert bank_code(bits, change + oscillator.BANK_DELAY / 2) == pytest.approx(0)
+    assert bank_code(bits, change + oscillator.BANK_DELAY + oscillator.BANK_EDGE + 1e-12) == pytest.approx(1)
+    with pytest.raises(MeasureError):
+        oscillator.gated_sources(1.8, codes, times, 0.3, 1.5, delay=0)
+    with pytest.raises(MeasureError):
+        oscillator.gated_sources(1.8, codes, times, 0.3, 1.5, delay=0.9e-9)
+    with pytest.raises(MeasureError):
+        oscillator.gated_sources(1.8, [0, 1, 16], times, 0.3, 1.5)
+
+
+def test_gate_lags_against_the_settled_levels():
+    t, tank = chirp(3.2e9, 0, 10e-9)
+    waves = {"tank": tank, "vctrl": np.full_like(t, 0.9), "current": np.full_like(t, -2e-6),
+             "ghp": np.full_like(t, 1.25), "ghn": np.full_like(t, 1.21), "vhigh": np.full_like(t, 1.22),
+             "glp": 0.30 + 0.01 * t / 10e-9, "gln": np.full_like(t, 0.30), "vlow": np.full_like(t, 0.35)}
+    gates = {"ghp": "vhigh", "ghn": "vhigh", "glp": "vlow", "gln": "vlow"}
+    # the references' own traces are dragged; the lag is taken against their settled levels
+    found = oscillator.gated_periods(t, waves, gates, 0, 10e-9, {"vhigh": 1.20, "vlow": 0.30})
+    middle = found.times + 0.5 / found.frequency
+    assert found.lags["vhigh"] == pytest.approx(0.03)
+    assert found.lags["vlow"] == pytest.approx(0.005 * middle / 10e-9, abs=1e-5)
+    assert found.lag == pytest.approx((0.03 + 0.005 * middle / 10e-9) / 2, abs=1e-5)
+    with pytest.raises(MeasureError):
+        oscillator.gate_lags(t, waves, {}, found.times, {"vhigh": 1.2})
+
+
+def test_reference_levels_are_medians_over_the_band():
+    t = np.arange(0, 100e-9, 0.1e-9)
+    waves = {"vhigh": 1.20 + 0.03 * np.sin(2 * np.pi * t / 20e-9) + np.where(t < 10e-9, 0.5, 0.0),
+             "vlow": np.full_like(t, 0.30)}
+    found = oscillator.reference_levels(t, waves, {"vhigh", "vlow"}, 20e-9, 100e-9)
+    assert found == pytest.approx({"vhigh": 1.20, "vlow": 0.30}, abs=2e-3)
+    with pytest.raises(MeasureError):
+        oscillator.reference_levels(t, waves, {"vhigh"}, 200e-9, 300e-9)
+
+
+# ------------------------------------------------------------------------------
+# Settled reading with a known drag
+# ------------------------------------------------------------------------------
+
+def true_curve(volts):
+    return 3.0e9 + 150e6 * (volts - 0.45) + 250e6 * (volts - 0.45) ** 2 - 120e6 * (volts - 0.45) ** 3
+
+
+def dragged_ramps(ramp_time=15e-9, rest=6e-9, bottom=0.30, top=1.50):
+    """An up and a down ramp whose two gate groups lag as RC circuits do, the tank reading VCTRL less the mean lag."""
+    rate = (top - bottom) / ramp_time
+    t = np.arange(0, ramp_time, 1 / 3.2e9)
+    groups = {"vhigh": (5e3 * 0.25e-12, 16e-9, -0.02), "vlow": (5e3 * 0.12e-12, 14e-9, -0.01)}
+    ramps, ends = [], {}
+    for sign in (1, -1):
+        volts = bottom + rate * t if sign > 0 else top - rate * t
+        lags = {}
+        for name, (rc, tau, first) in groups.items():
+            steady = sign * rc * rate
+            start = first if sign > 0 else ends[name] * np.exp(-rest / tau)
+            lags[name] = steady + (start - steady) * np.exp(-t / tau)
+        ends = {name: lag[-1] for name, lag in lags.items()}
+        lag = (lags["vhigh"] + lags["vlow"]) / 2
+        ramps.append(oscillator.Periods(t, volts, true_curve(volts - lag), 0 * t, 0 * t + 0.8, lag=lag, lags=lags))
+    return ramps
+
+
+def test_settled_curve_takes_out_a_known_drag_in_both_orders():
+    points = vco.grid()
+    up, down = dragged_ramps()
+    plain = np.array([(vco.ramp_at(up.volts, up.frequency, where) + vco.ramp_at(down.volts, down.frequency, where)) / 2
+                      for where in points])
+    # the plain two-way mean is off by megahertz where the lags do not cancel
+    assert np.abs(plain - true_curve(points)).max() > 1e6
+    for ramps in ([up, down], [down, up]):
+        found, gap = vco.settled_curve(ramps, points)
+        assert found == pytest.approx(true_curve(points), abs=20e3)
+        assert gap < 50e3
+        slopes = vco.local_kvco(points, found)
+        assert slopes == pytest.approx(vco.local_kvco(points, true_curve(points)), rel=0.005)
+
+
+def test_settled_curve_with_too_much_lag_taken_out_is_off():
+    up, down = dragged_ramps()
+    for ramp in (up, down):
+        ramp.lag = 1.3 * ramp.lag
+    found, gap = vco.settled_curve([up, down])
+    assert np.abs(found - true_curve(vco.grid())).max() > 1e6
+    assert gap > 1e6
+
+
+def test_settled_curve_reads_each_ramp_away_from_its_start():
+    points = vco.grid()
+    up, down = dragged_ramps()
+    # a turn's transient at each ramp's start, and the ramps an even 4 MHz apart about the curve
+    up.frequency = up.frequency - 2e6 + 6e6 * np.exp(-up.times / 1.5e-9)
+    down.frequency = down.frequency + 2e6 - 6e6 * np.exp(-down.times / 1.5e-9)
+    found, gap = vco.settled_curve([down, up], points)
+    assert found[[0, -1]] == pytest.approx(true_curve(points[[0, -1]]), abs=0.15e6)
+    assert np.abs(found - true_curve(points)).max() < 0.3e6
+    assert 0.5e6 < gap < 4e6
+    plain = np.array([(vco.ramp_at(up.volts - up.lag, up.frequency, where)
+                       + vco.ramp_at(down.volts - down.lag, down.frequency, where)) / 2 for where in points])
+    assert abs(plain[-1] - true_curve(points[-1])) > 0.5e6
+
+
+def test_settled_curve_short_ramps_fail():
+    # ramps that end at the window leave its edges unread once the drag is taken out
+    with pytest.raises(MeasureError):
+        vco.settled_curve(dragged_ramps(bottom=0.45, top=1.35))
+
+
+def test_settled_curve_garbled_input_fails():
+    up, down = dragged_ramps()
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up])
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up, up])
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up, down, down])
+    bare = oscillator.Periods(down.times, down.volts, down.frequency, down.current, down.swing)
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up, bare])
+    broken = oscillator.Periods(down.times, down.volts, np.where(down.volts > 1.0, np.nan, down.frequency),
+                                down.current, down.swing, lag=down.lag)
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up, broken])
+    cut = oscillator.Periods(down.times, down.volts, down.frequency[:-1], down.current, down.swing, lag=down.lag)
+    with pytest.raises(MeasureError):
+        vco.settled_curve([up, cut])
+
+
+# ------------------------------------------------------------------------------
+# Capacitance and loop margin at the bench's own end
+# ------------------------------------------------------------------------------
+
+def test_settled_capacitance_at_the_varactors_own_rate():
+    t = np.linspace(0, 12e-9, 400)
+    capacitance = 1.0e-12
+    ramps = []
+    for sign in (1, -1):
+        volts = 0.9 + sign * 0.1 * (t - 6e-9) / 1e-9
+        lag = sign * 0.3 * (1 - np.exp(-t / 5e-9))
+        rate = sign * 0.1e9 - np.gradient(lag, t)
+        ramps.append(oscillator.Periods(t, volts, volts * 0 + 3e9, capacitance * rate + 2e-6, volts * 0, lag=lag))
+    assert vco.settled_capacitance(*ramps, 0.9) == pytest.approx(capacitance, rel=0.01)
+    # VCTRL's own rate reads the capacitance low
+    assert oscillator.capacitance(*ramps, 0.9) < 0.9 * capacitance
+    with pytest.raises(MeasureError):
+        vco.settled_capacitance(ramps[1], ramps[0], 0.9)
+    with pytest.raises(MeasureError):
+        vco.settled_capacitance(*ramps, 1.6)
+
+
+def test_at_temperature_sets_the_header():
+    class Held:
+        header = "* models\n.temp 125.0\n.param vdd=1.71\n"
+    found = vco.at_temperature(Held(), -40)
+    assert ".temp -40" in found.header and ".temp 125" not in found.header and ".param vdd=1.71" in found.header
+    assert Held.header.count(".temp 125.0") == 1
+    Held.header = "* models\n"
+    assert vco.at_temperature(Held(), 125).header.endswith(".temp 125\n")
+
+
+def plant_inputs():
+    points = vco.grid()
+    tables = {code: 3.0e9 + 40e6 * (15 - code) + 200e6 * (points - 0.45) for code in range(16)}
+    pump = {"iup": np.full(characterise.GRID.size, 160e-6), "idn": np.full(characterise.GRID.size, 140e-6),
+            "vpin": 0.9, "r_ohm": 14e3, "c1_f": 40e-12, "c2_filter_f": 1.5e-12, "c_pump_f": 0.2e-12}
+    return points, tables, np.full(points.size, 1.0e-12), pump
+
+
+def test_lock_margins_match_the_loop_model():
+    from model import fit, loop
+    points, tables, cvar, pump = plant_inputs()
+    found = vco.lock_margins(vco.loop_plant(points, tables, cvar, pump, 0.4e-9))
+    c2 = 1.5e-12 + 0.2e-12 + fit.wire_on_vctrl() + 1.0e-12
+    for reference, (band, volts, bandwidth, phase) in found.items():
+        assert tables[band][np.argmin(np.abs(points - 0.9))] == pytest.approx(32 * reference, abs=100e6)
+        assert 3.0e9 + 40e6 * (15 - band) + 200e6 * (volts - 0.45) == pytest.approx(32 * reference, rel=1e-6)
+        expected = loop.margin(150e-6, 200e6, 14e3, 40e-12, c2, 0.5 / reference + 0.4e-9)
+        assert (bandwidth, phase) == pytest.approx(expected, rel=1e-3)
+    # twice the gain moves the margin
+    doubled = {code: 2 * row - 3.2e9 for code, row in tables.items()}
+    other = vco.lock_margins(vco.loop_plant(points, doubled, cvar, pump, 0.4e-9))
+    assert other[100e6][3] != pytest.approx(found[100e6][3], abs=0.5)
+
+
+def test_loop_plant_garbled_input_fails():
+    points, tables, cvar, pump = plant_inputs()
+    with pytest.raises(MeasureError):
+        vco.loop_plant(points, {code: row for code, row in tables.items() if code != 7}, cvar, pump, 0.4e-9)
+    with pytest.raises(MeasureError):
+        vco.loop_plant(points, tables, -cvar, pump, 0.4e-9)
+    with pytest.raises(MeasureError):
+        vco.loop_plant(points, tables, cvar, dict(pump, iup=pump["iup"] * np.nan), 0.4e-9)
+
+
+def test_gated_body_writes_the_gates_and_references_in_reading_order():
+    codes = [0, 1, 3]
+    times = oscillator.gated_times(codes, 60e-9, 10e-9, 6e-9, 17e-9, 2e-9)
+    gates = {"ghp": "vhigh", "ghn": "vhigh", "glp": "vlow", "gln": "vlow"}
+    body = oscillator.gated_body("bands", 1.8, codes, 6, times, 0.25, 1.60, 125, 6e-12, gates, ("xvco.xb3a.sp",))
+    assert ("wrdata bands.txt v(tank) v(vctrl) i(vctl) v(xvco.ghn) v(xvco.ghp) v(xvco.gln) v(xvco.glp) "
+            "v(xvco.vhigh) v(xvco.vlow)") in body
+    assert f"tran 6e-12 {times[-1][4]:.6e} 0 6e-12" in body and "option temp=125" in body
+    # the lowest switch node is measured in every band with B3 off
+    assert body.count("meas tran lowest_") == 3
