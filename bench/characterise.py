@@ -9,7 +9,7 @@ import os
 import re
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +17,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
+from bench.session import Session  # noqa: E402
 from model import design, fit  # noqa: E402
+from model.design import AMP_BANK  # noqa: E402
 
 GRID = np.round(np.arange(0.30, 1.5001, 0.10), 3)
 F_TANK = 3.2e9
@@ -297,17 +299,40 @@ def kicked(circuit):
     return found
 
 
+# ------------------------------------------------------------------------------
+# Oscillator session: tail codes, every band, three bands ramped both ways
+# ------------------------------------------------------------------------------
+
+# One ngspice run, paused twice: AMP's tail code is read off the staircase, and the
+# middle band to ramp off the band readings, so the VCO starts only once.
+
 # Each band's frequency at VPIN sets the model's lock points, so it is read behind the
 # filter's zero resistor and C2 as the loop sees it: on a bare source the VCO ran 0.1 to
-# 0.2 % slower, as the varactors' ripple no longer rode on VCTRL.
+# 0.2 % slower, as the varactors' ripple no longer rode on VCTRL. The staircase and the
+# ramps have VCTRL on the source itself, as AMP's code and the ramps' current were read
+# before, so a switch shorts the resistor and another lifts C2 off outside the walk. At
+# slow code 4's detector margin is within 0.2 mV of zero, and on the filter it turned
+# positive, which moved AMP's code from 6 to 5.
+SWITCHED_HOLD = """Vctl    nz 0 {vctrl}
+Xrz     vctrl nz 0 sky130_fd_pr__res_high_po w=1.41 l=51
+Xc2     c2 0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+Vdirect direct 0 {direct}
+Vfilter filter 0 {filter}
+Sshort  vctrl nz direct 0 hold_switch
+Sc2     vctrl c2 filter 0 hold_switch
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e12
+"""
+SWITCH_EDGE = 0.1e-9
 
-# Gray order, so that each change sets or clears one bank bit
+# Gray order, so that each change sets or clears one bit
 BAND_ORDER = [0, 1, 3, 2, 6, 7, 5, 4, 12, 13, 15, 14, 10, 11, 9, 8]
 
-# The gate references settle within 50 ns of the swing, but the tail and VCTRL still creep.
-# After 80 ns the first band is 0.12 % below its frequency at 240 ns (slow, 0.09 % at tt),
-# and half of that is VCTRL, at which each band is read.
-BAND_LEAD  = 80e-9
+# The staircase of tail codes runs in AMP's bank and ends with code 7, whose swing is the
+# largest. AMP's code and the walk's first band take over together, and the first band is
+# read 40 ns later. AMP's bank still creeps up by 40 ppm/ns then (tt), so the walk ends
+# there.
+STAIRCASE = oscillator.AMP_START_UP + 7 * oscillator.DWELL
+TAIL_SETTLE = 40e-9
 
 # A bit that is set shows once its cells' switch nodes have fallen through 110 kohm, and
 # reads within 0.05 % from 13 ns at slow (0.01 % at tt). A bit that is cleared steps at
@@ -316,13 +341,11 @@ BAND_SET   = 13e-9
 BAND_CLEAR = 8e-9
 BAND_READ  = 2e-9
 
-# Ramps of 30 ns over the grid, each after a 2 ns return and a 13 ns hold, which covers a new
-# code at slow and about one time constant of the varactor gates (15 ns). The first follows
-# 10 ns of start-up and a settling ramp of its own band. The tuning table takes only the
-# shape of each up ramp, which the creep then tilts by under 0.03 % from end to end, against
-# about 1 % between the up and the down ramp.
-RAMP_SETTLE = 10e-9
-RAMP_HOLD   = 13e-9
+# Each ramped band holds at the ramp's bottom for 20 ns, which covers a set bit at slow
+# and the gates' 15 ns after the 2 ns return, then ramps up over the grid in 30 ns and
+# straight down again, as the VCO bench does.
+RAMP_RETURN = 2e-9
+RAMP_HOLD   = 20e-9
 RAMP_TIME   = 30e-9
 RAMP_MARGIN = 0.05
 
@@ -347,26 +370,6 @@ def band_schedule(codes, lead, set_hold, clear_hold, read):
     return times
 
 
-def band_body(vdd, codes, tail, volts, times, step=oscillator.FREQUENCY_STEP):
-    """Every band at one VCTRL behind the loop filter's zero resistor and C2, in one run."""
-    bank = oscillator.code_steps(vdd, codes, times)
-    return oscillator.oscillator_circuit(vdd, volts, tail, bank, filtered=True) + f"""
-.options klu
-.control
-save v(tank) v(vctrl) i(vctl)
-tran {step} {times[-1][2]:.6e} 0 {step}
-wrdata bands.txt v(tank) v(vctrl) i(vctl)
-.endc
-"""
-
-
-def band_readings(deck, tail, volts, order=BAND_ORDER):
-    """{band: (VCTRL, frequency, swing)}, each the mean over its reading."""
-    times = band_schedule(order, BAND_LEAD, BAND_SET, BAND_CLEAR, BAND_READ)
-    deck.run("bands", band_body(deck.vdd, order, tail, volts, times))
-    return readings(deck.folder / "bands.txt", order, times)
-
-
 def readings(path, codes, times):
     """{code: (VCTRL, frequency, swing)}, means over each band's reading in a wrdata record."""
     waves = measure.read_wrdata(path, ["tank", "vctrl", "current"])
@@ -380,40 +383,130 @@ def readings(path, codes, times):
     return found
 
 
-def ramp_segments(bands, low, high):
-    """(code, start, stop) of each segment of the ramp run; the first settles and is not read.
-
-    Every ramp but the lowest band's follows a ramp in its own direction, a 2 ns
-    return and a hold, as in a sawtooth of its own.
-    """
-    first, middle, last = bands
-    return [(middle, high, low), (middle, high, low), (first, low, high), (middle, low, high), (last, low, high)]
-
-
-def ramp_body(vdd, segments, tail, times, step=oscillator.FREQUENCY_STEP):
-    ramp = oscillator.sawtooth([(start, stop) for _, start, stop in segments], times)
-    bank = oscillator.code_steps(vdd, [code for code, _, _ in segments], times)
-    return oscillator.oscillator_circuit(vdd, ramp, tail, bank) + f"""
-.options klu
-.control
-save v(tank) v(vctrl) i(vctl)
-tran {step} {times[-1][2]:.6e} 0 {step}
-wrdata ramps.txt v(tank) v(vctrl) i(vctl)
-.endc
-"""
+def session_plan(count=3):
+    """Times of the session: the staircase's end, each band's (change, begin, end) and each ramped band's
+    (change, up begin, up end, down begin, down end)."""
+    walk = band_schedule(BAND_ORDER, STAIRCASE + TAIL_SETTLE, BAND_SET, BAND_CLEAR, BAND_READ)
+    start = walk[-1][2]
+    ramps = [tuple(start + value for value in row) for row in oscillator.two_way_times(count, RAMP_HOLD, RAMP_HOLD, RAMP_TIME)]
+    return STAIRCASE, walk, ramps
 
 
-def ramp_run(deck, bands, tail, low, high):
-    """Periods of the up ramps of the three bands and the down ramp of the middle one, from one run."""
-    segments = ramp_segments(bands, low, high)
-    times = oscillator.schedule(len(segments), RAMP_SETTLE, RAMP_HOLD, RAMP_TIME)
-    deck.run("ramps", ramp_body(deck.vdd, segments, tail, times))
-    waves = measure.read_wrdata(deck.folder / "ramps.txt", ["tank", "vctrl", "current"])
+def steps(levels, changes, edge):
+    """PWL points of a source that takes levels[k] from changes[k] on, each change over edge."""
+    if len(levels) != len(changes) or not levels or changes[0] != 0 or np.any(np.diff(changes) <= edge):
+        raise measure.MeasureError("one level a change, the first at 0 and each later one over an edge apart")
+    points = [(0.0, levels[0])]
+    for previous, level, change in zip(levels, levels[1:], changes[1:]):
+        if level != previous:
+            points += [(change, previous), (change + edge, level)]
+    return points
+
+
+def code_points(vdd, codes, changes, bits, edge):
+    """PWL points of each of a code's bits, most significant first."""
+    return [steps([vdd * (int(code) >> bit & 1) for code in codes], changes, edge) for bit in reversed(range(bits))]
+
+
+def tail_points(vdd, held, edge=20e-12):
+    """The tail code's bits: code 0 through start-up, each later code for a dwell, then AMP's code."""
+    codes = list(range(8)) + ([held] if held is not None else [])
+    changes = [0.0] + [oscillator.AMP_START_UP + k * oscillator.DWELL for k in range(len(codes) - 1)]
+    return code_points(vdd, codes, changes, 3, edge)
+
+
+def bank_points(vdd, ramped=()):
+    """The bank's bits: AMP's bank through the staircase, the band walk, then the ramped bands."""
+    end, times, ramps = session_plan(max(len(ramped), 1))
+    codes = [AMP_BANK] + list(BAND_ORDER) + list(ramped)
+    changes = [0.0, end] + [change for change, _, _ in times[1:]] + [row[0] for row in ramps[:len(ramped)]]
+    return code_points(vdd, codes, changes, 4, oscillator.EDGE)
+
+
+def vctrl_points(vpin, bottom, top):
+    """VCTRL at VPIN through the walk, then each ramped band's return, hold, ramp up and ramp down."""
+    _, times, ramps = session_plan()
+    points = [(0.0, vpin), (times[-1][2], vpin)]
+    for change, up_begin, up_end, _, down_end in ramps:
+        points += [(change + RAMP_RETURN, bottom), (up_begin, bottom), (up_end, top), (down_end, bottom)]
+    return points
+
+
+def switch_points():
+    """Control of the short across the zero resistor and of C2's switch: the filter for the walk alone."""
+    staircase, times, _ = session_plan()
+    end = times[-1][2]
+    short = [(0.0, 1.0), (staircase, 1.0), (staircase + SWITCH_EDGE, 0.0), (end, 0.0), (end + SWITCH_EDGE, 1.0)]
+    return short, [(time, 1.0 - level) for time, level in short]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9e} {value:.9g}" for time, value in points) + ")"
+
+
+def session_body(vdd, vpin, bottom, top):
+    tail = [pwl(points) for points in tail_points(vdd, None)]
+    bank = [pwl(points) for points in bank_points(vdd)]
+    short, lifted = switch_points()
+    circuit = oscillator.oscillator_circuit(vdd, "VCTRL_SOURCE", tail, bank, kick=0.02)
+    hold = SWITCHED_HOLD.format(vctrl=pwl(vctrl_points(vpin, bottom, top)), direct=pwl(short), filter=pwl(lifted))
+    if circuit.count("Vctl    vctrl 0 VCTRL_SOURCE\n") != 1:
+        raise BenchError("the VCO's deck has no single VCTRL source to put behind the filter")
+    return circuit.replace("Vctl    vctrl 0 VCTRL_SOURCE\n", hold) + ".options klu\n"
+
+
+AMP_PROBES = ["v(tank)", "v(ok)", "v(xamp.pk)", "v(xamp.ref)"]
+VCO_PROBES = ["v(tank)", "v(vctrl)", "i(vctl)"]
+
+
+def staircase_levels(waves):
+    """(swing, OK level, detector margin) of each tail code from the staircase's record."""
+    t, tank = waves["tank"]
+    found = oscillator.amplitude_levels(t, tank, waves["ok"][1], oscillator.DWELL, oscillator.AMP_START_UP)
+    margins = oscillator.amplitude_levels(t, tank, waves["peak"][1] - waves["reference"][1], oscillator.DWELL,
+                                          oscillator.AMP_START_UP)
+    return [(swing, ok, margin) for (swing, ok), (_, margin) in zip(found, margins)]
+
+
+def ramp_readings(path, bands, ramps):
+    """{band: (up, down)} Periods of each ramped band."""
+    waves = measure.read_wrdata(path, ["tank", "vctrl", "current"])
     t = waves["tank"][0]
-    found = [oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
-             for _, begin, end in times[1:]]
-    down, *ups = found
-    return dict(zip(bands, ups)), down
+    found = {}
+    for band, (_, up_begin, up_end, down_begin, down_end) in zip(bands, ramps):
+        found[band] = tuple(oscillator.periods(t, waves["tank"][1], waves["vctrl"][1], -waves["current"][1], begin + 0.1e-9, end)
+                            for begin, end in ((up_begin, up_end), (down_begin, down_end)))
+    return found
+
+
+def oscillator_session(deck, low, high, staircase=None, name="oscillator"):
+    """Tail-code levels, AMP's code, every band at VPIN and three bands ramped both ways, from one run.
+
+    staircase, a function of the levels, is called as soon as they are read.
+    Returns (levels, code, {band: (VCTRL, frequency, swing)}, {band: (up, down)}).
+    """
+    vpin = round(deck.vdd / 2, 6)
+    end, walk, ramps = session_plan()
+    body = session_body(deck.vdd, vpin, low, high) + f".save {' '.join(sorted(set(AMP_PROBES + VCO_PROBES)))}\n"
+    with Session(deck, name, body, oscillator.FREQUENCY_STEP, ramps[-1][4]) as run:
+        run.run_to(end)
+        levels = staircase_levels(run.waves("staircase", ["tank", "ok", "peak", "reference"], AMP_PROBES))
+        code = design.held_code([entry[2] for entry in levels])
+        for source, points in zip(("va2", "va1", "va0"), tail_points(deck.vdd, code)):
+            run.alter_pwl(source, points)
+        if staircase:
+            staircase(levels, code)
+
+        run.run_to(walk[-1][2])
+        run.waves("bands", ["tank", "vctrl", "current"], VCO_PROBES)
+        read = readings(deck.folder / f"{name}_bands.txt", BAND_ORDER, walk)
+        bands = fit.ramped_bands(fit.nearest_band({band: entry[1] for band, entry in read.items()}, F_TANK))
+        for source, points in zip(("vb3", "vb2", "vb1", "vb0"), bank_points(deck.vdd, bands)):
+            run.alter_pwl(source, points)
+
+        run.run_to(ramps[-1][4])
+        run.waves("ramps", ["tank", "vctrl", "current"], VCO_PROBES)
+    return levels, code, read, ramp_readings(deck.folder / f"{name}_ramps.txt", bands, ramps)
 
 
 # ------------------------------------------------------------------------------
@@ -430,24 +523,21 @@ def run_all(deck, side=None):
     reference = round(deck.vdd / 2, 6)
     low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
     with ThreadPoolExecutor(max_workers=2) as pool:
-        amplitude = pool.submit(oscillator.amplitude_sweep, deck, "amplitude", margin=True)
+        delay = Future()
+
+        def staircase(levels, code):
+            delay.set_result(pool.submit(divider_delay, deck, levels[code][0]))
+
+        session = pool.submit(oscillator_session, deck, low, high, staircase)
         pumped = pool.submit(lambda: (pump_and_filter(deck, GRID), reset_width(deck)))
-        levels = amplitude.result()
-        code = design.held_code([entry[2] for entry in levels])
-        swing = levels[code][0]
-
-        bands = pool.submit(band_readings, deck, code, reference)
         extra = pool.submit(side) if side else None
-        delay = pool.submit(divider_delay, deck, swing)
-        read = bands.result()
+        levels, code, read, ramps = session.result()
         at_reference = {band: frequency for band, (_, frequency, _) in read.items()}
-        ramped = fit.ramped_bands(fit.nearest_band(at_reference, F_TANK))
-
-        ramps, down = pool.submit(ramp_run, deck, ramped, code, low, high).result()
         tuning, error = fit.tuning_table(at_reference, ramps, GRID, reference,
                                          {band: volts for band, (volts, _, _) in read.items()})
-        cvar = fit.capacitance_table(ramps[ramped[1]], down, GRID, oscillator.capacitance)
-        (pump, width), div_delay = pumped.result(), delay.result()
+        middle = sorted(ramps)[1]
+        cvar = fit.capacitance_table(*ramps[middle], GRID, oscillator.capacitance)
+        (pump, width), div_delay = pumped.result(), delay.result().result()
         built = extra.result() if extra else None
 
     data = {"vdd": deck.vdd, "grid": GRID, "levels": levels, "amp_code": code,

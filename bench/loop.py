@@ -90,7 +90,7 @@ def clock_pwl(vdd, pulses, stop, rise=EDGE):
     return "pwl(" + " ".join(points) + ")"
 
 
-def pause_plan(fb_edges, pause, periods=4, margin=4e-9):
+def pause_plan(fb_edges, pause, periods=4, margin=4e-9, ahead=None):
     """Clearing edge, step edge and feedback period for a reference that starts after a pause.
 
     fb_edges are the feedback edges up to the pause, with the pump off and no
@@ -98,7 +98,9 @@ def pause_plan(fb_edges, pause, periods=4, margin=4e-9):
     is the last one plus that period. The clearing edge comes after the pause
     and after the last edge's DN is set; where the next edge is less than
     margin after it, the plan waits for the edge after, and clears the DN that
-    the next one sets.
+    the next one sets. ahead, where given, holds the feedback periods expected
+    from the last edge on: the next edges are placed by them, and the period
+    is their mean over the CYCLES periods from the step edge.
     """
     edges = np.asarray(fb_edges, float)
     if edges.ndim != 1 or edges.size < periods + 1 or not np.all(np.isfinite(edges)):
@@ -109,11 +111,15 @@ def pause_plan(fb_edges, pause, periods=4, margin=4e-9):
     period, last = float(gaps.mean()), float(edges[-1])
     if not (pause - 1.5 * period < last <= pause):
         raise BenchError(f"the last feedback edge at {last * 1e9:.3f} ns is not the one before the pause at {pause * 1e9:.3f} ns")
+    if ahead is None:
+        ahead = np.full(CYCLES + 2, period)
+    elif len(ahead) < CYCLES + 2 or np.any(np.abs(np.asarray(ahead) / period - 1) > 0.01):
+        raise BenchError(f"{len(ahead)} expected feedback periods, {CYCLES + 2} within 1 % of {period * 1e9:.4f} ns needed")
     clear = max(pause + 0.2e-9, last + 1e-9)
-    target = last + period
+    target, skip = last + ahead[0], 0
     if target - clear < margin:
-        clear, target = target + 1e-9, target + period
-    return clear, target - PHASE_STEP, period
+        clear, target, skip = target + 1e-9, target + ahead[1], 1
+    return clear, target - PHASE_STEP, float(np.mean(ahead[skip + 1:skip + 1 + CYCLES]))
 
 
 def reference_alters(vdd, clear, first, period, rise=EDGE):
@@ -369,6 +375,19 @@ LEAD_IN_MOST = 800e-9
 DRIFT = 3.0
 DRIFT_PERIODS = 2
 
+# The run in lock waits only for the gate references, which are within 1 mV 39 ns after
+# the swing at slow, 125 C (vco_refs settle deck), and the swing builds in 10 to 20 ns.
+# The drift that is left is carried on instead of waited out: from one feedback period to
+# the next the period changed by -319, -226, -157, -103, -72, -51 and -34 ppm at 60 to
+# 120 ns, a ratio of 0.67 to 0.74 a period (tt, loop bench). The reference takes the mean
+# of the periods so expected over the ten cycles, and the lead-in ends once the last three
+# changes fall by ratios within DECAY_SPREAD of each other and the expected periods gather
+# no more than DECAY_PHASE (1 % of the step) against that mean.
+LOCK_LEAD_IN = 80e-9
+DECAY_SPREAD = 0.15
+DECAY_PHASE = 5e-12
+SETTLED_SHARE = 2e-6
+
 
 def frequency_drift(fb_edges, periods=4):
     """Rate of change of the feedback frequency (ppm/ns), from the last two groups of periods feedback periods."""
@@ -380,6 +399,37 @@ def frequency_drift(fb_edges, periods=4):
         raise BenchError("the feedback edges do not rise in time")
     change = (early[-1] - early[0]) / (late[-1] - late[0]) - 1
     return float(change * 1e6 / ((late.mean() - early.mean()) * 1e9))
+
+
+def expected_periods(fb_edges, count, spread=DECAY_SPREAD, settled=SETTLED_SHARE):
+    """The next count feedback periods, carried on from the decay of the last three changes of period.
+
+    Returns None where the changes do not fall regularly, that is where a
+    ratio of one change to the one before is outside 0 to 1 or the two ratios
+    differ by more than spread. Changes all under settled are taken as none.
+    """
+    edges = np.asarray(fb_edges, float)
+    if edges.ndim != 1 or edges.size < 5 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise BenchError(f"{edges.size} feedback edges: the expected periods need 5 or more, rising in time")
+    periods = np.diff(edges[-5:])
+    shares = periods[1:] / periods[:-1] - 1
+    if np.all(np.abs(shares) < settled):
+        return np.full(count, periods[-1])
+    if np.any(shares == 0):
+        return None
+    ratios = shares[1:] / shares[:-1]
+    if not (np.all((ratios > 0) & (ratios < 1)) and abs(ratios[1] - ratios[0]) <= spread):
+        return None
+    ratio = float(np.sqrt(ratios[0] * ratios[1]))
+    return periods[-1] * np.cumprod(1 + shares[-1] * ratio ** np.arange(1, count + 1))
+
+
+def drift_phase(periods):
+    """Largest phase (s) that a run of periods gathers against their mean."""
+    periods = np.asarray(periods, float)
+    if periods.ndim != 1 or periods.size < 2 or not np.all(np.isfinite(periods)):
+        raise BenchError("two or more finite periods are needed")
+    return float(np.max(np.abs(np.cumsum(periods - periods.mean()))))
 
 
 def top_level(vdd, logic, vctrl):
@@ -417,30 +467,39 @@ Rbyp    byp_src byp 100
 """
 
 
-def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=LEAD_IN):
+def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=None):
     """Lead-in with the pump off and no reference, then the reference with the feedback edge PHASE_STEP late.
 
-    The lead-in goes on until the feedback frequency drifts by under DRIFT. In
-    lock, the reference's period is the feedback period at the end of the
-    lead-in; otherwise it is 1 / F_REF. The run ends length after the step
-    edge. Returns the record and the plan (first, period, fb_period, lead_in,
-    drift).
+    In lock, the lead-in starts at LOCK_LEAD_IN and goes on until the
+    feedback periods expected over the run gather under DECAY_PHASE, and the
+    reference's period is their mean. Otherwise it starts at LEAD_IN and goes
+    on until the feedback frequency drifts by under DRIFT, and the period is
+    1 / F_REF. The run ends length after the step edge. Returns the record and
+    the plan (first, period, fb_period, lead_in, drift, drift_phase).
     """
     found = {}
 
     def plan(fb_edges, pause):
         drift = frequency_drift(fb_edges, DRIFT_PERIODS)
-        if abs(drift) > DRIFT:
+        ahead, gathered = None, float("nan")
+        if in_lock:
+            ahead = expected_periods(fb_edges, CYCLES + 2)
+            gathered = drift_phase(ahead[:CYCLES + 2]) if ahead is not None else float("inf")
+            settled = gathered <= DECAY_PHASE
+        else:
+            settled = abs(drift) <= DRIFT
+        if not settled:
             if pause + LEAD_IN_STEP > LEAD_IN_MOST:
                 raise BenchError(f"the feedback frequency still drifts {drift:.2f} ppm/ns after {pause * 1e9:.0f} ns")
             return pause + LEAD_IN_STEP
-        clear, first, fb_period = pause_plan(fb_edges, pause)
+        clear, first, fb_period = pause_plan(fb_edges, pause, ahead=ahead)
         period = fb_period if in_lock else 1 / F_REF
         if not 1 / 102.5e6 <= period <= 1 / 97.5e6:
             raise BenchError(f"a reference of {1e-6 / period:.3f} MHz is outside 97.5 to 102.5 MHz")
-        found.update(first=first, period=period, fb_period=fb_period, lead_in=pause, drift=drift)
+        found.update(first=first, period=period, fb_period=fb_period, lead_in=pause, drift=drift, drift_phase=gathered)
         return reference_alters(deck.vdd, clear, first, period), first + length
 
+    lead_in = (LOCK_LEAD_IN if in_lock else LEAD_IN) if lead_in is None else lead_in
     bound = LEAD_IN_MOST + 2 / 97.5e6 + length + 1e-9
     body = loop_body(deck.vdd, logic, vctrl, fastest, bound, " ".join(SAVED), "pfd" not in deck.behavioural)
     run_paused(deck, name, body, lead_in, plan, SAVED)
@@ -556,6 +615,7 @@ def ten_figures(waves, vdd, plan, model_errors):
     return {
         "ten_lead_in_ns": plan["lead_in"] * 1e9,
         "ten_drift_ppm_ns": plan["drift"],
+        "ten_drift_phase_ps": plan["drift_phase"] * 1e12,
         "ref_offset_ppm": (1 / (F_REF * period) - 1) * 1e6,
         "ten_phase_start_ps": errors[0] * 1e12,
         "ten_phase_end_ps": errors[CYCLES] * 1e12,

@@ -37,7 +37,9 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # partly offsets. At tt the gains of bands 8, 6 and 4 read 279.5, 275.8 and
 # 307.1 MHz/V against 274.6, 292.9 and 304.3 after 60 and 50 ns, all above
 # the gain that the ripple sees (see vco_at_lock), and the spur moved by
-# 0.1 dB. The VCO run took 67 CPU-s against 157.
+# 0.1 dB. The VCO run took 67 CPU-s against 157. The bands of lock, at 3.1 to
+# 3.3 GHz, are read over 3 ns, which holds 9 rising edges, and one reading
+# after the step takes the gain 20 to 23 ns after it.
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
 BANK_SETTLE      = 20e-9
@@ -45,8 +47,9 @@ STEP_SETTLE      = 20e-9
 TOP_SETTLE       = 8e-9
 BOTTOM_SETTLE    = 18e-9
 READ_TIME        = 4e-9
+BAND_READ        = 3e-9
 LOW_READS        = 2
-HIGH_READS       = 2
+HIGH_READS       = 1
 CHARGE_TIME      = 2e-9
 SPAN             = 0.05
 GAIN_GUESS       = 250e6
@@ -350,11 +353,11 @@ def vco_at_lock(deck, name="vco"):
             change(BANK, now, code, oscillator.EDGE)
             level(now, low)
             begin = now + BANK_SETTLE
-            lows = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(LOW_READS)]
+            lows = [(begin + k * BAND_READ, begin + (k + 1) * BAND_READ) for k in range(LOW_READS)]
             moved = lows[-1][1]
             level(moved, high)
             begin = moved + STEP_SETTLE
-            highs = [(begin + k * READ_TIME, begin + (k + 1) * READ_TIME) for k in range(HIGH_READS)]
+            highs = [(begin + k * BAND_READ, begin + (k + 1) * BAND_READ) for k in range(HIGH_READS)]
             plan[code] = {"lows": lows, "highs": highs, "step": moved}
             now = highs[-1][1]
         run.run_to(now)

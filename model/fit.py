@@ -61,13 +61,31 @@ def frequency_at(periods, volts, span=SPAN):
     return slope * volts + offset
 
 
-def tuning_table(at_reference, ramps, grid, reference, volts=None):
-    """f(band, VCTRL) from every band at one voltage and three bands ramped over the grid.
+def both_ways_at(pair, volts, span=SPAN):
+    """Frequency at volts as the mean of an up and a down ramp of one band.
 
-    The tank's 1 / f^2 is L times the sum of a fixed, a bank and a varactor
-    capacitance. The varactors' share of 1 / f^2 is not the same in every band
-    (about 24 % more in band 15 than in band 0 at tt), so at each grid point it
-    is a straight line in the band's own 1 / f^2 through the lowest and highest
+    The varactor gates lag VCTRL through their 5 kohm, so an up ramp reads the
+    frequency of a lower VCTRL and a down ramp that of a higher one, and the
+    mean takes most of that drag out.
+    """
+    if not isinstance(pair, (tuple, list)) or len(pair) != 2 or any(ramp is None for ramp in pair):
+        raise BenchError("a band's reading needs an up and a down ramp")
+    up, down = pair
+    for ramp, sign, name in ((up, 1, "up"), (down, -1, "down")):
+        volts_along = np.asarray(ramp.volts, float)
+        if volts_along.size < 2 or np.sign(volts_along[-1] - volts_along[0]) != sign:
+            raise BenchError(f"the {name} ramp does not run {name}")
+    return (frequency_at(up, volts, span) + frequency_at(down, volts, span)) / 2
+
+
+def tuning_table(at_reference, ramps, grid, reference, volts=None):
+    """f(band, VCTRL) from every band at one voltage and three bands ramped both ways over the grid.
+
+    ramps maps each ramped band to its (up, down) ramps. The tank's 1 / f^2 is
+    L times the sum of a fixed, a bank and a varactor capacitance. The
+    varactors' share of 1 / f^2 is not the same in every band (about 24 %
+    more in band 15 than in band 0 at tt), so at each grid point it is a
+    straight line in the band's own 1 / f^2 through the lowest and highest
     ramped bands, and the middle one checks it. volts gives the VCTRL at which
     each band was read where that is not the reference, and the ramps carry
     the reading from there. Returns the table (bands by grid points) and the
@@ -81,14 +99,14 @@ def tuning_table(at_reference, ramps, grid, reference, volts=None):
     volts = {code: reference for code in range(BANDS)} if volts is None else volts
     if sorted(volts) != list(range(BANDS)):
         raise BenchError(f"VCTRL of the bands' readings: {sorted(volts)}, expected 0 to {BANDS - 1}")
-    measured = {code: np.array([frequency_at(ramp, point) for point in grid]) for code, ramp in ramps.items()}
+    measured = {code: np.array([both_ways_at(pair, point) for point in grid]) for code, pair in ramps.items()}
     low, _, high = sorted(ramps)
     ends = np.array([at_reference[low], at_reference[high]]) ** -2.0
     table = []
     for code in range(BANDS):
         share = (at_reference[code] ** -2.0 - ends[0]) / (ends[1] - ends[0])
-        lower = measured[low] ** -2.0 - frequency_at(ramps[low], volts[code]) ** -2.0
-        upper = measured[high] ** -2.0 - frequency_at(ramps[high], volts[code]) ** -2.0
+        lower = measured[low] ** -2.0 - both_ways_at(ramps[low], volts[code]) ** -2.0
+        upper = measured[high] ** -2.0 - both_ways_at(ramps[high], volts[code]) ** -2.0
         table.append((at_reference[code] ** -2.0 + lower + share * (upper - lower)) ** -0.5)
     table = np.array(table)
     error = max(float(np.max(np.abs(table[code] / measured[code] - 1))) for code in ramps)

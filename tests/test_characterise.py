@@ -163,52 +163,93 @@ def test_readings_of_a_short_or_garbled_record_fail(tmp_path):
         characterise.readings(tmp_path / "bands.txt", list(bands), times)
 
 
-class RecordedDeck:
-    """A deck whose run leaves a prepared record in place of ngspice's."""
+def test_session_plan_walks_to_amp_bank_then_ramps_both_ways():
+    end, walk, ramps = characterise.session_plan()
+    assert characterise.BAND_ORDER[-1] == 8 and sorted(characterise.BAND_ORDER) == list(range(16))
+    assert walk[0] == pytest.approx((0.0, end + characterise.TAIL_SETTLE, end + characterise.TAIL_SETTLE + 2 * NS))
+    assert ramps[0][0] == pytest.approx(walk[-1][2])
+    for (change, up_begin, up_end, down_begin, down_end), later in zip(ramps, ramps[1:] + [None]):
+        assert up_begin - change == pytest.approx(characterise.RAMP_HOLD)
+        assert (up_end - up_begin, down_begin - up_end, down_end - down_begin) == pytest.approx((30 * NS, 0, 30 * NS))
+        if later:
+            assert later[0] == pytest.approx(down_end)
 
-    def __init__(self, folder):
-        self.folder, self.vdd, self.names = folder, 1.8, []
 
-    def run(self, name, body):
-        self.names.append(name)
-        return ""
+def test_steps_hold_each_level_from_its_change():
+    found = characterise.steps([0, 1.8, 1.8, 0], [0, 10 * NS, 20 * NS, 30 * NS], 0.1 * NS)
+    assert np.ravel(found) == pytest.approx(np.ravel([(0, 0), (10 * NS, 0), (10.1 * NS, 1.8), (30 * NS, 1.8), (30.1 * NS, 0)]))
+    for levels, changes in (([0, 1], [0]), ([0, 1], [1 * NS, 2 * NS]), ([0, 1, 0], [0, 2 * NS, 2 * NS])):
+        with pytest.raises(measure.MeasureError):
+            characterise.steps(levels, changes, 0.1 * NS)
 
 
-def ramp_record(path, segments, times):
-    """Tank at 3.0 GHz plus 0.1 GHz a segment, VCTRL along each segment's ramp."""
-    t = np.arange(0, times[-1][2], 2 * PS)
-    frequency = np.full(t.size, 3.0e9)
-    vctrl = np.full(t.size, segments[0][1])
-    for number, ((_, start, stop), (change, begin, end)) in enumerate(zip(segments, times)):
+@pytest.mark.parametrize("held, bits", [(4, (1.8, 0, 0)), (3, (0, 1.8, 1.8))])
+def test_tail_holds_amp_code_after_the_staircase(held, bits):
+    found = characterise.tail_points(1.8, held)
+    for points, level in zip(found, bits):
+        assert points[-1][1] == level
+        assert points[-1][0] <= characterise.STAIRCASE + 0.1 * NS
+    staircase = characterise.tail_points(1.8, None)
+    assert [points[-1][1] for points in staircase] == [1.8, 1.8, 1.8]
+
+
+def test_bank_leaves_amp_bank_after_the_staircase():
+    end, walk, ramps = characterise.session_plan()
+    bits = characterise.bank_points(1.8, [0, 7, 15])
+    code = lambda when: sum(int(np.interp(when, *np.array(points).T) > 0.9) << (3 - k) for k, points in enumerate(bits))
+    assert code(end - 1 * NS) == 8 and code(end + 1 * NS) == characterise.BAND_ORDER[0]
+    for band, (_, begin, end_read) in zip(characterise.BAND_ORDER, walk):
+        assert code(begin) == band and code(end_read - 0.1 * NS) == band
+    for band, (_, up_begin, _, _, down_end) in zip([0, 7, 15], ramps):
+        assert code(up_begin) == band and code(down_end - 0.1 * NS) == band
+
+
+def test_switches_hold_the_filter_for_the_walk_alone():
+    short, lifted = characterise.switch_points()
+    end, walk, _ = characterise.session_plan()
+    at = lambda points, when: np.interp(when, *np.array(points).T)
+    for when, level in ((end - 1 * NS, 1), (walk[0][1], 0), (walk[-1][1], 0), (walk[-1][2] + 1 * NS, 1)):
+        assert at(short, when) == level and at(lifted, when) == 1 - level
+
+
+def two_way_record(path, bands, ramps, low, high):
+    """Tank at 3.0 GHz plus 0.1 GHz a band, VCTRL up and down each band's ramps, 1 mA into VCTRL going up."""
+    t = np.arange(0, ramps[-1][4] + 1 * NS, 2 * PS)
+    frequency = np.full(t.size, 2.9e9)
+    vctrl = np.full(t.size, low)
+    current = np.zeros(t.size)
+    for number, (change, up_begin, up_end, _, down_end) in enumerate(ramps):
         inside = t >= change
         frequency[inside] = 3.0e9 + 0.1e9 * number
-        vctrl[inside] = np.clip(start + (stop - start) * (t[inside] - begin) / (end - begin), min(start, stop),
-                                max(start, stop))
+        rising = (t >= up_begin) & (t < up_end)
+        falling = (t >= up_end) & (t < down_end)
+        vctrl[rising] = low + (high - low) * (t[rising] - up_begin) / (up_end - up_begin)
+        vctrl[falling] = high - (high - low) * (t[falling] - up_end) / (down_end - up_end)
+        current[rising], current[falling] = -1e-3, 1e-3
     phase = 2 * np.pi * np.cumsum(frequency) * 2 * PS
-    np.savetxt(path, np.column_stack([t, 0.4 * np.sin(phase), t, vctrl, t, np.zeros_like(t)]))
+    np.savetxt(path, np.column_stack([t, 0.4 * np.sin(phase), t, vctrl, t, current]))
 
 
-def test_ramp_run_gives_each_band_its_own_ramp(tmp_path):
-    segments = characterise.ramp_segments([0, 6, 15], 0.25, 1.55)
-    times = oscillator.schedule(len(segments), characterise.RAMP_SETTLE, characterise.RAMP_HOLD, characterise.RAMP_TIME)
-    ramp_record(tmp_path / "ramps.txt", segments, times)
-    ups, down = characterise.ramp_run(RecordedDeck(tmp_path), [0, 6, 15], 4, 0.25, 1.55)
-    assert sorted(ups) == [0, 6, 15]
-    for band, number in ((0, 2), (6, 3), (15, 4)):
-        assert np.median(ups[band].frequency) == pytest.approx(3.0e9 + 0.1e9 * number, rel=1e-3)
-        assert np.all(np.diff(ups[band].volts) > 0)
-    assert np.median(down.frequency) == pytest.approx(3.1e9, rel=1e-3)
-    assert np.all(np.diff(down.volts) < 0)
+def test_ramp_readings_give_each_band_its_up_and_down_ramp(tmp_path):
+    _, _, ramps = characterise.session_plan()
+    two_way_record(tmp_path / "ramps.txt", [0, 6, 15], ramps, 0.25, 1.55)
+    found = characterise.ramp_readings(tmp_path / "ramps.txt", [0, 6, 15], ramps)
+    assert sorted(found) == [0, 6, 15]
+    for number, band in enumerate([0, 6, 15]):
+        up, down = found[band]
+        assert np.median(up.frequency) == pytest.approx(3.0e9 + 0.1e9 * number, rel=1e-3)
+        assert np.median(down.frequency) == pytest.approx(3.0e9 + 0.1e9 * number, rel=1e-3)
+        assert np.all(np.diff(up.volts) > 0) and np.all(np.diff(down.volts) < 0)
+        assert np.median(up.current) == pytest.approx(1e-3) and np.median(down.current) == pytest.approx(-1e-3)
 
 
-def test_ramp_run_without_its_record_fails(tmp_path):
+def test_ramp_readings_without_their_record_fail(tmp_path):
+    _, _, ramps = characterise.session_plan()
     with pytest.raises(measure.MeasureError):
-        characterise.ramp_run(RecordedDeck(tmp_path), [0, 6, 15], 4, 0.25, 1.55)
-
-
-def test_ramp_run_reads_three_up_ramps_and_one_down():
-    segments = characterise.ramp_segments([0, 6, 15], 0.25, 1.55)
-    assert segments == [(6, 1.55, 0.25), (6, 1.55, 0.25), (0, 0.25, 1.55), (6, 0.25, 1.55), (15, 0.25, 1.55)]
+        characterise.ramp_readings(tmp_path / "ramps.txt", [0, 6, 15], ramps)
+    (tmp_path / "ramps.txt").write_text("0 0.1 0 0.9\n1e-12 garbled 1e-12 0.9\n")
+    with pytest.raises(measure.MeasureError):
+        characterise.ramp_readings(tmp_path / "ramps.txt", [0, 6, 15], ramps)
 
 
 # ------------------------------------------------------------------------------
@@ -283,9 +324,12 @@ def tank(band, volts, growth=0.0):
     return 1 / (2 * np.pi * np.sqrt(L * (0.5e-12 + bank + varactor)))
 
 
-def ramp(band, growth=0.0, scale=1.0):
+def ramp(band, growth=0.0, scale=1.0, drag=0.0):
+    """An up and a down ramp of a band whose gates lag VCTRL by drag (V) on the way up and lead it on the way down."""
     volts = np.linspace(0.25, 1.55, 400)
-    return SimpleNamespace(volts=volts, frequency=tank(band, volts, growth) * scale)
+    up = SimpleNamespace(volts=volts, frequency=tank(band, volts - drag, growth) * scale)
+    down = SimpleNamespace(volts=volts[::-1], frequency=tank(band, volts[::-1] + drag, growth) * scale)
+    return up, down
 
 
 @pytest.mark.parametrize("growth", [0.0, 0.3])
@@ -321,7 +365,8 @@ def test_tuning_table_needs_the_vctrl_of_every_band():
 def test_tuning_fit_error_shows_a_band_that_does_not_follow():
     at_reference = {band: tank(band, 0.9) for band in range(16)}
     ramps = {0: ramp(0), 7: ramp(7), 15: ramp(15)}
-    ramps[7].frequency = ramps[7].frequency * (1 + 0.01 * (ramps[7].volts - 0.9))
+    for part in ramps[7]:
+        part.frequency = part.frequency * (1 + 0.01 * (part.volts - 0.9))
     _, error = fit.tuning_table(at_reference, ramps, GRID, 0.9)
     assert error == pytest.approx(0.006, rel=0.05)
 
@@ -335,9 +380,37 @@ def test_tuning_table_needs_every_band_and_three_ramps():
         fit.tuning_table(at_reference, {0: ramp(0), 15: ramp(15)}, GRID, 0.9)
 
 
+@pytest.mark.parametrize("drag", [0.02, -0.02])
+def test_tuning_table_takes_the_drag_out(drag):
+    at_reference = {band: tank(band, 0.9) for band in range(16)}
+    ramps = {band: ramp(band, drag=drag) for band in (0, 7, 15)}
+    table, error = fit.tuning_table(at_reference, ramps, GRID, 0.9)
+    exact = np.array([tank(band, GRID) for band in range(16)])
+    assert error < 1e-3
+    assert np.max(np.abs(table / exact - 1)) < 1e-3
+    gain = np.diff(table[7]) / np.diff(exact[7])
+    assert np.max(np.abs(gain - 1)) < 0.02
+
+    # the up ramps alone read the gain 12 to 15 % off
+    ups = {band: (pair[0], pair[0]) for band, pair in ramps.items()}
+    with pytest.raises(BenchError):
+        fit.tuning_table(at_reference, ups, GRID, 0.9)
+    up = fit.frequency_at(ramps[7][0], 0.9)
+    assert (up / tank(7, 0.9) - 1) * np.sign(drag) < -2e-3
+    assert fit.both_ways_at(ramps[7], 0.9) == pytest.approx(tank(7, 0.9), rel=2e-4)
+
+
+def test_tuning_table_without_a_down_ramp_fails():
+    at_reference = {band: tank(band, 0.9) for band in range(16)}
+    ramps = {band: ramp(band) for band in (0, 7, 15)}
+    for broken in ((ramps[7][0], None), (ramps[7][0],), ramps[7][0], (ramps[7][1], ramps[7][0])):
+        with pytest.raises(BenchError):
+            fit.tuning_table(at_reference, {**ramps, 7: broken}, GRID, 0.9)
+
+
 def test_frequency_off_the_ramp_fails():
     with pytest.raises(measure.MeasureError):
-        fit.frequency_at(ramp(3), 1.7)
+        fit.frequency_at(ramp(3)[0], 1.7)
 
 
 def test_ramped_bands_keep_a_middle_check():

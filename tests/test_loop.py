@@ -440,3 +440,61 @@ def test_frequency_drift_of_bad_edges_fails():
         loop.frequency_drift(np.arange(4) * 10 * NS, 2)
     with pytest.raises(loop.BenchError):
         loop.frequency_drift(np.array([0, 10, 20, 30, 25, 50, 60, 70, 80, 90]) * NS)
+
+
+def decaying_edges(first_share, ratio, count=12, period=10 * NS):
+    """Feedback edges whose period changes by first_share, then by ratio times the change before, each period."""
+    periods, share = [period], first_share
+    for _ in range(count - 1):
+        periods.append(periods[-1] * (1 + share))
+        share *= ratio
+    return np.concatenate(([0.0], np.cumsum(periods))), np.array(periods)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("ratio", [0.5, 0.7])
+def test_expected_periods_carry_on_a_decay(sign, ratio):
+    edges, periods = decaying_edges(sign * 400e-6, ratio, count=20)
+    ahead = loop.expected_periods(edges[:9], 11)
+    assert ahead == pytest.approx(periods[8:19], rel=1e-9)
+    assert np.all(np.diff(ahead) * sign > 0)
+
+
+def test_expected_periods_of_a_settled_vco_hold_still():
+    edges = np.arange(12) * 10 * NS + 1e-16 * np.array([0, 1, -1, 0, 1, 0, -1, 0, 1, 0, 0, 1])
+    assert loop.expected_periods(edges, 5) == pytest.approx(np.full(5, 10 * NS), rel=1e-6)
+
+
+@pytest.mark.parametrize("shares", [(-300e-6, -400e-6, -300e-6), (-300e-6, 200e-6, -100e-6), (-400e-6, -300e-6, -100e-6)])
+def test_expected_periods_of_an_irregular_drift_are_none(shares):
+    periods = np.cumprod([10 * NS, *(1 + np.array(shares))])
+    edges = np.concatenate(([0.0], np.cumsum(np.concatenate(([10 * NS], periods)))))
+    assert loop.expected_periods(edges, 5) is None
+
+
+def test_expected_periods_of_bad_edges_fail():
+    with pytest.raises(loop.BenchError):
+        loop.expected_periods(np.arange(4) * 10 * NS, 5)
+    with pytest.raises(loop.BenchError):
+        loop.expected_periods(np.array([0, 10, 20, 15, 40, 50]) * NS, 5)
+
+
+def test_drift_phase_of_a_period_ramp():
+    # periods 10 ns +- 1 ps in steps: the phase against the mean peaks in the middle
+    periods = 10 * NS + np.linspace(-1, 1, 11) * PS
+    assert loop.drift_phase(periods) == pytest.approx(3.0 * PS, rel=1e-6)
+    assert loop.drift_phase(periods[::-1]) == pytest.approx(3.0 * PS, rel=1e-6)
+    assert loop.drift_phase(np.full(11, 10 * NS)) == pytest.approx(0.0, abs=1e-21)
+    with pytest.raises(loop.BenchError):
+        loop.drift_phase([10 * NS])
+
+
+def test_pause_plan_places_the_step_by_the_expected_periods():
+    edges, periods = decaying_edges(-300e-6, 0.7, count=30)
+    pause = edges[12] + 1 * NS
+    ahead = loop.expected_periods(edges[:13], loop.CYCLES + 2)
+    clear, first, period = loop.pause_plan(edges[:13], pause, ahead=ahead)
+    assert first == pytest.approx(edges[13] - loop.PHASE_STEP, abs=1e-15)
+    assert period == pytest.approx(periods[13:13 + loop.CYCLES].mean(), rel=1e-9)
+    with pytest.raises(loop.BenchError):
+        loop.pause_plan(edges[:13], pause, ahead=ahead[:5])
