@@ -244,6 +244,62 @@ def simulate(block, name, out):
 
 
 # ------------------------------------------------------------------------------
+# Start of the ten-cycle deck
+# ------------------------------------------------------------------------------
+# The loop bench's deck of the whole top level with the logic in d_cosim, preset
+# to the AMP band and a high tail code, from its operating point through the
+# tank's start. It has no design testbench of its own, so it is built here as
+# the loop bench builds it.
+START_BAND = 8
+START_AMP = 6
+START_STOP = 20e-9
+START_READ = 5e-9
+START_SWING = 0.4
+
+
+def start_swing(t, plus, minus, begin):
+    """Half the peak-to-peak differential tank voltage from begin on (V)."""
+    t, plus = measure._checked(t, plus)
+    _, minus = measure._checked(t, minus)
+    later = t >= begin
+    if later.sum() < 10:
+        raise CrossingError(f"the run ends before {begin * 1e9:.0f} ns")
+    tank = plus[later] - minus[later]
+    return float((tank.max() - tank.min()) / 2)
+
+
+def top_start(name, out):
+    """The ten-cycle deck at one crossing: (rows, wall s, CPU s)."""
+    from bench import cosim, deck, loop
+
+    run = out / name / "top"
+    run.mkdir(parents=True, exist_ok=True)
+    top = deck.Deck(run, [], name)
+    logic = cosim.build(run, START_BAND, START_AMP)
+    body = loop.loop_body(top.vdd, logic, top.vdd / 2, 3.6e9, START_STOP, "v(xtop.ckp) v(xtop.ckn)")
+    control = (f".control\nset xtrtol={loop.XTRTOL}\n{cosim.OPERATING_POINT}\nrun\n"
+               "wrdata start.txt v(xtop.ckp) v(xtop.ckn)\n.endc\n")
+    (run / "start.sp").write_text(f"* pitquad ten-cycle deck start\n{top.header}\n{top.circuit}\n{body}\n{control}.end\n")
+
+    start = time.monotonic()
+    with open(run / "run.log", "w") as log_file:
+        process = subprocess.Popen(["ngspice", "-b", "start.sp"], cwd=run, env=top.environment,
+                                   stdout=log_file, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    wall, cpu = time.monotonic() - start, usage.ru_utime + usage.ru_stime
+
+    log = (run / "run.log").read_text()
+    stopped = ERROR.search(log) or cosim.FAILED.search(log)
+    if process.returncode or stopped or not (run / "start.txt").exists():
+        reason = stopped[0].strip() if stopped else f"exit status {process.returncode}"
+        return [("top", "ten-cycle deck: operating point and start", None, f"ngspice stopped: {reason}"[:120], False)], wall, cpu
+    waves = measure.read_wrdata(run / "start.txt", ["ckp", "ckn"])
+    swing = start_swing(*waves["ckp"], waves["ckn"][1], START_STOP - START_READ)
+    return [row("top", "ten-cycle deck: tank swing 15 to 20 ns (V)", swing, low=START_SWING)], wall, cpu
+
+
+# ------------------------------------------------------------------------------
 # Table
 # ------------------------------------------------------------------------------
 
@@ -283,12 +339,15 @@ def write_doc(path, results, times, ran, date):
              "threshold is the calibration target of 0.8 V differential peak, held here to within 10 %.",
              "The pre-charge must bring VCTRL to VPIN within the 72 reference cycles of BIAS and the",
              "first AMP step, and to within the 50 mV that the control window keeps in reserve. The",
-             "filter has no testbench of its own and is simulated inside the pump's and the PFD's.", ""]
+             "filter has no testbench of its own and is simulated inside the pump's and the PFD's.",
+             "The loop bench's ten-cycle deck of the whole top level, with the logic in d_cosim, is",
+             "started at each crossing from its operating point (band 1000, tail code 110, VCTRL at",
+             "VPIN) and must find that point and carry a tank swing of 0.4 V or more 15 to 20 ns in.", ""]
     for number, name in enumerate(crossings, 2):
         title = f"{number}. {name}"
         text += [title, "-" * len(title), ""]
         body = []
-        for block in BENCHES:
+        for block in [*BENCHES, "top"]:
             for entry in results.get((name, block), []):
                 value = "stopped" if entry[2] is None else f"{entry[2]:.4g}"
                 body.append([entry[0], entry[1], value, entry[3], "pass" if entry[4] else "FAIL"])
@@ -299,9 +358,10 @@ def write_doc(path, results, times, ran, date):
     text += rst_table("The following table gives the wall and CPU time of each testbench in seconds, with "
                       f"one ngspice thread each and {PROCESSES} testbenches side by side.",
                       ["Testbench"] + crossings,
-                      [[BENCHES[block][0]] + [f"{times[(name, block)][0]:.0f} / {times[(name, block)][1]:.0f}"
-                                              if (name, block) in times else "" for name in crossings]
-                       for block in BENCHES if any((name, block) in times for name in crossings)])
+                      [[BENCHES[block][0] if block in BENCHES else "ten-cycle deck"] +
+                       [f"{times[(name, block)][0]:.0f} / {times[(name, block)][1]:.0f}"
+                        if (name, block) in times else "" for name in crossings]
+                       for block in [*BENCHES, "top"] if any((name, block) in times for name in crossings)])
     Path(path).write_text("\n".join(text).rstrip("\n") + "\n")
 
 
@@ -311,6 +371,7 @@ def main():
     parser.add_argument("--doc", default=None)
     parser.add_argument("--crossing", nargs="*", default=list(corner.crossings()), choices=sorted(corner.known()))
     parser.add_argument("--block", nargs="*", default=list(BENCHES), choices=list(BENCHES))
+    parser.add_argument("--no-top", dest="top", action="store_false", help="leave out the ten-cycle deck's start")
     args = parser.parse_args()
     out = Path(args.out).resolve()
     ran = revision()
@@ -319,6 +380,8 @@ def main():
     results, times = {}, {}
     with ThreadPoolExecutor(PROCESSES) as pool:
         futures = {job: pool.submit(simulate, job[0], job[1], out) for job in jobs}
+        if args.top:
+            futures.update({("top", name): pool.submit(top_start, name, out) for name in args.crossing})
         for (block, name), future in futures.items():
             rows, wall, cpu = future.result()
             results[(name, block)], times[(name, block)] = rows, (wall, cpu)

@@ -46,7 +46,7 @@ class Deck:
 
     def __init__(self, folder, behavioural, corner_name):
         self.folder = folder
-        self.vdd = float(os.environ.get("SIGNOFF_VDD") or corner.corners()[corner_name]["vdd"])
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or corner.known()[corner_name]["vdd"])
         unknown = set(behavioural) - set(BEHAVIOURAL)
         if unknown:
             raise BenchError(f"no behavioural model of {', '.join(sorted(unknown))}")

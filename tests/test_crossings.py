@@ -151,3 +151,18 @@ def test_clksw_missing_wave_raises(tmp_path):
     (tmp_path / "vdd").write_text("1.8")
     with pytest.raises(measure.MeasureError):
         crossings.judge_clksw(crossings.records("yqp_byp_max = 0\nyqn_byp_max = 0\n"), tmp_path)
+
+
+def test_start_swing_known_answer():
+    t = np.linspace(0, 20e-9, 4001)
+    plus = 0.9 + 0.25 * np.sin(2 * np.pi * 3.2e9 * t) * (t > 10e-9)
+    minus = 0.9 - 0.25 * np.sin(2 * np.pi * 3.2e9 * t) * (t > 10e-9)
+    assert crossings.start_swing(t, plus, minus, 15e-9) == pytest.approx(0.5, rel=0.01)
+    assert crossings.start_swing(t, plus, minus, 5e-9) == pytest.approx(0.5, rel=0.01)
+    assert crossings.start_swing(t, plus, plus, 15e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_start_swing_short_run_fails():
+    t = np.linspace(0, 10e-9, 101)
+    with pytest.raises(crossings.CrossingError):
+        crossings.start_swing(t, t, t, 15e-9)
