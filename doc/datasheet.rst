@@ -171,6 +171,142 @@ temperature ends of each corner. A row marked pending is on ``signoff/pending``.
 
 .. include:: results.rst
 
+4.1 VCO at both temperature ends
+--------------------------------
+
+The VCO bench (``bench/vco.py``) ramps every band up and down over 0.25 to 1.60 V in 17 ns
+each way in one run an end, and moves each period back in VCTRL by the varactor gates' mean
+lag behind their settled levels before the two ramps are blended. It also steps the tail
+codes, ramps the chosen bands at the other temperature end, runs one deck at each supply and
+the top level's quadrature, and characterises the pump, filter and dividers at its own end
+for the phase margin at its lock points. The following table gives each end from the
+sign-off run named in the README (schematic, divider extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - End
+     - Tail code
+     - Band for 100 MHz
+     - VCTRL at lock (V)
+     - Local gain (MHz/V)
+     - Hold margin (mV)
+     - Pushing (MHz/V)
+     - Swing at lock (V)
+     - Phase margin (°)
+     - CPU (min)
+   * - tt, -40 °C
+     - 5
+     - 6
+     - 0.878
+     - 121.2 to 253.5
+     - 271.4
+     - -23.0
+     - 0.911
+     - 59.7
+     - 13.6
+   * - tt, 125 °C
+     - 4
+     - 6
+     - 0.965
+     - 74.7 to 321.7
+     - 234.0
+     - -50.2
+     - 0.887
+     - 54.1
+     - 12.5
+   * - slow, -40 °C
+     - 7
+     - 3
+     - 0.804
+     - 113.0 to 240.9
+     - 433.2
+     - 2.4
+     - 0.911
+     - 60.5
+     - 13.2
+   * - slow, 125 °C
+     - 5
+     - 3
+     - 0.832
+     - 63.9 to 330.4
+     - 295.2
+     - -28.6
+     - 0.801
+     - 52.5
+     - 12.7
+   * - fast, -40 °C
+     - 3
+     - 10
+     - 0.999
+     - 133.8 to 279.5
+     - 131.4
+     - -28.0
+     - 0.858
+     - 57.8
+     - 13.9
+   * - fast, 125 °C
+     - 2
+     - 9
+     - 0.984
+     - 103.9 to 364.3
+     - 293.1
+     - -47.9
+     - 0.734
+     - 53.2
+     - 13.5
+
+The gain spreads most at the hot ends, where the varactor's C(V) has moved about 0.3 V
+down in VCTRL while vhigh stays put, so little tunes the top of the window (least gain in
+bands 12 to 15 at 1.30 to 1.35 V) and the upper group alone sets the peak near 0.9 to
+1.05 V. The phase margin at the hot ends is read with that higher gain at lock and is under
+55°, while the model bench reads 56.5° at slow, 125 °C with its own fit.
+
+``make vco-stretch`` runs the bench alone plainly and with twice its waits and ramps. The
+following table gives the moves at the two ends that were run (schematic divider, bench
+alone); the other four ends were not run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow, 125 °C
+     - fast, -40 °C
+   * - Band edges
+     - 0.00 %, +0.14 %
+     - +0.01 %, +0.28 %
+   * - Least overlap
+     - +0.18 %
+     - +0.56 %
+   * - Hold margin
+     - -0.96 %
+     - +12.2 %
+   * - Least local gain
+     - -7.7 %
+     - +4.3 %
+   * - Most local gain
+     - +3.1 %
+     - +6.4 %
+   * - Pushing
+     - +10.1 %
+     - +7.3 %
+   * - Switch node
+     - +0.62 %
+     - -0.38 %
+   * - I-to-Q phase
+     - -0.08 %
+     - 0.00 %
+   * - Phase margin
+     - -1.0 %
+     - -0.77 %
+   * - CPU-minutes, plain and stretched
+     - 8.4, 14.8
+     - 9.9, 17.4
+
+The check asks for moves under 3 %, which the gains, pushing and the hold margin at fast,
+-40 °C miss, so ``vco-bench-stretch`` stays on the pending list. The causes found so far are
+in ``doc/failures.rst``, section 1.8.
+
 5. Closed loop
 ==============
 
@@ -185,9 +321,9 @@ holds lock, samples DN for the early trip and runs the phase test during both ru
 bench fails if the logic moves the bank code. Each run starts with the feedback edge 500 ps
 behind the reference.
 
-The model's parameters are fitted to block runs at the corner, at most two at a time, which
-take 3 to 3.5 CPU-minutes a corner with the divider extracted. The following table lists
-the runs.
+The model's parameters are fitted to block runs at the corner, at most two at a time. The
+first three runs below are one ngspice session of the VCO with its loads, paused between
+them. The following table lists the runs.
 
 .. list-table::
    :header-rows: 1
@@ -202,8 +338,8 @@ the runs.
      - each band's frequency and swing at the VCTRL it sits at
      - 80 ns lead-in, 13 ns after a bit is set, 8 ns after one is cleared, 2 ns read
    * - VCTRL ramps of 30 ns from 0.25 to 1.55 V, bands 0, 15 and the band nearest
-       3.2 GHz up and that band down
-     - shape of the tuning curves, capacitance on VCTRL
+       3.2 GHz, each up and then down
+     - shape of the tuning curves as the mean of both ways, capacitance on VCTRL
      - 10 ns and a settling ramp, then a 2 ns return and a 13 ns hold before each ramp
    * - Three DC sweeps of the pump and the filter's AC
      - UP and DN currents, the PIN buffer's limit, VPIN, R, C1 and C2
@@ -238,11 +374,11 @@ with a step of at most 50 ps. lock_tt and lock_corners come from this run.
 -----------------------------
 
 The whole transistor top level, with 200 fF of MIM on each phase line, runs with the pump
-off and no reference until the feedback frequency drifts by less than 3 ppm/ns, read every
-10 ns from 60 ns over pairs of feedback periods. The tank is started by a 0.2 pC current
+off and no reference from 80 ns on, every 10 ns, until the feedback period's decay,
+projected forward over the ten cycles, strays by under 5 ps from its mean. The tank is started by a 0.2 pC current
 kick from the operating point, which leaves the varactor gates where they sit. The run is paused and resumed in
 ngspice's pipe mode, so the lead-in is simulated once. The reference then starts at the
-feedback period measured over the last four periods, so the loop starts in lock. A 1 ns
+mean of the projected feedback periods, so the loop starts in lock. A 1 ns
 clearing pulse comes first, and the next reference edge leads the next feedback edge by
 500 ps. The run ends half a period after the tenth reference cycle, with the trapezoidal
 rule, KLU and a step of at most 1/50 of the shortest period that the chosen band reaches in
@@ -278,33 +414,33 @@ processes.
      - Limit
    * - Band chosen, tail code, VCTRL preset (V)
      - model bench
-     - 6, 100, 0.893
-     - 3, 110, 0.848
-     - 10, 011, 1.002
+     - 6, 100, 0.895
+     - 3, 110, 0.851
+     - 10, 011, 0.995
      - 
    * - Phase error at the step (ps)
      - settling
-     - 503.1
-     - 499.2
-     - 505.7
+     - 503.3
+     - 499.3
+     - 505.8
      - 
    * - Settling to within 10 ps (ns)
      - settling
-     - 640
+     - 630
      - 590
-     - 610
+     - 600
      - 
    * - Static phase error (ps)
      - settling
-     - 12.9
-     - 5.9
-     - 16.0
+     - 13.0
+     - 5.4
+     - 16.3
      - 
    * - Frequency error, last 20 reference periods (ppm)
      - settling
-     - 4.7
-     - 6.5
-     - 10.8
+     - 4.2
+     - 3.1
+     - 12.0
      - at most 100 (lock_tt, lock_corners)
    * - Lock held by the logic to the end
      - settling, ten cycles
@@ -314,21 +450,21 @@ processes.
      - 
    * - Lead-in, and the drift at its end (ns, ppm/ns)
      - ten cycles
-     - 140, 2.4
-     - 150, 2.5
-     - 130, 2.8
+     - 80, 22.9
+     - 100, 9.3
+     - 80, 14.8
      - 
    * - Reference against 100 MHz, from the lead-in's feedback (ppm)
      - ten cycles
-     - -259
-     - -1287
-     - 1342
+     - 162
+     - -555
+     - 1050
      - 
    * - Phase error at the step and at the tenth reference edge (ps)
      - ten cycles
-     - 503.2, -45.8
-     - 498.2, -46.5
-     - 505.1, -12.7
+     - 503.7, -40.7
+     - 498.8, -39.9
+     - 505.6, -6.8
      - 
    * - Count error (edges)
      - ten cycles
@@ -344,25 +480,27 @@ processes.
      - 1 (loop_correction)
    * - Model against transistors over the ten cycles (% of the step)
      - ten cycles and model
-     - 12.6
-     - 8.8
-     - 8.6
+     - 9.9
+     - 8.4
+     - 6.1
      - at most 20 (model_agreement)
    * - Power of the analog blocks, four 200 fF loads (mW)
      - ten cycles
-     - 19.5
-     - 18.9
-     - 20.8
+     - 19.8
+     - 19.2
+     - 21.1
      - at most 36 at tt (power)
    * - CPU time: characterisation, settling run, ten cycles, whole bench (min)
      - all
-     - 4.2, 0.8, 4.9, 9.9
-     - 4.0, 0.8, 5.1, 9.8
-     - 4.5, 0.7, 5.2, 10.4
+     - 4.9, 0.7, 6.0, 11.6
+     - 4.7, 0.8, 6.6, 12.1
+     - 4.9, 0.8, 6.1, 11.8
      - 
 
 The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
-3.58 mW at tt (section 13), so the PLL takes about 23.1 mW at tt against 36 mW.
+3.58 mW at tt (section 13), so the PLL takes about 23.4 mW at tt against 36 mW. The ten
+cycles' lead-in now ends once the feedback period's decay, projected forward from 80 ns,
+strays by under 5 ps, so the drift at its end is larger than the earlier 3 ppm/ns rule left.
 
 5.4 Whole loop on transistors
 -----------------------------
@@ -421,21 +559,7 @@ at the locked code (no flag expected), with the MSB inverted (a flag expected, i
 that the MSB sets), and at the locked code again (no flag expected). The following table
 gives the errors at each corner (model, from the sign-off run named in the README).
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Self-test errors
-     - Lock from reset, worst of 97.5, 100, 102.5 MHz (µs)
-   * - tt
-     - 0
-     - 13.9
-   * - slow
-     - 0
-     - 13.7
-   * - fast
-     - 0
-     - 13.4
+.. include:: selftest.rst
 
 The logic bench's ``fmon_flag`` and ``fmon_flag_slow`` cases show the flag in both senses
 (model, tt): a count of 124 with REF 3 % fast and of 131 with REF 3 % slow, and none at
@@ -462,9 +586,9 @@ its figures from the sign-off run named in the README.
      - fast
      - Limit
    * - Band, tail code, VCTRL preset (V)
-     - 6, 100, 0.911
-     - 3, 110, 0.867
-     - 10, 011, 0.997
+     - 6, 100, 0.909
+     - 3, 110, 0.864
+     - 10, 011, 0.995
      - 
    * - First missing REF edge to the flag (FB periods)
      - 6.12
@@ -482,14 +606,14 @@ its figures from the sign-off run named in the README.
      - 304
      - at least 270
    * - Lock error at the stop (ps)
-     - 33
-     - 13
-     - 42
+     - 31
+     - 10
+     - 40
      - 
    * - CPU time: lock point decks, whole run (min)
-     - 1.1, 4.6
-     - 1.0, 4.5
-     - 1.3, 4.8
+     - 1.2, 6.2
+     - 1.2, 6.2
+     - 1.4, 6.8
      - 
 
 The flag comes from the loss-of-reference detector three feedback cycles after the last
@@ -560,8 +684,8 @@ GHz to 7.2 GHz. Each walk stops at its first failing tone, and that step is bise
 Near both ends passes and fails alternate from one tone to the next 25 to 50 MHz apart, so an
 end depends on the tones that were run. The I-to-Q phase and the PMOS loads' source-gate voltage
 in each clock phase are read at 3.2 GHz from 10 ns on. The following table gives the nominal
-figures from ``signoff sim`` of the bench at each corner, and the mismatch samples from the
-sign-off run named in the README (divider extracted, the other blocks schematic).
+figures at each corner and the mismatch samples from the sign-off run named in the README
+(divider extracted, the other blocks schematic).
 
 .. list-table::
    :header-rows: 1
@@ -574,7 +698,7 @@ sign-off run named in the README (divider extracted, the other blocks schematic)
    * - Lowest input frequency of the range (GHz)
      - 1.150
      - 1.075
-     - 1.150
+     - 1.038
      - at most 2.8
    * - Highest input frequency of the range (GHz)
      - 7.200 (sweep's end)
@@ -582,14 +706,14 @@ sign-off run named in the README (divider extracted, the other blocks schematic)
      - 4.162
      - at least 3.6
    * - VCO swing used, differential peak (V)
-     - 0.875
-     - 0.848
-     - 0.970
+     - 0.860
+     - 0.889
+     - 0.919
      - 
    * - Tank common mode (V)
-     - 1.153
-     - 1.090
-     - 1.240
+     - 1.152
+     - 1.092
+     - 1.234
      - 
    * - AMP code at the corner, at the other end
      - 4, 4
@@ -599,30 +723,30 @@ sign-off run named in the README (divider extracted, the other blocks schematic)
    * - I-to-Q phase at the converters (°)
      - 90.25
      - 90.10
-     - 90.07
+     - 90.12
      - 
    * - I-to-Q phase at the divider outputs (°)
      - 90.44
-     - 90.31
-     - 90.24
+     - 90.32
+     - 90.30
      - 
    * - Load source-gate voltage while tracking, mean (V)
-     - 1.506
-     - 1.481
-     - 1.523
+     - 1.502
+     - 1.492
+     - 1.510
      - 
    * - Load source-gate voltage while holding, mean (V)
-     - 1.049
-     - 1.029
-     - 1.029
+     - 1.053
+     - 1.018
+     - 1.042
      - 
    * - Quadrature error at the converters, 10 mismatch samples (°)
-     - 1.02 to 5.34, 6 over 3
+     - 1.02 to 5.35 in 9 samples, 6 over 3; sample 1 stopped
      - –
      - –
      - at most 3 (stretch)
    * - I-to-Q phase at the divider outputs, 10 mismatch samples (°)
-     - 88.83 to 93.53
+     - 88.77 to 93.55 in 9 samples
      - –
      - –
      - 
@@ -630,7 +754,8 @@ sign-off run named in the README (divider extracted, the other blocks schematic)
 The quadrature error row is a stretch row, run on 10 fixed-seed mismatch samples at tt. A
 mismatch sample runs the 3.2 GHz tone alone, since the range rows are judged on the nominal
 run. The miss comes mostly from the converters, whose 221 ps delay differs between I and Q
-under mismatch.
+under mismatch. Sample 1 stopped on 'Timestep too small' in its VCO staircase at the other
+temperature end, so the stretch row has no value for it in that run.
 
 10. Reference spur
 ==================
@@ -640,8 +765,9 @@ the corner, then drives the real pump into the real filter from the PFD at each 
 (97.5, 100 and 102.5 MHz reference). FB's lag behind REF is set where the net charge per
 reference period is under 0.1 fC, with the filter in place. The ripple's component at the
 reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
-20·log10(β/2) at the VCO and 6 dB lower at the I output. The row holds every mismatch
-sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples at tt.
+20·log10(β/2) at the VCO and 6 dB lower at the I output. The row ref_spur holds every
+mismatch sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples
+at tt, and the row ref_spur_corners runs the bench without mismatch at every corner.
 
 The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
@@ -653,13 +779,14 @@ gives the capacitance on VCTRL. The gates follow a step through their coupling c
 and return to their references with a time constant near 20 ns, so at the reference
 frequency they hold still, and the ripple sees less gain than K. At tt (band 8, 0.80 to
 0.85 V, held 200 ns before the step) the step read 218 MHz/V at once, 243 MHz/V after 20 ns
-and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. The VCO run takes 2.7
-CPU-minutes at tt, most of it in the waits after the band changes and the steps, and the
-bench 3.3.
+and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. A run took 2.0 to 2.7 CPU-minutes in the sign-off
+run named in the README, most of it in the VCO run's waits after the band changes and the
+steps.
 
-The following table gives the worst lock point of each sample from the sign-off run (divider
-extracted, the other blocks schematic). That run read K and the capacitance from band sweeps
-with VCTRL ramped over the window in 20 ns, which the bench no longer uses.
+The following table gives the worst lock point of each run from the sign-off run named in
+the README: the three corners without mismatch (row ref_spur_corners) and the 10
+fixed-seed mismatch samples at tt (row ref_spur), divider extracted, the other blocks
+schematic. K and the capacitance come from the stepped run described above.
 
 .. list-table::
    :header-rows: 1
@@ -673,96 +800,137 @@ with VCTRL ramped over the window in 20 ns, which the bench no longer uses.
      - Ripple A1 (µV)
      - FB lag (ps)
      - UP, DN width (ps)
-   * - tt, sample 1
-     - -68.7
-     - 97.5
-     - 8
-     - 0.978
-     - 218
-     - 657
-     - 11.8
-     - 282, 337
-   * - tt, sample 2
-     - -67.8
+     - CPU (min)
+   * - tt, no mismatch
+     - -63.8
      - 102.5
-     - 3
-     - 0.894
-     - 224
-     - 742
-     - 24.1
-     - 289, 331
-   * - tt, sample 3
-     - -66.7
-     - 102.5
-     - 3
-     - 0.900
-     - 228
-     - 833
-     - 1.1
-     - 308, 339
-   * - tt, sample 4
-     - -68.6
-     - 102.5
-     - 3
-     - 0.864
-     - 232
-     - 657
-     - 14.9
-     - 290, 319
-   * - tt, sample 5
-     - -68.5
-     - 97.5
-     - 8
-     - 0.968
-     - 222
-     - 661
-     - 7.9
-     - 278, 327
-   * - tt, sample 6
-     - -67.5
-     - 102.5
-     - 3
-     - 0.908
-     - 233
-     - 744
-     - 21.0
-     - 298, 337
-   * - tt, sample 7
-     - -69.4
-     - 102.5
-     - 3
-     - 0.897
-     - 227
-     - 616
-     - -11.3
-     - 271, 319
-   * - tt, sample 8
-     - -68.3
-     - 102.5
-     - 3
-     - 0.902
-     - 235
-     - 671
-     - 19.8
-     - 293, 314
-   * - tt, sample 9
-     - -67.0
-     - 102.5
-     - 3
-     - 0.919
-     - 232
-     - 786
+     - 4
+     - 0.927
+     - 313
+     - 849
      - 15.2
-     - 297, 327
+     - 286, 324
+     - 2.13
+   * - slow, no mismatch
+     - -60.8
+     - 102.5
+     - 1
+     - 0.861
+     - 295
+     - 1272
+     - 13.7
+     - 409, 454
+     - 2.11
+   * - fast, no mismatch
+     - -67.7
+     - 102.5
+     - 7
+     - 0.934
+     - 267
+     - 632
+     - 18.2
+     - 213, 243
+     - 2.66
+   * - tt, sample 1
+     - -64.4
+     - 102.5
+     - 4
+     - 0.939
+     - 305
+     - 807
+     - 12.8
+     - 289, 337
+     - 2.05
+   * - tt, sample 2
+     - -64.2
+     - 100
+     - 6
+     - 0.960
+     - 275
+     - 900
+     - 19.3
+     - 276, 334
+     - 2.39
+   * - tt, sample 3
+     - -62.7
+     - 102.5
+     - 4
+     - 0.956
+     - 289
+     - 1039
+     - -2.7
+     - 296, 341
+     - 2.46
+   * - tt, sample 4
+     - -65.4
+     - 100
+     - 6
+     - 0.960
+     - 273
+     - 787
+     - 9.1
+     - 270, 321
+     - 2.67
+   * - tt, sample 5
+     - -65.1
+     - 100
+     - 6
+     - 0.959
+     - 280
+     - 792
+     - 7.6
+     - 279, 327
+     - 2.55
+   * - tt, sample 6
+     - -63.4
+     - 102.5
+     - 4
+     - 0.948
+     - 299
+     - 922
+     - 18.2
+     - 289, 337
+     - 2.69
+   * - tt, sample 7
+     - -64.9
+     - 102.5
+     - 4
+     - 0.920
+     - 311
+     - 751
+     - -13.4
+     - 266, 320
+     - 2.58
+   * - tt, sample 8
+     - -64.1
+     - 102.5
+     - 4
+     - 0.912
+     - 313
+     - 820
+     - 18.5
+     - 290, 315
+     - 2.30
+   * - tt, sample 9
+     - -62.7
+     - 102.5
+     - 4
+     - 0.941
+     - 308
+     - 975
+     - 13.0
+     - 292, 328
+     - 2.10
    * - tt, sample 10
-     - -68.7
-     - 97.5
-     - 8
-     - 0.981
-     - 217
-     - 660
-     - 35.4
-     - 293, 327
+     - -64.2
+     - 102.5
+     - 4
+     - 0.927
+     - 313
+     - 805
+     - 36.7
+     - 302, 327
+     - 2.02
 
 Run alone at each corner with ``signoff sim`` before the divider was drawn (schematic
 divider, 0.5 pF fixed MIM, no mismatch), the bench gave -68.5 dBc at tt, -64.5 dBc at slow
@@ -833,69 +1001,16 @@ is taken from .noise at its bias point, and the VCO's sensitivity from 24 charge
 20 fC in a noiseless transient (``bench/noise.py``, ``model/noise.py``). The kicks, 16.4 tank
 periods apart, follow the sense window of the run that the VCO's gains are read against. The loop's transfer
 functions from the linear model shape each source, and the divide-by-2 takes 6 dB off the
-VCO's phase noise. The pump's noise with both switches on is weighted by the reset overlap per
+VCO's phase noise. The varactor gate levels tune the VCO as VCTRL does, so their noise,
+read by .noise at the VCO's operating point and split into the references' and the gate
+resistors' shares, passes each group's gain (from a current step into both of its gates)
+and the loop's high-pass. The pump's noise with both switches on is weighted by the reset overlap per
 reference period, which overstates its flicker part. The reference is taken as a
 -150 dBc/Hz floor at 100 MHz. The dividers, converters, switch and buffers are not in the
-budget. The following table gives the budget at each corner from ``signoff sim`` of the bench.
+budget. The following table gives the budget by source at each corner from the noise bench's
+runs in the sign-off run named in the README.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - Jitter of the I output, 10 kHz to 50 MHz (ps rms)
-     - 0.932
-     - 1.161
-     - 0.905
-   * - Pump (ps rms)
-     - 0.789
-     - 0.956
-     - 0.641
-   * - VCO tail flicker (ps rms)
-     - 0.429
-     - 0.605
-     - 0.595
-   * - Reference floor (ps rms)
-     - 0.185
-     - 0.166
-     - 0.192
-   * - Filter resistor (ps rms)
-     - 0.145
-     - 0.174
-     - 0.115
-   * - VCO white, through the ISF (ps rms)
-     - 0.083
-     - 0.102
-     - 0.070
-   * - Band, tail code
-     - 6, 4
-     - 2, 6
-     - 10, 3
-   * - KVCO at lock, from 30 mV steps (MHz/V)
-     - 284
-     - 250
-     - 283
-   * - Pump current (µA)
-     - 199
-     - 159
-     - 250
-   * - UP and DN overlap at lock (ps)
-     - 305
-     - 431
-     - 223
-   * - Bandwidth (MHz)
-     - 2.99
-     - 2.50
-     - 3.18
-   * - Phase margin (°)
-     - 54.3
-     - 54.7
-     - 54.9
-
-The VCO's tail now mirrors the bias block's IB_VCO, and its flicker gives the VCO's larger share
-against the earlier budget (0.831, 1.008 and 0.774 ps at tt, slow and fast).
+.. include:: jitter.rst
 
 .. image:: plots/phase_noise_tt.png
 
@@ -917,7 +1032,9 @@ closed loop's figure within the loads that differ between the benches and the lo
      - vco_bands.sp
      - 4.2
      - band 0 3.33 to 3.55 GHz and band 15 2.83 to 3.00 GHz over the window at -40 °C,
-       0.97 V differential peak at bank 1000, with its 95 µA varactor reference
+       0.97 V differential peak at bank 1000, with its 95 µA varactor reference; the
+       gate references' quieter buffers since add about 0.15 mA (operating point), which
+       this figure does not hold
    * - ampdet
      - ampdet.sp
      - 0.08
@@ -1045,7 +1162,8 @@ resistors and capacitors high), fast and hot at low supply (ff, 1.71 V, 125 °C,
 passives against transistors (ss at 1.71 V and 125 °C with low resistors and capacitors, ff
 at 1.89 V and -40 °C with high). ``make crossings`` runs them and writes the crossings
 document, which holds every figure. The following table gives the main figures from its run
-on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.3 pF.
+on commit eeefe97 (2026-12-24, with documents changed beside it and the circuits of the
+sign-off run named in the README).
 
 .. list-table::
    :header-rows: 1
@@ -1057,28 +1175,28 @@ on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.
      - fast_rc_high
      - Limit
    * - bias, start-up from the supply ramp and from EN (ns)
-     - 374, 175
-     - 260, 124
-     - 277, 164
-     - 372, 131
+     - 374, 171
+     - 257, 123
+     - 276, 165
+     - 373, 120
      - at most 500
    * - vco, band 15 lowest (GHz)
-     - 2.691
-     - 2.948
-     - 2.959
-     - 2.723
+     - 2.739
+     - 2.904
+     - 2.925
+     - 2.734
      - at most 3.12
    * - vco, band 0 highest (GHz)
-     - 3.466
-     - 3.598
-     - 3.612
-     - 3.514
+     - 3.486
+     - 3.537
+     - 3.562
+     - 3.580
      - at least 3.28
    * - vco, swing at A = 111 (V, differential peak)
-     - 0.868
-     - 1.227
-     - 1.132
-     - 1.309
+     - 0.891
+     - 1.243
+     - 1.204
+     - 1.095
      - at least 0.8
    * - ampdet, OK rises at (V, differential peak)
      - 0.784
@@ -1087,17 +1205,17 @@ on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.
      - 0.796
      - 0.72 to 0.88
    * - cml2cmos, worst duty cycle (%)
-     - 49.26
-     - 50.99
-     - 50.09
-     - 49.60
+     - 49.3
+     - 51.0
+     - 50.1
+     - 49.6
      - 47 to 53
    * - pfd, UP and DN overlap at lock (ps)
      - 370
-     - 200
+     - 199
      - 358
      - 189
-     - above 0
+     - at least 0
    * - cp, worst UP/DN mismatch (%)
      - 4.23
      - 5.38 (fail)
@@ -1105,16 +1223,16 @@ on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.
      - 2.24
      - at most 5
    * - cp, VCTRL less VPIN 1 µs after PIN (mV)
-     - -61.9 (fail)
-     - 1.6
-     - -11.4
-     - -18.2
+     - -71.3 (fail)
+     - -3.0
+     - -18.1
+     - -25.1
      - within ±50
    * - cp, pre-charge to 95 % of VPIN (ns)
      - not reached (fail)
-     - 392
-     - 583
-     - 586
+     - 457
+     - 681
+     - 680
      - at most 720
    * - clksw and outbuf, shortest phase through the handover (ps)
      - 298
@@ -1122,13 +1240,22 @@ on commit 4da1f0d (2026-12-22), before the filter's C1 was raised from 30 to 35.
      - 306
      - 310
      - at least 270
+   * - ten-cycle deck of the top level, tank swing 15 to 20 ns after its operating point (V)
+     - 0.782
+     - 1.133
+     - 1.107
+     - 0.968
+     - at least 0.4
 
 At every crossing the divider divides by exactly 2 at 2.8 and 3.6 GHz with 0.3 and 0.4 V of
 clock, its I-to-Q error stays under 0.06°, the divide-by-16 divides at 1.6 and 1.8 GHz, and
 the bypassed Q lines stay under 0.2 mV. The pump is the one block that misses. Its current is
 VPIN over a resistor, so it rises with the low resistor corner, and at 1.71 V its UP source
 runs out of headroom at the top of the window. At slow_cold the pre-charge switch and the
-buffer's offset leave VCTRL 62 mV short of VPIN. Both stand on the pending list. The limits
+buffer's offset leave VCTRL 71 mV short of VPIN with the filter's C1 of 35.3 pF. Both
+stand on the pending list. The ten-cycle deck of the whole top level with the logic finds its
+operating point by source stepping at every crossing on the filtered gate references; at
+slow_cold the references before them left it with none. The limits
 of the detector's threshold (±10 % of 0.8 V) and of the pre-charge (BIAS and the first AMP
 step, 72 reference cycles, and the 50 mV that the control window keeps in reserve) were
 derived for these runs from the sequencer's timing and the calibration target.
@@ -1138,10 +1265,10 @@ derived for these runs from the sequencer's timing and the calibration target.
 
 CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
 system time), which is what a machine of 2 cores completes inside CI's 120 minutes, and
-within 45 minutes on 8 cores. The following table gives the plan by bench, corner and fault
-against which the benches were cut, and what each part took in the whole run of a4e843f on
-a clean clone (8 cores, nothing else running). The first line is the whole run's time less
-the benches' own.
+within 45 minutes on 8 cores. The following table gives the plan by part against which the
+benches were cut, and what each part took in the whole run of eeefe97 on a clean clone
+(8 cores, nothing else running) beside the whole run of a4e843f before it. The first line is
+the whole run's time less the benches' own.
 
 .. list-table::
    :header-rows: 1
@@ -1149,74 +1276,92 @@ the benches' own.
    * - Part
      - Runs
      - Planned CPU-minutes
-     - Measured CPU-minutes
+     - a4e843f
+     - eeefe97
    * - pytest, layout, the divider's own sign-off and the switch deck
      - 1
      - 2
      - 6.2
+     - 9.2
    * - vco
      - 6 corner and temperature ends
      - 30
      - 118.7
+     - 79.3
    * - div
      - 3 corners and 10 mismatch samples
      - 17
      - 24.0
+     - 22.0
    * - spur
-     - 10 mismatch samples
+     - 10 mismatch samples, and 3 corners from eeefe97 on
      - 17
      - 22.5
+     - 30.7
    * - model
      - 3
      - 12
      - 14.7
+     - 15.0
    * - loop (characterisation, settling run, ten cycles)
      - 3
      - 24
      - 30.1
+     - 35.4
    * - lor
      - 3
      - 10
      - 13.9
+     - 19.2
    * - noise
      - 3
      - 9
      - 12.0
+     - 17.0
    * - logic and flow
      - 2
      - 10
      - 10.1
+     - 12.1
    * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench at each corner), lock_without_phase_test (logic bench)
      - 7
      - 25
      - 25.0
+     - 32.6
    * - total
      -
      - 156
      - 277.2
+     - 272.5
 
-The following table gives what each bench printed of its own CPU time in that run, by run.
+The following table gives what each bench printed of its own CPU time in the run of eeefe97,
+by run.
 
 .. include:: runtimes.rst
 
-The whole run took 277 CPU-minutes (16463 s user, 168 s system) and 41:32 of wall time. Its
-spec check took 2001 s and its three faults 413 s of wall time. The wall time meets the 45
-minutes, and the CPU time is over the 180 CPU-minutes by 97, so ``ci-time`` stays on the
-pending list. The VCO bench alone is over its plan by 89. Its band run, every band ramped up
-and down over the window at 50 steps a cycle with the extracted divider as its load, takes
-about half of each run. The six ends run at once in the sign-off, and the load inflates
-their CPU time: ``signoff sim`` of the bench alone at fast, -40 °C on an idle machine took
-14.95 CPU-minutes against 20.24 in the whole run (band run 518 against 826 s of wall time).
-Every other part is within 7 CPU-minutes of its plan.
+The whole run took 272.5 CPU-minutes (16166 s user, 185 s system) and 41:36 of wall time.
+Its spec check took 1919 s and its three faults 510 s of wall time. The wall time meets the
+45 minutes, and the CPU time is over the 180 CPU-minutes by 93, so ``ci-time`` stays on the
+pending list.
 
-Two changes would bring the run near the budget without easing a row. The first is a
-cheaper reading of the local gain: 15 ns ramps with a 12 ns rest at the top cut the band
-run by a third, but the reading must then be taken one ramp at a time, and the check with
-longer ramps shows that the present reading itself moves by up to 15.6 % (doc/failures.rst,
-section 1.8), so the method is reworked before it is made cheaper. At 5 CPU-minutes an end
-the run would take about 188 CPU-minutes. The second is a characterisation shared by the
-model and loop benches at each corner, which repeat the same amplitude, band, ramp, pump and
-filter runs (about 4.3 CPU-minutes a corner), for about 175 in all.
+The VCO bench fell from 19.1 to 20.2 CPU-minutes an end to 12.5 to 13.9 (tt -40 °C 13.6,
+tt 125 °C 12.5, slow -40 °C 13.2, slow 125 °C 12.7, fast -40 °C 13.9, fast 125 °C 13.5),
+because it now reads each band from 17 ns ramps moved back by the gates' lag instead of
+30 ns ramps, and its quadrature run lasts 50 ns instead of 98 ns. The same bench took 8.4
+and 9.9 CPU-minutes at slow, 125 °C and fast, -40 °C run alone, so about a third of each
+end's time in the whole run is the load of the other runs beside it. The same load raised
+the loop, loss-of-reference and noise benches against their earlier run, although the loop
+bench's ten cycles were cut from a 140 ns to an 80 ns lead-in (8.8 CPU-minutes at tt on a
+machine at a load of 7 to 8). The spur bench runs three times more for the row
+ref_spur_corners, and the noise bench now also runs the varactor gate levels' .noise and
+each group's gain.
+
+The run stays over the budget by about half of itself. The parts that would close most of
+it are the VCO bench at 6 CPU-minutes an end (about 40), a characterisation of at most 2.5
+CPU-minutes a corner in the model and loop benches and the two faults that rerun the model
+bench (about 20), and the spur bench at 1.5 a run (about 10). These come to about 200
+CPU-minutes with today's load, so the run also needs fewer benches side by side or shorter
+decks in the loop, loss-of-reference and noise benches. No row is eased for it.
 
 16. Plots
 =========
@@ -1238,6 +1383,7 @@ transistors within 13.2 % of the step.
 17. Not yet built
 =================
 
-The CI time budget is not met: the whole run takes 277 CPU-minutes against 180 (section
-15). Phase realignment and clock gating of the logic are not built. These parts, and every
+The CI time budget is not met: the whole run takes 272.5 CPU-minutes against 180 (section
+15). The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
+margin judged with the gain that the VCO bench reads at those ends is under 55°. Phase realignment and clock gating of the logic are not built. These parts, and every
 row not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.

@@ -255,11 +255,14 @@ is still open, and the row or run that covers it.
        slow, -40 °C).
      - medium
      - Fixed: the regulated references are within 1 mV before the swing settles to 1 %,
-       the gate resistors are 5 kΩ (about 14 ns), the VCO bench reads f(VCTRL) as the mean
-       of a ramp up and a ramp down, and every bench's lead-in is cut to match.
-     - The VCO bench's run with every hold and ramp four times longer at slow and fast,
-       both temperature ends (``doc/failures.rst``, section 1.7), the settling deck in
-       ``bench/blocks/vco_refs.py``, and vco_kvco_min and vco_kvco_max.
+       the gate resistors are 5 kΩ (about 14 ns), the VCO bench reads each ramp back by
+       its gates' measured lag and blends the two ways, and every bench's lead-in is cut
+       to match.
+     - The VCO bench's stretch check with every hold and ramp twice as long
+       (``make vco-stretch``, ``doc/failures.rst``, section 1.8), the settling deck in
+       ``bench/blocks/vco_refs.py``, and vco_kvco_min and vco_kvco_max. The check still
+       moves some figures by more than 3 % and stays on ``signoff/pending``
+       (``vco-bench-stretch``).
    * - F3
      - The PFD drove very unequal loads: UP and UPB the pump's PMOS switches (85 to
        125 fF), DN and DNB about 8 fF, from the same inverters. At tt into the real pump
@@ -283,9 +286,10 @@ is still open, and the row or run that covers it.
      - The jitter budget left out the varactor gate references, whose .noise through 100
        to 150 MHz/V per varactor group gives 0.27 to 0.55 ps at tt (hand estimate).
      - low
-     - Open: the gate reference becomes a second tuning input of ``model/noise.py``.
-     - Open on ``signoff/pending`` (``noise-sources``); the noise bench's jitter rows
-       cover the sources that are in the budget.
+     - Fixed: each gate reference and each gate resistor is a tuning input of
+       ``model/noise.py`` through its own group's gain (see K1).
+     - The noise bench's figures by source at every corner (``jitter_gate_ps`` and the
+       sources under it), and the rows jitter and jitter_stretch.
    * - F6
      - A 3 µs loss of reference, returning at an arbitrary phase with a stale DN in the
        PFD, sent VCTRL from 0.84 V to 0.14 V in the model loop at tt before relock 10.3 µs
@@ -294,3 +298,62 @@ is still open, and the row or run that covers it.
      - Open: phase realignment, the divide-by-16 held in reset across two reference edges
        and released preset on a clear PFD.
      - Open on ``signoff/pending`` (``realignment``).
+
+5. Review of the regulated references and the two-run loop
+==========================================================
+
+The design with regulated varactor gate references and the two-run loop was reviewed by
+reading it and by one characterisation and two .noise decks at slow (ss, 1.71 V, 125 °C,
+schematic, one thread). The following table keeps each finding with its fix, or the reason
+it is still open, and the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The varactor gate references were the largest noise source outside the budget. At
+       slow, band 0011, A = 110, VCTRL 0.85 V, vhigh gave 75 nV/√Hz and vlow 95 nV/√Hz at
+       1 MHz, filtered only by the 5 kΩ gate resistors, and through the two groups' gains
+       they added at least 0.56 ps to the slow corner's 1.189 ps.
+     - high
+     - Fixed: the amplifiers' targets are filtered (500 kΩ into 32 and 16 pF), a capacitor
+       across the upper string resistor brings the vhigh amplifier's noise gain to one above
+       about 1 MHz, and both amplifiers have larger input pairs and loads. A timer from EN
+       shorts the target filters' resistors while the bias settles. The gate sources gave
+       0.116, 0.144 and 0.093 ps at tt, slow and fast (noise bench, schematic), against
+       0.501, 0.644 and 0.394 ps before.
+     - The noise bench at every corner (``jitter_gate_ps``, each reference and each gate
+       resistor through its own group's gain), and the rows jitter and jitter_stretch.
+       The start of the gate levels within the BIAS state after EN at slow, -40 °C, 1.71 V
+       is not met and stays on ``signoff/pending`` (``gate-settle-en``).
+   * - K2
+     - The model's f(VCTRL) came from the up ramps alone, which the gates' drag biases,
+       so at slow, 125 °C, band 4 the model read the gain about 5 % low below 0.7 V and up
+       to 13 % high above 1.1 V.
+     - medium
+     - Fixed: the tuning table is the mean of an up and a down ramp at each grid point.
+     - ``tests/test_characterise.py`` (ramps with a known drag of both signs, and a
+       missing ramp that fails), phase_margin_window and lock_time.
+   * - K3
+     - The phase margin was judged at one temperature a corner, while the VCO's gain at
+       lock peaks at the other end (352 MHz/V at fast, 125 °C).
+     - medium
+     - Open: the VCO bench now characterises the pump and filter at its own end and prints
+       the margin at the lock points of that end. At slow, 125 °C it reads 52.7° against
+       the model bench's 56.6° at the same end, with a higher gain at lock from the
+       settled reading, so the filter is not yet changed for it.
+     - The own row vco_phase_margin at both temperature ends of every corner, on
+       ``signoff/pending`` with its figure.
+   * - K4
+     - The datasheet's jitter section came from a run before the filter's C2 cut and the
+       new references, and contradicted the README's table of the sign-off run.
+     - low
+     - Fixed: the section's table is written by ``doc/jitter.py`` from the noise bench's
+       logs of the sign-off run, and the self-test table by ``doc/results.py``.
+     - ``tests/test_jitter_table.py`` and ``tests/test_results.py``.

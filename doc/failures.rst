@@ -158,6 +158,137 @@ swapped from behavioural models to transistors.
   there too) and pushing -12 to -44 MHz/V. tt, 125 °C and slow, -40 °C were not run on the
   bench. The references settle 39 ns after the swing at slow, 125 °C, and the VCO starts at
   ss, -40 °C and 1.62 V (pushing +11.0 MHz/V in band 5, A = 111).
+- The jitter budget left out the varactor gate references and their 5 kΩ gate resistors. The
+  noise bench now reads each group's gain from a current step into both of its gates and takes
+  .noise of each gate level at the VCO's operating point. On the design of 6950369
+  (schematic, noise bench of this change) the gate sources gave 0.501, 0.644 and 0.394 ps at tt,
+  slow and fast (vhigh 0.328, 0.476 and 0.208 ps, vlow 0.294, 0.315 and 0.278 ps, gate
+  resistors 0.052, 0.070 and 0.037 ps), and the jitter became 1.039, 1.352 and 0.958 ps. The
+  stretch row was missed at slow. Below 300 kHz the local beta multiplier and the replica
+  dominated, and from 1 to 10 MHz the buffers' own 8/1 µm pairs and 2/1 µm loads.
+- A filter between each buffer and its gate resistors (about 110 kΩ and 36 pF for vhigh,
+  250 kΩ and 16 pF for vlow) cut the gate sources to about 0.09 ps in a .noise deck at slow
+  (band 3, A = 110, group gains estimated at 180 and 93 MHz/V).
+  It was dropped before a full run, because the charge that the gates take when the swing
+  grows or the band changes lands on the slow node. At slow, 125 °C a 1000 to 0111 step
+  moves each upper gate by about 28 mV for 20 ns through 5 kΩ, about 0.1 pC a gate, which
+  would leave the filter node about 5 mV off vhigh for microseconds.
+- The gate references are now filtered where no gate charge reaches: the amplifiers'
+  targets (thr through 500 kΩ into 32 pF, tl through 500 kΩ into 16 pF), with 48 pF across
+  the upper string resistor so that the amplifier's noise reaches vhigh at unity above about
+  1 MHz. A first vhigh amplifier with an 80 µA tail and 16/4 µm loads left its pair 0.03 V
+  of drain to source, lost its gain and read 2.1 ps in .noise at slow. The loads are now
+  128/4 µm at a 160 µA tail. A first vlow amplifier with a 160/2 µm pair, 8/8 µm loads and a
+  40 µA tail oscillated near 33 MHz (vlow ±0.2 V in the settle deck at slow, 125 °C, which
+  also doubled the ISF the noise bench read), and a 40/2 µm pair was worse. The pair is now
+  32/1 µm with 4/4 µm loads and 0.4 pF at its output.
+- With the filtered targets and the new amplifiers (schematic, noise bench) the gate sources
+  give 0.116, 0.144 and 0.093 ps at tt, slow and fast (vhigh 0.063, 0.088 and 0.041 ps,
+  vlow 0.078, 0.086 and 0.070 ps, gate resistors 0.051, 0.069 and 0.036 ps), and the jitter
+  0.918, 1.198 and 0.871 ps, so the stretch row holds at slow by 2 fs. No slow node sits
+  between a buffer and its gate resistors, so a VCTRL step leaves no slow drag. In the
+  reference bench's settle deck the gates are within 1 mV 54 to 58 ns after a 1000 to 0111
+  step at slow, 125 °C (A = 110) and 34 to 42 ns after it at fast, -40 °C (A = 011), and
+  its push deck at slow, -40 °C (band 5, A = 111, 0.9 V) starts the VCO at 1.62 V and reads
+  +6.7 MHz/V. On the VCO bench bank_hold reads 286.9 mV at slow, 125 °C and 126.9 and
+  126.8 mV at fast, -40 and 125 °C, pushing -47.6, -28.4 and -52.4 MHz/V, the swing at the
+  held code 0.802, 0.964 and 0.798 V, and the local gain 77.0 to 313.9, 118.8 to 321.6 and
+  98.6 to 358.2 MHz/V. The operating point of the VCO with its loads needs gmin stepping
+  at slow, tt and ss, -40 °C, 1.71 V and source stepping at fast, -40 °C, as the
+  design of 6950369 does. The loop bench's ten-cycle deck of the whole top level was not run.
+- With EN stepped in the reference bench's settle deck (``--enable``) at slow, -40 °C and
+  1.71 V, the references of 6950369 had not settled 900 ns after EN. The beta multiplier's
+  start-up pulled bp to 0.64 V (0.89 V settled), the replica overshot and vhigh sat at the
+  supply until about 1.1 µs. In a 3 µs run of this design bp was still 17 mV low at 2.9 µs,
+  because about 70 pF of 8 µm long mirror gates (an estimate) hang on bp behind its 10 µA
+  diode, and the swing grew only from about 550 ns. The 640 ns of the BIAS state is
+  therefore not met, before or after this change, and stays open.
+- The first bypass of the target filters opened 2.3 µs after EN, while bp still moved, and
+  held thf and tlf 43 and 220 mV off their settled levels (vhigh 1.42 V, vlow 0.92 V against
+  1.35 and 0.70 V), to relax over 8 to 16 µs (3 µs EN run, slow, -40 °C). The timer now
+  runs 9.4, 8.1 and 7.2 µs at slow, -40 °C, tt, 25 °C and fast, 125 °C (transient of the
+  timer alone), so the filters take the targets after the bias has settled. A whole EN run
+  of that length was not made.
+
+- The spread of local gain was put down to the bands' f cubed. Read settled
+  (``bench/blocks/vco_gain.py``: bands 0, 7, 8 and 15 or 0 and 15, VCTRL ramped 0.41 to
+  1.39 V and back in 150 ns each way after a 200 ns lead-in, schematic, with the tail code
+  that the amplitude step holds for the design of 6950369, 110 at slow, 125 °C and 011 at
+  fast) the design of 6950369 gave 60.1 to 329.8 MHz/V at slow, 125 °C (least in band 15
+  at 1.325 V, most in band 0 at 0.775 V), 103.6 to 353.7 MHz/V at fast, 125 °C (band 15 at
+  0.475 V, band 0 at 0.925 V) and 133.2 to 335.4 MHz/V at fast, -40 °C. Band 0 alone spans
+  4.6 to 1 at slow, 125 °C, while band 0 over band 15 at one VCTRL is only 1.2 to 1.45.
+  The bench's 30 ns ramps smooth that shape, and the sign-off run read the least gain at
+  slow, 125 °C near 0.45 V (83.2 MHz/V), not at the top.
+- The shape comes from the varactor's C(V) moving with temperature while vhigh does not.
+  With a sine on each side of the tank (``bench/blocks/varactor_cv.py``, 0.41 to 0.57 V a
+  side as the VCO's swing grows over the window) a pfet_01v8 group on 2.6 pF tunes fastest
+  about 0.05 to 0.09 V below its gate level at -40 °C and about 0.35 V below it at 125 °C.
+  When hot, the upper group then peaks near 1.0 V, so only its tail tunes the top of the
+  window, and the lower group's gates reach inversion there (negative slope above 1.17 V
+  at slow, 125 °C). The same deck puts a pfet_01v8_hvt group's peak about 0.1 V higher and
+  its inversion about 0.06 V later. The swing also grows from 0.82 to 1.13 V differential
+  peak from 0.45 to 1.35 V at slow, 125 °C (tail code 110).
+- The networks tried, read on the settled deck (schematic), are in the table below. The B3
+  unit is a small copy of both groups whose S/D/B follows VCTRL when B3 is set and sits at
+  VSS otherwise.
+
+  ====  ======================================================  ==============  ==============  ==============
+  Run   Network                                                 slow, 125 °C    fast, 125 °C    fast, -40 °C
+  ====  ======================================================  ==============  ==============  ==============
+  0     design of 6950369                                       60.1 / 329.8    103.6 / 353.7   133.2 / 335.4
+  1     upper group hvt                                         not run         96.5 / 327.9    not run
+  2     both groups hvt                                         99.8 / 310.9    not run         109.0 / 313.5
+  3     both hvt, 144 and 63 µm, B3 unit 35 µm hvt and 15 µm    113.9 / 326.8   84.2 / 361.4    123.4 / 324.1
+  4     upper hvt 150 µm, lower 70 µm, B3 unit 17 µm hvt, 7 µm  95.1 / 289.4    107.7 / 327.2   145.2 / 293.2
+  5     as 4 with the lower group half hvt                      104.3 / 302.4   98.8 / 332.5    not run
+  ====  ======================================================  ==============  ==============  ==============
+
+  Each cell gives the least and the most local gain in MHz/V. Runs 1 and 2 read bands 0
+  and 15 only, and run 1 at slow, 125 °C ran at tail code 011 by mistake and is left out.
+  Hot, the hvt lower group lifted the top of the window at slow (run 2) but cut the bottom
+  at fast (run 3, 84.2 MHz/V in band 7 at 0.475 V), and run 3's unit gave bands 8 to 15
+  about 25 % more gain where 12 % closes the step from band 7 to band 8. Run 5 helps slow,
+  125 °C and costs the bottom at fast, 125 °C again (98.8 MHz/V in band 15 at 0.475 V), so
+  run 4 went to the VCO bench: the upper group hvt, the lower group as before, and a B3
+  unit of 17 µm hvt on vhigh and 7 µm pfet_01v8 on vlow (12 and 11.5 µm square couplings,
+  so Cc/Cvar is at least the main groups'), with the fixed MIM cut from 9.06 to 8.8 µm
+  square for the unit's capacitance with B3 clear. Settled, run 4 still misses 100 MHz/V
+  at slow, 125 °C at the top of the window (bands 0 and 7) and 300 MHz/V at fast, 125 °C
+  in band 0 near 0.93 V. At slow, -40 °C (tail code 111) it gave 109.8 to 229.7 MHz/V,
+  least in band 15 near 0.98 V between the two groups. The unit's S/D/B node stays above
+  -17 mV with B3 clear.
+- Run 4 on the VCO bench (``signoff sim ... vco``, schematic with the extracted divider,
+  one run at each of the six ends) gave the figures below, against 83.2 to 352.5 MHz/V and
+  bank_hold of 74 to 296 mV at the four ends read for the design of 6950369. Every other
+  row was met at every end.
+
+  ===========  ===============  =========  ========  ==========  ========  ===========
+  End          KVCO (MHz/V)     Hold (mV)  Pushing   f (GHz)     Overlap   CPU-minutes
+  ===========  ===============  =========  ========  ==========  ========  ===========
+  slow, 125    107.7 / 273.5    108.2      -32.4     2.70, 3.39  76.1 %    15.9
+  slow, -40    76.8 / 188.6     273.9      -3.2      2.72, 3.41  68.7 %    15.8
+  fast, 125    99.4 / 315.8     15.1       -46.7     2.90, 3.53  82.6 %    14.1
+  fast, -40    121.6 / 280.0    4.7        -26.6     2.95, 3.61  78.9 %    16.2
+  tt, -40      111.0 / 221.4    69.8       -19.8     2.84, 3.51  73.6 %    16.5
+  tt, 125      121.9 / 321.4    93.1       -41.6     2.81, 3.47  79.9 %    16.5
+  ===========  ===============  =========  ========  ==========  ========  ===========
+
+  Pushing is in MHz/V and f gives the lowest and highest frequency of the window. The
+  switch nodes stayed at 1.26 V or above, the I-to-Q error at 0.21° or under, and the
+  swing at bank 1000 with the held code was 0.849 V at slow, 125 °C (code 110) and 0.905 V
+  at slow, -40 °C (code 111). The most gain fell at every corner (273.5 against 313.0
+  MHz/V at slow, 321.4 against 335.5 at tt, 315.8 against 352.5 at fast), but the least
+  fell to 76.8 MHz/V at slow, -40 °C (band 12 near 0.98 V). At -40 °C the hvt group tunes
+  fastest near 1.35 V (C(V) deck at fast), which leaves a gap above the lower group, and
+  the bench's 30 ns ramps read that gap deeper than the settled deck (109.8 MHz/V).
+  bank_hold fell to 4.7 and 15.1 mV at fast and to 69.8 against 280 mV at tt, -40 °C, and
+  its cause was not run down. The least gain and the hold margin both got worse, so
+  spice/vco.sp stays as in 6950369 (run 4 is commit 0633e6b).
+- Run 6 is run 4 with the upper group split into 75 µm hvt and 75 µm pfet_01v8 on the same
+  gates. On the settled deck at slow, -40 °C (bands 0, 7, 8, 12 and 15, tail code 111) it
+  gave 128.1 to 265.6 MHz/V against 109.8 to 229.7 for run 4, so the gap closed. It was
+  not run at the hot ends or on the VCO bench.
 
 1.3 SCL divide-by-2 and converters
 ----------------------------------
@@ -177,6 +308,12 @@ swapped from behavioural models to transistors.
   625 ps output period, and mismatch moves the I and Q converters' delays apart by up to
   12 ps. The fix, not yet made, is a shorter converter with larger comparator and first-stage
   devices, so that the two converters match.
+
+- In the whole run of eeefe97 the divider bench's first mismatch sample at tt stopped on
+  'Timestep too small' in its VCO staircase at the other temperature end
+  (``amplitude_other``), on the VCO with the filtered gate references. The other nine samples
+  and the three corners ran. The stretch row quad_error had no figure in that run. The stop
+  was not traced, and it stays on the pending list (``div-sample-timestep``).
 
 1.4 Drawn divider
 -----------------
@@ -434,6 +571,37 @@ swapped from behavioural models to transistors.
   14 MHz low. Its gains read 127.2 to 271.5 MHz/V that way, against 129.4 to 287.2 for the
   30 ns run, and 48.0 to 355.0 with the joint fit. It was not kept, because it moves the
   rows' figures by 10 to 14 % with the change of fit and by up to 5.5 % without it.
+- The drag that the two-way mean leaves was traced at slow, 125 °C on the schematic, with
+  trial band runs of bands 0, 1, 3, 2, 6 and 7 (A = 110, plain runs) ramped from 0.30 to
+  1.50 V over 15 ns and over 30 ns. The gates lag VCTRL, and their references are dragged
+  with them: on 15 ns ramps vhigh sits up to 28 mV above its median on the up ramp and
+  31 mV below it on the down ramp. A gate's mean less its own reference's trace therefore
+  reads nearly alike on both ramps (30 and 26 mV at 0.9 V in band 2) while the ramps lie
+  11 MHz apart there. Taken against the reference's median over the band's two ramps, the
+  gates' mean lag moves each ramp back onto a curve of the same shape as the other's. In
+  band 3 the two moved ramps then lie 4.2 MHz apart within 0.9 MHz across the window, which
+  is what the swing and the bank's switch nodes, not read, leave.
+- Fitting a factor on the lag so that both ramps agree was tried on the same runs and is
+  ill-posed there. One factor a band came out at 0.7 to 0.9 on 15 ns ramps and 1.1 to 1.2
+  on 30 ns ramps against the references' medians, and at -1.5 to 3.6 against their traces.
+  As a line or a quadratic in VCTRL, or as each gate group's share of the tuning, it gave
+  shares outside 0 to 1, and a term for the swing did not help. Interpolating each grid
+  point to zero lag is the same fit a point at a time and has no answer at the top of the
+  window, where both ramps lag alike. The factor is therefore the physical one, 1.
+- The moved ramps' shapes still part just after each ramp's start. At the top of the window
+  the down ramp, 2 to 4 ns after its turn, read the gain from 1.30 to 1.35 V 15 % lower on
+  30 ns ramps than on 15 ns ramps, while the up ramp there moved by 6 %. The bench now blends
+  the moved ramps, weighting the up ramp by the height in the window and the down ramp by
+  the rest, with their even distance, taken where both are far from their starts, split
+  between them. On the trial runs that moved the least and most local gain of bands 1 to 7
+  by +0.2 to +3.8 % and +0.8 to +1.4 % from 15 to 30 ns ramps, against -7 to -9 % and
+  +3 to +3.5 % for the plain mean of both ramps.
+- Ramps of 12 ns with a 1 ns hold after each bank step were tried at the same end. A bank
+  step that sets a bit shows about 10 ns late, so band 3's up ramp read about 70 MHz off
+  its down ramp at 0.9 V and the fit of the lag had no answer. The bench holds 10 ns after
+  a step that sets a bit and 6 ns after one that clears one, and its ramps run from 0.25 to
+  1.60 V, because at -40 °C the gates' lag reaches about 150 mV and ramps to 1.50 V left
+  the moved up ramp short of 1.38 V in the chosen bands at the other end.
 
 
 1.8 VCO bench with longer waits
@@ -469,6 +637,108 @@ ramps. The drag that the two-way mean leaves thus falls about in step with the r
 and the 30 ns bench reads the top of the window some 15 to 20 MHz low. The other corner
 and temperature ends, four times the waits, and the hold, pushing and quadrature rows were
 not run.
+
+The bench now reads each band as in section 1.7 and steps the bank 5 ps after VCTRL's
+corner. ``make vco-stretch CORNER=slow TEMP=125`` runs it plainly and with ``--stretch 2``
+(both on the schematic divider) and prints each figure's move. The I-to-Q row is judged on
+the phase itself, and the hold margin's move is taken against 100 mV at least. The
+following table gives the whole bench at slow, 125 °C (schematic, plain runs on a shared
+machine, 8.4 and 14.8 CPU-minutes).
+
+==================  ==========  ==========  ==========
+Figure              1 x         2 x         change
+==================  ==========  ==========  ==========
+f_low_ghz           2.7246      2.7246      0.00 %
+f_high_ghz          3.4998      3.5047      +0.14 %
+overlap_min_pct     79.90       80.04       +0.18 %
+hold_margin_mv      299.7       296.8       -0.96 %
+kvco_min_mhz_v      74.9        69.2        -7.7 %
+kvco_max_mhz_v      343.7       354.4       +3.1 %
+pushing_mhz_v       -27.43      -24.66      +10.1 %
+switch_node_min_v   1.268       1.276       +0.62 %
+iq_phase_deg        90.085      90.013      -0.08 %
+pm_deg              52.11       51.57       -1.0 %
+==================  ==========  ==========  ==========
+
+Three rows still miss the 3 % bound. The least gain lies at 1.30 to 1.35 V in bands 12 to
+15, whose curves are tilted: with twice the waits they read 6 to 11 MHz/V more at the
+bottom of the window and 4 to 9 MHz/V less at its top, and they bulge by up to 3 MHz in the
+middle. The moved ramps there still differ in shape by up to 5.6 MHz, so the lag of the
+swing and the bank's switch nodes, which the bench does not read, is left in the blend.
+The most gain is band 0's, the first band of the run, read 60 ns after the start: its
+curve rises by up to 5 MHz at the top with twice the lead-in. A settling ramp of band 0
+before it is read, as the later bands have, was not tried.
+Pushing moves by 10 %, since the frequency at each supply still drifts at 100 ns
+(0.35 MHz/V each 10 ns in the earlier bench's own supply runs at slow, 125 °C).
+
+The following table gives the same check at fast, -40 °C (schematic, plain runs on a
+shared machine, 9.9 and 17.4 CPU-minutes), against +15.6 and +5.0 % on the least and most
+gain of the earlier bench's band run there.
+
+==================  ==========  ==========  ==========
+Figure              1 x         2 x         change
+==================  ==========  ==========  ==========
+f_low_ghz           2.9910      2.9913      +0.01 %
+f_high_ghz          3.7127      3.7232      +0.28 %
+overlap_min_pct     81.08       81.53       +0.56 %
+hold_margin_mv      100.3       112.6       +12.2 %
+kvco_min_mhz_v      130.1       135.7       +4.3 %
+kvco_max_mhz_v      291.4       310.1       +6.4 %
+pushing_mhz_v       -25.29      -23.43      +7.3 %
+switch_node_min_v   1.430       1.425       -0.38 %
+iq_phase_deg        90.005      90.001      0.00 %
+pm_deg              58.05       57.60       -0.77 %
+==================  ==========  ==========  ==========
+
+At fast, -40 °C every band's curve rises with twice the waits from the middle of the
+window to its top, by 3.2 to 6.5 MHz at 1.35 V in bands 1 to 15 and by 10.5 MHz in band 0,
+the first of the run, while the bottom stays within 0.3 MHz. The gates' lag is largest at
+this end (up to 93 mV at the lock band), and the moved ramps still read the top low on
+17 ns ramps. The most gain, at 1.00 to 1.05 V, moves from band 1 to band 0, and band 1's
+own rises by 4 %. The least gain lies at 0.45 to 0.50 V in bands 14 and 15, where a
+change of 0.28 MHz over the step moves it by 4.3 %. The hold margin follows the chosen
+bands' curves at the hot end. The check therefore still fails at both ends that were run,
+and the other four ends were not run.
+
+A first comparison took the plain run from signoff sim and read the band edges 1 to 2 %
+higher with twice the waits. signoff sim simulates the drawn divider's extraction and the
+bench run alone the schematic divider, and at slow, 125 °C band 0 ran 47 MHz slower with
+the extraction 20 ns from the start, so the check compares two runs of the bench alone.
+The tail-code staircase at 8 ns a code chose A = 110 plainly and A = 101 with twice the
+dwell, because code 4's detector margin read -0.3 mV against +2.6 mV. It now holds each
+code 16 ns (+2.8 mV, and +2.1 mV at 32 ns).
+
+With signoff sim at slow, 125 °C the bench took 8.8 CPU-minutes, where the earlier bench
+took 18.5 on the same machine an hour before, both with two ngspice runs at once while
+other benches ran. The following table compares both runs (schematic, drawn divider).
+
+==================  ==========  ==========
+Figure              earlier     now
+==================  ==========  ==========
+amp_code            6           5
+f_low_ghz           2.7049      2.6963
+f_high_ghz          3.4209      3.4418
+overlap_min_pct     78.62       80.01
+hold_margin_mv      287.8       307.7
+kvco_min_mhz_v      83.2        72.6
+kvco_max_mhz_v      313.0       329.8
+pushing_mhz_v       -47.41      -29.06
+switch_node_min_v   1.240       1.270
+iq_err_deg          0.089       0.135
+pm_deg                          52.66
+CPU-minutes         18.49       8.81
+==================  ==========  ==========
+
+The new row vco_phase_margin misses at slow, 125 °C: 52.7° at the 102.5 MHz lock point
+(band 1, 0.814 V), 53.6° at 100 MHz and 54.1° at 97.5 MHz, against 56.6° that the model
+bench gave at slow in the whole run of a4e843f. The cause is not traced: the bench's gain
+and capacitance at lock were not yet compared with the model bench's table.
+
+With signoff sim at fast, -40 °C (drawn divider, shared machine) the bench took
+11.3 CPU-minutes, 336 s of it in the band run, and met every row: gains of 124.7 to
+278.4 MHz/V, a hold margin of 121.1 mV, pushing of -27.9 MHz/V, I-to-Q 0.11° from 90° and
+a phase margin of 58.0°. Neither end meets the 8 CPU-minutes aimed at, and the tt ends and
+the other two ends were not run.
 
 
 2. Closed loop
@@ -592,6 +862,25 @@ transistor loop follow the table.
   0.85 pF over the window. A fixed capacitance ran, and so the run now holds the table's
   value at the preset VCTRL, from which it moves by tens of mV. A current through ``ddt``
   of the table's capacitance or of its charge stopped at the first REF edge.
+- The ten-cycle run waited 130 to 150 ns for the drift to fall under 3 ppm/ns, about half
+  of its simulated time. The drift that is left decays regularly: from one feedback period
+  to the next the period changed by -319, -226, -157, -103, -72, -51 and -34 ppm at 60 to
+  120 ns, a ratio of 0.67 to 0.74 a period (tt, loop bench). The run in lock now pauses
+  first at 80 ns, once the gate references have settled, carries that decay on over the ten
+  cycles and takes the mean of the expected periods as the reference's period. The lead-in
+  ends once the last three changes fall regularly and the expected periods gather under
+  5 ps (1 % of the step) against their mean. On the record of the 140 ns run, that period
+  is 10.00217 ns chosen at 80 ns and 10.00186 ns at 140 ns, where the mean of the last four
+  periods used before was 10.00259 ns. At tt the lead-in now ends at 80 ns with 3.4 ps
+  gathered, and the ten cycles took 4.29 against 6.13 CPU-minutes (signoff sim, load 7 to
+  8). The count error (0), the correction's sign (1) and the power (19.49 against 19.48 mW)
+  held, the tenth cycle's phase error went from -45.8 to -43.1 ps and the model's agreement
+  from 12.6 to 10.9 %, which also moved with the new tuning table. VCTRL's move over the
+  ten cycles rose from 26.9 to 29.5 mV, and its cause was not looked into. At slow the
+  lead-in ended at 90 ns with 4.5 ps gathered, and the ten cycles took 3.84 CPU-minutes
+  with a count error of 0, a correction's sign of 1 and an agreement of 10.5 % (8.9 % in
+  the whole run of a4e843f). Fast was not rerun. The whole loop (``make loop``) keeps the
+  drift rule.
 
 3. Logic and model
 ==================
@@ -690,6 +979,57 @@ transistor loop follow the table.
   the grid still stops, and a lock run that has not locked after 4000 reference cycles
   prints that bound as its lock time. With the fault on the regulated-reference VCO the model
   bench at tt reads 40.9 µs and one self-test error (3.2 CPU-minutes).
+
+- The model's f(VCTRL) table took each ramped band's shape from its up ramp alone, while the
+  VCO bench takes the mean of an up and a down ramp. The varactor gates lag VCTRL through
+  their 5 kΩ, so an up ramp reads the frequency of a lower VCTRL, and the model read the
+  gain up to 13 % high above 1.1 V and about 5 % low below 0.7 V (slow, 125 °C, band 4). The
+  three ramped bands now run up over the grid and straight back down, as on the VCO bench,
+  and the table takes the mean of both ways at each grid point. In one characterisation at
+  tt (schematic divider, run alone) band 7's up ramp gave 262 and 259 MHz/V from 1.0 to
+  1.2 V where both ways give 248 and 228, and the middle band's check fell from 0.66 to
+  0.25 %. On the model bench (schematic, divider extracted) the check fell from 0.71 to
+  0.27 % at tt and from 0.67 to 0.38 % at slow, the bandwidth at 100 MHz rose from 2.50 to
+  2.61 MHz at tt, the least phase margin in the window went from 59.04° to 58.66° at tt and
+  from 56.48° to 56.22° at slow, and the lock time from 13.90 to 13.53 µs at tt and from
+  13.74 to 14.44 µs at slow. On the loop bench at tt the gain at the preset rose from 226.2
+  to 237.4 MHz/V and the preset moved from 0.8930 to 0.8973 V, and the VCO started open
+  there 158 ppm above 100 MHz, against 259 ppm below it before.
+- The characterisation ran the VCO three times: a tail-code staircase, every band at VPIN
+  after an 80 ns lead-in, and the ramps after a settling ramp. It now runs once, in an
+  ngspice session paused after the staircase for AMP's code and after the band walk for the
+  middle band to ramp. Outside the band walk a switch in the bench shorts the filter's zero
+  resistor and another lifts C2 off VCTRL, so that the ramps' current is the varactors'
+  alone. The three down ramps that the mean needs cost about what the two start-ups saved.
+  The model bench took 4.21 and 4.08 CPU-minutes at tt and slow against 4.43 and 4.31
+  before (signoff sim on a machine at a load of 7 to 8), so the 2.5 CPU-minute target is
+  missed. With 20 ns ramps the session took 142 against 183 CPU-s, but the gain in the
+  window moved by up to 7 % and the capacitance on VCTRL by up to 3.5 % against 30 ns ramps
+  (tt, schematic divider), so the ramps stay at 30 ns.
+- The first session began its band walk in AMP's bank right after the staircase. That band
+  still crept up by 40 ppm/ns 40 ns after AMP's code took over and read 0.07 % low, and
+  band 0 after it read 0.19 % low, 10 ns after the MSB's eight cells turned off (tt, model
+  bench). The walk now starts with band 0 as the staircase ends and ends in AMP's bank, as
+  the separate band run did. The bands then read 0.066 % (band 0, the first) to 0.000 %
+  (band 15) below the separate run's, at VCTRL within 0.5 mV, so the frequency still
+  creeps after the staircase, by 1 to 4 mV of VCTRL at the lock points.
+- The session's staircase first ran behind the filter, as the band walk does. At slow code
+  4's detector margin is within 0.2 mV of zero (-0.12 mV on the bare source, +0.10 mV behind
+  the filter), so AMP's code moved from 6 to 5, the swing from 0.890 to 0.785 V and the
+  least phase margin in the window from 56.48° to 55.21° (loop bench at slow). The
+  staircase and the ramps now have VCTRL on the bare source, and the model bench at slow
+  holds code 6 again. The loop bench runs at tt and slow quoted in section 2.3 had the
+  staircase behind the filter (code 4 at tt either way).
+- The spur bench's VCO run read each band of lock twice before its VCTRL step and twice
+  after it, over 4 ns each. It now reads 3 ns each (nine edges at 3.1 to 3.3 GHz) and once
+  after the step, which shortens the run by 21 ns. Without mismatch the spur moved from
+  -63.63 to -63.73 dBc at tt and from -60.68 to -60.76 dBc at slow, and the gains by 0.9
+  to 1.3 %. A run took 1.86 and 1.93 CPU-minutes at tt and slow against 2.27 and 2.26, and
+  a mismatch sample at tt 1.62 to 2.13 against 1.93 to 2.60 (signoff sim, load 7 to 8), with
+  the worst sample at -61.97 against -61.90 dBc. The run misses its 1.5 CPU-minute target.
+  The staircase to AMP's code, the bank's ends and the two 20 ns waits at each band of lock,
+  which the bank's and the gates' settling set, leave about 200 ns of the VCO with its loads
+  (0.3 to 0.4 CPU-s a ns), and the six lock decks about 0.6 CPU-minutes.
 
 3.3 Flow
 --------

@@ -81,3 +81,25 @@ def test_readme_block_replaced_and_markers_required(tmp_path):
     assert "old" not in done and done.startswith("intro") and done.endswith("after\n")
     with pytest.raises(results.ResultsError):
         results.replace_block("no markers", "x")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_selftest_table_takes_worst_errors_either_order(tmp_path, order):
+    records = ["fmon_selftest,tt,0,errors,model", "fmon_selftest,slow,2,errors,model",
+               "fmon_selftest,slow,0,errors,model", "fmon_selftest,fast,0,errors,model",
+               "lock_time,tt,13.9,us,model", "lock_time,slow,13.7,us,model", "lock_time,fast,13.4,us,model"]
+    text = results.render_selftest(results.read_values(values_file(tmp_path, records[::order])), "run")
+    lines = text.splitlines()
+    slow = lines.index("   * - slow")
+    assert lines[slow + 1:slow + 3] == ["     - 2", "     - 13.7"]
+
+
+def test_selftest_table_needs_every_corner(tmp_path):
+    records = ["fmon_selftest,tt,0,errors,model", "lock_time,tt,13.9,us,model"]
+    with pytest.raises(results.ResultsError):
+        results.render_selftest(results.read_values(values_file(tmp_path, records)), "run")
+
+
+def test_phase_margin_at_both_ends_names_its_source():
+    assert results.source_of("vco_phase_margin").startswith("model")
+    assert results.source_of("vco_kvco_min") == "schematic, divider extracted"

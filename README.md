@@ -29,7 +29,7 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
-`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit a4e843f.
+`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit eeefe97.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
 real-number models fitted to block simulations of the same bench at that corner. The VCO
@@ -40,32 +40,33 @@ corner that gave no figure.
 
 | Figure | tt | slow | fast | Limit | Margin | Source | Row |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window (GHz) | 2.847 | 2.724 | 2.962 | at most 3.12 | 0.158 | schematic, divider extracted | bank_low |
-| Highest frequency in the window (GHz) | 3.510 | 3.421 | 3.571 | at least 3.28 | 0.141 | schematic, divider extracted | bank_high |
-| Least adjacent-band overlap (%) | 76.0 | 72.8 | 80.4 | at least 30 | 42.8 | schematic, divider extracted | bank_overlap |
-| Hold margin, band held across temperature (mV) | 217.3 | 287.8 | 116.1 | at least 0 | 116.1 | schematic, divider extracted | bank_hold |
-| Least local KVCO in the window (MHz/V) | 92.7 | 83.2 | 92.4 | at least 100 | -16.8 | schematic, divider extracted | vco_kvco_min (pending) |
-| Most local KVCO in the window (MHz/V) | 335.5 | 313.0 | 352.5 | at most 300 | -52.5 | schematic, divider extracted | vco_kvco_max (pending) |
-| Supply pushing at lock, magnitude (MHz/V) | 42.5 | 47.4 | 52.5 | at most 100 | 47.5 | schematic, divider extracted | vco_pushing |
-| I-to-Q error at the converters, VCO bench (deg) | 0.206 | 0.089 | 0.179 | at most 1 | 0.794 | schematic, divider extracted | vco_iq |
-| Lowest off bank switch node (V) | 1.335 | 1.240 | 1.428 | at least -0.1 | 1.340 | schematic, divider extracted | vco_switch_node |
+| Lowest frequency in the window (GHz) | 2.843 | 2.719 | 2.958 | at most 3.12 | 0.162 | schematic, divider extracted | bank_low |
+| Highest frequency in the window (GHz) | 3.508 | 3.443 | 3.610 | at least 3.28 | 0.163 | schematic, divider extracted | bank_high |
+| Least adjacent-band overlap (%) | 76.4 | 74.5 | 80.9 | at least 30 | 44.5 | schematic, divider extracted | bank_overlap |
+| Hold margin, band held across temperature (mV) | 234.0 | 295.2 | 131.4 | at least 0 | 131.4 | schematic, divider extracted | bank_hold |
+| Least local KVCO in the window (MHz/V) | 74.7 | 63.9 | 103.9 | at least 100 | -36.1 | schematic, divider extracted | vco_kvco_min (pending) |
+| Most local KVCO in the window (MHz/V) | 321.7 | 330.4 | 364.3 | at most 300 | -64.3 | schematic, divider extracted | vco_kvco_max (pending) |
+| Supply pushing at lock, magnitude (MHz/V) | 50.2 | 28.6 | 47.9 | at most 100 | 49.8 | schematic, divider extracted | vco_pushing |
+| I-to-Q error at the converters, VCO bench (deg) | 0.241 | 0.136 | 0.201 | at most 1 | 0.759 | schematic, divider extracted | vco_iq |
+| Lowest off bank switch node (V) | 1.315 | 1.232 | 1.427 | at least -0.1 | 1.332 | schematic, divider extracted | vco_switch_node |
 | Divider range, lowest input frequency (GHz) | 1.150 | 1.075 | 1.038 | at most 2.8 | 1.650 | divider extracted | div_low |
 | Divider range, highest input frequency (GHz) | 7.200 | 5.775 | 4.162 | at least 3.6 | 0.562 | divider extracted | div_high |
-| Quadrature error, worst mismatch sample (deg) | 5.367 | – | – | at most 3 | -2.367 | divider extracted | quad_error (stretch) |
-| Reference spur at I, worst mismatch sample (dBc) | -61.9 | – | – | at most -42 | 19.9 | schematic, divider extracted | ref_spur |
-| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.910 | 1.189 | 0.873 | at most 1.5 | 0.311 | estimate: schematic .noise and ISF, model | jitter |
-| Jitter of I, stretch limit (ps rms) | 0.910 | 1.189 | 0.873 | at most 1.2 | 0.011 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
-| Phase margin, worst lock point (deg) | 59.4 | 56.6 | 59.5 | at least 55 | 1.625 | model | phase_margin |
-| Least phase margin over the window (deg) | 59.0 | 56.5 | 57.7 | at least 55 | 1.482 | model | phase_margin_window |
-| Lock from reset, band search included (us) | 13.9 | 13.7 | 13.4 | at most 20 | 6.105 | model | lock_time |
+| Reference spur at I, worst mismatch sample (dBc) | -62.7 | – | – | at most -42 | 20.7 | schematic, divider extracted | ref_spur |
+| Reference spur at I, no mismatch (dBc) | -63.8 | -60.8 | -67.7 | at most -42 | 18.8 | schematic, divider extracted | ref_spur_corners |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.918 | 1.198 | 0.871 | at most 1.5 | 0.302 | estimate: schematic .noise and ISF, model | jitter |
+| Jitter of I, stretch limit (ps rms) | 0.918 | 1.198 | 0.871 | at most 1.2 | 0.002 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
+| Phase margin, worst lock point (deg) | 58.5 | 56.5 | 58.9 | at least 55 | 1.466 | model | phase_margin |
+| Phase margin at lock, both temperature ends (deg) | 54.1 | 52.5 | 53.2 | at least 55 | -2.506 | model: pump, filter and VCO gain measured at that end | vco_phase_margin (pending) |
+| Least phase margin over the window (deg) | 58.5 | 56.0 | 57.9 | at least 55 | 1.024 | model | phase_margin_window |
+| Lock from reset, band search included (us) | 13.8 | 14.8 | 13.4 | at most 20 | 5.244 | model | lock_time |
 | Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | 0 | model | fmon_selftest |
-| Settling run, frequency error at tt (ppm) | 4.668 | – | – | at most 100 | 95.3 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
-| Settling run, frequency error (ppm) | 4.668 | 6.538 | 10.8 | at most 100 | 89.2 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
+| Settling run, frequency error at tt (ppm) | 4.222 | – | – | at most 100 | 95.8 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
+| Settling run, frequency error (ppm) | 4.222 | 3.085 | 12.0 | at most 100 | 88.0 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
 | Ten cycles, feedback edge count error | 0 | 0 | 0 | at most 0 | 0 | schematic, divider extracted, logic in d_cosim | loop_count |
 | Ten cycles, sign of the correction | 1 | 1 | 1 | at least 1 | 0 | schematic, divider extracted, logic in d_cosim | loop_correction |
-| Model against transistors after the step (% of the step) | 12.6 | 8.850 | 8.557 | at most 20 | 7.362 | model and schematic, divider extracted | model_agreement |
-| Power with four 200 fF loads, logic not included (mW) | 19.5 | – | – | at most 36 | 16.5 | schematic, divider extracted | power |
-| Loss of reference, missing edge to flag (FB periods) | 6.117 | 6.126 | 6.117 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
+| Model against transistors after the step (% of the step) | 9.901 | 8.393 | 6.122 | at most 20 | 10.1 | model and schematic, divider extracted | model_agreement |
+| Power with four 200 fF loads, logic not included (mW) | 19.8 | – | – | at most 36 | 16.2 | schematic, divider extracted | power |
+| Loss of reference, missing edge to flag (FB periods) | 6.118 | 6.126 | 6.117 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
 | Loss of reference, shortest I phase (ps) | 299.1 | 298.0 | 303.5 | at least 270 | 28.0 | schematic, divider extracted, logic in d_cosim | lor_pulse |
 | Switch at rest, STOP to first BYP edge (ns) | 13.5 | 13.6 | 13.4 | at most 25 | 11.4 | schematic | stop_bypass |
 | Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
@@ -79,17 +80,20 @@ corner that gave no figure.
 
 <!-- end of results table -->
 
-In that run the spec check passed 32 of its 34 items. Every binding row of the
-specification gave all its figures and is met, except vco_kvco_min (83 MHz/V at
-slow, 125 °C) and vco_kvco_max (352 MHz/V at fast, 125 °C), which stand on the pending list
-with three recorded attempts. The project's own rows are met, and the stretch row
-quad_error is missed (5.4° at tt, sample 9). All three faults were caught, the bank slip by
+In that run the spec check passed 33 of its 36 items. Every binding row of the
+specification gave all its figures and is met. Two of the project's own rows on the VCO are
+missed and stand on the pending list: the local gain (vco_kvco_min 63.9 MHz/V at slow,
+125 °C, vco_kvco_max 364.3 MHz/V at fast, 125 °C), with six recorded attempts on the
+varactor network, and vco_phase_margin, the phase margin with the pump, filter and VCO gain
+of each temperature end (52.5° at slow, 125 °C, against the model bench's 56.5° there). The
+stretch row jitter_stretch is met by 0.002 ps at slow, and the stretch row quad_error has no
+figure, because its first mismatch sample stopped on 'Timestep too small' (1.0 to 5.4° in
+the other nine, six of them over 3°). All three faults were caught, the bank slip by
 lock_time on the model bench. The run ended on `SIGNOFF OPEN`, because everything that
-failed is on the pending list. It took 277 CPU-minutes (16463 s user, 168 s system) and
-41:32 of wall time on 8 cores. That is within the 45 minutes but over the 180 CPU-minutes of
-the CI budget, and 119 of them were in the VCO bench, so `ci-time` stays pending. Only
-`SIGNOFF PASS` on the last line of `signoff run` is signed off, and this design is not
-signed off.
+failed is on the pending list. It took 272.5 CPU-minutes (16166 s user, 185 s system) and
+41:36 of wall time on 8 cores. That is within the 45 minutes but over the 180 CPU-minutes of
+the CI budget, so `ci-time` stays pending. Only `SIGNOFF PASS` on the last line of
+`signoff run` is signed off, and this design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
 clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
@@ -112,10 +116,12 @@ Two commands do the whole set-up and run on a fresh machine:
 | `make` | The main job: the whole transistor loop at tt with the logic acting, and its lock plot (`doc/plots/lock_tt.png`), the VCO tuning curves of the three corners (`doc/plots/tuning_*.png`), the phase noise by source at tt (`doc/plots/phase_noise_tt.png`) and the divider's layout (`doc/plots/layout_div2.png`) |
 | `make check` | The tests: pytest on the measurement code and the models, `make layout`, `signoff run signoff/div2.toml` and `signoff run signoff/pitquad.toml`, and the pending list |
 
-`bash .ci/run` installs the Python packages and runs `make check`. Three more targets run
+`bash .ci/run` installs the Python packages and runs `make check`. Four more targets run
 outside CI: `make layout` draws the divider (which `make check` also does), `make flow`
-takes the logic through the OpenROAD flow into `build/flow`, and `make crossings` runs each
-block's design testbench at the crossings of the ranges and writes the crossings document.
+takes the logic through the OpenROAD flow into `build/flow`, `make crossings` runs each
+block's design testbench and the start of the ten-cycle deck at the crossings of the ranges
+and writes the crossings document, and `make vco-stretch CORNER=slow TEMP=125` runs the VCO
+bench plainly and with twice its waits and ramps and prints each figure's move.
 
 ## 4. Sources
 
@@ -128,11 +134,13 @@ The following table lists where each part of the design is kept.
 | `rtl/` | The control logic `pitquad_ctrl`, one module a file |
 | `model/` | Real-number models of every block, the plant top, the model testbench and its Verilator build (`model/build.sh`), the parameter fit (`fit.py`) and the linear loop (`loop.py`) |
 | `bench/loop.py` | The model and loop benches: characterisation at the corner (`bench/characterise.py`), the model's margins, lock time and self-test, then the two runs with the logic in `d_cosim` (the settling run with the fitted oscillator and dividers, and ten cycles of the whole transistor top level from a 500 ps phase error, compared with the model); `whole` runs the whole transistor loop with the logic until it settles (`make loop`) |
-| `bench/vco.py` | The VCO bench: every band ramped up and down over the control window in one run a temperature end, the chosen bands at the other end, hold margin, local gain, pushing from one run at each supply, switch nodes, swing and quadrature with the top level's loads |
+| `bench/vco.py` | The VCO bench: every band ramped up and down past the control window in one run a temperature end, each period moved back by the varactor gates' lag, the chosen bands at the other end, hold margin, local gain, pushing from one run at each supply, switch nodes, swing, quadrature with the top level's loads, and the phase margin with the pump and filter at that end |
+| `bench/stretch.py` | The comparison of `make vco-stretch`: each figure of the plain and the stretched VCO bench run, and its move |
+| `bench/blocks/vco_gain.py`, `bench/blocks/varactor_cv.py` | Design decks of the varactor network: settled local gain of chosen bands from slow ramps, and one AC-coupled varactor's large-signal C(VCTRL) |
 | `layout/div2.tcl` | The Magic script that draws the divider and its bias from the kit's device generators (`make layout`), and `layout/plot.py`, which draws its plot |
 | `bench/div.py` | The divider bench: range, I-to-Q phase and the loads' source-gate voltage of the extracted divider at the corner's VCO swing, with the top level's loads |
 | `bench/spur.py` | The spur bench: the VCO's gain at the corner, then the PFD into the real pump and filter at each lock point |
-| `bench/noise.py`, `model/noise.py` | The jitter budget: .noise of the pump, filter and VCO, the VCO's impulse sensitivity from charge kicks, and the loop's shaping |
+| `bench/noise.py`, `model/noise.py` | The jitter budget: .noise of the pump, filter, VCO and varactor gate levels, the VCO's impulse sensitivity from charge kicks, each gate group's gain, and the loop's shaping |
 | `bench/lor.py`, `bench/cosim.py` | The loss-of-reference bench: the whole top level on transistors with the logic's RTL in Icarus through `d_cosim` (shell in `bench/logic/cosim_shell.sv`), started in lock, then the reference stopped |
 | `flow/` | The logic through the stock OpenROAD flow on sky130hd (`flow/run.sh`, `make flow`), and `bench/flow.py`, which reads its violations, slack at the slow and fast Liberty corners, area and power |
 | `bench/crossings.py` | `make crossings`: each block's design testbench at the crossings of the ranges, outside CI, which writes the crossings document |
@@ -143,5 +151,5 @@ The following table lists where each part of the design is kept.
 | `bench/blocks/` | The design testbenches of each block, run with `bench/run_deck.py`, and the VCO reference decks (`vco_refs.py`: settling, drift over temperature with nodes held, pushing) |
 | `tests/` | pytest on every measurement and the models, `tests/cases/model_tt.params` (the typical corner's parameters, written by `model/fit.py`), and the planted faults in `tests/faults/` |
 | `signoff/` | The sign-off configurations of the PLL and of the drawn divider, the locked limits and the pending list |
-| `doc/` | The datasheet, the control logic, the crossings of the ranges (generated), the design review findings and the design failures; `doc/results.py` and `doc/runtimes.py` write the results and run-time tables from a sign-off run |
+| `doc/` | The datasheet, the control logic, the crossings of the ranges (generated), the design review findings and the design failures; `doc/results.py`, `doc/jitter.py` and `doc/runtimes.py` write the results, self-test, jitter and run-time tables from a sign-off run |
 | `doc/plots/` | Lock transient at tt, tuning curves at three corners, phase noise by source at tt and the divider's layout, made by `make` |
