@@ -348,6 +348,7 @@ RAMP_RETURN = 2e-9
 RAMP_HOLD   = 20e-9
 RAMP_TIME   = 30e-9
 RAMP_MARGIN = 0.05
+RAMP_SPAN   = (float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN)
 
 
 def band_schedule(codes, lead, set_hold, clear_hold, read):
@@ -521,7 +522,7 @@ def run_all(deck, side=None):
     """
     started = time.monotonic()
     reference = round(deck.vdd / 2, 6)
-    low, high = float(GRID[0]) - RAMP_MARGIN, float(GRID[-1]) + RAMP_MARGIN
+    low, high = RAMP_SPAN
     with ThreadPoolExecutor(max_workers=2) as pool:
         delay = Future()
 

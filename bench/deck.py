@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import corner  # noqa: E402
+from bench import corner, memo  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LEAVES = ["bias", "coil", "capbank", "ampdet", "scl_latch", "div2", "cml2cmos", "tspc_div16", "tspc_dummy", "pfd", "cp",
@@ -67,16 +67,31 @@ class Deck:
             self.environment["SPICE_USERINIT_DIR"] = str(folder)
 
     def run(self, name, body):
-        """Run one deck; returns its log text."""
+        """Run one deck, or read its kept run; returns its log text."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(f"* pitquad {name}\n{self.header}\n{self.circuit}\n{body}\n.end\n")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
-                              capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if done.returncode or ERROR.search(log):
-            found = ERROR.search(log)
-            raise BenchError(f"{name}: ngspice failed ({found[0] if found else done.returncode}); see {self.folder / name}.log")
+        text = f"* pitquad {name}\n{self.header}\n{self.circuit}\n{body}\n.end\n"
+        deck.write_text(text)
+        with memo.Entry(memo.key(text, self.folder, self.environment)) as entry:
+            if entry.hit:
+                try:
+                    kept = entry.load()
+                    memo.write_outputs(self.folder, kept["files"])
+                    (self.folder / f"{name}.log").write_text(kept["log"])
+                    memo.note(f"{name}: read from the run kept as {entry.digest[:12]}")
+                    return kept["log"]
+                except (memo.MemoError, KeyError, OSError) as error:
+                    memo.note(f"{name}: {error}; simulated again")
+                    entry.path.unlink(missing_ok=True)
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=self.environment,
+                                  capture_output=True, text=True)
+            log = done.stdout + done.stderr
+            (self.folder / f"{name}.log").write_text(log)
+            if done.returncode or ERROR.search(log):
+                found = ERROR.search(log)
+                raise BenchError(f"{name}: ngspice failed ({found[0] if found else done.returncode}); see {self.folder / name}.log")
+            files = memo.read_outputs(self.folder, memo.outputs(body))
+            if files is not None and not entry.hit:
+                entry.store({"log": log, "files": files})
         return log
 
 

@@ -18,6 +18,7 @@ while designing only.
 """
 
 import argparse
+import hashlib
 import os
 import subprocess
 import sys
@@ -28,7 +29,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, cosim, measure  # noqa: E402
+from bench import characterise, cosim, measure, memo  # noqa: E402
 from bench.deck import ERROR, ROOT, BenchError, Deck, cpu_minutes, values  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
@@ -665,13 +666,40 @@ HARNESS = ROOT / "model" / "build.sh"
 MODEL_ERROR = ("%error", "%fatal", "assertion failed")
 
 
+def harness_key():
+    """Digest of the harness's sources, its build script and Verilator."""
+    rtl = Path(os.environ.get("RTL") or ROOT / "rtl")
+    sources = [HARNESS, *sorted((ROOT / "model").glob("*.sv")), *sorted(rtl.glob("*.sv"))]
+    version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
+    digest = hashlib.sha256(version.encode())
+    for path in sources:
+        digest.update(f"{path.name}\0".encode() + path.read_bytes())
+    return digest.hexdigest()
+
+
 def build_harness(folder):
-    """The model harness with the real logic, built into folder/harness; returns its program."""
-    with open(folder / "harness.log", "w") as log:
-        done = subprocess.run(["sh", str(HARNESS), str(folder / "harness")], stdout=log, stderr=subprocess.STDOUT)
+    """The model harness with the real logic in folder/harness; returns its program.
+
+    A harness built from the same sources by another bench is copied instead.
+    """
     program = folder / "harness" / "model_run"
-    if done.returncode or not program.exists():
-        raise BenchError(f"the model harness did not build; see {folder / 'harness.log'}")
+    with memo.Entry(harness_key()) as entry:
+        if entry.hit:
+            try:
+                program.parent.mkdir(parents=True, exist_ok=True)
+                program.write_bytes(entry.load()["program"])
+                program.chmod(0o755)
+                memo.note(f"model harness: copied from the build kept as {entry.digest[:12]}")
+                return program
+            except (memo.MemoError, KeyError, OSError) as error:
+                memo.note(f"model harness: {error}; built again")
+                entry.path.unlink(missing_ok=True)
+        with open(folder / "harness.log", "w") as log:
+            done = subprocess.run(["sh", str(HARNESS), str(folder / "harness")], stdout=log, stderr=subprocess.STDOUT)
+        if done.returncode or not program.exists():
+            raise BenchError(f"the model harness did not build; see {folder / 'harness.log'}")
+        if not entry.hit:
+            entry.store({"program": program.read_bytes()})
     return program
 
 

@@ -21,9 +21,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, measure, oscillator, staircase  # noqa: E402
+from bench import characterise, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from model.design import F_REF, held_code  # noqa: E402
+from model.design import F_REF  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model import noise  # noqa: E402
@@ -495,8 +495,9 @@ def gate_noise(deck, vctrl, code, band, gains):
 def measure_all(deck):
     """Every simulation of the budget, one after another."""
     vpin = round(deck.vdd / 2, 6)
-    levels = staircase.staircase(deck, "amplitude")
-    code = held_code([margin for _, margin in levels])
+    # The characterisation's own oscillator run gives AMP's code and swing, so
+    # that its run and the divider's, kept by the model bench, are read here.
+    levels, code, _, _ = characterise.oscillator_session(deck, *characterise.RAMP_SPAN)
     pump = characterise.pump_and_filter(deck, characterise.GRID)
     width = characterise.reset_width(deck)
     frequency, currents = pump_noise(deck, vpin)
