@@ -40,6 +40,15 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # 0.1 dB. The VCO run took 67 CPU-s against 157. The bands of lock, at 3.1 to
 # 3.3 GHz, are read over 3 ns, which holds 9 rising edges, and one reading
 # after the step takes the gain 20 to 23 ns after it.
+# The run steps 8 ps at most, where the other VCO benches step 6 ps, and its
+# frequencies are scaled to theirs. Trapezoidal integration reads an LC tank
+# low by (2 pi f h)^2 / 12, 0.1 % more at 8 ps than at 6 ps. Unscaled, the
+# bank's ends read 0.11 and 0.08 % low at tt, the lock points' VCTRL 10 to
+# 12 mV high and FB's lag at lock 0.5 to 0.8 ps short. Scaled, VCTRL, the
+# gains and the capacitance on VCTRL came within 0.01, 0.2 and 0.9 % of the
+# 6 ps run's at tt and slow, with 27151 time points against 36190 at tt. A
+# 10 ps step moved the capacitance by 2 to 2.6 % and saved only 15 % of the
+# Newton iterations.
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
 BANK_SETTLE      = 20e-9
@@ -53,6 +62,7 @@ HIGH_READS       = 1
 CHARGE_TIME      = 2e-9
 SPAN             = 0.05
 GAIN_GUESS       = 250e6
+VCO_STEP         = 8e-12
 VCO_STOP         = 1e-6
 VCO_PROBES       = ["v(tank)", "v(vctrl)", "i(vctl)"]
 VCO_NAMES        = ["tank", "vctrl", "current"]
@@ -61,15 +71,19 @@ AMP_NAMES        = ["tank", "peak", "reference"]
 LEAST_PERIODS    = 8
 
 # lock decks
-# At tt the charge a period is within 0.015 fC of its value after six periods
-# from the second period on, and the ripple's fundamental over periods two and
-# three is within 0.1 % of that over periods two to six.
-STEP             = 5e-12
-RETRY_STEPS      = (4.5e-12, 5.5e-12)
+# A reading is the last two periods of a run, from three quarters into a
+# period, where REF and FB are both low. It follows one period from the
+# initial state: at tt the charge a period is within 0.015 fC of its value
+# after six periods from the second period on, and the ripple's fundamental
+# over periods two and three is within 0.1 % of that over periods two to six.
+# At tt and 100 MHz a 10 ps step against 5 ps moved the charge a period by
+# 0.04 fC, the ripple by 0.2 % and the UP and DN widths by up to 0.5 ps, with 9158
+# Newton iterations against 16535.
+STEP             = 10e-12
+RETRY_STEPS      = (9e-12, 11e-12)
 EDGE             = 100e-12
 START            = 2e-9
-LOCK_PERIODS     = 3
-CHARGE_PERIODS   = 2
+LOCK_PERIODS     = 2.75
 READ_PERIODS     = 2
 PROBES           = ["i(vsense)", "v(vctrl)", "v(up)", "v(dn)", "v(upb)"]
 NAMES            = ["current", "vctrl", "up", "dn", "upb"]
@@ -83,9 +97,20 @@ CHARGE_TOLERANCE = 0.1e-15
 PUMP_CURRENT     = 270e-6
 
 # The lag at lock lay between -11 and 35 ps over the ten mismatch samples at
-# tt, so the first point's search starts in the middle and each later one from
-# the point before.
+# tt, so the first point's search starts in the middle. Each later one starts
+# from the lag before, moved by LAG_SLOPE for the change in VCTRL: from point
+# to point the lag fell by 48 to 58 ps a volt at tt, slow and tt sample 1, and
+# this start came within 0.14 ps of the lag found, where the search stops
+# within about 0.4 ps.
 FIRST_LAG        = 15e-12
+LAG_SLOPE        = -55e-12
+
+# mismatch samples
+# A mismatch sample reads 100 and 102.5 MHz alone, which leaves the band of
+# 97.5 MHz, always the last visited, out of the VCO run. 97.5 MHz read 1.29,
+# 1.11 and 1.18 dB under the worst point at tt, slow and tt sample 1, and was
+# the worst of none of the ten samples of the sign-off run.
+SAMPLE_REFERENCES = (100e6, 102.5e6)
 
 # divide-by-2 from the VCO to the I output
 I_OUTPUT_DB      = 20 * math.log10(2)
@@ -229,6 +254,16 @@ def levels_near(vpin, frequency, target, gain=GAIN_GUESS, span=SPAN):
     return low, low + span
 
 
+def at_reference_step(frequency, step=VCO_STEP, reference=oscillator.FREQUENCY_STEP):
+    """A tank frequency read at the step (s) as it reads at the reference step.
+
+    Trapezoidal integration reads a tank at f low by (2 pi f h)^2 / 12.
+    """
+    if not (np.isfinite(frequency) and frequency > 0 and step > 0 and reference > 0):
+        raise measure.MeasureError(f"frequency {frequency} Hz at step {step} s cannot be scaled")
+    return frequency * (1 - (2 * np.pi * frequency * reference) ** 2 / 12) / (1 - (2 * np.pi * frequency * step) ** 2 / 12)
+
+
 def window_reading(waves, begin, end, least=LEAST_PERIODS):
     """Frequency, mean VCTRL and middle time of the whole tank periods between begin and end."""
     t, tank = waves["tank"]
@@ -288,8 +323,8 @@ def step_capacitance(waves, before, step, span, volts):
     return charge / volts
 
 
-def vco_at_lock(deck, name="vco"):
-    """AMP's tail code, and the band, VCTRL, gain and capacitance on VCTRL at each lock point.
+def vco_at_lock(deck, name="vco", references=REFERENCES):
+    """AMP's tail code, and the band, VCTRL, gain and capacitance on VCTRL at each lock point of references.
 
     One run. The tail codes step up as in the amplitude sweep until AMP's
     code is known, and that code then holds. The ends of the bank give every
@@ -307,8 +342,7 @@ def vco_at_lock(deck, name="vco"):
                                             [sources.text(key) for key in BANK], kick=0.02)
     probes = sorted(set(VCO_PROBES + AMP_PROBES))
     body = circuit + f".options klu\n.save {' '.join(probes)}\n"
-    step = oscillator.FREQUENCY_STEP
-    with Session(deck, name, body, step, VCO_STOP) as run:
+    with Session(deck, name, body, VCO_STEP, VCO_STOP) as run:
 
         def change(names, when, code, edge):
             for key in sources.code(names, when, code, edge):
@@ -339,13 +373,14 @@ def vco_at_lock(deck, name="vco"):
             now = windows[-1][1]
         run.run_to(now)
         waves = run.waves("ends", ["tank"], ["v(tank)"])
-        highest, lowest = [oscillator.mean_frequency(*waves["tank"], begin, end, LEAST_PERIODS) for begin, end in windows]
+        highest, lowest = [at_reference_step(oscillator.mean_frequency(*waves["tank"], begin, end, LEAST_PERIODS))
+                           for begin, end in windows]
         ends = [lowest, highest]
         table = bank_table(lowest, highest)
 
         # each band of lock at two levels
         bands = {}
-        for reference in REFERENCES:
+        for reference in references:
             bands.setdefault(nearest_band(table, DIVIDE * reference), []).append(DIVIDE * reference)
         plan = {}
         for code, targets in sorted(bands.items()):
@@ -363,15 +398,17 @@ def vco_at_lock(deck, name="vco"):
         run.run_to(now)
         waves = run.waves("bands", VCO_NAMES, VCO_PROBES)
 
+    def scaled(reading):
+        return dict(reading, frequency=at_reference_step(reading["frequency"]))
+
     found = {"tail": tail, "ends": ends, "bands": {}, "points": {}}
     for code, windows in plan.items():
-        lows = [window_reading(waves, *window) for window in windows["lows"]]
-        highs = [window_reading(waves, *window) for window in windows["highs"]]
+        lows, highs = [[scaled(window_reading(waves, *window)) for window in windows[key]] for key in ("lows", "highs")]
         gain, low, frequency = step_gain(lows, highs)
         moved = np.mean([reading["volts"] for reading in highs]) - low
         cvar = step_capacitance(waves, windows["lows"][-1][0], windows["step"], CHARGE_TIME, moved)
         found["bands"][code] = {"gain": gain, "low": low, "frequency": frequency, "cvar": cvar}
-    for reference in REFERENCES:
+    for reference in references:
         code = nearest_band(table, DIVIDE * reference)
         band = found["bands"][code]
         volts = band["low"] + (DIVIDE * reference - band["frequency"]) / band["gain"]
@@ -410,11 +447,18 @@ def zero_charge_lag(charge, first=0.0, slope=PUMP_CURRENT, tolerance=CHARGE_TOLE
     return lags[-1], charges[-1], len(lags)
 
 
+def next_lag(lag, vctrl, next_vctrl, slope=LAG_SLOPE):
+    """Start of the next lock point's search from the lag found at vctrl."""
+    if not all(np.isfinite(value) for value in (lag, vctrl, next_vctrl)):
+        raise BenchError(f"no search start from lag {lag} at {vctrl} V for {next_vctrl} V")
+    return lag + slope * (next_vctrl - vctrl)
+
+
 # ------------------------------------------------------------------------------
 # PFD, pump and filter at lock
 # ------------------------------------------------------------------------------
 
-def lock_body(name, vdd, reference, lag, vctrl, cvar, periods, step=STEP):
+def lock_body(name, vdd, reference, lag, vctrl, cvar, periods=LOCK_PERIODS, step=STEP):
     """REF and FB at the reference with FB lag late, the PFD into the pump, the filter and the varactors (cvar).
 
     VCTRL and the filter's C1 start at vctrl. VSENSE carries the pump's output.
@@ -493,7 +537,10 @@ def lock_point(deck, label, reference, vctrl, cvar, first=0.0):
     The search starts at the lag first and runs with the filter on VCTRL,
     because the pump's charge depends on the ripple it makes. With VCTRL on a source the lag came out
     4 ps later at tt (23.3 against 19.1 ps at 100 MHz), and the filter then
-    drifted by 40 uV a period. Returns (lag, charge a period, runs, reading).
+    drifted by 40 uV a period. Each lag has a run of its own: a run that went
+    on at the next lag read 16 % of the last lag's charge a period with it
+    (tt sample 2 at 102.5 MHz), which misled the search.
+    Returns (lag, charge a period, runs, reading).
     """
     runs = []
 
@@ -509,7 +556,7 @@ def lock_point(deck, label, reference, vctrl, cvar, first=0.0):
                 if "Timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
                     raise
         runs.append(measure.read_wrdata(deck.folder / f"{name}.txt", NAMES))
-        return charge_per_period(*runs[-1]["current"], 1 / reference, CHARGE_PERIODS)
+        return charge_per_period(*runs[-1]["current"], 1 / reference, READ_PERIODS)
 
     lag, remainder, count = zero_charge_lag(charge, first)
     return lag, remainder, count, reading(runs[-1], reference, deck.vdd)
@@ -541,16 +588,21 @@ def main():
     seconds = {}
 
     # VCO gain and varactors at each lock point
-    vco = vco_at_lock(deck)
+    references = SAMPLE_REFERENCES if os.environ.get("SIGNOFF_SEED") else REFERENCES
+    if references != REFERENCES:
+        print(f"mismatch sample: lock points {', '.join(f'{value / 1e6:g}' for value in references)} MHz only")
+    vco = vco_at_lock(deck, references=references)
     lock = vco["points"]
     seconds["vco"] = (time.monotonic() - started, cpu_seconds() - cpu)
 
     # PFD, pump and filter held at each lock point by the lag
-    lag = FIRST_LAG
+    lag, held = FIRST_LAG, None
     for reference, point in lock.items():
+        if held is not None:
+            lag = next_lag(lag, held, point["held"])
         point["lag"], point["charge"], point["runs"], point["reading"] = lock_point(
             deck, label_of(reference), reference, point["held"], point["cvar"], lag)
-        lag = point["lag"]
+        lag, held = point["lag"], point["held"]
     seconds["lock"] = (time.monotonic() - started - seconds["vco"][0], cpu_seconds() - cpu - seconds["vco"][1])
 
     dbc = {}

@@ -1030,6 +1030,13 @@ transistor loop follow the table.
   The staircase to AMP's code, the bank's ends and the two 20 ns waits at each band of lock,
   which the bank's and the gates' settling set, leave about 200 ns of the VCO with its loads
   (0.3 to 0.4 CPU-s a ns), and the six lock decks about 0.6 CPU-minutes.
+- The spur bench's lag search was first made to go on in the same ngspice run at each new
+  lag, to save the lead-in period and a start of ngspice for each lag. The filter still held
+  part of the last lag's charge, so a reading after a change carried about 16 % of the last
+  reading's charge a period (tt sample 2 at 102.5 MHz, -0.39 fC where a run of its own read
+  near zero). The secant then took a slope of 40 µA where the pump gives 270 µA, the search
+  took five readings and more, and it ran past the run's last pause. Each lag has a run of
+  its own again.
 
 3.3 Flow
 --------

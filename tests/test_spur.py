@@ -127,6 +127,14 @@ def test_lag_of_a_curve_and_a_negative_lag():
     assert abs(charge) <= spur.CHARGE_TOLERANCE
 
 
+def test_next_search_starts_from_the_lag_moved_with_vctrl():
+    assert spur.next_lag(17.56 * PS, 0.882, 0.909) == pytest.approx(16.075 * PS, abs=0.001 * PS)
+    assert spur.next_lag(16.09 * PS, 0.909, 0.882) == pytest.approx(17.575 * PS, abs=0.001 * PS)
+    assert spur.next_lag(-5 * PS, 0.9, 0.9) == -5 * PS
+    with pytest.raises(BenchError):
+        spur.next_lag(15 * PS, 0.9, float("nan"))
+
+
 def test_lag_search_that_cannot_end_fails():
     with pytest.raises(BenchError):
         spur.zero_charge_lag(lambda lag: -270e-6 * (lag - 22 * PS))
@@ -170,16 +178,20 @@ def test_feedback_edge_lags_by_the_lag():
         body = spur.lock_body("x", 1.8, 100e6, lag, 0.9, 1e-12, 6)
         assert pulse_delay(body, "Vfb") - pulse_delay(body, "Vref") == pytest.approx(lag, abs=1e-15)
     assert "Cvar    vctrl 0 1.000000e-12" in body
-    assert re.search(r"(?m)^tran 5e-12 6\.2\d*e-08 ", body)
+    assert re.search(r"(?m)^tran 1e-11 6\.2\d*e-08 ", body)
+    assert re.search(r"(?m)^tran 9e-12 2\.95\d*e-08 ", spur.lock_body("x", 1.8, 100e6, 0.0, 0.9, 1e-12, step=9e-12))
 
 
 class Recorded:
-    """A deck whose run writes a prepared table in place of ngspice's."""
+    """A deck whose run writes a prepared table in place of ngspice's, after failing at the steps in failing."""
 
-    def __init__(self, folder, table):
-        self.folder, self.vdd, self.table, self.runs = folder, 1.8, table, 0
+    def __init__(self, folder, table, failing=()):
+        self.folder, self.vdd, self.table, self.runs, self.failing = folder, 1.8, table, 0, failing
 
     def run(self, name, body):
+        step = float(re.search(r"(?m)^tran (\S+) ", body)[1])
+        if step in self.failing:
+            raise BenchError(f"{name}: ngspice failed (Timestep too small)")
         (self.folder / f"{name}.txt").write_text(self.table)
         self.runs += 1
         return ""
@@ -209,6 +221,25 @@ def test_reading_of_a_written_record(tmp_path):
     assert found["up"] == pytest.approx(420 * PS, abs=8 * PS)
     assert found["dn"] == pytest.approx(390 * PS, abs=8 * PS)
     assert found["upb_fall"] == pytest.approx(120 * PS, abs=1 * PS)
+
+
+def test_reading_leaves_out_the_first_period(tmp_path):
+    t = uneven_times(spur.START + spur.LOCK_PERIODS * PERIOD)
+    first = pulses(t, spur.START, 500 * PS, 40e-6) * (t < spur.START + PERIOD / 2)
+    record = lock_record().splitlines()
+    table = "\n".join(f"{line.split()[0]} {float(line.split()[1]) + extra:.9e} " + " ".join(line.split()[2:])
+                      for line, extra in zip(record, first))
+    lag, charge, runs, _ = spur.lock_point(Recorded(tmp_path, table), "a", 1 / PERIOD, 0.9, 1e-12)
+    assert (lag, runs) == (0.0, 1)
+    assert abs(charge) < 1e-20
+
+
+def test_time_step_failure_alone_is_retried(tmp_path):
+    deck = Recorded(tmp_path, lock_record(), failing=(spur.STEP,))
+    assert spur.lock_point(deck, "a", 1 / PERIOD, 0.9, 1e-12)[2] == 1
+    with pytest.raises(BenchError):
+        spur.lock_point(Recorded(tmp_path, lock_record(), failing=(spur.STEP, *spur.RETRY_STEPS)), "a", 1 / PERIOD, 0.9,
+                        1e-12)
 
 
 def test_charge_that_stays_fails_the_search(tmp_path):
@@ -296,6 +327,16 @@ def test_window_reading_of_a_known_tank():
         spur.window_reading(waves, 4 * NS, 5 * NS)
     with pytest.raises(MeasureError):
         spur.window_reading(vco_waves(volts=lambda t: np.where(t > 5 * NS, np.nan, 0.9)), 4 * NS, 8 * NS)
+
+
+def test_frequency_at_the_reference_step():
+    assert spur.at_reference_step(3.2e9, 8 * PS, 6 * PS) == pytest.approx(3.2e9 * 1.000945, rel=2e-6)
+    assert spur.at_reference_step(3.2e9, 6 * PS, 8 * PS) == pytest.approx(3.2e9 / 1.000945, rel=2e-6)
+    assert spur.at_reference_step(2.9e9, 8 * PS, 6 * PS) / 2.9e9 == pytest.approx(1.000775, rel=2e-6)
+    assert spur.at_reference_step(3.2e9, 6 * PS, 6 * PS) == 3.2e9
+    for frequency, step in ((float("nan"), 8 * PS), (-3.2e9, 8 * PS), (3.2e9, 0.0)):
+        with pytest.raises(MeasureError):
+            spur.at_reference_step(frequency, step, 6 * PS)
 
 
 def readings(times, volts, gain=250e6, base=3.2e9):
