@@ -46,9 +46,9 @@ from model.fit import wire_on_vctrl  # noqa: E402
 # bank's ends read 0.11 and 0.08 % low at tt, the lock points' VCTRL 10 to
 # 12 mV high and FB's lag at lock 0.5 to 0.8 ps short. Scaled, VCTRL, the
 # gains and the capacitance on VCTRL came within 0.01, 0.2 and 0.9 % of the
-# 6 ps run's at tt and slow, with 27151 time points against 36190 at tt. A
-# 10 ps step moved the capacitance by 2 to 2.6 % and saved only 15 % of the
-# Newton iterations.
+# 6 ps run's at tt and slow. At tt the run took 27151 time points and 99404
+# Newton iterations against 36190 and 117593. A 10 ps step moved the
+# capacitance by 2 to 2.6 % and saved 15 % more of the iterations.
 TAIL_EDGE        = 20e-12
 VCTRL_EDGE       = 0.5e-9
 BANK_SETTLE      = 20e-9
