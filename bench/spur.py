@@ -105,12 +105,6 @@ PUMP_CURRENT     = 270e-6
 FIRST_LAG        = 15e-12
 LAG_SLOPE        = -55e-12
 
-# mismatch samples
-# A mismatch sample reads 100 and 102.5 MHz alone, which leaves the band of
-# 97.5 MHz, always the last visited, out of the VCO run. 97.5 MHz read 1.29,
-# 1.11 and 1.18 dB under the worst point at tt, slow and tt sample 1, and was
-# the worst of none of the ten samples of the sign-off run.
-SAMPLE_REFERENCES = (100e6, 102.5e6)
 
 # divide-by-2 from the VCO to the I output
 I_OUTPUT_DB      = 20 * math.log10(2)
@@ -588,10 +582,7 @@ def main():
     seconds = {}
 
     # VCO gain and varactors at each lock point
-    references = SAMPLE_REFERENCES if os.environ.get("SIGNOFF_SEED") else REFERENCES
-    if references != REFERENCES:
-        print(f"mismatch sample: lock points {', '.join(f'{value / 1e6:g}' for value in references)} MHz only")
-    vco = vco_at_lock(deck, references=references)
+    vco = vco_at_lock(deck)
     lock = vco["points"]
     seconds["vco"] = (time.monotonic() - started, cpu_seconds() - cpu)
 

@@ -767,9 +767,8 @@ reference period is under 0.1 fC, with the filter in place. The ripple's compone
 reference on VCTRL, A1, and the local gain K give β = K·A1/f_ref. The sideband is
 20·log10(β/2) at the VCO and 6 dB lower at the I output. The row ref_spur holds every
 mismatch sample and names no corner, so the sign-off run simulates its 10 fixed-seed samples
-at tt, and the row ref_spur_corners runs the bench without mismatch at every corner. A mismatch
-sample reads the 100 and 102.5 MHz lock points alone, since 97.5 MHz was the worst point of
-none of the sign-off run's samples and corners.
+at tt, and the row ref_spur_corners runs the bench without mismatch at every corner. Every
+run reads all three lock points.
 
 The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at

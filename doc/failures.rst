@@ -1039,11 +1039,12 @@ transistor loop follow the table.
   its own again.
 - The spur bench was cut for a goal of 1.3 CPU-minutes a corner and 1.0 a mismatch sample.
   The VCO run now steps 8 ps with its frequencies scaled to 6 ps, the lock decks step 10 ps,
-  later lag searches start from the change in VCTRL, and a mismatch sample reads 100 and
-  102.5 MHz alone. Every spur figure at tt, slow and tt sample 1 stayed within 0.05 dB, and
+  and later lag searches start from the change in VCTRL. A mismatch sample was also cut to
+  the 100 and 102.5 MHz lock points, which was taken back, because it left a lock point of
+  the row out. Every spur figure at tt, slow and tt sample 1 stayed within 0.05 dB, and
   the gains, VCTRL and ripple within 0.9 % (signoff sim). Paired with the bench before on a
   machine that other work loaded, a run took 0.60 to 0.89 of its CPU time at tt and 0.53 to
-  0.79 in sample 1, and by Newton iterations about 0.72 and 0.55. From the 2.0 to 2.7
+  0.79 in sample 1 (at two lock points), and by Newton iterations about 0.72 and 0.55. From the 2.0 to 2.7
   CPU-minutes of the last sign-off run that gives about 1.5 a corner and 1.1 to 1.5 a sample,
   which misses the goal. The VCO run holds most of what is left: its step saves only 15 % of
   the iterations, and its two 20 ns waits at each band of lock set the gain. Read from the
