@@ -1030,6 +1030,26 @@ transistor loop follow the table.
   The staircase to AMP's code, the bank's ends and the two 20 ns waits at each band of lock,
   which the bank's and the gates' settling set, leave about 200 ns of the VCO with its loads
   (0.3 to 0.4 CPU-s a ns), and the six lock decks about 0.6 CPU-minutes.
+- The spur bench's lag search was first made to go on in the same ngspice run at each new
+  lag, to save the lead-in period and a start of ngspice for each lag. The filter still held
+  part of the last lag's charge, so a reading after a change carried about 16 % of the last
+  reading's charge a period (tt sample 2 at 102.5 MHz, -0.39 fC where a run of its own read
+  near zero). The secant then took a slope of 40 µA where the pump gives 270 µA, the search
+  took five readings and more, and it ran past the run's last pause. Each lag has a run of
+  its own again.
+- The spur bench was cut for a goal of 1.3 CPU-minutes a corner and 1.0 a mismatch sample.
+  The VCO run now steps 8 ps with its frequencies scaled to 6 ps, the lock decks step 10 ps,
+  and later lag searches start from the change in VCTRL. A mismatch sample was also cut to
+  the 100 and 102.5 MHz lock points, which was taken back, because it left a lock point of
+  the row out. Every spur figure at tt, slow and tt sample 1 stayed within 0.05 dB, and
+  the gains, VCTRL and ripple within 0.9 % (signoff sim). Paired with the bench before on a
+  machine that other work loaded, a run took 0.60 to 0.89 of its CPU time at tt and 0.53 to
+  0.79 in sample 1 (at two lock points), and by Newton iterations about 0.72 and 0.55. From the 2.0 to 2.7
+  CPU-minutes of the last sign-off run that gives about 1.5 a corner and 1.1 to 1.5 a sample,
+  which misses the goal. The VCO run holds most of what is left: its step saves only 15 % of
+  the iterations, and its two 20 ns waits at each band of lock set the gain. Read from the
+  tt run's record, the readings before the step taken 3 ns sooner moved the gains by 0.1 to
+  1.7 %.
 
 3.3 Flow
 --------
