@@ -6,6 +6,7 @@
 
 import argparse
 import copy
+import dataclasses
 import os
 import re
 import sys
@@ -18,8 +19,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from bench import characterise, corner, measure, oscillator  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck, cpu_minutes  # noqa: E402
+from bench.session import Session  # noqa: E402
 from model import fit, loop  # noqa: E402
-from model.design import BANDS, DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
+from model.design import BANDS, CODES, DIVIDE, REFERENCES, WINDOW, held_code, nearest_band  # noqa: E402,F401
 
 TEMPERATURE_ENDS = (-40, 125)
 RAMP = (0.25, 1.60)
@@ -27,11 +29,23 @@ GRID_STEP = 0.05
 FIT_SPAN = 0.04
 PUSH = 0.05
 PUSH_READ = 8e-9
-IQ_STEP = 6e-12
 IQ_CYCLES = 10
 IQ_TAIL = 4
 IQ_LOWEST = 2.5e9
 OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
+
+# ------------------------------------------------------------------------------
+# Step limits
+# ------------------------------------------------------------------------------
+# Every run steps at its limit, so its time goes with simulated time over the
+# step. The trapezoidal rule reads an LC tank's frequency low by about
+# (2 pi f h)^2 / 12, 0.16 % at 3.6 GHz and 6 ps, and the local gain by three
+# times that. The steps below were set against the 6 ps bench (bench run alone
+# at fast, -40 C and slow, 125 C, schematic).
+BAND_STEP = 12e-12    # on FAR_STEP's scale within 0.65 MHz of 6 ps, least gain +1.2 and -1.3 % (fast -40, slow 125 C)
+FAR_STEP  = 6e-12     # the hold margin moves 5 mV a MHz at the other end, so this run keeps its step
+PUSH_STEP = 9e-12     # pushing moved -0.66 and -0.33 % at 9 ps, and -2.2 and -0.15 % at 12 ps
+IQ_STEP   = 12e-12    # I-to-Q moved by 0.05 deg against 6 ps (fast, -40 C, read after 24 ns)
 
 # ------------------------------------------------------------------------------
 # Waits
@@ -47,8 +61,80 @@ CLEAR_HOLD = 6e-9
 RAMP_TIME  = 17e-9    # each way, over RAMP
 TOP_REST   = 2e-9
 PUSH_LEAD  = 100e-9   # pushing still moves by 0.35 MHz/V each 10 ns at 100 ns (slow, 125 C)
-IQ_SETTLE  = 40e-9
+IQ_SETTLE  = 24e-9    # I-to-Q read 0.29 deg further from 90 than after 40 ns at tt, -40 C, and 0.10 at slow, 125 C
 TAIL_DWELL = 16e-9    # at 8 ns a code, code 4's detector margin read -0.3 against +2.6 mV at 16 ns (slow, 125 C)
+
+
+# ------------------------------------------------------------------------------
+# Frequency read at another step
+# ------------------------------------------------------------------------------
+
+def on_scale(frequency, step, reference):
+    """Frequencies read at one trapezoidal step limit, as the same tank reads them at another (Hz).
+
+    The trapezoidal rule at a step h runs an LC tank of frequency f at
+    atan(pi f h) / (pi h), so a reading at step is taken back through tan
+    to the tank's own frequency and forward to the reference step.
+    """
+    frequency = np.asarray(frequency, float)
+    if not (step > 0 and reference > 0) or not np.all(np.isfinite(frequency)) or np.any(frequency <= 0):
+        raise measure.MeasureError("steps and frequencies must be positive")
+    if np.any(np.pi * frequency * step >= np.pi / 2):
+        raise measure.MeasureError(f"a step of {step * 1e12:g} ps cannot hold {frequency.max() / 1e9:g} GHz")
+    tank = np.tan(np.pi * frequency * step) / (np.pi * step)
+    return np.arctan(np.pi * tank * reference) / (np.pi * reference)
+
+
+def scaled_ramps(bands, step, reference):
+    """{code: (up, down)} with every period's frequency moved from step's scale to reference's."""
+    return {code: tuple(dataclasses.replace(ramp, frequency=on_scale(ramp.frequency, step, reference))
+                        for ramp in ramps)
+            for code, ramps in bands.items()}
+
+
+# ------------------------------------------------------------------------------
+# Tail code that AMP holds
+# ------------------------------------------------------------------------------
+TAIL_PROBES = ["v(tank)", "v(ok)", "v(xamp.pk)", "v(xamp.ref)"]
+TAIL_NAMES  = ["tank", "ok", "peak", "reference"]
+
+
+def known_tail(margins, codes=CODES):
+    """Tail code that AMP holds from the detector margins of codes 0 up, or None while it is still open."""
+    if not 0 < len(margins) <= codes or not np.all(np.isfinite(margins)):
+        raise measure.MeasureError(f"margins {list(margins)} are not those of 1 to {codes} tail codes")
+    if any(level > 0 for level in margins) or len(margins) >= codes - 1:
+        return held_code(list(margins) + [0.0] * (codes - len(margins)))
+    return None
+
+
+def tail_levels(deck, name, dwell, temp):
+    """(swing, OK level, detector margin) of tail codes 0 up to the one AMP holds, and that code.
+
+    The staircase is oscillator.amplitude_sweep's, paused at the end of each
+    code, where its sources already break the step, and stopped once the
+    held code's own dwell is over: the codes above it change nothing the
+    bench reads.
+    """
+    vdd, start_up = deck.vdd, oscillator.AMP_START_UP
+    circuit = oscillator.oscillator_circuit(vdd, vdd / 2, oscillator.tail_steps(vdd, dwell, start_up),
+                                            oscillator.AMP_BANK, kick=0.02)
+    body = circuit + f".save {' '.join(TAIL_PROBES)}\n"
+    levels, held = [], None
+    with Session(deck, name, body, oscillator.FREQUENCY_STEP, start_up + (CODES - 1) * dwell) as run:
+        if temp is not None:
+            run.command(oscillator.temperature_line(temp))
+        while held is None or len(levels) <= held:
+            count = len(levels) + 1
+            run.run_to(start_up + (count - 1) * dwell)
+            waves = run.waves("staircase", TAIL_NAMES, TAIL_PROBES)
+            t, tank = waves["tank"]
+            swings = oscillator.amplitude_levels(t, tank, waves["ok"][1], dwell, start_up, count)
+            margins = oscillator.amplitude_levels(t, tank, waves["peak"][1] - waves["reference"][1], dwell, start_up,
+                                                  count)
+            levels = [(swing, ok, margin) for (swing, ok), (_, margin) in zip(swings, margins)]
+            held = known_tail([margin for *_, margin in levels])
+    return levels, held
 
 
 # ------------------------------------------------------------------------------
@@ -306,7 +392,7 @@ def pushing_body(name, supply, code, tail, vctrl, temp, lead_in, read=PUSH_READ)
     bank = oscillator.levels(supply, code, 4)
     amp = oscillator.levels(supply, tail, 3)
     runs = [oscillator.temperature_line(temp), "save v(tank)",
-            f"tran {oscillator.FREQUENCY_STEP} {lead_in + read:.6e} 0 {oscillator.FREQUENCY_STEP}",
+            f"tran {PUSH_STEP} {lead_in + read:.6e} 0 {PUSH_STEP}",
             f"wrdata {name}.txt v(tank)"]
     return oscillator.oscillator_circuit(supply, vctrl, amp, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
@@ -458,16 +544,16 @@ def main():
                          IQ_SETTLE * stretch)
 
         # tail code that AMP holds at this temperature
-        levels = pool.submit(timed, seconds, "amplitude", oscillator.amplitude_sweep, deck, "amplitude",
-                             dwell=TAIL_DWELL * stretch, temp=temp, margin=True).result()
-        tail = held_code([margin for _, _, margin in levels])
+        levels, tail = pool.submit(timed, seconds, "amplitude", tail_levels, deck, "amplitude",
+                                   TAIL_DWELL * stretch, temp).result()
 
         # every band, both ways, in one run; the pump, filter and dividers beside it
         bands = pool.submit(timed, seconds, "bands", oscillator.gated_sweep, deck, "bands", oscillator.GRAY, tail,
-                            timing, *RAMP, temp=temp, lowest=OFF_NODES)
+                            timing, *RAMP, temp=temp, step=BAND_STEP, lowest=OFF_NODES)
         pumped = pool.submit(timed, seconds, "pump", characterise.pump_and_filter, here, characterise.GRID)
         divided = pool.submit(timed, seconds, "divider", characterise.divider_delay, here, levels[tail][0])
-        bands = bands.result()
+        # the band run read on the other runs' step, so that its bands and lock point agree with theirs
+        bands = scaled_ramps(bands.result(), BAND_STEP, FAR_STEP)
         read = {code: settled_curve(ramps) for code, ramps in bands.items()}
         tables = {code: row for code, (row, _) in read.items()}
         at_vpin = {code: float(np.interp(vpin, points, row)) for code, row in tables.items()}
@@ -479,7 +565,7 @@ def main():
         # chosen bands at the other end, and the lock point at each supply
         far_codes = sorted(set(chosen.values()), key=oscillator.GRAY.index)
         far = pool.submit(timed, seconds, "other_end", oscillator.gated_sweep, deck, "other_end", far_codes, tail,
-                          timing, *RAMP, temp=other)
+                          timing, *RAMP, temp=other, step=FAR_STEP)
         pushed = [pool.submit(timed, seconds, name, pushing_run, deck, name, supply, code, tail, held_lock, temp,
                               PUSH_LEAD * stretch) for name, supply in zip(("push_low", "push_high"), supplies(vdd))]
         far_bands, phase = far.result(), iq.result()

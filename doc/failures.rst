@@ -740,6 +740,63 @@ With signoff sim at fast, -40 °C (drawn divider, shared machine) the bench took
 a phase margin of 58.0°. Neither end meets the 8 CPU-minutes aimed at, and the tt ends and
 the other two ends were not run.
 
+The bench's CPU time was then cut against a goal of 6 CPU-minutes an end, run alone, with
+every row's figure held within 2 % (0.5° for I-to-Q) of the bench with every run at 6 ps.
+The tail-code staircase now pauses at the end of each code and stops once the code that
+AMP holds has had its own dwell. At fast, -40 °C it read the same margins and swings, its
+record within 0.4 µV of the full staircase's. The
+quadrature runs at 12 ps and is read after 24 ns. Against 6 ps and 40 ns it then read
+0.05°, 0.10° and 0.29° further from 90° at fast, -40 °C, slow, 125 °C and tt, -40 °C, where
+the top level is still settling (0.14° further after 30 ns at tt, -40 °C). The supply runs step
+at 9 ps, which moved pushing at the same lock point by -0.66 % at slow, 125 °C and -0.33 %
+at fast, -40 °C (12 ps moved it by -2.2 % and -0.15 %). The band run steps at 12 ps, and
+each period's frequency f is put on the 6 ps scale of the other end's run through the
+trapezoidal rule's phase error, which runs a tank of frequency f at atan(π f h) / (π h) for
+a step h. The other end's run keeps 6 ps, since the hold margin moves about 5 mV for each
+MHz there.
+
+Two attempts on the band run's step missed. At 9 ps with the periods read as they came, the
+band edges read 0.1 to 0.2 % low and the gains moved by -0.15 to -0.53 %, but at fast,
+-40 °C the bands chosen for 97.5 and 102.5 MHz moved from 14 and 9 to 13 and 8 and the hold
+margin from 110.3 to 192.1 mV, and at slow, 125 °C the lock point rose 15 mV and pushing
+moved from 26.75 to 28.76 MHz/V (+7.5 %). The band run then read on a scale other than the
+other end's and supply runs. At 12 ps read as it came (band run alone), the band edges read
+0.3 to 0.5 % low and the least gain at slow, 125 °C moved from 66.60 to 65.15 MHz/V
+(-2.2 %). Put on the 6 ps scale, the same 12 ps tables lie within 0.65 MHz (rms 0.18 MHz) of
+the 6 ps tables at fast, -40 °C and within 0.2 MHz (rms 0.08 MHz) at slow, 125 °C.
+
+The following table gives the figures of the rows for the bench with every run at 6 ps and
+the bench now (python3 bench/vco.py --jobs 1, schematic, one ngspice run at a time).
+
+==================  ==========  ==========  ==========  ==========  ==========
+Figure              fast, -40   fast, -40   slow, 125   slow, 125   tt, -40
+                    6 ps        now         6 ps        now         now
+==================  ==========  ==========  ==========  ==========  ==========
+f_low_ghz           2.99192     2.99195     2.72606     2.72609     2.87414
+f_high_ghz          3.71499     3.71439     3.50089     3.50097     3.60456
+overlap_min_pct     80.916      80.909      79.894      79.878      76.342
+hold_margin_mv      110.31      110.31      287.63      287.63      314.66
+kvco_min_mhz_v      135.79      137.39      66.60       65.76       120.94
+kvco_max_mhz_v      293.15      292.87      344.73      343.76      265.24
+pushing_abs_mhz_v   25.524      25.487      26.749      26.603      21.729
+switch_node_min_v   1.4287      1.4287      1.2685      1.2693      1.3166
+iq_err_deg          0.007       0.061       0.084       0.185       0.435
+pm_deg              57.78       57.84       51.86       51.90       59.39
+CPU-minutes         24.90       14.27       22.87       13.88       14.80
+==================  ==========  ==========  ==========  ==========  ==========
+
+The least gain moved by +1.2 % and -1.3 %, and every other row's figure by 0.6 % or less.
+The chosen bands, the tail code and the lock point (within 0.2 mV) stayed. The machine was
+shared with other runs, and the 6 ps bench was run about an hour before the new one. The
+other end's run, the same 30,718 time points in both, took 194 s then and 124 to 134 s
+after, so part of the cut is the lighter load. Both benches were then run side by side at
+fast, -40 °C and took 23.80 and 14.74 CPU-minutes (bands 700 and 374 s, other end 176 and
+160 s), with the same figures as above. The bench now takes 131,097 time points there
+against 222,345 (bands 63,508 against 126,614). The earlier 8.4 and 9.9 CPU-minutes run
+alone came from a quieter machine, and 6 CPU-minutes an end was not shown on this one. The
+tt figures of the 6 ps bench other than I-to-Q (0.145°) and the other three ends were not
+run.
+
 
 2. Closed loop
 ==============

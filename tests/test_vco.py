@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bench import characterise, oscillator, vco
+from bench import characterise, measure, oscillator, vco
 from model import design
 from bench.measure import MeasureError
 
@@ -473,6 +473,136 @@ def test_held_code_one_above_first_positive_margin():
         design.held_code([0.1] * 7 + [np.nan])
 
 
+def test_known_tail_as_soon_as_a_margin_is_positive():
+    assert vco.known_tail([-0.1, -0.05]) is None
+    assert vco.known_tail([-0.1, -0.05, 0.01]) == 3
+    assert vco.known_tail([0.02]) == 1
+    assert vco.known_tail([-0.1, 0.02, -0.01]) == 2
+    assert vco.known_tail([-0.01] * 6) is None
+    assert vco.known_tail([-0.01] * 7) == 7
+    assert vco.known_tail([-0.01] * 6 + [0.001]) == 7
+    margins = [-0.1, -0.05, -0.01, 0.01, 0.04, 0.06, 0.08, 0.1]
+    assert all(vco.known_tail(margins[:count]) in (None, design.held_code(margins)) for count in range(1, 9))
+
+
+def test_known_tail_missing_or_garbled_margins_fail():
+    with pytest.raises(MeasureError):
+        vco.known_tail([])
+    with pytest.raises(MeasureError):
+        vco.known_tail([-0.01] * 9)
+    with pytest.raises(MeasureError):
+        vco.known_tail([-0.01, np.nan])
+
+
+def trapezoidal_tank(frequency, step, count):
+    """Zero-crossing frequency of an LC tank stepped by the trapezoidal rule at a fixed step."""
+    omega = 2 * np.pi * frequency
+    implicit = np.array([[1, -step / 2], [step / 2 * omega ** 2, 1]])
+    explicit = np.array([[1, step / 2], [-step / 2 * omega ** 2, 1]])
+    update = np.linalg.solve(implicit, explicit)
+    state, trace = np.array([1.0, 0.0]), [1.0]
+    for _ in range(count):
+        state = update @ state
+        trace.append(state[0])
+    t = np.arange(count + 1) * step
+    edges = measure.crossings(t, np.array(trace), 0.0, "rise")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def test_on_scale_reads_a_trapezoidal_tank_as_at_the_other_step():
+    coarse, fine = trapezoidal_tank(3.6e9, 12e-12, 20000), trapezoidal_tank(3.6e9, 6e-12, 40000)
+    assert fine / coarse - 1 == pytest.approx((2 * np.pi * 3.6e9) ** 2 * (144 - 36) * 1e-24 / 12, rel=0.05)
+    assert vco.on_scale(coarse, 12e-12, 6e-12) == pytest.approx(fine, rel=1e-6)
+    assert vco.on_scale(fine, 6e-12, 12e-12) == pytest.approx(coarse, rel=1e-6)
+    assert vco.on_scale([3e9, 3.5e9], 6e-12, 6e-12) == pytest.approx([3e9, 3.5e9], rel=1e-12)
+
+
+def test_on_scale_garbled_input_fails():
+    for frequency, step, reference in (([3e9, np.nan], 12e-12, 6e-12), ([-3e9], 12e-12, 6e-12),
+                                       ([3e9], 0.0, 6e-12), ([3e9], 12e-12, -6e-12), ([50e9], 12e-12, 6e-12)):
+        with pytest.raises(MeasureError):
+            vco.on_scale(frequency, step, reference)
+
+
+def test_scaled_ramps_move_the_frequency_alone():
+    volts = np.linspace(0.3, 1.5, 50)
+    up = oscillator.Periods(volts * 1e-8, volts, 3e9 + 2e8 * volts, volts * 1e-6, volts * 0 + 0.8, lag=volts * 0.01)
+    down = oscillator.Periods(volts * 1e-8, volts[::-1], 3e9 + 2e8 * volts[::-1], -volts * 1e-6, volts * 0 + 0.8,
+                              lag=volts * -0.01)
+    moved = vco.scaled_ramps({5: (up, down)}, 12e-12, 6e-12)[5]
+    assert np.all(moved[0].frequency > up.frequency) and np.all(moved[1].frequency > down.frequency)
+    assert moved[0].frequency == pytest.approx(vco.on_scale(up.frequency, 12e-12, 6e-12))
+    assert moved[1].lag is down.lag and moved[0].volts is up.volts and moved[0].current is up.current
+
+
+class StaircaseRun:
+    """A stand-in for the ngspice session of the tail-code staircase, with a known swing and margin a code."""
+
+    def __init__(self, swings, margins, short=0.0):
+        self.swings, self.margins, self.short = np.asarray(swings), np.asarray(margins), short
+        self.pauses, self.commands = [], []
+
+    def __call__(self, deck, name, body, step, stop):
+        self.stop = stop
+        return self
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        return False
+
+    def command(self, *lines):
+        self.commands += lines
+
+    def run_to(self, time):
+        self.pauses.append(time)
+
+    def waves(self, label, names, probes):
+        end = self.pauses[-1] - self.short
+        t = np.linspace(0, end, int(round(end / STEP)) + 1)
+        code = np.clip(np.ceil((t - oscillator.AMP_START_UP) / vco.TAIL_DWELL - 1e-9), 0, 7).astype(int)
+        tank = self.swings[code] * np.sin(2 * np.pi * 3.2e9 * t)
+        margin = self.margins[code]
+        return {"tank": (t, tank), "ok": (t, np.where(margin > 0, 1.8, 0.0)), "peak": (t, 0.5 + margin),
+                "reference": (t, np.full_like(t, 0.5))}
+
+
+class Supply:
+    vdd = 1.8
+
+
+def test_tail_levels_stop_once_the_held_code_is_read(monkeypatch):
+    swings = [0.3, 0.45, 0.6, 0.75, 0.9, 1.0, 1.1, 1.2]
+    margins = [-0.1, -0.05, 0.01, 0.03, 0.05, 0.07, 0.09, 0.1]
+    run = StaircaseRun(swings, margins)
+    monkeypatch.setattr(vco, "Session", run)
+    levels, held = vco.tail_levels(Supply(), "amplitude", vco.TAIL_DWELL, 125)
+    assert held == 3
+    assert run.pauses == pytest.approx([oscillator.AMP_START_UP + code * vco.TAIL_DWELL for code in range(4)])
+    assert run.stop == pytest.approx(oscillator.AMP_START_UP + 7 * vco.TAIL_DWELL)
+    assert [swing for swing, _, _ in levels] == pytest.approx(swings[:4], rel=2e-3)
+    assert [margin for _, _, margin in levels] == pytest.approx(margins[:4])
+    assert [ok for _, ok, _ in levels] == [0.0, 0.0, 1.8, 1.8]
+    assert "option temp=125" in run.commands
+
+
+def test_tail_levels_run_to_the_top_code_without_a_positive_margin(monkeypatch):
+    run = StaircaseRun([0.5] * 8, [-0.02] * 8)
+    monkeypatch.setattr(vco, "Session", run)
+    levels, held = vco.tail_levels(Supply(), "amplitude", vco.TAIL_DWELL, None)
+    assert (held, len(levels), len(run.pauses), run.commands) == (7, 8, 8, [])
+    run = StaircaseRun([0.5] * 8, [0.02] + [-0.02] * 7)
+    monkeypatch.setattr(vco, "Session", run)
+    assert vco.tail_levels(Supply(), "amplitude", vco.TAIL_DWELL, None)[1] == 1
+
+
+def test_tail_levels_of_a_record_short_of_its_pause_fail(monkeypatch):
+    monkeypatch.setattr(vco, "Session", StaircaseRun([0.5] * 8, [-0.02] * 8, short=vco.TAIL_DWELL / 2))
+    with pytest.raises(MeasureError):
+        vco.tail_levels(Supply(), "amplitude", vco.TAIL_DWELL, None)
+
+
 def test_swing_at_reads_near_periods_of_every_ramp():
     volts = np.linspace(0.4, 1.4, 101)
     up = oscillator.Periods(volts * 0, volts, volts * 0 + 3e9, volts * 0, 0.5 + 0.5 * volts)
@@ -493,6 +623,24 @@ def test_iq_phase_known_and_swapped():
     q_edges = i_edges + period / 4 + 3e-12
     assert vco.iq_phase(i_edges, q_edges) == pytest.approx(90 + 360 * 3e-12 / period, abs=1e-6)
     assert vco.iq_phase(q_edges, i_edges) == pytest.approx(270 - 360 * 3e-12 / period, abs=1e-6)
+
+
+def tran_line(body):
+    words = re.search(r"(?m)^tran (\S+) (\S+) 0 (\S+)$", body).groups()
+    return [float(word) for word in words]
+
+
+def test_iq_run_reads_its_cycles_after_the_settling_time():
+    step, stop, limit = tran_line(vco.iq_body(1.8, 8, 4, 0.9, -40))
+    assert step == limit == vco.IQ_STEP
+    assert stop == pytest.approx(vco.IQ_SETTLE + (vco.IQ_CYCLES + 2) / (vco.IQ_LOWEST / 2), rel=1e-6)
+    assert tran_line(vco.iq_body(1.8, 8, 4, 0.9, -40, settle=2 * vco.IQ_SETTLE))[1] > stop + vco.IQ_SETTLE * 0.99
+
+
+def test_supply_runs_step_at_their_own_limit():
+    step, stop, limit = tran_line(vco.pushing_body("push_low", 1.71, 4, 5, 0.8, 125, vco.PUSH_LEAD))
+    assert step == limit == vco.PUSH_STEP
+    assert stop == pytest.approx(vco.PUSH_LEAD + vco.PUSH_READ, rel=1e-6)
 
 
 def test_iq_phase_missing_edges_fail():
