@@ -315,7 +315,13 @@ def settle_plan(frequency, delay, first=FIRST_FB):
 
 
 SETTLE_SAVED = ["v(ref)", "v(fb)", "v(xtop.vctrl)", "v(locked)", "v(pump_en)", "v(b3)", "v(b2)", "v(b1)", "v(b0)"]
-SETTLE_STEP = 50e-12
+
+# Most steps of the settling run fall at the edges of REF, FB and the bypass clock, and
+# between them only the filter and the behavioural phase move. A 200 ps limit in place of
+# 50 ps cut the run from 1.82 to 1.06 CPU-minutes at tt and moved the frequency error from
+# 3.35 to 2.82 ppm at tt and from 4.68 to 12.12 ppm at slow, a phase drift of 0.1 and 1.5
+# ps over the 20 periods (loop bench with --params, schematic).
+SETTLE_STEP = 200e-12
 
 
 def settle_body(vdd, models, logic, vctrl, phase, ref_edges, stop, save):
@@ -511,6 +517,10 @@ def run_transistor(deck, name, logic, vctrl, fastest, length, in_lock, lead_in=N
 # ------------------------------------------------------------------------------
 
 CYCLES = 10
+
+# The ten cycles end 1 ns after the eleventh reference edge, enough for its feedback edge
+# within the 50 ps of lock; every figure is read by then.
+TEN_TAIL = 1e-9
 
 
 def step_record(waves, vdd, first):
@@ -832,7 +842,7 @@ def main():
 
     # ten reference cycles of the whole transistor top level, started in lock
     before = cpu_minutes()
-    waves, plan = run_transistor(deck, "ten", logic, vctrl, fastest, (CYCLES + 0.5) / F_REF, in_lock=True)
+    waves, plan = run_transistor(deck, "ten", logic, vctrl, fastest, CYCLES / F_REF + TEN_TAIL, in_lock=True)
     if band_code(waves, deck.vdd, plan["first"]) != code:
         raise BenchError("the logic's bank code in the ten cycles is not the preset one")
     for name, value in ten_figures(waves, deck.vdd, plan, model_errors).items():

@@ -61,12 +61,20 @@ BOUND = LEAD_IN + (REF_EDGES + 3) / F_REF + 8 / F_REF + 3 / F_BYP + FINISH + 1 /
 # that; a feedback period shorter than this allows fails the run. 40 steps a
 # cycle against the loop bench's 50 moved no figure: at fast, from the same
 # preset, they gave 305.81 against 305.84 ps and 6.134 against 6.130 periods in
-# 3.4 against 4.3 CPU-minutes. The VCO then ran about 0.07 % slower than at the
-# 6 ps of the preset's decks, a static phase error of 25 ps, so those decks now
-# take this step too.
-STEPS_PER_CYCLE = 40
+# 3.4 against 4.3 CPU-minutes. The band decks take the deck's step, so the lock
+# point carries its numerical frequency. 30 steps against 40 moved the flag by
+# under 0.01 periods and the shortest pulse by under 0.4 ps at tt and slow, and
+# cut the bench from 9.31 and 9.74 to 8.29 and 8.02 CPU-minutes (lor bench, a
+# machine at a load of 4 to 7, schematic).
+STEPS_PER_CYCLE = 30
 STEP_FREQUENCY = 1.03 * TARGET
 STEP = 1 / (STEPS_PER_CYCLE * STEP_FREQUENCY)
+
+# The amplitude sweep keeps 40 steps a cycle. At 30 its held code at slow moved
+# from 6 to 5, where the model bench holds 6. Its frequency only places the
+# bands to read.
+AMPLITUDE_STEPS_PER_CYCLE = 40
+AMPLITUDE_STEP = 1 / (AMPLITUDE_STEPS_PER_CYCLE * STEP_FREQUENCY)
 
 SAVED = ["v(ref)", "v(fb)", "v(byp)", "v(oip)", "v(oin)", "v(lor)", "v(sel)", "v(pump_en)", "v(dn)",
          "v(xtop.vctrl)"]
@@ -266,7 +274,7 @@ def nearest_inside(frequencies, target):
 
 def preset(deck):
     """(band, tail code, VCTRL of lock, details) at the corner."""
-    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True, step=STEP)
+    levels = oscillator.amplitude_sweep(deck, "amplitude", margin=True, step=AMPLITUDE_STEP)
     amp = design.held_code([entry[2] for entry in levels])
     codes = near_codes(sweep_frequency(deck, amp))
     vhold, vpin, bands = band_frequencies(deck, amp, codes)

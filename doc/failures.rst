@@ -881,6 +881,23 @@ transistor loop follow the table.
   with a count error of 0, a correction's sign of 1 and an agreement of 10.5 % (8.9 % in
   the whole run of a4e843f). Fast was not rerun. The whole loop (``make loop``) keeps the
   drift rule.
+- The settling run and the ten cycles were to be cut to 3.5 CPU-minutes a corner with
+  every figure within 5 % of the bench before. On a machine at a load of 4 to 7 (loop bench
+  with ``--params`` from a model run, schematic) they took 1.82 and 9.87 CPU-minutes at tt
+  and 1.86 and 8.95 at slow, the ten cycles' limit of 50 steps a cycle setting 99 % of
+  their 32,000 steps. At 35 steps the ten cycles took 6.31 CPU-minutes at tt, but the
+  model's agreement moved from 11.07 to 11.66 %. At 40 steps it moved to 11.46 % at tt and
+  from 8.01 to 6.67 % at slow, where the lead-in ended at 100 against 90 ns. There every error
+  of the ten rose by 0.5 to 6.7 ps, the mark of a reference period about 100 ppm off the
+  free-running VCO's: the drift that the lead-in carries on at slow does not decay
+  regularly (changes of -127, -94 and -180 ppm a period before 90 ns), so any change ahead
+  of the step moves the agreement by a few ps. The ten cycles keep 50 steps a cycle and
+  their lead-in, and end 1 ns after their eleventh reference edge in place of half a
+  period. The settling run takes a 200 ps step limit in place of 50 ps, which halves its
+  steps. The two runs then took 1.02 and 7.98 CPU-minutes at tt and 1.05 and 7.93 at slow,
+  with every figure of the ten cycles unchanged, and stay above 3.5; a lead-in whose drift is
+  read from a settled start, or a reference that follows the expected periods, is not
+  built.
 
 3. Logic and model
 ==================
@@ -1096,3 +1113,16 @@ transistor loop follow the table.
   In the loop's deck gmin stepping, tried first, failed again after the fallback and sent
   ngspice back to it until it stopped on too many iterations, so gmin stepping is left out
   of both decks.
+- The bench was to be cut to 4 CPU-minutes a corner. Its deck's limit of 40 steps a cycle
+  set 98 % of its 26,000 steps. At 30 steps a cycle in every deck the held tail code at
+  slow moved from 6 to 5, so the amplitude sweep keeps 40 steps. With the band decks and
+  the deck at 30 the deck's steps fell by a quarter and the flag and shortest pulse moved
+  by under 0.01 periods and 0.4 ps at tt and slow, but the bench took 8.29 and 8.02 against
+  9.31 and 9.74 CPU-minutes (lor bench, a machine at a load of 4 to 7, schematic). The
+  deck's 175 to 195 ns are set by the logic's four
+  disarmed reference cycles, the flag and the handover, and the VCO runs at 3.2 GHz to the
+  end. The bench stays above 4 CPU-minutes.
+- At slow the bench's lock point sits 0.10 V below the loop bench's (0.751 against
+  0.853 V, band 4), and the feedback edge is 342 ps late at the stop. REF's toggle then
+  changes twice between two feedback edges and the flag comes 4.14 feedback periods after
+  the missing edge, against 6.11 at tt. The cause in the lock point's decks is not found.

@@ -498,3 +498,40 @@ def test_pause_plan_places_the_step_by_the_expected_periods():
     assert period == pytest.approx(periods[13:13 + loop.CYCLES].mean(), rel=1e-9)
     with pytest.raises(loop.BenchError):
         loop.pause_plan(edges[:13], pause, ahead=ahead[:5])
+
+
+# ------------------------------------------------------------------------------
+# Length of the ten cycles
+# ------------------------------------------------------------------------------
+
+def ten_record(stop, first=100 * NS, period=10 * NS, lag=-40 * PS, vdd=1.8):
+    """Waves of a ten-cycle run in lock from the step edge at first, with feedback edges lag after the later ones."""
+    t = np.arange(0, stop, 10 * PS)
+    ref_edges = first + period * np.arange(12)
+    fb_edges = ref_edges + np.where(np.arange(12) == 0, loop.PHASE_STEP, lag)
+
+    def clock(edges):
+        return np.where(np.any([(t >= edge) & (t < edge + period / 2) for edge in edges], axis=0), vdd, 0.0)
+
+    high, low = np.full(t.size, vdd), np.zeros(t.size)
+    waves = {"v(ref)": (t, clock(ref_edges)), "v(fb)": (t, clock(fb_edges)), "v(xtop.vctrl)": (t, np.full(t.size, 0.9)),
+             "i(vdd)": (t, np.full(t.size, -10e-3)), "v(locked)": (t, high), "v(pump_en)": (t, high)}
+    waves.update({f"v(b{bit})": (t, low) for bit in range(4)})
+    plan = {"first": first, "period": period, "lead_in": 80 * NS, "drift": 1.0, "drift_phase": 3 * PS}
+    return waves, plan
+
+
+def test_ten_cycles_end_with_their_eleventh_phase_error():
+    waves, plan = ten_record(100 * NS + loop.CYCLES * 10 * NS + loop.TEN_TAIL)
+    model = np.array([500] + [-40] * 9 + [10]) * PS
+    found = loop.ten_figures(waves, 1.8, plan, model)
+    assert found["ten_phase_end_ps"] == pytest.approx(-40, abs=0.5)
+    assert found["count_error"] == 0
+    assert found["power_mw"] == pytest.approx(18.0, rel=1e-3)
+    assert found["model_err_pct"] == pytest.approx(10, abs=0.2)
+
+
+def test_ten_cycles_cut_before_the_eleventh_edge_fail():
+    waves, plan = ten_record(100 * NS + loop.CYCLES * 10 * NS - 0.2 * NS)
+    with pytest.raises(loop.BenchError):
+        loop.ten_figures(waves, 1.8, plan, np.array([500] + [-40] * 10) * PS)

@@ -393,3 +393,17 @@ wrdata shell.txt {" ".join(names)}
     assert regular == pytest.approx(fb[2:7], abs=20e-12)
     assert 5 <= measure.flag_periods(regular, rises["v(lor)"], fb) <= 7
     assert waves["v(ref)"][0][-1] == pytest.approx(rises["v(sel)"][0] + 50e-9, abs=1e-9)
+
+
+def test_amplitude_sweep_keeps_its_own_step(monkeypatch):
+    taken = {}
+
+    def sweep(deck, name, margin=False, step=None):
+        taken["step"] = step
+        raise BenchError("stopped after the sweep")
+
+    monkeypatch.setattr(oscillator, "amplitude_sweep", sweep)
+    with pytest.raises(BenchError):
+        lor.preset(SimpleNamespace(vdd=1.8))
+    assert taken["step"] == pytest.approx(1 / (40 * 1.03 * 3.2e9), rel=1e-3)
+    assert lor.STEP == pytest.approx(1 / (30 * 1.03 * 3.2e9), rel=1e-3)
