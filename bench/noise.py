@@ -21,9 +21,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from bench import characterise, measure, oscillator  # noqa: E402
+from bench import characterise, measure, oscillator, staircase  # noqa: E402
 from bench.deck import ROOT, BenchError, Deck  # noqa: E402
-from model.design import F_REF  # noqa: E402
+from model.design import F_REF, held_code  # noqa: E402
 from model import fit  # noqa: E402
 from model import loop as linear  # noqa: E402
 from model import noise  # noqa: E402
@@ -61,7 +61,11 @@ TAIL_STEP = 100e-6
 # 5 uA into each gate of a group moves its level about 25 mV through the 5 kohm
 # gate resistors, as VCTRL_STEP moves VCTRL.
 GATE_STEP = 5e-6
-SENSE_STEP = 6e-12
+# At 10 ps against 6 ps the jitter read 0.9174 against 0.9177 ps at tt, 1.1985 against
+# 1.198 at slow and 0.8783 against 0.871 at fast, KVCO 0.5 % lower at tt, for 36 % less
+# CPU (signoff sim of this bench, schematic). The gains are differences of runs at one
+# step, so the step's shift of the absolute frequency drops out of them.
+SENSE_STEP = 10e-12
 BIAS_POINTS = 16
 
 NOISE_GRID = "dec 10 1e4 5e7"
@@ -495,9 +499,8 @@ def gate_noise(deck, vctrl, code, band, gains):
 def measure_all(deck):
     """Every simulation of the budget, one after another."""
     vpin = round(deck.vdd / 2, 6)
-    # The characterisation's own oscillator run gives AMP's code and swing, so
-    # that its run and the divider's, kept by the model bench, are read here.
-    levels, code, _, _ = characterise.oscillator_session(deck, *characterise.RAMP_SPAN)
+    levels = staircase.staircase(deck, "amplitude")
+    code = held_code([margin for _, margin in levels])
     pump = characterise.pump_and_filter(deck, characterise.GRID)
     width = characterise.reset_width(deck)
     frequency, currents = pump_noise(deck, vpin)
