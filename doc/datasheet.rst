@@ -1364,6 +1364,29 @@ bench (about 20), and the spur bench at 1.5 a run (about 10). These come to abou
 CPU-minutes with today's load, so the run also needs fewer benches side by side or shorter
 decks in the loop, loss-of-reference and noise benches. No row is eased for it.
 
+The commit eeefe97 named here did not land as such. Its circuits and benches are those of
+80b5f24, apart from a refactor of ``bench/oscillator.py`` that writes the same decks.
+
+Since that run the benches were cut again. The VCO bench runs its band run at a 12 ps step
+and reads each period on the 6 ps scale, its supply runs at 9 ps and its quadrature for 34 ns
+(14.7 CPU-minutes at fast, -40 °C against 23.8 for the bench before, run side by side). The
+spur bench steps its VCO run at 8 ps and its lock decks at 10 ps, which takes about 0.72 of
+its work a corner. The loop bench's settling run steps 200 ps, and the noise bench's VCO
+runs step 10 ps (36 % less CPU time, jitter within 0.8 %). Every ngspice run and the model
+harness are kept under ``build/memo``, keyed by the deck with only the subcircuits it uses,
+the start-up file, the files it names and ngspice itself. The loop and noise benches and
+the two faults that rerun the model bench then read the model bench's characterisation, or
+the parts of it that the fault leaves alone. Run after the model bench at tt, the loop
+bench's characterisation took 0.54 CPU-minutes against 8.5 for the model bench's own, and
+the model bench rerun took 0.41.
+
+The whole run of 2357b4a, with these benches, was stopped after 46 minutes. Its machine ran
+every bench 2.3 to 2.5 times slower in CPU time than the machine of the runs above (VCO
+bench 28.8 to 31.2 CPU-minutes at the four ends that finished, noise bench 12.0 at slow,
+spur samples 5.1 to 6.2), and the divider bench at every corner and the VCO bench at both
+-40 °C ends ran into their time-outs of 12 and 30 minutes. Its total is not known, and
+every time-out is tripled since. ``ci-time`` stays on the pending list.
+
 16. Plots
 =========
 

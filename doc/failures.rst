@@ -603,6 +603,13 @@ swapped from behavioural models to transistors.
   1.60 V, because at -40 °C the gates' lag reaches about 150 mV and ramps to 1.50 V left
   the moved up ramp short of 1.38 V in the chosen bands at the other end.
 
+- The whole run of 2357b4a ran on a machine that took 2.3 to 2.5 times the CPU time of the
+  earlier runs for every bench. The divider bench at all three corners ran into its
+  12-minute time-out, and the VCO bench at slow and fast, -40 °C into its 30 minutes while
+  its other-end run was still going (the 125 °C and tt ends finished in 29 to 30 minutes of
+  wall time). The run was stopped after 46 minutes, since it could not pass. Every bench's
+  time-out is tripled in the sign-off configuration (patience = 3), since a time-out guards
+  against a hung run and not the run's budget, which stays the CI time.
 
 1.8 VCO bench with longer waits
 -------------------------------

@@ -29,7 +29,11 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
-`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit eeefe97.
+`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit eeefe97,
+an earlier commit that did not land as such. Its circuits and benches are those of 80b5f24,
+apart from a refactor of `bench/oscillator.py` that writes the same decks. The benches have
+been shortened since, and the whole run of 2357b4a was stopped unfinished (datasheet,
+section 15), so the table is not yet that of the present benches.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
 real-number models fitted to block simulations of the same bench at that corner. The VCO
@@ -92,7 +96,11 @@ the other nine, six of them over 3°). All three faults were caught, the bank sl
 lock_time on the model bench. The run ended on `SIGNOFF OPEN`, because everything that
 failed is on the pending list. It took 272.5 CPU-minutes (16166 s user, 185 s system) and
 41:36 of wall time on 8 cores. That is within the 45 minutes but over the 180 CPU-minutes of
-the CI budget, so `ci-time` stays pending. Only `SIGNOFF PASS` on the last line of
+the CI budget, so `ci-time` stays pending. The whole run of 2357b4a, with shorter VCO,
+spur, loop, loss-of-reference and noise benches and ngspice runs kept for reuse, was stopped
+after 46 minutes on a machine that ran every bench 2.3 to 2.5 times slower, once the
+divider bench at every corner and the VCO bench at both -40 °C ends had run into their
+time-outs; every time-out has been tripled since. Only `SIGNOFF PASS` on the last line of
 `signoff run` is signed off, and this design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
