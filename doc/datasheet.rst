@@ -1372,7 +1372,7 @@ and reads each period on the 6 ps scale, its supply runs at 9 ps and its quadrat
 (14.7 CPU-minutes at fast, -40 °C against 23.8 for the bench before, run side by side). The
 spur bench steps its VCO run at 8 ps and its lock decks at 10 ps, which takes about 0.72 of
 its work a corner. The loop bench's settling run steps 200 ps, and the noise bench's VCO
-runs step 10 ps (36 % less CPU time, jitter within 0.8 %). Every ngspice run and the model
+runs step 10 ps (36 % less CPU time, jitter within 0.9 %). Every ngspice run and the model
 harness are kept under ``build/memo``, keyed by the deck with only the subcircuits it uses,
 the start-up file, the files it names and ngspice itself. The loop and noise benches and
 the two faults that rerun the model bench then read the model bench's characterisation, or
