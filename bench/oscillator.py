@@ -40,6 +40,13 @@ Xc2     vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 """
 
 
+# The operating point search starts the IB reference's resistor node near its
+# 0.52 V. res_xhigh_po's voltage coefficient gives a second solution with that
+# node at about 37 kV, which the search found at tt, 125 C with mismatch
+# sample 1, and the transient then stopped on 'Timestep too small'.
+IA_NODESET = 0.5
+
+
 def oscillator_circuit(vdd, vctrl, tail, bank=0, kick=0.2, supply=None, filtered=False):
     """The VCO with the divider, converters, amplitude detector and bias that load and feed it.
 
@@ -77,6 +84,7 @@ Cl_in   clk_in 0 20f
 Cl_qp   clk_qp 0 20f
 Cl_qn   clk_qn 0 20f
 .ic v(ckp)={vdd / 2 + kick} v(ckn)={vdd / 2 - kick}
+.nodeset v(xvco.ia)={IA_NODESET}
 .options method=trap
 """
 

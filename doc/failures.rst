@@ -611,6 +611,15 @@ swapped from behavioural models to transistors.
   time-out is tripled in the sign-off configuration (patience = 3), since a time-out guards
   against a hung run and not the run's budget, which stays the CI time.
 
+- The divider bench's first mismatch sample at tt stopped on 'Timestep too small' at 1.2 ns
+  in the tail-code staircase at 125 °C, the other temperature end, in every run since
+  eeefe97, and at 11, 12 and 13 ps steps alike. Its operating point held the IB
+  reference's resistor node (XRc, res_xhigh_po) at 36,619 V, a second solution that the
+  resistor's voltage coefficient allows, where the node sits at 0.522 V in the physical one.
+  Every deck of the VCO alone now starts the search with a node set of 0.5 V there. The
+  same deck then ran through, and node sets of 0.3 and 0.5 V gave records within 0.4 nV of
+  each other (ngspice on the deck that signoff sim wrote for tt, sample 1).
+
 1.8 VCO bench with longer waits
 -------------------------------
 

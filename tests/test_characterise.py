@@ -471,6 +471,11 @@ def test_kicked_swaps_the_tank_ic_for_the_kick():
     assert characterise.tank_kick("xtop.").startswith("Istart  xtop.ckn xtop.ckp ")
 
 
+def test_kicked_keeps_the_reference_nodeset():
+    found = characterise.kicked(oscillator.oscillator_circuit(1.8, 0.9, 4, 8))
+    assert found.count(f".nodeset v(xvco.ia)={oscillator.IA_NODESET}") == 1
+
+
 def test_kicked_fails_without_a_tank_ic():
     circuit = oscillator.oscillator_circuit(1.8, 0.9, 4, 8)
     with pytest.raises(BenchError):
