@@ -9,6 +9,10 @@ BUILD  := build
 .DEFAULT_GOAL := all
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/matplotlib
 
+# One store of kept ngspice runs for the benches and for the faults, which run in
+# copies of the project, so that a fault simulates only the decks its patch changes
+export PITQUAD_MEMO ?= $(CURDIR)/$(BUILD)/memo
+
 .PHONY: all loop tuning noise layout layout-plot flow crossings vco-stretch check test signoff pending clean
 
 DEPS := $(BUILD)/requirements.done
