@@ -42,10 +42,12 @@ OFF_NODES = ("xvco.xb3a.sp", "xvco.xb3a.sn")
 # (2 pi f h)^2 / 12, 0.16 % at 3.6 GHz and 6 ps, and the local gain by three
 # times that. The steps below were set against the 6 ps bench (bench run alone
 # at fast, -40 C and slow, 125 C, schematic).
-BAND_STEP = 12e-12    # on FAR_STEP's scale within 0.65 MHz of 6 ps, least gain +1.2 and -1.3 % (fast -40, slow 125 C)
-FAR_STEP  = 6e-12     # the hold margin moves 5 mV a MHz at the other end, so this run keeps its step
+SCALE_STEP = 6e-12    # both band runs are read on this step's frequency scale
+BAND_STEP = 12e-12    # on SCALE_STEP's scale within 0.65 MHz of 6 ps, least gain +1.2 and -1.3 % (fast -40, slow 125 C)
+FAR_STEP  = 12e-12    # on SCALE_STEP's scale the hold margin moved +0.03 and +0.30 mV (fast -40, slow 125 C)
+TAIL_STEP = 6e-12     # at 12 ps code 1's detector margin read -0.4 against +1.3 mV, and AMP's code moved up (fast, 125 C)
 PUSH_STEP = 9e-12     # pushing moved -0.66 and -0.33 % at 9 ps, and -2.2 and -0.15 % at 12 ps
-IQ_STEP   = 12e-12    # I-to-Q moved by 0.05 deg against 6 ps (fast, -40 C, read after 24 ns)
+IQ_STEP   = 12e-12    # I-to-Q moved by 0.05 deg against 6 ps (fast, -40 C, read after 24 ns); 24 ps ran slower
 
 # ------------------------------------------------------------------------------
 # Waits
@@ -121,7 +123,7 @@ def tail_levels(deck, name, dwell, temp):
                                             oscillator.AMP_BANK, kick=0.02)
     body = circuit + f".save {' '.join(TAIL_PROBES)}\n"
     levels, held = [], None
-    with Session(deck, name, body, oscillator.FREQUENCY_STEP, start_up + (CODES - 1) * dwell) as run:
+    with Session(deck, name, body, TAIL_STEP, start_up + (CODES - 1) * dwell) as run:
         if temp is not None:
             run.command(oscillator.temperature_line(temp))
         while held is None or len(levels) <= held:
@@ -474,6 +476,13 @@ def lock_margins(plant, references=REFERENCES):
 # Bench
 # ------------------------------------------------------------------------------
 
+def with_klu(deck):
+    """A copy of the deck whose header also selects the KLU solver."""
+    found = copy.copy(deck)
+    found.header = deck.header + ".options klu\n"
+    return found
+
+
 def timed(log, name, work, *args, **keywords):
     started = time.monotonic()
     result = work(*args, **keywords)
@@ -516,7 +525,8 @@ def main():
     parser.add_argument("--out", default=None)
     parser.add_argument("--plot", action="store_true")
     parser.add_argument("--stretch", type=float, default=1.0)
-    parser.add_argument("--jobs", type=int, default=2)
+    # One ngspice run at a time unless asked: the sign-off run holds six ends beside the other benches on 8 cores.
+    parser.add_argument("--jobs", type=int, default=1)
     args = parser.parse_args()
     if args.stretch < 1:
         raise BenchError("--stretch must be 1 or more")
@@ -529,8 +539,13 @@ def main():
     other = other_end(temp)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco" / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    deck = Deck(folder, [], args.corner)
-    here = at_temperature(deck, temp)
+    plain = Deck(folder, [], args.corner)
+    here = at_temperature(plain, temp)
+
+    # KLU cut a 40 ns run of the other end's deck from 33.8 to 27.6 s (mean of
+    # two, fast, -40 C). The pump's and the divider's decks stay without it, so
+    # that the kept runs of the characterisation's same decks serve them.
+    deck = with_klu(plain)
     vdd, vpin = deck.vdd, deck.vdd / 2
     stretch = args.stretch
     timing = tuple(wait * stretch for wait in (LEAD_IN, SET_HOLD, CLEAR_HOLD, RAMP_TIME, TOP_REST))
@@ -538,7 +553,7 @@ def main():
     seconds = {}
     started = time.monotonic()
 
-    # Every run goes through the pool, so no more than two ngspice runs at once.
+    # Every run goes through the pool, so no more than --jobs ngspice runs at once.
     with ThreadPoolExecutor(args.jobs) as pool:
         iq = pool.submit(timed, seconds, "iq", quadrature, deck, oscillator.AMP_BANK, IQ_TAIL, vpin, temp,
                          IQ_SETTLE * stretch)
@@ -552,8 +567,8 @@ def main():
                             timing, *RAMP, temp=temp, step=BAND_STEP, lowest=OFF_NODES)
         pumped = pool.submit(timed, seconds, "pump", characterise.pump_and_filter, here, characterise.GRID)
         divided = pool.submit(timed, seconds, "divider", characterise.divider_delay, here, levels[tail][0])
-        # the band run read on the other runs' step, so that its bands and lock point agree with theirs
-        bands = scaled_ramps(bands.result(), BAND_STEP, FAR_STEP)
+        # both band runs read on one step's scale, so that the bands and lock points of both ends agree
+        bands = scaled_ramps(bands.result(), BAND_STEP, SCALE_STEP)
         read = {code: settled_curve(ramps) for code, ramps in bands.items()}
         tables = {code: row for code, (row, _) in read.items()}
         at_vpin = {code: float(np.interp(vpin, points, row)) for code, row in tables.items()}
@@ -568,7 +583,7 @@ def main():
                           timing, *RAMP, temp=other, step=FAR_STEP)
         pushed = [pool.submit(timed, seconds, name, pushing_run, deck, name, supply, code, tail, held_lock, temp,
                               PUSH_LEAD * stretch) for name, supply in zip(("push_low", "push_high"), supplies(vdd))]
-        far_bands, phase = far.result(), iq.result()
+        far_bands, phase = scaled_ramps(far.result(), FAR_STEP, SCALE_STEP), iq.result()
         push = supply_slope(*(run.result() for run in pushed), supplies(vdd))
         pump, delay = pumped.result(), divided.result()
 

@@ -535,6 +535,15 @@ def test_scaled_ramps_move_the_frequency_alone():
     assert moved[1].lag is down.lag and moved[0].volts is up.volts and moved[0].current is up.current
 
 
+def test_band_and_other_end_runs_read_one_tank_alike():
+    band = trapezoidal_tank(3.4e9, vco.BAND_STEP, 20000)
+    far = trapezoidal_tank(3.4e9, vco.FAR_STEP, 20000)
+    reference = trapezoidal_tank(3.4e9, vco.SCALE_STEP, 40000)
+    assert vco.on_scale(band, vco.BAND_STEP, vco.SCALE_STEP) == pytest.approx(reference, rel=1e-6)
+    assert vco.on_scale(far, vco.FAR_STEP, vco.SCALE_STEP) == pytest.approx(reference, rel=1e-6)
+    assert abs(far / reference - 1) > 1e-3
+
+
 class StaircaseRun:
     """A stand-in for the ngspice session of the tail-code staircase, with a known swing and margin a code."""
 
@@ -543,7 +552,7 @@ class StaircaseRun:
         self.pauses, self.commands = [], []
 
     def __call__(self, deck, name, body, step, stop):
-        self.stop = stop
+        self.step, self.stop = step, stop
         return self
 
     def __enter__(self):
@@ -581,6 +590,7 @@ def test_tail_levels_stop_once_the_held_code_is_read(monkeypatch):
     assert held == 3
     assert run.pauses == pytest.approx([oscillator.AMP_START_UP + code * vco.TAIL_DWELL for code in range(4)])
     assert run.stop == pytest.approx(oscillator.AMP_START_UP + 7 * vco.TAIL_DWELL)
+    assert run.step == vco.TAIL_STEP
     assert [swing for swing, _, _ in levels] == pytest.approx(swings[:4], rel=2e-3)
     assert [margin for _, _, margin in levels] == pytest.approx(margins[:4])
     assert [ok for _, ok, _ in levels] == [0.0, 0.0, 1.8, 1.8]
@@ -902,6 +912,16 @@ def test_at_temperature_sets_the_header():
     assert Held.header.count(".temp 125.0") == 1
     Held.header = "* models\n"
     assert vco.at_temperature(Held(), 125).header.endswith(".temp 125\n")
+
+
+def test_with_klu_adds_the_solver_to_a_copy():
+    class Held:
+        header = "* models\n.temp 125.0\n"
+        circuit = ".subckt nokit a b\n.ends\n"
+    found = vco.with_klu(Held())
+    assert found.header == "* models\n.temp 125.0\n.options klu\n" and found.circuit == Held.circuit
+    assert "klu" not in Held.header
+    assert vco.at_temperature(found, -40).header.endswith(".options klu\n")
 
 
 def plant_inputs():
