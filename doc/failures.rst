@@ -805,6 +805,73 @@ tt figures of the 6 ps bench other than I-to-Q (0.145°) and the other three end
 run.
 
 
+1.8.1 CPU time of the VCO bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench was cut again against 8 CPU-minutes an end in the sign-off run, about 6 run
+alone, with every row's figure held within 2 % of the bench before (3 mV for the hold
+margin, 0.5° for I-to-Q). The other end's run now steps at 12 ps, and its periods are put
+on the 6 ps scale as the band run's are. The VCO's own decks select KLU, which cut a 40 ns
+piece of the other end's deck from 33.8 to 27.6 CPU-s (mean of two runs each, fast, -40 °C).
+The pump's and the divider's decks stay without it. The bench runs one ngspice run at a
+time unless ``--jobs 2`` is given.
+
+Three attempts missed. The band run at 18 ps, put on the 6 ps scale, moved the most local
+gain by +15.9 % and the least by -6.5 % at fast, -40 °C, and the largest gap between the
+two ramps grew from 5.5 to 12.4 MHz, so the band run keeps 12 ps. The quadrature run at
+24 ps took 2028 points where 1400 would have run at the limit, and about 1.5 times the CPU
+time of the 12 ps run under a like load, so it keeps 12 ps. The tail-code staircase at
+12 ps read code 1's detector margin at fast, 125 °C as -0.42 mV against +1.31 mV at 6 ps,
+and the code that AMP holds moved from 2 to 3. That moved the most local gain there from
+384.5 to 341.2 MHz/V and the hold margin from 334.2 to 190.5 mV, so the staircase keeps 6 ps.
+
+The following table compares the bench before and now at fast, -40 °C, where the hold
+margin is least, and at slow, 125 °C, where the local gain is least (python3 bench/vco.py
+--jobs 1, schematic, each with an empty store of kept runs). Every other row's figure moved by 0.04 % or less, and
+the chosen bands, the tail code and the lock point stayed.
+
+==================  ==========  ==========  ==========  ==========
+Figure              fast, -40   fast, -40   slow, 125   slow, 125
+                    before      now         before      now
+==================  ==========  ==========  ==========  ==========
+hold_margin_mv      110.31      110.34      287.63      287.93
+swing_hold_v        0.9343      0.9384      0.6595      0.6524
+kvco_min_mhz_v      137.39      137.37      65.76       65.79
+iq_err_deg          0.061       0.061       0.185       0.185
+==================  ==========  ==========  ==========  ==========
+
+The machine was shared with other runs at a load of 3 to 7 throughout, which raised the
+CPU time of the same deck by up to about two times. Run side by side at fast, -40 °C, the
+bench before took 17.06 CPU-minutes and the bench now 13.97 (-18 %): the other end's run
+200.5 against 93.9 s, the band run 459.0 against 417.2 s, the quadrature 103.5 against
+84.4 s and the two supply runs 167.4 against 148.9 s. The bench before took 10.31
+CPU-minutes there when run alone earlier the same day, so the bench now would take about
+8.4 alone, and the goal of 6 is missed. The band run at 12 ps holds half of what is left,
+and its waits and ramps set the gain rows (section 1.8).
+
+The following table gives the bench now at the six ends (python3 bench/vco.py --corner C
+--temp T --jobs 1, schematic, one ngspice run at a time, each with an empty store of kept
+runs, on the same shared machine). The tt, 125 °C end ran last, at a load of about 3, and the
+others at 4 to 7. The most local gain at fast, 125 °C, 384.5 MHz/V, is over its row's limit.
+
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure              tt, -40     tt, 125     slow, -40   slow, 125   fast, -40   fast, 125
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+f_low_ghz           2.8741      2.8407      2.7472      2.7261      2.9920      2.9472
+f_high_ghz          3.6046      3.5682      3.5065      3.5010      3.7144      3.6732
+overlap_min_pct     76.34       81.52       74.47       79.88       80.91       85.01
+hold_margin_mv      315.2       353.4       435.6       287.9       110.3       334.2
+kvco_min_mhz_v      120.9       75.5        116.0       65.8        137.4       107.4
+kvco_max_mhz_v      265.2       334.0       253.5       343.8       292.9       384.5
+pushing_abs_mhz_v   21.73       50.09       2.85        26.60       25.49       46.14
+switch_node_min_v   1.317       1.338       1.235       1.269       1.429       1.476
+iq_err_deg          0.435       0.076       0.283       0.185       0.061       0.042
+pm_deg              59.39       55.84       60.38       51.90       57.84       53.61
+amp_code            5           4           7           5           3           2
+CPU-minutes         12.32       8.72        12.69       12.95       13.97       11.18
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+
+
 2. Closed loop
 ==============
 
