@@ -569,20 +569,47 @@ def gated_times(codes, lead_in, set_hold, clear_hold, ramp_time, top=0.0):
     return times
 
 
-def gated_sources(vdd, codes, times, bottom, top, delay=BANK_DELAY):
-    """PWL of VCTRL and of the bank bits, as two_way_sources, each bank step delay after VCTRL's corner."""
+def lead_sweep(lead_in, set_hold, clear_hold, ramp_time, top=0.0):
+    """(up begin, up end, down begin, down end) of the first band's unread sweep, set_hold before its read ramps.
+
+    Every later band is read after the previous band's sweep, whose drag
+    its gates still carry, and this sweep gives the first band the same
+    history. Its lead-in must leave set_hold before the sweep as well.
+    """
+    end = lead_in - set_hold
+    begin = end - 2 * ramp_time - top
+    if ramp_time <= 0 or top < 0 or begin < set_hold:
+        raise measure.MeasureError(f"a lead-in of {lead_in * 1e9:.1f} ns has no room for a sweep and two holds")
+    return begin, begin + ramp_time, begin + ramp_time + top, end
+
+
+def gated_sources(vdd, codes, times, bottom, top, delay=BANK_DELAY, sweep=None):
+    """PWL of VCTRL and of the bank bits, as two_way_sources, each bank step delay after VCTRL's corner.
+
+    sweep, if given, is an unread sweep of the first band within its lead-in, as lead_sweep.
+    """
     if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 16 for code in codes):
         raise measure.MeasureError(f"one code of 0 to 15 a band is needed, not {list(codes)}")
     if not bottom < top:
         raise measure.MeasureError(f"the ramp must rise from {bottom} to {top} V")
     if not 0 < delay < min(begin - change for change, begin, *_ in times) - BANK_EDGE:
         raise measure.MeasureError("the bank must step after VCTRL's corner and settle before the ramp")
-    vctrl, _ = two_way_sources(vdd, codes, times, bottom, top)
+    points = [(0.0, bottom)]
+    if sweep is not None:
+        if not 0 < sweep[0] < sweep[1] <= sweep[2] < sweep[3] < times[0][1]:
+            raise measure.MeasureError("the first band's sweep must lie within its lead-in")
+        points += list(zip(sweep, (bottom, top, top, bottom)))
+    for _, up_begin, up_end, down_begin, down_end in times:
+        points += [(up_begin, bottom), (up_end, top), (down_begin, top), (down_end, bottom)]
+    vctrl = "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
     return vctrl, bank_steps(vdd, codes, times, delay)
 
 
-def gated_body(name, vdd, codes, tail, times, bottom, top, temp, step, gates, lowest=()):
-    vctrl, bank = gated_sources(vdd, codes, times, bottom, top)
+def gated_body(name, vdd, codes, tail, times, bottom, top, temp, step, gates, lowest=(), sweep=None):
+    """The VCO swept as gated_sources, started from its operating point with the tank's differential kick."""
+    from bench import characterise
+
+    vctrl, bank = gated_sources(vdd, codes, times, bottom, top, sweep=sweep)
     nodes = sorted(gates) + sorted(set(gates.values()))
     probes = " ".join(f"v(xvco.{node})" for node in nodes)
     runs = [temperature_line(temp), f"save v(tank) v(vctrl) i(vctl) {probes} " + " ".join(f"v({node})" for node in lowest),
@@ -590,7 +617,7 @@ def gated_body(name, vdd, codes, tail, times, bottom, top, temp, step, gates, lo
     runs += [f"meas tran lowest_{number}_{index} min v({node}) from={up_begin:.6e} to={down_end:.6e}"
              for number, (code, (_, up_begin, _, _, down_end)) in enumerate(zip(codes, times)) if not code >> 3 & 1
              for index, node in enumerate(lowest)]
-    return oscillator_circuit(vdd, vctrl, tail, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    return characterise.kicked(oscillator_circuit(vdd, vctrl, tail, bank)) + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def gate_lags(t, waves, gates, edges, levels):
@@ -640,7 +667,8 @@ def gated_sweep(deck, name, codes, tail, timing, bottom, top, temp=None, step=FR
     codes = list(codes)
     gates = varactor_gates(deck.circuit)
     times = gated_times(codes, *timing)
-    log = deck.run(name, gated_body(name, deck.vdd, codes, tail, times, bottom, top, temp, step, gates, lowest))
+    sweep = lead_sweep(*timing)
+    log = deck.run(name, gated_body(name, deck.vdd, codes, tail, times, bottom, top, temp, step, gates, lowest, sweep))
     kept = [number for number, code in enumerate(codes) if not code >> 3 & 1]
     found = values(log, [f"lowest_{number}_{index}" for number in kept for index in range(len(lowest))])
     nodes = sorted(gates) + sorted(set(gates.values()))

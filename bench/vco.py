@@ -54,13 +54,14 @@ IQ_STEP   = 12e-12    # I-to-Q moved by 0.05 deg against 6 ps (fast, -40 C, read
 # A bank step that sets a bit shows about 10 ns late at slow, 125 C, because
 # the cell's switch nodes fall through their bias resistors. The ramps run past
 # the window, since each period is moved back by its gates' lag, up to about
-# 150 mV at -40 C.
-LEAD_IN    = 60e-9
+# 150 mV at -40 C. The first band's lead-in ends with one unread sweep and
+# SET_HOLD, so that band 0 is read after a sweep as every later band is.
+LEAD_IN    = 60e-9    # with the sweep band 0's most gain moved +0.8 % with twice the waits, without it +2.8 % (slow, 125 C)
 SET_HOLD   = 10e-9
 CLEAR_HOLD = 6e-9
 RAMP_TIME  = 17e-9    # each way, over RAMP
 TOP_REST   = 2e-9
-PUSH_LEAD  = 100e-9   # pushing still moves by 0.35 MHz/V each 10 ns at 100 ns (slow, 125 C)
+PUSH_LEAD  = 200e-9   # pushing read after 100 and 200 ns moved 3.3 % at fast, -40 C, the mirror gate filter relaxing over 134 ns
 IQ_SETTLE  = 24e-9    # I-to-Q read 0.29 deg further from 90 than after 40 ns at tt, -40 C, and 0.10 at slow, 125 C
 TAIL_DWELL = 16e-9    # at 8 ns a code, code 4's detector margin read -0.3 against +2.6 mV at 16 ns (slow, 125 C)
 
@@ -388,13 +389,22 @@ def quadrature(deck, code, tail, vctrl, temp, settle=IQ_SETTLE):
 # ------------------------------------------------------------------------------
 
 def pushing_body(name, supply, code, tail, vctrl, temp, lead_in, read=PUSH_READ):
-    """The VCO at one supply, the codes' levels at that supply, held at vctrl and read after lead_in."""
+    """The VCO at one supply, the codes' levels at that supply, held at vctrl and read after lead_in.
+
+    The tank starts from its operating point with the differential kick. An
+    .ic of VDD/2 +- 0.2 V held the tank's common mode 0.18 and 0.26 V low at
+    1.71 and 1.89 V, so the tail rose by 261 and 347 mV as the swing grew.
+    Through the mirror's gate-drain capacitance that left the tail mirror's
+    gate filter 2.6 and 3.0 mV high, to relax over about 230 ns (slow,
+    125 C). From the kick it starts about 1.5 mV high at both supplies.
+    """
     bank = oscillator.levels(supply, code, 4)
     amp = oscillator.levels(supply, tail, 3)
     runs = [oscillator.temperature_line(temp), "save v(tank)",
             f"tran {PUSH_STEP} {lead_in + read:.6e} 0 {PUSH_STEP}",
             f"wrdata {name}.txt v(tank)"]
-    return oscillator.oscillator_circuit(supply, vctrl, amp, bank) + ".control\n" + "\n".join(runs) + "\n.endc\n"
+    circuit = characterise.kicked(oscillator.oscillator_circuit(supply, vctrl, amp, bank))
+    return circuit + ".control\n" + "\n".join(runs) + "\n.endc\n"
 
 
 def supplies(vdd):
