@@ -732,6 +732,52 @@ def test_gated_times_hold_longer_after_a_bit_is_set():
             oscillator.gated_times(*garbled)
 
 
+def test_lead_sweep_ends_a_set_hold_before_the_first_read():
+    sweep = oscillator.lead_sweep(60e-9, 10e-9, 6e-9, 17e-9, 2e-9)
+    assert np.array(sweep) == pytest.approx(np.array([14, 31, 33, 50]) * 1e-9)
+    stretched = oscillator.lead_sweep(120e-9, 20e-9, 12e-9, 34e-9, 4e-9)
+    assert np.array(stretched) == pytest.approx(2 * np.array(sweep))
+    for garbled in ((40e-9, 10e-9, 6e-9, 17e-9, 2e-9), (60e-9, 10e-9, 6e-9, 0.0, 2e-9),
+                    (60e-9, 10e-9, 6e-9, 17e-9, -1e-9)):
+        with pytest.raises(MeasureError):
+            oscillator.lead_sweep(*garbled)
+
+
+def test_gated_sources_sweep_the_first_band_within_its_lead_in():
+    codes = [0, 1, 3]
+    timing = (60e-9, 10e-9, 6e-9, 17e-9, 2e-9)
+    times = oscillator.gated_times(codes, *timing)
+    sweep = oscillator.lead_sweep(*timing)
+    vctrl, bits = oscillator.gated_sources(1.8, codes, times, 0.3, 1.5, sweep=sweep)
+    plain, plain_bits = oscillator.gated_sources(1.8, codes, times, 0.3, 1.5)
+    assert pwl_level(vctrl, 14e-9) == pytest.approx(0.3)
+    assert pwl_level(vctrl, 22.5e-9) == pytest.approx(0.9)
+    assert pwl_level(vctrl, 32e-9) == pytest.approx(1.5)
+    assert pwl_level(vctrl, 41.5e-9) == pytest.approx(0.9)
+    assert pwl_level(vctrl, 55e-9) == pytest.approx(0.3)
+    assert pwl_level(plain, 32e-9) == pytest.approx(0.3)
+    # the read ramps and the bank stay where they were
+    for when in np.linspace(times[0][1], times[-1][4], 200):
+        assert pwl_level(vctrl, when) == pytest.approx(pwl_level(plain, when))
+    assert bits == plain_bits and bank_code(bits, 32e-9) == pytest.approx(0)
+    for garbled in ((14e-9, 31e-9, 33e-9, 65e-9), (-1e-9, 31e-9, 33e-9, 50e-9), (14e-9, 33e-9, 31e-9, 50e-9)):
+        with pytest.raises(MeasureError):
+            oscillator.gated_sources(1.8, codes, times, 0.3, 1.5, sweep=garbled)
+
+
+def test_swept_and_supply_runs_start_the_tank_with_the_kick():
+    codes = [0, 1]
+    timing = (60e-9, 10e-9, 6e-9, 17e-9, 2e-9)
+    times = oscillator.gated_times(codes, *timing)
+    gates = {"ghp": "vhigh", "ghn": "vhigh", "glp": "vlow", "gln": "vlow"}
+    bodies = [oscillator.gated_body("bands", 1.8, codes, 6, times, 0.25, 1.60, 125, 6e-12, gates,
+                                    sweep=oscillator.lead_sweep(*timing)),
+              vco.pushing_body("push_low", 1.71, 4, 5, 0.8, 125, vco.PUSH_LEAD)]
+    for body in bodies:
+        assert not characterise.TANK_IC.search(body)
+        assert body.count(characterise.tank_kick()) == 1
+
+
 def test_gated_sources_step_the_bank_after_the_corner():
     codes = [0, 1, 3]
     times = oscillator.gated_times(codes, 60e-9, 1e-9, 1e-9, 12e-9, 3e-9)
