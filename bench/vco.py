@@ -56,12 +56,12 @@ IQ_STEP   = 12e-12    # I-to-Q moved by 0.05 deg against 6 ps (fast, -40 C, read
 # the window, since each period is moved back by its gates' lag, up to about
 # 150 mV at -40 C. The first band's lead-in ends with one unread sweep and
 # SET_HOLD, so that band 0 is read after a sweep as every later band is.
-LEAD_IN    = 60e-9    # with the sweep band 0's most gain moved +0.8 % with twice the waits, without it +2.8 % (slow, 125 C)
+LEAD_IN    = 60e-9    # band 0's most gain moved +0.8 % with twice the waits, +2.8 % without the sweep (slow, 125 C)
 SET_HOLD   = 10e-9
 CLEAR_HOLD = 6e-9
 RAMP_TIME  = 17e-9    # each way, over RAMP
 TOP_REST   = 2e-9
-PUSH_LEAD  = 200e-9   # pushing read after 100 and 200 ns moved 3.3 % at fast, -40 C, the mirror gate filter relaxing over 134 ns
+PUSH_LEAD  = 200e-9   # pushing moved +2.2 % after 400 ns at slow, 125 C and fast, -40 C, and 3.3 % from 100 to 200 ns at fast, -40 C
 IQ_SETTLE  = 24e-9    # I-to-Q read 0.29 deg further from 90 than after 40 ns at tt, -40 C, and 0.10 at slow, 125 C
 TAIL_DWELL = 16e-9    # at 8 ns a code, code 4's detector margin read -0.3 against +2.6 mV at 16 ns (slow, 125 C)
 

@@ -804,6 +804,126 @@ alone came from a quieter machine, and 6 CPU-minutes an end was not shown on thi
 tt figures of the 6 ps bench other than I-to-Q (0.145°) and the other three ends were not
 run.
 
+The nodes behind the drift were then read at slow, 125 °C on the schematic. The bench's
+supply deck (band 1, A = 101, VCTRL held at 0.814 V) was run for 300 ns at 1.71 and
+1.89 V with the VCO's internal nodes written, and a band run of bands 0 and 1 with a 300 ns
+lead-in at 0.25 V. The following table gives each node's mean over the 8 ns window that
+starts at each time, in the supply deck at 1.71 V started from the tank's .ic.
+
+=============================  ==========  ==========  ==========  ==========
+Node                           60 ns       100 ns      200 ns      290 ns
+=============================  ==========  ==========  ==========  ==========
+frequency (MHz)                3323.52     3326.90     3327.98     3328.35
+upper gates less vhigh (mV)    11.75       2.17        0.40        0.37
+lower gates less vlow (mV)     8.75        1.21        0.16        0.15
+nbias less nref (mV)           2.25        1.89        1.22        0.82
+swing (mV)                     845.9       846.5       842.3       839.4
+tail (mV)                      464.3       465.7       467.3       467.9
+tank common mode (mV)          1115.5      1116.5      1117.2      1117.7
+vhigh (mV)                     1323.64     1323.75     1323.58     1323.49
+vlow (mV)                      951.18      951.74      951.81      951.81
+=============================  ==========  ==========  ==========  ==========
+
+After 100 ns only the tail mirror's gate, behind its 40 kΩ and 4 pF filter, still moves.
+It relaxes towards nref with a time constant of about 230 ns, and the swing, the tail and
+the tank's common mode follow it. From 100 to 290 ns the frequency rises 1.45 MHz while the
+mirror's gate falls 1.07 mV and the gates' lag 1.8 and 1.1 mV. The target filters thf and
+tlf hold within 0.01 mV, and the on switch node of B0 within 0.7 mV, after 100 ns. Band 0's lead-in shows the same nodes: at 60 ns the gates lag 11.6 and 8.5 mV and
+the mirror's gate sits 2.0 mV high, and the frequency at 0.25 V rises 1.1 MHz from 60 to
+290 ns.
+
+The mirror's offset comes from the start. The tank's .ic of VDD/2 ± 0.2 V held its common
+mode 0.18 and 0.26 V below the operating point at 1.71 and 1.89 V, so the tail started at
+207 and 276 mV and rose by 261 and 347 mV as the swing grew. The mirror's gate-drain
+capacitance carried about 1 % of that rise onto the filtered gate, 2.6 and 3.0 mV, and the
+unequal offsets at the two supplies moved pushing by 6.5 % from 100 to 200 ns. Started from
+its operating point by the 0.2 pC differential kick of the other VCO decks, the tail rises
+by 194 and 207 mV, the mirror's gate starts about 1.5 mV high at both supplies, and the
+gates lag 3.7 against 11.8 mV at 60 ns. The following table gives the pushing that each
+8 ns window reads, at slow, 125 °C in the same decks and at fast, -40 °C in the bench's
+decks (band 11, A = 011, 0.950 V, 1.7955 and 1.9845 V), both schematic.
+
+=========================  ==========  ==========  ==========  ==========  ==========
+Window start (ns)          60          100         120         200         240
+=========================  ==========  ==========  ==========  ==========  ==========
+slow, 125, .ic (MHz/V)     -35.43      -30.51      -29.82      -28.53      -28.14
+slow, 125, kick (MHz/V)    -26.87      -26.84      -26.76      -26.56      -26.48
+fast, -40, kick (MHz/V)    -23.79      -23.20      -23.00      -22.44      -22.28
+=========================  ==========  ==========  ==========  ==========  ==========
+
+At fast, -40 °C the mirror's gate starts 1.39 and 1.48 mV high and relaxes over about
+134 ns, and the frequency moves 0.66 and 0.90 MHz a mV at the two supplies, so pushing
+there still moved 3.3 % from 100 to 200 ns with the kick.
+
+The band run was then tried on bands 0, 1 and 3 alone at slow, 125 °C (A = 101, schematic,
+plain and with twice the waits). Every later band is read after the previous band's
+sweep, and band 0 after a plain hold. The following table gives each band's most local gain
+in MHz/V, plainly and with twice the waits, for three starts of the run.
+
+======================  ==================  ==================  ==================
+Start                   band 0              band 1              band 3
+======================  ==================  ==================  ==================
+.ic                     343.6, 354.0        343.8, 349.7        334.1, 336.1
+kick                    346.0, 355.8        345.3, 351.0        334.6, 336.5
+kick and a sweep        353.7, 356.6        349.1, 351.0        335.2, 336.8
+======================  ==================  ==================  ==================
+
+With the sweep band 0 moves +0.8 % against +2.8 %, and every band's curve still tilts
+with twice the waits, by about -2 MHz at 0.45 V and +0.5 to +2 MHz at 1.35 V. The least
+local gains of these bands, at 1.30 to 1.35 V, read 64 to 79 MHz/V. Band 1's read 78.5
+and 64.5 MHz/V in two runs that differ only in band 0's lead-in, because a change of 0.7 MHz
+at the top grid point moves it by 14 MHz/V.
+
+Every band and supply deck of the bench now starts the tank from its operating point with
+the kick. The first band's 60 ns lead-in holds 14 ns, sweeps the band once up and down
+unread and holds 10 ns before its read ramps, so that the band run and the other end's
+run keep their length. The supply decks read after 200 ns instead of 100 ns.
+
+``make vco-stretch`` was then run with these changes at slow, 125 °C and fast, -40 °C
+(schematic, plain runs, two ngspice runs at once for each end and four in all, on a
+machine that other runs shared). The following table gives each figure plainly and with
+twice the waits, and its move.
+
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure              slow, 125   slow, 125   change      fast, -40   fast, -40   change
+                    1 x         2 x                     1 x         2 x
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+f_low_ghz           2.72608     2.72536     -0.03 %     2.99211     2.99172     -0.01 %
+f_high_ghz          3.50451     3.50647     +0.06 %     3.71986     3.72475     +0.13 %
+overlap_min_pct     79.761      79.930      +0.21 %     81.103      81.531      +0.53 %
+hold_margin_mv      290.67      288.10      -0.88 %     117.72      123.50      +4.91 %
+kvco_min_mhz_v      64.48       67.12       +4.09 %     138.32      135.22      -2.25 %
+kvco_max_mhz_v      353.69      356.58      +0.82 %     308.13      312.92      +1.55 %
+pushing_mhz_v       -23.064     -22.566     +2.16 %     -22.434     -21.939     +2.21 %
+switch_node_min_v   1.2707      1.2776      +0.55 %     1.4280      1.4263      -0.12 %
+iq_phase_deg        90.185      90.063      -0.13 %     90.061      90.024      -0.04 %
+pm_deg              51.77       51.53       -0.47 %     57.79       57.59       -0.33 %
+==================  ==========  ==========  ==========  ==========  ==========  ==========
+
+Pushing moves +2.2 % at both ends against +10.1 and +7.3 %, the most gain +0.8 and +1.6 %
+against +3.1 and +6.4 %, and the least gain at fast, -40 °C -2.3 % against +4.3 %. The kick
+itself moved the plain figures. Pushing at slow, 125 °C read -23.06 MHz/V against
+-26.60 MHz/V for the bench started from the .ic, and the most gain there moved from 343.8
+to 353.7 MHz/V, now in band 0.
+
+Two rows still miss the 3 % bound. At slow, 125 °C the least gain lies at 1.30 to 1.35 V
+in every band, 64 to 76 MHz/V plainly, and moves by -2 to +10 MHz/V band by band with twice
+the waits, while the curves tilt by about -1 to -2 MHz at 0.45 V. A 0.15 MHz change at one of the top two grid
+points moves it by the 3 %, and the two moved ramps still part by up to 5.3 MHz there. At
+fast, -40 °C the three hold margins each rise 5 to 7 mV with twice the waits (117.7 to
+123.5 mV for 102.5 MHz in band 9), so the other end's curves at fast, 125 °C still rise
+near the top of the window with longer ramps. Neither is the start's drift. Both rest on
+the drag that the moved ramps leave at the top of the window, which the bench does not yet
+take out. The other four ends were not run.
+
+The plain bench took 19.19 and 21.12 CPU-minutes at slow, 125 °C and fast, -40 °C, against
+19.78 and 20.18 for the bench before these changes, run half an hour earlier on the same shared
+machine (python3 bench/vco.py --jobs 1). The supply runs took 156 and 171 s at slow,
+125 °C against 94 and 79 s, and 187 and 164 s at fast, -40 °C against 94 and 78 s, while
+the band run took 403 and 488 s against 583 and 606 s on the changing load. The longer
+supply runs thus add 2.6 and 3.0 CPU-minutes at the two ends on this machine, more than the
+1 CPU-minute aimed at, and the bench still does not meet 6 CPU-minutes an end.
+
 
 2. Closed loop
 ==============
