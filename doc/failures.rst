@@ -93,7 +93,7 @@ swapped from behavioural models to transistors.
 - The tail reference was moved from a res_xhigh_po fed from VDD to the bias block's IB_VCO.
   IB_VCO alone rises 1.5 times from -40 to 125 °C, so the reference adds a Vgs/R current
   (the Vgs of a device carrying IB, held across res_xhigh_po by a follower). The first
-  generator put a pfet_01v8 diode (|Vth| near 1.1 V at -40 °C) above the follower, so the
+  generator put a pfet_01v8 diode (threshold magnitude near 1.1 V at -40 °C) above the follower, so the
   follower and the device carrying IB had no room and IB fell to a few µA. The diode is now
   pfet_01v8_lvt and the follower 80 µm wide. With 0.3 V across IB_VCO's output device in
   the bias block, IB moved 12 % for VDD ±5 % at slow, -40 °C. With that device 4 µm long and
