@@ -198,63 +198,63 @@ sign-off run named in the README (schematic, divider extracted).
    * - tt, -40 °C
      - 5
      - 6
-     - 0.878
-     - 121.2 to 253.5
-     - 271.4
-     - -23.0
-     - 0.911
-     - 59.7
-     - 13.6
+     - 0.881
+     - 114.8 to 263.8
+     - 279.8
+     - -19.5
+     - 0.917
+     - 59.6
+     - 23.9
    * - tt, 125 °C
      - 4
      - 6
-     - 0.965
-     - 74.7 to 321.7
-     - 234.0
-     - -50.2
-     - 0.887
-     - 54.1
-     - 12.5
+     - 0.963
+     - 73.7 to 328.9
+     - 226.2
+     - -46.7
+     - 0.871
+     - 54.0
+     - 22.2
    * - slow, -40 °C
      - 7
      - 3
-     - 0.804
-     - 113.0 to 240.9
-     - 433.2
-     - 2.4
-     - 0.911
-     - 60.5
-     - 13.2
+     - 0.809
+     - 116.8 to 241.6
+     - 436.2
+     - 2.1
+     - 0.922
+     - 61.1
+     - 22.9
    * - slow, 125 °C
      - 5
      - 3
-     - 0.832
-     - 63.9 to 330.4
-     - 295.2
-     - -28.6
-     - 0.801
-     - 52.5
-     - 12.7
+     - 0.831
+     - 61.8 to 338.7
+     - 299.0
+     - -24.9
+     - 0.795
+     - 52.4
+     - 22.2
    * - fast, -40 °C
      - 3
      - 10
-     - 0.999
-     - 133.8 to 279.5
-     - 131.4
-     - -28.0
-     - 0.858
-     - 57.8
-     - 13.9
+     - 0.998
+     - 134.4 to 292.2
+     - 139.1
+     - -24.6
+     - 0.853
+     - 57.9
+     - 24.1
    * - fast, 125 °C
      - 2
      - 9
-     - 0.984
-     - 103.9 to 364.3
-     - 293.1
-     - -47.9
-     - 0.734
-     - 53.2
-     - 13.5
+     - 0.983
+     - 102.2 to 375.3
+     - 288.6
+     - -44.9
+     - 0.732
+     - 53.1
+     - 22.0
 
 The gain spreads most at the hot ends, where the varactor's C(V) has moved about 0.3 V
 down in VCTRL while vhigh stays put, so little tunes the top of the window (least gain in
@@ -263,8 +263,10 @@ bands 12 to 15 at 1.30 to 1.35 V) and the upper group alone sets the peak near 0
 55°, while the model bench reads 56.5° at slow, 125 °C with its own fit.
 
 ``make vco-stretch`` runs the bench alone plainly and with twice its waits and ramps. The
-following table gives the moves at the two ends that were run (schematic divider, bench
-alone); the other four ends were not run.
+bench now starts each band run and supply run from its operating point with the tank kicked,
+sweeps band 0 once inside the lead-in before it is read, and reads pushing 200 ns after the
+start. The following table gives the moves at the two ends that were run with that bench
+(schematic divider, bench alone on a shared machine); the other four ends were not run.
 
 .. list-table::
    :header-rows: 1
@@ -273,39 +275,38 @@ alone); the other four ends were not run.
      - slow, 125 °C
      - fast, -40 °C
    * - Band edges
-     - 0.00 %, +0.14 %
-     - +0.01 %, +0.28 %
+     - -0.03 %, +0.06 %
+     - -0.01 %, +0.13 %
    * - Least overlap
-     - +0.18 %
-     - +0.56 %
+     - +0.21 %
+     - +0.53 %
    * - Hold margin
-     - -0.96 %
-     - +12.2 %
+     - -0.88 %
+     - +4.91 %
    * - Least local gain
-     - -7.7 %
-     - +4.3 %
+     - +4.09 %
+     - -2.25 %
    * - Most local gain
-     - +3.1 %
-     - +6.4 %
+     - +0.82 %
+     - +1.55 %
    * - Pushing
-     - +10.1 %
-     - +7.3 %
+     - +2.16 %
+     - +2.21 %
    * - Switch node
-     - +0.62 %
-     - -0.38 %
+     - +0.55 %
+     - -0.12 %
    * - I-to-Q phase
-     - -0.08 %
-     - 0.00 %
+     - -0.13 %
+     - -0.04 %
    * - Phase margin
-     - -1.0 %
-     - -0.77 %
-   * - CPU-minutes, plain and stretched
-     - 8.4, 14.8
-     - 9.9, 17.4
+     - -0.47 %
+     - -0.33 %
 
-The check asks for moves under 3 %, which the gains, pushing and the hold margin at fast,
--40 °C miss, so ``vco-bench-stretch`` stays on the pending list. The causes found so far are
-in ``doc/failures.rst``, section 1.8.
+The check asks for moves under 3 %. The least gain at slow, 125 °C and the hold margin at
+fast, -40 °C still miss it, both from the ramps' drag at the top of the window, so
+``vco-bench-stretch`` stays on the pending list. The earlier bench moved pushing by 10.1 and
+7.3 % and the least gain by -7.7 % at slow, 125 °C. The nodes behind the drift and each
+attempt are in the design failures, section 1.8.
 
 5. Closed loop
 ==============
@@ -741,12 +742,12 @@ figures at each corner and the mismatch samples from the sign-off run named in t
      - 1.042
      - 
    * - Quadrature error at the converters, 10 mismatch samples (°)
-     - 1.02 to 5.35 in 9 samples, 6 over 3; sample 1 stopped
+     - 1.02 to 5.35, 6 over 3
      - –
      - –
      - at most 3 (stretch)
    * - I-to-Q phase at the divider outputs, 10 mismatch samples (°)
-     - 88.77 to 93.55 in 9 samples
+     - 88.77 to 93.55
      - –
      - –
      - 
@@ -754,8 +755,9 @@ figures at each corner and the mismatch samples from the sign-off run named in t
 The quadrature error row is a stretch row, run on 10 fixed-seed mismatch samples at tt. A
 mismatch sample runs the 3.2 GHz tone alone, since the range rows are judged on the nominal
 run. The miss comes mostly from the converters, whose 221 ps delay differs between I and Q
-under mismatch. Sample 1 stopped on 'Timestep too small' in its VCO staircase at the other
-temperature end, so the stretch row has no value for it in that run.
+under mismatch. Sample 1, which earlier runs lost to a second operating point in its VCO
+staircase at the other temperature end, gives 1.71° since the VCO's decks start the search
+at the IB reference's resistor node.
 
 10. Reference spur
 ==================
@@ -1267,9 +1269,11 @@ derived for these runs from the sequencer's timing and the calibration target.
 CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
 system time), which is what a machine of 2 cores completes inside CI's 120 minutes, and
 within 45 minutes on 8 cores. The following table gives the plan by part against which the
-benches were cut, and what each part took in the whole run of eeefe97 on a clean clone
-(8 cores, nothing else running) beside the whole run of a4e843f before it. The first line is
-the whole run's time less the benches' own.
+benches were cut, and what each part took in the whole runs of a4e843f, eeefe97 and 29a7efe
+on a clean clone (8 cores, nothing else running). The run of 29a7efe ran on a slower
+machine, on which the divider bench, whose decks are those of eeefe97 but for a node set,
+took 2.9 times its CPU time there and the logic's flow 1.7 times.
+The first line is the whole run's time less the benches' own.
 
 .. list-table::
    :header-rows: 1
@@ -1279,113 +1283,126 @@ the whole run's time less the benches' own.
      - Planned CPU-minutes
      - a4e843f
      - eeefe97
+     - 29a7efe
    * - pytest, layout, the divider's own sign-off and the switch deck
      - 1
      - 2
      - 6.2
      - 9.2
+     - 13.1
    * - vco
      - 6 corner and temperature ends
      - 30
      - 118.7
      - 79.3
+     - 137.3
    * - div
      - 3 corners and 10 mismatch samples
      - 17
      - 24.0
      - 22.0
+     - 64.5
    * - spur
      - 10 mismatch samples, and 3 corners from eeefe97 on
      - 17
      - 22.5
      - 30.7
+     - 61.3
    * - model
      - 3
      - 12
      - 14.7
      - 15.0
+     - 39.4
    * - loop (characterisation, settling run, ten cycles)
      - 3
      - 24
      - 30.1
      - 35.4
+     - 39.0
    * - lor
      - 3
      - 10
      - 13.9
      - 19.2
+     - 32.4
    * - noise
      - 3
      - 9
      - 12.0
      - 17.0
+     - 35.0
    * - logic and flow
      - 2
      - 10
      - 10.1
      - 12.1
+     - 21.2
    * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench at each corner), lock_without_phase_test (logic bench)
      - 7
      - 25
      - 25.0
      - 32.6
+     - 25.6
    * - total
+     - 468.8
      -
      - 156
      - 277.2
      - 272.5
 
-The following table gives what each bench printed of its own CPU time in the run of eeefe97,
+The following table gives what each bench printed of its own CPU time in the run of 29a7efe,
 by run.
 
 .. include:: runtimes.rst
 
-The whole run took 272.5 CPU-minutes (16166 s user, 185 s system) and 41:36 of wall time.
-Its spec check took 1919 s and its three faults 510 s of wall time. The wall time meets the
-45 minutes, and the CPU time is over the 180 CPU-minutes by 93, so ``ci-time`` stays on the
-pending list.
+The whole run of 29a7efe took 468.8 CPU-minutes (27952 s user, 175 s system) and 1:15:58 of
+wall time. Its spec check took 3602 s and its three faults 828 s of wall time. Both the CPU
+time and the wall time are over the budget, so ``ci-time`` stays on the pending list. The
+run of eeefe97 took 272.5 CPU-minutes and 41:36 on the faster machine, with a spec check of
+1919 s and faults of 510 s.
 
-The VCO bench fell from 19.1 to 20.2 CPU-minutes an end to 12.5 to 13.9 (tt -40 °C 13.6,
-tt 125 °C 12.5, slow -40 °C 13.2, slow 125 °C 12.7, fast -40 °C 13.9, fast 125 °C 13.5),
-because it now reads each band from 17 ns ramps moved back by the gates' lag instead of
-30 ns ramps, and its quadrature run lasts 50 ns instead of 98 ns. The same bench took 8.4
-and 9.9 CPU-minutes at slow, 125 °C and fast, -40 °C run alone, so about a third of each
-end's time in the whole run is the load of the other runs beside it. The same load raised
-the loop, loss-of-reference and noise benches against their earlier run, although the loop
-bench's ten cycles were cut from a 140 ns to an 80 ns lead-in (8.8 CPU-minutes at tt on a
-machine at a load of 7 to 8). The spur bench runs three times more for the row
-ref_spur_corners, and the noise bench now also runs the varactor gate levels' .noise and
-each group's gain.
+Most of the rise is the machine and its load. The VCO bench of 29a7efe took 11.6
+CPU-minutes run alone at tt, 125 °C on the same machine and 22.0 to 24.1 an end in the run,
+where six ends and the other benches run side by side on 8 cores. The bench before this
+commit's last cut took 10.3 CPU-minutes alone at fast, -40 °C there, against 9.9 for an
+older and longer bench on the machine of eeefe97.
 
-The run stays over the budget by about half of itself. The parts that would close most of
-it are the VCO bench at 6 CPU-minutes an end (about 40), a characterisation of at most 2.5
-CPU-minutes a corner in the model and loop benches and the two faults that rerun the model
-bench (about 20), and the spur bench at 1.5 a run (about 10). These come to about 200
-CPU-minutes with today's load, so the run also needs fewer benches side by side or shorter
-decks in the loop, loss-of-reference and noise benches. No row is eased for it.
+The benches changed between the two runs as follows.
 
-The commit eeefe97 named here did not land as such. Its circuits and benches are those of
-80b5f24, apart from a refactor of ``bench/oscillator.py`` that writes the same decks.
+- The VCO bench runs its band run at a 12 ps step and its other end's run at 12 ps, both
+  read on the 6 ps scale through the trapezoidal rule's phase error, its supply runs at 9 ps
+  and its quadrature for 34 ns. Its decks of the VCO use the KLU solver, and it runs one
+  ngspice run at a time. Beside the bench before at the same load it took 13.97 against
+  17.06 CPU-minutes at fast, -40 °C. Its band and supply runs then start from the operating
+  point with the tank kicked, band 0 is swept once before it is read, and pushing is read
+  200 ns after the start instead of 100 ns, which adds about 1.5 to 3 CPU-minutes an end
+  (design failures, section 1.8).
+- The spur bench steps its VCO run at 8 ps and its lock decks at 10 ps, about 0.72 of its
+  work a corner. The loop bench's settling run steps 200 ps, and the noise bench's VCO runs
+  step 10 ps (36 % less CPU time, jitter within 0.9 %).
+- Every ngspice run and the model harness are kept under one store, keyed by the deck with
+  only the subcircuits it uses, the start-up file, the files it names and ngspice itself.
+  The loop and noise benches read the model bench's characterisation, and since 29a7efe the
+  faults, which run in copies of the project, read the same store. The lpf fault then took
+  1.6 CPU-minutes against 15.6 in the run of eeefe97, and the bank fault, whose patch
+  changes every deck of the VCO, 22.0 against 15.4 on the slower machine.
+- Every deck of the VCO alone starts the operating point search at the IB reference's
+  resistor node, so the divider bench's first mismatch sample, which found a second
+  operating point in every earlier run, now gives its figures.
 
-Since that run the benches were cut again. The VCO bench runs its band run at a 12 ps step
-and reads each period on the 6 ps scale, its supply runs at 9 ps and its quadrature for 34 ns
-(14.7 CPU-minutes at fast, -40 °C against 23.8 for the bench before, run side by side). The
-spur bench steps its VCO run at 8 ps and its lock decks at 10 ps, which takes about 0.72 of
-its work a corner. The loop bench's settling run steps 200 ps, and the noise bench's VCO
-runs step 10 ps (36 % less CPU time, jitter within 0.9 %). Every ngspice run and the model
-harness are kept under ``build/memo``, keyed by the deck with only the subcircuits it uses,
-the start-up file, the files it names and ngspice itself. The loop and noise benches and
-the two faults that rerun the model bench then read the model bench's characterisation, or
-the parts of it that the fault leaves alone. Run after the model bench at tt, the loop
-bench's characterisation took 0.54 CPU-minutes against 8.5 for the model bench's own, and
-the model bench rerun took 0.41.
+The whole run of 2357b4a between these two runs was stopped after 46 minutes, when the
+divider bench at every corner and the VCO bench at both -40 °C ends had run into their
+time-outs of 12 and 30 minutes on a machine even slower than that of 29a7efe. Every time-out
+is tripled since. The commit eeefe97 did not land as such. Its circuits and benches are
+those of 80b5f24, apart from a refactor of ``bench/oscillator.py`` that writes the same
+decks.
 
-The whole run of 2357b4a, with these benches, was stopped after 46 minutes. Its machine ran
-every bench 2.3 to 2.5 times slower in CPU time than the machine of the runs above (VCO
-bench 28.8 to 31.2 CPU-minutes at the four ends that finished, noise bench 12.0 at slow,
-spur samples 5.1 to 6.2), and the divider bench at every corner and the VCO bench at both
--40 °C ends ran into their time-outs of 12 and 30 minutes. Its total is not known, and
-every time-out is tripled since. ``ci-time`` stays on the pending list.
+The run stays over the budget by more than half of itself on this machine. The parts that
+would close most of it are the VCO bench at 6 CPU-minutes an end run alone, the divider
+bench's range search (0.88 of its time at each corner), the spur bench at 1.5 a run, and
+fewer runs side by side, since the same bench takes about twice its CPU time alone in the
+loaded run. No row is eased for it.
 
 16. Plots
 =========
@@ -1407,7 +1424,7 @@ transistors within 13.2 % of the step.
 17. Not yet built
 =================
 
-The CI time budget is not met: the whole run takes 272.5 CPU-minutes against 180 (section
-15). The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
+The CI time budget is not met: the whole run of 29a7efe took 468.8 CPU-minutes against 180
+and 1:15:58 against 45 minutes (section 15). The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
 margin judged with the gain that the VCO bench reads at those ends is under 55°. Phase realignment and clock gating of the logic are not built. These parts, and every
 row not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.

@@ -63,9 +63,9 @@ def render(found, run_name):
     for part, benches in found.items():
         for bench, by_run in benches.items():
             timed = [minutes for minutes in by_run.values() if minutes is not None]
-            untimed = sorted(run for run, minutes in by_run.items() if minutes is None)
+            untimed = sorted(f"``{run}``" for run, minutes in by_run.items() if minutes is None)
             total += sum(timed)
-            each = ", ".join(f"{run} {minutes:.1f}" for run, minutes in by_run.items() if minutes is not None)
+            each = ", ".join(f"``{run}`` {minutes:.1f}" for run, minutes in by_run.items() if minutes is not None)
             out += [f"   * - {part}", f"     - {bench}", f"     - {len(by_run)}",
                     f"     - {sum(timed):.1f}", f"     - {each}", f"     - {', '.join(untimed) if untimed else 'none'}"]
     out += ["   * - all", "     - timed benches", "     - ", f"     - {total:.1f}", "     - ", "     - "]

@@ -45,9 +45,14 @@ def test_folder_and_faults(tmp_path):
     assert found["fault bank"]["model"] == {"tt": 4.5}
     text = runtimes.render(found, "run")
     assert "tt_temp_-40" in text and "11.5" in text
-    assert "slow 4.0, tt 3.0" in text
+    assert "``slow`` 4.0, ``tt`` 3.0" in text
 
 
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(runtimes.RuntimeTableError):
         runtimes.collect(tmp_path)
+
+
+def test_run_names_are_literals():
+    text = runtimes.render({"spec": {"vco": {"fast_temp_-40": 24.1, "tt_temp_125": None}}}, "nokit")
+    assert "``fast_temp_-40`` 24.1" in text and "     - ``tt_temp_125``" in text

@@ -29,11 +29,9 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
-`doc/results.py` from the values of one run of `.ci/run` on a clean clone of commit eeefe97,
-an earlier commit that did not land as such. Its circuits and benches are those of 80b5f24,
-apart from a refactor of `bench/oscillator.py` that writes the same decks. The benches have
-been shortened since, and the whole run of 2357b4a was stopped unfinished (datasheet,
-section 15), so the table is not yet that of the present benches.
+`doc/results.py` from the values of the whole run of `.ci/run` on a clean clone of commit
+29a7efe (SIGNOFF OPEN: 33 of 36 rows met, the three VCO rows below pending, every fault
+caught), the commit before the documents that give its figures.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
 real-number models fitted to block simulations of the same bench at that corner. The VCO
@@ -44,34 +42,35 @@ corner that gave no figure.
 
 | Figure | tt | slow | fast | Limit | Margin | Source | Row |
 |---|---|---|---|---|---|---|---|
-| Lowest frequency in the window (GHz) | 2.843 | 2.719 | 2.958 | at most 3.12 | 0.162 | schematic, divider extracted | bank_low |
-| Highest frequency in the window (GHz) | 3.508 | 3.443 | 3.610 | at least 3.28 | 0.163 | schematic, divider extracted | bank_high |
-| Least adjacent-band overlap (%) | 76.4 | 74.5 | 80.9 | at least 30 | 44.5 | schematic, divider extracted | bank_overlap |
-| Hold margin, band held across temperature (mV) | 234.0 | 295.2 | 131.4 | at least 0 | 131.4 | schematic, divider extracted | bank_hold |
-| Least local KVCO in the window (MHz/V) | 74.7 | 63.9 | 103.9 | at least 100 | -36.1 | schematic, divider extracted | vco_kvco_min (pending) |
-| Most local KVCO in the window (MHz/V) | 321.7 | 330.4 | 364.3 | at most 300 | -64.3 | schematic, divider extracted | vco_kvco_max (pending) |
-| Supply pushing at lock, magnitude (MHz/V) | 50.2 | 28.6 | 47.9 | at most 100 | 49.8 | schematic, divider extracted | vco_pushing |
-| I-to-Q error at the converters, VCO bench (deg) | 0.241 | 0.136 | 0.201 | at most 1 | 0.759 | schematic, divider extracted | vco_iq |
-| Lowest off bank switch node (V) | 1.315 | 1.232 | 1.427 | at least -0.1 | 1.332 | schematic, divider extracted | vco_switch_node |
+| Lowest frequency in the window (GHz) | 2.843 | 2.719 | 2.957 | at most 3.12 | 0.163 | schematic, divider extracted | bank_low |
+| Highest frequency in the window (GHz) | 3.513 | 3.445 | 3.615 | at least 3.28 | 0.165 | schematic, divider extracted | bank_high |
+| Least adjacent-band overlap (%) | 75.8 | 74.5 | 81.2 | at least 30 | 44.5 | schematic, divider extracted | bank_overlap |
+| Hold margin, band held across temperature (mV) | 226.2 | 299.0 | 139.1 | at least 0 | 139.1 | schematic, divider extracted | bank_hold |
+| Least local KVCO in the window (MHz/V) | 73.7 | 61.8 | 102.2 | at least 100 | -38.2 | schematic, divider extracted | vco_kvco_min (pending) |
+| Most local KVCO in the window (MHz/V) | 328.9 | 338.7 | 375.3 | at most 300 | -75.3 | schematic, divider extracted | vco_kvco_max (pending) |
+| Supply pushing at lock, magnitude (MHz/V) | 46.7 | 24.9 | 44.9 | at most 100 | 53.3 | schematic, divider extracted | vco_pushing |
+| I-to-Q error at the converters, VCO bench (deg) | 0.321 | 0.195 | 0.247 | at most 1 | 0.679 | schematic, divider extracted | vco_iq |
+| Lowest off bank switch node (V) | 1.310 | 1.218 | 1.427 | at least -0.1 | 1.318 | schematic, divider extracted | vco_switch_node |
 | Divider range, lowest input frequency (GHz) | 1.150 | 1.075 | 1.038 | at most 2.8 | 1.650 | divider extracted | div_low |
 | Divider range, highest input frequency (GHz) | 7.200 | 5.775 | 4.162 | at least 3.6 | 0.562 | divider extracted | div_high |
+| Quadrature error, worst mismatch sample (deg) | 5.351 | – | – | at most 3 | -2.351 | divider extracted | quad_error (stretch) |
 | Reference spur at I, worst mismatch sample (dBc) | -62.7 | – | – | at most -42 | 20.7 | schematic, divider extracted | ref_spur |
 | Reference spur at I, no mismatch (dBc) | -63.8 | -60.8 | -67.7 | at most -42 | 18.8 | schematic, divider extracted | ref_spur_corners |
-| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.918 | 1.198 | 0.871 | at most 1.5 | 0.302 | estimate: schematic .noise and ISF, model | jitter |
-| Jitter of I, stretch limit (ps rms) | 0.918 | 1.198 | 0.871 | at most 1.2 | 0.002 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.917 | 1.199 | 0.878 | at most 1.5 | 0.301 | estimate: schematic .noise and ISF, model | jitter |
+| Jitter of I, stretch limit (ps rms) | 0.917 | 1.199 | 0.878 | at most 1.2 | 0.001 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
 | Phase margin, worst lock point (deg) | 58.5 | 56.5 | 58.9 | at least 55 | 1.466 | model | phase_margin |
-| Phase margin at lock, both temperature ends (deg) | 54.1 | 52.5 | 53.2 | at least 55 | -2.506 | model: pump, filter and VCO gain measured at that end | vco_phase_margin (pending) |
+| Phase margin at lock, both temperature ends (deg) | 54.0 | 52.4 | 53.1 | at least 55 | -2.578 | model: pump, filter and VCO gain measured at that end | vco_phase_margin (pending) |
 | Least phase margin over the window (deg) | 58.5 | 56.0 | 57.9 | at least 55 | 1.024 | model | phase_margin_window |
 | Lock from reset, band search included (us) | 13.8 | 14.8 | 13.4 | at most 20 | 5.244 | model | lock_time |
 | Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | 0 | model | fmon_selftest |
-| Settling run, frequency error at tt (ppm) | 4.222 | – | – | at most 100 | 95.8 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
-| Settling run, frequency error (ppm) | 4.222 | 3.085 | 12.0 | at most 100 | 88.0 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
+| Settling run, frequency error at tt (ppm) | 3.190 | – | – | at most 100 | 96.8 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
+| Settling run, frequency error (ppm) | 3.190 | 15.8 | 10.5 | at most 100 | 84.2 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
 | Ten cycles, feedback edge count error | 0 | 0 | 0 | at most 0 | 0 | schematic, divider extracted, logic in d_cosim | loop_count |
 | Ten cycles, sign of the correction | 1 | 1 | 1 | at least 1 | 0 | schematic, divider extracted, logic in d_cosim | loop_correction |
 | Model against transistors after the step (% of the step) | 9.901 | 8.393 | 6.122 | at most 20 | 10.1 | model and schematic, divider extracted | model_agreement |
 | Power with four 200 fF loads, logic not included (mW) | 19.8 | – | – | at most 36 | 16.2 | schematic, divider extracted | power |
-| Loss of reference, missing edge to flag (FB periods) | 6.118 | 6.126 | 6.117 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
-| Loss of reference, shortest I phase (ps) | 299.1 | 298.0 | 303.5 | at least 270 | 28.0 | schematic, divider extracted, logic in d_cosim | lor_pulse |
+| Loss of reference, missing edge to flag (FB periods) | 6.119 | 6.126 | 6.106 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
+| Loss of reference, shortest I phase (ps) | 299.1 | 298.0 | 303.4 | at least 270 | 28.0 | schematic, divider extracted, logic in d_cosim | lor_pulse |
 | Switch at rest, STOP to first BYP edge (ns) | 13.5 | 13.6 | 13.4 | at most 25 | 11.4 | schematic | stop_bypass |
 | Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
 | Switch at rest, Q lines held low | 0.000 | 0.003 | 0.000 | at most 0.1 | 0.097 | schematic | stop_q_rest |
@@ -85,23 +84,20 @@ corner that gave no figure.
 <!-- end of results table -->
 
 In that run the spec check passed 33 of its 36 items. Every binding row of the
-specification gave all its figures and is met. Two of the project's own rows on the VCO are
-missed and stand on the pending list: the local gain (vco_kvco_min 63.9 MHz/V at slow,
-125 °C, vco_kvco_max 364.3 MHz/V at fast, 125 °C), with six recorded attempts on the
+specification gave all its figures and is met. Three of the project's own rows on the VCO
+are missed and stand on the pending list: the local gain (vco_kvco_min 61.8 MHz/V at slow,
+125 °C, vco_kvco_max 375.3 MHz/V at fast, 125 °C), with six recorded attempts on the
 varactor network, and vco_phase_margin, the phase margin with the pump, filter and VCO gain
-of each temperature end (52.5° at slow, 125 °C, against the model bench's 56.5° there). The
-stretch row jitter_stretch is met by 0.002 ps at slow, and the stretch row quad_error has no
-figure, because its first mismatch sample stopped on 'Timestep too small' (1.0 to 5.4° in
-the other nine, six of them over 3°). All three faults were caught, the bank slip by
-lock_time on the model bench. The run ended on `SIGNOFF OPEN`, because everything that
-failed is on the pending list. It took 272.5 CPU-minutes (16166 s user, 185 s system) and
-41:36 of wall time on 8 cores. That is within the 45 minutes but over the 180 CPU-minutes of
-the CI budget, so `ci-time` stays pending. The whole run of 2357b4a, with shorter VCO,
-spur, loop, loss-of-reference and noise benches and ngspice runs kept for reuse, was stopped
-after 46 minutes on a machine that ran every bench 2.3 to 2.5 times slower, once the
-divider bench at every corner and the VCO bench at both -40 °C ends had run into their
-time-outs; every time-out has been tripled since. Only `SIGNOFF PASS` on the last line of
-`signoff run` is signed off, and this design is not signed off.
+of each temperature end (52.4° at slow, 125 °C, against the model bench's 56.5° there). The
+stretch row jitter_stretch is met by 0.001 ps at slow, and the stretch row quad_error is
+missed (1.0 to 5.4° over the ten mismatch samples, six of them over 3°). All three faults
+were caught, the bank slip by lock_time on the model bench. The run ended on
+`SIGNOFF OPEN`, because everything that failed is on the pending list. It took 468.8
+CPU-minutes (27952 s user, 175 s system) and 1:15:58 of wall time on 8 cores, on a machine
+whose VCO bench took 22.0 to 24.1 CPU-minutes an end in the run, where the bench before its
+last cut took 10.3 run alone at fast, -40 °C. That is over both the 45 minutes and the 180 CPU-minutes of the CI budget, so `ci-time`
+stays pending (datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run`
+is signed off, and this design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
 clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
