@@ -1363,7 +1363,8 @@ run of eeefe97 took 272.5 CPU-minutes and 41:36 on the faster machine, with a sp
 1919 s and faults of 510 s.
 
 Most of the rise is the machine and its load. The VCO bench of 29a7efe took 11.6
-CPU-minutes run alone at tt, 125 °C on the same machine and 22.0 to 24.1 an end in the run,
+CPU-minutes at tt, 125 °C on the same machine with only the test suite beside it for its
+first two minutes, and 22.0 to 24.1 an end in the run,
 where six ends and the other benches run side by side on 8 cores. The bench before this
 commit's last cut took 10.3 CPU-minutes alone at fast, -40 °C there, against 9.9 for an
 older and longer bench on the machine of eeefe97.
