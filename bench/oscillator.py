@@ -297,13 +297,20 @@ def two_way_times(count, lead_in, hold, ramp_time, top=0.0):
     return times
 
 
-def two_way_sources(vdd, codes, times, bottom, top):
-    """PWL of VCTRL and of the bank bits, most significant first, for a two-way sweep."""
+def two_way_sources(vdd, codes, times, bottom, top, sweep=None):
+    """PWL of VCTRL and of the bank bits, most significant first, for a two-way sweep.
+
+    sweep, if given, is an unread sweep of the first band within its lead-in, as lead_sweep.
+    """
     if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 16 for code in codes):
         raise measure.MeasureError(f"one code of 0 to 15 a band is needed, not {list(codes)}")
     if not bottom < top:
         raise measure.MeasureError(f"the ramp must rise from {bottom} to {top} V")
     points = [(0.0, bottom)]
+    if sweep is not None:
+        if not 0 < sweep[0] < sweep[1] <= sweep[2] < sweep[3] < times[0][1]:
+            raise measure.MeasureError("the first band's sweep must lie within its lead-in")
+        points += list(zip(sweep, (bottom, top, top, bottom)))
     for _, up_begin, up_end, down_begin, down_end in times:
         points += [(up_begin, bottom), (up_end, top), (down_begin, top), (down_end, bottom)]
     vctrl = "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
@@ -596,20 +603,9 @@ def gated_sources(vdd, codes, times, bottom, top, delay=BANK_DELAY, sweep=None):
 
     sweep, if given, is an unread sweep of the first band within its lead-in, as lead_sweep.
     """
-    if len(codes) != len(times) or any(int(code) != code or not 0 <= code < 16 for code in codes):
-        raise measure.MeasureError(f"one code of 0 to 15 a band is needed, not {list(codes)}")
-    if not bottom < top:
-        raise measure.MeasureError(f"the ramp must rise from {bottom} to {top} V")
+    vctrl, _ = two_way_sources(vdd, codes, times, bottom, top, sweep)
     if not 0 < delay < min(begin - change for change, begin, *_ in times) - BANK_EDGE:
         raise measure.MeasureError("the bank must step after VCTRL's corner and settle before the ramp")
-    points = [(0.0, bottom)]
-    if sweep is not None:
-        if not 0 < sweep[0] < sweep[1] <= sweep[2] < sweep[3] < times[0][1]:
-            raise measure.MeasureError("the first band's sweep must lie within its lead-in")
-        points += list(zip(sweep, (bottom, top, top, bottom)))
-    for _, up_begin, up_end, down_begin, down_end in times:
-        points += [(up_begin, bottom), (up_end, top), (down_begin, top), (down_end, bottom)]
-    vctrl = "pwl(" + " ".join(f"{time:.6e} {volts}" for time, volts in points) + ")"
     return vctrl, bank_steps(vdd, codes, times, delay)
 
 

@@ -394,11 +394,9 @@ def pushing_body(name, supply, code, tail, vctrl, temp, lead_in, read=PUSH_READ)
     """The VCO at one supply, the codes' levels at that supply, held at vctrl and read after lead_in.
 
     The tank starts from its operating point with the differential kick. An
-    .ic of VDD/2 +- 0.2 V held the tank's common mode 0.18 and 0.26 V low at
-    1.71 and 1.89 V, so the tail rose by 261 and 347 mV as the swing grew.
-    Through the mirror's gate-drain capacitance that left the tail mirror's
-    gate filter 2.6 and 3.0 mV high, to relax over about 230 ns (slow,
-    125 C). From the kick it starts about 1.5 mV high at both supplies.
+    .ic of the tank holds its common mode low, and the tail then pushes the
+    tail mirror's gate filter off by a different step at each supply, which
+    relaxes over about 230 ns.
     """
     bank = oscillator.levels(supply, code, 4)
     amp = oscillator.levels(supply, tail, 3)
