@@ -105,6 +105,18 @@ PUMP_CURRENT     = 270e-6
 FIRST_LAG        = 15e-12
 LAG_SLOPE        = -55e-12
 
+# pair gain and offset
+# The PFD and pump are read at the middle lock point, without mismatch, from
+# one lock deck at each of the lags -PAIR_FAR, -PAIR_NEAR, 0, PAIR_NEAR and
+# PAIR_FAR. The offset is positive where the pair pumps up at zero lag.
+# The filter runs free in these decks, so at -100 and +100 ps VCTRL ends 23
+# and 18 mV below and above the lock point (tt, schematic). From the change of
+# the lag at lock with VCTRL (LAG_SLOPE) that reads the gain at +-100 ps about
+# 1 % high, an estimate.
+PAIR_REFERENCE   = 100e6
+PAIR_NEAR        = 10e-12
+PAIR_FAR         = 100e-12
+
 
 # divide-by-2 from the VCO to the I output
 I_OUTPUT_DB      = 20 * math.log10(2)
@@ -525,6 +537,20 @@ def reading(waves, reference, vdd, count=READ_PERIODS):
     return found
 
 
+def lock_run(deck, name, reference, lag, vctrl, cvar):
+    """Waves of one lock deck of LOCK_PERIODS at the lag."""
+    # A mismatch sample once stopped on 'Timestep too small' at an REF edge,
+    # so that error alone is retried at a step 10 % shorter, then longer.
+    for step in (STEP, *RETRY_STEPS):
+        try:
+            deck.run(name, lock_body(name, deck.vdd, reference, lag, vctrl, cvar, LOCK_PERIODS, step))
+            break
+        except BenchError as error:
+            if "Timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
+                raise
+    return measure.read_wrdata(deck.folder / f"{name}.txt", NAMES)
+
+
 def lock_point(deck, label, reference, vctrl, cvar, first=0.0):
     """The lag at which the loop holds vctrl, with the reading of the run at that lag.
 
@@ -539,21 +565,65 @@ def lock_point(deck, label, reference, vctrl, cvar, first=0.0):
     runs = []
 
     def charge(lag):
-        name = f"lock_{label}_{len(runs)}"
-        # A mismatch sample once stopped on 'Timestep too small' at an REF edge,
-        # so that error alone is retried at a step 10 % shorter, then longer.
-        for step in (STEP, *RETRY_STEPS):
-            try:
-                deck.run(name, lock_body(name, deck.vdd, reference, lag, vctrl, cvar, LOCK_PERIODS, step))
-                break
-            except BenchError as error:
-                if "Timestep too small" not in str(error) or step == RETRY_STEPS[-1]:
-                    raise
-        runs.append(measure.read_wrdata(deck.folder / f"{name}.txt", NAMES))
+        runs.append(lock_run(deck, f"lock_{label}_{len(runs)}", reference, lag, vctrl, cvar))
         return charge_per_period(*runs[-1]["current"], 1 / reference, READ_PERIODS)
 
     lag, remainder, count = zero_charge_lag(charge, first)
     return lag, remainder, count, reading(runs[-1], reference, deck.vdd)
+
+
+# ------------------------------------------------------------------------------
+# Gain and offset of the PFD and pump pair
+# ------------------------------------------------------------------------------
+
+def pair_lags(near=PAIR_NEAR, far=PAIR_FAR):
+    return (-far, -near, 0.0, near, far)
+
+
+def pair_charges(deck, label, reference, vctrl, cvar, lags=None):
+    """Net charge a period (C) at each lag, one lock deck a lag, read as the lag search reads it.
+
+    Each deck starts VCTRL and the filter at vctrl and runs the filter free,
+    as the search's decks do. A record that stops short of the deck's end
+    would put the reading periods elsewhere, so it fails.
+    """
+    lags = pair_lags() if lags is None else lags
+    stop = START + LOCK_PERIODS / reference
+    charges = {}
+    for index, lag in enumerate(lags):
+        name = f"pair_{label}_{index}"
+        t, current = lock_run(deck, name, reference, lag, vctrl, cvar)["current"]
+        if not abs(t[-1] - stop) <= STEP:
+            raise measure.MeasureError(f"{name}: the record ends at {t[-1] * 1e9:.3f} ns, not at {stop * 1e9:.3f} ns")
+        charges[lag] = charge_per_period(t, current, 1 / reference, READ_PERIODS)
+    return charges
+
+
+def pair_figures(charges, near=PAIR_NEAR, far=PAIR_FAR):
+    """Gains (A) near lock and at +-far, their ratio and the offset (s) at zero lag, from {lag: charge a period}.
+
+    A gain is the charge's slope between the lags -x and +x. The offset is
+    the charge at zero lag over the gain near lock, positive where the pair
+    pumps up at zero lag.
+    """
+    missing = [lag for lag in pair_lags(near, far) if lag not in charges]
+    if missing:
+        raise BenchError(f"no lock run at the lags {', '.join(f'{lag * 1e12:g}' for lag in missing)} ps")
+    values = [charges[lag] for lag in pair_lags(near, far)]
+    if not all(np.isfinite(value) for value in values):
+        raise measure.MeasureError(f"charges that are not finite: {values}")
+    near_gain = (charges[near] - charges[-near]) / (2 * near)
+    far_gain = (charges[far] - charges[-far]) / (2 * far)
+    if not (near_gain > 0 and far_gain > 0):
+        raise measure.MeasureError(f"the net charge does not rise with the lag ({near_gain * 1e6:.1f} uA near lock, "
+                                   f"{far_gain * 1e6:.1f} uA at +-{far * 1e12:g} ps)")
+    return {"near_gain": near_gain, "far_gain": far_gain, "gain_ratio": near_gain / far_gain,
+            "zero_charge": charges[0.0], "offset": charges[0.0] / near_gain}
+
+
+def mismatch_sample(environment):
+    """Whether the run is a mismatch sample, which signoff marks by a seed."""
+    return bool(environment.get("SIGNOFF_SEED"))
 
 
 # ------------------------------------------------------------------------------
@@ -596,6 +666,20 @@ def main():
         lag, held = point["lag"], point["held"]
     seconds["lock"] = (time.monotonic() - started - seconds["vco"][0], cpu_seconds() - cpu - seconds["vco"][1])
 
+    # PFD and pump gain and offset at the middle lock point
+    # No row reads them in a mismatch sample, so a sample leaves out their
+    # five decks and says so.
+    pair = None
+    if mismatch_sample(os.environ):
+        print("mismatch sample: no gain and offset of the PFD and pump pair")
+    else:
+        if PAIR_REFERENCE not in lock:
+            raise BenchError(f"no lock point at {PAIR_REFERENCE / 1e6:g} MHz for the pair's gain and offset")
+        point = lock[PAIR_REFERENCE]
+        pair = pair_figures(pair_charges(deck, label_of(PAIR_REFERENCE), PAIR_REFERENCE, point["held"], point["cvar"]))
+    seconds["pair"] = (time.monotonic() - started - sum(wall for wall, _ in seconds.values()),
+                       cpu_seconds() - cpu - sum(used for _, used in seconds.values()))
+
     dbc = {}
     for reference, point in lock.items():
         read = point["reading"]
@@ -617,6 +701,12 @@ def main():
     print(f"lag_ps = {lock[key]['lag'] * 1e12:.6g}")
     print(f"ref_vco_dbc = {dbc[key] + I_OUTPUT_DB:.6g}")
     print(f"ref_dbc = {dbc[key]:.6g}")
+    if pair is not None:
+        print(f"pair_gain_near_ua = {pair['near_gain'] * 1e6:.6g}")
+        print(f"pair_gain_far_ua = {pair['far_gain'] * 1e6:.6g}")
+        print(f"pair_gain_ratio = {pair['gain_ratio']:.6g}")
+        print(f"pair_charge_zero_fc = {pair['zero_charge'] * 1e15:.6g}")
+        print(f"pair_offset_ps = {pair['offset'] * 1e12:.6g}")
     for name, (wall, used) in seconds.items():
         print(f"run_{name}_s = {wall:.1f}")
         print(f"cpu_{name}_s = {used:.1f}")

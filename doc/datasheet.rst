@@ -772,6 +772,15 @@ mismatch sample and names no corner, so the sign-off run simulates its 10 fixed-
 at tt, and the row ref_spur_corners runs the bench without mismatch at every corner. Every
 run reads all three lock points.
 
+A run without mismatch then reads the PFD and pump pair at the 100 MHz lock point, from one
+lock deck at each of the lags -100, -10, 0, 10 and 100 ps with the filter in place. The gain
+near lock is the slope of the net charge a period from -10 to 10 ps, and the row
+pfd_gain_ratio holds it within 10 % of the slope from -100 to 100 ps. The offset is the net
+charge at zero lag over the gain near lock, positive where the pair pumps up, and the row
+pfd_offset holds it within ±5 ps. Run alone with ``python3 bench/spur.py`` (schematic), the
+ratio is 1.126 at tt and 1.052 at slow and the offset -18.0 and -14.2 ps, so both rows are on the
+pending list. A mismatch sample leaves these five decks out, since no row reads them there.
+
 The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
 VPIN give every band's frequency, since 1/f² is linear in the code, and so the band nearest

@@ -271,8 +271,9 @@ is still open, and the row or run that covers it.
      - medium
      - Open: equal loads and delays on the four switch lines, then a shorter reset
        overlap.
-     - Open on ``signoff/pending`` (``pfd-gain``, ``pump-noise``). The spur bench's
-       ref_spur row covers the spur meanwhile.
+     - Open on ``signoff/pending`` (``pfd_gain_ratio``, ``pfd_offset``, ``pump-noise``).
+       The spur bench's own rows pfd_gain_ratio and pfd_offset judge the pair's gain near
+       lock and its offset at zero lag, and ref_spur the spur.
    * - F4
      - The pump's UP/DN match failed at two crossings of the ranges: 6.46 % at
        slow_rc_low, 1.35 V, because the PMOS cascode bias sat 0.72 V under VDD, and 5.38 %

@@ -17,6 +17,14 @@ swapped from behavioural models to transistors.
   in it. The figure is now the charge integrated over one rising half-period (7.0 fF).
 - A reset delay of clkdlybuf4s15_1 and buf_1 gave 434 ps of UP and DN overlap at lock,
   above the 400 ps aimed at. An inverter pair in its place gives 328 ps at tt.
+- The gain and offset of the PFD and pump pair at the 100 MHz lock point (python3
+  bench/spur.py at tt and slow, schematic, no mismatch) miss their rows. The gain near lock
+  is 1.126 times that at ±100 ps at tt and 1.052 at slow, against 0.9 to 1.1, because the
+  reset comes 18 to 27 ps earlier when the edges are 100 ps apart. The offset at zero lag
+  is -18.0 ps at tt and -14.2 ps at slow, against ±5 ps, because UP is 48.5 and 60.7 ps
+  narrower than DN there. UP and UPB drive the pump's PMOS switches and DN and DNB far
+  smaller NMOS, so UPB falls in 135 and 203 ps. Not mended: equal loads and delays on the
+  four switch lines and one driver design for both sides.
 
 1.2 LC VCO and bank
 -------------------

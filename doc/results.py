@@ -32,6 +32,8 @@ LABELS = {
     "quad_error":          "Quadrature error, worst mismatch sample (deg)",
     "ref_spur":            "Reference spur at I, worst mismatch sample (dBc)",
     "ref_spur_corners":    "Reference spur at I, no mismatch (dBc)",
+    "pfd_gain_ratio":      "PFD and pump, gain near lock over gain at ±100 ps",
+    "pfd_offset":          "PFD and pump, offset at zero lag (ps)",
     "jitter":              "Jitter of I, 10 kHz to 50 MHz (ps rms)",
     "jitter_stretch":      "Jitter of I, stretch limit (ps rms)",
     "phase_margin":        "Phase margin, worst lock point (deg)",
@@ -65,6 +67,7 @@ SOURCES = {
     'div_'          : 'divider extracted',
     'quad'          : 'divider extracted',
     'ref_spur'      : 'schematic, divider extracted',
+    'pfd_'          : 'schematic, divider extracted',
     'jitter'        : 'estimate: schematic .noise and ISF, model',
     'phase_margin'  : 'model',
     'lock_time'     : 'model',
@@ -134,19 +137,25 @@ def read_values(path):
 # ------------------------------------------------------------------------------
 
 def worst(values, row):
-    """The value nearest its limit, or past it: the least for a minimum, the greatest for a maximum."""
-    if "min" in row:
-        return min(values)
-    if "max" in row:
-        return max(values)
-    raise ResultsError(f"{row['name']}: no limit")
+    """The value nearest a limit, or furthest past it: the least for a minimum, the greatest for a maximum."""
+    return min(values, key=lambda value: margin(value, row))
 
 
 def margin(value, row):
-    return value - row["min"] if "min" in row else row["max"] - value
+    """Distance from the nearer limit, negative past it."""
+    margins = []
+    if "min" in row:
+        margins.append(value - row["min"])
+    if "max" in row:
+        margins.append(row["max"] - value)
+    if not margins:
+        raise ResultsError(f"{row['name']}: no limit")
+    return min(margins)
 
 
 def limit_text(row):
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}"
     return f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
 
 

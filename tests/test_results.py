@@ -12,7 +12,8 @@ import results  # noqa: E402
 
 ROWS = {"bank_hold": {"name": "bank_hold", "min": 0},
         "lock_time": {"name": "lock_time", "max": 20},
-        "jitter_stretch": {"name": "jitter_stretch", "max": 1.2, "stretch": True}}
+        "jitter_stretch": {"name": "jitter_stretch", "max": 1.2, "stretch": True},
+        "pfd_offset": {"name": "pfd_offset", "min": -5, "max": 5}}
 
 
 def values_file(tmp_path, records, header="row,where,value,unit,netlist"):
@@ -40,6 +41,23 @@ def test_maximum_row_takes_greatest_either_order(tmp_path, order):
     assert slack == "3.800"
     assert name == "lock_time (pending)"
     assert source == "model"
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("pair, cell, slack", [(("-7.25", "3.5"), "-7.250", "-2.250"), (("6.5", "-2.5"), "6.500", "-1.500"),
+                                               (("-4.5", "2.25"), "-4.500", "0.500")])
+def test_two_sided_row_takes_the_value_nearest_a_limit_either_order(tmp_path, order, pair, cell, slack):
+    records = [f"pfd_offset,tt,{value},ps,schematic" for value in pair][::order]
+    lines = results.table_rows(results.read_values(values_file(tmp_path, records)), ROWS, set())
+    label, cells, limit, found, source, name = lines[0]
+    assert cells == [cell, "–", "–"]
+    assert found == slack
+    assert limit == "-5 to 5"
+
+
+def test_row_without_a_limit_fails():
+    with pytest.raises(results.ResultsError):
+        results.worst([1.0], {"name": "x"})
 
 
 def test_stretch_row_is_tagged(tmp_path):

@@ -258,6 +258,145 @@ def test_garbled_or_missing_record_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Gain and offset of the PFD and pump pair
+# ------------------------------------------------------------------------------
+
+def trapezoid(begin, width, amps, edge=10 * PS):
+    """Corners of a pulse of width at half height from begin, which carries amps * width."""
+    return [(begin - edge / 2, 0.0), (begin + edge / 2, amps), (begin + width - edge / 2, amps),
+            (begin + width + edge / 2, 0.0)]
+
+
+def pair_record(lag, down_extra, amps=200e-6, overlap=300 * PS, up_first=True):
+    """Pump current of a pair whose UP is wider than DN by the lag less down_extra, and by 0.8 of the lag beyond 20 ps.
+
+    UP starts on REF and DN on FB. The time points hold every corner, so the
+    trapezoidal charge is exact: amps a ps of lag near lock and 0.8 of that at
+    +-100 ps, and -down_extra * amps at zero lag.
+    """
+    stop = spur.START + spur.LOCK_PERIODS * PERIOD
+    spread = abs(lag) if abs(lag) <= 20 * PS else 0.8 * abs(lag)
+    up_width = overlap + (spread if lag > 0 else 0.0)
+    down_width = overlap + down_extra + (spread if lag < 0 else 0.0)
+    up_sign, down_sign = (1, -1) if up_first else (-1, 1)
+    up, down = [], []
+    for k in range(3):
+        edge = spur.START + k * PERIOD
+        up += trapezoid(edge, up_width, up_sign * amps)
+        down += trapezoid(edge + lag, down_width, down_sign * amps)
+    t = np.unique(np.concatenate((uneven_times(stop), [time for time, _ in up + down])))
+    current = sum(np.interp(t, *np.transpose(corners), left=0.0, right=0.0) for corners in (up, down))
+    return t, current
+
+
+class PairDeck:
+    """A deck whose run writes the pair's current at the deck's lag, with chosen runs left out or spoilt."""
+
+    def __init__(self, folder, down_extra, absent=(), spoil=None, **pair):
+        self.folder, self.vdd, self.down_extra, self.pair = folder, 1.8, down_extra, pair
+        self.absent, self.spoil, self.lags = absent, spoil, []
+
+    def run(self, name, body):
+        lag = round((pulse_delay(body, "Vfb") - pulse_delay(body, "Vref")) / PS) * PS
+        assert ".ic v(vctrl)=0.9 " in body and "Cvar    vctrl 0 1.000000e-12" in body
+        self.lags.append(lag)
+        if lag in self.absent:
+            return ""
+        t, current = pair_record(lag, self.down_extra, **self.pair)
+        table = table_of(t, current, np.full_like(t, 0.9))
+        (self.folder / f"{name}.txt").write_text(self.spoil(lag, table) if self.spoil else table)
+        return ""
+
+
+def pair_of(deck):
+    return spur.pair_figures(spur.pair_charges(deck, "p", 1 / PERIOD, 0.9, 1e-12))
+
+
+def test_pair_of_known_pulses(tmp_path):
+    deck = PairDeck(tmp_path, down_extra=6 * PS)
+    found = pair_of(deck)
+    assert deck.lags == pytest.approx([-100 * PS, -10 * PS, 0.0, 10 * PS, 100 * PS], abs=1e-15)
+    assert found["near_gain"] == pytest.approx(200e-6, rel=1e-3)
+    assert found["far_gain"] == pytest.approx(160e-6, rel=1e-3)
+    assert found["gain_ratio"] == pytest.approx(1.25, abs=2e-3)
+    assert found["zero_charge"] == pytest.approx(-1.2e-15, abs=0.005e-15)
+    assert found["offset"] == pytest.approx(-6 * PS, abs=0.02 * PS)
+
+
+def test_pair_that_pumps_up_at_zero_lag_has_a_positive_offset(tmp_path):
+    found = pair_of(PairDeck(tmp_path, down_extra=-4 * PS, amps=100e-6))
+    assert found["near_gain"] == pytest.approx(100e-6, rel=1e-3)
+    assert found["gain_ratio"] == pytest.approx(1.25, abs=2e-3)
+    assert found["offset"] == pytest.approx(4 * PS, abs=0.02 * PS)
+
+
+def test_pair_with_up_and_dn_swapped_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pair_of(PairDeck(tmp_path, down_extra=6 * PS, up_first=False))
+
+
+def test_pair_figures_of_bad_charges_fail():
+    charges = {-100 * PS: -17.2e-15, -10 * PS: -3.2e-15, 0.0: -1.2e-15, 10 * PS: 0.8e-15, 100 * PS: 14.8e-15}
+    found = spur.pair_figures(charges)
+    assert (found["gain_ratio"], found["offset"]) == pytest.approx((1.25, -6 * PS))
+    for lag in charges:
+        with pytest.raises(BenchError):
+            spur.pair_figures({key: value for key, value in charges.items() if key != lag})
+    with pytest.raises(MeasureError):
+        spur.pair_figures(charges | {0.0: float("nan")})
+    with pytest.raises(MeasureError):
+        spur.pair_figures(dict.fromkeys(charges, 1e-15))
+
+
+def test_pair_with_a_run_absent_or_spoilt_fails(tmp_path):
+    spoilers = [lambda lag, table: "",
+                lambda lag, table: table.replace("e-", "x-", 5),
+                lambda lag, table: "\n".join(line if k != 3000 else re.sub(r" \S+", " nan", line, count=1)
+                                             for k, line in enumerate(table.splitlines())),
+                lambda lag, table: "\n".join(line for line in table.splitlines() if float(line.split()[0]) < 25 * NS)]
+    with pytest.raises(MeasureError):
+        pair_of(PairDeck(tmp_path, down_extra=6 * PS, absent=(-10 * PS,)))
+    for index, spoil in enumerate(spoilers):
+        folder = tmp_path / f"spoilt{index}"
+        folder.mkdir()
+        with pytest.raises(MeasureError):
+            pair_of(PairDeck(folder, down_extra=6 * PS, spoil=lambda lag, table: spoil(lag, table) if lag == 0 else table))
+
+
+def test_mismatch_sample_is_a_run_with_a_seed():
+    assert spur.mismatch_sample({"SIGNOFF_SEED": "3"})
+    assert not spur.mismatch_sample({"SIGNOFF_SEED": ""})
+    assert not spur.mismatch_sample({})
+
+
+@pytest.mark.parametrize("seed", ["", "3"])
+def test_bench_reads_the_pair_in_a_nominal_run_alone(tmp_path, monkeypatch, capsys, seed):
+    points = {reference: {"band": 7, "vctrl": 0.88 + reference / 1e10, "held": 0.88 + reference / 1e10, "kvco": 275e6,
+                          "cvar": 1.1e-12 + reference / 1e20} for reference in spur.REFERENCES}
+    calls = []
+
+    def pair_charges(deck, label, reference, vctrl, cvar):
+        calls.append((reference, vctrl, cvar))
+        return {-100 * PS: -17.2e-15, -10 * PS: -3.2e-15, 0.0: -1.2e-15, 10 * PS: 0.8e-15, 100 * PS: 14.8e-15}
+
+    monkeypatch.setattr(spur, "Deck", lambda folder, behavioural, corner: SimpleNamespace(folder=folder, vdd=1.8))
+    monkeypatch.setattr(spur, "vco_at_lock", lambda deck: {"tail": 4, "ends": [3.5e9, 2.9e9], "points": points})
+    monkeypatch.setattr(spur, "lock_point", lambda deck, label, reference, vctrl, cvar, first: (
+        17 * PS, 0.0, 1, {"ripple": 800e-6, "up": 295 * PS, "dn": 323 * PS, "upb_fall": 135 * PS}))
+    monkeypatch.setattr(spur, "pair_charges", pair_charges)
+    monkeypatch.setattr("sys.argv", ["spur.py", "--out", str(tmp_path)])
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    assert spur.main() == 0
+    printed = capsys.readouterr().out
+    if seed:
+        assert calls == [] and "mismatch sample" in printed
+        assert "pair_gain" not in printed and "pair_offset" not in printed
+    else:
+        assert calls == [(100e6, points[100e6]["held"], points[100e6]["cvar"])]
+        assert "pair_gain_ratio = 1.25\n" in printed and "pair_offset_ps = -6\n" in printed
+
+
+# ------------------------------------------------------------------------------
 # VCO run: sources, bank, levels
 # ------------------------------------------------------------------------------
 
