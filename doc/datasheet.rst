@@ -778,8 +778,9 @@ near lock is the slope of the net charge a period from -10 to 10 ps, and the row
 pfd_gain_ratio holds it within 10 % of the slope from -100 to 100 ps. The offset is the net
 charge at zero lag over the gain near lock, positive where the pair pumps up, and the row
 pfd_offset holds it within ±5 ps. Run alone with ``python3 bench/spur.py`` (schematic), the
-ratio is 1.126 at tt and 1.052 at slow and the offset -18.0 and -14.2 ps, so both rows are on the
-pending list. A mismatch sample leaves these five decks out, since no row reads them there.
+ratio is 1.126, 1.052 and 1.180 at tt, slow and fast and the offset -18.0, -14.2 and
+-18.1 ps, so both rows are on the pending list. A mismatch sample leaves these five decks
+out, since no row reads them there.
 
 The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at

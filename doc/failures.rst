@@ -18,13 +18,16 @@ swapped from behavioural models to transistors.
 - A reset delay of clkdlybuf4s15_1 and buf_1 gave 434 ps of UP and DN overlap at lock,
   above the 400 ps aimed at. An inverter pair in its place gives 328 ps at tt.
 - The gain and offset of the PFD and pump pair at the 100 MHz lock point (python3
-  bench/spur.py at tt and slow, schematic, no mismatch) miss their rows. The gain near lock
-  is 1.126 times that at ±100 ps at tt and 1.052 at slow, against 0.9 to 1.1, because the
-  reset comes 18 to 27 ps earlier when the edges are 100 ps apart. The offset at zero lag
-  is -18.0 ps at tt and -14.2 ps at slow, against ±5 ps, because UP is 48.5 and 60.7 ps
-  narrower than DN there. UP and UPB drive the pump's PMOS switches and DN and DNB far
-  smaller NMOS, so UPB falls in 135 and 203 ps. Not mended: equal loads and delays on the
-  four switch lines and one driver design for both sides.
+  bench/spur.py at tt, slow and fast, schematic, no mismatch) miss the offset row at every
+  corner and the gain row at tt and fast. The gain near lock is 1.126, 1.052 and 1.180
+  times that at ±100 ps, against 0.9 to 1.1. At tt the width of UP less DN grows 1.137 ps a
+  ps of lag near lock against 1.084 from -100 to 100 ps, because the reset comes about
+  18 ps earlier when the edges are 100 ps apart. Each ps of that width also carries 219.4 µA
+  near lock against 204.4 µA far from it, where one switch stays on alone for longer. The
+  offset at zero lag is -18.0, -14.2 and -18.1 ps, against ±5 ps, because UP is 48.5, 60.7
+  and 55.4 ps narrower than DN there. UP and UPB drive the pump's PMOS switches and DN and
+  DNB far smaller NMOS, so UPB falls in 135, 203 and 108 ps. Not mended: equal loads and
+  delays on the four switch lines and one driver design for both sides.
 
 1.2 LC VCO and bank
 -------------------
