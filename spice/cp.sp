@@ -22,36 +22,47 @@ Cw_enib  ENIB VSS 3f
 * NMOS reference and sink, 50 uA in, 200 uA out
 * ------------------------------------------------------------------------------
 * The input diode is a wide-swing cascode, so its lower device sits at the same drain
-* voltage as the sink's.
-Xnr_c    IB   VCN  NRX  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-Xnr      NRX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1   nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-Xns      NSX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=64 l=1   nf=8 ad=18.6 as=18.6 pd=129  ps=129   $ x4
-Xns_c    ND   VCN  NSX  VSS sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=8 ad=18.6 as=18.6 pd=129  ps=129
+* voltage as the sink's. The sink is wide for a low overdrive, because at the bottom of
+* the window the switches leave it about 0.3 V.
+Xnr_c    IB   VCN  NRX  VSS sky130_fd_pr__nfet_01v8 w=32  l=0.5 nf=4  ad=9.28 as=9.28 pd=65   ps=65
+Xnr      NRX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=32  l=1   nf=4  ad=9.28 as=9.28 pd=65   ps=65
+Xns      NSX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=128 l=1   nf=16 ad=37.1 as=37.1 pd=257  ps=257   $ x4
+Xns_c    ND   VCN  NSX  VSS sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=16 ad=37.1 as=37.1 pd=257  ps=257
 Cw_nd    ND   VSS 5f
 
 * feed for the PMOS reference, 50 uA
-Xnm      NMX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=16 l=1   nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-Xnm_c    PG   VCN  NMX  VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+Xnm      NMX  IB   VSS  VSS sky130_fd_pr__nfet_01v8 w=32  l=1   nf=4  ad=9.28 as=9.28 pd=65   ps=65
+Xnm_c    PG   VCN  NMX  VSS sky130_fd_pr__nfet_01v8 w=32  l=0.5 nf=4  ad=9.28 as=9.28 pd=65   ps=65
 
 * ------------------------------------------------------------------------------
 * PMOS reference and source, 50 uA in, 200 uA out
 * ------------------------------------------------------------------------------
-Xpr      PRX  PG   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=1   nf=8  ad=18.6 as=18.6 pd=129  ps=129
-Xpr_c    PG   VCP  PRX  VDD sky130_fd_pr__pfet_01v8_lvt w=64  l=0.5 nf=8  ad=18.6 as=18.6 pd=129  ps=129
-Xps      PSX  PG   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=1   nf=32 ad=74.2 as=74.2 pd=513  ps=513   $ x4, low Vov for headroom at 1.35 V
-Xps_c    PU   VCP  PSX  VDD sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=32 ad=74.2 as=74.2 pd=513  ps=513
+* The reference and source are pfet_01v8, whose larger Vsg leaves the reference's cascode
+* saturated at ff, 125 C. With lvt devices there it sat in triode, so the reference's
+* lower device ran at a smaller drain voltage than the source's and Iup came out high.
+* The source is wide for a low overdrive, because at the top of the window the switches
+* leave it and its cascode about 0.3 V.
+Xpr      PRX  PG   VDD  VDD sky130_fd_pr__pfet_01v8     w=128 l=1   nf=16 ad=37.1 as=37.1 pd=257  ps=257
+Xpr_c    PG   VCP  PRX  VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=37.1 as=37.1 pd=257  ps=257
+Xps      PSX  PG   VDD  VDD sky130_fd_pr__pfet_01v8     w=512 l=1   nf=64 ad=148  as=148  pd=1025 ps=1025  $ x4
+Xps_c    PU   VCP  PSX  VDD sky130_fd_pr__pfet_01v8_lvt w=512 l=0.5 nf=64 ad=148  as=148  pd=1025 ps=1025
 Cw_pu    PU   VSS 5f
 Cw_pg    PG   VSS 5f
 
 * ------------------------------------------------------------------------------
 * cascode gate biases, 12.5 uA each
 * ------------------------------------------------------------------------------
-Xbn_p    VCN  PG   VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-Xbn_d    VCN  VCN  VSS  VSS sky130_fd_pr__nfet_01v8     w=1 l=1 ad=0.29 as=0.29 pd=3.16 ps=3.16
+* Each gate is a replica of its cascode at the cascode's current density, standing on a
+* res_high_po of the pump reference's type. The lower devices then sit at a fixed share
+* of VDD above their Vdsat at every corner, while the cascode's Vgs is tracked exactly.
+Xbn_p    VCN  PG   VDD  VDD sky130_fd_pr__pfet_01v8     w=32 l=1   nf=4 ad=9.28 as=9.28 pd=65   ps=65
+Xbn_d    VCN  VCN  VNR  VSS sky130_fd_pr__nfet_01v8     w=8  l=0.5      ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbn_r    VNR  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=51   $ one 12 kohm unit
 * The VCN and PG loops can both rest at zero current, so a weak leaker keeps VCN alive.
 Xbn_su   VCN  VSS  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=10 ad=0.12 as=0.12 pd=2 ps=2
-Xbp_n    VCP  IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=4 l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xbp_d    VCP  VCP  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=11.2 ps=11.2
+Xbp_n    VCP  IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1        ad=2.32 as=2.32 pd=17.2 ps=17.2
+Xbp_d    VCP  VCP  VPR  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=65   ps=65
+Xbp_r    VDD  VPR  VSS sky130_fd_pr__res_high_po w=1.41 l=102  $ 24 kohm
 Cw_vcn   VCN  VSS 3f
 Cw_vcp   VCP  VSS 3f
 
@@ -75,22 +86,37 @@ Cw_pus   PUS  VSS 2f
 * unity-gain buffer on the dummy node
 * ------------------------------------------------------------------------------
 * NMOS- and PMOS-input stages drive DUM in parallel, so the buffer follows VCTRL over the
-* whole window, and each tail alone gives 50 uA of slew.
+* whole window, and each tail alone gives 50 uA of slew. While PIN is high a second tail
+* in each stage adds about 150 uA, so the buffer drives the filter's resistor to VPIN with a
+* low output resistance, and the extra current costs nothing in lock.
 Xub_d    IB_UGB IB_UGB VSS VSS sky130_fd_pr__nfet_01v8     w=4  l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ 20 uA in
 Xub_tn   UTN  IB_UGB VSS VSS sky130_fd_pr__nfet_01v8     w=10 l=1 ad=2.9  as=2.9  pd=21.2 ps=21.2  $ 50 uA
 Xub_bn   UPB1 IB_UGB VSS VSS sky130_fd_pr__nfet_01v8     w=2  l=1 ad=0.58 as=0.58 pd=5.16 ps=5.16  $ 10 uA
 Xub_bp   UPB1 UPB1   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4  l=1 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xub_tp   UTP  UPB1   VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=5 ad=5.8  as=5.8  pd=41.2 ps=41.2  $ 50 uA
 
+* pre-charge tails
+* The boost tails are switched at their gates, so no switch sits in series with a tail.
+Xub_gn   GTN  PIN  IB_UGB VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xub_on   GTN  PINB VSS    VSS sky130_fd_pr__nfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xub_gp   GTP  PINB UPB1   VDD sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xub_op   GTP  PIN  VDD    VDD sky130_fd_pr__pfet_01v8     w=1  l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
+Xub_xn   UTN  GTN  VSS    VSS sky130_fd_pr__nfet_01v8     w=32 l=1 nf=8  ad=9.28 as=9.28 pd=65  ps=65   $ 160 uA
+Xub_xp   UTP  GTP  VDD    VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=15 ad=17.4 as=17.4 pd=121 ps=121  $ 150 uA
+Cw_gtn   GTN  VSS 2f
+Cw_gtp   GTP  VSS 2f
+
 * NMOS-input stage
-Xun_1    UNA  BIN  UTN  VSS sky130_fd_pr__nfet_01v8     w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
-Xun_2    DUM  DUM  UTN  VSS sky130_fd_pr__nfet_01v8     w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+* The pair is nfet_01v8_lvt, so its tail keeps its headroom at mid-window at ss, -40 C with
+* the pre-charge current.
+Xun_1    UNA  BIN  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65   ps=65
+Xun_2    DUM  DUM  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65   ps=65
 Xun_l1   UNA  UNA  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 Xun_l2   DUM  UNA  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * PMOS-input stage
-Xup_1    UPA  BIN  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.2 ps=65.2
-Xup_2    DUM  DUM  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.2 ps=65.2
+Xup_1    UPA  BIN  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=129  ps=129
+Xup_2    DUM  DUM  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=129  ps=129
 Xup_l1   UPA  UPA  VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xup_l2   DUM  UPA  VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
@@ -103,11 +129,14 @@ Cw_utp   UTP  VSS 2f
 * ------------------------------------------------------------------------------
 * pre-charge switches
 * ------------------------------------------------------------------------------
+* The NMOS half of the DUM switch is a wide nfet_01v8_lvt, because at mid-window at ss,
+* -40 C a standard pair is nearly off and its drop held VCTRL under VPIN. It stays off
+* in lock with only the buffer's offset across it, so its leakage is small.
 Xs1_n    VCTRL PINB BIN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Xs1_p    VCTRL PIN  BIN  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
 Xs2_n    VPIN  PIN  BIN  VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
 Xs2_p    VPIN  PINB BIN  VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Xs3_n    DUM   PIN  VCTRL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xs3_n    DUM   PIN  VCTRL VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=33.2 ps=33.2
 Xs3_p    DUM   PINB VCTRL VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
 .ends cp
