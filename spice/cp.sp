@@ -108,15 +108,16 @@ Cw_gtp   GTP  VSS 2f
 
 * NMOS-input stage
 * The pair is nfet_01v8_lvt, so its tail keeps its headroom at mid-window at ss, -40 C with
-* the pre-charge current.
-Xun_1    UNA  BIN  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65   ps=65
-Xun_2    DUM  DUM  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65   ps=65
+* the pre-charge current. Both pairs keep their size, because their gates load VCTRL in lock
+* and are part of the filter's C2.
+Xun_1    UNA  BIN  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
+Xun_2    DUM  DUM  UTN  VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 Xun_l1   UNA  UNA  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 Xun_l2   DUM  UNA  VDD  VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=4.64 as=4.64 pd=33.2 ps=33.2
 
 * PMOS-input stage
-Xup_1    UPA  BIN  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=129  ps=129
-Xup_2    DUM  DUM  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=18.6 as=18.6 pd=129  ps=129
+Xup_1    UPA  BIN  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.2 ps=65.2
+Xup_2    DUM  DUM  UTP  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=9.28 as=9.28 pd=65.2 ps=65.2
 Xup_l1   UPA  UPA  VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xup_l2   DUM  UPA  VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1 ad=2.32 as=2.32 pd=17.2 ps=17.2
 
