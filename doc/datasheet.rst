@@ -1061,7 +1061,7 @@ closed loop's figure within the loads that differ between the benches and the lo
    * - cp
      - cp.sp
      - 0.68
-     - Icp 200 µA, UP/DN match within 1.8 % over VCTRL 0.45 to 1.35 V
+     - Icp 200 µA, UP/DN match within 0.4 % over VCTRL 0.45 to 1.35 V
    * - bias
      - bias.sp
      - 0.62
@@ -1166,7 +1166,8 @@ passives against transistors (ss at 1.71 V and 125 °C with low resistors and ca
 at 1.89 V and -40 °C with high). ``make crossings`` runs them and writes the crossings
 document, which holds every figure. The following table gives the main figures from its run
 on commit eeefe97 (2026-12-24, with documents changed beside it and the circuits of the
-sign-off run named in the README).
+sign-off run named in the README). The pump's rows are from a run of the pump alone and the
+ten-cycle deck on commit a83a3e1, which changed only the pump.
 
 .. list-table::
    :header-rows: 1
@@ -1220,22 +1221,22 @@ sign-off run named in the README).
      - 189
      - at least 0
    * - cp, worst UP/DN mismatch (%)
-     - 4.23
-     - 5.38 (fail)
-     - 6.46 (fail)
+     - 0.76
      - 2.24
+     - 1.37
+     - 0.27
      - at most 5
    * - cp, VCTRL less VPIN 1 µs after PIN (mV)
-     - -71.3 (fail)
-     - -3.0
-     - -18.1
-     - -25.1
+     - -15.4
+     - -2.8
+     - -6.3
+     - -8.6
      - within ±50
    * - cp, pre-charge to 95 % of VPIN (ns)
-     - not reached (fail)
-     - 457
-     - 681
-     - 680
+     - 363
+     - 190
+     - 266
+     - 187
      - at most 720
    * - clksw and outbuf, shortest phase through the handover (ps)
      - 298
@@ -1252,11 +1253,12 @@ sign-off run named in the README).
 
 At every crossing the divider divides by exactly 2 at 2.8 and 3.6 GHz with 0.3 and 0.4 V of
 clock, its I-to-Q error stays under 0.06°, the divide-by-16 divides at 1.6 and 1.8 GHz, and
-the bypassed Q lines stay under 0.2 mV. The pump is the one block that misses. Its current is
-VPIN over a resistor, so it rises with the low resistor corner, and at 1.71 V its UP source
-runs out of headroom at the top of the window. At slow_cold the pre-charge switch and the
-buffer's offset leave VCTRL 71 mV short of VPIN with the filter's C1 of 35.3 pF. Both
-stand on the pending list. The ten-cycle deck of the whole top level with the logic finds its
+the bypassed Q lines stay under 0.2 mV. The pump's current is VPIN over a resistor, so it
+rises with the low resistor corner. Its source and sink are wide for a low overdrive, and
+their cascode gates are replicas of the cascodes, so the match holds at 1.71 V at both ends
+of the window. Boost tails in the dummy buffer while PIN is high bring VCTRL to 95 % of
+VPIN within the 640 ns of BIAS at every crossing with the filter's C1 of 35.3 pF. The
+ten-cycle deck of the whole top level with the logic finds its
 operating point by source stepping at every crossing on the filtered gate references; at
 slow_cold the references before them left it with none. The limits
 of the detector's threshold (±10 % of 0.8 V) and of the pre-charge (BIAS and the first AMP

@@ -278,10 +278,10 @@ is still open, and the row or run that covers it.
        slow_rc_low, 1.35 V, because the PMOS cascode bias sat 0.72 V under VDD, and 5.38 %
        at fast_hot, 0.45 V, where Iup is 3 % high even mid-window.
      - medium
-     - Open: EN gated in the switch drivers, a replica-biased cascode, and the ff, 125 °C
-       mirror error found.
-     - Open on ``signoff/pending`` (``cp-mismatch-crossings``, ``cp-precharge-crossings``);
-       ``make crossings`` records the match at every crossing.
+     - Partly fixed: each cascode gate is a replica of its cascode at its current density,
+       and the ff, 125 °C error was the lvt reference's cascode in triode, so the reference and
+       source are now pfet_01v8 and twice as wide. EN gated in the switch drivers is open.
+     - ``make crossings`` records the match and the pre-charge at every crossing.
    * - F5
      - The jitter budget left out the varactor gate references, whose .noise through 100
        to 150 MHz/V per varactor group gives 0.27 to 0.55 ps at tt (hand estimate).

@@ -362,6 +362,37 @@ swapped from behavioural models to transistors.
   pair in the buffer moved VCTRL by 1 mV only. A pre-charge switch four times wider halved
   the error (-29 mV) but still reached 95 % only after about 750 ns, in a run of the pump
   alone. Neither change was kept, because both move the loop's rows.
+- A PMOS cascode gate raised toward VDD did not mend slow_rc_low. With the gate held by an
+  ideal source 0.55 to 0.80 V under VDD (operating points of the pump alone at slow_rc_low,
+  schematic), the mismatch at VCTRL 1.35 V read -10.4 % at 0.55 V and -6.2 % at 0.80 V,
+  because the source and its cascode then both sat in triode and a lower gate gives the stack
+  more current. The stack needed a lower overdrive. The source and sink and their references
+  are now twice as wide, which read -3.2 % there at the same gate.
+- The excess of Iup at ff, 125 °C came from the reference's cascode, not from leakage. The
+  lvt reference's Vsg was only 0.415 V, so its cascode, whose drain is the mirror's gate, had
+  0.17 V against a Vdsat of 0.19 V and sat in triode with a larger Vsg. The reference's lower
+  device then ran 21 mV under the source's (0.243 against 0.264 V), which at its gds/Id of
+  about 1 /V gave +2.1 %, and the NMOS feed another +0.3 % (fast_hot, 0.9 V). With lvt devices
+  twice as wide it read +3.4 to +4.0 % at any gate level 0.45 to 0.65 V under VDD. The
+  reference and source are now pfet_01v8, whose larger Vsg keeps the reference's cascode
+  saturated, and each cascode gate is a replica of its cascode at the cascode's current
+  density standing on a res_high_po of the pump reference's type.
+- The sink's droop at 0.45 V came from the steering switches, which drop 0.14 V at 200 µA and
+  left the sink 0.31 V. Its cascode sat in triode (0.10 V against a Vdsat of 0.16 V), and its
+  lower device ran 23 mV under the reference's. The sink at twice the width, with its cascode
+  gate from the replica, keeps Idn at 0.45 V within 0.8 % of its mid-window value at fast_hot.
+- At fast_hot the static copy with DN held still reads Idn 1.4 % under Iup mid-window. The
+  buffer cannot sink the 200 µA that the source steers into DUM, so DUM rises to about 1.6 V,
+  and the off lvt UP switch (36/0.35 µm) then leaks 2.4 µA into VCTRL. The switches and the
+  buffer's output stage are not changed here.
+- The first pre-charge changes reached 95 % of VPIN too late in runs of the pre-charge copy
+  alone (schematic). An lvt NMOS half of the DUM switch at the old width took 981 ns at
+  slow_cold and 892 ns at slow. Boost tails of 150 µA in the buffer with the standard NMOS
+  pair took 740 and 636 ns, because the NMOS tail had 0.07 V at mid-window at slow_cold and
+  carried a fraction of its current. An lvt NMOS pair without the boost took 637 and 540 ns.
+  With an lvt pair, the boost and a 16 µm lvt switch half it took 299 and 265 ns, but that
+  version's input pairs were twice as wide and put 67 to 110 fF more on VCTRL in lock at tt
+  (AC run of the pump alone), which is part of C2. The pairs are back at their size.
 
 - With the regulated VCO references the gain at lock at slow rose to about 260 MHz/V, the
   model's crossover to 2.7 MHz, and the phase margin at slow fell to 53.1° (window 53.0°),
