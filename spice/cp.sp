@@ -53,8 +53,10 @@ Cw_pg    PG   VSS 5f
 * cascode gate biases, 12.5 uA each
 * ------------------------------------------------------------------------------
 * Each gate is a replica of its cascode at the cascode's current density, standing on a
-* res_high_po of the pump reference's type. The lower devices then sit at a fixed share
-* of VDD above their Vdsat at every corner, while the cascode's Vgs is tracked exactly.
+* res_high_po of the pump reference's type. IB is VDD/4 across that type, so the lower
+* devices keep a fixed share of VDD at every corner while the cascode's Vgs is tracked.
+* The sink's resistor is half the source's, because at the bottom of the window the NMOS
+* switches leave the sink and its cascode only about 0.3 V.
 Xbn_p    VCN  PG   VDD  VDD sky130_fd_pr__pfet_01v8     w=32 l=1   nf=4 ad=9.28 as=9.28 pd=65   ps=65
 Xbn_d    VCN  VCN  VNR  VSS sky130_fd_pr__nfet_01v8     w=8  l=0.5      ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xbn_r    VNR  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=51   $ one 12 kohm unit
