@@ -56,20 +56,79 @@ Cw_vcn   VCN  VSS 3f
 Cw_vcp   VCP  VSS 3f
 
 * ------------------------------------------------------------------------------
+* switch drivers
+* ------------------------------------------------------------------------------
+* Each switch gate is driven by one design of gate and inverter. The gate is an inverter
+* with one series and one shunt device a side, wired as a NAND with ENI or a NOR with
+* ENIB by its tie-offs alone, so all four lines carry the same devices and delay. ENI
+* low turns both output switches off and both dummy switches on, so the two currents
+* flow into DUM, which holds VCTRL. The shunt devices only hold a gate while ENI is low.
+
+*        drain    gate  source body
+Xdpo_ps  DPO_P    ENIB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdpo_pi  DPO      UPB   DPO_P VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdpo_ni  DPO      UPB   DPO_N VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdpo_ns  DPO_N    VDD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdpo_pf  DPO      VDD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdpo_nf  DPO      ENIB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdpo_po  SWP_OUT  DPO   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xdpo_no  SWP_OUT  DPO   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+Xdpd_ps  DPD_P    VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdpd_pi  DPD      UP    DPD_P VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdpd_ni  DPD      UP    DPD_N VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdpd_ns  DPD_N    ENI   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdpd_pf  DPD      ENI   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdpd_nf  DPD      VSS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdpd_po  SWP_DUM  DPD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xdpd_no  SWP_DUM  DPD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+Xdno_ps  DNO_P    VSS   VDD   VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdno_pi  DNO      DN    DNO_P VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdno_ni  DNO      DN    DNO_N VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdno_ns  DNO_N    ENI   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdno_pf  DNO      ENI   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdno_nf  DNO      VSS   VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdno_po  SWN_OUT  DNO   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xdno_no  SWN_OUT  DNO   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+Xdnd_ps  DND_P    ENIB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdnd_pi  DND      DNB   DND_P VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
+Xdnd_ni  DND      DNB   DND_N VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdnd_ns  DND_N    VDD   VSS   VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=5.16 ps=5.16
+Xdnd_pf  DND      VDD   VDD   VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdnd_nf  DND      ENIB  VSS   VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=2 ps=2
+Xdnd_po  SWN_DUM  DND   VDD   VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=17.16 ps=17.16
+Xdnd_no  SWN_DUM  DND   VSS   VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+Cw_dpo      DPO      VSS 1f
+Cw_dpd      DPD      VSS 1f
+Cw_dno      DNO      VSS 1f
+Cw_dnd      DND      VSS 1f
+Cw_swp_out  SWP_OUT  VSS 2f
+Cw_swp_dum  SWP_DUM  VSS 2f
+Cw_swn_out  SWN_OUT  VSS 2f
+Cw_swn_dum  SWN_DUM  VSS 2f
+
+* ------------------------------------------------------------------------------
 * steering switches
 * ------------------------------------------------------------------------------
-* ENI gates each branch with a series device on the VCTRL side and a parallel device on
-* the dummy side, so the PFD edges reach the switches without extra logic delay.
-Xsd_1    ND   DN   NDS  VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsd_2    NDS  ENI  VCTRL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsd_3    ND   DNB  DUM  VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
-Xsd_4    ND   ENIB DUM  VSS sky130_fd_pr__nfet_01v8 w=1  l=0.15 ad=0.29 as=0.29 pd=3.16 ps=3.16
-Xsu_1    PU   UPB  PUS  VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.4 as=10.4 pd=73.2 ps=73.2
-Xsu_2    PUS  ENIB VCTRL VDD sky130_fd_pr__pfet_01v8_lvt w=36 l=0.35 ad=10.4 as=10.4 pd=73.2 ps=73.2
-Xsu_3    PU   UP   DUM  VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=49.2 ps=49.2
-Xsu_4    PU   ENI  DUM  VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=5.16 ps=5.16
-Cw_nds   NDS  VSS 2f
-Cw_pus   PUS  VSS 2f
+* The PMOS switches are regular pfet at the NMOS switches' length, because the lvt
+* device has a minimum length of 0.35 um and so about three times the gate. At 24 um
+* they drop what the 4 um NMOS drop at the mirrored point of the window, so the two
+* sides switch alike. Output and dummy switches are equal, so PU and ND stay put when
+* the current is steered.
+Xsd_o    ND   SWN_OUT  VCTRL  VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsd_d    ND   SWN_DUM  DUM    VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xsu_o    PU   SWP_OUT  VCTRL  VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.2 ps=49.2
+Xsu_d    PU   SWP_DUM  DUM    VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.2 ps=49.2
+
+* Each NMOS gate line carries a copy of a PMOS switch and each PMOS line a copy of an
+* NMOS switch, so all four drivers see one switch of each kind.
+Xld_no   VDD  SWN_OUT  VDD    VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.2 ps=49.2
+Xld_nd   VDD  SWN_DUM  VDD    VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.2 ps=49.2
+Xld_po   VSS  SWP_OUT  VSS    VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
+Xld_pd   VSS  SWP_DUM  VSS    VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * ------------------------------------------------------------------------------
 * unity-gain buffer on the dummy node

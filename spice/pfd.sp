@@ -17,16 +17,14 @@ Cw_QDN  QDN  VSS  2f
 * ------------------------------------------------------------------------------
 * reset
 * ------------------------------------------------------------------------------
-* The inverter pair stretches the UP/DN overlap to about 330 ps at tt, well
-* past the pump's switch turn-on, so a small phase error still gives a full
-* current pulse (no dead zone). Swap in clkdlybuf4s15_1 for about 120 ps more.
+* The NAND drives the flip-flops' reset directly, so the UP/DN overlap is the
+* flip-flops' own clock and reset delays, the least these cells give. The pump's
+* switch gates still swing fully within it at every corner, so a small phase error
+* still gives a full current pulse (no dead zone), and the pump's noise reaches the
+* filter for as short a time as the cells allow.
 
-Xrand  QUP  QDN  VSS VSS VDD VDD  RSTN  sky130_fd_sc_hd__nand2_1
-Xrdly1 RSTN      VSS VSS VDD VDD  RDLY  sky130_fd_sc_hd__inv_1
-Xrdly2 RDLY      VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__inv_1
+Xrand  QUP  QDN  VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__nand2_1
 
-Cw_RSTN  RSTN  VSS  1f
-Cw_RDLY  RDLY  VSS  1f
 Cw_RSTB  RSTB  VSS  3f
 
 * ------------------------------------------------------------------------------

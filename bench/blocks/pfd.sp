@@ -49,7 +49,10 @@ Cw_vctrl VCTRL 0  20f
 .options method=trap
 
 .control
-foreach offset 0 50e-12 -50e-12 500e-12 -500e-12
+* Lags run from the most negative up, so each run's local slope uses the run before.
+set lag_before = -1e9
+set least_slope = 1e9
+foreach offset -500e-12 -100e-12 -50e-12 -20e-12 -10e-12 -4e-12 -2e-12 0 2e-12 4e-12 10e-12 20e-12 50e-12 100e-12 500e-12
   alterparam lag = $offset
   reset
   tran 2p 32n
@@ -78,11 +81,24 @@ foreach offset 0 50e-12 -50e-12 500e-12 -500e-12
   end
   let overlap_ps = (tfirst-tlate)*1e12
 
+  * widths at the output switches' gates
+  meas tran tgpf when v(xcp.swp_out)=$&vh fall=1 td=$&ta
+  meas tran tgpr when v(xcp.swp_out)=$&vh rise=1 td=$&tgpf
+  meas tran tgnr when v(xcp.swn_out)=$&vh rise=1 td=$&ta
+  meas tran tgnf when v(xcp.swn_out)=$&vh fall=1 td=$&tgnr
+  let gate_up_ps = (tgpr-tgpf)*1e12
+  let gate_dn_ps = (tgnf-tgnr)*1e12
+  let gate_delay_up_ps = (tgpf-tur)*1e12
+  let gate_delay_dn_ps = (tgnr-tdr)*1e12
+
+  * low time of the flip-flops' reset
+  meas tran trf when v(x1.rstb)=$&vh fall=1 td=$&ta
+  meas tran trr when v(x1.rstb)=$&vh rise=1 td=$&trf
+  let reset_pulse_ps = (trr-trf)*1e12
+
   * complement edges at the pump
   meas tran tbf when v(upb)=$&vh fall=1 td=$&ta
   meas tran tnf when v(dnb)=$&vh fall=1 td=$&ta
-  meas tran tbr when v(upb)=$&vh rise=1 td=$&tbf
-  meas tran tnr when v(dnb)=$&vh rise=1 td=$&tnf
   let upb_fall_ps = (tbf-tur)*1e12
   let dnb_fall_ps = (tnf-tdr)*1e12
 
@@ -98,23 +114,58 @@ foreach offset 0 50e-12 -50e-12 500e-12 -500e-12
   echo "dn_width_ps = $&wdn_ps"
   echo "up_minus_dn_ps = $&diff_ps"
   echo "overlap_ps = $&overlap_ps"
+  echo "gate_up_width_ps = $&gate_up_ps"
+  echo "gate_dn_width_ps = $&gate_dn_ps"
+  echo "gate_up_delay_ps = $&gate_delay_up_ps"
+  echo "gate_dn_delay_ps = $&gate_delay_dn_ps"
+  echo "reset_pulse_ps = $&reset_pulse_ps"
   echo "upb_fall_skew_ps = $&upb_fall_ps"
   echo "dnb_fall_skew_ps = $&dnb_fall_ps"
   echo "charge_fc = $&charge_fc"
   echo "idd_ua = $&idd_ua"
 
-  * gain from the +-50 ps pair; each run is a new plot, so the first half is kept in variables
-  if $offset eq 50e-12
-    set charge_late = "$&charge_fc"
-    set diff_late = "$&diff_ps"
+  * local slope of the charge against the lag; each run is a new plot, so the run
+  * before is kept in variables
+  if $lag_before > -1e8
+    let slope = (charge_fc - $charge_before)/(lag_ps - $lag_before)
+    echo "local_slope_fc_per_ps = $&slope"
+    if lag_ps < 25
+      if lag_ps > -25
+        if slope < $least_slope
+          set least_slope = "$&slope"
+        end
+      end
+    end
+  end
+  set lag_before = "$&lag_ps"
+  set charge_before = "$&charge_fc"
+
+  * gains from the +-50 and +-100 ps pairs
+  if $offset eq -100e-12
+    set charge_early_far = "$&charge_fc"
   end
   if $offset eq -50e-12
-    let gain_width = ($diff_late - diff_ps)/100
-    let gain_fc_per_ps = ($charge_late - charge_fc)/100
+    set charge_early = "$&charge_fc"
+    set diff_early = "$&diff_ps"
+  end
+  if $offset eq 50e-12
+    let gain_width = (diff_ps - $diff_early)/100
+    let gain_fc_per_ps = (charge_fc - $charge_early)/100
+    set gain_near = "$&gain_fc_per_ps"
     echo "gain_near_lock = $&gain_width"
     echo "charge_gain_fc_per_ps = $&gain_fc_per_ps"
   end
+  if $offset eq 100e-12
+    let gain_far = (charge_fc - $charge_early_far)/200
+    let gain_ratio = $gain_near/gain_far
+    echo "charge_gain_100_fc_per_ps = $&gain_far"
+    echo "gain_near_over_100 = $&gain_ratio"
+  end
 end
+let least_ratio = $least_slope/$gain_near
+echo "least_slope_fc_per_ps = $least_slope"
+echo "least_slope_over_gain = $&least_ratio"
+.endc
 .endc
 
 .end
