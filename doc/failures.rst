@@ -369,6 +369,26 @@ swapped from behavioural models to transistors.
   C2 is cut from 0.5 to about 0.17 pF, which leaves about 0.5 pF with the pump, buffer and
   wiring. The model bench then gives 56.4°, 59.5° and 59.7° at slow, tt and fast (least in
   the window 56.3°).
+- The first EN-gated switch drivers were one stacked gate each, with 4 µm PMOS and 2 µm
+  NMOS, driving a switch gate directly. They swung the gates in about 150 ps (PFD design
+  deck at tt, schematic), so the pulses were all edge, and ND fell to 0.3 V while both
+  NMOS switches were off. Each gate now drives an inverter of 8 and 4 µm, which swings a
+  switch gate in about 60 ps.
+- With the gate's stacked PMOS at 4 µm the PMOS switch's gate pulse was 42 ps narrower at
+  mid-rail than the NMOS switch's, and the net charge at zero lag was -0.79 fC. At 6 µm the
+  pulse was 23 ps wider and the charge +2.0 fC (PFD design deck at tt, schematic). The gate
+  now has 5 µm PMOS.
+- Flip-flops of drive 4 in the PFD, with the NAND alone in the reset, gave an overlap of
+  329 ps and a width gain near lock of 1.35, against 280 ps and 1.15 with drive 1 (PFD
+  design deck at tt, schematic). They were not kept.
+- Lags of ±5 ps stopped the PFD design deck on a time step too small at the bias block's
+  ENB node (tt), while ±2 and ±4 ps ran. The deck's lag sweep uses ±2 and ±4 ps.
+- With the driver's ratio set at tt, 25 °C, the pair's offset at slow is -15.9 ps against
+  the 5 ps planned (spur bench without mismatch, schematic). In the PFD design deck the
+  charge nets to zero at -13.7 to -22.6 ps at 125 °C and at -9.4 to 2.0 ps at -40 °C. The
+  PMOS switch's gate pulse at mid-rail is 10 to 21 ps wider than the NMOS switch's at
+  125 °C and 20 to 39 ps narrower at -40 °C. Not mended: a driver whose rise and fall
+  track over temperature, or wider switches with more overdrive at 1.71 V, is not built.
 
 1.6 Bypass switch
 -----------------

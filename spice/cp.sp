@@ -62,7 +62,11 @@ Cw_vcp   VCP  VSS 3f
 * with one series and one shunt device a side, wired as a NAND with ENI or a NOR with
 * ENIB by its tie-offs alone, so all four lines carry the same devices and delay. ENI
 * low turns both output switches off and both dummy switches on, so the two currents
-* flow into DUM, which holds VCTRL. The shunt devices only hold a gate while ENI is low.
+* flow into DUM, which holds VCTRL.
+* The gate's stacked PMOS are 2.5 times its NMOS, so that at the typical corner its rise and
+* fall are equal and the pulse at an NMOS switch is as wide as at a PMOS switch. The inverter
+* swings one switch of each kind well within the shortest reset overlap. The shunt devices
+* only hold a gate while ENI is low, so they are minimum size.
 
 *        drain    gate  source body
 Xdpo_ps  DPO_P    ENIB  VDD   VDD  sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=11.16 ps=11.16
@@ -113,11 +117,11 @@ Cw_swn_dum  SWN_DUM  VSS 2f
 * ------------------------------------------------------------------------------
 * steering switches
 * ------------------------------------------------------------------------------
-* The PMOS switches are regular pfet at the NMOS switches' length, because the lvt
-* device has a minimum length of 0.35 um and so about three times the gate. At 24 um
-* they drop what the 4 um NMOS drop at the mirrored point of the window, so the two
-* sides switch alike. Output and dummy switches are equal, so PU and ND stay put when
-* the current is steered.
+* The PMOS switches are regular pfet at the NMOS switches' length. The lvt device's
+* least length is 0.35 um, which would triple the gate load for the same drop. At 24 um
+* a PMOS switch drops what a 4 um NMOS switch drops at the mirrored point of the window,
+* so the two sides switch alike. Output and dummy switches are equal, so PU and ND stay
+* put when the current is steered.
 Xsd_o    ND   SWN_OUT  VCTRL  VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xsd_d    ND   SWN_DUM  DUM    VSS sky130_fd_pr__nfet_01v8 w=4  l=0.15 ad=1.16 as=1.16 pd=9.16 ps=9.16
 Xsu_o    PU   SWP_OUT  VCTRL  VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=49.2 ps=49.2

@@ -22,6 +22,8 @@ Cw_QDN  QDN  VSS  2f
 * switch gates still swing fully within it at every corner, so a small phase error
 * still gives a full current pulse (no dead zone), and the pump's noise reaches the
 * filter for as short a time as the cells allow.
+* The reset is self-timed: it ends as soon as the first flip-flop has cleared, so the
+* second must clear in the same time. Keep the two flip-flops and their loads alike.
 
 Xrand  QUP  QDN  VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__nand2_1
 

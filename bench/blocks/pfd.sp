@@ -1,6 +1,6 @@
 pfd design deck
 * ==============================================================================
-* pfd.sp : PFD into the charge pump, reset width and gain
+* pfd.sp : PFD into the charge pump, reset width, gain and dead zone
 * ==============================================================================
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
@@ -50,6 +50,7 @@ Cw_vctrl VCTRL 0  20f
 
 .control
 * Lags run from the most negative up, so each run's local slope uses the run before.
+* A lag of 5 ps stopped ngspice on its time step at tt, so the fine steps are 2 and 4 ps.
 set lag_before = -1e9
 set least_slope = 1e9
 foreach offset -500e-12 -100e-12 -50e-12 -20e-12 -10e-12 -4e-12 -2e-12 0 2e-12 4e-12 10e-12 20e-12 50e-12 100e-12 500e-12
