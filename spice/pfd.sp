@@ -17,16 +17,19 @@ Cw_QDN  QDN  VSS  2f
 * ------------------------------------------------------------------------------
 * reset
 * ------------------------------------------------------------------------------
-* The NAND drives the flip-flops' reset directly, so the UP/DN overlap is the
-* flip-flops' own clock and reset delays, the least these cells give. The pump's
-* switch gates still swing fully within it at every corner, so a small phase error
-* still gives a full current pulse (no dead zone), and the pump's noise reaches the
-* filter for as short a time as the cells allow.
-* The reset is self-timed: it ends as soon as the first flip-flop has cleared, so the
-* second must clear in the same time. Keep the two flip-flops and their loads alike.
+* The reset is self-timed: it ends as soon as the first flip-flop has cleared, so
+* the second must clear in the same pulse. The NAND alone gave a pulse under the
+* cells' least reset width at ff, so two inverters lengthen it by about 30 ps. The
+* overlap is then the flip-flops' own delays and this pair, still past the pump's
+* switch turn-on (no dead zone), and no longer, since the pump's noise reaches the
+* filter for the whole overlap. Keep the two flip-flops and their loads alike.
 
-Xrand  QUP  QDN  VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__nand2_1
+Xrand  QUP  QDN  VSS VSS VDD VDD  RSTN  sky130_fd_sc_hd__nand2_1
+Xrdly1 RSTN      VSS VSS VDD VDD  RDLY  sky130_fd_sc_hd__inv_1
+Xrdly2 RDLY      VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__inv_1
 
+Cw_RSTN  RSTN  VSS  1f
+Cw_RDLY  RDLY  VSS  1f
 Cw_RSTB  RSTB  VSS  3f
 
 * ------------------------------------------------------------------------------
