@@ -269,20 +269,27 @@ is still open, and the row or run that covers it.
        UPB fell in 136 ps against 63 ps on DNB, the net charge at zero lag was -5.9 fC, and
        the gain near lock was about 1.33 times that at ±100 ps.
      - medium
-     - Open: equal loads and delays on the four switch lines, then a shorter reset
-       overlap.
-     - Open on ``signoff/pending`` (``pfd_gain_ratio``, ``pfd_offset``, ``pump-noise``).
-       The spur bench's own rows pfd_gain_ratio and pfd_offset judge the pair's gain near
-       lock and its offset at zero lag, and ref_spur the spur.
+     - Partly fixed: the pump has four EN-gated switch drivers of one design, one for each
+       line, its PMOS switches are pfet_01v8 at 24/0.15 µm for the NMOS switches'
+       on-resistance, and each line carries a dummy gate of the other side's switch, so
+       the PFD sees four equal loads. The reset keeps its inverter pair, because the NAND
+       alone gave a reset pulse under the flip-flops' least reset width at ff. The offset
+       at zero lag still misses ±5 ps at 125 °C, where the PMOS switch's drive pulse is
+       wider than the NMOS switch's.
+     - The spur bench's own rows pfd_gain_ratio and pfd_offset at every corner, ref_spur
+       and ref_spur_corners, and the noise bench's pump share of the jitter; pfd_offset
+       and ``pump-noise`` stay on ``signoff/pending``.
    * - F4
      - The pump's UP/DN match failed at two crossings of the ranges: 6.46 % at
        slow_rc_low, 1.35 V, because the PMOS cascode bias sat 0.72 V under VDD, and 5.38 %
        at fast_hot, 0.45 V, where Iup is 3 % high even mid-window.
      - medium
-     - Partly fixed: each cascode gate is a replica of its cascode at its current density,
-       and the ff, 125 °C error was the lvt reference's cascode in triode, so the reference and
-       source are now pfet_01v8 and twice as wide. EN gated in the switch drivers is open.
-     - ``make crossings`` records the match and the pre-charge at every crossing.
+     - Fixed: each cascode gate is a replica of its cascode at its current density, the
+       ff, 125 °C error was the lvt reference's cascode in triode, so the reference and
+       source are now pfet_01v8 and twice as wide, and EN is gated in the switch drivers,
+       with no device in series with the output.
+     - ``make crossings`` records the match and the pre-charge at every crossing, within
+       5 % and within the BIAS state.
    * - F5
      - The jitter budget left out the varactor gate references, whose .noise through 100
        to 150 MHz/V per varactor group gives 0.27 to 0.55 ps at tt (hand estimate).
@@ -290,7 +297,8 @@ is still open, and the row or run that covers it.
      - Fixed: each gate reference and each gate resistor is a tuning input of
        ``model/noise.py`` through its own group's gain (see K1).
      - The noise bench's figures by source at every corner (``jitter_gate_ps`` and the
-       sources under it), and the rows jitter and jitter_stretch.
+       sources under it), ``make noise``'s plot of the phase noise by source, the rows
+       jitter and jitter_stretch, and the own stretch row jitter_goal at 0.7 ps.
    * - F6
      - A 3 µs loss of reference, returning at an arbitrary phase with a stale DN in the
        PFD, sent VCTRL from 0.84 V to 0.14 V in the model loop at tt before relock 10.3 µs
