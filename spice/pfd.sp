@@ -17,19 +17,16 @@ Cw_QDN  QDN  VSS  2f
 * ------------------------------------------------------------------------------
 * reset
 * ------------------------------------------------------------------------------
-* The reset is self-timed: it ends as soon as the first flip-flop has cleared, so
-* the second must clear in the same pulse. The NAND alone gave a pulse under the
-* cells' least reset width at ff, so two inverters lengthen it by about 30 ps. The
-* overlap is then the flip-flops' own delays and this pair, still past the pump's
-* switch turn-on (no dead zone), and no longer, since the pump's noise reaches the
-* filter for the whole overlap. Keep the two flip-flops and their loads alike.
+* The reset is self-timed and ends once the first flip-flop has cleared, so the
+* second must clear in the same pulse. The AOI starts the reset after one gate, and
+* the AND's copy of QUP and QDN holds it one gate longer after the first clears,
+* which keeps the pulse past the cells' least reset width at ff without adding to
+* the UP/DN overlap, the time for which the pump's noise reaches the filter.
 
-Xrand  QUP  QDN  VSS VSS VDD VDD  RSTN  sky130_fd_sc_hd__nand2_1
-Xrdly1 RSTN      VSS VSS VDD VDD  RDLY  sky130_fd_sc_hd__inv_1
-Xrdly2 RDLY      VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__inv_1
+Xrand  QUP  QDN  VSS VSS VDD VDD  RHLD  sky130_fd_sc_hd__and2_1
+Xraoi  QUP  QDN  RHLD  VSS VSS VDD VDD  RSTB  sky130_fd_sc_hd__a21oi_1
 
-Cw_RSTN  RSTN  VSS  1f
-Cw_RDLY  RDLY  VSS  1f
+Cw_RHLD  RHLD  VSS  1f
 Cw_RSTB  RSTB  VSS  3f
 
 * ------------------------------------------------------------------------------
