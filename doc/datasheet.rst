@@ -777,10 +777,11 @@ lock deck at each of the lags -100, -10, 0, 10 and 100 ps with the filter in pla
 near lock is the slope of the net charge a period from -10 to 10 ps, and the row
 pfd_gain_ratio holds it within 10 % of the slope from -100 to 100 ps. The offset is the net
 charge at zero lag over the gain near lock, positive where the pair pumps up, and the row
-pfd_offset holds it within ±5 ps. Run alone with ``python3 bench/spur.py`` (schematic), the
-ratio is 1.126, 1.052 and 1.180 at tt, slow and fast and the offset -18.0, -14.2 and
--18.1 ps, so both rows are on the pending list. A mismatch sample leaves these five decks
-out, since no row reads them there.
+pfd_offset holds it within ±5 ps. Run alone with ``python3 bench/spur.py`` (schematic) on
+the pair with equal switch loads and the AOI reset, the ratio is 1.086, 1.034 and 1.097 at
+tt, slow and fast, against 1.126, 1.052 and 1.180 before, and the offset -2.69, 9.17 and
+-6.36 ps, against -18.0, -14.2 and -18.1 ps, so pfd_offset stays on the pending list at slow
+and fast. A mismatch sample leaves these five decks out, since no row reads them there.
 
 The VCO with its loads runs once, paused and resumed from the bench. The tail codes step up
 as in the amplitude sweep, and AMP's held code is then applied. The top and bottom bands at
@@ -1067,11 +1068,14 @@ closed loop's figure within the loads that differ between the benches and the lo
    * - pfd
      - pfd.sp
      - 0.05
-     - UP and DN overlap 258 ps at lock, driving the real pump
+     - UP and DN overlap 275 ps at zero lag and a reset pulse of 360 ps, driving the real
+       pump's four equal switch drivers; no dead zone from -500 to 500 ps at tt, slow and
+       fast
    * - cp
      - cp.sp
-     - 0.68
-     - Icp 200 µA, UP/DN match within 0.4 % over VCTRL 0.45 to 1.35 V
+     - 0.76
+     - Icp 200 µA, UP/DN match within 0.4 % over VCTRL 0.45 to 1.35 V, the four switch
+       drivers included, pre-charge to 95 % of VPIN in 208 ns
    * - bias
      - bias.sp
      - 0.62
@@ -1175,9 +1179,7 @@ resistors and capacitors high), fast and hot at low supply (ff, 1.71 V, 125 °C,
 passives against transistors (ss at 1.71 V and 125 °C with low resistors and capacitors, ff
 at 1.89 V and -40 °C with high). ``make crossings`` runs them and writes the crossings
 document, which holds every figure. The following table gives the main figures from its run
-on commit eeefe97 (2026-12-24, with documents changed beside it and the circuits of the
-sign-off run named in the README). The pump's rows are from a run of the pump alone and the
-ten-cycle deck on commit a83a3e1, which changed only the pump.
+on commit 2cab58e (2026-12-25), the PFD and pump with their four equal switch drivers.
 
 .. list-table::
    :header-rows: 1
@@ -1225,28 +1227,28 @@ ten-cycle deck on commit a83a3e1, which changed only the pump.
      - 49.6
      - 47 to 53
    * - pfd, UP and DN overlap at lock (ps)
-     - 370
-     - 199
-     - 358
-     - 189
+     - 366
+     - 258
+     - 398
+     - 202
      - at least 0
    * - cp, worst UP/DN mismatch (%)
-     - 0.76
-     - 2.24
-     - 1.37
-     - 0.27
+     - 0.79
+     - 0.83
+     - 0.93
+     - 0.18
      - at most 5
    * - cp, VCTRL less VPIN 1 µs after PIN (mV)
-     - -15.4
+     - -15.5
      - -2.8
      - -6.3
-     - -8.6
+     - -8.7
      - within ±50
    * - cp, pre-charge to 95 % of VPIN (ns)
-     - 363
+     - 364
      - 190
-     - 266
-     - 187
+     - 265
+     - 188
      - at most 720
    * - clksw and outbuf, shortest phase through the handover (ps)
      - 298

@@ -431,6 +431,16 @@ swapped from behavioural models to transistors.
   PMOS switch's gate pulse at mid-rail is 10 to 21 ps wider than the NMOS switch's at
   125 °C and 20 to 39 ps narrower at -40 °C. Not mended: a driver whose rise and fall
   track over temperature, or wider switches with more overdrive at 1.71 V, is not built.
+- The NAND alone in the PFD's reset gave the shortest overlap, 278, 402 and 201 ps at tt,
+  slow and fast, but a reset pulse of 186 ps at fast against the 202 ps that the kit lists as
+  the flip-flops' least reset width at ff (PFD design deck, schematic). The reset ends as soon
+  as the first flip-flop clears, so a slower second one could stay set. The inverter pair
+  back in the reset gave 240 ps at fast, but an overlap of 324 ps at tt in the noise bench
+  and a jitter of 0.943 and 1.203 ps at tt and slow, over the 1.2 ps stretch row at slow. An
+  AOI gate now starts the reset after one gate and an AND copy of the two outputs holds it
+  one gate longer, which gave reset pulses of 360, 497 and 276 ps with overlaps of 275, 398
+  and 202 ps at tt, slow and fast, and jitter of 0.888 and 1.149 ps at tt and slow (PFD
+  design deck and noise bench, schematic).
 
 1.6 Bypass switch
 -----------------
