@@ -272,10 +272,13 @@ is still open, and the row or run that covers it.
      - Partly fixed: the pump has four EN-gated switch drivers of one design, one for each
        line, its PMOS switches are pfet_01v8 at 24/0.15 µm for the NMOS switches'
        on-resistance, and each line carries a dummy gate of the other side's switch, so
-       the PFD sees four equal loads. The reset keeps its inverter pair, because the NAND
-       alone gave a reset pulse under the flip-flops' least reset width at ff. The offset
-       at zero lag still misses ±5 ps at 125 °C, where the PMOS switch's drive pulse is
-       wider than the NMOS switch's.
+       the PFD sees four equal loads. The reset is an AOI held one gate longer by an AND
+       copy of the flip-flops' outputs, which keeps the pulse past the cells' least reset
+       width at ff (276 ps) with an overlap of 202 to 398 ps, where the NAND alone gave a
+       pulse of 186 ps at ff (PFD design deck, schematic). The gain near lock is within
+       10 % of that at ±100 ps at every corner, and the offset at zero lag still misses
+       ±5 ps at slow and fast, where the PMOS switch's drive pulse and the NMOS switch's
+       move apart with temperature.
      - The spur bench's own rows pfd_gain_ratio and pfd_offset at every corner, ref_spur
        and ref_spur_corners, and the noise bench's pump share of the jitter; pfd_offset
        and ``pump-noise`` stay on ``signoff/pending``.

@@ -441,6 +441,14 @@ swapped from behavioural models to transistors.
   one gate longer, which gave reset pulses of 360, 497 and 276 ps with overlaps of 275, 398
   and 202 ps at tt, slow and fast, and jitter of 0.888 and 1.149 ps at tt and slow (PFD
   design deck and noise bench, schematic).
+- The pump's cascode gate replicas and its PMOS reference feed each other, so both can rest
+  at zero current, which a weak leaker clears in a transient. In the whole run of 1e2b8bb the
+  VCO bench's quadrature deck at tt, -40 °C, whose operating point holds the VCO's start-up
+  with .ic, failed gmin and source stepping, and ngspice's transient operating point ran on
+  for over 30 CPU-minutes until the run was stopped; the other five ends had passed. The
+  pump now gives ngspice nodesets near the working loop on PG, VCN and VCP, and the deck's
+  operating point then came from source stepping (the bench at tt, -40 °C in 5.9
+  CPU-minutes, schematic divider).
 
 1.6 Bypass switch
 -----------------

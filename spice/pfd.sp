@@ -1,5 +1,5 @@
 * ==============================================================================
-* pfd.sp : tri-state phase-frequency detector with delayed reset
+* pfd.sp : tri-state phase-frequency detector with a self-timed reset
 * ==============================================================================
 
 .subckt pfd VDD VSS REF FB UP UPB DN DNB
