@@ -793,9 +793,9 @@ gives the capacitance on VCTRL. The gates follow a step through their coupling c
 and return to their references with a time constant near 20 ns, so at the reference
 frequency they hold still, and the ripple sees less gain than K. At tt (band 8, 0.80 to
 0.85 V, held 200 ns before the step) the step read 218 MHz/V at once, 243 MHz/V after 20 ns
-and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. A run took 4.0 to 7.9 CPU-minutes in the sign-off
-run named in the README, the five decks of the pair included in the runs without mismatch,
-most of it in the VCO run's waits after the band changes and the steps.
+and 254.5 MHz/V after 90 ns, so the spur is read about 1.2 dB high. A run took 1.5 to 2.4 CPU-minutes in the sign-off
+run named in the README, 2.1 to 2.4 with the five decks of the pair in the runs without
+mismatch, most of it in the VCO run's waits after the band changes and the steps.
 
 The following table gives the worst lock point of each run from the sign-off run named in
 the README: the three corners without mismatch (row ref_spur_corners) and the 10
@@ -1144,11 +1144,13 @@ derived for these runs from the sequencer's timing and the calibration target.
 CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
 system time), which is what a machine of 2 cores completes inside CI's 120 minutes, and
 within 45 minutes on 8 cores. The following table gives the plan by part against which the
-benches were cut, and what each part took in the whole runs of a4e843f, eeefe97 and 29a7efe
-on a clean clone (8 cores, nothing else running). The run of 29a7efe ran on a slower
-machine, on which the divider bench, whose decks are those of eeefe97 but for a node set,
-took 2.9 times its CPU time there and the logic's flow 1.7 times.
-The first line is the whole run's time less the benches' own.
+benches were cut, and what each part took in the whole runs of a4e843f, eeefe97, 29a7efe and
+149a833 on a clean clone (8 cores, nothing else running). The runs were made on different
+machines. On that of 29a7efe the divider bench, whose decks are those of eeefe97 but for a
+node set, took 2.9 times its CPU time in the run of eeefe97 and the logic's flow 1.7 times;
+on that of 149a833 the same divider decks took 21.0 CPU-minutes against 64.5 in the run of
+29a7efe. The first line is the whole run's time less
+the benches' own.
 
 .. list-table::
    :header-rows: 1
@@ -1159,92 +1161,109 @@ The first line is the whole run's time less the benches' own.
      - a4e843f
      - eeefe97
      - 29a7efe
+     - 149a833
    * - pytest, layout, the divider's own sign-off and the switch deck
      - 1
      - 2
      - 6.2
      - 9.2
      - 13.1
+     - 6.4
    * - vco
      - 6 corner and temperature ends
      - 30
      - 118.7
      - 79.3
      - 137.3
+     - 39.4
    * - div
      - 3 corners and 10 mismatch samples
      - 17
      - 24.0
      - 22.0
      - 64.5
+     - 21.0
    * - spur
      - 10 mismatch samples, and 3 corners from eeefe97 on
      - 17
      - 22.5
      - 30.7
      - 61.3
+     - 23.3
    * - model
      - 3
      - 12
      - 14.7
      - 15.0
      - 39.4
+     - 11.3
    * - loop (characterisation, settling run, ten cycles)
      - 3
      - 24
      - 30.1
      - 35.4
      - 39.0
+     - 17.8
    * - lor
      - 3
      - 10
      - 13.9
      - 19.2
      - 32.4
+     - 12.9
    * - noise
      - 3
      - 9
      - 12.0
      - 17.0
      - 35.0
+     - 10.3
    * - logic and flow
      - 2
      - 10
      - 10.1
      - 12.1
      - 21.2
+     - 10.6
    * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench at each corner), lock_without_phase_test (logic bench)
      - 7
      - 25
      - 25.0
      - 32.6
      - 25.6
+     - 13.8
    * - total
-     - 468.8
      -
      - 156
      - 277.2
      - 272.5
+     - 468.8
+     - 166.9
 
-The following table gives what each bench printed of its own CPU time in the run of 29a7efe,
+The following table gives what each bench printed of its own CPU time in the run of 149a833,
 by run.
 
 .. include:: runtimes.rst
 
+The whole run of 149a833 took 166.9 CPU-minutes (9882 s user, 131 s system) and 31:08 of
+wall time. Its spec check took 1365 s and its three faults 438 s of wall time. Both are
+within the budget, so ``ci-time`` has left the pending list. Its VCO bench took 6.0 to 7.0
+CPU-minutes an end, about 13 a corner, and its loop bench 5.7 to 6.4 and its lor bench 3.9
+to 5.1 a corner, against 5 a bench and corner, so ``vco-bench-time`` and ``loop-lor-time``
+stay on the pending list.
+
 The whole run of 29a7efe took 468.8 CPU-minutes (27952 s user, 175 s system) and 1:15:58 of
-wall time. Its spec check took 3602 s and its three faults 828 s of wall time. Both the CPU
-time and the wall time are over the budget, so ``ci-time`` stays on the pending list. The
-run of eeefe97 took 272.5 CPU-minutes and 41:36 on the faster machine, with a spec check of
-1919 s and faults of 510 s.
+wall time, with a spec check of 3602 s and faults of 828 s. The run of eeefe97 took 272.5
+CPU-minutes and 41:36, with a spec check of 1919 s and faults of 510 s. Most of the
+difference between these runs is the machine and its load. The VCO bench of 29a7efe took
+11.6 CPU-minutes at tt, 125 °C on its machine with only the test suite beside it for its
+first two minutes, and 22.0 to 24.1 an end in the run, where six ends and the other benches
+run side by side on 8 cores. The bench before that commit's last cut took 10.3 CPU-minutes
+alone at fast, -40 °C there, against 9.9 for an older and longer bench on the machine of
+eeefe97. A machine as slow as that of 29a7efe would put the run of 149a833 over the budget
+again.
 
-Most of the rise is the machine and its load. The VCO bench of 29a7efe took 11.6
-CPU-minutes at tt, 125 °C on the same machine with only the test suite beside it for its
-first two minutes, and 22.0 to 24.1 an end in the run,
-where six ends and the other benches run side by side on 8 cores. The bench before this
-commit's last cut took 10.3 CPU-minutes alone at fast, -40 °C there, against 9.9 for an
-older and longer bench on the machine of eeefe97.
-
-The benches changed between the two runs as follows.
+The benches changed between the runs of eeefe97 and 29a7efe as follows.
 
 - The VCO bench runs its band run at a 12 ps step and its other end's run at 12 ps, both
   read on the 6 ps scale through the trapezoidal rule's phase error, its supply runs at 9 ps
@@ -1267,18 +1286,19 @@ The benches changed between the two runs as follows.
   resistor node, so the divider bench's first mismatch sample, which found a second
   operating point in every earlier run, now gives its figures.
 
-The whole run of 2357b4a between these two runs was stopped after 46 minutes, when the
+The whole run of 2357b4a between those two runs was stopped after 46 minutes, when the
 divider bench at every corner and the VCO bench at both -40 °C ends had run into their
 time-outs of 12 and 30 minutes on a machine even slower than that of 29a7efe. Every time-out
 is tripled since. The commit eeefe97 did not land as such. Its circuits and benches are
 those of 80b5f24, apart from a refactor of ``bench/oscillator.py`` that writes the same
-decks.
+decks. The whole run of 1e2b8bb was stopped after 35 minutes, with every bench done but the
+VCO bench at tt, -40 °C, whose quadrature deck had spent over 30 CPU-minutes in ngspice's
+transient operating point; the pump's nodesets of 149a833 mend it (design failures, section
+1.5).
 
-The run stays over the budget by more than half of itself on this machine. The parts that
-would close most of it are the VCO bench at 6 CPU-minutes an end run alone, the divider
-bench's range search (0.88 of its time at each corner), the spur bench at 1.5 a run, and
-fewer runs side by side, since the same bench takes about twice its CPU time alone in the
-loaded run. No row is eased for it.
+The parts that would leave the most margin on a slower machine are the VCO bench at 6
+CPU-minutes an end on the machine of 29a7efe, the divider bench's range search (0.88 of its
+time at each corner) and the spur bench at 1.5 a run. No row is eased for it.
 
 16. Plots
 =========
@@ -1300,7 +1320,9 @@ transistors within 13.2 % of the step.
 17. Not yet built
 =================
 
-The CI time budget is not met: the whole run of 29a7efe took 468.8 CPU-minutes against 180
-and 1:15:58 against 45 minutes (section 15). The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
-margin judged with the gain that the VCO bench reads at those ends is under 55°. Phase realignment and clock gating of the logic are not built. These parts, and every
+The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
+margin judged with the gain that the VCO bench reads at those ends is under 55° at slow and
+fast, 125 °C. The PFD and pump pair's offset at zero lag is outside ±5 ps at slow and fast.
+The VCO bench and the loop and lor benches take more than 5 CPU-minutes a corner. Phase
+realignment and clock gating of the logic are not built. These parts, and every
 row not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.

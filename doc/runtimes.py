@@ -4,9 +4,11 @@
 # ==============================================================================
 """Usage: runtimes.py BUILD/signoff/pitquad RUN_NAME [--out doc/runtimes.rst]"""
 
-import argparse
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import benchlog  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -73,19 +75,8 @@ def render(found, run_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder")
-    parser.add_argument("run_name")
-    parser.add_argument("--out", default=str(ROOT / "doc" / "runtimes.rst"))
-    args = parser.parse_args(argv)
-    try:
-        text = render(collect(Path(args.folder)), args.run_name)
-    except (OSError, RuntimeTableError) as error:
-        print(f"runtimes: {error}", file=sys.stderr)
-        return 1
-    Path(args.out).write_text(text)
-    print(text)
-    return 0
+    return benchlog.table_main(argv, "runtimes", ROOT / "doc" / "runtimes.rst",
+                               lambda folder, run_name: render(collect(folder), run_name), RuntimeTableError)
 
 
 if __name__ == "__main__":

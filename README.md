@@ -30,8 +30,8 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
 `doc/results.py` from the values of the whole run of `.ci/run` on a clean clone of commit
-29a7efe (SIGNOFF OPEN: 33 of 36 rows met, the three VCO rows below pending, every fault
-caught), the commit before the documents that give its figures.
+149a833 (SIGNOFF OPEN: 34 of 38 rows met, the three VCO rows and pfd_offset below pending,
+every fault caught), the commit before the documents that give its figures.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
 real-number models fitted to block simulations of the same bench at that corner. The VCO
@@ -49,28 +49,31 @@ corner that gave no figure.
 | Least local KVCO in the window (MHz/V) | 73.7 | 61.8 | 102.2 | at least 100 | -38.2 | schematic, divider extracted | vco_kvco_min (pending) |
 | Most local KVCO in the window (MHz/V) | 328.9 | 338.7 | 375.3 | at most 300 | -75.3 | schematic, divider extracted | vco_kvco_max (pending) |
 | Supply pushing at lock, magnitude (MHz/V) | 46.7 | 24.9 | 44.9 | at most 100 | 53.3 | schematic, divider extracted | vco_pushing |
-| I-to-Q error at the converters, VCO bench (deg) | 0.321 | 0.195 | 0.247 | at most 1 | 0.679 | schematic, divider extracted | vco_iq |
+| I-to-Q error at the converters, VCO bench (deg) | 0.321 | 0.195 | 0.243 | at most 1 | 0.679 | schematic, divider extracted | vco_iq |
 | Lowest off bank switch node (V) | 1.310 | 1.218 | 1.427 | at least -0.1 | 1.318 | schematic, divider extracted | vco_switch_node |
 | Divider range, lowest input frequency (GHz) | 1.150 | 1.075 | 1.038 | at most 2.8 | 1.650 | divider extracted | div_low |
 | Divider range, highest input frequency (GHz) | 7.200 | 5.775 | 4.162 | at least 3.6 | 0.562 | divider extracted | div_high |
 | Quadrature error, worst mismatch sample (deg) | 5.351 | – | – | at most 3 | -2.351 | divider extracted | quad_error (stretch) |
-| Reference spur at I, worst mismatch sample (dBc) | -62.7 | – | – | at most -42 | 20.7 | schematic, divider extracted | ref_spur |
-| Reference spur at I, no mismatch (dBc) | -63.8 | -60.8 | -67.7 | at most -42 | 18.8 | schematic, divider extracted | ref_spur_corners |
-| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.917 | 1.199 | 0.878 | at most 1.5 | 0.301 | estimate: schematic .noise and ISF, model | jitter |
-| Jitter of I, stretch limit (ps rms) | 0.917 | 1.199 | 0.878 | at most 1.2 | 0.001 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
-| Phase margin, worst lock point (deg) | 58.5 | 56.5 | 58.9 | at least 55 | 1.466 | model | phase_margin |
-| Phase margin at lock, both temperature ends (deg) | 54.0 | 52.4 | 53.1 | at least 55 | -2.578 | model: pump, filter and VCO gain measured at that end | vco_phase_margin (pending) |
-| Least phase margin over the window (deg) | 58.5 | 56.0 | 57.9 | at least 55 | 1.024 | model | phase_margin_window |
-| Lock from reset, band search included (us) | 13.8 | 14.8 | 13.4 | at most 20 | 5.244 | model | lock_time |
+| Reference spur at I, worst mismatch sample (dBc) | -73.3 | – | – | at most -42 | 31.3 | schematic, divider extracted | ref_spur |
+| Reference spur at I, no mismatch (dBc) | -84.3 | -76.5 | -93.1 | at most -42 | 34.5 | schematic, divider extracted | ref_spur_corners |
+| PFD and pump, gain near lock over gain at ±100 ps | 1.086 | 1.034 | 1.099 | 0.9 to 1.1 | 0.001 | schematic, divider extracted | pfd_gain_ratio |
+| PFD and pump, offset at zero lag (ps) | -2.579 | 9.609 | -6.364 | -5 to 5 | -4.609 | schematic, divider extracted | pfd_offset (pending) |
+| Jitter of I, 10 kHz to 50 MHz (ps rms) | 0.891 | 1.152 | 0.865 | at most 1.5 | 0.348 | estimate: schematic .noise and ISF, model | jitter |
+| Jitter of I, stretch limit (ps rms) | 0.891 | 1.152 | 0.865 | at most 1.2 | 0.048 | estimate: schematic .noise and ISF, model | jitter_stretch (stretch) |
+| Jitter of I, goal of the matched pair (ps rms) | 0.891 | 1.152 | 0.865 | at most 0.7 | -0.452 | estimate: schematic .noise and ISF, model | jitter_goal (stretch) |
+| Phase margin, worst lock point (deg) | 59.8 | 58.0 | 60.0 | at least 55 | 2.967 | model | phase_margin |
+| Phase margin at lock, both temperature ends (deg) | 55.6 | 54.0 | 54.7 | at least 55 | -1.048 | model: pump, filter and VCO gain measured at that end | vco_phase_margin (pending) |
+| Least phase margin over the window (deg) | 59.8 | 57.5 | 58.6 | at least 55 | 2.521 | model | phase_margin_window |
+| Lock from reset, band search included (us) | 13.9 | 14.8 | 14.1 | at most 20 | 5.233 | model | lock_time |
 | Frequency monitor self-test errors | 0 | 0 | 0 | at most 0 | 0 | model | fmon_selftest |
-| Settling run, frequency error at tt (ppm) | 3.190 | – | – | at most 100 | 96.8 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
-| Settling run, frequency error (ppm) | 3.190 | 15.8 | 10.5 | at most 100 | 84.2 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
+| Settling run, frequency error at tt (ppm) | 7.974 | – | – | at most 100 | 92.0 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_tt |
+| Settling run, frequency error (ppm) | 7.974 | 12.7 | 10.7 | at most 100 | 87.3 | settling run: schematic PFD, pump, filter; fitted oscillator | lock_corners |
 | Ten cycles, feedback edge count error | 0 | 0 | 0 | at most 0 | 0 | schematic, divider extracted, logic in d_cosim | loop_count |
 | Ten cycles, sign of the correction | 1 | 1 | 1 | at least 1 | 0 | schematic, divider extracted, logic in d_cosim | loop_correction |
-| Model against transistors after the step (% of the step) | 9.901 | 8.393 | 6.122 | at most 20 | 10.1 | model and schematic, divider extracted | model_agreement |
-| Power with four 200 fF loads, logic not included (mW) | 19.8 | – | – | at most 36 | 16.2 | schematic, divider extracted | power |
-| Loss of reference, missing edge to flag (FB periods) | 6.119 | 6.126 | 6.106 | at most 8 | 1.874 | schematic, divider extracted, logic in d_cosim | lor_flag |
-| Loss of reference, shortest I phase (ps) | 299.1 | 298.0 | 303.4 | at least 270 | 28.0 | schematic, divider extracted, logic in d_cosim | lor_pulse |
+| Model against transistors after the step (% of the step) | 13.7 | 12.4 | 10.0 | at most 20 | 6.300 | model and schematic, divider extracted | model_agreement |
+| Power with four 200 fF loads, logic not included (mW) | 19.9 | – | – | at most 36 | 16.1 | schematic, divider extracted | power |
+| Loss of reference, missing edge to flag (FB periods) | 6.121 | 6.132 | 6.104 | at most 8 | 1.868 | schematic, divider extracted, logic in d_cosim | lor_flag |
+| Loss of reference, shortest I phase (ps) | 299.1 | 297.9 | 303.3 | at least 270 | 27.9 | schematic, divider extracted, logic in d_cosim | lor_pulse |
 | Switch at rest, STOP to first BYP edge (ns) | 13.5 | 13.6 | 13.4 | at most 25 | 11.4 | schematic | stop_bypass |
 | Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
 | Switch at rest, Q lines held low | 0.000 | 0.003 | 0.000 | at most 0.1 | 0.097 | schematic | stop_q_rest |
@@ -83,21 +86,24 @@ corner that gave no figure.
 
 <!-- end of results table -->
 
-In that run the spec check passed 33 of its 36 items. Every binding row of the
-specification gave all its figures and is met. Three of the project's own rows on the VCO
-are missed and stand on the pending list: the local gain (vco_kvco_min 61.8 MHz/V at slow,
-125 °C, vco_kvco_max 375.3 MHz/V at fast, 125 °C), with six recorded attempts on the
-varactor network, and vco_phase_margin, the phase margin with the pump, filter and VCO gain
-of each temperature end (52.4° at slow, 125 °C, against the model bench's 56.5° there). The
-stretch row jitter_stretch is met by 0.001 ps at slow, and the stretch row quad_error is
-missed (1.0 to 5.4° over the ten mismatch samples, six of them over 3°). All three faults
-were caught, the bank slip by lock_time on the model bench. The run ended on
-`SIGNOFF OPEN`, because everything that failed is on the pending list. It took 468.8
-CPU-minutes (27952 s user, 175 s system) and 1:15:58 of wall time on 8 cores, on a machine
-whose VCO bench took 22.0 to 24.1 CPU-minutes an end in the run, where the bench before its
-last cut took 10.3 run alone at fast, -40 °C. That is over both the 45 minutes and the 180 CPU-minutes of the CI budget, so `ci-time`
-stays pending (datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run`
-is signed off, and this design is not signed off.
+In that run the spec check passed 34 of its 38 items. Every binding row of the
+specification gave all its figures and is met. Four of the project's own rows are missed
+and stand on the pending list. Three are on the VCO: the local gain (vco_kvco_min 61.8 MHz/V
+at slow, 125 °C, vco_kvco_max 375.3 MHz/V at fast, 125 °C), with six recorded attempts on
+the varactor network, and vco_phase_margin, the phase margin with the pump, filter and VCO
+gain of each temperature end (54.0° at slow, 125 °C, against the model bench's 58.0° there).
+The fourth is pfd_offset, the PFD and pump pair's offset at zero lag (9.61 ps at slow and
+-6.36 ps at fast against ±5 ps), with three recorded driver ratios; its gain near lock,
+pfd_gain_ratio, is met at every corner (1.034 to 1.099 against 0.9 to 1.1). The stretch row
+jitter_stretch is met by 0.048 ps at slow, the stretch row jitter_goal (0.7 ps) is missed at
+every corner, and the stretch row quad_error is missed (1.0 to 5.4° over the ten mismatch
+samples, six of them over 3°). All three faults were caught, the bank slip by lock_time on
+the model bench. The run ended on `SIGNOFF OPEN`, because everything that failed is on the
+pending list. The whole `.ci/run` took 166.9 CPU-minutes (9882 s user, 131 s system) and
+31:08 of wall time on 8 cores, within the CI budget of 180 CPU-minutes and 45 minutes on
+this machine; the run of 29a7efe took 468.8 CPU-minutes on a slower machine (datasheet,
+section 15). Only `SIGNOFF PASS` on the last line of `signoff run` is signed off, and this
+design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
 clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
