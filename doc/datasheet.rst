@@ -511,7 +511,7 @@ whole transistor top level with the logic acting, from the preset with the feedb
 500 ps behind a 100 MHz reference after the same lead-in, until the model's settling time
 and a quarter more plus 25 reference periods have passed, and draws
 ``doc/plots/lock_tt.png``. The following table gives its figures at tt, from one run on
-commit 2ab35f5 (the circuits of the sign-off run named in the README, with the divider's
+commit 820f4fd (the circuits of the sign-off run named in the README, with the divider's
 schematic as every make target uses), with the model's parameters from its own
 characterisation. It
 was not run at slow or fast.
@@ -523,31 +523,31 @@ was not run at slow or fast.
      - tt
      - Limit
    * - Band, tail code, VCTRL preset and settled (V)
-     - 7, 100, 0.861, 0.870
+     - 7, 100, 0.865, 0.867
      -
    * - Phase error at the step (ps)
-     - 501.2
+     - 499.4
      -
    * - Settling to within 10 ps (ns)
-     - 220
+     - 570
      -
    * - Static phase error (ps)
-     - 9.8
+     - -3.5
      -
    * - Frequency error, last 20 reference periods (ppm)
-     - 1.8
+     - 5.7
      - at most 100
    * - Lock held by the logic to the end
      - yes
      -
    * - Model against transistors, 21 cycles or more (% of the step)
-     - 13.2
+     - 11.9
      - at most 20
    * - Power of the analog blocks over the last 20 periods (mW)
-     - 19.3
+     - 19.7
      -
    * - CPU time of the transistor run (min)
-     - 26.7
+     - 32.4
      -
 
 
@@ -1310,8 +1310,10 @@ The following plots are made by ``make``: ``doc/plots/lock_tt.png`` (lock transi
 ``bench/noise.py --plot``) and ``doc/plots/layout_div2.png`` (the divider's GDS,
 ``layout/plot.py``). The make targets run outside the sign-off, so they simulate the
 divider's schematic without wire loads, not its extraction. Every plot was drawn on commit
-2ab35f5, whose circuits are those of the sign-off run. In that lock transient the model follows the
-transistors within 13.2 % of the step.
+820f4fd, whose circuits are those of the sign-off run named in the README. In that lock
+transient the model follows the transistors within 11.9 % of the step, and the phase noise
+plot's jitter is 0.888 ps at tt, against 0.891 ps with the divider extracted in the sign-off
+run.
 
 .. image:: plots/tuning_tt.png
 
