@@ -1247,7 +1247,10 @@ by run.
 
 The whole run of 149a833 took 166.9 CPU-minutes (9882 s user, 131 s system) and 31:08 of
 wall time. Its spec check took 1365 s and its three faults 438 s of wall time. Both are
-within the budget, so ``ci-time`` has left the pending list. Its VCO bench took 6.0 to 7.0
+within the budget, so ``ci-time`` has left the pending list. The whole run of bb3588c,
+whose circuits and benches are those of 149a833 with only the documents and their
+generators changed, gave the same figures in 171.1 CPU-minutes (10137 s user, 129 s system)
+and 31:41, with a spec check of 1383 s and faults of 435 s. Its VCO bench took 6.0 to 7.0
 CPU-minutes an end, about 13 a corner, and its loop bench 5.7 to 6.4 and its lor bench 3.9
 to 5.1 a corner, against 5 a bench and corner, so ``vco-bench-time`` and ``loop-lor-time``
 stay on the pending list.
