@@ -446,9 +446,10 @@ swapped from behavioural models to transistors.
   VCO bench's quadrature deck at tt, -40 °C, whose operating point holds the VCO's start-up
   with .ic, failed gmin and source stepping, and ngspice's transient operating point ran on
   for over 30 CPU-minutes until the run was stopped; the other five ends had passed. The
-  pump now gives ngspice nodesets near the working loop on PG, VCN and VCP, and the deck's
-  operating point then came from source stepping (the bench at tt, -40 °C in 5.9
-  CPU-minutes, schematic divider).
+  same deck with the pump of 29a7efe found its operating point by source stepping, and so
+  did this deck with nodesets on PG, VCN and VCP alone (the deck's operating point, divider
+  extracted). The pump now gives ngspice those nodesets, and the bench ran at tt, -40 °C in
+  5.9 CPU-minutes (schematic divider).
 
 1.6 Bypass switch
 -----------------

@@ -56,6 +56,9 @@ def row(name, found):
     pair = ("pair_gain_ratio" in found, "pair_offset_ps" in found)
     if pair[0] != pair[1]:
         raise SpurTableError(f"{name}: the pair's gain ratio and offset must come together")
+    # a run without mismatch always reads the pair, and a mismatch sample never does
+    if pair[0] == bool(SAMPLE.match(name)):
+        raise SpurTableError(f"{name}: the pair's figures are {'there' if pair[0] else 'missing'}")
     return {
         "dbc": dbc, "reference": label.replace("_", "."),
         "band": found[f"band_{label}"], "vctrl": found[f"vctrl_v_{label}"],

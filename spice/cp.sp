@@ -62,10 +62,9 @@ Xbn_d    VCN  VCN  VNR  VSS sky130_fd_pr__nfet_01v8     w=8  l=0.5      ad=2.32 
 Xbn_r    VNR  VSS  VSS sky130_fd_pr__res_high_po w=1.41 l=51   $ one 12 kohm unit
 * The VCN and PG loops can both rest at zero current, so a weak leaker keeps VCN alive.
 Xbn_su   VCN  VSS  VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=10 ad=0.12 as=0.12 pd=2 ps=2
-* The operating point meets the same rest: at tt, -40 C, with the VCO's start-up held by
-* .ic, gmin and source stepping both failed and ngspice's transient operating point ran
-* on for over 30 CPU-minutes (the VCO bench's quadrature deck). These guesses start the
-* iterations near the working loop and are released before the solution is found.
+* The operating point search can stall on these loops (design failures, section 1.5), so
+* ngspice starts them near the working loop. A nodeset only seeds the first iterations;
+* the solution is found with every node free.
 .nodeset v(PG)=0.6 v(VCN)=0.9 v(VCP)=0.85
 Xbp_n    VCP  IB   VSS  VSS sky130_fd_pr__nfet_01v8     w=8  l=1        ad=2.32 as=2.32 pd=17.2 ps=17.2
 Xbp_d    VCP  VCP  VPR  VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=9.28 as=9.28 pd=65   ps=65

@@ -103,3 +103,19 @@ def test_missing_figure_fails():
 def test_log_without_lock_point_fails():
     with pytest.raises(spur_table.SpurTableError):
         spur_table.worst_point(spur_table.figures("ref_dbc = -80\ncpu_total_s = 60\n"))
+
+
+def test_corner_without_the_pair_fails():
+    with pytest.raises(spur_table.SpurTableError):
+        spur_table.row("slow", spur_table.figures(log({"100": (6, 0.9, 100, -80.0)}, pair=False)))
+
+
+def test_sample_with_the_pair_fails():
+    with pytest.raises(spur_table.SpurTableError):
+        spur_table.row("tt_sample_3", spur_table.figures(log({"100": (6, 0.9, 100, -80.0)})))
+
+
+def test_failed_table_writes_nothing(tmp_path):
+    out = tmp_path / "spur.rst"
+    assert spur_table.main([str(tmp_path / "missing"), "run", "--out", str(out)]) == 1
+    assert not out.exists()
