@@ -1247,10 +1247,14 @@ by run.
 
 The whole run of 149a833 took 166.9 CPU-minutes (9882 s user, 131 s system) and 31:08 of
 wall time. Its spec check took 1365 s and its three faults 438 s of wall time. Both are
-within the budget, so ``ci-time`` has left the pending list. The whole run of bb3588c,
-whose circuits and benches are those of 149a833 with only the documents and their
-generators changed, gave the same figures in 171.1 CPU-minutes (10137 s user, 129 s system)
-and 31:41, with a spec check of 1383 s and faults of 435 s. Its VCO bench took 6.0 to 7.0
+within the budget. The whole runs of bb3588c and bea67a0, whose circuits and benches are
+those of 149a833 with the documents, their generators and a comment changed, gave the same
+figures in 171.1 CPU-minutes (10137 s user, 129 s system) and 31:41, with a spec check of
+1383 s and faults of 435 s, and in 181.7 CPU-minutes (10767 s user, 136 s system) and
+34:20, with a spec check of 1486 s and faults of 493 s. The budget is met only within this
+machine's spread from run to run (loop bench 20.1 against 17.8 CPU-minutes, spur 26.1
+against 23.3, VCO 42.4 against 39.4 in the last run), so ``ci-time`` stays on the pending
+list. Its VCO bench took 6.0 to 7.0
 CPU-minutes an end, about 13 a corner, and its loop bench 5.7 to 6.4 and its lor bench 3.9
 to 5.1 a corner, against 5 a bench and corner, so ``vco-bench-time`` and ``loop-lor-time``
 stay on the pending list.
@@ -1328,6 +1332,8 @@ run.
 The local gain of the VCO stays outside 100 to 300 MHz/V at the hot ends, and the phase
 margin judged with the gain that the VCO bench reads at those ends is under 55° at slow and
 fast, 125 °C. The PFD and pump pair's offset at zero lag is outside ±5 ps at slow and fast.
-The VCO bench and the loop and lor benches take more than 5 CPU-minutes a corner. Phase
+The whole run meets 180 CPU-minutes only within the machine's spread from run to run
+(166.9 to 181.7, section 15), and the VCO bench and the loop and lor benches take more
+than 5 CPU-minutes a corner. Phase
 realignment and clock gating of the logic are not built. These parts, and every
 row not yet met, are listed in ``signoff/pending`` and printed by every sign-off run.

@@ -100,10 +100,11 @@ every corner, and the stretch row quad_error is missed (1.0 to 5.4° over the te
 samples, six of them over 3°). All three faults were caught, the bank slip by lock_time on
 the model bench. The run ended on `SIGNOFF OPEN`, because everything that failed is on the
 pending list. The whole `.ci/run` took 166.9 CPU-minutes (9882 s user, 131 s system) and
-31:08 of wall time on 8 cores, within the CI budget of 180 CPU-minutes and 45 minutes on
-this machine; the whole run of bb3588c, with the same circuits and benches and only the
-documents changed, gave the same figures in 171.1 CPU-minutes and 31:41, and the run of
-29a7efe took 468.8 CPU-minutes on a slower machine (datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run` is signed off, and this
+31:08 of wall time on 8 cores, within the CI budget of 180 CPU-minutes and 45 minutes. The
+whole runs of bb3588c and bea67a0, with the same circuits and benches, gave the same figures
+in 171.1 CPU-minutes and 31:41 and in 181.7 CPU-minutes and 34:20, so the budget is met only
+within this machine's spread from run to run and `ci-time` stays pending; the run of 29a7efe
+took 468.8 CPU-minutes on a slower machine (datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run` is signed off, and this
 design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
