@@ -119,12 +119,18 @@ module logic_tb;
     // -------------------------------------------------------------------------
     // Clocks
     // -------------------------------------------------------------------------
-    real ref_half_ps = 5000.0;
-    bit  ref_on      = 1;
-    int  skip_edges  = 0;
+    real ref_half_ps  = 5000.0;
+    bit  ref_on       = 1;
+    int  skip_edges   = 0;
+    real ref_shift_ps = 0.0;
 
-    // A skipped rising edge keeps REF low for one whole extra period
+    // A skipped rising edge keeps REF low for one whole extra period; a shift
+    // delays every later REF edge once, which sets REF's phase against BYP
     initial forever begin
+        if (ref_shift_ps > 0.0) begin
+            #(ref_shift_ps);
+            ref_shift_ps = 0.0;
+        end
         #(ref_half_ps);
         if (!ref_on)
             ref_clk = 0;
@@ -661,6 +667,87 @@ module logic_tb;
         note($sformatf("%0d register checks", checks));
     endtask
 
+    // Reset values of the register map in the control logic's document
+    function automatic logic [7:0] reset_value(logic [3:0] address);
+        case (address)
+            CONTROL:       return 8'h09;
+            BAND_OVERRIDE: return 8'h08;
+            AMP_OVERRIDE:  return 8'h04;
+            WINDOW:        return 8'h27;
+            BAND_CODE:     return 8'h08;
+            default:       return 8'h00;
+        endcase
+    endfunction
+
+    // REF's rising edge after BYP's, in ps from 0 to one BYP period
+    task automatic ref_phase(output real phase_ps);
+        real byp_ps;
+        @(posedge byp_clk);
+        byp_ps = $realtime;
+        @(posedge ref_clk);
+        phase_ps = $realtime - byp_ps;
+        phase_ps = phase_ps - 4.0 * BYPASS_HALF_PS * $floor(phase_ps / (4.0 * BYPASS_HALF_PS));
+    endtask
+
+    // Every register against its documented reset value on each BYP cycle from
+    // the third to the eighth after the release, the first cycles in which the
+    // port is usable. REF is stopped in the first set-up, so nothing is handed
+    // across; in the others REF runs at 100 MHz with its rising edge a quarter of
+    // a period apart from one set-up to the next, and the first status hand-over
+    // carries the state RESET, so no read in these cycles may differ from the
+    // reset value.
+    task automatic reset_reads();
+        localparam int FIRST_CYCLE = 3;
+        localparam int LAST_CYCLE  = 8;
+        logic [7:0] documented;
+        real        phase_ps;
+        real        target_ps;
+        int         wrong;
+        int         reads;
+        string      first;
+        string      setup_name;
+        ref_half_ps = 5000.0;
+        for (int setup = 0; setup < 5; setup++) begin
+            rst_n  = 0;
+            ref_on = setup > 0;
+            setup_name = "REF stopped";
+            if (setup > 0) begin
+                target_ps = 1250.0 + 2500.0 * (setup - 1);
+                ref_phase(phase_ps);
+                ref_shift_ps = target_ps - phase_ps + (phase_ps > target_ps ? 4.0 * BYPASS_HALF_PS : 0.0);
+                ref_phase(phase_ps);
+                ref_phase(phase_ps);
+                setup_name = $sformatf("REF %.2f ns after BYP", phase_ps / 1000.0);
+            end
+            #(RELEASE_PS);
+            @(negedge byp_clk);
+            rst_n = 1;
+            wrong = 0;
+            reads = 0;
+            first = "";
+            repeat (FIRST_CYCLE) @(negedge byp_clk);
+            for (int cycle = FIRST_CYCLE; cycle <= LAST_CYCLE; cycle++) begin
+                // The read port decodes reg_rdata from reg_addr directly
+                for (int address = 0; address < 16; address++) begin
+                    reg_addr   = 4'(address);
+                    documented = reset_value(reg_addr);
+                    #(100.0);
+                    reads++;
+                    if (reg_rdata !== documented) begin
+                        wrong++;
+                        if (first.len() == 0)
+                            first = $sformatf(", first at cycle %0d: %0h read %02x against %02x", cycle, address,
+                                              reg_rdata, documented);
+                    end
+                end
+                @(negedge byp_clk);
+            end
+            reg_addr = 4'h0;
+            note($sformatf("%s: %0d of %0d reads wrong%s", setup_name, wrong, reads, first));
+            expect_that(wrong == 0, "every register at its reset value in cycles 3 to 8");
+        end
+    endtask
+
     task automatic reset_mid_run();
         bit  ok;
         bit  cleared;
@@ -720,6 +807,7 @@ module logic_tb;
             "fmon_flag_slow":     fmon_flag_slow();
             "fmon_selftest":      fmon_selftest();
             "registers":          registers();
+            "reset_reads":        reset_reads();
             "reset_mid_run":      reset_mid_run();
             default:              $fatal(1, "logic_tb: no case %s", case_name);
         endcase

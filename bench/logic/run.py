@@ -20,7 +20,8 @@ CASES = [
     "counter_band_0", "counter_band_15",
     "band_unreachable", "dead_pump", "slow_slip", "missing_edge",
     "lost_in_lock", "lost_in_band", "lost_in_close", "fb_stopped", "no_oscillation",
-    "bypass_vco_stopped", "amp_held", "fmon_flag", "fmon_flag_slow", "fmon_selftest", "registers", "reset_mid_run",
+    "bypass_vco_stopped", "amp_held", "fmon_flag", "fmon_flag_slow", "fmon_selftest", "registers", "reset_reads",
+    "reset_mid_run",
 ]
 
 # Package first, then the blocks and the plant top
