@@ -499,7 +499,7 @@ processes.
      - 
 
 The power is that of the analog blocks with their four 200 fF loads. The routed logic adds
-3.58 mW at tt (section 13), so the PLL takes about 23.4 mW at tt against 36 mW. The ten
+3.81 mW at tt (section 13), so the PLL takes about 23.7 mW at tt against 36 mW. The ten
 cycles' lead-in now ends once the feedback period's decay, projected forward from 80 ns,
 strays by under 5 ps, so the drift at its end is larger than the earlier 3 ppm/ns rule left.
 
@@ -947,8 +947,8 @@ closed loop's figure within the loads that differ between the benches and the lo
      - shortest phase 312 ps through both handovers (300 ps at slow)
    * - control logic
      - ``make flow`` (OpenSTA)
-     - 3.58
-     - 1702 cells, 18,543 µm² of cells on a 31,588 µm² die, every clock at 100 MHz
+     - 3.81
+     - 1702 cells, 18,841 µm² of cells on a 31,791 µm² die, every clock at 100 MHz
 
 The switch is also judged with its PLL clocks at rest, the case of a VCO that is off or
 stopped. The ``switch`` bench (``bench/switch_stopped.sp``) stops the clocks with I high and
@@ -1008,22 +1008,22 @@ table gives the figures of the sign-off run named in the README.
      - 0
      - 0
    * - Worst setup slack (ns)
-     - 0.508
+     - 0.539
      - at least 0
    * - Worst hold slack (ns)
-     - 0.116
+     - 0.099
      - at least 0
    * - Cells, without tap cells
      - 1702
      - 
    * - Cell area, without tap and fill cells (µm²)
-     - 18543
+     - 18841
      - 
    * - Die area (µm²)
-     - 31588
+     - 31791
      - 
    * - Power at tt, 100 MHz, input activity 0.1 (mW)
-     - 3.58
+     - 3.81
      - 
 
 The logic's power is far above the 0.5 mW that the plan budgeted, because its 350

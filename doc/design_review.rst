@@ -310,6 +310,12 @@ is still open, and the row or run that covers it.
      - Open: phase realignment, the divide-by-16 held in reset across two reference edges
        and released preset on a clear PFD.
      - Open on ``signoff/pending`` (``realignment``).
+   * - F7
+     - EVENTS read 10 and BAND 00, not 00 and 08, until the first status hand-over: the
+       bundle's reset constant was misaligned with its fields.
+     - low
+     - Fixed: its width and reset value follow the fields.
+     - Logic bench case ``reset_reads``.
 
 5. Review of the regulated references and the two-run loop
 ==========================================================

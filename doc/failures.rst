@@ -1413,11 +1413,11 @@ transistor loop follow the table.
 --------
 
 - At 40 % core utilisation the logic's die was 43,291 µm². At 55 % and a placement density
-  of 0.70 it is 31,588 µm², with every flow row still met.
+  of 0.70 it was 31,588 µm², with every flow row still met.
 - With clkbuf_16 free to the clock tree builder the logic took 3.96 mW at tt. The tree is
-  now built from clkbuf_4 and clkbuf_8, and takes 3.58 mW. This is still far above the
-  0.5 mW budget, because 350 flip-flops are clocked every cycle and their clock pins alone
-  take about 1.6 mW. Clock gates on the registers that hold still in lock are not built.
+  now built from clkbuf_4 and clkbuf_8; the logic then took 3.58 mW. This is still far
+  above the 0.5 mW budget, because 350 flip-flops are clocked every cycle and their clock
+  pins alone take about 1.6 mW. Clock gates on the registers that hold still in lock are not built.
 - With NUM_CORES of 8 on a machine that other jobs kept busy (load 8 to 16), global
   placement took 605 CPU-s for 1552 cells and the whole flow 1183. On one core the flow took
   530 CPU-s and every stage wrote a database of the same checksum, so the flow now runs on

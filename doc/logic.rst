@@ -527,22 +527,22 @@ every case passed.
      - Seen
    * - ``lock_97m5``, ``lock_100m``, ``lock_102m5``
      - lock from reset within 60 µs and held, VCO within 100 ppm, pump on, PLL selected
-     - lock asserted 23.5, 22.9 and 22.4 µs after reset, bands 7, 5 and 3, A 5, within 1 ppm
+     - lock asserted 23.4, 22.7 and 22.1 µs after reset, bands 9, 7 and 5, A 4, within 1 ppm
    * - ``counter_plus_1pct``, ``counter_minus_1pct``, ``counter_plus_2pct``,
        ``counter_minus_2pct``
      - with band 7 forced and a dead pump, REF set for FB 1 % and 2 % above and below it, the
        count is within 1 of 128 FB/REF
-     - 129, 127, 130 and 126 against 129.28, 126.72, 130.56 and 125.44
+     - 130, 127, 130 and 125 against 129.28, 126.72, 130.56 and 125.44
    * - ``counter_band_0``, ``counter_band_15``
      - the same at both ends of the bank, REF at 100 MHz
-     - 136 against 136.10, 115 against 115.54
+     - 139 against 139.27, 117 against 116.97
    * - ``band_unreachable``
      - REF at 80 MHz (VCO 2.56 GHz, below band 15 at every corner): ``band_fail``, pump
        off, bypass selected, VCO off and STOP
      - FAIL at band 15
    * - ``dead_pump``
      - lock never asserted over 60 µs with a pump whose currents are zero
-     - never asserted, VCO 3925 ppm from its target
+     - never asserted, VCO 2461 ppm from its target
    * - ``slow_slip``
      - pump dead in lock and REF 0.3 % fast (0.38 counts a window), lock cleared
      - cleared after 1.64 µs by the phase test
@@ -557,7 +557,7 @@ every case passed.
      - ``lor`` 61 ns after the first missing edge, relocked 10.1 µs after the return
    * - ``lost_in_band``
      - REF stopped during BAND, on return BAND from 1000 with PIN, then lock
-     - locked 21.8 µs after the return
+     - locked 21.6 µs after the return
    * - ``lost_in_close``
      - REF stopped during CLOSE, on return CLOSE, then lock
      - locked 10.2 µs after the return
@@ -574,10 +574,10 @@ every case passed.
      - enable cleared in lock: EN off, STOP, then SEL; force bypass with the VCO off holds
        both; enabled again with force bypass: lock with STOP released and SEL held; SEL
        released with force bypass
-     - STOP 0.11 µs after the write, relocked 22.8 µs after enabling
+     - STOP 0.14 µs after the write, relocked 22.8 µs after enabling
    * - ``amp_held``
      - A one step above the first code with OK at bank 1000, from the parameter file
-     - A 5 held
+     - A 4 held
    * - ``fmon_flag``
      - REF stepped at the start of a window in lock with the pump dead: 1 % fast gives a
        count within 128 ± 2 and no flag, 3 % fast a count outside it and ``fmon_err``
@@ -588,14 +588,19 @@ every case passed.
    * - ``fmon_selftest``
      - no ``fmon_err`` in lock, self-test done with no errors and ``fmon_err`` kept low,
        relock
-     - done with 0 errors at band 5 in 16.3 µs
+     - done with 0 errors at band 7 in 16.3 µs
    * - ``registers``
      - reset values, writes read back, a write to STATUS ignored, status, codes and last
        count in lock, unused address
      - 13 checks
+   * - ``reset_reads``
+     - every register against its documented reset value on each BYP cycle from the third
+       to the eighth after the release, with REF stopped and with REF at 1.25, 3.75, 6.25
+       and 8.75 ns after BYP
+     - no wrong read of 96 in any of the five set-ups
    * - ``reset_mid_run``
      - reset in lock: every output at its reset value, lock again after release
-     - locked again 22.8 µs after release
+     - locked again 22.7 µs after release
 
 The bench takes about 80 s on one core, about 45 s of it the Verilator build. The reset test
 found no unknown output. The planted fault ``tests/faults/lock_without_phase_test.patch``,

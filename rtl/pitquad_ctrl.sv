@@ -218,30 +218,53 @@ module pitquad_ctrl (
     // -------------------------------------------------------------------------
     // Status, reference domain to bypass domain
     // -------------------------------------------------------------------------
-    localparam int STATUS_WIDTH = 31;
+    // The bundle's width and reset value both follow these fields
+    typedef struct packed {
+        logic [3:0]  state;
+        logic        locked;
+        logic        band_fail;
+        logic        fmon_err;
+        logic        fb_stopped;
+        logic        amp_fault;
+        logic        test_done;
+        logic [1:0]  test_errors;
+        logic [3:0]  band;
+        logic [2:0]  amp;
+        logic [11:0] last_count;
+    } status_t;
 
-    logic [3:0]  state_byp;
-    logic        locked_byp;
-    logic        band_fail_byp;
-    logic        fmon_err_byp;
-    logic        fb_stopped_byp;
-    logic        amp_fault_byp;
-    logic        test_done_byp;
-    logic [1:0]  test_errors_byp;
-    logic [3:0]  band_byp;
-    logic [2:0]  amp_byp;
-    logic [11:0] last_count_byp;
+    // Every field reads 0 in reset but the band code, 1000 as in the sequencer
+    function automatic status_t status_reset();
+        status_t value;
+        value      = '0;
+        value.band = 4'b1000;
+        return value;
+    endfunction
 
-    pitquad_bundle_cdc #(.WIDTH(STATUS_WIDTH), .RESET_VALUE({4'd0, 7'd0, 4'b1000, 3'd0, 12'd0, 1'b0})) status (
+    localparam status_t STATUS_RESET = status_reset();
+
+    status_t status_ref;
+    status_t status_byp;
+
+    assign status_ref.state       = state;
+    assign status_ref.locked      = locked_ref;
+    assign status_ref.band_fail   = band_fail;
+    assign status_ref.fmon_err    = fmon_err;
+    assign status_ref.fb_stopped  = fb_stopped;
+    assign status_ref.amp_fault   = amp_fault;
+    assign status_ref.test_done   = test_done;
+    assign status_ref.test_errors = test_errors;
+    assign status_ref.band        = band;
+    assign status_ref.amp         = amp;
+    assign status_ref.last_count  = last_count;
+
+    pitquad_bundle_cdc #(.WIDTH($bits(status_t)), .RESET_VALUE(STATUS_RESET)) status (
         .source_clk   (ref_clk),
         .source_rst_n (ref_rst_n),
-        .source_data  ({state, locked_ref, band_fail, fmon_err, fb_stopped, amp_fault, test_done,
-                        test_errors, band, amp, last_count}),
+        .source_data  (status_ref),
         .target_clk   (byp_clk),
         .target_rst_n (byp_rst_n),
-        .target_data  ({state_byp, locked_byp, band_fail_byp, fmon_err_byp, fb_stopped_byp,
-                        amp_fault_byp, test_done_byp, test_errors_byp, band_byp, amp_byp,
-                        last_count_byp})
+        .target_data  (status_byp)
     );
 
     pitquad_registers registers (
@@ -261,17 +284,17 @@ module pitquad_ctrl (
         .tolerance        (tolerance_byp),
         .restart_toggle   (restart_toggle_byp),
         .test_toggle      (test_toggle_byp),
-        .state            (state_byp),
-        .locked           (locked_byp),
-        .band_fail        (band_fail_byp),
-        .fmon_err         (fmon_err_byp),
-        .fb_stopped       (fb_stopped_byp),
-        .amp_fault        (amp_fault_byp),
-        .test_done        (test_done_byp),
-        .test_errors      (test_errors_byp),
-        .band             (band_byp),
-        .amp              (amp_byp),
-        .last_count       (last_count_byp),
+        .state            (status_byp.state),
+        .locked           (status_byp.locked),
+        .band_fail        (status_byp.band_fail),
+        .fmon_err         (status_byp.fmon_err),
+        .fb_stopped       (status_byp.fb_stopped),
+        .amp_fault        (status_byp.amp_fault),
+        .test_done        (status_byp.test_done),
+        .test_errors      (status_byp.test_errors),
+        .band             (status_byp.band),
+        .amp              (status_byp.amp),
+        .last_count       (status_byp.last_count),
         .vco_enabled      (en_ref),
         .fb_stopped_level (fb_stopped),
         .bypass_hold      (bypass_hold),
