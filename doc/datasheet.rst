@@ -1144,13 +1144,13 @@ derived for these runs from the sequencer's timing and the calibration target.
 CI must finish the whole ``.ci/run``, faults included, within 180 CPU-minutes (user plus
 system time), which is what a machine of 2 cores completes inside CI's 120 minutes, and
 within 45 minutes on 8 cores. The following table gives the plan by part against which the
-benches were cut, and what each part took in the whole runs of a4e843f, eeefe97, 29a7efe and
-149a833 on a clean clone (8 cores, nothing else running). The runs were made on different
-machines. On that of 29a7efe the divider bench, whose decks are those of eeefe97 but for a
-node set, took 2.9 times its CPU time in the run of eeefe97 and the logic's flow 1.7 times;
+benches were cut, and what each part took in the whole runs of a4e843f, eeefe97, 29a7efe,
+149a833 and e9e387d on a clean clone (8 cores, nothing else running). The runs were made on
+different machines. On that of 29a7efe the divider bench, whose decks are those of eeefe97
+but for a node set, took 2.9 times its CPU time in the run of eeefe97 and the logic's flow 1.7 times;
 on that of 149a833 the same divider decks took 21.0 CPU-minutes against 64.5 in the run of
-29a7efe. The first line is the whole run's time less
-the benches' own.
+29a7efe, and 32.6 on that of e9e387d. The first line is the whole run's time less the
+benches' own.
 
 .. list-table::
    :header-rows: 1
@@ -1162,6 +1162,7 @@ the benches' own.
      - eeefe97
      - 29a7efe
      - 149a833
+     - e9e387d
    * - pytest, layout, the divider's own sign-off and the switch deck
      - 1
      - 2
@@ -1169,6 +1170,7 @@ the benches' own.
      - 9.2
      - 13.1
      - 6.4
+     - 12.4
    * - vco
      - 6 corner and temperature ends
      - 30
@@ -1176,6 +1178,7 @@ the benches' own.
      - 79.3
      - 137.3
      - 39.4
+     - 60.9
    * - div
      - 3 corners and 10 mismatch samples
      - 17
@@ -1183,6 +1186,7 @@ the benches' own.
      - 22.0
      - 64.5
      - 21.0
+     - 32.6
    * - spur
      - 10 mismatch samples, and 3 corners from eeefe97 on
      - 17
@@ -1190,6 +1194,7 @@ the benches' own.
      - 30.7
      - 61.3
      - 23.3
+     - 39.6
    * - model
      - 3
      - 12
@@ -1197,6 +1202,7 @@ the benches' own.
      - 15.0
      - 39.4
      - 11.3
+     - 19.5
    * - loop (characterisation, settling run, ten cycles)
      - 3
      - 24
@@ -1204,6 +1210,7 @@ the benches' own.
      - 35.4
      - 39.0
      - 17.8
+     - 35.1
    * - lor
      - 3
      - 10
@@ -1211,6 +1218,7 @@ the benches' own.
      - 19.2
      - 32.4
      - 12.9
+     - 25.6
    * - noise
      - 3
      - 9
@@ -1218,6 +1226,7 @@ the benches' own.
      - 17.0
      - 35.0
      - 10.3
+     - 19.1
    * - logic and flow
      - 2
      - 10
@@ -1225,6 +1234,7 @@ the benches' own.
      - 12.1
      - 21.2
      - 10.6
+     - 15.3
    * - faults: lpf_short_resistor and bank_msb_on_b2 (model bench at each corner), lock_without_phase_test (logic bench)
      - 7
      - 25
@@ -1232,6 +1242,7 @@ the benches' own.
      - 32.6
      - 25.6
      - 13.8
+     - 18.6
    * - total
      -
      - 156
@@ -1239,8 +1250,9 @@ the benches' own.
      - 272.5
      - 468.8
      - 166.9
+     - 278.7
 
-The following table gives what each bench printed of its own CPU time in the run of 149a833,
+The following table gives what each bench printed of its own CPU time in the run of e9e387d,
 by run.
 
 .. include:: runtimes.rst
@@ -1251,13 +1263,21 @@ within the budget. The whole runs of bb3588c and bea67a0, whose circuits and ben
 those of 149a833 with the documents, their generators and a comment changed, gave the same
 figures in 171.1 CPU-minutes (10137 s user, 129 s system) and 31:41, with a spec check of
 1383 s and faults of 435 s, and in 181.7 CPU-minutes (10767 s user, 136 s system) and
-34:20, with a spec check of 1486 s and faults of 493 s. The budget is met only within this
+34:20, with a spec check of 1486 s and faults of 493 s. The budget is met only within that
 machine's spread from run to run (loop bench 20.1 against 17.8 CPU-minutes, spur 26.1
 against 23.3, VCO 42.4 against 39.4 in the last run), so ``ci-time`` stays on the pending
 list. Its VCO bench took 6.0 to 7.0
 CPU-minutes an end, about 13 a corner, and its loop bench 5.7 to 6.4 and its lor bench 3.9
 to 5.1 a corner, against 5 a bench and corner, so ``vco-bench-time`` and ``loop-lor-time``
 stay on the pending list.
+
+The whole run of e9e387d took 278.7 CPU-minutes (16538 s user, 185 s system) and 47:16 of
+wall time, with a spec check of 2129 s and faults of 629 s, over the budget on both counts.
+Its circuits, analog benches and models are those of 149a833 but for a comment in the pump,
+and it gave the same figures but for the logic bench's case count and the flow's, which
+moved with the logic. Each part took 1.35 to 2.0 times its CPU time in the run of 149a833
+(the faults 1.35, the loop and lor benches 2.0): the VCO bench 9.3 to 11.1 CPU-minutes an
+end, the loop bench 10.8 to 12.3 and the lor bench 8.3 to 8.9 a corner.
 
 The whole run of 29a7efe took 468.8 CPU-minutes (27952 s user, 175 s system) and 1:15:58 of
 wall time, with a spec check of 3602 s and faults of 828 s. The run of eeefe97 took 272.5

@@ -30,7 +30,7 @@ bias: beta multiplier, VPIN and the pump's reference ─► every block; the VCO
 The following table gives the figures of the locked rows and of the project's own rows at
 each corner, with the margin of the worst one and its source. It is written by
 `doc/results.py` from the values of the whole run of `.ci/run` on a clean clone of commit
-149a833 (SIGNOFF OPEN: 34 of 38 rows met, the three VCO rows and pfd_offset below pending,
+e9e387d (SIGNOFF OPEN: 34 of 38 rows met, the three VCO rows and pfd_offset below pending,
 every fault caught), the commit before the documents that give its figures.
 Schematic means transistors with junction areas and estimated wire loads, divider extracted
 means the netlist that Magic extracts from `layout/div2.tcl`, and model means the
@@ -78,11 +78,11 @@ corner that gave no figure.
 | Switch at rest, first BYP high phase (ns) | 4.991 | 4.986 | 4.999 | at least 4.5 | 0.486 | schematic | stop_bypass_phase |
 | Switch at rest, Q lines held low | 0.000 | 0.003 | 0.000 | at most 0.1 | 0.097 | schematic | stop_q_rest |
 | Logic bench failures | 0 | – | – | at most 0 | 0 | logic RTL | logic_bench |
-| Logic bench cases | 25 | – | – | at least 5 | 20 | logic RTL | logic_cases |
+| Logic bench cases | 26 | – | – | at least 5 | 21 | logic RTL | logic_cases |
 | Unknown outputs after reset | 0 | – | – | at most 0 | 0 | logic RTL | logic_reset |
 | Logic flow, router and antenna violations | 0 | – | – | at most 0 | 0 | routed logic | flow_routed |
-| Logic flow, worst setup slack (ns) | 0.508 | – | – | at least 0 | 0.508 | routed logic | flow_setup |
-| Logic flow, worst hold slack (ns) | 0.116 | – | – | at least 0 | 0.116 | routed logic | flow_hold |
+| Logic flow, worst setup slack (ns) | 0.539 | – | – | at least 0 | 0.539 | routed logic | flow_setup |
+| Logic flow, worst hold slack (ns) | 0.099 | – | – | at least 0 | 0.099 | routed logic | flow_hold |
 
 <!-- end of results table -->
 
@@ -99,13 +99,14 @@ jitter_stretch is met by 0.048 ps at slow, the stretch row jitter_goal (0.7 ps) 
 every corner, and the stretch row quad_error is missed (1.0 to 5.4° over the ten mismatch
 samples, six of them over 3°). All three faults were caught, the bank slip by lock_time on
 the model bench. The run ended on `SIGNOFF OPEN`, because everything that failed is on the
-pending list. The whole `.ci/run` took 166.9 CPU-minutes (9882 s user, 131 s system) and
-31:08 of wall time on 8 cores, within the CI budget of 180 CPU-minutes and 45 minutes. The
-whole runs of bb3588c and bea67a0, with the same circuits and benches, gave the same figures
-in 171.1 CPU-minutes and 31:41 and in 181.7 CPU-minutes and 34:20, so the budget is met only
-within this machine's spread from run to run and `ci-time` stays pending; the run of 29a7efe
-took 468.8 CPU-minutes on a slower machine (datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run` is signed off, and this
-design is not signed off.
+pending list. Every figure in this table and in the datasheet's jitter and spur tables is
+the one that the whole run of 149a833 gave, but for the logic bench's case count and the
+flow's slack, which moved with the logic. The whole `.ci/run` took 278.7 CPU-minutes (16538
+s user, 185 s system) and 47:16 of wall time on 8 cores, against the CI budget of 180
+CPU-minutes and 45 minutes, on a machine where each part of the run took 1.35 to 2.0 times
+its CPU time in the run of 149a833 (166.9 CPU-minutes and 31:08), so `ci-time` stays pending
+(datasheet, section 15). Only `SIGNOFF PASS` on the last line of `signoff run` is signed
+off, and this design is not signed off.
 
 The drawn divider's own run, `signoff run signoff/div2.toml`, ended on `SIGNOFF PASS`: DRC
 clean, LVS matched, 9272 µm² against the specification's 15000 µm², and its planted fault
