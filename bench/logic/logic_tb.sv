@@ -693,8 +693,9 @@ module logic_tb;
     // the third to the eighth after the release, the first cycles in which the
     // port is usable. REF is stopped in the first set-up, so nothing is handed
     // across; in the others REF runs at 100 MHz with its rising edge a quarter of
-    // a period apart from one set-up to the next, and the first status hand-over
-    // carries the state RESET, so no read in these cycles may differ from the
+    // a period apart from one set-up to the next. The first status hand-over
+    // carries the state RESET, and the second, with BIAS, reads from the tenth
+    // or eleventh cycle on, so no read in these cycles may differ from the
     // reset value.
     task automatic reset_reads();
         localparam int FIRST_CYCLE = 3;

@@ -101,7 +101,7 @@ samples, six of them over 3°). All three faults were caught, the bank slip by l
 the model bench. The run ended on `SIGNOFF OPEN`, because everything that failed is on the
 pending list. Every figure in this table and in the datasheet's jitter and spur tables is
 the one that the whole run of 149a833 gave, but for the logic bench's case count and the
-flow's slack, which moved with the logic. The whole `.ci/run` took 278.7 CPU-minutes (16538
+flow's slack, which moved with the logic, and the spur table's CPU times. The whole `.ci/run` took 278.7 CPU-minutes (16538
 s user, 185 s system) and 47:16 of wall time on 8 cores, against the CI budget of 180
 CPU-minutes and 45 minutes, on a machine where each part of the run took 1.35 to 2.0 times
 its CPU time in the run of 149a833 (166.9 CPU-minutes and 31:08), so `ci-time` stays pending
